@@ -1,1 +1,163 @@
+//! Breakdown scenarios: Table I of the oxide-breakdown report (seed 000), I = K*V^p between
+//! gate and drain. The table is parsed from the seed, never retyped; data/obd_table1.tsv is
+//! the committed parse, and a test re-parses the seed and asserts equality.
+//!
+//! Sign convention: the output-low pair applies where V(g,d) >= 0, the output-high pair where
+//! V(g,d) < 0, so I is continuous and zero at V = 0. The hard level adds G_lin*V in parallel.
+//! These are named stress scenarios applied to sky130 devices, not a claim about sky130 silicon.
 
+use crate::err;
+use crate::error::Result;
+
+pub const SEED_FILE: &str = "000_2b13ba3f65ec21e9.txt";
+pub const COMMITTED: &str = include_str!("../data/obd_table1.tsv");
+
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub struct PowerLaw {
+    pub k: f64,
+    pub p: f64,
+}
+
+#[derive(Debug, Clone, Copy, PartialEq, Eq)]
+pub enum Stress {
+    Positive,
+    Negative,
+}
+
+#[derive(Debug, Clone, PartialEq)]
+pub struct Scenario {
+    /// P1..P3, N1..N3
+    pub level: String,
+    pub stress: Stress,
+    /// Output high: applies where V(g,d) < 0.
+    pub oh: PowerLaw,
+    /// Output low: applies where V(g,d) >= 0.
+    pub ol: PowerLaw,
+    /// Linear term (A/V) in parallel, hard-breakdown level only.
+    pub g_lin: Option<f64>,
+}
+
+impl Scenario {
+    /// Gate-to-drain current (A) at V(g,d) = v, as the B-source computes it.
+    pub fn current(&self, v: f64) -> f64 {
+        let pl = if v >= 0.0 { v.powf(self.ol.p) * self.ol.k } else { -(-v).powf(self.oh.p) * self.oh.k };
+        pl + self.g_lin.unwrap_or(0.0) * v
+    }
+
+    /// ngspice expression of the current for the controlling voltage `v` (e.g. "V(a,y)").
+    /// pow(x,y) in ngspice is |x|^y, so the sign is put back by hand; the ternary is
+    /// parenthesised before the linear term is added.
+    pub fn expr(&self, v: &str) -> String {
+        let mut e = format!(
+            "({v} >= 0 ? {:e}*pow({v},{:e}) : -{:e}*pow({v},{:e}))",
+            self.ol.k, self.ol.p, self.oh.k, self.oh.p
+        );
+        if let Some(g) = self.g_lin {
+            e = format!("({e} + {g:e}*{v})");
+        }
+        e
+    }
+
+    /// ngspice B-source element from `g` to `d` (positive current leaves `g`, enters `d`).
+    pub fn bsource(&self, name: &str, g: &str, d: &str) -> String {
+        format!("{name} {g} {d} I={{{}}}", self.expr(&format!("V({g},{d})")))
+    }
+
+    /// Lower-case tag used in cell names: p1, n3.
+    pub fn tag(&self) -> String {
+        self.level.to_ascii_lowercase()
+    }
+}
+
+/// Value of one table field: `$1.2 \cdot 10^{-6}$`, `$3 \cdot 10^{-4}$` or a plain number.
+fn field_value(f: &str) -> Option<f64> {
+    let f = f.trim().trim_matches('$').trim();
+    if let Some((m, e)) = f.split_once("\\cdot") {
+        let e = e.trim().strip_prefix("10^")?.trim_matches(['{', '}', ' ']);
+        return Some(format!("{}e{}", m.trim(), e).parse().ok()?);
+    }
+    f.parse().ok()
+}
+
+/// Parse Table I from the seed text.
+pub fn parse_seed(text: &str) -> Result<Vec<Scenario>> {
+    let lines: Vec<&str> = text.lines().collect();
+    let head = lines
+        .iter()
+        .position(|l| l.matches("Output High").count() == 2)
+        .ok_or_else(|| err!(201, "seed: Table I header (two 'Output High' columns) not found"))?;
+    let mut rows: Vec<Vec<f64>> = Vec::new();
+    let mut linear = None;
+    for l in &lines[head + 1..] {
+        let nums: Vec<f64> = l.split('\t').filter_map(field_value).collect();
+        match nums.len() {
+            0 if !rows.is_empty() => break,
+            0 => continue,
+            8 => rows.push(nums),
+            2 if nums[1] == 1.0 => linear = Some(nums[0]),
+            n => return Err(err!(202, "seed: Table I row with {n} numbers: '{l}'")),
+        }
+    }
+    if rows.len() != 3 {
+        return Err(err!(203, "seed: Table I has {} levels, expected 3", rows.len()));
+    }
+    let linear = linear.ok_or_else(|| err!(204, "seed: Table I linear (hard-breakdown) term not found"))?;
+    let mut out = Vec::new();
+    for (stress, off, prefix) in [(Stress::Positive, 0, "P"), (Stress::Negative, 4, "N")] {
+        for (i, r) in rows.iter().enumerate() {
+            out.push(Scenario {
+                level: format!("{prefix}{}", i + 1),
+                stress,
+                oh: PowerLaw { k: r[off], p: r[off + 1] },
+                ol: PowerLaw { k: r[off + 2], p: r[off + 3] },
+                // The table gives the linear term for the last positive-stress curve only.
+                g_lin: (stress == Stress::Positive && i == 2).then_some(linear),
+            });
+        }
+    }
+    Ok(out)
+}
+
+pub fn to_tsv(s: &[Scenario]) -> String {
+    let mut t = String::from(
+        "# Table I of seed 000 (I = K*V^p, gate to drain), parsed by meltcalc; do not edit by hand\n\
+         # level\tstress\tK_OH\tp_OH\tK_OL\tp_OL\tG_lin\n",
+    );
+    for x in s {
+        let st = if x.stress == Stress::Positive { "positive" } else { "negative" };
+        let g = x.g_lin.map(|g| format!("{g:e}")).unwrap_or_else(|| "-".into());
+        t += &format!("{}\t{st}\t{:e}\t{}\t{:e}\t{}\t{g}\n", x.level, x.oh.k, x.oh.p, x.ol.k, x.ol.p);
+    }
+    t
+}
+
+pub fn from_tsv(t: &str) -> Result<Vec<Scenario>> {
+    let num = |s: &str| s.parse::<f64>().map_err(|_| err!(205, "scenario table: bad number '{s}'"));
+    let mut out = Vec::new();
+    for l in t.lines().filter(|l| !l.starts_with('#') && !l.trim().is_empty()) {
+        let f: Vec<&str> = l.split('\t').collect();
+        if f.len() != 7 {
+            return Err(err!(205, "scenario table: line '{l}' has {} fields", f.len()));
+        }
+        out.push(Scenario {
+            level: f[0].to_string(),
+            stress: if f[1] == "positive" { Stress::Positive } else { Stress::Negative },
+            oh: PowerLaw { k: num(f[2])?, p: num(f[3])? },
+            ol: PowerLaw { k: num(f[4])?, p: num(f[5])? },
+            g_lin: if f[6] == "-" { None } else { Some(num(f[6])?) },
+        });
+    }
+    Ok(out)
+}
+
+/// The committed table.
+pub fn table() -> Vec<Scenario> {
+    from_tsv(COMMITTED).expect("data/obd_table1.tsv is written by to_tsv")
+}
+
+pub fn by_level(level: &str) -> Result<Scenario> {
+    table()
+        .into_iter()
+        .find(|s| s.level.eq_ignore_ascii_case(level))
+        .ok_or_else(|| err!(206, "unknown breakdown level '{level}' (P1..P3, N1..N3)"))
+}

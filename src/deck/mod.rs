@@ -1,1 +1,104 @@
+//! Decks: the .sp templates in templates/ filled with a cell, its models and a stimulus.
+//! A damaged variant is a copy of the cell subckt under a suffixed name with the breakdown
+//! B-source between the chosen device's gate and drain.
 
+pub mod bench;
+pub mod stimulus;
+
+use crate::err;
+use crate::error::Result;
+use crate::kit::cell::Subckt;
+use crate::scenario::Scenario;
+use std::path::Path;
+
+pub const NLDM_TRAN: &str = include_str!("../../templates/nldm_tran.sp");
+pub const PIN_CAP: &str = include_str!("../../templates/pin_cap.sp");
+pub const DC_TRANSFER: &str = include_str!("../../templates/dc_transfer.sp");
+pub const OUTPUT_IV: &str = include_str!("../../templates/output_iv.sp");
+pub const BSOURCE_IV: &str = include_str!("../../templates/bsource_iv.sp");
+
+/// A filled deck: its name (for messages and run folders) and its text.
+#[derive(Debug, Clone, PartialEq)]
+pub struct Deck {
+    pub name: String,
+    pub text: String,
+}
+
+impl Deck {
+    /// Names of the `.meas` statements: every one must come back from ngspice.
+    pub fn measures(&self) -> Vec<String> {
+        self.text
+            .lines()
+            .filter(|l| l.to_ascii_lowercase().starts_with(".meas"))
+            .filter_map(|l| l.split_whitespace().nth(2).map(str::to_ascii_lowercase))
+            .collect()
+    }
+}
+
+/// Replace every `{{key}}`; a key left over or not used is an error, so templates and
+/// code cannot drift apart silently.
+pub fn fill(name: &str, template: &str, vars: &[(&str, String)]) -> Result<Deck> {
+    let mut text = template.to_string();
+    for (k, v) in vars {
+        let pat = format!("{{{{{k}}}}}");
+        if !text.contains(&pat) {
+            return Err(err!(211, "deck {name}: template has no {pat}"));
+        }
+        text = text.replace(&pat, v);
+    }
+    if let Some(i) = text.find("{{") {
+        let rest: String = text[i..].chars().take(30).collect();
+        return Err(err!(212, "deck {name}: unfilled template field at '{rest}'"));
+    }
+    Ok(Deck { name: name.to_string(), text })
+}
+
+/// The damaged copy: `<cell>__obd_<level>_<device>` with B-source Bobd_<device> from the
+/// device's gate to its drain.
+pub fn damaged(base: &Subckt, sc: &Scenario, device: &str) -> Result<Subckt> {
+    let d = base
+        .device(device)
+        .filter(|d| d.is_mos())
+        .ok_or_else(|| err!(213, "cell {}: no MOS device {device}", base.name))?;
+    let mut s = base.clone();
+    s.name = damaged_name(&base.name, sc, device);
+    s.extra.push(sc.bsource(&format!("Bobd_{}", device.to_ascii_lowercase()), d.gate(), d.drain()));
+    Ok(s)
+}
+
+pub fn damaged_name(cell: &str, sc: &Scenario, device: &str) -> String {
+    format!("{cell}__obd_{}_{}", sc.tag(), device.to_ascii_lowercase())
+}
+
+/// How the DUT's ports meet the bench: the arc's input on `in`, its output on `out`,
+/// supplies and bodies on their rails. Other inputs are not supported yet.
+pub fn connect(cell: &Subckt, related_pin: &str, pin: &str) -> Result<String> {
+    let nodes: Result<Vec<&str>> = cell
+        .ports
+        .iter()
+        .map(|p| match p.as_str() {
+            p if p == related_pin => Ok("in"),
+            p if p == pin => Ok("out"),
+            "VPWR" | "VPB" => Ok("vpwr"),
+            "VGND" | "VNB" => Ok("0"),
+            other => Err(err!(214, "cell {}: port {other} has no bench connection (side inputs come later)", cell.name)),
+        })
+        .collect();
+    Ok(nodes?.join(" "))
+}
+
+/// Top-level name of a subckt node as seen from the bench (`Xdut` instance).
+pub fn bench_node(cell: &Subckt, related_pin: &str, pin: &str, node: &str) -> String {
+    match node {
+        n if n == related_pin => "in".into(),
+        n if n == pin => "out".into(),
+        "VPWR" | "VPB" => "vpwr".into(),
+        "VGND" | "VNB" => "0".into(),
+        n if cell.ports.iter().any(|p| p == n) => n.to_ascii_lowercase(),
+        n => format!("xdut.{}", n.to_ascii_lowercase()),
+    }
+}
+
+pub fn models_path(p: &Path) -> String {
+    p.display().to_string()
+}
