@@ -1,1 +1,3 @@
+//! Writers for meltcalc's outputs.
 
+pub mod liberty;
