@@ -1,1 +1,12 @@
+//! Delay calculator for gate-level netlists of the written cells: NLDM tables, lumped
+//! load (pin caps + set_load), latest arrival, as OpenSTA's default calculator without
+//! parasitics.
 
+pub mod calc;
+pub mod graph;
+pub mod report;
+pub mod verilog;
+
+pub use calc::{calc, Constraints, Rf, Start, Timing};
+pub use report::report;
+pub use verilog::{parse, Netlist};

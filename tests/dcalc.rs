@@ -1,0 +1,423 @@
+//! Delay calculator: table lookup, Verilog reader, and propagation on libraries built in
+//! code with invented, exactly bilinear tables so expected arrivals follow by hand.
+
+use meltcalc::dcalc::calc::{pin_cap, Dcalc};
+use meltcalc::dcalc::{calc, parse, report, Constraints, Rf, Start};
+use meltcalc::fit::table::Table;
+use meltcalc::liberty::model::*;
+use nalgebra::DMatrix;
+
+const CHAIN: &str = include_str!("cases/inv_chain11.v");
+
+fn close(a: f64, b: f64) -> bool {
+    (a - b).abs() <= 1e-12 * (1.0 + a.abs().max(b.abs()))
+}
+
+// ---------------------------------------------------------------- lookup
+
+fn grid() -> Table {
+    // Deliberately non-bilinear values so interpolation weights matter.
+    let v = DMatrix::from_row_slice(3, 3, &[1.0, 2.0, 4.0, 3.0, 5.0, 9.0, 4.0, 7.0, 15.0]);
+    Table::new(vec![0.1, 0.2, 0.5], vec![0.01, 0.02, 0.06], v).unwrap()
+}
+
+#[test]
+fn lookup_on_grid_is_exact() {
+    let t = grid();
+    for (i, &x1) in t.index_1.iter().enumerate() {
+        for (j, &x2) in t.index_2.iter().enumerate() {
+            assert_eq!(t.lookup(x1, x2), t.values[(i, j)], "({}, {})", x1, x2);
+        }
+    }
+}
+
+/// Bilinear formula on cell (i, j) with fractions d1, d2 (any sign when extrapolating).
+fn bilinear(t: &Table, i: usize, j: usize, x1: f64, x2: f64) -> f64 {
+    let d1 = (x1 - t.index_1[i]) / (t.index_1[i + 1] - t.index_1[i]);
+    let d2 = (x2 - t.index_2[j]) / (t.index_2[j + 1] - t.index_2[j]);
+    let v = &t.values;
+    (1.0 - d1) * (1.0 - d2) * v[(i, j)]
+        + d1 * (1.0 - d2) * v[(i + 1, j)]
+        + d1 * d2 * v[(i + 1, j + 1)]
+        + (1.0 - d1) * d2 * v[(i, j + 1)]
+}
+
+#[test]
+fn lookup_off_grid_bilinear() {
+    let t = grid();
+    // Centre of cell (0,0): mean of its corners.
+    assert!(close(t.lookup(0.15, 0.015), (1.0 + 2.0 + 3.0 + 5.0) / 4.0));
+    // Arbitrary point in cell (1,1), worked by hand: d1 = (0.3-0.2)/0.3 = 1/3, d2 = 0.25.
+    let d1 = 1.0 / 3.0;
+    let d2 = 0.25;
+    let hand = (1.0 - d1) * (1.0 - d2) * 5.0 + d1 * (1.0 - d2) * 7.0 + d1 * d2 * 15.0 + (1.0 - d1) * d2 * 9.0;
+    assert!(close(t.lookup(0.3, 0.03), hand));
+}
+
+#[test]
+fn lookup_extrapolates_from_end_segments() {
+    let t = grid();
+    // Below and above both axes: the first / last segment is extended (OpenSTA findAxisIndex).
+    let cases = [
+        (0.0, 0.0, 0, 0),
+        (0.0, 0.1, 0, 1),
+        (1.0, 0.0, 1, 0),
+        (1.0, 0.1, 1, 1),
+        (0.05, 0.03, 0, 1),
+        (0.7, 0.015, 1, 0),
+        (0.3, 0.005, 1, 0),
+        (0.15, 0.08, 0, 1),
+    ];
+    for (x1, x2, i, j) in cases {
+        let want = bilinear(&t, i, j, x1, x2);
+        assert!(close(t.lookup(x1, x2), want), "({}, {}) {} vs {}", x1, x2, t.lookup(x1, x2), want);
+    }
+    // One case by hand: x1 = 1.0 on [0.2, 0.5] -> d1 = 8/3; x2 = 0.1 on [0.02, 0.06] -> d2 = 2.
+    let (d1, d2) = (8.0 / 3.0, 2.0);
+    let hand = (1.0 - d1) * (1.0 - d2) * 5.0 + d1 * (1.0 - d2) * 7.0 + d1 * d2 * 15.0 + (1.0 - d1) * d2 * 9.0;
+    assert!(close(t.lookup(1.0, 0.1), hand));
+}
+
+#[test]
+fn lookup_one_point_axes() {
+    let t = Table::new(vec![0.1], vec![0.01], DMatrix::from_element(1, 1, 7.0)).unwrap();
+    assert_eq!(t.lookup(5.0, -3.0), 7.0);
+    let row = Table::new(vec![0.1], vec![0.0, 1.0], DMatrix::from_row_slice(1, 2, &[1.0, 3.0])).unwrap();
+    assert!(close(row.lookup(99.0, 0.5), 2.0));
+    assert!(close(row.lookup(0.0, 2.0), 5.0));
+    let col = Table::new(vec![0.0, 1.0], vec![0.2], DMatrix::from_row_slice(2, 1, &[1.0, 3.0])).unwrap();
+    assert!(close(col.lookup(-1.0, 42.0), -1.0));
+}
+
+#[test]
+fn table_new_checks() {
+    let m = DMatrix::from_element(2, 2, 0.0);
+    assert_eq!(Table::new(vec![0.1, 0.1], vec![0.0, 1.0], m.clone()).unwrap_err().code, 820);
+    assert_eq!(Table::new(vec![0.2, 0.1], vec![0.0, 1.0], m.clone()).unwrap_err().code, 820);
+    assert_eq!(Table::new(vec![0.1, 0.2, 0.3], vec![0.0, 1.0], m.clone()).unwrap_err().code, 820);
+    assert_eq!(Table::new(vec![], vec![0.0, 1.0], m).unwrap_err().code, 820);
+}
+
+// ---------------------------------------------------------------- parser
+
+#[test]
+fn parse_chain() {
+    let n = parse(CHAIN).unwrap();
+    assert_eq!(n.modules.len(), 1);
+    let m = &n.modules[0];
+    assert_eq!(m.name, "inv_chain11");
+    assert_eq!(m.inputs, vec!["in"]);
+    assert_eq!(m.outputs, vec!["out"]);
+    assert_eq!(m.wires.len(), 10);
+    assert_eq!(m.instances.len(), 11);
+    assert_eq!(m.instances[0].cell, "sky130_fd_sc_hd__inv_2");
+    assert_eq!(m.instances[10].name, "u11");
+    assert_eq!(m.instances[10].conns, vec![("A".into(), "n10".into()), ("Y".into(), "out".into())]);
+}
+
+#[test]
+fn parse_comments_attributes_ansi_escaped_and_two_modules() {
+    let src = "/* header\n comment */ module a(input x, output y); (* keep *)\n\
+               cell \\u1 (.A(x), // pin A\n .Y(y), .Z()); endmodule\n\
+               module b(p); input p; endmodule\n";
+    let n = parse(src).unwrap();
+    assert_eq!(n.modules.len(), 2);
+    let a = n.module("a").unwrap();
+    assert_eq!((a.inputs.clone(), a.outputs.clone()), (vec!["x".into()], vec!["y".into()]));
+    assert_eq!(a.instances[0].name, "u1");
+    assert_eq!(a.instances[0].conns.len(), 2);
+    assert_eq!(n.module("b").unwrap().inputs, vec!["p"]);
+}
+
+#[test]
+fn parse_errors_carry_line_numbers() {
+    let e = parse("module m (a);\n  input a;\n  reg r;\nendmodule\n").unwrap_err();
+    assert_eq!(e.code, 804);
+    assert!(e.msg.contains("line 3"), "{}", e);
+    let e = parse("module m (a);\n  input [3:0] a;\nendmodule\n").unwrap_err();
+    assert_eq!(e.code, 802);
+    assert!(e.msg.contains("line 2"), "{}", e);
+    let e = parse("module m (a, b);\ninput a;\noutput b;\n\nassign b = a;\nendmodule\n").unwrap_err();
+    assert_eq!(e.code, 803);
+    assert!(e.msg.contains("line 5"), "{}", e);
+    let e = parse("module m (a);\ninput a;\nX u1 (a);\nendmodule").unwrap_err();
+    assert_eq!(e.code, 804);
+    assert!(e.msg.contains("line 3"), "{}", e);
+    let e = parse("module m (a);\ninput a;\n").unwrap_err();
+    assert_eq!(e.code, 801);
+    let e = parse("module m (a)\ninput a;\nendmodule").unwrap_err();
+    assert!(e.msg.contains("line 2") && e.code == 801, "{}", e);
+}
+
+// ---------------------------------------------------------------- library in code
+
+/// a + b*slew + c*load on a grid: exactly bilinear, so lookup (and extrapolation) is exact.
+fn plane(a: f64, b: f64, c: f64) -> Table {
+    let i1 = vec![0.01, 0.1, 1.0];
+    let i2 = vec![0.001, 0.01, 0.1];
+    let v = DMatrix::from_fn(3, 3, |i, j| a + b * i1[i] + c * i2[j]);
+    Table::new(i1, i2, v).unwrap()
+}
+
+#[derive(Clone, Copy)]
+struct Arc4 {
+    rise: (f64, f64, f64),
+    fall: (f64, f64, f64),
+    rise_tr: (f64, f64, f64),
+    fall_tr: (f64, f64, f64),
+}
+
+fn timing(related: &str, sense: TimingSense, k: Arc4) -> Timing {
+    let p = |t: (f64, f64, f64)| plane(t.0, t.1, t.2);
+    Timing {
+        related_pin: related.into(),
+        timing_sense: sense,
+        timing_type: "combinational".into(),
+        when: None,
+        sdf_cond: None,
+        cell_rise: p(k.rise),
+        cell_fall: p(k.fall),
+        rise_transition: p(k.rise_tr),
+        fall_transition: p(k.fall_tr),
+    }
+}
+
+fn input(name: &str, cap: f64, rise: Option<f64>, fall: Option<f64>) -> Pin {
+    Pin {
+        name: name.into(),
+        direction: Direction::Input,
+        capacitance: Some(cap),
+        rise_capacitance: rise,
+        fall_capacitance: fall,
+        max_transition: None,
+        max_capacitance: None,
+        function: None,
+        related_power_pin: None,
+        related_ground_pin: None,
+        timing: vec![],
+    }
+}
+
+fn output(name: &str, timing: Vec<Timing>) -> Pin {
+    Pin { direction: Direction::Output, capacitance: None, timing, ..input(name, 0.0, None, None) }
+}
+
+fn cell(name: &str, pins: Vec<Pin>) -> Cell {
+    let pg = |n: &str, t: &str| PgPin {
+        name: n.into(),
+        pg_type: t.into(),
+        voltage_name: n.into(),
+        related_bias_pin: None,
+        physical_connection: None,
+    };
+    Cell {
+        name: name.into(),
+        area: 1.0,
+        cell_footprint: None,
+        pg_pins: vec![pg("VPWR", "primary_power"), pg("VGND", "primary_ground")],
+        pins,
+    }
+}
+
+fn library(cells: Vec<Cell>) -> Library {
+    Library {
+        name: "invented".into(),
+        header: Header {
+            units: Units {
+                time_unit: "1ns".into(),
+                voltage_unit: "1V".into(),
+                current_unit: "1mA".into(),
+                pulling_resistance_unit: "1kohm".into(),
+                leakage_power_unit: "1nW".into(),
+                capacitive_load_unit: (1.0, "pf".into()),
+            },
+            thresholds: Thresholds {
+                input_threshold_pct_rise: 50.0,
+                input_threshold_pct_fall: 50.0,
+                output_threshold_pct_rise: 50.0,
+                output_threshold_pct_fall: 50.0,
+                slew_lower_threshold_pct_rise: 20.0,
+                slew_lower_threshold_pct_fall: 20.0,
+                slew_upper_threshold_pct_rise: 80.0,
+                slew_upper_threshold_pct_fall: 80.0,
+                slew_derate_from_library: 1.0,
+            },
+            nom_process: 1.0,
+            nom_voltage: 1.8,
+            nom_temperature: 25.0,
+            operating_conditions: "invented".into(),
+            voltage_map: vec![],
+            default_max_transition: 1.5,
+        },
+        cells,
+    }
+}
+
+const INV: Arc4 = Arc4 {
+    rise: (0.01, 0.5, 2.0),
+    fall: (0.02, 0.4, 3.0),
+    rise_tr: (0.03, 0.2, 4.0),
+    fall_tr: (0.025, 0.1, 5.0),
+};
+const CAP_A: f64 = 0.002;
+const CAP_A_RISE: f64 = 0.0025;
+const CAP_A_FALL: f64 = 0.0021;
+
+fn inv_lib() -> Library {
+    let inv = cell(
+        "sky130_fd_sc_hd__inv_2",
+        vec![
+            input("A", CAP_A, Some(CAP_A_RISE), Some(CAP_A_FALL)),
+            output("Y", vec![timing("A", TimingSense::NegativeUnate, INV)]),
+        ],
+    );
+    library(vec![inv])
+}
+
+fn eval(k: (f64, f64, f64), slew: f64, load: f64) -> f64 {
+    k.0 + k.1 * slew + k.2 * load
+}
+
+/// Expected (arrival, slew) at `out` through the chain for an input edge, by hand.
+fn chain_by_hand(in_rf: Rf, in_slew: f64, port_load: f64) -> Vec<(Rf, f64, f64)> {
+    let (mut rf, mut t, mut s) = (in_rf, 0.0, in_slew);
+    let mut stages = Vec::new();
+    for k in 1..=11 {
+        rf = if rf == Rf::Rise { Rf::Fall } else { Rf::Rise };
+        // Load for the output edge: next stage's rise/fall_capacitance, or the port load.
+        let load = if k < 11 { if rf == Rf::Rise { CAP_A_RISE } else { CAP_A_FALL } } else { port_load };
+        let (d, tr) = if rf == Rf::Rise { (INV.rise, INV.rise_tr) } else { (INV.fall, INV.fall_tr) };
+        t += eval(d, s, load);
+        s = eval(tr, s, load);
+        stages.push((rf, t, s));
+    }
+    stages
+}
+
+#[test]
+fn pin_cap_prefers_edge_values() {
+    let p = input("A", 0.002, Some(0.003), None);
+    assert_eq!(pin_cap(&p, Rf::Rise), 0.003);
+    assert_eq!(pin_cap(&p, Rf::Fall), 0.002);
+}
+
+#[test]
+fn chain_arrivals_match_hand_calculation() {
+    let libs = [inv_lib()];
+    let n = parse(CHAIN).unwrap();
+    let mut cons = Constraints::uniform(&n, "inv_chain11", 0.05, 0.0).unwrap();
+    cons.load.insert("out".into(), 0.017);
+    let t = calc(&libs, &n, "inv_chain11", &cons).unwrap();
+    assert_eq!(t.runs.len(), 2);
+    let d = &t.dcalc;
+    for run in &t.runs {
+        let Start::Edge { rf: in_rf, .. } = run.start else { panic!() };
+        let want = chain_by_hand(in_rf, 0.05, 0.017);
+        for (k, &(rf, arr, slew)) in want.iter().enumerate() {
+            let net = d.graph.stages[k].net;
+            let got = run.at[net][rf as usize].unwrap();
+            assert!(close(got.time, arr), "stage {} {:?}: {} vs {}", k + 1, rf, got.time, arr);
+            assert!(close(d.slew[net][rf as usize], slew));
+            // The other edge is not reached from a single input edge through inverters.
+            assert!(run.at[net][1 - rf as usize].is_none());
+        }
+        // Provenance: the path to out starts at the input edge and alternates.
+        let out = d.graph.net("out").unwrap();
+        let last = want.last().unwrap().0;
+        let path = run.path(d, out, last);
+        assert_eq!(path.len(), 12);
+        assert_eq!((path[0].0, path[0].1), (d.graph.net("in").unwrap(), in_rf));
+        assert!(path.windows(2).all(|w| w[0].1 != w[1].1));
+    }
+    // Input rise ends falling at out after 11 inversions.
+    let rise_run = &t.runs[0];
+    let out = d.graph.net("out").unwrap();
+    assert!(rise_run.at[out][Rf::Fall as usize].is_some() && rise_run.at[out][Rf::Rise as usize].is_none());
+    // Loads: rise/fall pin caps on internal nets, set_load on the port.
+    let n5 = d.graph.net("n5").unwrap();
+    assert_eq!(d.load[n5], [CAP_A_RISE, CAP_A_FALL]);
+    assert_eq!(d.load[out], [0.017, 0.017]);
+
+    let text = report(&t);
+    assert!(text.contains("start: in rise") && text.contains("start: in fall"), "{}", text);
+    let want = chain_by_hand(Rf::Rise, 0.05, 0.017);
+    assert!(text.contains(&format!("{:.4}", want[10].1)), "{}", text);
+    assert!(text.lines().any(|l| l.starts_with("u11 ")), "{}", text);
+    assert!(text.contains("out fall = "), "{}", text);
+}
+
+#[test]
+fn chain_extrapolates_beyond_grid() {
+    // 0.5 pF load and 2 ns input slew are off the grid; planes extrapolate exactly.
+    let libs = [inv_lib()];
+    let n = parse(CHAIN).unwrap();
+    let cons = Constraints::uniform(&n, "inv_chain11", 2.0, 0.5).unwrap();
+    let t = calc(&libs, &n, "inv_chain11", &cons).unwrap();
+    let want = chain_by_hand(Rf::Fall, 2.0, 0.5);
+    let out = t.dcalc.graph.net("out").unwrap();
+    let got = t.runs[1].at[out][Rf::Rise as usize].unwrap().time;
+    assert!(close(got, want[10].1), "{} vs {}", got, want[10].1);
+}
+
+/// Two arcs converge on a NAND-like cell: arrival comes from the slow arc (A) but the slew
+/// is the larger one over both arcs (B), as OpenSTA merges slews per pin.
+#[test]
+fn convergence_takes_latest_arrival_and_largest_slew() {
+    let slow_sharp = Arc4 { rise: (1.0, 0.0, 0.0), fall: (1.0, 0.0, 0.0), rise_tr: (0.01, 0.0, 0.0), fall_tr: (0.01, 0.0, 0.0) };
+    let fast_soft = Arc4 { rise: (0.1, 0.0, 0.0), fall: (0.1, 0.0, 0.0), rise_tr: (0.3, 0.0, 0.0), fall_tr: (0.3, 0.0, 0.0) };
+    let nand = cell(
+        "nand",
+        vec![
+            input("A", 0.001, None, None),
+            input("B", 0.001, None, None),
+            output(
+                "Y",
+                vec![
+                    timing("A", TimingSense::NegativeUnate, slow_sharp),
+                    timing("B", TimingSense::NegativeUnate, fast_soft),
+                ],
+            ),
+        ],
+    );
+    let buf = cell("buf", vec![input("A", 0.001, None, None), output("X", vec![timing("A", TimingSense::PositiveUnate, INV)])]);
+    let xor = cell("xor", vec![input("A", 0.001, None, None), output("X", vec![timing("A", TimingSense::NonUnate, INV)])]);
+    let libs = [library(vec![nand]), library(vec![buf, xor])];
+    let src = "module t (a, b, y, z);\ninput a, b;\noutput y, z;\nwire m;\n\
+               nand u1 (.A(a), .B(b), .Y(m), .VPWR(vdd));\nbuf u2 (.A(m), .X(y));\nxor u3 (.A(m), .X(z));\nendmodule\n";
+    let n = parse(src).unwrap();
+    let cons = Constraints::default();
+    let d = Dcalc::new(&libs, &n, "t", &cons).unwrap();
+    let all = d.arrivals(&Start::AllInputs).unwrap();
+    let m = d.graph.net("m").unwrap();
+    assert!(close(all.at[m][0].unwrap().time, 1.0));
+    assert_eq!(d.slew[m], [0.3, 0.3]);
+    // m load: buf A + xor A.
+    assert!(close(d.load[m][0], 0.002));
+    // Positive unate keeps the edge; non unate reaches both edges from either.
+    let from_b = d.arrivals(&Start::Edge { port: "b".into(), rf: Rf::Rise }).unwrap();
+    let y = d.graph.net("y").unwrap();
+    let z = d.graph.net("z").unwrap();
+    assert!(from_b.at[y][Rf::Fall as usize].is_some() && from_b.at[y][Rf::Rise as usize].is_none());
+    assert!(from_b.at[z][0].is_some() && from_b.at[z][1].is_some());
+    let want = 0.1 + eval(INV.fall, 0.3, 0.0);
+    assert!(close(from_b.at[y][1].unwrap().time, want));
+}
+
+#[test]
+fn calc_errors() {
+    let libs = [inv_lib()];
+    let cons = Constraints::default();
+    let n = parse("module m (a, y);\ninput a;\noutput y;\nnope u1 (.A(a), .Y(y));\nendmodule").unwrap();
+    assert_eq!(calc(&libs, &n, "m", &cons).unwrap_err().code, 811);
+    let n = parse("module m (a, y);\ninput a;\noutput y;\nsky130_fd_sc_hd__inv_2 u1 (.B(a), .Y(y));\nendmodule").unwrap();
+    assert_eq!(calc(&libs, &n, "m", &cons).unwrap_err().code, 812);
+    let n = parse("module m (a, y);\ninput a;\noutput y;\nsky130_fd_sc_hd__inv_2 u1 (.A(w), .Y(y));\nendmodule").unwrap();
+    assert_eq!(calc(&libs, &n, "m", &cons).unwrap_err().code, 814);
+    let n = parse("module m (y);\noutput y;\nsky130_fd_sc_hd__inv_2 u1 (.A(w), .Y(y));\nsky130_fd_sc_hd__inv_2 u2 (.A(y), .Y(w));\nendmodule").unwrap();
+    assert_eq!(calc(&libs, &n, "m", &cons).unwrap_err().code, 815);
+    let n = parse(CHAIN).unwrap();
+    assert_eq!(calc(&libs, &n, "other", &cons).unwrap_err().code, 816);
+    let mut bad = Constraints::default();
+    bad.load.insert("in".into(), 0.1);
+    assert_eq!(calc(&libs, &n, "inv_chain11", &bad).unwrap_err().code, 817);
+}
