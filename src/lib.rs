@@ -13,5 +13,6 @@ pub mod liberty;
 pub mod write;
 pub mod verify;
 pub mod dcalc;
+pub mod characterize;
 
 pub use error::{Error, Result};

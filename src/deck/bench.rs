@@ -100,7 +100,7 @@ impl Bench {
 
     pub fn dc_transfer(&self, vstep: f64) -> Result<Deck> {
         let mut vars = self.common()?;
-        vars.push(("vstep", fmt(vstep)));
+        vars.extend([("vstep", fmt(vstep)), ("vend", fmt(self.vdd + vstep))]);
         fill(&format!("{}.{}.{}.dc", self.cell.name, self.related_pin, self.pin), DC_TRANSFER, &vars)
     }
 

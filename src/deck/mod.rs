@@ -54,16 +54,18 @@ pub fn fill(name: &str, template: &str, vars: &[(&str, String)]) -> Result<Deck>
 }
 
 /// The damaged copy: `<cell>__obd_<level>_<device>` with B-source Bobd_<device> from the
-/// device's gate to its drain.
-pub fn damaged(base: &Subckt, sc: &Scenario, device: &str) -> Result<Subckt> {
+/// device's gate to its drain (or, for the planted fault, its source). Returns the copy and
+/// the source's (gate, other) subckt nodes.
+pub fn damaged(base: &Subckt, sc: &Scenario, device: &str, to_source: bool) -> Result<(Subckt, String, String)> {
     let d = base
         .device(device)
         .filter(|d| d.is_mos())
         .ok_or_else(|| err!(213, "cell {}: no MOS device {device}", base.name))?;
+    let (g, other) = (d.gate().to_string(), if to_source { d.source() } else { d.drain() }.to_string());
     let mut s = base.clone();
     s.name = damaged_name(&base.name, sc, device);
-    s.extra.push(sc.bsource(&format!("Bobd_{}", device.to_ascii_lowercase()), d.gate(), d.drain()));
-    Ok(s)
+    s.extra.push(sc.bsource(&format!("Bobd_{}", device.to_ascii_lowercase()), &g, &other));
+    Ok((s, g, other))
 }
 
 pub fn damaged_name(cell: &str, sc: &Scenario, device: &str) -> String {

@@ -40,6 +40,11 @@ impl Runner {
         Ok(Runner { work: work.to_path_buf(), version: ngspice::version()?, pool, invocations: AtomicUsize::new(0) })
     }
 
+    /// The ngspice version line, as in every cache key.
+    pub fn ngspice_version(&self) -> &str {
+        &self.version
+    }
+
     /// How many times ngspice was started by this runner.
     pub fn invocations(&self) -> usize {
         self.invocations.load(Ordering::SeqCst)

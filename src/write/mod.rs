@@ -1,3 +1,4 @@
 //! Writers for meltcalc's outputs.
 
 pub mod liberty;
+pub mod variant;
