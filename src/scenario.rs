@@ -63,6 +63,11 @@ impl Scenario {
         format!("{name} {g} {d} I={{{}}}", self.expr(&format!("V({g},{d})")))
     }
 
+    /// The same scenario with no current: a fresh device, for checks that predict both.
+    pub fn with_zero(&self) -> Scenario {
+        Scenario { oh: PowerLaw { k: 0.0, ..self.oh }, ol: PowerLaw { k: 0.0, ..self.ol }, g_lin: None, ..self.clone() }
+    }
+
     /// Lower-case tag used in cell names: p1, n3.
     pub fn tag(&self) -> String {
         self.level.to_ascii_lowercase()

@@ -9,6 +9,7 @@ Vin in 0 {{vin}}
 {{side}}
 Vout out 0 0
 Xdut {{conn}} {{cell}}
-.dc Vout 0 {{vdd}} {{vstep}}
+* one step past VDD: FIND at the very last point can fail
+.dc Vout 0 {{vend}} {{vstep}}
 {{measures}}
 .end

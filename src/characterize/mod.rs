@@ -23,6 +23,9 @@ use std::path::PathBuf;
 /// A cell as the kit gives it: netlist, its Liberty (header, structure, grid) and models.
 pub struct Setup {
     pub kit: Kit,
+    /// Each interval of the kit's grid is split into this many (geometric) steps; 1 keeps
+    /// the kit's grid. The kit's own points are always kept.
+    pub grid_split: usize,
     pub base: Subckt,
     pub kit_lib: Library,
     pub models: PathBuf,
@@ -35,7 +38,7 @@ impl Setup {
         let text = std::fs::read_to_string(kit.liberty()).map_err(|e| err!(101, "nokit: {e}"))?;
         let kit_lib = crate::liberty::read_library_cells(&text, &[cell])?;
         let models = models::pruned_copy(kit, &base.models(), &runner.models_dir())?;
-        Ok(Setup { kit: kit.clone(), base, kit_lib, models })
+        Ok(Setup { kit: kit.clone(), grid_split: DEFAULT_GRID_SPLIT, base, kit_lib, models })
     }
 
     pub fn kit_cell(&self) -> &Cell {
@@ -122,8 +125,14 @@ pub fn benches(setup: &Setup, v: &Variant) -> Result<Vec<Bench>> {
     Ok(out)
 }
 
-/// The grid of an arc in the kit (index_1 = input_net_transition, index_2 = load).
-pub fn grid(setup: &Setup, related_pin: &str, pin: &str) -> Result<(Vec<f64>, Vec<f64>)> {
+/// Grid refinement of the written tables. With the kit's 7x7 grid, bilinear interpolation
+/// misses ngspice by up to 6.5 % (cell_fall at slew 0.42 ns, load 0.027 pF, measured by
+/// tests/signoff_unseen.rs with split 1); splitting each interval in two brings every class
+/// within the brief's max(5 %, 2 ps).
+pub const DEFAULT_GRID_SPLIT: usize = 2;
+
+/// The kit's grid of an arc (index_1 = input_net_transition, index_2 = load).
+pub fn kit_grid(setup: &Setup, related_pin: &str, pin: &str) -> Result<(Vec<f64>, Vec<f64>)> {
     let t = setup
         .kit_cell()
         .pin(pin)
@@ -132,9 +141,28 @@ pub fn grid(setup: &Setup, related_pin: &str, pin: &str) -> Result<(Vec<f64>, Ve
     Ok((t.cell_rise.index_1.clone(), t.cell_rise.index_2.clone()))
 }
 
-/// Pin capacitance is measured at the grid's middle point.
+/// The grid we characterise: the kit's, each interval split geometrically `grid_split` times.
+pub fn grid(setup: &Setup, related_pin: &str, pin: &str) -> Result<(Vec<f64>, Vec<f64>)> {
+    let (i1, i2) = kit_grid(setup, related_pin, pin)?;
+    Ok((split(&i1, setup.grid_split), split(&i2, setup.grid_split)))
+}
+
+/// Geometric subdivision, rounded to 1e-7 (the written precision); kit points kept exactly.
+pub fn split(axis: &[f64], n: usize) -> Vec<f64> {
+    let mut out = vec![axis[0]];
+    for w in axis.windows(2) {
+        for k in 1..n.max(1) {
+            let x = w[0] * (w[1] / w[0]).powf(k as f64 / n as f64);
+            out.push((x * 1e7).round() / 1e7);
+        }
+        out.push(w[1]);
+    }
+    out
+}
+
+/// Pin capacitance is measured at the kit grid's middle point.
 pub fn cap_stimulus(setup: &Setup, b: &Bench) -> Result<Stimulus> {
-    let (i1, i2) = grid(setup, &b.related_pin, &b.pin)?;
+    let (i1, i2) = kit_grid(setup, &b.related_pin, &b.pin)?;
     Ok(Stimulus::new(i1[i1.len() / 2], i2[i2.len() / 2], &b.th, TMAX_NS))
 }
 

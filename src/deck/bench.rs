@@ -107,7 +107,12 @@ impl Bench {
     /// Current into the forced output (`i(Vout)`) at each voltage of `at`, input held at `vin`.
     pub fn output_iv(&self, vin: f64, vstep: f64, at: &[f64]) -> Result<Deck> {
         let mut vars = self.common()?;
-        vars.extend([("vin", fmt(vin)), ("vstep", fmt(vstep)), ("measures", find_lines("i(Vout)", "i_out", at))]);
+        vars.extend([
+            ("vin", fmt(vin)),
+            ("vstep", fmt(vstep)),
+            ("vend", fmt(self.vdd + vstep)),
+            ("measures", find_lines("i(Vout)", "i_out", at)),
+        ]);
         fill(&format!("{}.{}.{}.iv_{}", self.cell.name, self.related_pin, self.pin, fmt(vin)), OUTPUT_IV, &vars)
     }
 }

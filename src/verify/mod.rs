@@ -13,3 +13,7 @@ pub use sta::{
     PathTiming, StaCell, StaPin,
 };
 pub use yosys::{liberty_function_to_verilog, yosys_map, MapReport, Mapper};
+pub mod checks;
+pub mod figure;
+pub mod sample;
+pub mod path;

@@ -1,0 +1,119 @@
+//! A gate-level netlist of characterised cells as one transistor-level ngspice deck, for
+//! path sign-off against OpenSTA and the delay calculator.
+
+use crate::deck::stimulus::{fmt, ns, Stimulus, TMAX_NS};
+use crate::deck::{fill, Deck};
+use crate::dcalc::verilog::Module;
+use crate::err;
+use crate::error::Result;
+use crate::kit::cell::Subckt;
+use crate::liberty::model::{Direction, Header, Library};
+use crate::run::Runner;
+use std::path::Path;
+
+pub const PATH_TRAN: &str = include_str!("../../templates/path_tran.sp");
+
+/// Per stage (instance name, output net) and its arrival (ns) after the input edge.
+#[derive(Debug, Clone, PartialEq)]
+pub struct SimPath {
+    pub rise: Vec<(String, f64)>,
+    pub fall: Vec<(String, f64)>,
+}
+
+fn node(net: &str) -> String {
+    format!("n_{}", net.to_ascii_lowercase())
+}
+
+/// The deck for `m` with one input and one output; `subckts` hold every cell it uses.
+#[allow(clippy::too_many_arguments)]
+pub fn deck(m: &Module, libs: &[Library], subckts: &[Subckt], models: &Path, header: &Header, slew: f64, load: f64) -> Result<(Deck, Vec<(String, String)>)> {
+    let (input, output) = match (m.inputs.as_slice(), m.outputs.as_slice()) {
+        ([i], [o]) => (i, o),
+        _ => return Err(err!(720, "path deck: {} needs exactly one input and one output", m.name)),
+    };
+    let th = &header.thresholds;
+    if th.output_threshold_pct_rise != th.output_threshold_pct_fall {
+        return Err(err!(721, "path deck: rise and fall output thresholds differ"));
+    }
+    let mut insts = String::new();
+    let mut stages = Vec::new();
+    let mut used: Vec<&Subckt> = Vec::new();
+    for inst in &m.instances {
+        let sc = subckts.iter().find(|s| s.name == inst.cell).ok_or_else(|| err!(722, "path deck: no subckt for {}", inst.cell))?;
+        let cell = libs.iter().find_map(|l| l.cell(&inst.cell)).ok_or_else(|| err!(722, "path deck: no Liberty cell {}", inst.cell))?;
+        let mut nodes = Vec::new();
+        for p in &sc.ports {
+            nodes.push(match (p.as_str(), inst.conns.iter().find(|(pin, _)| pin == p)) {
+                (_, Some((_, net))) => node(net),
+                ("VPWR" | "VPB", None) => "vpwr".into(),
+                ("VGND" | "VNB", None) => "0".into(),
+                (p, None) => return Err(err!(723, "path deck: {}.{p} unconnected", inst.name)),
+            });
+        }
+        insts += &format!("X{} {} {}\n", inst.name, nodes.join(" "), sc.name);
+        for pin in cell.pins.iter().filter(|p| p.direction == Direction::Output) {
+            if let Some((_, net)) = inst.conns.iter().find(|(p, _)| p == &pin.name) {
+                stages.push((inst.name.clone(), net.clone()));
+            }
+        }
+        if !used.iter().any(|u| u.name == sc.name) {
+            used.push(sc);
+        }
+    }
+    let vdd = header.nom_voltage;
+    let v_out = fmt(vdd * th.output_threshold_pct_rise / 100.0);
+    let mut meas = String::new();
+    for (k, (_, net)) in stages.iter().enumerate() {
+        for cross in [1, 2] {
+            meas += &format!(".meas tran t{k}_{cross} WHEN v({})={v_out} CROSS={cross}\n", node(net));
+        }
+    }
+    // The chain's own settle time grows with its depth.
+    let mut st = Stimulus::new(slew, load, th, TMAX_NS);
+    let extra = 0.2 * stages.len() as f64;
+    st.t_f0 += extra;
+    st.t_f1 += extra;
+    st.tstop += 2.0 * extra;
+    let v = |pct: f64| fmt(vdd * pct / 100.0);
+    let d = fill(
+        &format!("path.{}", m.name),
+        PATH_TRAN,
+        &[
+            ("top", m.name.clone()),
+            ("slew", fmt(slew)),
+            ("load", fmt(load)),
+            ("models", models.display().to_string()),
+            ("temp", fmt(header.nom_temperature)),
+            ("subckts", used.iter().map(|s| s.to_spice()).collect()),
+            ("vdd", fmt(vdd)),
+            ("in", node(input)),
+            ("out", node(output)),
+            ("t_r0", ns(st.t_r0)),
+            ("t_r1", ns(st.t_r1)),
+            ("t_f0", ns(st.t_f0)),
+            ("t_f1", ns(st.t_f1)),
+            ("tstop", ns(st.tstop)),
+            ("tmax", ns(st.tmax)),
+            ("instances", insts),
+            ("v_in_rise", v(th.input_threshold_pct_rise)),
+            ("v_in_fall", v(th.input_threshold_pct_fall)),
+            ("measures", meas),
+        ],
+    )?;
+    Ok((d, stages))
+}
+
+/// Run the deck: per-stage arrivals after the input rise and after the input fall.
+#[allow(clippy::too_many_arguments)]
+pub fn simulate(runner: &Runner, m: &Module, libs: &[Library], subckts: &[Subckt], models: &Path, header: &Header, slew: f64, load: f64) -> Result<SimPath> {
+    let (d, stages) = deck(m, libs, subckts, models, header, slew, load)?;
+    let r = runner.run(&d)?;
+    let g = |k: &str| r.get(k).copied().ok_or_else(|| err!(724, "path: measure {k} missing"));
+    let (tr, tf) = (g("t_in_rise")?, g("t_in_fall")?);
+    let mut p = SimPath { rise: vec![], fall: vec![] };
+    for (k, (inst, _)) in stages.iter().enumerate() {
+        p.rise.push((inst.clone(), (g(&format!("t{k}_1"))? - tr) * 1e9));
+        p.fall.push((inst.clone(), (g(&format!("t{k}_2"))? - tf) * 1e9));
+    }
+    Ok(p)
+}

@@ -1,0 +1,78 @@
+//! Shared by the sign-off tests: one characterisation of inv_2 fresh and P1 (cached in the
+//! target folder, so each test binary after the first reuses the ngspice results).
+#![allow(dead_code)]
+
+use meltcalc::characterize::{characterize, Characterized, Setup, Variant};
+use meltcalc::kit::Kit;
+use meltcalc::run::Runner;
+use meltcalc::verify::figure::{unmet_names, Figure};
+use std::path::PathBuf;
+use std::sync::OnceLock;
+
+pub const CELL: &str = "sky130_fd_sc_hd__inv_2";
+pub const DEVICE: &str = "X0";
+
+pub fn root() -> PathBuf {
+    PathBuf::from(env!("CARGO_MANIFEST_DIR"))
+}
+
+/// Work folder of all test runs (run folders, cache, pruned models): in the target folder.
+pub fn work() -> PathBuf {
+    PathBuf::from(env!("CARGO_TARGET_TMPDIR")).join("meltcalc-work")
+}
+
+/// A scratch folder for one test.
+pub fn scratch(name: &str) -> PathBuf {
+    let d = PathBuf::from(env!("CARGO_TARGET_TMPDIR")).join("scratch").join(name);
+    let _ = std::fs::remove_dir_all(&d);
+    std::fs::create_dir_all(&d).unwrap();
+    d
+}
+
+pub struct Fixture {
+    pub runner: Runner,
+    pub setup: Setup,
+    pub fresh: Characterized,
+    pub p1: Characterized,
+    pub fresh_lib: PathBuf,
+    pub p1_lib: PathBuf,
+}
+
+pub fn p1() -> Variant {
+    Variant::damaged(meltcalc::scenario::by_level("P1").unwrap(), DEVICE)
+}
+
+pub fn fixture() -> &'static Fixture {
+    static F: OnceLock<Fixture> = OnceLock::new();
+    F.get_or_init(|| {
+        let kit = Kit::locate().expect("kit");
+        let runner = Runner::new(&work()).expect("runner");
+        let setup = Setup::new(&kit, &runner, CELL).expect("setup");
+        let out = PathBuf::from(env!("CARGO_TARGET_TMPDIR")).join("meltcalc-out");
+        let (vf, vp) = (Variant::fresh(), p1());
+        let fresh = characterize(&runner, &setup, &vf).expect("fresh");
+        let p1 = characterize(&runner, &setup, &vp).expect("P1");
+        let ver = runner.ngspice_version().to_string();
+        let fresh_lib = meltcalc::write::variant::write(&out, &fresh, &vf, &ver).unwrap();
+        let p1_lib = meltcalc::write::variant::write(&out, &p1, &vp, &ver).unwrap();
+        Fixture { runner, setup, fresh, p1, fresh_lib, p1_lib }
+    })
+}
+
+/// Print the figure; fail unless it is met or listed in UNMET.md (listed figures still run
+/// and print their value).
+pub fn check(f: &Figure) {
+    println!("{}", f.line());
+    let unmet = std::fs::read_to_string(root().join("UNMET.md")).unwrap_or_default();
+    if unmet_names(&unmet).contains(&f.name) {
+        println!("  (listed in UNMET.md)");
+        return;
+    }
+    assert!(f.met(), "figure not met: {}", f.line());
+}
+
+/// For planted faults: the figure must be outside its bound.
+pub fn caught(f: &Figure) {
+    println!("caught? {}", f.line());
+    assert!(!f.met(), "planted fault NOT caught: {}", f.line());
+}

@@ -1,0 +1,56 @@
+//! The 11-stage inv_2 chain: the delay calculator against OpenSTA reading the written Liberty
+//! (within 1 %), and both against ngspice on the transistor-level chain (within 10 %).
+mod common;
+use common::*;
+use meltcalc::dcalc::{calc, Constraints, Rf, Start};
+use meltcalc::verify::figure::Figure;
+use meltcalc::verify::path::simulate;
+use meltcalc::verify::sta_path;
+
+const SLEW: f64 = 0.05; // ns, input transition
+const LOAD: f64 = 0.01; // pF, on the chain output
+const CALC_VS_STA: f64 = 0.01;
+const STA_VS_SPICE: f64 = 0.10;
+
+#[test]
+fn inv_chain11_calc_sta_spice() {
+    let f = fixture();
+    let v = root().join("tests/cases/inv_chain11.v");
+    let nl = meltcalc::dcalc::parse(&std::fs::read_to_string(&v).unwrap()).unwrap();
+    let top = "inv_chain11";
+    let libs = vec![f.fresh.library.clone()];
+    let cons = Constraints::uniform(&nl, top, SLEW, LOAD).unwrap();
+    let t = calc(&libs, &nl, top, &cons).unwrap();
+    let sta = sta_path(&scratch("sta_chain"), &[f.fresh_lib.clone()], &v, top, SLEW, LOAD).unwrap();
+    let m = nl.module(top).unwrap();
+    let sim = simulate(&f.runner, m, &libs, &[f.setup.base.clone()], &f.setup.models, &f.setup.kit_lib.header, SLEW, LOAD).unwrap();
+    let out = t.dcalc.graph.net("out").unwrap();
+    for (rf, sta_edge, sim_edge) in [(Rf::Rise, &sta.rise, &sim.rise), (Rf::Fall, &sta.fall, &sim.fall)] {
+        let arr = t.dcalc.arrivals(&Start::Edge { port: "in".into(), rf }).unwrap();
+        let calc_total = arr.at[out].iter().flatten().map(|e| e.time).fold(f64::NAN, f64::max);
+        let spice_total = sim_edge.last().unwrap().1;
+        println!("input {}: stage  calc  OpenSTA  ngspice (ns)", rf.name());
+        for (k, (inst, t_sim)) in sim_edge.iter().enumerate() {
+            let st = &sta_edge.stages[k];
+            let net = t.dcalc.graph.net(&m.instances[k].conns.iter().find(|(p, _)| p == "Y").unwrap().1).unwrap();
+            let c = arr.at[net].iter().flatten().map(|e| e.time).fold(f64::NAN, f64::max);
+            println!("  {inst:>4} {c:.5} {:.5} {t_sim:.5}", st.arrival);
+        }
+        check(&Figure::new(
+            format!("path.calc_vs_sta.{}", rf.name()),
+            (calc_total - sta_edge.total).abs() / sta_edge.total,
+            CALC_VS_STA,
+            "rel",
+            format!("calc {calc_total:.5} ns, OpenSTA {:.5} ns", sta_edge.total),
+        ));
+        for (who, v) in [("sta", sta_edge.total), ("calc", calc_total)] {
+            check(&Figure::new(
+                format!("path.{who}_vs_spice.{}", rf.name()),
+                (v - spice_total).abs() / spice_total,
+                STA_VS_SPICE,
+                "rel",
+                format!("{who} {v:.5} ns, ngspice {spice_total:.5} ns"),
+            ));
+        }
+    }
+}

@@ -1,0 +1,65 @@
+//! OpenSTA and Yosys read what meltcalc wrote: no Warning/Error, and values read back
+//! through OpenSTA equal the written ones.
+mod common;
+use common::*;
+use meltcalc::liberty::model::TimingSense;
+use meltcalc::verify::{sta_arc, sta_read_check, yosys_map};
+
+/// OpenSTA holds tables in single precision.
+const F32_REL: f64 = 1e-6;
+
+fn libs() -> Vec<(std::path::PathBuf, &'static meltcalc::liberty::model::Cell)> {
+    let f = fixture();
+    vec![(f.fresh_lib.clone(), f.fresh.cell()), (f.p1_lib.clone(), f.p1.cell())]
+}
+
+#[test]
+fn opensta_reads_every_written_library_and_pin_caps_read_back() {
+    let f = fixture();
+    let cells = sta_read_check(&scratch("sta_read"), &[f.fresh_lib.clone(), f.p1_lib.clone()]).unwrap();
+    for (_, cell) in libs() {
+        let sc = cells.iter().find(|c| c.name == cell.name).expect("cell read by OpenSTA");
+        let a = cell.pin("A").unwrap();
+        let p = sc.pins.iter().find(|p| p.name == "A").unwrap();
+        let (r, fl) = (a.rise_capacitance.unwrap(), a.fall_capacitance.unwrap());
+        println!("{}: A cap written {r}/{fl}, OpenSTA {}/{}", cell.name, p.cap_min_pf, p.cap_max_pf);
+        assert!((p.cap_min_pf - r.min(fl)).abs() <= F32_REL * r && (p.cap_max_pf - r.max(fl)).abs() <= F32_REL * r);
+        assert!(sc.pins.iter().any(|p| p.name == "Y" && p.direction == "output"));
+    }
+}
+
+#[test]
+fn opensta_delay_at_grid_points_equals_written_table() {
+    let mut n = 0;
+    for (lib, cell) in libs() {
+        let t = &cell.pin("Y").unwrap().timing[0];
+        let (i1, i2) = (&t.cell_rise.index_1, &t.cell_rise.index_2);
+        // corners, centre and one inner point of the grid
+        for (i, j) in [(0, 0), (0, i2.len() - 1), (i1.len() - 1, 0), (i1.len() - 1, i2.len() - 1), (3, 3), (2, 5)] {
+            let v = sta_arc(&scratch(&format!("sta_arc_{n}")), &lib, &cell.name, "A", "Y", i1[i], i2[j]).unwrap();
+            n += 1;
+            assert_eq!(v.timing_sense, TimingSense::NegativeUnate);
+            for (got, want, what) in [
+                (v.cell_rise, t.cell_rise.values[(i, j)], "cell_rise"),
+                (v.cell_fall, t.cell_fall.values[(i, j)], "cell_fall"),
+                (v.rise_transition, t.rise_transition.values[(i, j)], "rise_transition"),
+                (v.fall_transition, t.fall_transition.values[(i, j)], "fall_transition"),
+            ] {
+                let e = (got - want).abs() / want;
+                println!("{} {what} ({i},{j}): OpenSTA {got} written {want} rel {e:.2e}", cell.name);
+                assert!(e <= F32_REL, "{what} at ({i},{j}) of {}: OpenSTA {got} vs written {want}", cell.name);
+            }
+        }
+    }
+}
+
+#[test]
+fn yosys_maps_each_library_own_function() {
+    for (lib, cell) in libs() {
+        let y = cell.pin("Y").unwrap();
+        let r = yosys_map(&scratch(&format!("yosys_{}", cell.name)), &lib, &cell.name, y.function.as_deref().unwrap(), &["A"], "Y").unwrap();
+        println!("{}: {:?} via {:?}", cell.name, r.cell_counts, r.mapper);
+        assert_eq!(r.cell_counts.get(&cell.name), Some(&1));
+        assert_eq!(r.cell_counts.values().sum::<usize>(), 1);
+    }
+}
