@@ -28,6 +28,18 @@ fn opensta_reads_every_written_library_and_pin_caps_read_back() {
     }
 }
 
+/// The capacitance OpenSTA reads back against a second ngspice measurement at another point.
+#[test]
+fn written_pin_cap_matches_ngspice() {
+    let f = fixture();
+    let (i1, i2) = meltcalc::characterize::kit_grid(&f.setup, "A", "Y").unwrap();
+    for (v, c, tag) in [(meltcalc::characterize::Variant::fresh(), &f.fresh, "fresh"), (p1(), &f.p1, "p1")] {
+        let b = &meltcalc::characterize::benches(&f.setup, &v).unwrap()[0];
+        let a = c.cell().pin("A").unwrap();
+        check(&meltcalc::verify::checks::pin_cap(&f.runner, b, (&i1, &i2), (a.rise_capacitance.unwrap(), a.fall_capacitance.unwrap()), tag).unwrap());
+    }
+}
+
 #[test]
 fn opensta_delay_at_grid_points_equals_written_table() {
     let mut n = 0;

@@ -33,6 +33,8 @@ impl Runner {
 
     pub fn with_jobs(work: &Path, jobs: usize) -> Result<Runner> {
         std::fs::create_dir_all(work).map_err(|e| err!(301, "work folder {}: {e}", work.display()))?;
+        // Decks name the model copy by path and run in their own folders: make it absolute.
+        let work = &std::path::absolute(work).map_err(|e| err!(301, "work folder {}: {e}", work.display()))?;
         let pool = rayon::ThreadPoolBuilder::new()
             .num_threads(jobs.max(1))
             .build()

@@ -1,0 +1,57 @@
+//! Kit access: nokit, the cell netlist, and the pruned model copy's bit identity.
+mod common;
+use common::*;
+use meltcalc::deck::bench::Bench;
+use meltcalc::deck::stimulus::{Stimulus, TMAX_NS};
+use meltcalc::kit::{cell::read_subckt, models, Kit};
+use meltcalc::run::Runner;
+use std::path::Path;
+
+#[test]
+fn unknown_kit_is_nokit() {
+    let e = Kit::at(Path::new("/opt/pdk"), "gf180mcuD").unwrap_err();
+    println!("{e}");
+    assert_eq!(e.code, 101);
+    assert!(e.to_string().contains("nokit"));
+}
+
+#[test]
+fn missing_kit_is_nokit() {
+    let e = Kit::at(Path::new("/nonexistent/pdk"), "sky130A").unwrap_err();
+    println!("{e}");
+    assert!(e.to_string().contains("nokit"));
+}
+
+#[test]
+fn inv_2_subckt_from_the_kit_netlist() {
+    let kit = Kit::locate().unwrap();
+    let net = std::fs::read_to_string(kit.cells_spice()).unwrap();
+    let c = read_subckt(&net, CELL).unwrap();
+    assert_eq!(c.ports, ["A", "VGND", "VNB", "VPB", "VPWR", "Y"]);
+    assert_eq!(c.devices.len(), 4);
+    let x0 = c.device("X0").unwrap();
+    assert_eq!((x0.drain(), x0.gate(), x0.source()), ("Y", "A", "VGND"));
+    assert_eq!(c.models(), ["sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8_hvt"]);
+    assert_eq!(read_subckt(&net, "no_such_cell").unwrap_err().code, 111);
+}
+
+/// The same NLDM deck against the full sky130.lib.spice and the pruned copy: every measure
+/// must be bit-identical (as printed by ngspice).
+#[test]
+fn pruned_models_give_bit_identical_measures() {
+    let kit = Kit::locate().unwrap();
+    let runner = Runner::new(&scratch("pruned_identity")).unwrap();
+    let net = std::fs::read_to_string(kit.cells_spice()).unwrap();
+    let cell = read_subckt(&net, CELL).unwrap();
+    let kit_lib = meltcalc::liberty::read_library_cells(&std::fs::read_to_string(kit.liberty()).unwrap(), &[CELL]).unwrap();
+    let th = kit_lib.header.thresholds.clone();
+    let pruned = models::pruned_copy(&kit, &cell.models(), &runner.models_dir()).unwrap();
+    let bench = |models| Bench { cell: cell.clone(), models, vdd: 1.8, temp: 25.0, related_pin: "A".into(), pin: "Y".into(), th: th.clone(), breakdown: None };
+    let st = Stimulus::new(0.1224745, 0.012873, &th, TMAX_NS);
+    let full = runner.run(&bench(kit.models_lib()).nldm(&st, "full").unwrap()).unwrap();
+    let small = runner.run(&bench(pruned.clone()).nldm(&st, "pruned").unwrap()).unwrap();
+    println!("{} measures; pruned copy {} bytes vs full section", full.len(), std::fs::metadata(&pruned).unwrap().len());
+    assert_eq!(runner.invocations(), 2);
+    assert!(!full.is_empty());
+    assert_eq!(full, small);
+}

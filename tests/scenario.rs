@@ -1,0 +1,58 @@
+//! The scenario table: parsed from the seed, equal to the committed file, and the sign
+//! convention of the B-source current.
+use meltcalc::scenario::{self, Stress};
+
+fn seed() -> String {
+    let p = std::path::Path::new(env!("CARGO_MANIFEST_DIR")).join("../shared/seeds").join(scenario::SEED_FILE);
+    std::fs::read_to_string(&p).unwrap_or_else(|e| panic!("seed {}: {e}", p.display()))
+}
+
+#[test]
+fn committed_table_equals_seed_parse() {
+    let parsed = scenario::parse_seed(&seed()).unwrap();
+    assert_eq!(scenario::to_tsv(&parsed), scenario::COMMITTED);
+    assert_eq!(parsed, scenario::table());
+}
+
+#[test]
+fn six_levels_and_the_hard_level_linear_term() {
+    let t = scenario::table();
+    let names: Vec<&str> = t.iter().map(|s| s.level.as_str()).collect();
+    assert_eq!(names, ["P1", "P2", "P3", "N1", "N2", "N3"]);
+    assert_eq!(t.iter().filter(|s| s.stress == Stress::Positive).count(), 3);
+    let lin: Vec<_> = t.iter().filter_map(|s| s.g_lin.map(|g| (s.level.clone(), g))).collect();
+    assert_eq!(lin, [("P3".to_string(), 2.8e-5)]);
+    // P1 from the seed: output high K = 1.2e-6, p = 5; output low K = 1.2e-5, p = 5
+    let p1 = &t[0];
+    assert_eq!((p1.oh.k, p1.oh.p, p1.ol.k, p1.ol.p), (1.2e-6, 5.0, 1.2e-5, 5.0));
+}
+
+#[test]
+fn current_is_continuous_and_signed() {
+    for s in scenario::table() {
+        assert_eq!(s.current(0.0), 0.0);
+        assert!(s.current(1e-3) > 0.0 && s.current(-1e-3) < 0.0, "{}", s.level);
+        assert!(s.current(1e-9).abs() < 1e-12 && s.current(-1e-9).abs() < 1e-12);
+        // V >= 0 uses the output-low pair, V < 0 the output-high pair
+        let g = s.g_lin.unwrap_or(0.0);
+        assert_eq!(s.current(1.0), s.ol.k + g);
+        assert_eq!(s.current(-1.0), -s.oh.k - g);
+    }
+}
+
+#[test]
+fn bsource_line_parenthesises_the_ternary() {
+    let p3 = scenario::by_level("P3").unwrap();
+    let b = p3.bsource("Bobd_x0", "A", "Y");
+    println!("{b}");
+    assert!(b.starts_with("Bobd_x0 A Y I={((V(A,Y) >= 0 ?"));
+    assert!(b.contains(") + 2.8e-5*V(A,Y))}"));
+    assert_eq!(scenario::by_level("Q9").unwrap_err().code, 206);
+}
+
+#[test]
+fn malformed_seed_is_an_error() {
+    assert_eq!(scenario::parse_seed("no table here").unwrap_err().code, 201);
+    let cut: String = seed().lines().filter(|l| !l.starts_with("$2.8")).collect::<Vec<_>>().join("\n");
+    assert_eq!(scenario::parse_seed(&cut).unwrap_err().code, 204);
+}

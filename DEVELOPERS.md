@@ -1,0 +1,28 @@
+# meltcalc — for developers
+
+Read README.md first for the pipeline and the checks. The rules below are the project's own.
+
+- **Sources of numbers.** Every number comes from the project's own ngspice runs. You may read the kit's header, grids
+  and tables to compare against, but never write them out. A failed run never gets a default.
+- **Tolerances.** No tolerance is widened to make a check pass. A wider bound needs a measured reason, covers one class
+  of arcs, is at most twice the brief's, and is written beside the check.
+- **Kit and paths.** Use only sky130A from `$PDK_ROOT`. An unknown kit is `nokit`. The pruned model copy and every run
+  folder live outside the repository, under the work folder.
+- **One thread per ngspice run.** `.spiceinit` sets `num_threads=1`. Pools are sized with `nproc`, and limits are set by
+  count (points, iterations), never by seconds.
+- **What to commit.** Commit sources, small Liberty samples (`samples/`) and short reports (`reports/`). Never commit
+  waveforms or bulk output. Test inputs we write go in `tests/cases/`; files taken from elsewhere go in
+  `tests/fixtures/`.
+- **Planted faults.** Each fault must be caught by a value outside its tolerance, never by a simulator error. A check
+  that cannot fail is a defect.
+- **UNMET.md.** This is the single list of figures not yet met, and CI prints it. Nothing else is skipped.
+- **Registry rules (hard).**
+  - Ask a package registry only for packages that the project imports, never for another project's source or test
+    data.
+  - What was refused is not asked for again by another name, route or site.
+- **Machine facts.**
+  - Never use `-march=native`.
+  - Yosys wants `TMPDIR` set to a short path.
+  - OpenSTA is silent on many defects, so read values back through it.
+- **Error codes.** Errors are numbered `meltcalc-NNN` by stage: 1xx kit, 2xx scenario/deck, 3xx run, 4xx measure,
+  5xx Liberty read, 6xx write, 7xx verify, 8xx netlist/dcalc, 9xx CLI.
