@@ -105,7 +105,7 @@ pub fn pruned_copy(kit: &Kit, devices: &[String], dir: &Path) -> Result<PathBuf>
     let path = dir.join(name);
     if !path.exists() {
         fs::create_dir_all(dir).map_err(|e| err!(125, "{}: {e}", dir.display()))?;
-        let tmp = dir.join(format!(".tmp-{}-{}", std::process::id(), hex(&hash[..8])));
+        let tmp = crate::run::unique_tmp(dir, &hex(&hash[..8]));
         fs::write(&tmp, &text).map_err(|e| err!(125, "{}: {e}", tmp.display()))?;
         fs::rename(&tmp, &path).map_err(|e| err!(125, "{}: {e}", path.display()))?;
     }

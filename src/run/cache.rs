@@ -28,7 +28,7 @@ pub fn load(dir: &Path, key: &str) -> Option<Measures> {
 pub fn store(dir: &Path, key: &str, m: &Measures) -> Result<()> {
     std::fs::create_dir_all(dir).map_err(|e| err!(305, "cache {}: {e}", dir.display()))?;
     let text: String = m.iter().map(|(k, v)| format!("{k} {v:e}\n")).collect();
-    let tmp = dir.join(format!(".{key}.{}", std::process::id()));
+    let tmp = crate::run::unique_tmp(dir, key);
     std::fs::write(&tmp, text).map_err(|e| err!(305, "cache {}: {e}", tmp.display()))?;
     std::fs::rename(&tmp, dir.join(format!("{key}.meas"))).map_err(|e| err!(305, "cache: {e}"))
 }

@@ -62,11 +62,15 @@ impl Runner {
         if let Some(m) = cache::load(&cache_dir, &key) {
             return Ok(m);
         }
-        let dir = self.work.join("runs").join(format!("{}-{}", sanitize(&deck.name), &key[..12]));
-        self.invocations.fetch_add(1, Ordering::SeqCst);
-        let out = ngspice::run(&dir, deck)?;
-        let m = ngspice::measures(deck, &out)?;
+        // One folder per invocation: the same deck may run twice at once (two callers, one
+        // cache miss each), and ngspice must never read a deck another run is rewriting.
+        let n = self.invocations.fetch_add(1, Ordering::SeqCst);
+        let dir = self.work.join("runs").join(format!("{}-{}-{}-{n}", sanitize(&deck.name), &key[..12], std::process::id()));
+        let m = ngspice::run(&dir, deck).and_then(|out| ngspice::measures(deck, &out));
+        let m = m.map_err(|e| err!(e.code, "{} (run folder {})", e.msg, dir.display()))?;
         cache::store(&cache_dir, &key, &m)?;
+        // Kept only when the run failed, for inspection; results live in the cache.
+        let _ = std::fs::remove_dir_all(&dir);
         Ok(m)
     }
 
@@ -74,6 +78,12 @@ impl Runner {
     pub fn run_all(&self, decks: &[Deck]) -> Result<Vec<Measures>> {
         self.pool.install(|| decks.par_iter().map(|d| self.run(d)).collect())
     }
+}
+
+/// A temporary file name no other thread or process uses: write there, then rename.
+pub fn unique_tmp(dir: &Path, stem: &str) -> PathBuf {
+    static N: AtomicUsize = AtomicUsize::new(0);
+    dir.join(format!(".tmp-{stem}-{}-{}", std::process::id(), N.fetch_add(1, Ordering::SeqCst)))
 }
 
 fn sanitize(s: &str) -> String {
