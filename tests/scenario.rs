@@ -2,8 +2,12 @@
 //! convention of the B-source current.
 use meltcalc::scenario::{self, Stress};
 
+/// The seeds sit in ../shared/seeds beside the repository (MELTCALC_SEEDS overrides).
 fn seed() -> String {
-    let p = std::path::Path::new(env!("CARGO_MANIFEST_DIR")).join("../shared/seeds").join(scenario::SEED_FILE);
+    let dir = std::env::var_os("MELTCALC_SEEDS")
+        .map(std::path::PathBuf::from)
+        .unwrap_or_else(|| std::path::Path::new(env!("CARGO_MANIFEST_DIR")).join("../shared/seeds"));
+    let p = dir.join(scenario::SEED_FILE);
     std::fs::read_to_string(&p).unwrap_or_else(|e| panic!("seed {}: {e}", p.display()))
 }
 

@@ -13,7 +13,7 @@ gate-level netlists of the cells it writes.
 
 ```sh
 cargo run --release -- characterize          # main job: inv_2 fresh + P1 on X0, tt, into ./out
-cargo test --release -- --nocapture          # every test and sign-off check; prints each measured figure
+cargo test --release --no-fail-fast -- --nocapture          # every test and sign-off check; prints each measured figure
 ```
 
 The first command writes `out/meltcalc_sky130_fd_sc_hd__inv_2__tt_025C_1v80.lib` and
