@@ -1,10 +1,10 @@
 //! meltcalc command line: characterise, time a netlist, show the scenario table.
 
 use clap::{Parser, Subcommand};
-use meltcalc::characterize::{characterize, Setup, Variant};
+use meltcalc::characterize::{Setup, Variant, characterize};
 use meltcalc::kit::Kit;
 use meltcalc::run::Runner;
-use meltcalc::{scenario, Result};
+use meltcalc::{Result, scenario};
 use std::path::PathBuf;
 use std::time::Instant;
 
@@ -96,8 +96,8 @@ fn run(cli: Cli) -> Result<()> {
         }
         Cmd::Dcalc { libs, netlist, top, input_transition, load } => {
             let libs: Vec<_> = libs.iter().map(|p| meltcalc::liberty::read_library_file(p)).collect::<Result<_>>()?;
-            let text = std::fs::read_to_string(&netlist)
-                .map_err(|e| meltcalc::err!(901, "{}: {e}", netlist.display()))?;
+            let text =
+                std::fs::read_to_string(&netlist).map_err(|e| meltcalc::err!(901, "{}: {e}", netlist.display()))?;
             let nl = meltcalc::dcalc::parse(&text)?;
             let cons = meltcalc::dcalc::Constraints::uniform(&nl, &top, input_transition, load)?;
             let t = meltcalc::dcalc::calc(&libs, &nl, &top, &cons)?;

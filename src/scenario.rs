@@ -79,7 +79,7 @@ fn field_value(f: &str) -> Option<f64> {
     let f = f.trim().trim_matches('$').trim();
     if let Some((m, e)) = f.split_once("\\cdot") {
         let e = e.trim().strip_prefix("10^")?.trim_matches(['{', '}', ' ']);
-        return Some(format!("{}e{}", m.trim(), e).parse().ok()?);
+        return format!("{}e{}", m.trim(), e).parse().ok();
     }
     f.parse().ok()
 }

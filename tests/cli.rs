@@ -5,11 +5,7 @@ use common::*;
 use std::process::Command;
 
 fn meltcalc(args: &[&str]) -> String {
-    let out = Command::new(env!("CARGO_BIN_EXE_meltcalc"))
-        .args(args)
-        .env("MELTCALC_WORK", work())
-        .output()
-        .unwrap();
+    let out = Command::new(env!("CARGO_BIN_EXE_meltcalc")).args(args).env("MELTCALC_WORK", work()).output().unwrap();
     let text = String::from_utf8_lossy(&out.stdout).to_string();
     assert!(out.status.success(), "meltcalc {args:?}: {}{}", text, String::from_utf8_lossy(&out.stderr));
     print!("{text}");
@@ -29,7 +25,15 @@ fn default_job_then_cached_rerun_then_dcalc() {
     let text = std::fs::read_to_string(&p1).unwrap();
     assert!(text.contains("not a claim about sky130 silicon"));
     let chain = root().join("tests/cases/inv_chain11.v");
-    let r = meltcalc(&["dcalc", "--lib", fresh.to_str().unwrap(), "--netlist", chain.to_str().unwrap(), "--top", "inv_chain11"]);
+    let r = meltcalc(&[
+        "dcalc",
+        "--lib",
+        fresh.to_str().unwrap(),
+        "--netlist",
+        chain.to_str().unwrap(),
+        "--top",
+        "inv_chain11",
+    ]);
     assert!(r.contains("u11"));
 }
 

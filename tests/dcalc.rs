@@ -1,8 +1,9 @@
 //! Delay calculator: table lookup, Verilog reader, and propagation on libraries built in
 //! code with invented, exactly bilinear tables so expected arrivals follow by hand.
+mod common;
 
-use meltcalc::dcalc::calc::{pin_cap, Dcalc};
-use meltcalc::dcalc::{calc, parse, report, Constraints, Rf, Start};
+use meltcalc::dcalc::calc::{Dcalc, pin_cap};
+use meltcalc::dcalc::{Constraints, Rf, Start, calc, parse, report};
 use meltcalc::fit::table::Table;
 use meltcalc::liberty::model::*;
 use nalgebra::DMatrix;
@@ -220,45 +221,11 @@ fn cell(name: &str, pins: Vec<Pin>) -> Cell {
 }
 
 fn library(cells: Vec<Cell>) -> Library {
-    Library {
-        name: "invented".into(),
-        header: Header {
-            units: Units {
-                time_unit: "1ns".into(),
-                voltage_unit: "1V".into(),
-                current_unit: "1mA".into(),
-                pulling_resistance_unit: "1kohm".into(),
-                leakage_power_unit: "1nW".into(),
-                capacitive_load_unit: (1.0, "pf".into()),
-            },
-            thresholds: Thresholds {
-                input_threshold_pct_rise: 50.0,
-                input_threshold_pct_fall: 50.0,
-                output_threshold_pct_rise: 50.0,
-                output_threshold_pct_fall: 50.0,
-                slew_lower_threshold_pct_rise: 20.0,
-                slew_lower_threshold_pct_fall: 20.0,
-                slew_upper_threshold_pct_rise: 80.0,
-                slew_upper_threshold_pct_fall: 80.0,
-                slew_derate_from_library: 1.0,
-            },
-            nom_process: 1.0,
-            nom_voltage: 1.8,
-            nom_temperature: 25.0,
-            operating_conditions: "invented".into(),
-            voltage_map: vec![],
-            default_max_transition: 1.5,
-        },
-        cells,
-    }
+    Library { name: "invented".into(), header: common::invented::header("invented", vec![]), cells }
 }
 
-const INV: Arc4 = Arc4 {
-    rise: (0.01, 0.5, 2.0),
-    fall: (0.02, 0.4, 3.0),
-    rise_tr: (0.03, 0.2, 4.0),
-    fall_tr: (0.025, 0.1, 5.0),
-};
+const INV: Arc4 =
+    Arc4 { rise: (0.01, 0.5, 2.0), fall: (0.02, 0.4, 3.0), rise_tr: (0.03, 0.2, 4.0), fall_tr: (0.025, 0.1, 5.0) };
 const CAP_A: f64 = 0.002;
 const CAP_A_RISE: f64 = 0.0025;
 const CAP_A_FALL: f64 = 0.0021;
@@ -363,8 +330,10 @@ fn chain_extrapolates_beyond_grid() {
 /// is the larger one over both arcs (B), as OpenSTA merges slews per pin.
 #[test]
 fn convergence_takes_latest_arrival_and_largest_slew() {
-    let slow_sharp = Arc4 { rise: (1.0, 0.0, 0.0), fall: (1.0, 0.0, 0.0), rise_tr: (0.01, 0.0, 0.0), fall_tr: (0.01, 0.0, 0.0) };
-    let fast_soft = Arc4 { rise: (0.1, 0.0, 0.0), fall: (0.1, 0.0, 0.0), rise_tr: (0.3, 0.0, 0.0), fall_tr: (0.3, 0.0, 0.0) };
+    let slow_sharp =
+        Arc4 { rise: (1.0, 0.0, 0.0), fall: (1.0, 0.0, 0.0), rise_tr: (0.01, 0.0, 0.0), fall_tr: (0.01, 0.0, 0.0) };
+    let fast_soft =
+        Arc4 { rise: (0.1, 0.0, 0.0), fall: (0.1, 0.0, 0.0), rise_tr: (0.3, 0.0, 0.0), fall_tr: (0.3, 0.0, 0.0) };
     let nand = cell(
         "nand",
         vec![
@@ -379,8 +348,12 @@ fn convergence_takes_latest_arrival_and_largest_slew() {
             ),
         ],
     );
-    let buf = cell("buf", vec![input("A", 0.001, None, None), output("X", vec![timing("A", TimingSense::PositiveUnate, INV)])]);
-    let xor = cell("xor", vec![input("A", 0.001, None, None), output("X", vec![timing("A", TimingSense::NonUnate, INV)])]);
+    let buf = cell(
+        "buf",
+        vec![input("A", 0.001, None, None), output("X", vec![timing("A", TimingSense::PositiveUnate, INV)])],
+    );
+    let xor =
+        cell("xor", vec![input("A", 0.001, None, None), output("X", vec![timing("A", TimingSense::NonUnate, INV)])]);
     let libs = [library(vec![nand]), library(vec![buf, xor])];
     let src = "module t (a, b, y, z);\ninput a, b;\noutput y, z;\nwire m;\n\
                nand u1 (.A(a), .B(b), .Y(m), .VPWR(vdd));\nbuf u2 (.A(m), .X(y));\nxor u3 (.A(m), .X(z));\nendmodule\n";
@@ -409,9 +382,11 @@ fn calc_errors() {
     let cons = Constraints::default();
     let n = parse("module m (a, y);\ninput a;\noutput y;\nnope u1 (.A(a), .Y(y));\nendmodule").unwrap();
     assert_eq!(calc(&libs, &n, "m", &cons).unwrap_err().code, 811);
-    let n = parse("module m (a, y);\ninput a;\noutput y;\nsky130_fd_sc_hd__inv_2 u1 (.B(a), .Y(y));\nendmodule").unwrap();
+    let n =
+        parse("module m (a, y);\ninput a;\noutput y;\nsky130_fd_sc_hd__inv_2 u1 (.B(a), .Y(y));\nendmodule").unwrap();
     assert_eq!(calc(&libs, &n, "m", &cons).unwrap_err().code, 812);
-    let n = parse("module m (a, y);\ninput a;\noutput y;\nsky130_fd_sc_hd__inv_2 u1 (.A(w), .Y(y));\nendmodule").unwrap();
+    let n =
+        parse("module m (a, y);\ninput a;\noutput y;\nsky130_fd_sc_hd__inv_2 u1 (.A(w), .Y(y));\nendmodule").unwrap();
     assert_eq!(calc(&libs, &n, "m", &cons).unwrap_err().code, 814);
     let n = parse("module m (y);\noutput y;\nsky130_fd_sc_hd__inv_2 u1 (.A(w), .Y(y));\nsky130_fd_sc_hd__inv_2 u2 (.A(y), .Y(w));\nendmodule").unwrap();
     assert_eq!(calc(&libs, &n, "m", &cons).unwrap_err().code, 815);

@@ -3,7 +3,7 @@
 //! (tests/signoff_*.rs), so each check can both pass and fail.
 mod common;
 use common::*;
-use meltcalc::characterize::{benches, characterize, Characterized, Variant};
+use meltcalc::characterize::{Characterized, Variant, benches, characterize};
 use meltcalc::scenario;
 use meltcalc::verify::checks::{dc_levels, pin_cap, sense, unseen};
 use meltcalc::verify::faults::{self, Fault};
@@ -48,7 +48,11 @@ fn capacitance_in_wrong_unit_caught_by_pin_cap() {
     let (i1, i2) = meltcalc::characterize::kit_grid(&f.setup, "A", "Y").unwrap();
     // OpenSTA gives min/max over the edges; rise > fall for this pin in our measurement
     let c = f.fresh.cell().pin("A").unwrap();
-    let written = if c.rise_capacitance >= c.fall_capacitance { (a.cap_max_pf, a.cap_min_pf) } else { (a.cap_min_pf, a.cap_max_pf) };
+    let written = if c.rise_capacitance >= c.fall_capacitance {
+        (a.cap_max_pf, a.cap_min_pf)
+    } else {
+        (a.cap_min_pf, a.cap_max_pf)
+    };
     caught(&pin_cap(&f.runner, &b, (&i1, &i2), written, "fault_cap").unwrap());
 }
 
@@ -75,7 +79,14 @@ fn doubled_length_caught_by_unseen_points() {
 fn p1_fault_vol(fault: Fault) -> Figure {
     let f = fixture();
     let c = characterize(&f.runner, &f.setup, &p1().with_fault(fault)).unwrap();
-    let figs = dc_levels(&f.runner, &fresh_bench(), &scenario::by_level("P1").unwrap(), c.dc[0].1, &format!("fault_{fault:?}")).unwrap();
+    let figs = dc_levels(
+        &f.runner,
+        &fresh_bench(),
+        &scenario::by_level("P1").unwrap(),
+        c.dc[0].1,
+        &format!("fault_{fault:?}"),
+    )
+    .unwrap();
     named(&figs, "vol").clone()
 }
 

@@ -3,7 +3,7 @@ mod common;
 use common::*;
 use meltcalc::deck::bench::Bench;
 use meltcalc::deck::stimulus::{Stimulus, TMAX_NS};
-use meltcalc::kit::{cell::read_subckt, models, Kit};
+use meltcalc::kit::{Kit, cell::read_subckt, models};
 use meltcalc::run::Runner;
 use std::path::Path;
 
@@ -43,14 +43,28 @@ fn pruned_models_give_bit_identical_measures() {
     let runner = Runner::new(&scratch("pruned_identity")).unwrap();
     let net = std::fs::read_to_string(kit.cells_spice()).unwrap();
     let cell = read_subckt(&net, CELL).unwrap();
-    let kit_lib = meltcalc::liberty::read_library_cells(&std::fs::read_to_string(kit.liberty()).unwrap(), &[CELL]).unwrap();
+    let kit_lib =
+        meltcalc::liberty::read_library_cells(&std::fs::read_to_string(kit.liberty()).unwrap(), &[CELL]).unwrap();
     let th = kit_lib.header.thresholds.clone();
     let pruned = models::pruned_copy(&kit, &cell.models(), &runner.models_dir()).unwrap();
-    let bench = |models| Bench { cell: cell.clone(), models, vdd: 1.8, temp: 25.0, related_pin: "A".into(), pin: "Y".into(), th: th.clone(), breakdown: None };
+    let bench = |models| Bench {
+        cell: cell.clone(),
+        models,
+        vdd: 1.8,
+        temp: 25.0,
+        related_pin: "A".into(),
+        pin: "Y".into(),
+        th: th.clone(),
+        breakdown: None,
+    };
     let st = Stimulus::new(0.1224745, 0.012873, &th, TMAX_NS);
     let full = runner.run(&bench(kit.models_lib()).nldm(&st, "full").unwrap()).unwrap();
     let small = runner.run(&bench(pruned.clone()).nldm(&st, "pruned").unwrap()).unwrap();
-    println!("{} measures; pruned copy {} bytes vs full section", full.len(), std::fs::metadata(&pruned).unwrap().len());
+    println!(
+        "{} measures; pruned copy {} bytes vs full section",
+        full.len(),
+        std::fs::metadata(&pruned).unwrap().len()
+    );
     assert_eq!(runner.invocations(), 2);
     assert!(!full.is_empty());
     assert_eq!(full, small);

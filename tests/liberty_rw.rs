@@ -1,4 +1,5 @@
 //! Liberty reader and writer: the kit's tt file, round trips, and OpenSTA / Yosys acceptance.
+mod common;
 
 use std::path::{Path, PathBuf};
 use std::process::Command;
@@ -98,38 +99,10 @@ fn small_lib() -> Library {
     nand_b.sdf_cond = Some("A == 1'b1".into());
     Library {
         name: "meltcalc_test_tt".into(),
-        header: Header {
-            units: Units {
-                time_unit: "1ns".into(),
-                voltage_unit: "1V".into(),
-                current_unit: "1mA".into(),
-                pulling_resistance_unit: "1kohm".into(),
-                leakage_power_unit: "1nW".into(),
-                capacitive_load_unit: (1.0, "pf".into()),
-            },
-            thresholds: Thresholds {
-                input_threshold_pct_rise: 50.0,
-                input_threshold_pct_fall: 50.0,
-                output_threshold_pct_rise: 50.0,
-                output_threshold_pct_fall: 50.0,
-                slew_lower_threshold_pct_rise: 20.0,
-                slew_lower_threshold_pct_fall: 20.0,
-                slew_upper_threshold_pct_rise: 80.0,
-                slew_upper_threshold_pct_fall: 80.0,
-                slew_derate_from_library: 1.0,
-            },
-            nom_process: 1.0,
-            nom_voltage: 1.8,
-            nom_temperature: 25.0,
-            operating_conditions: "tt_025C_1v80".into(),
-            voltage_map: vec![
-                ("VPWR".into(), 1.8),
-                ("VGND".into(), 0.0),
-                ("VPB".into(), 1.8),
-                ("VNB".into(), 0.0),
-            ],
-            default_max_transition: 1.5,
-        },
+        header: common::invented::header(
+            "tt_025C_1v80",
+            vec![("VPWR".into(), 1.8), ("VGND".into(), 0.0), ("VPB".into(), 1.8), ("VNB".into(), 0.0)],
+        ),
         cells: vec![
             Cell {
                 name: "mc_inv_1".into(),
@@ -238,10 +211,20 @@ fn round_trip_equal_and_fixed_point() {
 fn missing_header_attribute_is_named() {
     let text = write_library(&small_lib(), &[]);
     for attr in [
-        "time_unit", "voltage_unit", "current_unit", "pulling_resistance_unit", "leakage_power_unit",
-        "capacitive_load_unit", "input_threshold_pct_rise", "slew_upper_threshold_pct_fall",
-        "slew_derate_from_library", "nom_process", "nom_voltage", "nom_temperature",
-        "default_operating_conditions", "default_max_transition",
+        "time_unit",
+        "voltage_unit",
+        "current_unit",
+        "pulling_resistance_unit",
+        "leakage_power_unit",
+        "capacitive_load_unit",
+        "input_threshold_pct_rise",
+        "slew_upper_threshold_pct_fall",
+        "slew_derate_from_library",
+        "nom_process",
+        "nom_voltage",
+        "nom_temperature",
+        "default_operating_conditions",
+        "default_max_transition",
     ] {
         let cut: String = text
             .lines()

@@ -1,8 +1,8 @@
 //! Runner: cache by deck hash (counted ngspice invocations), failures named and never cached.
 mod common;
 use common::*;
-use meltcalc::deck::bench::bsource_iv;
 use meltcalc::deck::Deck;
+use meltcalc::deck::bench::bsource_iv;
 use meltcalc::run::Runner;
 use meltcalc::scenario;
 
@@ -42,7 +42,10 @@ fn failed_measure_names_the_deck_and_is_not_cached() {
 #[test]
 fn broken_deck_is_an_error() {
     let r = Runner::new(&scratch("runner_broken")).unwrap();
-    let deck = Deck { name: "broken".into(), text: "* broken\nX1 a b no_such_subckt\n.tran 1p 1n\n.meas tran x FIND v(a) AT=1p\n.end\n".into() };
+    let deck = Deck {
+        name: "broken".into(),
+        text: "* broken\nX1 a b no_such_subckt\n.tran 1p 1n\n.meas tran x FIND v(a) AT=1p\n.end\n".into(),
+    };
     let e = r.run(&deck).unwrap_err();
     println!("{e}");
     assert!(e.msg.contains("broken"));

@@ -2,7 +2,7 @@
 //! DC levels it gives inv_2 against a first-principles prediction.
 mod common;
 use common::*;
-use meltcalc::characterize::{benches, Variant};
+use meltcalc::characterize::{Variant, benches};
 use meltcalc::scenario;
 use meltcalc::verify::checks::{bsource, dc_levels, sense};
 
@@ -20,13 +20,18 @@ fn p1_raises_vol_by_the_predicted_amount() {
     let fresh_bench = &benches(&f.setup, &Variant::fresh()).unwrap()[0];
     let (fresh, p1) = (f.fresh.dc[0].1, f.p1.dc[0].1);
     let rise = p1.vol - fresh.vol;
-    println!("VOL fresh {:.4} V, P1 {:.4} V: rise {:.4} V; VOH fresh {:.4} V, P1 {:.4} V", fresh.vol, p1.vol, rise, fresh.voh, p1.voh);
+    println!(
+        "VOL fresh {:.4} V, P1 {:.4} V: rise {:.4} V; VOH fresh {:.4} V, P1 {:.4} V",
+        fresh.vol, p1.vol, rise, fresh.voh, p1.voh
+    );
     // The brief expects about 0.12 V; the exact figure is the prediction below.
     assert!(rise > 0.05 && rise < 0.25, "VOL rise {rise} V is far from the ~0.12 V expected");
     for fig in dc_levels(&f.runner, fresh_bench, &scenario::by_level("P1").unwrap(), p1, "p1").unwrap() {
         check(&fig);
     }
-    for fig in dc_levels(&f.runner, fresh_bench, &scenario::by_level("P1").unwrap().with_zero(), fresh, "fresh").unwrap() {
+    for fig in
+        dc_levels(&f.runner, fresh_bench, &scenario::by_level("P1").unwrap().with_zero(), fresh, "fresh").unwrap()
+    {
         check(&fig);
     }
 }

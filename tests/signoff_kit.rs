@@ -14,7 +14,13 @@ fn fresh_inv_2_against_shipped_tables() {
          Written by tests/signoff_kit.rs from meltcalc's own ngspice runs.\n\n",
     );
     for (fig, errs) in &figs {
-        md += &format!("## {}\n\nmedian |error| {:.2} % (bound {} %)\n\n```\n{}```\n\n", fig.name, fig.value, fig.bound, histogram(errs));
+        md += &format!(
+            "## {}\n\nmedian |error| {:.2} % (bound {} %)\n\n```\n{}```\n\n",
+            fig.name,
+            fig.value,
+            fig.bound,
+            histogram(errs)
+        );
     }
     std::fs::write(root().join("reports/inv_2_vs_kit.md"), &md).unwrap();
     print!("{md}");

@@ -2,7 +2,7 @@
 //! (within 1 %), and both against ngspice on the transistor-level chain (within 10 %).
 mod common;
 use common::*;
-use meltcalc::dcalc::{calc, Constraints, Rf, Start};
+use meltcalc::dcalc::{Constraints, Rf, Start, calc};
 use meltcalc::verify::figure::Figure;
 use meltcalc::verify::path::simulate;
 use meltcalc::verify::sta_path;
@@ -23,7 +23,9 @@ fn inv_chain11_calc_sta_spice() {
     let t = calc(&libs, &nl, top, &cons).unwrap();
     let sta = sta_path(&scratch("sta_chain"), &[f.fresh_lib.clone()], &v, top, SLEW, LOAD).unwrap();
     let m = nl.module(top).unwrap();
-    let sim = simulate(&f.runner, m, &libs, &[f.setup.base.clone()], &f.setup.models, &f.setup.kit_lib.header, SLEW, LOAD).unwrap();
+    let sim =
+        simulate(&f.runner, m, &libs, &[f.setup.base.clone()], &f.setup.models, &f.setup.kit_lib.header, SLEW, LOAD)
+            .unwrap();
     let out = t.dcalc.graph.net("out").unwrap();
     for (rf, sta_edge, sim_edge) in [(Rf::Rise, &sta.rise, &sim.rise), (Rf::Fall, &sta.fall, &sim.fall)] {
         let arr = t.dcalc.arrivals(&Start::Edge { port: "in".into(), rf }).unwrap();

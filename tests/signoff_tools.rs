@@ -36,7 +36,16 @@ fn written_pin_cap_matches_ngspice() {
     for (v, c, tag) in [(meltcalc::characterize::Variant::fresh(), &f.fresh, "fresh"), (p1(), &f.p1, "p1")] {
         let b = &meltcalc::characterize::benches(&f.setup, &v).unwrap()[0];
         let a = c.cell().pin("A").unwrap();
-        check(&meltcalc::verify::checks::pin_cap(&f.runner, b, (&i1, &i2), (a.rise_capacitance.unwrap(), a.fall_capacitance.unwrap()), tag).unwrap());
+        check(
+            &meltcalc::verify::checks::pin_cap(
+                &f.runner,
+                b,
+                (&i1, &i2),
+                (a.rise_capacitance.unwrap(), a.fall_capacitance.unwrap()),
+                tag,
+            )
+            .unwrap(),
+        );
     }
 }
 
@@ -69,7 +78,15 @@ fn opensta_delay_at_grid_points_equals_written_table() {
 fn yosys_maps_each_library_own_function() {
     for (lib, cell) in libs() {
         let y = cell.pin("Y").unwrap();
-        let r = yosys_map(&scratch(&format!("yosys_{}", cell.name)), &lib, &cell.name, y.function.as_deref().unwrap(), &["A"], "Y").unwrap();
+        let r = yosys_map(
+            &scratch(&format!("yosys_{}", cell.name)),
+            &lib,
+            &cell.name,
+            y.function.as_deref().unwrap(),
+            &["A"],
+            "Y",
+        )
+        .unwrap();
         println!("{}: {:?} via {:?}", cell.name, r.cell_counts, r.mapper);
         assert_eq!(r.cell_counts.get(&cell.name), Some(&1));
         assert_eq!(r.cell_counts.values().sum::<usize>(), 1);

@@ -2,7 +2,7 @@
 //! interpolation of the written tables, fresh and P1. Worst error <= max(5 %, 2 ps).
 mod common;
 use common::*;
-use meltcalc::characterize::{benches, Variant};
+use meltcalc::characterize::{Variant, benches};
 use meltcalc::verify::checks::unseen;
 
 pub const SEED: u64 = 0x6d65_6c74; // "melt"

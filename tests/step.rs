@@ -2,7 +2,7 @@
 //! within 0.1 ps.
 mod common;
 use common::*;
-use meltcalc::characterize::{benches, Variant};
+use meltcalc::characterize::{Variant, benches};
 use meltcalc::deck::stimulus::{Stimulus, TMAX_NS};
 use meltcalc::measure::nldm::arc_point;
 

@@ -2,7 +2,7 @@
 //! repeated here as literals so every expected number can be checked by hand.
 
 use meltcalc::liberty::model::TimingSense;
-use meltcalc::verify::{sta_arc, sta_path, sta_read_check, yosys_map, Edge, Mapper};
+use meltcalc::verify::{Edge, Mapper, sta_arc, sta_path, sta_read_check, yosys_map};
 use std::path::{Path, PathBuf};
 
 const LIB: &str = concat!(env!("CARGO_MANIFEST_DIR"), "/tests/cases/test_inv.lib");
@@ -42,7 +42,10 @@ fn seg(idx: &[f64; 3], x: f64) -> (usize, f64) {
 fn lookup(t: &[[f64; 3]; 3], slew: f64, cap: f64) -> f64 {
     let (i, u) = seg(&IDX1, slew);
     let (j, v) = seg(&IDX2, cap);
-    (1.0 - u) * (1.0 - v) * t[i][j] + (1.0 - u) * v * t[i][j + 1] + u * (1.0 - v) * t[i + 1][j] + u * v * t[i + 1][j + 1]
+    (1.0 - u) * (1.0 - v) * t[i][j]
+        + (1.0 - u) * v * t[i][j + 1]
+        + u * (1.0 - v) * t[i + 1][j]
+        + u * v * t[i + 1][j + 1]
 }
 
 fn broken_copy(name: &str, from: &str, to: &str) -> (PathBuf, PathBuf) {
@@ -145,7 +148,13 @@ fn path_through_three_stages_follows_tables() {
         let (mut s, mut t, mut rising) = (slew, 0.0, edge == Edge::Rise);
         for (k, st) in pe.stages.iter().enumerate() {
             let out_rises = !rising;
-            let cap = if k == 2 { load } else if out_rises { CAP_A_RISE } else { CAP_A_FALL };
+            let cap = if k == 2 {
+                load
+            } else if out_rises {
+                CAP_A_RISE
+            } else {
+                CAP_A_FALL
+            };
             let (d, tr) = if out_rises { (&CELL_RISE, &RISE_TR) } else { (&CELL_FALL, &FALL_TR) };
             t += lookup(d, s, cap);
             s = lookup(tr, s, cap);

@@ -1,8 +1,8 @@
 //! Measures -> Liberty model. The arc's sense must be the same at every grid point.
 
-use super::{grid, library_name, Characterized, Setup, Variant};
-use crate::deck::bench::Bench;
+use super::{Characterized, Setup, Variant, grid, library_name};
 use crate::deck::Deck;
+use crate::deck::bench::Bench;
 use crate::err;
 use crate::error::Result;
 use crate::fit::table::Table;
@@ -12,7 +12,13 @@ use crate::run::Measures;
 use crate::verify::faults;
 use nalgebra::DMatrix;
 
-pub fn library(setup: &Setup, v: &Variant, benches: &[Bench], decks: &[Vec<Deck>], results: &[Measures]) -> Result<Characterized> {
+pub fn library(
+    setup: &Setup,
+    v: &Variant,
+    benches: &[Bench],
+    decks: &[Vec<Deck>],
+    results: &[Measures],
+) -> Result<Characterized> {
     let kit_cell = setup.kit_cell();
     let name = benches[0].cell.name.clone();
     let mut cell = Cell { name: name.clone(), ..kit_cell.clone() };
@@ -37,7 +43,11 @@ pub fn library(setup: &Setup, v: &Variant, benches: &[Bench], decks: &[Vec<Deck>
             return Err(err!(403, "{} {} -> {}: sense changes at point {p}", name, b.related_pin, b.pin));
         }
         let table = |f: fn(&nldm::ArcPoint) -> f64| {
-            Table::new(i1.clone(), i2.clone(), DMatrix::from_fn(i1.len(), i2.len(), |i, j| round(f(&points[i * i2.len() + j]))))
+            Table::new(
+                i1.clone(),
+                i2.clone(),
+                DMatrix::from_fn(i1.len(), i2.len(), |i, j| round(f(&points[i * i2.len() + j]))),
+            )
         };
         let kt = kit_cell
             .pin(&b.pin)
@@ -76,14 +86,10 @@ pub fn library(setup: &Setup, v: &Variant, benches: &[Bench], decks: &[Vec<Deck>
 
 fn pin_mut<'c>(cell: &'c mut Cell, name: &str) -> Result<&'c mut Pin> {
     let cname = cell.name.clone();
-    cell.pins
-        .iter_mut()
-        .find(|p| p.name == name)
-        .ok_or_else(|| err!(233, "cell {cname}: no pin {name}"))
+    cell.pins.iter_mut().find(|p| p.name == name).ok_or_else(|| err!(233, "cell {cname}: no pin {name}"))
 }
 
 /// Tables are written to 1e-7 of the unit (0.1 fs, 0.1 aF): far below what we measure.
 fn round(x: f64) -> f64 {
     (x * 1e7).round() / 1e7
 }
-

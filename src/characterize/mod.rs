@@ -5,13 +5,13 @@
 
 pub mod assemble;
 
-use crate::deck::bench::Bench;
+use crate::deck::bench::{Bench, Breakdown};
 use crate::deck::stimulus::{Stimulus, TMAX_NS};
-use crate::deck::{damaged, Deck};
+use crate::deck::{Deck, damaged};
 use crate::err;
 use crate::error::Result;
-use crate::kit::cell::{read_subckt, Subckt};
-use crate::kit::{models, Kit, CORNER};
+use crate::kit::cell::{Subckt, read_subckt};
+use crate::kit::{CORNER, Kit, models};
 use crate::liberty::model::{Cell, Library};
 use crate::measure::dc::DcLevels;
 use crate::measure::pincap::PinCap;
@@ -84,7 +84,7 @@ impl Characterized {
 }
 
 /// The subckt to simulate and its bench breakdown info.
-pub fn variant_subckt(setup: &Setup, v: &Variant) -> Result<(Subckt, Option<(Scenario, String, String)>)> {
+pub fn variant_subckt(setup: &Setup, v: &Variant) -> Result<(Subckt, Option<Breakdown>)> {
     let mut base = setup.base.clone();
     // The length fault hits the first NMOS-like device of the netlist as read.
     let first = base.devices.first().map(|d| d.name.clone()).unwrap_or_default();

@@ -119,7 +119,13 @@ impl<'l> Graph<'l> {
             for lp in cell.pins.iter().filter(|p| p.direction == Direction::Output) {
                 let Some(&n) = nets.get(lp.name.as_str()) else { continue };
                 if g.driver[n] != Driver::None {
-                    return Err(err!(813, "net {} has more than one driver (instance {} pin {})", g.nets[n], inst.name, lp.name));
+                    return Err(err!(
+                        813,
+                        "net {} has more than one driver (instance {} pin {})",
+                        g.nets[n],
+                        inst.name,
+                        lp.name
+                    ));
                 }
                 let mut arcs = Vec::new();
                 for t in lp.timing.iter().filter(|t| t.timing_type == "combinational") {
@@ -180,14 +186,7 @@ fn check_units(lib: &Library) -> Result<()> {
     let u = &lib.header.units;
     let (scale, unit) = &u.capacitive_load_unit;
     if u.time_unit != "1ns" || *scale != 1.0 || !unit.eq_ignore_ascii_case("pf") {
-        return Err(err!(
-            818,
-            "library {}: units {} / {}{} are not 1ns / 1pf",
-            lib.name,
-            u.time_unit,
-            scale,
-            unit
-        ));
+        return Err(err!(818, "library {}: units {} / {}{} are not 1ns / 1pf", lib.name, u.time_unit, scale, unit));
     }
     Ok(())
 }

@@ -7,6 +7,6 @@ pub mod graph;
 pub mod report;
 pub mod verilog;
 
-pub use calc::{calc, Constraints, Rf, Start, Timing};
+pub use calc::{Constraints, Rf, Start, Timing, calc};
 pub use report::report;
-pub use verilog::{parse, Netlist};
+pub use verilog::{Netlist, parse};

@@ -58,14 +58,7 @@ fn report_run(out: &mut String, d: &Dcalc, run: &Arrivals) {
                 .iter()
                 .map(|&(pn, e, _)| format!("{}{}", g.nets[pn], if e == Rf::Rise { '^' } else { 'v' }))
                 .collect();
-            let _ = writeln!(
-                out,
-                "  {} {} = {:.4}: {}",
-                g.nets[n],
-                rf.name(),
-                path.last().unwrap().2,
-                edges.join(" ")
-            );
+            let _ = writeln!(out, "  {} {} = {:.4}: {}", g.nets[n], rf.name(), path.last().unwrap().2, edges.join(" "));
         }
     }
 }

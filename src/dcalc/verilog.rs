@@ -4,11 +4,11 @@
 
 use crate::err;
 use crate::error::{Error, Result};
+use nom::IResult;
 use nom::bytes::complete::{take_until, take_while, take_while1};
 use nom::character::complete::{char, multispace1, satisfy};
 use nom::combinator::recognize;
 use nom::sequence::pair;
-use nom::IResult;
 
 #[derive(Debug, Clone, PartialEq, Default)]
 pub struct Netlist {
@@ -151,7 +151,7 @@ impl<'a> Parser<'a> {
                 "inout" => return Err(self.fail(804, at, "inout ports are not supported")),
                 "assign" => return Err(self.fail(803, at, "`assign` is not supported")),
                 _ if KEYWORDS.contains(&word.as_str()) => {
-                    return Err(self.fail(801, at, &format!("unexpected `{}`", word)))
+                    return Err(self.fail(801, at, &format!("unexpected `{}`", word)));
                 }
                 _ => {
                     let (r, inst) = self.instance(at, r, word)?;
@@ -233,9 +233,9 @@ impl<'a> Parser<'a> {
         if self.peek(s, '#') {
             return Err(self.fail(804, s, "instance parameters are not supported"));
         }
-        let (s, name) = self.ident(s).map_err(|_| {
-            self.fail(804, at, &format!("unsupported construct starting with `{}`", cell))
-        })?;
+        let (s, name) = self
+            .ident(s)
+            .map_err(|_| self.fail(804, at, &format!("unsupported construct starting with `{}`", cell)))?;
         if !self.peek(s, '(') {
             return Err(self.fail(804, at, &format!("unsupported construct `{} {}`", cell, name)));
         }
@@ -249,7 +249,11 @@ impl<'a> Parser<'a> {
             let mut r = self.punct(r, '(')?;
             if !self.peek(r, ')') {
                 if !r.starts_with(|c: char| c.is_ascii_alphabetic() || c == '_' || c == '\\') {
-                    return Err(self.fail(804, r, &format!("instance {} pin {}: only a net name may be connected, found {}", name, pin, near(r))));
+                    return Err(self.fail(
+                        804,
+                        r,
+                        &format!("instance {} pin {}: only a net name may be connected, found {}", name, pin, near(r)),
+                    ));
                 }
                 let (r2, net) = self.ident(r)?;
                 if self.peek(r2, '[') {

@@ -1,13 +1,16 @@
 //! A cell on the bench for one arc: fills each template with the cell, its models, the
 //! supply and the stimulus.
 
-use super::stimulus::{fmt, ns, Stimulus};
-use super::{bench_node, connect, fill, Deck, BSOURCE_IV, DC_TRANSFER, NLDM_TRAN, OUTPUT_IV, PIN_CAP};
+use super::stimulus::{self, Stimulus, fmt, ns};
+use super::{BSOURCE_IV, DC_TRANSFER, Deck, NLDM_TRAN, OUTPUT_IV, PIN_CAP, bench_node, connect, fill};
 use crate::error::Result;
 use crate::kit::cell::Subckt;
 use crate::liberty::model::Thresholds;
 use crate::scenario::Scenario;
 use std::path::PathBuf;
+
+/// A breakdown source in the cell: its scenario and its (gate, other terminal) subckt nodes.
+pub type Breakdown = (Scenario, String, String);
 
 #[derive(Debug, Clone)]
 pub struct Bench {
@@ -19,7 +22,7 @@ pub struct Bench {
     pub pin: String,
     pub th: Thresholds,
     /// The breakdown source in `cell`, if any: scenario and (gate, drain) subckt nodes.
-    pub breakdown: Option<(Scenario, String, String)>,
+    pub breakdown: Option<Breakdown>,
 }
 
 impl Bench {
@@ -42,16 +45,9 @@ impl Bench {
     }
 
     fn timed(&self, st: &Stimulus) -> Vec<(&'static str, String)> {
-        vec![
-            ("slew", fmt(st.slew_ns)),
-            ("load", fmt(st.load_pf)),
-            ("t_r0", ns(st.t_r0)),
-            ("t_r1", ns(st.t_r1)),
-            ("t_f0", ns(st.t_f0)),
-            ("t_f1", ns(st.t_f1)),
-            ("tstop", ns(st.tstop)),
-            ("tmax", ns(st.tmax)),
-        ]
+        let mut v = vec![("slew", fmt(st.slew_ns)), ("load", fmt(st.load_pf))];
+        v.extend(stimulus::vars(st));
+        v
     }
 
     pub fn nldm_end(st: &Stimulus) -> (&'static str, String) {
@@ -119,10 +115,7 @@ impl Bench {
 
 /// `.meas dc <prefix>_<k> FIND <what> AT=<v>` for each voltage.
 fn find_lines(what: &str, prefix: &str, at: &[f64]) -> String {
-    at.iter()
-        .enumerate()
-        .map(|(k, v)| format!(".meas dc {prefix}_{k} FIND {what} AT={}\n", fmt(*v)))
-        .collect()
+    at.iter().enumerate().map(|(k, v)| format!(".meas dc {prefix}_{k} FIND {what} AT={}\n", fmt(*v))).collect()
 }
 
 /// The breakdown source alone, swept over V(g,d); measures `i_<k>` at each of `at`.

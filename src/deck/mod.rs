@@ -83,7 +83,9 @@ pub fn connect(cell: &Subckt, related_pin: &str, pin: &str) -> Result<String> {
             p if p == pin => Ok("out"),
             "VPWR" | "VPB" => Ok("vpwr"),
             "VGND" | "VNB" => Ok("0"),
-            other => Err(err!(214, "cell {}: port {other} has no bench connection (side inputs come later)", cell.name)),
+            other => {
+                Err(err!(214, "cell {}: port {other} has no bench connection (side inputs come later)", cell.name))
+            }
         })
         .collect();
     Ok(nodes?.join(" "))

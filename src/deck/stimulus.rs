@@ -49,3 +49,15 @@ pub fn fmt(x: f64) -> String {
     let s = s.trim_end_matches('0').trim_end_matches('.');
     if s.is_empty() || s == "-" { "0".into() } else { s.to_string() }
 }
+
+/// The template fields of the ramp and the transient: t_r0, t_r1, t_f0, t_f1, tstop, tmax.
+pub fn vars(st: &Stimulus) -> Vec<(&'static str, String)> {
+    vec![
+        ("t_r0", ns(st.t_r0)),
+        ("t_r1", ns(st.t_r1)),
+        ("t_f0", ns(st.t_f0)),
+        ("t_f1", ns(st.t_f1)),
+        ("tstop", ns(st.tstop)),
+        ("tmax", ns(st.tmax)),
+    ]
+}

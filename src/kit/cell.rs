@@ -19,9 +19,15 @@ impl Device {
     pub fn is_mos(&self) -> bool {
         self.model.contains("fet") && self.nodes.len() == 4
     }
-    pub fn drain(&self) -> &str { &self.nodes[0] }
-    pub fn gate(&self) -> &str { &self.nodes[1] }
-    pub fn source(&self) -> &str { &self.nodes[2] }
+    pub fn drain(&self) -> &str {
+        &self.nodes[0]
+    }
+    pub fn gate(&self) -> &str {
+        &self.nodes[1]
+    }
+    pub fn source(&self) -> &str {
+        &self.nodes[2]
+    }
     pub fn param(&self, key: &str) -> Option<&str> {
         self.params.iter().find(|(k, _)| k == key).map(|(_, v)| v.as_str())
     }

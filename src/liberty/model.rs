@@ -5,11 +5,11 @@ use crate::fit::table::Table;
 
 #[derive(Debug, Clone, PartialEq)]
 pub struct Units {
-    pub time_unit: String,             // "1ns"
-    pub voltage_unit: String,          // "1V"
-    pub current_unit: String,          // "1mA"
-    pub pulling_resistance_unit: String, // "1kohm"
-    pub leakage_power_unit: String,    // "1nW"
+    pub time_unit: String,                   // "1ns"
+    pub voltage_unit: String,                // "1V"
+    pub current_unit: String,                // "1mA"
+    pub pulling_resistance_unit: String,     // "1kohm"
+    pub leakage_power_unit: String,          // "1nW"
     pub capacitive_load_unit: (f64, String), // (1.0, "pf")
 }
 

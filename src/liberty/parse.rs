@@ -139,7 +139,8 @@ fn statement(start: &str) -> Res<'_, Stmt<'_>> {
 /// Statements up to the closing `}`; a statement that fails to parse is a hard failure
 /// so the error points at it rather than at the enclosing group.
 fn body(mut i: &str) -> Res<'_, Group<'_>> {
-    let mut g = Group { name: "", args: Vec::new(), tail: 0, simple: Vec::new(), complex: Vec::new(), groups: Vec::new() };
+    let mut g =
+        Group { name: "", args: Vec::new(), tail: 0, simple: Vec::new(), complex: Vec::new(), groups: Vec::new() };
     loop {
         (i, _) = ws(i)?;
         if let Ok((r, _)) = char::<_, nom::error::Error<&str>>('}')(i) {

@@ -241,7 +241,10 @@ fn table(at: &At) -> Result<Table> {
         return Err(err!(
             506,
             "liberty line {}: {}: values is not {} rows of {} (index_1 x index_2)",
-            at.line(), at.what, index_1.len(), index_2.len()
+            at.line(),
+            at.what,
+            index_1.len(),
+            index_2.len()
         ));
     }
     let values = DMatrix::from_fn(index_1.len(), index_2.len(), |i, j| rows[i][j]);

@@ -65,7 +65,8 @@ impl Runner {
         // One folder per invocation: the same deck may run twice at once (two callers, one
         // cache miss each), and ngspice must never read a deck another run is rewriting.
         let n = self.invocations.fetch_add(1, Ordering::SeqCst);
-        let dir = self.work.join("runs").join(format!("{}-{}-{}-{n}", sanitize(&deck.name), &key[..12], std::process::id()));
+        let dir =
+            self.work.join("runs").join(format!("{}-{}-{}-{n}", sanitize(&deck.name), &key[..12], std::process::id()));
         let m = ngspice::run(&dir, deck).and_then(|out| ngspice::measures(deck, &out));
         let m = m.map_err(|e| err!(e.code, "{} (run folder {})", e.msg, dir.display()))?;
         cache::store(&cache_dir, &key, &m)?;

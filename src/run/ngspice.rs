@@ -15,10 +15,7 @@ pub const SPICEINIT: &str = "set num_threads=1\nset ngbehavior=hsa\nset ng_nomod
 
 /// `ngspice -v` first line, part of every cache key.
 pub fn version() -> Result<String> {
-    let out = Command::new(PROGRAM)
-        .arg("-v")
-        .output()
-        .map_err(|e| err!(302, "cannot start {PROGRAM}: {e}"))?;
+    let out = Command::new(PROGRAM).arg("-v").output().map_err(|e| err!(302, "cannot start {PROGRAM}: {e}"))?;
     let text = String::from_utf8_lossy(&out.stdout);
     text.lines()
         .find(|l| l.contains("ngspice-"))
@@ -66,7 +63,12 @@ pub fn measures(deck: &Deck, stdout: &str) -> Result<Measures> {
     let want = deck.measures();
     let missing: Vec<&String> = want.iter().filter(|k| !m.contains_key(*k)).collect();
     if !missing.is_empty() {
-        return Err(err!(307, "deck {}: measure(s) failed: {}", deck.name, missing.iter().map(|s| s.as_str()).collect::<Vec<_>>().join(", ")));
+        return Err(err!(
+            307,
+            "deck {}: measure(s) failed: {}",
+            deck.name,
+            missing.iter().map(|s| s.as_str()).collect::<Vec<_>>().join(", ")
+        ));
     }
     m.retain(|k, _| want.contains(k));
     Ok(m)

@@ -3,7 +3,7 @@
 
 use super::figure::Figure;
 use super::sample::off_grid;
-use crate::deck::bench::{bsource_iv, Bench};
+use crate::deck::bench::{Bench, bsource_iv};
 use crate::deck::stimulus::{Stimulus, TMAX_NS};
 use crate::err;
 use crate::error::Result;
@@ -57,7 +57,7 @@ pub fn vs_kit(kit: &Cell, ours: &Cell, related_pin: &str, pin: &str, tag: &str) 
     for class in CLASSES {
         let (kt, ot) = (class_table(k, class), class_table(o, class));
         // Compare on the kit's points only, which our (possibly refined) grid must contain.
-        let on = |ax: &[f64], x: f64| ax.iter().any(|g| *g == x);
+        let on = |ax: &[f64], x: f64| ax.contains(&x);
         if !kt.index_1.iter().all(|x| on(&ot.index_1, *x)) || !kt.index_2.iter().all(|x| on(&ot.index_2, *x)) {
             return Err(err!(711, "{class}: our grid does not contain the kit's points"));
         }
@@ -69,7 +69,13 @@ pub fn vs_kit(kit: &Cell, ours: &Cell, related_pin: &str, pin: &str, tag: &str) 
             }
         }
         let med = median(errs.iter().map(|e| e.abs()).collect());
-        let fig = Figure::new(format!("kit.{tag}.{class}"), med, KIT_MEDIAN_PCT, "%", format!("median |error| over {} points", errs.len()));
+        let fig = Figure::new(
+            format!("kit.{tag}.{class}"),
+            med,
+            KIT_MEDIAN_PCT,
+            "%",
+            format!("median |error| over {} points", errs.len()),
+        );
         out.push((fig, errs));
     }
     Ok(out)
@@ -117,11 +123,14 @@ pub fn unseen(runner: &Runner, reference: &Bench, cell: &Cell, tag: &str, n: usi
             let (r, v) = (class_value(p, class), table.lookup(*s, *c));
             let norm = (v - r).abs() / (UNSEEN_REL * r.abs()).max(UNSEEN_ABS_NS);
             if norm > worst.0 || worst.1.is_empty() {
-                worst = (norm, format!(
-                    "worst at slew {s} ns, load {c} pF: table {v:.5} ns vs ngspice {r:.5} ns ({:+.2} %, {:+.2} ps)",
-                    100.0 * (v - r) / r,
-                    1000.0 * (v - r)
-                ));
+                worst = (
+                    norm,
+                    format!(
+                        "worst at slew {s} ns, load {c} pF: table {v:.5} ns vs ngspice {r:.5} ns ({:+.2} %, {:+.2} ps)",
+                        100.0 * (v - r) / r,
+                        1000.0 * (v - r)
+                    ),
+                );
             }
         }
         figs.push(Figure::new(format!("unseen.{tag}.{class}"), worst.0, 1.0, "x max(5%,2ps)", worst.1));
@@ -143,7 +152,10 @@ pub fn pin_cap(runner: &Runner, b: &Bench, grid: (&[f64], &[f64]), written: (f64
         e,
         PIN_CAP_REL,
         "rel",
-        format!("written {:.6}/{:.6} pF vs ngspice {:.6}/{:.6} pF (rise/fall)", written.0, written.1, c.rise_capacitance, c.fall_capacitance),
+        format!(
+            "written {:.6}/{:.6} pF vs ngspice {:.6}/{:.6} pF (rise/fall)",
+            written.0, written.1, c.rise_capacitance, c.fall_capacitance
+        ),
     ))
 }
 

@@ -51,13 +51,13 @@ pub fn scenario(f: Option<Fault>, sc: &Scenario) -> Scenario {
 
 /// The fresh netlist as a faulty kit reader would hand it on: `device`'s l doubled.
 pub fn netlist(f: Option<Fault>, cell: &mut Subckt, device: &str) {
-    if f == Some(Fault::LengthDoubled) {
-        if let Some(d) = cell.devices.iter_mut().find(|d| d.name == device) {
-            for (k, v) in d.params.iter_mut() {
-                if k == "l" {
-                    let (num, unit) = v.split_at(v.find(|c: char| c.is_ascii_alphabetic()).unwrap_or(v.len()));
-                    *v = format!("{}{unit}", num.parse::<f64>().map(|x| 2.0 * x).unwrap_or(f64::NAN));
-                }
+    if f == Some(Fault::LengthDoubled)
+        && let Some(d) = cell.devices.iter_mut().find(|d| d.name == device)
+    {
+        for (k, v) in d.params.iter_mut() {
+            if k == "l" {
+                let (num, unit) = v.split_at(v.find(|c: char| c.is_ascii_alphabetic()).unwrap_or(v.len()));
+                *v = format!("{}{unit}", num.parse::<f64>().map(|x| 2.0 * x).unwrap_or(f64::NAN));
             }
         }
     }

@@ -4,16 +4,15 @@
 //! filled-in script and tool log for inspection. Errors are 7xx.
 
 pub mod faults;
-mod tool;
 pub mod sta;
+mod tool;
 pub mod yosys;
 
 pub use sta::{
-    sta_arc, sta_path, sta_read_check, ArcValues, DcalcArc, Edge, PathEdge, PathPoint,
-    PathTiming, StaCell, StaPin,
+    ArcValues, DcalcArc, Edge, PathEdge, PathPoint, PathTiming, StaCell, StaPin, sta_arc, sta_path, sta_read_check,
 };
-pub use yosys::{liberty_function_to_verilog, yosys_map, MapReport, Mapper};
+pub use yosys::{MapReport, Mapper, liberty_function_to_verilog, yosys_map};
 pub mod checks;
 pub mod figure;
-pub mod sample;
 pub mod path;
+pub mod sample;

@@ -1,9 +1,9 @@
 //! A gate-level netlist of characterised cells as one transistor-level ngspice deck, for
 //! path sign-off against OpenSTA and the delay calculator.
 
-use crate::deck::stimulus::{fmt, ns, Stimulus, TMAX_NS};
-use crate::deck::{fill, Deck};
 use crate::dcalc::verilog::Module;
+use crate::deck::stimulus::{self, Stimulus, TMAX_NS, fmt};
+use crate::deck::{Deck, fill};
 use crate::err;
 use crate::error::Result;
 use crate::kit::cell::Subckt;
@@ -26,7 +26,15 @@ fn node(net: &str) -> String {
 
 /// The deck for `m` with one input and one output; `subckts` hold every cell it uses.
 #[allow(clippy::too_many_arguments)]
-pub fn deck(m: &Module, libs: &[Library], subckts: &[Subckt], models: &Path, header: &Header, slew: f64, load: f64) -> Result<(Deck, Vec<(String, String)>)> {
+pub fn deck(
+    m: &Module,
+    libs: &[Library],
+    subckts: &[Subckt],
+    models: &Path,
+    header: &Header,
+    slew: f64,
+    load: f64,
+) -> Result<(Deck, Vec<(String, String)>)> {
     let (input, output) = match (m.inputs.as_slice(), m.outputs.as_slice()) {
         ([i], [o]) => (i, o),
         _ => return Err(err!(720, "path deck: {} needs exactly one input and one output", m.name)),
@@ -39,8 +47,14 @@ pub fn deck(m: &Module, libs: &[Library], subckts: &[Subckt], models: &Path, hea
     let mut stages = Vec::new();
     let mut used: Vec<&Subckt> = Vec::new();
     for inst in &m.instances {
-        let sc = subckts.iter().find(|s| s.name == inst.cell).ok_or_else(|| err!(722, "path deck: no subckt for {}", inst.cell))?;
-        let cell = libs.iter().find_map(|l| l.cell(&inst.cell)).ok_or_else(|| err!(722, "path deck: no Liberty cell {}", inst.cell))?;
+        let sc = subckts
+            .iter()
+            .find(|s| s.name == inst.cell)
+            .ok_or_else(|| err!(722, "path deck: no subckt for {}", inst.cell))?;
+        let cell = libs
+            .iter()
+            .find_map(|l| l.cell(&inst.cell))
+            .ok_or_else(|| err!(722, "path deck: no Liberty cell {}", inst.cell))?;
         let mut nodes = Vec::new();
         for p in &sc.ports {
             nodes.push(match (p.as_str(), inst.conns.iter().find(|(pin, _)| pin == p)) {
@@ -75,37 +89,38 @@ pub fn deck(m: &Module, libs: &[Library], subckts: &[Subckt], models: &Path, hea
     st.t_f1 += extra;
     st.tstop += 2.0 * extra;
     let v = |pct: f64| fmt(vdd * pct / 100.0);
-    let d = fill(
-        &format!("path.{}", m.name),
-        PATH_TRAN,
-        &[
-            ("top", m.name.clone()),
-            ("slew", fmt(slew)),
-            ("load", fmt(load)),
-            ("models", models.display().to_string()),
-            ("temp", fmt(header.nom_temperature)),
-            ("subckts", used.iter().map(|s| s.to_spice()).collect()),
-            ("vdd", fmt(vdd)),
-            ("in", node(input)),
-            ("out", node(output)),
-            ("t_r0", ns(st.t_r0)),
-            ("t_r1", ns(st.t_r1)),
-            ("t_f0", ns(st.t_f0)),
-            ("t_f1", ns(st.t_f1)),
-            ("tstop", ns(st.tstop)),
-            ("tmax", ns(st.tmax)),
-            ("instances", insts),
-            ("v_in_rise", v(th.input_threshold_pct_rise)),
-            ("v_in_fall", v(th.input_threshold_pct_fall)),
-            ("measures", meas),
-        ],
-    )?;
+    let mut vars = stimulus::vars(&st);
+    vars.extend([
+        ("top", m.name.clone()),
+        ("slew", fmt(slew)),
+        ("load", fmt(load)),
+        ("models", models.display().to_string()),
+        ("temp", fmt(header.nom_temperature)),
+        ("subckts", used.iter().map(|s| s.to_spice()).collect()),
+        ("vdd", fmt(vdd)),
+        ("in", node(input)),
+        ("out", node(output)),
+        ("instances", insts),
+        ("v_in_rise", v(th.input_threshold_pct_rise)),
+        ("v_in_fall", v(th.input_threshold_pct_fall)),
+        ("measures", meas),
+    ]);
+    let d = fill(&format!("path.{}", m.name), PATH_TRAN, &vars)?;
     Ok((d, stages))
 }
 
 /// Run the deck: per-stage arrivals after the input rise and after the input fall.
 #[allow(clippy::too_many_arguments)]
-pub fn simulate(runner: &Runner, m: &Module, libs: &[Library], subckts: &[Subckt], models: &Path, header: &Header, slew: f64, load: f64) -> Result<SimPath> {
+pub fn simulate(
+    runner: &Runner,
+    m: &Module,
+    libs: &[Library],
+    subckts: &[Subckt],
+    models: &Path,
+    header: &Header,
+    slew: f64,
+    load: f64,
+) -> Result<SimPath> {
     let (d, stages) = deck(m, libs, subckts, models, header, slew, load)?;
     let r = runner.run(&d)?;
     let g = |k: &str| r.get(k).copied().ok_or_else(|| err!(724, "path: measure {k} missing"));

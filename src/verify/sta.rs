@@ -141,7 +141,13 @@ fn run_sta(work: &Path, name: &str, vars: &[(&str, String)], template: &str) -> 
         return Err(err!(703, "OpenSTA complained ({}/{}.log):\n{}", work.display(), name, bad.join("\n")));
     }
     if !text.lines().any(|l| l.trim() == DONE) {
-        return Err(err!(704, "OpenSTA stopped before the end of {}/{}:\n{}", work.display(), file, tool::tail(&text, 20)));
+        return Err(err!(
+            704,
+            "OpenSTA stopped before the end of {}/{}:\n{}",
+            work.display(),
+            file,
+            tool::tail(&text, 20)
+        ));
     }
     Ok(text)
 }
@@ -217,8 +223,7 @@ pub fn sta_arc(
         ("load", format!("{load_pf:e}")),
     ];
     let text = run_sta(work, "arc", &vars, ARC_TCL)?;
-    arc_values(parse_dcalc(&text)?)
-        .map_err(|e| err!(e.code, "{} ({} {} -> {})", e.msg, cell, in_pin, out_pin))
+    arc_values(parse_dcalc(&text)?).map_err(|e| err!(e.code, "{} ({} {} -> {})", e.msg, cell, in_pin, out_pin))
 }
 
 fn parse_dcalc(text: &str) -> Result<Vec<DcalcArc>> {
@@ -325,14 +330,15 @@ fn parse_path(text: &str) -> Result<PathTiming> {
     for line in text.lines() {
         if let Some(e) = line.strip_prefix("EDGE ") {
             edges.push((e.trim().to_string(), Vec::new()));
-        } else if let Some((_, pts)) = edges.last_mut() {
-            if let Some(p) = path_row(line)? {
-                pts.push(p);
-            }
+        } else if let Some((_, pts)) = edges.last_mut()
+            && let Some(p) = path_row(line)?
+        {
+            pts.push(p);
         }
     }
     let mut take = |want: &str| -> Result<PathEdge> {
-        let i = edges.iter().position(|(e, _)| e == want).ok_or_else(|| err!(704, "no {want} path in OpenSTA output"))?;
+        let i =
+            edges.iter().position(|(e, _)| e == want).ok_or_else(|| err!(704, "no {want} path in OpenSTA output"))?;
         let points = edges.remove(i).1;
         let total = points
             .iter()

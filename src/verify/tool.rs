@@ -25,8 +25,7 @@ impl Run {
 }
 
 pub fn ensure_dir(work: &Path) -> Result<()> {
-    std::fs::create_dir_all(work)
-        .map_err(|e| err!(708, "cannot create work folder {}: {}", work.display(), e))
+    std::fs::create_dir_all(work).map_err(|e| err!(708, "cannot create work folder {}: {}", work.display(), e))
 }
 
 pub fn write(path: &Path, text: &str) -> Result<()> {

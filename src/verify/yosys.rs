@@ -79,7 +79,14 @@ pub fn yosys_map(
     let (cell_counts, area) = parse_stat(&json)?;
     let generic: Vec<&String> = cell_counts.keys().filter(|k| k.starts_with('$')).collect();
     if !generic.is_empty() {
-        return Err(err!(707, "{} ({}): Yosys left unmapped gates {:?} in {}", cell, function, generic, work.display()));
+        return Err(err!(
+            707,
+            "{} ({}): Yosys left unmapped gates {:?} in {}",
+            cell,
+            function,
+            generic,
+            work.display()
+        ));
     }
     Ok(MapReport { mapper, cell_counts, area })
 }
@@ -88,9 +95,15 @@ fn run_yosys(work: &Path, name: &str, ys: &str) -> Result<()> {
     let file = format!("{name}.ys");
     tool::write(&work.join(&file), ys)?;
     let log = format!("{name}.log");
-    tool::run(work, "yosys", &["-q", "-e", ".*", "-l", &log, "-s", &file], &[("TMPDIR", "/tmp")], &format!("{name}.out"))
-        .map(|_| ())
-        .map_err(|e| err!(707, "Yosys {} failed (log {}/{}):\n{}", name, work.display(), log, e))
+    tool::run(
+        work,
+        "yosys",
+        &["-q", "-e", ".*", "-l", &log, "-s", &file],
+        &[("TMPDIR", "/tmp")],
+        &format!("{name}.out"),
+    )
+    .map(|_| ())
+    .map_err(|e| err!(707, "Yosys {} failed (log {}/{}):\n{}", name, work.display(), log, e))
 }
 
 /// The `design` block of `stat -json`: cells by type and area.

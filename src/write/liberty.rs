@@ -51,7 +51,13 @@ pub fn check_library(lib: &Library) -> Result<()> {
                 return Err(err!(601, "cell {} pin {}: function names unknown pin {}", c.name, p.name, bad));
             }
             if let Some(t) = p.timing.iter().find(|t| !known(&t.related_pin)) {
-                return Err(err!(601, "cell {} pin {}: timing related_pin {} is not a pin", c.name, p.name, t.related_pin));
+                return Err(err!(
+                    601,
+                    "cell {} pin {}: timing related_pin {} is not a pin",
+                    c.name,
+                    p.name,
+                    t.related_pin
+                ));
             }
         }
     }
@@ -80,9 +86,11 @@ fn template_name(t: &Table) -> String {
 }
 
 fn tables(lib: &Library) -> impl Iterator<Item = &Table> {
-    lib.cells.iter().flat_map(|c| &c.pins).flat_map(|p| &p.timing).flat_map(|t| {
-        [&t.cell_rise, &t.cell_fall, &t.rise_transition, &t.fall_transition]
-    })
+    lib.cells
+        .iter()
+        .flat_map(|c| &c.pins)
+        .flat_map(|p| &p.timing)
+        .flat_map(|t| [&t.cell_rise, &t.cell_fall, &t.rise_transition, &t.fall_transition])
 }
 
 /// Distinct table sizes in order of first use; one template each.
@@ -114,7 +122,8 @@ fn header(o: &mut String, h: &Header) {
     ] {
         let _ = writeln!(o, "    {} : \"{}\";", k, v);
     }
-    let _ = writeln!(o, "    capacitive_load_unit ({}, \"{}\");", num(u.capacitive_load_unit.0), u.capacitive_load_unit.1);
+    let _ =
+        writeln!(o, "    capacitive_load_unit ({}, \"{}\");", num(u.capacitive_load_unit.0), u.capacitive_load_unit.1);
     for (k, v) in [
         ("input_threshold_pct_rise", t.input_threshold_pct_rise),
         ("input_threshold_pct_fall", t.input_threshold_pct_fall),
@@ -223,11 +232,8 @@ fn table(o: &mut String, name: &str, t: &Table) {
     let _ = writeln!(o, "                {} (\"{}\") {{", name, template_name(t));
     let _ = writeln!(o, "{}index_1 (\"{}\");", pad, list(&t.index_1));
     let _ = writeln!(o, "{}index_2 (\"{}\");", pad, list(&t.index_2));
-    let rows: Vec<String> = t
-        .values
-        .row_iter()
-        .map(|r| format!("\"{}\"", list(&r.iter().copied().collect::<Vec<_>>())))
-        .collect();
+    let rows: Vec<String> =
+        t.values.row_iter().map(|r| format!("\"{}\"", list(&r.iter().copied().collect::<Vec<_>>()))).collect();
     let _ = writeln!(o, "{}values ({});", pad, rows.join(&format!(", \\\n{}        ", pad)));
     o.push_str("                }\n");
 }

@@ -2,10 +2,12 @@
 //! target folder, so each test binary after the first reuses the ngspice results).
 #![allow(dead_code)]
 
-use meltcalc::characterize::{characterize, Characterized, Setup, Variant};
+pub mod invented;
+
+use meltcalc::characterize::{Characterized, Setup, Variant, characterize};
 use meltcalc::kit::Kit;
 use meltcalc::run::Runner;
-use meltcalc::verify::figure::{unmet_names, Figure};
+use meltcalc::verify::figure::{Figure, unmet_names};
 use std::path::PathBuf;
 use std::sync::OnceLock;
 

@@ -1,0 +1,33 @@
+//! An invented library header (no kit values) for tests that build Liberty in code.
+
+use meltcalc::liberty::model::{Header, Thresholds, Units};
+
+pub fn header(operating_conditions: &str, voltage_map: Vec<(String, f64)>) -> Header {
+    Header {
+        units: Units {
+            time_unit: "1ns".into(),
+            voltage_unit: "1V".into(),
+            current_unit: "1mA".into(),
+            pulling_resistance_unit: "1kohm".into(),
+            leakage_power_unit: "1nW".into(),
+            capacitive_load_unit: (1.0, "pf".into()),
+        },
+        thresholds: Thresholds {
+            input_threshold_pct_rise: 50.0,
+            input_threshold_pct_fall: 50.0,
+            output_threshold_pct_rise: 50.0,
+            output_threshold_pct_fall: 50.0,
+            slew_lower_threshold_pct_rise: 20.0,
+            slew_lower_threshold_pct_fall: 20.0,
+            slew_upper_threshold_pct_rise: 80.0,
+            slew_upper_threshold_pct_fall: 80.0,
+            slew_derate_from_library: 1.0,
+        },
+        nom_process: 1.0,
+        nom_voltage: 1.8,
+        nom_temperature: 25.0,
+        operating_conditions: operating_conditions.into(),
+        voltage_map,
+        default_max_transition: 1.5,
+    }
+}
