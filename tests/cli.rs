@@ -22,6 +22,16 @@ fn default_job_then_cached_rerun_then_dcalc() {
     let fresh = out.join("meltcalc_sky130_fd_sc_hd__inv_2__tt_025C_1v80.lib");
     let p1 = out.join("meltcalc_sky130_fd_sc_hd__inv_2__obd_p1_x0__tt_025C_1v80.lib");
     assert!(fresh.is_file() && p1.is_file());
+    // The committed samples are what the default job writes.
+    for lib in [&fresh, &p1] {
+        let sample = root().join("samples").join(lib.file_name().unwrap());
+        assert_eq!(
+            std::fs::read_to_string(lib).unwrap(),
+            std::fs::read_to_string(&sample).unwrap(),
+            "{} is stale",
+            sample.display()
+        );
+    }
     let text = std::fs::read_to_string(&p1).unwrap();
     assert!(text.contains("not a claim about sky130 silicon"));
     let chain = root().join("tests/cases/inv_chain11.v");

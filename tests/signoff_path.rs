@@ -21,11 +21,19 @@ fn inv_chain11_calc_sta_spice() {
     let libs = vec![f.fresh.library.clone()];
     let cons = Constraints::uniform(&nl, top, SLEW, LOAD).unwrap();
     let t = calc(&libs, &nl, top, &cons).unwrap();
-    let sta = sta_path(&scratch("sta_chain"), &[f.fresh_lib.clone()], &v, top, SLEW, LOAD).unwrap();
+    let sta = sta_path(&scratch("sta_chain"), std::slice::from_ref(&f.fresh_lib), &v, top, SLEW, LOAD).unwrap();
     let m = nl.module(top).unwrap();
-    let sim =
-        simulate(&f.runner, m, &libs, &[f.setup.base.clone()], &f.setup.models, &f.setup.kit_lib.header, SLEW, LOAD)
-            .unwrap();
+    let sim = simulate(
+        &f.runner,
+        m,
+        &libs,
+        std::slice::from_ref(&f.setup.base),
+        &f.setup.models,
+        &f.setup.kit_lib.header,
+        SLEW,
+        LOAD,
+    )
+    .unwrap();
     let out = t.dcalc.graph.net("out").unwrap();
     for (rf, sta_edge, sim_edge) in [(Rf::Rise, &sta.rise, &sim.rise), (Rf::Fall, &sta.fall, &sim.fall)] {
         let arr = t.dcalc.arrivals(&Start::Edge { port: "in".into(), rf }).unwrap();
