@@ -4,7 +4,7 @@ mod common;
 use common::*;
 use meltcalc::dcalc::{Constraints, Rf, Start, calc};
 use meltcalc::verify::figure::Figure;
-use meltcalc::verify::path::simulate;
+use meltcalc::verify::path::{PathBench, simulate};
 use meltcalc::verify::sta_path;
 
 const SLEW: f64 = 0.05; // ns, input transition
@@ -23,17 +23,15 @@ fn inv_chain11_calc_sta_spice() {
     let t = calc(&libs, &nl, top, &cons).unwrap();
     let sta = sta_path(&scratch("sta_chain"), std::slice::from_ref(&f.fresh_lib), &v, top, SLEW, LOAD).unwrap();
     let m = nl.module(top).unwrap();
-    let sim = simulate(
-        &f.runner,
-        m,
-        &libs,
-        std::slice::from_ref(&f.setup.base),
-        &f.setup.models,
-        &f.setup.kit_lib.header,
-        SLEW,
-        LOAD,
-    )
-    .unwrap();
+    let pb = PathBench {
+        libs: &libs,
+        subckts: std::slice::from_ref(&f.setup.base),
+        models: &f.setup.models,
+        header: &f.setup.kit_lib.header,
+        slew: SLEW,
+        load: LOAD,
+    };
+    let sim = simulate(&f.runner, m, &pb).unwrap();
     let out = t.dcalc.graph.net("out").unwrap();
     for (rf, sta_edge, sim_edge) in [(Rf::Rise, &sta.rise, &sim.rise), (Rf::Fall, &sta.fall, &sim.fall)] {
         let arr = t.dcalc.arrivals(&Start::Edge { port: "in".into(), rf }).unwrap();

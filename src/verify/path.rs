@@ -24,17 +24,20 @@ fn node(net: &str) -> String {
     format!("n_{}", net.to_ascii_lowercase())
 }
 
+/// What a path is simulated with: the cells' Liberty (for output pins) and subckts, the
+/// models, the kit header (supply, thresholds), the input transition (ns) and output load (pF).
+pub struct PathBench<'a> {
+    pub libs: &'a [Library],
+    pub subckts: &'a [Subckt],
+    pub models: &'a Path,
+    pub header: &'a Header,
+    pub slew: f64,
+    pub load: f64,
+}
+
 /// The deck for `m` with one input and one output; `subckts` hold every cell it uses.
-#[allow(clippy::too_many_arguments)]
-pub fn deck(
-    m: &Module,
-    libs: &[Library],
-    subckts: &[Subckt],
-    models: &Path,
-    header: &Header,
-    slew: f64,
-    load: f64,
-) -> Result<(Deck, Vec<(String, String)>)> {
+pub fn deck(m: &Module, pb: &PathBench) -> Result<(Deck, Vec<(String, String)>)> {
+    let PathBench { libs, subckts, models, header, slew, load } = *pb;
     let (input, output) = match (m.inputs.as_slice(), m.outputs.as_slice()) {
         ([i], [o]) => (i, o),
         _ => return Err(err!(720, "path deck: {} needs exactly one input and one output", m.name)),
@@ -110,18 +113,8 @@ pub fn deck(
 }
 
 /// Run the deck: per-stage arrivals after the input rise and after the input fall.
-#[allow(clippy::too_many_arguments)]
-pub fn simulate(
-    runner: &Runner,
-    m: &Module,
-    libs: &[Library],
-    subckts: &[Subckt],
-    models: &Path,
-    header: &Header,
-    slew: f64,
-    load: f64,
-) -> Result<SimPath> {
-    let (d, stages) = deck(m, libs, subckts, models, header, slew, load)?;
+pub fn simulate(runner: &Runner, m: &Module, pb: &PathBench) -> Result<SimPath> {
+    let (d, stages) = deck(m, pb)?;
     let r = runner.run(&d)?;
     let g = |k: &str| r.get(k).copied().ok_or_else(|| err!(724, "path: measure {k} missing"));
     let (tr, tf) = (g("t_in_rise")?, g("t_in_fall")?);

@@ -21,7 +21,7 @@ Read README.md first for the pipeline and the checks. The rules below are the pr
     data.
   - What was refused is not asked for again by another name, route or site.
 - **Machine facts.**
-  - Never use `-march=native`.
+  - Never compile for the native CPU (no march=native flag): gcc 12.2 miscompiles under it on some hosts.
   - Yosys wants `TMPDIR` set to a short path.
   - OpenSTA is silent on many defects, so read values back through it.
 - **Error codes.** Errors are numbered `meltcalc-NNN` by stage: 1xx kit, 2xx scenario/deck, 3xx run, 4xx measure,

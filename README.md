@@ -43,7 +43,7 @@ Any kit other than sky130A is rejected with `meltcalc-101: nokit …`.
 
 | stage | where | what |
 |---|---|---|
-| kit | `src/kit/` | Finds sky130A. Reads the cell's subckt from `libs.ref/sky130_fd_sc_hd/spice`. Makes a pruned copy of the `tt` section of `sky130.lib.spice` with only the FETs the cell uses: it loads in about 0.05 s instead of about 6 s, and `tests/kit.rs` proves it gives bit-identical measures. |
+| kit | `src/kit/` | Finds sky130A. Reads the cell's subckt from `libs.ref/sky130_fd_sc_hd/spice`. Makes a pruned copy of the `tt` section of `sky130.lib.spice` with only the FETs the cell uses: a small deck then runs in a median 0.148 s of wall time against 5.105 s with the full library (`farm-bench --vs`, ratio 0.028), and `tests/kit.rs` proves it gives bit-identical measures. |
 | scenario | `src/scenario.rs`, `data/obd_table1.tsv` | Parses Table I from the seed: P1..P3 and N1..N3, with separate output-high and output-low (K, p) pairs, plus the 2.8e-5 A/V linear term at P3. When V(g,d) ≥ 0 the output-low pair applies, otherwise the output-high pair. |
 | deck | `templates/*.sp`, `src/deck/` | `.sp` templates: NLDM transient, pin capacitance, DC transfer, output I-V, the B-source alone and a transistor-level path. A damaged cell is a copy of the subckt named `<cell>__obd_<level>_<device>` with `Bobd_<device>` from gate to drain. |
 | run | `src/run/` | `ngspice -b` runs one thread per run, each deck in its own run folder, on a rayon pool sized by `nproc`. Results are cached by sha256(ngspice version + deck text). A failed run, a non-converged run or a missing measure is a numbered error that names the deck. It is never cached and never replaced by a default. |
