@@ -86,14 +86,14 @@ impl Characterized {
 /// The subckt to simulate and its bench breakdown info.
 pub fn variant_subckt(setup: &Setup, v: &Variant) -> Result<(Subckt, Option<Breakdown>)> {
     let mut base = setup.base.clone();
-    // The length fault hits the first NMOS-like device of the netlist as read.
+    // The length fault hits the first device of the netlist as read (X0, an NMOS, in inv_2).
     let first = base.devices.first().map(|d| d.name.clone()).unwrap_or_default();
     faults::netlist(v.fault, &mut base, &first);
     match &v.scenario {
         None => Ok((base, None)),
         Some(sc) => {
             let sim = faults::scenario(v.fault, sc);
-            let to_source = faults::bsource_terminal(v.fault) == "source";
+            let to_source = faults::bsource_to_source(v.fault);
             let (s, g, d) = damaged(&base, &sim, &v.device, to_source)?;
             Ok((s, Some((sim, g, d))))
         }

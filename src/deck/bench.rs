@@ -50,16 +50,12 @@ impl Bench {
         v
     }
 
-    pub fn nldm_end(st: &Stimulus) -> (&'static str, String) {
-        // FIND at the very last time point can fail; read the settled level just before it.
-        ("t_end", ns(st.tstop - 0.01))
-    }
-
     pub fn nldm(&self, st: &Stimulus, tag: &str) -> Result<Deck> {
         let th = &self.th;
         let mut vars = self.common()?;
         vars.extend(self.timed(st));
-        vars.push(Self::nldm_end(st));
+        // FIND at the very last time point can fail; read the settled level just before it.
+        vars.push(("t_end", ns(st.tstop - 0.01)));
         vars.extend([
             ("v_in_rise", self.v(th.input_threshold_pct_rise)),
             ("v_in_fall", self.v(th.input_threshold_pct_fall)),

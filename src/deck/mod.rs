@@ -9,7 +9,6 @@ use crate::err;
 use crate::error::Result;
 use crate::kit::cell::Subckt;
 use crate::scenario::Scenario;
-use std::path::Path;
 
 pub const NLDM_TRAN: &str = include_str!("../../templates/nldm_tran.sp");
 pub const PIN_CAP: &str = include_str!("../../templates/pin_cap.sp");
@@ -101,8 +100,4 @@ pub fn bench_node(cell: &Subckt, related_pin: &str, pin: &str, node: &str) -> St
         n if cell.ports.iter().any(|p| p == n) => n.to_ascii_lowercase(),
         n => format!("xdut.{}", n.to_ascii_lowercase()),
     }
-}
-
-pub fn models_path(p: &Path) -> String {
-    p.display().to_string()
 }

@@ -2,7 +2,6 @@
 //! a sign-off check as a value outside its tolerance on the arc it touches, never by a
 //! simulator error. Netlist faults act on what is simulated; Liberty faults on what is written.
 
-use crate::fit::table::Table;
 use crate::kit::cell::Subckt;
 use crate::liberty::model::{Library, TimingSense};
 use crate::scenario::{PowerLaw, Scenario};
@@ -63,9 +62,9 @@ pub fn netlist(f: Option<Fault>, cell: &mut Subckt, device: &str) {
     }
 }
 
-/// Where the breakdown source's second terminal goes: the drain, or the source under the fault.
-pub fn bsource_terminal(f: Option<Fault>) -> &'static str {
-    if f == Some(Fault::BsourceGateSource) { "source" } else { "drain" }
+/// Whether the breakdown source's second terminal goes to the source (the fault) instead of the drain.
+pub fn bsource_to_source(f: Option<Fault>) -> bool {
+    f == Some(Fault::BsourceGateSource)
 }
 
 /// The written library as a faulty writer would produce it.
@@ -80,8 +79,8 @@ pub fn liberty(f: Option<Fault>, lib: &mut Library) {
             for t in &mut pin.timing {
                 match f {
                     Some(Fault::SwapRiseFall) => {
-                        swap(&mut t.cell_rise, &mut t.cell_fall);
-                        swap(&mut t.rise_transition, &mut t.fall_transition);
+                        std::mem::swap(&mut t.cell_rise, &mut t.cell_fall);
+                        std::mem::swap(&mut t.rise_transition, &mut t.fall_transition);
                     }
                     Some(Fault::WrongSense) => {
                         t.timing_sense = match t.timing_sense {
@@ -95,8 +94,4 @@ pub fn liberty(f: Option<Fault>, lib: &mut Library) {
             }
         }
     }
-}
-
-fn swap(a: &mut Table, b: &mut Table) {
-    std::mem::swap(a, b);
 }
