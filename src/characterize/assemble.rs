@@ -1,87 +1,112 @@
-//! Measures -> Liberty model. The arc's sense must be the same at every grid point.
+//! Measures -> Liberty model. Per output pin and related pin: first the unconditioned group of
+//! each sense (the element-wise worst over that sense's states), then one group per state with
+//! `when` and `sdf_cond`. Input pins get the largest capacitance over their states; limits
+//! (max_transition, max_capacitance) are the kit pin's own.
 
-use super::{Characterized, Setup, Variant, grid, library_name};
-use crate::deck::Deck;
+use super::procedure::StateRun;
+use super::{ArcResult, Characterized, Setup, Variant, library_name};
 use crate::deck::bench::Bench;
 use crate::err;
 use crate::error::Result;
 use crate::fit::table::Table;
+use crate::fit::worst::worst;
 use crate::liberty::model::{Cell, Library, Pin, Timing};
-use crate::measure::{dc, nldm, pincap};
-use crate::run::Measures;
+use crate::measure::nldm::ArcPoint;
+use crate::measure::pincap::PinCap;
 use crate::verify::faults;
 use nalgebra::DMatrix;
 
-pub fn library(
-    setup: &Setup,
-    v: &Variant,
-    benches: &[Bench],
-    decks: &[Vec<Deck>],
-    results: &[Measures],
-) -> Result<Characterized> {
-    let kit_cell = setup.kit_cell();
-    let name = benches[0].cell.name.clone();
-    let mut cell = Cell { name: name.clone(), ..kit_cell.clone() };
-    for p in &mut cell.pins {
-        p.timing.clear();
+/// The state's four tables as one `timing()` group.
+fn state_timing(b: &Bench, r: &StateRun) -> Result<Timing> {
+    let n2 = r.index_2.len();
+    let table = |f: fn(&ArcPoint) -> f64| {
+        Table::new(
+            r.index_1.clone(),
+            r.index_2.clone(),
+            DMatrix::from_fn(r.index_1.len(), n2, |i, j| round(f(&r.points[i * n2 + j]))),
+        )
+    };
+    Ok(Timing {
+        related_pin: b.state.related_pin.clone(),
+        timing_sense: b.state.sense,
+        timing_type: "combinational".into(),
+        when: b.state.when(),
+        sdf_cond: b.state.sdf_cond(),
+        cell_rise: table(|p| p.cell_rise)?,
+        cell_fall: table(|p| p.cell_fall)?,
+        rise_transition: table(|p| p.rise_transition)?,
+        fall_transition: table(|p| p.fall_transition)?,
+    })
+}
+
+/// The groups of one (output, related_pin): per sense in order of first appearance, the worst
+/// group, then its states that carry a `when` (a state without side inputs is the worst group).
+fn pin_groups(states: Vec<Timing>) -> Result<Vec<Timing>> {
+    let mut out = Vec::new();
+    let mut senses = Vec::new();
+    for t in &states {
+        if !senses.contains(&t.timing_sense) {
+            senses.push(t.timing_sense);
+        }
     }
-    let mut dcs = Vec::new();
-    let mut caps = Vec::new();
-    let mut k = 0;
-    for (b, ds) in benches.iter().zip(decks) {
-        let res = &results[k..k + ds.len()];
-        k += ds.len();
-        let (i1, i2) = grid(setup, &b.related_pin, &b.pin)?;
-        let n = i1.len() * i2.len();
-        let points: Vec<nldm::ArcPoint> = res[..n]
-            .iter()
-            .zip(&ds[..n])
-            .map(|(m, d)| nldm::arc_point(m, b.vdd, &b.th).map_err(|e| err!(e.code, "deck {}: {}", d.name, e.msg)))
-            .collect::<Result<_>>()?;
-        let sense = points[0].sense;
-        if let Some(p) = points.iter().position(|p| p.sense != sense) {
-            return Err(err!(403, "{} {} -> {}: sense changes at point {p}", name, b.related_pin, b.pin));
+    for s in senses {
+        let of: Vec<&Timing> = states.iter().filter(|t| t.timing_sense == s).collect();
+        out.push(worst(&of)?);
+        out.extend(of.into_iter().filter(|t| t.when.is_some()).cloned());
+    }
+    Ok(out)
+}
+
+pub fn library(setup: &Setup, v: &Variant, benches: &[Bench], runs: &[StateRun]) -> Result<Characterized> {
+    let kit_cell = setup.kit_cell();
+    let name = benches.first().ok_or_else(|| err!(231, "no arcs"))?.cell.name.clone();
+    let mut cell = Cell { name: name.clone(), ..kit_cell.clone() };
+    let mut arcs = Vec::new();
+    let mut timings: Vec<Timing> = Vec::new();
+    for (b, r) in benches.iter().zip(runs) {
+        timings.push(state_timing(b, r)?);
+        arcs.push(ArcResult { state: b.state.clone(), dc: r.dc, cap: r.cap });
+    }
+    let mut pin_caps: Vec<(String, PinCap)> = Vec::new();
+    for a in &arcs {
+        match pin_caps.iter_mut().find(|(p, _)| *p == a.state.related_pin) {
+            Some((_, c)) => {
+                c.rise_capacitance = c.rise_capacitance.max(a.cap.rise_capacitance);
+                c.fall_capacitance = c.fall_capacitance.max(a.cap.fall_capacitance);
+            }
+            None => pin_caps.push((a.state.related_pin.clone(), a.cap)),
         }
-        let table = |f: fn(&nldm::ArcPoint) -> f64| {
-            Table::new(
-                i1.clone(),
-                i2.clone(),
-                DMatrix::from_fn(i1.len(), i2.len(), |i, j| round(f(&points[i * i2.len() + j]))),
-            )
-        };
-        let kt = kit_cell
-            .pin(&b.pin)
-            .and_then(|p| p.timing.iter().find(|t| t.related_pin == b.related_pin))
-            .ok_or_else(|| err!(232, "kit has no arc"))?;
-        let timing = Timing {
-            related_pin: b.related_pin.clone(),
-            timing_sense: sense,
-            timing_type: "combinational".into(),
-            when: kt.when.clone(),
-            sdf_cond: kt.sdf_cond.clone(),
-            cell_rise: table(|p| p.cell_rise)?,
-            cell_fall: table(|p| p.cell_fall)?,
-            rise_transition: table(|p| p.rise_transition)?,
-            fall_transition: table(|p| p.fall_transition)?,
-        };
-        let out = pin_mut(&mut cell, &b.pin)?;
-        out.max_capacitance = i2.last().copied();
-        out.max_transition = None;
-        out.timing.push(timing);
-        let c = pincap::pin_cap(&res[n], b.vdd)?;
-        if !caps.iter().any(|(p, _): &(String, _)| p == &b.related_pin) {
-            let inp = pin_mut(&mut cell, &b.related_pin)?;
-            inp.rise_capacitance = Some(round(c.rise_capacitance));
-            inp.fall_capacitance = Some(round(c.fall_capacitance));
-            inp.capacitance = Some(round(c.capacitance()));
-            inp.max_transition = i1.last().copied();
-            caps.push((b.related_pin.clone(), c));
+    }
+    for p in &mut cell.pins {
+        let kit_pin = kit_cell.pin(&p.name).ok_or_else(|| err!(233, "kit cell has no pin {}", p.name))?;
+        p.timing.clear();
+        p.max_transition = kit_pin.max_transition;
+        p.max_capacitance = kit_pin.max_capacitance;
+        if let Some((_, c)) = pin_caps.iter().find(|(n, _)| *n == p.name) {
+            p.rise_capacitance = Some(round(c.rise_capacitance));
+            p.fall_capacitance = Some(round(c.fall_capacitance));
+            p.capacitance = Some(round(c.capacitance()));
         }
-        dcs.push(((b.related_pin.clone(), b.pin.clone()), dc::levels(&res[n + 1])?));
+    }
+    // Groups per output pin in the order of its related pins as the states give them.
+    for out_pin in setup.outputs() {
+        let mut related: Vec<&str> = Vec::new();
+        for t in arcs.iter().zip(&timings).filter(|(a, _)| a.state.pin == out_pin) {
+            if !related.contains(&t.1.related_pin.as_str()) {
+                related.push(&t.1.related_pin);
+            }
+        }
+        let mut groups = Vec::new();
+        for rp in related {
+            let states =
+                arcs.iter().zip(&timings).filter(|(a, t)| a.state.pin == out_pin && t.related_pin == rp);
+            groups.extend(pin_groups(states.map(|(_, t)| t.clone()).collect())?);
+        }
+        pin_mut(&mut cell, &out_pin)?.timing = groups;
     }
     let mut library = Library { name: library_name(&name), header: setup.kit_lib.header.clone(), cells: vec![cell] };
     faults::liberty(v.fault, &mut library);
-    Ok(Characterized { library, dc: dcs, pin_caps: caps })
+    Ok(Characterized { library, arcs, pin_caps })
 }
 
 fn pin_mut<'c>(cell: &'c mut Cell, name: &str) -> Result<&'c mut Pin> {

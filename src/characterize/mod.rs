@@ -1,18 +1,21 @@
-//! One cell variant from kit to Liberty model: the procedure yields decks (NLDM grid, pin
-//! capacitance, DC transfer), the runner runs them, and the measures are assembled into
-//! tables. Structure (pins, function, pg_pins, area, grid, header) comes from the kit's
-//! Liberty; every number in the tables and capacitances comes from our own ngspice runs.
+//! One cell variant from kit to Liberty model. The cell's arcs come from its functions
+//! (`logic::sensitize`: every state under which an output follows an input); the procedure in
+//! `procedure` yields each state's decks (corner probes, then the sized grid, pin capacitance,
+//! DC transfer), the runner runs them, and `assemble` turns the measures into timing groups.
+//! Structure (pins, function, pg_pins, area, footprint, grid, header, limits) comes from the
+//! kit's Liberty; every number in the tables and capacitances comes from our own ngspice runs.
 
 pub mod assemble;
+pub mod procedure;
 
 use crate::deck::bench::{Bench, Breakdown};
-use crate::deck::stimulus::{Stimulus, TMAX_NS};
-use crate::deck::{Deck, damaged};
+use crate::deck::damaged;
 use crate::err;
 use crate::error::Result;
 use crate::kit::cell::{Subckt, read_subckt};
 use crate::kit::{CORNER, Kit, models};
-use crate::liberty::model::{Cell, Library};
+use crate::liberty::model::{Cell, Direction, Library};
+use crate::logic::{State, parse_function, sensitize};
 use crate::measure::dc::DcLevels;
 use crate::measure::pincap::PinCap;
 use crate::run::Runner;
@@ -20,7 +23,20 @@ use crate::scenario::Scenario;
 use crate::verify::faults::{self, Fault};
 use std::path::PathBuf;
 
-/// A cell as the kit gives it: netlist, its Liberty (header, structure, grid) and models.
+/// The eight cells the users named: `--cell all`.
+pub const CELLS: [&str; 8] = [
+    "sky130_fd_sc_hd__inv_2",
+    "sky130_fd_sc_hd__nand3_1",
+    "sky130_fd_sc_hd__nor2_4",
+    "sky130_fd_sc_hd__a21oi_2",
+    "sky130_fd_sc_hd__o2bb2ai_1",
+    "sky130_fd_sc_hd__mux2i_1",
+    "sky130_fd_sc_hd__xor2_1",
+    "sky130_fd_sc_hd__fa_1",
+];
+
+/// A cell as the kit gives it: netlist, its Liberty (header, structure, grid, limits),
+/// models, and the sensitised states of its outputs.
 pub struct Setup {
     pub kit: Kit,
     /// Each interval of the kit's grid is split into this many (geometric) steps; 1 keeps
@@ -29,6 +45,8 @@ pub struct Setup {
     pub base: Subckt,
     pub kit_lib: Library,
     pub models: PathBuf,
+    /// Every arc state of every output, outputs and inputs in the kit's pin order.
+    pub states: Vec<State>,
 }
 
 impl Setup {
@@ -37,13 +55,46 @@ impl Setup {
         let base = read_subckt(&net, cell)?;
         let text = std::fs::read_to_string(kit.liberty()).map_err(|e| err!(101, "nokit: {e}"))?;
         let kit_lib = crate::liberty::read_library_cells(&text, &[cell])?;
+        let states = states(&kit_lib.cells[0], &base)?;
         let models = models::pruned_copy(kit, &base.models(), &runner.models_dir())?;
-        Ok(Setup { kit: kit.clone(), grid_split: DEFAULT_GRID_SPLIT, base, kit_lib, models })
+        Ok(Setup { kit: kit.clone(), grid_split: DEFAULT_GRID_SPLIT, base, kit_lib, models, states })
     }
 
     pub fn kit_cell(&self) -> &Cell {
         &self.kit_lib.cells[0]
     }
+
+    pub fn outputs(&self) -> Vec<String> {
+        self.kit_cell().pins.iter().filter(|p| p.direction == Direction::Output).map(|p| p.name.clone()).collect()
+    }
+
+    /// The state whose Liberty `when` is `when` on arc related_pin -> pin.
+    pub fn state(&self, related_pin: &str, pin: &str, when: Option<&str>) -> Option<&State> {
+        self.states.iter().find(|s| s.related_pin == related_pin && s.pin == pin && s.when().as_deref() == when)
+    }
+}
+
+/// Sensitised states of every output pin with a `function`; each pin they name must be a
+/// port of the netlist.
+pub fn states(cell: &Cell, net: &Subckt) -> Result<Vec<State>> {
+    let inputs: Vec<String> =
+        cell.pins.iter().filter(|p| p.direction == Direction::Input).map(|p| p.name.clone()).collect();
+    let mut out = Vec::new();
+    for p in cell.pins.iter().filter(|p| p.direction == Direction::Output) {
+        let f = p.function.as_deref().ok_or_else(|| err!(234, "cell {}: output {} has no function", cell.name, p.name))?;
+        out.extend(sensitize(&p.name, &parse_function(f)?, &inputs));
+    }
+    if out.is_empty() {
+        return Err(err!(231, "cell {} has no combinational arcs to characterise", cell.name));
+    }
+    for s in &out {
+        for port in [&s.related_pin, &s.pin].into_iter().chain(s.side.iter().map(|(p, _)| p)) {
+            if !net.ports.contains(port) {
+                return Err(err!(235, "cell {}: pin {port} is not a port of the netlist", cell.name));
+            }
+        }
+    }
+    Ok(out)
 }
 
 /// Fresh, or a breakdown scenario on one device; optionally with a planted fault.
@@ -67,13 +118,23 @@ impl Variant {
     }
 }
 
+/// What one state of one arc gave besides its tables.
+#[derive(Debug, Clone)]
+pub struct ArcResult {
+    pub state: State,
+    /// Output levels with the input low and high.
+    pub dc: DcLevels,
+    /// The input pin's capacitance in this state.
+    pub cap: PinCap,
+}
+
 /// What one variant's characterisation gives.
 #[derive(Debug, Clone)]
 pub struct Characterized {
     pub library: Library,
-    /// Per arc (related_pin, pin): DC levels.
-    pub dc: Vec<((String, String), DcLevels)>,
-    /// Per input pin.
+    /// Per state, in `Setup::states` order.
+    pub arcs: Vec<ArcResult>,
+    /// Per input pin, the capacitance written (the largest over the pin's states).
     pub pin_caps: Vec<(String, PinCap)>,
 }
 
@@ -100,50 +161,48 @@ pub fn variant_subckt(setup: &Setup, v: &Variant) -> Result<(Subckt, Option<Brea
     }
 }
 
-/// Benches for every single-input combinational arc of the kit cell.
+/// One bench per arc state, in `Setup::states` order.
 pub fn benches(setup: &Setup, v: &Variant) -> Result<Vec<Bench>> {
     let (cell, breakdown) = variant_subckt(setup, v)?;
     let h = &setup.kit_lib.header;
-    let mut out = Vec::new();
-    for pin in &setup.kit_cell().pins {
-        for t in &pin.timing {
-            out.push(Bench {
-                cell: cell.clone(),
-                models: setup.models.clone(),
-                vdd: h.nom_voltage,
-                temp: h.nom_temperature,
-                related_pin: t.related_pin.clone(),
-                pin: pin.name.clone(),
-                th: h.thresholds.clone(),
-                breakdown: breakdown.clone(),
-            });
-        }
-    }
-    if out.is_empty() {
-        return Err(err!(231, "cell {} has no combinational arcs to characterise", setup.base.name));
-    }
-    Ok(out)
+    let outputs = setup.outputs();
+    Ok(setup
+        .states
+        .iter()
+        .map(|s| Bench {
+            cell: cell.clone(),
+            models: setup.models.clone(),
+            vdd: h.nom_voltage,
+            temp: h.nom_temperature,
+            state: s.clone(),
+            other_outputs: outputs.iter().filter(|o| **o != s.pin).cloned().collect(),
+            th: h.thresholds.clone(),
+            breakdown: breakdown.clone(),
+        })
+        .collect())
 }
 
 /// Grid refinement of the written tables. With the kit's 7x7 grid, bilinear interpolation
-/// misses ngspice by up to 6.5 % (cell_fall at slew 0.42 ns, load 0.027 pF, measured by
+/// misses ngspice by up to 6.5 % (inv_2 cell_fall at slew 0.42 ns, load 0.027 pF, measured by
 /// tests/signoff_unseen.rs with split 1); splitting each interval in two brings every class
 /// within the brief's max(5 %, 2 ps).
 pub const DEFAULT_GRID_SPLIT: usize = 2;
 
-/// The kit's grid of an arc (index_1 = input_net_transition, index_2 = load).
-pub fn kit_grid(setup: &Setup, related_pin: &str, pin: &str) -> Result<(Vec<f64>, Vec<f64>)> {
-    let t = setup
-        .kit_cell()
-        .pin(pin)
-        .and_then(|p| p.timing.iter().find(|t| t.related_pin == related_pin))
-        .ok_or_else(|| err!(232, "kit has no arc {related_pin} -> {pin}"))?;
-    Ok((t.cell_rise.index_1.clone(), t.cell_rise.index_2.clone()))
+/// The kit's grid of an output pin (index_1 = input_net_transition, index_2 = load). Every
+/// timing group of the pin must use it: ABC rejects a pin whose groups differ.
+pub fn kit_grid(setup: &Setup, pin: &str) -> Result<(Vec<f64>, Vec<f64>)> {
+    let p = setup.kit_cell().pin(pin).ok_or_else(|| err!(232, "kit cell has no pin {pin}"))?;
+    let t = p.timing.first().ok_or_else(|| err!(232, "kit has no timing group on pin {pin}"))?;
+    let g = (t.cell_rise.index_1.clone(), t.cell_rise.index_2.clone());
+    if let Some(o) = p.timing.iter().find(|o| (&o.cell_rise.index_1, &o.cell_rise.index_2) != (&g.0, &g.1)) {
+        return Err(err!(236, "kit pin {pin}: timing groups of {} and {} use different grids", t.related_pin, o.related_pin));
+    }
+    Ok(g)
 }
 
 /// The grid we characterise: the kit's, each interval split geometrically `grid_split` times.
-pub fn grid(setup: &Setup, related_pin: &str, pin: &str) -> Result<(Vec<f64>, Vec<f64>)> {
-    let (i1, i2) = kit_grid(setup, related_pin, pin)?;
+pub fn grid(setup: &Setup, pin: &str) -> Result<(Vec<f64>, Vec<f64>)> {
+    let (i1, i2) = kit_grid(setup, pin)?;
     Ok((split(&i1, setup.grid_split), split(&i2, setup.grid_split)))
 }
 
@@ -160,39 +219,14 @@ pub fn split(axis: &[f64], n: usize) -> Vec<f64> {
     out
 }
 
-/// Pin capacitance is measured at the kit grid's middle point.
-pub fn cap_stimulus(setup: &Setup, b: &Bench) -> Result<Stimulus> {
-    let (i1, i2) = kit_grid(setup, &b.related_pin, &b.pin)?;
-    Ok(Stimulus::new(i1[i1.len() / 2], i2[i2.len() / 2], &b.th, TMAX_NS))
-}
-
 /// DC sweep step, V.
 pub const DC_STEP: f64 = 0.001;
-
-/// The decks of one arc: the grid points row by row, then pin capacitance, then DC transfer.
-pub fn arc_decks(setup: &Setup, b: &Bench) -> Result<Vec<Deck>> {
-    let (i1, i2) = grid(setup, &b.related_pin, &b.pin)?;
-    let mut decks = Vec::new();
-    for (i, s) in i1.iter().enumerate() {
-        for (j, c) in i2.iter().enumerate() {
-            decks.push(b.nldm(&Stimulus::new(*s, *c, &b.th, TMAX_NS), &format!("{i}_{j}"))?);
-        }
-    }
-    decks.push(b.pin_cap(&cap_stimulus(setup, b)?)?);
-    decks.push(b.dc_transfer(DC_STEP)?);
-    Ok(decks)
-}
 
 /// Characterise one variant of the setup's cell.
 pub fn characterize(runner: &Runner, setup: &Setup, v: &Variant) -> Result<Characterized> {
     let benches = benches(setup, v)?;
-    let mut decks = Vec::new();
-    for b in &benches {
-        decks.push(arc_decks(setup, b)?);
-    }
-    let flat: Vec<Deck> = decks.iter().flatten().cloned().collect();
-    let results = runner.run_all(&flat)?;
-    assemble::library(setup, v, &benches, &decks, &results)
+    let runs = procedure::run(runner, setup, &benches)?;
+    assemble::library(setup, v, &benches, &runs)
 }
 
 /// Library name of a variant: meltcalc_<cell>[__obd_<level>_<device>]__<corner>.

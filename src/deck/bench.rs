@@ -2,10 +2,12 @@
 //! supply and the stimulus.
 
 use super::stimulus::{self, Stimulus, fmt, ns};
-use super::{BSOURCE_IV, DC_TRANSFER, Deck, NLDM_TRAN, OUTPUT_IV, PIN_CAP, bench_node, connect, fill};
+use super::{BSOURCE_IV, DC_TRANSFER, Deck, NLDM_TRAN, OUTPUT_IV, PIN_CAP, fill};
+use crate::err;
 use crate::error::Result;
 use crate::kit::cell::Subckt;
 use crate::liberty::model::Thresholds;
+use crate::logic::State;
 use crate::scenario::Scenario;
 use std::path::PathBuf;
 
@@ -18,25 +20,74 @@ pub struct Bench {
     pub models: PathBuf,
     pub vdd: f64,
     pub temp: f64,
-    pub related_pin: String,
-    pub pin: String,
+    /// The arc and its state: input, output, and every other input the function names at its level.
+    pub state: State,
+    /// The cell's other outputs: each on a node of its own, unloaded.
+    pub other_outputs: Vec<String>,
     pub th: Thresholds,
     /// The breakdown source in `cell`, if any: scenario and (gate, drain) subckt nodes.
     pub breakdown: Option<Breakdown>,
 }
 
 impl Bench {
+    /// Bench node of a cell port: the arc's input on `in`, its output on `out`, a side input
+    /// on the rail of its level, another output on `nc_<pin>`, supplies and bodies on their
+    /// rails. None for a port that would float (an input the state does not name).
+    fn port_node(&self, port: &str) -> Option<String> {
+        Some(match port {
+            p if p == self.state.related_pin => "in".into(),
+            p if p == self.state.pin => "out".into(),
+            "VPWR" | "VPB" => "vpwr".into(),
+            "VGND" | "VNB" => "0".into(),
+            p => match self.state.side.iter().find(|(s, _)| s == p) {
+                Some((_, true)) => "vpwr".into(),
+                Some((_, false)) => "0".into(),
+                None if self.other_outputs.iter().any(|o| o == p) => format!("nc_{}", p.to_ascii_lowercase()),
+                None => return None,
+            },
+        })
+    }
+
+    /// Top-level name of a subckt node as seen from the bench (`Xdut` instance).
+    pub fn node(&self, n: &str) -> String {
+        match self.port_node(n) {
+            Some(b) if self.cell.ports.iter().any(|p| p == n) => b,
+            _ => format!("xdut.{}", n.to_ascii_lowercase()),
+        }
+    }
+
+    fn connections(&self) -> Result<String> {
+        let nodes = self.cell.ports.iter().map(|p| {
+            self.port_node(p).ok_or_else(|| {
+                err!(214, "cell {}: port {p} has no bench connection in arc {}", self.cell.name, self.arc_name())
+            })
+        });
+        Ok(nodes.collect::<Result<Vec<_>>>()?.join(" "))
+    }
+
+    /// `A.Y` or, with side inputs, `A.Y.B1_C0`: unique per arc state, used in deck names.
+    pub fn arc_name(&self) -> String {
+        let st = &self.state;
+        let mut s = format!("{}.{}", st.related_pin, st.pin);
+        if !st.side.is_empty() {
+            s.push('.');
+            s += &st.side.iter().map(|(p, v)| format!("{p}{}", u8::from(*v))).collect::<Vec<_>>().join("_");
+        }
+        s
+    }
+
     fn common(&self) -> Result<Vec<(&'static str, String)>> {
+        let side: Vec<String> = self.state.side.iter().map(|(p, v)| format!("{p}={}", u8::from(*v))).collect();
         Ok(vec![
             ("cell", self.cell.name.clone()),
-            ("related_pin", self.related_pin.clone()),
-            ("pin", self.pin.clone()),
+            ("related_pin", self.state.related_pin.clone()),
+            ("pin", self.state.pin.clone()),
             ("models", self.models.display().to_string()),
             ("temp", fmt(self.temp)),
             ("subckt", self.cell.to_spice()),
             ("vdd", fmt(self.vdd)),
-            ("side", "* no side inputs".into()),
-            ("conn", connect(&self.cell, &self.related_pin, &self.pin)?),
+            ("side", if side.is_empty() { "* no side inputs".into() } else { format!("* side inputs: {}", side.join(" ")) }),
+            ("conn", self.connections()?),
         ])
     }
 
@@ -66,16 +117,15 @@ impl Bench {
             ("v_lo_fall", self.v(th.slew_lower_threshold_pct_fall)),
             ("v_hi_fall", self.v(th.slew_upper_threshold_pct_fall)),
         ]);
-        fill(&format!("{}.{}.{}.nldm.{tag}", self.cell.name, self.related_pin, self.pin), NLDM_TRAN, &vars)
+        fill(&format!("{}.{}.nldm.{tag}", self.cell.name, self.arc_name()), NLDM_TRAN, &vars)
     }
 
     /// Current the breakdown source draws out of the input node, as an expression of bench
     /// nodes ("0" for a fresh cell or a source away from the pin).
     fn pin_leak(&self) -> String {
         let Some((sc, g, d)) = &self.breakdown else { return "0".into() };
-        let node = |n: &str| bench_node(&self.cell, &self.related_pin, &self.pin, n);
-        let e = sc.expr(&format!("V({},{})", node(g), node(d)));
-        match (g == &self.related_pin, d == &self.related_pin) {
+        let e = sc.expr(&format!("V({},{})", self.node(g), self.node(d)));
+        match (g == &self.state.related_pin, d == &self.state.related_pin) {
             (true, false) => e,
             (false, true) => format!("-{e}"),
             _ => "0".into(),
@@ -87,13 +137,13 @@ impl Bench {
         vars.extend(self.timed(st));
         vars.retain(|(k, _)| *k != "slew");
         vars.push(("leak", self.pin_leak()));
-        fill(&format!("{}.{}.pin_cap", self.cell.name, self.related_pin), PIN_CAP, &vars)
+        fill(&format!("{}.{}.pin_cap", self.cell.name, self.arc_name()), PIN_CAP, &vars)
     }
 
     pub fn dc_transfer(&self, vstep: f64) -> Result<Deck> {
         let mut vars = self.common()?;
         vars.extend([("vstep", fmt(vstep)), ("vend", fmt(self.vdd + vstep))]);
-        fill(&format!("{}.{}.{}.dc", self.cell.name, self.related_pin, self.pin), DC_TRANSFER, &vars)
+        fill(&format!("{}.{}.dc", self.cell.name, self.arc_name()), DC_TRANSFER, &vars)
     }
 
     /// Current into the forced output (`i(Vout)`) at each voltage of `at`, input held at `vin`.
@@ -105,7 +155,7 @@ impl Bench {
             ("vend", fmt(self.vdd + vstep)),
             ("measures", find_lines("i(Vout)", "i_out", at)),
         ]);
-        fill(&format!("{}.{}.{}.iv_{}", self.cell.name, self.related_pin, self.pin, fmt(vin)), OUTPUT_IV, &vars)
+        fill(&format!("{}.{}.iv_{}", self.cell.name, self.arc_name(), fmt(vin)), OUTPUT_IV, &vars)
     }
 }
 

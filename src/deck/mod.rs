@@ -70,34 +70,3 @@ pub fn damaged(base: &Subckt, sc: &Scenario, device: &str, to_source: bool) -> R
 pub fn damaged_name(cell: &str, sc: &Scenario, device: &str) -> String {
     format!("{cell}__obd_{}_{}", sc.tag(), device.to_ascii_lowercase())
 }
-
-/// How the DUT's ports meet the bench: the arc's input on `in`, its output on `out`,
-/// supplies and bodies on their rails. Other inputs are not supported yet.
-pub fn connect(cell: &Subckt, related_pin: &str, pin: &str) -> Result<String> {
-    let nodes: Result<Vec<&str>> = cell
-        .ports
-        .iter()
-        .map(|p| match p.as_str() {
-            p if p == related_pin => Ok("in"),
-            p if p == pin => Ok("out"),
-            "VPWR" | "VPB" => Ok("vpwr"),
-            "VGND" | "VNB" => Ok("0"),
-            other => {
-                Err(err!(214, "cell {}: port {other} has no bench connection (side inputs come later)", cell.name))
-            }
-        })
-        .collect();
-    Ok(nodes?.join(" "))
-}
-
-/// Top-level name of a subckt node as seen from the bench (`Xdut` instance).
-pub fn bench_node(cell: &Subckt, related_pin: &str, pin: &str, node: &str) -> String {
-    match node {
-        n if n == related_pin => "in".into(),
-        n if n == pin => "out".into(),
-        "VPWR" | "VPB" => "vpwr".into(),
-        "VGND" | "VNB" => "0".into(),
-        n if cell.ports.iter().any(|p| p == n) => n.to_ascii_lowercase(),
-        n => format!("xdut.{}", n.to_ascii_lowercase()),
-    }
-}

@@ -3,12 +3,37 @@
 //! Liberty's input_net_transition is the slew between the library's slew thresholds divided
 //! by slew_derate_from_library, so the full 0..VDD ramp lasts
 //! slew * derate / (upper - lower).
+//!
+//! Two ways to size a point. `Stimulus::new` is the conservative window (twice the ramp plus
+//! 1 ns plus 30 ns/pF of load) with a fixed max step: it needs no knowledge of the arc and is
+//! used for the probe points and the references of the checks. `Stimulus::sized` takes an
+//! `Estimate` measured at the grid's four corners (the probes) and sizes the window and the
+//! max step of every other point from it: the step is a fixed fraction of the fastest edge,
+//! the window covers the estimated delay plus several output transitions. A window that was
+//! too short is caught after the run (`measure::nldm::settle`), never patched.
 
 use crate::liberty::model::Thresholds;
 
-/// Max internal time step, ns. Chosen by the step test (tests/deck_step.rs): on a fixed sample
-/// every measure agrees with a 0.1 ps-step run within 0.1 ps.
+/// Max internal time step of the conservative window, ns: on the step test's sample every
+/// measure agrees with a 0.1 ps-step run within 0.1 ps.
 pub const TMAX_NS: f64 = 0.0005;
+
+/// Smallest max step a sized point uses, ns (the conservative step).
+pub const TMAX_MIN_NS: f64 = TMAX_NS;
+
+/// Max step of a sized point = fastest edge (input ramp or estimated 20-80 % output
+/// transition) / STEPS_PER_EDGE. At 40, inv_2 at 1.5 ns / 0.33 pF (20 ps step) agrees with a
+/// 0.1 ps step within 0.08 ps; tests/step.rs checks a sample of every cell.
+pub const STEPS_PER_EDGE: f64 = 40.0;
+
+/// The output must settle before the next input edge: the window after an input edge covers
+/// the ramp, the estimated delay and SETTLE_TRANSITIONS estimated output transitions (an RC
+/// tail falls to e^-8 of the swing in 6 20-80 % transitions).
+pub const SETTLE_TRANSITIONS: f64 = 6.0;
+
+/// Fixed allowance added to every sized window, ns (covers the internal stages of a cell
+/// whose estimated delay is small at a corner).
+pub const SETTLE_MARGIN_NS: f64 = 0.05;
 
 #[derive(Debug, Clone, Copy, PartialEq)]
 pub struct Stimulus {
@@ -22,19 +47,96 @@ pub struct Stimulus {
     pub tmax: f64,
 }
 
+/// Full 0..VDD ramp durations (rise, fall) for an input_net_transition.
+fn ramps(slew_ns: f64, th: &Thresholds) -> (f64, f64) {
+    let full = |upper: f64, lower: f64| slew_ns * th.slew_derate_from_library * 100.0 / (upper - lower);
+    (
+        full(th.slew_upper_threshold_pct_rise, th.slew_lower_threshold_pct_rise),
+        full(th.slew_upper_threshold_pct_fall, th.slew_lower_threshold_pct_fall),
+    )
+}
+
 impl Stimulus {
     /// Rising input edge then falling edge, each followed by a window long enough for the
     /// output to settle: the ramp twice over plus an RC allowance for the load.
     pub fn new(slew_ns: f64, load_pf: f64, th: &Thresholds, tmax: f64) -> Stimulus {
-        let full = |upper: f64, lower: f64| slew_ns * th.slew_derate_from_library * 100.0 / (upper - lower);
-        let rise = full(th.slew_upper_threshold_pct_rise, th.slew_lower_threshold_pct_rise);
-        let fall = full(th.slew_upper_threshold_pct_fall, th.slew_lower_threshold_pct_fall);
+        let (rise, fall) = ramps(slew_ns, th);
         let window = 2.0 * rise.max(fall) + 1.0 + 30.0 * load_pf;
+        Stimulus::with_windows(slew_ns, load_pf, th, window, window, tmax)
+    }
+
+    /// A point sized from the probes: window and max step from the estimate at (slew, load).
+    pub fn sized(slew_ns: f64, load_pf: f64, th: &Thresholds, est: &Estimate) -> Stimulus {
+        let (rise, fall) = ramps(slew_ns, th);
+        let e = est.at(slew_ns, load_pf);
+        let settle = |ramp: f64| ramp + e.delay.max(0.0) + SETTLE_TRANSITIONS * e.slowest + SETTLE_MARGIN_NS;
+        let fastest = rise.min(fall).min(e.fastest);
+        let tmax = (fastest / STEPS_PER_EDGE).max(TMAX_MIN_NS);
+        Stimulus::with_windows(slew_ns, load_pf, th, settle(rise), settle(fall), tmax)
+    }
+
+    fn with_windows(slew_ns: f64, load_pf: f64, th: &Thresholds, after_rise: f64, after_fall: f64, tmax: f64) -> Self {
+        let (rise, fall) = ramps(slew_ns, th);
         let t_r0 = 0.05;
         let t_r1 = t_r0 + rise;
-        let t_f0 = t_r1 + window;
+        let t_f0 = t_r0 + after_rise.max(rise);
         let t_f1 = t_f0 + fall;
-        Stimulus { slew_ns, load_pf, t_r0, t_r1, t_f0, t_f1, tstop: t_f1 + window, tmax }
+        Stimulus { slew_ns, load_pf, t_r0, t_r1, t_f0, t_f1, tstop: t_f0 + after_fall.max(fall), tmax: round_step(tmax) }
+    }
+}
+
+/// Steps are written with 12 decimals of ns; keep the value that is written.
+fn round_step(t: f64) -> f64 {
+    (t * 1e9).round() / 1e9
+}
+
+/// What one probe measured, per output edge of the arc: delay and 20-80 % transition, ns.
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub struct Probe {
+    pub slew_ns: f64,
+    pub load_pf: f64,
+    /// Largest delay of the two output edges.
+    pub delay: f64,
+    /// Smallest and largest output transition of the two edges.
+    pub fastest: f64,
+    pub slowest: f64,
+}
+
+/// Delay and transitions at the grid's four corners; inside, bilinear in (slew, load).
+/// Delay and transition grow almost linearly with load and with slew, so the interpolation
+/// stays within a small factor of the truth; the step has a factor 40 of margin and the
+/// window SETTLE_TRANSITIONS, and both are checked after the run.
+#[derive(Debug, Clone, PartialEq)]
+pub struct Estimate {
+    /// [slew low/high][load low/high]
+    pub corners: [[Probe; 2]; 2],
+}
+
+impl Estimate {
+    /// From the four corner probes in any order; None unless they span two slews and two loads.
+    pub fn from_probes(p: &[Probe]) -> Option<Estimate> {
+        let (s0, s1) = p.iter().fold((f64::INFINITY, 0.0f64), |(a, b), q| (a.min(q.slew_ns), b.max(q.slew_ns)));
+        let (c0, c1) = p.iter().fold((f64::INFINITY, 0.0f64), |(a, b), q| (a.min(q.load_pf), b.max(q.load_pf)));
+        let find = |s: f64, c: f64| p.iter().copied().find(|q| q.slew_ns == s && q.load_pf == c);
+        if p.len() != 4 || s0 >= s1 || c0 >= c1 {
+            return None;
+        }
+        Some(Estimate { corners: [[find(s0, c0)?, find(s0, c1)?], [find(s1, c0)?, find(s1, c1)?]] })
+    }
+
+    /// Interpolated probe at (slew, load), clamped to the corners' span.
+    pub fn at(&self, slew_ns: f64, load_pf: f64) -> Probe {
+        let c = &self.corners;
+        let frac = |x: f64, lo: f64, hi: f64| ((x - lo) / (hi - lo)).clamp(0.0, 1.0);
+        let u = frac(slew_ns, c[0][0].slew_ns, c[1][0].slew_ns);
+        let v = frac(load_pf, c[0][0].load_pf, c[0][1].load_pf);
+        let mix = |f: fn(&Probe) -> f64| {
+            (1.0 - u) * (1.0 - v) * f(&c[0][0])
+                + (1.0 - u) * v * f(&c[0][1])
+                + u * (1.0 - v) * f(&c[1][0])
+                + u * v * f(&c[1][1])
+        };
+        Probe { slew_ns, load_pf, delay: mix(|p| p.delay), fastest: mix(|p| p.fastest), slowest: mix(|p| p.slowest) }
     }
 }
 
@@ -60,4 +162,61 @@ pub fn vars(st: &Stimulus) -> Vec<(&'static str, String)> {
         ("tstop", ns(st.tstop)),
         ("tmax", ns(st.tmax)),
     ]
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    fn th() -> Thresholds {
+        Thresholds {
+            input_threshold_pct_rise: 50.0,
+            input_threshold_pct_fall: 50.0,
+            output_threshold_pct_rise: 50.0,
+            output_threshold_pct_fall: 50.0,
+            slew_lower_threshold_pct_rise: 20.0,
+            slew_lower_threshold_pct_fall: 20.0,
+            slew_upper_threshold_pct_rise: 80.0,
+            slew_upper_threshold_pct_fall: 80.0,
+            slew_derate_from_library: 1.0,
+        }
+    }
+
+    fn probe(s: f64, c: f64, d: f64, f: f64, sl: f64) -> Probe {
+        Probe { slew_ns: s, load_pf: c, delay: d, fastest: f, slowest: sl }
+    }
+
+    #[test]
+    fn estimate_is_bilinear_between_corners_and_clamped_outside() {
+        let p = [
+            probe(1.5, 0.3, 1.0, 0.8, 1.6),
+            probe(0.01, 0.001, 0.01, 0.01, 0.02),
+            probe(0.01, 0.3, 0.5, 0.7, 1.4),
+            probe(1.5, 0.001, 0.2, 0.1, 0.3),
+        ];
+        let e = Estimate::from_probes(&p).unwrap();
+        assert_eq!(e.at(0.01, 0.001), p[1]);
+        let mid = e.at(0.755, 0.1505);
+        assert!((mid.delay - (0.01 + 0.5 + 0.2 + 1.0) / 4.0).abs() < 1e-12);
+        assert_eq!(e.at(5.0, 9.0).delay, 1.0);
+        assert!(Estimate::from_probes(&p[..3]).is_none());
+    }
+
+    #[test]
+    fn sized_step_follows_the_fastest_edge_and_window_the_slowest() {
+        let p = [
+            probe(0.01, 0.001, 0.01, 0.01, 0.02),
+            probe(0.01, 0.3, 0.5, 0.7, 1.4),
+            probe(1.5, 0.001, 0.2, 0.1, 0.3),
+            probe(1.5, 0.3, 1.0, 0.8, 1.6),
+        ];
+        let e = Estimate::from_probes(&p).unwrap();
+        let st = Stimulus::sized(1.5, 0.3, &th(), &e);
+        assert!((st.tmax - 0.02).abs() < 1e-12, "{}", st.tmax); // 0.8 ns / 40
+        let ramp = 1.5 / 0.6;
+        assert!((st.t_f0 - st.t_r0 - (ramp + 1.0 + 6.0 * 1.6 + 0.05)).abs() < 1e-9);
+        let fast = Stimulus::sized(0.01, 0.001, &th(), &e);
+        assert_eq!(fast.tmax, TMAX_MIN_NS);
+        assert!(fast.tstop < Stimulus::new(0.01, 0.001, &th(), TMAX_NS).tstop);
+    }
 }

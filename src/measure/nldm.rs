@@ -47,3 +47,31 @@ pub fn arc_point(m: &Measures, vdd: f64, th: &Thresholds) -> Result<ArcPoint> {
         if first_rises { ((d1, s1), (d2, s2)) } else { ((d2, s2), (d1, s1)) };
     Ok(ArcPoint { cell_rise, cell_fall, rise_transition, fall_transition, sense })
 }
+
+impl ArcPoint {
+    /// The point as a probe for sizing the other points of its grid.
+    pub fn probe(&self, slew_ns: f64, load_pf: f64) -> crate::deck::stimulus::Probe {
+        crate::deck::stimulus::Probe {
+            slew_ns,
+            load_pf,
+            delay: self.cell_rise.max(self.cell_fall),
+            fastest: self.rise_transition.min(self.fall_transition),
+            slowest: self.rise_transition.max(self.fall_transition),
+        }
+    }
+}
+
+/// An output this far from its DC level when the next input edge starts has not settled,
+/// V: 2 mV is 0.1 % of VDD, a delay change far below what the step test resolves.
+pub const SETTLE_V: f64 = 0.002;
+
+/// How far the output is from its settled level just before the second input edge and at the
+/// end of the run, V: the worst of the two. The DC levels are the state's own (from its DC
+/// transfer), so a damaged cell's partial swing is not mistaken for a short window.
+pub fn settle_error(m: &Measures, sense: TimingSense, dc: &super::dc::DcLevels) -> Result<f64> {
+    let (after_rise, after_fall) = match sense {
+        TimingSense::PositiveUnate => (dc.voh, dc.vol),
+        _ => (dc.vol, dc.voh),
+    };
+    Ok((get(m, "v_out_1")? - after_rise).abs().max((get(m, "v_out_2")? - after_fall).abs()))
+}

@@ -34,10 +34,16 @@ fn class_value(p: &nldm::ArcPoint, class: &str) -> f64 {
     }
 }
 
-fn arc_timing<'c>(cell: &'c Cell, related_pin: &str, pin: &str) -> Result<&'c Timing> {
-    cell.pin(pin)
-        .and_then(|p| p.timing.iter().find(|t| t.related_pin == related_pin))
-        .ok_or_else(|| err!(710, "cell {}: no arc {related_pin} -> {pin}", cell.name))
+/// The group a state's bench measures: same related_pin and sense, and its `when` (the
+/// unconditioned worst group for a state without side inputs).
+pub fn state_timing<'c>(cell: &'c Cell, b: &Bench) -> Result<&'c Timing> {
+    let st = &b.state;
+    let when = st.when();
+    cell.pin(&st.pin)
+        .and_then(|p| {
+            p.timing.iter().find(|t| t.related_pin == st.related_pin && t.timing_sense == st.sense && t.when == when)
+        })
+        .ok_or_else(|| err!(710, "cell {}: no {} group {} -> {} when {:?}", cell.name, st.sense.liberty(), st.related_pin, st.pin, when))
 }
 
 fn median(mut v: Vec<f64>) -> f64 {
@@ -49,23 +55,38 @@ fn median(mut v: Vec<f64>) -> f64 {
 /// Brief's bound on median |error| against the kit's shipped tables, %.
 pub const KIT_MEDIAN_PCT: f64 = 25.0;
 
-/// Ours against the kit's shipped tables on the kit's grid: per class the signed errors (%)
+/// Ours against the kit's shipped tables on the kit's grid, per class pooled over every kit
+/// group of the cell: each kit group (output, related_pin, sense) against our unconditioned
+/// (worst) group of the same output, related_pin and sense. Per class the signed errors (%)
 /// and the median |error| as a figure.
-pub fn vs_kit(kit: &Cell, ours: &Cell, related_pin: &str, pin: &str, tag: &str) -> Result<Vec<(Figure, Vec<f64>)>> {
-    let (k, o) = (arc_timing(kit, related_pin, pin)?, arc_timing(ours, related_pin, pin)?);
+pub fn vs_kit(kit: &Cell, ours: &Cell, tag: &str) -> Result<Vec<(Figure, Vec<f64>)>> {
+    let mut pairs = Vec::new();
+    for kp in &kit.pins {
+        for k in &kp.timing {
+            let o = ours
+                .pin(&kp.name)
+                .and_then(|p| {
+                    p.timing.iter().find(|t| t.related_pin == k.related_pin && t.timing_sense == k.timing_sense && t.when.is_none())
+                })
+                .ok_or_else(|| err!(710, "cell {}: no {} group {} -> {}", ours.name, k.timing_sense.liberty(), k.related_pin, kp.name))?;
+            pairs.push((k, o));
+        }
+    }
     let mut out = Vec::new();
     for class in CLASSES {
-        let (kt, ot) = (class_table(k, class), class_table(o, class));
-        // Compare on the kit's points only, which our (possibly refined) grid must contain.
-        let on = |ax: &[f64], x: f64| ax.contains(&x);
-        if !kt.index_1.iter().all(|x| on(&ot.index_1, *x)) || !kt.index_2.iter().all(|x| on(&ot.index_2, *x)) {
-            return Err(err!(711, "{class}: our grid does not contain the kit's points"));
-        }
         let mut errs = Vec::new();
-        for (i, x1) in kt.index_1.iter().enumerate() {
-            for (j, x2) in kt.index_2.iter().enumerate() {
-                let kv = kt.values[(i, j)];
-                errs.push(100.0 * (ot.lookup(*x1, *x2) - kv) / kv);
+        for (k, o) in &pairs {
+            let (kt, ot) = (class_table(k, class), class_table(o, class));
+            // Compare on the kit's points only, which our (possibly refined) grid must contain.
+            let on = |ax: &[f64], x: f64| ax.contains(&x);
+            if !kt.index_1.iter().all(|x| on(&ot.index_1, *x)) || !kt.index_2.iter().all(|x| on(&ot.index_2, *x)) {
+                return Err(err!(711, "{class}: our grid does not contain the kit's points"));
+            }
+            for (i, x1) in kt.index_1.iter().enumerate() {
+                for (j, x2) in kt.index_2.iter().enumerate() {
+                    let kv = kt.values[(i, j)];
+                    errs.push(100.0 * (ot.lookup(*x1, *x2) - kv) / kv);
+                }
             }
         }
         let med = median(errs.iter().map(|e| e.abs()).collect());
@@ -74,7 +95,7 @@ pub fn vs_kit(kit: &Cell, ours: &Cell, related_pin: &str, pin: &str, tag: &str) 
             med,
             KIT_MEDIAN_PCT,
             "%",
-            format!("median |error| over {} points", errs.len()),
+            format!("median |error| over {} points of {} groups", errs.len(), pairs.len()),
         );
         out.push((fig, errs));
     }
@@ -106,7 +127,7 @@ pub const UNSEEN_ABS_NS: f64 = 0.002;
 /// Off-grid points: direct ngspice runs of `reference` against interpolation of `cell`'s
 /// tables. Per class the figure is the worst |error| / max(5 % of reference, 2 ps), bound 1.
 pub fn unseen(runner: &Runner, reference: &Bench, cell: &Cell, tag: &str, n: usize, seed: u64) -> Result<Vec<Figure>> {
-    let t = arc_timing(cell, &reference.related_pin, &reference.pin)?;
+    let t = state_timing(cell, reference)?;
     let pts = off_grid(&t.cell_rise.index_1, &t.cell_rise.index_2, n, seed);
     let decks = pts
         .iter()
@@ -148,7 +169,7 @@ pub fn pin_cap(runner: &Runner, b: &Bench, grid: (&[f64], &[f64]), written: (f64
     let c = pincap::pin_cap(&runner.run(&b.pin_cap(&st)?)?, b.vdd)?;
     let e = ((written.0 / c.rise_capacitance - 1.0).abs()).max((written.1 / c.fall_capacitance - 1.0).abs());
     Ok(Figure::new(
-        format!("pin_cap.{tag}.{}", b.related_pin),
+        format!("pin_cap.{tag}.{}", b.state.related_pin),
         e,
         PIN_CAP_REL,
         "rel",
@@ -170,7 +191,7 @@ pub fn sense(runner: &Runner, b: &Bench, sense: TimingSense, tag: &str) -> Resul
         TimingSense::NonUnate => return Err(err!(712, "non_unate arc has no single output level")),
     };
     Ok(Figure::new(
-        format!("sense.{tag}.{}_{}", b.related_pin, b.pin),
+        format!("sense.{tag}.{}", b.arc_name()),
         (v_hi_in - predicted).abs(),
         0.1 * b.vdd,
         "V",

@@ -47,9 +47,21 @@ pub fn report(c: &Characterized, notes: &[String]) -> String {
     for (p, cap) in &c.pin_caps {
         r += &format!("| {p} | {:.6} | {:.6} |\n", cap.rise_capacitance, cap.fall_capacitance);
     }
-    r += "\n| arc | VOH (V) | VOL (V) |\n|---|---|---|\n";
-    for ((a, y), d) in &c.dc {
-        r += &format!("| {a} -> {y} | {:.4} | {:.4} |\n", d.voh, d.vol);
+    r += "\n| arc | when | sense | VOH (V) | VOL (V) | rise_capacitance (pF) | fall_capacitance (pF) |\n";
+    r += "|---|---|---|---|---|---|---|\n";
+    for a in &c.arcs {
+        let s = &a.state;
+        r += &format!(
+            "| {} -> {} | {} | {} | {:.4} | {:.4} | {:.6} | {:.6} |\n",
+            s.related_pin,
+            s.pin,
+            s.when().unwrap_or_else(|| "-".into()),
+            s.sense.liberty(),
+            a.dc.voh,
+            a.dc.vol,
+            a.cap.rise_capacitance,
+            a.cap.fall_capacitance
+        );
     }
     r
 }
