@@ -1,6 +1,7 @@
 //! meltcalc: characterise sky130_fd_sc_hd cells, fresh and with gate-oxide breakdown.
 //! The modules follow the pipeline: kit -> deck -> run -> measure -> fit -> write -> verify;
-//! `liberty` reads Liberty (kit and our own), `dcalc` times netlists of the written cells.
+//! `liberty` reads Liberty (kit and our own), `logic` parses cell functions and finds the states
+//! that sensitise each arc, `dcalc` times netlists of the written cells.
 
 pub mod characterize;
 pub mod dcalc;
@@ -9,6 +10,7 @@ pub mod error;
 pub mod fit;
 pub mod kit;
 pub mod liberty;
+pub mod logic;
 pub mod measure;
 pub mod run;
 pub mod scenario;
