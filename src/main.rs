@@ -1,7 +1,7 @@
 //! meltcalc command line: characterise, time a netlist, show the scenario table.
 
 use clap::{Parser, Subcommand};
-use meltcalc::characterize::{Setup, Variant, characterize};
+use meltcalc::characterize::{CELLS, Setup, Variant, characterize};
 use meltcalc::kit::Kit;
 use meltcalc::run::Runner;
 use meltcalc::{Result, scenario};
@@ -19,8 +19,9 @@ struct Cli {
 enum Cmd {
     /// Characterise a cell fresh and under breakdown scenarios; write Liberty and reports.
     Characterize {
-        #[arg(long, default_value = "sky130_fd_sc_hd__inv_2")]
-        cell: String,
+        /// Cells to characterise (repeatable), or `all` for the eight.
+        #[arg(long = "cell", default_values_t = vec!["sky130_fd_sc_hd__inv_2".to_string()])]
+        cells: Vec<String>,
         /// Breakdown levels from Table I (P1..P3, N1..N3); repeatable.
         #[arg(long = "level", default_values_t = vec!["P1".to_string()])]
         levels: Vec<String>,
@@ -61,6 +62,41 @@ fn default_work() -> PathBuf {
     base.join("meltcalc")
 }
 
+/// Every argument checked before any ngspice run: cells known to the kit, levels in Table I,
+/// the device a MOS of every cell, the output folder writable.
+fn plan(
+    kit: &Kit,
+    runner: &Runner,
+    cells: &[String],
+    levels: &[String],
+    device: &str,
+    out: &std::path::Path,
+) -> Result<Vec<(Setup, Vec<Variant>)>> {
+    let names: Vec<String> = if cells.iter().any(|c| c == "all") {
+        CELLS.iter().map(|c| c.to_string()).collect()
+    } else {
+        cells.to_vec()
+    };
+    let scenarios: Vec<_> = levels.iter().map(|l| scenario::by_level(l)).collect::<Result<_>>()?;
+    std::fs::create_dir_all(out).map_err(|e| meltcalc::err!(902, "--out {}: {e}", out.display()))?;
+    let probe = out.join(format!(".meltcalc-write-test-{}", std::process::id()));
+    std::fs::write(&probe, b"").map_err(|e| meltcalc::err!(902, "--out {} is not writable: {e}", out.display()))?;
+    let _ = std::fs::remove_file(&probe);
+    let mut jobs = Vec::new();
+    for name in &names {
+        let setup = Setup::new(kit, runner, name)?;
+        let mut variants = vec![Variant::fresh()];
+        for sc in &scenarios {
+            let v = Variant::damaged(sc.clone(), device);
+            // Builds the damaged netlist: an unknown or non-MOS device fails here, before any run.
+            meltcalc::characterize::variant_subckt(&setup, &v)?;
+            variants.push(v);
+        }
+        jobs.push((setup, variants));
+    }
+    Ok(jobs)
+}
+
 fn main() {
     if let Err(e) = run(Cli::parse()) {
         eprintln!("{e}");
@@ -70,24 +106,24 @@ fn main() {
 
 fn run(cli: Cli) -> Result<()> {
     match cli.cmd {
-        Cmd::Characterize { cell, levels, device, out, work } => {
+        Cmd::Characterize { cells, levels, device, out, work } => {
             let t0 = Instant::now();
             let kit = Kit::locate()?;
             let runner = Runner::new(&work.unwrap_or_else(default_work))?;
-            let setup = Setup::new(&kit, &runner, &cell)?;
-            let mut variants = vec![Variant::fresh()];
-            for l in &levels {
-                variants.push(Variant::damaged(scenario::by_level(l)?, &device));
-            }
-            for v in &variants {
-                let c = characterize(&runner, &setup, v)?;
-                let lib = meltcalc::write::variant::write(&out, &c, v, runner.ngspice_version())?;
-                println!("{}", lib.display());
-                println!("{}", lib.with_extension("md").display());
+            let jobs = plan(&kit, &runner, &cells, &levels, &device, &out)?;
+            let mut written = 0;
+            for (setup, variants) in &jobs {
+                for v in variants {
+                    let c = characterize(&runner, setup, v)?;
+                    let lib = meltcalc::write::variant::write(&out, &c, v, runner.ngspice_version())?;
+                    println!("{}", lib.display());
+                    println!("{}", lib.with_extension("md").display());
+                    written += 1;
+                }
             }
             println!(
-                "meltcalc: {} variant(s) of {cell} in {}; {} ngspice run(s), {:.1} s",
-                variants.len(),
+                "meltcalc: {written} variant(s) of {} cell(s) in {}; {} ngspice run(s), {:.1} s",
+                jobs.len(),
                 out.display(),
                 runner.invocations(),
                 t0.elapsed().as_secs_f64()

@@ -24,6 +24,11 @@ pub struct Deck {
 }
 
 impl Deck {
+    /// The error with this deck's name in front, for a failure in reading its results.
+    pub fn blame(&self, e: crate::Error) -> crate::Error {
+        err!(e.code, "deck {}: {}", self.name, e.msg)
+    }
+
     /// Names of the `.meas` statements: every one must come back from ngspice.
     pub fn measures(&self) -> Vec<String> {
         self.text

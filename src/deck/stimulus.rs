@@ -21,10 +21,15 @@ pub const TMAX_NS: f64 = 0.0005;
 /// Smallest max step a sized point uses, ns (the conservative step).
 pub const TMAX_MIN_NS: f64 = TMAX_NS;
 
-/// Max step of a sized point = fastest edge (input ramp or estimated 20-80 % output
-/// transition) / STEPS_PER_EDGE. At 40, inv_2 at 1.5 ns / 0.33 pF (20 ps step) agrees with a
-/// 0.1 ps step within 0.08 ps; tests/step.rs checks a sample of every cell.
-pub const STEPS_PER_EDGE: f64 = 40.0;
+/// Max step of a sized point = fastest estimated 20-80 % output transition / STEPS_PER_EDGE.
+/// The input ramp does not set the step: its corners are breakpoints ngspice steps on, and
+/// the measures interpolate the output. At 40, inv_2 at 1.5 ns / 0.33 pF (20 ps step) agrees
+/// with a 0.1 ps step within 0.08 ps; tests/step.rs checks a sample of every cell.
+pub const STEPS_PER_EDGE: f64 = 100.0;
+
+/// Max step of a probe, ns: a probe only sizes the other points (its own values are not
+/// written), so 5 ps is enough: the probes' estimate has a factor 40 of margin in the step.
+pub const PROBE_TMAX_NS: f64 = 0.005;
 
 /// The output must settle before the next input edge: the window after an input edge covers
 /// the ramp, the estimated delay and SETTLE_TRANSITIONS estimated output transitions (an RC
@@ -65,13 +70,20 @@ impl Stimulus {
         Stimulus::with_windows(slew_ns, load_pf, th, window, window, tmax)
     }
 
+    /// A probe: the conservative window times `scale` (doubled when a probe did not settle),
+    /// with the probe's coarse step.
+    pub fn probe(slew_ns: f64, load_pf: f64, th: &Thresholds, scale: f64) -> Stimulus {
+        let (rise, fall) = ramps(slew_ns, th);
+        let window = (2.0 * rise.max(fall) + 1.0 + 30.0 * load_pf) * scale;
+        Stimulus::with_windows(slew_ns, load_pf, th, window, window, PROBE_TMAX_NS)
+    }
+
     /// A point sized from the probes: window and max step from the estimate at (slew, load).
     pub fn sized(slew_ns: f64, load_pf: f64, th: &Thresholds, est: &Estimate) -> Stimulus {
         let (rise, fall) = ramps(slew_ns, th);
         let e = est.at(slew_ns, load_pf);
         let settle = |ramp: f64| ramp + e.delay.max(0.0) + SETTLE_TRANSITIONS * e.slowest + SETTLE_MARGIN_NS;
-        let fastest = rise.min(fall).min(e.fastest);
-        let tmax = (fastest / STEPS_PER_EDGE).max(TMAX_MIN_NS);
+        let tmax = (e.fastest / STEPS_PER_EDGE).max(TMAX_MIN_NS);
         Stimulus::with_windows(slew_ns, load_pf, th, settle(rise), settle(fall), tmax)
     }
 

@@ -67,7 +67,13 @@ impl Runner {
         let n = self.invocations.fetch_add(1, Ordering::SeqCst);
         let dir =
             self.work.join("runs").join(format!("{}-{}-{}-{n}", sanitize(&deck.name), &key[..12], std::process::id()));
+        let t0 = std::time::Instant::now();
         let m = ngspice::run(&dir, deck).and_then(|out| ngspice::measures(deck, &out));
+        if let Ok(f) = std::env::var("MELTCALC_TIMES") {
+            use std::io::Write;
+            let mut fh = std::fs::OpenOptions::new().create(true).append(true).open(f).unwrap();
+            let tran = deck.text.lines().find(|l| l.starts_with(".tran")).unwrap_or("").to_string(); let _ = writeln!(fh, "{} {:.3} {}", deck.name, t0.elapsed().as_secs_f64(), tran);
+        }
         let m = m.map_err(|e| err!(e.code, "{} (run folder {})", e.msg, dir.display()))?;
         cache::store(&cache_dir, &key, &m)?;
         // Kept only when the run failed, for inspection; results live in the cache.
