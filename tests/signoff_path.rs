@@ -3,14 +3,12 @@
 mod common;
 use common::*;
 use meltcalc::dcalc::{Constraints, Rf, Start, calc};
-use meltcalc::verify::figure::Figure;
+use meltcalc::verify::bound::{PATH_CALC_VS_STA, PATH_VS_SPICE};
 use meltcalc::verify::path::{PathBench, simulate};
 use meltcalc::verify::sta_path;
 
 const SLEW: f64 = 0.05; // ns, input transition
 const LOAD: f64 = 0.01; // pF, on the chain output
-const CALC_VS_STA: f64 = 0.01;
-const STA_VS_SPICE: f64 = 0.10;
 
 #[test]
 fn inv_chain11_calc_sta_spice() {
@@ -44,20 +42,18 @@ fn inv_chain11_calc_sta_spice() {
             let c = arr.at[net].iter().flatten().map(|e| e.time).fold(f64::NAN, f64::max);
             println!("  {inst:>4} {c:.5} {:.5} {t_sim:.5}", st.arrival);
         }
-        check(&Figure::new(
+        check(&PATH_CALC_VS_STA.figure(
             format!("path.calc_vs_sta.{}", rf.name()),
-            (calc_total - sta_edge.total).abs() / sta_edge.total,
-            CALC_VS_STA,
-            "rel",
-            format!("calc {calc_total:.5} ns, OpenSTA {:.5} ns", sta_edge.total),
+            calc_total,
+            sta_edge.total,
+            "calc vs OpenSTA",
         ));
         for (who, v) in [("sta", sta_edge.total), ("calc", calc_total)] {
-            check(&Figure::new(
+            check(&PATH_VS_SPICE.figure(
                 format!("path.{who}_vs_spice.{}", rf.name()),
-                (v - spice_total).abs() / spice_total,
-                STA_VS_SPICE,
-                "rel",
-                format!("{who} {v:.5} ns, ngspice {spice_total:.5} ns"),
+                v,
+                spice_total,
+                format!("{who} vs ngspice"),
             ));
         }
     }

@@ -3,10 +3,8 @@
 mod common;
 use common::*;
 use meltcalc::liberty::model::TimingSense;
+use meltcalc::verify::bound::{STA_READBACK_CAP, STA_READBACK_TABLE};
 use meltcalc::verify::{sta_arc, sta_read_check, yosys_map};
-
-/// OpenSTA holds tables in single precision.
-const F32_REL: f64 = 1e-6;
 
 fn libs() -> Vec<(std::path::PathBuf, &'static meltcalc::liberty::model::Cell)> {
     let f = fixture();
@@ -23,7 +21,14 @@ fn opensta_reads_every_written_library_and_pin_caps_read_back() {
         let p = sc.pins.iter().find(|p| p.name == "A").unwrap();
         let (r, fl) = (a.rise_capacitance.unwrap(), a.fall_capacitance.unwrap());
         println!("{}: A cap written {r}/{fl}, OpenSTA {}/{}", cell.name, p.cap_min_pf, p.cap_max_pf);
-        assert!((p.cap_min_pf - r.min(fl)).abs() <= F32_REL * r && (p.cap_max_pf - r.max(fl)).abs() <= F32_REL * r);
+        for (what, got, want) in [("min", p.cap_min_pf, r.min(fl)), ("max", p.cap_max_pf, r.max(fl))] {
+            check(&STA_READBACK_CAP.figure(
+                format!("sta_readback.{}.A.cap_{what}", cell.name),
+                got,
+                want,
+                "OpenSTA vs written",
+            ));
+        }
         assert!(sc.pins.iter().any(|p| p.name == "Y" && p.direction == "output"));
     }
 }
@@ -66,9 +71,12 @@ fn opensta_delay_at_grid_points_equals_written_table() {
                 (v.rise_transition, t.rise_transition.values[(i, j)], "rise_transition"),
                 (v.fall_transition, t.fall_transition.values[(i, j)], "fall_transition"),
             ] {
-                let e = (got - want).abs() / want;
-                println!("{} {what} ({i},{j}): OpenSTA {got} written {want} rel {e:.2e}", cell.name);
-                assert!(e <= F32_REL, "{what} at ({i},{j}) of {}: OpenSTA {got} vs written {want}", cell.name);
+                check(&STA_READBACK_TABLE.figure(
+                    format!("sta_readback.{}.{what}.{i}_{j}", cell.name),
+                    got,
+                    want,
+                    "OpenSTA vs written",
+                ));
             }
         }
     }

@@ -12,6 +12,7 @@ pub use sta::{
     ArcValues, DcalcArc, Edge, PathEdge, PathPoint, PathTiming, StaCell, StaPin, sta_arc, sta_path, sta_read_check,
 };
 pub use yosys::{MapReport, Mapper, liberty_function_to_verilog, yosys_map};
+pub mod bound;
 pub mod checks;
 pub mod figure;
 pub mod path;

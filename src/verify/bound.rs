@@ -1,0 +1,307 @@
+//! Every tolerance of the sign-off checks, in one place, each with its reason.
+//!
+//! A bound allows |measured - reference| <= max(rel * |reference|, abs) over the parts it sets.
+//! Every check builds its figure through [`Bound::figure`] (one comparison) or
+//! [`Bound::median_figure`] (the median over many), so tests/gates.rs, which walks [`ALL`],
+//! tests the very arithmetic each check uses: a value just past each limit fails, one just
+//! inside passes. Non-finite values never pass.
+//!
+//! Project rule: no bound is widened to pass. A wider bound needs a measured reason, is one
+//! figure for a class of arcs, is at most twice the brief's, and is written here in `why`.
+
+use super::figure::Figure;
+
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub struct Bound {
+    /// Lower-case name of the constant (`UNSEEN` -> "unseen"); tests/gates.rs relies on it.
+    pub name: &'static str,
+    /// Allowed |error| as a fraction of |reference|.
+    pub rel: Option<f64>,
+    /// Allowed |error| in `unit`.
+    pub abs: Option<f64>,
+    /// Unit of the compared values (and of `abs`).
+    pub unit: &'static str,
+    /// Where the figure comes from and why it is this wide.
+    pub why: &'static str,
+}
+
+/// Brief: fresh cells against the kit's shipped tt tables, median |error| per class.
+pub const KIT_MEDIAN: Bound = Bound {
+    name: "kit_median",
+    rel: Some(0.25),
+    abs: None,
+    unit: "ns",
+    why: "brief's bound on the median |error| against the kit's shipped tt tables, per class, on the kit's grid",
+};
+
+/// Brief: off-grid points, table interpolation against a direct ngspice run.
+pub const UNSEEN: Bound = Bound {
+    name: "unseen",
+    rel: Some(0.05),
+    abs: Some(0.002),
+    unit: "ns",
+    why: "brief's bound for unseen points: max(5 %, 2 ps) between interpolation of the written tables and ngspice",
+};
+
+/// Written pin capacitance against a second ngspice measurement at another grid point.
+pub const PIN_CAP: Bound = Bound {
+    name: "pin_cap",
+    rel: Some(0.05),
+    abs: None,
+    unit: "pF",
+    why: "no brief figure: written pin capacitance against a second ngspice measurement at another grid point \
+          must agree within 5 % (the spread over the grid is < 1 %, measured)",
+};
+
+/// Predicted (fresh I-V and Table I) against measured DC levels of a damaged cell.
+pub const DC_LEVEL: Bound = Bound {
+    name: "dc_level",
+    rel: None,
+    abs: Some(0.002),
+    unit: "V",
+    why: "predicted vs measured DC levels (VOL/VOH): the sweep steps 1 mV and the I-V is sampled every 2 mV",
+};
+
+/// The B-source current against I = K*V^p from the table.
+pub const BSOURCE: Bound = Bound {
+    name: "bsource",
+    rel: Some(1e-5),
+    abs: None,
+    unit: "A",
+    why: "B-source current against I = K*V^p from the table: ngspice prints 7 digits",
+};
+
+/// The output level with the input high against the rail the written timing_sense predicts.
+/// Levels are compared in units of VDD, so the bound is 10 % of VDD whatever the supply.
+pub const SENSE: Bound = Bound {
+    name: "sense",
+    rel: None,
+    abs: Some(0.1),
+    unit: "VDD",
+    why: "written timing_sense against the simulated output level with the input high: 10 % of VDD \
+          (README sign-off table); a wrong sense predicts the other rail",
+};
+
+/// Brief: the delay calculator against OpenSTA on the 11-stage inv_2 chain.
+pub const PATH_CALC_VS_STA: Bound = Bound {
+    name: "path_calc_vs_sta",
+    rel: Some(0.01),
+    abs: None,
+    unit: "ns",
+    why: "brief: 11-stage inv_2 chain, the delay calculator against OpenSTA reading the same Liberty, within 1 %",
+};
+
+/// Brief: OpenSTA and the delay calculator against transistor-level ngspice on the chain.
+pub const PATH_VS_SPICE: Bound = Bound {
+    name: "path_vs_spice",
+    rel: Some(0.10),
+    abs: None,
+    unit: "ns",
+    why: "brief: 11-stage inv_2 chain, OpenSTA and the delay calculator against transistor-level ngspice, within 10 %",
+};
+
+/// Table values read back through OpenSTA against the written ones.
+pub const STA_READBACK_TABLE: Bound = Bound {
+    name: "sta_readback_table",
+    rel: Some(1e-6),
+    abs: None,
+    unit: "ns",
+    why: "OpenSTA holds tables in single precision (f32 epsilon 1.2e-7): delays and slews read back through \
+          OpenSTA equal the written values to 1e-6",
+};
+
+/// Pin capacitances read back through OpenSTA against the written ones.
+pub const STA_READBACK_CAP: Bound = Bound {
+    name: "sta_readback_cap",
+    rel: Some(1e-6),
+    abs: None,
+    unit: "pF",
+    why: "OpenSTA holds capacitances in single precision (f32 epsilon 1.2e-7): pin caps read back through \
+          OpenSTA equal the written values to 1e-6",
+};
+
+/// The transient max step against a 0.1 ps step.
+pub const STEP: Bound = Bound {
+    name: "step",
+    rel: Some(0.002),
+    abs: Some(0.0001),
+    unit: "ns",
+    why: "brief: every measure with the transient max step agrees with a 0.1 ps-step run within 0.1 ps or 0.2 %, \
+          whichever is larger (relative to the 0.1 ps-step value)",
+};
+
+/// Every bound; tests/gates.rs tests each edge of each one and fails on a bound left out.
+pub const ALL: &[&Bound] = &[
+    &KIT_MEDIAN,
+    &UNSEEN,
+    &PIN_CAP,
+    &DC_LEVEL,
+    &BSOURCE,
+    &SENSE,
+    &PATH_CALC_VS_STA,
+    &PATH_VS_SPICE,
+    &STA_READBACK_TABLE,
+    &STA_READBACK_CAP,
+    &STEP,
+];
+
+impl Bound {
+    /// Allowed |measured - reference|: max(rel * |reference|, abs) over the parts that are set.
+    /// NaN for a non-finite reference or a bound with neither part.
+    pub fn allowed(&self, reference: f64) -> f64 {
+        if !reference.is_finite() {
+            return f64::NAN;
+        }
+        let parts = [self.rel.map(|r| r * reference.abs()), self.abs];
+        parts.into_iter().flatten().reduce(f64::max).unwrap_or(f64::NAN)
+    }
+
+    /// The bound in words, e.g. "max(5 %, 0.002 ns)".
+    pub fn describe(&self) -> String {
+        let rel = self.rel.map(|r| format!("{} %", num(100.0 * r)));
+        let abs = self.abs.map(|a| format!("{} {}", num(a), self.unit));
+        match (rel, abs) {
+            (Some(r), Some(a)) => format!("max({r}, {a})"),
+            (Some(x), None) | (None, Some(x)) => x,
+            (None, None) => "nothing".into(),
+        }
+    }
+
+    /// |measured - reference| / allowed(reference); NaN (never met) when either value is not
+    /// finite or nothing is allowed (a relative bound against a zero reference cannot judge).
+    pub fn ratio(&self, measured: f64, reference: f64) -> f64 {
+        let a = self.allowed(reference);
+        if measured.is_finite() && a.is_finite() && a > 0.0 { (measured - reference).abs() / a } else { f64::NAN }
+    }
+
+    /// Figure for one comparison: value |measured - reference| / allowed, bound 1. The detail
+    /// is `detail` followed by both numbers, the signed error in % and in the unit, and what
+    /// is allowed.
+    pub fn figure(&self, name: impl Into<String>, measured: f64, reference: f64, detail: impl Into<String>) -> Figure {
+        let (d, u) = (measured - reference, self.unit);
+        let pct = if reference != 0.0 && reference.is_finite() {
+            format!("{:+.4} %", 100.0 * d / reference.abs())
+        } else {
+            "- %".into()
+        };
+        let detail = format!(
+            "{}: {} vs {} {u} ({pct}, {}{} {u}; allowed {} {u})",
+            detail.into(),
+            num(measured),
+            num(reference),
+            if d >= 0.0 { "+" } else { "" },
+            num(d),
+            num(self.allowed(reference)),
+        );
+        Figure::new(name, self.ratio(measured, reference), 1.0, &format!("x {}", self.describe()), detail)
+    }
+
+    /// Median form, for relative bounds: value = median over the points of
+    /// 100 |measured - reference| / |reference| (%), bound 100 rel (%). Every point must be
+    /// finite with a non-zero reference, there must be at least one, and the bound must be
+    /// relative only; otherwise the value is NaN (never met).
+    pub fn median_figure(&self, name: impl Into<String>, pairs: &[(f64, f64)], detail: impl Into<String>) -> Figure {
+        let errs: Vec<f64> = pairs.iter().map(|(m, r)| 100.0 * (m - r).abs() / r.abs()).collect();
+        let ok = !errs.is_empty() && errs.iter().all(|e| e.is_finite()) && self.abs.is_none();
+        let (value, bound) = match (ok, self.rel) {
+            (true, Some(rel)) => (median(errs), 100.0 * rel),
+            (_, rel) => (f64::NAN, rel.map_or(f64::NAN, |r| 100.0 * r)),
+        };
+        Figure::new(name, value, bound, "%", format!("{} (median |error| over {} points)", detail.into(), pairs.len()))
+    }
+}
+
+/// Median of finite values (NaN for none).
+fn median(mut v: Vec<f64>) -> f64 {
+    if v.is_empty() {
+        return f64::NAN;
+    }
+    v.sort_by(f64::total_cmp);
+    let n = v.len();
+    if n % 2 == 1 { v[n / 2] } else { 0.5 * (v[n / 2 - 1] + v[n / 2]) }
+}
+
+/// The worst of several figures: one with a non-finite value first, else the largest value.
+/// Ties keep the first. None for no figures.
+pub fn worst(figs: impl IntoIterator<Item = Figure>) -> Option<Figure> {
+    let worse = |a: &Figure, b: &Figure| match (a.value.is_finite(), b.value.is_finite()) {
+        (false, true) => true,
+        (true, true) => a.value > b.value,
+        _ => false,
+    };
+    figs.into_iter().fold(None, |w: Option<Figure>, f| match w {
+        Some(w) if !worse(&f, &w) => Some(w),
+        _ => Some(f),
+    })
+}
+
+/// Six significant digits, plain decimal from 1e-4 to 1e6, else with an exponent.
+fn num(x: f64) -> String {
+    if !x.is_finite() {
+        return format!("{x}");
+    }
+    if x == 0.0 {
+        return "0".into();
+    }
+    let mag = x.abs().log10().floor() as i32;
+    if (-4..6).contains(&mag) {
+        let s = format!("{:.*}", (5 - mag).max(0) as usize, x);
+        if s.contains('.') { s.trim_end_matches('0').trim_end_matches('.').to_string() } else { s }
+    } else {
+        let s = format!("{x:.5e}");
+        let (m, e) = s.split_once('e').unwrap();
+        let m = if m.contains('.') { m.trim_end_matches('0').trim_end_matches('.') } else { m };
+        format!("{m}e{e}")
+    }
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn allowed_takes_the_larger_part() {
+        assert_eq!(UNSEEN.allowed(1.0), 0.05);
+        assert_eq!(UNSEEN.allowed(-1.0), 0.05);
+        assert_eq!(UNSEEN.allowed(0.01), 0.002);
+        assert_eq!(DC_LEVEL.allowed(123.0), 0.002);
+        assert!(UNSEEN.allowed(f64::NAN).is_nan());
+    }
+
+    #[test]
+    fn describe_and_numbers() {
+        assert_eq!(UNSEEN.describe(), "max(5 %, 0.002 ns)");
+        assert_eq!(STEP.describe(), "max(0.2 %, 0.0001 ns)");
+        assert_eq!(BSOURCE.describe(), "0.001 %");
+        assert_eq!(SENSE.describe(), "0.1 VDD");
+        assert_eq!(num(0.0531329), "0.0531329");
+        assert_eq!(num(2.5e-7), "2.5e-7");
+        assert_eq!(num(-1.5), "-1.5");
+    }
+
+    #[test]
+    fn figure_detail_shows_numbers_and_signed_errors() {
+        let f = UNSEEN.figure("unseen.x.cell_rise", 0.105, 0.1, "table vs ngspice");
+        println!("{}", f.line());
+        assert_eq!(f.bound, 1.0);
+        assert!((f.value - 1.0).abs() < 1e-9);
+        assert!(f.detail.contains("0.105 vs 0.1 ns (+5.0000 %, +0.005 ns; allowed 0.005 ns)"), "{}", f.detail);
+        let g = DC_LEVEL.figure("dc", 0.0, 0.001, "x");
+        assert!(g.detail.contains("-0.001 V"), "{}", g.detail);
+    }
+
+    #[test]
+    fn relative_bound_cannot_judge_a_zero_reference() {
+        assert!(!PIN_CAP.figure("z", 0.0, 0.0, "").met());
+        assert!(!PIN_CAP.median_figure("z", &[(0.0, 0.0)], "").met());
+    }
+
+    #[test]
+    fn worst_prefers_non_finite_then_largest() {
+        let f = |v: f64| Figure::new("f", v, 1.0, "", format!("{v}"));
+        assert!(worst(Vec::new()).is_none());
+        assert_eq!(worst([f(0.2), f(0.7), f(0.5)]).unwrap().value, 0.7);
+        assert!(worst([f(0.2), f(f64::NAN), f(5.0)]).unwrap().value.is_nan());
+        assert!(!worst([f(0.2), f(f64::INFINITY)]).unwrap().met());
+    }
+}

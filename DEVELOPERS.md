@@ -6,6 +6,8 @@ Read README.md first for the pipeline and the checks. The rules below are the pr
   and tables to compare against, but never write them out. A failed run never gets a default.
 - **Tolerances.** No tolerance is widened to make a check pass. A wider bound needs a measured reason, covers one class
   of arcs, is at most twice the brief's, and is written beside the check.
+  Every bound is a `Bound` in `src/verify/bound.rs` (its reason in `why`) and is listed in `bound::ALL`;
+  `tests/gates.rs` tests its edges and fails on a bound that is not in `ALL`.
 - **Kit and paths.** Use only sky130A from `$PDK_ROOT`. An unknown kit is `nokit`. The pruned model copy and every run
   folder live outside the repository, under the work folder.
 - **One thread per ngspice run.** `.spiceinit` sets `num_threads=1`. Pools are sized with `nproc`, and limits are set by

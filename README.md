@@ -76,8 +76,13 @@ worst miss is 1.9 %. `Setup::grid_split = 1` restores the kit grid.
 | VOL/VOH of P1 against a prediction from the fresh output I-V and Table I; the P1 VOL rise is about 0.12 V | `signoff_breakdown.rs` | 2 mV |
 | Written `timing_sense` against the simulated output level | `signoff_breakdown.rs` | 10 % of VDD |
 | Written pin capacitance against a second ngspice measurement | `signoff_tools.rs` | 5 % |
-| Transient max step against a 0.1 ps step | `step.rs` | 0.1 ps |
+| Transient max step against a 0.1 ps step | `step.rs` | max(0.2 %, 0.1 ps) |
 | Cache: a rerun starts no ngspice (counted); a failure is not cached | `runner.rs`, `cli.rs` | — |
+| Every bound above fails just past each edge (relative and absolute, + and −) and passes just inside; NaN/inf never pass | `gates.rs` | each bound |
+
+Every bound is one `Bound` in `src/verify/bound.rs`, with its reason, listed in `bound::ALL`; every check builds its
+figure through it (`Bound::figure`: value |measured − reference| / max(rel·|reference|, abs), bound 1; the kit
+comparison uses `Bound::median_figure`, median |error| in %).
 
 Each planted fault is a test in `tests/faults.rs`, and each is caught by a value outside its tolerance on the arc it
 touches:
