@@ -29,6 +29,11 @@ pub fn read_library_cells(text: &str, cells: &[&str]) -> Result<Library> {
     Ok(lib)
 }
 
+/// Read the header and those of the named cells the library has (in the file's order).
+pub fn read_library_present_cells(text: &str, cells: &[&str]) -> Result<Library> {
+    convert(&parse(text)?, Some(cells))
+}
+
 pub fn read_library_file(path: &Path) -> Result<Library> {
     let text = std::fs::read_to_string(path).map_err(|e| err!(505, "cannot read {}: {}", path.display(), e))?;
     read_library(&text).map_err(|e| err!(e.code, "{}: {}", path.display(), e.msg))

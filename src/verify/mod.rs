@@ -4,6 +4,7 @@
 //! filled-in script and tool log for inspection. Errors are 7xx.
 
 pub mod faults;
+pub mod spec;
 pub mod sta;
 mod tool;
 pub mod yosys;

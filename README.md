@@ -78,6 +78,7 @@ worst miss is 1.9 %. `Setup::grid_split = 1` restores the kit grid.
 | Written pin capacitance against a second ngspice measurement | `signoff_tools.rs` | 5 % |
 | Transient max step against a 0.1 ps step | `step.rs` | max(0.2 %, 0.1 ps) |
 | Cache: a rerun starts no ngspice (counted); a failure is not cached | `runner.rs`, `cli.rs` | — |
+| Spec: the written header (units, thresholds, derate, nom_*, operating_conditions and its process/voltage/temperature, default_max_transition, voltage_map) and pin limits (output max_transition and max_capacitance, input max_transition) equal the kit's tt header; the corner name (`tt_025C_1v80`) matches each deck's `.lib` section, `.temp` and `Vpwr` | `spec.rs` (`src/verify/spec.rs`) | exact |
 | Every bound above fails just past each edge (relative and absolute, + and −) and passes just inside; NaN/inf never pass | `gates.rs` | each bound |
 
 Every bound is one `Bound` in `src/verify/bound.rs`, with its reason, listed in `bound::ALL`; every check builds its
@@ -106,6 +107,10 @@ touches:
   `abc -liberty` with the explicit script `scripts/yosys/map.abc`. When ABC refuses, it maps with Yosys `extract`
   against the library's own cell `function` (`scripts/yosys/map_extract.ys`). The result records which route was used.
   On the kit's full library, the ABC route maps `!(A&B)` to one `nand2` (`tests/verify_tools.rs`).
+- **Spec check on written libraries.** `tests/spec.rs` runs the spec check on invented libraries and on the kit's
+  own file. It does not yet run on the written libraries: meltcalc writes no output `max_transition` (the kit's inv_2
+  `Y` has 1.497817 ns, the one mismatch in each committed sample), and takes an output's `max_capacitance` and an
+  input's `max_transition` from the last grid point, which equal the kit pin's values for inv_2 but need not.
 - **Arcs.** Only combinational, single-input arcs are covered so far. Side inputs, sequential arcs and other corners
   come in later issues.
 - **Packages.** The packages named by the brief are used as named: nom, nalgebra, rayon, clap and sha2.
