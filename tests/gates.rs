@@ -234,7 +234,10 @@ fn all_holds_every_bound_in_the_sources() {
                 println!("{}: bound literal outside bound.rs: {l}", f.display());
             }
             assert!(lits.is_empty(), "{}: bounds live in src/verify/bound.rs", f.display());
-            elsewhere += &text;
+            // this file names bounds only to test them: a use here is no check's use
+            if !f.ends_with("tests/gates.rs") {
+                elsewhere += &text;
+            }
         }
     }
     assert_eq!(in_home, ALL.len(), "a bound in src/verify/bound.rs is missing from ALL (or ALL repeats one)");
