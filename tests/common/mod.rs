@@ -1,4 +1,4 @@
-//! Shared by the sign-off tests: one characterisation of inv_2 fresh and P1 (cached in the
+//! Shared by the sign-off tests: the eight cells fresh, and inv_2 under P1 (cached in the
 //! target folder, so each test binary after the first reuses the ngspice results).
 #![allow(dead_code)]
 
@@ -59,6 +59,38 @@ pub fn fixture() -> &'static Fixture {
         let p1_lib = meltcalc::write::variant::write(&out, &p1, &vp, &ver).unwrap();
         Fixture { runner, setup, fresh, p1, fresh_lib, p1_lib }
     })
+}
+
+/// One of the eight cells, characterised fresh and written.
+pub struct CellFix {
+    pub setup: Setup,
+    pub fresh: Characterized,
+    pub lib: PathBuf,
+}
+
+/// The eight cells fresh, in `CELLS` order, on the fixture's runner.
+pub fn cells() -> &'static [CellFix] {
+    static C: OnceLock<Vec<CellFix>> = OnceLock::new();
+    C.get_or_init(|| {
+        let f = fixture();
+        let kit = Kit::locate().expect("kit");
+        let out = PathBuf::from(env!("CARGO_TARGET_TMPDIR")).join("meltcalc-out");
+        meltcalc::characterize::CELLS
+            .iter()
+            .map(|name| {
+                let setup = Setup::new(&kit, &f.runner, name).expect("setup");
+                let v = Variant::fresh();
+                let fresh = characterize(&f.runner, &setup, &v).unwrap_or_else(|e| panic!("{name}: {e}"));
+                let lib = meltcalc::write::variant::write(&out, &fresh, &v, f.runner.ngspice_version()).unwrap();
+                CellFix { setup, fresh, lib }
+            })
+            .collect()
+    })
+}
+
+/// Short cell name for figure names: "nand3_1".
+pub fn short(cell: &str) -> &str {
+    cell.trim_start_matches("sky130_fd_sc_hd__")
 }
 
 /// Print the figure; fail unless it is met or listed in UNMET.md (listed figures still run
