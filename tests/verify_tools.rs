@@ -2,7 +2,9 @@
 //! repeated here as literals so every expected number can be checked by hand.
 
 use meltcalc::liberty::model::TimingSense;
-use meltcalc::verify::{Edge, Mapper, sta_arc, sta_path, sta_read_check, yosys_map};
+use meltcalc::verify::{
+    CaseGroup, CaseValues, Edge, Mapper, sta_arc, sta_arc_case, sta_path, sta_read_check, yosys_map,
+};
 use std::path::{Path, PathBuf};
 
 const LIB: &str = concat!(env!("CARGO_MANIFEST_DIR"), "/tests/cases/test_inv.lib");
@@ -193,4 +195,315 @@ fn yosys_maps_with_abc_on_the_kit_library() {
     assert_eq!(r.mapper, Mapper::Abc);
     assert_eq!(r.cell_counts.values().sum::<usize>(), 1, "{:?}", r.cell_counts);
     assert!(r.cell_counts.keys().all(|k| k.starts_with("sky130_fd_sc_hd__nand2")), "{:?}", r.cell_counts);
+}
+
+// ---- Side inputs held by set_case_analysis: tests/cases/test_xor2.lib and test_a21oi.lib ------
+// Both use one 2x2 template; every table is [[b, b+0.1], [b+0.2, b+0.3]] for a base b, and each
+// group's four tables have bases b, b+0.01, b+0.02, b+0.03 (cell_rise, rise_transition,
+// cell_fall, fall_transition). test_a21oi's B1 states add 0.05 at one grid point each.
+
+const XOR: &str = concat!(env!("CARGO_MANIFEST_DIR"), "/tests/cases/test_xor2.lib");
+const A21OI: &str = concat!(env!("CARGO_MANIFEST_DIR"), "/tests/cases/test_a21oi.lib");
+const IDX1_2: [f64; 2] = [0.1, 1.0];
+const IDX2_2: [f64; 2] = [0.01, 0.1];
+/// Grid points and one point in the middle of the cell (interpolated: mean of the four corners).
+const POINTS_2: [(f64, f64); 5] = [(0.1, 0.01), (0.1, 0.1), (1.0, 0.01), (1.0, 0.1), (0.55, 0.055)];
+
+type T2 = [[f64; 2]; 2];
+
+#[derive(Clone, Copy)]
+struct Group {
+    cell_rise: T2,
+    rise_tr: T2,
+    cell_fall: T2,
+    fall_tr: T2,
+}
+
+fn t2(b: f64) -> T2 {
+    [[b, b + 0.1], [b + 0.2, b + 0.3]]
+}
+
+/// A group with base `b`, plus `bump` at grid point `at` in all four tables.
+fn group(b: f64, at: Option<(usize, usize)>, bump: f64) -> Group {
+    let t = |x: f64| {
+        let mut t = t2(x);
+        if let Some((i, j)) = at {
+            t[i][j] += bump;
+        }
+        t
+    };
+    Group { cell_rise: t(b), rise_tr: t(b + 0.01), cell_fall: t(b + 0.02), fall_tr: t(b + 0.03) }
+}
+
+fn lookup2(t: &T2, slew: f64, cap: f64) -> f64 {
+    let u = (slew - IDX1_2[0]) / (IDX1_2[1] - IDX1_2[0]);
+    let v = (cap - IDX2_2[0]) / (IDX2_2[1] - IDX2_2[0]);
+    (1.0 - u) * (1.0 - v) * t[0][0] + (1.0 - u) * v * t[0][1] + u * (1.0 - v) * t[1][0] + u * v * t[1][1]
+}
+
+/// Every edge pair of an OpenSTA group equals the tables of `want` at (slew, cap).
+fn check_group(g: &CaseGroup, want: &Group, slew: f64, cap: f64, what: &str) {
+    assert_eq!(g.arcs.len(), 2, "{what}: {g:?}");
+    for a in &g.arcs {
+        let (d, s) = match a.to_edge {
+            Edge::Rise => (&want.cell_rise, &want.rise_tr),
+            Edge::Fall => (&want.cell_fall, &want.fall_tr),
+        };
+        close(a.delay, lookup2(d, slew, cap), &format!("{what} {:?} delay", a.to_edge));
+        close(a.slew, lookup2(s, slew, cap), &format!("{what} {:?} slew", a.to_edge));
+        close(a.load_pf, cap, &format!("{what} load"));
+        let unate =
+            if g.sense == TimingSense::PositiveUnate { a.from_edge == a.to_edge } else { a.from_edge != a.to_edge };
+        assert!(unate, "{what}: edge pair {:?} -> {:?} in a {:?} group", a.from_edge, a.to_edge, g.sense);
+    }
+}
+
+/// Live values (and report_checks arrivals) equal `want` at (slew, cap), with sense `sense`.
+fn check_live(v: &CaseValues, want: &Group, sense: TimingSense, slew: f64, cap: f64, what: &str) {
+    let l = v.live_values().unwrap();
+    assert_eq!(l.timing_sense, sense, "{what}");
+    close(l.cell_rise, lookup2(&want.cell_rise, slew, cap), &format!("{what} cell_rise"));
+    close(l.cell_fall, lookup2(&want.cell_fall, slew, cap), &format!("{what} cell_fall"));
+    close(l.rise_transition, lookup2(&want.rise_tr, slew, cap), &format!("{what} rise_transition"));
+    close(l.fall_transition, lookup2(&want.fall_tr, slew, cap), &format!("{what} fall_transition"));
+    let (r, f) = (v.arrival_rise.as_ref().unwrap(), v.arrival_fall.as_ref().unwrap());
+    close(r.arrival, l.cell_rise, &format!("{what} report_checks arrival, output rise"));
+    close(f.arrival, l.cell_fall, &format!("{what} report_checks arrival, output fall"));
+    if sense != TimingSense::NonUnate {
+        let inverting = sense == TimingSense::NegativeUnate;
+        assert_eq!(r.from_edge, if inverting { Edge::Fall } else { Edge::Rise }, "{what}");
+        assert_eq!(f.from_edge, if inverting { Edge::Rise } else { Edge::Fall }, "{what}");
+    }
+}
+
+#[test]
+fn case_on_the_xor_side_input_selects_one_group_and_one_sense() {
+    use TimingSense::{NegativeUnate as Neg, PositiveUnate as Pos};
+    // (input, side input, side value, live `when`, its sense, its tables)
+    let cases = [
+        ("A", "B", false, "!B", Pos, group(0.11, None, 0.0)),
+        ("A", "B", true, "B", Neg, group(0.15, None, 0.0)),
+        ("B", "A", false, "!A", Pos, group(0.51, None, 0.0)),
+        ("B", "A", true, "A", Neg, group(0.55, None, 0.0)),
+    ];
+    for (k, (pin, side, val, when, sense, tabs)) in cases.iter().enumerate() {
+        for (n, &(s, c)) in POINTS_2.iter().enumerate() {
+            let what = format!("{pin}->X with {side}={}, point {n}", u8::from(*val));
+            let v = sta_arc_case(
+                &work(&format!("case_xor_{k}_{n}")),
+                Path::new(XOR),
+                "test_xor2",
+                &["A", "B"],
+                &["X"],
+                pin,
+                "X",
+                &[(side, *val)],
+                s,
+                c,
+            )
+            .unwrap();
+            // Two state groups and two worst groups; report_dcalc prints all four regardless.
+            assert_eq!(v.groups.len(), 4, "{what}: {v:?}");
+            assert_eq!(v.report_dcalc_groups, 4, "{what}");
+            let live = v.live_groups();
+            assert_eq!(live.len(), 1, "{what}: {v:?}");
+            assert!(live[0].when_is(Some(when)).unwrap(), "{what}: live group has when {:?}", live[0].when);
+            assert_eq!(live[0].sense, *sense, "{what}");
+            assert!(live[0].arcs.iter().all(|a| a.search_thru), "{what}");
+            // The worst group of the same sense is switched off by the true `when`.
+            assert!(v.groups.iter().filter(|g| !g.live()).all(|g| g.disabled.as_deref() == Some("constant")), "{what}");
+            check_group(live[0], tabs, s, c, &what);
+            check_live(&v, tabs, *sense, s, c, &what);
+        }
+    }
+}
+
+#[test]
+fn case_on_a21oi_reads_each_b1_state_from_its_own_group() {
+    let states = [
+        (false, false, "!A1&!A2", group(0.40, Some((0, 0)), 0.05)),
+        (false, true, "!A1&A2", group(0.40, Some((0, 1)), 0.05)),
+        (true, false, "A1&!A2", group(0.40, Some((1, 0)), 0.05)),
+    ];
+    for (k, (a1, a2, when, tabs)) in states.iter().enumerate() {
+        for (n, &(s, c)) in POINTS_2.iter().enumerate() {
+            let what = format!("B1->Y with {when}, point {n}");
+            let v = sta_arc_case(
+                &work(&format!("case_a21oi_{k}_{n}")),
+                Path::new(A21OI),
+                "test_a21oi",
+                &["A1", "A2", "B1"],
+                &["Y"],
+                "B1",
+                "Y",
+                &[("A1", *a1), ("A2", *a2)],
+                s,
+                c,
+            )
+            .unwrap();
+            assert_eq!((v.groups.len(), v.report_dcalc_groups), (4, 4), "{what}");
+            let live = v.live_groups();
+            assert_eq!(live.len(), 1, "{what}: {v:?}");
+            assert!(live[0].when_is(Some(when)).unwrap(), "{what}: live group has when {:?}", live[0].when);
+            // The worst group is there, but disabled by the state's true `when`.
+            let worst = v.group(None, TimingSense::NegativeUnate).unwrap();
+            assert_eq!(worst.disabled.as_deref(), Some("constant"), "{what}");
+            check_group(live[0], tabs, s, c, &what);
+            check_live(&v, tabs, TimingSense::NegativeUnate, s, c, &what);
+        }
+    }
+    // By hand, state A1=0 A2=0 in the middle of the grid: cell_rise (0.45+0.50+0.60+0.70)/4.
+    let v = sta_arc_case(
+        &work("case_a21oi_hand"),
+        Path::new(A21OI),
+        "test_a21oi",
+        &["A1", "A2", "B1"],
+        &["Y"],
+        "B1",
+        "Y",
+        &[("A1", false), ("A2", false)],
+        0.55,
+        0.055,
+    )
+    .unwrap();
+    close(v.arrival_rise.unwrap().arrival, 0.5625, "report_checks arrival, output rise, by hand");
+}
+
+#[test]
+fn case_on_a21oi_a1_with_its_one_state() {
+    let tabs = group(0.21, None, 0.0);
+    for (n, &(s, c)) in POINTS_2.iter().enumerate() {
+        let what = format!("A1->Y with A2=1 B1=0, point {n}");
+        let v = sta_arc_case(
+            &work(&format!("case_a21oi_a1_{n}")),
+            Path::new(A21OI),
+            "test_a21oi",
+            &["A1", "A2", "B1"],
+            &["Y"],
+            "A1",
+            "Y",
+            &[("A2", true), ("B1", false)],
+            s,
+            c,
+        )
+        .unwrap();
+        assert_eq!(v.groups.len(), 2, "{what}");
+        let live = v.live_groups();
+        assert_eq!(live.len(), 1, "{what}: {v:?}");
+        assert!(live[0].when_is(Some("A2&!B1")).unwrap(), "{what}");
+        check_group(live[0], &tabs, s, c, &what);
+        check_live(&v, &tabs, TimingSense::NegativeUnate, s, c, &what);
+    }
+}
+
+#[test]
+fn without_case_every_group_is_live_and_the_worst_group_wins() {
+    // a21oi B1: the three states and the element-wise maximum over them.
+    let worst = Group {
+        cell_rise: [[0.45, 0.55], [0.65, 0.70]],
+        rise_tr: [[0.46, 0.56], [0.66, 0.71]],
+        cell_fall: [[0.47, 0.57], [0.67, 0.72]],
+        fall_tr: [[0.48, 0.58], [0.68, 0.73]],
+    };
+    for (n, &(s, c)) in POINTS_2.iter().enumerate() {
+        let what = format!("B1->Y, no case, point {n}");
+        let v = sta_arc_case(
+            &work(&format!("nocase_a21oi_{n}")),
+            Path::new(A21OI),
+            "test_a21oi",
+            &["A1", "A2", "B1"],
+            &["Y"],
+            "B1",
+            "Y",
+            &[],
+            s,
+            c,
+        )
+        .unwrap();
+        assert_eq!(v.live_groups().len(), 4, "{what}: {v:?}");
+        check_group(v.group(None, TimingSense::NegativeUnate).unwrap(), &worst, s, c, &what);
+        // The max over all groups (what report_checks takes) is the worst group's value, also
+        // between grid points, where it is above the max over the three states.
+        check_live(&v, &worst, TimingSense::NegativeUnate, s, c, &what);
+        assert_eq!(v.live_values().unwrap(), v.all_values().unwrap());
+    }
+    // By hand in the middle: worst cell_rise (0.45+0.55+0.65+0.70)/4 = 0.5875; each state 0.5625.
+    let v = sta_arc_case(
+        &work("nocase_a21oi_hand"),
+        Path::new(A21OI),
+        "test_a21oi",
+        &["A1", "A2", "B1"],
+        &["Y"],
+        "B1",
+        "Y",
+        &[],
+        0.55,
+        0.055,
+    )
+    .unwrap();
+    close(v.arrival_rise.as_ref().unwrap().arrival, 0.5875, "report_checks arrival, output rise, by hand");
+    for g in v.groups.iter().filter(|g| g.when.is_some()) {
+        let rise = g.arcs.iter().find(|a| a.to_edge == Edge::Rise).unwrap();
+        close(rise.delay, 0.5625, &format!("state {:?} cell_rise by hand", g.when));
+    }
+
+    // xor A: both senses live; each output edge takes the larger of the two senses (the
+    // negative_unate group has the larger numbers here).
+    let neg = group(0.15, None, 0.0);
+    for (n, &(s, c)) in POINTS_2.iter().enumerate() {
+        let what = format!("A->X, no case, point {n}");
+        let v = sta_arc_case(
+            &work(&format!("nocase_xor_{n}")),
+            Path::new(XOR),
+            "test_xor2",
+            &["A", "B"],
+            &["X"],
+            "A",
+            "X",
+            &[],
+            s,
+            c,
+        )
+        .unwrap();
+        assert_eq!(v.live_groups().len(), 4, "{what}");
+        check_live(&v, &neg, TimingSense::NonUnate, s, c, &what);
+        check_group(v.group(None, TimingSense::PositiveUnate).unwrap(), &group(0.11, None, 0.0), s, c, &what);
+        check_group(v.group(Some("!B"), TimingSense::PositiveUnate).unwrap(), &group(0.11, None, 0.0), s, c, &what);
+    }
+}
+
+#[test]
+fn partial_case_leaves_the_worst_group_live() {
+    // A1=0 and A2 unset: `A1&!A2` is 0 (disabled); the other two `when`s are X, so nothing
+    // evaluates to 1 and the worst group stays live and wins.
+    let v = sta_arc_case(
+        &work("partial_a21oi"),
+        Path::new(A21OI),
+        "test_a21oi",
+        &["A1", "A2", "B1"],
+        &["Y"],
+        "B1",
+        "Y",
+        &[("A1", false)],
+        0.1,
+        0.01,
+    )
+    .unwrap();
+    let live: Vec<Option<&str>> = v.live_groups().iter().map(|g| g.when.as_deref()).collect();
+    assert_eq!(live.len(), 3, "{v:?}");
+    assert!(!v.group(Some("A1&!A2"), TimingSense::NegativeUnate).unwrap().live());
+    assert!(v.group(None, TimingSense::NegativeUnate).unwrap().live());
+    close(v.arrival_rise.unwrap().arrival, 0.45, "arrival = worst cell_rise[0][0]");
+}
+
+#[test]
+fn case_refuses_pins_that_are_not_side_inputs() {
+    let run = |name: &str, inputs: &[&str], pin: &str, case: &[(&str, bool)]| {
+        sta_arc_case(&work(name), Path::new(XOR), "test_xor2", inputs, &["X"], pin, "X", case, 0.1, 0.01).unwrap_err()
+    };
+    assert_eq!(run("case_bad_self", &["A", "B"], "A", &[("A", true)]).code, 705);
+    assert_eq!(run("case_bad_unknown", &["A", "B"], "A", &[("C", true)]).code, 705);
+    assert_eq!(run("case_bad_twice", &["A", "B"], "A", &[("B", true), ("B", false)]).code, 705);
+    assert_eq!(run("case_bad_pin", &["A", "B"], "C", &[]).code, 705);
+    assert_eq!(run("case_bad_dup", &["A", "B", "A"], "A", &[]).code, 705);
 }

@@ -9,9 +9,10 @@ mod tool;
 pub mod yosys;
 
 pub use sta::{
-    ArcValues, DcalcArc, Edge, PathEdge, PathPoint, PathTiming, StaCell, StaPin, sta_arc, sta_path, sta_read_check,
+    ArcValues, CaseArc, CaseArrival, CaseGroup, CaseValues, DcalcArc, Edge, PathEdge, PathPoint, PathTiming, StaCell,
+    StaPin, sta_arc, sta_arc_case, sta_path, sta_read_check,
 };
-pub use yosys::{MapReport, Mapper, liberty_function_to_verilog, yosys_map};
+pub use yosys::{MapReport, Mapper, liberty_function_to_verilog, liberty_functions_equal, yosys_map};
 pub mod checks;
 pub mod figure;
 pub mod path;

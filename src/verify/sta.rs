@@ -1,10 +1,12 @@
-//! OpenSTA wrappers: read-back of Liberty, one arc through one instance, and a chain path.
+//! OpenSTA wrappers: read-back of Liberty, one arc through one instance (plain, or with the side
+//! inputs held by set_case_analysis), and a chain path.
 //! Scripts are Tcl templates in scripts/sta/; we prepend `set var value` lines and run
 //! `sta -no_init -no_splash -exit <script>` in the work folder. Any "Warning"/"Error" line is
 //! an error (OpenSTA keeps going after most of them), and each script must reach its last
 //! line (it prints MELTCALC_DONE), so an early exit inside Tcl is caught too.
 
 use super::tool::{self, check_ident, complaints};
+use super::yosys::liberty_functions_equal;
 use crate::err;
 use crate::error::Result;
 use crate::liberty::model::TimingSense;
@@ -13,6 +15,7 @@ use std::path::{Path, PathBuf};
 const READ_CHECK_TCL: &str = include_str!("../../scripts/sta/read_check.tcl");
 const ARC_TCL: &str = include_str!("../../scripts/sta/arc.tcl");
 const PATH_TCL: &str = include_str!("../../scripts/sta/path.tcl");
+const CASE_TCL: &str = include_str!("../../scripts/sta/case.tcl");
 const DONE: &str = "MELTCALC_DONE";
 
 #[derive(Debug, Clone, Copy, PartialEq, Eq)]
@@ -298,6 +301,274 @@ fn arc_values(arcs: Vec<DcalcArc>) -> Result<ArcValues> {
         timing_sense,
         rise_follows,
         arcs,
+    })
+}
+
+// ---- One arc with side inputs held (set_case_analysis) ----------------------------------------
+// What OpenSTA 3.1.0 does, read in its sources (search/Sim.cc isCondDisabled, search/SearchPred.cc
+// searchThru, the Tcl of report_dcalc/report_edges) and confirmed by tests/verify_tools.rs:
+// - each Liberty timing() group is one graph edge between the two pins; edges are listed in the
+//   reverse of the Liberty order;
+// - with constants, an edge whose `when` evaluates to 0 is disabled ("constant"), and an edge
+//   without `when` is disabled as soon as any other edge between the same pins has a `when` that
+//   evaluates to 1; a `when` that evaluates to X (a side input left unset) disables nothing;
+// - within a live edge, an edge pair is searched only if it agrees with the sense the function has
+//   under the constants (searchThru);
+// - report_dcalc prints every edge between the pins, disabled or not, and never its `when`; so
+//   case.tcl walks the same edges itself and labels each with its sense, `when` and disable reason.
+
+/// One edge pair (input edge -> output edge) of one timing() group, ns and pF.
+#[derive(Debug, Clone, PartialEq)]
+pub struct CaseArc {
+    pub from_edge: Edge,
+    pub to_edge: Edge,
+    pub load_pf: f64,
+    pub delay: f64,
+    pub slew: f64,
+    /// OpenSTA's searchThru: false when the constants on the side inputs make this edge pair
+    /// impossible (its sense disagrees with the function's sense under the constants).
+    pub search_thru: bool,
+}
+
+/// One Liberty timing() group between the two pins, as OpenSTA holds it (one graph edge).
+#[derive(Debug, Clone, PartialEq)]
+pub struct CaseGroup {
+    pub sense: TimingSense,
+    /// The group's `when`, as OpenSTA prints it (`A1*!A2` for `A1&!A2`); None when it has none.
+    /// Compare with [`CaseGroup::when_is`], which compares Boolean functions.
+    pub when: Option<String>,
+    /// Why OpenSTA disabled the edge ("constant" covers a `when` that is 0 and an unconditioned
+    /// group beaten by a true `when`); None when it is live.
+    pub disabled: Option<String>,
+    pub arcs: Vec<CaseArc>,
+}
+
+impl CaseGroup {
+    pub fn live(&self) -> bool {
+        self.disabled.is_none()
+    }
+
+    /// True when this group's `when` is the Liberty expression `when` as a Boolean function
+    /// (`None` matches only a group without `when`).
+    pub fn when_is(&self, when: Option<&str>) -> Result<bool> {
+        match (&self.when, when) {
+            (None, None) => Ok(true),
+            (Some(a), Some(b)) => liberty_functions_equal(a, b),
+            _ => Ok(false),
+        }
+    }
+}
+
+/// Max arrival at the output port for one output edge, from report_checks (ns).
+#[derive(Debug, Clone, PartialEq)]
+pub struct CaseArrival {
+    /// Edge at the input port that starts the worst path.
+    pub from_edge: Edge,
+    pub arrival: f64,
+}
+
+#[derive(Debug, Clone, PartialEq)]
+pub struct CaseValues {
+    /// Every timing() group between the two pins, live or disabled, in OpenSTA's order.
+    pub groups: Vec<CaseGroup>,
+    /// report_checks -from <in port> -rise_to <out port>: None when no path reaches that edge.
+    pub arrival_rise: Option<CaseArrival>,
+    pub arrival_fall: Option<CaseArrival>,
+    /// How many groups plain `report_dcalc -from -to` printed with the same constants (it prints
+    /// disabled ones too).
+    pub report_dcalc_groups: usize,
+}
+
+impl CaseValues {
+    pub fn live_groups(&self) -> Vec<&CaseGroup> {
+        self.groups.iter().filter(|g| g.live()).collect()
+    }
+
+    /// The one group with this `when` (Boolean equality) and sense; an error when none or several.
+    pub fn group(&self, when: Option<&str>, sense: TimingSense) -> Result<&CaseGroup> {
+        let mut found = Vec::new();
+        for g in &self.groups {
+            if g.sense == sense && g.when_is(when)? {
+                found.push(g);
+            }
+        }
+        match found.as_slice() {
+            [g] => Ok(g),
+            _ => Err(err!(704, "{} OpenSTA groups with when {:?} and sense {}", found.len(), when, sense.liberty())),
+        }
+    }
+
+    /// Max over the live edge pairs (live group, searchThru), per output edge: what a path search
+    /// uses with these constants.
+    pub fn live_values(&self) -> Result<ArcValues> {
+        arc_values(self.flat(|g, a| g.live() && a.search_thru))
+    }
+
+    /// Max over every edge pair of every group, as if no constant were set.
+    pub fn all_values(&self) -> Result<ArcValues> {
+        arc_values(self.flat(|_, _| true))
+    }
+
+    fn flat(&self, keep: impl Fn(&CaseGroup, &CaseArc) -> bool) -> Vec<DcalcArc> {
+        let mut v = Vec::new();
+        for g in &self.groups {
+            for a in g.arcs.iter().filter(|a| keep(g, a)) {
+                v.push(DcalcArc {
+                    from_edge: a.from_edge,
+                    to_edge: a.to_edge,
+                    sense: g.sense.liberty().to_string(),
+                    load_pf: a.load_pf,
+                    delay: a.delay,
+                    slew: a.slew,
+                });
+            }
+        }
+        v
+    }
+}
+
+/// One instance `u1` of `cell` with every input pin on its own input port and every output pin
+/// on its own output port (ports named after the pins); `case` holds side-input constants applied
+/// with set_case_analysis on those ports. All inputs get `input_slew_ns`, all outputs `load_pf`.
+/// Returns every timing() group OpenSTA has from `u1/in_pin` to `u1/out_pin` (sense, `when`,
+/// whether live, and the delay and slew of each edge pair at (slew, load) with 8 digits), and the
+/// max arrival report_checks finds at the output port for each output edge.
+#[allow(clippy::too_many_arguments)]
+pub fn sta_arc_case(
+    work: &Path,
+    lib: &Path,
+    cell: &str,
+    inputs: &[&str],
+    outputs: &[&str],
+    in_pin: &str,
+    out_pin: &str,
+    case: &[(&str, bool)],
+    input_slew_ns: f64,
+    load_pf: f64,
+) -> Result<CaseValues> {
+    check_ident("cell", cell)?;
+    for p in inputs.iter().chain(outputs) {
+        check_ident("pin", p)?;
+    }
+    let ports: Vec<&str> = inputs.iter().chain(outputs).copied().collect();
+    if let Some(p) = ports.iter().enumerate().find(|(i, p)| ports[..*i].contains(p)).map(|(_, p)| p) {
+        return Err(err!(705, "sta_arc_case: pin {p} of {cell} is given twice"));
+    }
+    if !inputs.contains(&in_pin) || !outputs.contains(&out_pin) {
+        return Err(err!(705, "sta_arc_case: {in_pin} -> {out_pin} is not an input -> output of {cell}"));
+    }
+    for (i, (p, _)) in case.iter().enumerate() {
+        if !inputs.contains(p) || *p == in_pin || case[..i].iter().any(|(q, _)| q == p) {
+            return Err(err!(705, "sta_arc_case: case on {p}: not a side input of {cell}, or given twice"));
+        }
+    }
+    tool::ensure_dir(work)?;
+    let verilog = work.join("case.v");
+    let mut v =
+        format!("// one {cell}, every pin on a port, for sta_arc_case\nmodule case_top ({});\n", ports.join(", "));
+    v.push_str(&format!("  input {};\n  output {};\n", inputs.join(", "), outputs.join(", ")));
+    let conns: Vec<String> = ports.iter().map(|p| format!(".{p}({p})")).collect();
+    v.push_str(&format!("  {cell} u1 ({});\nendmodule\n", conns.join(", ")));
+    tool::write(&verilog, &v)?;
+    let case_list: Vec<String> = case.iter().map(|(p, b)| format!("{{{p} {}}}", u8::from(*b))).collect();
+    let vars = [
+        ("lib", tcl_word(&abs(lib)?)?),
+        ("verilog", tcl_word(&abs(&verilog)?)?),
+        ("top", "case_top".to_string()),
+        ("from_pin", in_pin.to_string()),
+        ("to_pin", out_pin.to_string()),
+        ("case", format!("{{{}}}", case_list.join(" "))),
+        ("slew", format!("{input_slew_ns:e}")),
+        ("load", format!("{load_pf:e}")),
+    ];
+    let text = run_sta(work, "case", &vars, CASE_TCL)?;
+    parse_case(&text).map_err(|e| err!(e.code, "{} ({} {} -> {}, case {:?})", e.msg, cell, in_pin, out_pin, case))
+}
+
+fn parse_case(text: &str) -> Result<CaseValues> {
+    let mut groups: Vec<CaseGroup> = Vec::new();
+    let mut paths: Vec<(String, Vec<PathPoint>)> = Vec::new();
+    let mut report_dcalc_groups = None;
+    for line in text.lines() {
+        let l = line.trim_start_matches(['|', ' ']);
+        if let Some(s) = line.strip_prefix("EDGE_SENSE ") {
+            let sense = TimingSense::from_liberty(s.trim())
+                .ok_or_else(|| err!(704, "OpenSTA edge with sense `{}`", s.trim()))?;
+            groups.push(CaseGroup { sense, when: None, disabled: None, arcs: vec![] });
+        } else if let Some(s) = line.strip_prefix("EDGE_WHEN") {
+            let g = groups.last_mut().ok_or_else(|| err!(704, "EDGE_WHEN before EDGE_SENSE"))?;
+            g.when = Some(s.trim().to_string()).filter(|s| !s.is_empty());
+        } else if let Some(s) = line.strip_prefix("EDGE_DISABLED") {
+            let g = groups.last_mut().ok_or_else(|| err!(704, "EDGE_DISABLED before EDGE_SENSE"))?;
+            g.disabled = Some(s.trim().to_string()).filter(|s| !s.is_empty());
+        } else if let Some(s) = line.strip_prefix("ARC ") {
+            let g = groups.last_mut().ok_or_else(|| err!(704, "ARC before EDGE_SENSE"))?;
+            let t: Vec<&str> = s.split_whitespace().collect();
+            let (Some(f), Some(to), Some(thru)) = (
+                t.first().and_then(|m| Edge::from_mark(m)),
+                t.get(1).and_then(|m| Edge::from_mark(m)),
+                t.get(2).and_then(|d| match *d {
+                    "0" => Some(true),
+                    "1" => Some(false),
+                    _ => None,
+                }),
+            ) else {
+                return Err(err!(704, "unexpected OpenSTA line: {}", line));
+            };
+            g.arcs.push(CaseArc {
+                from_edge: f,
+                to_edge: to,
+                load_pf: f64::NAN,
+                delay: f64::NAN,
+                slew: f64::NAN,
+                search_thru: thru,
+            });
+        } else if let Some(s) = line.strip_prefix("DCALC_GROUPS ") {
+            report_dcalc_groups = Some(s.trim().parse::<usize>().map_err(|_| err!(704, "bad line: {}", line))?);
+        } else if let Some(s) = line.strip_prefix("PATH ") {
+            paths.push((s.trim().to_string(), Vec::new()));
+        } else if let Some((_, pts)) = paths.last_mut() {
+            if let Some(p) = path_row(line)? {
+                pts.push(p);
+            }
+        } else if let Some(a) = groups.last_mut().and_then(|g| g.arcs.last_mut()) {
+            // Each edge pair prints its delay lookup, then its slew lookup; take the first load.
+            if let Some(v) = l.strip_prefix("total_output_net_capacitance = ") {
+                if a.load_pf.is_nan() {
+                    a.load_pf = num(v.trim(), line)?;
+                }
+            } else if let Some(v) = l.strip_prefix("Delay = ") {
+                a.delay = num(v.trim(), line)?;
+            } else if let Some(v) = l.strip_prefix("Slew = ") {
+                a.slew = num(v.trim(), line)?;
+            }
+        }
+    }
+    if groups.is_empty() {
+        return Err(err!(704, "OpenSTA has no timing arc between the pins"));
+    }
+    for g in &groups {
+        if let Some(a) = g.arcs.iter().find(|a| a.delay.is_nan() || a.slew.is_nan() || a.load_pf.is_nan()) {
+            return Err(err!(704, "OpenSTA gave no delay/slew for {:?} -> {:?}", a.from_edge, a.to_edge));
+        }
+    }
+    let arrival = |want: &str| -> Result<Option<CaseArrival>> {
+        let (_, pts) = paths
+            .iter()
+            .find(|(e, _)| e == want)
+            .ok_or_else(|| err!(704, "no {want} path section in OpenSTA output"))?;
+        let from = pts.iter().find(|p| p.cell == "in");
+        let to = pts.iter().rev().find(|p| p.cell == "out");
+        Ok(match (from, to) {
+            (Some(f), Some(t)) => Some(CaseArrival { from_edge: f.edge, arrival: t.arrival }),
+            _ => None,
+        })
+    };
+    Ok(CaseValues {
+        arrival_rise: arrival("rise")?,
+        arrival_fall: arrival("fall")?,
+        report_dcalc_groups: report_dcalc_groups.ok_or_else(|| err!(704, "no DCALC_GROUPS line"))?,
+        groups,
     })
 }
 

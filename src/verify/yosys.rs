@@ -288,6 +288,30 @@ fn function_idents(f: &str) -> Result<Vec<String>> {
     Ok(v)
 }
 
+fn eval(e: &Expr, vars: &[String], bits: u64) -> bool {
+    match e {
+        Expr::Var(v) => vars.iter().position(|x| x == v).is_some_and(|i| bits >> i & 1 == 1),
+        Expr::Const(b) => *b,
+        Expr::Not(a) => !eval(a, vars, bits),
+        Expr::And(a, b) => eval(a, vars, bits) && eval(b, vars, bits),
+        Expr::Or(a, b) => eval(a, vars, bits) || eval(b, vars, bits),
+        Expr::Xor(a, b) => eval(a, vars, bits) ^ eval(b, vars, bits),
+    }
+}
+
+/// True when two Liberty expressions (`function`, `when`) are the same Boolean function of their
+/// pins, e.g. `A1&!A2` (as written) and `A1*!A2` (as OpenSTA prints it). At most 16 pins.
+pub fn liberty_functions_equal(a: &str, b: &str) -> Result<bool> {
+    let (ea, eb) = (parse(a)?, parse(b)?);
+    let mut vars = Vec::new();
+    idents(&ea, &mut vars);
+    idents(&eb, &mut vars);
+    if vars.len() > 16 {
+        return Err(err!(706, "\"{}\" and \"{}\" name {} pins; at most 16 are compared", a, b, vars.len()));
+    }
+    Ok((0..1u64 << vars.len()).all(|bits| eval(&ea, &vars, bits) == eval(&eb, &vars, bits)))
+}
+
 /// Liberty `function` text to a fully parenthesised Verilog expression, e.g.
 /// `!(A&B) + C'` -> `(~(A & B) | ~C)`.
 pub fn liberty_function_to_verilog(f: &str) -> Result<String> {
@@ -313,6 +337,19 @@ mod tests {
         assert!(liberty_function_to_verilog("(A&B").is_err());
         assert!(liberty_function_to_verilog("A &").is_err());
         assert!(liberty_function_to_verilog("A $ B").is_err());
+    }
+
+    #[test]
+    fn compares_liberty_functions_as_boolean_functions() {
+        let eq = |a, b| liberty_functions_equal(a, b).unwrap();
+        assert!(eq("A1&!A2", "A1*!A2"));
+        assert!(eq("!A1&!A2", "!(A1+A2)"));
+        assert!(eq("(!A0&!S) | (!A1&S)", "!((A0&!S)|(A1&S))"));
+        assert!(eq("A^B", "(A&!B)|(!A&B)"));
+        assert!(!eq("A1&!A2", "!A1&A2"));
+        assert!(!eq("B", "!B"));
+        assert!(!eq("A", "A&B"));
+        assert!(liberty_functions_equal("A&", "A").is_err());
     }
 
     #[test]

@@ -1,0 +1,215 @@
+/* Handwritten test library for meltcalc verify tests.
+   ONE aoi21-like cell, Y = !((A1&A2)|B1), written the way meltcalc writes it: per related pin
+   one timing() group per sensitising state (when/sdf_cond) and one unconditioned group holding
+   the element-wise maximum over the states. B1 has three states (A1 A2 = 00, 01, 10).
+   Every number is invented (round, clearly fake): entry [i][j] = base + 0.2*i + 0.1*j; each B1
+   state adds 0.05 at one grid point, so the worst group equals no single state.
+   Not a real process. */
+library (test_a21oi) {
+  delay_model : table_lookup;
+  time_unit : "1ns";
+  voltage_unit : "1V";
+  current_unit : "1mA";
+  pulling_resistance_unit : "1kohm";
+  leakage_power_unit : "1nW";
+  capacitive_load_unit (1, pf);
+  nom_process : 1.0;
+  nom_temperature : 25.0;
+  nom_voltage : 1.80;
+  default_max_transition : 5.0;
+  input_threshold_pct_rise : 50.0;
+  input_threshold_pct_fall : 50.0;
+  output_threshold_pct_rise : 50.0;
+  output_threshold_pct_fall : 50.0;
+  slew_lower_threshold_pct_rise : 20.0;
+  slew_upper_threshold_pct_rise : 80.0;
+  slew_lower_threshold_pct_fall : 20.0;
+  slew_upper_threshold_pct_fall : 80.0;
+  slew_derate_from_library : 1.0;
+  operating_conditions (fake_tt) {
+    process : 1.0;
+    temperature : 25.0;
+    voltage : 1.80;
+  }
+  default_operating_conditions : fake_tt;
+  lu_table_template (tmpl_2x2) {
+    variable_1 : input_net_transition;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("0.1, 1.0");
+    index_2 ("0.01, 0.1");
+  }
+  cell (test_a21oi) {
+    area : 7.0;
+    pin (A1) {
+      direction : input;
+      capacitance : 0.002;
+    }
+    pin (A2) {
+      direction : input;
+      capacitance : 0.002;
+    }
+    pin (B1) {
+      direction : input;
+      capacitance : 0.003;
+    }
+    pin (Y) {
+      direction : output;
+      function : "(!((A1&A2)|B1))";
+      max_capacitance : 0.5;
+      /* A1, state A2=1 B1=0: base 0.21 .. 0.24 */
+      timing () {
+        related_pin : "A1";
+        timing_sense : negative_unate;
+        timing_type : combinational;
+        when : "A2&!B1";
+        sdf_cond : "A2 == 1'b1 && B1 == 1'b0";
+        cell_rise (tmpl_2x2) {
+          values ("0.21, 0.31", "0.41, 0.51");
+        }
+        rise_transition (tmpl_2x2) {
+          values ("0.22, 0.32", "0.42, 0.52");
+        }
+        cell_fall (tmpl_2x2) {
+          values ("0.23, 0.33", "0.43, 0.53");
+        }
+        fall_transition (tmpl_2x2) {
+          values ("0.24, 0.34", "0.44, 0.54");
+        }
+      }
+      /* A1, worst (= its one state) */
+      timing () {
+        related_pin : "A1";
+        timing_sense : negative_unate;
+        timing_type : combinational;
+        cell_rise (tmpl_2x2) {
+          values ("0.21, 0.31", "0.41, 0.51");
+        }
+        rise_transition (tmpl_2x2) {
+          values ("0.22, 0.32", "0.42, 0.52");
+        }
+        cell_fall (tmpl_2x2) {
+          values ("0.23, 0.33", "0.43, 0.53");
+        }
+        fall_transition (tmpl_2x2) {
+          values ("0.24, 0.34", "0.44, 0.54");
+        }
+      }
+      /* A2, state A1=1 B1=0: base 0.25 .. 0.28 */
+      timing () {
+        related_pin : "A2";
+        timing_sense : negative_unate;
+        timing_type : combinational;
+        when : "A1&!B1";
+        sdf_cond : "A1 == 1'b1 && B1 == 1'b0";
+        cell_rise (tmpl_2x2) {
+          values ("0.25, 0.35", "0.45, 0.55");
+        }
+        rise_transition (tmpl_2x2) {
+          values ("0.26, 0.36", "0.46, 0.56");
+        }
+        cell_fall (tmpl_2x2) {
+          values ("0.27, 0.37", "0.47, 0.57");
+        }
+        fall_transition (tmpl_2x2) {
+          values ("0.28, 0.38", "0.48, 0.58");
+        }
+      }
+      /* A2, worst (= its one state) */
+      timing () {
+        related_pin : "A2";
+        timing_sense : negative_unate;
+        timing_type : combinational;
+        cell_rise (tmpl_2x2) {
+          values ("0.25, 0.35", "0.45, 0.55");
+        }
+        rise_transition (tmpl_2x2) {
+          values ("0.26, 0.36", "0.46, 0.56");
+        }
+        cell_fall (tmpl_2x2) {
+          values ("0.27, 0.37", "0.47, 0.57");
+        }
+        fall_transition (tmpl_2x2) {
+          values ("0.28, 0.38", "0.48, 0.58");
+        }
+      }
+      /* B1, state A1=0 A2=0: 0.05 more at [0][0] */
+      timing () {
+        related_pin : "B1";
+        timing_sense : negative_unate;
+        timing_type : combinational;
+        when : "!A1&!A2";
+        sdf_cond : "A1 == 1'b0 && A2 == 1'b0";
+        cell_rise (tmpl_2x2) {
+          values ("0.45, 0.50", "0.60, 0.70");
+        }
+        rise_transition (tmpl_2x2) {
+          values ("0.46, 0.51", "0.61, 0.71");
+        }
+        cell_fall (tmpl_2x2) {
+          values ("0.47, 0.52", "0.62, 0.72");
+        }
+        fall_transition (tmpl_2x2) {
+          values ("0.48, 0.53", "0.63, 0.73");
+        }
+      }
+      /* B1, state A1=0 A2=1: 0.05 more at [0][1] */
+      timing () {
+        related_pin : "B1";
+        timing_sense : negative_unate;
+        timing_type : combinational;
+        when : "!A1&A2";
+        sdf_cond : "A1 == 1'b0 && A2 == 1'b1";
+        cell_rise (tmpl_2x2) {
+          values ("0.40, 0.55", "0.60, 0.70");
+        }
+        rise_transition (tmpl_2x2) {
+          values ("0.41, 0.56", "0.61, 0.71");
+        }
+        cell_fall (tmpl_2x2) {
+          values ("0.42, 0.57", "0.62, 0.72");
+        }
+        fall_transition (tmpl_2x2) {
+          values ("0.43, 0.58", "0.63, 0.73");
+        }
+      }
+      /* B1, state A1=1 A2=0: 0.05 more at [1][0] */
+      timing () {
+        related_pin : "B1";
+        timing_sense : negative_unate;
+        timing_type : combinational;
+        when : "A1&!A2";
+        sdf_cond : "A1 == 1'b1 && A2 == 1'b0";
+        cell_rise (tmpl_2x2) {
+          values ("0.40, 0.50", "0.65, 0.70");
+        }
+        rise_transition (tmpl_2x2) {
+          values ("0.41, 0.51", "0.66, 0.71");
+        }
+        cell_fall (tmpl_2x2) {
+          values ("0.42, 0.52", "0.67, 0.72");
+        }
+        fall_transition (tmpl_2x2) {
+          values ("0.43, 0.53", "0.68, 0.73");
+        }
+      }
+      /* B1, worst: element-wise maximum over its three states */
+      timing () {
+        related_pin : "B1";
+        timing_sense : negative_unate;
+        timing_type : combinational;
+        cell_rise (tmpl_2x2) {
+          values ("0.45, 0.55", "0.65, 0.70");
+        }
+        rise_transition (tmpl_2x2) {
+          values ("0.46, 0.56", "0.66, 0.71");
+        }
+        cell_fall (tmpl_2x2) {
+          values ("0.47, 0.57", "0.67, 0.72");
+        }
+        fall_transition (tmpl_2x2) {
+          values ("0.48, 0.58", "0.68, 0.73");
+        }
+      }
+    }
+  }
+}
