@@ -198,47 +198,40 @@ fn yosys_maps_with_abc_on_the_kit_library() {
 }
 
 // ---- Side inputs held by set_case_analysis: tests/cases/test_xor2.lib and test_a21oi.lib ------
-// Both use one 2x2 template; every table is [[b, b+0.1], [b+0.2, b+0.3]] for a base b, and each
-// group's four tables have bases b, b+0.01, b+0.02, b+0.03 (cell_rise, rise_transition,
-// cell_fall, fall_transition). test_a21oi's B1 states add 0.05 at one grid point each.
+// Both use test_inv's 3x3 template; every table is base + 0.2*i + 0.1*j, and each group's four
+// tables have bases b, b+0.01, b+0.02, b+0.03 (cell_rise, rise_transition, cell_fall,
+// fall_transition). test_a21oi's B1 states add 0.05 at one grid point each.
 
 const XOR: &str = concat!(env!("CARGO_MANIFEST_DIR"), "/tests/cases/test_xor2.lib");
 const A21OI: &str = concat!(env!("CARGO_MANIFEST_DIR"), "/tests/cases/test_a21oi.lib");
-const IDX1_2: [f64; 2] = [0.1, 1.0];
-const IDX2_2: [f64; 2] = [0.01, 0.1];
-/// Grid points and one point in the middle of the cell (interpolated: mean of the four corners).
-const POINTS_2: [(f64, f64); 5] = [(0.1, 0.01), (0.1, 0.1), (1.0, 0.01), (1.0, 0.1), (0.55, 0.055)];
+/// Grid points, and one point in the middle of the first grid cell (mean of its four corners).
+const POINTS: [(f64, f64); 6] = [(0.1, 0.01), (0.5, 0.05), (1.5, 0.2), (0.1, 0.2), (1.5, 0.01), (0.3, 0.03)];
 
-type T2 = [[f64; 2]; 2];
+type T3 = [[f64; 3]; 3];
 
 #[derive(Clone, Copy)]
 struct Group {
-    cell_rise: T2,
-    rise_tr: T2,
-    cell_fall: T2,
-    fall_tr: T2,
+    cell_rise: T3,
+    rise_tr: T3,
+    cell_fall: T3,
+    fall_tr: T3,
 }
 
-fn t2(b: f64) -> T2 {
-    [[b, b + 0.1], [b + 0.2, b + 0.3]]
-}
-
-/// A group with base `b`, plus `bump` at grid point `at` in all four tables.
-fn group(b: f64, at: Option<(usize, usize)>, bump: f64) -> Group {
+/// A group with base `b`, plus 0.05 at each grid point of `bumps` in all four tables.
+fn group(b: f64, bumps: &[(usize, usize)]) -> Group {
     let t = |x: f64| {
-        let mut t = t2(x);
-        if let Some((i, j)) = at {
-            t[i][j] += bump;
+        let mut t = [[0.0; 3]; 3];
+        for (i, row) in t.iter_mut().enumerate() {
+            for (j, v) in row.iter_mut().enumerate() {
+                *v = x + 0.2 * i as f64 + 0.1 * j as f64;
+            }
+        }
+        for &(i, j) in bumps {
+            t[i][j] += 0.05;
         }
         t
     };
     Group { cell_rise: t(b), rise_tr: t(b + 0.01), cell_fall: t(b + 0.02), fall_tr: t(b + 0.03) }
-}
-
-fn lookup2(t: &T2, slew: f64, cap: f64) -> f64 {
-    let u = (slew - IDX1_2[0]) / (IDX1_2[1] - IDX1_2[0]);
-    let v = (cap - IDX2_2[0]) / (IDX2_2[1] - IDX2_2[0]);
-    (1.0 - u) * (1.0 - v) * t[0][0] + (1.0 - u) * v * t[0][1] + u * (1.0 - v) * t[1][0] + u * v * t[1][1]
 }
 
 /// Every edge pair of an OpenSTA group equals the tables of `want` at (slew, cap).
@@ -249,8 +242,8 @@ fn check_group(g: &CaseGroup, want: &Group, slew: f64, cap: f64, what: &str) {
             Edge::Rise => (&want.cell_rise, &want.rise_tr),
             Edge::Fall => (&want.cell_fall, &want.fall_tr),
         };
-        close(a.delay, lookup2(d, slew, cap), &format!("{what} {:?} delay", a.to_edge));
-        close(a.slew, lookup2(s, slew, cap), &format!("{what} {:?} slew", a.to_edge));
+        close(a.delay, lookup(d, slew, cap), &format!("{what} {:?} delay", a.to_edge));
+        close(a.slew, lookup(s, slew, cap), &format!("{what} {:?} slew", a.to_edge));
         close(a.load_pf, cap, &format!("{what} load"));
         let unate =
             if g.sense == TimingSense::PositiveUnate { a.from_edge == a.to_edge } else { a.from_edge != a.to_edge };
@@ -262,10 +255,10 @@ fn check_group(g: &CaseGroup, want: &Group, slew: f64, cap: f64, what: &str) {
 fn check_live(v: &CaseValues, want: &Group, sense: TimingSense, slew: f64, cap: f64, what: &str) {
     let l = v.live_values().unwrap();
     assert_eq!(l.timing_sense, sense, "{what}");
-    close(l.cell_rise, lookup2(&want.cell_rise, slew, cap), &format!("{what} cell_rise"));
-    close(l.cell_fall, lookup2(&want.cell_fall, slew, cap), &format!("{what} cell_fall"));
-    close(l.rise_transition, lookup2(&want.rise_tr, slew, cap), &format!("{what} rise_transition"));
-    close(l.fall_transition, lookup2(&want.fall_tr, slew, cap), &format!("{what} fall_transition"));
+    close(l.cell_rise, lookup(&want.cell_rise, slew, cap), &format!("{what} cell_rise"));
+    close(l.cell_fall, lookup(&want.cell_fall, slew, cap), &format!("{what} cell_fall"));
+    close(l.rise_transition, lookup(&want.rise_tr, slew, cap), &format!("{what} rise_transition"));
+    close(l.fall_transition, lookup(&want.fall_tr, slew, cap), &format!("{what} fall_transition"));
     let (r, f) = (v.arrival_rise.as_ref().unwrap(), v.arrival_fall.as_ref().unwrap());
     close(r.arrival, l.cell_rise, &format!("{what} report_checks arrival, output rise"));
     close(f.arrival, l.cell_fall, &format!("{what} report_checks arrival, output fall"));
@@ -281,13 +274,13 @@ fn case_on_the_xor_side_input_selects_one_group_and_one_sense() {
     use TimingSense::{NegativeUnate as Neg, PositiveUnate as Pos};
     // (input, side input, side value, live `when`, its sense, its tables)
     let cases = [
-        ("A", "B", false, "!B", Pos, group(0.11, None, 0.0)),
-        ("A", "B", true, "B", Neg, group(0.15, None, 0.0)),
-        ("B", "A", false, "!A", Pos, group(0.51, None, 0.0)),
-        ("B", "A", true, "A", Neg, group(0.55, None, 0.0)),
+        ("A", "B", false, "!B", Pos, group(0.11, &[])),
+        ("A", "B", true, "B", Neg, group(0.15, &[])),
+        ("B", "A", false, "!A", Pos, group(0.51, &[])),
+        ("B", "A", true, "A", Neg, group(0.55, &[])),
     ];
     for (k, (pin, side, val, when, sense, tabs)) in cases.iter().enumerate() {
-        for (n, &(s, c)) in POINTS_2.iter().enumerate() {
+        for (n, &(s, c)) in POINTS.iter().enumerate() {
             let what = format!("{pin}->X with {side}={}, point {n}", u8::from(*val));
             let v = sta_arc_case(
                 &work(&format!("case_xor_{k}_{n}")),
@@ -321,12 +314,12 @@ fn case_on_the_xor_side_input_selects_one_group_and_one_sense() {
 #[test]
 fn case_on_a21oi_reads_each_b1_state_from_its_own_group() {
     let states = [
-        (false, false, "!A1&!A2", group(0.40, Some((0, 0)), 0.05)),
-        (false, true, "!A1&A2", group(0.40, Some((0, 1)), 0.05)),
-        (true, false, "A1&!A2", group(0.40, Some((1, 0)), 0.05)),
+        (false, false, "!A1&!A2", group(0.40, &[(0, 0)])),
+        (false, true, "!A1&A2", group(0.40, &[(1, 1)])),
+        (true, false, "A1&!A2", group(0.40, &[(2, 2)])),
     ];
     for (k, (a1, a2, when, tabs)) in states.iter().enumerate() {
-        for (n, &(s, c)) in POINTS_2.iter().enumerate() {
+        for (n, &(s, c)) in POINTS.iter().enumerate() {
             let what = format!("B1->Y with {when}, point {n}");
             let v = sta_arc_case(
                 &work(&format!("case_a21oi_{k}_{n}")),
@@ -352,7 +345,7 @@ fn case_on_a21oi_reads_each_b1_state_from_its_own_group() {
             check_live(&v, tabs, TimingSense::NegativeUnate, s, c, &what);
         }
     }
-    // By hand, state A1=0 A2=0 in the middle of the grid: cell_rise (0.45+0.50+0.60+0.70)/4.
+    // By hand, state A1=0 A2=0 in the middle of the first grid cell: (0.45+0.50+0.60+0.70)/4.
     let v = sta_arc_case(
         &work("case_a21oi_hand"),
         Path::new(A21OI),
@@ -362,8 +355,8 @@ fn case_on_a21oi_reads_each_b1_state_from_its_own_group() {
         "B1",
         "Y",
         &[("A1", false), ("A2", false)],
-        0.55,
-        0.055,
+        0.3,
+        0.03,
     )
     .unwrap();
     close(v.arrival_rise.unwrap().arrival, 0.5625, "report_checks arrival, output rise, by hand");
@@ -371,8 +364,8 @@ fn case_on_a21oi_reads_each_b1_state_from_its_own_group() {
 
 #[test]
 fn case_on_a21oi_a1_with_its_one_state() {
-    let tabs = group(0.21, None, 0.0);
-    for (n, &(s, c)) in POINTS_2.iter().enumerate() {
+    let tabs = group(0.21, &[]);
+    for (n, &(s, c)) in POINTS.iter().enumerate() {
         let what = format!("A1->Y with A2=1 B1=0, point {n}");
         let v = sta_arc_case(
             &work(&format!("case_a21oi_a1_{n}")),
@@ -399,13 +392,8 @@ fn case_on_a21oi_a1_with_its_one_state() {
 #[test]
 fn without_case_every_group_is_live_and_the_worst_group_wins() {
     // a21oi B1: the three states and the element-wise maximum over them.
-    let worst = Group {
-        cell_rise: [[0.45, 0.55], [0.65, 0.70]],
-        rise_tr: [[0.46, 0.56], [0.66, 0.71]],
-        cell_fall: [[0.47, 0.57], [0.67, 0.72]],
-        fall_tr: [[0.48, 0.58], [0.68, 0.73]],
-    };
-    for (n, &(s, c)) in POINTS_2.iter().enumerate() {
+    let worst = group(0.40, &[(0, 0), (1, 1), (2, 2)]);
+    for (n, &(s, c)) in POINTS.iter().enumerate() {
         let what = format!("B1->Y, no case, point {n}");
         let v = sta_arc_case(
             &work(&format!("nocase_a21oi_{n}")),
@@ -427,7 +415,8 @@ fn without_case_every_group_is_live_and_the_worst_group_wins() {
         check_live(&v, &worst, TimingSense::NegativeUnate, s, c, &what);
         assert_eq!(v.live_values().unwrap(), v.all_values().unwrap());
     }
-    // By hand in the middle: worst cell_rise (0.45+0.55+0.65+0.70)/4 = 0.5875; each state 0.5625.
+    // By hand in the middle of the first grid cell: worst cell_rise (0.45+0.50+0.60+0.75)/4 =
+    // 0.575; the states give 0.5625 (bump at [0][0]), 0.5625 (at [1][1]) and 0.55 (at [2][2]).
     let v = sta_arc_case(
         &work("nocase_a21oi_hand"),
         Path::new(A21OI),
@@ -437,20 +426,21 @@ fn without_case_every_group_is_live_and_the_worst_group_wins() {
         "B1",
         "Y",
         &[],
-        0.55,
-        0.055,
+        0.3,
+        0.03,
     )
     .unwrap();
-    close(v.arrival_rise.as_ref().unwrap().arrival, 0.5875, "report_checks arrival, output rise, by hand");
-    for g in v.groups.iter().filter(|g| g.when.is_some()) {
+    close(v.arrival_rise.as_ref().unwrap().arrival, 0.575, "report_checks arrival, output rise, by hand");
+    for (when, want) in [("!A1&!A2", 0.5625), ("!A1&A2", 0.5625), ("A1&!A2", 0.55)] {
+        let g = v.group(Some(when), TimingSense::NegativeUnate).unwrap();
         let rise = g.arcs.iter().find(|a| a.to_edge == Edge::Rise).unwrap();
-        close(rise.delay, 0.5625, &format!("state {:?} cell_rise by hand", g.when));
+        close(rise.delay, want, &format!("state {when} cell_rise by hand"));
     }
 
     // xor A: both senses live; each output edge takes the larger of the two senses (the
     // negative_unate group has the larger numbers here).
-    let neg = group(0.15, None, 0.0);
-    for (n, &(s, c)) in POINTS_2.iter().enumerate() {
+    let neg = group(0.15, &[]);
+    for (n, &(s, c)) in POINTS.iter().enumerate() {
         let what = format!("A->X, no case, point {n}");
         let v = sta_arc_case(
             &work(&format!("nocase_xor_{n}")),
@@ -467,8 +457,8 @@ fn without_case_every_group_is_live_and_the_worst_group_wins() {
         .unwrap();
         assert_eq!(v.live_groups().len(), 4, "{what}");
         check_live(&v, &neg, TimingSense::NonUnate, s, c, &what);
-        check_group(v.group(None, TimingSense::PositiveUnate).unwrap(), &group(0.11, None, 0.0), s, c, &what);
-        check_group(v.group(Some("!B"), TimingSense::PositiveUnate).unwrap(), &group(0.11, None, 0.0), s, c, &what);
+        check_group(v.group(None, TimingSense::PositiveUnate).unwrap(), &group(0.11, &[]), s, c, &what);
+        check_group(v.group(Some("!B"), TimingSense::PositiveUnate).unwrap(), &group(0.11, &[]), s, c, &what);
     }
 }
 

@@ -2,8 +2,9 @@
    ONE aoi21-like cell, Y = !((A1&A2)|B1), written the way meltcalc writes it: per related pin
    one timing() group per sensitising state (when/sdf_cond) and one unconditioned group holding
    the element-wise maximum over the states. B1 has three states (A1 A2 = 00, 01, 10).
-   Every number is invented (round, clearly fake): entry [i][j] = base + 0.2*i + 0.1*j; each B1
-   state adds 0.05 at one grid point, so the worst group equals no single state.
+   Every number is invented (round, clearly fake): entry [i][j] of a table is
+   base + 0.2*i + 0.1*j, bases differ per group and table (+0.01 each);
+   each B1 state adds 0.05 at one grid point, so the worst group equals no single state.
    Not a real process. */
 library (test_a21oi) {
   delay_model : table_lookup;
@@ -32,11 +33,11 @@ library (test_a21oi) {
     voltage : 1.80;
   }
   default_operating_conditions : fake_tt;
-  lu_table_template (tmpl_2x2) {
+  lu_table_template (tmpl_3x3) {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
-    index_1 ("0.1, 1.0");
-    index_2 ("0.01, 0.1");
+    index_1 ("0.1, 0.5, 1.5");
+    index_2 ("0.01, 0.05, 0.2");
   }
   cell (test_a21oi) {
     area : 7.0;
@@ -50,30 +51,38 @@ library (test_a21oi) {
     }
     pin (B1) {
       direction : input;
-      capacitance : 0.003;
+      capacitance : 0.002;
     }
     pin (Y) {
       direction : output;
       function : "(!((A1&A2)|B1))";
       max_capacitance : 0.5;
-      /* A1, state A2=1 B1=0: base 0.21 .. 0.24 */
+      /* A1, state A2=1 B1=0: bases 0.21 .. 0.24 */
       timing () {
         related_pin : "A1";
         timing_sense : negative_unate;
         timing_type : combinational;
         when : "A2&!B1";
         sdf_cond : "A2 == 1'b1 && B1 == 1'b0";
-        cell_rise (tmpl_2x2) {
-          values ("0.21, 0.31", "0.41, 0.51");
+        cell_rise (tmpl_3x3) {
+          values ("0.21, 0.31, 0.41", \
+                  "0.41, 0.51, 0.61", \
+                  "0.61, 0.71, 0.81");
         }
-        rise_transition (tmpl_2x2) {
-          values ("0.22, 0.32", "0.42, 0.52");
+        rise_transition (tmpl_3x3) {
+          values ("0.22, 0.32, 0.42", \
+                  "0.42, 0.52, 0.62", \
+                  "0.62, 0.72, 0.82");
         }
-        cell_fall (tmpl_2x2) {
-          values ("0.23, 0.33", "0.43, 0.53");
+        cell_fall (tmpl_3x3) {
+          values ("0.23, 0.33, 0.43", \
+                  "0.43, 0.53, 0.63", \
+                  "0.63, 0.73, 0.83");
         }
-        fall_transition (tmpl_2x2) {
-          values ("0.24, 0.34", "0.44, 0.54");
+        fall_transition (tmpl_3x3) {
+          values ("0.24, 0.34, 0.44", \
+                  "0.44, 0.54, 0.64", \
+                  "0.64, 0.74, 0.84");
         }
       }
       /* A1, worst (= its one state) */
@@ -81,37 +90,53 @@ library (test_a21oi) {
         related_pin : "A1";
         timing_sense : negative_unate;
         timing_type : combinational;
-        cell_rise (tmpl_2x2) {
-          values ("0.21, 0.31", "0.41, 0.51");
+        cell_rise (tmpl_3x3) {
+          values ("0.21, 0.31, 0.41", \
+                  "0.41, 0.51, 0.61", \
+                  "0.61, 0.71, 0.81");
         }
-        rise_transition (tmpl_2x2) {
-          values ("0.22, 0.32", "0.42, 0.52");
+        rise_transition (tmpl_3x3) {
+          values ("0.22, 0.32, 0.42", \
+                  "0.42, 0.52, 0.62", \
+                  "0.62, 0.72, 0.82");
         }
-        cell_fall (tmpl_2x2) {
-          values ("0.23, 0.33", "0.43, 0.53");
+        cell_fall (tmpl_3x3) {
+          values ("0.23, 0.33, 0.43", \
+                  "0.43, 0.53, 0.63", \
+                  "0.63, 0.73, 0.83");
         }
-        fall_transition (tmpl_2x2) {
-          values ("0.24, 0.34", "0.44, 0.54");
+        fall_transition (tmpl_3x3) {
+          values ("0.24, 0.34, 0.44", \
+                  "0.44, 0.54, 0.64", \
+                  "0.64, 0.74, 0.84");
         }
       }
-      /* A2, state A1=1 B1=0: base 0.25 .. 0.28 */
+      /* A2, state A1=1 B1=0: bases 0.25 .. 0.28 */
       timing () {
         related_pin : "A2";
         timing_sense : negative_unate;
         timing_type : combinational;
         when : "A1&!B1";
         sdf_cond : "A1 == 1'b1 && B1 == 1'b0";
-        cell_rise (tmpl_2x2) {
-          values ("0.25, 0.35", "0.45, 0.55");
+        cell_rise (tmpl_3x3) {
+          values ("0.25, 0.35, 0.45", \
+                  "0.45, 0.55, 0.65", \
+                  "0.65, 0.75, 0.85");
         }
-        rise_transition (tmpl_2x2) {
-          values ("0.26, 0.36", "0.46, 0.56");
+        rise_transition (tmpl_3x3) {
+          values ("0.26, 0.36, 0.46", \
+                  "0.46, 0.56, 0.66", \
+                  "0.66, 0.76, 0.86");
         }
-        cell_fall (tmpl_2x2) {
-          values ("0.27, 0.37", "0.47, 0.57");
+        cell_fall (tmpl_3x3) {
+          values ("0.27, 0.37, 0.47", \
+                  "0.47, 0.57, 0.67", \
+                  "0.67, 0.77, 0.87");
         }
-        fall_transition (tmpl_2x2) {
-          values ("0.28, 0.38", "0.48, 0.58");
+        fall_transition (tmpl_3x3) {
+          values ("0.28, 0.38, 0.48", \
+                  "0.48, 0.58, 0.68", \
+                  "0.68, 0.78, 0.88");
         }
       }
       /* A2, worst (= its one state) */
@@ -119,17 +144,25 @@ library (test_a21oi) {
         related_pin : "A2";
         timing_sense : negative_unate;
         timing_type : combinational;
-        cell_rise (tmpl_2x2) {
-          values ("0.25, 0.35", "0.45, 0.55");
+        cell_rise (tmpl_3x3) {
+          values ("0.25, 0.35, 0.45", \
+                  "0.45, 0.55, 0.65", \
+                  "0.65, 0.75, 0.85");
         }
-        rise_transition (tmpl_2x2) {
-          values ("0.26, 0.36", "0.46, 0.56");
+        rise_transition (tmpl_3x3) {
+          values ("0.26, 0.36, 0.46", \
+                  "0.46, 0.56, 0.66", \
+                  "0.66, 0.76, 0.86");
         }
-        cell_fall (tmpl_2x2) {
-          values ("0.27, 0.37", "0.47, 0.57");
+        cell_fall (tmpl_3x3) {
+          values ("0.27, 0.37, 0.47", \
+                  "0.47, 0.57, 0.67", \
+                  "0.67, 0.77, 0.87");
         }
-        fall_transition (tmpl_2x2) {
-          values ("0.28, 0.38", "0.48, 0.58");
+        fall_transition (tmpl_3x3) {
+          values ("0.28, 0.38, 0.48", \
+                  "0.48, 0.58, 0.68", \
+                  "0.68, 0.78, 0.88");
         }
       }
       /* B1, state A1=0 A2=0: 0.05 more at [0][0] */
@@ -139,57 +172,81 @@ library (test_a21oi) {
         timing_type : combinational;
         when : "!A1&!A2";
         sdf_cond : "A1 == 1'b0 && A2 == 1'b0";
-        cell_rise (tmpl_2x2) {
-          values ("0.45, 0.50", "0.60, 0.70");
+        cell_rise (tmpl_3x3) {
+          values ("0.45, 0.50, 0.60", \
+                  "0.60, 0.70, 0.80", \
+                  "0.80, 0.90, 1.00");
         }
-        rise_transition (tmpl_2x2) {
-          values ("0.46, 0.51", "0.61, 0.71");
+        rise_transition (tmpl_3x3) {
+          values ("0.46, 0.51, 0.61", \
+                  "0.61, 0.71, 0.81", \
+                  "0.81, 0.91, 1.01");
         }
-        cell_fall (tmpl_2x2) {
-          values ("0.47, 0.52", "0.62, 0.72");
+        cell_fall (tmpl_3x3) {
+          values ("0.47, 0.52, 0.62", \
+                  "0.62, 0.72, 0.82", \
+                  "0.82, 0.92, 1.02");
         }
-        fall_transition (tmpl_2x2) {
-          values ("0.48, 0.53", "0.63, 0.73");
+        fall_transition (tmpl_3x3) {
+          values ("0.48, 0.53, 0.63", \
+                  "0.63, 0.73, 0.83", \
+                  "0.83, 0.93, 1.03");
         }
       }
-      /* B1, state A1=0 A2=1: 0.05 more at [0][1] */
+      /* B1, state A1=0 A2=1: 0.05 more at [1][1] */
       timing () {
         related_pin : "B1";
         timing_sense : negative_unate;
         timing_type : combinational;
         when : "!A1&A2";
         sdf_cond : "A1 == 1'b0 && A2 == 1'b1";
-        cell_rise (tmpl_2x2) {
-          values ("0.40, 0.55", "0.60, 0.70");
+        cell_rise (tmpl_3x3) {
+          values ("0.40, 0.50, 0.60", \
+                  "0.60, 0.75, 0.80", \
+                  "0.80, 0.90, 1.00");
         }
-        rise_transition (tmpl_2x2) {
-          values ("0.41, 0.56", "0.61, 0.71");
+        rise_transition (tmpl_3x3) {
+          values ("0.41, 0.51, 0.61", \
+                  "0.61, 0.76, 0.81", \
+                  "0.81, 0.91, 1.01");
         }
-        cell_fall (tmpl_2x2) {
-          values ("0.42, 0.57", "0.62, 0.72");
+        cell_fall (tmpl_3x3) {
+          values ("0.42, 0.52, 0.62", \
+                  "0.62, 0.77, 0.82", \
+                  "0.82, 0.92, 1.02");
         }
-        fall_transition (tmpl_2x2) {
-          values ("0.43, 0.58", "0.63, 0.73");
+        fall_transition (tmpl_3x3) {
+          values ("0.43, 0.53, 0.63", \
+                  "0.63, 0.78, 0.83", \
+                  "0.83, 0.93, 1.03");
         }
       }
-      /* B1, state A1=1 A2=0: 0.05 more at [1][0] */
+      /* B1, state A1=1 A2=0: 0.05 more at [2][2] */
       timing () {
         related_pin : "B1";
         timing_sense : negative_unate;
         timing_type : combinational;
         when : "A1&!A2";
         sdf_cond : "A1 == 1'b1 && A2 == 1'b0";
-        cell_rise (tmpl_2x2) {
-          values ("0.40, 0.50", "0.65, 0.70");
+        cell_rise (tmpl_3x3) {
+          values ("0.40, 0.50, 0.60", \
+                  "0.60, 0.70, 0.80", \
+                  "0.80, 0.90, 1.05");
         }
-        rise_transition (tmpl_2x2) {
-          values ("0.41, 0.51", "0.66, 0.71");
+        rise_transition (tmpl_3x3) {
+          values ("0.41, 0.51, 0.61", \
+                  "0.61, 0.71, 0.81", \
+                  "0.81, 0.91, 1.06");
         }
-        cell_fall (tmpl_2x2) {
-          values ("0.42, 0.52", "0.67, 0.72");
+        cell_fall (tmpl_3x3) {
+          values ("0.42, 0.52, 0.62", \
+                  "0.62, 0.72, 0.82", \
+                  "0.82, 0.92, 1.07");
         }
-        fall_transition (tmpl_2x2) {
-          values ("0.43, 0.53", "0.68, 0.73");
+        fall_transition (tmpl_3x3) {
+          values ("0.43, 0.53, 0.63", \
+                  "0.63, 0.73, 0.83", \
+                  "0.83, 0.93, 1.08");
         }
       }
       /* B1, worst: element-wise maximum over its three states */
@@ -197,17 +254,25 @@ library (test_a21oi) {
         related_pin : "B1";
         timing_sense : negative_unate;
         timing_type : combinational;
-        cell_rise (tmpl_2x2) {
-          values ("0.45, 0.55", "0.65, 0.70");
+        cell_rise (tmpl_3x3) {
+          values ("0.45, 0.50, 0.60", \
+                  "0.60, 0.75, 0.80", \
+                  "0.80, 0.90, 1.05");
         }
-        rise_transition (tmpl_2x2) {
-          values ("0.46, 0.56", "0.66, 0.71");
+        rise_transition (tmpl_3x3) {
+          values ("0.46, 0.51, 0.61", \
+                  "0.61, 0.76, 0.81", \
+                  "0.81, 0.91, 1.06");
         }
-        cell_fall (tmpl_2x2) {
-          values ("0.47, 0.57", "0.67, 0.72");
+        cell_fall (tmpl_3x3) {
+          values ("0.47, 0.52, 0.62", \
+                  "0.62, 0.77, 0.82", \
+                  "0.82, 0.92, 1.07");
         }
-        fall_transition (tmpl_2x2) {
-          values ("0.48, 0.58", "0.68, 0.73");
+        fall_transition (tmpl_3x3) {
+          values ("0.48, 0.53, 0.63", \
+                  "0.63, 0.78, 0.83", \
+                  "0.83, 0.93, 1.08");
         }
       }
     }
