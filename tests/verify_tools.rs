@@ -1,9 +1,11 @@
-//! OpenSTA and Yosys wrappers on tests/cases/test_inv.lib, whose invented table values are
-//! repeated here as literals so every expected number can be checked by hand.
+//! OpenSTA and Yosys wrappers on the handwritten libraries in tests/cases/ (test_inv.lib and the
+//! one-cell test_*.lib files), whose invented table values are repeated or rebuilt here so every
+//! expected number can be checked by hand; plus eight cells cut from the kit at test time.
 
 use meltcalc::liberty::model::TimingSense;
 use meltcalc::verify::{
-    CaseGroup, CaseValues, Edge, Mapper, sta_arc, sta_arc_case, sta_path, sta_read_check, yosys_map,
+    CaseGroup, CaseValues, Edge, Mapper, sta_arc, sta_arc_case, sta_path, sta_read_check, yosys_map, yosys_map_libs,
+    yosys_prove_equivalent,
 };
 use std::path::{Path, PathBuf};
 
@@ -496,4 +498,262 @@ fn case_refuses_pins_that_are_not_side_inputs() {
     assert_eq!(run("case_bad_twice", &["A", "B"], "A", &[("B", true), ("B", false)]).code, 705);
     assert_eq!(run("case_bad_pin", &["A", "B"], "C", &[]).code, 705);
     assert_eq!(run("case_bad_dup", &["A", "B", "A"], "A", &[]).code, 705);
+}
+
+// ---- Yosys/ABC onto several one-cell Liberty files, with an equivalence proof ------------------
+
+/// The handwritten one-cell libraries: !A, !(A&B&C), !(A|B), A^B (with `when` groups),
+/// !(S?A1:A0) as a sum of products, a two-output full adder, and an a21oi (with `when` groups).
+fn case_libs() -> Vec<PathBuf> {
+    ["test_inv", "test_nand3", "test_nor2", "test_xor2", "test_mux2i", "test_fa", "test_a21oi"]
+        .iter()
+        .map(|n| Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases").join(format!("{n}.lib")))
+        .collect()
+}
+
+/// AND, OR, XOR and MUX logic, five outputs.
+const MIX_DESIGN: &str = "module mix (a, b, c, d, s, y_and, y_or, y_xor, y_mux, y_mix);
+  input a, b, c, d, s;
+  output y_and, y_or, y_xor, y_mux, y_mix;
+  assign y_and = a & b & c;
+  assign y_or = a | d;
+  assign y_xor = a ^ b ^ c;
+  assign y_mux = s ? c : d;
+  assign y_mix = (a & b) | (c ^ d);
+endmodule
+";
+
+#[test]
+fn yosys_maps_a_design_onto_several_one_cell_libraries_and_proves_it() {
+    // test_xor2 and test_a21oi carry `when`/`sdf_cond`: neither read_liberty -lib (mapping) nor
+    // read_liberty (the proof) warns on them, and Yosys runs with -e '.*'.
+    let w = work("yosys_libs");
+    let r = yosys_map_libs(&w, &case_libs(), MIX_DESIGN, "mix").unwrap();
+    assert_eq!(r.mapper, Mapper::Abc);
+    let known = ["test_inv", "test_nand3", "test_nor2", "test_xor2", "test_mux2i", "test_a21oi"];
+    assert!(r.cell_counts.keys().all(|k| known.contains(&k.as_str())), "{:?}", r.cell_counts);
+    // ABC skips the two-output cell; the design still maps fully (checked inside).
+    assert!(!r.cell_counts.contains_key("test_fa"));
+    assert!(r.cell_counts.len() >= 3, "{:?}", r.cell_counts);
+    let sum: f64 = r
+        .cell_counts
+        .iter()
+        .map(|(k, n)| *n as f64 * [4.0, 6.0, 5.0, 8.0, 10.0, 7.0][known.iter().position(|x| x == k).unwrap()])
+        .sum();
+    assert!((r.area - sum).abs() < 1e-9, "area {} against {} from the counts", r.area, sum);
+    let log = std::fs::read_to_string(w.join("equiv/equiv.log")).unwrap();
+    assert!(log.contains("SAT proof finished - no model found: SUCCESS!"));
+}
+
+#[test]
+fn equivalence_proof_tells_a_wrong_netlist_from_a_right_one() {
+    let w = work("yosys_equiv");
+    std::fs::create_dir_all(&w).unwrap();
+    let gold = w.join("gold_src.v");
+    std::fs::write(&gold, "module t (a, b, y);\n  input a, b;\n  output y;\n  assign y = ~(a & b);\nendmodule\n")
+        .unwrap();
+    let gate = |name: &str, body: &str| {
+        let p = w.join(format!("{name}.v"));
+        std::fs::write(&p, format!("module t (a, b, y);\n  input a, b;\n  output y;\n  {body}\nendmodule\n")).unwrap();
+        p
+    };
+    let right = gate("right", "test_nand3 u1 (.A(a), .B(b), .C(1'b1), .Y(y));");
+    let wrong = gate("wrong", "test_nor2 u1 (.A(a), .B(b), .Y(y));");
+    let mux = gate("mux", "test_mux2i u1 (.A0(a), .A1(1'b1), .S(b), .Y(y));"); // !(b ? 1 : a) = !a & !b
+    yosys_prove_equivalent(&w.join("right_run"), &case_libs(), &gold, &right, "t").unwrap();
+    let e = yosys_prove_equivalent(&w.join("wrong_run"), &case_libs(), &gold, &wrong, "t").unwrap_err();
+    assert_eq!(e.code, 730, "{e}");
+    // nand and nor differ when exactly one input is 1; Yosys names the miter inputs in_<port>.
+    assert!(e.msg.contains("\\in_a") && e.msg.contains("\\in_b"), "{e}");
+    assert_eq!(yosys_prove_equivalent(&w.join("mux_run"), &case_libs(), &gold, &mux, "t").unwrap_err().code, 730);
+}
+
+/// A copy of `case_libs()` with file `k` edited.
+fn edited_libs(name: &str, k: usize, edit: impl Fn(&str) -> String) -> (PathBuf, Vec<PathBuf>) {
+    let w = work(name);
+    std::fs::create_dir_all(&w).unwrap();
+    let mut libs = case_libs();
+    let text = std::fs::read_to_string(&libs[k]).unwrap();
+    let edited = edit(&text);
+    assert_ne!(edited, text, "the edit changed nothing");
+    libs[k] = w.join("edited.lib");
+    std::fs::write(&libs[k], edited).unwrap();
+    (w.join("run"), libs)
+}
+
+#[test]
+fn yosys_map_libs_refuses_a_pin_whose_tables_have_other_indexes() {
+    // ABC would drop this group from its worst case without a word.
+    let (w, libs) = edited_libs("yosys_libs_index", 3, |t| {
+        let other = "  lu_table_template (tmpl_other) {\n    variable_1 : input_net_transition;\n    \
+                     variable_2 : total_output_net_capacitance;\n    index_1 (\"0.1, 0.6, 1.5\");\n    \
+                     index_2 (\"0.01, 0.05, 0.2\");\n  }\n";
+        let t = t.replacen("  cell (test_xor2)", &format!("{other}  cell (test_xor2)"), 1);
+        let i = t.find("when : \"B\";").unwrap();
+        format!("{}{}", &t[..i], t[i..].replacen("cell_rise (tmpl_3x3)", "cell_rise (tmpl_other)", 1))
+    });
+    let e = yosys_map_libs(&w, &libs, MIX_DESIGN, "mix").unwrap_err();
+    assert_eq!(e.code, 732, "{e}");
+    assert!(e.msg.contains("test_xor2") && e.msg.contains("related to A"), "{e}");
+}
+
+#[test]
+fn yosys_map_libs_refuses_files_with_other_units() {
+    let (w, libs) = edited_libs("yosys_libs_units", 2, |t| t.replace("time_unit : \"1ns\";", "time_unit : \"1ps\";"));
+    let e = yosys_map_libs(&w, &libs, MIX_DESIGN, "mix").unwrap_err();
+    assert_eq!(e.code, 731, "{e}");
+    assert!(e.msg.contains("time_unit"), "{e}");
+    let (w, libs) = edited_libs("yosys_libs_dup", 2, |t| t.replace("test_nor2", "test_nand3"));
+    assert_eq!(yosys_map_libs(&w, &libs, MIX_DESIGN, "mix").unwrap_err().code, 731);
+}
+
+/// Runs Yosys on `script` in `w` (with `-e '.*'`); returns (success, log + output).
+fn yosys_raw(w: &Path, script: &str) -> (bool, String) {
+    std::fs::write(w.join("raw.ys"), script).unwrap();
+    let out = std::process::Command::new("yosys")
+        .args(["-q", "-e", ".*", "-l", "raw.log", "-s", "raw.ys"])
+        .current_dir(w)
+        .env("TMPDIR", "/tmp")
+        .output()
+        .unwrap();
+    let log = std::fs::read_to_string(w.join("raw.log")).unwrap_or_default();
+    (
+        out.status.success(),
+        format!("{log}{}{}", String::from_utf8_lossy(&out.stdout), String::from_utf8_lossy(&out.stderr)),
+    )
+}
+
+#[test]
+fn abc_facts_behind_the_merged_library() {
+    // yosys_map_libs leaves its inputs in the work folder: lib0.lib.. (the caller's files),
+    // abc.lib (merged), design.v, map.abc.
+    let w = work("abc_facts");
+    yosys_map_libs(&w, &case_libs(), MIX_DESIGN, "mix").unwrap();
+    let files: Vec<String> = (0..case_libs().len()).map(|i| format!("lib{i}.lib")).collect();
+    let liberty: Vec<String> = files.iter().map(|f| format!("-liberty {f}")).collect();
+    let head = format!(
+        "libcache -scl -disable\nread_liberty -lib {}\nread_verilog design.v\nsynth -top mix\n",
+        files.join(" ")
+    );
+    // 1. ABC refuses every one-cell file, also several given together.
+    let (ok, log) = yosys_raw(&w, &format!("{head}abc {} -script map.abc\n", liberty.join(" ")));
+    assert!(!ok && log.contains("Library with only 1 cell classes cannot be used"), "{}", tail(&log));
+    // 2. No buffer cell: ABC's default script fails, the explicit one maps.
+    let (ok, log) = yosys_raw(&w, &format!("{head}abc -liberty abc.lib\n"));
+    assert!(!ok && log.contains("ABC failed"), "{}", tail(&log));
+    let (ok, log) = yosys_raw(&w, &format!("{head}abc -liberty abc.lib -script map.abc\n"));
+    assert!(ok && log.contains("cannot detect the buffer gate"), "{}", tail(&log));
+}
+
+fn tail(s: &str) -> String {
+    let lines: Vec<&str> = s.lines().collect();
+    lines[lines.len().saturating_sub(15)..].join("\n")
+}
+
+/// End of the group that opens at the first `{` after `start` (the kit has no braces in
+/// strings or comments).
+fn group_end(text: &str, start: usize) -> usize {
+    let mut depth = 0;
+    for (i, c) in text[start..].char_indices() {
+        match c {
+            '{' => depth += 1,
+            '}' => {
+                depth -= 1;
+                if depth == 0 {
+                    return start + i + 1;
+                }
+            }
+            _ => {}
+        }
+    }
+    panic!("unclosed group at byte {start}");
+}
+
+/// One cell of the kit's tt Liberty as a library of its own: the kit header and the cell,
+/// without its leakage_power and internal_power groups.
+fn cut_kit_cell(kit: &str, cell: &str) -> String {
+    let header = &kit[..kit.find("cell (\"").unwrap()];
+    let start = kit.find(&format!("cell (\"{cell}\")")).unwrap_or_else(|| panic!("{cell} not in the kit"));
+    let mut body = kit[start..group_end(kit, start)].to_string();
+    for g in ["leakage_power", "internal_power"] {
+        while let Some(i) = body.find(&format!("{g} (")) {
+            let end = group_end(&body, i);
+            body.replace_range(i..end, "");
+        }
+    }
+    format!("{header}{body}\n}}\n")
+}
+
+#[test]
+fn yosys_maps_onto_eight_cells_cut_from_the_kit_and_proves_it() {
+    let root = std::env::var("PDK_ROOT").unwrap_or_else(|_| "/opt/pdk".into());
+    let kit = std::fs::read_to_string(
+        Path::new(&root).join("sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib"),
+    )
+    .unwrap();
+    let w = work("yosys_kit8");
+    std::fs::create_dir_all(&w).unwrap();
+    let cells = ["inv_2", "nand3_1", "nor2_4", "a21oi_2", "o2bb2ai_1", "mux2i_1", "xor2_1", "fa_1"];
+    let libs: Vec<PathBuf> = cells
+        .iter()
+        .map(|c| {
+            let name = format!("sky130_fd_sc_hd__{c}");
+            let p = w.join(format!("{name}.lib"));
+            std::fs::write(&p, cut_kit_cell(&kit, &name)).unwrap();
+            p
+        })
+        .collect();
+    let r = yosys_map_libs(&w.join("run"), &libs, MIX_DESIGN, "mix").unwrap();
+    assert_eq!(r.mapper, Mapper::Abc);
+    assert!(
+        r.cell_counts.keys().all(|k| cells.iter().any(|c| *k == format!("sky130_fd_sc_hd__{c}"))),
+        "{:?}",
+        r.cell_counts
+    );
+    assert!(!r.cell_counts.contains_key("sky130_fd_sc_hd__fa_1"), "{:?}", r.cell_counts);
+    println!("kit cells used: {:?}, area {}", r.cell_counts, r.area);
+}
+
+#[test]
+fn yosys_map_libs_takes_a_liberty_file_meltcalc_wrote() {
+    // The committed fresh inv_2 sample in place of test_inv: its header (quoted units,
+    // voltage_map, operating conditions, pg_pins) merges with the handwritten files.
+    let mut libs = case_libs();
+    libs[0] = Path::new(env!("CARGO_MANIFEST_DIR")).join("samples/meltcalc_sky130_fd_sc_hd__inv_2__tt_025C_1v80.lib");
+    let r = yosys_map_libs(&work("yosys_libs_sample"), &libs, MIX_DESIGN, "mix").unwrap();
+    assert_eq!(r.cell_counts.get("test_inv"), None);
+    assert!(r.cell_counts.contains_key("sky130_fd_sc_hd__inv_2"), "{:?}", r.cell_counts);
+}
+
+#[test]
+fn case_on_a_two_output_cell_without_when_disables_the_wrong_sense() {
+    // test_fa has no `when`: with B=0 and CIN=1, SUM = !A, and OpenSTA disables the
+    // positive_unate group by the function's sense under the constants ("constant" too; its
+    // edge pairs are also off the search, search_thru false).
+    let lib = Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases/test_fa.lib");
+    let neg = group(0.45, &[]);
+    for (n, &(s, c)) in POINTS.iter().enumerate() {
+        let what = format!("A->SUM with B=0 CIN=1, point {n}");
+        let v = sta_arc_case(
+            &work(&format!("case_fa_{n}")),
+            &lib,
+            "test_fa",
+            &["A", "B", "CIN"],
+            &["COUT", "SUM"],
+            "A",
+            "SUM",
+            &[("B", false), ("CIN", true)],
+            s,
+            c,
+        )
+        .unwrap();
+        assert_eq!(v.live_groups().len(), 1, "{what}: {v:?}");
+        let pos = v.group(None, TimingSense::PositiveUnate).unwrap();
+        assert_eq!(pos.disabled.as_deref(), Some("constant"), "{what}");
+        assert!(pos.arcs.iter().all(|a| !a.search_thru), "{what}: {pos:?}");
+        let neg_group = v.group(None, TimingSense::NegativeUnate).unwrap();
+        assert!(neg_group.arcs.iter().all(|a| a.search_thru), "{what}");
+        check_group(neg_group, &neg, s, c, &what);
+        check_live(&v, &neg, TimingSense::NegativeUnate, s, c, &what);
+    }
 }

@@ -12,7 +12,10 @@ pub use sta::{
     ArcValues, CaseArc, CaseArrival, CaseGroup, CaseValues, DcalcArc, Edge, PathEdge, PathPoint, PathTiming, StaCell,
     StaPin, sta_arc, sta_arc_case, sta_path, sta_read_check,
 };
-pub use yosys::{MapReport, Mapper, liberty_function_to_verilog, liberty_functions_equal, yosys_map};
+pub use yosys::{
+    MapReport, Mapper, liberty_function_to_verilog, liberty_functions_equal, yosys_map, yosys_map_libs,
+    yosys_prove_equivalent,
+};
 pub mod checks;
 pub mod figure;
 pub mod path;

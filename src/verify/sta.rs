@@ -311,9 +311,10 @@ fn arc_values(arcs: Vec<DcalcArc>) -> Result<ArcValues> {
 //   reverse of the Liberty order;
 // - with constants, an edge whose `when` evaluates to 0 is disabled ("constant"), and an edge
 //   without `when` is disabled as soon as any other edge between the same pins has a `when` that
-//   evaluates to 1; a `when` that evaluates to X (a side input left unset) disables nothing;
-// - within a live edge, an edge pair is searched only if it agrees with the sense the function has
-//   under the constants (searchThru);
+//   evaluates to 1; a `when` that evaluates to X (a side input left unset) stays live and does
+//   not switch the unconditioned group off, so set every side input;
+// - an edge whose sense disagrees with the sense the function has under the constants is disabled
+//   too, and its edge pairs are off the search (searchThru false);
 // - report_dcalc prints every edge between the pins, disabled or not, and never its `when`; so
 //   case.tcl walks the same edges itself and labels each with its sense, `when` and disable reason.
 
@@ -337,8 +338,8 @@ pub struct CaseGroup {
     /// The group's `when`, as OpenSTA prints it (`A1*!A2` for `A1&!A2`); None when it has none.
     /// Compare with [`CaseGroup::when_is`], which compares Boolean functions.
     pub when: Option<String>,
-    /// Why OpenSTA disabled the edge ("constant" covers a `when` that is 0 and an unconditioned
-    /// group beaten by a true `when`); None when it is live.
+    /// Why OpenSTA disabled the edge ("constant" covers a `when` that is 0, an unconditioned
+    /// group beaten by a true `when`, and a sense the constants rule out); None when it is live.
     pub disabled: Option<String>,
     pub arcs: Vec<CaseArc>,
 }
