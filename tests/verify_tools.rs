@@ -643,6 +643,44 @@ fn abc_facts_behind_the_merged_library() {
     assert!(!ok && log.contains("ABC failed"), "{}", tail(&log));
     let (ok, log) = yosys_raw(&w, &format!("{head}abc -liberty abc.lib -script map.abc\n"));
     assert!(ok && log.contains("cannot detect the buffer gate"), "{}", tail(&log));
+    // 3. ABC reads all four groups of test_xor2 A -> X, `when` or not: its cell_rise is the
+    // worst over them (0.15 from the negative_unate groups, in ps in its dump), its sense the
+    // first group's. 4. Groups with other table indexes than the first are dropped silently:
+    // with both negative_unate cell_rise tables on another template, cell_rise is 0.11.
+    let merged = std::fs::read_to_string(w.join("abc.lib")).unwrap();
+    let other = merged.replacen(
+        "  cell (test_inv)",
+        "  lu_table_template (tmpl_other) {\n    variable_1 : input_net_transition;\n    \
+         variable_2 : total_output_net_capacitance;\n    index_1 (\"0.1, 0.6, 1.5\");\n    \
+         index_2 (\"0.01, 0.05, 0.2\");\n  }\n  cell (test_inv)",
+        1,
+    );
+    let x = other.find("cell (test_xor2)").unwrap();
+    let (head_x, mut body) = (other[..x].to_string(), other[x..].to_string());
+    for when in ["when : \"B\";", "worst negative_unate (= state B=1)"] {
+        let i = body.find(when).unwrap();
+        let j = i + body[i..].find("cell_rise (tmpl_3x3)").unwrap();
+        body.replace_range(j..j + "cell_rise (tmpl_3x3)".len(), "cell_rise (tmpl_other)");
+    }
+    std::fs::write(w.join("other.lib"), format!("{head_x}{body}")).unwrap();
+    let abc_xor_a_rise = |lib: &str| -> (String, f64) {
+        let out = std::process::Command::new("yosys-abc")
+            .args(["-c", &format!("read_lib -w -d {lib}")])
+            .current_dir(&w)
+            .env("TMPDIR", "/tmp")
+            .output()
+            .unwrap();
+        assert!(out.status.success());
+        let dump = std::fs::read_to_string(w.join(lib.replace(".lib", "_temp.lib"))).unwrap();
+        let cell = &dump[dump.find("cell(test_xor2)").unwrap()..];
+        let t = &cell[cell.find("related_pin : \"A\"").unwrap()..];
+        let sense = t.lines().nth(1).unwrap().trim().to_string();
+        let v = &t[t.find("values (\"").unwrap() + 9..];
+        (sense, v[..v.find(',').unwrap()].trim().parse::<f64>().unwrap())
+    };
+    let (sense, rise) = abc_xor_a_rise("abc.lib");
+    assert_eq!((sense.as_str(), rise), ("timing_sense : positive_unate;", 150.0));
+    assert_eq!(abc_xor_a_rise("other.lib").1, 110.0);
 }
 
 fn tail(s: &str) -> String {
