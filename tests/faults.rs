@@ -45,7 +45,7 @@ fn capacitance_in_wrong_unit_caught_by_pin_cap() {
     let cells = sta_read_check(&scratch("fault_cap_sta"), &[lib]).unwrap();
     let a = cells[0].pins.iter().find(|p| p.name == "A").unwrap();
     let b = fresh_bench();
-    let (i1, i2) = meltcalc::characterize::kit_grid(&f.setup, "A", "Y").unwrap();
+    let (i1, i2) = meltcalc::characterize::kit_grid(&f.setup, "Y").unwrap();
     // OpenSTA gives min/max over the edges; rise > fall for this pin in our measurement
     let c = f.fresh.cell().pin("A").unwrap();
     let written = if c.rise_capacitance >= c.fall_capacitance {
@@ -83,7 +83,7 @@ fn p1_fault_vol(fault: Fault) -> Figure {
         &f.runner,
         &fresh_bench(),
         &scenario::by_level("P1").unwrap(),
-        c.dc[0].1,
+        c.arcs[0].dc,
         &format!("fault_{fault:?}"),
     )
     .unwrap();

@@ -4,6 +4,7 @@ use common::*;
 use meltcalc::deck::bench::Bench;
 use meltcalc::deck::stimulus::{Stimulus, TMAX_NS};
 use meltcalc::kit::{Kit, cell::read_subckt, models};
+use meltcalc::logic::State;
 use meltcalc::run::Runner;
 use std::path::Path;
 
@@ -52,8 +53,13 @@ fn pruned_models_give_bit_identical_measures() {
         models,
         vdd: 1.8,
         temp: 25.0,
-        related_pin: "A".into(),
-        pin: "Y".into(),
+        state: State {
+            related_pin: "A".into(),
+            pin: "Y".into(),
+            side: vec![],
+            sense: meltcalc::liberty::model::TimingSense::NegativeUnate,
+        },
+        other_outputs: vec![],
         th: th.clone(),
         breakdown: None,
     };

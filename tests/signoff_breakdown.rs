@@ -18,7 +18,7 @@ fn bsource_current_matches_table_all_levels() {
 fn p1_raises_vol_by_the_predicted_amount() {
     let f = fixture();
     let fresh_bench = &benches(&f.setup, &Variant::fresh()).unwrap()[0];
-    let (fresh, p1) = (f.fresh.dc[0].1, f.p1.dc[0].1);
+    let (fresh, p1) = (f.fresh.arcs[0].dc, f.p1.arcs[0].dc);
     let rise = p1.vol - fresh.vol;
     println!(
         "VOL fresh {:.4} V, P1 {:.4} V: rise {:.4} V; VOH fresh {:.4} V, P1 {:.4} V",

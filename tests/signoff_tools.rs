@@ -37,7 +37,7 @@ fn opensta_reads_every_written_library_and_pin_caps_read_back() {
 #[test]
 fn written_pin_cap_matches_ngspice() {
     let f = fixture();
-    let (i1, i2) = meltcalc::characterize::kit_grid(&f.setup, "A", "Y").unwrap();
+    let (i1, i2) = meltcalc::characterize::kit_grid(&f.setup, "Y").unwrap();
     for (v, c, tag) in [(meltcalc::characterize::Variant::fresh(), &f.fresh, "fresh"), (p1(), &f.p1, "p1")] {
         let b = &meltcalc::characterize::benches(&f.setup, &v).unwrap()[0];
         let a = c.cell().pin("A").unwrap();

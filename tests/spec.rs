@@ -229,8 +229,13 @@ fn bench(cell: &str, vdd: f64, temp: f64) -> Bench {
         models: PathBuf::from("/work/models/sky130_tt_pruned.lib.spice"),
         vdd,
         temp,
-        related_pin: "A".into(),
-        pin: "Y".into(),
+        state: meltcalc::logic::State {
+            related_pin: "A".into(),
+            pin: "Y".into(),
+            side: vec![],
+            sense: meltcalc::liberty::model::TimingSense::NegativeUnate,
+        },
+        other_outputs: vec![],
         th: invented::header("x", vec![]).thresholds,
         breakdown: None,
     }
