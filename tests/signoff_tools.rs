@@ -1,102 +1,188 @@
-//! OpenSTA and Yosys read what meltcalc wrote: no Warning/Error, and values read back
-//! through OpenSTA equal the written ones.
+//! OpenSTA and Yosys read what meltcalc wrote: no Warning/Error, and values read back through
+//! OpenSTA equal the written ones — per state arc with case analysis on the side inputs (which
+//! proves each `when` selects its own table), and without (the worst group wins). Yosys maps a
+//! design onto the eight libraries and the result is proven equivalent.
 mod common;
 use common::*;
-use meltcalc::liberty::model::TimingSense;
+use meltcalc::characterize::{Variant, benches};
+use meltcalc::liberty::model::{Cell, Direction, TimingSense};
 use meltcalc::verify::bound::{STA_READBACK_CAP, STA_READBACK_TABLE};
-use meltcalc::verify::{sta_arc, sta_read_check, yosys_map};
+use meltcalc::verify::checks::{pin_cap, pin_caps, sense};
+use meltcalc::verify::{sta_arc, sta_arc_case, sta_read_check, yosys_map, yosys_map_libs};
+use std::path::PathBuf;
 
-fn libs() -> Vec<(std::path::PathBuf, &'static meltcalc::liberty::model::Cell)> {
+/// Every library the tests wrote: the eight fresh cells and inv_2 under P1.
+fn libs() -> Vec<(PathBuf, &'static Cell)> {
     let f = fixture();
-    vec![(f.fresh_lib.clone(), f.fresh.cell()), (f.p1_lib.clone(), f.p1.cell())]
+    let mut v: Vec<_> = cells().iter().map(|c| (c.lib.clone(), c.fresh.cell())).collect();
+    v.push((f.p1_lib.clone(), f.p1.cell()));
+    v
+}
+
+fn pins(cell: &Cell, dir: Direction) -> Vec<&str> {
+    cell.pins.iter().filter(|p| p.direction == dir).map(|p| p.name.as_str()).collect()
 }
 
 #[test]
 fn opensta_reads_every_written_library_and_pin_caps_read_back() {
-    let f = fixture();
-    let cells = sta_read_check(&scratch("sta_read"), &[f.fresh_lib.clone(), f.p1_lib.clone()]).unwrap();
-    for (_, cell) in libs() {
-        let sc = cells.iter().find(|c| c.name == cell.name).expect("cell read by OpenSTA");
-        let a = cell.pin("A").unwrap();
-        let p = sc.pins.iter().find(|p| p.name == "A").unwrap();
-        let (r, fl) = (a.rise_capacitance.unwrap(), a.fall_capacitance.unwrap());
-        println!("{}: A cap written {r}/{fl}, OpenSTA {}/{}", cell.name, p.cap_min_pf, p.cap_max_pf);
-        for (what, got, want) in [("min", p.cap_min_pf, r.min(fl)), ("max", p.cap_max_pf, r.max(fl))] {
-            check(&STA_READBACK_CAP.figure(
-                format!("sta_readback.{}.A.cap_{what}", cell.name),
-                got,
-                want,
-                "OpenSTA vs written",
-            ));
+    let all = libs();
+    let paths: Vec<PathBuf> = all.iter().map(|(p, _)| p.clone()).collect();
+    let sta_cells = sta_read_check(&scratch("sta_read"), &paths).unwrap();
+    for (_, cell) in &all {
+        let sc = sta_cells.iter().find(|c| c.name == cell.name).expect("cell read by OpenSTA");
+        for p in cell.pins.iter().filter(|p| p.direction == Direction::Input) {
+            let s = sc.pins.iter().find(|q| q.name == p.name).expect("pin read by OpenSTA");
+            let (r, f) = (p.rise_capacitance.unwrap(), p.fall_capacitance.unwrap());
+            let name = format!("sta_cap.{}.{}", short(&cell.name), p.name);
+            check(&STA_READBACK_CAP.figure(&name, s.cap_min_pf, r.min(f), "OpenSTA min vs written"));
+            check(&STA_READBACK_CAP.figure(&name, s.cap_max_pf, r.max(f), "OpenSTA max vs written"));
         }
-        assert!(sc.pins.iter().any(|p| p.name == "Y" && p.direction == "output"));
+        for o in pins(cell, Direction::Output) {
+            assert!(sc.pins.iter().any(|p| p.name == o && p.direction == "output"), "{} {o}", cell.name);
+        }
     }
 }
 
-/// The capacitance OpenSTA reads back against a second ngspice measurement at another point.
+/// Grid points read back per state: two corners and the middle.
+fn sample_points(n1: usize, n2: usize) -> [(usize, usize); 3] {
+    [(0, 0), (n1 / 2, n2 / 2), (n1 - 1, n2 - 1)]
+}
+
+/// Per state: with case analysis on its side inputs, OpenSTA leaves live exactly the group of
+/// that state (its `when`, or the worst group for a state without side inputs), its delays and
+/// slews equal the written table, and the sense OpenSTA uses matches the simulated output level.
 #[test]
-fn written_pin_cap_matches_ngspice() {
+fn case_analysis_reads_back_every_state_arc() {
     let f = fixture();
-    let (i1, i2) = meltcalc::characterize::kit_grid(&f.setup, "Y").unwrap();
-    for (v, c, tag) in [(meltcalc::characterize::Variant::fresh(), &f.fresh, "fresh"), (p1(), &f.p1, "p1")] {
-        let b = &meltcalc::characterize::benches(&f.setup, &v).unwrap()[0];
-        let a = c.cell().pin("A").unwrap();
-        check(
-            &meltcalc::verify::checks::pin_cap(
-                &f.runner,
-                b,
-                (&i1, &i2),
-                (a.rise_capacitance.unwrap(), a.fall_capacitance.unwrap()),
-                tag,
-            )
-            .unwrap(),
-        );
-    }
-}
-
-#[test]
-fn opensta_delay_at_grid_points_equals_written_table() {
     let mut n = 0;
-    for (lib, cell) in libs() {
-        let t = &cell.pin("Y").unwrap().timing[0];
-        let (i1, i2) = (&t.cell_rise.index_1, &t.cell_rise.index_2);
-        // corners, centre and one inner point of the grid
-        for (i, j) in [(0, 0), (0, i2.len() - 1), (i1.len() - 1, 0), (i1.len() - 1, i2.len() - 1), (3, 3), (2, 5)] {
-            let v = sta_arc(&scratch(&format!("sta_arc_{n}")), &lib, &cell.name, "A", "Y", i1[i], i2[j]).unwrap();
-            n += 1;
-            assert_eq!(v.timing_sense, TimingSense::NegativeUnate);
-            for (got, want, what) in [
-                (v.cell_rise, t.cell_rise.values[(i, j)], "cell_rise"),
-                (v.cell_fall, t.cell_fall.values[(i, j)], "cell_fall"),
-                (v.rise_transition, t.rise_transition.values[(i, j)], "rise_transition"),
-                (v.fall_transition, t.fall_transition.values[(i, j)], "fall_transition"),
-            ] {
-                check(&STA_READBACK_TABLE.figure(
-                    format!("sta_readback.{}.{what}.{i}_{j}", cell.name),
-                    got,
-                    want,
-                    "OpenSTA vs written",
-                ));
+    for c in cells() {
+        let cell = c.fresh.cell();
+        let (ins, outs) = (pins(cell, Direction::Input), pins(cell, Direction::Output));
+        for b in benches(&c.setup, &Variant::fresh()).unwrap() {
+            let st = &b.state;
+            let when = st.when();
+            let t = meltcalc::verify::checks::state_timing(cell, &b).unwrap();
+            let case: Vec<(&str, bool)> = st.side.iter().map(|(p, v)| (p.as_str(), *v)).collect();
+            let (i1, i2) = (&t.cell_rise.index_1, &t.cell_rise.index_2);
+            for (i, j) in sample_points(i1.len(), i2.len()) {
+                let w = scratch(&format!("sta_case_{n}"));
+                n += 1;
+                let v = sta_arc_case(&w, &c.lib, &cell.name, &ins, &outs, &st.related_pin, &st.pin, &case, i1[i], i2[j])
+                    .unwrap();
+                let live = v.live_groups();
+                assert_eq!(live.len(), 1, "{} {}: {} live groups", cell.name, b.arc_name(), live.len());
+                assert!(live[0].when_is(when.as_deref()).unwrap(), "{} {}: wrong group live", cell.name, b.arc_name());
+                let got = v.live_values().unwrap();
+                let name = format!("sta_case.{}.{}", short(&cell.name), b.arc_name());
+                for (g, w, what) in [
+                    (got.cell_rise, t.cell_rise.values[(i, j)], "cell_rise"),
+                    (got.cell_fall, t.cell_fall.values[(i, j)], "cell_fall"),
+                    (got.rise_transition, t.rise_transition.values[(i, j)], "rise_transition"),
+                    (got.fall_transition, t.fall_transition.values[(i, j)], "fall_transition"),
+                ] {
+                    check(&STA_READBACK_TABLE.figure(&name, g, w, format!("{what} ({i},{j}) OpenSTA vs written")));
+                }
+                if (i, j) == (0, 0) {
+                    check(&sense(&f.runner, &b, got.timing_sense, &format!("{}", short(&cell.name))).unwrap());
+                }
             }
         }
     }
 }
 
+/// Without case analysis every group is live and the largest wins: OpenSTA's values equal
+/// the maximum over the unconditioned groups of the related pin.
 #[test]
-fn yosys_maps_each_library_own_function() {
-    for (lib, cell) in libs() {
-        let y = cell.pin("Y").unwrap();
-        let r = yosys_map(
-            &scratch(&format!("yosys_{}", cell.name)),
-            &lib,
-            &cell.name,
-            y.function.as_deref().unwrap(),
-            &["A"],
-            "Y",
-        )
-        .unwrap();
-        println!("{}: {:?} via {:?}", cell.name, r.cell_counts, r.mapper);
-        assert_eq!(r.cell_counts.get(&cell.name), Some(&1));
-        assert_eq!(r.cell_counts.values().sum::<usize>(), 1);
+fn without_case_analysis_the_worst_group_wins() {
+    let mut n = 0;
+    for c in cells() {
+        let cell = c.fresh.cell();
+        let (ins, outs) = (pins(cell, Direction::Input), pins(cell, Direction::Output));
+        for o in &outs {
+            for rp in &ins {
+                let worst: Vec<_> = cell
+                    .pin(o)
+                    .unwrap()
+                    .timing
+                    .iter()
+                    .filter(|t| t.related_pin == *rp && t.when.is_none())
+                    .collect();
+                if worst.is_empty() {
+                    continue;
+                }
+                let t0 = worst[0];
+                let (i1, i2) = (&t0.cell_rise.index_1, &t0.cell_rise.index_2);
+                let (i, j) = (i1.len() / 2, i2.len() / 3);
+                let w = scratch(&format!("sta_nocase_{n}"));
+                n += 1;
+                let v = sta_arc_case(&w, &c.lib, &cell.name, &ins, &outs, rp, o, &[], i1[i], i2[j]).unwrap();
+                let got = v.live_values().unwrap();
+                let max = |f: fn(&meltcalc::liberty::model::Timing) -> &meltcalc::fit::table::Table| {
+                    worst.iter().map(|t| f(t).values[(i, j)]).fold(f64::NEG_INFINITY, f64::max)
+                };
+                let name = format!("sta_worst.{}.{rp}_{o}", short(&cell.name));
+                check(&STA_READBACK_TABLE.figure(&name, got.cell_rise, max(|t| &t.cell_rise), "cell_rise"));
+                check(&STA_READBACK_TABLE.figure(&name, got.cell_fall, max(|t| &t.cell_fall), "cell_fall"));
+                if let Some(a) = &v.arrival_rise {
+                    // The path search's arrival at the output with a zero-delay input port.
+                    check(&STA_READBACK_TABLE.figure(&name, a.arrival, max(|t| &t.cell_rise), "arrival rise"));
+                }
+                if let Some(a) = &v.arrival_fall {
+                    check(&STA_READBACK_TABLE.figure(&name, a.arrival, max(|t| &t.cell_fall), "arrival fall"));
+                }
+            }
+        }
     }
+}
+
+/// Written capacitances of every input pin against a second ngspice measurement.
+#[test]
+fn written_pin_caps_match_ngspice() {
+    let f = fixture();
+    for c in cells() {
+        let b = benches(&c.setup, &Variant::fresh()).unwrap();
+        for fig in pin_caps(&f.runner, &c.setup, &b, c.fresh.cell(), short(&c.fresh.cell().name)).unwrap() {
+            check(&fig);
+        }
+    }
+    let (i1, i2) = meltcalc::characterize::kit_grid(&f.setup, "Y").unwrap();
+    let b = &benches(&f.setup, &p1()).unwrap()[0];
+    let a = f.p1.cell().pin("A").unwrap();
+    let written = (a.rise_capacitance.unwrap(), a.fall_capacitance.unwrap());
+    check(&pin_cap(&f.runner, b, (&i1, &i2), written, "inv_2_p1").unwrap());
+}
+
+/// A small design with AND, OR, XOR and MUX logic maps onto the eight libraries with ABC, and
+/// the mapped netlist is proven equivalent to the source.
+#[test]
+fn yosys_maps_a_design_onto_the_eight_libraries() {
+    let design = "module mix (a, b, c, d, s, y0, y1, y2, y3);\n\
+                  input a, b, c, d, s;\n  output y0, y1, y2, y3;\n\
+                  assign y0 = a & b & c;\n  assign y1 = a | b;\n  assign y2 = a ^ b ^ c;\n\
+                  assign y3 = s ? (a & d) : (b | c);\nendmodule\n";
+    let paths: Vec<PathBuf> = cells().iter().map(|c| c.lib.clone()).collect();
+    let r = yosys_map_libs(&scratch("yosys_eight"), &paths, design, "mix").unwrap();
+    println!("mapped onto {:?} (area {})", r.cell_counts, r.area);
+    assert!(r.cell_counts.keys().all(|k| k.starts_with("sky130_fd_sc_hd__")));
+    assert!(r.cell_counts.len() >= 3, "expected several of the eight cells, got {:?}", r.cell_counts);
+}
+
+/// The damaged inv_2: delays at grid points through OpenSTA, and its own function mapped.
+#[test]
+fn p1_library_reads_back_and_maps() {
+    let f = fixture();
+    let cell = f.p1.cell();
+    let t = &cell.pin("Y").unwrap().timing[0];
+    let (i1, i2) = (&t.cell_rise.index_1, &t.cell_rise.index_2);
+    for (k, (i, j)) in sample_points(i1.len(), i2.len()).into_iter().enumerate() {
+        let v = sta_arc(&scratch(&format!("sta_p1_{k}")), &f.p1_lib, &cell.name, "A", "Y", i1[i], i2[j]).unwrap();
+        assert_eq!(v.timing_sense, TimingSense::NegativeUnate);
+        let name = format!("sta_arc.inv_2_p1.({i},{j})");
+        check(&STA_READBACK_TABLE.figure(&name, v.cell_rise, t.cell_rise.values[(i, j)], "cell_rise"));
+        check(&STA_READBACK_TABLE.figure(&name, v.fall_transition, t.fall_transition.values[(i, j)], "fall_transition"));
+    }
+    let y = cell.pin("Y").unwrap();
+    let r = yosys_map(&scratch("yosys_p1"), &f.p1_lib, &cell.name, y.function.as_deref().unwrap(), &["A"], "Y").unwrap();
+    println!("{}: {:?} via {:?}", cell.name, r.cell_counts, r.mapper);
+    assert_eq!(r.cell_counts.get(&cell.name), Some(&1));
 }

@@ -80,9 +80,15 @@ impl Stimulus {
 
     /// A point sized from the probes: window and max step from the estimate at (slew, load).
     pub fn sized(slew_ns: f64, load_pf: f64, th: &Thresholds, est: &Estimate) -> Stimulus {
+        Stimulus::sized_with(slew_ns, load_pf, th, est, 1.0)
+    }
+
+    /// As `sized`, each window `window_scale` times as long (the step check's reference).
+    pub fn sized_with(slew_ns: f64, load_pf: f64, th: &Thresholds, est: &Estimate, window_scale: f64) -> Stimulus {
         let (rise, fall) = ramps(slew_ns, th);
         let e = est.at(slew_ns, load_pf);
-        let settle = |ramp: f64| ramp + e.delay.max(0.0) + SETTLE_TRANSITIONS * e.slowest + SETTLE_MARGIN_NS;
+        let settle =
+            |ramp: f64| window_scale * (ramp + e.delay.max(0.0) + SETTLE_TRANSITIONS * e.slowest + SETTLE_MARGIN_NS);
         let tmax = (e.fastest / STEPS_PER_EDGE).max(TMAX_MIN_NS);
         Stimulus::with_windows(slew_ns, load_pf, th, settle(rise), settle(fall), tmax)
     }

@@ -1,9 +1,8 @@
 //! Sign-off checks that compare what meltcalc wrote with an independent measurement.
 //! Each returns Figures (value, bound); a planted fault must push a value past its bound.
 
-use super::bound::{self, BSOURCE, DC_LEVEL, KIT_MEDIAN, PIN_CAP, SENSE, UNSEEN};
+use super::bound::{self, BSOURCE, DC_LEVEL, KIT_MEDIAN, PIN_CAP, SENSE};
 use super::figure::Figure;
-use super::sample::off_grid;
 use crate::deck::bench::{Bench, bsource_iv};
 use crate::deck::stimulus::{Stimulus, TMAX_NS};
 use crate::err;
@@ -11,7 +10,7 @@ use crate::error::Result;
 use crate::fit::table::Table;
 use crate::liberty::model::{Cell, Timing, TimingSense};
 use crate::measure::dc::DcLevels;
-use crate::measure::{nldm, pincap};
+use crate::measure::pincap;
 use crate::run::{Measures, Runner};
 use crate::scenario::Scenario;
 
@@ -23,15 +22,6 @@ pub fn class_table<'t>(t: &'t Timing, class: &str) -> &'t Table {
         "cell_fall" => &t.cell_fall,
         "rise_transition" => &t.rise_transition,
         _ => &t.fall_transition,
-    }
-}
-
-fn class_value(p: &nldm::ArcPoint, class: &str) -> f64 {
-    match class {
-        "cell_rise" => p.cell_rise,
-        "cell_fall" => p.cell_fall,
-        "rise_transition" => p.rise_transition,
-        _ => p.fall_transition,
     }
 }
 
@@ -111,36 +101,6 @@ pub fn histogram(errs: &[f64]) -> String {
     s
 }
 
-/// Off-grid points: direct ngspice runs of `reference` against interpolation of `cell`'s
-/// tables. Per class the figure is the worst point against `bound::UNSEEN`.
-pub fn unseen(runner: &Runner, reference: &Bench, cell: &Cell, tag: &str, n: usize, seed: u64) -> Result<Vec<Figure>> {
-    let t = state_timing(cell, reference)?;
-    let pts = off_grid(&t.cell_rise.index_1, &t.cell_rise.index_2, n, seed);
-    let decks = pts
-        .iter()
-        .enumerate()
-        .map(|(k, (s, c))| reference.nldm(&Stimulus::new(*s, *c, &reference.th, TMAX_NS), &format!("unseen{k}")))
-        .collect::<Result<Vec<_>>>()?;
-    let res = runner.run_all(&decks)?;
-    let sims = res.iter().map(|m| nldm::arc_point(m, reference.vdd, &reference.th)).collect::<Result<Vec<_>>>()?;
-    let mut figs = Vec::new();
-    for class in CLASSES {
-        let table = class_table(t, class);
-        let mut worst = Vec::new();
-        for ((s, c), p) in pts.iter().zip(&sims) {
-            let (r, v) = (class_value(p, class), table.lookup(*s, *c));
-            worst.push(UNSEEN.figure(
-                format!("unseen.{tag}.{class}"),
-                v,
-                r,
-                format!("worst at slew {s} ns, load {c} pF: table vs ngspice"),
-            ));
-        }
-        figs.push(bound::worst(worst).ok_or_else(|| err!(715, "unseen.{tag}.{class}: no points"))?);
-    }
-    Ok(figs)
-}
-
 /// Written rise/fall capacitance (as read back, pF) against ngspice at grid point (1, 1).
 pub fn pin_cap(runner: &Runner, b: &Bench, grid: (&[f64], &[f64]), written: (f64, f64), tag: &str) -> Result<Figure> {
     let st = Stimulus::new(grid.0[1], grid.1[1], &b.th, TMAX_NS);
@@ -151,6 +111,39 @@ pub fn pin_cap(runner: &Runner, b: &Bench, grid: (&[f64], &[f64]), written: (f64
         PIN_CAP.figure(&name, written.1, c.fall_capacitance, "fall: written vs ngspice"),
     ])
     .expect("two figures"))
+}
+
+/// Every input pin's written capacitances against a second measurement: each state of the
+/// pin at grid point (1, 1) of the kit's grid (the written value came from the middle point),
+/// the largest over the states for rise and for fall, and their mean for `capacitance`.
+pub fn pin_caps(runner: &Runner, setup: &crate::characterize::Setup, benches: &[Bench], cell: &Cell, tag: &str) -> Result<Vec<Figure>> {
+    let mut decks = Vec::new();
+    for b in benches {
+        let (i1, i2) = crate::characterize::kit_grid(setup, &b.state.pin)?;
+        decks.push(b.pin_cap(&Stimulus::new(i1[1], i2[1], &b.th, TMAX_NS))?);
+    }
+    let res = runner.run_all(&decks)?;
+    let mut figs = Vec::new();
+    for p in cell.pins.iter().filter(|p| p.direction == crate::liberty::model::Direction::Input) {
+        let mut m = (f64::NEG_INFINITY, f64::NEG_INFINITY);
+        for ((b, r), d) in benches.iter().zip(&res).zip(&decks) {
+            if b.state.related_pin == p.name {
+                let c = pincap::pin_cap(r, b.vdd).map_err(|e| d.blame(e))?;
+                m = (m.0.max(c.rise_capacitance), m.1.max(c.fall_capacitance));
+            }
+        }
+        let name = format!("pin_cap.{tag}.{}", p.name);
+        let w = |v: Option<f64>, what: &str| v.ok_or_else(|| err!(717, "cell {} pin {}: no {what}", cell.name, p.name));
+        figs.push(
+            bound::worst([
+                PIN_CAP.figure(&name, w(p.rise_capacitance, "rise_capacitance")?, m.0, "rise_capacitance vs ngspice"),
+                PIN_CAP.figure(&name, w(p.fall_capacitance, "fall_capacitance")?, m.1, "fall_capacitance vs ngspice"),
+                PIN_CAP.figure(&name, w(p.capacitance, "capacitance")?, 0.5 * (m.0 + m.1), "capacitance vs ngspice mean"),
+            ])
+            .expect("three figures"),
+        );
+    }
+    Ok(figs)
 }
 
 /// Sense: the output level a Liberty sense predicts with the input held high, against the DC

@@ -3,7 +3,8 @@
 //! simulator error. Netlist faults act on what is simulated; Liberty faults on what is written.
 
 use crate::kit::cell::Subckt;
-use crate::liberty::model::{Library, TimingSense};
+use crate::fit::table::Table;
+use crate::liberty::model::{Cell, Library, Pin, Timing, TimingSense};
 use crate::scenario::{PowerLaw, Scenario};
 
 #[derive(Debug, Clone, Copy, PartialEq, Eq)]
@@ -22,9 +23,20 @@ pub enum Fault {
     SwapK,
     /// p read as 2 instead of its table value.
     PAs2,
+    /// The `when` and `sdf_cond` of the first two states of the first arc with several
+    /// states exchanged (each condition now selects the other state's tables).
+    SwapWhen,
+    /// Every unconditioned group written as the element-wise minimum over its states.
+    WorstAsMin,
+    /// The tables of the first two output pins exchanged, group for group where related pin
+    /// and sense agree (fa_1: COUT and SUM).
+    SwapOutputs,
+    /// The first conditioned group of a non-unate input written with the other state's sense
+    /// (mux2i_1: S).
+    OtherStateSense,
 }
 
-pub const ALL: [Fault; 7] = [
+pub const ALL: [Fault; 11] = [
     Fault::SwapRiseFall,
     Fault::CapUnit,
     Fault::WrongSense,
@@ -32,6 +44,10 @@ pub const ALL: [Fault; 7] = [
     Fault::BsourceGateSource,
     Fault::SwapK,
     Fault::PAs2,
+    Fault::SwapWhen,
+    Fault::WorstAsMin,
+    Fault::SwapOutputs,
+    Fault::OtherStateSense,
 ];
 
 /// The scenario as a faulty table reader would hand it on.
@@ -70,6 +86,13 @@ pub fn bsource_to_source(f: Option<Fault>) -> bool {
 /// The written library as a faulty writer would produce it.
 pub fn liberty(f: Option<Fault>, lib: &mut Library) {
     for cell in &mut lib.cells {
+        match f {
+            Some(Fault::SwapWhen) => swap_when(cell),
+            Some(Fault::WorstAsMin) => worst_as_min(cell),
+            Some(Fault::SwapOutputs) => swap_outputs(cell),
+            Some(Fault::OtherStateSense) => other_state_sense(cell),
+            _ => {}
+        }
         for pin in &mut cell.pins {
             if f == Some(Fault::CapUnit) {
                 for c in [&mut pin.capacitance, &mut pin.rise_capacitance, &mut pin.fall_capacitance] {
@@ -92,6 +115,88 @@ pub fn liberty(f: Option<Fault>, lib: &mut Library) {
                     _ => {}
                 }
             }
+        }
+    }
+}
+
+/// Groups of `pin` with `related_pin` and `sense` that carry a `when`.
+fn conditioned(pin: &Pin, related_pin: &str, sense: TimingSense) -> Vec<usize> {
+    (0..pin.timing.len())
+        .filter(|&k| {
+            let t = &pin.timing[k];
+            t.related_pin == related_pin && t.timing_sense == sense && t.when.is_some()
+        })
+        .collect()
+}
+
+fn swap_when(cell: &mut Cell) {
+    for pin in &mut cell.pins {
+        for k in 0..pin.timing.len() {
+            let (rp, s) = (pin.timing[k].related_pin.clone(), pin.timing[k].timing_sense);
+            if let [a, b, ..] = conditioned(pin, &rp, s)[..] {
+                let (wa, sa) = (pin.timing[a].when.take(), pin.timing[a].sdf_cond.take());
+                pin.timing[a].when = pin.timing[b].when.replace(wa.unwrap_or_default());
+                pin.timing[a].sdf_cond = std::mem::replace(&mut pin.timing[b].sdf_cond, sa);
+                return;
+            }
+        }
+    }
+}
+
+fn worst_as_min(cell: &mut Cell) {
+    for pin in &mut cell.pins {
+        for k in 0..pin.timing.len() {
+            let t = &pin.timing[k];
+            let states = conditioned(pin, &t.related_pin, t.timing_sense);
+            if t.when.is_some() || states.is_empty() {
+                continue;
+            }
+            let min = |f: fn(&Timing) -> &Table| {
+                let first = f(&pin.timing[states[0]]).clone();
+                let values = first.values.map_with_location(|i, j, _| {
+                    states.iter().map(|&s| f(&pin.timing[s]).values[(i, j)]).fold(f64::INFINITY, f64::min)
+                });
+                Table { values, ..first }
+            };
+            let (cr, cf, rt, ft) =
+                (min(|t| &t.cell_rise), min(|t| &t.cell_fall), min(|t| &t.rise_transition), min(|t| &t.fall_transition));
+            let t = &mut pin.timing[k];
+            (t.cell_rise, t.cell_fall, t.rise_transition, t.fall_transition) = (cr, cf, rt, ft);
+        }
+    }
+}
+
+fn swap_outputs(cell: &mut Cell) {
+    let outs: Vec<usize> = (0..cell.pins.len()).filter(|&k| !cell.pins[k].timing.is_empty()).collect();
+    let [a, b, ..] = outs[..] else { return };
+    let (mut pa, mut pb) = (cell.pins[a].timing.clone(), cell.pins[b].timing.clone());
+    for ta in pa.iter_mut().filter(|t| t.when.is_none()) {
+        if let Some(tb) =
+            pb.iter_mut().find(|t| t.when.is_none() && t.related_pin == ta.related_pin && t.timing_sense == ta.timing_sense)
+        {
+            std::mem::swap(&mut ta.cell_rise, &mut tb.cell_rise);
+            std::mem::swap(&mut ta.cell_fall, &mut tb.cell_fall);
+            std::mem::swap(&mut ta.rise_transition, &mut tb.rise_transition);
+            std::mem::swap(&mut ta.fall_transition, &mut tb.fall_transition);
+        }
+    }
+    (cell.pins[a].timing, cell.pins[b].timing) = (pa, pb);
+}
+
+fn other_state_sense(cell: &mut Cell) {
+    for pin in &mut cell.pins {
+        let non_unate = |rp: &str| {
+            let mut s = pin.timing.iter().filter(|t| t.related_pin == rp).map(|t| t.timing_sense).collect::<Vec<_>>();
+            s.dedup();
+            s.len() > 1
+        };
+        if let Some(k) = (0..pin.timing.len()).find(|&k| pin.timing[k].when.is_some() && non_unate(&pin.timing[k].related_pin)) {
+            let t = &mut pin.timing[k];
+            t.timing_sense = match t.timing_sense {
+                TimingSense::NegativeUnate => TimingSense::PositiveUnate,
+                _ => TimingSense::NegativeUnate,
+            };
+            return;
         }
     }
 }

@@ -22,3 +22,4 @@ pub mod checks;
 pub mod figure;
 pub mod path;
 pub mod sample;
+pub mod unseen;
