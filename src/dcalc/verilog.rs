@@ -199,11 +199,10 @@ impl<'a> Parser<'a> {
     /// `input a, b;` after the keyword.
     fn decl(&self, mut s: &'a str, kind: &str, m: &mut Module) -> Result<&'a str> {
         // `input wire a;`
-        if let Ok((r, w)) = self.ident(s)
-            && w == "wire"
-            && kind != "wire"
-        {
-            s = r;
+        if let Ok((r, w)) = self.ident(s) {
+            if w == "wire" && kind != "wire" {
+                s = r;
+            }
         }
         if self.peek(s, '[') {
             return Err(self.fail(802, s, &format!("bus `{}` declarations are not supported", kind)));

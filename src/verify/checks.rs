@@ -200,10 +200,10 @@ pub fn dc_levels(runner: &Runner, fresh: &Bench, sc: &Scenario, measured: DcLeve
         // minus the breakdown current it receives from the input; zero at the DC level.
         let f = |k: usize| get(&m, &format!("i_out_{k}")).map(|i| i + sc.current(vin - at[k]));
         let mut pred = None;
-        for k in 0..n {
+        for (k, &v) in at.iter().enumerate().take(n) {
             let (a, b) = (f(k)?, f(k + 1)?);
             if a == 0.0 || a.signum() != b.signum() {
-                pred = Some(at[k] + IV_STEP * a / (a - b));
+                pred = Some(v + IV_STEP * a / (a - b));
                 break;
             }
         }

@@ -50,9 +50,10 @@ pub fn scenario(f: Option<Fault>, sc: &Scenario) -> Scenario {
 
 /// The fresh netlist as a faulty kit reader would hand it on: `device`'s l doubled.
 pub fn netlist(f: Option<Fault>, cell: &mut Subckt, device: &str) {
-    if f == Some(Fault::LengthDoubled)
-        && let Some(d) = cell.devices.iter_mut().find(|d| d.name == device)
-    {
+    if f != Some(Fault::LengthDoubled) {
+        return;
+    }
+    if let Some(d) = cell.devices.iter_mut().find(|d| d.name == device) {
         for (k, v) in d.params.iter_mut() {
             if k == "l" {
                 let (num, unit) = v.split_at(v.find(|c: char| c.is_ascii_alphabetic()).unwrap_or(v.len()));

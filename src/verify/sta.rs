@@ -330,10 +330,11 @@ fn parse_path(text: &str) -> Result<PathTiming> {
     for line in text.lines() {
         if let Some(e) = line.strip_prefix("EDGE ") {
             edges.push((e.trim().to_string(), Vec::new()));
-        } else if let Some((_, pts)) = edges.last_mut()
-            && let Some(p) = path_row(line)?
-        {
-            pts.push(p);
+        } else if let Some((_, pts)) = edges.last_mut() {
+            // path_row runs only inside an edge's block, as before.
+            if let Some(p) = path_row(line)? {
+                pts.push(p);
+            }
         }
     }
     let mut take = |want: &str| -> Result<PathEdge> {
