@@ -51,3 +51,113 @@ fn broken_deck_is_an_error() {
     assert!(e.msg.contains("broken"));
     assert!(r.run_all(&[deck]).is_err());
 }
+
+/// A good entry for `deck`, run once by a first runner; returns its measures and entry path.
+fn populated(work: &std::path::Path, deck: &Deck) -> (meltcalc::run::Measures, std::path::PathBuf) {
+    let r = Runner::new(work).unwrap();
+    let m = r.run(deck).unwrap();
+    let path = meltcalc::run::cache::path(&work.join("cache"), &r.cache_key(deck));
+    assert!(path.is_file());
+    (m, path)
+}
+
+/// Each damaged entry is discarded and the deck reruns once, giving the true measures; the
+/// entry it writes then serves a new runner with no run.
+#[test]
+fn damaged_cache_entries_rerun() {
+    let work = scratch("runner_damaged");
+    let deck = bsource_iv(&scenario::by_level("P2").unwrap(), &[-1.0, 1.8]).unwrap();
+    let want = deck.measures();
+    assert!(want.len() >= 2, "{want:?}");
+    let (good, path) = populated(&work, &deck);
+    let text = std::fs::read_to_string(&path).unwrap();
+    let key = Runner::new(&work).unwrap().cache_key(&deck);
+    // A value line: its number starts after the first space.
+    let line = text.lines().find(|l| l.starts_with(&want[0])).unwrap();
+    let at = text.find(line).unwrap() + want[0].len() + 1;
+    let mut fewer = good.clone();
+    fewer.remove(&want[1]);
+    let edited = {
+        let v = &text[at..at + line.len() - want[0].len() - 1];
+        // Change one mantissa digit, as a hand edit would.
+        let d = v.find(|c: char| c.is_ascii_digit() && c != '0').unwrap();
+        let nv = format!("{}{}{}", &v[..d], if &v[d..d + 1] == "9" { "8" } else { "9" }, &v[d + 1..]);
+        text.replacen(v, &nv, 1)
+    };
+    let cases: Vec<(&str, String)> = vec![
+        ("empty file", String::new()),
+        ("cut inside a number", text[..at + 3].to_string()),
+        ("value edited by hand", edited),
+        // Well formed, checksum right, but a measure short: both the listed and the unlisted way.
+        ("measure missing from list", meltcalc::run::cache::entry_text(&key, &deck.name, &want[..1], &fewer)),
+        ("measure missing, listed", meltcalc::run::cache::entry_text(&key, &deck.name, &want, &fewer)),
+        ("entry of another key", meltcalc::run::cache::entry_text(&"0".repeat(64), &deck.name, &want, &good)),
+    ];
+    for (what, bad) in cases {
+        std::fs::write(&path, &bad).unwrap();
+        let r = Runner::new(&work).unwrap();
+        let m = r.run(&deck).unwrap();
+        println!("{what}: {} run(s)", r.invocations());
+        assert_eq!(r.invocations(), 1, "{what}: the deck must rerun");
+        assert_eq!(m, good, "{what}");
+        assert_eq!(std::fs::read_to_string(&path).unwrap(), text, "{what}: the entry is rewritten whole");
+    }
+    let r = Runner::new(&work).unwrap();
+    assert_eq!(r.run(&deck).unwrap(), good);
+    assert_eq!(r.invocations(), 0, "a good entry is reused");
+}
+
+/// The cache key leaves out where the work folder is: a copied work folder reruns nothing,
+/// though its decks name their model copy by a different absolute path.
+#[test]
+fn copied_work_folder_reruns_nothing() {
+    use meltcalc::characterize::{Setup, Variant, benches};
+    let (a, b) = (scratch("runner_moved_a"), scratch("runner_moved_b"));
+    let kit = meltcalc::kit::Kit::locate().unwrap();
+    let decks = |r: &Runner| {
+        let setup = Setup::new(&kit, r, CELL).unwrap();
+        let bench = benches(&setup, &Variant::fresh()).unwrap().remove(0);
+        vec![bench.dc_transfer(0.01).unwrap(), bench.output_iv(1.8, 0.01, &[0.1, 0.9]).unwrap()]
+    };
+    let ra = Runner::new(&a).unwrap();
+    let da = decks(&ra);
+    let ma = ra.run_all(&da).unwrap();
+    assert_eq!(ra.invocations(), 2);
+    copy_tree(&a, &b);
+    let rb = Runner::new(&b).unwrap();
+    let db = decks(&rb);
+    assert!(db[0].text.contains(b.to_str().unwrap()) && !db[0].text.contains(a.to_str().unwrap()));
+    assert_eq!(rb.run_all(&db).unwrap(), ma);
+    assert_eq!(rb.invocations(), 0, "a copied work folder reran its decks");
+}
+
+fn copy_tree(from: &std::path::Path, to: &std::path::Path) {
+    std::fs::create_dir_all(to).unwrap();
+    for e in std::fs::read_dir(from).unwrap().flatten() {
+        let dest = to.join(e.file_name());
+        if e.file_type().unwrap().is_dir() {
+            copy_tree(&e.path(), &dest);
+        } else {
+            std::fs::copy(e.path(), dest).unwrap();
+        }
+    }
+}
+
+/// Run folders of dead jobs go when a runner starts; those of live jobs (this one, pid 1) stay.
+#[test]
+fn stale_run_folders_of_dead_pids_are_removed() {
+    let work = scratch("runner_stale");
+    let mut child = std::process::Command::new("true").spawn().unwrap();
+    let dead = child.id();
+    child.wait().unwrap();
+    assert!(!meltcalc::run::pid_alive(dead));
+    let runs = work.join("runs");
+    let folder = |pid: u32| runs.join(format!("nldm_fall_s3-0123456789ab-{pid}-7"));
+    for pid in [dead, std::process::id(), 1] {
+        std::fs::create_dir_all(folder(pid)).unwrap();
+        std::fs::write(folder(pid).join("deck.sp"), "* left over\n").unwrap();
+    }
+    let _r = Runner::new(&work).unwrap();
+    assert!(!folder(dead).exists(), "stale run folder of dead pid {dead} kept");
+    assert!(folder(std::process::id()).exists() && folder(1).exists(), "a live job's run folder was removed");
+}

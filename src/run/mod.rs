@@ -1,7 +1,9 @@
 //! Runner: each deck runs `ngspice -b` in its own run folder with one thread; results are
 //! cached by a hash of the ngspice version and the deck text (which names the pruned model
-//! copy by its content hash). A failed run, a run that does not converge, or a missing
-//! measure is an error naming the deck; it is never cached and never replaced by a default.
+//! copy by its content hash; the work folder's own path is left out of the key). A failed
+//! run, a run that does not converge, or a missing measure is an error naming the deck; it
+//! is never cached and never replaced by a default. A cache entry that is cut, edited or
+//! meant for another deck is discarded with a note, and the deck reruns.
 
 pub mod cache;
 pub mod ngspice;
@@ -39,6 +41,7 @@ impl Runner {
             .num_threads(jobs.max(1))
             .build()
             .map_err(|e| err!(301, "thread pool: {e}"))?;
+        remove_stale_runs(&work.join("runs"));
         Ok(Runner { work: work.to_path_buf(), version: ngspice::version()?, pool, invocations: AtomicUsize::new(0) })
     }
 
@@ -56,11 +59,32 @@ impl Runner {
         self.work.join("models")
     }
 
+    /// The cache key of a deck run by this runner. Decks name the pruned model copy by its
+    /// absolute path under the work folder, and that copy's file name already carries a hash
+    /// of its text. So the key hashes the deck with the work folder's path replaced by a fixed
+    /// placeholder: a moved or copied work folder keeps its results, while a different model
+    /// text still gives a different name and so a different key. (Hashing the model file's
+    /// content on every deck would cost a read per deck for the same guarantee.)
+    pub fn cache_key(&self, deck: &Deck) -> String {
+        let work = format!("{}/", self.work.display());
+        cache::key(&self.version, &deck.text.replace(&work, "<work>/"))
+    }
+
     pub fn run(&self, deck: &Deck) -> Result<Measures> {
-        let key = cache::key(&self.version, &deck.text);
+        let key = self.cache_key(deck);
         let cache_dir = self.work.join("cache");
-        if let Some(m) = cache::load(&cache_dir, &key) {
-            return Ok(m);
+        let want = deck.measures();
+        match cache::load(&cache_dir, &key, &want) {
+            cache::Entry::Hit(m) => return Ok(m),
+            cache::Entry::Missing => {}
+            cache::Entry::Bad(why) => {
+                eprintln!(
+                    "meltcalc: cache entry {} of deck {} discarded ({why}); the deck reruns",
+                    cache::path(&cache_dir, &key).display(),
+                    deck.name
+                );
+                cache::discard(&cache_dir, &key);
+            }
         }
         // One folder per invocation: the same deck may run twice at once (two callers, one
         // cache miss each), and ngspice must never read a deck another run is rewriting.
@@ -69,7 +93,7 @@ impl Runner {
             self.work.join("runs").join(format!("{}-{}-{}-{n}", sanitize(&deck.name), &key[..12], std::process::id()));
         let m = ngspice::run(&dir, deck).and_then(|out| ngspice::measures(deck, &out));
         let m = m.map_err(|e| err!(e.code, "{} (run folder {})", e.msg, dir.display()))?;
-        cache::store(&cache_dir, &key, &m)?;
+        cache::store(&cache_dir, &key, &deck.name, &want, &m)?;
         // Kept only when the run failed, for inspection; results live in the cache.
         let _ = std::fs::remove_dir_all(&dir);
         Ok(m)
@@ -87,6 +111,28 @@ pub fn unique_tmp(dir: &Path, stem: &str) -> PathBuf {
     dir.join(format!(".tmp-{stem}-{}-{}", std::process::id(), N.fetch_add(1, Ordering::SeqCst)))
 }
 
-fn sanitize(s: &str) -> String {
+/// Run folders are named `<deck>-<key>-<pid>-<n>`. Those of a job that died (killed, or the
+/// machine went down) are never cleaned by it: remove them when a runner starts, but only
+/// when their pid is not alive, since another job may share this work folder. A failed run's
+/// folder (kept for inspection, named in its error) thus lasts until the next job starts.
+fn remove_stale_runs(runs: &Path) {
+    let Ok(dir) = std::fs::read_dir(runs) else { return };
+    for e in dir.flatten() {
+        let name = e.file_name().to_string_lossy().into_owned();
+        let pid = name.rsplit('-').nth(1).and_then(|p| p.parse::<u32>().ok());
+        if let Some(pid) = pid {
+            if !pid_alive(pid) {
+                let _ = std::fs::remove_dir_all(e.path());
+            }
+        }
+    }
+}
+
+/// Whether a process with this pid exists (a reused pid keeps its folder: safe side).
+pub fn pid_alive(pid: u32) -> bool {
+    Path::new("/proc").join(pid.to_string()).exists()
+}
+
+pub(crate) fn sanitize(s: &str) -> String {
     s.chars().map(|c| if c.is_ascii_alphanumeric() || c == '_' || c == '-' { c } else { '_' }).collect()
 }

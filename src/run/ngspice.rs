@@ -29,12 +29,10 @@ pub fn run(dir: &Path, deck: &Deck) -> Result<String> {
     std::fs::create_dir_all(dir).map_err(|e| err!(303, "run folder {}: {e}", dir.display()))?;
     std::fs::write(dir.join(".spiceinit"), SPICEINIT).map_err(|e| err!(303, "{}: {e}", dir.display()))?;
     std::fs::write(dir.join("deck.sp"), &deck.text).map_err(|e| err!(303, "{}: {e}", dir.display()))?;
-    let out = Command::new(PROGRAM)
-        .args(["-b", "deck.sp"])
-        .current_dir(dir)
-        .env("OMP_NUM_THREADS", "1")
-        .output()
-        .map_err(|e| err!(302, "cannot start {PROGRAM}: {e}"))?;
+    let mut cmd = Command::new(PROGRAM);
+    cmd.args(["-b", "deck.sp"]).current_dir(dir).env("OMP_NUM_THREADS", "1");
+    die_with_parent(&mut cmd);
+    let out = cmd.output().map_err(|e| err!(302, "cannot start {PROGRAM}: {e}"))?;
     let stdout = String::from_utf8_lossy(&out.stdout).to_string();
     let stderr = String::from_utf8_lossy(&out.stderr).to_string();
     let _ = std::fs::write(dir.join("ngspice.log"), format!("{stdout}\n--- stderr ---\n{stderr}"));
@@ -47,6 +45,27 @@ pub fn run(dir: &Path, deck: &Deck) -> Result<String> {
         }
     }
     Ok(stdout)
+}
+
+/// The child gets SIGKILL when the thread that started it ends, which covers every way
+/// meltcalc can die, SIGKILL included (no handler could run then). That thread is blocked in
+/// `output()` until the child ends, so only the death of the whole process ends it first.
+fn die_with_parent(cmd: &mut Command) {
+    use std::os::unix::process::CommandExt;
+    let parent = std::process::id() as libc::pid_t;
+    // SAFETY: only async-signal-safe calls (prctl, getppid, _exit) between fork and exec.
+    unsafe {
+        cmd.pre_exec(move || {
+            if libc::prctl(libc::PR_SET_PDEATHSIG, libc::SIGKILL as libc::c_ulong, 0, 0, 0) != 0 {
+                return Err(std::io::Error::last_os_error());
+            }
+            // The parent may have died between fork and prctl: then no signal will come.
+            if libc::getppid() != parent {
+                libc::_exit(1);
+            }
+            Ok(())
+        });
+    }
 }
 
 /// Every `.meas` of the deck must be present as `name = value`.
