@@ -17,7 +17,7 @@ fn kit_tt() -> PathBuf {
 }
 
 fn scratch(name: &str) -> PathBuf {
-    let d = std::env::temp_dir().join(format!("meltcalc-liberty-rw-{}", std::process::id()));
+    let d = Path::new(env!("CARGO_TARGET_TMPDIR")).join("liberty_rw");
     std::fs::create_dir_all(&d).unwrap();
     d.join(name)
 }
@@ -302,8 +302,9 @@ fn opensta_reads_written_library() {
 #[test]
 fn yosys_reads_written_library() {
     let (path, _) = write_small("yosys.lib");
+    let tmp = meltcalc::verify::ShortTmp::new().unwrap();
     let out = Command::new("yosys")
-        .env("TMPDIR", "/tmp")
+        .env("TMPDIR", tmp.as_str())
         .args(["-q", "-e", ".*", "-p"])
         .arg(format!("read_liberty -lib {}", path.display()))
         .output()

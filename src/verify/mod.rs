@@ -11,6 +11,7 @@ pub mod yosys;
 pub use sta::{
     ArcValues, DcalcArc, Edge, PathEdge, PathPoint, PathTiming, StaCell, StaPin, sta_arc, sta_path, sta_read_check,
 };
+pub use tool::ShortTmp;
 pub use yosys::{MapReport, Mapper, liberty_function_to_verilog, yosys_map};
 pub mod checks;
 pub mod figure;

@@ -100,3 +100,37 @@ pub fn check_ident(what: &str, s: &str) -> Result<()> {
         && ch.all(|c| c.is_ascii_alphanumeric() || c == '_');
     if ok { Ok(()) } else { Err(err!(705, "{} `{}` is not a plain identifier", what, s)) }
 }
+
+/// A short TMPDIR of its own for one tool run, removed with its contents when dropped.
+/// Yosys's `abc` pass leaves its `yosys-abc-XXXXXX` folder in TMPDIR whenever ABC fails, as it
+/// does by design on our one-cell libraries, so a shared /tmp fills up. The test's own scratch
+/// folder cannot serve: ABC hangs when TMPDIR is longer than about 45 characters, and
+/// `/tmp/mc-<pid>-<n>` is at most 26.
+pub struct ShortTmp(std::path::PathBuf);
+
+impl ShortTmp {
+    pub fn new() -> Result<ShortTmp> {
+        static N: std::sync::atomic::AtomicUsize = std::sync::atomic::AtomicUsize::new(0);
+        let n = N.fetch_add(1, std::sync::atomic::Ordering::SeqCst);
+        let p = std::path::PathBuf::from(format!("/tmp/mc-{}-{n}", std::process::id()));
+        // Left by a dead process that had our pid: its name is ours now.
+        let _ = std::fs::remove_dir_all(&p);
+        std::fs::create_dir_all(&p).map_err(|e| err!(708, "cannot create {}: {}", p.display(), e))?;
+        Ok(ShortTmp(p))
+    }
+
+    pub fn path(&self) -> &Path {
+        &self.0
+    }
+
+    /// For a `TMPDIR` value (the path is plain ASCII).
+    pub fn as_str(&self) -> &str {
+        self.0.to_str().unwrap_or("/tmp")
+    }
+}
+
+impl Drop for ShortTmp {
+    fn drop(&mut self) {
+        let _ = std::fs::remove_dir_all(&self.0);
+    }
+}

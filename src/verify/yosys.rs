@@ -95,11 +95,12 @@ fn run_yosys(work: &Path, name: &str, ys: &str) -> Result<()> {
     let file = format!("{name}.ys");
     tool::write(&work.join(&file), ys)?;
     let log = format!("{name}.log");
+    let tmp = tool::ShortTmp::new()?; // ABC leaves its folder there when it fails
     tool::run(
         work,
         "yosys",
         &["-q", "-e", ".*", "-l", &log, "-s", &file],
-        &[("TMPDIR", "/tmp")],
+        &[("TMPDIR", tmp.as_str())],
         &format!("{name}.out"),
     )
     .map(|_| ())
