@@ -19,7 +19,8 @@ cargo test --release --no-fail-fast -- --nocapture          # every test and sig
 The first command writes `out/meltcalc_sky130_fd_sc_hd__inv_2__tt_025C_1v80.lib` and
 `out/meltcalc_sky130_fd_sc_hd__inv_2__obd_p1_x0__tt_025C_1v80.lib`, each with a short `.md` report. It then prints where
 the files are, how many ngspice runs it started, and how long it took. A rerun starts no ngspice, because results are
-cached by a hash of the deck text and the ngspice version. `.ci/run` runs the test command and then prints `UNMET.md`.
+cached by a hash of the deck text and the ngspice version. The key leaves out the work folder's own path, so a moved or
+copied work folder keeps its results. `.ci/run` runs the test command and then prints `UNMET.md`.
 
 Other commands:
 
@@ -46,7 +47,7 @@ Any kit other than sky130A is rejected with `meltcalc-101: nokit …`.
 | kit | `src/kit/` | Finds sky130A. Reads the cell's subckt from `libs.ref/sky130_fd_sc_hd/spice`. Makes a pruned copy of the `tt` section of `sky130.lib.spice` with only the FETs the cell uses: a small deck then runs in a median 0.148 s of wall time against 5.105 s with the full library (`farm-bench --vs`, ratio 0.028), and `tests/kit.rs` proves it gives bit-identical measures. |
 | scenario | `src/scenario.rs`, `data/obd_table1.tsv` | Parses Table I from the seed: P1..P3 and N1..N3, with separate output-high and output-low (K, p) pairs, plus the 2.8e-5 A/V linear term at P3. When V(g,d) ≥ 0 the output-low pair applies, otherwise the output-high pair. |
 | deck | `templates/*.sp`, `src/deck/` | `.sp` templates: NLDM transient, pin capacitance, DC transfer, output I-V, the B-source alone and a transistor-level path. A damaged cell is a copy of the subckt named `<cell>__obd_<level>_<device>` with `Bobd_<device>` from gate to drain. |
-| run | `src/run/` | `ngspice -b` runs one thread per run, each deck in its own run folder, on a rayon pool sized by `nproc`. Results are cached by sha256(ngspice version + deck text). A failed run, a non-converged run or a missing measure is a numbered error that names the deck. It is never cached and never replaced by a default. |
+| run | `src/run/` | `ngspice -b` runs one thread per run, each deck in its own run folder, on a rayon pool sized by `nproc`. Results are cached by sha256(ngspice version + deck text). A failed run, a non-converged run or a missing measure is a numbered error that names the deck. It is never cached and never replaced by a default. Each cache entry carries its key, the deck's list of measures and a sha256 of its text; an entry that is empty, cut, edited or short of a measure is removed with a one-line note on stderr, and the deck reruns. ngspice children get SIGKILL when meltcalc dies, however it dies. A runner removes the run folders of dead jobs (the pid is in the folder name) when it starts. |
 | measure | `src/measure/` | `cell_rise`, `cell_fall`, `rise_transition`, `fall_transition` use the kit's thresholds and `slew_derate_from_library`. `rise_capacitance` and `fall_capacitance` are charge/VDD, with the breakdown leakage current taken out by a mirror expression. VOH and VOL come from a 1 mV DC sweep. |
 | characterize | `src/characterize/` | A procedure that yields the decks of each arc, then assembles the measures into the Liberty model. The timing sense is read from the simulated output levels. |
 | fit | `src/fit/table.rs` | NLDM table lookup: bilinear inside the grid, extrapolated linearly outside it, as OpenSTA's `TableModel` does. |
@@ -77,7 +78,9 @@ worst miss is 1.9 %. `Setup::grid_split = 1` restores the kit grid.
 | Written `timing_sense` against the simulated output level | `signoff_breakdown.rs` | 10 % of VDD |
 | Written pin capacitance against a second ngspice measurement | `signoff_tools.rs` | 5 % |
 | Transient max step against a 0.1 ps step | `step.rs` | 0.1 ps |
-| Cache: a rerun starts no ngspice (counted); a failure is not cached | `runner.rs`, `cli.rs` | — |
+| Cache: a rerun starts no ngspice (counted); a failure is not cached; a damaged entry reruns its deck; a copied work folder reruns nothing; stale run folders go | `runner.rs`, `cli.rs` | — |
+| A killed meltcalc (SIGINT, SIGTERM, SIGKILL) leaves no process in its run folders | `interrupt.rs` | 5 s |
+| Yosys runs leave nothing in /tmp | `tmpdir.rs` | — |
 
 Each planted fault is a test in `tests/faults.rs`, and each is caught by a value outside its tolerance on the arc it
 touches:
@@ -103,4 +106,10 @@ touches:
   On the kit's full library, the ABC route maps `!(A&B)` to one `nand2` (`tests/verify_tools.rs`).
 - **Arcs.** Only combinational, single-input arcs are covered so far. Side inputs, sequential arcs and other corners
   come in later issues.
-- **Packages.** The packages named by the brief are used as named: nom, nalgebra, rayon, clap and sha2.
+- **Packages.** The packages named by the brief are used as named: nom, nalgebra, rayon, clap and sha2. One more is
+  added: libc, for `prctl(PR_SET_PDEATHSIG)` so that ngspice dies with meltcalc (and `kill` in `tests/interrupt.rs`).
+- **Toolchain.** The crate builds with Rust 1.85 (`rust-version` in `Cargo.toml`; no let-chains). With an empty HOME
+  rustup's cargo cannot choose a toolchain, so `.ci/run` then installs Debian's `cargo` and `rustc` (1.85.1 on Debian
+  13) and uses them by full path.
+- **Temporary files.** Yosys's `abc` leaves its `yosys-abc-*` folder in TMPDIR when ABC fails, as it does on one-cell
+  libraries, so each Yosys run gets its own short TMPDIR, `/tmp/mc-<pid>-<n>`, removed afterwards.
