@@ -10,8 +10,7 @@ fn main() {
     let bs = benches(&setup, &Variant::fresh()).unwrap();
     let k: usize = a[3].parse().unwrap();
     let b = &bs[k..k + 1];
-    let dcs = procedure::dc_and_caps(&runner, &setup, b).unwrap();
-    let est = procedure::estimates(&runner, &setup, b, &dcs).unwrap();
+    let est = procedure::estimates(&runner, &setup, b).unwrap();
     let (i1, i2) = grid(&setup, &b[0].state.pin).unwrap();
     let mut tot = std::collections::BTreeMap::<String, (f64, f64)>::new();
     for p in a[4..].chunks(2) {
@@ -25,10 +24,6 @@ fn main() {
             ("s100", st(e.fastest / 100.0), ""),
             ("s40", st(e.fastest / 40.0), ""),
             ("s20", st(e.fastest / 20.0), ""),
-            ("slow10_rel1e-4", st(e.slowest / 10.0), ".options reltol=1e-4\n"),
-            ("s40_rel1e-4", st(e.fastest / 40.0), ".options reltol=1e-4\n"),
-            ("s20_rel1e-4", st(e.fastest / 20.0), ".options reltol=1e-4\n"),
-            ("s20_trtol1", st(e.fastest / 20.0), ".options trtol=1\n"),
             ("fine", fine, ""),
         ];
         let mut res = Vec::new();
@@ -39,16 +34,25 @@ fn main() {
             let m = runner.run(&d).unwrap();
             let dt = t0.elapsed().as_secs_f64();
             let ap = arc_point(&m, 1.8, &b[0].th).unwrap();
-            res.push((name, dt, [ap.cell_rise, ap.cell_fall, ap.rise_transition, ap.fall_transition], st.tmax));
+            res.push((
+                name,
+                dt,
+                [ap.cell_rise, ap.cell_fall, ap.rise_transition, ap.fall_transition],
+                st.tmax,
+                st.tstop,
+            ));
         }
         let fine = res.last().unwrap().2;
-        for (name, dt, v, tmax) in &res {
-            let worst = v.iter().zip(&fine).map(|(x, y)| (x - y).abs() / (0.002 * y.abs()).max(0.0001)).fold(0.0, f64::max);
-            println!("({i},{j}) {name:16} tmax {tmax:.6} {dt:.3}s worst/allowed {worst:.3} {v:?}");
+        for (name, dt, v, tmax, tstop) in &res {
+            let worst =
+                v.iter().zip(&fine).map(|(x, y)| (x - y).abs() / (0.002 * y.abs()).max(0.0001)).fold(0.0, f64::max);
+            println!("({i},{j}) {name:16} tmax {tmax:.6} tstop {tstop:.3} {dt:.3}s worst/allowed {worst:.3} {v:?}");
             let t = tot.entry(name.to_string()).or_insert((0.0, 0.0));
             t.0 += dt;
             t.1 = t.1.max(worst);
         }
     }
-    for (k, (t, w)) in tot { println!("TOTAL {k:16} {t:.2}s worst {w:.3}"); }
+    for (k, (t, w)) in tot {
+        println!("TOTAL {k:16} {t:.2}s worst {w:.3}");
+    }
 }

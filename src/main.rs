@@ -72,11 +72,8 @@ fn plan(
     device: &str,
     out: &std::path::Path,
 ) -> Result<Vec<(Setup, Vec<Variant>)>> {
-    let names: Vec<String> = if cells.iter().any(|c| c == "all") {
-        CELLS.iter().map(|c| c.to_string()).collect()
-    } else {
-        cells.to_vec()
-    };
+    let names: Vec<String> =
+        if cells.iter().any(|c| c == "all") { CELLS.iter().map(|c| c.to_string()).collect() } else { cells.to_vec() };
     let scenarios: Vec<_> = levels.iter().map(|l| scenario::by_level(l)).collect::<Result<_>>()?;
     std::fs::create_dir_all(out).map_err(|e| meltcalc::err!(902, "--out {}: {e}", out.display()))?;
     let probe = out.join(format!(".meltcalc-write-test-{}", std::process::id()));
@@ -110,10 +107,16 @@ fn run(cli: Cli) -> Result<()> {
             let t0 = Instant::now();
             let kit = Kit::locate()?;
             let runner = Runner::new(&work.unwrap_or_else(default_work))?;
+            runner.set_progress(true);
             let jobs = plan(&kit, &runner, &cells, &levels, &device, &out)?;
             let mut written = 0;
             for (setup, variants) in &jobs {
                 for v in variants {
+                    eprintln!(
+                        "meltcalc: {} {}",
+                        setup.base.name,
+                        v.scenario.as_ref().map_or("fresh".to_string(), |s| format!("{} on {}", s.level, v.device))
+                    );
                     let c = characterize(&runner, setup, v)?;
                     let lib = meltcalc::write::variant::write(&out, &c, v, runner.ngspice_version())?;
                     println!("{}", lib.display());
@@ -122,10 +125,11 @@ fn run(cli: Cli) -> Result<()> {
                 }
             }
             println!(
-                "meltcalc: {written} variant(s) of {} cell(s) in {}; {} ngspice run(s), {:.1} s",
+                "meltcalc: {written} variant(s) of {} cell(s) in {}; {} ngspice run(s), {:.1} core-s of ngspice, {:.1} s",
                 jobs.len(),
                 out.display(),
                 runner.invocations(),
+                runner.core_seconds(),
                 t0.elapsed().as_secs_f64()
             );
             println!("meltcalc: {}", meltcalc::write::variant::DISCLAIMER);

@@ -4,13 +4,13 @@
 mod common;
 use common::*;
 use meltcalc::characterize::{Characterized, Variant, benches, characterize};
+use meltcalc::liberty::model::Direction;
 use meltcalc::scenario;
+use meltcalc::verify::bound::{self, UNSEEN};
 use meltcalc::verify::checks::{dc_levels, pin_cap, sense};
-use meltcalc::verify::unseen::{runs, states, unseen, worst_groups};
 use meltcalc::verify::faults::{self, Fault};
 use meltcalc::verify::figure::Figure;
-use meltcalc::liberty::model::Direction;
-use meltcalc::verify::bound::{self, UNSEEN};
+use meltcalc::verify::unseen::{runs, states, unseen, worst_groups};
 use meltcalc::verify::{sta_arc, sta_arc_case, sta_read_check};
 use meltcalc::write::liberty::write_library;
 
@@ -129,7 +129,8 @@ fn swapped_when_strings_caught_by_case_analysis_against_ngspice() {
     let f = fixture();
     let c = cell("a21oi_2");
     let (faulty, lib) = faulty_lib(&c.fresh, Fault::SwapWhen);
-    let b: Vec<_> = benches(&c.setup, &Variant::fresh()).unwrap().into_iter().filter(|b| b.state.related_pin == "B1").collect();
+    let b: Vec<_> =
+        benches(&c.setup, &Variant::fresh()).unwrap().into_iter().filter(|b| b.state.related_pin == "B1").collect();
     let b = &b[..1];
     assert_eq!(b[0].state.when().as_deref(), Some("!A1&!A2"));
     let r = runs(&f.runner, &c.setup, b, 4, SEED).unwrap();
@@ -138,11 +139,17 @@ fn swapped_when_strings_caught_by_case_analysis_against_ngspice() {
     let case: Vec<(&str, bool)> = b[0].state.side.iter().map(|(p, v)| (p.as_str(), *v)).collect();
     let mut figs = Vec::new();
     for (k, ((s, l), sim)) in r[0].iter().enumerate() {
-        let v = sta_arc_case(&scratch(&format!("fault_when_{k}")), &lib, &cell.name, &ins, &outs, "B1", "Y", &case, *s, *l)
-            .unwrap()
-            .live_values()
-            .unwrap();
-        figs.push(UNSEEN.figure("fault_when.a21oi_2.cell_rise", v.cell_rise, sim.cell_rise, format!("OpenSTA with case !A1&!A2 at ({s}, {l}) vs ngspice")));
+        let v =
+            sta_arc_case(&scratch(&format!("fault_when_{k}")), &lib, &cell.name, &ins, &outs, "B1", "Y", &case, *s, *l)
+                .unwrap()
+                .live_values()
+                .unwrap();
+        figs.push(UNSEEN.figure(
+            "fault_when.a21oi_2.cell_rise",
+            v.cell_rise,
+            sim.cell_rise,
+            format!("OpenSTA with case !A1&!A2 at ({s}, {l}) vs ngspice"),
+        ));
     }
     caught(&bound::worst(figs).unwrap());
 }
@@ -184,14 +191,26 @@ fn other_state_sense_caught_by_output_level() {
     let f = fixture();
     let c = cell("mux2i_1");
     let (faulty, lib) = faulty_lib(&c.fresh, Fault::OtherStateSense);
-    let b: Vec<_> = benches(&c.setup, &Variant::fresh()).unwrap().into_iter().filter(|b| b.state.related_pin == "S").collect();
+    let b: Vec<_> =
+        benches(&c.setup, &Variant::fresh()).unwrap().into_iter().filter(|b| b.state.related_pin == "S").collect();
     let st = &b[0].state;
     let cell = faulty.cell();
     let (ins, outs) = (pins(cell, Direction::Input), pins(cell, Direction::Output));
     let case: Vec<(&str, bool)> = st.side.iter().map(|(p, v)| (p.as_str(), *v)).collect();
     let t = &c.fresh.cell().pin("Y").unwrap().timing[0];
-    let v = sta_arc_case(&scratch("fault_mux_sense"), &lib, &cell.name, &ins, &outs, "S", "Y", &case, t.cell_rise.index_1[3], t.cell_rise.index_2[3])
-        .unwrap();
+    let v = sta_arc_case(
+        &scratch("fault_mux_sense"),
+        &lib,
+        &cell.name,
+        &ins,
+        &outs,
+        "S",
+        "Y",
+        &case,
+        t.cell_rise.index_1[3],
+        t.cell_rise.index_2[3],
+    )
+    .unwrap();
     let g = v.groups.iter().find(|g| g.when_is(st.when().as_deref()).unwrap()).expect("the state's group");
     println!("state {:?}: function gives {}, OpenSTA reads {}", st.when(), st.sense.liberty(), g.sense.liberty());
     caught(&sense(&f.runner, &b[0], g.sense, "fault_mux_sense").unwrap());

@@ -197,9 +197,9 @@ fn round_trip_equal_and_fixed_point() {
     let back = read_library(&text).unwrap();
     assert_eq!(back, lib);
     assert_eq!(write_library(&back, &notes()), text);
-    // two grids -> two templates named by size
-    assert!(text.contains("lu_table_template (\"del_1_4_3\")"));
-    assert!(text.contains("lu_table_template (\"del_1_2_2\")"));
+    // two grids -> two templates named by size and a hash of the index values
+    assert_eq!(text.matches("lu_table_template (\"del_1_4_3_").count(), 1);
+    assert_eq!(text.matches("lu_table_template (\"del_1_2_2_").count(), 1);
     // the kit's inv_2 round-trips too
     let kit = std::fs::read_to_string(kit_tt()).unwrap();
     let inv = read_library_cells(&kit, &["sky130_fd_sc_hd__inv_2"]).unwrap();

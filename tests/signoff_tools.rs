@@ -67,8 +67,9 @@ fn case_analysis_reads_back_every_state_arc() {
             for (i, j) in sample_points(i1.len(), i2.len()) {
                 let w = scratch(&format!("sta_case_{n}"));
                 n += 1;
-                let v = sta_arc_case(&w, &c.lib, &cell.name, &ins, &outs, &st.related_pin, &st.pin, &case, i1[i], i2[j])
-                    .unwrap();
+                let v =
+                    sta_arc_case(&w, &c.lib, &cell.name, &ins, &outs, &st.related_pin, &st.pin, &case, i1[i], i2[j])
+                        .unwrap();
                 let live = v.live_groups();
                 assert_eq!(live.len(), 1, "{} {}: {} live groups", cell.name, b.arc_name(), live.len());
                 assert!(live[0].when_is(when.as_deref()).unwrap(), "{} {}: wrong group live", cell.name, b.arc_name());
@@ -100,13 +101,8 @@ fn without_case_analysis_the_worst_group_wins() {
         let (ins, outs) = (pins(cell, Direction::Input), pins(cell, Direction::Output));
         for o in &outs {
             for rp in &ins {
-                let worst: Vec<_> = cell
-                    .pin(o)
-                    .unwrap()
-                    .timing
-                    .iter()
-                    .filter(|t| t.related_pin == *rp && t.when.is_none())
-                    .collect();
+                let worst: Vec<_> =
+                    cell.pin(o).unwrap().timing.iter().filter(|t| t.related_pin == *rp && t.when.is_none()).collect();
                 if worst.is_empty() {
                     continue;
                 }
@@ -179,10 +175,16 @@ fn p1_library_reads_back_and_maps() {
         assert_eq!(v.timing_sense, TimingSense::NegativeUnate);
         let name = format!("sta_arc.inv_2_p1.({i},{j})");
         check(&STA_READBACK_TABLE.figure(&name, v.cell_rise, t.cell_rise.values[(i, j)], "cell_rise"));
-        check(&STA_READBACK_TABLE.figure(&name, v.fall_transition, t.fall_transition.values[(i, j)], "fall_transition"));
+        check(&STA_READBACK_TABLE.figure(
+            &name,
+            v.fall_transition,
+            t.fall_transition.values[(i, j)],
+            "fall_transition",
+        ));
     }
     let y = cell.pin("Y").unwrap();
-    let r = yosys_map(&scratch("yosys_p1"), &f.p1_lib, &cell.name, y.function.as_deref().unwrap(), &["A"], "Y").unwrap();
+    let r =
+        yosys_map(&scratch("yosys_p1"), &f.p1_lib, &cell.name, y.function.as_deref().unwrap(), &["A"], "Y").unwrap();
     println!("{}: {:?} via {:?}", cell.name, r.cell_counts, r.mapper);
     assert_eq!(r.cell_counts.get(&cell.name), Some(&1));
 }

@@ -16,8 +16,7 @@ const FINE_NS: f64 = 0.0001;
 /// Sized against fine at the sample of each bench; per class the worst figure.
 fn agreement(setup: &Setup, bs: &[Bench], tag: &str) -> Vec<Figure> {
     let f = fixture();
-    let dcs = procedure::dc_and_caps(&f.runner, setup, bs).unwrap();
-    let est = procedure::estimates(&f.runner, setup, bs, &dcs).unwrap();
+    let est = procedure::estimates(&f.runner, setup, bs).unwrap();
     let mut decks = Vec::new();
     let mut at = Vec::new();
     for (b, e) in bs.iter().zip(&est) {
@@ -25,7 +24,7 @@ fn agreement(setup: &Setup, bs: &[Bench], tag: &str) -> Vec<Figure> {
         let (n1, n2) = (i1.len() - 1, i2.len() - 1);
         for (i, j) in [(0, 0), (0, n2), (n1, 0), (n1, n2), (n1 / 2, n2 / 2)] {
             let sized = Stimulus::sized(i1[i], i2[j], &b.th, e);
-            let fine = Stimulus { tmax: FINE_NS, ..Stimulus::sized_with(i1[i], i2[j], &b.th, e, 2.0) };
+            let fine = Stimulus::sized_with(i1[i], i2[j], &b.th, e, 2.0).with_tmax(FINE_NS);
             decks.push(b.nldm(&sized, &format!("{i}_{j}")).unwrap());
             decks.push(b.nldm(&fine, &format!("fine{i}_{j}")).unwrap());
             at.push((b.arc_name(), i1[i], i2[j], sized.tmax));
@@ -33,7 +32,8 @@ fn agreement(setup: &Setup, bs: &[Bench], tag: &str) -> Vec<Figure> {
     }
     let res = f.runner.run_all(&decks).unwrap();
     let mut figs: [Vec<Figure>; 4] = Default::default();
-    for ((pair, (arc, s, c, tmax)), b) in res.chunks(2).zip(&at).zip(bs.iter().flat_map(|b| std::iter::repeat_n(b, 5))) {
+    for ((pair, (arc, s, c, tmax)), b) in res.chunks(2).zip(&at).zip(bs.iter().flat_map(|b| std::iter::repeat_n(b, 5)))
+    {
         let (a, fine) = (arc_point(&pair[0], b.vdd, &b.th).unwrap(), arc_point(&pair[1], b.vdd, &b.th).unwrap());
         for (n, (class, x, y)) in [
             ("cell_rise", a.cell_rise, fine.cell_rise),
@@ -44,7 +44,8 @@ fn agreement(setup: &Setup, bs: &[Bench], tag: &str) -> Vec<Figure> {
         .into_iter()
         .enumerate()
         {
-            let detail = format!("{arc} at slew {s} ns, load {c} pF: step {tmax} ns vs {FINE_NS} ns over twice the window");
+            let detail =
+                format!("{arc} at slew {s} ns, load {c} pF: step {tmax} ns vs {FINE_NS} ns over twice the window");
             figs[n].push(STEP.figure(format!("step.{tag}.{class}"), x, y, detail));
         }
     }

@@ -98,8 +98,7 @@ pub fn library(setup: &Setup, v: &Variant, benches: &[Bench], runs: &[StateRun])
         }
         let mut groups = Vec::new();
         for rp in related {
-            let states =
-                arcs.iter().zip(&timings).filter(|(a, t)| a.state.pin == out_pin && t.related_pin == rp);
+            let states = arcs.iter().zip(&timings).filter(|(a, t)| a.state.pin == out_pin && t.related_pin == rp);
             groups.extend(pin_groups(states.map(|(_, t)| t.clone()).collect())?);
         }
         pin_mut(&mut cell, &out_pin)?.timing = groups;

@@ -81,7 +81,8 @@ pub fn states(cell: &Cell, net: &Subckt) -> Result<Vec<State>> {
         cell.pins.iter().filter(|p| p.direction == Direction::Input).map(|p| p.name.clone()).collect();
     let mut out = Vec::new();
     for p in cell.pins.iter().filter(|p| p.direction == Direction::Output) {
-        let f = p.function.as_deref().ok_or_else(|| err!(234, "cell {}: output {} has no function", cell.name, p.name))?;
+        let f =
+            p.function.as_deref().ok_or_else(|| err!(234, "cell {}: output {} has no function", cell.name, p.name))?;
         out.extend(sensitize(&p.name, &parse_function(f)?, &inputs));
     }
     if out.is_empty() {
@@ -195,7 +196,12 @@ pub fn kit_grid(setup: &Setup, pin: &str) -> Result<(Vec<f64>, Vec<f64>)> {
     let t = p.timing.first().ok_or_else(|| err!(232, "kit has no timing group on pin {pin}"))?;
     let g = (t.cell_rise.index_1.clone(), t.cell_rise.index_2.clone());
     if let Some(o) = p.timing.iter().find(|o| (&o.cell_rise.index_1, &o.cell_rise.index_2) != (&g.0, &g.1)) {
-        return Err(err!(236, "kit pin {pin}: timing groups of {} and {} use different grids", t.related_pin, o.related_pin));
+        return Err(err!(
+            236,
+            "kit pin {pin}: timing groups of {} and {} use different grids",
+            t.related_pin,
+            o.related_pin
+        ));
     }
     Ok(g)
 }

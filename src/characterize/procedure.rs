@@ -1,18 +1,16 @@
 //! The procedure of one variant, in rounds of simulation tasks (as CharLib's procedures yield
-//! them): first, per arc state, the four corners of the grid with a generous window and a
-//! coarse step (the probes), the input pin's capacitance and the DC transfer; a probe whose
-//! output did not settle reruns with its window doubled, at most PROBE_TRIES times; then every
-//! grid point, its window and step sized from that state's probes. Each point's output must
-//! have settled to the state's DC level before the next input edge, or the run is an error.
+//! them): first, per arc state, the DC transfer and the input pin's capacitance; then the four
+//! corners of the grid with a generous window and a coarse step (the probes); then every grid
+//! point, its window and step sized from that state's probes.
 
 use super::{DC_STEP, Setup, grid};
 use crate::deck::Deck;
 use crate::deck::bench::Bench;
-use crate::deck::stimulus::{Estimate, Probe, Stimulus, TMAX_NS};
+use crate::deck::stimulus::{Estimate, Stimulus, TMAX_NS};
 use crate::err;
 use crate::error::Result;
 use crate::measure::dc::{self, DcLevels};
-use crate::measure::nldm::{self, ArcPoint, SETTLE_V};
+use crate::measure::nldm::{self, ArcPoint};
 use crate::measure::pincap::{self, PinCap};
 use crate::run::{Measures, Runner};
 
@@ -27,9 +25,6 @@ pub struct StateRun {
     pub dc: DcLevels,
 }
 
-/// A probe runs with the window 1, 2, 4 ... times the conservative one, this many times at most.
-pub const PROBE_TRIES: u32 = 4;
-
 /// Grid positions of the four corners, the probes.
 pub fn corners(n1: usize, n2: usize) -> [(usize, usize); 4] {
     [(0, 0), (0, n2 - 1), (n1 - 1, 0), (n1 - 1, n2 - 1)]
@@ -41,14 +36,12 @@ pub fn cap_stimulus(setup: &Setup, b: &Bench) -> Result<Stimulus> {
     Ok(Stimulus::new(i1[i1.len() / 2], i2[i2.len() / 2], &b.th, TMAX_NS))
 }
 
-/// The probe decks of one state at window scale 2^try.
-pub fn probes(setup: &Setup, b: &Bench, tries: u32) -> Result<Vec<Deck>> {
+/// The probe decks of one state: the grid's four corners.
+pub fn probes(setup: &Setup, b: &Bench) -> Result<Vec<Deck>> {
     let (i1, i2) = grid(setup, &b.state.pin)?;
-    let scale = f64::from(1u32 << tries);
-    let tag = |i, j| if tries == 0 { format!("probe{i}_{j}") } else { format!("probe{i}_{j}x{scale}") };
     corners(i1.len(), i2.len())
         .into_iter()
-        .map(|(i, j)| b.nldm(&Stimulus::probe(i1[i], i2[j], &b.th, scale), &tag(i, j)))
+        .map(|(i, j)| b.nldm(&Stimulus::probe(i1[i], i2[j], &b.th), &format!("probe{i}_{j}")))
         .collect()
 }
 
@@ -64,9 +57,8 @@ pub fn grid_decks(setup: &Setup, b: &Bench, est: &Estimate) -> Result<Vec<Deck>>
     Ok(decks)
 }
 
-/// One NLDM point: measured, its sense the state's, and how far (V) its output was from the
-/// state's DC level when the next edge started.
-fn measure(b: &Bench, d: &Deck, m: &Measures, dc: &DcLevels) -> Result<(ArcPoint, f64)> {
+/// One NLDM point, its sense the state's.
+pub fn measure(b: &Bench, d: &Deck, m: &Measures) -> Result<ArcPoint> {
     let p = nldm::arc_point(m, b.vdd, &b.th).map_err(|e| d.blame(e))?;
     if p.sense != b.state.sense {
         return Err(err!(
@@ -77,17 +69,7 @@ fn measure(b: &Bench, d: &Deck, m: &Measures, dc: &DcLevels) -> Result<(ArcPoint
             b.state.sense.liberty()
         ));
     }
-    Ok((p, nldm::settle_error(m, p.sense, dc).map_err(|e| d.blame(e))?))
-}
-
-fn unsettled(d: &Deck, off: f64) -> crate::Error {
-    err!(
-        404,
-        "deck {}: output {:.1} mV from its DC level when the next edge starts (bound {:.1} mV): window too short",
-        d.name,
-        off * 1e3,
-        SETTLE_V * 1e3
-    )
+    Ok(p)
 }
 
 /// Every state's DC levels and pin capacitance (one round).
@@ -109,51 +91,27 @@ pub fn dc_and_caps(runner: &Runner, setup: &Setup, benches: &[Bench]) -> Result<
         .collect()
 }
 
-/// Probe every state; each unsettled probe reruns with a doubled window.
-pub fn estimates(runner: &Runner, setup: &Setup, benches: &[Bench], dcs: &[(DcLevels, PinCap)]) -> Result<Vec<Estimate>> {
-    let mut found: Vec<Vec<Probe>> = vec![Vec::new(); benches.len()];
-    let mut todo: Vec<usize> = (0..benches.len()).collect();
-    for tries in 0..PROBE_TRIES {
-        let decks: Vec<Vec<Deck>> = todo.iter().map(|&k| probes(setup, &benches[k], tries)).collect::<Result<_>>()?;
-        let flat: Vec<Deck> = decks.iter().flatten().cloned().collect();
-        let res = runner.run_all(&flat)?;
-        let mut again = Vec::new();
-        for (n, &k) in todo.iter().enumerate() {
-            let b = &benches[k];
-            let (i1, i2) = grid(setup, &b.state.pin)?;
-            let mut ps = Vec::new();
-            for (c, (i, j)) in corners(i1.len(), i2.len()).into_iter().enumerate() {
-                let (d, m) = (&decks[n][c], &res[4 * n + c]);
-                let (p, off) = measure(b, d, m, &dcs[k].0)?;
-                if off > SETTLE_V {
-                    if tries + 1 == PROBE_TRIES {
-                        return Err(unsettled(d, off));
-                    }
-                    again.push(k);
-                    break;
-                }
-                ps.push(p.probe(i1[i], i2[j]));
-            }
-            if ps.len() == 4 {
-                found[k] = ps;
-            }
+/// Probe every state: its estimate for sizing the grid.
+pub fn estimates(runner: &Runner, setup: &Setup, benches: &[Bench]) -> Result<Vec<Estimate>> {
+    let decks: Vec<Vec<Deck>> = benches.iter().map(|b| probes(setup, b)).collect::<Result<_>>()?;
+    let flat: Vec<Deck> = decks.iter().flatten().cloned().collect();
+    let res = runner.run_all(&flat)?;
+    let mut out = Vec::new();
+    for (k, (b, ds)) in benches.iter().zip(&decks).enumerate() {
+        let (i1, i2) = grid(setup, &b.state.pin)?;
+        let mut ps = Vec::new();
+        for (c, (i, j)) in corners(i1.len(), i2.len()).into_iter().enumerate() {
+            ps.push(measure(b, &ds[c], &res[4 * k + c])?.probe(i1[i], i2[j]));
         }
-        todo = again;
-        if todo.is_empty() {
-            break;
-        }
+        out.push(Estimate::from_probes(&ps).ok_or_else(|| err!(405, "{}: probes do not span the grid", b.arc_name()))?);
     }
-    benches
-        .iter()
-        .zip(&found)
-        .map(|(b, ps)| Estimate::from_probes(ps).ok_or_else(|| err!(405, "{}: probes do not span the grid", b.arc_name())))
-        .collect()
+    Ok(out)
 }
 
 /// All rounds for every bench; one StateRun per bench, in order.
 pub fn run(runner: &Runner, setup: &Setup, benches: &[Bench]) -> Result<Vec<StateRun>> {
     let dcs = dc_and_caps(runner, setup, benches)?;
-    let est = estimates(runner, setup, benches, &dcs)?;
+    let est = estimates(runner, setup, benches)?;
     let decks: Vec<Vec<Deck>> =
         benches.iter().zip(&est).map(|(b, e)| grid_decks(setup, b, e)).collect::<Result<_>>()?;
     let flat: Vec<Deck> = decks.iter().flatten().cloned().collect();
@@ -164,11 +122,7 @@ pub fn run(runner: &Runner, setup: &Setup, benches: &[Bench]) -> Result<Vec<Stat
         let (index_1, index_2) = grid(setup, &b.state.pin)?;
         let mut points = Vec::new();
         for d in ds {
-            let (p, off) = measure(b, d, &res[k], &dc)?;
-            if off > SETTLE_V {
-                return Err(unsettled(d, off));
-            }
-            points.push(p);
+            points.push(measure(b, d, &res[k])?);
             k += 1;
         }
         out.push(StateRun { index_1, index_2, points, cap, dc });

@@ -30,35 +30,36 @@ pub struct Bench {
 }
 
 impl Bench {
-    /// Bench node of a cell port: the arc's input on `in`, its output on `out`, a side input
-    /// on the rail of its level, another output on `nc_<pin>`, supplies and bodies on their
-    /// rails. None for a port that would float (an input the state does not name).
-    fn port_node(&self, port: &str) -> Option<String> {
+    /// Bench node of a cell port in the copy whose nodes end in `sfx` ("" for a deck with one
+    /// copy): the arc's input on `in<sfx>`, its output on `out<sfx>`, a side input on the rail
+    /// of its level, another output on `nc<sfx>_<pin>`, supplies and bodies on their rails.
+    /// None for a port that would float (an input the state does not name).
+    fn port_node(&self, port: &str, sfx: &str) -> Option<String> {
         Some(match port {
-            p if p == self.state.related_pin => "in".into(),
-            p if p == self.state.pin => "out".into(),
+            p if p == self.state.related_pin => format!("in{sfx}"),
+            p if p == self.state.pin => format!("out{sfx}"),
             "VPWR" | "VPB" => "vpwr".into(),
             "VGND" | "VNB" => "0".into(),
             p => match self.state.side.iter().find(|(s, _)| s == p) {
                 Some((_, true)) => "vpwr".into(),
                 Some((_, false)) => "0".into(),
-                None if self.other_outputs.iter().any(|o| o == p) => format!("nc_{}", p.to_ascii_lowercase()),
+                None if self.other_outputs.iter().any(|o| o == p) => format!("nc{sfx}_{}", p.to_ascii_lowercase()),
                 None => return None,
             },
         })
     }
 
-    /// Top-level name of a subckt node as seen from the bench (`Xdut` instance).
+    /// Top-level name of a subckt node as seen from a one-copy bench (`Xdut` instance).
     pub fn node(&self, n: &str) -> String {
-        match self.port_node(n) {
+        match self.port_node(n, "") {
             Some(b) if self.cell.ports.iter().any(|p| p == n) => b,
             _ => format!("xdut.{}", n.to_ascii_lowercase()),
         }
     }
 
-    fn connections(&self) -> Result<String> {
+    fn connections(&self, sfx: &str) -> Result<String> {
         let nodes = self.cell.ports.iter().map(|p| {
-            self.port_node(p).ok_or_else(|| {
+            self.port_node(p, sfx).ok_or_else(|| {
                 err!(214, "cell {}: port {p} has no bench connection in arc {}", self.cell.name, self.arc_name())
             })
         });
@@ -86,8 +87,10 @@ impl Bench {
             ("temp", fmt(self.temp)),
             ("subckt", self.cell.to_spice()),
             ("vdd", fmt(self.vdd)),
-            ("side", if side.is_empty() { "* no side inputs".into() } else { format!("* side inputs: {}", side.join(" ")) }),
-            ("conn", self.connections()?),
+            (
+                "side",
+                if side.is_empty() { "* no side inputs".into() } else { format!("* side inputs: {}", side.join(" ")) },
+            ),
         ])
     }
 
@@ -101,12 +104,12 @@ impl Bench {
         v
     }
 
+    /// One NLDM point: two copies of the cell, one per input edge, both edges at t_r0 = t_f0.
     pub fn nldm(&self, st: &Stimulus, tag: &str) -> Result<Deck> {
         let th = &self.th;
         let mut vars = self.common()?;
         vars.extend(self.timed(st));
-        // FIND at the very last time point can fail; read the settled level just before it.
-        vars.push(("t_end", ns(st.tstop - 0.01)));
+        vars.extend([("conn_r", self.connections("_r")?), ("conn_f", self.connections("_f")?)]);
         vars.extend([
             ("v_in_rise", self.v(th.input_threshold_pct_rise)),
             ("v_in_fall", self.v(th.input_threshold_pct_fall)),
@@ -134,14 +137,17 @@ impl Bench {
 
     pub fn pin_cap(&self, st: &Stimulus) -> Result<Deck> {
         let mut vars = self.common()?;
+        vars.push(("conn", self.connections("")?));
         vars.extend(self.timed(st));
         vars.retain(|(k, _)| *k != "slew");
         vars.push(("leak", self.pin_leak()));
+        vars.push(("t_end", ns(st.tstop - 0.01)));
         fill(&format!("{}.{}.pin_cap", self.cell.name, self.arc_name()), PIN_CAP, &vars)
     }
 
     pub fn dc_transfer(&self, vstep: f64) -> Result<Deck> {
         let mut vars = self.common()?;
+        vars.push(("conn", self.connections("")?));
         vars.extend([("vstep", fmt(vstep)), ("vend", fmt(self.vdd + vstep))]);
         fill(&format!("{}.{}.dc", self.cell.name, self.arc_name()), DC_TRANSFER, &vars)
     }
@@ -149,6 +155,7 @@ impl Bench {
     /// Current into the forced output (`i(Vout)`) at each voltage of `at`, input held at `vin`.
     pub fn output_iv(&self, vin: f64, vstep: f64, at: &[f64]) -> Result<Deck> {
         let mut vars = self.common()?;
+        vars.push(("conn", self.connections("")?));
         vars.extend([
             ("vin", fmt(vin)),
             ("vstep", fmt(vstep)),

@@ -4,13 +4,15 @@
 //! by slew_derate_from_library, so the full 0..VDD ramp lasts
 //! slew * derate / (upper - lower).
 //!
-//! Two ways to size a point. `Stimulus::new` is the conservative window (twice the ramp plus
-//! 1 ns plus 30 ns/pF of load) with a fixed max step: it needs no knowledge of the arc and is
-//! used for the probe points and the references of the checks. `Stimulus::sized` takes an
-//! `Estimate` measured at the grid's four corners (the probes) and sizes the window and the
-//! max step of every other point from it: the step is a fixed fraction of the fastest edge,
-//! the window covers the estimated delay plus several output transitions. A window that was
-//! too short is caught after the run (`measure::nldm::settle`), never patched.
+//! A transient point measures both input edges at once, on two copies of the cell (see
+//! templates/nldm_tran.sp): each starts from its DC operating point at t_r0 = t_f0, so the run
+//! needs to last only until both outputs have crossed their far slew thresholds. How long that
+//! is, and how fine a step the output edges need, depends on the arc: `Stimulus::probe` runs
+//! the grid's four corners with a generous window and a coarse step, and `Stimulus::sized`
+//! sizes every written point from what the probes measured (`Estimate`). A window that ends
+//! too early loses a measure, which is an error naming the deck, never a default.
+//! `Stimulus::new` is the older sequential form (input rises, then falls, on one copy) kept
+//! for the pin capacitance and the transistor-level path decks.
 
 use crate::liberty::model::Thresholds;
 
@@ -21,24 +23,27 @@ pub const TMAX_NS: f64 = 0.0005;
 /// Smallest max step a sized point uses, ns (the conservative step).
 pub const TMAX_MIN_NS: f64 = TMAX_NS;
 
-/// Max step of a sized point = fastest estimated 20-80 % output transition / STEPS_PER_EDGE.
-/// The input ramp does not set the step: its corners are breakpoints ngspice steps on, and
-/// the measures interpolate the output. At 40, inv_2 at 1.5 ns / 0.33 pF (20 ps step) agrees
-/// with a 0.1 ps step within 0.08 ps; tests/step.rs checks a sample of every cell.
-pub const STEPS_PER_EDGE: f64 = 100.0;
+/// Max step of a sized point = the fastest estimated 20-80 % output transition over
+/// STEPS_PER_EDGE, and at most the input ramp over STEPS_PER_RAMP: a fast input edge into a
+/// slow output still kicks the output (nand3_1 at 0.01 ns / 0.02 pF read a delay 0.56 ps short
+/// with a 9 ps step and 0.14 ps short with 3.7 ps). tests/step.rs checks a sample of every cell
+/// against a 0.1 ps step.
+pub const STEPS_PER_EDGE: f64 = 40.0;
+pub const STEPS_PER_RAMP: f64 = 4.0;
 
 /// Max step of a probe, ns: a probe only sizes the other points (its own values are not
 /// written), so 5 ps is enough: the probes' estimate has a factor 40 of margin in the step.
 pub const PROBE_TMAX_NS: f64 = 0.005;
 
-/// The output must settle before the next input edge: the window after an input edge covers
-/// the ramp, the estimated delay and SETTLE_TRANSITIONS estimated output transitions (an RC
-/// tail falls to e^-8 of the swing in 6 20-80 % transitions).
-pub const SETTLE_TRANSITIONS: f64 = 6.0;
+/// A sized run lasts the input ramp, WINDOW_DELAYS estimated delays and WINDOW_TRANSITIONS
+/// estimated output transitions after the edge starts: the far slew threshold is crossed
+/// about half a transition after the delay, so the estimate may be off by a factor 2 or more.
+pub const WINDOW_DELAYS: f64 = 2.0;
+pub const WINDOW_TRANSITIONS: f64 = 4.0;
 
 /// Fixed allowance added to every sized window, ns (covers the internal stages of a cell
 /// whose estimated delay is small at a corner).
-pub const SETTLE_MARGIN_NS: f64 = 0.05;
+pub const WINDOW_MARGIN_NS: f64 = 0.05;
 
 #[derive(Debug, Clone, Copy, PartialEq)]
 pub struct Stimulus {
@@ -70,12 +75,11 @@ impl Stimulus {
         Stimulus::with_windows(slew_ns, load_pf, th, window, window, tmax)
     }
 
-    /// A probe: the conservative window times `scale` (doubled when a probe did not settle),
-    /// with the probe's coarse step.
-    pub fn probe(slew_ns: f64, load_pf: f64, th: &Thresholds, scale: f64) -> Stimulus {
+    /// A probe: both edges at once, the conservative window, the probe's coarse step.
+    pub fn probe(slew_ns: f64, load_pf: f64, th: &Thresholds) -> Stimulus {
         let (rise, fall) = ramps(slew_ns, th);
-        let window = (2.0 * rise.max(fall) + 1.0 + 30.0 * load_pf) * scale;
-        Stimulus::with_windows(slew_ns, load_pf, th, window, window, PROBE_TMAX_NS)
+        let window = 2.0 * rise.max(fall) + 1.0 + 30.0 * load_pf;
+        Stimulus::simultaneous(slew_ns, load_pf, th, window, PROBE_TMAX_NS)
     }
 
     /// A point sized from the probes: window and max step from the estimate at (slew, load).
@@ -83,14 +87,23 @@ impl Stimulus {
         Stimulus::sized_with(slew_ns, load_pf, th, est, 1.0)
     }
 
-    /// As `sized`, each window `window_scale` times as long (the step check's reference).
+    /// As `sized`, the window `window_scale` times as long (the step check's reference).
     pub fn sized_with(slew_ns: f64, load_pf: f64, th: &Thresholds, est: &Estimate, window_scale: f64) -> Stimulus {
         let (rise, fall) = ramps(slew_ns, th);
         let e = est.at(slew_ns, load_pf);
-        let settle =
-            |ramp: f64| window_scale * (ramp + e.delay.max(0.0) + SETTLE_TRANSITIONS * e.slowest + SETTLE_MARGIN_NS);
-        let tmax = (e.fastest / STEPS_PER_EDGE).max(TMAX_MIN_NS);
-        Stimulus::with_windows(slew_ns, load_pf, th, settle(rise), settle(fall), tmax)
+        let window =
+            rise.max(fall) + WINDOW_DELAYS * e.delay.max(0.0) + WINDOW_TRANSITIONS * e.slowest + WINDOW_MARGIN_NS;
+        let tmax = (e.fastest / STEPS_PER_EDGE).min(rise.min(fall) / STEPS_PER_RAMP).max(TMAX_MIN_NS);
+        Stimulus::simultaneous(slew_ns, load_pf, th, window_scale * window, tmax)
+    }
+
+    /// Both edges from t_r0 (one per copy of the cell), the run `window` long after it.
+    fn simultaneous(slew_ns: f64, load_pf: f64, th: &Thresholds, window: f64, tmax: f64) -> Stimulus {
+        let (rise, fall) = ramps(slew_ns, th);
+        let t_r0 = 0.05;
+        let tmax = round_step(tmax);
+        let tstop = t_r0 + window.max(rise.max(fall));
+        Stimulus { slew_ns, load_pf, t_r0, t_r1: t_r0 + rise, t_f0: t_r0, t_f1: t_r0 + fall, tstop, tmax }
     }
 
     fn with_windows(slew_ns: f64, load_pf: f64, th: &Thresholds, after_rise: f64, after_fall: f64, tmax: f64) -> Self {
@@ -99,13 +112,20 @@ impl Stimulus {
         let t_r1 = t_r0 + rise;
         let t_f0 = t_r0 + after_rise.max(rise);
         let t_f1 = t_f0 + fall;
-        Stimulus { slew_ns, load_pf, t_r0, t_r1, t_f0, t_f1, tstop: t_f0 + after_fall.max(fall), tmax: round_step(tmax) }
+        let tmax = round_step(tmax);
+        Stimulus { slew_ns, load_pf, t_r0, t_r1, t_f0, t_f1, tstop: t_f0 + after_fall.max(fall), tmax }
+    }
+
+    /// The same point with another max step (the step check's fine reference).
+    pub fn with_tmax(self, tmax: f64) -> Stimulus {
+        Stimulus { tmax: round_step(tmax), ..self }
     }
 }
 
-/// Steps are written with 12 decimals of ns; keep the value that is written.
+/// A max step rounded down to three significant digits (a short, exact decimal in the deck).
 fn round_step(t: f64) -> f64 {
-    (t * 1e9).round() / 1e9
+    let scale = 10f64.powi(2 - t.log10().floor() as i32);
+    (t * scale).floor() / scale
 }
 
 /// What one probe measured, per output edge of the arc: delay and 20-80 % transition, ns.
@@ -231,8 +251,11 @@ mod tests {
         let e = Estimate::from_probes(&p).unwrap();
         let st = Stimulus::sized(1.5, 0.3, &th(), &e);
         assert!((st.tmax - 0.02).abs() < 1e-12, "{}", st.tmax); // 0.8 ns / 40
+        assert_eq!(round_step(0.000555111), 0.000555);
         let ramp = 1.5 / 0.6;
-        assert!((st.t_f0 - st.t_r0 - (ramp + 1.0 + 6.0 * 1.6 + 0.05)).abs() < 1e-9);
+        assert_eq!(st.t_f0, st.t_r0);
+        let end = st.t_r0 + ramp + 2.0 * 1.0 + 4.0 * 1.6 + 0.05;
+        assert!(st.tstop >= end && st.tstop < end + 2.0 * st.tmax, "{} vs {end}", st.tstop);
         let fast = Stimulus::sized(0.01, 0.001, &th(), &e);
         assert_eq!(fast.tmax, TMAX_MIN_NS);
         assert!(fast.tstop < Stimulus::new(0.01, 0.001, &th(), TMAX_NS).tstop);

@@ -22,8 +22,16 @@ pub fn max_table(ts: &[&Table]) -> Result<Table> {
 /// The worst group of `states` (one related_pin, one sense): no `when`, no `sdf_cond`.
 pub fn worst(states: &[&Timing]) -> Result<Timing> {
     let first = states.first().ok_or_else(|| err!(610, "worst group of no states"))?;
-    if let Some(t) = states.iter().find(|t| t.related_pin != first.related_pin || t.timing_sense != first.timing_sense) {
-        return Err(err!(612, "worst group mixes {} {} with {} {}", first.related_pin, first.timing_sense.liberty(), t.related_pin, t.timing_sense.liberty()));
+    if let Some(t) = states.iter().find(|t| t.related_pin != first.related_pin || t.timing_sense != first.timing_sense)
+    {
+        return Err(err!(
+            612,
+            "worst group mixes {} {} with {} {}",
+            first.related_pin,
+            first.timing_sense.liberty(),
+            t.related_pin,
+            t.timing_sense.liberty()
+        ));
     }
     let pick = |f: fn(&Timing) -> &Table| max_table(&states.iter().map(|t| f(t)).collect::<Vec<_>>());
     Ok(Timing {

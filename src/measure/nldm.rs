@@ -1,6 +1,6 @@
-//! One NLDM point of a single-input arc: the four Liberty quantities and the arc's sense.
-//! The deck measures both output edges by crossing count; which one is cell_rise follows
-//! from the output levels before and after each input edge.
+//! One NLDM point of an arc: the four Liberty quantities and the arc's sense. The deck
+//! measures each copy's output edge by crossing count (copy r: input rises; copy f: input
+//! falls); which one is cell_rise follows from the copies' output levels before the edges.
 
 use super::NS;
 use crate::err;
@@ -21,30 +21,31 @@ fn get(m: &Measures, k: &str) -> Result<f64> {
     m.get(k).copied().ok_or_else(|| err!(401, "measure {k} missing"))
 }
 
-/// Output edge `w` (1 = after the input rise, 2 = after the input fall) as
-/// (delay from the input threshold crossing, transition between slew thresholds / derate).
-fn edge(m: &Measures, w: u8, out_rises: bool, t_in: f64, th: &Thresholds) -> Result<(f64, f64)> {
+/// The output edge of copy `c` ("r": input rose, "f": input fell) as (delay from the input
+/// threshold crossing, transition between slew thresholds / derate).
+fn edge(m: &Measures, c: &str, out_rises: bool, t_in: f64, th: &Thresholds) -> Result<(f64, f64)> {
     let dir = if out_rises { "rise" } else { "fall" };
-    let t = |q: &str| get(m, &format!("t{w}_{q}_{dir}"));
+    let t = |q: &str| get(m, &format!("{c}_{q}_{dir}"));
     let delay = (t("th")? - t_in) * NS;
     let slew = (t("hi")? - t("lo")?).abs() * NS / th.slew_derate_from_library;
     Ok((delay, slew))
 }
 
 pub fn arc_point(m: &Measures, vdd: f64, th: &Thresholds) -> Result<ArcPoint> {
+    // Copy r starts with its input low, copy f with it high: their outputs' DC levels give the
+    // sense; the crossings measured after the edges show that each output switched.
     let high = |k: &str| get(m, k).map(|v| v > vdd / 2.0);
-    let (h0, h1, h2) = (high("v_out_0")?, high("v_out_1")?, high("v_out_2")?);
-    let sense = match (h0, h1, h2) {
-        (true, false, true) => TimingSense::NegativeUnate,
-        (false, true, false) => TimingSense::PositiveUnate,
-        _ => return Err(err!(402, "output does not follow the input (levels high: {h0} {h1} {h2})")),
+    let sense = match (high("v_r_0")?, high("v_f_0")?) {
+        (true, false) => TimingSense::NegativeUnate,
+        (false, true) => TimingSense::PositiveUnate,
+        (r, f) => return Err(err!(402, "output does not follow the input (high with the input low: {r}, high: {f})")),
     };
     let (t_in_rise, t_in_fall) = (get(m, "t_in_rise")?, get(m, "t_in_fall")?);
-    let first_rises = sense == TimingSense::PositiveUnate;
-    let (d1, s1) = edge(m, 1, first_rises, t_in_rise, th)?;
-    let (d2, s2) = edge(m, 2, !first_rises, t_in_fall, th)?;
+    let positive = sense == TimingSense::PositiveUnate;
+    let (dr, sr) = edge(m, "r", positive, t_in_rise, th)?;
+    let (df, sf) = edge(m, "f", !positive, t_in_fall, th)?;
     let ((cell_rise, rise_transition), (cell_fall, fall_transition)) =
-        if first_rises { ((d1, s1), (d2, s2)) } else { ((d2, s2), (d1, s1)) };
+        if positive { ((dr, sr), (df, sf)) } else { ((df, sf), (dr, sr)) };
     Ok(ArcPoint { cell_rise, cell_fall, rise_transition, fall_transition, sense })
 }
 
@@ -59,19 +60,4 @@ impl ArcPoint {
             slowest: self.rise_transition.max(self.fall_transition),
         }
     }
-}
-
-/// An output this far from its DC level when the next input edge starts has not settled,
-/// V: 2 mV is 0.1 % of VDD, a delay change far below what the step test resolves.
-pub const SETTLE_V: f64 = 0.002;
-
-/// How far the output is from its settled level just before the second input edge and at the
-/// end of the run, V: the worst of the two. The DC levels are the state's own (from its DC
-/// transfer), so a damaged cell's partial swing is not mistaken for a short window.
-pub fn settle_error(m: &Measures, sense: TimingSense, dc: &super::dc::DcLevels) -> Result<f64> {
-    let (after_rise, after_fall) = match sense {
-        TimingSense::PositiveUnate => (dc.voh, dc.vol),
-        _ => (dc.vol, dc.voh),
-    };
-    Ok((get(m, "v_out_1")? - after_rise).abs().max((get(m, "v_out_2")? - after_fall).abs()))
 }

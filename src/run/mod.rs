@@ -14,7 +14,7 @@ use crate::error::Result;
 use rayon::prelude::*;
 use std::collections::BTreeMap;
 use std::path::{Path, PathBuf};
-use std::sync::atomic::{AtomicUsize, Ordering};
+use std::sync::atomic::{AtomicBool, AtomicU64, AtomicUsize, Ordering};
 
 pub type Measures = BTreeMap<String, f64>;
 
@@ -23,6 +23,9 @@ pub struct Runner {
     version: String,
     pool: rayon::ThreadPool,
     invocations: AtomicUsize,
+    /// Microseconds of ngspice run time.
+    core_us: AtomicU64,
+    progress: AtomicBool,
 }
 
 impl Runner {
@@ -42,7 +45,14 @@ impl Runner {
             .build()
             .map_err(|e| err!(301, "thread pool: {e}"))?;
         remove_stale_runs(&work.join("runs"));
-        Ok(Runner { work: work.to_path_buf(), version: ngspice::version()?, pool, invocations: AtomicUsize::new(0) })
+        Ok(Runner {
+            work: work.to_path_buf(),
+            version: ngspice::version()?,
+            pool,
+            invocations: AtomicUsize::new(0),
+            core_us: AtomicU64::new(0),
+            progress: AtomicBool::new(false),
+        })
     }
 
     /// The ngspice version line, as in every cache key.
@@ -93,11 +103,8 @@ impl Runner {
             self.work.join("runs").join(format!("{}-{}-{}-{n}", sanitize(&deck.name), &key[..12], std::process::id()));
         let t0 = std::time::Instant::now();
         let m = ngspice::run(&dir, deck).and_then(|out| ngspice::measures(deck, &out));
-        if let Ok(f) = std::env::var("MELTCALC_TIMES") {
-            use std::io::Write;
-            let mut fh = std::fs::OpenOptions::new().create(true).append(true).open(f).unwrap();
-            let tran = deck.text.lines().find(|l| l.starts_with(".tran")).unwrap_or("").to_string(); let _ = writeln!(fh, "{} {:.3} {}", deck.name, t0.elapsed().as_secs_f64(), tran);
-        }
+        // One thread per run: its wall time is its core time.
+        self.core_us.fetch_add(t0.elapsed().as_micros() as u64, Ordering::SeqCst);
         let m = m.map_err(|e| err!(e.code, "{} (run folder {})", e.msg, dir.display()))?;
         cache::store(&cache_dir, &key, &deck.name, &want, &m)?;
         // Kept only when the run failed, for inspection; results live in the cache.
@@ -105,9 +112,36 @@ impl Runner {
         Ok(m)
     }
 
-    /// All decks on the pool; the first error wins (every run still finishes).
+    /// All decks on the pool; the first error wins (every run still finishes). With progress
+    /// on, a line on stderr at every tenth of the batch: runs done / total, and how many came
+    /// from the cache.
     pub fn run_all(&self, decks: &[Deck]) -> Result<Vec<Measures>> {
-        self.pool.install(|| decks.par_iter().map(|d| self.run(d)).collect())
+        let (done, started) = (AtomicUsize::new(0), self.invocations());
+        let step = decks.len().div_ceil(10).max(1);
+        self.pool.install(|| {
+            decks
+                .par_iter()
+                .map(|d| {
+                    let m = self.run(d);
+                    let n = done.fetch_add(1, Ordering::SeqCst) + 1;
+                    if self.progress.load(Ordering::Relaxed) && (n % step == 0 || n == decks.len()) {
+                        let ran = self.invocations().saturating_sub(started);
+                        eprintln!("meltcalc: {n}/{} runs done ({} cached)", decks.len(), n.saturating_sub(ran));
+                    }
+                    m
+                })
+                .collect()
+        })
+    }
+
+    /// Progress lines on stderr for every later `run_all`.
+    pub fn set_progress(&self, on: bool) {
+        self.progress.store(on, Ordering::Relaxed);
+    }
+
+    /// Seconds of ngspice run time (= core-seconds: one thread per run) so far.
+    pub fn core_seconds(&self) -> f64 {
+        self.core_us.load(Ordering::SeqCst) as f64 * 1e-6
     }
 }
 

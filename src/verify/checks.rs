@@ -34,7 +34,17 @@ pub fn state_timing<'c>(cell: &'c Cell, b: &Bench) -> Result<&'c Timing> {
         .and_then(|p| {
             p.timing.iter().find(|t| t.related_pin == st.related_pin && t.timing_sense == st.sense && t.when == when)
         })
-        .ok_or_else(|| err!(710, "cell {}: no {} group {} -> {} when {:?}", cell.name, st.sense.liberty(), st.related_pin, st.pin, when))
+        .ok_or_else(|| {
+            err!(
+                710,
+                "cell {}: no {} group {} -> {} when {:?}",
+                cell.name,
+                st.sense.liberty(),
+                st.related_pin,
+                st.pin,
+                when
+            )
+        })
 }
 
 /// Ours against the kit's shipped tables on the kit's grid, per class pooled over every kit
@@ -48,9 +58,20 @@ pub fn vs_kit(kit: &Cell, ours: &Cell, tag: &str) -> Result<Vec<(Figure, Vec<f64
             let o = ours
                 .pin(&kp.name)
                 .and_then(|p| {
-                    p.timing.iter().find(|t| t.related_pin == k.related_pin && t.timing_sense == k.timing_sense && t.when.is_none())
+                    p.timing.iter().find(|t| {
+                        t.related_pin == k.related_pin && t.timing_sense == k.timing_sense && t.when.is_none()
+                    })
                 })
-                .ok_or_else(|| err!(710, "cell {}: no {} group {} -> {}", ours.name, k.timing_sense.liberty(), k.related_pin, kp.name))?;
+                .ok_or_else(|| {
+                    err!(
+                        710,
+                        "cell {}: no {} group {} -> {}",
+                        ours.name,
+                        k.timing_sense.liberty(),
+                        k.related_pin,
+                        kp.name
+                    )
+                })?;
             pairs.push((k, o));
         }
     }
@@ -116,7 +137,13 @@ pub fn pin_cap(runner: &Runner, b: &Bench, grid: (&[f64], &[f64]), written: (f64
 /// Every input pin's written capacitances against a second measurement: each state of the
 /// pin at grid point (1, 1) of the kit's grid (the written value came from the middle point),
 /// the largest over the states for rise and for fall, and their mean for `capacitance`.
-pub fn pin_caps(runner: &Runner, setup: &crate::characterize::Setup, benches: &[Bench], cell: &Cell, tag: &str) -> Result<Vec<Figure>> {
+pub fn pin_caps(
+    runner: &Runner,
+    setup: &crate::characterize::Setup,
+    benches: &[Bench],
+    cell: &Cell,
+    tag: &str,
+) -> Result<Vec<Figure>> {
     let mut decks = Vec::new();
     for b in benches {
         let (i1, i2) = crate::characterize::kit_grid(setup, &b.state.pin)?;
@@ -138,7 +165,12 @@ pub fn pin_caps(runner: &Runner, setup: &crate::characterize::Setup, benches: &[
             bound::worst([
                 PIN_CAP.figure(&name, w(p.rise_capacitance, "rise_capacitance")?, m.0, "rise_capacitance vs ngspice"),
                 PIN_CAP.figure(&name, w(p.fall_capacitance, "fall_capacitance")?, m.1, "fall_capacitance vs ngspice"),
-                PIN_CAP.figure(&name, w(p.capacitance, "capacitance")?, 0.5 * (m.0 + m.1), "capacitance vs ngspice mean"),
+                PIN_CAP.figure(
+                    &name,
+                    w(p.capacitance, "capacitance")?,
+                    0.5 * (m.0 + m.1),
+                    "capacitance vs ngspice mean",
+                ),
             ])
             .expect("three figures"),
         );

@@ -2,8 +2,8 @@
 //! a sign-off check as a value outside its tolerance on the arc it touches, never by a
 //! simulator error. Netlist faults act on what is simulated; Liberty faults on what is written.
 
-use crate::kit::cell::Subckt;
 use crate::fit::table::Table;
+use crate::kit::cell::Subckt;
 use crate::liberty::model::{Cell, Library, Pin, Timing, TimingSense};
 use crate::scenario::{PowerLaw, Scenario};
 
@@ -159,8 +159,12 @@ fn worst_as_min(cell: &mut Cell) {
                 });
                 Table { values, ..first }
             };
-            let (cr, cf, rt, ft) =
-                (min(|t| &t.cell_rise), min(|t| &t.cell_fall), min(|t| &t.rise_transition), min(|t| &t.fall_transition));
+            let (cr, cf, rt, ft) = (
+                min(|t| &t.cell_rise),
+                min(|t| &t.cell_fall),
+                min(|t| &t.rise_transition),
+                min(|t| &t.fall_transition),
+            );
             let t = &mut pin.timing[k];
             (t.cell_rise, t.cell_fall, t.rise_transition, t.fall_transition) = (cr, cf, rt, ft);
         }
@@ -172,8 +176,9 @@ fn swap_outputs(cell: &mut Cell) {
     let [a, b, ..] = outs[..] else { return };
     let (mut pa, mut pb) = (cell.pins[a].timing.clone(), cell.pins[b].timing.clone());
     for ta in pa.iter_mut().filter(|t| t.when.is_none()) {
-        if let Some(tb) =
-            pb.iter_mut().find(|t| t.when.is_none() && t.related_pin == ta.related_pin && t.timing_sense == ta.timing_sense)
+        if let Some(tb) = pb
+            .iter_mut()
+            .find(|t| t.when.is_none() && t.related_pin == ta.related_pin && t.timing_sense == ta.timing_sense)
         {
             std::mem::swap(&mut ta.cell_rise, &mut tb.cell_rise);
             std::mem::swap(&mut ta.cell_fall, &mut tb.cell_fall);
@@ -191,7 +196,9 @@ fn other_state_sense(cell: &mut Cell) {
             s.dedup();
             s.len() > 1
         };
-        if let Some(k) = (0..pin.timing.len()).find(|&k| pin.timing[k].when.is_some() && non_unate(&pin.timing[k].related_pin)) {
+        if let Some(k) =
+            (0..pin.timing.len()).find(|&k| pin.timing[k].when.is_some() && non_unate(&pin.timing[k].related_pin))
+        {
             let t = &mut pin.timing[k];
             t.timing_sense = match t.timing_sense {
                 TimingSense::NegativeUnate => TimingSense::PositiveUnate,

@@ -91,6 +91,7 @@ pub fn deck(m: &Module, pb: &PathBench) -> Result<(Deck, Vec<(String, String)>)>
     st.t_f0 += extra;
     st.t_f1 += extra;
     st.tstop += 2.0 * extra;
+    let st = st.with_tmax(st.tmax);
     let v = |pct: f64| fmt(vdd * pct / 100.0);
     let mut vars = stimulus::vars(&st);
     vars.extend([

@@ -5,7 +5,7 @@
 //! - per (output, related pin, sense), the maximum over the sense's states against the
 //!   unconditioned group, which checks that the worst group holds the maximum (a minimum
 //!   written there is caught wherever the states differ by more than the bound).
-//! The runs are sized as the tables' own points (from the same probes) and must settle.
+//! The runs are sized as the tables' own points (from the same probes).
 
 use super::bound::{self, UNSEEN};
 use super::checks::{CLASSES, class_table, state_timing};
@@ -17,7 +17,7 @@ use crate::deck::stimulus::Stimulus;
 use crate::err;
 use crate::error::Result;
 use crate::liberty::model::{Cell, Timing};
-use crate::measure::nldm::{self, ArcPoint, SETTLE_V};
+use crate::measure::nldm::ArcPoint;
 use crate::run::Runner;
 
 /// One state's runs: (slew, load) and what ngspice measured there.
@@ -34,8 +34,7 @@ pub fn class_value(p: &ArcPoint, class: &str) -> f64 {
 
 /// `n` off-grid points per output pin (fixed seed), run for every bench of that pin.
 pub fn runs(runner: &Runner, setup: &Setup, benches: &[Bench], n: usize, seed: u64) -> Result<Vec<StateRuns>> {
-    let dcs = procedure::dc_and_caps(runner, setup, benches)?;
-    let est = procedure::estimates(runner, setup, benches, &dcs)?;
+    let est = procedure::estimates(runner, setup, benches)?;
     let mut pts = Vec::new();
     let mut decks = Vec::new();
     for (b, e) in benches.iter().zip(&est) {
@@ -49,16 +48,10 @@ pub fn runs(runner: &Runner, setup: &Setup, benches: &[Bench], n: usize, seed: u
     let res = runner.run_all(&decks)?;
     let mut out = Vec::new();
     let mut k = 0;
-    for ((b, p), (dc, _)) in benches.iter().zip(&pts).zip(&dcs) {
+    for (b, p) in benches.iter().zip(&pts) {
         let mut r = Vec::new();
         for x in p {
-            let d = &decks[k];
-            let a = nldm::arc_point(&res[k], b.vdd, &b.th).map_err(|e| d.blame(e))?;
-            let off = nldm::settle_error(&res[k], a.sense, dc).map_err(|e| d.blame(e))?;
-            if off > SETTLE_V {
-                return Err(err!(716, "deck {}: output not settled ({:.1} mV off)", d.name, off * 1e3));
-            }
-            r.push((*x, a));
+            r.push((*x, procedure::measure(b, &decks[k], &res[k])?));
             k += 1;
         }
         out.push(r);
@@ -114,8 +107,12 @@ pub fn worst_groups(cell: &Cell, benches: &[Bench], runs: &[StateRuns], tag: &st
         for (pin, rp, sense) in &keys {
             let t = cell
                 .pin(pin)
-                .and_then(|p| p.timing.iter().find(|t| &t.related_pin == rp && t.timing_sense == *sense && t.when.is_none()))
-                .ok_or_else(|| err!(710, "cell {}: no unconditioned {} group {rp} -> {pin}", cell.name, sense.liberty()))?;
+                .and_then(|p| {
+                    p.timing.iter().find(|t| &t.related_pin == rp && t.timing_sense == *sense && t.when.is_none())
+                })
+                .ok_or_else(|| {
+                    err!(710, "cell {}: no unconditioned {} group {rp} -> {pin}", cell.name, sense.liberty())
+                })?;
             let of: Vec<&StateRuns> = benches
                 .iter()
                 .zip(runs)
@@ -137,7 +134,15 @@ pub fn worst_groups(cell: &Cell, benches: &[Bench], runs: &[StateRuns], tag: &st
 }
 
 /// One bench against `cell` (the spine's form): `n` off-grid points, per class the worst.
-pub fn unseen(runner: &Runner, setup: &Setup, b: &Bench, cell: &Cell, tag: &str, n: usize, seed: u64) -> Result<Vec<Figure>> {
+pub fn unseen(
+    runner: &Runner,
+    setup: &Setup,
+    b: &Bench,
+    cell: &Cell,
+    tag: &str,
+    n: usize,
+    seed: u64,
+) -> Result<Vec<Figure>> {
     let r = runs(runner, setup, std::slice::from_ref(b), n, seed)?;
     states(cell, std::slice::from_ref(b), &r, tag)
 }

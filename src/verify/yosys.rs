@@ -8,6 +8,7 @@ use super::tool::{self, check_ident};
 use crate::err;
 use crate::error::Result;
 use crate::liberty::ast::{Ast, Group};
+use crate::logic::{Expr, parse_function};
 use std::collections::BTreeMap;
 use std::path::{Path, PathBuf};
 
@@ -419,217 +420,43 @@ fn merge_liberty(libs: &[(String, &str)]) -> Result<String> {
     Ok(out)
 }
 
-// ---- Liberty function -> Verilog ------------------------------------------------------------
-// Liberty: `!x` and `x'` not, `^` xor, `&` `*` or juxtaposition and, `|` `+` or, 0/1 constants.
-// Precedence as OpenSTA parses it (tightest first): not, ^, and, or. Verilog's differs
+// ---- Liberty functions ----------------------------------------------------------------------
+// Parsed by `logic::parse_function` (nom, OpenSTA's precedence); Verilog's precedence differs
 // (& binds tighter than ^), so the output is fully parenthesised.
 
-#[derive(Debug, Clone, PartialEq)]
-enum Expr {
-    Var(String),
-    Const(bool),
-    Not(Box<Expr>),
-    And(Box<Expr>, Box<Expr>),
-    Or(Box<Expr>, Box<Expr>),
-    Xor(Box<Expr>, Box<Expr>),
-}
-
-#[derive(Debug, Clone, PartialEq)]
-enum Tok {
-    Id(String),
-    Op(char),
-}
-
-fn lex(f: &str) -> Result<Vec<Tok>> {
-    let mut out = Vec::new();
-    let cs: Vec<char> = f.chars().collect();
-    let mut i = 0;
-    while i < cs.len() {
-        let c = cs[i];
-        if c.is_whitespace() {
-            i += 1;
-        } else if "!'&*|+^()".contains(c) {
-            out.push(Tok::Op(c));
-            i += 1;
-        } else if c.is_ascii_alphanumeric() || c == '_' {
-            let s = i;
-            while i < cs.len() && (cs[i].is_ascii_alphanumeric() || cs[i] == '_') {
-                i += 1;
-            }
-            out.push(Tok::Id(cs[s..i].iter().collect()));
-        } else {
-            return Err(err!(706, "function \"{}\": unexpected `{}`", f, c));
-        }
-    }
-    Ok(out)
-}
-
-struct Parser<'a> {
-    toks: Vec<Tok>,
-    pos: usize,
-    src: &'a str,
-}
-
-impl Parser<'_> {
-    fn peek(&self) -> Option<&Tok> {
-        self.toks.get(self.pos)
-    }
-    fn eat(&mut self, c: char) -> bool {
-        if self.peek() == Some(&Tok::Op(c)) {
-            self.pos += 1;
-            true
-        } else {
-            false
-        }
-    }
-    fn fail(&self, what: &str) -> crate::error::Error {
-        err!(706, "function \"{}\": {} at token {}", self.src, what, self.pos + 1)
-    }
-    fn or(&mut self) -> Result<Expr> {
-        let mut e = self.and()?;
-        while self.eat('|') || self.eat('+') {
-            e = Expr::Or(Box::new(e), Box::new(self.and()?));
-        }
-        Ok(e)
-    }
-    fn and(&mut self) -> Result<Expr> {
-        let mut e = self.xor()?;
-        loop {
-            let explicit = self.eat('&') || self.eat('*');
-            // Juxtaposition is AND: another operand starts right here.
-            let implicit = matches!(self.peek(), Some(Tok::Id(_)) | Some(Tok::Op('(')) | Some(Tok::Op('!')));
-            if !explicit && !implicit {
-                return Ok(e);
-            }
-            e = Expr::And(Box::new(e), Box::new(self.xor()?));
-        }
-    }
-    fn xor(&mut self) -> Result<Expr> {
-        let mut e = self.unary()?;
-        while self.eat('^') {
-            e = Expr::Xor(Box::new(e), Box::new(self.unary()?));
-        }
-        Ok(e)
-    }
-    fn unary(&mut self) -> Result<Expr> {
-        if self.eat('!') {
-            return Ok(Expr::Not(Box::new(self.unary()?)));
-        }
-        let mut e = match self.peek().cloned() {
-            Some(Tok::Op('(')) => {
-                self.pos += 1;
-                let e = self.or()?;
-                if !self.eat(')') {
-                    return Err(self.fail("missing `)`"));
-                }
-                e
-            }
-            Some(Tok::Id(s)) => {
-                self.pos += 1;
-                match s.as_str() {
-                    "0" => Expr::Const(false),
-                    "1" => Expr::Const(true),
-                    _ if s.starts_with(|c: char| c.is_ascii_digit()) => return Err(self.fail("bad name")),
-                    _ => Expr::Var(s),
-                }
-            }
-            _ => return Err(self.fail("expected a pin, constant or `(`")),
-        };
-        while self.eat('\'') {
-            e = Expr::Not(Box::new(e));
-        }
-        Ok(e)
-    }
-}
-
+/// A function parse error as a verify-stage error.
 fn parse(f: &str) -> Result<Expr> {
-    let mut p = Parser { toks: lex(f)?, pos: 0, src: f };
-    let e = p.or()?;
-    if p.pos != p.toks.len() {
-        return Err(p.fail("unexpected text"));
-    }
-    Ok(e)
-}
-
-fn verilog(e: &Expr) -> String {
-    match e {
-        Expr::Var(v) => v.clone(),
-        Expr::Const(b) => if *b { "1'b1" } else { "1'b0" }.to_string(),
-        Expr::Not(a) => format!("~{}", verilog(a)),
-        Expr::And(a, b) => format!("({} & {})", verilog(a), verilog(b)),
-        Expr::Or(a, b) => format!("({} | {})", verilog(a), verilog(b)),
-        Expr::Xor(a, b) => format!("({} ^ {})", verilog(a), verilog(b)),
-    }
-}
-
-fn idents(e: &Expr, out: &mut Vec<String>) {
-    match e {
-        Expr::Var(v) if !out.contains(v) => out.push(v.clone()),
-        Expr::Not(a) => idents(a, out),
-        Expr::And(a, b) | Expr::Or(a, b) | Expr::Xor(a, b) => {
-            idents(a, out);
-            idents(b, out);
-        }
-        _ => {}
-    }
+    parse_function(f).map_err(|e| err!(706, "{}", e.msg))
 }
 
 fn function_idents(f: &str) -> Result<Vec<String>> {
-    let mut v = Vec::new();
-    idents(&parse(f)?, &mut v);
-    Ok(v)
-}
-
-fn eval(e: &Expr, vars: &[String], bits: u64) -> bool {
-    match e {
-        Expr::Var(v) => vars.iter().position(|x| x == v).is_some_and(|i| bits >> i & 1 == 1),
-        Expr::Const(b) => *b,
-        Expr::Not(a) => !eval(a, vars, bits),
-        Expr::And(a, b) => eval(a, vars, bits) && eval(b, vars, bits),
-        Expr::Or(a, b) => eval(a, vars, bits) || eval(b, vars, bits),
-        Expr::Xor(a, b) => eval(a, vars, bits) ^ eval(b, vars, bits),
-    }
+    Ok(parse(f)?.vars())
 }
 
 /// True when two Liberty expressions (`function`, `when`) are the same Boolean function of their
 /// pins, e.g. `A1&!A2` (as written) and `A1*!A2` (as OpenSTA prints it). At most 16 pins.
 pub fn liberty_functions_equal(a: &str, b: &str) -> Result<bool> {
     let (ea, eb) = (parse(a)?, parse(b)?);
-    let mut vars = Vec::new();
-    idents(&ea, &mut vars);
-    idents(&eb, &mut vars);
+    let mut vars = ea.vars();
+    vars.extend(eb.vars().into_iter().filter(|v| !vars.contains(v)).collect::<Vec<_>>());
     if vars.len() > 16 {
         return Err(err!(706, "\"{}\" and \"{}\" name {} pins; at most 16 are compared", a, b, vars.len()));
     }
-    Ok((0..1u64 << vars.len()).all(|bits| eval(&ea, &vars, bits) == eval(&eb, &vars, bits)))
+    Ok((0..1u64 << vars.len()).all(|bits| {
+        let val = |v: &str| vars.iter().position(|x| x == v).is_some_and(|i| bits >> i & 1 == 1);
+        ea.eval(&val) == eb.eval(&val)
+    }))
 }
 
 /// Liberty `function` text to a fully parenthesised Verilog expression, e.g.
 /// `!(A&B) + C'` -> `(~(A & B) | ~C)`.
 pub fn liberty_function_to_verilog(f: &str) -> Result<String> {
-    Ok(verilog(&parse(f)?))
+    Ok(parse(f)?.to_verilog())
 }
 
 #[cfg(test)]
 mod tests {
     use super::*;
-
-    #[test]
-    fn translates_liberty_operators() {
-        let t = |f| liberty_function_to_verilog(f).unwrap();
-        assert_eq!(t("!A"), "~A");
-        assert_eq!(t("A'"), "~A");
-        assert_eq!(t("(A&B)'"), "~(A & B)");
-        assert_eq!(t("!(A*B) + C"), "(~(A & B) | C)");
-        assert_eq!(t("A B | C"), "((A & B) | C)");
-        // ^ binds tighter than & in Liberty (OpenSTA), unlike Verilog.
-        assert_eq!(t("A & B ^ C"), "(A & (B ^ C))");
-        assert_eq!(t("!A1 !A2"), "(~A1 & ~A2)");
-        assert_eq!(t("0"), "1'b0");
-        assert!(liberty_function_to_verilog("(A&B").is_err());
-        assert!(liberty_function_to_verilog("A &").is_err());
-        assert!(liberty_function_to_verilog("A $ B").is_err());
-    }
 
     #[test]
     fn compares_liberty_functions_as_boolean_functions() {

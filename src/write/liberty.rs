@@ -23,8 +23,7 @@ pub fn write_library(lib: &Library, notes: &[String]) -> String {
     }
     let _ = writeln!(o, "library (\"{}\") {{", lib.name);
     header(&mut o, &lib.header);
-    for (rows, cols) in grids(lib) {
-        let t = first_table(lib, rows, cols).expect("grid comes from a table");
+    for t in grids(lib) {
         let _ = writeln!(o, "    lu_table_template (\"{}\") {{", template_name(t));
         o.push_str("        variable_1 : input_net_transition;\n");
         o.push_str("        variable_2 : total_output_net_capacitance;\n");
@@ -81,8 +80,13 @@ fn list(v: &[f64]) -> String {
     v.iter().map(|&x| num(x)).collect::<Vec<_>>().join(", ")
 }
 
+/// One template per distinct grid, named by its size and a hash of its index values: files
+/// that are read together (OpenSTA, Yosys/ABC merging the eight cells) may each define a
+/// template, and a name must mean the same grid in all of them.
 fn template_name(t: &Table) -> String {
-    format!("del_1_{}_{}", t.index_1.len(), t.index_2.len())
+    use sha2::{Digest, Sha256};
+    let h = Sha256::digest(format!("{}|{}", list(&t.index_1), list(&t.index_2)).as_bytes());
+    format!("del_1_{}_{}_{}", t.index_1.len(), t.index_2.len(), crate::kit::models::hex(&h[..4]))
 }
 
 fn tables(lib: &Library) -> impl Iterator<Item = &Table> {
@@ -93,20 +97,15 @@ fn tables(lib: &Library) -> impl Iterator<Item = &Table> {
         .flat_map(|t| [&t.cell_rise, &t.cell_fall, &t.rise_transition, &t.fall_transition])
 }
 
-/// Distinct table sizes in order of first use; one template each.
-fn grids(lib: &Library) -> Vec<(usize, usize)> {
-    let mut out = Vec::new();
+/// Distinct grids in order of first use; one template each.
+fn grids(lib: &Library) -> Vec<&Table> {
+    let mut out: Vec<&Table> = Vec::new();
     for t in tables(lib) {
-        let g = (t.index_1.len(), t.index_2.len());
-        if !out.contains(&g) {
-            out.push(g);
+        if !out.iter().any(|g| g.index_1 == t.index_1 && g.index_2 == t.index_2) {
+            out.push(t);
         }
     }
     out
-}
-
-fn first_table(lib: &Library, rows: usize, cols: usize) -> Option<&Table> {
-    tables(lib).find(|t| t.index_1.len() == rows && t.index_2.len() == cols)
 }
 
 fn header(o: &mut String, h: &Header) {
