@@ -42,7 +42,7 @@ library ("meltcalc_sky130_fd_sc_hd__inv_2__obd_p1_x0__tt_025C_1v80") {
     voltage_map ("VPB", 1.8);
     voltage_map ("VPWR", 1.8);
     voltage_map ("VPWRIN", 1.8);
-    lu_table_template ("del_1_13_13") {
+    lu_table_template ("del_1_13_13_d1961da7") {
         variable_1 : input_net_transition;
         variable_2 : total_output_net_capacitance;
         index_1 ("0.01, 0.0151824, 0.0230506, 0.0349964, 0.0531329, 0.0806684, 0.122474, 0.1859456, 0.282311, 0.4286163, 0.650743, 0.9879851, 1.5");
@@ -82,6 +82,7 @@ library ("meltcalc_sky130_fd_sc_hd__inv_2__obd_p1_x0__tt_025C_1v80") {
         }
         pin ("Y") {
             direction : "output";
+            max_transition : 1.497817;
             max_capacitance : 0.331431;
             function : "(!A)";
             related_power_pin : "VPWR";
@@ -90,73 +91,73 @@ library ("meltcalc_sky130_fd_sc_hd__inv_2__obd_p1_x0__tt_025C_1v80") {
                 related_pin : "A";
                 timing_sense : "negative_unate";
                 timing_type : "combinational";
-                cell_rise ("del_1_13_13") {
+                cell_rise ("del_1_13_13_d1961da7") {
                     index_1 ("0.01, 0.0151824, 0.0230506, 0.0349964, 0.0531329, 0.0806684, 0.122474, 0.1859456, 0.282311, 0.4286163, 0.650743, 0.9879851, 1.5");
                     index_2 ("0.0005, 0.0008592, 0.00147641, 0.002537, 0.00435958, 0.0074914, 0.012873, 0.0221207, 0.0380118, 0.0653186, 0.112242, 0.1928743, 0.331431");
-                    values ("0.01484, 0.01637, 0.01891, 0.02306, 0.02974, 0.04057, 0.0585, 0.0887, 0.14014, 0.22826, 0.37949, 0.63924, 1.0855", \
-                            "0.01713, 0.01861, 0.0211, 0.02523, 0.03199, 0.04301, 0.06118, 0.09157, 0.14318, 0.2314, 0.38269, 0.64248, 1.0888", \
-                            "0.02078, 0.0222, 0.02462, 0.0287, 0.03548, 0.04668, 0.06513, 0.09585, 0.14771, 0.2361, 0.38751, 0.64737, 1.0937", \
-                            "0.02561, 0.02748, 0.03016, 0.03414, 0.04091, 0.05222, 0.07098, 0.10214, 0.15443, 0.24314, 0.39476, 0.65477, 1.1012", \
-                            "0.03145, 0.03378, 0.03729, 0.04236, 0.0493, 0.06065, 0.07969, 0.11139, 0.16431, 0.25359, 0.40561, 0.66588, 1.1124", \
-                            "0.03889, 0.04185, 0.04628, 0.05265, 0.06153, 0.07352, 0.09271, 0.12496, 0.17876, 0.26897, 0.42174, 0.68254, 1.1295", \
-                            "0.0483, 0.05208, 0.05773, 0.06583, 0.07703, 0.09215, 0.11243, 0.14507, 0.19986, 0.29144, 0.44554, 0.70734, 1.1549", \
-                            "0.06031, 0.0651, 0.07228, 0.0826, 0.09686, 0.116, 0.14124, 0.17523, 0.23085, 0.32414, 0.48034, 0.744, 1.193", \
-                            "0.07601, 0.08197, 0.09098, 0.10404, 0.12217, 0.1465, 0.17843, 0.21993, 0.27698, 0.37189, 0.53091, 0.79772, 1.2494", \
-                            "0.0971, 0.10437, 0.11548, 0.13173, 0.15457, 0.18546, 0.22602, 0.27848, 0.34609, 0.44248, 0.60447, 0.87581, 1.332", \
-                            "0.12615, 0.13488, 0.14831, 0.1682, 0.19654, 0.23538, 0.28682, 0.35342, 0.43875, 0.54829, 0.71258, 0.9892, 1.4525", \
-                            "0.16697, 0.17734, 0.19337, 0.21733, 0.25191, 0.30003, 0.36473, 0.44919, 0.55744, 0.69544, 0.8739, 1.1549, 1.6271", \
-                            "0.2253, 0.23752, 0.25641, 0.28499, 0.32651, 0.3853, 0.4655, 0.5719, 0.7091, 0.884, 1.1064, 1.4009, 1.8815");
+                    values ("0.0148332, 0.0163725, 0.0189173, 0.02306, 0.0297418, 0.0405775, 0.0584947, 0.0886767, 0.1400807, 0.2280777, 0.3792827, 0.6390347, 1.0853167", \
+                            "0.0171276, 0.0186121, 0.0211022, 0.0252296, 0.0319901, 0.043015, 0.061167, 0.091564, 0.143134, 0.231269, 0.382373, 0.642161, 1.088468", \
+                            "0.02078, 0.0222003, 0.024618, 0.0286936, 0.0354832, 0.0466802, 0.0651262, 0.0958412, 0.1476782, 0.2360112, 0.3872482, 0.6468902, 1.0932412", \
+                            "0.0256113, 0.0274783, 0.0301593, 0.0341463, 0.0409053, 0.0522193, 0.0709843, 0.1021413, 0.1544063, 0.2430773, 0.3945833, 0.6543413, 1.1004563", \
+                            "0.0314496, 0.0337846, 0.0372896, 0.0423596, 0.0493016, 0.0606446, 0.0796836, 0.1113846, 0.1642996, 0.2535446, 0.4054876, 0.6655176, 1.1116026", \
+                            "0.038891, 0.041853, 0.046283, 0.052657, 0.061524, 0.07352, 0.092714, 0.124959, 0.178758, 0.268943, 0.421662, 0.682292, 1.128826", \
+                            "0.0483, 0.052079, 0.057724, 0.065823, 0.077031, 0.092147, 0.112426, 0.145068, 0.199857, 0.291425, 0.445489, 0.70717, 1.154478", \
+                            "0.060304, 0.065093, 0.072274, 0.082594, 0.096857, 0.115994, 0.141229, 0.175223, 0.230852, 0.324129, 0.480306, 0.743898, 1.192665", \
+                            "0.076003, 0.081966, 0.090977, 0.104031, 0.122163, 0.146495, 0.178425, 0.219927, 0.27698, 0.371881, 0.530888, 0.797651, 1.249111", \
+                            "0.097095, 0.104373, 0.11547, 0.131728, 0.154569, 0.185449, 0.226014, 0.278469, 0.346085, 0.442478, 0.60446, 0.87577, 1.33192", \
+                            "0.126149, 0.134882, 0.148309, 0.168201, 0.196538, 0.235373, 0.286818, 0.35341, 0.438744, 0.548284, 0.712584, 0.989124, 1.452414", \
+                            "0.166979, 0.177339, 0.193369, 0.217329, 0.251899, 0.300029, 0.364729, 0.449189, 0.557429, 0.695419, 0.873859, 1.154889, 1.627079", \
+                            "0.22533, 0.23749, 0.25643, 0.28496, 0.32654, 0.38524, 0.4655, 0.57184, 0.70915, 0.88404, 1.10647, 1.40091, 1.8815");
                 }
-                cell_fall ("del_1_13_13") {
+                cell_fall ("del_1_13_13_d1961da7") {
                     index_1 ("0.01, 0.0151824, 0.0230506, 0.0349964, 0.0531329, 0.0806684, 0.122474, 0.1859456, 0.282311, 0.4286163, 0.650743, 0.9879851, 1.5");
                     index_2 ("0.0005, 0.0008592, 0.00147641, 0.002537, 0.00435958, 0.0074914, 0.012873, 0.0221207, 0.0380118, 0.0653186, 0.112242, 0.1928743, 0.331431");
-                    values ("0.0091958, 0.009888, 0.0110274, 0.0128839, 0.0159031, 0.0208887, 0.0292771, 0.0435617, 0.0680257, 0.1100117, 0.1821287, 0.3060347, 0.5189407", \
-                            "0.0106904, 0.0115718, 0.0128733, 0.0147314, 0.0177753, 0.0227986, 0.0312218, 0.045532, 0.070013, 0.112009, 0.184133, 0.308043, 0.520951", \
-                            "0.0122358, 0.0133407, 0.0150041, 0.0174005, 0.0206771, 0.025728, 0.0341872, 0.0485292, 0.0730312, 0.1150432, 0.1871762, 0.3110922, 0.5240032", \
-                            "0.0138774, 0.0152646, 0.0173562, 0.0203794, 0.0245793, 0.0302323, 0.0387193, 0.0530923, 0.0776213, 0.1196523, 0.1917983, 0.3157213, 0.5286373", \
-                            "0.0154906, 0.0172346, 0.0198676, 0.0236796, 0.0289846, 0.0361436, 0.0456546, 0.0600516, 0.0846056, 0.1266576, 0.1988186, 0.3227516, 0.5356746", \
-                            "0.016825, 0.019029, 0.022349, 0.027159, 0.033861, 0.042904, 0.054875, 0.070672, 0.095241, 0.137309, 0.209485, 0.33343, 0.546359", \
-                            "0.017448, 0.020236, 0.024436, 0.030515, 0.038986, 0.050422, 0.065524, 0.085281, 0.111451, 0.153521, 0.225702, 0.349653, 0.562589", \
-                            "0.016639, 0.020169, 0.025486, 0.03318, 0.043899, 0.058371, 0.077465, 0.102333, 0.134653, 0.17821, 0.250369, 0.37431, 0.587243", \
-                            "0.013251, 0.017718, 0.024443, 0.034177, 0.047742, 0.066062, 0.090229, 0.121639, 0.162222, 0.214796, 0.287919, 0.411805, 0.624708", \
-                            "0.005509, 0.011138, 0.01962, 0.031904, 0.049045, 0.072218, 0.10281, 0.142555, 0.193741, 0.259582, 0.344795, 0.468862, 0.68167", \
-                            "-0.009263, -0.002228, 0.008398, 0.023825, 0.045406, 0.074657, 0.113348, 0.163653, 0.228366, 0.311262, 0.417704, 0.555684, 0.768314", \
-                            "-0.035177, -0.026468, -0.013266, 0.00598, 0.033012, 0.069788, 0.118596, 0.182199, 0.264079, 0.368789, 0.502559, 0.674329, 0.900169", \
-                            "-0.07856, -0.0679, -0.05166, -0.02784, 0.00581, 0.05182, 0.11316, 0.19339, 0.29692, 0.42936, 0.59816, 0.81362, 1.09057");
+                    values ("0.0091964, 0.0098882, 0.0110274, 0.0128839, 0.0159032, 0.020889, 0.0292758, 0.0435527, 0.0679877, 0.1098827, 0.1819747, 0.3058777, 0.5187827", \
+                            "0.0106906, 0.0115721, 0.0128733, 0.0147314, 0.0177753, 0.0227988, 0.0312212, 0.045527, 0.069988, 0.111932, 0.1839, 0.307805, 0.520709", \
+                            "0.012236, 0.0133409, 0.0150041, 0.0174005, 0.0206771, 0.0257277, 0.0341862, 0.0485252, 0.0730152, 0.1149942, 0.1870252, 0.3107302, 0.5236362", \
+                            "0.0138774, 0.0152646, 0.0173562, 0.0203794, 0.0245793, 0.0302323, 0.0387183, 0.0530913, 0.0776123, 0.1196203, 0.1916973, 0.3154353, 0.5280853", \
+                            "0.0154906, 0.0172356, 0.0198676, 0.0236796, 0.0289846, 0.0361436, 0.0456536, 0.0600496, 0.0846006, 0.1266386, 0.1987526, 0.3225556, 0.5350486", \
+                            "0.016825, 0.019029, 0.022349, 0.027159, 0.033861, 0.042904, 0.054874, 0.070671, 0.095238, 0.137296, 0.209445, 0.333301, 0.545974", \
+                            "0.017448, 0.020236, 0.024435, 0.030514, 0.038986, 0.050422, 0.065523, 0.085278, 0.111451, 0.153515, 0.225679, 0.349572, 0.562338", \
+                            "0.016638, 0.020168, 0.025489, 0.033181, 0.043897, 0.058369, 0.077463, 0.102329, 0.13465, 0.178209, 0.250353, 0.374261, 0.587088", \
+                            "0.013247, 0.017715, 0.024441, 0.034181, 0.047743, 0.066059, 0.090226, 0.121635, 0.162216, 0.214786, 0.287913, 0.411774, 0.624596", \
+                            "0.005503, 0.011132, 0.019615, 0.031906, 0.049047, 0.072217, 0.102807, 0.142551, 0.193737, 0.25957, 0.344782, 0.468844, 0.68161", \
+                            "-0.009274, -0.002236, 0.00839, 0.023819, 0.045404, 0.074655, 0.113342, 0.163649, 0.228361, 0.311252, 0.417684, 0.555684, 0.768284", \
+                            "-0.035199, -0.026487, -0.013281, 0.005973, 0.033014, 0.069786, 0.118591, 0.182189, 0.264069, 0.368789, 0.502549, 0.674299, 0.900149", \
+                            "-0.07858, -0.06792, -0.05167, -0.02784, 0.00582, 0.05183, 0.11316, 0.19339, 0.29691, 0.42935, 0.59814, 0.8136, 1.09052");
                 }
-                rise_transition ("del_1_13_13") {
+                rise_transition ("del_1_13_13_d1961da7") {
                     index_1 ("0.01, 0.0151824, 0.0230506, 0.0349964, 0.0531329, 0.0806684, 0.122474, 0.1859456, 0.282311, 0.4286163, 0.650743, 0.9879851, 1.5");
                     index_2 ("0.0005, 0.0008592, 0.00147641, 0.002537, 0.00435958, 0.0074914, 0.012873, 0.0221207, 0.0380118, 0.0653186, 0.112242, 0.1928743, 0.331431");
-                    values ("0.00879, 0.01071, 0.01398, 0.01962, 0.02931, 0.04594, 0.07451, 0.1236, 0.20794, 0.35289, 0.60196, 1.02997, 1.7655", \
-                            "0.0088, 0.0107, 0.01399, 0.01962, 0.02931, 0.04594, 0.07451, 0.1236, 0.20795, 0.3529, 0.60197, 1.02997, 1.7655", \
-                            "0.00968, 0.01123, 0.01411, 0.01962, 0.02931, 0.04593, 0.07451, 0.1236, 0.20795, 0.35289, 0.60197, 1.02997, 1.7654", \
-                            "0.01229, 0.01351, 0.01591, 0.0206, 0.02943, 0.04593, 0.07451, 0.1236, 0.20795, 0.35289, 0.60197, 1.02997, 1.7655", \
-                            "0.01596, 0.01773, 0.01988, 0.0237, 0.03148, 0.04648, 0.07451, 0.1236, 0.20795, 0.35289, 0.60197, 1.02998, 1.7654", \
-                            "0.02018, 0.02223, 0.02535, 0.03007, 0.03642, 0.04965, 0.07546, 0.12359, 0.20794, 0.35289, 0.60197, 1.02997, 1.7655", \
-                            "0.02614, 0.02861, 0.03234, 0.03782, 0.04579, 0.05716, 0.08007, 0.12483, 0.20795, 0.35289, 0.60197, 1.02998, 1.7654", \
-                            "0.034, 0.03714, 0.04181, 0.04851, 0.05794, 0.07125, 0.09109, 0.13123, 0.20922, 0.3529, 0.60197, 1.02997, 1.7654", \
-                            "0.04397, 0.04803, 0.05406, 0.0626, 0.0743, 0.09022, 0.1123, 0.147, 0.21766, 0.3539, 0.60196, 1.02997, 1.7655", \
-                            "0.05669, 0.06184, 0.06957, 0.08061, 0.09564, 0.11554, 0.14201, 0.17836, 0.23974, 0.36443, 0.6024, 1.02997, 1.7654", \
-                            "0.07341, 0.07972, 0.08937, 0.10341, 0.12282, 0.14841, 0.18153, 0.22505, 0.28505, 0.39465, 0.61459, 1.03, 1.7654", \
-                            "0.09617, 0.10367, 0.11533, 0.13268, 0.15726, 0.1903, 0.23286, 0.28715, 0.35832, 0.45936, 0.655, 1.0424, 1.7655", \
-                            "0.12811, 0.13684, 0.1505, 0.1713, 0.2015, 0.2434, 0.2983, 0.3679, 0.4562, 0.5723, 0.7461, 1.0947, 1.7756");
+                    values ("0.0087928, 0.0107057, 0.0139853, 0.0196209, 0.0293045, 0.0459357, 0.0745072, 0.1236013, 0.207955, 0.352906, 0.601972, 1.029964, 1.765426", \
+                            "0.008792, 0.0107041, 0.0139831, 0.0196228, 0.0293043, 0.0459359, 0.0745089, 0.123601, 0.207956, 0.352904, 0.601976, 1.029969, 1.765418", \
+                            "0.0096785, 0.0112345, 0.0141068, 0.0196227, 0.0293036, 0.0459356, 0.074508, 0.123599, 0.207955, 0.352908, 0.601987, 1.029982, 1.765412", \
+                            "0.012287, 0.0135092, 0.015919, 0.020596, 0.029432, 0.045935, 0.074508, 0.123601, 0.207956, 0.352909, 0.601986, 1.029997, 1.765449", \
+                            "0.015957, 0.017733, 0.019876, 0.023702, 0.031476, 0.046481, 0.074508, 0.123601, 0.207958, 0.352908, 0.601985, 1.029998, 1.765455", \
+                            "0.020186, 0.022223, 0.025352, 0.03007, 0.036422, 0.049652, 0.075456, 0.123601, 0.207955, 0.352904, 0.601983, 1.030001, 1.765457", \
+                            "0.026138, 0.028617, 0.032345, 0.037824, 0.045791, 0.057166, 0.080079, 0.124834, 0.207953, 0.35291, 0.601975, 1.03, 1.765455", \
+                            "0.034001, 0.037148, 0.041819, 0.048517, 0.057944, 0.071258, 0.091103, 0.131232, 0.209234, 0.35291, 0.601985, 1.029994, 1.765458", \
+                            "0.043977, 0.048041, 0.054063, 0.0626, 0.07431, 0.090229, 0.112307, 0.147007, 0.21767, 0.353923, 0.601979, 1.029988, 1.765481", \
+                            "0.056707, 0.061854, 0.06958, 0.08061, 0.095641, 0.115548, 0.14201, 0.178367, 0.239761, 0.364449, 0.60243, 1.030005, 1.765484", \
+                            "0.073434, 0.079742, 0.08938, 0.103418, 0.122819, 0.148424, 0.181543, 0.225072, 0.285085, 0.394681, 0.61463, 1.03, 1.76548", \
+                            "0.096201, 0.103686, 0.11534, 0.13268, 0.15727, 0.1903, 0.23288, 0.28717, 0.35834, 0.45939, 0.65503, 1.04244, 1.76546", \
+                            "0.12817, 0.13684, 0.15051, 0.17129, 0.20154, 0.24338, 0.29833, 0.36798, 0.45622, 0.57236, 0.74616, 1.09486, 1.77579");
                 }
-                fall_transition ("del_1_13_13") {
+                fall_transition ("del_1_13_13_d1961da7") {
                     index_1 ("0.01, 0.0151824, 0.0230506, 0.0349964, 0.0531329, 0.0806684, 0.122474, 0.1859456, 0.282311, 0.4286163, 0.650743, 0.9879851, 1.5");
                     index_2 ("0.0005, 0.0008592, 0.00147641, 0.002537, 0.00435958, 0.0074914, 0.012873, 0.0221207, 0.0380118, 0.0653186, 0.112242, 0.1928743, 0.331431");
-                    values ("0.0037986, 0.004479, 0.0057575, 0.0080895, 0.0121068, 0.0190147, 0.0308892, 0.0512929, 0.0863568, 0.146606, 0.250147, 0.428069, 0.733804", \
-                            "0.0048331, 0.0053662, 0.0064122, 0.0084075, 0.0121428, 0.0190129, 0.0308877, 0.0512929, 0.0863571, 0.146605, 0.250147, 0.428069, 0.733804", \
-                            "0.0060762, 0.0068696, 0.0081132, 0.0097784, 0.0130429, 0.0192962, 0.0308882, 0.0512922, 0.086357, 0.146606, 0.250147, 0.428069, 0.733804", \
-                            "0.0077717, 0.008704, 0.010129, 0.0123077, 0.0154066, 0.0208943, 0.031505, 0.051293, 0.086357, 0.146606, 0.250148, 0.428069, 0.733802", \
-                            "0.010195, 0.011315, 0.013026, 0.01556, 0.019287, 0.024675, 0.034049, 0.052268, 0.086357, 0.146606, 0.250147, 0.428069, 0.733802", \
-                            "0.013503, 0.014907, 0.017005, 0.020067, 0.024455, 0.03075, 0.039841, 0.056064, 0.08762, 0.146605, 0.250147, 0.428069, 0.7338", \
-                            "0.017975, 0.019749, 0.022383, 0.026165, 0.031484, 0.038916, 0.04941, 0.06469, 0.093009, 0.147963, 0.250147, 0.428069, 0.733803", \
-                            "0.024022, 0.026271, 0.029596, 0.034333, 0.040906, 0.049914, 0.062305, 0.07965, 0.105553, 0.155267, 0.251294, 0.428069, 0.733806", \
-                            "0.032273, 0.035107, 0.039303, 0.045262, 0.053473, 0.064585, 0.079572, 0.100006, 0.128571, 0.173125, 0.260697, 0.42868, 0.733807", \
-                            "0.043634, 0.047183, 0.052445, 0.059939, 0.070244, 0.084095, 0.102533, 0.127189, 0.160698, 0.207752, 0.285594, 0.439971, 0.733849", \
-                            "0.05934, 0.063764, 0.070348, 0.079753, 0.092705, 0.110064, 0.132996, 0.163245, 0.203555, 0.258405, 0.336155, 0.473915, 0.74596", \
-                            "0.081242, 0.086684, 0.094863, 0.106634, 0.122912, 0.14474, 0.173471, 0.211017, 0.260335, 0.32607, 0.41587, 0.54629, 0.791", \
-                            "0.11222, 0.11879, 0.12882, 0.14344, 0.16383, 0.1913, 0.22742, 0.27442, 0.33552, 0.41567, 0.52272, 0.66994, 0.89298");
+                    values ("0.0037985, 0.0044789, 0.0057574, 0.0080895, 0.0121069, 0.0190148, 0.0308933, 0.0513043, 0.0863619, 0.146636, 0.250176, 0.428055, 0.733785", \
+                            "0.0048328, 0.0053661, 0.0064122, 0.0084075, 0.0121428, 0.0190158, 0.0308909, 0.0513031, 0.0863751, 0.146642, 0.250189, 0.428095, 0.733754", \
+                            "0.0060754, 0.0068692, 0.0081132, 0.0097784, 0.0130429, 0.019299, 0.0308905, 0.0513018, 0.086376, 0.14664, 0.250186, 0.428151, 0.733817", \
+                            "0.0077716, 0.008704, 0.010129, 0.0123077, 0.0154066, 0.0208939, 0.031514, 0.051306, 0.086371, 0.146646, 0.250187, 0.428161, 0.733877", \
+                            "0.010195, 0.011316, 0.013026, 0.01556, 0.019287, 0.024676, 0.034055, 0.052286, 0.086378, 0.146626, 0.250208, 0.428134, 0.733925", \
+                            "0.013503, 0.014907, 0.017005, 0.020067, 0.024455, 0.030753, 0.039848, 0.056081, 0.087652, 0.146626, 0.250199, 0.428102, 0.733948", \
+                            "0.017976, 0.019749, 0.022384, 0.026166, 0.031485, 0.038919, 0.049419, 0.064708, 0.093039, 0.14802, 0.250198, 0.428125, 0.733862", \
+                            "0.024023, 0.026272, 0.029596, 0.034334, 0.04091, 0.04992, 0.062314, 0.079668, 0.105574, 0.155325, 0.251393, 0.428179, 0.733874", \
+                            "0.032279, 0.035113, 0.039305, 0.045266, 0.053474, 0.064589, 0.079578, 0.100023, 0.128607, 0.173175, 0.260808, 0.428781, 0.733966", \
+                            "0.043645, 0.047192, 0.052453, 0.059946, 0.07025, 0.084097, 0.102539, 0.127202, 0.160729, 0.207811, 0.285677, 0.440151, 0.73397", \
+                            "0.059363, 0.06378, 0.070359, 0.079761, 0.092715, 0.110074, 0.133005, 0.16326, 0.203577, 0.258459, 0.336277, 0.474066, 0.74608", \
+                            "0.081273, 0.086709, 0.094885, 0.106651, 0.122928, 0.144746, 0.173481, 0.21104, 0.26036, 0.3261, 0.41595, 0.54649, 0.79134", \
+                            "0.11227, 0.11883, 0.12885, 0.14346, 0.16387, 0.19132, 0.22744, 0.27444, 0.33553, 0.41569, 0.52281, 0.67011, 0.89313");
                 }
             }
         }

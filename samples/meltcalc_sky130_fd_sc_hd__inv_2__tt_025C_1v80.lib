@@ -41,7 +41,7 @@ library ("meltcalc_sky130_fd_sc_hd__inv_2__tt_025C_1v80") {
     voltage_map ("VPB", 1.8);
     voltage_map ("VPWR", 1.8);
     voltage_map ("VPWRIN", 1.8);
-    lu_table_template ("del_1_13_13") {
+    lu_table_template ("del_1_13_13_d1961da7") {
         variable_1 : input_net_transition;
         variable_2 : total_output_net_capacitance;
         index_1 ("0.01, 0.0151824, 0.0230506, 0.0349964, 0.0531329, 0.0806684, 0.122474, 0.1859456, 0.282311, 0.4286163, 0.650743, 0.9879851, 1.5");
@@ -72,15 +72,16 @@ library ("meltcalc_sky130_fd_sc_hd__inv_2__tt_025C_1v80") {
         }
         pin ("A") {
             direction : "input";
-            capacitance : 0.0041123;
+            capacitance : 0.0041122;
             rise_capacitance : 0.0041125;
-            fall_capacitance : 0.0041121;
+            fall_capacitance : 0.004112;
             max_transition : 1.5;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
         }
         pin ("Y") {
             direction : "output";
+            max_transition : 1.497817;
             max_capacitance : 0.331431;
             function : "(!A)";
             related_power_pin : "VPWR";
@@ -89,73 +90,73 @@ library ("meltcalc_sky130_fd_sc_hd__inv_2__tt_025C_1v80") {
                 related_pin : "A";
                 timing_sense : "negative_unate";
                 timing_type : "combinational";
-                cell_rise ("del_1_13_13") {
+                cell_rise ("del_1_13_13_d1961da7") {
                     index_1 ("0.01, 0.0151824, 0.0230506, 0.0349964, 0.0531329, 0.0806684, 0.122474, 0.1859456, 0.282311, 0.4286163, 0.650743, 0.9879851, 1.5");
                     index_2 ("0.0005, 0.0008592, 0.00147641, 0.002537, 0.00435958, 0.0074914, 0.012873, 0.0221207, 0.0380118, 0.0653186, 0.112242, 0.1928743, 0.331431");
-                    values ("0.01501, 0.01661, 0.01928, 0.02373, 0.03105, 0.04317, 0.06347, 0.09785, 0.15655, 0.25717, 0.42991, 0.72664, 1.2364", \
-                            "0.01729, 0.01882, 0.0214, 0.02576, 0.03303, 0.04517, 0.06556, 0.10003, 0.15882, 0.2595, 0.43228, 0.72903, 1.2389", \
-                            "0.02093, 0.02239, 0.02489, 0.02913, 0.03631, 0.04842, 0.06883, 0.1034, 0.16228, 0.26304, 0.43587, 0.73265, 1.2425", \
-                            "0.02583, 0.02772, 0.0304, 0.03452, 0.04158, 0.05359, 0.07397, 0.1086, 0.16758, 0.26843, 0.44132, 0.73817, 1.248", \
-                            "0.03175, 0.0341, 0.03765, 0.04278, 0.04989, 0.06176, 0.08205, 0.11666, 0.1757, 0.27665, 0.44964, 0.74654, 1.2564", \
-                            "0.03931, 0.04229, 0.04676, 0.0532, 0.0622, 0.07448, 0.09461, 0.12913, 0.18818, 0.2892, 0.46227, 0.75926, 1.2692", \
-                            "0.04893, 0.05272, 0.05841, 0.06657, 0.0779, 0.09323, 0.11406, 0.1484, 0.20734, 0.30837, 0.48153, 0.7786, 1.2886", \
-                            "0.06122, 0.06603, 0.07327, 0.08365, 0.09803, 0.11737, 0.14297, 0.17802, 0.23678, 0.33771, 0.51089, 0.80803, 1.3182", \
-                            "0.07722, 0.08323, 0.09232, 0.10548, 0.12375, 0.14829, 0.18058, 0.22272, 0.28187, 0.38258, 0.55566, 0.85281, 1.3631", \
-                            "0.09861, 0.10599, 0.11723, 0.13366, 0.1567, 0.18785, 0.22879, 0.28187, 0.35062, 0.45115, 0.62396, 0.92101, 1.4312", \
-                            "0.12797, 0.13687, 0.15053, 0.1707, 0.19937, 0.23859, 0.2905, 0.35774, 0.44416, 0.55583, 0.72818, 1.0249, 1.535", \
-                            "0.16909, 0.17971, 0.19608, 0.22048, 0.25559, 0.3043, 0.36965, 0.45488, 0.56425, 0.70413, 0.8871, 1.1832, 1.6929", \
-                            "0.2276, 0.24012, 0.25961, 0.28879, 0.33121, 0.3908, 0.472, 0.5795, 0.718, 0.8948, 1.1205, 1.4245, 1.9333");
+                    values ("0.0150061, 0.0166072, 0.019286, 0.0237246, 0.0310473, 0.0431707, 0.0634637, 0.0978367, 0.1565097, 0.2570357, 0.4297057, 0.7264277, 1.2362567", \
+                            "0.0172837, 0.0188156, 0.0214049, 0.0257565, 0.033031, 0.045177, 0.065552, 0.100026, 0.158793, 0.25941, 0.432004, 0.728703, 1.238538", \
+                            "0.0209279, 0.0223879, 0.0248838, 0.0291274, 0.0363062, 0.0484132, 0.0688282, 0.1033952, 0.1622652, 0.2629802, 0.4356882, 0.7321602, 1.2420112", \
+                            "0.0258303, 0.0277173, 0.0304063, 0.0345263, 0.0415793, 0.0535883, 0.0739783, 0.1086003, 0.1675693, 0.2683913, 0.4412123, 0.7378043, 1.2473063", \
+                            "0.0317466, 0.0341026, 0.0376446, 0.0427826, 0.0498896, 0.0617556, 0.0820476, 0.1166586, 0.1756976, 0.2766226, 0.4495596, 0.7463066, 1.2557926", \
+                            "0.03931, 0.042292, 0.046759, 0.0532, 0.062193, 0.074483, 0.094618, 0.129134, 0.188174, 0.28918, 0.462226, 0.759101, 1.268806", \
+                            "0.048926, 0.052724, 0.058405, 0.06657, 0.077896, 0.093228, 0.114053, 0.148396, 0.207345, 0.308364, 0.4815, 0.778504, 1.288368", \
+                            "0.061216, 0.066033, 0.073255, 0.083644, 0.098022, 0.117358, 0.142964, 0.178018, 0.236775, 0.337702, 0.510862, 0.807955, 1.317985", \
+                            "0.07721, 0.083231, 0.092318, 0.105474, 0.123744, 0.148286, 0.180568, 0.22272, 0.281867, 0.382575, 0.55564, 0.852761, 1.362901", \
+                            "0.098609, 0.105989, 0.117225, 0.133652, 0.156703, 0.187844, 0.228784, 0.281858, 0.350624, 0.451153, 0.62396, 0.92098, 1.43114", \
+                            "0.127974, 0.136874, 0.150526, 0.170701, 0.199371, 0.238585, 0.290491, 0.357734, 0.444144, 0.555824, 0.728184, 1.024884, 1.534924", \
+                            "0.169099, 0.179709, 0.196079, 0.220489, 0.255579, 0.304299, 0.369649, 0.454879, 0.564239, 0.704119, 0.887119, 1.183219, 1.692859", \
+                            "0.22764, 0.24017, 0.25963, 0.28882, 0.3312, 0.3908, 0.47204, 0.57945, 0.71806, 0.89484, 1.12057, 1.42449, 1.93331");
                 }
-                cell_fall ("del_1_13_13") {
+                cell_fall ("del_1_13_13_d1961da7") {
                     index_1 ("0.01, 0.0151824, 0.0230506, 0.0349964, 0.0531329, 0.0806684, 0.122474, 0.1859456, 0.282311, 0.4286163, 0.650743, 0.9879851, 1.5");
                     index_2 ("0.0005, 0.0008592, 0.00147641, 0.002537, 0.00435958, 0.0074914, 0.012873, 0.0221207, 0.0380118, 0.0653186, 0.112242, 0.1928743, 0.331431");
-                    values ("0.0092818, 0.0099935, 0.011173, 0.0131011, 0.0162517, 0.0214623, 0.0302304, 0.0451597, 0.0707237, 0.1145957, 0.1899517, 0.3194217, 0.5418877", \
-                            "0.0107903, 0.011684, 0.0129952, 0.014918, 0.018087, 0.0233315, 0.032134, 0.047089, 0.072671, 0.116554, 0.191916, 0.32139, 0.543858", \
-                            "0.0123466, 0.0134657, 0.0151536, 0.017595, 0.0209467, 0.0262091, 0.0350432, 0.0500282, 0.0756312, 0.1195292, 0.1949002, 0.3243792, 0.5468512", \
-                            "0.0140016, 0.0154018, 0.0175201, 0.0205921, 0.0248753, 0.0306553, 0.0395003, 0.0545103, 0.0801363, 0.1240503, 0.1994323, 0.3289183, 0.5513943", \
-                            "0.0156316, 0.0173906, 0.0200486, 0.0239096, 0.0293046, 0.0366186, 0.0463526, 0.0613606, 0.0869996, 0.1309276, 0.2063206, 0.3358136, 0.5582936", \
-                            "0.017, 0.019215, 0.022561, 0.027417, 0.034207, 0.043416, 0.055655, 0.071856, 0.097472, 0.141398, 0.216794, 0.346291, 0.568774", \
-                            "0.017675, 0.020474, 0.024698, 0.030821, 0.039376, 0.050975, 0.066368, 0.086572, 0.113486, 0.157358, 0.232732, 0.362219, 0.584698", \
-                            "0.016945, 0.020486, 0.025828, 0.033564, 0.044363, 0.058988, 0.078371, 0.103737, 0.13679, 0.181733, 0.257011, 0.386448, 0.608901", \
-                            "0.013677, 0.018155, 0.024902, 0.034679, 0.048324, 0.066789, 0.091232, 0.123146, 0.16456, 0.21832, 0.294054, 0.423341, 0.645709", \
-                            "0.006094, 0.011738, 0.020246, 0.032577, 0.0498, 0.073123, 0.103979, 0.144203, 0.196244, 0.263471, 0.350596, 0.479589, 0.70173", \
-                            "-0.008523, -0.001454, 0.009221, 0.02472, 0.046405, 0.075817, 0.114772, 0.16553, 0.231069, 0.31543, 0.424184, 0.565504, 0.787094", \
-                            "-0.034283, -0.025517, -0.012234, 0.00712, 0.034297, 0.071275, 0.120376, 0.184439, 0.267109, 0.373259, 0.509529, 0.685109, 0.917399", \
-                            "-0.07753, -0.06678, -0.05041, -0.02642, 0.00744, 0.05372, 0.11541, 0.19616, 0.30048, 0.4343, 0.6056, 0.8253, 1.10849");
+                    values ("0.0092824, 0.0099938, 0.011173, 0.0131011, 0.0162518, 0.0214624, 0.0302293, 0.0451507, 0.0706897, 0.1144797, 0.1897947, 0.3192627, 0.5417277", \
+                            "0.0107908, 0.0116841, 0.0129952, 0.014918, 0.0180871, 0.0233316, 0.032133, 0.047084, 0.072649, 0.116482, 0.191689, 0.321147, 0.543614", \
+                            "0.0123469, 0.0134664, 0.0151539, 0.017595, 0.0209467, 0.0262092, 0.0350422, 0.0500252, 0.0756182, 0.1194832, 0.1947622, 0.3240112, 0.5464802", \
+                            "0.0140019, 0.015402, 0.0175201, 0.0205922, 0.0248753, 0.0306553, 0.0395003, 0.0545093, 0.0801293, 0.1240213, 0.1993413, 0.3286543, 0.5508343", \
+                            "0.0156316, 0.0173916, 0.0200486, 0.0239096, 0.0293046, 0.0366186, 0.0463526, 0.0613596, 0.0869946, 0.1309106, 0.2062606, 0.3356346, 0.5577396", \
+                            "0.017, 0.019215, 0.022561, 0.027417, 0.034207, 0.043416, 0.055654, 0.071855, 0.097469, 0.141386, 0.216755, 0.346175, 0.568417", \
+                            "0.017674, 0.020473, 0.024697, 0.03082, 0.039376, 0.050974, 0.066366, 0.086569, 0.113485, 0.157352, 0.232709, 0.362146, 0.58447", \
+                            "0.016944, 0.020486, 0.025826, 0.033566, 0.044362, 0.058987, 0.078369, 0.103734, 0.136787, 0.18173, 0.256997, 0.3864, 0.60875", \
+                            "0.013674, 0.018152, 0.0249, 0.034685, 0.048325, 0.066787, 0.091229, 0.123142, 0.164553, 0.218314, 0.294047, 0.423307, 0.645603", \
+                            "0.006089, 0.011734, 0.020242, 0.032579, 0.049806, 0.073123, 0.103977, 0.144199, 0.196238, 0.263458, 0.350577, 0.479572, 0.70166", \
+                            "-0.008527, -0.001457, 0.009218, 0.024714, 0.046409, 0.075817, 0.114768, 0.165525, 0.231064, 0.315421, 0.424164, 0.565494, 0.787064", \
+                            "-0.034306, -0.025536, -0.012248, 0.007107, 0.034301, 0.071274, 0.120371, 0.184429, 0.267099, 0.373249, 0.509509, 0.685089, 0.917379", \
+                            "-0.07755, -0.0668, -0.05043, -0.02643, 0.00744, 0.05372, 0.11541, 0.19615, 0.30047, 0.43429, 0.60558, 0.82527, 1.10843");
                 }
-                rise_transition ("del_1_13_13") {
+                rise_transition ("del_1_13_13_d1961da7") {
                     index_1 ("0.01, 0.0151824, 0.0230506, 0.0349964, 0.0531329, 0.0806684, 0.122474, 0.1859456, 0.282311, 0.4286163, 0.650743, 0.9879851, 1.5");
                     index_2 ("0.0005, 0.0008592, 0.00147641, 0.002537, 0.00435958, 0.0074914, 0.012873, 0.0221207, 0.0380118, 0.0653186, 0.112242, 0.1928743, 0.331431");
-                    values ("0.00866, 0.01055, 0.0138, 0.01936, 0.02893, 0.04537, 0.07359, 0.12209, 0.20543, 0.34863, 0.5947, 1.01754, 1.7441", \
-                            "0.00867, 0.01055, 0.0138, 0.01936, 0.02893, 0.04536, 0.07359, 0.12209, 0.20543, 0.34863, 0.5947, 1.01755, 1.7442", \
-                            "0.00945, 0.01099, 0.01383, 0.01936, 0.02893, 0.04536, 0.07359, 0.12209, 0.20543, 0.34863, 0.5947, 1.01755, 1.7441", \
-                            "0.01196, 0.01316, 0.01554, 0.02017, 0.02895, 0.04537, 0.07359, 0.12208, 0.20543, 0.34863, 0.59471, 1.01755, 1.7441", \
-                            "0.01555, 0.01727, 0.01935, 0.02311, 0.03078, 0.04566, 0.07359, 0.12209, 0.20543, 0.34863, 0.5947, 1.01755, 1.7441", \
-                            "0.01967, 0.02166, 0.02472, 0.02926, 0.03547, 0.04852, 0.07413, 0.12209, 0.20543, 0.34863, 0.5947, 1.01755, 1.7442", \
-                            "0.02538, 0.02783, 0.03149, 0.03684, 0.04457, 0.05563, 0.07824, 0.12271, 0.20542, 0.34863, 0.5947, 1.01754, 1.7441", \
-                            "0.03288, 0.03599, 0.04059, 0.04718, 0.05641, 0.06933, 0.08865, 0.12829, 0.20591, 0.34863, 0.5947, 1.01755, 1.7442", \
-                            "0.04243, 0.04643, 0.05237, 0.06078, 0.07228, 0.08784, 0.10923, 0.14312, 0.21299, 0.34877, 0.5947, 1.01754, 1.7442", \
-                            "0.05457, 0.05966, 0.06729, 0.07816, 0.09292, 0.11244, 0.13828, 0.17339, 0.23356, 0.35701, 0.59471, 1.01757, 1.7441", \
-                            "0.07044, 0.0767, 0.08624, 0.10009, 0.11917, 0.14431, 0.17673, 0.21916, 0.27712, 0.38484, 0.60292, 1.0175, 1.7442", \
-                            "0.092, 0.09942, 0.11095, 0.1281, 0.15232, 0.18478, 0.22653, 0.27964, 0.34889, 0.44666, 0.6393, 1.0242, 1.7442", \
-                            "0.1222, 0.13082, 0.1443, 0.1649, 0.1947, 0.2359, 0.2899, 0.3581, 0.4444, 0.5571, 0.7258, 1.07, 1.7478");
+                    values ("0.0086647, 0.0105526, 0.0137957, 0.0193644, 0.0289305, 0.0453618, 0.0735903, 0.122093, 0.205433, 0.348632, 0.594708, 1.017552, 1.744161", \
+                            "0.0086635, 0.0105524, 0.013794, 0.0193639, 0.0289314, 0.0453625, 0.0735915, 0.122093, 0.20543, 0.348634, 0.594714, 1.017559, 1.744164", \
+                            "0.009449, 0.0109885, 0.0138314, 0.0193635, 0.0289301, 0.0453621, 0.073591, 0.122092, 0.20543, 0.348633, 0.594715, 1.017566, 1.744161", \
+                            "0.0119573, 0.01316, 0.015541, 0.020163, 0.028943, 0.045361, 0.073591, 0.122093, 0.205432, 0.348634, 0.594714, 1.017559, 1.74418", \
+                            "0.01555, 0.017268, 0.019346, 0.023108, 0.030778, 0.045664, 0.07359, 0.122093, 0.20543, 0.348638, 0.594714, 1.017572, 1.744187", \
+                            "0.019669, 0.021665, 0.024714, 0.02926, 0.03547, 0.048519, 0.07413, 0.122092, 0.205433, 0.348636, 0.594716, 1.017567, 1.744176", \
+                            "0.025382, 0.027828, 0.031494, 0.036847, 0.044568, 0.055636, 0.078249, 0.122717, 0.205433, 0.348639, 0.594717, 1.017572, 1.744193", \
+                            "0.032884, 0.035993, 0.040602, 0.04719, 0.056416, 0.069328, 0.08866, 0.128296, 0.205912, 0.348633, 0.594716, 1.017563, 1.744198", \
+                            "0.042432, 0.046444, 0.052385, 0.060788, 0.072285, 0.087851, 0.109238, 0.143122, 0.213004, 0.348786, 0.594715, 1.017572, 1.744196", \
+                            "0.054584, 0.059674, 0.067298, 0.07816, 0.092928, 0.112448, 0.138286, 0.1734, 0.233578, 0.357033, 0.594724, 1.017559, 1.7442", \
+                            "0.070473, 0.076723, 0.086251, 0.100094, 0.119178, 0.144307, 0.17674, 0.219166, 0.277139, 0.384849, 0.60296, 1.01758, 1.74418", \
+                            "0.092024, 0.099439, 0.11097, 0.12809, 0.15232, 0.18479, 0.22654, 0.27966, 0.34891, 0.44669, 0.6394, 1.02421, 1.74421", \
+                            "0.12227, 0.13082, 0.14432, 0.16486, 0.19472, 0.23591, 0.28987, 0.35812, 0.44435, 0.55713, 0.72589, 1.07001, 1.74779");
                 }
-                fall_transition ("del_1_13_13") {
+                fall_transition ("del_1_13_13_d1961da7") {
                     index_1 ("0.01, 0.0151824, 0.0230506, 0.0349964, 0.0531329, 0.0806684, 0.122474, 0.1859456, 0.282311, 0.4286163, 0.650743, 0.9879851, 1.5");
                     index_2 ("0.0005, 0.0008592, 0.00147641, 0.002537, 0.00435958, 0.0074914, 0.012873, 0.0221207, 0.0380118, 0.0653186, 0.112242, 0.1928743, 0.331431");
-                    values ("0.0035801, 0.004237, 0.0054818, 0.007721, 0.0115653, 0.0181805, 0.0295442, 0.0490774, 0.0826403, 0.140313, 0.239418, 0.409717, 0.702357", \
-                            "0.0045828, 0.0050885, 0.0060721, 0.0079758, 0.011566, 0.0181807, 0.029545, 0.049077, 0.0826394, 0.140313, 0.239418, 0.409717, 0.702356", \
-                            "0.0058823, 0.0066129, 0.0077467, 0.0092898, 0.0123799, 0.0183584, 0.0295451, 0.0490775, 0.08264, 0.140313, 0.239418, 0.409717, 0.702356", \
-                            "0.0076067, 0.0085037, 0.0098527, 0.0118642, 0.0146833, 0.0198203, 0.029965, 0.049077, 0.082639, 0.140313, 0.239418, 0.409717, 0.702355", \
-                            "0.010026, 0.011116, 0.012772, 0.015194, 0.01867, 0.023527, 0.032291, 0.049724, 0.08264, 0.140313, 0.239418, 0.409717, 0.702361", \
-                            "0.013301, 0.014681, 0.016735, 0.019706, 0.023906, 0.02978, 0.037955, 0.053155, 0.083411, 0.140313, 0.239418, 0.409717, 0.702355", \
-                            "0.01771, 0.019459, 0.022054, 0.02576, 0.030924, 0.038032, 0.047792, 0.061524, 0.088182, 0.141012, 0.239418, 0.409717, 0.702353", \
-                            "0.023645, 0.025875, 0.029161, 0.03383, 0.04027, 0.049009, 0.060824, 0.076864, 0.100223, 0.147275, 0.239818, 0.409718, 0.702357", \
-                            "0.031703, 0.034523, 0.038689, 0.044589, 0.05268, 0.063556, 0.078065, 0.097479, 0.123691, 0.164187, 0.247471, 0.409754, 0.702355", \
-                            "0.042756, 0.0463, 0.051543, 0.058987, 0.069188, 0.082824, 0.100846, 0.124655, 0.15635, 0.199072, 0.270655, 0.418132, 0.702352", \
-                            "0.058054, 0.062466, 0.069026, 0.078382, 0.091233, 0.108396, 0.130956, 0.160477, 0.199291, 0.250864, 0.320701, 0.449056, 0.70992", \
-                            "0.079387, 0.084824, 0.09298, 0.104697, 0.120865, 0.142494, 0.170862, 0.207755, 0.255789, 0.31883, 0.40264, 0.51952, 0.74975", \
-                            "0.10957, 0.11613, 0.12614, 0.1407, 0.16098, 0.18822, 0.22398, 0.27033, 0.33027, 0.40812, 0.51034, 0.6465, 0.84747");
+                    values ("0.0035799, 0.0042369, 0.0054818, 0.007721, 0.0115653, 0.0181805, 0.0295499, 0.0490854, 0.0826518, 0.140324, 0.23943, 0.409725, 0.702361", \
+                            "0.0045823, 0.0050883, 0.0060721, 0.0079758, 0.011566, 0.0181808, 0.0295493, 0.049081, 0.0826533, 0.140328, 0.239454, 0.40973, 0.702367", \
+                            "0.0058816, 0.0066123, 0.0077465, 0.0092898, 0.01238, 0.0183584, 0.0295479, 0.0490835, 0.082654, 0.14032, 0.239441, 0.409736, 0.702389", \
+                            "0.0076065, 0.0085035, 0.0098527, 0.0118641, 0.0146833, 0.019822, 0.02997, 0.049083, 0.082652, 0.140331, 0.239445, 0.409768, 0.702426", \
+                            "0.010026, 0.011116, 0.012772, 0.015194, 0.01867, 0.023527, 0.032293, 0.049737, 0.082652, 0.140337, 0.239446, 0.409739, 0.702401", \
+                            "0.013301, 0.014681, 0.016735, 0.019706, 0.023906, 0.029781, 0.03796, 0.053163, 0.083431, 0.140337, 0.239451, 0.409785, 0.702388", \
+                            "0.017711, 0.01946, 0.022055, 0.02576, 0.030924, 0.038035, 0.047798, 0.06153, 0.088206, 0.141056, 0.239435, 0.409786, 0.702464", \
+                            "0.023646, 0.025875, 0.029162, 0.033832, 0.04027, 0.049013, 0.06083, 0.076872, 0.100243, 0.147301, 0.239875, 0.409742, 0.702444", \
+                            "0.031707, 0.034529, 0.038691, 0.044593, 0.052682, 0.063558, 0.078072, 0.097489, 0.123718, 0.164213, 0.247509, 0.409847, 0.702477", \
+                            "0.042765, 0.046305, 0.051549, 0.058992, 0.069193, 0.082826, 0.100848, 0.124664, 0.156373, 0.199117, 0.270735, 0.418219, 0.702476", \
+                            "0.058061, 0.062473, 0.069032, 0.07839, 0.091248, 0.108406, 0.130963, 0.160486, 0.1993, 0.25089, 0.320787, 0.449187, 0.71009", \
+                            "0.079412, 0.084843, 0.092997, 0.104708, 0.120889, 0.14251, 0.170877, 0.207758, 0.255801, 0.31885, 0.40269, 0.51961, 0.74989", \
+                            "0.10962, 0.11617, 0.12616, 0.14072, 0.161, 0.18825, 0.22401, 0.27035, 0.33028, 0.40815, 0.51038, 0.64662, 0.84762");
                 }
             }
         }

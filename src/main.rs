@@ -22,7 +22,7 @@ enum Cmd {
         /// Cells to characterise (repeatable), or `all` for the eight.
         #[arg(long = "cell", default_values_t = vec!["sky130_fd_sc_hd__inv_2".to_string()])]
         cells: Vec<String>,
-        /// Breakdown levels from Table I (P1..P3, N1..N3); repeatable.
+        /// Breakdown levels from Table I (P1..P3, N1..N3); repeatable; `none` for fresh only.
         #[arg(long = "level", default_values_t = vec!["P1".to_string()])]
         levels: Vec<String>,
         /// Device that breaks down (instance name in the kit netlist).
@@ -74,7 +74,9 @@ fn plan(
 ) -> Result<Vec<(Setup, Vec<Variant>)>> {
     let names: Vec<String> =
         if cells.iter().any(|c| c == "all") { CELLS.iter().map(|c| c.to_string()).collect() } else { cells.to_vec() };
-    let scenarios: Vec<_> = levels.iter().map(|l| scenario::by_level(l)).collect::<Result<_>>()?;
+    // `--level none`: fresh cells only.
+    let scenarios: Vec<_> =
+        levels.iter().filter(|l| *l != "none").map(|l| scenario::by_level(l)).collect::<Result<_>>()?;
     std::fs::create_dir_all(out).map_err(|e| meltcalc::err!(902, "--out {}: {e}", out.display()))?;
     let probe = out.join(format!(".meltcalc-write-test-{}", std::process::id()));
     std::fs::write(&probe, b"").map_err(|e| meltcalc::err!(902, "--out {} is not writable: {e}", out.display()))?;
@@ -112,13 +114,18 @@ fn run(cli: Cli) -> Result<()> {
             let mut written = 0;
             for (setup, variants) in &jobs {
                 for v in variants {
-                    eprintln!(
-                        "meltcalc: {} {}",
-                        setup.base.name,
-                        v.scenario.as_ref().map_or("fresh".to_string(), |s| format!("{} on {}", s.level, v.device))
-                    );
+                    let what = v.scenario.as_ref().map_or("fresh".to_string(), |s| format!("{} on {}", s.level, v.device));
+                    eprintln!("meltcalc: {} {what}: {} arc state(s)", setup.base.name, setup.states.len());
+                    let (runs, core, t) = (runner.invocations(), runner.core_seconds(), Instant::now());
                     let c = characterize(&runner, setup, v)?;
                     let lib = meltcalc::write::variant::write(&out, &c, v, runner.ngspice_version())?;
+                    eprintln!(
+                        "meltcalc: {} {what}: {} ngspice run(s), {:.1} core-s, {:.1} s",
+                        setup.base.name,
+                        runner.invocations() - runs,
+                        runner.core_seconds() - core,
+                        t.elapsed().as_secs_f64()
+                    );
                     println!("{}", lib.display());
                     println!("{}", lib.with_extension("md").display());
                     written += 1;

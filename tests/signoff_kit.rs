@@ -34,6 +34,7 @@ fn eight_cells_against_shipped_tables() {
         figs.extend(f.into_iter().map(|(fig, _)| fig));
     }
     md += &format!("\nMedian |error| per class; bound {} %.\n\n{hist}", meltcalc::verify::bound::KIT_MEDIAN.describe());
+    std::fs::create_dir_all(root().join("reports")).unwrap();
     std::fs::write(root().join("reports/vs_kit.md"), &md).unwrap();
     print!("{md}");
     for fig in &figs {

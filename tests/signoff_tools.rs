@@ -84,7 +84,7 @@ fn case_analysis_reads_back_every_state_arc() {
                     check(&STA_READBACK_TABLE.figure(&name, g, w, format!("{what} ({i},{j}) OpenSTA vs written")));
                 }
                 if (i, j) == (0, 0) {
-                    check(&sense(&f.runner, &b, got.timing_sense, &format!("{}", short(&cell.name))).unwrap());
+                    check(&sense(&f.runner, &b, got.timing_sense, short(&cell.name)).unwrap());
                 }
             }
         }

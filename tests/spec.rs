@@ -1,10 +1,12 @@
 //! Spec check (src/verify/spec.rs): a written library's header and pin limits against the
 //! kit's tt header, and its corner against the decks. On invented libraries and on the kit's
-//! own file; every compared field, changed alone, gives exactly one mismatch. No ngspice.
+//! own file (every compared field, changed alone, gives exactly one mismatch), and on every
+//! library the sign-off wrote.
 mod common;
 use common::*;
 use meltcalc::deck::bench::Bench;
 use meltcalc::deck::stimulus::{Stimulus, TMAX_NS};
+use meltcalc::characterize::Setup;
 use meltcalc::kit::Kit;
 use meltcalc::kit::cell::read_subckt;
 use meltcalc::liberty::model::*;
@@ -276,4 +278,28 @@ fn corner_matches_the_decks() {
     one(&m, "corner.deck0.section");
     // a deck without a corner cannot be judged
     assert_eq!(corner_check(kit_lib(), &["* no corner\n.end\n"]).unwrap_err().code, 732);
+}
+
+/// Every library the sign-off wrote (the eight fresh cells and inv_2 under P1): header,
+/// derate, limits and operating conditions equal the kit's tt values, and the corner in its
+/// name matches the model section, temperature and supply of the decks that made it.
+#[test]
+fn written_libraries_match_the_kit_spec_and_their_decks() {
+    let f = fixture();
+    let mut libs: Vec<(&Setup, &meltcalc::characterize::Characterized, &PathBuf, meltcalc::characterize::Variant)> =
+        cells().iter().map(|c| (&c.setup, &c.fresh, &c.lib, meltcalc::characterize::Variant::fresh())).collect();
+    libs.push((&f.setup, &f.p1, &f.p1_lib, p1()));
+    for (setup, c, path, v) in libs {
+        let m = spec_text(&std::fs::read_to_string(path).unwrap(), kit_text()).unwrap();
+        println!("{}: {} mismatch(es) {m:?}", c.library.name, m.len());
+        assert!(m.is_empty(), "{}: {m:?}", c.library.name);
+        let b = &meltcalc::characterize::benches(setup, &v).unwrap()[0];
+        let decks = [
+            b.nldm(&Stimulus::new(0.1, 0.01, &b.th, TMAX_NS), "spec").unwrap().text,
+            b.pin_cap(&Stimulus::new(0.1, 0.01, &b.th, TMAX_NS)).unwrap().text,
+            b.dc_transfer(0.001).unwrap().text,
+        ];
+        let m = corner_check(&c.library, &decks.iter().map(String::as_str).collect::<Vec<_>>()).unwrap();
+        assert!(m.is_empty(), "{}: {m:?}", c.library.name);
+    }
 }

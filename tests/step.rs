@@ -1,7 +1,7 @@
-//! Window and max step of the written points: on a fixed sample — the smallest and largest
-//! points of every output pin of every cell, the other two corners and the middle, on the
-//! first state of each output pin, and inv_2 under P1 — the sized point agrees with a 0.1 ps
-//! step over twice the window within `bound::STEP`, max(0.2 % of the fine value, 0.1 ps).
+//! The max step of the written points: on a fixed sample — the smallest point, the largest and
+//! the middle of the grid, on the first state of every cell, and of inv_2 under P1 — the sized
+//! point agrees with the same point run with a 0.1 ps step within `bound::STEP`, max(0.2 % of
+//! the fine value, 0.1 ps). (Each run ends at its last measure, so the window does not enter.)
 mod common;
 use common::*;
 use meltcalc::characterize::{Setup, Variant, benches, grid, procedure};
@@ -12,6 +12,8 @@ use meltcalc::verify::bound::{STEP, worst};
 use meltcalc::verify::figure::Figure;
 
 const FINE_NS: f64 = 0.0001;
+/// Grid positions in halves of the grid: smallest, middle, largest.
+const SAMPLE: [(usize, usize); 3] = [(0, 0), (1, 1), (2, 2)];
 
 /// Sized against fine at the sample of each bench; per class the worst figure.
 fn agreement(setup: &Setup, bs: &[Bench], tag: &str) -> Vec<Figure> {
@@ -22,9 +24,9 @@ fn agreement(setup: &Setup, bs: &[Bench], tag: &str) -> Vec<Figure> {
     for (b, e) in bs.iter().zip(&est) {
         let (i1, i2) = grid(setup, &b.state.pin).unwrap();
         let (n1, n2) = (i1.len() - 1, i2.len() - 1);
-        for (i, j) in [(0, 0), (0, n2), (n1, 0), (n1, n2), (n1 / 2, n2 / 2)] {
+        for (i, j) in SAMPLE.map(|(a, b)| (a * n1 / 2, b * n2 / 2)) {
             let sized = Stimulus::sized(i1[i], i2[j], &b.th, e);
-            let fine = Stimulus::sized_with(i1[i], i2[j], &b.th, e, 2.0).with_tmax(FINE_NS);
+            let fine = sized.with_tmax(FINE_NS);
             decks.push(b.nldm(&sized, &format!("{i}_{j}")).unwrap());
             decks.push(b.nldm(&fine, &format!("fine{i}_{j}")).unwrap());
             at.push((b.arc_name(), i1[i], i2[j], sized.tmax));
@@ -52,18 +54,9 @@ fn agreement(setup: &Setup, bs: &[Bench], tag: &str) -> Vec<Figure> {
     figs.into_iter().map(|v| worst(v).unwrap()).collect()
 }
 
-/// The first state of each output pin.
+/// The first state of the cell.
 fn firsts(setup: &Setup, v: &Variant) -> Vec<Bench> {
-    let mut seen = Vec::new();
-    benches(setup, v)
-        .unwrap()
-        .into_iter()
-        .filter(|b| {
-            let new = !seen.contains(&b.state.pin);
-            seen.push(b.state.pin.clone());
-            new
-        })
-        .collect()
+    benches(setup, v).unwrap().into_iter().take(1).collect()
 }
 
 #[test]

@@ -88,18 +88,17 @@ pub fn library(setup: &Setup, v: &Variant, benches: &[Bench], runs: &[StateRun])
             p.capacitance = Some(round(c.capacitance()));
         }
     }
-    // Groups per output pin in the order of its related pins as the states give them.
+    // Per output pin, its related pins in the order the states give them.
     for out_pin in setup.outputs() {
-        let mut related: Vec<&str> = Vec::new();
-        for t in arcs.iter().zip(&timings).filter(|(a, _)| a.state.pin == out_pin) {
-            if !related.contains(&t.1.related_pin.as_str()) {
-                related.push(&t.1.related_pin);
-            }
-        }
         let mut groups = Vec::new();
-        for rp in related {
-            let states = arcs.iter().zip(&timings).filter(|(a, t)| a.state.pin == out_pin && t.related_pin == rp);
-            groups.extend(pin_groups(states.map(|(_, t)| t.clone()).collect())?);
+        let mut done: Vec<&str> = Vec::new();
+        for a in arcs.iter().filter(|a| a.state.pin == out_pin) {
+            let rp = a.state.related_pin.as_str();
+            if !done.contains(&rp) {
+                done.push(rp);
+                let of = arcs.iter().zip(&timings).filter(|(a, _)| a.state.pin == out_pin && a.state.related_pin == rp);
+                groups.extend(pin_groups(of.map(|(_, t)| t.clone()).collect())?);
+            }
         }
         pin_mut(&mut cell, &out_pin)?.timing = groups;
     }

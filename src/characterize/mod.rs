@@ -67,11 +67,6 @@ impl Setup {
     pub fn outputs(&self) -> Vec<String> {
         self.kit_cell().pins.iter().filter(|p| p.direction == Direction::Output).map(|p| p.name.clone()).collect()
     }
-
-    /// The state whose Liberty `when` is `when` on arc related_pin -> pin.
-    pub fn state(&self, related_pin: &str, pin: &str, when: Option<&str>) -> Option<&State> {
-        self.states.iter().find(|s| s.related_pin == related_pin && s.pin == pin && s.when().as_deref() == when)
-    }
 }
 
 /// Sensitised states of every output pin with a `function`; each pin they name must be a

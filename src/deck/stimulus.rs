@@ -84,17 +84,12 @@ impl Stimulus {
 
     /// A point sized from the probes: window and max step from the estimate at (slew, load).
     pub fn sized(slew_ns: f64, load_pf: f64, th: &Thresholds, est: &Estimate) -> Stimulus {
-        Stimulus::sized_with(slew_ns, load_pf, th, est, 1.0)
-    }
-
-    /// As `sized`, the window `window_scale` times as long (the step check's reference).
-    pub fn sized_with(slew_ns: f64, load_pf: f64, th: &Thresholds, est: &Estimate, window_scale: f64) -> Stimulus {
         let (rise, fall) = ramps(slew_ns, th);
         let e = est.at(slew_ns, load_pf);
         let window =
             rise.max(fall) + WINDOW_DELAYS * e.delay.max(0.0) + WINDOW_TRANSITIONS * e.slowest + WINDOW_MARGIN_NS;
         let tmax = (e.fastest / STEPS_PER_EDGE).min(rise.min(fall) / STEPS_PER_RAMP).max(TMAX_MIN_NS);
-        Stimulus::simultaneous(slew_ns, load_pf, th, window_scale * window, tmax)
+        Stimulus::simultaneous(slew_ns, load_pf, th, window, tmax)
     }
 
     /// Both edges from t_r0 (one per copy of the cell), the run `window` long after it.

@@ -5,6 +5,7 @@
 //! - per (output, related pin, sense), the maximum over the sense's states against the
 //!   unconditioned group, which checks that the worst group holds the maximum (a minimum
 //!   written there is caught wherever the states differ by more than the bound).
+//!
 //! The runs are sized as the tables' own points (from the same probes).
 
 use super::bound::{self, UNSEEN};
@@ -59,8 +60,11 @@ pub fn runs(runner: &Runner, setup: &Setup, benches: &[Bench], n: usize, seed: u
     Ok(out)
 }
 
-/// Per class, the worst over all points of `pairs` (table group, measured runs).
-fn worst_figures(name: &str, pairs: &[(&Timing, Vec<((f64, f64), f64, String)>)], class_of: usize) -> Result<Figure> {
+/// A group and what ngspice gave at points of its grid: ((slew, load), value, what it is).
+type Against<'c> = (&'c Timing, Vec<((f64, f64), f64, String)>);
+
+/// Per class, the worst over all points of `pairs`.
+fn worst_figures(name: &str, pairs: &[Against], class_of: usize) -> Result<Figure> {
     let class = CLASSES[class_of];
     let mut figs = Vec::new();
     for (t, pts) in pairs {

@@ -3,7 +3,8 @@
 A cell characteriser for damaged silicon. meltcalc takes `sky130_fd_sc_hd` cells from the sky130A kit and
 characterises them with ngspice 45, both fresh and with gate-oxide breakdown modelled as a gate-to-drain current source
 I = K·V^p. The breakdown parameters come from Table I of the oxide-breakdown report (`../shared/seeds/000_…txt`). From
-the results it writes NLDM Liberty that OpenSTA and Yosys read. It also includes a delay calculator that times
+the results it writes NLDM Liberty that OpenSTA and Yosys read: every sensitised arc of a cell, state by state with
+`when` and `sdf_cond`, plus a worst-case group per input and sense. It also includes a delay calculator that times
 gate-level netlists of the cells it writes.
 
 > Breakdown variants are named stress scenarios applied to sky130 devices, not a claim about sky130 silicon.
@@ -18,18 +19,23 @@ cargo test --release --no-fail-fast -- --nocapture          # every test and sig
 
 The first command writes `out/meltcalc_sky130_fd_sc_hd__inv_2__tt_025C_1v80.lib` and
 `out/meltcalc_sky130_fd_sc_hd__inv_2__obd_p1_x0__tt_025C_1v80.lib`, each with a short `.md` report. It then prints where
-the files are, how many ngspice runs it started, and how long it took. A rerun starts no ngspice, because results are
-cached by a hash of the deck text and the ngspice version. The key leaves out the work folder's own path, so a moved or
-copied work folder keeps its results. `.ci/run` runs the test command and then prints `UNMET.md`.
+the files are, how many ngspice runs it started, their core-seconds, and how long it took. A rerun starts no ngspice,
+because results are cached by a hash of the deck text and the ngspice version. The key leaves out the work folder's own
+path, so a moved or copied work folder keeps its results. `.ci/run` runs the test command and then prints `UNMET.md`.
 
 Other commands:
 
 ```sh
-meltcalc characterize --cell sky130_fd_sc_hd__inv_2 --level P1 --level N3 --device X1 --out out
+meltcalc characterize --cell all --level P1 --out out        # the eight cells, fresh and P1 on X0
+meltcalc characterize --cell sky130_fd_sc_hd__xor2_1 --cell sky130_fd_sc_hd__fa_1 --out out
 meltcalc dcalc --lib out/<fresh>.lib --netlist tests/cases/inv_chain11.v --top inv_chain11 \
                --input-transition 0.05 --load 0.01
 meltcalc scenarios                           # Table I as parsed from the seed
 ```
+
+`--cell` is repeatable; `all` names the eight cells: inv_2, nand3_1, nor2_4, a21oi_2, o2bb2ai_1, mux2i_1, xor2_1
+and fa_1. Every argument (cells, levels, device, output folder) is checked before the first ngspice run. Long runs
+print progress on stderr (runs done / total, and how many came from the cache).
 
 Environment variables:
 
@@ -45,43 +51,63 @@ Any kit other than sky130A is rejected with `meltcalc-101: nokit …`.
 | stage | where | what |
 |---|---|---|
 | kit | `src/kit/` | Finds sky130A. Reads the cell's subckt from `libs.ref/sky130_fd_sc_hd/spice`. Makes a pruned copy of the `tt` section of `sky130.lib.spice` with only the FETs the cell uses: a small deck then runs in a median 0.148 s of wall time against 5.105 s with the full library (`farm-bench --vs`, ratio 0.028), and `tests/kit.rs` proves it gives bit-identical measures. |
+| logic | `src/logic/` | A nom parser of Liberty `function` strings (OpenSTA's precedence: `!`/`'`, `^`, AND, OR). Sensitisation from the function: for every output and input, each assignment of the other inputs under which the output follows the input is one arc state, with its sense (positive or negative unate) read from the function. Its `when` (`!A1&A2`) and `sdf_cond` (`A1 == 1'b0 && A2 == 1'b1`) come with it. |
 | scenario | `src/scenario.rs`, `data/obd_table1.tsv` | Parses Table I from the seed: P1..P3 and N1..N3, with separate output-high and output-low (K, p) pairs, plus the 2.8e-5 A/V linear term at P3. When V(g,d) ≥ 0 the output-low pair applies, otherwise the output-high pair. |
-| deck | `templates/*.sp`, `src/deck/` | `.sp` templates: NLDM transient, pin capacitance, DC transfer, output I-V, the B-source alone and a transistor-level path. A damaged cell is a copy of the subckt named `<cell>__obd_<level>_<device>` with `Bobd_<device>` from gate to drain. |
+| deck | `templates/*.sp`, `src/deck/` | `.sp` templates: NLDM transient, pin capacitance, DC transfer, output I-V, the B-source alone and a transistor-level path. A bench ties each side input to the rail of its state and leaves other outputs unloaded. The NLDM deck holds two copies of the cell, one per input edge, each starting from its own DC operating point, so no edge inherits charge on an internal node from a previous one. A damaged cell is a copy of the subckt named `<cell>__obd_<level>_<device>` with `Bobd_<device>` from gate to drain. |
 | run | `src/run/` | `ngspice -b` runs one thread per run, each deck in its own run folder, on a rayon pool sized by `nproc`. Results are cached by sha256(ngspice version + deck text). A failed run, a non-converged run or a missing measure is a numbered error that names the deck. It is never cached and never replaced by a default. Each cache entry carries its key, the deck's list of measures and a sha256 of its text; an entry that is empty, cut, edited or short of a measure is removed with a one-line note on stderr, and the deck reruns. ngspice children get SIGKILL when meltcalc dies, however it dies. A runner removes the run folders of dead jobs (the pid is in the folder name) when it starts. |
-| measure | `src/measure/` | `cell_rise`, `cell_fall`, `rise_transition`, `fall_transition` use the kit's thresholds and `slew_derate_from_library`. `rise_capacitance` and `fall_capacitance` are charge/VDD, with the breakdown leakage current taken out by a mirror expression. VOH and VOL come from a 1 mV DC sweep. |
-| characterize | `src/characterize/` | A procedure that yields the decks of each arc, then assembles the measures into the Liberty model. The timing sense is read from the simulated output levels. |
-| fit | `src/fit/table.rs` | NLDM table lookup: bilinear inside the grid, extrapolated linearly outside it, as OpenSTA's `TableModel` does. |
-| write | `src/write/` | One Liberty file per cell per scenario. Header values come from the kit's tt header. Each file has full `pg_pin` groups, pins with direction, capacitance, function and `related_power_pin`/`related_ground_pin`, and `timing()` groups with `related_pin`, `timing_sense`, `timing_type` and the four tables. |
-| verify | `src/verify/`, `scripts/sta/*.tcl`, `scripts/yosys/*` | OpenSTA read-back of arcs, paths and caps, Yosys mapping, the sign-off checks (`checks.rs`) and the planted faults (`faults.rs`). |
+| measure | `src/measure/` | `cell_rise`, `cell_fall`, `rise_transition`, `fall_transition` use the kit's thresholds and `slew_derate_from_library`; the sense is read from the simulated output levels and must equal the function's. `rise_capacitance` and `fall_capacitance` are charge/VDD, with the breakdown leakage current taken out by a mirror expression. VOH and VOL come from a 1 mV DC sweep. |
+| characterize | `src/characterize/` | `procedure.rs` yields each state's decks in rounds: DC transfer and pin capacitance; four probes at the grid's corners; then the whole grid, each point's window and step sized from the probes. `assemble.rs` turns the measures into the Liberty model. |
+| fit | `src/fit/` | NLDM table lookup as OpenSTA's `TableModel` does it (bilinear inside the grid, linear outside), and the worst group: the element-wise maximum over a sense's states. |
+| write | `src/write/` | One Liberty file per cell per scenario, its header and pin limits from the kit's tt Liberty. Each output pin holds, per related pin and sense, the unconditioned worst group, then one group per state with `when` and `sdf_cond`. Non-unate inputs get separate positive_unate and negative_unate groups, never `non_unate`. Every group of a pin uses the same indices; each distinct grid has its own `lu_table_template`, named by size and a hash of its indices, so files read together never disagree on a template. |
+| verify | `src/verify/`, `scripts/sta/*.tcl`, `scripts/yosys/*` | OpenSTA read-back of arcs (with case analysis per state), paths and caps; Yosys mapping onto the eight libraries with an equivalence proof; the sign-off checks (`checks.rs`, `unseen.rs`, `spec.rs`), their bounds (`bound.rs`) and the planted faults (`faults.rs`). |
 | dcalc | `src/dcalc/` | A nom reader for structural Verilog, followed by arrival and slew propagation with lumped pin-capacitance loads, as OpenSTA does without parasitics. |
 
-The cell structure (pins, function, `pg_pin`, area, footprint), the header (units, thresholds) and the grid come from
-the kit's tt Liberty. Every table value and capacitance comes from meltcalc's own ngspice runs; no shipped table is
-copied.
+The cell structure (pins, function, `pg_pin`, area, footprint), the header (units, thresholds), the limits and the grid
+come from the kit's tt Liberty. Every table value and capacitance comes from meltcalc's own ngspice runs; no shipped
+table is copied.
 
 **Grid.** meltcalc characterises on the kit's 7×7 grid, with each interval split once at its geometric mean, giving
 13×13 points that include all of the kit's points. On the bare 7×7 grid, bilinear interpolation missed direct ngspice
-runs by up to 6.5 % (cell_fall at 0.42 ns and 0.027 pF), which is over the brief's max(5 %, 2 ps). With the split, the
-worst miss is 1.9 %. `Setup::grid_split = 1` restores the kit grid.
+runs of inv_2 by up to 6.5 % (cell_fall at 0.42 ns and 0.027 pF), which is over the brief's max(5 %, 2 ps).
+`Setup::grid_split = 1` restores the kit grid.
+
+**Arcs and states.** From the functions: inv_2 1 state; nand3_1 3; nor2_4 2; a21oi_2 5 (B1 has 3); o2bb2ai_1 12 (3 per
+input); mux2i_1 6 (S is non-unate: one positive, one negative state); xor2_1 4 (A and B non-unate); fa_1 18 (COUT 6,
+all positive; SUM 12, per input 2 positive and 2 negative). 51 states in all. A state without side inputs (inv_2) has
+no `when` and is its own worst group.
+
+**Speed.** Each NLDM point measures both input edges at once on two copies of the cell, and stops at its last measure
+(`.option autostop`), so the run lasts only until both outputs have crossed their far slew thresholds. The four corner
+probes of each state (a generous window, 5 ps step) give the delay and output transitions that size every grid
+point: the window covers the ramp, 2 estimated delays and 4 estimated transitions; the max step is the fastest
+estimated output transition over 40, at most the input ramp over 4, at least 0.5 ps. `tests/step.rs` checks the
+sized points of every cell against a 0.1 ps step over twice the window. Cold job time and ngspice core-seconds for
+the eight cells: see the table below.
+
+FIGURES_SPEED
 
 ## Sign-off checks (each a cargo test; each prints its figure)
 
 | check | test file | bound |
 |---|---|---|
-| OpenSTA reads every written Liberty with no Warning or Error; delays, slews and pin caps read back through OpenSTA equal the written values | `signoff_tools.rs` | f32 precision (1e-6 relative) |
-| Yosys maps a design made of each library's own cell `function` with `-e '.*'`; `check -assert` is clean | `signoff_tools.rs` | exactly one instance of the cell |
-| Fresh inv_2 against the kit's shipped tt tables: median \|error\| per class, with a histogram in `reports/inv_2_vs_kit.md` | `signoff_kit.rs` | 25 % |
-| 20 off-grid points from a fixed seed: direct ngspice runs against interpolation of the written tables, fresh and P1 | `signoff_unseen.rs` | max(5 %, 2 ps) |
+| OpenSTA reads every written Liberty (the eight cells, inv_2 P1) with no Warning or Error; input pin caps read back equal the written ones | `signoff_tools.rs` | f32 precision (1e-6 relative) |
+| Per state arc, with `set_case_analysis` on the side inputs: exactly that state's group is live, and OpenSTA's delays and slews at three grid points equal its tables | `signoff_tools.rs` | f32 precision |
+| Without case analysis: OpenSTA's delay and arrival equal the maximum over the unconditioned groups | `signoff_tools.rs` | f32 precision |
+| The sense OpenSTA uses for each state against the state's simulated output level | `signoff_tools.rs` | 10 % of VDD |
+| Yosys: `read_liberty -lib` of the eight files, `abc -liberty` maps a design with AND, OR, XOR and MUX logic with `-e '.*'`, `check -assert` clean, and a SAT miter proves the mapped netlist equal to the source | `signoff_tools.rs` | equivalent |
+| The eight cells against the kit's shipped tt tables: per cell and class, median \|error\| over every kit group against our worst group of the same pin, related pin and sense; histograms in `reports/vs_kit.md` | `signoff_kit.rs` | 25 % |
+| Unseen points: per cell, 10 off-grid points (fixed seed) on every state arc, direct ngspice against the state's `when` group; and the maximum over each sense's states against the worst group | `signoff_unseen.rs` | max(5 %, 2 ps) |
+| Every input pin's `rise_capacitance`, `fall_capacitance` and `capacitance` against a second ngspice measurement in each of its states | `signoff_tools.rs` | 5 % |
+| Sized points against a 0.1 ps step over twice the window: the four corners and the middle of every output pin of every cell, and inv_2 P1 | `step.rs` | max(0.2 %, 0.1 ps) |
+| Spec: the written header (units, thresholds, derate, nom_*, operating_conditions and its process/voltage/temperature, default_max_transition, voltage_map) and pin limits (output max_transition and max_capacitance, input max_transition) of every written library equal the kit's tt header; the corner name (`tt_025C_1v80`) matches each deck's `.lib` section, `.temp` and `Vpwr` | `spec.rs` | exact |
+| The committed samples are what characterisation writes | `cli.rs` | identical |
 | 11-stage inv_2 chain: calc against OpenSTA, and both against transistor-level ngspice, rise and fall | `signoff_path.rs` | 1 % and 10 % |
 | B-source current against K·V^p at ±1 V and ±1.8 V, all six levels | `signoff_breakdown.rs` | 1e-5 relative |
 | VOL/VOH of P1 against a prediction from the fresh output I-V and Table I; the P1 VOL rise is about 0.12 V | `signoff_breakdown.rs` | 2 mV |
-| Written `timing_sense` against the simulated output level | `signoff_breakdown.rs` | 10 % of VDD |
-| Written pin capacitance against a second ngspice measurement | `signoff_tools.rs` | 5 % |
-| Transient max step against a 0.1 ps step | `step.rs` | max(0.2 %, 0.1 ps) |
 | Cache: a rerun starts no ngspice (counted); a failure is not cached; a damaged entry reruns its deck; a copied work folder reruns nothing; stale run folders go | `runner.rs`, `cli.rs` | — |
+| Bad arguments (device, level, cell, output folder) fail with their numbered error before any ngspice run | `cli.rs` | — |
 | A killed meltcalc (SIGINT, SIGTERM, SIGKILL) leaves no process in its run folders | `interrupt.rs` | 5 s |
 | Yosys runs leave nothing in /tmp | `tmpdir.rs` | — |
-| Spec: the written header (units, thresholds, derate, nom_*, operating_conditions and its process/voltage/temperature, default_max_transition, voltage_map) and pin limits (output max_transition and max_capacitance, input max_transition) equal the kit's tt header; the corner name (`tt_025C_1v80`) matches each deck's `.lib` section, `.temp` and `Vpwr` | `spec.rs` (`src/verify/spec.rs`) | exact |
 | Every bound above fails just past each edge (relative and absolute, + and −) and passes just inside; NaN/inf never pass | `gates.rs` | each bound |
 
 Every bound is one `Bound` in `src/verify/bound.rs`, with its reason, listed in `bound::ALL`; every check builds its
@@ -100,22 +126,28 @@ touches:
 | B-source moved from gate–drain to gate–source | P1 VOL against its prediction |
 | K_OH and K_OL swapped | P1 VOL against its prediction |
 | p read as 2 instead of 5 | P1 VOL against its prediction |
+| a21oi_2 B1: the `when` of two states swapped | OpenSTA with case analysis in one state against direct ngspice of that state |
+| a21oi_2: the worst group written as the minimum over states | the states' maximum from direct ngspice against the worst group |
+| fa_1: SUM's and COUT's tables swapped | the states' maximum from direct ngspice against the worst groups |
+| mux2i_1 S: one state's group written with the other state's sense | the sense OpenSTA reads against the state's simulated output level |
 
 `UNMET.md` lists every figure not yet met. A test for a listed figure still runs and prints its value.
 
 ## Notes and limits
 
-- **Yosys and ABC.** Yosys 0.69's ABC refuses a Liberty file with fewer than three cell functions: "Library with only 1
-  cell classes cannot be used". Every library meltcalc writes holds a single inverter, so `yosys_map` first tries
-  `abc -liberty` with the explicit script `scripts/yosys/map.abc`. When ABC refuses, it maps with Yosys `extract`
-  against the library's own cell `function` (`scripts/yosys/map_extract.ys`). The result records which route was used.
-  On the kit's full library, the ABC route maps `!(A&B)` to one `nand2` (`tests/verify_tools.rs`).
-- **Spec check on written libraries.** `tests/spec.rs` runs the spec check on invented libraries and on the kit's
-  own file. It does not yet run on the written libraries: meltcalc writes no output `max_transition` (the kit's inv_2
-  `Y` has 1.497817 ns, the one mismatch in each committed sample), and takes an output's `max_capacitance` and an
-  input's `max_transition` from the last grid point, which equal the kit pin's values for inv_2 but need not.
-- **Arcs.** Only combinational, single-input arcs are covered so far. Side inputs, sequential arcs and other corners
-  come in later issues.
+- **Yosys and ABC.** ABC (Yosys 0.69) checks each `-liberty` file alone and refuses one with fewer than three cell
+  functions ("Library with only 1 cell classes cannot be used"), so `yosys_map_libs` merges the one-cell files into one
+  library for ABC, while Yosys reads the files themselves; it refuses files whose units, thresholds or same-named
+  templates differ, and a pin whose groups use different indices (ABC would silently drop them). ABC maps with the
+  explicit script `scripts/yosys/map.abc`: its default script needs a buffer cell, which the eight lack. ABC takes
+  `when` groups and uses the worst over an input's groups. **fa_1 stays unmapped by ABC**: it skips multi-output cells.
+  A one-cell library (a damaged variant) is mapped by `yosys_map` with `extract` against its own `function` when ABC
+  refuses it.
+- **OpenSTA.** `report_dcalc` prints every group between two pins, disabled or not, and never the `when`;
+  `scripts/sta/case.tcl` walks the timing edges itself and labels each with its `when` and why it is disabled.
+- **Extracted netlists.** The kit's plain netlists have W and L only; against the shipped tables the rising outputs of
+  hvt-PMOS stages are slower (see `reports/vs_kit.md`). Extracted netlists come in a later issue.
+- **Arcs.** Combinational arcs of the eight cells at tt. Sequential arcs and other corners come in later issues.
 - **Packages.** The packages named by the brief are used as named: nom, nalgebra, rayon, clap and sha2. One more is
   added: libc, for `prctl(PR_SET_PDEATHSIG)` so that ngspice dies with meltcalc (and `kill` in `tests/interrupt.rs`).
 - **Toolchain.** The crate builds with Rust 1.85 (`rust-version` in `Cargo.toml`; no let-chains). With an empty HOME
@@ -123,3 +155,6 @@ touches:
   13) and uses them by full path.
 - **Temporary files.** Yosys's `abc` leaves its `yosys-abc-*` folder in TMPDIR when ABC fails, as it does on one-cell
   libraries, so each Yosys run gets its own short TMPDIR, `/tmp/mc-<pid>-<n>`, removed afterwards.
+- **ngspice's last step.** ngspice 45 can fail the very last step before `tstop` ("Timestep too small", a remainder of
+  about 1e-21 s left by rounding; seen at 3.2 ns with a 0.8 ps step). Every transient deck therefore ends at its last
+  measure (`.option autostop`) before `tstop`.
