@@ -249,16 +249,7 @@ fn parse_dcalc(text: &str) -> Result<Vec<DcalcArc>> {
                 });
             }
         } else if let Some(a) = arcs.last_mut() {
-            // Each edge pair prints its delay lookup, then its slew lookup; take the first.
-            if let Some(v) = l.strip_prefix("total_output_net_capacitance = ") {
-                if a.load_pf.is_nan() {
-                    a.load_pf = num(v.trim(), line)?;
-                }
-            } else if let Some(v) = l.strip_prefix("Delay = ") {
-                a.delay = num(v.trim(), line)?;
-            } else if let Some(v) = l.strip_prefix("Slew = ") {
-                a.slew = num(v.trim(), line)?;
-            }
+            lookup_line(l, line, (&mut a.load_pf, &mut a.delay, &mut a.slew))?;
         }
     }
     if arcs.is_empty() {
@@ -268,6 +259,21 @@ fn parse_dcalc(text: &str) -> Result<Vec<DcalcArc>> {
         return Err(err!(704, "OpenSTA report_dcalc gave no delay/slew for {:?} -> {:?}", a.from_edge, a.to_edge));
     }
     Ok(arcs)
+}
+
+/// One line of a report_dcalc lookup into (load, delay, slew). Each edge pair prints its delay
+/// lookup, then its slew lookup; the load is taken from the first.
+fn lookup_line(l: &str, line: &str, (load_pf, delay, slew): (&mut f64, &mut f64, &mut f64)) -> Result<()> {
+    if let Some(v) = l.strip_prefix("total_output_net_capacitance = ") {
+        if load_pf.is_nan() {
+            *load_pf = num(v.trim(), line)?;
+        }
+    } else if let Some(v) = l.strip_prefix("Delay = ") {
+        *delay = num(v.trim(), line)?;
+    } else if let Some(v) = l.strip_prefix("Slew = ") {
+        *slew = num(v.trim(), line)?;
+    }
+    Ok(())
 }
 
 fn arc_values(arcs: Vec<DcalcArc>) -> Result<ArcValues> {
@@ -533,16 +539,7 @@ fn parse_case(text: &str) -> Result<CaseValues> {
                 pts.push(p);
             }
         } else if let Some(a) = groups.last_mut().and_then(|g| g.arcs.last_mut()) {
-            // Each edge pair prints its delay lookup, then its slew lookup; take the first load.
-            if let Some(v) = l.strip_prefix("total_output_net_capacitance = ") {
-                if a.load_pf.is_nan() {
-                    a.load_pf = num(v.trim(), line)?;
-                }
-            } else if let Some(v) = l.strip_prefix("Delay = ") {
-                a.delay = num(v.trim(), line)?;
-            } else if let Some(v) = l.strip_prefix("Slew = ") {
-                a.slew = num(v.trim(), line)?;
-            }
+            lookup_line(l, line, (&mut a.load_pf, &mut a.delay, &mut a.slew))?;
         }
     }
     if groups.is_empty() {
