@@ -114,7 +114,8 @@ fn run(cli: Cli) -> Result<()> {
             let mut written = 0;
             for (setup, variants) in &jobs {
                 for v in variants {
-                    let what = v.scenario.as_ref().map_or("fresh".to_string(), |s| format!("{} on {}", s.level, v.device));
+                    let what =
+                        v.scenario.as_ref().map_or("fresh".to_string(), |s| format!("{} on {}", s.level, v.device));
                     eprintln!("meltcalc: {} {what}: {} arc state(s)", setup.base.name, setup.states.len());
                     let (runs, core, t) = (runner.invocations(), runner.core_seconds(), Instant::now());
                     let c = characterize(&runner, setup, v)?;

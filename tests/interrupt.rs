@@ -3,6 +3,7 @@
 mod common;
 use common::*;
 use std::os::unix::fs::PermissionsExt;
+use std::os::unix::process::CommandExt;
 use std::path::Path;
 use std::process::{Child, Command, Stdio};
 use std::time::{Duration, Instant};
@@ -42,6 +43,15 @@ fn start(dir: &Path, path_env: Option<String>) -> Child {
     cmd.stdin(Stdio::null()).stdout(Stdio::null()).stderr(Stdio::null());
     if let Some(p) = path_env {
         cmd.env("PATH", p);
+    }
+    // A shell without job control starts background commands with SIGINT ignored, and the
+    // child would inherit that (seen when the test suite ran from a backgrounded CI script):
+    // give the job the default disposition, as a terminal would.
+    unsafe {
+        cmd.pre_exec(|| {
+            libc::signal(libc::SIGINT, libc::SIG_DFL);
+            Ok(())
+        });
     }
     cmd.spawn().unwrap()
 }

@@ -33,7 +33,7 @@ fn eight_cells_against_shipped_tables() {
         hist.push('\n');
         figs.extend(f.into_iter().map(|(fig, _)| fig));
     }
-    md += &format!("\nMedian |error| per class; bound {} %.\n\n{hist}", meltcalc::verify::bound::KIT_MEDIAN.describe());
+    md += &format!("\nMedian |error| per class; bound {}.\n\n{hist}", meltcalc::verify::bound::KIT_MEDIAN.describe());
     std::fs::create_dir_all(root().join("reports")).unwrap();
     std::fs::write(root().join("reports/vs_kit.md"), &md).unwrap();
     print!("{md}");

@@ -4,9 +4,9 @@
 //! library the sign-off wrote.
 mod common;
 use common::*;
+use meltcalc::characterize::Setup;
 use meltcalc::deck::bench::Bench;
 use meltcalc::deck::stimulus::{Stimulus, TMAX_NS};
-use meltcalc::characterize::Setup;
 use meltcalc::kit::Kit;
 use meltcalc::kit::cell::read_subckt;
 use meltcalc::liberty::model::*;

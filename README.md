@@ -84,7 +84,25 @@ estimated output transition over 40, at most the input ramp over 4, at least 0.5
 sized points of every cell against a 0.1 ps step over twice the window. Cold job time and ngspice core-seconds for
 the eight cells: see the table below.
 
-FIGURES_SPEED
+Cold job, the eight cells fresh (`meltcalc characterize --cell all --level none`, empty work folder, 8 cores):
+
+| cell | arc states | ngspice runs | core-seconds | wall time (8 cores) |
+|---|---|---|---|---|
+| inv_2 | 1 | 175 | 13.1 | 1.9 s |
+| nand3_1 | 3 | 525 | 37.2 | 5.0 s |
+| nor2_4 | 2 | 350 | 61.4 | 8.2 s |
+| a21oi_2 | 5 | 875 | 112.7 | 14.7 s |
+| o2bb2ai_1 | 12 | 2100 | 260.5 | 33.1 s |
+| mux2i_1 | 6 | 1050 | 122.2 | 15.8 s |
+| xor2_1 | 4 | 700 | 84.8 | 11.1 s |
+| fa_1 | 18 | 3150 | 1078.7 | 138.5 s |
+| all eight | 51 | 8925 | 1770.7 | 228.8 s |
+
+Each state costs 175 runs: 169 grid points, 4 probes, the DC transfer and the pin capacitance. fa_1's two copies of 28
+transistors make its runs the slowest (0.34 core-s each). Against the spine's scheme (input rising then falling in one
+copy, a window of twice the ramp + 1 ns + 30 ns/pF after each edge, a 0.5 ps max step everywhere), the default job
+(inv_2 fresh and P1, cold) takes 0.209 of the CPU time and 0.235 of the wall time (`farm-bench --vs`, medians of the
+pairwise ratios over 3 runs each).
 
 ## Sign-off checks (each a cargo test; each prints its figure)
 

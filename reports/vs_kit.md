@@ -16,7 +16,7 @@ ngspice runs.
 | xor2_1 | 9.5 % | 12.4 % | 10.1 % | 11.0 % |
 | fa_1 | 17.3 % | 23.7 % | 10.0 % | 17.5 % |
 
-Median |error| per class; bound 25 % %.
+Median |error| per class; bound 25 %.
 
 ## inv_2
 
