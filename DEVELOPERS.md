@@ -8,6 +8,9 @@ Read README.md first for the pipeline and the checks. The rules below are the pr
   of arcs, is at most twice the brief's, and is written beside the check.
   Every bound is a `Bound` in `src/verify/bound.rs` (its reason in `why`) and is listed in `bound::ALL`;
   `tests/gates.rs` tests its edges and fails on a bound that is not in `ALL`.
+- **Cells and arcs.** A cell is one name in `characterize::CELLS`; its arcs, states, `when` and `sdf_cond` come from
+  its kit `function` (`src/logic/`), never from a hand-written table. A new kind of deck is a template in `templates/`
+  and a method of `deck::bench::Bench`; a new round of simulations is a step of `characterize::procedure`.
 - **Kit and paths.** Use only sky130A from `$PDK_ROOT`. An unknown kit is `nokit`. The pruned model copy and every run
   folder live outside the repository, under the work folder.
 - **One thread per ngspice run.** `.spiceinit` sets `num_threads=1`. Pools are sized with `nproc`, and limits are set by
