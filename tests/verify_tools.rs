@@ -62,6 +62,17 @@ fn broken_copy(name: &str, from: &str, to: &str) -> (PathBuf, PathBuf) {
     (w.join("run"), lib)
 }
 
+/// One instance of the handwritten a21oi-like cell (A1, A2, B1 -> Y) under `case`, read back
+/// with sta_arc_case from `pin` at (slew, load).
+fn a21oi_case(name: &str, pin: &str, case: &[(&str, bool)], s: f64, c: f64) -> meltcalc::Result<CaseValues> {
+    sta_arc_case(&work(name), Path::new(A21OI), "test_a21oi", &["A1", "A2", "B1"], &["Y"], pin, "Y", case, s, c)
+}
+
+/// The same for the handwritten xor-like cell (A, B -> X).
+fn xor_case(name: &str, pin: &str, case: &[(&str, bool)], s: f64, c: f64) -> meltcalc::Result<CaseValues> {
+    sta_arc_case(&work(name), Path::new(XOR), "test_xor2", &["A", "B"], &["X"], pin, "X", case, s, c)
+}
+
 #[test]
 fn read_check_is_clean_and_reads_back_pins() {
     let cells = sta_read_check(&work("read_ok"), &[PathBuf::from(LIB)]).unwrap();
@@ -284,19 +295,7 @@ fn case_on_the_xor_side_input_selects_one_group_and_one_sense() {
     for (k, (pin, side, val, when, sense, tabs)) in cases.iter().enumerate() {
         for (n, &(s, c)) in POINTS.iter().enumerate() {
             let what = format!("{pin}->X with {side}={}, point {n}", u8::from(*val));
-            let v = sta_arc_case(
-                &work(&format!("case_xor_{k}_{n}")),
-                Path::new(XOR),
-                "test_xor2",
-                &["A", "B"],
-                &["X"],
-                pin,
-                "X",
-                &[(side, *val)],
-                s,
-                c,
-            )
-            .unwrap();
+            let v = xor_case(&format!("case_xor_{k}_{n}"), pin, &[(side, *val)], s, c).unwrap();
             // Two state groups and two worst groups; report_dcalc prints all four regardless.
             assert_eq!(v.groups.len(), 4, "{what}: {v:?}");
             assert_eq!(v.report_dcalc_groups, 4, "{what}");
@@ -323,19 +322,7 @@ fn case_on_a21oi_reads_each_b1_state_from_its_own_group() {
     for (k, (a1, a2, when, tabs)) in states.iter().enumerate() {
         for (n, &(s, c)) in POINTS.iter().enumerate() {
             let what = format!("B1->Y with {when}, point {n}");
-            let v = sta_arc_case(
-                &work(&format!("case_a21oi_{k}_{n}")),
-                Path::new(A21OI),
-                "test_a21oi",
-                &["A1", "A2", "B1"],
-                &["Y"],
-                "B1",
-                "Y",
-                &[("A1", *a1), ("A2", *a2)],
-                s,
-                c,
-            )
-            .unwrap();
+            let v = a21oi_case(&format!("case_a21oi_{k}_{n}"), "B1", &[("A1", *a1), ("A2", *a2)], s, c).unwrap();
             assert_eq!((v.groups.len(), v.report_dcalc_groups), (4, 4), "{what}");
             let live = v.live_groups();
             assert_eq!(live.len(), 1, "{what}: {v:?}");
@@ -348,19 +335,7 @@ fn case_on_a21oi_reads_each_b1_state_from_its_own_group() {
         }
     }
     // By hand, state A1=0 A2=0 in the middle of the first grid cell: (0.45+0.50+0.60+0.70)/4.
-    let v = sta_arc_case(
-        &work("case_a21oi_hand"),
-        Path::new(A21OI),
-        "test_a21oi",
-        &["A1", "A2", "B1"],
-        &["Y"],
-        "B1",
-        "Y",
-        &[("A1", false), ("A2", false)],
-        0.3,
-        0.03,
-    )
-    .unwrap();
+    let v = a21oi_case("case_a21oi_hand", "B1", &[("A1", false), ("A2", false)], 0.3, 0.03).unwrap();
     close(v.arrival_rise.unwrap().arrival, 0.5625, "report_checks arrival, output rise, by hand");
 }
 
@@ -369,19 +344,7 @@ fn case_on_a21oi_a1_with_its_one_state() {
     let tabs = group(0.21, &[]);
     for (n, &(s, c)) in POINTS.iter().enumerate() {
         let what = format!("A1->Y with A2=1 B1=0, point {n}");
-        let v = sta_arc_case(
-            &work(&format!("case_a21oi_a1_{n}")),
-            Path::new(A21OI),
-            "test_a21oi",
-            &["A1", "A2", "B1"],
-            &["Y"],
-            "A1",
-            "Y",
-            &[("A2", true), ("B1", false)],
-            s,
-            c,
-        )
-        .unwrap();
+        let v = a21oi_case(&format!("case_a21oi_a1_{n}"), "A1", &[("A2", true), ("B1", false)], s, c).unwrap();
         assert_eq!(v.groups.len(), 2, "{what}");
         let live = v.live_groups();
         assert_eq!(live.len(), 1, "{what}: {v:?}");
@@ -397,19 +360,7 @@ fn without_case_every_group_is_live_and_the_worst_group_wins() {
     let worst = group(0.40, &[(0, 0), (1, 1), (2, 2)]);
     for (n, &(s, c)) in POINTS.iter().enumerate() {
         let what = format!("B1->Y, no case, point {n}");
-        let v = sta_arc_case(
-            &work(&format!("nocase_a21oi_{n}")),
-            Path::new(A21OI),
-            "test_a21oi",
-            &["A1", "A2", "B1"],
-            &["Y"],
-            "B1",
-            "Y",
-            &[],
-            s,
-            c,
-        )
-        .unwrap();
+        let v = a21oi_case(&format!("nocase_a21oi_{n}"), "B1", &[], s, c).unwrap();
         assert_eq!(v.live_groups().len(), 4, "{what}: {v:?}");
         check_group(v.group(None, TimingSense::NegativeUnate).unwrap(), &worst, s, c, &what);
         // The max over all groups (what report_checks takes) is the worst group's value, also
@@ -419,19 +370,7 @@ fn without_case_every_group_is_live_and_the_worst_group_wins() {
     }
     // By hand in the middle of the first grid cell: worst cell_rise (0.45+0.50+0.60+0.75)/4 =
     // 0.575; the states give 0.5625 (bump at [0][0]), 0.5625 (at [1][1]) and 0.55 (at [2][2]).
-    let v = sta_arc_case(
-        &work("nocase_a21oi_hand"),
-        Path::new(A21OI),
-        "test_a21oi",
-        &["A1", "A2", "B1"],
-        &["Y"],
-        "B1",
-        "Y",
-        &[],
-        0.3,
-        0.03,
-    )
-    .unwrap();
+    let v = a21oi_case("nocase_a21oi_hand", "B1", &[], 0.3, 0.03).unwrap();
     close(v.arrival_rise.as_ref().unwrap().arrival, 0.575, "report_checks arrival, output rise, by hand");
     for (when, want) in [("!A1&!A2", 0.5625), ("!A1&A2", 0.5625), ("A1&!A2", 0.55)] {
         let g = v.group(Some(when), TimingSense::NegativeUnate).unwrap();
@@ -444,19 +383,7 @@ fn without_case_every_group_is_live_and_the_worst_group_wins() {
     let neg = group(0.15, &[]);
     for (n, &(s, c)) in POINTS.iter().enumerate() {
         let what = format!("A->X, no case, point {n}");
-        let v = sta_arc_case(
-            &work(&format!("nocase_xor_{n}")),
-            Path::new(XOR),
-            "test_xor2",
-            &["A", "B"],
-            &["X"],
-            "A",
-            "X",
-            &[],
-            s,
-            c,
-        )
-        .unwrap();
+        let v = xor_case(&format!("nocase_xor_{n}"), "A", &[], s, c).unwrap();
         assert_eq!(v.live_groups().len(), 4, "{what}");
         check_live(&v, &neg, TimingSense::NonUnate, s, c, &what);
         check_group(v.group(None, TimingSense::PositiveUnate).unwrap(), &group(0.11, &[]), s, c, &what);
@@ -468,19 +395,7 @@ fn without_case_every_group_is_live_and_the_worst_group_wins() {
 fn partial_case_leaves_the_worst_group_live() {
     // A1=0 and A2 unset: `A1&!A2` is 0 (disabled); the other two `when`s are X, so nothing
     // evaluates to 1 and the worst group stays live and wins.
-    let v = sta_arc_case(
-        &work("partial_a21oi"),
-        Path::new(A21OI),
-        "test_a21oi",
-        &["A1", "A2", "B1"],
-        &["Y"],
-        "B1",
-        "Y",
-        &[("A1", false)],
-        0.1,
-        0.01,
-    )
-    .unwrap();
+    let v = a21oi_case("partial_a21oi", "B1", &[("A1", false)], 0.1, 0.01).unwrap();
     let live: Vec<Option<&str>> = v.live_groups().iter().map(|g| g.when.as_deref()).collect();
     assert_eq!(live.len(), 3, "{v:?}");
     assert!(!v.group(Some("A1&!A2"), TimingSense::NegativeUnate).unwrap().live());
