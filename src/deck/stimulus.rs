@@ -66,20 +66,23 @@ fn ramps(slew_ns: f64, th: &Thresholds) -> (f64, f64) {
     )
 }
 
+/// The conservative window after an input edge, ns: the ramp twice over plus 1 ns and an RC
+/// allowance of 30 ns/pF for the load. Needs no knowledge of the arc.
+fn conservative_window(slew_ns: f64, load_pf: f64, th: &Thresholds) -> f64 {
+    let (rise, fall) = ramps(slew_ns, th);
+    2.0 * rise.max(fall) + 1.0 + 30.0 * load_pf
+}
+
 impl Stimulus {
-    /// Rising input edge then falling edge, each followed by a window long enough for the
-    /// output to settle: the ramp twice over plus an RC allowance for the load.
+    /// Rising input edge then falling edge, each followed by the conservative window.
     pub fn new(slew_ns: f64, load_pf: f64, th: &Thresholds, tmax: f64) -> Stimulus {
-        let (rise, fall) = ramps(slew_ns, th);
-        let window = 2.0 * rise.max(fall) + 1.0 + 30.0 * load_pf;
+        let window = conservative_window(slew_ns, load_pf, th);
         Stimulus::with_windows(slew_ns, load_pf, th, window, window, tmax)
     }
 
     /// A probe: both edges at once, the conservative window, the probe's coarse step.
     pub fn probe(slew_ns: f64, load_pf: f64, th: &Thresholds) -> Stimulus {
-        let (rise, fall) = ramps(slew_ns, th);
-        let window = 2.0 * rise.max(fall) + 1.0 + 30.0 * load_pf;
-        Stimulus::simultaneous(slew_ns, load_pf, th, window, PROBE_TMAX_NS)
+        Stimulus::simultaneous(slew_ns, load_pf, th, conservative_window(slew_ns, load_pf, th), PROBE_TMAX_NS)
     }
 
     /// A point sized from the probes: window and max step from the estimate at (slew, load).
