@@ -122,10 +122,15 @@ pub fn histogram(errs: &[f64]) -> String {
     s
 }
 
+/// The second pin-capacitance measurement: grid point (1, 1) of the kit's grid, away from the
+/// middle point the written value came from.
+fn second_cap_deck(b: &Bench, grid: (&[f64], &[f64])) -> Result<crate::deck::Deck> {
+    b.pin_cap(&Stimulus::new(grid.0[1], grid.1[1], &b.th, TMAX_NS))
+}
+
 /// Written rise/fall capacitance (as read back, pF) against ngspice at grid point (1, 1).
 pub fn pin_cap(runner: &Runner, b: &Bench, grid: (&[f64], &[f64]), written: (f64, f64), tag: &str) -> Result<Figure> {
-    let st = Stimulus::new(grid.0[1], grid.1[1], &b.th, TMAX_NS);
-    let c = pincap::pin_cap(&runner.run(&b.pin_cap(&st)?)?, b.vdd)?;
+    let c = pincap::pin_cap(&runner.run(&second_cap_deck(b, grid)?)?, b.vdd)?;
     let name = format!("pin_cap.{tag}.{}", b.state.related_pin);
     Ok(bound::worst([
         PIN_CAP.figure(&name, written.0, c.rise_capacitance, "rise: written vs ngspice"),
@@ -147,7 +152,7 @@ pub fn pin_caps(
     let mut decks = Vec::new();
     for b in benches {
         let (i1, i2) = crate::characterize::kit_grid(setup, &b.state.pin)?;
-        decks.push(b.pin_cap(&Stimulus::new(i1[1], i2[1], &b.th, TMAX_NS))?);
+        decks.push(second_cap_deck(b, (&i1, &i2))?);
     }
     let res = runner.run_all(&decks)?;
     let mut figs = Vec::new();
