@@ -12,6 +12,7 @@ pub mod kit;
 pub mod liberty;
 pub mod logic;
 pub mod measure;
+pub mod netlist;
 pub mod run;
 pub mod scenario;
 pub mod verify;

@@ -113,7 +113,13 @@ fn parse_chain() {
     assert_eq!(m.instances.len(), 11);
     assert_eq!(m.instances[0].cell, "sky130_fd_sc_hd__inv_2");
     assert_eq!(m.instances[10].name, "u11");
-    assert_eq!(m.instances[10].conns, vec![("A".into(), "n10".into()), ("Y".into(), "out".into())]);
+    assert_eq!(
+        m.instances[10].conns,
+        vec![
+            ("A".into(), meltcalc::netlist::Conn::Net("n10".into())),
+            ("Y".into(), meltcalc::netlist::Conn::Net("out".into()))
+        ]
+    );
 }
 
 #[test]

@@ -20,7 +20,7 @@ fn inv_chain11_calc_sta_spice() {
     let cons = Constraints::uniform(&nl, top, SLEW, LOAD).unwrap();
     let t = calc(&libs, &nl, top, &cons).unwrap();
     let sta = sta_path(&scratch("sta_chain"), std::slice::from_ref(&f.fresh_lib), &v, top, SLEW, LOAD).unwrap();
-    let m = nl.module(top).unwrap();
+    let m = meltcalc::netlist::flatten(&nl, top).unwrap();
     let pb = PathBench {
         libs: &libs,
         subckts: std::slice::from_ref(&f.setup.base),
@@ -29,7 +29,7 @@ fn inv_chain11_calc_sta_spice() {
         slew: SLEW,
         load: LOAD,
     };
-    let sim = simulate(&f.runner, m, &pb).unwrap();
+    let sim = simulate(&f.runner, &m, &pb).unwrap();
     let out = t.dcalc.graph.net("out").unwrap();
     for (rf, sta_edge, sim_edge) in [(Rf::Rise, &sta.rise, &sim.rise), (Rf::Fall, &sta.fall, &sim.fall)] {
         let arr = t.dcalc.arrivals(&Start::Edge { port: "in".into(), rf }).unwrap();
@@ -38,7 +38,21 @@ fn inv_chain11_calc_sta_spice() {
         println!("input {}: stage  calc  OpenSTA  ngspice (ns)", rf.name());
         for (k, (inst, t_sim)) in sim_edge.iter().enumerate() {
             let st = &sta_edge.stages[k];
-            let net = t.dcalc.graph.net(&m.instances[k].conns.iter().find(|(p, _)| p == "Y").unwrap().1).unwrap();
+            let net = t
+                .dcalc
+                .graph
+                .net(
+                    &m.instances[k]
+                        .conns
+                        .iter()
+                        .find(|(p, _)| p == "Y")
+                        .map(|(_, c)| match c {
+                            meltcalc::netlist::Conn::Net(n) => n.clone(),
+                            _ => panic!(),
+                        })
+                        .unwrap(),
+                )
+                .unwrap();
             let c = arr.at[net].iter().flatten().map(|e| e.time).fold(f64::NAN, f64::max);
             println!("  {inst:>4} {c:.5} {:.5} {t_sim:.5}", st.arrival);
         }

@@ -6,10 +6,10 @@
 //! - arrivals are then the latest over arcs (arrival of the from net + arc delay).
 
 use crate::dcalc::graph::{Driver, Graph};
-use crate::dcalc::verilog::Netlist;
 use crate::err;
 use crate::error::Result;
 use crate::liberty::model::{Library, Pin, TimingSense};
+use crate::netlist::{Netlist, flatten};
 use std::collections::BTreeMap;
 
 #[derive(Debug, Clone, Copy, PartialEq, Eq, PartialOrd, Ord)]
@@ -45,10 +45,10 @@ pub struct Constraints {
 impl Constraints {
     /// The same transition on every input and load on every output of `top`.
     pub fn uniform(netlist: &Netlist, top: &str, transition: f64, load: f64) -> Result<Constraints> {
-        let m = netlist.module(top).ok_or_else(|| err!(816, "no module {}", top))?;
+        let m = flatten(netlist, top)?;
         Ok(Constraints {
             input_transition: m.inputs.iter().map(|p| (p.clone(), transition)).collect(),
-            load: m.outputs.iter().map(|p| (p.clone(), load)).collect(),
+            load: m.outputs.iter().map(|(p, _)| (p.clone(), load)).collect(),
         })
     }
 }
@@ -135,18 +135,18 @@ impl<'l> Dcalc<'l> {
     /// Errors: 816 unknown top, 817 constraint on a port that is not an input/output, and
     /// those of `Graph::build`.
     pub fn new(libs: &'l [Library], netlist: &Netlist, top: &str, cons: &Constraints) -> Result<Dcalc<'l>> {
-        let module = netlist.module(top).ok_or_else(|| err!(816, "no module {} in netlist", top))?;
+        let module = flatten(netlist, top)?;
         for p in cons.input_transition.keys() {
             if !module.inputs.contains(p) {
                 return Err(err!(817, "input transition on {}, which is not an input of {}", p, top));
             }
         }
         for p in cons.load.keys() {
-            if !module.outputs.contains(p) {
+            if !module.outputs.iter().any(|(o, _)| o == p) {
                 return Err(err!(817, "load on {}, which is not an output of {}", p, top));
             }
         }
-        let graph = Graph::build(libs, module)?;
+        let graph = Graph::build(libs, &module)?;
         let nn = graph.nets.len();
         let mut load = vec![[0.0; 2]; nn];
         for (n, l) in load.iter_mut().enumerate() {

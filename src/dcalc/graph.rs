@@ -1,10 +1,10 @@
 //! Timing graph of one module: nets, their driver and fanout pins, and the combinational
 //! arcs of each stage (instance output pin) in topological order.
 
-use crate::dcalc::verilog::Module;
 use crate::err;
 use crate::error::Result;
 use crate::liberty::model::{Cell, Direction, Library, Pin, Timing};
+use crate::netlist::{Conn, Flat};
 use std::collections::HashMap;
 
 #[derive(Debug, Clone, PartialEq)]
@@ -66,7 +66,7 @@ impl<'l> Graph<'l> {
 
     /// Errors: 810 port, 811 unknown cell, 812 unknown pin, 813 several drivers,
     /// 814 undriven net with loads, 815 combinational loop, 818 library units.
-    pub fn build(libs: &'l [Library], module: &Module) -> Result<Graph<'l>> {
+    pub fn build(libs: &'l [Library], module: &Flat) -> Result<Graph<'l>> {
         for lib in libs {
             check_units(lib)?;
         }
@@ -80,22 +80,16 @@ impl<'l> Graph<'l> {
             outputs: Vec::new(),
             index: HashMap::new(),
         };
-        for p in &module.ports {
-            if !module.inputs.contains(p) && !module.outputs.contains(p) {
-                return Err(err!(810, "module {}: port {} has no input/output declaration", module.name, p));
-            }
-        }
         for p in &module.inputs {
             let n = g.intern(p);
             g.driver[n] = Driver::Input;
             g.inputs.push(n);
         }
-        for p in &module.outputs {
-            let n = g.intern(p);
-            g.outputs.push(n);
-        }
-        for w in &module.wires {
-            g.intern(w);
+        for (_, c) in &module.outputs {
+            if let Conn::Net(p) = c {
+                let n = g.intern(p);
+                g.outputs.push(n);
+            }
         }
         for inst in &module.instances {
             let cell = libs
@@ -103,7 +97,8 @@ impl<'l> Graph<'l> {
                 .find_map(|l| l.cell(&inst.cell))
                 .ok_or_else(|| err!(811, "instance {}: cell {} is in no library", inst.name, inst.cell))?;
             let mut nets = HashMap::new();
-            for (pin, net) in &inst.conns {
+            for (pin, conn) in &inst.conns {
+                let Conn::Net(net) = conn else { continue };
                 if cell.pg_pins.iter().any(|p| &p.name == pin) {
                     continue; // supply pins carry no timing
                 }

@@ -5,8 +5,7 @@
 pub mod calc;
 pub mod graph;
 pub mod report;
-pub mod verilog;
 
+pub use crate::netlist::{Netlist, flatten, parse};
 pub use calc::{Constraints, Rf, Start, Timing, calc};
 pub use report::report;
-pub use verilog::{Netlist, parse};

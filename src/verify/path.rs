@@ -1,13 +1,13 @@
 //! A gate-level netlist of characterised cells as one transistor-level ngspice deck, for
 //! path sign-off against OpenSTA and the delay calculator.
 
-use crate::dcalc::verilog::Module;
 use crate::deck::stimulus::{self, Stimulus, TMAX_NS, fmt};
 use crate::deck::{Deck, fill};
 use crate::err;
 use crate::error::Result;
 use crate::kit::cell::Subckt;
 use crate::liberty::model::{Direction, Header, Library};
+use crate::netlist::{Conn, Flat as Module};
 use crate::run::Runner;
 use std::path::Path;
 
@@ -39,7 +39,7 @@ pub struct PathBench<'a> {
 pub fn deck(m: &Module, pb: &PathBench) -> Result<(Deck, Vec<(String, String)>)> {
     let PathBench { libs, subckts, models, header, slew, load } = *pb;
     let (input, output) = match (m.inputs.as_slice(), m.outputs.as_slice()) {
-        ([i], [o]) => (i, o),
+        ([i], [(o, _)]) => (i, o),
         _ => return Err(err!(720, "path deck: {} needs exactly one input and one output", m.name)),
     };
     let th = &header.thresholds;
@@ -61,7 +61,14 @@ pub fn deck(m: &Module, pb: &PathBench) -> Result<(Deck, Vec<(String, String)>)>
         let mut nodes = Vec::new();
         for p in &sc.ports {
             nodes.push(match (p.as_str(), inst.conns.iter().find(|(pin, _)| pin == p)) {
-                (_, Some((_, net))) => node(net),
+                (_, Some((_, Conn::Net(net)))) => node(net),
+                (_, Some((_, Conn::Const(b)))) => {
+                    if *b {
+                        "vpwr".into()
+                    } else {
+                        "0".into()
+                    }
+                }
                 ("VPWR" | "VPB", None) => "vpwr".into(),
                 ("VGND" | "VNB", None) => "0".into(),
                 (p, None) => return Err(err!(723, "path deck: {}.{p} unconnected", inst.name)),
@@ -69,7 +76,7 @@ pub fn deck(m: &Module, pb: &PathBench) -> Result<(Deck, Vec<(String, String)>)>
         }
         insts += &format!("X{} {} {}\n", inst.name, nodes.join(" "), sc.name);
         for pin in cell.pins.iter().filter(|p| p.direction == Direction::Output) {
-            if let Some((_, net)) = inst.conns.iter().find(|(p, _)| p == &pin.name) {
+            if let Some((_, Conn::Net(net))) = inst.conns.iter().find(|(p, _)| p == &pin.name) {
                 stages.push((inst.name.clone(), net.clone()));
             }
         }

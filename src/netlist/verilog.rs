@@ -2,6 +2,7 @@
 //! modules with scalar input/output/wire declarations and cell instances with named
 //! connections. Anything else is refused with a line number rather than guessed at.
 
+use super::{Conn, Instance, Module, Netlist};
 use crate::err;
 use crate::error::{Error, Result};
 use nom::IResult;
@@ -9,36 +10,6 @@ use nom::bytes::complete::{take_until, take_while, take_while1};
 use nom::character::complete::{char, multispace1, satisfy};
 use nom::combinator::recognize;
 use nom::sequence::pair;
-
-#[derive(Debug, Clone, PartialEq, Default)]
-pub struct Netlist {
-    pub modules: Vec<Module>,
-}
-
-#[derive(Debug, Clone, PartialEq, Default)]
-pub struct Module {
-    pub name: String,
-    /// Port list in header order.
-    pub ports: Vec<String>,
-    pub inputs: Vec<String>,
-    pub outputs: Vec<String>,
-    pub wires: Vec<String>,
-    pub instances: Vec<Instance>,
-}
-
-#[derive(Debug, Clone, PartialEq)]
-pub struct Instance {
-    pub cell: String,
-    pub name: String,
-    /// (cell pin, net); an empty `.A()` connection is left out.
-    pub conns: Vec<(String, String)>,
-}
-
-impl Netlist {
-    pub fn module(&self, name: &str) -> Option<&Module> {
-        self.modules.iter().find(|m| m.name == name)
-    }
-}
 
 /// Parse a netlist. Errors: 801 syntax, 802 bus, 803 assign, 804 other unsupported construct.
 pub fn parse(src: &str) -> Result<Netlist> {
@@ -129,7 +100,8 @@ impl<'a> Parser<'a> {
 
     fn module(&self, s: &'a str) -> PResult<'a, Module> {
         let (mut s, name) = self.ident(s)?;
-        let mut m = Module { name, ..Module::default() };
+        let line = self.line(s);
+        let mut m = Module { name, line, ..Module::default() };
         if self.peek(s, '#') {
             return Err(self.fail(804, s, "module parameters are not supported"));
         }
@@ -258,7 +230,7 @@ impl<'a> Parser<'a> {
                 if self.peek(r2, '[') {
                     return Err(self.fail(802, r2, &format!("bus bit `{}[...]` is not supported", net)));
                 }
-                conns.push((pin, net));
+                conns.push((pin, Conn::Net(net)));
                 r = r2;
             }
             s = self.punct(r, ')')?;
@@ -268,7 +240,7 @@ impl<'a> Parser<'a> {
         }
         let s = self.punct(s, ')')?;
         let s = self.punct(s, ';')?;
-        Ok((s, Instance { cell, name, conns }))
+        Ok((s, Instance { cell, name, conns, line: self.line(at) }))
     }
 }
 
