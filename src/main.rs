@@ -35,7 +35,7 @@ enum Cmd {
         #[arg(long, env = "MELTCALC_WORK")]
         work: Option<PathBuf>,
     },
-    /// Time a gate-level netlist of characterised cells (NLDM, lumped loads).
+    /// Time a gate-level netlist of characterised cells (NLDM, lumped loads, min and max).
     Dcalc {
         #[arg(long = "lib", required = true)]
         libs: Vec<PathBuf>,
@@ -43,12 +43,27 @@ enum Cmd {
         netlist: PathBuf,
         #[arg(long)]
         top: String,
-        /// Input transition at every primary input, ns.
+        /// Input transition at every primary input, ns (set_input_transition).
         #[arg(long, default_value_t = 0.05)]
         input_transition: f64,
-        /// Load on every primary output, pF.
+        /// Load on every primary output, pF (set_load).
         #[arg(long, default_value_t = 0.005)]
         load: f64,
+        /// Hold an input port at a constant, PORT=0 or PORT=1 (set_case_analysis); repeatable.
+        #[arg(long = "case")]
+        case: Vec<String>,
+        /// Start paths only at these input ports (report_checks -from); repeatable.
+        #[arg(long = "from")]
+        from: Vec<String>,
+        /// Report paths only to these output ports (report_checks -to); repeatable.
+        #[arg(long = "to")]
+        to: Vec<String>,
+        /// Print the worst paths only, not the table of every stage.
+        #[arg(long)]
+        paths_only: bool,
+        /// Write the delays as SDF 3.0 to this file.
+        #[arg(long)]
+        sdf: Option<PathBuf>,
     },
     /// Print the breakdown scenario table (Table I of seed 000).
     Scenarios,
@@ -94,6 +109,22 @@ fn plan(
         jobs.push((setup, variants));
     }
     Ok(jobs)
+}
+
+/// `PORT=0` / `PORT=1` pairs of --case. Error 903.
+fn parse_case(items: &[String]) -> Result<std::collections::BTreeMap<String, bool>> {
+    let mut case = std::collections::BTreeMap::new();
+    for it in items {
+        let v = match it.rsplit_once('=') {
+            Some((p, "0")) if !p.is_empty() => (p, false),
+            Some((p, "1")) if !p.is_empty() => (p, true),
+            _ => return Err(meltcalc::err!(903, "--case {it}: expected PORT=0 or PORT=1")),
+        };
+        if case.insert(v.0.to_string(), v.1).is_some_and(|old| old != v.1) {
+            return Err(meltcalc::err!(903, "--case {}: given both 0 and 1", v.0));
+        }
+    }
+    Ok(case)
 }
 
 fn main() {
@@ -142,14 +173,36 @@ fn run(cli: Cli) -> Result<()> {
             );
             println!("meltcalc: {}", meltcalc::write::variant::DISCLAIMER);
         }
-        Cmd::Dcalc { libs, netlist, top, input_transition, load } => {
+        Cmd::Dcalc { libs, netlist, top, input_transition, load, case, from, to, paths_only, sdf } => {
+            use meltcalc::dcalc::{Constraints, Dcalc, Report};
             let libs: Vec<_> = libs.iter().map(|p| meltcalc::liberty::read_library_file(p)).collect::<Result<_>>()?;
             let text =
                 std::fs::read_to_string(&netlist).map_err(|e| meltcalc::err!(901, "{}: {e}", netlist.display()))?;
-            let nl = meltcalc::dcalc::parse(&text)?;
-            let cons = meltcalc::dcalc::Constraints::uniform(&nl, &top, input_transition, load)?;
-            let t = meltcalc::dcalc::calc(&libs, &nl, &top, &cons)?;
-            print!("{}", meltcalc::dcalc::report(&t));
+            let flat = meltcalc::netlist::flatten(&meltcalc::netlist::parse(&text)?, &top)?;
+            let mut cons = Constraints::uniform(&flat, input_transition, load);
+            cons.case = parse_case(&case)?;
+            let d = Dcalc::new(&libs, &flat, &cons, None)?;
+            let starts = from
+                .iter()
+                .map(|p| {
+                    d.graph
+                        .net(p)
+                        .filter(|&n| d.is_input(n))
+                        .ok_or_else(|| meltcalc::err!(904, "--from {p}: not an input port of {top}"))
+                })
+                .collect::<Result<Vec<_>>>()?;
+            if let Some(p) = to.iter().find(|p| !d.graph.outputs.iter().any(|(o, _)| o == *p)) {
+                return Err(meltcalc::err!(904, "--to {p}: not an output port of {top}"));
+            }
+            let arr = d.arrivals(&starts);
+            for w in &d.warnings {
+                eprintln!("{w}");
+            }
+            print!("{}", meltcalc::dcalc::report(&d, &arr, &Report { stages: !paths_only, paths: true, to }));
+            if let Some(path) = sdf {
+                meltcalc::dcalc::write_sdf(&d, &path)?;
+                eprintln!("meltcalc: wrote {}", path.display());
+            }
         }
         Cmd::Scenarios => {
             print!("{}", scenario::to_tsv(&scenario::table()));

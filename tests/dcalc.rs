@@ -3,9 +3,10 @@
 mod common;
 
 use meltcalc::dcalc::calc::{Dcalc, pin_cap};
-use meltcalc::dcalc::{Constraints, Rf, Start, calc, parse, report};
+use meltcalc::dcalc::{Arrivals, Constraints, MinMax, Report, Rf, report};
 use meltcalc::fit::table::Table;
 use meltcalc::liberty::model::*;
+use meltcalc::netlist::{Flat, flatten, parse};
 use nalgebra::DMatrix;
 
 const CHAIN: &str = include_str!("cases/inv_chain11.v");
@@ -274,68 +275,78 @@ fn pin_cap_prefers_edge_values() {
     assert_eq!(pin_cap(&p, Rf::Fall), 0.002);
 }
 
+fn flat(src: &str, top: &str) -> Flat {
+    flatten(&parse(src).unwrap(), top).unwrap()
+}
+
+/// Arrivals from one input port.
+fn from_port(d: &Dcalc, port: &str) -> Arrivals {
+    d.arrivals(&[d.graph.net(port).unwrap()])
+}
+
+const MAX: usize = MinMax::Max as usize;
+const MIN: usize = MinMax::Min as usize;
+
 #[test]
 fn chain_arrivals_match_hand_calculation() {
     let libs = [inv_lib()];
-    let n = parse(CHAIN).unwrap();
-    let mut cons = Constraints::uniform(&n, "inv_chain11", 0.05, 0.0).unwrap();
+    let f = flat(CHAIN, "inv_chain11");
+    let mut cons = Constraints::uniform(&f, 0.05, 0.0);
     cons.load.insert("out".into(), 0.017);
-    let t = calc(&libs, &n, "inv_chain11", &cons).unwrap();
-    assert_eq!(t.runs.len(), 2);
-    let d = &t.dcalc;
-    for run in &t.runs {
-        let Start::Edge { rf: in_rf, .. } = run.start else { panic!() };
+    let d = Dcalc::new(&libs, &f, &cons, None).unwrap();
+    let run = from_port(&d, "in");
+    for in_rf in Rf::BOTH {
         let want = chain_by_hand(in_rf, 0.05, 0.017);
         for (k, &(rf, arr, slew)) in want.iter().enumerate() {
             let net = d.graph.stages[k].net;
-            let got = run.at[net][rf as usize].unwrap();
-            assert!(close(got.time, arr), "stage {} {:?}: {} vs {}", k + 1, rf, got.time, arr);
-            assert!(close(d.slew[net][rf as usize], slew));
-            // The other edge is not reached from a single input edge through inverters.
-            assert!(run.at[net][1 - rf as usize].is_none());
+            // One path: min and max agree.
+            for mm in [MIN, MAX] {
+                let got = run.at[mm][net][rf as usize].unwrap();
+                assert!(close(got.time, arr), "stage {} {:?}: {} vs {}", k + 1, rf, got.time, arr);
+                assert!(close(d.slew[mm][net][rf as usize].unwrap(), slew));
+            }
         }
         // Provenance: the path to out starts at the input edge and alternates.
         let out = d.graph.net("out").unwrap();
         let last = want.last().unwrap().0;
-        let path = run.path(d, out, last);
+        let path = run.path(MinMax::Max, out, last, &d);
         assert_eq!(path.len(), 12);
-        assert_eq!((path[0].0, path[0].1), (d.graph.net("in").unwrap(), in_rf));
         assert!(path.windows(2).all(|w| w[0].1 != w[1].1));
+        assert_eq!((path[0].0, path[0].1), (d.graph.net("in").unwrap(), in_rf));
     }
-    // Input rise ends falling at out after 11 inversions.
-    let rise_run = &t.runs[0];
-    let out = d.graph.net("out").unwrap();
-    assert!(rise_run.at[out][Rf::Fall as usize].is_some() && rise_run.at[out][Rf::Rise as usize].is_none());
     // Loads: rise/fall pin caps on internal nets, set_load on the port.
     let n5 = d.graph.net("n5").unwrap();
     assert_eq!(d.load[n5], [CAP_A_RISE, CAP_A_FALL]);
+    let out = d.graph.net("out").unwrap();
     assert_eq!(d.load[out], [0.017, 0.017]);
 
-    let text = report(&t);
-    assert!(text.contains("start: in rise") && text.contains("start: in fall"), "{}", text);
+    let text = report(&d, &run, &Report { stages: true, paths: true, to: vec![] });
     let want = chain_by_hand(Rf::Rise, 0.05, 0.017);
-    assert!(text.contains(&format!("{:.4}", want[10].1)), "{}", text);
-    assert!(text.lines().any(|l| l.starts_with("u11 ")), "{}", text);
-    assert!(text.contains("out fall = "), "{}", text);
+    assert!(text.contains(&format!("{:.5}", want[10].1)), "{}", text);
+    assert!(text.lines().any(|l| l.starts_with("u11/Y ")), "{}", text);
+    assert!(text.contains("Path to out fall (max)"), "{}", text);
 }
 
 #[test]
-fn chain_extrapolates_beyond_grid() {
+fn chain_extrapolates_beyond_grid_and_warns() {
     // 0.5 pF load and 2 ns input slew are off the grid; planes extrapolate exactly.
     let libs = [inv_lib()];
-    let n = parse(CHAIN).unwrap();
-    let cons = Constraints::uniform(&n, "inv_chain11", 2.0, 0.5).unwrap();
-    let t = calc(&libs, &n, "inv_chain11", &cons).unwrap();
+    let f = flat(CHAIN, "inv_chain11");
+    let cons = Constraints::uniform(&f, 2.0, 0.5);
+    let d = Dcalc::new(&libs, &f, &cons, None).unwrap();
+    let run = from_port(&d, "in");
     let want = chain_by_hand(Rf::Fall, 2.0, 0.5);
-    let out = t.dcalc.graph.net("out").unwrap();
-    let got = t.runs[1].at[out][Rf::Rise as usize].unwrap().time;
+    let out = d.graph.net("out").unwrap();
+    let got = run.at[MAX][out][Rf::Rise as usize].unwrap().time;
     assert!(close(got, want[10].1), "{} vs {}", got, want[10].1);
+    assert!(d.warnings.iter().any(|w| w.contains("meltcalc-830") && w.contains("extrapolated")), "{:?}", d.warnings);
 }
 
-/// Two arcs converge on a NAND-like cell: arrival comes from the slow arc (A) but the slew
-/// is the larger one over both arcs (B), as OpenSTA merges slews per pin.
+/// Two arcs converge on a NAND-like cell: the max arrival comes from the slow arc (A), the
+/// min arrival from the fast one (B); the max slew is the larger over both arcs (B), the min
+/// slew the smaller (A), as OpenSTA merges slews per pin and analysis.
 #[test]
-fn convergence_takes_latest_arrival_and_largest_slew() {
+fn convergence_takes_latest_and_earliest() {
     let slow_sharp =
         Arc4 { rise: (1.0, 0.0, 0.0), fall: (1.0, 0.0, 0.0), rise_tr: (0.01, 0.0, 0.0), fall_tr: (0.01, 0.0, 0.0) };
     let fast_soft =
@@ -363,42 +374,75 @@ fn convergence_takes_latest_arrival_and_largest_slew() {
     let libs = [library(vec![nand]), library(vec![buf, xor])];
     let src = "module t (a, b, y, z);\ninput a, b;\noutput y, z;\nwire m;\n\
                nand u1 (.A(a), .B(b), .Y(m), .VPWR(vdd));\nbuf u2 (.A(m), .X(y));\nxor u3 (.A(m), .X(z));\nendmodule\n";
-    let n = parse(src).unwrap();
-    let cons = Constraints::default();
-    let d = Dcalc::new(&libs, &n, "t", &cons).unwrap();
-    let all = d.arrivals(&Start::AllInputs).unwrap();
+    let f = flat(src, "t");
+    let d = Dcalc::new(&libs, &f, &Constraints::default(), None).unwrap();
+    let all = d.arrivals(&[]);
     let m = d.graph.net("m").unwrap();
-    assert!(close(all.at[m][0].unwrap().time, 1.0));
-    assert_eq!(d.slew[m], [0.3, 0.3]);
+    assert!(close(all.at[MAX][m][0].unwrap().time, 1.0));
+    assert!(close(all.at[MIN][m][0].unwrap().time, 0.1));
+    assert_eq!(d.slew[MAX][m], [Some(0.3), Some(0.3)]);
+    assert_eq!(d.slew[MIN][m], [Some(0.01), Some(0.01)]);
     // m load: buf A + xor A.
     assert!(close(d.load[m][0], 0.002));
     // Positive unate keeps the edge; non unate reaches both edges from either.
-    let from_b = d.arrivals(&Start::Edge { port: "b".into(), rf: Rf::Rise }).unwrap();
+    let from_b = from_port(&d, "b");
     let y = d.graph.net("y").unwrap();
     let z = d.graph.net("z").unwrap();
-    assert!(from_b.at[y][Rf::Fall as usize].is_some() && from_b.at[y][Rf::Rise as usize].is_none());
-    assert!(from_b.at[z][0].is_some() && from_b.at[z][1].is_some());
+    let start = |rf: Rf, net| from_b.path(MinMax::Max, net, rf, &d)[0].1;
+    assert_eq!((start(Rf::Fall, y), start(Rf::Rise, y)), (Rf::Rise, Rf::Fall));
+    assert!(from_b.at[MAX][z][0].is_some() && from_b.at[MAX][z][1].is_some());
     let want = 0.1 + eval(INV.fall, 0.3, 0.0);
-    assert!(close(from_b.at[y][1].unwrap().time, want));
+    assert!(close(from_b.at[MAX][y][1].unwrap().time, want));
+    // The min analysis looks the buffer up at the min slew.
+    let want = 0.1 + eval(INV.fall, 0.01, 0.0);
+    assert!(close(from_b.at[MIN][y][1].unwrap().time, want));
 }
 
 #[test]
 fn calc_errors() {
     let libs = [inv_lib()];
     let cons = Constraints::default();
-    let n = parse("module m (a, y);\ninput a;\noutput y;\nnope u1 (.A(a), .Y(y));\nendmodule").unwrap();
-    assert_eq!(calc(&libs, &n, "m", &cons).unwrap_err().code, 811);
-    let n =
-        parse("module m (a, y);\ninput a;\noutput y;\nsky130_fd_sc_hd__inv_2 u1 (.B(a), .Y(y));\nendmodule").unwrap();
-    assert_eq!(calc(&libs, &n, "m", &cons).unwrap_err().code, 812);
-    let n =
-        parse("module m (a, y);\ninput a;\noutput y;\nsky130_fd_sc_hd__inv_2 u1 (.A(w), .Y(y));\nendmodule").unwrap();
-    assert_eq!(calc(&libs, &n, "m", &cons).unwrap_err().code, 814);
-    let n = parse("module m (y);\noutput y;\nsky130_fd_sc_hd__inv_2 u1 (.A(w), .Y(y));\nsky130_fd_sc_hd__inv_2 u2 (.A(y), .Y(w));\nendmodule").unwrap();
-    assert_eq!(calc(&libs, &n, "m", &cons).unwrap_err().code, 815);
-    let n = parse(CHAIN).unwrap();
-    assert_eq!(calc(&libs, &n, "other", &cons).unwrap_err().code, 816);
+    let code = |src: &str, top: &str| Dcalc::new(&libs, &flat(src, top), &cons, None).unwrap_err();
+    let e = code("module m (a, y);\ninput a;\noutput y;\nnope u1 (.A(a), .Y(y));\nendmodule", "m");
+    assert_eq!(e.code, 811);
+    assert!(e.msg.contains("line 4"), "{e}");
+    let e = code("module m (a, y);\ninput a;\noutput y;\nsky130_fd_sc_hd__inv_2 u1 (.B(a), .Y(y));\nendmodule", "m");
+    assert_eq!((e.code, e.msg.contains("line 4")), (812, true), "{e}");
+    let e = code("module m (a, y);\ninput a;\noutput y;\nsky130_fd_sc_hd__inv_2 u1 (.A(w), .Y(y));\nendmodule", "m");
+    assert_eq!((e.code, e.msg.contains("line 4")), (814, true), "{e}");
+    let e = code(
+        "module m (y);\noutput y;\nsky130_fd_sc_hd__inv_2 u1 (.A(w), .Y(y));\nsky130_fd_sc_hd__inv_2 u2 (.A(y), .Y(w));\nendmodule",
+        "m",
+    );
+    assert_eq!(e.code, 815, "{e}");
+    assert!(e.msg.contains("line 3") || e.msg.contains("line 4"), "{e}");
+    let e = code(
+        "module m (a, y);\ninput a;\noutput y;\nsky130_fd_sc_hd__inv_2 u1 (.A(a), .Y(y));\nsky130_fd_sc_hd__inv_2 u2 (.A(a), .Y(y));\nendmodule",
+        "m",
+    );
+    assert_eq!((e.code, e.msg.contains("line 5")), (813, true), "{e}");
+    let f = flat(CHAIN, "inv_chain11");
     let mut bad = Constraints::default();
     bad.load.insert("in".into(), 0.1);
-    assert_eq!(calc(&libs, &n, "inv_chain11", &bad).unwrap_err().code, 817);
+    assert_eq!(Dcalc::new(&libs, &f, &bad, None).unwrap_err().code, 817);
+    let mut bad = Constraints::default();
+    bad.case.insert("out".into(), true);
+    assert_eq!(Dcalc::new(&libs, &f, &bad, None).unwrap_err().code, 817);
+}
+
+#[test]
+fn bad_transitions_and_loads_are_819() {
+    let libs = [inv_lib()];
+    let f = flat(CHAIN, "inv_chain11");
+    for v in [f64::NAN, f64::INFINITY, f64::NEG_INFINITY, -0.001] {
+        let cons = Constraints::uniform(&f, v, 0.01);
+        let e = Dcalc::new(&libs, &f, &cons, None).unwrap_err();
+        assert_eq!(e.code, 819, "{e}");
+        assert!(e.msg.contains("input transition on in"), "{e}");
+        let cons = Constraints::uniform(&f, 0.05, v);
+        let e = Dcalc::new(&libs, &f, &cons, None).unwrap_err();
+        assert_eq!(e.code, 819, "{e}");
+        assert!(e.msg.contains("load on out"), "{e}");
+    }
+    assert!(Dcalc::new(&libs, &f, &Constraints::uniform(&f, 0.0, 0.0), None).is_ok());
 }

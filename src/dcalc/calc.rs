@@ -1,18 +1,24 @@
-//! NLDM delay calculation with a lumped load, then latest-arrival propagation, as OpenSTA
-//! does it with `set_input_transition` / `set_load` and no parasitics:
-//! - slews and arc delays are found once per pin (dcalc/GraphDelayCalc1.cc, findArcDelay):
-//!   the slew of a net for an edge is the largest slew over all arcs ending in that edge,
-//!   whichever arc sets the arrival;
-//! - arrivals are then the latest over arcs (arrival of the from net + arc delay).
+//! NLDM delay calculation with lumped loads, then arrival propagation, latest (max) and
+//! earliest (min), as OpenSTA does it with `set_input_transition`, `set_load`,
+//! `set_case_analysis` and no parasitics:
+//! - a net's load for an edge is the sum of its load pins' rise_/fall_capacitance plus the port
+//!   load (dcalc/GraphDelayCalc.cc loadCap);
+//! - per analysis (min, max) the slew of a net for an edge is the min / max over the live arcs
+//!   ending in that edge, whichever arc sets the arrival, and each arc's delay is looked up at
+//!   its input pin's slew of the same analysis;
+//! - arrivals are then the latest (max) / earliest (min) over live arcs.
 
-use crate::dcalc::graph::{Driver, Graph};
+use crate::dcalc::graph::{Driver, Graph, PinConn};
+use crate::dcalc::sim::{Sim, simulate};
 use crate::err;
 use crate::error::Result;
+use crate::fit::table::Table;
 use crate::liberty::model::{Library, Pin, TimingSense};
-use crate::netlist::{Netlist, flatten};
+use crate::netlist::Flat;
+use crate::verify::faults::{self, Fault};
 use std::collections::BTreeMap;
 
-#[derive(Debug, Clone, Copy, PartialEq, Eq, PartialOrd, Ord)]
+#[derive(Debug, Clone, Copy, PartialEq, Eq, PartialOrd, Ord, Hash)]
 pub enum Rf {
     Rise = 0,
     Fall = 1,
@@ -26,7 +32,7 @@ impl Rf {
             Rf::Fall => "fall",
         }
     }
-    fn opposite(self) -> Rf {
+    pub fn opposite(self) -> Rf {
         match self {
             Rf::Rise => Rf::Fall,
             Rf::Fall => Rf::Rise,
@@ -34,95 +40,128 @@ impl Rf {
     }
 }
 
-/// SDC-like constraints: `set_input_transition` (ns, both edges) per input port and
-/// `set_load` (pF) per output port. Ports not named get 0, as in OpenSTA.
+/// The two analyses: earliest and latest arrival.
+#[derive(Debug, Clone, Copy, PartialEq, Eq, PartialOrd, Ord, Hash)]
+pub enum MinMax {
+    Min = 0,
+    Max = 1,
+}
+
+impl MinMax {
+    pub const BOTH: [MinMax; 2] = [MinMax::Min, MinMax::Max];
+    pub fn name(self) -> &'static str {
+        match self {
+            MinMax::Min => "min",
+            MinMax::Max => "max",
+        }
+    }
+    /// Whether `a` is a worse value than `b` for this analysis.
+    fn worse(self, a: f64, b: f64) -> bool {
+        match self {
+            MinMax::Min => a < b,
+            MinMax::Max => a > b,
+        }
+    }
+}
+
+/// SDC-like constraints: `set_input_transition` (ns, both edges) per input port, `set_load`
+/// (pF) per output port and `set_case_analysis` per input port. Ports not named get 0 and no
+/// constant, as in OpenSTA.
 #[derive(Debug, Clone, Default, PartialEq)]
 pub struct Constraints {
     pub input_transition: BTreeMap<String, f64>,
     pub load: BTreeMap<String, f64>,
+    pub case: BTreeMap<String, bool>,
 }
 
 impl Constraints {
-    /// The same transition on every input and load on every output of `top`.
-    pub fn uniform(netlist: &Netlist, top: &str, transition: f64, load: f64) -> Result<Constraints> {
-        let m = flatten(netlist, top)?;
-        Ok(Constraints {
-            input_transition: m.inputs.iter().map(|p| (p.clone(), transition)).collect(),
-            load: m.outputs.iter().map(|(p, _)| (p.clone(), load)).collect(),
-        })
+    /// The same transition on every input and load on every output of `flat`.
+    pub fn uniform(flat: &Flat, transition: f64, load: f64) -> Constraints {
+        Constraints {
+            input_transition: flat.inputs.iter().map(|p| (p.clone(), transition)).collect(),
+            load: flat.outputs.iter().map(|(p, _)| (p.clone(), load)).collect(),
+            case: BTreeMap::new(),
+        }
+    }
+
+    /// Errors: 817 a constraint on a port that is not an input / output, 819 a transition
+    /// or load that is not a finite number >= 0.
+    fn check(&self, flat: &Flat) -> Result<()> {
+        for (p, &v) in &self.input_transition {
+            if !flat.inputs.contains(p) {
+                return Err(err!(817, "input transition on {p}, which is not an input of {}", flat.name));
+            }
+            finite_non_negative("input transition", p, v, "ns")?;
+        }
+        for (p, &v) in &self.load {
+            if !flat.outputs.iter().any(|(o, _)| o == p) {
+                return Err(err!(817, "load on {p}, which is not an output of {}", flat.name));
+            }
+            finite_non_negative("load", p, v, "pF")?;
+        }
+        Ok(())
     }
 }
 
-/// Delay and output slew of one arc (one input edge to one output edge) of a stage.
-#[derive(Debug, Clone, PartialEq)]
-pub struct ArcDelay {
-    pub stage: usize,
-    pub from_pin: String,
-    pub from_net: usize,
-    pub from_rf: Rf,
-    pub to_rf: Rf,
-    pub delay: f64,
-    pub slew: f64,
+fn finite_non_negative(what: &str, port: &str, v: f64, unit: &str) -> Result<()> {
+    if v.is_finite() && v >= 0.0 {
+        Ok(())
+    } else {
+        Err(err!(819, "{what} on {port} is {v} {unit}: it must be a finite number >= 0"))
+    }
 }
 
-/// Arrival of one edge on a net, with the arc it came through (None at a start point).
+/// Delay and output slew of one edge pair of an arc, per analysis.
+#[derive(Debug, Clone, PartialEq)]
+pub struct ArcDelay {
+    /// Index into `Graph::arcs`.
+    pub arc: usize,
+    pub from_rf: Rf,
+    pub to_rf: Rf,
+    /// [min, max] (ns).
+    pub delay: [f64; 2],
+    pub slew: [f64; 2],
+    pub live: bool,
+}
+
+/// Arrival of one edge on a net, with the arc edge it came through (None at a start point).
 #[derive(Debug, Clone, Copy, PartialEq)]
 pub struct Event {
     pub time: f64,
-    /// Index into `Dcalc::arcs`.
+    /// Index into `Dcalc::delays`.
     pub via: Option<usize>,
 }
 
-/// Where arrivals start: every input on both edges, or one input on one edge.
-#[derive(Debug, Clone, PartialEq)]
-pub enum Start {
-    AllInputs,
-    Edge { port: String, rf: Rf },
-}
+/// Per net, per edge; the outer index is `MinMax`.
+pub type PerNet<T> = [Vec<[Option<T>; 2]>; 2];
 
-#[derive(Debug, Clone)]
-pub struct Arrivals {
-    pub start: Start,
-    /// Per net, [rise, fall].
-    pub at: Vec<[Option<Event>; 2]>,
-}
-
-/// Delay calculation of a module.
+/// Delay calculation of a flattened netlist.
 #[derive(Debug, Clone)]
 pub struct Dcalc<'l> {
     pub graph: Graph<'l>,
-    /// Per net, [rise, fall] (ns).
-    pub slew: Vec<[f64; 2]>,
+    pub sim: Sim,
     /// Per net, [rise, fall] lumped load (pF).
     pub load: Vec<[f64; 2]>,
-    pub arcs: Vec<ArcDelay>,
+    /// [min, max] per net per edge (ns); None where no live arc ends or the net is constant.
+    pub slew: PerNet<f64>,
+    /// Every edge pair of every arc whose input has a slew, stages in topological order.
+    pub delays: Vec<ArcDelay>,
+    /// Table lookups outside a table's index range (extrapolated), one line per kind.
+    pub warnings: Vec<String>,
+    fault: Option<Fault>,
 }
 
-/// Everything the report shows: delays, and arrivals for each input port rising and falling.
+/// Arrivals from a set of start points (arrival 0 at every edge of each).
 #[derive(Debug, Clone)]
-pub struct Timing<'l> {
-    pub top: String,
-    pub dcalc: Dcalc<'l>,
-    pub runs: Vec<Arrivals>,
-}
-
-/// Time `top` of `netlist` with cells from `libs` (first library holding a cell wins).
-pub fn calc<'l>(libs: &'l [Library], netlist: &Netlist, top: &str, cons: &Constraints) -> Result<Timing<'l>> {
-    let dcalc = Dcalc::new(libs, netlist, top, cons)?;
-    let mut runs = Vec::new();
-    for &n in &dcalc.graph.inputs {
-        for rf in Rf::BOTH {
-            runs.push(dcalc.arrivals(&Start::Edge { port: dcalc.graph.nets[n].clone(), rf })?);
-        }
-    }
-    Ok(Timing { top: top.to_string(), dcalc, runs })
+pub struct Arrivals {
+    /// Input ports the arrivals start from (all inputs when timing the whole design).
+    pub from: Vec<usize>,
+    pub at: PerNet<Event>,
 }
 
 /// Pin capacitance seen by an edge: rise_capacitance / fall_capacitance when given, else
 /// capacitance. OpenSTA stores `capacitance` for both edges and lets rise_/fall_capacitance
-/// override one (liberty/LibertyReader.cc visitCapacitance/visitRiseCap/visitFallCap), and the
-/// lumped load uses the driver's output edge (dcalc/GraphDelayCalc1.cc loadCap -> sdc/Sdc.cc
-/// pinCaps -> LibertyPort::capacitance(rf, min_max)).
+/// override one (liberty/LibertyReader.cc), and the lumped load uses the driver's output edge.
 pub fn pin_cap(pin: &Pin, rf: Rf) -> f64 {
     let edge = match rf {
         Rf::Rise => pin.rise_capacitance,
@@ -131,123 +170,182 @@ pub fn pin_cap(pin: &Pin, rf: Rf) -> f64 {
     edge.or(pin.capacitance).unwrap_or(0.0)
 }
 
+/// Output edges reached from an input edge through an arc of this sense.
+pub fn out_edges(sense: TimingSense, from: Rf) -> &'static [Rf] {
+    match (sense, from) {
+        (TimingSense::PositiveUnate, Rf::Rise) | (TimingSense::NegativeUnate, Rf::Fall) => &[Rf::Rise],
+        (TimingSense::PositiveUnate, Rf::Fall) | (TimingSense::NegativeUnate, Rf::Rise) => &[Rf::Fall],
+        (TimingSense::NonUnate, _) => &Rf::BOTH,
+    }
+}
+
 impl<'l> Dcalc<'l> {
-    /// Errors: 816 unknown top, 817 constraint on a port that is not an input/output, and
-    /// those of `Graph::build`.
-    pub fn new(libs: &'l [Library], netlist: &Netlist, top: &str, cons: &Constraints) -> Result<Dcalc<'l>> {
-        let module = flatten(netlist, top)?;
-        for p in cons.input_transition.keys() {
-            if !module.inputs.contains(p) {
-                return Err(err!(817, "input transition on {}, which is not an input of {}", p, top));
-            }
-        }
-        for p in cons.load.keys() {
-            if !module.outputs.iter().any(|(o, _)| o == p) {
-                return Err(err!(817, "load on {}, which is not an output of {}", p, top));
-            }
-        }
-        let graph = Graph::build(libs, &module)?;
+    /// Errors: those of `Graph::build`, `Constraints::check` and `sim::simulate`.
+    pub fn new(libs: &'l [Library], flat: &Flat, cons: &Constraints, fault: Option<Fault>) -> Result<Dcalc<'l>> {
+        cons.check(flat)?;
+        let graph = Graph::build(libs, flat)?;
+        let sim = simulate(&graph, &cons.case, fault)?;
         let nn = graph.nets.len();
         let mut load = vec![[0.0; 2]; nn];
         for (n, l) in load.iter_mut().enumerate() {
-            let port = cons.load.get(&graph.nets[n]).copied().unwrap_or(0.0);
             for rf in Rf::BOTH {
-                l[rf as usize] = port + graph.fanout[n].iter().map(|p| pin_cap(p, rf)).sum::<f64>();
+                l[rf as usize] = graph.fanout[n].iter().map(|p| pin_cap(p, rf)).sum::<f64>();
             }
         }
-        let mut slew = vec![[0.0; 2]; nn];
-        for &n in &graph.inputs {
-            let t = cons.input_transition.get(&graph.nets[n]).copied().unwrap_or(0.0);
-            slew[n] = [t, t];
+        for (port, c) in &graph.outputs {
+            if let (PinConn::Net(n), Some(&l)) = (c, cons.load.get(port)) {
+                load[*n][0] += l;
+                load[*n][1] += l;
+            }
         }
-        let mut arcs = Vec::new();
-        for &s in &graph.order {
-            let st = &graph.stages[s];
-            for a in &st.arcs {
+        let mut slew: PerNet<f64> = [vec![[None; 2]; nn], vec![[None; 2]; nn]];
+        for &n in &graph.inputs {
+            if sim.value[n].is_none() {
+                let t = cons.input_transition.get(&graph.nets[n]).copied().unwrap_or(0.0);
+                for mm in MinMax::BOTH {
+                    slew[mm as usize][n] = [Some(t), Some(t)];
+                }
+            }
+        }
+        let mut d = Dcalc { graph, sim, load, slew, delays: Vec::new(), warnings: Vec::new(), fault };
+        d.find_delays();
+        Ok(d)
+    }
+
+    /// Arc delays stage by stage in topological order, merging live slews as they come.
+    fn find_delays(&mut self) {
+        let g = &self.graph;
+        let mut extrapolated: BTreeMap<String, usize> = BTreeMap::new();
+        for &s in &g.order {
+            let st = &g.stages[s];
+            for &k in &st.arcs {
+                let a = &g.arcs[k];
+                let PinConn::Net(from) = a.from else { continue };
+                let live = self.sim.live[k];
                 let t = a.timing;
                 for from_rf in Rf::BOTH {
-                    for to_rf in out_edges(t.timing_sense, from_rf) {
+                    let in_slew = MinMax::BOTH.map(|mm| self.slew[mm as usize][from][from_rf as usize]);
+                    let (Some(s_min), Some(s_max)) = (in_slew[0], in_slew[1]) else { continue };
+                    for &to_rf in out_edges(t.timing_sense, from_rf) {
                         let (delay_table, slew_table) = match to_rf {
                             Rf::Rise => (&t.cell_rise, &t.rise_transition),
                             Rf::Fall => (&t.cell_fall, &t.fall_transition),
                         };
-                        let in_slew = slew[a.from_net][from_rf as usize];
-                        let cap = load[st.net][to_rf as usize];
-                        let delay = delay_table.lookup(in_slew, cap);
-                        // Negative slews are clipped to zero (liberty/TableModel.cc gateDelay).
-                        let out_slew = slew_table.lookup(in_slew, cap).max(0.0);
-                        let merged = &mut slew[st.net][to_rf as usize];
-                        *merged = merged.max(out_slew);
-                        arcs.push(ArcDelay {
-                            stage: s,
-                            from_pin: a.from_pin.clone(),
-                            from_net: a.from_net,
-                            from_rf,
-                            to_rf,
-                            delay,
-                            slew: out_slew,
-                        });
+                        let cap = self.load[st.net][to_rf as usize];
+                        for (x1, table) in [(s_min, delay_table), (s_max, delay_table)] {
+                            if let Some(w) = outside(table, x1, cap) {
+                                let inst = &g.insts[st.inst];
+                                let key = format!("{} {}->{}: {w}", inst.cell.name, a.from_pin, st.pin.name);
+                                *extrapolated.entry(key).or_default() += 1;
+                            }
+                        }
+                        let delay = [delay_table.lookup(s_min, cap), delay_table.lookup(s_max, cap)];
+                        // Negative slews are clipped to zero (liberty/TableModel.cc).
+                        let out = [slew_table.lookup(s_min, cap).max(0.0), slew_table.lookup(s_max, cap).max(0.0)];
+                        if live {
+                            for mm in MinMax::BOTH {
+                                let m = mm as usize;
+                                let slot = &mut self.slew[m][st.net][to_rf as usize];
+                                if slot.is_none_or(|v| mm.worse(out[m], v)) {
+                                    *slot = Some(out[m]);
+                                }
+                            }
+                        }
+                        self.delays.push(ArcDelay { arc: k, from_rf, to_rf, delay, slew: out, live });
                     }
                 }
             }
         }
-        Ok(Dcalc { graph, slew, load, arcs })
+        self.warnings = extrapolated
+            .into_iter()
+            .map(|(k, n)| format!("meltcalc-830: warning: {k} is extrapolated ({n} lookup(s))"))
+            .collect();
     }
 
-    /// Latest arrivals from `start` (arrival 0 at the start edges). Ties keep the first arc.
-    pub fn arrivals(&self, start: &Start) -> Result<Arrivals> {
+    /// Arrivals from `from` (input port nets; every input when empty), arrival 0 at both
+    /// edges of each start. Ties keep the first arc.
+    pub fn arrivals(&self, from: &[usize]) -> Arrivals {
         let g = &self.graph;
-        let mut at: Vec<[Option<Event>; 2]> = vec![[None, None]; g.nets.len()];
+        let nn = g.nets.len();
+        let mut at: PerNet<Event> = [vec![[None; 2]; nn], vec![[None; 2]; nn]];
+        let starts: Vec<usize> = if from.is_empty() { g.inputs.clone() } else { from.to_vec() };
         let seed = Event { time: 0.0, via: None };
-        match start {
-            Start::AllInputs => {
-                for &n in &g.inputs {
-                    at[n] = [Some(seed), Some(seed)];
+        for &n in &starts {
+            if self.sim.value[n].is_none() {
+                for per_net in at.iter_mut() {
+                    per_net[n] = [Some(seed), Some(seed)];
                 }
             }
-            Start::Edge { port, rf } => {
-                let n = g
-                    .net(port)
-                    .filter(|n| g.driver[*n] == Driver::Input)
-                    .ok_or_else(|| err!(817, "{} is not an input port", port))?;
-                at[n][*rf as usize] = Some(seed);
+        }
+        let swap = faults::swap_min_max(self.fault);
+        // self.delays is already in topological order of stages.
+        for (i, d) in self.delays.iter().enumerate().filter(|(_, d)| d.live) {
+            let a = &g.arcs[d.arc];
+            let PinConn::Net(from) = a.from else { continue };
+            let to = g.stages[a.stage].net;
+            for mm in MinMax::BOTH {
+                let m = mm as usize;
+                let Some(e) = at[m][from][d.from_rf as usize] else { continue };
+                let time = e.time + d.delay[m];
+                // Planted fault: min and max propagation exchanged.
+                let rule = if swap { [MinMax::Max, MinMax::Min][m] } else { mm };
+                let slot = &mut at[m][to][d.to_rf as usize];
+                if slot.is_none_or(|old| rule.worse(time, old.time)) {
+                    *slot = Some(Event { time, via: Some(i) });
+                }
             }
         }
-        // self.arcs is already in topological order of stages.
-        for (i, a) in self.arcs.iter().enumerate() {
-            let Some(from) = at[a.from_net][a.from_rf as usize] else { continue };
-            let to = self.graph.stages[a.stage].net;
-            let time = from.time + a.delay;
-            let slot = &mut at[to][a.to_rf as usize];
-            if slot.is_none_or(|e| time > e.time) {
-                *slot = Some(Event { time, via: Some(i) });
-            }
-        }
-        Ok(Arrivals { start: start.clone(), at })
+        Arrivals { from: starts, at }
+    }
+
+    /// The net an output port carries, or None for a constant.
+    pub fn port_net(&self, port: &str) -> Option<usize> {
+        self.graph.outputs.iter().find(|(p, _)| p == port).and_then(|(_, c)| match c {
+            PinConn::Net(n) => Some(*n),
+            PinConn::Const(_) => None,
+        })
+    }
+
+    /// Whether net `n` is an input port (a start point).
+    pub fn is_input(&self, n: usize) -> bool {
+        self.graph.driver[n] == Driver::Input
     }
 }
 
-/// Output edges reached from an input edge through an arc of this sense.
-fn out_edges(sense: TimingSense, from: Rf) -> Vec<Rf> {
-    match sense {
-        TimingSense::PositiveUnate => vec![from],
-        TimingSense::NegativeUnate => vec![from.opposite()],
-        TimingSense::NonUnate => vec![Rf::Rise, Rf::Fall],
+/// Which index of `table` (x1 = input transition, x2 = load) a lookup leaves, if any.
+fn outside(table: &Table, x1: f64, x2: f64) -> Option<String> {
+    let out = |axis: &[f64], x: f64, what: &str| -> Option<String> {
+        let (lo, hi) = (axis[0], axis[axis.len() - 1]);
+        (x < lo || x > hi).then(|| format!("{what} {x:.6} outside [{lo}, {hi}]"))
+    };
+    match (out(&table.index_1, x1, "input transition"), out(&table.index_2, x2, "load")) {
+        (None, None) => None,
+        (Some(a), None) | (None, Some(a)) => Some(a),
+        (Some(a), Some(b)) => Some(format!("{a}, {b}")),
     }
 }
 
 impl Arrivals {
-    /// The path ending in `rf` on `net`, start first: (net, edge, arrival).
-    pub fn path(&self, dcalc: &Dcalc, net: usize, rf: Rf) -> Vec<(usize, Rf, f64)> {
+    /// The path ending in `rf` on `net` for analysis `mm`, start first: (net, edge, arrival,
+    /// index into `Dcalc::delays` of the arc edge that reached it).
+    pub fn path(&self, mm: MinMax, net: usize, rf: Rf, d: &Dcalc) -> Vec<(usize, Rf, f64, Option<usize>)> {
         let mut path = Vec::new();
         let (mut n, mut e) = (net, rf);
-        while let Some(ev) = self.at[n][e as usize] {
-            path.push((n, e, ev.time));
+        while let Some(ev) = self.at[mm as usize][n][e as usize] {
+            path.push((n, e, ev.time, ev.via));
             let Some(i) = ev.via else { break };
-            let a = &dcalc.arcs[i];
-            (n, e) = (a.from_net, a.from_rf);
+            let ad = &d.delays[i];
+            let PinConn::Net(from) = d.graph.arcs[ad.arc].from else { break };
+            (n, e) = (from, ad.from_rf);
         }
         path.reverse();
         path
     }
+}
+
+/// Time `flat` with cells from `libs` (first library holding a cell wins) from every input.
+pub fn calc<'l>(libs: &'l [Library], flat: &Flat, cons: &Constraints) -> Result<(Dcalc<'l>, Arrivals)> {
+    let d = Dcalc::new(libs, flat, cons, None)?;
+    let a = d.arrivals(&[]);
+    Ok((d, a))
 }

@@ -1,13 +1,15 @@
-//! Timing graph of one module: nets, their driver and fanout pins, and the combinational
-//! arcs of each stage (instance output pin) in topological order.
+//! Timing graph of a flattened netlist: nets with their driver and loads, one stage per
+//! instance output pin, and the combinational arcs (Liberty `timing()` groups) of each stage,
+//! stages in topological order. Every error names the netlist line it comes from.
 
 use crate::err;
 use crate::error::Result;
 use crate::liberty::model::{Cell, Direction, Library, Pin, Timing};
+use crate::logic::{Expr, parse_function};
 use crate::netlist::{Conn, Flat};
 use std::collections::HashMap;
 
-#[derive(Debug, Clone, PartialEq)]
+#[derive(Debug, Clone, Copy, PartialEq)]
 pub enum Driver {
     None,
     /// Primary input port of the same name.
@@ -16,35 +18,68 @@ pub enum Driver {
     Stage(usize),
 }
 
+/// What an instance pin sees: a net or a tied constant.
+#[derive(Debug, Clone, Copy, PartialEq, Eq)]
+pub enum PinConn {
+    Net(usize),
+    Const(bool),
+}
+
+/// A leaf instance and its signal pins (supply pins carry no timing and are left out).
+#[derive(Debug, Clone)]
+pub struct Inst<'l> {
+    pub name: String,
+    pub cell: &'l Cell,
+    pub line: usize,
+    pub pins: Vec<(&'l Pin, PinConn)>,
+}
+
+impl Inst<'_> {
+    pub fn conn(&self, pin: &str) -> Option<PinConn> {
+        self.pins.iter().find(|(p, _)| p.name == pin).map(|(_, c)| *c)
+    }
+}
+
 /// One instance output pin and the net it drives.
 #[derive(Debug, Clone)]
 pub struct Stage<'l> {
-    pub inst: String,
-    pub cell: &'l Cell,
+    pub inst: usize,
     pub pin: &'l Pin,
     pub net: usize,
-    pub arcs: Vec<Arc<'l>>,
+    /// The pin's `function`, index into `Graph::exprs`.
+    pub function: Option<usize>,
+    /// Indices into `Graph::arcs`.
+    pub arcs: Vec<usize>,
 }
 
-/// A `timing ()` group of `pin` with its related input pin bound to a net.
+/// A `timing()` group of a stage's pin with its related pin bound to the instance.
 #[derive(Debug, Clone)]
 pub struct Arc<'l> {
-    pub from_pin: String,
-    pub from_net: usize,
+    pub stage: usize,
+    pub from_pin: &'l str,
+    pub from: PinConn,
     pub timing: &'l Timing,
+    /// The group's `when`, index into `Graph::exprs`.
+    pub when: Option<usize>,
 }
 
 #[derive(Debug, Clone)]
 pub struct Graph<'l> {
+    pub top: String,
     pub nets: Vec<String>,
     pub driver: Vec<Driver>,
     /// Input pins loading each net (their capacitance is the net's pin load).
     pub fanout: Vec<Vec<&'l Pin>>,
+    pub insts: Vec<Inst<'l>>,
     pub stages: Vec<Stage<'l>>,
+    pub arcs: Vec<Arc<'l>>,
+    /// Parsed `function` and `when` expressions, each parsed once per library group.
+    pub exprs: Vec<Expr>,
     /// Stage indices, every stage after the stages driving its arcs.
     pub order: Vec<usize>,
     pub inputs: Vec<usize>,
-    pub outputs: Vec<usize>,
+    /// Output ports and what they carry.
+    pub outputs: Vec<(String, PinConn)>,
     index: HashMap<String, usize>,
 }
 
@@ -64,84 +99,144 @@ impl<'l> Graph<'l> {
         self.nets.len() - 1
     }
 
-    /// Errors: 810 port, 811 unknown cell, 812 unknown pin, 813 several drivers,
-    /// 814 undriven net with loads, 815 combinational loop, 818 library units.
-    pub fn build(libs: &'l [Library], module: &Flat) -> Result<Graph<'l>> {
+    fn conn(&mut self, c: &Conn) -> PinConn {
+        match c {
+            Conn::Net(n) => PinConn::Net(self.intern(n)),
+            Conn::Const(b) => PinConn::Const(*b),
+        }
+    }
+
+    /// Errors: 811 unknown cell, 812 unknown pin, 813 several drivers, 814 undriven net with
+    /// loads or undriven output port, 815 combinational loop, 818 library units, 819 a
+    /// `function` or `when` that does not parse; each names the netlist line.
+    pub fn build(libs: &'l [Library], flat: &Flat) -> Result<Graph<'l>> {
         for lib in libs {
             check_units(lib)?;
         }
         let mut g = Graph {
+            top: flat.name.clone(),
             nets: Vec::new(),
             driver: Vec::new(),
             fanout: Vec::new(),
+            insts: Vec::new(),
             stages: Vec::new(),
+            arcs: Vec::new(),
+            exprs: Vec::new(),
             order: Vec::new(),
             inputs: Vec::new(),
             outputs: Vec::new(),
             index: HashMap::new(),
         };
-        for p in &module.inputs {
+        for p in &flat.inputs {
             let n = g.intern(p);
             g.driver[n] = Driver::Input;
             g.inputs.push(n);
         }
-        for (_, c) in &module.outputs {
-            if let Conn::Net(p) = c {
-                let n = g.intern(p);
-                g.outputs.push(n);
-            }
-        }
-        for inst in &module.instances {
-            let cell = libs
-                .iter()
-                .find_map(|l| l.cell(&inst.cell))
-                .ok_or_else(|| err!(811, "instance {}: cell {} is in no library", inst.name, inst.cell))?;
-            let mut nets = HashMap::new();
-            for (pin, conn) in &inst.conns {
-                let Conn::Net(net) = conn else { continue };
+        // First line that loads each net, for 814.
+        let mut load_line: HashMap<usize, usize> = HashMap::new();
+        let mut parsed: HashMap<*const String, usize> = HashMap::new();
+        for inst in &flat.instances {
+            let line = inst.line;
+            let cell = libs.iter().find_map(|l| l.cell(&inst.cell)).ok_or_else(|| {
+                err!(811, "verilog line {line}: instance {}: cell {} is in no library", inst.name, inst.cell)
+            })?;
+            let k = g.insts.len();
+            let mut pins = Vec::new();
+            for (pin, c) in &inst.conns {
                 if cell.pg_pins.iter().any(|p| &p.name == pin) {
-                    continue; // supply pins carry no timing
+                    continue;
                 }
-                let lp = cell
-                    .pin(pin)
-                    .ok_or_else(|| err!(812, "instance {}: cell {} has no pin {}", inst.name, cell.name, pin))?;
-                let n = g.intern(net);
-                nets.insert(pin.as_str(), n);
-                if lp.direction != Direction::Output {
+                let lp = cell.pin(pin).ok_or_else(|| {
+                    err!(812, "verilog line {line}: instance {}: cell {} has no pin {}", inst.name, cell.name, pin)
+                })?;
+                let pc = g.conn(c);
+                if let (PinConn::Net(n), true) = (pc, lp.direction != Direction::Output) {
                     g.fanout[n].push(lp);
+                    load_line.entry(n).or_insert(line);
                 }
+                pins.push((lp, pc));
             }
-            for lp in cell.pins.iter().filter(|p| p.direction == Direction::Output) {
-                let Some(&n) = nets.get(lp.name.as_str()) else { continue };
+            for &(lp, pc) in pins.iter().filter(|(p, _)| p.direction == Direction::Output) {
+                let PinConn::Net(n) = pc else {
+                    return Err(err!(
+                        813,
+                        "verilog line {line}: instance {} drives output pin {} into a constant",
+                        inst.name,
+                        lp.name
+                    ));
+                };
                 if g.driver[n] != Driver::None {
                     return Err(err!(
                         813,
-                        "net {} has more than one driver (instance {} pin {})",
+                        "verilog line {line}: net {} has more than one driver (instance {} pin {})",
                         g.nets[n],
                         inst.name,
                         lp.name
                     ));
                 }
+                let s = g.stages.len();
+                let function = match &lp.function {
+                    Some(f) => Some(g.expr(&mut parsed, f, line, &inst.name)?),
+                    None => None,
+                };
                 let mut arcs = Vec::new();
                 for t in lp.timing.iter().filter(|t| t.timing_type == "combinational") {
+                    let when = match &t.when {
+                        Some(w) => Some(g.expr(&mut parsed, w, line, &inst.name)?),
+                        None => None,
+                    };
                     // related_pin may list several pins: "A B".
-                    for from in t.related_pin.split_whitespace() {
-                        if let Some(&from_net) = nets.get(from) {
-                            arcs.push(Arc { from_pin: from.to_string(), from_net, timing: t });
+                    for from_pin in t.related_pin.split_whitespace() {
+                        if let Some(&(_, from)) = pins.iter().find(|(p, _)| p.name == from_pin) {
+                            arcs.push(g.arcs.len());
+                            g.arcs.push(Arc { stage: s, from_pin, from, timing: t, when });
                         }
                     }
                 }
-                g.driver[n] = Driver::Stage(g.stages.len());
-                g.stages.push(Stage { inst: inst.name.clone(), cell, pin: lp, net: n, arcs });
+                g.driver[n] = Driver::Stage(s);
+                g.stages.push(Stage { inst: k, pin: lp, net: n, function, arcs });
             }
+            g.insts.push(Inst { name: inst.name.clone(), cell, line, pins });
         }
         for n in 0..g.nets.len() {
             if g.driver[n] == Driver::None && !g.fanout[n].is_empty() {
-                return Err(err!(814, "net {} has loads but no driver", g.nets[n]));
+                return Err(err!(
+                    814,
+                    "verilog line {}: net {} has loads but no driver",
+                    load_line.get(&n).copied().unwrap_or(0),
+                    g.nets[n]
+                ));
             }
+        }
+        for (port, c) in &flat.outputs {
+            let pc = g.conn(c);
+            if let PinConn::Net(n) = pc {
+                if g.driver[n] == Driver::None {
+                    return Err(err!(814, "output port {} of {} has no driver", port, flat.name));
+                }
+            }
+            g.outputs.push((port.clone(), pc));
         }
         g.order = g.topo_order()?;
         Ok(g)
+    }
+
+    /// Parse a `function` or `when` once per library string (keyed by its address).
+    fn expr(
+        &mut self,
+        parsed: &mut HashMap<*const String, usize>,
+        text: &String,
+        line: usize,
+        inst: &str,
+    ) -> Result<usize> {
+        if let Some(&i) = parsed.get(&(text as *const String)) {
+            return Ok(i);
+        }
+        let e = parse_function(text)
+            .map_err(|e| err!(819, "verilog line {line}: instance {inst}: liberty expression: {}", e.msg))?;
+        self.exprs.push(e);
+        parsed.insert(text as *const String, self.exprs.len() - 1);
+        Ok(self.exprs.len() - 1)
     }
 
     /// Kahn's algorithm over stages; ties keep netlist order so results are reproducible.
@@ -150,10 +245,14 @@ impl<'l> Graph<'l> {
         let mut indeg = vec![0usize; n];
         let mut succ = vec![Vec::new(); n];
         for (s, st) in self.stages.iter().enumerate() {
-            for a in &st.arcs {
-                if let Driver::Stage(p) = self.driver[a.from_net] {
-                    indeg[s] += 1;
-                    succ[p].push(s);
+            // Every input pin of the instance orders the stage, arcs or not (constants flow
+            // through functions too).
+            for &(p, c) in &self.insts[st.inst].pins {
+                if let (PinConn::Net(net), false) = (c, p.direction == Direction::Output) {
+                    if let Driver::Stage(d) = self.driver[net] {
+                        indeg[s] += 1;
+                        succ[d].push(s);
+                    }
                 }
             }
         }
@@ -169,8 +268,9 @@ impl<'l> Graph<'l> {
             }
         }
         if order.len() < n {
-            let stuck = (0..n).find(|&s| indeg[s] > 0).unwrap();
-            return Err(err!(815, "combinational loop through instance {}", self.stages[stuck].inst));
+            let stuck = (0..n).find(|&s| indeg[s] > 0).unwrap_or(0);
+            let inst = &self.insts[self.stages[stuck].inst];
+            return Err(err!(815, "verilog line {}: combinational loop through instance {}", inst.line, inst.name));
         }
         Ok(order)
     }

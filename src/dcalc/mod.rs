@@ -1,11 +1,14 @@
-//! Delay calculator for gate-level netlists of the written cells: NLDM tables, lumped
-//! load (pin caps + set_load), latest arrival, as OpenSTA's default calculator without
-//! parasitics.
+//! Delay calculator for gate-level netlists of the written cells, as OpenSTA's default
+//! calculator without parasitics: the timing graph (`graph`), constants and case analysis
+//! (`sim`), NLDM lookups with lumped loads and min/max arrivals (`calc`), text reports
+//! (`report`) and SDF (`sdf`).
 
 pub mod calc;
 pub mod graph;
 pub mod report;
+pub mod sdf;
+pub mod sim;
 
-pub use crate::netlist::{Netlist, flatten, parse};
-pub use calc::{Constraints, Rf, Start, Timing, calc};
-pub use report::report;
+pub use calc::{Arrivals, Constraints, Dcalc, MinMax, Rf, calc};
+pub use report::{Report, report};
+pub use sdf::{sdf, write_sdf};

@@ -1,43 +1,79 @@
-//! Text report: per start edge, each stage's output arrival and slew for rise and fall, the
-//! totals at the output ports and the edges of the worst path to each of them.
+//! Text reports: per stage (every instance output pin: arrival and slew, rise and fall, max
+//! and min) and per path (the worst path to each output port edge, pin by pin, as
+//! report_checks prints it).
 
-use crate::dcalc::calc::{Arrivals, Dcalc, Rf, Start, Timing};
+use crate::dcalc::calc::{Arrivals, Dcalc, MinMax, Rf};
+use crate::dcalc::graph::PinConn;
 use std::fmt::Write;
 
-pub fn report(t: &Timing) -> String {
+/// What to print.
+#[derive(Debug, Clone, Default, PartialEq)]
+pub struct Report {
+    pub stages: bool,
+    pub paths: bool,
+    /// Output ports whose paths are printed (all when empty), as report_checks -to.
+    pub to: Vec<String>,
+}
+
+fn fmt_opt(v: Option<f64>) -> String {
+    v.map_or("-".to_string(), |x| format!("{x:.5}"))
+}
+
+pub fn report(d: &Dcalc, arr: &Arrivals, what: &Report) -> String {
+    let g = &d.graph;
     let mut out = String::new();
-    let _ = writeln!(out, "Delay calculation of {} (ns, pF; load = max of rise/fall; '-' = edge not reached)", t.top);
-    for run in &t.runs {
-        report_run(&mut out, &t.dcalc, run);
+    let from: Vec<&str> = arr.from.iter().map(|&n| g.nets[n].as_str()).collect();
+    let _ = writeln!(out, "Delay calculation of {} (ns, pF); from {}", g.top, from.join(" "));
+    for w in &d.warnings {
+        let _ = writeln!(out, "{w}");
+    }
+    if what.stages {
+        stages(&mut out, d, arr);
+    }
+    if what.paths {
+        for (port, c) in &g.outputs {
+            if !what.to.is_empty() && !what.to.contains(port) {
+                continue;
+            }
+            let PinConn::Net(n) = *c else {
+                let _ = writeln!(out, "\n{port}: constant {}", u8::from(matches!(c, PinConn::Const(true))));
+                continue;
+            };
+            for mm in [MinMax::Max, MinMax::Min] {
+                for rf in Rf::BOTH {
+                    path(&mut out, d, arr, port, n, mm, rf);
+                }
+            }
+        }
     }
     out
 }
 
-fn report_run(out: &mut String, d: &Dcalc, run: &Arrivals) {
+fn stages(out: &mut String, d: &Dcalc, arr: &Arrivals) {
     let g = &d.graph;
-    let start = match &run.start {
-        Start::AllInputs => "all inputs, both edges".to_string(),
-        Start::Edge { port, rf } => format!("{} {}", port, rf.name()),
-    };
-    let _ = writeln!(out, "\nstart: {}", start);
+    let _ = writeln!(out, "\nStages: arrival and slew per edge, max then min ('-' not reached)");
     let _ = writeln!(
         out,
-        "{:<10} {:<28} {:<10} {:>8} {:>9} {:>9} {:>9} {:>9}",
-        "stage", "cell/pin", "net", "load", "rise_arr", "rise_slew", "fall_arr", "fall_slew"
+        "{:<16} {:<32} {:<12} {:>8} | {:>9} {:>9} {:>9} {:>9} | {:>9} {:>9} {:>9} {:>9}",
+        "pin", "cell", "net", "load", "rise_max", "slew", "rise_min", "slew", "fall_max", "slew", "fall_min", "slew"
     );
-    let row = |out: &mut String, name: &str, what: &str, n: usize| {
-        let cols: Vec<String> = Rf::BOTH
-            .iter()
-            .flat_map(|&rf| match run.at[n][rf as usize] {
-                Some(e) => [format!("{:.4}", e.time), format!("{:.4}", d.slew[n][rf as usize])],
-                None => ["-".to_string(), "-".to_string()],
-            })
-            .collect();
+    let row = |out: &mut String, pin: &str, cell: &str, n: usize| {
+        if let Some(v) = d.sim.value[n] {
+            let _ = writeln!(out, "{pin:<16} {cell:<32} {:<12} constant {}", g.nets[n], u8::from(v));
+            return;
+        }
+        let mut cols = Vec::new();
+        for rf in Rf::BOTH {
+            for mm in [MinMax::Max, MinMax::Min] {
+                cols.push(fmt_opt(arr.at[mm as usize][n][rf as usize].map(|e| e.time)));
+                cols.push(fmt_opt(d.slew[mm as usize][n][rf as usize]));
+            }
+        }
         let load = d.load[n][0].max(d.load[n][1]);
         let _ = writeln!(
             out,
-            "{:<10} {:<28} {:<10} {:>8.4} {:>9} {:>9} {:>9} {:>9}",
-            name, what, g.nets[n], load, cols[0], cols[1], cols[2], cols[3]
+            "{pin:<16} {cell:<32} {:<12} {load:>8.5} | {:>9} {:>9} {:>9} {:>9} | {:>9} {:>9} {:>9} {:>9}",
+            g.nets[n], cols[0], cols[1], cols[2], cols[3], cols[4], cols[5], cols[6], cols[7]
         );
     };
     for &n in &g.inputs {
@@ -45,20 +81,42 @@ fn report_run(out: &mut String, d: &Dcalc, run: &Arrivals) {
     }
     for &s in &g.order {
         let st = &g.stages[s];
-        row(out, &st.inst, &format!("{}/{}", st.cell.name, st.pin.name), st.net);
+        let inst = &g.insts[st.inst];
+        row(out, &format!("{}/{}", inst.name, st.pin.name), &inst.cell.name, st.net);
     }
-    for &n in &g.outputs {
-        row(out, &g.nets[n], "(output)", n);
-        for rf in Rf::BOTH {
-            let path = run.path(d, n, rf);
-            if path.is_empty() {
-                continue;
+}
+
+fn path(out: &mut String, d: &Dcalc, arr: &Arrivals, port: &str, n: usize, mm: MinMax, rf: Rf) {
+    let g = &d.graph;
+    let p = arr.path(mm, n, rf, d);
+    let Some(&(_, _, total, _)) = p.last() else { return };
+    let _ = writeln!(out, "\nPath to {port} {} ({}): arrival {total:.5}", rf.name(), mm.name());
+    let _ = writeln!(out, "  {:>9} {:>9} {:>9} {:>8}  pin (cell) [when]", "delay", "arrival", "slew", "load");
+    let mark = |e: Rf| if e == Rf::Rise { '^' } else { 'v' };
+    for &(net, e, t, via) in &p {
+        let slew = fmt_opt(d.slew[mm as usize][net][e as usize]);
+        match via {
+            None => {
+                let _ = writeln!(out, "  {:>9} {t:>9.5} {slew:>9} {:>8}  {} {} (input)", "", "", g.nets[net], mark(e));
             }
-            let edges: Vec<String> = path
-                .iter()
-                .map(|&(pn, e, _)| format!("{}{}", g.nets[pn], if e == Rf::Rise { '^' } else { 'v' }))
-                .collect();
-            let _ = writeln!(out, "  {} {} = {:.4}: {}", g.nets[n], rf.name(), path.last().unwrap().2, edges.join(" "));
+            Some(i) => {
+                let ad = &d.delays[i];
+                let a = &g.arcs[ad.arc];
+                let st = &g.stages[a.stage];
+                let inst = &g.insts[st.inst];
+                let when = a.timing.when.as_deref().map_or(String::new(), |w| format!(" [{w}]"));
+                let _ = writeln!(
+                    out,
+                    "  {:>9.5} {t:>9.5} {slew:>9} {:>8.5}  {}/{} {} ({}) from {}{when}",
+                    ad.delay[mm as usize],
+                    d.load[net][e as usize],
+                    inst.name,
+                    st.pin.name,
+                    mark(e),
+                    inst.cell.name,
+                    a.from_pin
+                );
+            }
         }
     }
 }

@@ -108,6 +108,28 @@ impl Expr {
         }
     }
 
+    /// Three-valued evaluation, as a logic simulator propagates constants: `None` is a level
+    /// that is not known. AND with a known 0 is 0 and OR with a known 1 is 1 whatever the
+    /// other operand; XOR and NOT of an unknown are unknown.
+    pub fn eval3(&self, value: &dyn Fn(&str) -> Option<bool>) -> Option<bool> {
+        match self {
+            Expr::Var(v) => value(v),
+            Expr::Const(b) => Some(*b),
+            Expr::Not(a) => a.eval3(value).map(|x| !x),
+            Expr::And(a, b) => match (a.eval3(value), b.eval3(value)) {
+                (Some(false), _) | (_, Some(false)) => Some(false),
+                (Some(true), Some(true)) => Some(true),
+                _ => None,
+            },
+            Expr::Or(a, b) => match (a.eval3(value), b.eval3(value)) {
+                (Some(true), _) | (_, Some(true)) => Some(true),
+                (Some(false), Some(false)) => Some(false),
+                _ => None,
+            },
+            Expr::Xor(a, b) => Some(a.eval3(value)? != b.eval3(value)?),
+        }
+    }
+
     /// The pin names, distinct, in order of first appearance.
     pub fn vars(&self) -> Vec<String> {
         fn walk(e: &Expr, out: &mut Vec<String>) {

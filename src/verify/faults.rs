@@ -34,9 +34,15 @@ pub enum Fault {
     /// The first conditioned group of a non-unate input written with the other state's sense
     /// (mux2i_1: S).
     OtherStateSense,
+    /// Delay calculator: the side inputs' case-analysis constants are ignored when a `when`
+    /// group is chosen, so every state's group stays live and the worst (max) or best (min)
+    /// state is taken instead of the one the constants select.
+    WhenIgnoresCase,
+    /// Delay calculator: earliest and latest arrival propagation exchanged.
+    SwapMinMax,
 }
 
-pub const ALL: [Fault; 11] = [
+pub const ALL: [Fault; 13] = [
     Fault::SwapRiseFall,
     Fault::CapUnit,
     Fault::WrongSense,
@@ -48,6 +54,8 @@ pub const ALL: [Fault; 11] = [
     Fault::WorstAsMin,
     Fault::SwapOutputs,
     Fault::OtherStateSense,
+    Fault::WhenIgnoresCase,
+    Fault::SwapMinMax,
 ];
 
 /// The scenario as a faulty table reader would hand it on.
@@ -82,6 +90,16 @@ pub fn netlist(f: Option<Fault>, cell: &mut Subckt, device: &str) {
 /// Whether the breakdown source's second terminal goes to the source (the fault) instead of the drain.
 pub fn bsource_to_source(f: Option<Fault>) -> bool {
     f == Some(Fault::BsourceGateSource)
+}
+
+/// Whether the delay calculator ignores case constants when it evaluates a `when`.
+pub fn when_ignores_case(f: Option<Fault>) -> bool {
+    f == Some(Fault::WhenIgnoresCase)
+}
+
+/// Whether the delay calculator propagates min arrivals as max and max as min.
+pub fn swap_min_max(f: Option<Fault>) -> bool {
+    f == Some(Fault::SwapMinMax)
 }
 
 /// The written library as a faulty writer would produce it.
