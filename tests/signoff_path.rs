@@ -3,7 +3,7 @@
 mod common;
 use common::*;
 use meltcalc::dcalc::{Constraints, Dcalc, MinMax, Rf};
-use meltcalc::verify::bound::{PATH_CALC_VS_STA, PATH_VS_SPICE};
+use meltcalc::verify::bound::{DCALC_VS_STA, PATH_VS_SPICE};
 use meltcalc::verify::path::{PathBench, simulate};
 use meltcalc::verify::sta_path;
 
@@ -45,7 +45,7 @@ fn inv_chain11_calc_sta_spice() {
             let c = arr.at[max][net][e as usize].unwrap().time;
             println!("  {inst:>4} {c:.5} {:.5} {t_sim:.5}", st.arrival);
         }
-        check(&PATH_CALC_VS_STA.figure(
+        check(&DCALC_VS_STA.figure(
             format!("path.calc_vs_sta.{}", rf.name()),
             calc_total,
             sta_edge.total,

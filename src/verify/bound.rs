@@ -82,22 +82,25 @@ pub const SENSE: Bound = Bound {
           (README sign-off table); a wrong sense predicts the other rail",
 };
 
-/// Brief: the delay calculator against OpenSTA on the 11-stage inv_2 chain.
-pub const PATH_CALC_VS_STA: Bound = Bound {
-    name: "path_calc_vs_sta",
-    rel: Some(0.01),
+/// Brief: the delay calculator against OpenSTA reading the same Liberty with the same constants.
+pub const DCALC_VS_STA: Bound = Bound {
+    name: "dcalc_vs_sta",
+    rel: Some(0.001),
     abs: None,
     unit: "ns",
-    why: "brief: 11-stage inv_2 chain, the delay calculator against OpenSTA reading the same Liberty, within 1 %",
+    why: "brief: every primary-output arrival and slew, rise and fall, max and min, of the delay calculator \
+          against OpenSTA reading the same Liberty with the same constants, within 0.1 % (the same lookup; \
+          OpenSTA's f32 arithmetic is 1e-7)",
 };
 
-/// Brief: OpenSTA and the delay calculator against transistor-level ngspice on the chain.
+/// Brief: OpenSTA and the delay calculator against transistor-level ngspice of the whole path.
 pub const PATH_VS_SPICE: Bound = Bound {
     name: "path_vs_spice",
     rel: Some(0.10),
     abs: None,
     unit: "ns",
-    why: "brief: 11-stage inv_2 chain, OpenSTA and the delay calculator against transistor-level ngspice, within 10 %",
+    why: "brief: path arrival of the delay calculator (and OpenSTA) against ngspice of the whole \
+          transistor-level netlist, every committed case and input edge, within 10 % per path",
 };
 
 /// Table values read back through OpenSTA against the written ones.
@@ -138,7 +141,7 @@ pub const ALL: &[&Bound] = &[
     &DC_LEVEL,
     &BSOURCE,
     &SENSE,
-    &PATH_CALC_VS_STA,
+    &DCALC_VS_STA,
     &PATH_VS_SPICE,
     &STA_READBACK_TABLE,
     &STA_READBACK_CAP,

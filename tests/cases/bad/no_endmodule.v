@@ -1,0 +1,5 @@
+// Bad input: the module never ends.
+module no_endmodule (a, y);
+  input a;
+  output y;
+  sky130_fd_sc_hd__inv_2 u1 (.A(a), .Y(y));

@@ -1,0 +1,105 @@
+//! `meltcalc dcalc` as a new user meets it: every bad netlist and every bad number is one
+//! numbered error (naming the netlist line where there is one), never a panic, and no SDF
+//! file is left behind, whole or half-written. Uses the committed samples: no ngspice.
+use std::path::{Path, PathBuf};
+use std::process::{Command, Output};
+
+fn root() -> PathBuf {
+    PathBuf::from(env!("CARGO_MANIFEST_DIR"))
+}
+
+fn scratch(name: &str) -> PathBuf {
+    let d = PathBuf::from(env!("CARGO_TARGET_TMPDIR")).join("scratch").join(name);
+    let _ = std::fs::remove_dir_all(&d);
+    std::fs::create_dir_all(&d).unwrap();
+    d
+}
+
+fn sample(cell: &str) -> String {
+    root().join(format!("samples/meltcalc_sky130_fd_sc_hd__{cell}__tt_025C_1v80.lib")).display().to_string()
+}
+
+fn dcalc(netlist: &Path, top: &str, extra: &[&str], sdf: &Path) -> Output {
+    let mut args = vec![
+        "dcalc".to_string(),
+        "--netlist".into(),
+        netlist.display().to_string(),
+        "--top".into(),
+        top.into(),
+        "--sdf".into(),
+        sdf.display().to_string(),
+    ];
+    for c in ["inv_2", "nand3_1"] {
+        args.extend(["--lib".to_string(), sample(c)]);
+    }
+    args.extend(extra.iter().map(|s| s.to_string()));
+    Command::new(env!("CARGO_BIN_EXE_meltcalc")).args(&args).output().unwrap()
+}
+
+/// The run failed with `code`, the message names `line` (if any), nothing panicked and no
+/// SDF (nor its temporary) was written.
+fn refused(out: &Output, code: &str, line: Option<&str>, dir: &Path) {
+    let err = String::from_utf8_lossy(&out.stderr);
+    println!("{code}: {}", err.trim());
+    assert!(!out.status.success(), "{code}: exit 0");
+    assert!(err.contains(code), "expected {code}: {err}");
+    assert!(!err.contains("panicked"), "panic: {err}");
+    if let Some(l) = line {
+        assert!(err.contains(l), "expected `{l}` in: {err}");
+    }
+    let left: Vec<_> = std::fs::read_dir(dir).unwrap().flatten().map(|e| e.file_name()).collect();
+    assert!(left.is_empty(), "{code}: files left in the output folder: {left:?}");
+}
+
+#[test]
+fn bad_netlists_are_numbered_errors_naming_the_line() {
+    let cases = [
+        ("unknown_cell", "meltcalc-811", Some("line 6")),
+        ("unknown_pin", "meltcalc-812", Some("line 6")),
+        ("two_drivers", "meltcalc-813", Some("line 7")),
+        ("undriven", "meltcalc-814", Some("line 7")),
+        ("loop", "meltcalc-815", Some("line ")),
+        ("no_endmodule", "meltcalc-801", Some("no `endmodule`")),
+    ];
+    for (name, code, line) in cases {
+        let dir = scratch(&format!("dcalc_bad_{name}"));
+        let v = root().join(format!("tests/cases/bad/{name}.v"));
+        let out = dcalc(&v, name, &[], &dir.join("out.sdf"));
+        refused(&out, code, line, &dir);
+    }
+}
+
+#[test]
+fn bad_numbers_are_numbered_errors() {
+    let v = root().join("tests/cases/inv_chain11.v");
+    let cases: [(&[&str], &str); 10] = [
+        (&["--load", "NaN"], "meltcalc-819"),
+        (&["--load=inf"], "meltcalc-819"),
+        (&["--load=-0.01"], "meltcalc-819"),
+        (&["--input-transition", "NaN"], "meltcalc-819"),
+        (&["--input-transition=inf"], "meltcalc-819"),
+        (&["--input-transition=-0.05"], "meltcalc-819"),
+        (&["--case", "in=2"], "meltcalc-903"),
+        (&["--case", "out=1"], "meltcalc-817"),
+        (&["--from", "nope"], "meltcalc-904"),
+        (&["--to", "in"], "meltcalc-904"),
+    ];
+    for (k, (args, code)) in cases.iter().enumerate() {
+        let dir = scratch(&format!("dcalc_num_{k}"));
+        let out = dcalc(&v, "inv_chain11", args, &dir.join("out.sdf"));
+        refused(&out, code, None, &dir);
+    }
+}
+
+#[test]
+fn outside_the_table_is_a_warning_naming_the_extrapolation() {
+    let dir = scratch("dcalc_extrapolate");
+    let v = root().join("tests/cases/inv_chain11.v");
+    let sdf = dir.join("out.sdf");
+    let out = dcalc(&v, "inv_chain11", &["--load", "2.0", "--input-transition", "3.0"], &sdf);
+    let err = String::from_utf8_lossy(&out.stderr);
+    println!("{err}");
+    assert!(out.status.success(), "{err}");
+    assert!(err.contains("meltcalc-830") && err.contains("extrapolated") && err.contains("load 2.0"), "{err}");
+    assert!(sdf.is_file());
+}
