@@ -53,7 +53,7 @@ Any kit other than sky130A is rejected with `meltcalc-101: nokit …`.
 | kit | `src/kit/` | Finds sky130A. Reads the cell's subckt from `libs.ref/sky130_fd_sc_hd/spice`. Makes a pruned copy of the `tt` section of `sky130.lib.spice` with only the FETs the cell uses: a small deck then runs in a median 0.148 s of wall time against 5.105 s with the full library (`farm-bench --vs`, ratio 0.028), and `tests/kit.rs` proves it gives bit-identical measures. |
 | logic | `src/logic/` | A nom parser of Liberty `function` strings (OpenSTA's precedence: `!`/`'`, `^`, AND, OR). Sensitisation from the function: for every output and input, each assignment of the other inputs under which the output follows the input is one arc state, with its sense (positive or negative unate) read from the function. Its `when` (`!A1&A2`) and `sdf_cond` (`A1 == 1'b0 && A2 == 1'b1`) come with it. |
 | scenario | `src/scenario.rs`, `data/obd_table1.tsv` | Parses Table I from the seed: P1..P3 and N1..N3, with separate output-high and output-low (K, p) pairs, plus the 2.8e-5 A/V linear term at P3. When V(g,d) ≥ 0 the output-low pair applies, otherwise the output-high pair. |
-| deck | `templates/*.sp`, `src/deck/` | `.sp` templates: NLDM transient, pin capacitance, DC transfer, output I-V, the B-source alone and a transistor-level path. A bench ties each side input to the rail of its state and leaves other outputs unloaded. The NLDM deck holds two copies of the cell, one per input edge, each starting from its own DC operating point, so no edge inherits charge on an internal node from a previous one. A damaged cell is a copy of the subckt named `<cell>__obd_<level>_<device>` with `Bobd_<device>` from gate to drain. |
+| deck | `templates/*.sp`, `src/deck/` | `.sp` templates: NLDM transient, pin capacitance, DC transfer, output I-V, the B-source alone and a transistor-level path (`src/verify/path.rs`: a whole flattened netlist, one input ramped, rising then falling, every other input at its case-analysis constant, every output loaded; the nets that switch follow from the cells' functions, nodes are numbered so any net name is safe). A bench ties each side input to the rail of its state and leaves other outputs unloaded. The NLDM deck holds two copies of the cell, one per input edge, each starting from its own DC operating point, so no edge inherits charge on an internal node from a previous one. A damaged cell is a copy of the subckt named `<cell>__obd_<level>_<device>` with `Bobd_<device>` from gate to drain. |
 | run | `src/run/` | `ngspice -b` runs one thread per run, each deck in its own run folder, on a rayon pool sized by `nproc`. Results are cached by sha256(ngspice version + deck text). A failed run, a non-converged run or a missing measure is a numbered error that names the deck. It is never cached and never replaced by a default. Each cache entry carries its key, the deck's list of measures and a sha256 of its text; an entry that is empty, cut, edited or short of a measure is removed with a one-line note on stderr, and the deck reruns. ngspice children get SIGKILL when meltcalc dies, however it dies. A runner removes the run folders of dead jobs (the pid is in the folder name) when it starts. |
 | measure | `src/measure/` | `cell_rise`, `cell_fall`, `rise_transition`, `fall_transition` use the kit's thresholds and `slew_derate_from_library`; the sense is read from the simulated output levels and must equal the function's. `rise_capacitance` and `fall_capacitance` are charge/VDD, with the breakdown leakage current taken out by a mirror expression. VOH and VOL come from a 1 mV DC sweep. |
 | characterize | `src/characterize/` | `procedure.rs` yields each state's decks in rounds: DC transfer and pin capacitance; four probes at the grid's corners; then the whole grid, each point's window and step sized from the probes. `assemble.rs` turns the measures into the Liberty model. |
@@ -120,6 +120,7 @@ pairwise ratios over 3 runs each).
 | Spec: the written header (units, thresholds, derate, nom_*, operating_conditions and its process/voltage/temperature, default_max_transition, voltage_map) and pin limits (output max_transition and max_capacitance, input max_transition) of every written library equal the kit's tt header; the corner name (`tt_025C_1v80`) matches each deck's `.lib` section, `.temp` and `Vpwr` | `spec.rs` | exact |
 | The committed samples are what characterisation writes | `cli.rs` | identical |
 | 11-stage inv_2 chain: calc against OpenSTA, and both against transistor-level ngspice, rise and fall | `signoff_path.rs` | 1 % and 10 % |
+| Every path case of `tests/cases/paths.tsv` (name, Verilog, top, from, to, case constants, input transition, load) in transistor-level ngspice: per input edge the arrival and slew at `to` and the arrival at every switching net; every stage measured, arrivals grow along the path, slews positive | `path_cases.rs` | — |
 | B-source current against K·V^p at ±1 V and ±1.8 V, all six levels | `signoff_breakdown.rs` | 1e-5 relative |
 | VOL/VOH of P1 against a prediction from the fresh output I-V and Table I; the P1 VOL rise is about 0.12 V | `signoff_breakdown.rs` | 2 mV |
 | Cache: a rerun starts no ngspice (counted); a failure is not cached; a damaged entry reruns its deck; a copied work folder reruns nothing; stale run folders go | `runner.rs`, `cli.rs` | — |
