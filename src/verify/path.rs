@@ -314,6 +314,16 @@ pub fn path_deck(m: &Flat, pb: &PathBench, from: &str, to: &str, case: &[(String
     let (lo, order) = logic.eval(&ports)?;
     ports.insert(from, true);
     let (hi, _) = logic.eval(&ports)?;
+    for (o, c) in &m.outputs {
+        if let Conn::Net(n) = c {
+            if !lo.contains_key(n) {
+                return Err(err!(
+                    727,
+                    "path deck {top}: output {o} ({n}) is neither an input port nor driven by a cell"
+                ));
+            }
+        }
+    }
     let mut sw: Vec<Switching> = Vec::new();
     let mut index: HashMap<&str, usize> = HashMap::new();
     for &k in &order {
@@ -853,6 +863,11 @@ mod tests {
         let mut m = awkward();
         m.instances[1].conns.remove(2);
         assert_eq!(path_deck(&m, &pb(&b), "in", "y", &case("A[0]=1 a[0]=0 s{x}=1")).unwrap_err().code, 723);
+        let mut m = awkward();
+        m.outputs.push(("open".into(), Conn::Net("open".into())));
+        let e = path_deck(&m, &pb(&b), "in", "y", &case("A[0]=1 a[0]=0 s{x}=1")).unwrap_err();
+        assert_eq!(e.code, 727);
+        assert!(e.msg.contains("output open"), "{e}");
     }
 
     #[test]
