@@ -1,0 +1,262 @@
+//! Sign-off of the delay calculator on every committed path case (tests/cases/paths.tsv),
+//! timed with the eight written libraries:
+//! - against OpenSTA reading the same Liberty: every output port's arrival and slew, rise and
+//!   fall, max and min, with the case's constants and with none (where min and max differ),
+//!   within 0.1 %;
+//! - SDF: OpenSTA reads the calculator's SDF with no Warning or Error, and its arrivals after
+//!   read_sdf equal the calculator's;
+//! - against ngspice of the whole transistor-level netlist (side inputs at the constants):
+//!   the arrival at `to` after each input edge, within 10 % per path;
+//! - planted faults: a `when` group chosen with the side inputs' constants ignored is caught by
+//!   the ngspice comparison on `when_pick`; min and max exchanged in propagation is caught by
+//!   the OpenSTA comparison.
+//!
+//! Writes reports/dcalc.md.
+mod common;
+use common::*;
+use meltcalc::characterize::{CELLS, Setup};
+use meltcalc::dcalc::{Constraints, Dcalc, MinMax, Rf, write_sdf};
+use meltcalc::kit::Kit;
+use meltcalc::liberty::model::Library;
+use meltcalc::netlist::{Flat, flatten, parse};
+use meltcalc::verify::bound::{DCALC_VS_STA, PATH_VS_SPICE};
+use meltcalc::verify::faults::Fault;
+use meltcalc::verify::figure::Figure;
+use meltcalc::verify::path::{PathBench, PathCase, PathSim, path_deck, pruned_models, read_manifest};
+use meltcalc::verify::sta_ports::{PortTiming, StaCase, sta_ports};
+use std::path::PathBuf;
+use std::sync::OnceLock;
+
+struct Case {
+    c: PathCase,
+    verilog: PathBuf,
+    flat: Flat,
+    spice: PathSim,
+}
+
+struct Data {
+    lib_paths: Vec<PathBuf>,
+    libs: Vec<Library>,
+    cases: Vec<Case>,
+}
+
+/// The written libraries and every case with its ngspice run (cached after the first).
+fn data() -> &'static Data {
+    static D: OnceLock<Data> = OnceLock::new();
+    D.get_or_init(|| {
+        let f = fixture();
+        let lib_paths: Vec<PathBuf> = cells().iter().map(|c| c.lib.clone()).collect();
+        let libs: Vec<Library> = cells().iter().map(|c| c.fresh.library.clone()).collect();
+        let kit = Kit::locate().unwrap();
+        let setups: Vec<Setup> = CELLS.iter().map(|c| Setup::new(&kit, &f.runner, c).unwrap()).collect();
+        let subckts: Vec<_> = setups.iter().map(|s| s.base.clone()).collect();
+        let models = pruned_models(&kit, &subckts.iter().collect::<Vec<_>>(), &f.runner.models_dir()).unwrap();
+        let dir = root().join("tests/cases");
+        let manifest = read_manifest(&std::fs::read_to_string(dir.join("paths.tsv")).unwrap()).unwrap();
+        let mut decks = Vec::new();
+        let mut flats = Vec::new();
+        for c in &manifest {
+            let flat = flatten(&parse(&std::fs::read_to_string(dir.join(&c.verilog)).unwrap()).unwrap(), &c.top)
+                .unwrap_or_else(|e| panic!("{}: {e}", c.name));
+            let pb = PathBench {
+                libs: &libs,
+                subckts: &subckts,
+                models: &models,
+                header: &f.setup.kit_lib.header,
+                slew: c.input_transition,
+                load: c.load,
+            };
+            decks.push(path_deck(&flat, &pb, &c.from, &c.to, &c.case).unwrap_or_else(|e| panic!("{}: {e}", c.name)));
+            flats.push(flat);
+        }
+        let runs = f.runner.run_all(&decks.iter().map(|d| d.deck.clone()).collect::<Vec<_>>()).unwrap();
+        let cases = manifest
+            .into_iter()
+            .zip(flats)
+            .zip(decks.iter().zip(&runs))
+            .map(|((c, flat), (d, r))| {
+                let spice = d.read(r).unwrap_or_else(|e| panic!("{}: {e}", c.name));
+                Case { verilog: dir.join(&c.verilog), c, flat, spice }
+            })
+            .collect();
+        Data { lib_paths, libs, cases }
+    })
+}
+
+fn constraints(k: &Case, with_case: bool) -> Constraints {
+    let mut cons = Constraints::uniform(&k.flat, k.c.input_transition, k.c.load);
+    if with_case {
+        cons.case = k.c.case.iter().cloned().collect();
+    }
+    cons
+}
+
+fn sta(k: &Case, with_case: bool, sdf: Option<&std::path::Path>, tag: &str) -> Vec<PortTiming> {
+    let d = data();
+    let none: Vec<(String, bool)> = Vec::new();
+    let mut s = StaCase::new(&d.lib_paths, &k.verilog, &k.c.top, k.c.input_transition, k.c.load);
+    s.case = if with_case { &k.c.case } else { &none };
+    s.sdf = sdf;
+    sta_ports(&scratch(&format!("dcalc_sta_{}_{tag}", k.c.name)), &s).unwrap_or_else(|e| panic!("{}: {e}", k.c.name))
+}
+
+fn rf_of(rise: bool) -> Rf {
+    if rise { Rf::Rise } else { Rf::Fall }
+}
+
+fn mm_of(max: bool) -> MinMax {
+    if max { MinMax::Max } else { MinMax::Min }
+}
+
+/// Calculator against OpenSTA: one figure per output port, edge, analysis and quantity
+/// (arrival, slew), and a figure for every edge one reaches and the other does not.
+fn vs_sta(name: &str, d: &Dcalc, sta: &[PortTiming], slew_too: bool) -> Vec<Figure> {
+    let arr = d.arrivals(&[]);
+    let mut figs = Vec::new();
+    for (port, _) in &d.graph.outputs {
+        for rise in [true, false] {
+            for max in [true, false] {
+                let (rf, mm) = (rf_of(rise), mm_of(max));
+                let what = format!("{port} {} {}", rf.name(), mm.name());
+                let s = sta.iter().find(|p| &p.port == port && p.rise == rise && p.max == max);
+                let n = d.port_net(port);
+                let calc_at = n.and_then(|n| arr.at[mm as usize][n][rf as usize]).map(|e| e.time);
+                let calc_slew = n.and_then(|n| d.slew[mm as usize][n][rf as usize]);
+                let fig = |q: &str, c: Option<f64>, s: Option<f64>| {
+                    DCALC_VS_STA.figure(
+                        format!("dcalc.{name}.{q}.{port}.{}.{}", rf.name(), mm.name()),
+                        c.unwrap_or(f64::NAN),
+                        s.unwrap_or(f64::NAN),
+                        format!("calc vs OpenSTA, {q} at {what}"),
+                    )
+                };
+                match (calc_at, s) {
+                    (None, None) => {}
+                    _ => {
+                        figs.push(fig("arrival", calc_at, s.map(|p| p.arrival)));
+                        if slew_too {
+                            figs.push(fig("slew", calc_slew, s.map(|p| p.slew)));
+                        }
+                    }
+                }
+            }
+        }
+    }
+    figs
+}
+
+#[test]
+fn calc_vs_opensta_every_output_with_and_without_constants() {
+    let d = data();
+    let mut worst = 0.0f64;
+    for k in &d.cases {
+        for with_case in [true, false] {
+            let calc = Dcalc::new(&d.libs, &k.flat, &constraints(k, with_case), None).unwrap();
+            let tag = if with_case { "case" } else { "free" };
+            let s = sta(k, with_case, None, tag);
+            assert!(!s.is_empty(), "{}: OpenSTA reached no output", k.c.name);
+            for f in vs_sta(&format!("{}.{tag}", k.c.name), &calc, &s, true) {
+                worst = worst.max(f.value);
+                check(&f);
+            }
+        }
+    }
+    println!("MET dcalc vs OpenSTA: worst {worst:.4} of the 0.1 % bound over every case");
+}
+
+#[test]
+fn sdf_read_back_by_opensta_equals_the_calculator() {
+    let d = data();
+    for k in &d.cases {
+        for with_case in [true, false] {
+            let tag = if with_case { "case" } else { "free" };
+            let calc = Dcalc::new(&d.libs, &k.flat, &constraints(k, with_case), None).unwrap();
+            let sdf = scratch(&format!("dcalc_sdf_{}_{tag}", k.c.name)).join(format!("{}.sdf", k.c.top));
+            write_sdf(&calc, &sdf).unwrap();
+            // sta_ports fails on any Warning or Error line, read_sdf's included.
+            let s = sta(k, with_case, Some(&sdf), &format!("{tag}_sdf"));
+            for f in vs_sta(&format!("{}.{tag}.sdf", k.c.name), &calc, &s, false) {
+                check(&f);
+            }
+        }
+    }
+}
+
+/// (calculator, ngspice) arrival at `to` after each input edge of `from`, for a calculator
+/// run with `fault`.
+fn vs_spice(k: &Case, fault: Option<Fault>) -> Vec<(bool, bool, f64, f64)> {
+    let d = data();
+    let calc = Dcalc::new(&d.libs, &k.flat, &constraints(k, true), fault).unwrap();
+    let from = calc.graph.net(&k.c.from).unwrap();
+    let arr = calc.arrivals(&[from]);
+    let to = calc.port_net(&k.c.to).unwrap();
+    [&k.spice.rise, &k.spice.fall]
+        .iter()
+        .map(|e| {
+            let rf = rf_of(e.to_rises);
+            let c = arr.at[MinMax::Max as usize][to][rf as usize].map_or(f64::NAN, |x| x.time);
+            (e.input_rises, e.to_rises, c, e.arrival)
+        })
+        .collect()
+}
+
+fn spice_figure(k: &Case, input_rises: bool, calc: f64, spice: f64, tag: &str) -> Figure {
+    let edge = if input_rises { "rise" } else { "fall" };
+    PATH_VS_SPICE.figure(
+        format!("dcalc.{}{tag}.vs_spice.{}_{edge}", k.c.name, k.c.from),
+        calc,
+        spice,
+        format!("calc vs ngspice, {} {edge} -> {}", k.c.from, k.c.to),
+    )
+}
+
+#[test]
+fn calc_vs_spice_every_case_both_edges() {
+    let d = data();
+    let mut md = String::from(
+        "# Delay calculator against OpenSTA and ngspice\n\n\
+         Written by `tests/signoff_dcalc.rs` on the committed cases (`tests/cases/paths.tsv`), timed with the \
+         eight fresh libraries at tt. The calculator's arrival at `to` after each input edge of `from` (side \
+         inputs held by case analysis) against ngspice of the whole transistor-level netlist (the kit's plain \
+         subckts, the same constants, a ramp whose 20-80 % time is the input transition, the same output load). \
+         Bound: 10 % per path.\n\n\
+         | case | from -> to | input edge | calc (ns) | ngspice (ns) | error |\n|---|---|---|---|---|---|\n",
+    );
+    for k in &d.cases {
+        for (input_rises, to_rises, calc, spice) in vs_spice(k, None) {
+            let f = spice_figure(k, input_rises, calc, spice, "");
+            md += &format!(
+                "| {} | {} -> {} | {} -> {} | {calc:.5} | {spice:.5} | {:+.2} % |\n",
+                k.c.name,
+                k.c.from,
+                k.c.to,
+                if input_rises { "rise" } else { "fall" },
+                if to_rises { "rise" } else { "fall" },
+                100.0 * (calc - spice) / spice
+            );
+            check(&f);
+        }
+    }
+    std::fs::write(root().join("reports/dcalc.md"), md).unwrap();
+}
+
+#[test]
+fn planted_fault_when_ignores_case_is_caught_by_spice() {
+    let d = data();
+    let k = d.cases.iter().find(|k| k.c.name == "when_pick").expect("when_pick case");
+    for (input_rises, _, calc, spice) in vs_spice(k, Some(Fault::WhenIgnoresCase)) {
+        caught(&spice_figure(k, input_rises, calc, spice, ".fault_when_ignores_case"));
+    }
+}
+
+#[test]
+fn planted_fault_swap_min_max_is_caught_by_opensta() {
+    let d = data();
+    // Without constants min and max differ on every case with reconvergent or parallel paths.
+    let k = d.cases.iter().find(|k| k.c.name == "mixed8").expect("mixed8 case");
+    let calc = Dcalc::new(&d.libs, &k.flat, &constraints(k, false), Some(Fault::SwapMinMax)).unwrap();
+    let s = sta(k, false, None, "fault_minmax");
+    let figs = vs_sta("mixed8.fault_swap_min_max", &calc, &s, false);
+    let worst = figs.iter().max_by(|a, b| a.value.total_cmp(&b.value)).unwrap();
+    caught(worst);
+}
