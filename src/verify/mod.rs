@@ -6,6 +6,7 @@
 pub mod faults;
 pub mod spec;
 pub mod sta;
+pub mod sta_ports;
 mod tool;
 pub mod yosys;
 
@@ -13,6 +14,7 @@ pub use sta::{
     ArcValues, CaseArc, CaseArrival, CaseGroup, CaseValues, DcalcArc, Edge, PathEdge, PathPoint, PathTiming, StaCell,
     StaPin, sta_arc, sta_arc_case, sta_path, sta_read_check,
 };
+pub use sta_ports::{PortTiming, StaCase, StaPath, StaPathPoint, StaPorts, sta_ports, sta_ports_report};
 pub use tool::ShortTmp;
 pub use yosys::{
     MapReport, Mapper, liberty_function_to_verilog, liberty_functions_equal, yosys_map, yosys_map_libs,

@@ -110,7 +110,7 @@ pub struct PathTiming {
 }
 
 /// Tcl word for a path: braces keep spaces; braces or backslashes inside are refused.
-fn tcl_word(p: &Path) -> Result<String> {
+pub(super) fn tcl_word(p: &Path) -> Result<String> {
     let s = p.to_str().ok_or_else(|| err!(705, "path {} is not UTF-8", p.display()))?;
     if s.contains(['{', '}', '\\', '\n']) {
         return Err(err!(705, "path `{}` has characters we do not quote for Tcl", s));
@@ -118,17 +118,17 @@ fn tcl_word(p: &Path) -> Result<String> {
     Ok(format!("{{{}}}", s))
 }
 
-fn tcl_list(ps: &[PathBuf]) -> Result<String> {
+pub(super) fn tcl_list(ps: &[PathBuf]) -> Result<String> {
     let words: Result<Vec<String>> = ps.iter().map(|p| tcl_word(p)).collect();
     Ok(format!("[list {}]", words?.join(" ")))
 }
 
-fn abs(p: &Path) -> Result<PathBuf> {
+pub(super) fn abs(p: &Path) -> Result<PathBuf> {
     std::path::absolute(p).map_err(|e| err!(708, "bad path {}: {}", p.display(), e))
 }
 
 /// Writes `<name>.tcl` = `set` lines + template, runs OpenSTA, returns stdout+stderr.
-fn run_sta(work: &Path, name: &str, vars: &[(&str, String)], template: &str) -> Result<String> {
+pub(super) fn run_sta(work: &Path, name: &str, vars: &[(&str, String)], template: &str) -> Result<String> {
     tool::ensure_dir(work)?;
     let mut script = String::from("# filled in by meltcalc::verify::sta\n");
     for (k, v) in vars {
@@ -155,7 +155,7 @@ fn run_sta(work: &Path, name: &str, vars: &[(&str, String)], template: &str) -> 
     Ok(text)
 }
 
-fn num(s: &str, ctx: &str) -> Result<f64> {
+pub(super) fn num(s: &str, ctx: &str) -> Result<f64> {
     s.parse::<f64>().map_err(|_| err!(704, "cannot read number `{}` in OpenSTA line: {}", s, ctx))
 }
 
