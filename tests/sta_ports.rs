@@ -378,6 +378,36 @@ fn min_analysis_over_state_groups_and_slews_over_false_whens() {
 }
 
 #[test]
+fn netlist_ties_leave_the_slew_merge_case_constants_do_not() {
+    let libs = Libs::read();
+    let paths = lib_paths();
+    let v = root().join("tests/cases/ports_tie.v");
+    let case = vec![("b".to_string(), true), ("c".to_string(), true)];
+    let c = StaCase { case: &case, ..StaCase::new(&paths, &v, "tie", SLEW, LOAD) };
+    let r = sta_ports_report(&work("tie"), &c).unwrap();
+    let all: Vec<&Timing> = ["A", "B", "C"].iter().flat_map(|p| libs.groups("nand3_1", "Y", p)).collect();
+    let a_only: Vec<&Timing> = libs.groups("nand3_1", "Y", "A");
+    let mut tells = 0;
+    for (rise, max) in EDGES {
+        let what = format!("{} {}", if rise { "rise" } else { "fall" }, if max { "max" } else { "min" });
+        let fold = |gs: &[&Timing]| {
+            gs.iter().map(|g| transition(g, rise, SLEW, LOAD)).reduce(if max { f64::max } else { f64::min }).unwrap()
+        };
+        // Same live arc (A's `when B&C` group), same arrival.
+        let (y, yc) = (timing(&r, "y", rise, max), timing(&r, "yc", rise, max));
+        assert_eq!(y.arrival, yc.arrival, "{what}");
+        // Tied pins (1'b1 in the netlist): no slew, their arcs are not timed, A's alone set y's
+        // slew. Pins held by set_case_analysis: their arcs still enter yc's slew.
+        close(y.slew, fold(&a_only), TOL_LOOKUP, &format!("y {what} slew, A's groups"));
+        close(yc.slew, fold(&all), TOL_LOOKUP, &format!("yc {what} slew, all groups"));
+        if (y.slew - yc.slew).abs() > 100.0 * TOL_LOOKUP {
+            tells += 1;
+        }
+    }
+    assert!(tells > 0, "no slew tells tied pins from case-analysis constants");
+}
+
+#[test]
 fn sdf_cond_not_in_the_library_is_an_error() {
     // Terms in another order than the Liberty sdf_cond: OpenSTA warns (191) and annotates nothing.
     let w = work("sdf_bad");
