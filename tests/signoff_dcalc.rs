@@ -19,7 +19,7 @@ use meltcalc::dcalc::{Constraints, Dcalc, MinMax, Rf, write_sdf};
 use meltcalc::kit::Kit;
 use meltcalc::liberty::model::Library;
 use meltcalc::netlist::{Flat, flatten, parse};
-use meltcalc::verify::bound::{DCALC_VS_STA, PATH_VS_SPICE};
+use meltcalc::verify::bound::{Bound, DCALC_VS_STA, PATH_VS_SPICE, STA_READBACK_TABLE};
 use meltcalc::verify::faults::Fault;
 use meltcalc::verify::figure::Figure;
 use meltcalc::verify::path::{PathBench, PathCase, PathSim, path_deck, pruned_models, read_manifest};
@@ -110,7 +110,7 @@ fn mm_of(max: bool) -> MinMax {
 
 /// Calculator against OpenSTA: one figure per output port, edge, analysis and quantity
 /// (arrival, slew), and a figure for every edge one reaches and the other does not.
-fn vs_sta(name: &str, d: &Dcalc, sta: &[PortTiming], slew_too: bool) -> Vec<Figure> {
+fn vs_sta(name: &str, d: &Dcalc, sta: &[PortTiming], slew_too: bool, bound: &Bound) -> Vec<Figure> {
     let arr = d.arrivals(&[]);
     let mut figs = Vec::new();
     for (port, _) in &d.graph.outputs {
@@ -123,7 +123,7 @@ fn vs_sta(name: &str, d: &Dcalc, sta: &[PortTiming], slew_too: bool) -> Vec<Figu
                 let calc_at = n.and_then(|n| arr.at[mm as usize][n][rf as usize]).map(|e| e.time);
                 let calc_slew = n.and_then(|n| d.slew[mm as usize][n][rf as usize]);
                 let fig = |q: &str, c: Option<f64>, s: Option<f64>| {
-                    DCALC_VS_STA.figure(
+                    bound.figure(
                         format!("dcalc.{name}.{q}.{port}.{}.{}", rf.name(), mm.name()),
                         c.unwrap_or(f64::NAN),
                         s.unwrap_or(f64::NAN),
@@ -155,7 +155,7 @@ fn calc_vs_opensta_every_output_with_and_without_constants() {
             let tag = if with_case { "case" } else { "free" };
             let s = sta(k, with_case, None, tag);
             assert!(!s.is_empty(), "{}: OpenSTA reached no output", k.c.name);
-            for f in vs_sta(&format!("{}.{tag}", k.c.name), &calc, &s, true) {
+            for f in vs_sta(&format!("{}.{tag}", k.c.name), &calc, &s, true, &DCALC_VS_STA) {
                 worst = worst.max(f.value);
                 check(&f);
             }
@@ -174,9 +174,22 @@ fn sdf_read_back_by_opensta_equals_the_calculator() {
             let sdf = scratch(&format!("dcalc_sdf_{}_{tag}", k.c.name)).join(format!("{}.sdf", k.c.top));
             write_sdf(&calc, &sdf).unwrap();
             // sta_ports fails on any Warning or Error line, read_sdf's included.
-            let s = sta(k, with_case, Some(&sdf), &format!("{tag}_sdf"));
-            for f in vs_sta(&format!("{}.{tag}.sdf", k.c.name), &calc, &s, false) {
+            let after = sta(k, with_case, Some(&sdf), &format!("{tag}_sdf"));
+            let before = sta(k, with_case, None, &format!("{tag}_nosdf"));
+            // OpenSTA after read_sdf against the calculator, and against itself before.
+            for f in vs_sta(&format!("{}.{tag}.sdf", k.c.name), &calc, &after, false, &STA_READBACK_TABLE) {
                 check(&f);
+            }
+            assert_eq!(after.len(), before.len(), "{}: SDF changed which edges are reached", k.c.name);
+            for (a, b) in after.iter().zip(&before) {
+                assert_eq!((&a.port, a.rise, a.max), (&b.port, b.rise, b.max));
+                let (rf, mm) = (rf_of(a.rise).name(), mm_of(a.max).name());
+                check(&STA_READBACK_TABLE.figure(
+                    format!("dcalc.{}.{tag}.sdf_vs_liberty.{}.{rf}.{mm}", k.c.name, a.port),
+                    a.arrival,
+                    b.arrival,
+                    "OpenSTA arrival after read_sdf vs before",
+                ));
             }
         }
     }
@@ -256,7 +269,7 @@ fn planted_fault_swap_min_max_is_caught_by_opensta() {
     let k = d.cases.iter().find(|k| k.c.name == "mixed8").expect("mixed8 case");
     let calc = Dcalc::new(&d.libs, &k.flat, &constraints(k, false), Some(Fault::SwapMinMax)).unwrap();
     let s = sta(k, false, None, "fault_minmax");
-    let figs = vs_sta("mixed8.fault_swap_min_max", &calc, &s, false);
+    let figs = vs_sta("mixed8.fault_swap_min_max", &calc, &s, false, &DCALC_VS_STA);
     let worst = figs.iter().max_by(|a, b| a.value.total_cmp(&b.value)).unwrap();
     caught(worst);
 }

@@ -199,12 +199,11 @@ impl<'l> Dcalc<'l> {
             }
         }
         let mut slew: PerNet<f64> = [vec![[None; 2]; nn], vec![[None; 2]; nn]];
+        // Case-analysis constants change no slew (OpenSTA 3.1.0): a held port keeps its transition.
         for &n in &graph.inputs {
-            if sim.value[n].is_none() {
-                let t = cons.input_transition.get(&graph.nets[n]).copied().unwrap_or(0.0);
-                for mm in MinMax::BOTH {
-                    slew[mm as usize][n] = [Some(t), Some(t)];
-                }
+            let t = cons.input_transition.get(&graph.nets[n]).copied().unwrap_or(0.0);
+            for mm in MinMax::BOTH {
+                slew[mm as usize][n] = [Some(t), Some(t)];
             }
         }
         let mut d = Dcalc { graph, sim, load, slew, delays: Vec::new(), warnings: Vec::new(), fault };
@@ -212,7 +211,9 @@ impl<'l> Dcalc<'l> {
         Ok(d)
     }
 
-    /// Arc delays stage by stage in topological order, merging live slews as they come.
+    /// Arc delays stage by stage in topological order, merging slews as they come: over every
+    /// arc but those from tied pins, live or not (OpenSTA 3.1.0 merges slews before constants
+    /// are looked at); a stage no arc reaches has slew 0, as a tied pin does.
     fn find_delays(&mut self) {
         let g = &self.graph;
         let mut extrapolated: BTreeMap<String, usize> = BTreeMap::new();
@@ -221,7 +222,6 @@ impl<'l> Dcalc<'l> {
             for &k in &st.arcs {
                 let a = &g.arcs[k];
                 let PinConn::Net(from) = a.from else { continue };
-                let live = self.sim.live[k];
                 let t = a.timing;
                 for from_rf in Rf::BOTH {
                     let in_slew = MinMax::BOTH.map(|mm| self.slew[mm as usize][from][from_rf as usize]);
@@ -242,17 +242,24 @@ impl<'l> Dcalc<'l> {
                         let delay = [delay_table.lookup(s_min, cap), delay_table.lookup(s_max, cap)];
                         // Negative slews are clipped to zero (liberty/TableModel.cc).
                         let out = [slew_table.lookup(s_min, cap).max(0.0), slew_table.lookup(s_max, cap).max(0.0)];
-                        if live {
-                            for mm in MinMax::BOTH {
-                                let m = mm as usize;
-                                let slot = &mut self.slew[m][st.net][to_rf as usize];
-                                if slot.is_none_or(|v| mm.worse(out[m], v)) {
-                                    *slot = Some(out[m]);
-                                }
+                        for mm in MinMax::BOTH {
+                            let m = mm as usize;
+                            let slot = &mut self.slew[m][st.net][to_rf as usize];
+                            if slot.is_none_or(|v| mm.worse(out[m], v)) {
+                                *slot = Some(out[m]);
                             }
                         }
+                        // Off for arrivals: the arc, or this edge pair against the sense the
+                        // function has under the constants.
+                        let live =
+                            self.sim.live[k] && self.sim.sense[k].is_none_or(|s| out_edges(s, from_rf)[0] == to_rf);
                         self.delays.push(ArcDelay { arc: k, from_rf, to_rf, delay, slew: out, live });
                     }
+                }
+            }
+            for m in 0..2 {
+                for e in self.slew[m][st.net].iter_mut() {
+                    e.get_or_insert(0.0);
                 }
             }
         }

@@ -1,8 +1,9 @@
 //! SDF 3.0 from the calculator: one CELL per instance with the IOPATH delays of its arcs for
 //! the constraints it was timed with, so that an STA reading the SDF reproduces our arrivals.
 //! - A group with `sdf_cond` is written under `(COND <sdf_cond> ...)`, which OpenSTA matches
-//!   against the Liberty `sdf_cond` string; an unconditioned group is written without COND,
-//!   before the conditioned ones, so each COND entry then overrides its own arc.
+//!   against the Liberty `sdf_cond` string; the unconditioned groups of a pin pair that also has
+//!   conditioned ones under `(CONDELSE ...)`. A bare IOPATH would set every group between the
+//!   pins (notes/opensta-dcalc.md), so it is written only where a pair has no condition at all.
 //! - Rise and fall are the output edges. Where one output edge is reached from both input
 //!   edges (the positive and negative groups of a non-unate input), each input edge gets its
 //!   own IOPATH with `(posedge A)` / `(negedge A)`.
@@ -51,19 +52,14 @@ pub fn sdf(d: &Dcalc) -> String {
         let _ = writeln!(out, "    (INSTANCE {})", hier_name(&inst.name));
         let _ = writeln!(out, "    (DELAY");
         let _ = writeln!(out, "      (ABSOLUTE");
-        // Unconditioned entries first: an IOPATH without COND annotates every arc between
-        // its pins, and the COND entries after it put back their own.
-        let ordered = paths.iter().filter(|(k, _)| k.2.is_none()).chain(paths.iter().filter(|(k, _)| k.2.is_some()));
-        for (&(to, from, cond), edges) in ordered {
+        for (&(to, from, cond), edges) in paths {
+            let conditioned = paths.keys().any(|k| k.0 == to && k.1 == from && k.2.is_some());
             for line in iopaths(from, to, edges) {
-                match cond {
-                    Some(c) => {
-                        let _ = writeln!(out, "        (COND {c} {line})");
-                    }
-                    None => {
-                        let _ = writeln!(out, "        {line}");
-                    }
-                }
+                let _ = match (cond, conditioned) {
+                    (Some(c), _) => writeln!(out, "        (COND {c} {line})"),
+                    (None, true) => writeln!(out, "        (CONDELSE {line})"),
+                    (None, false) => writeln!(out, "        {line}"),
+                };
             }
         }
         let _ = writeln!(out, "      )");

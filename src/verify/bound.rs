@@ -109,8 +109,9 @@ pub const STA_READBACK_TABLE: Bound = Bound {
     rel: Some(1e-6),
     abs: None,
     unit: "ns",
-    why: "OpenSTA holds tables in single precision (f32 epsilon 1.2e-7): delays and slews read back through \
-          OpenSTA equal the written values to 1e-6",
+    why: "OpenSTA holds tables, SDF delays and arrivals in single precision (f32 epsilon 1.2e-7): delays and \
+          slews read back through OpenSTA equal the written values to 1e-6, and so do its arrivals after \
+          read_sdf of the calculator's SDF (measured: 1.2e-7 at worst)",
 };
 
 /// Pin capacitances read back through OpenSTA against the written ones.
