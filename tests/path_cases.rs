@@ -6,9 +6,7 @@
 //! slew is positive.
 mod common;
 use common::*;
-use meltcalc::characterize::{CELLS, Setup};
-use meltcalc::kit::Kit;
-use meltcalc::verify::path::{EdgeSim, PathBench, PathDeck, path_deck, pruned_models, read_manifest};
+use meltcalc::verify::path::{EdgeSim, PathDeck};
 
 fn show(name: &str, d: &PathDeck, e: &EdgeSim) {
     let rf = |r: bool| if r { "rise" } else { "fall" };
@@ -53,48 +51,17 @@ fn sane(name: &str, d: &PathDeck, e: &EdgeSim) {
 
 #[test]
 fn path_cases_spice() {
-    let f = fixture();
-    let kit = Kit::locate().unwrap();
-    let setups: Vec<Setup> = CELLS.iter().map(|c| Setup::new(&kit, &f.runner, c).unwrap()).collect();
-    let libs: Vec<_> = setups.iter().map(|s| s.kit_lib.clone()).collect();
-    let subckts: Vec<_> = setups.iter().map(|s| s.base.clone()).collect();
-    let models = pruned_models(&kit, &subckts.iter().collect::<Vec<_>>(), &f.runner.models_dir()).unwrap();
-    let dir = root().join("tests/cases");
-    let cases = read_manifest(&std::fs::read_to_string(dir.join("paths.tsv")).unwrap()).unwrap();
-    assert!(cases.len() >= 5, "{} cases", cases.len());
-    let mut decks = Vec::new();
-    for c in &cases {
-        let src = std::fs::read_to_string(dir.join(&c.verilog)).unwrap();
-        let nl = meltcalc::netlist::parse(&src).unwrap_or_else(|e| panic!("{}: {e}", c.name));
-        let m = meltcalc::netlist::flatten(&nl, &c.top).unwrap();
-        let pb = PathBench {
-            libs: &libs,
-            subckts: &subckts,
-            models: &models,
-            header: &f.setup.kit_lib.header,
-            slew: c.input_transition,
-            load: c.load,
-        };
-        decks.push(path_deck(&m, &pb, &c.from, &c.to, &c.case).unwrap_or_else(|e| panic!("{}: {e}", c.name)));
-    }
-    let (n0, s0, t0) = (f.runner.invocations(), f.runner.core_seconds(), std::time::Instant::now());
-    let runs = f.runner.run_all(&decks.iter().map(|d| d.deck.clone()).collect::<Vec<_>>()).unwrap();
-    println!(
-        "{} decks: {} ngspice runs, {:.1} core-s, {:.1} s wall",
-        decks.len(),
-        f.runner.invocations() - n0,
-        f.runner.core_seconds() - s0,
-        t0.elapsed().as_secs_f64()
-    );
-    for ((c, d), r) in cases.iter().zip(&decks).zip(&runs) {
-        let sim = d.read(r).unwrap_or_else(|e| panic!("{}: {e}", c.name));
+    let runs = path_runs();
+    assert!(runs.len() >= 5, "{} cases", runs.len());
+    for p in runs {
+        let c = &p.case;
         println!(
             "{}: {} from {} to {}, {} ns, {} pF, case {:?}",
             c.name, c.top, c.from, c.to, c.input_transition, c.load, c.case
         );
-        for e in [&sim.rise, &sim.fall] {
-            show(&c.name, d, e);
-            sane(&c.name, d, e);
+        for e in [&p.spice.rise, &p.spice.fall] {
+            show(&c.name, &p.deck, e);
+            sane(&c.name, &p.deck, e);
         }
     }
 }

@@ -14,79 +14,36 @@
 //! Writes reports/dcalc.md.
 mod common;
 use common::*;
-use meltcalc::characterize::{CELLS, Setup};
 use meltcalc::dcalc::{Constraints, Dcalc, MinMax, Rf, write_sdf};
-use meltcalc::kit::Kit;
 use meltcalc::liberty::model::Library;
-use meltcalc::netlist::{Flat, flatten, parse};
 use meltcalc::verify::bound::{Bound, DCALC_VS_STA, PATH_VS_SPICE, STA_READBACK_TABLE};
 use meltcalc::verify::faults::Fault;
 use meltcalc::verify::figure::Figure;
-use meltcalc::verify::path::{PathBench, PathCase, PathSim, path_deck, pruned_models, read_manifest};
 use meltcalc::verify::sta_ports::{PortTiming, StaCase, sta_ports};
 use std::path::PathBuf;
 use std::sync::OnceLock;
 
-struct Case {
-    c: PathCase,
-    verilog: PathBuf,
-    flat: Flat,
-    spice: PathSim,
-}
+/// A committed case as the checks below use it.
+type Case = PathRun;
 
 struct Data {
     lib_paths: Vec<PathBuf>,
     libs: Vec<Library>,
-    cases: Vec<Case>,
 }
 
-/// The written libraries and every case with its ngspice run (cached after the first).
+/// The eight written libraries.
 fn data() -> &'static Data {
     static D: OnceLock<Data> = OnceLock::new();
-    D.get_or_init(|| {
-        let f = fixture();
-        let lib_paths: Vec<PathBuf> = cells().iter().map(|c| c.lib.clone()).collect();
-        let libs: Vec<Library> = cells().iter().map(|c| c.fresh.library.clone()).collect();
-        let kit = Kit::locate().unwrap();
-        let setups: Vec<Setup> = CELLS.iter().map(|c| Setup::new(&kit, &f.runner, c).unwrap()).collect();
-        let subckts: Vec<_> = setups.iter().map(|s| s.base.clone()).collect();
-        let models = pruned_models(&kit, &subckts.iter().collect::<Vec<_>>(), &f.runner.models_dir()).unwrap();
-        let dir = root().join("tests/cases");
-        let manifest = read_manifest(&std::fs::read_to_string(dir.join("paths.tsv")).unwrap()).unwrap();
-        let mut decks = Vec::new();
-        let mut flats = Vec::new();
-        for c in &manifest {
-            let flat = flatten(&parse(&std::fs::read_to_string(dir.join(&c.verilog)).unwrap()).unwrap(), &c.top)
-                .unwrap_or_else(|e| panic!("{}: {e}", c.name));
-            let pb = PathBench {
-                libs: &libs,
-                subckts: &subckts,
-                models: &models,
-                header: &f.setup.kit_lib.header,
-                slew: c.input_transition,
-                load: c.load,
-            };
-            decks.push(path_deck(&flat, &pb, &c.from, &c.to, &c.case).unwrap_or_else(|e| panic!("{}: {e}", c.name)));
-            flats.push(flat);
-        }
-        let runs = f.runner.run_all(&decks.iter().map(|d| d.deck.clone()).collect::<Vec<_>>()).unwrap();
-        let cases = manifest
-            .into_iter()
-            .zip(flats)
-            .zip(decks.iter().zip(&runs))
-            .map(|((c, flat), (d, r))| {
-                let spice = d.read(r).unwrap_or_else(|e| panic!("{}: {e}", c.name));
-                Case { verilog: dir.join(&c.verilog), c, flat, spice }
-            })
-            .collect();
-        Data { lib_paths, libs, cases }
+    D.get_or_init(|| Data {
+        lib_paths: cells().iter().map(|c| c.lib.clone()).collect(),
+        libs: cells().iter().map(|c| c.fresh.library.clone()).collect(),
     })
 }
 
 fn constraints(k: &Case, with_case: bool) -> Constraints {
-    let mut cons = Constraints::uniform(&k.flat, k.c.input_transition, k.c.load);
+    let mut cons = Constraints::uniform(&k.flat, k.case.input_transition, k.case.load);
     if with_case {
-        cons.case = k.c.case.iter().cloned().collect();
+        cons.case = k.case.case.iter().cloned().collect();
     }
     cons
 }
@@ -94,10 +51,11 @@ fn constraints(k: &Case, with_case: bool) -> Constraints {
 fn sta(k: &Case, with_case: bool, sdf: Option<&std::path::Path>, tag: &str) -> Vec<PortTiming> {
     let d = data();
     let none: Vec<(String, bool)> = Vec::new();
-    let mut s = StaCase::new(&d.lib_paths, &k.verilog, &k.c.top, k.c.input_transition, k.c.load);
-    s.case = if with_case { &k.c.case } else { &none };
+    let mut s = StaCase::new(&d.lib_paths, &k.verilog, &k.case.top, k.case.input_transition, k.case.load);
+    s.case = if with_case { &k.case.case } else { &none };
     s.sdf = sdf;
-    sta_ports(&scratch(&format!("dcalc_sta_{}_{tag}", k.c.name)), &s).unwrap_or_else(|e| panic!("{}: {e}", k.c.name))
+    sta_ports(&scratch(&format!("dcalc_sta_{}_{tag}", k.case.name)), &s)
+        .unwrap_or_else(|e| panic!("{}: {e}", k.case.name))
 }
 
 fn rf_of(rise: bool) -> Rf {
@@ -149,13 +107,13 @@ fn vs_sta(name: &str, d: &Dcalc, sta: &[PortTiming], slew_too: bool, bound: &Bou
 fn calc_vs_opensta_every_output_with_and_without_constants() {
     let d = data();
     let mut worst = 0.0f64;
-    for k in &d.cases {
+    for k in path_runs() {
         for with_case in [true, false] {
             let calc = Dcalc::new(&d.libs, &k.flat, &constraints(k, with_case), None).unwrap();
             let tag = if with_case { "case" } else { "free" };
             let s = sta(k, with_case, None, tag);
-            assert!(!s.is_empty(), "{}: OpenSTA reached no output", k.c.name);
-            for f in vs_sta(&format!("{}.{tag}", k.c.name), &calc, &s, true, &DCALC_VS_STA) {
+            assert!(!s.is_empty(), "{}: OpenSTA reached no output", k.case.name);
+            for f in vs_sta(&format!("{}.{tag}", k.case.name), &calc, &s, true, &DCALC_VS_STA) {
                 worst = worst.max(f.value);
                 check(&f);
             }
@@ -167,25 +125,25 @@ fn calc_vs_opensta_every_output_with_and_without_constants() {
 #[test]
 fn sdf_read_back_by_opensta_equals_the_calculator() {
     let d = data();
-    for k in &d.cases {
+    for k in path_runs() {
         for with_case in [true, false] {
             let tag = if with_case { "case" } else { "free" };
             let calc = Dcalc::new(&d.libs, &k.flat, &constraints(k, with_case), None).unwrap();
-            let sdf = scratch(&format!("dcalc_sdf_{}_{tag}", k.c.name)).join(format!("{}.sdf", k.c.top));
+            let sdf = scratch(&format!("dcalc_sdf_{}_{tag}", k.case.name)).join(format!("{}.sdf", k.case.top));
             write_sdf(&calc, &sdf).unwrap();
             // sta_ports fails on any Warning or Error line, read_sdf's included.
             let after = sta(k, with_case, Some(&sdf), &format!("{tag}_sdf"));
             let before = sta(k, with_case, None, &format!("{tag}_nosdf"));
             // OpenSTA after read_sdf against the calculator, and against itself before.
-            for f in vs_sta(&format!("{}.{tag}.sdf", k.c.name), &calc, &after, false, &STA_READBACK_TABLE) {
+            for f in vs_sta(&format!("{}.{tag}.sdf", k.case.name), &calc, &after, false, &STA_READBACK_TABLE) {
                 check(&f);
             }
-            assert_eq!(after.len(), before.len(), "{}: SDF changed which edges are reached", k.c.name);
+            assert_eq!(after.len(), before.len(), "{}: SDF changed which edges are reached", k.case.name);
             for (a, b) in after.iter().zip(&before) {
                 assert_eq!((&a.port, a.rise, a.max), (&b.port, b.rise, b.max));
                 let (rf, mm) = (rf_of(a.rise).name(), mm_of(a.max).name());
                 check(&STA_READBACK_TABLE.figure(
-                    format!("dcalc.{}.{tag}.sdf_vs_liberty.{}.{rf}.{mm}", k.c.name, a.port),
+                    format!("dcalc.{}.{tag}.sdf_vs_liberty.{}.{rf}.{mm}", k.case.name, a.port),
                     a.arrival,
                     b.arrival,
                     "OpenSTA arrival after read_sdf vs before",
@@ -200,9 +158,9 @@ fn sdf_read_back_by_opensta_equals_the_calculator() {
 fn vs_spice(k: &Case, fault: Option<Fault>) -> Vec<(bool, bool, f64, f64)> {
     let d = data();
     let calc = Dcalc::new(&d.libs, &k.flat, &constraints(k, true), fault).unwrap();
-    let from = calc.graph.net(&k.c.from).unwrap();
+    let from = calc.graph.net(&k.case.from).unwrap();
     let arr = calc.arrivals(&[from]);
-    let to = calc.port_net(&k.c.to).unwrap();
+    let to = calc.port_net(&k.case.to).unwrap();
     [&k.spice.rise, &k.spice.fall]
         .iter()
         .map(|e| {
@@ -216,16 +174,15 @@ fn vs_spice(k: &Case, fault: Option<Fault>) -> Vec<(bool, bool, f64, f64)> {
 fn spice_figure(k: &Case, input_rises: bool, calc: f64, spice: f64, tag: &str) -> Figure {
     let edge = if input_rises { "rise" } else { "fall" };
     PATH_VS_SPICE.figure(
-        format!("dcalc.{}{tag}.vs_spice.{}_{edge}", k.c.name, k.c.from),
+        format!("dcalc.{}{tag}.vs_spice.{}_{edge}", k.case.name, k.case.from),
         calc,
         spice,
-        format!("calc vs ngspice, {} {edge} -> {}", k.c.from, k.c.to),
+        format!("calc vs ngspice, {} {edge} -> {}", k.case.from, k.case.to),
     )
 }
 
 #[test]
 fn calc_vs_spice_every_case_both_edges() {
-    let d = data();
     let mut md = String::from(
         "# Delay calculator against OpenSTA and ngspice\n\n\
          Written by `tests/signoff_dcalc.rs` on the committed cases (`tests/cases/paths.tsv`), timed with the \
@@ -235,14 +192,14 @@ fn calc_vs_spice_every_case_both_edges() {
          Bound: 10 % per path.\n\n\
          | case | from -> to | input edge | calc (ns) | ngspice (ns) | error |\n|---|---|---|---|---|---|\n",
     );
-    for k in &d.cases {
+    for k in path_runs() {
         for (input_rises, to_rises, calc, spice) in vs_spice(k, None) {
             let f = spice_figure(k, input_rises, calc, spice, "");
             md += &format!(
                 "| {} | {} -> {} | {} -> {} | {calc:.5} | {spice:.5} | {:+.2} % |\n",
-                k.c.name,
-                k.c.from,
-                k.c.to,
+                k.case.name,
+                k.case.from,
+                k.case.to,
                 if input_rises { "rise" } else { "fall" },
                 if to_rises { "rise" } else { "fall" },
                 100.0 * (calc - spice) / spice
@@ -255,8 +212,7 @@ fn calc_vs_spice_every_case_both_edges() {
 
 #[test]
 fn planted_fault_when_ignores_case_is_caught_by_spice() {
-    let d = data();
-    let k = d.cases.iter().find(|k| k.c.name == "when_pick").expect("when_pick case");
+    let k = path_runs().iter().find(|k| k.case.name == "when_pick").expect("when_pick case");
     for (input_rises, _, calc, spice) in vs_spice(k, Some(Fault::WhenIgnoresCase)) {
         caught(&spice_figure(k, input_rises, calc, spice, ".fault_when_ignores_case"));
     }
@@ -266,7 +222,7 @@ fn planted_fault_when_ignores_case_is_caught_by_spice() {
 fn planted_fault_swap_min_max_is_caught_by_opensta() {
     let d = data();
     // Without constants min and max differ on every case with reconvergent or parallel paths.
-    let k = d.cases.iter().find(|k| k.c.name == "mixed8").expect("mixed8 case");
+    let k = path_runs().iter().find(|k| k.case.name == "mixed8").expect("mixed8 case");
     let calc = Dcalc::new(&d.libs, &k.flat, &constraints(k, false), Some(Fault::SwapMinMax)).unwrap();
     let s = sta(k, false, None, "fault_minmax");
     let figs = vs_sta("mixed8.fault_swap_min_max", &calc, &s, false, &DCALC_VS_STA);

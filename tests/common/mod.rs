@@ -110,3 +110,63 @@ pub fn caught(f: &Figure) {
     println!("caught? {}", f.line());
     assert!(!f.met(), "planted fault NOT caught: {}", f.line());
 }
+
+/// One committed path case (tests/cases/paths.tsv) with its flattened netlist, its
+/// transistor-level deck and the ngspice result.
+pub struct PathRun {
+    pub case: meltcalc::verify::path::PathCase,
+    pub verilog: PathBuf,
+    pub flat: meltcalc::netlist::Flat,
+    pub deck: meltcalc::verify::path::PathDeck,
+    pub spice: meltcalc::verify::path::PathSim,
+}
+
+/// Every row of tests/cases/paths.tsv run in ngspice once (one batch; cached after the first).
+pub fn path_runs() -> &'static [PathRun] {
+    use meltcalc::verify::path::{PathBench, path_deck, pruned_models, read_manifest};
+    static P: OnceLock<Vec<PathRun>> = OnceLock::new();
+    P.get_or_init(|| {
+        let f = fixture();
+        let kit = Kit::locate().unwrap();
+        let setups: Vec<Setup> =
+            meltcalc::characterize::CELLS.iter().map(|c| Setup::new(&kit, &f.runner, c).unwrap()).collect();
+        let libs: Vec<_> = setups.iter().map(|s| s.kit_lib.clone()).collect();
+        let subckts: Vec<_> = setups.iter().map(|s| s.base.clone()).collect();
+        let models = pruned_models(&kit, &subckts.iter().collect::<Vec<_>>(), &f.runner.models_dir()).unwrap();
+        let dir = root().join("tests/cases");
+        let cases = read_manifest(&std::fs::read_to_string(dir.join("paths.tsv")).unwrap()).unwrap();
+        let mut built = Vec::new();
+        for c in cases {
+            let src = std::fs::read_to_string(dir.join(&c.verilog)).unwrap();
+            let nl = meltcalc::netlist::parse(&src).unwrap_or_else(|e| panic!("{}: {e}", c.name));
+            let flat = meltcalc::netlist::flatten(&nl, &c.top).unwrap_or_else(|e| panic!("{}: {e}", c.name));
+            let pb = PathBench {
+                libs: &libs,
+                subckts: &subckts,
+                models: &models,
+                header: &f.setup.kit_lib.header,
+                slew: c.input_transition,
+                load: c.load,
+            };
+            let deck = path_deck(&flat, &pb, &c.from, &c.to, &c.case).unwrap_or_else(|e| panic!("{}: {e}", c.name));
+            built.push((c, flat, deck));
+        }
+        let (n0, s0, t0) = (f.runner.invocations(), f.runner.core_seconds(), std::time::Instant::now());
+        let runs = f.runner.run_all(&built.iter().map(|b| b.2.deck.clone()).collect::<Vec<_>>()).unwrap();
+        println!(
+            "{} path decks: {} ngspice runs, {:.1} core-s, {:.1} s wall",
+            built.len(),
+            f.runner.invocations() - n0,
+            f.runner.core_seconds() - s0,
+            t0.elapsed().as_secs_f64()
+        );
+        built
+            .into_iter()
+            .zip(&runs)
+            .map(|((case, flat, deck), r)| {
+                let spice = deck.read(r).unwrap_or_else(|e| panic!("{}: {e}", case.name));
+                PathRun { verilog: dir.join(&case.verilog), case, flat, deck, spice }
+            })
+            .collect()
+    })
+}
