@@ -30,6 +30,8 @@ meltcalc characterize --cell all --level P1 --out out        # the eight cells, 
 meltcalc characterize --cell sky130_fd_sc_hd__xor2_1 --cell sky130_fd_sc_hd__fa_1 --out out
 meltcalc dcalc --lib out/<fresh>.lib --netlist tests/cases/inv_chain11.v --top inv_chain11 \
                --input-transition 0.05 --load 0.01
+meltcalc dcalc --lib out/<cell1>.lib --lib out/<cell2>.lib ... --netlist tests/cases/rca4.v --top rca4 \
+               --case 'B[0]=1' --case CIN=0 --from 'A[0]' --to COUT --sdf rca4.sdf
 meltcalc scenarios                           # Table I as parsed from the seed
 ```
 
@@ -60,7 +62,8 @@ Any kit other than sky130A is rejected with `meltcalc-101: nokit …`.
 | fit | `src/fit/` | NLDM table lookup as OpenSTA's `TableModel` does it (bilinear inside the grid, linear outside), and the worst group: the element-wise maximum over a sense's states. |
 | write | `src/write/` | One Liberty file per cell per scenario, its header and pin limits from the kit's tt Liberty. Each output pin holds, per related pin and sense, the unconditioned worst group, then one group per state with `when` and `sdf_cond`. Non-unate inputs get separate positive_unate and negative_unate groups, never `non_unate`. Every group of a pin uses the same indices; each distinct grid has its own `lu_table_template`, named by size and a hash of its indices, so files read together never disagree on a template. |
 | verify | `src/verify/`, `scripts/sta/*.tcl`, `scripts/yosys/*` | OpenSTA read-back of arcs (with case analysis per state), paths and caps; Yosys mapping onto the eight libraries with an equivalence proof; the sign-off checks (`checks.rs`, `unseen.rs`, `spec.rs`), their bounds (`bound.rs`) and the planted faults (`faults.rs`). |
-| dcalc | `src/dcalc/` | A nom reader for structural Verilog, followed by arrival and slew propagation with lumped pin-capacitance loads, as OpenSTA does without parasitics. |
+| netlist | `src/netlist/` | A nom reader for structural Verilog as Yosys and OpenROAD write it: several modules, buses and bit- and part-selects, constants on pins, escaped names, `assign` of nets and constants. `flatten` turns the top module into cell instances (hierarchical names joined with `/`) with every net aliased to one name. Bad input is one numbered error naming the line. |
+| dcalc | `src/dcalc/` | The delay calculator, as OpenSTA 3.1.0 times a netlist without parasitics (`notes/opensta-dcalc.md` has each rule with its experiment): `graph` (stages and arcs), `sim` (case analysis and constants through the cells' functions; which `when` groups are live), `calc` (lumped pin-capacitance loads, NLDM lookups, slews and arrivals for rise and fall, max and min), `report` (per stage and per path, `-from`/`-to`) and `sdf` (SDF 3.0 with COND per state). |
 
 The cell structure (pins, function, `pg_pin`, area, footprint), the header (units, thresholds), the limits and the grid
 come from the kit's tt Liberty. Every table value and capacitance comes from meltcalc's own ngspice runs; no shipped
@@ -104,6 +107,46 @@ copy, a window of twice the ramp + 1 ns + 30 ns/pF after each edge, a 0.5 ps max
 (inv_2 fresh and P1, cold) takes 0.209 of the CPU time and 0.235 of the wall time (`farm-bench --vs`, medians of the
 pairwise ratios over 3 runs each).
 
+## Delay calculator
+
+`meltcalc dcalc` times a gate-level netlist of the written cells as OpenSTA does without parasitics:
+`--input-transition` (ns) on every input port, `--load` (pF) on every output port, `--case PORT=0|1`
+(set_case_analysis, repeatable; bus bits as `A[0]`). It prints, for every stage (instance output pin), the arrival and
+slew for rise and fall, latest (max) and earliest (min), and the worst path to each output port edge pin by pin, with
+the `when` of the group each stage used; `--from`/`--to` restrict paths as report_checks does, `--paths-only` leaves out
+the stage table. `--sdf FILE` writes the delays as SDF 3.0. The rules, each measured on OpenSTA 3.1.0
+(`notes/opensta-dcalc.md`, pinned by `tests/sta_ports.rs`):
+
+- A net's load for an edge is the sum of its load pins' `rise_capacitance` / `fall_capacitance` plus `set_load`.
+- Constants from `--case` and from `1'b0`/`1'b1` ties go through each instance's cell function, exactly (every level of
+  the unknown inputs is tried). An arc from a constant pin is off; a group whose `when` is 0 is off; a `when` that is 1
+  turns off the unconditioned groups between the same pins; an undetermined `when` stays live, so with no constants
+  every group is live and the worst wins for max, the best for min. An edge pair against the function's sense under
+  the constants is off (xor2 with B=1 keeps only A's negative arcs).
+- Slews are merged per pin and edge over every arc into it, live or not (max for the max analysis, min for min): in
+  OpenSTA 3.1.0 constants change no slew. Arcs from a pin tied in the netlist are not timed at all. Each arc's delay
+  uses its input's slew of the same analysis.
+- A lookup outside a table's index is extrapolated linearly, as OpenSTA does, with a warning (`meltcalc-830`) that
+  names the cell, the arc and the index it left.
+- SDF: one CELL per instance, `(COND <sdf_cond> (IOPATH A Y (rise) (fall)))` for each state's group, `CONDELSE` for the
+  unconditioned ones where a pin pair has conditioned ones, `(posedge A)`/`(negedge A)` where one output edge has two
+  input edges (the positive and negative groups of a non-unate input); `(v)` where min and max agree, `(min::max)`
+  otherwise; no INTERCONNECT (loads are lumped); `DIVIDER /`, `TIMESCALE 1ns`. OpenSTA's own `write_sdf` writes a bare
+  IOPATH for an unconditioned group, which on reading overwrites every group between the pins: it does not round-trip
+  a non-unate input, ours does.
+
+Committed cases (`tests/cases/paths.tsv`: Verilog, top, from, to, case constants, input transition, load), each timed
+by the calculator, by OpenSTA on the same Liberty, and by ngspice of the whole transistor-level netlist; the errors per
+case and edge are in `reports/dcalc.md`:
+
+| case | what | constants |
+|---|---|---|
+| `inv_chain11` | 11 inv_2 | — |
+| `mixed8` | a chain through each of the eight cells, fa_1's SUM to a second output | side inputs of every stage through ports |
+| `rca4` | 4-bit ripple-carry adder of fa_1 (buses), A[0] to COUT through the carry chain | A[i] ≠ B[i] above bit 0, B[0] ≠ CIN |
+| `xor_parity` | 8 xor2_1, the path alternating A and B | each pin timed in both senses |
+| `when_pick` | 2 a21oi_2 through B1, state `!A1&!A2` | a wrong state costs +18 to +44 % |
+
 ## Sign-off checks (each a cargo test; each prints its figure)
 
 | check | test file | bound |
@@ -119,7 +162,11 @@ pairwise ratios over 3 runs each).
 | Sized points against a 0.1 ps step over twice the window: the four corners and the middle of every output pin of every cell, and inv_2 P1 | `step.rs` | max(0.2 %, 0.1 ps) |
 | Spec: the written header (units, thresholds, derate, nom_*, operating_conditions and its process/voltage/temperature, default_max_transition, voltage_map) and pin limits (output max_transition and max_capacitance, input max_transition) of every written library equal the kit's tt header; the corner name (`tt_025C_1v80`) matches each deck's `.lib` section, `.temp` and `Vpwr` | `spec.rs` | exact |
 | The committed samples are what characterisation writes | `cli.rs` | identical |
-| 11-stage inv_2 chain: calc against OpenSTA, and both against transistor-level ngspice, rise and fall | `signoff_path.rs` | 1 % and 10 % |
+| 11-stage inv_2 chain: calc against OpenSTA, and both against transistor-level ngspice, rise and fall | `signoff_path.rs` | 0.1 % and 10 % |
+| Delay calculator against OpenSTA reading the same eight libraries, every committed case with its constants and with none: every output port's arrival and slew, rise and fall, max and min | `signoff_dcalc.rs` | 0.1 % |
+| SDF: OpenSTA reads the calculator's SDF of every case with no Warning or Error; its arrivals after `read_sdf` equal the calculator's and its own before | `signoff_dcalc.rs` | 1e-6 (f32) |
+| Delay calculator against ngspice of the whole transistor-level netlist, every committed case, both input edges (`reports/dcalc.md`) | `signoff_dcalc.rs` | 10 % per path |
+| Bad netlists (unknown cell, unknown pin, two drivers, undriven net, loop, no `endmodule`) and bad numbers (NaN, inf, negative transition or load, bad `--case`, `--from`, `--to`): one numbered error naming the line, no panic, no SDF written; a lookup outside a table is a warning naming the extrapolation | `dcalc_cli.rs` | — |
 | Every path case of `tests/cases/paths.tsv` (name, Verilog, top, from, to, case constants, input transition, load) in transistor-level ngspice: per input edge the arrival and slew at `to` and the arrival at every switching net; every stage measured, arrivals grow along the path, slews positive | `path_cases.rs` | — |
 | B-source current against K·V^p at ±1 V and ±1.8 V, all six levels | `signoff_breakdown.rs` | 1e-5 relative |
 | VOL/VOH of P1 against a prediction from the fresh output I-V and Table I; the P1 VOL rise is about 0.12 V | `signoff_breakdown.rs` | 2 mV |
@@ -149,6 +196,8 @@ touches:
 | a21oi_2: the worst group written as the minimum over states | the states' maximum from direct ngspice against the worst group |
 | fa_1: SUM's and COUT's tables swapped | the states' maximum from direct ngspice against the worst groups |
 | mux2i_1 S: one state's group written with the other state's sense | the sense OpenSTA reads against the state's simulated output level |
+| delay calculator: the side inputs' constants ignored when a `when` group is chosen | `when_pick` against ngspice (+50 % / +44 %, bound 10 %) |
+| delay calculator: min and max exchanged in arrival propagation | `mixed8` without constants against OpenSTA (y fall min 0.832 vs 0.108 ns) |
 
 `UNMET.md` lists every figure not yet met. A test for a listed figure still runs and prints its value.
 
