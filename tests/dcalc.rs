@@ -141,10 +141,11 @@ fn parse_errors_carry_line_numbers() {
     let e = parse("module m (a);\n  input a;\n  reg r;\nendmodule\n").unwrap_err();
     assert_eq!(e.code, 804);
     assert!(e.msg.contains("line 3"), "{}", e);
-    let e = parse("module m (a);\n  input [3:0] a;\nendmodule\n").unwrap_err();
+    // Buses are read; a range that is not two integers is still 802.
+    let e = parse("module m (a);\n  input [N-1:0] a;\nendmodule\n").unwrap_err();
     assert_eq!(e.code, 802);
     assert!(e.msg.contains("line 2"), "{}", e);
-    let e = parse("module m (a, b);\ninput a;\noutput b;\n\nassign b = a;\nendmodule\n").unwrap_err();
+    let e = parse("module m (a, b);\ninput a;\noutput b;\n\nassign b = ~a;\nendmodule\n").unwrap_err();
     assert_eq!(e.code, 803);
     assert!(e.msg.contains("line 5"), "{}", e);
     let e = parse("module m (a);\ninput a;\nX u1 (a);\nendmodule").unwrap_err();
