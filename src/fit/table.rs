@@ -41,9 +41,16 @@ impl Table {
     /// linear extrapolation from the two outermost points of each axis; a 1-point axis is
     /// constant along that axis. OpenSTA works in f32; this is f64, so results agree to
     /// float precision only.
+    ///
+    /// Never panics: a NaN input, or a table whose public fields were set by hand to an empty
+    /// axis or a shape that does not match (which `Table::new` refuses), gives NaN.
     pub fn lookup(&self, x1: f64, x2: f64) -> f64 {
         let v = &self.values;
-        match (self.index_1.len(), self.index_2.len()) {
+        let (n1, n2) = (self.index_1.len(), self.index_2.len());
+        if x1.is_nan() || x2.is_nan() || n1 == 0 || n2 == 0 || v.shape() != (n1, n2) {
+            return f64::NAN;
+        }
+        match (n1, n2) {
             (1, 1) => v[(0, 0)],
             (1, _) => {
                 let (j, d2) = segment(&self.index_2, x2);
@@ -80,7 +87,8 @@ fn check_axis(name: &str, axis: &[f64]) -> Result<()> {
 
 /// Segment [index, index+1] used for x on an axis of >= 2 points, and the fraction along it
 /// (< 0 or > 1 when extrapolating). As TableAxis::findAxisIndex: below or at the first point
-/// -> 0, at or above the last -> len-2, else the point at or below x.
+/// -> 0, at or above the last -> len-2, else the point at or below x. The index stays in
+/// range whatever the axis holds (the clamp only matters for an axis not made by `new`).
 fn segment(axis: &[f64], x: f64) -> (usize, f64) {
     let max = axis.len() - 1;
     let i = if x <= axis[0] {
@@ -88,7 +96,7 @@ fn segment(axis: &[f64], x: f64) -> (usize, f64) {
     } else if x >= axis[max] {
         max - 1
     } else {
-        axis.partition_point(|&a| a <= x) - 1
+        axis.partition_point(|&a| a <= x).saturating_sub(1).min(max - 1)
     };
     (i, (x - axis[i]) / (axis[i + 1] - axis[i]))
 }

@@ -3,6 +3,11 @@
 //! Groups meltcalc does not model (internal_power, leakage_power, wire_load, templates,
 //! ff/latch, ...) are ignored, as are `internal` pins and non-combinational timing arcs
 //! (constraints, clock edges, clear/preset, three-state), whose tables `Timing` cannot hold.
+//!
+//! Values are checked as they are read, each error naming the line: tables go through
+//! `Table::new` (shape, finite values, strictly increasing axes: 509), and header numbers must
+//! be finite, capacitances, limits and area also non-negative (510). `str::parse::<f64>`
+//! accepts `nan` and `inf`, so "is a number" alone would let them through.
 
 use std::path::Path;
 
@@ -73,12 +78,26 @@ impl<'s, 'a> At<'s, 'a> {
             err!(503, "liberty line {}: {}: {} is not a number: `{}`", self.ast.line(tail), self.what, name, text)
         })
     }
+    /// `v` if finite (and, with `non_negative`, >= 0), else 510.
+    fn checked(&self, v: f64, name: &str, tail: usize, non_negative: bool) -> Result<f64> {
+        if v.is_finite() && (!non_negative || v >= 0.0) {
+            return Ok(v);
+        }
+        let want = if non_negative { "a finite number >= 0" } else { "a finite number" };
+        Err(err!(510, "liberty line {}: {}: {} is {}; it must be {}", self.ast.line(tail), self.what, name, v, want))
+    }
+    /// A finite number.
     fn num(&self, name: &str) -> Result<f64> {
         let s = self.simple(name)?;
-        self.number(s.value.text, name, s.tail)
+        self.checked(self.number(s.value.text, name, s.tail)?, name, s.tail, false)
     }
-    fn opt_num(&self, name: &str) -> Result<Option<f64>> {
-        self.g.simple(name).map(|s| self.number(s.value.text, name, s.tail)).transpose()
+    /// A finite number >= 0, if present.
+    fn opt_nonneg(&self, name: &str) -> Result<Option<f64>> {
+        let Some(s) = self.g.simple(name) else { return Ok(None) };
+        self.checked(self.number(s.value.text, name, s.tail)?, name, s.tail, true).map(Some)
+    }
+    fn nonneg(&self, name: &str) -> Result<f64> {
+        self.opt_nonneg(name)?.ok_or_else(|| self.missing(name))
     }
     /// Numbers of a complex attribute such as index_1("0.01, 0.02"), one Vec per argument.
     fn lists(&self, name: &str) -> Result<Vec<Vec<f64>>> {
@@ -114,7 +133,10 @@ fn convert(ast: &Ast, only: Option<&[&str]>) -> Result<Library> {
 fn header(at: &At) -> Result<Header> {
     let cap = at.g.complex("capacitive_load_unit").ok_or_else(|| at.missing("capacitive_load_unit"))?;
     let capacitive_load_unit = match cap.args.as_slice() {
-        [v, u] => (at.number(v.text, "capacitive_load_unit", cap.tail)?, u.text.to_string()),
+        [v, u] => {
+            let scale = at.number(v.text, "capacitive_load_unit", cap.tail)?;
+            (at.checked(scale, "capacitive_load_unit", cap.tail, true)?, u.text.to_string())
+        }
         _ => return Err(err!(504, "liberty line {}: capacitive_load_unit needs (value, unit)", at.ast.line(cap.tail))),
     };
     let units = Units {
@@ -139,7 +161,10 @@ fn header(at: &At) -> Result<Header> {
     let mut voltage_map = Vec::new();
     for c in at.g.complexes("voltage_map") {
         match c.args.as_slice() {
-            [n, v] => voltage_map.push((n.text.to_string(), at.number(v.text, "voltage_map", c.tail)?)),
+            [n, v] => {
+                let volts = at.checked(at.number(v.text, "voltage_map", c.tail)?, "voltage_map", c.tail, false)?;
+                voltage_map.push((n.text.to_string(), volts));
+            }
             _ => return Err(err!(504, "liberty line {}: voltage_map needs (name, volts)", at.ast.line(c.tail))),
         }
     }
@@ -151,7 +176,7 @@ fn header(at: &At) -> Result<Header> {
         nom_temperature: at.num("nom_temperature")?,
         operating_conditions: at.str("default_operating_conditions")?,
         voltage_map,
-        default_max_transition: at.num("default_max_transition")?,
+        default_max_transition: at.nonneg("default_max_transition")?,
     })
 }
 
@@ -178,7 +203,7 @@ fn cell(at: &At, name: &str) -> Result<Cell> {
     }
     Ok(Cell {
         name: name.to_string(),
-        area: at.num("area")?,
+        area: at.nonneg("area")?,
         cell_footprint: at.opt_str("cell_footprint"),
         pg_pins,
         pins,
@@ -204,11 +229,11 @@ fn pin(at: &At, name: &str) -> Result<Option<Pin>> {
     Ok(Some(Pin {
         name: name.to_string(),
         direction,
-        capacitance: at.opt_num("capacitance")?,
-        rise_capacitance: at.opt_num("rise_capacitance")?,
-        fall_capacitance: at.opt_num("fall_capacitance")?,
-        max_transition: at.opt_num("max_transition")?,
-        max_capacitance: at.opt_num("max_capacitance")?,
+        capacitance: at.opt_nonneg("capacitance")?,
+        rise_capacitance: at.opt_nonneg("rise_capacitance")?,
+        fall_capacitance: at.opt_nonneg("fall_capacitance")?,
+        max_transition: at.opt_nonneg("max_transition")?,
+        max_capacitance: at.opt_nonneg("max_capacitance")?,
         function: at.opt_str("function"),
         related_power_pin: at.opt_str("related_power_pin"),
         related_ground_pin: at.opt_str("related_ground_pin"),
@@ -253,5 +278,5 @@ fn table(at: &At) -> Result<Table> {
         ));
     }
     let values = DMatrix::from_fn(index_1.len(), index_2.len(), |i, j| rows[i][j]);
-    Ok(Table { index_1, index_2, values })
+    Table::new(index_1, index_2, values).map_err(|e| err!(509, "liberty line {}: {}: {}", at.line(), at.what, e.msg))
 }
