@@ -1,6 +1,6 @@
 //! Values the Liberty reader refuses, each with its code and line: tables that `Table::new`
-//! refuses (509), negative or non-finite capacitances and limits (510); and `Table::lookup`,
-//! which never panics.
+//! refuses (509), negative or non-finite capacitances and limits (510), nesting past the
+//! readers' depth bounds (501, 508); and `Table::lookup`, which never panics.
 
 use meltcalc::fit::table::Table;
 use meltcalc::liberty::read_library;
@@ -88,4 +88,20 @@ fn lookup_never_panics() {
     }
     assert!(bad[0].lookup(0.1, 0.1).is_nan());
     assert!(bad[1].lookup(0.1, 0.1).is_nan());
+}
+
+#[test]
+fn nesting_is_bounded_with_an_error() {
+    let deep = format!("library (x) {{\n{}", "g () {\n".repeat(100));
+    let e = meltcalc::liberty::read_library(&deep).unwrap_err();
+    assert_eq!(e.code, 501, "{}", e);
+    assert!(e.msg.contains("nested deeper than 64") && e.msg.starts_with("liberty line 65: "), "{}", e);
+    let f = format!("{}A{}", "(".repeat(65), ")".repeat(65));
+    let e = meltcalc::logic::parse_function(&f).unwrap_err();
+    assert!(e.code == 508 && e.msg.contains("nested deeper than 64 at position 65"), "{}", e);
+    let e = meltcalc::logic::parse_function(&"A&".repeat(3000)).unwrap_err();
+    assert!(e.code == 508 && e.msg.contains("longer than 4096"), "{}", e);
+    // Sixty-four levels still read.
+    let f = format!("{}A{}", "(".repeat(64), ")".repeat(64));
+    assert!(meltcalc::logic::parse_function(&f).is_ok());
 }

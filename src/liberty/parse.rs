@@ -16,6 +16,10 @@ use crate::error::Result;
 
 type Res<'a, T> = IResult<&'a str, T>;
 
+/// Groups nest by recursion; real libraries nest about six deep. The bound keeps a hostile
+/// or broken file from overflowing the stack, which would abort rather than return an error.
+const MAX_NESTING: usize = 64;
+
 /// Parse a whole file: one top-level group (normally `library (...) { ... }`).
 pub fn parse(src: &str) -> Result<Ast<'_>> {
     let fail = |rest: &str, what: &str| {
@@ -23,8 +27,11 @@ pub fn parse(src: &str) -> Result<Ast<'_>> {
         err!(501, "liberty line {}: {} near `{}`", line_at(src, rest.len()), what, near)
     };
     let (i, _) = ws(src).map_err(|_| fail(src, "syntax error"))?;
-    let (i, stmt) = match statement(i) {
+    let (i, stmt) = match statement(i, 0) {
         Ok(r) => r,
+        Err(nom::Err::Failure(e)) if e.code == nom::error::ErrorKind::TooLarge => {
+            return Err(fail(e.input, &format!("groups nested deeper than {}", MAX_NESTING)));
+        }
         Err(nom::Err::Error(e) | nom::Err::Failure(e)) => return Err(fail(e.input, "syntax error")),
         Err(nom::Err::Incomplete(_)) => return Err(fail("", "unexpected end of file")),
     };
@@ -113,7 +120,7 @@ fn end(i: &str) -> Res<'_, ()> {
     Ok((i, ()))
 }
 
-fn statement(start: &str) -> Res<'_, Stmt<'_>> {
+fn statement(start: &str, depth: usize) -> Res<'_, Stmt<'_>> {
     let tail = start.len();
     let (i, name) = ident(start)?;
     let (i, _) = ws(i)?;
@@ -126,7 +133,10 @@ fn statement(start: &str) -> Res<'_, Stmt<'_>> {
     let (i, args) = args(i)?;
     let (i, _) = ws(i)?;
     if let Ok((i, _)) = char::<_, nom::error::Error<&str>>('{')(i) {
-        let (i, mut g) = body(i)?;
+        if depth >= MAX_NESTING {
+            return Err(nom::Err::Failure(nom::error::Error::new(start, nom::error::ErrorKind::TooLarge)));
+        }
+        let (i, mut g) = body(i, depth + 1)?;
         g.name = name;
         g.args = args;
         g.tail = tail;
@@ -138,7 +148,7 @@ fn statement(start: &str) -> Res<'_, Stmt<'_>> {
 
 /// Statements up to the closing `}`; a statement that fails to parse is a hard failure
 /// so the error points at it rather than at the enclosing group.
-fn body(mut i: &str) -> Res<'_, Group<'_>> {
+fn body(mut i: &str, depth: usize) -> Res<'_, Group<'_>> {
     let mut g =
         Group { name: "", args: Vec::new(), tail: 0, simple: Vec::new(), complex: Vec::new(), groups: Vec::new() };
     loop {
@@ -147,7 +157,7 @@ fn body(mut i: &str) -> Res<'_, Group<'_>> {
             let (r, _) = end(r)?; // some writers put `;` after `}`
             return Ok((r, g));
         }
-        let (r, stmt) = statement(i).map_err(|e| match e {
+        let (r, stmt) = statement(i, depth).map_err(|e| match e {
             nom::Err::Error(e) => nom::Err::Failure(e),
             e => e,
         })?;

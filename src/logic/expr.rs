@@ -23,9 +23,36 @@ pub enum Expr {
     Xor(Box<Expr>, Box<Expr>),
 }
 
+/// Longest function text and deepest parentheses accepted. The parser recurses per
+/// parenthesis and the tree (built, evaluated and dropped by recursion) is at most about half
+/// the text deep; these bounds keep both far from the stack limit, where a hostile string
+/// would abort the process instead of failing. Cell functions are a few dozen characters.
+const MAX_LEN: usize = 4096;
+const MAX_PARENS: usize = 64;
+
 /// Parses a Liberty `function` such as `(!A1&!B1) | (!A2&!B1)`. Errors are 508 and quote the
 /// text and the 1-based character position where parsing stopped.
 pub fn parse_function(text: &str) -> Result<Expr> {
+    if text.len() > MAX_LEN {
+        return Err(err!(508, "function of {} bytes: longer than {}", text.len(), MAX_LEN));
+    }
+    let mut depth = 0usize;
+    for (k, c) in text.chars().enumerate() {
+        depth = match c {
+            '(' => depth + 1,
+            ')' => depth.saturating_sub(1),
+            _ => depth,
+        };
+        if depth > MAX_PARENS {
+            return Err(err!(
+                508,
+                "function \"{}\": parentheses nested deeper than {} at position {}",
+                text,
+                MAX_PARENS,
+                k + 1
+            ));
+        }
+    }
     match all_consuming(terminated(or_expr, multispace0))(text) {
         Ok((_, e)) => Ok(e),
         Err(nom::Err::Error(e) | nom::Err::Failure(e)) => {
@@ -70,8 +97,14 @@ fn xor_expr(i: &str) -> Res<'_> {
     fold_many0(preceded(tok('^'), cut(unary)), move || first.clone(), bin(Expr::Xor))(i)
 }
 
+/// Any number of `!`, counted rather than recursed into, then a postfix term.
 fn unary(i: &str) -> Res<'_> {
-    alt((map(preceded(tok('!'), cut(unary)), |e| Expr::Not(Box::new(e))), postfix))(i)
+    let (i, n) = many0_count(tok('!'))(i)?;
+    if n == 0 {
+        return postfix(i);
+    }
+    let (i, e) = cut(postfix)(i)?;
+    Ok((i, (0..n).fold(e, |e, _| Expr::Not(Box::new(e)))))
 }
 
 /// A primary followed by any number of `'`.
