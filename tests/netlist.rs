@@ -266,7 +266,7 @@ fn bus_errors_802() {
     fails(&format!("{HEAD} c u1 (.A(a[i]), .Y(y));\nendmodule"), 802, 4);
     // Redeclared with another range; too wide; widths of an assign; of a module port.
     fails(&format!("{HEAD} wire [1:0] a;\nendmodule"), 802, 4);
-    fails(&format!("{HEAD} wire [70000:0] w;\nendmodule"), 802, 4);
+    fails(&format!("{HEAD} wire [2000000:0] w;\nendmodule"), 802, 4);
     fails("module t (a, y);\n input [1:0] a;\n output y;\n assign y = a;\nendmodule", 802, 4);
     fails(
         "module s (x);\n input [1:0] x;\nendmodule\nmodule t (a);\n input [2:0] a;\n s k (.x(a));\nendmodule",

@@ -59,10 +59,10 @@ impl<'a> Lexer<'a> {
         let (s, id) = self.ident(at)?;
         let name = id.name;
         if !self.peek(s, '[') {
-            if let Some(net) = scope.nets.get(&name) {
+            if let Some(net) = scope.nets.get(name) {
                 return Ok((s, net.bits.iter().map(|b| Conn::Net(b.clone())).collect()));
             }
-            let net = scope.declare(self, at, &name, None)?;
+            let net = scope.declare(self, at, name, None)?;
             return Ok((s, net.bits.iter().map(|b| Conn::Net(b.clone())).collect()));
         }
         let r = self.punct(s, '[')?;
@@ -79,7 +79,7 @@ impl<'a> Lexer<'a> {
             return Err(bad(r));
         }
         let r = self.punct(r, ']')?;
-        let range = match scope.nets.get(&name) {
+        let range = match scope.nets.get(name) {
             None => return Err(self.fail(802, at, &format!("{}[{}] selects from an undeclared net", name, hi))),
             Some(net) => net.range,
         };
@@ -93,7 +93,7 @@ impl<'a> Lexer<'a> {
         if hi != lo && (hi > lo) != (msb > lsb) {
             return Err(self.fail(802, at, &format!("{}[{}:{}] runs against [{}:{}]", name, hi, lo, msb, lsb)));
         }
-        let bits = super::scope::bit_names(&name, Some((hi, lo)));
+        let bits = super::scope::bit_names(name, Some((hi, lo)));
         Ok((r, bits.into_iter().map(Conn::Net).collect()))
     }
 

@@ -15,13 +15,13 @@ pub(super) type PResult<'a, T> = Result<(&'a str, T)>;
 
 /// An identifier. A keyword is a keyword only when written plainly: `\module ` is a name.
 #[derive(Debug, Clone, PartialEq)]
-pub(super) struct Id {
+pub(super) struct Id<'a> {
     /// The text, without the backslash of an escaped identifier.
-    pub name: String,
+    pub name: &'a str,
     pub escaped: bool,
 }
 
-impl Id {
+impl Id<'_> {
     pub fn is(&self, keyword: &str) -> bool {
         !self.escaped && self.name == keyword
     }
@@ -74,17 +74,17 @@ impl<'a> Lexer<'a> {
     }
 
     /// Identifier (simple, or `\escaped` up to whitespace), then skip.
-    pub fn ident(&self, s: &'a str) -> PResult<'a, Id> {
+    pub fn ident(&self, s: &'a str) -> PResult<'a, Id<'a>> {
         let simple: IResult<&str, &str> = recognize(pair(
             satisfy(|c| c.is_ascii_alphabetic() || c == '_'),
             take_while(|c: char| c.is_ascii_alphanumeric() || c == '_' || c == '$'),
         ))(s);
         if let Ok((r, id)) = simple {
-            return Ok((self.skip(r)?, Id { name: id.to_string(), escaped: false }));
+            return Ok((self.skip(r)?, Id { name: id, escaped: false }));
         }
         let escaped: IResult<&str, &str> = preceded(char('\\'), take_while1(|c: char| !c.is_whitespace()))(s);
         match escaped {
-            Ok((r, id)) => Ok((self.skip(r)?, Id { name: id.to_string(), escaped: true })),
+            Ok((r, id)) => Ok((self.skip(r)?, Id { name: id, escaped: true })),
             Err(_) => Err(self.fail(801, s, &format!("expected an identifier, found {}", near(s)))),
         }
     }

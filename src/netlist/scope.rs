@@ -7,7 +7,7 @@ use std::collections::HashMap;
 
 /// Widest bus or constant accepted: a bound by count, so a typo such as `[99999999:0]`
 /// is an error rather than an allocation of a hundred million names.
-pub(super) const MAX_WIDTH: u64 = 1 << 16;
+pub(super) const MAX_WIDTH: u64 = 1 << 20;
 
 #[derive(Debug, Clone, Copy, PartialEq)]
 pub(super) enum Dir {

@@ -156,6 +156,8 @@ struct ModuleParser<'l, 'a> {
     scope: Scope,
     /// Non-ANSI header: port names in order, bits resolved at `endmodule`.
     header: Vec<String>,
+    /// The same names, for lookups (netlists out of place and route have thousands of ports).
+    header_set: HashSet<String>,
     ansi: bool,
     ports: Ports,
     raw: RawConns,
@@ -169,6 +171,7 @@ impl<'l, 'a> ModuleParser<'l, 'a> {
             m: Module::default(),
             scope: Scope::default(),
             header: Vec::new(),
+            header_set: HashSet::new(),
             ansi: false,
             ports: Vec::new(),
             raw: Vec::new(),
@@ -181,7 +184,7 @@ impl<'l, 'a> ModuleParser<'l, 'a> {
         let lx = self.lx;
         self.m.line = lx.line(at);
         let (mut s, name) = lx.ident(s)?;
-        self.m.name = name.name;
+        self.m.name = name.name.to_string();
         if lx.peek(s, '#') {
             return Err(lx.fail(804, s, "module parameters are not supported"));
         }
@@ -196,8 +199,8 @@ impl<'l, 'a> ModuleParser<'l, 'a> {
             }
             let at = s;
             let (r, word) = lx.ident(s)?;
-            let keyword = if word.escaped { String::new() } else { word.name.clone() };
-            s = match keyword.as_str() {
+            let keyword = if word.escaped { "" } else { word.name };
+            s = match keyword {
                 "endmodule" => return self.finish(at, r),
                 "input" => self.decl(r, Some(Dir::Input))?,
                 "output" => self.decl(r, Some(Dir::Output))?,
@@ -286,7 +289,7 @@ impl<'l, 'a> ModuleParser<'l, 'a> {
     /// Declare one name with its direction (None for a wire).
     fn declare(&mut self, at: &'a str, name: &str, range: Option<(u64, u64)>, dir: Option<Dir>) -> Result<()> {
         let lx = self.lx;
-        if dir.is_some() && !self.ansi && !self.header.iter().any(|h| h == name) {
+        if dir.is_some() && !self.ansi && !self.header_set.contains(name) {
             return Err(lx.fail(807, at, &format!("{} is declared as a port but is not in the port list", name)));
         }
         let net = self.scope.declare(lx, at, name, range)?;
@@ -338,18 +341,18 @@ impl<'l, 'a> ModuleParser<'l, 'a> {
             }
             match head {
                 Some((dir, range)) => {
-                    self.declare(at, &id.name, range, Some(dir))?;
-                    let bits = self.scope.nets[&id.name].bits.clone();
+                    self.declare(at, id.name, range, Some(dir))?;
+                    let bits = self.scope.nets[id.name].bits.clone();
                     if self.ports.iter().any(|(n, _)| *n == id.name) {
                         return Err(lx.fail(807, at, &format!("port {} is listed twice", id.name)));
                     }
                     self.m.ports.extend(bits.iter().cloned());
-                    self.ports.push((id.name, bits));
+                    self.ports.push((id.name.to_string(), bits));
                 }
-                None if self.header.contains(&id.name) => {
+                None if !self.header_set.insert(id.name.to_string()) => {
                     return Err(lx.fail(807, at, &format!("port {} is listed twice", id.name)));
                 }
-                None => self.header.push(id.name),
+                None => self.header.push(id.name.to_string()),
             }
             s = r;
             if !lx.peek(s, ')') {
@@ -372,11 +375,11 @@ impl<'l, 'a> ModuleParser<'l, 'a> {
             if lx.peek(r, '[') {
                 return Err(lx.fail(804, r, &format!("array {} is not supported", id.name)));
             }
-            self.declare(at, &id.name, range, dir)?;
+            self.declare(at, id.name, range, dir)?;
             let mut r = r;
             if lx.peek(r, '=') {
                 // `wire w = x;` is `wire w; assign w = x;`
-                let bits = self.scope.nets[&id.name].bits.iter().map(|b| Conn::Net(b.clone())).collect();
+                let bits = self.scope.nets[id.name].bits.iter().map(|b| Conn::Net(b.clone())).collect();
                 r = self.assign_rhs(at, lx.punct(r, '=')?, bits)?;
             }
             if lx.peek(r, ';') {
@@ -439,7 +442,7 @@ impl<'l, 'a> ModuleParser<'l, 'a> {
     }
 
     /// `CELL inst ( .A(n1), .Y(n2) );` with the cell name already read.
-    fn instance(&mut self, at: &'a str, s: &'a str, cell: Id) -> Result<&'a str> {
+    fn instance(&mut self, at: &'a str, s: &'a str, cell: Id<'a>) -> Result<&'a str> {
         let lx = self.lx;
         if lx.peek(s, '#') {
             return Err(lx.fail(804, s, "instance parameters are not supported"));
@@ -469,7 +472,7 @@ impl<'l, 'a> ModuleParser<'l, 'a> {
                 if !lx.peek(r2, ')') && is_operator(r2) {
                     return Err(lx.fail(803, r2, &format!("expressions are not supported, found {}", near(r2))));
                 }
-                conns.push((pin.name, bits));
+                conns.push((pin.name.to_string(), bits));
                 r = r2;
             }
             s = lx.punct(r, ')')?;
@@ -482,11 +485,16 @@ impl<'l, 'a> ModuleParser<'l, 'a> {
             return Err(lx.fail(804, s, "several instances in one statement are not supported"));
         }
         let s = lx.punct(s, ';')?;
-        if !self.instance_names.insert(name.name.clone()) {
+        if !self.instance_names.insert(name.name.to_string()) {
             return Err(lx.fail(807, at, &format!("instance {} is defined twice", name.name)));
         }
         let line = lx.line(at);
-        self.m.instances.push(Instance { cell: cell.name, name: name.name, conns: Vec::new(), line });
+        self.m.instances.push(Instance {
+            cell: cell.name.to_string(),
+            name: name.name.to_string(),
+            conns: Vec::new(),
+            line,
+        });
         self.raw.push(conns);
         Ok(s)
     }
