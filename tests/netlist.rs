@@ -225,6 +225,16 @@ fn assigns_resolve_to_one_canonical_net() {
 }
 
 #[test]
+fn the_shallowest_alias_names_the_net() {
+    // Inside k, the internal t is named first, but the parent's n is one level up.
+    let src = "module s (a, y);\n input a;\n output y;\n assign t = y;\n c u (.A(a), .Y(t));\nendmodule\n\
+               module t (a, z);\n input a;\n output z;\n s k (.a(a), .y(n));\n c v (.A(n), .Y(z));\nendmodule\n";
+    let f = flat(src, "t");
+    assert_eq!(f.instances[0].conns, conns(&[("A", net("a")), ("Y", net("n"))]));
+    assert_eq!(f.instances[1].conns, conns(&[("A", net("n")), ("Y", net("z"))]));
+}
+
+#[test]
 fn bus_ports_bind_bit_by_bit() {
     let src = "module s (x, y);\n input [0:1] x;\n output [1:0] y;\n c u (.A(x[0]), .B(x[1]), .Y(y[1]));\n c v (.A(x[1]), .Y(y[0]));\nendmodule\n\
                module t (a, z);\n input [3:0] a;\n output [1:0] z;\n s k (.x(a[2:1]), .y(z));\nendmodule\n";

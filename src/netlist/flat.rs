@@ -5,8 +5,8 @@
 //! one canonical net or a constant.
 //!
 //! The canonical member of a set of aliased nets is, in this order of preference: a constant;
-//! a top input port; a top output port (so that `set_load` on it still finds it); the net
-//! seen first (the shallowest, as a module's assigns are read before its children's).
+//! a top input port; a top output port (so that `set_load` on it still finds it); the
+//! shallowest net (fewest instance levels above it); the net seen first.
 //!
 //! Errors: 806 a module instancing itself, directly or through others; 808 a hierarchy
 //! deeper than 64 or larger than ten million cell instances; 812 a pin that is no port of
@@ -60,17 +60,17 @@ pub fn flatten(netlist: &Netlist, top: &str) -> Result<Flat> {
     }
     let mut walk =
         Walk { modules, stack: vec![&m.name], ports: HashMap::new(), instances: Vec::new(), aliases: Vec::new() };
-    walk.expand(m, "", &HashMap::new())?;
+    walk.expand(m, "", 0, &HashMap::new())?;
 
     let mut classes = Classes::default();
     for p in &m.inputs {
-        classes.node(&Conn::Net(p.clone()), 1);
+        classes.node(&Conn::Net(p.clone()), 1, 0);
     }
     for p in &m.outputs {
-        classes.node(&Conn::Net(p.clone()), 2);
+        classes.node(&Conn::Net(p.clone()), 2, 0);
     }
-    for (a, b, line) in &walk.aliases {
-        let (ra, rb) = (classes.node(a, 3), classes.node(b, 3));
+    for ((a, da), (b, db), line) in &walk.aliases {
+        let (ra, rb) = (classes.node(a, 3, *da), classes.node(b, 3, *db));
         classes.union(ra, rb).map_err(|(da, db)| {
             let (a, b, da, db) = (show(a), show(b), show(&da), show(&db));
             err!(813, "verilog line {}: assign {} = {} joins two drivers, {} and {}", line, a, b, da, db)
@@ -94,7 +94,7 @@ pub fn flatten(netlist: &Netlist, top: &str) -> Result<Flat> {
     for inst in &instances {
         inst.conns.iter().for_each(|(_, c)| note(c, inst.line));
     }
-    for (a, b, line) in &walk.aliases {
+    for ((a, _), (b, _), line) in &walk.aliases {
         note(&classes.canon(a), *line);
         note(&classes.canon(b), *line);
     }
@@ -116,16 +116,24 @@ struct Walk<'n> {
     /// Port bits of each module instanced, for checking pin names.
     ports: HashMap<&'n str, HashSet<&'n str>>,
     instances: Vec<Instance>,
-    /// (lhs, rhs, line) of every assign, with global names.
-    aliases: Vec<(Conn, Conn, usize)>,
+    /// (lhs, rhs, line) of every assign, with global names and the depth each was named at.
+    aliases: Vec<(Global, Global, usize)>,
 }
 
+/// A connection with its global name, and the hierarchy depth of the module that named it.
+type Global = (Conn, usize);
+
 impl<'n> Walk<'n> {
-    /// Expand `m` whose nets are named `prefix` + local name, except its ports bound in `bind`.
-    fn expand(&mut self, m: &'n Module, prefix: &str, bind: &HashMap<&str, Conn>) -> Result<()> {
-        let global = |c: &Conn| match c {
-            Conn::Net(n) => bind.get(n.as_str()).cloned().unwrap_or_else(|| Conn::Net(format!("{}{}", prefix, n))),
-            k => k.clone(),
+    /// Expand `m`, `depth` levels down, whose nets are named `prefix` + local name, except its
+    /// ports bound in `bind`.
+    fn expand(&mut self, m: &'n Module, prefix: &str, depth: usize, bind: &HashMap<&str, Global>) -> Result<()> {
+        let global = |c: &Conn| -> Global {
+            match c {
+                Conn::Net(n) => {
+                    bind.get(n.as_str()).cloned().unwrap_or_else(|| (Conn::Net(format!("{}{}", prefix, n)), depth))
+                }
+                k => (k.clone(), 0),
+            }
         };
         for a in &m.assigns {
             self.aliases.push((global(&Conn::Net(a.lhs.clone())), global(&a.rhs), a.line));
@@ -136,7 +144,7 @@ impl<'n> Walk<'n> {
                 if self.instances.len() >= MAX_INSTANCES {
                     return Err(err!(808, "verilog line {}: more than {} cell instances", inst.line, MAX_INSTANCES));
                 }
-                let conns = inst.conns.iter().map(|(p, c)| (p.clone(), global(c))).collect();
+                let conns = inst.conns.iter().map(|(p, c)| (p.clone(), global(c).0)).collect();
                 self.instances.push(Instance { cell: inst.cell.clone(), name, conns, line: inst.line });
                 continue;
             };
@@ -177,7 +185,7 @@ impl<'n> Walk<'n> {
                 child_bind.insert(pin.as_str(), global(c));
             }
             self.stack.push(&child.name);
-            self.expand(child, &format!("{}/", name), &child_bind)?;
+            self.expand(child, &format!("{}/", name), depth + 1, &child_bind)?;
             self.stack.pop();
         }
         Ok(())
@@ -190,14 +198,14 @@ impl<'n> Walk<'n> {
 struct Classes {
     index: HashMap<Conn, usize>,
     parent: Vec<usize>,
-    /// (preference, first-seen order, member): the smallest is canonical.
-    best: Vec<(u8, usize, Conn)>,
+    /// (preference, depth, first-seen order, member): the smallest is canonical.
+    best: Vec<(u8, usize, usize, Conn)>,
     driver: Vec<Option<Conn>>,
 }
 
 impl Classes {
-    /// The node of `c`, made with `rank` (1 input, 2 output, 3 other) if new.
-    fn node(&mut self, c: &Conn, rank: u8) -> usize {
+    /// The node of `c`, made with `rank` (1 input, 2 output, 3 other) and `depth` if new.
+    fn node(&mut self, c: &Conn, rank: u8, depth: usize) -> usize {
         if let Some(&i) = self.index.get(c) {
             return i;
         }
@@ -209,7 +217,7 @@ impl Classes {
         };
         self.index.insert(c.clone(), i);
         self.parent.push(i);
-        self.best.push((rank, i, c.clone()));
+        self.best.push((rank, depth, i, c.clone()));
         self.driver.push(driver);
         i
     }
@@ -232,7 +240,8 @@ impl Classes {
             return Err((da.clone(), db.clone()));
         }
         self.parent[rb] = ra;
-        if (self.best[rb].0, self.best[rb].1) < (self.best[ra].0, self.best[ra].1) {
+        let key = |b: &(u8, usize, usize, Conn)| (b.0, b.1, b.2);
+        if key(&self.best[rb]) < key(&self.best[ra]) {
             self.best.swap(ra, rb);
         }
         if self.driver[ra].is_none() {
@@ -245,7 +254,7 @@ impl Classes {
         match self.index.get(c) {
             Some(&i) => {
                 let r = self.find(i);
-                self.best[r].2.clone()
+                self.best[r].3.clone()
             }
             None => c.clone(),
         }
