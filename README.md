@@ -60,7 +60,8 @@ Any kit other than sky130A is rejected with `meltcalc-101: nokit …`.
 | fit | `src/fit/` | NLDM table lookup as OpenSTA's `TableModel` does it (bilinear inside the grid, linear outside), and the worst group: the element-wise maximum over a sense's states. |
 | write | `src/write/` | One Liberty file per cell per scenario, its header and pin limits from the kit's tt Liberty. Each output pin holds, per related pin and sense, the unconditioned worst group, then one group per state with `when` and `sdf_cond`. Non-unate inputs get separate positive_unate and negative_unate groups, never `non_unate`. Every group of a pin uses the same indices; each distinct grid has its own `lu_table_template`, named by size and a hash of its indices, so files read together never disagree on a template. |
 | verify | `src/verify/`, `scripts/sta/*.tcl`, `scripts/yosys/*` | OpenSTA read-back of arcs (with case analysis per state), paths and caps; Yosys mapping onto the eight libraries with an equivalence proof; the sign-off checks (`checks.rs`, `unseen.rs`, `spec.rs`), their bounds (`bound.rs`) and the planted faults (`faults.rs`). |
-| dcalc | `src/dcalc/` | A nom reader for structural Verilog, followed by arrival and slew propagation with lumped pin-capacitance loads, as OpenSTA does without parasitics. |
+| netlist | `src/netlist/` | A nom reader for structural Verilog as Yosys `write_verilog -noattr` and OpenROAD write it: buses (msb first), bit- and part-selects, concatenations, sized constants, escaped names, `assign`s of nets, bits and constants. Anything else (expressions, parameters, `inout`, `reg`, primitives, x/z constants) is a numbered error naming its line. `flatten` replaces instances of the netlist's own modules by their contents (`u1/u2/n3`) and resolves `assign` aliases to one canonical net each. |
+| dcalc | `src/dcalc/` | Arrival and slew propagation on the flattened top, with lumped pin-capacitance loads, as OpenSTA does without parasitics. |
 
 The cell structure (pins, function, `pg_pin`, area, footprint), the header (units, thresholds), the limits and the grid
 come from the kit's tt Liberty. Every table value and capacitance comes from meltcalc's own ngspice runs; no shipped
