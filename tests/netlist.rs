@@ -369,8 +369,6 @@ fn unknown_top_816() {
 }
 
 #[test]
-fn errors_carry_the_verilog_prefix() {
-    // Every parse and flatten error above names a line; so does one with no module at all.
-    let e = parse("// nothing\n").unwrap_err();
-    assert_eq!(e.code, 801);
+fn no_module_names_the_last_line() {
+    fails("// nothing\n\n", 801, 3);
 }

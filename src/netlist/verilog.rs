@@ -100,7 +100,7 @@ pub fn parse(src: &str) -> Result<Netlist> {
         rest = r;
     }
     if netlist.modules.is_empty() {
-        return Err(err!(801, "netlist has no module"));
+        return Err(lx.fail(801, rest, "the netlist has no module"));
     }
     bind(&mut netlist, &ports, raw)?;
     Ok(netlist)
