@@ -200,6 +200,51 @@ fn hierarchy_times_as_its_hand_flattened_copy() {
 }
 
 #[test]
+fn yosys_netlist_with_hierarchy_flattens() {
+    let f = flat(include_str!("cases/yosys_hier.v"), "top");
+    let got: Vec<(&str, &str)> = f.instances.iter().map(|i| (i.name.as_str(), i.cell.as_str())).collect();
+    assert_eq!(
+        got,
+        vec![
+            ("_0_", "$_NOT_"),
+            ("_1_", "$_NOT_"),
+            ("u0/_2_", "$_NAND_"),
+            ("u0/_3_", "$_NOT_"),
+            ("u0/_4_", "$_NAND_"),
+            ("u1/_2_", "$_NAND_"),
+            ("u1/_3_", "$_NOT_"),
+            ("u1/_4_", "$_NAND_"),
+        ]
+    );
+    // .en(1'h1) on u0, .x(d[3:2]) bit by bit, u0's output on the parent's s[1].
+    assert_eq!(f.instances[2].conns, conns(&[("A", Conn::Const(true)), ("B", net("d[2]")), ("Y", net("u0/_0_"))]));
+    assert_eq!(f.instances[4].conns, conns(&[("A", net("d[3]")), ("B", net("u0/_1_")), ("Y", net("s[1]"))]));
+    assert_eq!(f.instances[5].conns, conns(&[("A", net("c")), ("B", net("d[0]")), ("Y", net("u1/_0_"))]));
+    // w is u0's z = {x, 1'h1}; u1's z is left open.
+    let outputs = vec![
+        ("q[0]".to_string(), net("q[0]")),
+        ("q[1]".into(), net("q[1]")),
+        ("k".into(), Conn::Const(false)),
+        ("w[2]".into(), net("d[3]")),
+        ("w[1]".into(), net("d[2]")),
+        ("w[0]".into(), Conn::Const(true)),
+        ("p".into(), net("d[2]")),
+    ];
+    assert_eq!(f.outputs, outputs);
+}
+
+#[test]
+fn opensta_written_netlist_reads() {
+    // Modules after their use, concatenations on ports, and OpenSTA's undeclared `one_`,
+    // which is an implicit net (left undriven: the delay calculator reports that).
+    let f = flat(include_str!("cases/sta_hier_top.v"), "top");
+    assert_eq!(f.instances.len(), 6);
+    assert_eq!(f.instances[0].conns[2], ("C".to_string(), net("one_")));
+    assert_eq!(f.instances[3].conns[2], ("C".to_string(), net("d[3]")));
+    assert_eq!(f.outputs[2], ("k".to_string(), net("k")));
+}
+
+#[test]
 fn open_child_port_and_constant_on_child_net() {
     let src = "module s (a, b, y);\n input a, b;\n output y;\n assign w = a;\n c u (.A(w), .B(b), .Y(y));\nendmodule\n\
                module t (y, z);\n output y, z;\n s k (.a(1'b0), .y(y));\n s m (.a(y), .y(z));\nendmodule\n";
