@@ -1,7 +1,7 @@
 //! Netlist reader and flattener: buses, selects, constants, escaped names, assigns, a
 //! two-level hierarchy, and every error with its code and the line it names.
 
-use meltcalc::dcalc::{Constraints, calc, report};
+use meltcalc::dcalc::{Constraints, Report, calc, report};
 use meltcalc::liberty::read_library;
 use meltcalc::netlist::{Conn, Flat, Netlist, flatten, parse};
 
@@ -191,8 +191,10 @@ fn hierarchy_times_as_its_hand_flattened_copy() {
     let libs = [lib("hier_cells.lib")];
     let text = |src: &str| {
         let n: Netlist = parse(src).unwrap();
-        let cons = Constraints::uniform(&n, "top", 0.2, 0.03).unwrap();
-        report(&calc(&libs, &n, "top", &cons).unwrap())
+        let f = flatten(&n, "top").unwrap();
+        let cons = Constraints::uniform(&f, 0.2, 0.03);
+        let (d, arr) = calc(&libs, &f, &cons).unwrap();
+        report(&d, &arr, &Report { stages: true, paths: true, ..Report::default() })
     };
     let (hier, flat) = (text(HIER), text(HIER_FLAT));
     assert!(hier.contains("u1/u2/i1") && hier.contains("q[1]"), "{}", hier);

@@ -132,8 +132,6 @@ impl<'l> Graph<'l> {
             g.driver[n] = Driver::Input;
             g.inputs.push(n);
         }
-        // First line that loads each net, for 814.
-        let mut load_line: HashMap<usize, usize> = HashMap::new();
         let mut parsed: HashMap<*const String, usize> = HashMap::new();
         for inst in &flat.instances {
             let line = inst.line;
@@ -152,7 +150,6 @@ impl<'l> Graph<'l> {
                 let pc = g.conn(c);
                 if let (PinConn::Net(n), true) = (pc, lp.direction != Direction::Output) {
                     g.fanout[n].push(lp);
-                    load_line.entry(n).or_insert(line);
                 }
                 pins.push((lp, pc));
             }
@@ -200,19 +197,16 @@ impl<'l> Graph<'l> {
         }
         for n in 0..g.nets.len() {
             if g.driver[n] == Driver::None && !g.fanout[n].is_empty() {
-                return Err(err!(
-                    814,
-                    "verilog line {}: net {} has loads but no driver",
-                    load_line.get(&n).copied().unwrap_or(0),
-                    g.nets[n]
-                ));
+                let line = flat.net_line(&g.nets[n]).unwrap_or(0);
+                return Err(err!(814, "verilog line {line}: net {} has loads but no driver", g.nets[n]));
             }
         }
         for (port, c) in &flat.outputs {
             let pc = g.conn(c);
             if let PinConn::Net(n) = pc {
                 if g.driver[n] == Driver::None {
-                    return Err(err!(814, "output port {} of {} has no driver", port, flat.name));
+                    let line = flat.net_line(&g.nets[n]).unwrap_or(0);
+                    return Err(err!(814, "verilog line {line}: output port {port} of {} has no driver", flat.name));
                 }
             }
             g.outputs.push((port.clone(), pc));

@@ -755,6 +755,7 @@ mod tests {
                 inst("fa_1", "u1/fa", &[("A", "u1/n3"), ("B", "A[0]"), ("CIN", "a[0]"), ("COUT", "u1/N3")]),
                 inst("nand3_1", "\\odd{{name}}", &[("A", "u1/N3"), ("B", "1'b1"), ("C", "s{x}"), ("Y", "y")]),
             ],
+            ..Flat::default()
         }
     }
 
@@ -881,6 +882,7 @@ mod tests {
                 inst("xor2_1", "u1", &[("A", "in"), ("B", "p"), ("X", "m")]),
                 inst("xor2_1", "u2", &[("A", "q"), ("B", "m"), ("X", "o")]),
             ],
+            ..Flat::default()
         };
         for (c, m_hi, o_hi) in [("p=0 q=0", true, true), ("p=1 q=0", false, false), ("p=0 q=1", true, false)] {
             let d = path_deck(&m, &pb(&b), "in", "o", &case(c)).unwrap();
