@@ -61,6 +61,11 @@ enum Cmd {
         /// Print the worst paths only, not the table of every stage.
         #[arg(long)]
         paths_only: bool,
+        /// Print only the paths to the N output ports with the latest and the N with the
+        /// earliest arrival, one path each (report_checks -path_delay min_max
+        /// -group_path_count N -endpoint_path_count 1).
+        #[arg(long, value_name = "N")]
+        worst: Option<usize>,
         /// Write the delays as SDF 3.0 to this file.
         #[arg(long)]
         sdf: Option<PathBuf>,
@@ -173,7 +178,7 @@ fn run(cli: Cli) -> Result<()> {
             );
             println!("meltcalc: {}", meltcalc::write::variant::DISCLAIMER);
         }
-        Cmd::Dcalc { libs, netlist, top, input_transition, load, case, from, to, paths_only, sdf } => {
+        Cmd::Dcalc { libs, netlist, top, input_transition, load, case, from, to, paths_only, worst, sdf } => {
             use meltcalc::dcalc::{Constraints, Dcalc, Report};
             let libs: Vec<_> = libs.iter().map(|p| meltcalc::liberty::read_library_file(p)).collect::<Result<_>>()?;
             let text =
@@ -198,7 +203,8 @@ fn run(cli: Cli) -> Result<()> {
             for w in &d.warnings {
                 eprintln!("{w}");
             }
-            print!("{}", meltcalc::dcalc::report(&d, &arr, &Report { stages: !paths_only, paths: true, to }));
+            let what = Report { stages: !paths_only, paths: true, to, worst };
+            print!("{}", meltcalc::dcalc::report(&d, &arr, &what));
             if let Some(path) = sdf {
                 meltcalc::dcalc::write_sdf(&d, &path)?;
                 eprintln!("meltcalc: wrote {}", path.display());

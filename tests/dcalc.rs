@@ -321,11 +321,51 @@ fn chain_arrivals_match_hand_calculation() {
     let out = d.graph.net("out").unwrap();
     assert_eq!(d.load[out], [0.017, 0.017]);
 
-    let text = report(&d, &run, &Report { stages: true, paths: true, to: vec![] });
+    let text = report(&d, &run, &Report { stages: true, paths: true, to: vec![], worst: None });
     let want = chain_by_hand(Rf::Rise, 0.05, 0.017);
     assert!(text.contains(&format!("{:.5}", want[10].1)), "{}", text);
     assert!(text.lines().any(|l| l.starts_with("u11/Y ")), "{}", text);
     assert!(text.contains("Path to out fall (max)"), "{}", text);
+}
+
+/// `Report::worst`: per analysis the N ports with the latest (max) / earliest (min) arrival,
+/// worst first, one path each through the port's worse edge; a constant port is left out.
+#[test]
+fn worst_report_picks_latest_and_earliest_ports() {
+    let libs = [inv_lib()];
+    let src = "module t (a, y1, y2, y3);\ninput a;\noutput y1, y2, y3;\n\
+               sky130_fd_sc_hd__inv_2 u1 (.A(a), .Y(y1));\nsky130_fd_sc_hd__inv_2 u2 (.A(y1), .Y(y2));\n\
+               sky130_fd_sc_hd__inv_2 u3 (.A(y2), .Y(y3));\nendmodule\n";
+    let f = flat(src, "t");
+    let d = Dcalc::new(&libs, &f, &Constraints::uniform(&f, 0.05, 0.01), None).unwrap();
+    let all = d.arrivals(&[]);
+    let heads = |worst: usize, to: Vec<String>| -> Vec<String> {
+        let text = report(&d, &all, &Report { stages: false, paths: true, to, worst: Some(worst) });
+        text.lines().filter(|l| l.starts_with("Path to ")).map(|l| l.split(':').next().unwrap().to_string()).collect()
+    };
+    // The worse edge of each port for each analysis.
+    let edge = |port: &str, mm: MinMax| {
+        let n = d.graph.net(port).unwrap();
+        let [r, f] = all.at[mm as usize][n].map(|e| e.unwrap().time);
+        let pick_rise = match mm {
+            MinMax::Max => r >= f,
+            MinMax::Min => r <= f,
+        };
+        format!("Path to {port} {} ({})", if pick_rise { "rise" } else { "fall" }, mm.name())
+    };
+    assert_eq!(heads(1, vec![]), vec![edge("y3", MinMax::Max), edge("y1", MinMax::Min)]);
+    assert_eq!(
+        heads(2, vec![]),
+        vec![edge("y3", MinMax::Max), edge("y2", MinMax::Max), edge("y1", MinMax::Min), edge("y2", MinMax::Min)]
+    );
+    assert_eq!(heads(9, vec!["y2".into()]), vec![edge("y2", MinMax::Max), edge("y2", MinMax::Min)]);
+    assert_eq!(heads(0, vec![]), Vec::<String>::new());
+    // A constant port has no path.
+    let mut cons = Constraints::uniform(&f, 0.05, 0.01);
+    cons.case.insert("a".into(), true);
+    let d = Dcalc::new(&libs, &f, &cons, None).unwrap();
+    let text = report(&d, &d.arrivals(&[]), &Report { stages: false, paths: true, to: vec![], worst: Some(3) });
+    assert!(!text.contains("Path to"), "{text}");
 }
 
 #[test]

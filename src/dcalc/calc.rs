@@ -56,7 +56,7 @@ impl MinMax {
         }
     }
     /// Whether `a` is a worse value than `b` for this analysis.
-    fn worse(self, a: f64, b: f64) -> bool {
+    pub fn worse(self, a: f64, b: f64) -> bool {
         match self {
             MinMax::Min => a < b,
             MinMax::Max => a > b,

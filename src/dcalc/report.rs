@@ -1,6 +1,6 @@
 //! Text reports: per stage (every instance output pin: arrival and slew, rise and fall, max
 //! and min) and per path (the worst path to each output port edge, pin by pin, as
-//! report_checks prints it).
+//! report_checks prints it; or only the paths to the N worst output ports).
 
 use crate::dcalc::calc::{Arrivals, Dcalc, MinMax, Rf};
 use crate::dcalc::graph::PinConn;
@@ -13,6 +13,11 @@ pub struct Report {
     pub paths: bool,
     /// Output ports whose paths are printed (all when empty), as report_checks -to.
     pub to: Vec<String>,
+    /// Print only the paths to the N output ports with the latest (max) and the N with the
+    /// earliest (min) arrival, one path each through its worse edge, worst first, as
+    /// report_checks -path_delay min_max -group_path_count N -endpoint_path_count 1.
+    /// None: every port, both edges, both analyses.
+    pub worst: Option<usize>,
 }
 
 fn fmt_opt(v: Option<f64>) -> String {
@@ -30,7 +35,9 @@ pub fn report(d: &Dcalc, arr: &Arrivals, what: &Report) -> String {
     if what.stages {
         stages(&mut out, d, arr);
     }
-    if what.paths {
+    if let (true, Some(n)) = (what.paths, what.worst) {
+        worst(&mut out, d, arr, &what.to, n);
+    } else if what.paths {
         for (port, c) in &g.outputs {
             if !what.to.is_empty() && !what.to.contains(port) {
                 continue;
@@ -47,6 +54,41 @@ pub fn report(d: &Dcalc, arr: &Arrivals, what: &Report) -> String {
         }
     }
     out
+}
+
+/// Paths to the `n` worst output ports per analysis (max first), each through the port's
+/// worse edge; ties keep port order, then rise before fall. Constant or unreached ports are
+/// left out, as report_checks finds no path to them.
+fn worst(out: &mut String, d: &Dcalc, arr: &Arrivals, to: &[String], n: usize) {
+    for mm in [MinMax::Max, MinMax::Min] {
+        // (arrival, port, net, edge) of each port's worse edge.
+        let mut ends: Vec<(f64, &str, usize, Rf)> = Vec::new();
+        for (port, c) in &d.graph.outputs {
+            let PinConn::Net(net) = *c else { continue };
+            if !to.is_empty() && !to.contains(port) {
+                continue;
+            }
+            let mut end: Option<(f64, Rf)> = None;
+            for rf in Rf::BOTH {
+                if let Some(e) = arr.at[mm as usize][net][rf as usize] {
+                    if end.is_none_or(|(t, _)| mm.worse(e.time, t)) {
+                        end = Some((e.time, rf));
+                    }
+                }
+            }
+            if let Some((t, rf)) = end {
+                ends.push((t, port, net, rf));
+            }
+        }
+        // Stable: equal arrivals keep port order.
+        ends.sort_by(|a, b| match mm {
+            MinMax::Max => b.0.total_cmp(&a.0),
+            MinMax::Min => a.0.total_cmp(&b.0),
+        });
+        for &(_, port, net, rf) in ends.iter().take(n) {
+            path(out, d, arr, port, net, mm, rf);
+        }
+    }
 }
 
 fn stages(out: &mut String, d: &Dcalc, arr: &Arrivals) {
