@@ -201,6 +201,54 @@ touches:
 
 `UNMET.md` lists every figure not yet met. A test for a listed figure still runs and prints its value.
 
+## Benchmark: the delay calculator against OpenSTA
+
+Not a test: a recipe and its figures. `examples/gen_netlist.rs` writes a random levelised netlist of the eight cells
+(splitmix64, seed 1 unless `--seed`): 64 input ports; levels widen from 32 instances by doubling up to
+instances/200; an instance takes its first input from an output of the level before and its others from the last 4
+levels or, one pin in 16, an input port; at most 8 loads per net; every output that loads nothing is an output port.
+The 10k netlist has 201 levels and 401 output ports, the 100k one 204 levels and 3661. Both tools read the eight
+fresh `samples/` libraries, set an input transition of 0.05 ns and a load of 0.005 pF, time the whole design (min and
+max), and print the paths to the 100 output ports with the latest and the 100 with the earliest arrival, one path per
+port through its worse edge (`meltcalc dcalc --paths-only --worst 100`; OpenSTA 3.1.0 `report_checks -path_delay
+min_max -unconstrained -group_path_count 100 -endpoint_path_count 1`, `scripts/bench/sta_bench.tcl`). Both pick the
+same 100 ports per analysis; at each size two neighbours swap places, where their arrivals differ by less than 2e-6
+relative. Without `--worst`, `--paths-only` prints four paths per port (1.2 million lines, 104 MB at 100k); the
+script's `BENCH_WORST=all` prints the same from OpenSTA.
+
+```sh
+cargo build --release --examples
+target/release/examples/gen_netlist --instances 10000 > gen10k.v      # --instances 100000 > gen100k.v
+LIBS=$(for c in inv_2 nand3_1 nor2_4 a21oi_2 o2bb2ai_1 mux2i_1 xor2_1 fa_1; do
+       echo --lib samples/meltcalc_sky130_fd_sc_hd__${c}__tt_025C_1v80.lib; done)
+/usr/bin/time -v target/release/meltcalc dcalc $LIBS --netlist gen10k.v --top bench --paths-only --worst 100 > mc.txt
+BENCH_VERILOG=gen10k.v /usr/bin/time -v sta -no_init -no_splash -exit scripts/bench/sta_bench.tcl > sta.txt
+```
+
+Figures: whole-process timing, paired runs (meltcalc and OpenSTA in turn), median of 7 at 10k and of 5 at 100k; two
+cores of an Intel Xeon, both tools single-threaded; peak is the resident set. The ratio is the median of the pairwise
+ratios meltcalc/OpenSTA.
+
+| instances | report | meltcalc wall s | meltcalc cpu s | meltcalc peak MiB | OpenSTA wall s | OpenSTA cpu s | OpenSTA peak MiB | ratio (wall) |
+|---|---|---|---|---|---|---|---|---|
+| 10 000 | worst 100 | 0.255 | 0.249 | 37.9 | 1.304 | 1.303 | 67.4 | 0.191 |
+| 100 000 | worst 100 | 2.282 | 2.279 | 312.7 | 12.208 | 12.137 | 366.5 | 0.188 |
+| 10 000 | every port | 0.264 | 0.264 | 45.1 | 1.226 | 1.225 | 68.1 | 0.219 |
+| 100 000 | every port | 3.955 | 3.950 | 415.9 | 14.270 | 14.261 | 373.4 | 0.263 |
+
+Writing the netlist takes 0.021 s (10k) and 0.178 s (100k) of wall time. From 10k to 100k instances the worst-100
+run takes 8.9 times as long with meltcalc and 9.4 times with OpenSTA. The every-port run takes 15.0 and 11.6 times
+as long: its report grows 11 times (more ports, longer paths), and meltcalc builds the whole report in memory
+before printing it (about 100 MB of its peak at 100k). Both every-port rows wrote to /dev/null.
+
+Arrivals and slews agree with OpenSTA's (`report_checks -digits 9` against meltcalc's own arrivals, read through
+the library) at every pin of the four paths per output port, 103 535 pins at
+10k and 1 153 269 at 100k: within 2.7e-6 relative (arrivals) and 1.2e-6 (slews). OpenSTA sums arrivals in f32 and
+takes a later arrival only when it is later by more than 1e-6 relative (`fuzzyGreater`, util/Fuzzy.cc). Where two
+`when` groups of one arc give arrivals that close, it keeps the first edge, and meltcalc keeps the later. An example
+at 10k: u9749 (o2bb2ai_1) B2 fall to Y rise, 0.386794 ns in the unconditioned group and in `!A1_N&!A2_N&!B1`, and
+0.386745 ns in the other two states. OpenSTA's arrival at u9749/Y is 54.166061 ns and meltcalc's 54.166101 ns.
+
 ## Notes and limits
 
 - **Yosys and ABC.** ABC (Yosys 0.69) checks each `-liberty` file alone and refuses one with fewer than three cell
