@@ -16,6 +16,7 @@ mod common;
 use common::*;
 use meltcalc::dcalc::{Constraints, Dcalc, MinMax, Rf, write_sdf};
 use meltcalc::liberty::model::Library;
+use meltcalc::netlist::{Flat, flatten, parse};
 use meltcalc::verify::bound::{Bound, DCALC_VS_STA, PATH_VS_SPICE, STA_READBACK_TABLE};
 use meltcalc::verify::faults::Fault;
 use meltcalc::verify::figure::Figure;
@@ -40,22 +41,76 @@ fn data() -> &'static Data {
     })
 }
 
-fn constraints(k: &Case, with_case: bool) -> Constraints {
-    let mut cons = Constraints::uniform(&k.flat, k.case.input_transition, k.case.load);
-    if with_case {
-        cons.case = k.case.case.iter().cloned().collect();
-    }
-    cons
+/// One netlist timed with one set of constants, by the calculator and by OpenSTA.
+struct Spec {
+    /// Figure-name prefix: `<case>.case` / `<case>.free`.
+    name: String,
+    verilog: PathBuf,
+    top: String,
+    flat: Flat,
+    case: Vec<(String, bool)>,
+    slew: f64,
+    load: f64,
 }
 
-fn sta(k: &Case, with_case: bool, sdf: Option<&std::path::Path>, tag: &str) -> Vec<PortTiming> {
-    let d = data();
-    let none: Vec<(String, bool)> = Vec::new();
-    let mut s = StaCase::new(&d.lib_paths, &k.verilog, &k.case.top, k.case.input_transition, k.case.load);
-    s.case = if with_case { &k.case.case } else { &none };
-    s.sdf = sdf;
-    sta_ports(&scratch(&format!("dcalc_sta_{}_{tag}", k.case.name)), &s)
-        .unwrap_or_else(|e| panic!("{}: {e}", k.case.name))
+impl Spec {
+    fn calc(&self, fault: Option<Fault>) -> Dcalc<'static> {
+        let mut cons = Constraints::uniform(&self.flat, self.slew, self.load);
+        cons.case = self.case.iter().cloned().collect();
+        Dcalc::new(&data().libs, &self.flat, &cons, fault).unwrap_or_else(|e| panic!("{}: {e}", self.name))
+    }
+
+    fn sta(&self, sdf: Option<&std::path::Path>, tag: &str) -> Vec<PortTiming> {
+        let mut s = StaCase::new(&data().lib_paths, &self.verilog, &self.top, self.slew, self.load);
+        s.case = &self.case;
+        s.sdf = sdf;
+        sta_ports(&scratch(&format!("dcalc_sta_{}_{tag}", self.name)), &s)
+            .unwrap_or_else(|e| panic!("{}: {e}", self.name))
+    }
+}
+
+/// Every committed path case with its constants and with none (min and max then differ),
+/// and the reader's netlists of tests/sta_ports.rs (hierarchy, buses, part-selects, an escaped
+/// instance, netlist ties) with the constants that test uses.
+fn specs() -> &'static [Spec] {
+    static S: OnceLock<Vec<Spec>> = OnceLock::new();
+    S.get_or_init(|| {
+        let mut v = Vec::new();
+        for k in path_runs() {
+            for (tag, case) in [("case", k.case.case.clone()), ("free", vec![])] {
+                v.push(Spec {
+                    name: format!("{}.{tag}", k.case.name),
+                    verilog: k.verilog.clone(),
+                    top: k.case.top.clone(),
+                    flat: k.flat.clone(),
+                    case,
+                    slew: k.case.input_transition,
+                    load: k.case.load,
+                });
+            }
+        }
+        let extra: [(&str, &str, &[&[(&str, bool)]]); 3] = [
+            ("ports_mix.v", "mix", &[&[], &[("b", false), ("a[2]", true)], &[("c", true), ("a[2]", true)]]),
+            ("ports_a21oi.v", "a21", &[&[], &[("a1", true), ("a2", false)]]),
+            ("ports_tie.v", "tie", &[&[], &[("b", true), ("c", true)]]),
+        ];
+        for (file, top, cases) in extra {
+            let verilog = root().join("tests/cases").join(file);
+            let flat = flatten(&parse(&std::fs::read_to_string(&verilog).unwrap()).unwrap(), top).unwrap();
+            for (k, case) in cases.iter().enumerate() {
+                v.push(Spec {
+                    name: format!("{top}.{k}"),
+                    verilog: verilog.clone(),
+                    top: top.to_string(),
+                    flat: flat.clone(),
+                    case: case.iter().map(|(p, b)| (p.to_string(), *b)).collect(),
+                    slew: 0.05,
+                    load: 0.01,
+                });
+            }
+        }
+        v
+    })
 }
 
 fn rf_of(rise: bool) -> Rf {
@@ -105,50 +160,41 @@ fn vs_sta(name: &str, d: &Dcalc, sta: &[PortTiming], slew_too: bool, bound: &Bou
 
 #[test]
 fn calc_vs_opensta_every_output_with_and_without_constants() {
-    let d = data();
     let mut worst = 0.0f64;
-    for k in path_runs() {
-        for with_case in [true, false] {
-            let calc = Dcalc::new(&d.libs, &k.flat, &constraints(k, with_case), None).unwrap();
-            let tag = if with_case { "case" } else { "free" };
-            let s = sta(k, with_case, None, tag);
-            assert!(!s.is_empty(), "{}: OpenSTA reached no output", k.case.name);
-            for f in vs_sta(&format!("{}.{tag}", k.case.name), &calc, &s, true, &DCALC_VS_STA) {
-                worst = worst.max(f.value);
-                check(&f);
-            }
+    for sp in specs() {
+        let s = sp.sta(None, "liberty");
+        assert!(!s.is_empty(), "{}: OpenSTA reached no output", sp.name);
+        for f in vs_sta(&sp.name, &sp.calc(None), &s, true, &DCALC_VS_STA) {
+            worst = worst.max(f.value);
+            check(&f);
         }
     }
-    println!("MET dcalc vs OpenSTA: worst {worst:.4} of the 0.1 % bound over every case");
+    println!("MET dcalc vs OpenSTA: worst {worst:.4} of the 0.1 % bound over {} timings", specs().len());
 }
 
 #[test]
 fn sdf_read_back_by_opensta_equals_the_calculator() {
-    let d = data();
-    for k in path_runs() {
-        for with_case in [true, false] {
-            let tag = if with_case { "case" } else { "free" };
-            let calc = Dcalc::new(&d.libs, &k.flat, &constraints(k, with_case), None).unwrap();
-            let sdf = scratch(&format!("dcalc_sdf_{}_{tag}", k.case.name)).join(format!("{}.sdf", k.case.top));
-            write_sdf(&calc, &sdf).unwrap();
-            // sta_ports fails on any Warning or Error line, read_sdf's included.
-            let after = sta(k, with_case, Some(&sdf), &format!("{tag}_sdf"));
-            let before = sta(k, with_case, None, &format!("{tag}_nosdf"));
-            // OpenSTA after read_sdf against the calculator, and against itself before.
-            for f in vs_sta(&format!("{}.{tag}.sdf", k.case.name), &calc, &after, false, &STA_READBACK_TABLE) {
-                check(&f);
-            }
-            assert_eq!(after.len(), before.len(), "{}: SDF changed which edges are reached", k.case.name);
-            for (a, b) in after.iter().zip(&before) {
-                assert_eq!((&a.port, a.rise, a.max), (&b.port, b.rise, b.max));
-                let (rf, mm) = (rf_of(a.rise).name(), mm_of(a.max).name());
-                check(&STA_READBACK_TABLE.figure(
-                    format!("dcalc.{}.{tag}.sdf_vs_liberty.{}.{rf}.{mm}", k.case.name, a.port),
-                    a.arrival,
-                    b.arrival,
-                    "OpenSTA arrival after read_sdf vs before",
-                ));
-            }
+    for sp in specs() {
+        let calc = sp.calc(None);
+        let sdf = scratch(&format!("dcalc_sdf_{}", sp.name)).join(format!("{}.sdf", sp.top));
+        write_sdf(&calc, &sdf).unwrap();
+        // sta_ports fails on any Warning or Error line, read_sdf's included.
+        let after = sp.sta(Some(&sdf), "sdf");
+        let before = sp.sta(None, "nosdf");
+        // OpenSTA after read_sdf against the calculator, and against itself before.
+        for f in vs_sta(&format!("{}.sdf", sp.name), &calc, &after, false, &STA_READBACK_TABLE) {
+            check(&f);
+        }
+        assert_eq!(after.len(), before.len(), "{}: SDF changed which edges are reached", sp.name);
+        for (a, b) in after.iter().zip(&before) {
+            assert_eq!((&a.port, a.rise, a.max), (&b.port, b.rise, b.max));
+            let (rf, mm) = (rf_of(a.rise).name(), mm_of(a.max).name());
+            check(&STA_READBACK_TABLE.figure(
+                format!("dcalc.{}.sdf_vs_liberty.{}.{rf}.{mm}", sp.name, a.port),
+                a.arrival,
+                b.arrival,
+                "OpenSTA arrival after read_sdf vs before",
+            ));
         }
     }
 }
@@ -156,8 +202,7 @@ fn sdf_read_back_by_opensta_equals_the_calculator() {
 /// (calculator, ngspice) arrival at `to` after each input edge of `from`, for a calculator
 /// run with `fault`.
 fn vs_spice(k: &Case, fault: Option<Fault>) -> Vec<(bool, bool, f64, f64)> {
-    let d = data();
-    let calc = Dcalc::new(&d.libs, &k.flat, &constraints(k, true), fault).unwrap();
+    let calc = specs().iter().find(|s| s.name == format!("{}.case", k.case.name)).unwrap().calc(fault);
     let from = calc.graph.net(&k.case.from).unwrap();
     let arr = calc.arrivals(&[from]);
     let to = calc.port_net(&k.case.to).unwrap();
@@ -220,11 +265,10 @@ fn planted_fault_when_ignores_case_is_caught_by_spice() {
 
 #[test]
 fn planted_fault_swap_min_max_is_caught_by_opensta() {
-    let d = data();
     // Without constants min and max differ on every case with reconvergent or parallel paths.
-    let k = path_runs().iter().find(|k| k.case.name == "mixed8").expect("mixed8 case");
-    let calc = Dcalc::new(&d.libs, &k.flat, &constraints(k, false), Some(Fault::SwapMinMax)).unwrap();
-    let s = sta(k, false, None, "fault_minmax");
+    let sp = specs().iter().find(|s| s.name == "mixed8.free").expect("mixed8 case");
+    let calc = sp.calc(Some(Fault::SwapMinMax));
+    let s = sp.sta(None, "fault_minmax");
     let figs = vs_sta("mixed8.fault_swap_min_max", &calc, &s, false, &DCALC_VS_STA);
     let worst = figs.iter().max_by(|a, b| a.value.total_cmp(&b.value)).unwrap();
     caught(worst);

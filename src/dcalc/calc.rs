@@ -216,7 +216,8 @@ impl<'l> Dcalc<'l> {
     /// are looked at); a stage no arc reaches has slew 0, as a tied pin does.
     fn find_delays(&mut self) {
         let g = &self.graph;
-        let mut extrapolated: BTreeMap<String, usize> = BTreeMap::new();
+        // Per kind (cell, arc, index): how many lookups, and the value farthest outside.
+        let mut extrapolated: BTreeMap<String, (usize, f64)> = BTreeMap::new();
         for &s in &g.order {
             let st = &g.stages[s];
             for &k in &st.arcs {
@@ -232,11 +233,24 @@ impl<'l> Dcalc<'l> {
                             Rf::Fall => (&t.cell_fall, &t.fall_transition),
                         };
                         let cap = self.load[st.net][to_rf as usize];
-                        for (x1, table) in [(s_min, delay_table), (s_max, delay_table)] {
-                            if let Some(w) = outside(table, x1, cap) {
+                        for x1 in [s_min, s_max] {
+                            for (what, x, axis) in outside(delay_table, x1, cap) {
                                 let inst = &g.insts[st.inst];
-                                let key = format!("{} {}->{}: {w}", inst.cell.name, a.from_pin, st.pin.name);
-                                *extrapolated.entry(key).or_default() += 1;
+                                let key = format!(
+                                    "{} {}->{}: {what} outside [{}, {}]",
+                                    inst.cell.name,
+                                    a.from_pin,
+                                    st.pin.name,
+                                    axis[0],
+                                    axis[axis.len() - 1]
+                                );
+                                // How far outside the index: keep the farthest value.
+                                let far = |v: f64| (axis[0] - v).max(v - axis[axis.len() - 1]);
+                                let e = extrapolated.entry(key).or_insert((0, x));
+                                e.0 += 1;
+                                if far(x) > far(e.1) {
+                                    e.1 = x;
+                                }
                             }
                         }
                         let delay = [delay_table.lookup(s_min, cap), delay_table.lookup(s_max, cap)];
@@ -265,7 +279,7 @@ impl<'l> Dcalc<'l> {
         }
         self.warnings = extrapolated
             .into_iter()
-            .map(|(k, n)| format!("meltcalc-830: warning: {k} is extrapolated ({n} lookup(s))"))
+            .map(|(k, (n, x))| format!("meltcalc-830: warning: {k} is extrapolated ({n} lookup(s), up to {x:.6})"))
             .collect();
     }
 
@@ -319,17 +333,13 @@ impl<'l> Dcalc<'l> {
     }
 }
 
-/// Which index of `table` (x1 = input transition, x2 = load) a lookup leaves, if any.
-fn outside(table: &Table, x1: f64, x2: f64) -> Option<String> {
-    let out = |axis: &[f64], x: f64, what: &str| -> Option<String> {
-        let (lo, hi) = (axis[0], axis[axis.len() - 1]);
-        (x < lo || x > hi).then(|| format!("{what} {x:.6} outside [{lo}, {hi}]"))
-    };
-    match (out(&table.index_1, x1, "input transition"), out(&table.index_2, x2, "load")) {
-        (None, None) => None,
-        (Some(a), None) | (None, Some(a)) => Some(a),
-        (Some(a), Some(b)) => Some(format!("{a}, {b}")),
-    }
+/// The indices of `table` (input transition, load) a lookup at (x1, x2) leaves: (name,
+/// value, axis).
+fn outside<'t>(table: &'t Table, x1: f64, x2: f64) -> Vec<(&'static str, f64, &'t [f64])> {
+    [("input transition", x1, &table.index_1[..]), ("load", x2, &table.index_2[..])]
+        .into_iter()
+        .filter(|(_, x, axis)| *x < axis[0] || *x > axis[axis.len() - 1])
+        .collect()
 }
 
 impl Arrivals {

@@ -8,8 +8,8 @@ Written by `tests/signoff_dcalc.rs` on the committed cases (`tests/cases/paths.t
 | inv_chain11 | in -> out | fall -> rise | 0.33630 | 0.33495 | +0.40 % |
 | mixed8 | in -> y | rise -> fall | 0.62634 | 0.61547 | +1.77 % |
 | mixed8 | in -> y | fall -> rise | 0.92619 | 0.90577 | +2.25 % |
-| rca4 | A0 -> COUT | rise -> rise | 0.45466 | 0.45655 | -0.41 % |
-| rca4 | A0 -> COUT | fall -> fall | 0.96747 | 0.95263 | +1.56 % |
+| rca4 | A[0] -> COUT | rise -> rise | 0.45466 | 0.45655 | -0.41 % |
+| rca4 | A[0] -> COUT | fall -> fall | 0.96747 | 0.95263 | +1.56 % |
 | xor_parity | in -> x8 | rise -> rise | 1.20245 | 1.20222 | +0.02 % |
 | xor_parity | in -> x8 | fall -> fall | 1.00614 | 0.93724 | +7.35 % |
 | when_pick | in -> y | rise -> rise | 0.08701 | 0.08074 | +7.77 % |
