@@ -100,6 +100,12 @@ fn outside_the_table_is_a_warning_naming_the_extrapolation() {
     let err = String::from_utf8_lossy(&out.stderr);
     println!("{err}");
     assert!(out.status.success(), "{err}");
-    assert!(err.contains("meltcalc-830") && err.contains("extrapolated") && err.contains("load outside") && err.contains("up to 2.0"), "{err}");
+    assert!(
+        err.contains("meltcalc-830")
+            && err.contains("extrapolated")
+            && err.contains("load outside")
+            && err.contains("up to 2.0"),
+        "{err}"
+    );
     assert!(sdf.is_file());
 }

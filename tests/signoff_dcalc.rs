@@ -21,6 +21,7 @@ use meltcalc::verify::bound::{Bound, DCALC_VS_STA, PATH_VS_SPICE, STA_READBACK_T
 use meltcalc::verify::faults::Fault;
 use meltcalc::verify::figure::Figure;
 use meltcalc::verify::sta_ports::{PortTiming, StaCase, sta_ports};
+use meltcalc::verify::yosys_map_libs;
 use std::path::PathBuf;
 use std::sync::OnceLock;
 
@@ -108,6 +109,25 @@ fn specs() -> &'static [Spec] {
                     load: 0.01,
                 });
             }
+        }
+        // A netlist Yosys and ABC generate from RTL onto the written libraries (Yosys's names,
+        // buses and assigns), timed free and with the multiplexer's select held.
+        let work = scratch("dcalc_yosys_gen_cmp");
+        let rtl = std::fs::read_to_string(root().join("tests/cases/gen_cmp.v")).unwrap();
+        let map = yosys_map_libs(&work, &data().lib_paths, &rtl, "gen_cmp").unwrap();
+        println!("gen_cmp mapped by Yosys/ABC: {:?}", map.cell_counts);
+        let verilog = work.join("mapped.v");
+        let flat = flatten(&parse(&std::fs::read_to_string(&verilog).unwrap()).unwrap(), "gen_cmp").unwrap();
+        for (k, case) in [vec![], vec![("s".to_string(), true), ("b[0]".to_string(), false)]].into_iter().enumerate() {
+            v.push(Spec {
+                name: format!("gen_cmp.{k}"),
+                verilog: verilog.clone(),
+                top: "gen_cmp".into(),
+                flat: flat.clone(),
+                case,
+                slew: 0.1,
+                load: 0.01,
+            });
         }
         v
     })

@@ -335,7 +335,7 @@ impl<'l> Dcalc<'l> {
 
 /// The indices of `table` (input transition, load) a lookup at (x1, x2) leaves: (name,
 /// value, axis).
-fn outside<'t>(table: &'t Table, x1: f64, x2: f64) -> Vec<(&'static str, f64, &'t [f64])> {
+fn outside(table: &Table, x1: f64, x2: f64) -> Vec<(&'static str, f64, &[f64])> {
     [("input transition", x1, &table.index_1[..]), ("load", x2, &table.index_2[..])]
         .into_iter()
         .filter(|(_, x, axis)| *x < axis[0] || *x > axis[axis.len() - 1])
