@@ -52,7 +52,7 @@ Any kit other than sky130A is rejected with `meltcalc-101: nokit …`.
 
 | stage | where | what |
 |---|---|---|
-| kit | `src/kit/` | Finds sky130A. Reads the cell's subckt from `libs.ref/sky130_fd_sc_hd/spice`. Makes a pruned copy of the `tt` section of `sky130.lib.spice` with only the FETs the cell uses: a small deck then runs in a median 0.148 s of wall time against 5.105 s with the full library (`farm-bench --vs`, ratio 0.028), and `tests/kit.rs` proves it gives bit-identical measures. |
+| kit | `src/kit/` | Finds sky130A. Reads the cell's subckt from `libs.ref/sky130_fd_sc_hd/spice`. Makes a pruned copy of the `tt` section of `sky130.lib.spice` with only the FETs the cell uses: a small deck then runs in a median 0.148 s of wall time against 5.105 s with the full library (whole-process timing, paired runs, median ratio 0.028), and `tests/kit.rs` proves it gives bit-identical measures. |
 | logic | `src/logic/` | A nom parser of Liberty `function` strings (OpenSTA's precedence: `!`/`'`, `^`, AND, OR). Sensitisation from the function: for every output and input, each assignment of the other inputs under which the output follows the input is one arc state, with its sense (positive or negative unate) read from the function. Its `when` (`!A1&A2`) and `sdf_cond` (`A1 == 1'b0 && A2 == 1'b1`) come with it. |
 | scenario | `src/scenario.rs`, `data/obd_table1.tsv` | Parses Table I from the seed: P1..P3 and N1..N3, with separate output-high and output-low (K, p) pairs, plus the 2.8e-5 A/V linear term at P3. When V(g,d) ≥ 0 the output-low pair applies, otherwise the output-high pair. |
 | deck | `templates/*.sp`, `src/deck/` | `.sp` templates: NLDM transient, pin capacitance, DC transfer, output I-V, the B-source alone and a transistor-level path (`src/verify/path.rs`: a whole flattened netlist, one input ramped, rising then falling, every other input at its case-analysis constant, every output loaded; the nets that switch follow from the cells' functions, nodes are numbered so any net name is safe). A bench ties each side input to the rail of its state and leaves other outputs unloaded. The NLDM deck holds two copies of the cell, one per input edge, each starting from its own DC operating point, so no edge inherits charge on an internal node from a previous one. A damaged cell is a copy of the subckt named `<cell>__obd_<level>_<device>` with `Bobd_<device>` from gate to drain. |
@@ -104,7 +104,7 @@ Cold job, the eight cells fresh (`meltcalc characterize --cell all --level none`
 Each state costs 175 runs: 169 grid points, 4 probes, the DC transfer and the pin capacitance. fa_1's two copies of 28
 transistors make its runs the slowest (0.34 core-s each). Against the spine's scheme (input rising then falling in one
 copy, a window of twice the ramp + 1 ns + 30 ns/pF after each edge, a 0.5 ps max step everywhere), the default job
-(inv_2 fresh and P1, cold) takes 0.209 of the CPU time and 0.235 of the wall time (`farm-bench --vs`, medians of the
+(inv_2 fresh and P1, cold) takes 0.209 of the CPU time and 0.235 of the wall time (whole-process timing, paired runs, medians of the
 pairwise ratios over 3 runs each).
 
 ## Delay calculator
@@ -135,6 +135,15 @@ the stage table. `--sdf FILE` writes the delays as SDF 3.0. The rules, each meas
   IOPATH for an unconditioned group, which on reading overwrites every group between the pins: it does not round-trip
   a non-unate input, ours does.
 
+Errors are numbered, one per bad input, never a panic, and no SDF is written unless the whole run succeeds (a temporary
+file renamed into place): 801 syntax or no `endmodule`, 802 bus ranges and selects, 803 expressions, 804 unsupported
+constructs (parameters, `inout`, `reg`, primitives), 805 bad constants (`1'bx`), 806 a loop of modules, 807 duplicates,
+808 depth or size; 811 a cell in no library, 812 an unknown pin, 813 a net with two drivers, 814 an undriven net or
+output, 815 a combinational loop (each naming its line); 816 no such top, 817 a constraint on a port of the wrong
+direction, 818 library units other than ns/pF, 819 a transition or load that is NaN, infinite or negative; 830 the
+extrapolation warning; 831 the SDF cannot be written; 903 a bad `--case`, 904 a bad `--from`/`--to`. Reading Liberty:
+509 a table with a non-finite or non-increasing index, 510 a negative or non-finite capacitance or limit.
+
 Committed cases (`tests/cases/paths.tsv`: Verilog, top, from, to, case constants, input transition, load), each timed
 by the calculator, by OpenSTA on the same Liberty, and by ngspice of the whole transistor-level netlist; the errors per
 case and edge are in `reports/dcalc.md`:
@@ -163,9 +172,13 @@ case and edge are in `reports/dcalc.md`:
 | Spec: the written header (units, thresholds, derate, nom_*, operating_conditions and its process/voltage/temperature, default_max_transition, voltage_map) and pin limits (output max_transition and max_capacitance, input max_transition) of every written library equal the kit's tt header; the corner name (`tt_025C_1v80`) matches each deck's `.lib` section, `.temp` and `Vpwr` | `spec.rs` | exact |
 | The committed samples are what characterisation writes | `cli.rs` | identical |
 | 11-stage inv_2 chain: calc against OpenSTA, and both against transistor-level ngspice, rise and fall | `signoff_path.rs` | 0.1 % and 10 % |
-| Delay calculator against OpenSTA reading the same eight libraries, every committed case with its constants and with none: every output port's arrival and slew, rise and fall, max and min | `signoff_dcalc.rs` | 0.1 % |
+| Delay calculator against OpenSTA reading the same eight libraries, every committed case with its constants and with none, the reader's netlists (hierarchy, buses, escaped names, netlist ties) and a netlist Yosys/ABC generate from `tests/cases/gen_cmp.v`: every output port's arrival and slew, rise and fall, max and min | `signoff_dcalc.rs` | 0.1 % |
 | SDF: OpenSTA reads the calculator's SDF of every case with no Warning or Error; its arrivals after `read_sdf` equal the calculator's and its own before | `signoff_dcalc.rs` | 1e-6 (f32) |
 | Delay calculator against ngspice of the whole transistor-level netlist, every committed case, both input edges (`reports/dcalc.md`) | `signoff_dcalc.rs` | 10 % per path |
+| Verilog reader: buses, bit- and part-selects, concatenations, constants, escaped names, assigns, two-level hierarchy flattened (names and bindings), a Yosys-written netlist; every bad-input kind is its numbered error naming the line | `netlist.rs` | — |
+| Fuzz: the Verilog, Liberty and function readers fed every truncation of real inputs, shuffled lines and tokens, random bytes and token soups (fixed seed, bounded by count): no panic, no stack overflow | `fuzz.rs` | — |
+| Liberty read: a NaN or non-monotonic table index, a negative or non-finite capacitance or limit is a numbered error naming the line | `liberty_read.rs` | — |
+| OpenSTA's own rules that the calculator copies (loads per edge, slews merged whatever the constants, min analysis, constants through functions, netlist ties, what `read_sdf` takes) pinned on small netlists | `sta_ports.rs` | f32 |
 | Bad netlists (unknown cell, unknown pin, two drivers, undriven net, loop, no `endmodule`) and bad numbers (NaN, inf, negative transition or load, bad `--case`, `--from`, `--to`): one numbered error naming the line, no panic, no SDF written; a lookup outside a table is a warning naming the extrapolation | `dcalc_cli.rs` | — |
 | Every path case of `tests/cases/paths.tsv` (name, Verilog, top, from, to, case constants, input transition, load) in transistor-level ngspice: per input edge the arrival and slew at `to` and the arrival at every switching net; every stage measured, arrivals grow along the path, slews positive | `path_cases.rs` | — |
 | B-source current against K·V^p at ±1 V and ±1.8 V, all six levels | `signoff_breakdown.rs` | 1e-5 relative |
