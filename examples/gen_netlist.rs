@@ -11,6 +11,7 @@
 //! `--levels`. Every instance output that loads nothing is an output port (named as its net).
 //! The same arguments give the same file.
 
+use meltcalc::verify::sample::SplitMix;
 use std::fmt::Write as _;
 use std::io::Write as _;
 
@@ -25,23 +26,6 @@ const CELLS: [(&str, &[&str], &[&str]); 8] = [
     ("sky130_fd_sc_hd__xor2_1", &["A", "B"], &["X"]),
     ("sky130_fd_sc_hd__fa_1", &["A", "B", "CIN"], &["COUT", "SUM"]),
 ];
-
-/// splitmix64 (Steele, Lea, Flood 2014).
-struct Rng(u64);
-
-impl Rng {
-    fn next(&mut self) -> u64 {
-        self.0 = self.0.wrapping_add(0x9e37_79b9_7f4a_7c15);
-        let mut z = self.0;
-        z = (z ^ (z >> 30)).wrapping_mul(0xbf58_476d_1ce4_e5b9);
-        z = (z ^ (z >> 27)).wrapping_mul(0x94d0_49bb_1331_11eb);
-        z ^ (z >> 31)
-    }
-    /// Uniform in 0..n (n > 0).
-    fn below(&mut self, n: usize) -> usize {
-        (((self.next() >> 11) as u128 * n as u128) >> 53) as usize
-    }
-}
 
 struct Args {
     instances: usize,
@@ -108,7 +92,7 @@ struct Inst {
 
 fn main() {
     let a = args();
-    let mut rng = Rng(a.seed);
+    let mut rng = SplitMix::new(a.seed);
     let mut nets: Vec<Net> = (0..a.inputs).map(|k| Net { name: format!("in{k}"), fanout: 0 }).collect();
     let inputs: Vec<usize> = (0..a.inputs).collect();
     let mut insts: Vec<Inst> = Vec::with_capacity(a.instances);
@@ -227,7 +211,7 @@ fn main() {
 }
 
 /// A random net of `pool` with room for a load and not already on this instance (16 tries).
-fn pick(rng: &mut Rng, nets: &[Net], pool: &[usize], taken: &[usize], max_fanout: usize) -> Option<usize> {
+fn pick(rng: &mut SplitMix, nets: &[Net], pool: &[usize], taken: &[usize], max_fanout: usize) -> Option<usize> {
     if pool.is_empty() {
         return None;
     }

@@ -12,34 +12,11 @@
 use meltcalc::liberty::read_library;
 use meltcalc::logic::parse_function;
 use meltcalc::netlist::{flatten, parse};
+use meltcalc::verify::sample::SplitMix;
 use std::panic::{AssertUnwindSafe, catch_unwind};
 
 /// Inputs per kind of mutation and per reader.
 const N: usize = 3000;
-
-struct Rng(u64);
-
-impl Rng {
-    fn next(&mut self) -> u64 {
-        self.0 = self.0.wrapping_add(0x9e37_79b9_7f4a_7c15);
-        let mut z = self.0;
-        z = (z ^ (z >> 30)).wrapping_mul(0xbf58_476d_1ce4_e5b9);
-        z = (z ^ (z >> 27)).wrapping_mul(0x94d0_49bb_1331_11eb);
-        z ^ (z >> 31)
-    }
-    fn below(&mut self, n: usize) -> usize {
-        if n == 0 { 0 } else { (self.next() % n as u64) as usize }
-    }
-    fn pick<'t, T>(&mut self, v: &'t [T]) -> &'t T {
-        &v[self.below(v.len())]
-    }
-    fn shuffle<T>(&mut self, v: &mut [T]) {
-        for i in (1..v.len()).rev() {
-            let j = self.below(i + 1);
-            v.swap(i, j);
-        }
-    }
-}
 
 /// Runs `read` (true when it accepts the input) on each input; panics with the first input
 /// that made it panic.
@@ -127,7 +104,7 @@ fn prefixes(h: &mut Harness, text: &str, max: usize) {
 }
 
 /// (b) shuffles and local edits of lines and tokens.
-fn shuffles(h: &mut Harness, rng: &mut Rng, texts: &[String], n: usize) {
+fn shuffles(h: &mut Harness, rng: &mut SplitMix, texts: &[String], n: usize) {
     for k in 0..n {
         let text = rng.pick(texts);
         let by_lines = k % 2 == 0;
@@ -169,11 +146,11 @@ fn shuffles(h: &mut Harness, rng: &mut Rng, texts: &[String], n: usize) {
 }
 
 /// (c) random bytes (made valid UTF-8 by replacement) and soups of tokens.
-fn random(h: &mut Harness, rng: &mut Rng, vocab: &[&str], n: usize) {
+fn random(h: &mut Harness, rng: &mut SplitMix, vocab: &[&str], n: usize) {
     for k in 0..n {
         let len = 1 + rng.below(200);
         if k % 3 == 0 {
-            let bytes: Vec<u8> = (0..len).map(|_| rng.next() as u8).collect();
+            let bytes: Vec<u8> = (0..len).map(|_| rng.next_u64() as u8).collect();
             h.feed(&String::from_utf8_lossy(&bytes));
         } else if k % 3 == 1 {
             // ASCII only, where the readers' punctuation lives.
@@ -342,7 +319,7 @@ fn verilog_reader_never_panics() {
         Err(_) => false,
     };
     let mut h = Harness::new("netlist::parse + flatten", &read);
-    let mut rng = Rng(0x5eed_0001);
+    let mut rng = SplitMix::new(0x5eed_0001);
     let cases = verilog_cases();
     for c in &cases {
         prefixes(&mut h, c, 4000);
@@ -358,7 +335,7 @@ fn verilog_reader_never_panics() {
 fn liberty_reader_never_panics() {
     let read = |s: &str| read_library(s).is_ok();
     let mut h = Harness::new("liberty::read_library", &read);
-    let mut rng = Rng(0x5eed_0002);
+    let mut rng = SplitMix::new(0x5eed_0002);
     let cases = vec![case("test_inv.lib"), case("test_nand3.lib"), case("hier_cells.lib")];
     for c in &cases {
         prefixes(&mut h, c, 3000);
@@ -374,7 +351,7 @@ fn liberty_reader_never_panics() {
 fn function_parser_never_panics() {
     let read = |s: &str| parse_function(s).is_ok();
     let mut h = Harness::new("logic::parse_function", &read);
-    let mut rng = Rng(0x5eed_0003);
+    let mut rng = SplitMix::new(0x5eed_0003);
     let cases: Vec<String> = FUNCTIONS.iter().map(|f| f.to_string()).collect();
     for c in &cases {
         prefixes(&mut h, c, 1000);

@@ -184,10 +184,9 @@ fn calc_vs_opensta_every_output_with_and_without_constants() {
     for sp in specs() {
         let s = sp.sta(None, "liberty");
         assert!(!s.is_empty(), "{}: OpenSTA reached no output", sp.name);
-        for f in vs_sta(&sp.name, &sp.calc(None), &s, true, &DCALC_VS_STA) {
-            worst = worst.max(f.value);
-            check(&f);
-        }
+        let figs = vs_sta(&sp.name, &sp.calc(None), &s, true, &DCALC_VS_STA);
+        worst = figs.iter().map(|f| f.value).fold(worst, f64::max);
+        check_all(&figs);
     }
     println!("MET dcalc vs OpenSTA: worst {worst:.4} of the 0.1 % bound over {} timings", specs().len());
 }
@@ -202,20 +201,23 @@ fn sdf_read_back_by_opensta_equals_the_calculator() {
         let after = sp.sta(Some(&sdf), "sdf");
         let before = sp.sta(None, "nosdf");
         // OpenSTA after read_sdf against the calculator, and against itself before.
-        for f in vs_sta(&format!("{}.sdf", sp.name), &calc, &after, false, &STA_READBACK_TABLE) {
-            check(&f);
-        }
+        check_all(&vs_sta(&format!("{}.sdf", sp.name), &calc, &after, false, &STA_READBACK_TABLE));
         assert_eq!(after.len(), before.len(), "{}: SDF changed which edges are reached", sp.name);
-        for (a, b) in after.iter().zip(&before) {
-            assert_eq!((&a.port, a.rise, a.max), (&b.port, b.rise, b.max));
-            let (rf, mm) = (rf_of(a.rise).name(), mm_of(a.max).name());
-            check(&STA_READBACK_TABLE.figure(
-                format!("dcalc.{}.sdf_vs_liberty.{}.{rf}.{mm}", sp.name, a.port),
-                a.arrival,
-                b.arrival,
-                "OpenSTA arrival after read_sdf vs before",
-            ));
-        }
+        let same: Vec<Figure> = after
+            .iter()
+            .zip(&before)
+            .map(|(a, b)| {
+                assert_eq!((&a.port, a.rise, a.max), (&b.port, b.rise, b.max));
+                let (rf, mm) = (rf_of(a.rise).name(), mm_of(a.max).name());
+                STA_READBACK_TABLE.figure(
+                    format!("dcalc.{}.sdf_vs_liberty.{}.{rf}.{mm}", sp.name, a.port),
+                    a.arrival,
+                    b.arrival,
+                    "OpenSTA arrival after read_sdf vs before",
+                )
+            })
+            .collect();
+        check_all(&same);
     }
 }
 

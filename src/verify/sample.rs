@@ -1,4 +1,5 @@
-//! Fixed-seed sampling of off-grid (input_net_transition, load) points.
+//! Fixed-seed sampling: splitmix64 for every random choice of the project (off-grid points,
+//! fuzz inputs, generated benchmark netlists), and off-grid (input_net_transition, load) points.
 
 /// splitmix64: small, fixed, and the same on every machine.
 pub struct SplitMix(u64);
@@ -17,6 +18,21 @@ impl SplitMix {
     /// Uniform in [0, 1).
     pub fn unit(&mut self) -> f64 {
         (self.next_u64() >> 11) as f64 / (1u64 << 53) as f64
+    }
+    /// Uniform in 0..n (0 when n is 0), by multiply-shift of 53 random bits.
+    pub fn below(&mut self, n: usize) -> usize {
+        (((self.next_u64() >> 11) as u128 * n as u128) >> 53) as usize
+    }
+    /// One element of a non-empty slice.
+    pub fn pick<'t, T>(&mut self, v: &'t [T]) -> &'t T {
+        &v[self.below(v.len())]
+    }
+    /// Fisher-Yates.
+    pub fn shuffle<T>(&mut self, v: &mut [T]) {
+        for i in (1..v.len()).rev() {
+            let j = self.below(i + 1);
+            v.swap(i, j);
+        }
     }
 }
 

@@ -105,6 +105,17 @@ pub fn check(f: &Figure) {
     assert!(f.met(), "figure not met: {}", f.line());
 }
 
+/// Many figures of one check: each that misses goes through `check` (so it fails, unless
+/// UNMET.md lists it), then the worst is printed as the check's figure.
+pub fn check_all(figs: &[Figure]) {
+    for f in figs.iter().filter(|f| !f.met()) {
+        check(f);
+    }
+    if let Some(worst) = figs.iter().max_by(|a, b| a.value.total_cmp(&b.value)) {
+        println!("{}  (worst of {})", worst.line(), figs.len());
+    }
+}
+
 /// For planted faults: the figure must be outside its bound.
 pub fn caught(f: &Figure) {
     println!("caught? {}", f.line());
