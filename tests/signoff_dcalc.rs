@@ -90,7 +90,9 @@ fn specs() -> &'static [Spec] {
                 });
             }
         }
-        let extra: [(&str, &str, &[&[(&str, bool)]]); 3] = [
+        // (file, top, the constants of each timing)
+        type Constants<'a> = &'a [&'a [(&'a str, bool)]];
+        let extra: [(&str, &str, Constants); 3] = [
             ("ports_mix.v", "mix", &[&[], &[("b", false), ("a[2]", true)], &[("c", true), ("a[2]", true)]]),
             ("ports_a21oi.v", "a21", &[&[], &[("a1", true), ("a2", false)]]),
             ("ports_tie.v", "tie", &[&[], &[("b", true), ("c", true)]]),
