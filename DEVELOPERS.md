@@ -11,6 +11,10 @@ Read README.md first for the pipeline and the checks. The rules below are the pr
 - **Cells and arcs.** A cell is one name in `characterize::CELLS`; its arcs, states, `when` and `sdf_cond` come from
   its kit `function` (`src/logic/`), never from a hand-written table. A new kind of deck is a template in `templates/`
   and a method of `deck::bench::Bench`; a new round of simulations is a step of `characterize::procedure`.
+- **Netlists and the delay calculator.** Netlists are read and flattened in `src/netlist/`; the calculator
+  (`src/dcalc/`) copies OpenSTA 3.1.0 rule for rule, each rule written with its experiment in `notes/opensta-dcalc.md`
+  and pinned by `tests/sta_ports.rs`. A new path case is a row of `tests/cases/paths.tsv` (with a netlist in
+  `tests/cases/`): the OpenSTA, SDF and ngspice sign-offs pick it up.
 - **Kit and paths.** Use only sky130A from `$PDK_ROOT`. An unknown kit is `nokit`. The pruned model copy and every run
   folder live outside the repository, under the work folder.
 - **One thread per ngspice run.** `.spiceinit` sets `num_threads=1`. Pools are sized with `nproc`, and limits are set by
