@@ -238,21 +238,21 @@ LIBS=$(for c in inv_2 nand3_1 nor2_4 a21oi_2 o2bb2ai_1 mux2i_1 xor2_1 fa_1; do
 BENCH_VERILOG=gen10k.v /usr/bin/time -v sta -no_init -no_splash -exit scripts/bench/sta_bench.tcl > sta.txt
 ```
 
-Figures: whole-process timing, paired runs (meltcalc and OpenSTA in turn), median of 7 at 10k and of 5 at 100k; two
-cores of an Intel Xeon, both tools single-threaded; peak is the resident set. The ratio is the median of the pairwise
-ratios meltcalc/OpenSTA.
+Figures: whole-process timing, paired runs (meltcalc and OpenSTA in turn), median of 5 (worst 100 at 10k) or 3
+runs; two cores of an Intel Xeon, both tools single-threaded; peak is the resident set. The ratio is the median of the
+pairwise ratios meltcalc/OpenSTA. The every-port rows write to /dev/null.
 
 | instances | report | meltcalc wall s | meltcalc cpu s | meltcalc peak MiB | OpenSTA wall s | OpenSTA cpu s | OpenSTA peak MiB | ratio (wall) |
 |---|---|---|---|---|---|---|---|---|
-| 10 000 | worst 100 | 0.255 | 0.249 | 37.9 | 1.304 | 1.303 | 67.4 | 0.191 |
-| 100 000 | worst 100 | 2.282 | 2.279 | 312.7 | 12.208 | 12.137 | 366.5 | 0.188 |
-| 10 000 | every port | 0.264 | 0.264 | 45.1 | 1.226 | 1.225 | 68.1 | 0.219 |
-| 100 000 | every port | 3.955 | 3.950 | 415.9 | 14.270 | 14.261 | 373.4 | 0.263 |
+| 10 000 | worst 100 | 0.338 | 0.336 | 40.4 | 0.982 | 0.981 | 67.4 | 0.344 |
+| 100 000 | worst 100 | 3.726 | 3.722 | 338.9 | 8.875 | 8.870 | 366.5 | 0.404 |
+| 10 000 | every port | 0.482 | 0.481 | 47.5 | 1.599 | 1.598 | 68.2 | 0.362 |
+| 100 000 | every port | 5.401 | 5.396 | 443.5 | 12.215 | 12.210 | 373.4 | 0.442 |
 
 Writing the netlist takes 0.021 s (10k) and 0.178 s (100k) of wall time. From 10k to 100k instances the worst-100
-run takes 8.9 times as long with meltcalc and 9.4 times with OpenSTA. The every-port run takes 15.0 and 11.6 times
-as long: its report grows 11 times (more ports, longer paths), and meltcalc builds the whole report in memory
-before printing it (about 100 MB of its peak at 100k). Both every-port rows wrote to /dev/null.
+run takes 11.0 times as long with meltcalc and 9.0 times with OpenSTA; the every-port run 11.2 and 7.6 times, for a
+report that grows 11 times (more ports, longer paths). meltcalc builds the whole report in memory before printing it,
+which is most of its higher peak in the every-port run at 100k.
 
 Arrivals and slews agree with OpenSTA's (`report_checks -digits 9` against meltcalc's own arrivals, read through
 the library) at every pin of the four paths per output port, 103 535 pins at
