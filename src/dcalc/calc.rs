@@ -216,8 +216,7 @@ impl<'l> Dcalc<'l> {
     /// are looked at); a stage no arc reaches has slew 0, as a tied pin does.
     fn find_delays(&mut self) {
         let g = &self.graph;
-        // Per kind (cell, arc, index): how many lookups, and the value farthest outside.
-        let mut extrapolated: BTreeMap<String, (usize, f64)> = BTreeMap::new();
+        let mut extrapolated = Extrapolated::default();
         for &s in &g.order {
             let st = &g.stages[s];
             for &k in &st.arcs {
@@ -233,25 +232,9 @@ impl<'l> Dcalc<'l> {
                             Rf::Fall => (&t.cell_fall, &t.fall_transition),
                         };
                         let cap = self.load[st.net][to_rf as usize];
+                        let arc = || format!("{} {}->{}", g.insts[st.inst].cell.name, a.from_pin, st.pin.name);
                         for x1 in [s_min, s_max] {
-                            for (what, x, axis) in outside(delay_table, x1, cap) {
-                                let inst = &g.insts[st.inst];
-                                let key = format!(
-                                    "{} {}->{}: {what} outside [{}, {}]",
-                                    inst.cell.name,
-                                    a.from_pin,
-                                    st.pin.name,
-                                    axis[0],
-                                    axis[axis.len() - 1]
-                                );
-                                // How far outside the index: keep the farthest value.
-                                let far = |v: f64| (axis[0] - v).max(v - axis[axis.len() - 1]);
-                                let e = extrapolated.entry(key).or_insert((0, x));
-                                e.0 += 1;
-                                if far(x) > far(e.1) {
-                                    e.1 = x;
-                                }
-                            }
+                            extrapolated.note(arc, delay_table, x1, cap);
                         }
                         let delay = [delay_table.lookup(s_min, cap), delay_table.lookup(s_max, cap)];
                         // Negative slews are clipped to zero (liberty/TableModel.cc).
@@ -277,10 +260,7 @@ impl<'l> Dcalc<'l> {
                 }
             }
         }
-        self.warnings = extrapolated
-            .into_iter()
-            .map(|(k, (n, x))| format!("meltcalc-830: warning: {k} is extrapolated ({n} lookup(s), up to {x:.6})"))
-            .collect();
+        self.warnings = extrapolated.warnings();
     }
 
     /// Arrivals from `from` (input port nets; every input when empty), arrival 0 at both
@@ -333,13 +313,35 @@ impl<'l> Dcalc<'l> {
     }
 }
 
-/// The indices of `table` (input transition, load) a lookup at (x1, x2) leaves: (name,
-/// value, axis).
-fn outside(table: &Table, x1: f64, x2: f64) -> Vec<(&'static str, f64, &[f64])> {
-    [("input transition", x1, &table.index_1[..]), ("load", x2, &table.index_2[..])]
-        .into_iter()
-        .filter(|(_, x, axis)| *x < axis[0] || *x > axis[axis.len() - 1])
-        .collect()
+/// Lookups outside a table's index, per kind (arc and index): how many, and the value
+/// farthest outside.
+#[derive(Default)]
+struct Extrapolated(BTreeMap<String, (usize, f64)>);
+
+impl Extrapolated {
+    /// A lookup of `table` at (x1 = input transition, x2 = load) on the arc `arc()` names
+    /// (a name built only for a lookup outside).
+    fn note(&mut self, arc: impl Fn() -> String, table: &Table, x1: f64, x2: f64) {
+        for (what, x, axis) in [("input transition", x1, &table.index_1), ("load", x2, &table.index_2)] {
+            let (lo, hi) = (axis[0], axis[axis.len() - 1]);
+            if x >= lo && x <= hi {
+                continue;
+            }
+            let e = self.0.entry(format!("{}: {what} outside [{lo}, {hi}]", arc())).or_insert((0, x));
+            e.0 += 1;
+            let far = |v: f64| (lo - v).max(v - hi);
+            if far(x) > far(e.1) {
+                e.1 = x;
+            }
+        }
+    }
+
+    fn warnings(self) -> Vec<String> {
+        self.0
+            .into_iter()
+            .map(|(k, (n, x))| format!("meltcalc-830: warning: {k} is extrapolated ({n} lookup(s), up to {x:.6})"))
+            .collect()
+    }
 }
 
 impl Arrivals {
