@@ -1,0 +1,247 @@
+//! Path decks without ngspice: node names, measures, errors, the manifest.
+
+use super::*;
+use crate::deck::stimulus::fmt;
+use crate::kit::cell::Subckt;
+use crate::netlist::Conn;
+use crate::netlist::Instance;
+use crate::run::Measures;
+
+fn lib(cell: &str) -> Library {
+    let p = format!("{}/samples/meltcalc_sky130_fd_sc_hd__{cell}__tt_025C_1v80.lib", env!("CARGO_MANIFEST_DIR"));
+    crate::liberty::read_library_file(Path::new(&p)).unwrap()
+}
+
+/// A subckt with the kit's port order and no devices: enough for the deck's text.
+fn subckt(cell: &str, ports: &[&str]) -> Subckt {
+    Subckt {
+        name: format!("sky130_fd_sc_hd__{cell}"),
+        ports: ports.iter().map(|p| p.to_string()).collect(),
+        devices: vec![],
+        extra: vec![],
+    }
+}
+
+fn inst(cell: &str, name: &str, conns: &[(&str, &str)]) -> Instance {
+    Instance {
+        cell: format!("sky130_fd_sc_hd__{cell}"),
+        name: name.into(),
+        conns: conns
+            .iter()
+            .map(|(p, n)| {
+                let c = match *n {
+                    "1'b0" => Conn::Const(false),
+                    "1'b1" => Conn::Const(true),
+                    n => Conn::Net(n.into()),
+                };
+                (p.to_string(), c)
+            })
+            .collect(),
+        line: 1,
+    }
+}
+
+struct Bench {
+    libs: Vec<Library>,
+    subckts: Vec<Subckt>,
+}
+
+fn bench() -> Bench {
+    Bench {
+        libs: ["inv_2", "nand3_1", "fa_1", "xor2_1"].iter().map(|c| lib(c)).collect(),
+        subckts: vec![
+            subckt("inv_2", &["A", "VGND", "VNB", "VPB", "VPWR", "Y"]),
+            subckt("nand3_1", &["A", "B", "C", "VGND", "VNB", "VPB", "VPWR", "Y"]),
+            subckt("fa_1", &["A", "B", "CIN", "VGND", "VNB", "VPB", "VPWR", "COUT", "SUM"]),
+            subckt("xor2_1", &["A", "B", "VGND", "VNB", "VPB", "VPWR", "X"]),
+        ],
+    }
+}
+
+fn pb(b: &Bench) -> PathBench<'_> {
+    PathBench {
+        libs: &b.libs,
+        subckts: &b.subckts,
+        models: Path::new("/models.lib"),
+        header: &b.libs[0].header,
+        slew: 0.05,
+        load: 0.01,
+    }
+}
+
+/// Net names that ngspice would misread or merge: a bus bit, a hierarchical name, an
+/// escaped name with braces, two names that differ only in case.
+fn awkward() -> Flat {
+    Flat {
+        name: "top".into(),
+        inputs: vec!["in".into(), "A[0]".into(), "a[0]".into(), "s{x}".into()],
+        outputs: vec![
+            ("y".into(), Conn::Net("y".into())),
+            ("co".into(), Conn::Net("u1/N3".into())),
+            ("z".into(), Conn::Const(false)),
+        ],
+        instances: vec![
+            inst("inv_2", "u1/u0", &[("A", "in"), ("Y", "u1/n3")]),
+            inst("fa_1", "u1/fa", &[("A", "u1/n3"), ("B", "A[0]"), ("CIN", "a[0]"), ("COUT", "u1/N3")]),
+            inst("nand3_1", "\\odd{{name}}", &[("A", "u1/N3"), ("B", "1'b1"), ("C", "s{x}"), ("Y", "y")]),
+        ],
+        ..Flat::default()
+    }
+}
+
+fn case(s: &str) -> Vec<(String, bool)> {
+    parse_case(s).unwrap()
+}
+
+#[test]
+fn awkward_names_become_numbered_nodes() {
+    let b = bench();
+    let d = path_deck(&awkward(), &pb(&b), "in", "y", &case("A[0]=1 a[0]=0 s{x}=1")).unwrap();
+    let text = &d.deck.text;
+    for line in text.lines().filter(|l| !l.starts_with('*') && !l.starts_with(".lib")) {
+        for bad in ["[", "/", "{", "}", "\\"] {
+            assert!(!line.contains(bad), "`{bad}` in deck line `{line}`");
+        }
+    }
+    // u1/n3 and u1/N3 are two nodes; every net gets one.
+    assert!(text.contains("* n4 u1/n3\n") && text.contains("* n5 u1/N3\n"), "{text}");
+    assert!(text.contains("Vhold_n1 n1 0 1.8\n") && text.contains("Vhold_n2 n2 0 0\n"), "{text}");
+    // fa_1's SUM is open, nand3_1's B tied high, the constant output carries no load.
+    assert!(text.contains("x1 n4 n1 n2 0 0 vpwr vpwr n5 nc0 sky130_fd_sc_hd__fa_1\n"), "{text}");
+    assert!(text.contains("x2 n5 vpwr n3 0 0 vpwr vpwr n6 sky130_fd_sc_hd__nand3_1\n"), "{text}");
+    assert!(
+        text.contains("Cload0 n6 0 0.01p\n* output co\nCload1 n5 0 0.01p\n* output z is the constant 0: no load\n"),
+        "{text}"
+    );
+    // in -> u1/n3 (falls) -> u1/N3 = COUT (A=1: B!=CIN, follows A, falls) -> y (rises)
+    let sw: Vec<(&str, bool, usize)> =
+        d.switching.iter().map(|s| (s.net.as_str(), s.high_with_from_high, s.depth)).collect();
+    assert_eq!(sw, [("u1/n3", false, 1), ("u1/N3", false, 2), ("y", true, 3)]);
+    assert_eq!(d.to_index, 2);
+    assert!(text.contains(".meas tran r0 WHEN v(n4)=0.9 FALL=1 TD=0.05n\n"), "{text}");
+    assert!(text.contains(".meas tran r2 WHEN v(n6)=0.9 RISE=1 TD=0.05n\n"), "{text}");
+    assert!(text.contains(".meas tran r_lo WHEN v(n6)=0.36 RISE=1"), "{text}");
+    assert!(text.contains(".meas tran f_lo WHEN v(n6)=0.36 FALL=1"), "{text}");
+    assert!(text.contains(".meas tran f2 WHEN v(n6)=0.9 FALL=1"), "{text}");
+    // fall edge after three stages of allowance
+    let td: Vec<&str> = text.lines().filter(|l| l.starts_with(".meas tran f0 ")).collect();
+    let t_f0: f64 = 0.05 + (2.0 * 0.05 / 0.6 + 1.0 + 30.0 * 0.01_f64).max(0.05 / 0.6) + 3.0 * STAGE_NS;
+    assert!(td[0].ends_with(&format!("TD={}n", fmt(t_f0))), "{td:?} {t_f0}");
+}
+
+#[test]
+fn read_walks_the_latest_input_back_from_to() {
+    let b = bench();
+    let d = path_deck(&awkward(), &pb(&b), "in", "y", &case("A[0]=1 a[0]=0 s{x}=1")).unwrap();
+    let mut m = Measures::new();
+    for (k, v) in [("t_in_rise", 0.1e-9), ("t_in_fall", 5e-9), ("r0", 0.12e-9), ("r1", 0.4e-9), ("r2", 0.5e-9)] {
+        m.insert(k.into(), v);
+    }
+    for (k, v) in [("f0", 5.03e-9), ("f1", 5.3e-9), ("f2", 5.35e-9), ("r_lo", 0.48e-9), ("r_hi", 0.52e-9)] {
+        m.insert(k.into(), v);
+    }
+    m.insert("f_hi".into(), 5.34e-9);
+    m.insert("f_lo".into(), 5.37e-9);
+    let s = d.read(&m).unwrap();
+    assert_eq!(s.rise.path, [0, 1, 2]);
+    assert!((s.rise.arrival - 0.4).abs() < 1e-9 && (s.rise.slew - 0.04).abs() < 1e-9, "{:?}", s.rise);
+    assert!(s.rise.to_rises && !s.fall.to_rises && !s.rise.stages[0].rises && s.fall.stages[0].rises);
+    assert!((s.fall.arrival - 0.35).abs() < 1e-9 && (s.fall.slew - 0.03).abs() < 1e-9, "{:?}", s.fall);
+    // A rise-edge crossing after the fall starts: the window was too short.
+    m.insert("r2".into(), d.t_fall_start + 1e-12);
+    let e = d.read(&m).unwrap_err();
+    assert_eq!(e.code, 724, "{e}");
+    m.remove("r2");
+    assert_eq!(d.read(&m).unwrap_err().code, 724);
+}
+
+#[test]
+fn every_side_input_needs_its_constant() {
+    let b = bench();
+    let (m, pb) = (awkward(), pb(&b));
+    let code = |from: &str, to: &str, c: &str| path_deck(&m, &pb, from, to, &case(c)).unwrap_err();
+    let e = code("in", "y", "A[0]=1 s{x}=1");
+    assert_eq!(e.code, 725);
+    assert!(e.msg.contains("input a[0] has no case constant"), "{e}");
+    assert_eq!(code("in", "y", "A[0]=1 a[0]=0 s{x}=1 in=0").code, 726);
+    assert_eq!(code("in", "y", "A[0]=1 a[0]=0 s{x}=1 q=0").code, 726);
+    assert_eq!(code("in", "y", "A[0]=1 a[0]=0 s{x}=1 A[0]=0").code, 726);
+    assert_eq!(code("u1/n3", "y", "A[0]=1 a[0]=0 s{x}=1").code, 726);
+    assert_eq!(code("in", "u1/n3", "A[0]=1 a[0]=0 s{x}=1").code, 726);
+    // B = CIN: COUT no longer follows A, so nothing after u1/n3 switches.
+    assert_eq!(code("in", "y", "A[0]=1 a[0]=1 s{x}=1").code, 728);
+    assert_eq!(code("in", "z", "A[0]=1 a[0]=0 s{x}=1").code, 728);
+    // s{x} = 0 holds y high.
+    assert_eq!(code("in", "y", "A[0]=1 a[0]=0 s{x}=0").code, 728);
+}
+
+/// The netlist's logic errors are the delay calculator's own (dcalc::graph), as numbered there.
+#[test]
+fn logic_errors_name_the_net() {
+    let b = bench();
+    let deck = |m: &Flat| path_deck(m, &pb(&b), "in", "y", &case("A[0]=1 a[0]=0 s{x}=1")).unwrap_err();
+    let mut m = awkward();
+    m.instances[2].conns[2].1 = Conn::Net("nowhere".into());
+    let e = deck(&m);
+    assert_eq!(e.code, 814);
+    assert!(e.msg.contains("net nowhere"), "{e}");
+    let mut m = awkward();
+    m.instances[0].conns[0].1 = Conn::Net("y".into());
+    let e = deck(&m);
+    assert_eq!(e.code, 815);
+    assert!(e.msg.contains("loop"), "{e}");
+    let mut m = awkward();
+    m.instances[0].conns[1].1 = Conn::Net("y".into());
+    assert_eq!(deck(&m).code, 813);
+    let mut m = awkward();
+    m.instances[1].conns.remove(2);
+    assert_eq!(deck(&m).code, 723);
+    let mut m = awkward();
+    m.outputs.push(("open".into(), Conn::Net("open".into())));
+    let e = deck(&m);
+    assert_eq!(e.code, 814);
+    assert!(e.msg.contains("output port open"), "{e}");
+}
+
+#[test]
+fn xor_chain_directions_follow_the_constants() {
+    let b = bench();
+    let m = Flat {
+        name: "x".into(),
+        inputs: vec!["in".into(), "p".into(), "q".into()],
+        outputs: vec![("o".into(), Conn::Net("o".into()))],
+        instances: vec![
+            inst("xor2_1", "u1", &[("A", "in"), ("B", "p"), ("X", "m")]),
+            inst("xor2_1", "u2", &[("A", "q"), ("B", "m"), ("X", "o")]),
+        ],
+        ..Flat::default()
+    };
+    for (c, m_hi, o_hi) in [("p=0 q=0", true, true), ("p=1 q=0", false, false), ("p=0 q=1", true, false)] {
+        let d = path_deck(&m, &pb(&b), "in", "o", &case(c)).unwrap();
+        let hi: Vec<bool> = d.switching.iter().map(|s| s.high_with_from_high).collect();
+        assert_eq!(hi, [m_hi, o_hi], "{c}");
+    }
+}
+
+#[test]
+fn manifest_rows_and_errors() {
+    let h = MANIFEST_HEADER.join("\t");
+    let text =
+        format!("{h}\n# a comment\n\nc1\tc1.v\ttop\ta\ty\tb[2]=1 c=0\t0.1\t0.01\nc2\tc2.v\tt\ta\ty\t-\t0.05\t0.005\n");
+    let rows = read_manifest(&text).unwrap();
+    assert_eq!(rows.len(), 2);
+    assert_eq!(rows[0].case, [("b[2]".to_string(), true), ("c".to_string(), false)]);
+    assert!(rows[1].case.is_empty() && rows[1].load == 0.005);
+    for bad in [
+        "c1\tc1.v\ttop\ta\ty\tb=2\t0.1\t0.01",
+        "c1\tc1.v\ttop\ta\ty\t=1\t0.1\t0.01",
+        "c1\tc1.v\ttop\ta\ty\t-\t-0.1\t0.01",
+        "c1\tc1.v\ttop\ta\ty\t-\t0.1",
+        "c2\tc2.v\tt\ta\ty\t-\t0.05\t0.005",
+    ] {
+        let e = read_manifest(&format!("{h}\nc2\tc2.v\tt\ta\ty\t-\t0.05\t0.005\n{bad}\n")).unwrap_err();
+        assert_eq!(e.code, 729, "{bad}: {e}");
+        assert!(e.msg.contains("line 3"), "{e}");
+    }
+    assert_eq!(read_manifest("name\tverilog\n").unwrap_err().code, 729);
+}
