@@ -120,12 +120,9 @@ fn plan(
 fn parse_case(items: &[String]) -> Result<std::collections::BTreeMap<String, bool>> {
     let mut case = std::collections::BTreeMap::new();
     for it in items {
-        let v = match it.rsplit_once('=') {
-            Some((p, "0")) if !p.is_empty() => (p, false),
-            Some((p, "1")) if !p.is_empty() => (p, true),
-            _ => return Err(meltcalc::err!(903, "--case {it}: expected PORT=0 or PORT=1")),
-        };
-        if case.insert(v.0.to_string(), v.1).is_some_and(|old| old != v.1) {
+        let v = meltcalc::dcalc::calc::case_item(it)
+            .ok_or_else(|| meltcalc::err!(903, "--case {it}: expected PORT=0 or PORT=1"))?;
+        if case.insert(v.0.clone(), v.1).is_some_and(|old| old != v.1) {
             return Err(meltcalc::err!(903, "--case {}: given both 0 and 1", v.0));
         }
     }

@@ -103,6 +103,15 @@ impl Constraints {
     }
 }
 
+/// `PORT=0` or `PORT=1`, as `--case` and the path manifest write a case-analysis constant.
+pub fn case_item(s: &str) -> Option<(String, bool)> {
+    match s.rsplit_once('=')? {
+        (p, "0") if !p.is_empty() => Some((p.to_string(), false)),
+        (p, "1") if !p.is_empty() => Some((p.to_string(), true)),
+        _ => None,
+    }
+}
+
 fn finite_non_negative(what: &str, port: &str, v: f64, unit: &str) -> Result<()> {
     if v.is_finite() && v >= 0.0 {
         Ok(())

@@ -1,5 +1,6 @@
 //! tests/cases/paths.tsv: one committed path case per row.
 
+use crate::dcalc::calc::case_item;
 use crate::err;
 use crate::error::Result;
 
@@ -29,11 +30,7 @@ pub fn parse_case(s: &str) -> Result<Vec<(String, bool)>> {
         return Ok(Vec::new());
     }
     s.split_whitespace()
-        .map(|kv| match kv.rsplit_once('=') {
-            Some((p, "0")) if !p.is_empty() => Ok((p.to_string(), false)),
-            Some((p, "1")) if !p.is_empty() => Ok((p.to_string(), true)),
-            _ => Err(err!(729, "case `{kv}` is not PORT=0 or PORT=1")),
-        })
+        .map(|kv| case_item(kv).ok_or_else(|| err!(729, "case `{kv}` is not PORT=0 or PORT=1")))
         .collect()
 }
 
