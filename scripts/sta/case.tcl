@@ -8,15 +8,7 @@
 # each output edge, as a path search uses it.
 # meltcalc prepends:  set lib, verilog, top, from_pin, to_pin, case {{port 0|1} ...}, slew (ns), load (pF)
 
-read_liberty $lib
-set_cmd_units -time ns -capacitance pF
-read_verilog $verilog
-link_design $top
-set_input_transition $slew [all_inputs]
-set_load $load [all_outputs]
-foreach pv $case {
-  set_case_analysis [lindex $pv 1] [get_ports [lindex $pv 0]]
-}
+meltcalc_design [list $lib] $verilog $top $slew $load $case
 
 set scene [sta::cmd_scene]
 set from [get_pins u1/$from_pin]

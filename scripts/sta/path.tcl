@@ -2,12 +2,7 @@
 # edge at the input. report_checks -digits 8: arrivals and slews at every pin of the path.
 # meltcalc prepends:  set libs {<path> ...}, verilog, top, slew (ns), load (pF)
 
-foreach lib $libs {
-  read_liberty $lib
-}
-set_cmd_units -time ns -capacitance pF
-read_verilog $verilog
-link_design $top
+meltcalc_design $libs $verilog $top $slew $load {}
 set in [all_inputs]
 set out [all_outputs]
 if {[llength $in] != 1 || [llength $out] != 1} {
@@ -15,8 +10,6 @@ if {[llength $in] != 1 || [llength $out] != 1} {
         has [llength $in] and [llength $out]"
   exit 1
 }
-set_input_transition $slew $in
-set_load $load $out
 
 # Instance output pins, so the caller can pick the per-stage arrivals out of the path.
 foreach p [get_pins -hierarchical * -filter "direction == output"] {

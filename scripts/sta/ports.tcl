@@ -15,17 +15,7 @@
 # analysis, the path as report_checks prints it with 8 digits (slew and cap columns, instance
 # input pins), after a line PATH <port> rise|fall max|min; "No paths found." when none.
 
-foreach lib $libs {
-  read_liberty $lib
-}
-set_cmd_units -time ns -capacitance pF
-read_verilog $verilog
-link_design $top
-set_input_transition $slew [all_inputs]
-set_load $load [all_outputs]
-foreach pv $case {
-  set_case_analysis [lindex $pv 1] [get_ports [lindex $pv 0]]
-}
+meltcalc_design $libs $verilog $top $slew $load $case
 if {$sdf ne ""} {
   read_sdf $sdf
 }

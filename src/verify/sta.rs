@@ -17,6 +17,8 @@ const ARC_TCL: &str = include_str!("../../scripts/sta/arc.tcl");
 const PATH_TCL: &str = include_str!("../../scripts/sta/path.tcl");
 const CASE_TCL: &str = include_str!("../../scripts/sta/case.tcl");
 const DONE: &str = "MELTCALC_DONE";
+/// `meltcalc_design`, the set-up the scripts share; prepended to every script.
+const DESIGN_TCL: &str = include_str!("../../scripts/sta/design.tcl");
 
 #[derive(Debug, Clone, Copy, PartialEq, Eq)]
 pub enum Edge {
@@ -134,6 +136,7 @@ pub(super) fn run_sta(work: &Path, name: &str, vars: &[(&str, String)], template
     for (k, v) in vars {
         script.push_str(&format!("set {} {}\n", k, v));
     }
+    script.push_str(DESIGN_TCL);
     script.push_str(template);
     let file = format!("{name}.tcl");
     tool::write(&work.join(&file), &script)?;
