@@ -1,7 +1,8 @@
 //! meltcalc command line: characterise, time a netlist, show the scenario table.
 
 use clap::{Parser, Subcommand};
-use meltcalc::characterize::{CELLS, Setup, Variant, characterize};
+use meltcalc::characterize::{CELLS, Outcome, Setup, Variant, characterize_variant};
+use meltcalc::deck::Terminal;
 use meltcalc::kit::Kit;
 use meltcalc::run::Runner;
 use meltcalc::{Result, scenario};
@@ -22,12 +23,19 @@ enum Cmd {
         /// Cells to characterise (repeatable), or `all` for the eight.
         #[arg(long = "cell", default_values_t = vec!["sky130_fd_sc_hd__inv_2".to_string()])]
         cells: Vec<String>,
-        /// Breakdown levels from Table I (P1..P3, N1..N3); repeatable; `none` for fresh only.
+        /// Breakdown levels from Table I (P1..P3, N1..N3); repeatable; `all` for the six,
+        /// `none` for fresh only.
         #[arg(long = "level", default_values_t = vec!["P1".to_string()])]
         levels: Vec<String>,
-        /// Device that breaks down (instance name in the kit netlist).
-        #[arg(long, default_value = "X0")]
-        device: String,
+        /// Device that breaks down (MOS instance name in the kit netlist, e.g. X3); repeatable;
+        /// `all` for every MOS device. Default: per level, the cell's documented device of the
+        /// level's polarity (P1..P3 an NMOS, N1..N3 a PMOS; see the README).
+        #[arg(long = "device")]
+        devices: Vec<String>,
+        /// Second terminal of the breakdown source: gd = the device's output-side channel
+        /// terminal (drain), gs = the other one (source).
+        #[arg(long, value_enum, default_value_t = TerminalArg::Gd)]
+        terminal: TerminalArg,
         /// Output folder for Liberty files and reports.
         #[arg(long, default_value = "out")]
         out: PathBuf,
@@ -74,6 +82,21 @@ enum Cmd {
     Scenarios,
 }
 
+#[derive(Clone, Copy, clap::ValueEnum)]
+enum TerminalArg {
+    Gd,
+    Gs,
+}
+
+impl TerminalArg {
+    fn terminal(self) -> Terminal {
+        match self {
+            TerminalArg::Gd => Terminal::Drain,
+            TerminalArg::Gs => Terminal::Source,
+        }
+    }
+}
+
 fn default_work() -> PathBuf {
     let base = std::env::var_os("XDG_CACHE_HOME")
         .map(PathBuf::from)
@@ -83,20 +106,24 @@ fn default_work() -> PathBuf {
 }
 
 /// Every argument checked before any ngspice run: cells known to the kit, levels in Table I,
-/// the device a MOS of every cell, the output folder writable.
+/// each device a MOS of every cell, the output folder writable.
 fn plan(
     kit: &Kit,
     runner: &Runner,
     cells: &[String],
     levels: &[String],
-    device: &str,
+    devices: &[String],
+    terminal: Terminal,
     out: &std::path::Path,
 ) -> Result<Vec<(Setup, Vec<Variant>)>> {
     let names: Vec<String> =
         if cells.iter().any(|c| c == "all") { CELLS.iter().map(|c| c.to_string()).collect() } else { cells.to_vec() };
-    // `--level none`: fresh cells only.
-    let scenarios: Vec<_> =
-        levels.iter().filter(|l| *l != "none").map(|l| scenario::by_level(l)).collect::<Result<_>>()?;
+    // `--level none`: fresh cells only; `--level all`: the six of Table I.
+    let scenarios: Vec<_> = if levels.iter().any(|l| l.eq_ignore_ascii_case("all")) {
+        scenario::table()
+    } else {
+        levels.iter().filter(|l| *l != "none").map(|l| scenario::by_level(l)).collect::<Result<_>>()?
+    };
     std::fs::create_dir_all(out).map_err(|e| meltcalc::err!(902, "--out {}: {e}", out.display()))?;
     let probe = out.join(format!(".meltcalc-write-test-{}", std::process::id()));
     std::fs::write(&probe, b"").map_err(|e| meltcalc::err!(902, "--out {} is not writable: {e}", out.display()))?;
@@ -106,10 +133,19 @@ fn plan(
         let setup = Setup::new(kit, runner, name)?;
         let mut variants = vec![Variant::fresh()];
         for sc in &scenarios {
-            let v = Variant::damaged(sc.clone(), device);
-            // Builds the damaged netlist: an unknown or non-MOS device fails here, before any run.
-            meltcalc::characterize::variant_subckt(&setup, &v)?;
-            variants.push(v);
+            let devs = if devices.iter().any(|d| d == "all") {
+                setup.mos_devices()
+            } else if devices.is_empty() {
+                vec![setup.default_device(sc.stress)?]
+            } else {
+                devices.to_vec()
+            };
+            for d in devs {
+                let v = Variant::damaged(sc.clone(), &d).at(terminal);
+                // Builds the damaged netlist: an unknown or non-MOS device fails here, before any run.
+                meltcalc::characterize::variant_subckt(&setup, &v)?;
+                variants.push(v);
+            }
         }
         jobs.push((setup, variants));
     }
@@ -138,21 +174,40 @@ fn main() {
 
 fn run(cli: Cli) -> Result<()> {
     match cli.cmd {
-        Cmd::Characterize { cells, levels, device, out, work } => {
+        Cmd::Characterize { cells, levels, devices, terminal, out, work } => {
+            use meltcalc::write::{summary, variant};
             let t0 = Instant::now();
             let kit = Kit::locate()?;
             let runner = Runner::new(&work.unwrap_or_else(default_work))?;
             runner.set_progress(true);
-            let jobs = plan(&kit, &runner, &cells, &levels, &device, &out)?;
-            let mut written = 0;
+            let jobs = plan(&kit, &runner, &cells, &levels, &devices, terminal.terminal(), &out)?;
+            let (mut written, mut not_timable, mut rows) = (0, 0, Vec::new());
             for (setup, variants) in &jobs {
+                let mut fresh = None;
                 for v in variants {
-                    let what =
-                        v.scenario.as_ref().map_or("fresh".to_string(), |s| format!("{} on {}", s.level, v.device));
+                    let what = v.describe();
                     eprintln!("meltcalc: {} {what}: {} arc state(s)", setup.base.name, setup.states.len());
                     let (runs, core, t) = (runner.invocations(), runner.core_seconds(), Instant::now());
-                    let c = characterize(&runner, setup, v)?;
-                    let lib = meltcalc::write::variant::write(&out, &c, v, runner.ngspice_version())?;
+                    let outcome = characterize_variant(&runner, setup, v)?;
+                    rows.push(summary::Row::new(&setup.base.name, v, &outcome, fresh.as_ref())?);
+                    let ver = runner.ngspice_version();
+                    match outcome {
+                        Outcome::Timable(c) => {
+                            let lib = variant::write(&out, &c, v, ver)?;
+                            println!("{}", lib.display());
+                            println!("{}", lib.with_extension("md").display());
+                            written += 1;
+                            if v.scenario.is_none() {
+                                fresh = Some(*c);
+                            }
+                        }
+                        Outcome::NotTimable(n) => {
+                            let md = variant::write_not_timable(&out, &n, v, ver)?;
+                            eprintln!("meltcalc: {} {what}: not timable: {}", setup.base.name, n.reason());
+                            println!("{}", md.display());
+                            not_timable += 1;
+                        }
+                    }
                     eprintln!(
                         "meltcalc: {} {what}: {} ngspice run(s), {:.1} core-s, {:.1} s",
                         setup.base.name,
@@ -160,20 +215,29 @@ fn run(cli: Cli) -> Result<()> {
                         runner.core_seconds() - core,
                         t.elapsed().as_secs_f64()
                     );
-                    println!("{}", lib.display());
-                    println!("{}", lib.with_extension("md").display());
-                    written += 1;
                 }
             }
+            let notes = vec![
+                format!(
+                    "meltcalc {} with {}, corner {}",
+                    env!("CARGO_PKG_VERSION"),
+                    runner.ngspice_version(),
+                    meltcalc::kit::CORNER
+                ),
+                format!("job: --cell {} --level {}", cells.join(" --cell "), levels.join(" --level ")),
+            ];
+            summary::write(&out, &rows, &notes)?;
+            println!("{}", out.join("variants.md").display());
+            println!("{}", out.join("variants.csv").display());
             println!(
-                "meltcalc: {written} variant(s) of {} cell(s) in {}; {} ngspice run(s), {:.1} core-s of ngspice, {:.1} s",
+                "meltcalc: {written} variant(s) written, {not_timable} not timable, of {} cell(s) in {}; {} ngspice run(s), {:.1} core-s of ngspice, {:.1} s",
                 jobs.len(),
                 out.display(),
                 runner.invocations(),
                 runner.core_seconds(),
                 t0.elapsed().as_secs_f64()
             );
-            println!("meltcalc: {}", meltcalc::write::variant::DISCLAIMER);
+            println!("meltcalc: {}", variant::DISCLAIMER);
         }
         Cmd::Dcalc { libs, netlist, top, input_transition, load, case, from, to, paths_only, worst, sdf } => {
             use meltcalc::dcalc::{Constraints, Dcalc, Report};

@@ -9,17 +9,19 @@ pub mod assemble;
 pub mod procedure;
 
 use crate::deck::bench::{Bench, Breakdown};
-use crate::deck::damaged;
+use crate::deck::{Terminal, damaged};
 use crate::err;
 use crate::error::Result;
 use crate::kit::cell::{Subckt, read_subckt};
+use crate::kit::topology::{Polarity, default_device};
 use crate::kit::{CORNER, Kit, models};
 use crate::liberty::model::{Cell, Direction, Library};
 use crate::logic::{State, parse_function, sensitize};
 use crate::measure::dc::DcLevels;
 use crate::measure::pincap::PinCap;
+use crate::measure::swing::{Miss, misses};
 use crate::run::Runner;
-use crate::scenario::Scenario;
+use crate::scenario::{Scenario, Stress};
 use crate::verify::faults::{self, Fault};
 use std::path::PathBuf;
 
@@ -67,6 +69,25 @@ impl Setup {
     pub fn outputs(&self) -> Vec<String> {
         self.kit_cell().pins.iter().filter(|p| p.direction == Direction::Output).map(|p| p.name.clone()).collect()
     }
+
+    pub fn inputs(&self) -> Vec<String> {
+        self.kit_cell().pins.iter().filter(|p| p.direction == Direction::Input).map(|p| p.name.clone()).collect()
+    }
+
+    /// The documented device a scenario damages by default (`kit::topology::default_device`):
+    /// positive stress an NMOS, negative stress a PMOS, as in the report's Table I.
+    pub fn default_device(&self, stress: Stress) -> Result<String> {
+        let pol = match stress {
+            Stress::Positive => Polarity::Nmos,
+            Stress::Negative => Polarity::Pmos,
+        };
+        default_device(&self.base, &self.inputs(), &self.outputs(), pol)
+    }
+
+    /// Every MOS device of the netlist, in netlist order (`--device all`).
+    pub fn mos_devices(&self) -> Vec<String> {
+        self.base.devices.iter().filter(|d| Polarity::of(d).is_some()).map(|d| d.name.clone()).collect()
+    }
 }
 
 /// Sensitised states of every output pin with a `function`; each pin they name must be a
@@ -98,19 +119,33 @@ pub fn states(cell: &Cell, net: &Subckt) -> Result<Vec<State>> {
 pub struct Variant {
     pub scenario: Option<Scenario>,
     pub device: String,
+    /// The source's second terminal: output-side channel terminal (default) or the other.
+    pub terminal: Terminal,
     pub fault: Option<Fault>,
 }
 
 impl Variant {
     pub fn fresh() -> Variant {
-        Variant { scenario: None, device: String::new(), fault: None }
+        Variant { scenario: None, device: String::new(), terminal: Terminal::Drain, fault: None }
     }
     pub fn damaged(sc: Scenario, device: &str) -> Variant {
-        Variant { scenario: Some(sc), device: device.to_string(), fault: None }
+        Variant { scenario: Some(sc), device: device.to_string(), terminal: Terminal::Drain, fault: None }
+    }
+    pub fn at(mut self, t: Terminal) -> Variant {
+        self.terminal = t;
+        self
     }
     pub fn with_fault(mut self, f: Fault) -> Variant {
         self.fault = Some(f);
         self
+    }
+    /// "fresh", or "P2 on X3" ("P2 on X3 gate-source").
+    pub fn describe(&self) -> String {
+        match &self.scenario {
+            None => "fresh".into(),
+            Some(s) if self.terminal == Terminal::Source => format!("{} on {} gate-source", s.level, self.device),
+            Some(s) => format!("{} on {}", s.level, self.device),
+        }
     }
 }
 
@@ -150,8 +185,8 @@ pub fn variant_subckt(setup: &Setup, v: &Variant) -> Result<(Subckt, Option<Brea
         None => Ok((base, None)),
         Some(sc) => {
             let sim = faults::scenario(v.fault, sc);
-            let to_source = faults::bsource_to_source(v.fault);
-            let (s, g, d) = damaged(&base, &sim, &v.device, to_source)?;
+            let at = if faults::bsource_to_source(v.fault) { Terminal::Source } else { v.terminal };
+            let (s, g, d) = damaged(&base, &setup.outputs(), &sim, &v.device, at, v.terminal)?;
             Ok((s, Some((sim, g, d))))
         }
     }
@@ -223,11 +258,68 @@ pub fn split(axis: &[f64], n: usize) -> Vec<f64> {
 /// DC sweep step, V.
 pub const DC_STEP: f64 = 0.001;
 
-/// Characterise one variant of the setup's cell.
-pub fn characterize(runner: &Runner, setup: &Setup, v: &Variant) -> Result<Characterized> {
+/// One arc state's DC levels and the output thresholds they do not cross.
+#[derive(Debug, Clone)]
+pub struct Swing {
+    pub state: State,
+    pub dc: DcLevels,
+    pub misses: Vec<Miss>,
+}
+
+/// A variant some of whose states do not swing across the library's thresholds.
+#[derive(Debug, Clone)]
+pub struct NotTimable {
+    /// The variant's cell name, as its Liberty would have had it.
+    pub cell: String,
+    /// Every state, in `Setup::states` order (timable ones with no misses).
+    pub swings: Vec<Swing>,
+}
+
+impl NotTimable {
+    /// "A -> Y: VOL 0.6200 V at or above slew_lower_threshold_pct_rise (0.3600 V); ..."
+    pub fn reason(&self) -> String {
+        let mut parts = Vec::new();
+        for s in self.swings.iter().filter(|s| !s.misses.is_empty()) {
+            let what: Vec<String> = s.misses.iter().map(Miss::describe).collect();
+            let when = s.state.when().map(|w| format!(" when {w}")).unwrap_or_default();
+            parts.push(format!("{} -> {}{when}: {}", s.state.related_pin, s.state.pin, what.join(", ")));
+        }
+        parts.join("; ")
+    }
+}
+
+/// What characterising a variant gives: a Liberty model, or the reason there is none.
+#[derive(Debug, Clone)]
+pub enum Outcome {
+    Timable(Box<Characterized>),
+    NotTimable(NotTimable),
+}
+
+/// Characterise one variant of the setup's cell: its DC levels first; a variant with any state
+/// that misses a threshold stops there (`Outcome::NotTimable`), the others get their tables.
+pub fn characterize_variant(runner: &Runner, setup: &Setup, v: &Variant) -> Result<Outcome> {
     let benches = benches(setup, v)?;
-    let runs = procedure::run(runner, setup, &benches)?;
-    assemble::library(setup, v, &benches, &runs)
+    let dcs = procedure::dc_and_caps(runner, setup, &benches)?;
+    let th = &setup.kit_lib.header.thresholds;
+    let swings: Vec<Swing> = benches
+        .iter()
+        .zip(&dcs)
+        .map(|(b, (dc, _))| Swing { state: b.state.clone(), dc: *dc, misses: misses(*dc, th, b.vdd) })
+        .collect();
+    if swings.iter().any(|s| !s.misses.is_empty()) {
+        let cell = benches.first().map(|b| b.cell.name.clone()).unwrap_or_default();
+        return Ok(Outcome::NotTimable(NotTimable { cell, swings }));
+    }
+    let runs = procedure::run(runner, setup, &benches, dcs)?;
+    Ok(Outcome::Timable(Box::new(assemble::library(setup, v, &benches, &runs)?)))
+}
+
+/// Characterise a variant that must be timable (fresh cells, tests): not timable is error 406.
+pub fn characterize(runner: &Runner, setup: &Setup, v: &Variant) -> Result<Characterized> {
+    match characterize_variant(runner, setup, v)? {
+        Outcome::Timable(c) => Ok(*c),
+        Outcome::NotTimable(n) => Err(err!(406, "{} is not timable: {}", n.cell, n.reason())),
+    }
 }
 
 /// Library name of a variant: meltcalc_<cell>[__obd_<level>_<device>]__<corner>.

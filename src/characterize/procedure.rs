@@ -1,5 +1,6 @@
 //! The procedure of one variant, in rounds of simulation tasks (as CharLib's procedures yield
-//! them): first, per arc state, the DC transfer and the input pin's capacitance; then the four
+//! them): first, per arc state, the DC transfer and the input pin's capacitance (after which
+//! `characterize` stops a variant whose output does not swing across the thresholds); then the four
 //! corners of the grid with a generous window and a coarse step (the probes); then every grid
 //! point, its window and step sized from that state's probes.
 
@@ -108,9 +109,9 @@ pub fn estimates(runner: &Runner, setup: &Setup, benches: &[Bench]) -> Result<Ve
     Ok(out)
 }
 
-/// All rounds for every bench; one StateRun per bench, in order.
-pub fn run(runner: &Runner, setup: &Setup, benches: &[Bench]) -> Result<Vec<StateRun>> {
-    let dcs = dc_and_caps(runner, setup, benches)?;
+/// The transient rounds for every bench, after `dc_and_caps` gave `dcs`; one StateRun per
+/// bench, in order.
+pub fn run(runner: &Runner, setup: &Setup, benches: &[Bench], dcs: Vec<(DcLevels, PinCap)>) -> Result<Vec<StateRun>> {
     let est = estimates(runner, setup, benches)?;
     let decks: Vec<Vec<Deck>> =
         benches.iter().zip(&est).map(|(b, e)| grid_decks(setup, b, e)).collect::<Result<_>>()?;

@@ -1,6 +1,6 @@
 //! Decks: the .sp templates in templates/ filled with a cell, its models and a stimulus.
 //! A damaged variant is a copy of the cell subckt under a suffixed name with the breakdown
-//! B-source between the chosen device's gate and drain.
+//! B-source between the chosen device's gate and its output-side channel terminal.
 
 pub mod bench;
 pub mod stimulus;
@@ -8,6 +8,7 @@ pub mod stimulus;
 use crate::err;
 use crate::error::Result;
 use crate::kit::cell::Subckt;
+use crate::kit::topology::channel_sides;
 use crate::scenario::Scenario;
 
 pub const NLDM_TRAN: &str = include_str!("../../templates/nldm_tran.sp");
@@ -57,21 +58,46 @@ pub fn fill(name: &str, template: &str, vars: &[(&str, String)]) -> Result<Deck>
     Ok(Deck { name: name.to_string(), text })
 }
 
-/// The damaged copy: `<cell>__obd_<level>_<device>` with B-source Bobd_<device> from the
-/// device's gate to its drain (or, for the planted fault, its source). Returns the copy and
-/// the source's (gate, other) subckt nodes.
-pub fn damaged(base: &Subckt, sc: &Scenario, device: &str, to_source: bool) -> Result<(Subckt, String, String)> {
-    let d = base
-        .device(device)
-        .filter(|d| d.is_mos())
-        .ok_or_else(|| err!(213, "cell {}: no MOS device {device}", base.name))?;
-    let (g, other) = (d.gate().to_string(), if to_source { d.source() } else { d.drain() }.to_string());
+/// Which channel terminal the breakdown source meets besides the gate: the output-side one
+/// (`kit::topology`, the paper's gate-drain case) or the other (gate-source, `--terminal gs`).
+#[derive(Debug, Clone, Copy, PartialEq, Eq)]
+pub enum Terminal {
+    Drain,
+    Source,
+}
+
+impl Terminal {
+    /// CLI and report spelling: "gd", "gs".
+    pub fn tag(self) -> &'static str {
+        match self {
+            Terminal::Drain => "gd",
+            Terminal::Source => "gs",
+        }
+    }
+}
+
+/// The damaged copy: `<cell>__obd_<level>_<device>` (`..._gs` for a gate-source source) with
+/// B-source Bobd_<device> from the device's gate to its output-side channel terminal, or to
+/// the other one. `named` is the terminal the name says (a planted fault simulates another).
+/// Returns the copy and the source's (gate, other) subckt nodes.
+pub fn damaged(
+    base: &Subckt,
+    outputs: &[String],
+    sc: &Scenario,
+    device: &str,
+    at: Terminal,
+    named: Terminal,
+) -> Result<(Subckt, String, String)> {
+    let (out_side, inner) = channel_sides(base, outputs, device)?;
+    let g = base.device(device).map(|d| d.gate().to_string()).unwrap_or_default();
+    let other = if at == Terminal::Drain { out_side } else { inner };
     let mut s = base.clone();
-    s.name = damaged_name(&base.name, sc, device);
+    s.name = damaged_name(&base.name, sc, device, named);
     s.extra.push(sc.bsource(&format!("Bobd_{}", device.to_ascii_lowercase()), &g, &other));
     Ok((s, g, other))
 }
 
-pub fn damaged_name(cell: &str, sc: &Scenario, device: &str) -> String {
-    format!("{cell}__obd_{}_{}", sc.tag(), device.to_ascii_lowercase())
+pub fn damaged_name(cell: &str, sc: &Scenario, device: &str, t: Terminal) -> String {
+    let gs = if t == Terminal::Source { "_gs" } else { "" };
+    format!("{cell}__obd_{}_{}{gs}", sc.tag(), device.to_ascii_lowercase())
 }

@@ -3,6 +3,7 @@
 
 pub mod cell;
 pub mod models;
+pub mod topology;
 
 use crate::err;
 use crate::error::Result;

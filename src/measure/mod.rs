@@ -3,6 +3,7 @@
 pub mod dc;
 pub mod nldm;
 pub mod pincap;
+pub mod swing;
 
 /// ngspice reports seconds and farads; Liberty here is ns and pF.
 pub const NS: f64 = 1e9;

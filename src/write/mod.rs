@@ -1,4 +1,5 @@
 //! Writers for meltcalc's outputs.
 
 pub mod liberty;
+pub mod summary;
 pub mod variant;

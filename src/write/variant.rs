@@ -1,6 +1,7 @@
 //! Files of one characterised variant: its Liberty and a short text report.
 
-use crate::characterize::{Characterized, Variant};
+use crate::characterize::{Characterized, NotTimable, Variant, library_name};
+use crate::deck::Terminal;
 use crate::err;
 use crate::error::Result;
 use crate::kit::CORNER;
@@ -11,17 +12,21 @@ pub const DISCLAIMER: &str =
     "Breakdown variants are named stress scenarios applied to sky130 devices, not a claim about sky130 silicon.";
 
 /// Header notes: where the numbers came from, and what the scenario is and is not.
-pub fn notes(c: &Characterized, v: &Variant, ngspice: &str) -> Vec<String> {
+pub fn notes(cell: &str, v: &Variant, ngspice: &str) -> Vec<String> {
     let mut n = vec![
-        format!("{} characterised by meltcalc {} with {ngspice}", c.cell().name, env!("CARGO_PKG_VERSION")),
+        format!("{cell} characterised by meltcalc {} with {ngspice}", env!("CARGO_PKG_VERSION")),
         format!("corner {CORNER}: sky130A tt models; grid, thresholds and units from the kit's tt Liberty"),
         "every table and capacitance value is from meltcalc's own ngspice runs".into(),
     ];
     match &v.scenario {
         None => n.push("fresh cell (no oxide breakdown)".into()),
         Some(s) => {
+            let to = match v.terminal {
+                Terminal::Drain => "its output-side channel terminal (drain)",
+                Terminal::Source => "its other channel terminal (source)",
+            };
             n.push(format!(
-                "oxide breakdown scenario {} (Table I, seed 000_2b13ba3f65ec21e9): I = K*V(g,d)^p from gate to drain of {}",
+                "oxide breakdown scenario {} (Table I, seed 000_2b13ba3f65ec21e9): I = K*V(g,d)^p from the gate of {} to {to}",
                 s.level, v.device
             ));
             n.push(format!(
@@ -70,10 +75,48 @@ pub fn report(c: &Characterized, notes: &[String]) -> String {
 pub fn write(out: &Path, c: &Characterized, v: &Variant, ngspice: &str) -> Result<PathBuf> {
     check_library(&c.library)?;
     std::fs::create_dir_all(out).map_err(|e| err!(602, "{}: {e}", out.display()))?;
-    let n = notes(c, v, ngspice);
+    let n = notes(&c.cell().name, v, ngspice);
     let lib = out.join(format!("{}.lib", c.library.name));
     std::fs::write(&lib, write_library(&c.library, &n)).map_err(|e| err!(602, "{}: {e}", lib.display()))?;
     let md = out.join(format!("{}.md", c.library.name));
     std::fs::write(&md, report(c, &n)).map_err(|e| err!(602, "{}: {e}", md.display()))?;
     Ok(lib)
+}
+
+/// The report of a variant that is not timable: per arc state its DC levels and the thresholds
+/// its output does not cross.
+pub fn not_timable_report(n: &NotTimable, notes: &[String]) -> String {
+    let mut r = format!("# {} (not timable: no Liberty written)\n\n", library_name(&n.cell));
+    for l in notes {
+        r += &format!("- {l}\n");
+    }
+    r += "\nNLDM tables are measured where the output crosses the library's thresholds; a state whose \
+          DC output levels do not cross one has no such table, so no Liberty is written (a cell with a \
+          missing arc would drop paths in STA silently) and nothing is defaulted.\n\n";
+    r += "| arc | when | sense | VOH (V) | VOL (V) | thresholds not crossed |\n|---|---|---|---|---|---|\n";
+    for s in &n.swings {
+        let st = &s.state;
+        let m: Vec<String> = s.misses.iter().map(|m| m.describe()).collect();
+        r += &format!(
+            "| {} -> {} | {} | {} | {:.4} | {:.4} | {} |\n",
+            st.related_pin,
+            st.pin,
+            st.when().unwrap_or_else(|| "-".into()),
+            st.sense.liberty(),
+            s.dc.voh,
+            s.dc.vol,
+            if m.is_empty() { "none".into() } else { m.join("; ") }
+        );
+    }
+    r
+}
+
+/// Write `<out>/<library>.md` for a variant that is not timable; returns its path.
+pub fn write_not_timable(out: &Path, n: &NotTimable, v: &Variant, ngspice: &str) -> Result<PathBuf> {
+    std::fs::create_dir_all(out).map_err(|e| err!(602, "{}: {e}", out.display()))?;
+    let md = out.join(format!("{}.md", library_name(&n.cell)));
+    let mut notes = notes(&n.cell, v, ngspice);
+    notes[0] = format!("{} simulated by meltcalc {} with {ngspice}: not timable", n.cell, env!("CARGO_PKG_VERSION"));
+    std::fs::write(&md, not_timable_report(n, &notes)).map_err(|e| err!(602, "{}: {e}", md.display()))?;
+    Ok(md)
 }

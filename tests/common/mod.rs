@@ -88,6 +88,82 @@ pub fn cells() -> &'static [CellFix] {
     })
 }
 
+/// One damaged variant of the CI sample, characterised (a Liberty written when timable).
+pub struct DamagedFix {
+    /// Index into `cells()` of its fresh cell.
+    pub cell: usize,
+    pub variant: Variant,
+    pub outcome: meltcalc::characterize::Outcome,
+    /// The written Liberty of a timable variant.
+    pub lib: Option<PathBuf>,
+}
+
+impl DamagedFix {
+    pub fn fresh(&self) -> &'static CellFix {
+        &cells()[self.cell]
+    }
+    pub fn setup(&self) -> &'static Setup {
+        &self.fresh().setup
+    }
+    pub fn timable(&self) -> Option<&Characterized> {
+        match &self.outcome {
+            meltcalc::characterize::Outcome::Timable(c) => Some(c),
+            meltcalc::characterize::Outcome::NotTimable(_) => None,
+        }
+    }
+    /// "inv_2.P1.X0", for figure names.
+    pub fn tag(&self) -> String {
+        let sc = self.variant.scenario.as_ref().unwrap();
+        format!("{}.{}.{}", short(&self.setup().base.name), sc.level, self.variant.device)
+    }
+}
+
+/// The CI's fixed sample of damaged variants (issue 7): inv_2 at all six levels, nand3_1
+/// (multi-input) and fa_1 at one positive and one negative level, each on the cell's default
+/// device of the level's polarity; and nand3_1 P1 on X2 (bottom of the NMOS stack), the
+/// committed multi-input sample, timable where the default device is not.
+pub const DAMAGED_SAMPLE: [(&str, &str, Option<&str>); 11] = [
+    ("sky130_fd_sc_hd__inv_2", "P1", None),
+    ("sky130_fd_sc_hd__inv_2", "P2", None),
+    ("sky130_fd_sc_hd__inv_2", "P3", None),
+    ("sky130_fd_sc_hd__inv_2", "N1", None),
+    ("sky130_fd_sc_hd__inv_2", "N2", None),
+    ("sky130_fd_sc_hd__inv_2", "N3", None),
+    ("sky130_fd_sc_hd__nand3_1", "P1", None),
+    ("sky130_fd_sc_hd__nand3_1", "N1", None),
+    ("sky130_fd_sc_hd__nand3_1", "P1", Some("X2")),
+    ("sky130_fd_sc_hd__fa_1", "P1", None),
+    ("sky130_fd_sc_hd__fa_1", "N1", None),
+];
+
+/// The sample, characterised on the fixture's runner, in `DAMAGED_SAMPLE` order.
+pub fn damaged_sample() -> &'static [DamagedFix] {
+    static D: OnceLock<Vec<DamagedFix>> = OnceLock::new();
+    D.get_or_init(|| {
+        let f = fixture();
+        let out = PathBuf::from(env!("CARGO_TARGET_TMPDIR")).join("meltcalc-out");
+        DAMAGED_SAMPLE
+            .iter()
+            .map(|(cell, level, device)| {
+                let k = meltcalc::characterize::CELLS.iter().position(|c| c == cell).expect("one of the eight");
+                let setup = &cells()[k].setup;
+                let sc = meltcalc::scenario::by_level(level).unwrap();
+                let dev = device.map(String::from).unwrap_or_else(|| setup.default_device(sc.stress).unwrap());
+                let variant = Variant::damaged(sc, &dev);
+                let outcome = meltcalc::characterize::characterize_variant(&f.runner, setup, &variant)
+                    .unwrap_or_else(|e| panic!("{cell} {level} {dev}: {e}"));
+                let lib = match &outcome {
+                    meltcalc::characterize::Outcome::Timable(c) => {
+                        Some(meltcalc::write::variant::write(&out, c, &variant, f.runner.ngspice_version()).unwrap())
+                    }
+                    meltcalc::characterize::Outcome::NotTimable(_) => None,
+                };
+                DamagedFix { cell: k, variant, outcome, lib }
+            })
+            .collect()
+    })
+}
+
 /// Short cell name for figure names: "nand3_1".
 pub fn short(cell: &str) -> &str {
     cell.trim_start_matches("sky130_fd_sc_hd__")

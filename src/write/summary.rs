@@ -1,0 +1,246 @@
+//! The variant report of a job: one row per cell x level x device (and the fresh cells),
+//! written or not timable, the worst DC levels, and the worst change of each table class
+//! against the fresh cell. Markdown for people, CSV for scripts.
+
+use crate::characterize::{Characterized, Outcome, Variant};
+use crate::err;
+use crate::error::Result;
+use crate::liberty::model::Cell;
+use crate::verify::checks::{CLASSES, class_table};
+use crate::write::variant::DISCLAIMER;
+use std::path::Path;
+
+/// The largest |change| of one table class over every group and grid point, signed, in ns and
+/// as % of the fresh value there, and where it is ("A -> Y when B&!C at 0.01 ns, 0.0005 pF").
+/// Ranked by the change in ns: a relative change of a near-zero delay (fast output, slow
+/// input) says little.
+#[derive(Debug, Clone, PartialEq)]
+pub struct Change {
+    pub delta: f64,
+    pub pct: f64,
+    pub at: String,
+}
+
+/// Worst change of each class in `CLASSES` order: damaged against fresh, group by group
+/// (same pin, related_pin, sense and when), on the written grid.
+pub fn changes(fresh: &Cell, damaged: &Cell) -> Result<Vec<Change>> {
+    let mut out = Vec::new();
+    for class in CLASSES {
+        let mut worst = Change { delta: 0.0, pct: 0.0, at: String::new() };
+        for dp in &damaged.pins {
+            for dt in &dp.timing {
+                let ft = fresh
+                    .pin(&dp.name)
+                    .and_then(|p| {
+                        p.timing.iter().find(|f| {
+                            f.related_pin == dt.related_pin && f.timing_sense == dt.timing_sense && f.when == dt.when
+                        })
+                    })
+                    .ok_or_else(|| {
+                        err!(
+                            603,
+                            "{}: fresh cell has no group {} -> {} {:?}",
+                            damaged.name,
+                            dt.related_pin,
+                            dp.name,
+                            dt.when
+                        )
+                    })?;
+                let (d, f) = (class_table(dt, class), class_table(ft, class));
+                for (i, s) in d.index_1.iter().enumerate() {
+                    for (j, c) in d.index_2.iter().enumerate() {
+                        let fv = f.lookup(*s, *c);
+                        let delta = d.values[(i, j)] - fv;
+                        if delta.abs() > worst.delta.abs() {
+                            let when = dt.when.as_ref().map(|w| format!(" when {w}")).unwrap_or_default();
+                            worst = Change {
+                                delta,
+                                pct: 100.0 * delta / fv,
+                                at: format!("{} -> {}{when} at {s} ns, {c} pF", dt.related_pin, dp.name),
+                            };
+                        }
+                    }
+                }
+            }
+        }
+        out.push(worst);
+    }
+    Ok(out)
+}
+
+/// One row of the report.
+#[derive(Debug, Clone)]
+pub struct Row {
+    pub cell: String,
+    /// "fresh", or the Table I level.
+    pub level: String,
+    pub device: String,
+    /// "gd" or "gs"; empty for a fresh cell.
+    pub terminal: String,
+    pub variant_cell: String,
+    pub written: bool,
+    /// Highest VOL and lowest VOH over the states, each with its arc.
+    pub vol: (f64, String),
+    pub voh: (f64, String),
+    /// Per class in `CLASSES` order; empty when not written.
+    pub changes: Vec<Change>,
+    /// Why not timable; empty when written.
+    pub reason: String,
+}
+
+impl Row {
+    pub fn new(cell: &str, v: &Variant, outcome: &Outcome, fresh: Option<&Characterized>) -> Result<Row> {
+        let mut levels = Vec::new();
+        let (variant_cell, written, reason, changes) = match outcome {
+            Outcome::Timable(c) => {
+                for a in &c.arcs {
+                    levels.push((a.state.clone(), a.dc));
+                }
+                let ch = match (&v.scenario, fresh) {
+                    (Some(_), Some(f)) => changes(f.cell(), c.cell())?,
+                    _ => Vec::new(),
+                };
+                (c.cell().name.clone(), true, String::new(), ch)
+            }
+            Outcome::NotTimable(n) => {
+                for s in &n.swings {
+                    levels.push((s.state.clone(), s.dc));
+                }
+                (n.cell.clone(), false, n.reason(), Vec::new())
+            }
+        };
+        let arc = |s: &crate::logic::State| {
+            format!("{} -> {}{}", s.related_pin, s.pin, s.when().map(|w| format!(" when {w}")).unwrap_or_default())
+        };
+        let mut vol = (f64::NEG_INFINITY, String::new());
+        let mut voh = (f64::INFINITY, String::new());
+        for (s, dc) in &levels {
+            if dc.vol > vol.0 {
+                vol = (dc.vol, arc(s));
+            }
+            if dc.voh < voh.0 {
+                voh = (dc.voh, arc(s));
+            }
+        }
+        let (level, terminal) = match &v.scenario {
+            None => ("fresh".to_string(), String::new()),
+            Some(s) => (s.level.clone(), v.terminal.tag().to_string()),
+        };
+        Ok(Row {
+            cell: cell.to_string(),
+            level,
+            device: v.device.clone(),
+            terminal,
+            variant_cell,
+            written,
+            vol,
+            voh,
+            changes,
+            reason,
+        })
+    }
+
+    fn status(&self) -> &'static str {
+        if self.written { "written" } else { "not timable" }
+    }
+}
+
+fn short(cell: &str) -> &str {
+    cell.trim_start_matches("sky130_fd_sc_hd__")
+}
+
+pub fn markdown(rows: &[Row], notes: &[String]) -> String {
+    let mut r = String::from("# Damaged variants\n\n");
+    r += &format!("{DISCLAIMER}\n\n");
+    for n in notes {
+        r += &format!("- {n}\n");
+    }
+    r += "\nVOL is the highest and VOH the lowest DC output level over the cell's arc states (input at a \
+          rail, side inputs at their state). The change columns give, per table class, the largest \
+          |change| against the fresh cell over every timing group and grid point, in ps, and in % of \
+          the fresh value at that point. A variant is not timable \
+          when a state's output does not cross one of the library's output thresholds (50 % delay, \
+          20/80 % slew); no Liberty is written for it.\n\n";
+    r += "| cell | level | device | status | VOL (V) | VOH (V) |";
+    for c in CLASSES {
+        r += &format!(" {c} ps (%) |");
+    }
+    r += "\n|---|---|---|---|---|---|---|---|---|---|\n";
+    for w in rows {
+        let dev = if w.terminal == "gs" { format!("{} (gs)", w.device) } else { w.device.clone() };
+        r += &format!(
+            "| {} | {} | {} | {} | {:.3} | {:.3} |",
+            short(&w.cell),
+            w.level,
+            dev,
+            w.status(),
+            w.vol.0,
+            w.voh.0
+        );
+        for k in 0..CLASSES.len() {
+            r += &match w.changes.get(k) {
+                Some(c) => format!(" {:+.1} ({:+.0} %) |", 1e3 * c.delta, c.pct),
+                None => " - |".into(),
+            };
+        }
+        r.push('\n');
+    }
+    let nt: Vec<&Row> = rows.iter().filter(|w| !w.written).collect();
+    if !nt.is_empty() {
+        r += "\n## Not timable: why\n\n";
+        for w in nt {
+            r += &format!("- {} ({} on {}): {}\n", w.variant_cell, w.level, w.device, w.reason);
+        }
+    }
+    let wr: Vec<&Row> = rows.iter().filter(|w| !w.changes.is_empty()).collect();
+    if !wr.is_empty() {
+        r += "\n## Written: where the largest change is\n\n";
+        for w in wr {
+            let at: Vec<String> = CLASSES
+                .iter()
+                .zip(&w.changes)
+                .map(|(c, x)| format!("{c} {:+.1} ps, {:+.1} % ({})", 1e3 * x.delta, x.pct, x.at))
+                .collect();
+            r += &format!("- {}: {}\n", w.variant_cell, at.join("; "));
+        }
+    }
+    r
+}
+
+fn csv_field(s: &str) -> String {
+    if s.contains([',', '"', '\n']) { format!("\"{}\"", s.replace('"', "\"\"")) } else { s.to_string() }
+}
+
+pub fn csv(rows: &[Row]) -> String {
+    let mut r = String::from("cell,level,device,terminal,variant_cell,status,vol_v,vol_arc,voh_v,voh_arc");
+    for c in CLASSES {
+        r += &format!(",{c}_change_ns,{c}_change_pct");
+    }
+    r += ",reason\n";
+    for w in rows {
+        let f = [&w.cell, &w.level, &w.device, &w.terminal, &w.variant_cell].map(|s| csv_field(s));
+        r += &format!(
+            "{},{},{:.4},{},{:.4},{}",
+            f.join(","),
+            w.status(),
+            w.vol.0,
+            csv_field(&w.vol.1),
+            w.voh.0,
+            csv_field(&w.voh.1)
+        );
+        for k in 0..CLASSES.len() {
+            r += &w.changes.get(k).map(|c| format!(",{:.5},{:.2}", c.delta, c.pct)).unwrap_or_else(|| ",,".into());
+        }
+        r += &format!(",{}\n", csv_field(&w.reason));
+    }
+    r
+}
+
+/// Write `<out>/variants.md` and `<out>/variants.csv`.
+pub fn write(out: &Path, rows: &[Row], notes: &[String]) -> Result<()> {
+    for (name, text) in [("variants.md", markdown(rows, notes)), ("variants.csv", csv(rows))] {
+        let p = out.join(name);
+        std::fs::write(&p, text).map_err(|e| err!(602, "{}: {e}", p.display()))?;
+    }
+    Ok(())
+}
