@@ -66,8 +66,10 @@ fn bad_arguments_fail_before_any_run() {
     let blocked = scratch("cli_blocked").join("file");
     std::fs::write(&blocked, "not a folder").unwrap();
     let blocked = blocked.join("sub");
-    let cases: [(&[&str], Option<&std::path::Path>, &str); 5] = [
+    let cases: [(&[&str], Option<&std::path::Path>, &str); 7] = [
         (&["--device", "X99"], None, "meltcalc-213"),
+        (&["--device", "X0", "--device", "X99", "--level", "all"], None, "meltcalc-213"),
+        (&["--terminal", "gx"], None, "invalid value"),
         (&["--device", "X99", "--cell", "all"], None, "meltcalc-213"),
         (&["--level", "P9"], None, "meltcalc-206"),
         (&["--cell", "sky130_fd_sc_hd__nope_1"], None, "meltcalc-111"),
@@ -97,4 +99,54 @@ fn committed_samples_of_the_eight_cells_are_current() {
         println!("{}: {} bytes", sample.display(), written.len());
         assert_eq!(Some(&written), committed.as_ref().ok(), "{} is stale or missing", sample.display());
     }
+}
+
+/// `--level all` on inv_2: seven rows (fresh and six levels on the default devices), only P1
+/// timable; the others get a report and no Liberty, and the job exits 0. With `--terminal gs`
+/// the name says so; `--device all` runs every MOS device.
+#[test]
+fn level_all_reports_not_timable_variants_and_exits_0() {
+    let out = scratch("cli_level_all");
+    let o = out.to_str().unwrap();
+    let text = meltcalc(&["characterize", "--level", "all", "--out", o]);
+    assert!(text.contains("2 variant(s) written, 5 not timable"), "{text}");
+    let csv = std::fs::read_to_string(out.join("variants.csv")).unwrap();
+    let rows: Vec<&str> = csv.lines().skip(1).collect();
+    assert_eq!(rows.len(), 7, "{csv}");
+    for (level, dev, status) in [
+        ("fresh", "", "written"),
+        ("P1", "X0", "written"),
+        ("P2", "X0", "not timable"),
+        ("P3", "X0", "not timable"),
+        ("N1", "X1", "not timable"),
+        ("N2", "X1", "not timable"),
+        ("N3", "X1", "not timable"),
+    ] {
+        let row = rows.iter().find(|r| r.split(',').nth(1) == Some(level)).unwrap();
+        let f: Vec<&str> = row.split(',').collect();
+        assert_eq!((f[2], f[5]), (dev, status), "{row}");
+        if level != "fresh" {
+            let lib = out.join(format!(
+                "meltcalc_{CELL}__obd_{}_{}__tt_025C_1v80.lib",
+                level.to_lowercase(),
+                dev.to_lowercase()
+            ));
+            assert_eq!(lib.is_file(), status == "written", "{}", lib.display());
+            assert!(lib.with_extension("md").is_file());
+        }
+    }
+    let md = std::fs::read_to_string(out.join("variants.md")).unwrap();
+    assert!(md.contains("not a claim about sky130 silicon"));
+    let p2 = std::fs::read_to_string(out.join(format!("meltcalc_{CELL}__obd_p2_x0__tt_025C_1v80.md"))).unwrap();
+    assert!(p2.contains("not timable") && p2.contains("slew_lower_threshold_pct_fall"), "{p2}");
+
+    let gs = scratch("cli_gs");
+    meltcalc(&["characterize", "--level", "P2", "--terminal", "gs", "--out", gs.to_str().unwrap()]);
+    assert!(gs.join(format!("meltcalc_{CELL}__obd_p2_x0_gs__tt_025C_1v80.md")).is_file());
+
+    let all = scratch("cli_device_all");
+    let text = meltcalc(&["characterize", "--level", "N3", "--device", "all", "--out", all.to_str().unwrap()]);
+    let csv = std::fs::read_to_string(all.join("variants.csv")).unwrap();
+    let devs: Vec<&str> = csv.lines().skip(2).map(|r| r.split(',').nth(2).unwrap()).collect();
+    assert_eq!(devs, ["X0", "X1", "X2", "X3"], "{text}");
 }

@@ -75,3 +75,30 @@ fn pruned_models_give_bit_identical_measures() {
     assert!(!full.is_empty());
     assert_eq!(full, small);
 }
+
+/// The README's table of default damaged devices is what the code picks: per cell and
+/// polarity the device, its gate and its output-side terminal.
+#[test]
+fn default_devices_are_the_readme_table() {
+    use meltcalc::characterize::{CELLS, Setup};
+    use meltcalc::kit::topology::channel_sides;
+    use meltcalc::scenario::Stress;
+    let f = fixture();
+    let kit = Kit::locate().unwrap();
+    let readme = std::fs::read_to_string(root().join("README.md")).unwrap();
+    for c in CELLS {
+        let s = Setup::new(&kit, &f.runner, c).unwrap();
+        let desc = |d: &str| {
+            let (drain, _) = channel_sides(&s.base, &s.outputs(), d).unwrap();
+            format!("{d} (gate {}, drain {drain})", s.base.device(d).unwrap().gate())
+        };
+        let row = format!(
+            "| {} | {} | {} |",
+            short(c),
+            desc(&s.default_device(Stress::Positive).unwrap()),
+            desc(&s.default_device(Stress::Negative).unwrap())
+        );
+        println!("{row}");
+        assert!(readme.contains(&row), "README's default-device table lacks: {row}");
+    }
+}

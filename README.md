@@ -13,12 +13,13 @@ gate-level netlists of the cells it writes.
 ## Two commands on a fresh machine
 
 ```sh
-cargo run --release -- characterize          # main job: inv_2 fresh + P1 on X0, tt, into ./out
+cargo run --release -- characterize          # main job: inv_2 fresh + P1 (on X0), tt, into ./out
 cargo test --release --no-fail-fast -- --nocapture          # every test and sign-off check; prints each measured figure
 ```
 
 The first command writes `out/meltcalc_sky130_fd_sc_hd__inv_2__tt_025C_1v80.lib` and
-`out/meltcalc_sky130_fd_sc_hd__inv_2__obd_p1_x0__tt_025C_1v80.lib`, each with a short `.md` report. It then prints where
+`out/meltcalc_sky130_fd_sc_hd__inv_2__obd_p1_x0__tt_025C_1v80.lib`, each with a short `.md` report, and the job's
+variant report `out/variants.md` and `out/variants.csv`. It then prints where
 the files are, how many ngspice runs it started, their core-seconds, and how long it took. A rerun starts no ngspice,
 because results are cached by a hash of the deck text and the ngspice version. The key leaves out the work folder's own
 path, so a moved or copied work folder keeps its results. `.ci/run` runs the test command and then prints `UNMET.md`.
@@ -26,7 +27,7 @@ path, so a moved or copied work folder keeps its results. `.ci/run` runs the tes
 Other commands:
 
 ```sh
-meltcalc characterize --cell all --level P1 --out out        # the eight cells, fresh and P1 on X0
+meltcalc characterize --cell all --level P1 --out out        # the eight cells, fresh and P1 (default NMOS)
 meltcalc characterize --cell sky130_fd_sc_hd__xor2_1 --cell sky130_fd_sc_hd__fa_1 --out out
 meltcalc dcalc --lib out/<fresh>.lib --netlist tests/cases/inv_chain11.v --top inv_chain11 \
                --input-transition 0.05 --load 0.01
@@ -55,7 +56,7 @@ Any kit other than sky130A is rejected with `meltcalc-101: nokit …`.
 | kit | `src/kit/` | Finds sky130A. Reads the cell's subckt from `libs.ref/sky130_fd_sc_hd/spice`. Makes a pruned copy of the `tt` section of `sky130.lib.spice` with only the FETs the cell uses: a small deck then runs in a median 0.148 s of wall time against 5.105 s with the full library (whole-process timing, paired runs, median ratio 0.028), and `tests/kit.rs` proves it gives bit-identical measures. |
 | logic | `src/logic/` | A nom parser of Liberty `function` strings (OpenSTA's precedence: `!`/`'`, `^`, AND, OR). Sensitisation from the function: for every output and input, each assignment of the other inputs under which the output follows the input is one arc state, with its sense (positive or negative unate) read from the function. Its `when` (`!A1&A2`) and `sdf_cond` (`A1 == 1'b0 && A2 == 1'b1`) come with it. |
 | scenario | `src/scenario.rs`, `data/obd_table1.tsv` | Parses Table I from the seed: P1..P3 and N1..N3, with separate output-high and output-low (K, p) pairs, plus the 2.8e-5 A/V linear term at P3. When V(g,d) ≥ 0 the output-low pair applies, otherwise the output-high pair. |
-| deck | `templates/*.sp`, `src/deck/` | `.sp` templates: NLDM transient, pin capacitance, DC transfer, output I-V, the B-source alone and a transistor-level path (`src/verify/path.rs`: a whole flattened netlist, one input ramped, rising then falling, every other input at its case-analysis constant, every output loaded; the nets that switch follow from the cells' functions, nodes are numbered so any net name is safe). A bench ties each side input to the rail of its state and leaves other outputs unloaded. The NLDM deck holds two copies of the cell, one per input edge, each starting from its own DC operating point, so no edge inherits charge on an internal node from a previous one. A damaged cell is a copy of the subckt named `<cell>__obd_<level>_<device>` with `Bobd_<device>` from gate to drain. |
+| deck | `templates/*.sp`, `src/deck/` | `.sp` templates: NLDM transient, pin capacitance, DC transfer, output I-V, the B-source alone and a transistor-level path (`src/verify/path.rs`: a whole flattened netlist, one input ramped, rising then falling, every other input at its case-analysis constant, every output loaded; the nets that switch follow from the cells' functions, nodes are numbered so any net name is safe). A bench ties each side input to the rail of its state and leaves other outputs unloaded. The NLDM deck holds two copies of the cell, one per input edge, each starting from its own DC operating point, so no edge inherits charge on an internal node from a previous one. A damaged cell is a copy of the subckt named `<cell>__obd_<level>_<device>` with `Bobd_<device>` from the gate to the output-side channel terminal (see Damaged variants). |
 | run | `src/run/` | `ngspice -b` runs one thread per run, each deck in its own run folder, on a rayon pool sized by `nproc`. Results are cached by sha256(ngspice version + deck text). A failed run, a non-converged run or a missing measure is a numbered error that names the deck. It is never cached and never replaced by a default. Each cache entry carries its key, the deck's list of measures and a sha256 of its text; an entry that is empty, cut, edited or short of a measure is removed with a one-line note on stderr, and the deck reruns. ngspice children get SIGKILL when meltcalc dies, however it dies. A runner removes the run folders of dead jobs (the pid is in the folder name) when it starts. |
 | measure | `src/measure/` | `cell_rise`, `cell_fall`, `rise_transition`, `fall_transition` use the kit's thresholds and `slew_derate_from_library`; the sense is read from the simulated output levels and must equal the function's. `rise_capacitance` and `fall_capacitance` are charge/VDD, with the breakdown leakage current taken out by a mirror expression. VOH and VOL come from a 1 mV DC sweep. |
 | characterize | `src/characterize/` | `procedure.rs` yields each state's decks in rounds: DC transfer and pin capacitance; four probes at the grid's corners; then the whole grid, each point's window and step sized from the probes. `assemble.rs` turns the measures into the Liberty model. |
@@ -106,6 +107,61 @@ transistors make its runs the slowest (0.34 core-s each). Against the spine's sc
 copy, a window of twice the ramp + 1 ns + 30 ns/pF after each edge, a 0.5 ps max step everywhere), the default job
 (inv_2 fresh and P1, cold) takes 0.209 of the CPU time and 0.235 of the wall time (whole-process timing, paired runs, medians of the
 pairwise ratios over 3 runs each).
+
+## Damaged variants
+
+A damaged variant is the cell's kit netlist with one ngspice B-source, I = K·V^p from Table I (`Bobd_<device>`),
+between a MOS device's gate and one of its channel terminals. It is named `<cell>__obd_<level>_<device>` (for example
+`sky130_fd_sc_hd__inv_2__obd_p1_x0`; `…_gs` with `--terminal gs`), one Liberty file per cell, scenario and device,
+so a netlist can mix fresh and damaged instances.
+
+```sh
+meltcalc characterize --cell all --level all                 # the eight cells, fresh and the six levels, default devices
+meltcalc characterize --cell sky130_fd_sc_hd__nand3_1 --level P1 --device X2 --device X3
+meltcalc characterize --cell sky130_fd_sc_hd__nor2_4 --level N1 --device all --terminal gs
+```
+
+**Where the source sits.** SPICE calls a MOSFET's first channel terminal the drain, but the kit netlists list the two
+channel terminals in either order (inv_2's X1 is `VPWR A Y`). meltcalc takes as the drain the channel terminal on the
+output side (`src/kit/topology.rs`): the terminal fewer channel hops from a *stage output*, which is an output pin or
+an internal node that drives a gate (fa_1's carry node). Hops run through other devices' channels and never through a
+supply rail; a terminal on a rail is never the drain; on a tie the netlist's first terminal stays. In a series stack
+the drain is thus the terminal nearer the output (nand3_1's X1, gate B, in the middle of the NMOS stack: the node
+towards X3 and Y). `--terminal gs` puts the source between the gate and the other channel terminal instead (the
+report's Fig. 3 shows both).
+
+**Which device.** `--device X3` (repeatable) or `--device all` (every MOS device of the cell). Without `--device`,
+each level damages the cell's documented device of the level's polarity: positive stress (P1..P3) an NMOS, negative
+stress (N1..N3) a PMOS, as in the report. The default device of a polarity is, among the devices of that polarity whose
+channel reaches the first output pin without crossing a rail, the one gated by the first input pin that sits nearest
+that output (fewest hops, netlist order on a tie); if no such device is gated by the first input, the nearest device
+of all, which is the output stage (fa_1, o2bb2ai_1). `tests/kit.rs` checks this table against the code:
+
+| cell | P1..P3: NMOS | N1..N3: PMOS |
+|---|---|---|
+| inv_2 | X0 (gate A, drain Y) | X1 (gate A, drain Y) |
+| nand3_1 | X3 (gate A, drain Y) | X0 (gate A, drain Y) |
+| nor2_4 | X1 (gate A, drain Y) | X2 (gate A, drain a_27_297#) |
+| a21oi_2 | X10 (gate A1, drain Y) | X1 (gate A1, drain a_27_297#) |
+| o2bb2ai_1 | X9 (gate a_112_297#, drain Y) | X1 (gate B2, drain Y) |
+| mux2i_1 | X9 (gate A0, drain Y) | X2 (gate A0, drain Y) |
+| xor2_1 | X9 (gate A, drain a_285_47#) | X4 (gate A, drain a_285_297#) |
+| fa_1 | X24 (gate a_76_199#, drain COUT) | X25 (gate a_76_199#, drain COUT) |
+
+**Partial swing is a result.** Before any transient, each arc state's DC output levels are measured (1 mV sweep, the
+input at each rail, side inputs at their state). A state whose VOL is at or above, or whose VOH at or below, one of the
+kit's output thresholds (50 % delay, 20 % and 80 % slew, rise and fall) has no NLDM table at that threshold. Its
+variant is reported *not timable*, with VOL/VOH and the missed thresholds per arc and state
+(`src/measure/swing.rs`). No Liberty is written for it (a cell with a missing arc would drop paths in STA silently),
+nothing is defaulted, and the job goes on with the other variants and exits 0. A simulator failure stays an error.
+Timable variants get the same Liberty as fresh cells: every state arc with `when`/`sdf_cond`, the worst groups, and
+pin capacitances with the breakdown leakage taken out.
+
+**Reports.** Each variant gets `<library>.md` (a not-timable one only that). Each job writes `variants.md` and
+`variants.csv` to its output folder: per cell × level × device, written or not timable with the reason, the highest
+VOL and lowest VOH over the states, and per table class the largest change against the fresh cell (ps and %).
+`reports/variants.md` is the summary of the full job (`--cell all --level all`, default devices), which runs outside
+CI; `samples/` holds the damaged inv_2 (P1 on X0) and nand3_1 (P1 on X2) libraries.
 
 ## Delay calculator
 
