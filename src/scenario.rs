@@ -60,7 +60,13 @@ impl Scenario {
 
     /// ngspice B-source element from `g` to `d` (positive current leaves `g`, enters `d`).
     pub fn bsource(&self, name: &str, g: &str, d: &str) -> String {
-        format!("{name} {g} {d} I={{{}}}", self.expr(&format!("V({g},{d})")))
+        self.bsource_from(name, g, g, d)
+    }
+
+    /// The same current, still set by V(g,d), leaving node `from` instead of `g`: with `from`
+    /// = 0 the gate node carries none of it (the path sign-off's ground-return control).
+    pub fn bsource_from(&self, name: &str, from: &str, g: &str, d: &str) -> String {
+        format!("{name} {from} {d} I={{{}}}", self.expr(&format!("V({g},{d})")))
     }
 
     /// The same scenario with no current: a fresh device, for checks that predict both.

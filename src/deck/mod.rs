@@ -93,11 +93,50 @@ pub fn damaged(
     let other = if at == Terminal::Drain { out_side } else { inner };
     let mut s = base.clone();
     s.name = damaged_name(&base.name, sc, device, named);
-    s.extra.push(sc.bsource(&format!("Bobd_{}", device.to_ascii_lowercase()), &g, &other));
+    s.extra.push(sc.bsource(&bsource_name(device), &g, &other));
     Ok((s, g, other))
 }
 
 pub fn damaged_name(cell: &str, sc: &Scenario, device: &str, t: Terminal) -> String {
     let gs = if t == Terminal::Source { "_gs" } else { "" };
     format!("{cell}__obd_{}_{}{gs}", sc.tag(), device.to_ascii_lowercase())
+}
+
+/// `damaged_name` read back: (fresh cell, level tag, device tag, terminal), e.g.
+/// `sky130_fd_sc_hd__fa_1__obd_p1_x24` gives ("sky130_fd_sc_hd__fa_1", "p1", "x24", Drain).
+/// None for a name without `__obd_<level>_<device>`.
+pub fn split_damaged_name(name: &str) -> Option<(&str, &str, &str, Terminal)> {
+    let (cell, rest) = name.rsplit_once("__obd_")?;
+    let (rest, t) = match rest.strip_suffix("_gs") {
+        Some(r) => (r, Terminal::Source),
+        None => (rest, Terminal::Drain),
+    };
+    let (level, device) = rest.split_once('_')?;
+    if [cell, level, device].iter().any(|s| s.is_empty()) {
+        return None;
+    }
+    Some((cell, level, device, t))
+}
+
+/// The breakdown source's element name in the damaged copy: `Bobd_<device>`.
+pub fn bsource_name(device: &str) -> String {
+    format!("Bobd_{}", device.to_ascii_lowercase())
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn damaged_names_read_back() {
+        let p1 = crate::scenario::by_level("P1").unwrap();
+        for (dev, t) in [("X24", Terminal::Drain), ("X0", Terminal::Source)] {
+            let name = damaged_name("sky130_fd_sc_hd__fa_1", &p1, dev, t);
+            let lower = dev.to_ascii_lowercase();
+            assert_eq!(split_damaged_name(&name), Some(("sky130_fd_sc_hd__fa_1", "p1", lower.as_str(), t)), "{name}");
+        }
+        for bad in ["sky130_fd_sc_hd__inv_2", "x__obd_p1", "x__obd__x0", "__obd_p1_x0", "x__obd_p1_"] {
+            assert_eq!(split_damaged_name(bad), None, "{bad}");
+        }
+    }
 }
