@@ -10,13 +10,20 @@
 //! input edge starts, and at `to` also the slew thresholds. Nodes and instances get generated
 //! names (`n<k>`, `x<k>`), so any net name (`u1/n3`, `a[2]`, escaped, two names differing only
 //! in case) is safe in case-insensitive ngspice; a comment block in the deck maps them back.
+//!
+//! A netlist may instantiate damaged variants (`<cell>__obd_<level>_<device>`): `damaged`
+//! reads them back from their names and gives their subckts, with the breakdown source as
+//! characterised or with its current returned to ground (the control that hides the DC
+//! current the damaged gate draws from its driver).
 
+mod damaged;
 mod deck;
 mod manifest;
 mod switching;
 #[cfg(test)]
 mod tests;
 
+pub use damaged::{SourceReturn, damaged_cells, damaged_subckt};
 pub use deck::{PathDeck, path_deck};
 pub use manifest::{MANIFEST_HEADER, PathCase, parse_case, read_manifest};
 
