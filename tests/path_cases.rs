@@ -3,10 +3,15 @@
 //! `from`, the load on every output. Prints per case and input edge the arrival and slew at
 //! `to` and the arrival at every switching stage; the delay calculator is compared with these
 //! elsewhere. Asserts that every stage was measured, arrivals grow along the path and the
-//! slew is positive.
+//! slew is positive. A case with damaged cells has their breakdown sources in its deck, and a
+//! second run, the ground-return control, with each source's current drawn from ground.
 mod common;
 use common::*;
-use meltcalc::verify::path::{EdgeSim, PathDeck};
+use meltcalc::characterize::Setup;
+use meltcalc::deck::bsource_name;
+use meltcalc::kit::Kit;
+use meltcalc::run::Runner;
+use meltcalc::verify::path::{EdgeSim, PathDeck, damaged_cells};
 
 fn show(name: &str, d: &PathDeck, e: &EdgeSim) {
     let rf = |r: bool| if r { "rise" } else { "fall" };
@@ -63,5 +68,52 @@ fn path_cases_spice() {
             show(&c.name, &p.deck, e);
             sane(&c.name, &p.deck, e);
         }
+        assert_eq!(p.damaged.is_empty(), p.ground_return.is_none(), "{}", c.name);
+        for x in &p.damaged {
+            // `Bobd_x0 A Y I={...V(A,Y)...}` as characterised, `Bobd_x0 0 Y I={...V(A,Y)...}` in the control.
+            let (sc, dev) = (x.variant.scenario.as_ref().unwrap(), &x.variant.device);
+            let name = format!("{} ", bsource_name(dev));
+            let line = |t: &'static str| t.lines().find(|l| l.starts_with(&name));
+            let (gd, grounded) = (line(&p.deck.deck.text), line(&p.ground_return.as_ref().unwrap().0.deck.text));
+            let (gd, grounded) = (gd.expect("source in the deck"), grounded.expect("source in the control"));
+            let f: Vec<&str> = gd.split_whitespace().collect();
+            assert_eq!(gd, sc.bsource(f[0], f[1], f[2]), "{}", c.name);
+            assert_eq!(grounded, sc.bsource_from(f[0], "0", f[1], f[2]), "{}", c.name);
+            println!("{}: {} {}: {gd}", c.name, x.library.cells[0].name, x.variant.describe());
+        }
+        if let Some((d, s)) = &p.ground_return {
+            for e in [&s.rise, &s.fall] {
+                show(&format!("{} ground return", c.name), d, e);
+                sane(&c.name, d, e);
+            }
+        }
+    }
+}
+
+/// Damaged cells are read back from their names: one that names a cell the path lacks, a
+/// device the cell lacks, a level Table I lacks, or is spelled otherwise than characterisation
+/// names it, is an error naming the instance.
+#[test]
+fn damaged_cell_names() {
+    let kit = Kit::locate().unwrap();
+    let runner = Runner::new(&work()).unwrap();
+    let setups = [Setup::new(&kit, &runner, CELL).unwrap()];
+    let flat = |cell: &str| {
+        let v = format!("module t (a, y); input a; output y; {cell} u1 ( .A(a), .Y(y) ); endmodule\n");
+        meltcalc::netlist::flatten(&meltcalc::netlist::parse(&v).unwrap(), "t").unwrap()
+    };
+    let ok = damaged_cells(&flat("sky130_fd_sc_hd__inv_2__obd_n2_x1_gs"), &setups).unwrap();
+    assert_eq!(ok.len(), 1);
+    assert_eq!((ok[0].0, ok[0].1.describe()), (0, "N2 on X1 gate-source".to_string()));
+    assert!(damaged_cells(&flat(CELL), &setups).unwrap().is_empty());
+    for (cell, code) in [
+        ("sky130_fd_sc_hd__inv_4__obd_p1_x0", 734),
+        ("sky130_fd_sc_hd__inv_2__obd_p1_x9", 734),
+        ("sky130_fd_sc_hd__inv_2__obd_P1_X0", 734),
+        ("sky130_fd_sc_hd__inv_2__obd_p7_x0", 206),
+    ] {
+        let e = damaged_cells(&flat(cell), &setups).unwrap_err();
+        assert_eq!(e.code, code, "{cell}: {e}");
+        assert!(code != 734 || e.msg.contains("instance u1"), "{e}");
     }
 }

@@ -1,5 +1,5 @@
 //! Sign-off of the delay calculator on every committed path case (tests/cases/paths.tsv),
-//! timed with the eight written libraries:
+//! timed with the eight written libraries and those of the damaged variants the cases name:
 //! - against OpenSTA reading the same Liberty: every output port's arrival and slew, rise and
 //!   fall, max and min, with the case's constants and with none (where min and max differ),
 //!   within 0.1 %;
@@ -29,16 +29,29 @@ use std::sync::OnceLock;
 type Case = PathRun;
 
 struct Data {
+    /// The eight fresh cells', for Yosys.
+    fresh_paths: Vec<PathBuf>,
+    /// Those and the damaged variants' the cases name, for the calculator and OpenSTA.
     lib_paths: Vec<PathBuf>,
     libs: Vec<Library>,
 }
 
-/// The eight written libraries.
+/// The written libraries.
 fn data() -> &'static Data {
     static D: OnceLock<Data> = OnceLock::new();
-    D.get_or_init(|| Data {
-        lib_paths: cells().iter().map(|c| c.lib.clone()).collect(),
-        libs: cells().iter().map(|c| c.fresh.library.clone()).collect(),
+    D.get_or_init(|| {
+        let mut d = Data {
+            fresh_paths: cells().iter().map(|c| c.lib.clone()).collect(),
+            lib_paths: cells().iter().map(|c| c.lib.clone()).collect(),
+            libs: cells().iter().map(|c| c.fresh.library.clone()).collect(),
+        };
+        for x in path_runs().iter().flat_map(|p| &p.damaged) {
+            if !d.lib_paths.contains(&x.lib) {
+                d.lib_paths.push(x.lib.clone());
+                d.libs.push(x.library.clone());
+            }
+        }
+        d
     })
 }
 
@@ -116,7 +129,7 @@ fn specs() -> &'static [Spec] {
         // buses and assigns), timed free and with the multiplexer's select held.
         let work = scratch("dcalc_yosys_gen_cmp");
         let rtl = std::fs::read_to_string(root().join("tests/cases/gen_cmp.v")).unwrap();
-        let map = yosys_map_libs(&work, &data().lib_paths, &rtl, "gen_cmp").unwrap();
+        let map = yosys_map_libs(&work, &data().fresh_paths, &rtl, "gen_cmp").unwrap();
         println!("gen_cmp mapped by Yosys/ABC: {:?}", map.cell_counts);
         let verilog = work.join("mapped.v");
         let flat = flatten(&parse(&std::fs::read_to_string(&verilog).unwrap()).unwrap(), "gen_cmp").unwrap();
@@ -255,10 +268,11 @@ fn calc_vs_spice_every_case_both_edges() {
     let mut md = String::from(
         "# Delay calculator against OpenSTA and ngspice\n\n\
          Written by `tests/signoff_dcalc.rs` on the committed cases (`tests/cases/paths.tsv`), timed with the \
-         eight fresh libraries at tt. The calculator's arrival at `to` after each input edge of `from` (side \
-         inputs held by case analysis) against ngspice of the whole transistor-level netlist (the kit's plain \
-         subckts, the same constants, a ramp whose 20-80 % time is the input transition, the same output load). \
-         Bound: 10 % per path.\n\n\
+         eight fresh libraries at tt and the damaged variants the cases name (`reports/damaged_paths.md`). The \
+         calculator's arrival at `to` after each input edge of `from` (side inputs held by case analysis) against \
+         ngspice of the whole transistor-level netlist (the kit's plain subckts, a damaged cell's with its \
+         breakdown source, the same constants, a ramp whose 20-80 % time is the input transition, the same output \
+         load). Bound: 10 % per path.\n\n\
          | case | from -> to | input edge | calc (ns) | ngspice (ns) | error |\n|---|---|---|---|---|---|\n",
     );
     for k in path_runs() {

@@ -198,6 +198,18 @@ pub fn caught(f: &Figure) {
     assert!(!f.met(), "planted fault NOT caught: {}", f.line());
 }
 
+/// A damaged cell a path netlist instantiates, characterised (it must be timable) and written.
+pub struct PathDamaged {
+    pub variant: Variant,
+    pub lib: PathBuf,
+    pub library: meltcalc::liberty::model::Library,
+    /// The damaged device's gate node in its cell, and whether it is a pin: then the gate's
+    /// driver, outside the cell, supplies the source's current; else the cell's own stage
+    /// does, as characterised.
+    pub gate: String,
+    pub gate_is_pin: bool,
+}
+
 /// One committed path case (tests/cases/paths.tsv) with its flattened netlist, its
 /// transistor-level deck and the ngspice result.
 pub struct PathRun {
@@ -206,15 +218,27 @@ pub struct PathRun {
     pub flat: meltcalc::netlist::Flat,
     pub deck: meltcalc::verify::path::PathDeck,
     pub spice: meltcalc::verify::path::PathSim,
+    /// The damaged cells the netlist instantiates (`verify::path::damaged_cells`).
+    pub damaged: Vec<PathDamaged>,
+    /// With damaged cells: the ground-return control, the same deck with each breakdown
+    /// source's current drawn from ground instead of its gate's driver, and its ngspice result.
+    pub ground_return: Option<(meltcalc::verify::path::PathDeck, meltcalc::verify::path::PathSim)>,
 }
 
 /// Every row of tests/cases/paths.tsv run in ngspice once (one batch; cached after the first).
+/// A damaged cell a netlist names is characterised on its fresh cell's setup and written; its
+/// Liberty joins the kit's for the deck's logic, its subckt (with the breakdown source) the
+/// kit's, and the case gets a second deck, the ground-return control.
 pub fn path_runs() -> &'static [PathRun] {
-    use meltcalc::verify::path::{PathBench, path_deck, pruned_models, read_manifest};
+    use meltcalc::characterize::{Outcome, characterize_variant};
+    use meltcalc::verify::path::{
+        PathBench, SourceReturn, damaged_cells, damaged_subckt, path_deck, pruned_models, read_manifest,
+    };
     static P: OnceLock<Vec<PathRun>> = OnceLock::new();
     P.get_or_init(|| {
         let f = fixture();
         let kit = Kit::locate().unwrap();
+        let out = PathBuf::from(env!("CARGO_TARGET_TMPDIR")).join("meltcalc-out");
         let setups: Vec<Setup> =
             meltcalc::characterize::CELLS.iter().map(|c| Setup::new(&kit, &f.runner, c).unwrap()).collect();
         let libs: Vec<_> = setups.iter().map(|s| s.kit_lib.clone()).collect();
@@ -227,32 +251,65 @@ pub fn path_runs() -> &'static [PathRun] {
             let src = std::fs::read_to_string(dir.join(&c.verilog)).unwrap();
             let nl = meltcalc::netlist::parse(&src).unwrap_or_else(|e| panic!("{}: {e}", c.name));
             let flat = meltcalc::netlist::flatten(&nl, &c.top).unwrap_or_else(|e| panic!("{}: {e}", c.name));
-            let pb = PathBench {
-                libs: &libs,
-                subckts: &subckts,
-                models: &models,
-                header: &f.setup.kit_lib.header,
-                slew: c.input_transition,
-                load: c.load,
+            let (mut libs, mut subckts, mut grounded) = (libs.clone(), subckts.clone(), subckts.clone());
+            let mut damaged = Vec::new();
+            for (k, variant) in damaged_cells(&flat, &setups).unwrap_or_else(|e| panic!("{}: {e}", c.name)) {
+                let what = format!("{}: {} {}", c.name, setups[k].base.name, variant.describe());
+                let ch = match characterize_variant(&f.runner, &setups[k], &variant) {
+                    Ok(Outcome::Timable(ch)) => ch,
+                    Ok(Outcome::NotTimable(n)) => panic!("{what} is not timable: {}", n.reason()),
+                    Err(e) => panic!("{what}: {e}"),
+                };
+                let lib = meltcalc::write::variant::write(&out, &ch, &variant, f.runner.ngspice_version()).unwrap();
+                libs.push(ch.library.clone());
+                subckts.push(damaged_subckt(&setups[k], &variant, SourceReturn::Gate).unwrap());
+                grounded.push(damaged_subckt(&setups[k], &variant, SourceReturn::Ground).unwrap());
+                let gate = meltcalc::characterize::variant_subckt(&setups[k], &variant).unwrap().1.unwrap().1;
+                let gate_is_pin = setups[k].base.ports.contains(&gate);
+                damaged.push(PathDamaged { variant, lib, library: ch.library, gate, gate_is_pin });
+            }
+            let deck = |subckts: &[meltcalc::kit::cell::Subckt]| {
+                let pb = PathBench {
+                    libs: &libs,
+                    subckts,
+                    models: &models,
+                    header: &f.setup.kit_lib.header,
+                    slew: c.input_transition,
+                    load: c.load,
+                };
+                path_deck(&flat, &pb, &c.from, &c.to, &c.case).unwrap_or_else(|e| panic!("{}: {e}", c.name))
             };
-            let deck = path_deck(&flat, &pb, &c.from, &c.to, &c.case).unwrap_or_else(|e| panic!("{}: {e}", c.name));
-            built.push((c, flat, deck));
+            let grounded = (!damaged.is_empty()).then(|| {
+                let mut d = deck(&grounded);
+                d.deck.name += ".ground_return";
+                d
+            });
+            let as_is = deck(&subckts);
+            built.push((c, flat, as_is, damaged, grounded));
         }
+        let decks: Vec<_> =
+            built.iter().flat_map(|b| std::iter::once(&b.2).chain(&b.4)).map(|d| d.deck.clone()).collect();
         let (n0, s0, t0) = (f.runner.invocations(), f.runner.core_seconds(), std::time::Instant::now());
-        let runs = f.runner.run_all(&built.iter().map(|b| b.2.deck.clone()).collect::<Vec<_>>()).unwrap();
+        let mut runs = f.runner.run_all(&decks).unwrap().into_iter();
         println!(
             "{} path decks: {} ngspice runs, {:.1} core-s, {:.1} s wall",
-            built.len(),
+            decks.len(),
             f.runner.invocations() - n0,
             f.runner.core_seconds() - s0,
             t0.elapsed().as_secs_f64()
         );
         built
             .into_iter()
-            .zip(&runs)
-            .map(|((case, flat, deck), r)| {
-                let spice = deck.read(r).unwrap_or_else(|e| panic!("{}: {e}", case.name));
-                PathRun { verilog: dir.join(&case.verilog), case, flat, deck, spice }
+            .map(|(case, flat, deck, damaged, grounded)| {
+                let mut read = |d: &meltcalc::verify::path::PathDeck| {
+                    d.read(&runs.next().unwrap()).unwrap_or_else(|e| panic!("{}: {e}", case.name))
+                };
+                let spice = read(&deck);
+                let ground_return = grounded.map(|d| {
+                    let s = read(&d);
+                    (d, s)
+                });
+                PathRun { verilog: dir.join(&case.verilog), case, flat, deck, spice, damaged, ground_return }
             })
             .collect()
     })

@@ -1,0 +1,145 @@
+//! Paths with one damaged stage (issue 7): each committed case whose netlist instantiates a
+//! damaged cell (`inv_chain11_p1`, `mixed8_p1`: driver and load fresh), timed by the delay
+//! calculator and by OpenSTA reading the eight fresh libraries and the damaged Liberty, against
+//! ngspice of the whole transistor-level netlist with the same breakdown source:
+//! - OpenSTA against ngspice, the arrival at `to` after each input edge, within 10 % per path.
+//!   The calculator's figures (against OpenSTA at every output within 0.1 %, against ngspice
+//!   within 10 %) are signoff_dcalc.rs's, since the cases are rows of paths.tsv;
+//! - measured, with no bound: both against the ground-return control, the same netlist whose
+//!   breakdown sources draw their current from ground instead of the gate node. Where the
+//!   damaged device's gate is a pin of its cell, the two ngspice runs differ by what the current
+//!   drawn from the gate's driver does, which NLDM cannot see: (control - as is) / as is is that
+//!   part of the calculator's error. Where the gate is an internal node, no source current
+//!   crosses the cell's pins; the cell's own stage supplies it, as characterised, and the
+//!   control then removes a current the damaged Liberty already holds.
+//!
+//! Writes reports/damaged_paths.md.
+mod common;
+use common::*;
+use meltcalc::dcalc::{Constraints, Dcalc, MinMax, Rf};
+use meltcalc::liberty::model::Library;
+use meltcalc::verify::bound::PATH_VS_SPICE;
+use meltcalc::verify::path::EdgeSim;
+use meltcalc::verify::sta_ports::{StaCase, sta_ports};
+
+fn rf(rises: bool) -> Rf {
+    if rises { Rf::Rise } else { Rf::Fall }
+}
+
+fn pct(x: f64, reference: f64) -> f64 {
+    100.0 * (x - reference) / reference
+}
+
+#[test]
+fn damaged_stage_calc_sta_spice_and_ground_return() {
+    let runs: Vec<&PathRun> = path_runs().iter().filter(|p| !p.damaged.is_empty()).collect();
+    assert!(runs.len() >= 2, "{} cases with a damaged cell", runs.len());
+    let mut md = String::from(
+        "# Paths with one damaged stage\n\n\
+         Written by `tests/signoff_damaged_paths.rs` on the cases of `tests/cases/paths.tsv` that instantiate a \
+         damaged variant (driver and load fresh), at tt: the arrival at `to` after each input edge of `from`, side \
+         inputs held. calc and OpenSTA read the eight fresh libraries and the damaged Liberty. *ngspice* runs the \
+         whole transistor-level netlist with the damaged cell's breakdown source as characterised: its current \
+         leaves the gate node. *control* is the same netlist with that source drawing its current from ground, \
+         still set by V(gate, drain). Bounds: calc vs OpenSTA 0.1 %, calc and OpenSTA vs ngspice 10 %; the control \
+         is a measurement.\n\n\
+         Where the damaged device's gate is a pin of its cell, the gate's driver supplies the source's current, \
+         which NLDM cannot see (the cell was characterised from an ideal source, the driver's tables without it); \
+         the control takes it off the driver, so *driver's current* = (control - ngspice) / ngspice is the part of \
+         calc's error that current makes, and calc vs control what is left (calc vs ngspice = driver's current + \
+         calc vs control, to first order). Where the gate is an internal node, \
+         no source current crosses the cell's pins: the cell's own stage supplies it, as it did when the damaged \
+         cell was characterised, so calc answers to ngspice, and the control removes a current the damaged \
+         Liberty already holds.\n\n\
+         | case | damaged (gate) | input edge | calc (ns) | OpenSTA (ns) | ngspice (ns) | control (ns) \
+         | calc vs OpenSTA | OpenSTA vs ngspice | calc vs ngspice | driver's current | calc vs control |\n\
+         |---|---|---|---|---|---|---|---|---|---|---|---|\n",
+    );
+    for p in runs {
+        let c = &p.case;
+        let mut libs: Vec<Library> = cells().iter().map(|x| x.fresh.library.clone()).collect();
+        let mut lib_paths: Vec<_> = cells().iter().map(|x| x.lib.clone()).collect();
+        libs.extend(p.damaged.iter().map(|x| x.library.clone()));
+        lib_paths.extend(p.damaged.iter().map(|x| x.lib.clone()));
+        let mut cons = Constraints::uniform(&p.flat, c.input_transition, c.load);
+        cons.case = c.case.iter().cloned().collect();
+        let d = Dcalc::new(&libs, &p.flat, &cons, None).unwrap_or_else(|e| panic!("{}: {e}", c.name));
+        let arr = d.arrivals(&[d.graph.net(&c.from).unwrap()]);
+        let calc_at = |net: &str, rises: bool| {
+            let n = d.graph.net(net).unwrap();
+            arr.at[MinMax::Max as usize][n][rf(rises) as usize].map_or(f64::NAN, |a| a.time)
+        };
+        let mut s = StaCase::new(&lib_paths, &p.verilog, &c.top, c.input_transition, c.load);
+        s.case = &c.case;
+        s.from = Some(&c.from);
+        // Links the netlist of fresh and damaged instances; any Warning or Error fails here.
+        let sta =
+            sta_ports(&scratch(&format!("damaged_paths_{}", c.name)), &s).unwrap_or_else(|e| panic!("{}: {e}", c.name));
+        let damaged: Vec<String> = p
+            .damaged
+            .iter()
+            .map(|x| {
+                let at = if x.gate_is_pin { "pin" } else { "internal" };
+                format!("{} ({} {at})", short(&x.library.cells[0].name), x.gate)
+            })
+            .collect();
+        let through_pins = p.damaged.iter().any(|x| x.gate_is_pin);
+        let (_, control) = p.ground_return.as_ref().unwrap();
+        for (e, g) in [(&p.spice.rise, &control.rise), (&p.spice.fall, &control.fall)] {
+            let edge = format!("{} {} -> {} {}", c.from, rf(e.input_rises).name(), c.to, rf(e.to_rises).name());
+            stages(&c.name, &edge, p, e, g, &calc_at);
+            let calc = calc_at(&p.deck.switching[p.deck.to_index].net, e.to_rises);
+            let st = sta
+                .iter()
+                .find(|t| t.port == c.to && t.rise == e.to_rises && t.max)
+                .unwrap_or_else(|| panic!("{}: OpenSTA reached no {edge}", c.name))
+                .arrival;
+            check(&PATH_VS_SPICE.figure(
+                format!("damaged_path.{}.sta_vs_spice.{}_{}", c.name, c.from, rf(e.input_rises).name()),
+                st,
+                e.arrival,
+                format!("OpenSTA vs ngspice, {edge}"),
+            ));
+            let driver = if through_pins { format!("{:+.2} %", pct(g.arrival, e.arrival)) } else { "none".into() };
+            println!(
+                "{}: {edge}: calc {calc:.5} OpenSTA {st:.5} ngspice {:.5} control {:.5} ns; calc vs ngspice {:+.2} %, \
+                 driver's current {driver}, calc vs control {:+.2} %",
+                c.name,
+                e.arrival,
+                g.arrival,
+                pct(calc, e.arrival),
+                pct(calc, g.arrival)
+            );
+            md += &format!(
+                "| {} | {} | {edge} | {calc:.5} | {st:.5} | {:.5} | {:.5} | {:+.1e} % | {:+.2} % | {:+.2} % | {driver} \
+                 | {:+.2} % |\n",
+                c.name,
+                damaged.join(", "),
+                e.arrival,
+                g.arrival,
+                pct(calc, st),
+                pct(st, e.arrival),
+                pct(calc, e.arrival),
+                pct(calc, g.arrival)
+            );
+        }
+    }
+    std::fs::write(root().join("reports/damaged_paths.md"), md).unwrap();
+}
+
+/// Per stage of the measured path: the calculator's arrival, ngspice's as is and the control's.
+fn stages(name: &str, edge: &str, p: &PathRun, e: &EdgeSim, g: &EdgeSim, calc_at: &dyn Fn(&str, bool) -> f64) {
+    println!("{name}: {edge}: stage, cell, net, calc, ngspice, control (ns)");
+    for &k in &e.path {
+        let (s, sw) = (&e.stages[k], &p.deck.switching[k]);
+        println!(
+            "  {:<4} {:<36} {:<4} {:.5} {:.5} {:.5}",
+            s.inst,
+            sw.cell,
+            s.net,
+            calc_at(&s.net, s.rises),
+            s.arrival,
+            g.stages[k].arrival
+        );
+    }
+}

@@ -14,7 +14,9 @@ Read README.md first for the pipeline and the checks. The rules below are the pr
 - **Netlists and the delay calculator.** Netlists are read and flattened in `src/netlist/`; the calculator
   (`src/dcalc/`) copies OpenSTA 3.1.0 rule for rule, each rule written with its experiment in `notes/opensta-dcalc.md`
   and pinned by `tests/sta_ports.rs`. A new path case is a row of `tests/cases/paths.tsv` (with a netlist in
-  `tests/cases/`): the OpenSTA, SDF and ngspice sign-offs pick it up.
+  `tests/cases/`): the OpenSTA, SDF and ngspice sign-offs pick it up. A damaged stage is an instance of the damaged
+  cell's name (`sky130_fd_sc_hd__inv_2__obd_p1_x0`) in that netlist: the tests characterise the variant from the name,
+  and `signoff_damaged_paths.rs` adds the ground-return control.
 - **Kit and paths.** Use only sky130A from `$PDK_ROOT`. An unknown kit is `nokit`. The pruned model copy and every run
   folder live outside the repository, under the work folder.
 - **One thread per ngspice run.** `.spiceinit` sets `num_threads=1`. Pools are sized with `nproc`, and limits are set by

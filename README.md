@@ -155,6 +155,15 @@ case and edge are in `reports/dcalc.md`:
 | `rca4` | 4-bit ripple-carry adder of fa_1 (buses), A[0] to COUT through the carry chain | A[i] ≠ B[i] above bit 0, B[0] ≠ CIN |
 | `xor_parity` | 8 xor2_1, the path alternating A and B | each pin timed in both senses |
 | `when_pick` | 2 a21oi_2 through B1, state `!A1&!A2` | a wrong state costs +18 to +44 % |
+| `inv_chain11_p1` | `inv_chain11` with u6 damaged: `sky130_fd_sc_hd__inv_2__obd_p1_x0` (source from pin A to Y) | — |
+| `mixed8_p1` | `mixed8` with u5 damaged: `sky130_fd_sc_hd__fa_1__obd_p1_x24` (COUT's output-stage NMOS, gate internal), path through A -> COUT | as `mixed8` |
+
+A netlist instance of a damaged cell is named as characterisation names it, `<cell>__obd_<level>_<device>[_gs]`
+(`verify::path::damaged_cells` reads it back): the tests characterise that variant of the fresh cell, the calculator
+and OpenSTA read its Liberty beside the eight fresh ones, and the transistor-level deck gets its subckt with the
+breakdown source. Such a case also runs a control deck whose breakdown sources draw their current from ground
+instead of the gate node (`SourceReturn::Ground`); `reports/damaged_paths.md` has both, per case and edge, with the
+part of the error that the current drawn from the gate's driver makes.
 
 ## Sign-off checks (each a cargo test; each prints its figure)
 
@@ -175,6 +184,7 @@ case and edge are in `reports/dcalc.md`:
 | Delay calculator against OpenSTA reading the same eight libraries, every committed case with its constants and with none, the reader's netlists (hierarchy, buses, escaped names, netlist ties) and a netlist Yosys/ABC generate from `tests/cases/gen_cmp.v`: every output port's arrival and slew, rise and fall, max and min | `signoff_dcalc.rs` | 0.1 % |
 | SDF: OpenSTA reads the calculator's SDF of every case with no Warning or Error; its arrivals after `read_sdf` equal the calculator's and its own before | `signoff_dcalc.rs` | 1e-6 (f32) |
 | Delay calculator against ngspice of the whole transistor-level netlist, every committed case, both input edges (`reports/dcalc.md`) | `signoff_dcalc.rs` | 10 % per path |
+| Paths with one damaged stage (`inv_chain11_p1`, `mixed8_p1`): OpenSTA links the netlist of fresh and damaged instances and times it against ngspice with the same breakdown source, both edges; calc and OpenSTA against the ground-return control, measured (`reports/damaged_paths.md`) | `signoff_damaged_paths.rs` | 10 % per path |
 | Verilog reader: buses, bit- and part-selects, concatenations, constants, escaped names, assigns, two-level hierarchy flattened (names and bindings), a Yosys-written netlist; every bad-input kind is its numbered error naming the line | `netlist.rs` | — |
 | Fuzz: the Verilog, Liberty and function readers fed every truncation of real inputs, shuffled lines and tokens, random bytes and token soups (fixed seed, bounded by count): no panic, no stack overflow | `fuzz.rs` | — |
 | Liberty read: a NaN or non-monotonic table index, a negative or non-finite capacitance or limit is a numbered error naming the line | `liberty_read.rs` | — |
