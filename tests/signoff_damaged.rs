@@ -50,3 +50,29 @@ fn committed_damaged_samples_are_what_the_sample_writes() {
     }
     assert!(seen >= 2, "inv_2 and nand3_1 damaged samples are committed");
 }
+
+/// reports/variants.csv (the full job, run outside CI) agrees with the sample on every row the
+/// sample has: status, highest VOL and lowest VOH (to the 0.1 mV written).
+#[test]
+fn committed_variant_report_agrees_with_the_sample() {
+    let csv = std::fs::read_to_string(root().join("reports/variants.csv")).unwrap();
+    assert!(
+        std::fs::read_to_string(root().join("reports/variants.md"))
+            .unwrap()
+            .contains("not a claim about sky130 silicon")
+    );
+    let mut seen = 0;
+    for d in damaged_sample() {
+        let row =
+            meltcalc::write::summary::Row::new(&d.setup().base.name, &d.variant, &d.outcome, Some(&d.fresh().fresh))
+                .unwrap();
+        let line = meltcalc::write::summary::csv(std::slice::from_ref(&row));
+        let ours: Vec<&str> = line.lines().nth(1).unwrap().split(',').take(10).collect();
+        let Some(committed) = csv.lines().find(|l| l.split(',').nth(4) == Some(ours[4])) else { continue };
+        let theirs: Vec<&str> = committed.split(',').take(10).collect();
+        assert_eq!(ours, theirs, "reports/variants.csv is stale for {}", d.tag());
+        seen += 1;
+    }
+    println!("{seen} sample variants found in reports/variants.csv");
+    assert!(seen >= 10, "the full job's report covers the sample's default-device variants");
+}

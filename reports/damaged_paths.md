@@ -10,3 +10,5 @@ Where the damaged device's gate is a pin of its cell, the gate's driver supplies
 | inv_chain11_p1 | inv_2__obd_p1_x0 (A pin) | in fall -> out rise | 0.33561 | 0.33561 | 0.33527 | 0.33829 | -7.6e-6 % | +0.10 % | +0.10 % | +0.90 % | -0.79 % |
 | mixed8_p1 | fa_1__obd_p1_x24 (a_76_199# internal) | in rise -> y fall | 0.59306 | 0.59306 | 0.58102 | 0.61343 | -4.5e-6 % | +2.07 % | +2.07 % | none | -3.32 % |
 | mixed8_p1 | fa_1__obd_p1_x24 (a_76_199# internal) | in fall -> y rise | 0.87068 | 0.87068 | 0.85275 | 0.90681 | +3.1e-7 % | +2.10 % | +2.10 % | none | -3.98 % |
+| mixed8_p1_nor | nor2_4__obd_p1_x1 (A pin) | in rise -> y fall | 0.62496 | 0.62496 | 0.60541 | 0.61598 | +4.9e-6 % | +3.23 % | +3.23 % | +1.74 % | +1.46 % |
+| mixed8_p1_nor | nor2_4__obd_p1_x1 (A pin) | in fall -> y rise | 0.92458 | 0.92458 | 0.86484 | 0.90447 | +4.6e-6 % | +6.91 % | +6.91 % | +4.58 % | +2.22 % |
