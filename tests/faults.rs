@@ -3,13 +3,17 @@
 //! (tests/signoff_*.rs), so each check can both pass and fail.
 mod common;
 use common::*;
-use meltcalc::characterize::{Characterized, Variant, benches, characterize};
+use meltcalc::characterize::{Characterized, Outcome, Setup, Variant, benches, characterize, characterize_variant};
 use meltcalc::liberty::model::Direction;
+use meltcalc::measure::swing::{Miss, output_thresholds};
 use meltcalc::scenario;
 use meltcalc::verify::bound::{self, UNSEEN};
-use meltcalc::verify::checks::{dc_levels, pin_cap, sense};
+use meltcalc::verify::breakdown::{bsource, dc_levels};
+use meltcalc::verify::checks::{pin_cap, sense};
 use meltcalc::verify::faults::{self, Fault};
 use meltcalc::verify::figure::Figure;
+use meltcalc::verify::readback::pin_names as pins;
+use meltcalc::verify::swing::swing_sides;
 use meltcalc::verify::unseen::{runs, states, unseen, worst_groups};
 use meltcalc::verify::{sta_arc, sta_arc_case, sta_read_check};
 use meltcalc::write::liberty::write_library;
@@ -83,43 +87,101 @@ fn doubled_length_caught_by_unseen_points() {
     caught(named(&figs, "cell_fall"));
 }
 
-/// A breakdown fault in the deck: characterise P1 with it, then predict P1's DC levels from
-/// the fresh I-V and the committed table.
-fn p1_fault_vol(fault: Fault) -> Figure {
+/// A breakdown fault in the deck: characterise `setup`'s cell at P1 on `device` with it, then
+/// predict the DC levels of the first state from `related_pin` from the fresh I-V and the
+/// committed table. The VOL figure of that arc.
+fn p1_fault_vol(setup: &Setup, device: &str, related_pin: &str, fault: Fault) -> Figure {
     let f = fixture();
-    let c = characterize(&f.runner, &f.setup, &p1().with_fault(fault)).unwrap();
-    let figs = dc_levels(
-        &f.runner,
-        &fresh_bench(),
-        &scenario::by_level("P1").unwrap(),
-        c.arcs[0].dc,
-        &format!("fault_{fault:?}"),
-    )
-    .unwrap();
+    let sc = scenario::by_level("P1").unwrap();
+    let out = characterize_variant(&f.runner, setup, &Variant::damaged(sc.clone(), device).with_fault(fault)).unwrap();
+    let fresh = benches(setup, &Variant::fresh()).unwrap();
+    let k = fresh.iter().position(|b| b.state.related_pin == related_pin).unwrap();
+    let tag = format!("fault_{fault:?}.{}.P1.{device}.{}", short(&setup.base.name), fresh[k].arc_name());
+    let figs = dc_levels(&f.runner, &fresh[k], &sc, device, out.swings()[k].dc, &tag).unwrap();
     named(&figs, "vol").clone()
 }
 
 #[test]
 fn bsource_gate_source_caught_by_vol() {
-    caught(&p1_fault_vol(Fault::BsourceGateSource));
+    caught(&p1_fault_vol(&fixture().setup, DEVICE, "A", Fault::BsourceGateSource));
 }
 
 #[test]
 fn swapped_k_caught_by_vol() {
-    caught(&p1_fault_vol(Fault::SwapK));
+    caught(&p1_fault_vol(&fixture().setup, DEVICE, "A", Fault::SwapK));
 }
 
 #[test]
 fn p_as_2_caught_by_vol() {
-    caught(&p1_fault_vol(Fault::PAs2));
+    caught(&p1_fault_vol(&fixture().setup, DEVICE, "A", Fault::PAs2));
 }
 
-fn cell(name: &str) -> &'static CellFix {
-    cells().iter().find(|c| c.fresh.cell().name == format!("sky130_fd_sc_hd__{name}")).unwrap()
+/// nand3_1 P1 on X3 (gate A, drain Y), state A -> Y when B&C: the source moved to gate-source
+/// (X3's inner node, a_193_47#) leaves the output node alone, and the VOL shift vanishes.
+#[test]
+fn nand3_1_bsource_gate_source_caught_by_vol() {
+    caught(&p1_fault_vol(&cell("nand3_1").setup, "X3", "A", Fault::BsourceGateSource));
 }
 
-fn pins(cell: &meltcalc::liberty::model::Cell, dir: Direction) -> Vec<&str> {
-    cell.pins.iter().filter(|p| p.direction == dir).map(|p| p.name.as_str()).collect()
+#[test]
+fn nand3_1_swapped_k_caught_by_vol() {
+    caught(&p1_fault_vol(&cell("nand3_1").setup, "X3", "A", Fault::SwapK));
+}
+
+#[test]
+fn nand3_1_p_as_2_caught_by_vol() {
+    caught(&p1_fault_vol(&cell("nand3_1").setup, "X3", "A", Fault::PAs2));
+}
+
+/// The B-source line of the generated deck carries the faulty table reading: swept alone it
+/// is not I = K*V^p of Table I.
+#[test]
+fn p_as_2_and_swapped_k_caught_by_the_bsource_line() {
+    let f = fixture();
+    let sc = scenario::by_level("P1").unwrap();
+    for fault in [Fault::PAs2, Fault::SwapK] {
+        let b = &benches(&f.setup, &p1().with_fault(fault)).unwrap()[0];
+        caught(&bsource(&f.runner, b, &sc, &format!("fault_{fault:?}.inv_2.P1.X0")).unwrap());
+    }
+}
+
+/// The partial-swing classification with its thresholds left in units of VDD: inv_2 P2 on X0
+/// (VOL 0.62 V) is classified as missing the 50 % delay threshold too (0.5 V where the kit's
+/// is 0.9 V). The transient at the grid's slowest point goes below 0.9 V.
+#[test]
+fn swing_thresholds_in_vdd_caught_by_the_transient() {
+    let f = fixture();
+    let v = Variant::damaged(scenario::by_level("P2").unwrap(), DEVICE).with_fault(Fault::SwingThresholdsInVdd);
+    let out = characterize_variant(&f.runner, &f.setup, &v).unwrap();
+    let b = benches(&f.setup, &v).unwrap();
+    let figs = swing_sides(&f.runner, &f.setup, &b, &out.swings(), "fault_swing_vdd.inv_2.P2.X0").unwrap();
+    caught(named(&figs, "output_threshold_pct_fall.vol"));
+    caught(named(&figs, "output_threshold_pct_rise.vol"));
+}
+
+/// Classifications on the wrong side, both ways: nand3_1 P1 on X3 (VOL 0.3686 V, missing the
+/// 20 % thresholds at 0.36 V) with its misses dropped, and inv_2 P1 (VOL 0.12 V, timable) with
+/// a miss of the 20 % threshold added.
+#[test]
+fn wrong_side_classifications_caught_by_the_transient() {
+    let f = fixture();
+    let c = cell("nand3_1");
+    let v = Variant::damaged(scenario::by_level("P1").unwrap(), "X3");
+    let mut swings = characterize_variant(&f.runner, &c.setup, &v).unwrap().swings();
+    assert!(swings[0].misses.iter().any(|m| m.threshold == "slew_lower_threshold_pct_fall"), "{swings:?}");
+    swings.iter_mut().for_each(|s| s.misses.clear());
+    let b = benches(&c.setup, &v).unwrap();
+    let figs = swing_sides(&f.runner, &c.setup, &b, &swings, "fault_dropped_miss.nand3_1.P1.X3").unwrap();
+    caught(named(&figs, "A.Y.B1_C1.slew_lower_threshold_pct_fall.vol"));
+
+    let mut swings = Outcome::Timable(Box::new(f.p1.clone())).swings();
+    let b = benches(&f.setup, &p1()).unwrap();
+    let (threshold, volts) = output_thresholds(&b[0].th, b[0].vdd)[3];
+    assert_eq!(threshold, "slew_lower_threshold_pct_fall");
+    let value = swings[0].dc.vol;
+    swings[0].misses.push(Miss { threshold, volts, level: "VOL", value });
+    let figs = swing_sides(&f.runner, &f.setup, &b, &swings, "fault_added_miss.inv_2.P1.X0").unwrap();
+    caught(named(&figs, &format!("{threshold}.vol")));
 }
 
 /// a21oi_2 B1: the `when` of states !A1&!A2 and !A1&A2 exchanged. With case analysis in state

@@ -1,8 +1,9 @@
 //! Gate edges: for every bound in `bound::ALL`, for each kind it has (relative, absolute) and
 //! each side (+ and -), a value just past the limit fails and one just inside passes, through
-//! the same `Bound::figure` every check uses. Also the median form, non-finite values, and a
-//! scan of the sources so that a bound left out of `ALL` fails this test. No ngspice.
-use meltcalc::verify::bound::{self, ALL, Bound, KIT_MEDIAN};
+//! the same `Bound::figure` every check uses. Also the median and one-sided forms, non-finite
+//! values, and a scan of the sources so that a bound left out of `ALL` fails this test. No
+//! ngspice.
+use meltcalc::verify::bound::{self, ALL, Bound, KIT_MEDIAN, SWING_SIDE, Side};
 use meltcalc::verify::figure::Figure;
 use std::path::{Path, PathBuf};
 
@@ -141,6 +142,36 @@ fn median_form_fails_just_past_and_passes_just_inside_on_both_signs() {
     show(&past);
     show(&inside);
     assert!(!past.met() && inside.met());
+}
+
+/// One-sided form (`Bound::side_figure`, the swing check's): for every bound, each side and
+/// each limit of both signs, a value past the limit on the wrong side by just over the
+/// allowance fails, by just under passes, one on the required side passes however far, and
+/// non-finite values fail.
+#[test]
+fn side_form_fails_just_past_and_passes_just_inside_on_both_sides() {
+    assert!(ALL.contains(&&SWING_SIDE));
+    for b in ALL {
+        for kind in [Kind::Rel, Kind::Abs] {
+            for limit in references(b, kind) {
+                let a = b.allowed(limit);
+                for (side, wrong) in [(Side::Above, -1.0), (Side::Below, 1.0)] {
+                    let name = |what: &str| format!("gate.{}.side.{kind:?}.{side:?}.{what}", b.name);
+                    let at = |k: f64, what: &str| b.side_figure(name(what), limit + wrong * k * a, limit, side, "");
+                    let (past, inside, right) = (at(1.0 + EDGE, "past"), at(1.0 - EDGE, "inside"), at(-1e3, "right"));
+                    show(&past);
+                    show(&inside);
+                    assert!(!past.met(), "{}: just past the {side:?} limit passes: {}", b.name, past.line());
+                    assert!(inside.met(), "{}: just inside the {side:?} limit fails: {}", b.name, inside.line());
+                    assert!(right.met() && right.value < 0.0, "{}", right.line());
+                    for m in [f64::NAN, f64::INFINITY, f64::NEG_INFINITY] {
+                        assert!(!b.side_figure(name("nonfinite"), m, limit, side, "").met(), "{}: {m}", b.name);
+                    }
+                    assert!(!b.side_figure(name("nan_limit"), limit, f64::NAN, side, "").met());
+                }
+            }
+        }
+    }
 }
 
 #[test]

@@ -9,7 +9,7 @@ use meltcalc::scenario;
 #[test]
 fn rerun_runs_nothing() {
     let work = scratch("runner_cache");
-    let deck = bsource_iv(&scenario::by_level("N2").unwrap(), &[-1.0, 1.0]).unwrap();
+    let deck = bsource_iv(&scenario::by_level("N2").unwrap().bsource("Bobd", "g", "d"), &[-1.0, 1.0]).unwrap();
     let r = Runner::new(&work).unwrap();
     let a = r.run(&deck).unwrap();
     assert_eq!(r.invocations(), 1);
@@ -26,7 +26,7 @@ fn rerun_runs_nothing() {
 fn failed_measure_names_the_deck_and_is_not_cached() {
     let work = scratch("runner_fail");
     let r = Runner::new(&work).unwrap();
-    let mut deck = bsource_iv(&scenario::by_level("P1").unwrap(), &[1.0]).unwrap();
+    let mut deck = bsource_iv(&scenario::by_level("P1").unwrap().bsource("Bobd", "g", "d"), &[1.0]).unwrap();
     deck.name = "never_crosses".into();
     deck.text = deck.text.replace(".end", ".meas dc v_never WHEN i(Vd)=1e3\n.end");
     for n in 1..=2 {
@@ -66,7 +66,7 @@ fn populated(work: &std::path::Path, deck: &Deck) -> (meltcalc::run::Measures, s
 #[test]
 fn damaged_cache_entries_rerun() {
     let work = scratch("runner_damaged");
-    let deck = bsource_iv(&scenario::by_level("P2").unwrap(), &[-1.0, 1.8]).unwrap();
+    let deck = bsource_iv(&scenario::by_level("P2").unwrap().bsource("Bobd", "g", "d"), &[-1.0, 1.8]).unwrap();
     let want = deck.measures();
     assert!(want.len() >= 2, "{want:?}");
     let (good, path) = populated(&work, &deck);

@@ -1,16 +1,20 @@
-//! The breakdown model itself: B-source current against I = K*V^p from the table, and the
-//! DC levels it gives inv_2 against a first-principles prediction.
+//! The breakdown model itself: the B-source line of each level's generated inv_2 deck against
+//! I = K*V^p from the table, and the DC levels it gives inv_2 and nand3_1 against a
+//! first-principles prediction.
 mod common;
 use common::*;
-use meltcalc::characterize::{Variant, benches};
+use meltcalc::characterize::{Setup, Variant, benches, characterize_variant};
 use meltcalc::scenario;
-use meltcalc::verify::checks::{bsource, dc_levels, sense};
+use meltcalc::verify::breakdown::{bsource, dc_levels};
+use meltcalc::verify::checks::sense;
 
 #[test]
-fn bsource_current_matches_table_all_levels() {
+fn bsource_line_of_each_generated_deck_matches_table_all_levels() {
     let f = fixture();
     for sc in scenario::table() {
-        check(&bsource(&f.runner, &sc).unwrap());
+        let dev = f.setup.default_device(sc.stress).unwrap();
+        let b = &benches(&f.setup, &Variant::damaged(sc.clone(), &dev)).unwrap()[0];
+        check(&bsource(&f.runner, b, &sc, &format!("inv_2.{}.{dev}", sc.level)).unwrap());
     }
 }
 
@@ -26,13 +30,62 @@ fn p1_raises_vol_by_the_predicted_amount() {
     );
     // The brief expects about 0.12 V; the exact figure is the prediction below.
     assert!(rise > 0.05 && rise < 0.25, "VOL rise {rise} V is far from the ~0.12 V expected");
-    for fig in dc_levels(&f.runner, fresh_bench, &scenario::by_level("P1").unwrap(), p1, "p1").unwrap() {
+    let sc = scenario::by_level("P1").unwrap();
+    for fig in dc_levels(&f.runner, fresh_bench, &sc, DEVICE, p1, "p1").unwrap() {
         check(&fig);
     }
-    for fig in
-        dc_levels(&f.runner, fresh_bench, &scenario::by_level("P1").unwrap().with_zero(), fresh, "fresh").unwrap()
-    {
+    for fig in dc_levels(&f.runner, fresh_bench, &sc.with_zero(), DEVICE, fresh, "fresh").unwrap() {
         check(&fig);
+    }
+}
+
+/// Every state of `cell` damaged at `level` on `device`: its classified DC levels against the
+/// prediction from the fresh I-V of the same state.
+fn dc_levels_every_state(setup: &Setup, level: &str, device: &str) {
+    let f = fixture();
+    let sc = scenario::by_level(level).unwrap();
+    let out = characterize_variant(&f.runner, setup, &Variant::damaged(sc.clone(), device)).unwrap();
+    let fresh = benches(setup, &Variant::fresh()).unwrap();
+    for (b, s) in fresh.iter().zip(out.swings()) {
+        let tag = format!("{}.{level}.{device}.{}", short(&setup.base.name), b.arc_name());
+        for fig in dc_levels(&f.runner, b, &sc, device, s.dc, &tag).unwrap() {
+            check(&fig);
+        }
+    }
+}
+
+/// inv_2 at every level on its default device (P1..P3 on NMOS X0, N1..N3 on PMOS X1, gate A
+/// and drain Y each), timable or not.
+#[test]
+fn every_level_of_inv_2_gives_the_predicted_dc_levels() {
+    let f = fixture();
+    for sc in scenario::table() {
+        dc_levels_every_state(&f.setup, &sc.level, &f.setup.default_device(sc.stress).unwrap());
+    }
+}
+
+/// nand3_1 P1 on X3 (gate A, drain Y): in state A -> Y the gate is the arc's input, in B -> Y
+/// and C -> Y it is a side input held high.
+#[test]
+fn nand3_1_p1_gives_the_predicted_dc_levels_in_every_state() {
+    dc_levels_every_state(&cell("nand3_1").setup, "P1", "X3");
+}
+
+/// Where the prediction does not hold, it says so: nand3_1's X2 (drain on the internal stack
+/// node) and fa_1's X24 (gate on an internal node).
+#[test]
+fn dc_prediction_refuses_a_source_off_the_output_or_off_an_ideal_gate() {
+    let f = fixture();
+    let sc = scenario::by_level("P1").unwrap();
+    let levels = meltcalc::measure::dc::DcLevels { voh: 1.8, vol: 0.0 };
+    for (name, device, pin, what) in
+        [("nand3_1", "X2", "Y", "not the arc's output"), ("fa_1", "X24", "COUT", "neither the arc's input")]
+    {
+        let b = benches(&cell(name).setup, &Variant::fresh()).unwrap().into_iter().find(|b| b.state.pin == pin);
+        let e = dc_levels(&f.runner, &b.unwrap(), &sc, device, levels, "refused").unwrap_err();
+        println!("{e}");
+        assert_eq!(e.code, 718);
+        assert!(e.msg.contains(what) && e.msg.contains(device), "{e}");
     }
 }
 

@@ -6,8 +6,9 @@ mod common;
 use common::*;
 use meltcalc::characterize::{Variant, benches};
 use meltcalc::liberty::model::{Cell, Direction, TimingSense};
-use meltcalc::verify::bound::{STA_READBACK_CAP, STA_READBACK_TABLE};
+use meltcalc::verify::bound::STA_READBACK_TABLE;
 use meltcalc::verify::checks::{pin_cap, pin_caps, sense};
+use meltcalc::verify::readback::{self, pin_names as pins, sample_points};
 use meltcalc::verify::{sta_arc, sta_arc_case, sta_read_check, yosys_map, yosys_map_libs};
 use std::path::PathBuf;
 
@@ -19,33 +20,16 @@ fn libs() -> Vec<(PathBuf, &'static Cell)> {
     v
 }
 
-fn pins(cell: &Cell, dir: Direction) -> Vec<&str> {
-    cell.pins.iter().filter(|p| p.direction == dir).map(|p| p.name.as_str()).collect()
-}
-
 #[test]
 fn opensta_reads_every_written_library_and_pin_caps_read_back() {
     let all = libs();
     let paths: Vec<PathBuf> = all.iter().map(|(p, _)| p.clone()).collect();
     let sta_cells = sta_read_check(&scratch("sta_read"), &paths).unwrap();
     for (_, cell) in &all {
-        let sc = sta_cells.iter().find(|c| c.name == cell.name).expect("cell read by OpenSTA");
-        for p in cell.pins.iter().filter(|p| p.direction == Direction::Input) {
-            let s = sc.pins.iter().find(|q| q.name == p.name).expect("pin read by OpenSTA");
-            let (r, f) = (p.rise_capacitance.unwrap(), p.fall_capacitance.unwrap());
-            let name = format!("sta_cap.{}.{}", short(&cell.name), p.name);
-            check(&STA_READBACK_CAP.figure(&name, s.cap_min_pf, r.min(f), "OpenSTA min vs written"));
-            check(&STA_READBACK_CAP.figure(&name, s.cap_max_pf, r.max(f), "OpenSTA max vs written"));
-        }
-        for o in pins(cell, Direction::Output) {
-            assert!(sc.pins.iter().any(|p| p.name == o && p.direction == "output"), "{} {o}", cell.name);
+        for fig in readback::pin_caps(&sta_cells, cell, short(&cell.name)).unwrap() {
+            check(&fig);
         }
     }
-}
-
-/// Grid points read back per state: two corners and the middle.
-fn sample_points(n1: usize, n2: usize) -> [(usize, usize); 3] {
-    [(0, 0), (n1 / 2, n2 / 2), (n1 - 1, n2 - 1)]
 }
 
 /// Per state: with case analysis on its side inputs, OpenSTA leaves live exactly the group of
@@ -57,34 +41,17 @@ fn case_analysis_reads_back_every_state_arc() {
     let mut n = 0;
     for c in cells() {
         let cell = c.fresh.cell();
-        let (ins, outs) = (pins(cell, Direction::Input), pins(cell, Direction::Output));
         for b in benches(&c.setup, &Variant::fresh()).unwrap() {
-            let st = &b.state;
-            let when = st.when();
             let t = meltcalc::verify::checks::state_timing(cell, &b).unwrap();
-            let case: Vec<(&str, bool)> = st.side.iter().map(|(p, v)| (p.as_str(), *v)).collect();
-            let (i1, i2) = (&t.cell_rise.index_1, &t.cell_rise.index_2);
-            for (i, j) in sample_points(i1.len(), i2.len()) {
+            for (i, j) in sample_points(t.cell_rise.index_1.len(), t.cell_rise.index_2.len()) {
                 let w = scratch(&format!("sta_case_{n}"));
                 n += 1;
-                let v =
-                    sta_arc_case(&w, &c.lib, &cell.name, &ins, &outs, &st.related_pin, &st.pin, &case, i1[i], i2[j])
-                        .unwrap();
-                let live = v.live_groups();
-                assert_eq!(live.len(), 1, "{} {}: {} live groups", cell.name, b.arc_name(), live.len());
-                assert!(live[0].when_is(when.as_deref()).unwrap(), "{} {}: wrong group live", cell.name, b.arc_name());
-                let got = v.live_values().unwrap();
-                let name = format!("sta_case.{}.{}", short(&cell.name), b.arc_name());
-                for (g, w, what) in [
-                    (got.cell_rise, t.cell_rise.values[(i, j)], "cell_rise"),
-                    (got.cell_fall, t.cell_fall.values[(i, j)], "cell_fall"),
-                    (got.rise_transition, t.rise_transition.values[(i, j)], "rise_transition"),
-                    (got.fall_transition, t.fall_transition.values[(i, j)], "fall_transition"),
-                ] {
-                    check(&STA_READBACK_TABLE.figure(&name, g, w, format!("{what} ({i},{j}) OpenSTA vs written")));
+                let (figs, sense_read) = readback::state_arc(&w, &c.lib, cell, &b, (i, j), short(&cell.name)).unwrap();
+                for fig in &figs {
+                    check(fig);
                 }
                 if (i, j) == (0, 0) {
-                    check(&sense(&f.runner, &b, got.timing_sense, short(&cell.name)).unwrap());
+                    check(&sense(&f.runner, &b, sense_read, short(&cell.name)).unwrap());
                 }
             }
         }

@@ -295,6 +295,19 @@ pub enum Outcome {
     NotTimable(NotTimable),
 }
 
+impl Outcome {
+    /// Every state's DC levels and the thresholds they miss, in `Setup::states` order: what
+    /// the classification gave (a timable variant's states miss none).
+    pub fn swings(&self) -> Vec<Swing> {
+        match self {
+            Outcome::Timable(c) => {
+                c.arcs.iter().map(|a| Swing { state: a.state.clone(), dc: a.dc, misses: vec![] }).collect()
+            }
+            Outcome::NotTimable(n) => n.swings.clone(),
+        }
+    }
+}
+
 /// Characterise one variant of the setup's cell: its DC levels first; a variant with any state
 /// that misses a threshold stops there (`Outcome::NotTimable`), the others get their tables.
 pub fn characterize_variant(runner: &Runner, setup: &Setup, v: &Variant) -> Result<Outcome> {
@@ -304,7 +317,10 @@ pub fn characterize_variant(runner: &Runner, setup: &Setup, v: &Variant) -> Resu
     let swings: Vec<Swing> = benches
         .iter()
         .zip(&dcs)
-        .map(|(b, (dc, _))| Swing { state: b.state.clone(), dc: *dc, misses: misses(*dc, th, b.vdd) })
+        .map(|(b, (dc, _))| {
+            let vdd = faults::swing_vdd(v.fault, b.vdd);
+            Swing { state: b.state.clone(), dc: *dc, misses: misses(*dc, th, vdd) }
+        })
         .collect();
     if swings.iter().any(|s| !s.misses.is_empty()) {
         let cell = benches.first().map(|b| b.cell.name.clone()).unwrap_or_default();

@@ -2,11 +2,12 @@
 //! supply and the stimulus.
 
 use super::stimulus::{self, Stimulus, fmt, ns};
-use super::{BSOURCE_IV, DC_TRANSFER, Deck, NLDM_TRAN, OUTPUT_IV, PIN_CAP, fill};
+use super::{BSOURCE_IV, DC_TRANSFER, Deck, NLDM_TRAN, OUTPUT_IV, PIN_CAP, SWING_TRAN, fill};
 use crate::err;
 use crate::error::Result;
 use crate::kit::cell::Subckt;
 use crate::liberty::model::Thresholds;
+use crate::liberty::model::TimingSense;
 use crate::logic::State;
 use crate::scenario::Scenario;
 use std::path::PathBuf;
@@ -141,8 +142,32 @@ impl Bench {
         vars.extend(self.timed(st));
         vars.retain(|(k, _)| *k != "slew");
         vars.push(("leak", self.pin_leak()));
-        vars.push(("t_end", ns(st.tstop - 0.01)));
+        vars.push(("t_end", ns(end(st))));
         fill(&format!("{}.{}.pin_cap", self.cell.name, self.arc_name()), PIN_CAP, &vars)
+    }
+
+    /// How far the output swings (`v_lo`, `v_hi`) on the sequential stimulus `st` (input
+    /// rising, then falling): the lowest output after the edge that drives it low and the
+    /// highest after the edge that drives it high, by the state's sense.
+    pub fn swing(&self, st: &Stimulus) -> Result<Deck> {
+        let after_rise = (ns(st.t_r0), ns(st.t_f0));
+        let after_fall = (ns(st.t_f0), ns(end(st)));
+        let (lo, hi) = match self.state.sense {
+            TimingSense::NegativeUnate => (after_rise, after_fall),
+            TimingSense::PositiveUnate => (after_fall, after_rise),
+            TimingSense::NonUnate => return Err(err!(216, "arc {}: a non_unate state has no swing", self.arc_name())),
+        };
+        let mut vars = self.common()?;
+        vars.push(("conn", self.connections("")?));
+        vars.extend(self.timed(st));
+        vars.extend([
+            ("sense", self.state.sense.liberty().to_string()),
+            ("lo_from", lo.0),
+            ("lo_to", lo.1),
+            ("hi_from", hi.0),
+            ("hi_to", hi.1),
+        ]);
+        fill(&format!("{}.{}.swing", self.cell.name, self.arc_name()), SWING_TRAN, &vars)
     }
 
     pub fn dc_transfer(&self, vstep: f64) -> Result<Deck> {
@@ -166,20 +191,34 @@ impl Bench {
     }
 }
 
+/// The last time a measure may use, ns: a little before tstop (FIND at tstop can fail).
+fn end(st: &Stimulus) -> f64 {
+    st.tstop - 0.01
+}
+
 /// `.meas dc <prefix>_<k> FIND <what> AT=<v>` for each voltage.
 fn find_lines(what: &str, prefix: &str, at: &[f64]) -> String {
     at.iter().enumerate().map(|(k, v)| format!(".meas dc {prefix}_{k} FIND {what} AT={}\n", fmt(*v))).collect()
 }
 
-/// The breakdown source alone, swept over V(g,d); measures `i_<k>` at each of `at`.
-pub fn bsource_iv(sc: &Scenario, at: &[f64]) -> Result<Deck> {
+/// A B-source line (`Bname g d I={...}`, as a generated deck holds it) swept over V(g,d) with
+/// the line copied as it stands; measures `i_<k>`, the current from g through the source to d,
+/// at each of `at`.
+pub fn bsource_iv(line: &str, at: &[f64]) -> Result<Deck> {
+    let t: Vec<&str> = line.split_whitespace().collect();
+    let (name, g, d) = match t[..] {
+        [name, g, d, _, ..] if name.starts_with(['B', 'b']) && g != d => (name, g, d),
+        _ => return Err(err!(215, "`{line}` is not a B-source line between two nodes")),
+    };
     let vmax = at.iter().fold(0.0f64, |a, v| a.max(v.abs()));
     fill(
-        &format!("bsource.{}", sc.level),
+        &format!("bsource.{name}"),
         BSOURCE_IV,
         &[
-            ("level", sc.level.clone()),
-            ("bsource", sc.bsource("Bobd", "g", "d")),
+            ("element", name.to_string()),
+            ("g", g.to_string()),
+            ("d", d.to_string()),
+            ("bsource", line.to_string()),
             ("vmin", fmt(-vmax)),
             ("vmax", fmt(vmax)),
             ("vstep", "0.01".into()),

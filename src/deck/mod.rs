@@ -16,6 +16,10 @@ pub const PIN_CAP: &str = include_str!("../../templates/pin_cap.sp");
 pub const DC_TRANSFER: &str = include_str!("../../templates/dc_transfer.sp");
 pub const OUTPUT_IV: &str = include_str!("../../templates/output_iv.sp");
 pub const BSOURCE_IV: &str = include_str!("../../templates/bsource_iv.sp");
+pub const SWING_TRAN: &str = include_str!("../../templates/swing_tran.sp");
+
+/// Element name prefix of the breakdown B-source in a damaged copy (`Bobd_x3`).
+pub const BSOURCE_PREFIX: &str = "Bobd_";
 
 /// A filled deck: its name (for messages and run folders) and its text.
 #[derive(Debug, Clone, PartialEq)]
@@ -120,7 +124,7 @@ pub fn split_damaged_name(name: &str) -> Option<(&str, &str, &str, Terminal)> {
 
 /// The breakdown source's element name in the damaged copy: `Bobd_<device>`.
 pub fn bsource_name(device: &str) -> String {
-    format!("Bobd_{}", device.to_ascii_lowercase())
+    format!("{BSOURCE_PREFIX}{}", device.to_ascii_lowercase())
 }
 
 #[cfg(test)]

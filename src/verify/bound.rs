@@ -134,6 +134,21 @@ pub const STEP: Bound = Bound {
           whichever is larger (relative to the 0.1 ps-step value)",
 };
 
+/// A transient output extreme against an output threshold, on the side the DC classification
+/// of partial swing gives.
+pub const SWING_SIDE: Bound = Bound {
+    name: "swing_side",
+    rel: None,
+    abs: Some(0.001),
+    unit: "V",
+    why: "partial-swing classification against a direct transient at the grid's slowest point: the lowest \
+          (highest) output after the edge that drives it low (high) lies on the side of each output threshold \
+          that the DC levels give, not crossing a threshold the state misses and crossing every other; it may \
+          lie past by 1 mV at most, the DC sweep's step (ngspice's reltol 1e-3 is 0.36 mV at the 20 % \
+          threshold). Measured on the CI sample: every extreme equals its DC level within 0.05 mV, and the \
+          nearest lies 8.6 mV from its threshold (nand3_1 P1 on X3, VOL 0.3686 V against 0.36 V)",
+};
+
 /// Every bound; tests/gates.rs tests each edge of each one and fails on a bound left out.
 pub const ALL: &[&Bound] = &[
     &KIT_MEDIAN,
@@ -147,7 +162,24 @@ pub const ALL: &[&Bound] = &[
     &STA_READBACK_TABLE,
     &STA_READBACK_CAP,
     &STEP,
+    &SWING_SIDE,
 ];
+
+/// Which side of a limit a value must lie on (`Bound::side_figure`).
+#[derive(Debug, Clone, Copy, PartialEq, Eq)]
+pub enum Side {
+    Above,
+    Below,
+}
+
+impl Side {
+    fn word(self) -> &'static str {
+        match self {
+            Side::Above => "above",
+            Side::Below => "below",
+        }
+    }
+}
 
 impl Bound {
     /// Allowed |measured - reference|: max(rel * |reference|, abs) over the parts that are set.
@@ -198,6 +230,35 @@ impl Bound {
             num(self.allowed(reference)),
         );
         Figure::new(name, self.ratio(measured, reference), 1.0, &format!("x {}", self.describe()), detail)
+    }
+
+    /// One-sided form: `measured` must lie on `side` of `limit`. Value = how far it lies past
+    /// the limit on the other side / allowed(limit), bound 1: negative on the required side,
+    /// just over 1 just past the allowance; NaN (never met) when either value is not finite.
+    pub fn side_figure(
+        &self,
+        name: impl Into<String>,
+        measured: f64,
+        limit: f64,
+        side: Side,
+        detail: impl Into<String>,
+    ) -> Figure {
+        let past = match side {
+            Side::Above => limit - measured,
+            Side::Below => measured - limit,
+        };
+        let (a, u) = (self.allowed(limit), self.unit);
+        let value = if measured.is_finite() && a.is_finite() && a > 0.0 { past / a } else { f64::NAN };
+        let detail = format!(
+            "{}: {} {u}, required {} {} {u} (past it by {} {u}; allowed {} {u})",
+            detail.into(),
+            num(measured),
+            side.word(),
+            num(limit),
+            num(past),
+            num(a),
+        );
+        Figure::new(name, value, 1.0, &format!("x {}", self.describe()), detail)
     }
 
     /// Median form, for relative bounds: value = median over the points of

@@ -1,18 +1,16 @@
 //! Sign-off checks that compare what meltcalc wrote with an independent measurement.
 //! Each returns Figures (value, bound); a planted fault must push a value past its bound.
 
-use super::bound::{self, BSOURCE, DC_LEVEL, KIT_MEDIAN, PIN_CAP, SENSE};
+use super::bound::{self, KIT_MEDIAN, PIN_CAP, SENSE};
 use super::figure::Figure;
-use crate::deck::bench::{Bench, bsource_iv};
+use crate::deck::bench::Bench;
 use crate::deck::stimulus::{Stimulus, TMAX_NS};
 use crate::err;
 use crate::error::Result;
 use crate::fit::table::Table;
 use crate::liberty::model::{Cell, Timing, TimingSense};
-use crate::measure::dc::DcLevels;
 use crate::measure::pincap;
 use crate::run::{Measures, Runner};
-use crate::scenario::Scenario;
 
 pub const CLASSES: [&str; 4] = ["cell_rise", "cell_fall", "rise_transition", "fall_transition"];
 
@@ -201,53 +199,6 @@ pub fn sense(runner: &Runner, b: &Bench, sense: TimingSense, tag: &str) -> Resul
     ))
 }
 
-fn get(m: &Measures, k: &str) -> Result<f64> {
+pub(super) fn get(m: &Measures, k: &str) -> Result<f64> {
     m.get(k).copied().ok_or_else(|| err!(713, "measure {k} missing"))
-}
-
-/// I-V sample step, V (see `bound::DC_LEVEL`).
-const IV_STEP: f64 = 0.002;
-
-/// The breakdown level from first principles: where the fresh cell's output I-V (ngspice)
-/// balances the Table I current between input and output. Against the damaged cell's DC
-/// levels. Only for a source between the arc's input and output pins.
-pub fn dc_levels(runner: &Runner, fresh: &Bench, sc: &Scenario, measured: DcLevels, tag: &str) -> Result<Vec<Figure>> {
-    let vdd = fresh.vdd;
-    let n = (vdd / IV_STEP).round() as usize;
-    let at: Vec<f64> = (0..=n).map(|k| k as f64 * IV_STEP).collect();
-    let mut figs = Vec::new();
-    for (vin, name, meas) in [(vdd, "vol", measured.vol), (0.0, "voh", measured.voh)] {
-        let m = runner.run(&fresh.output_iv(vin, 0.001, &at)?)?;
-        // Net current into the output node at forced V: the cell's (-i(Vout) is what it sinks)
-        // minus the breakdown current it receives from the input; zero at the DC level.
-        let f = |k: usize| get(&m, &format!("i_out_{k}")).map(|i| i + sc.current(vin - at[k]));
-        let mut pred = None;
-        for (k, x) in at.iter().enumerate().take(n) {
-            let (a, b) = (f(k)?, f(k + 1)?);
-            if a == 0.0 || a.signum() != b.signum() {
-                pred = Some(x + IV_STEP * a / (a - b));
-                break;
-            }
-        }
-        let pred = pred.ok_or_else(|| err!(714, "{name}: no balance point on the I-V curve"))?;
-        figs.push(DC_LEVEL.figure(
-            format!("dc.{tag}.{name}"),
-            meas,
-            pred,
-            "measured vs predicted from fresh I-V and Table I",
-        ));
-    }
-    Ok(figs)
-}
-
-/// The B-source alone at V(g,d) = +-1 V and +-1.8 V: ngspice current against the table.
-pub fn bsource(runner: &Runner, sc: &Scenario) -> Result<Figure> {
-    let at = [-1.8, -1.0, 1.0, 1.8];
-    let m = runner.run(&bsource_iv(sc, &at)?)?;
-    let mut worst = Vec::new();
-    for (k, v) in at.iter().enumerate() {
-        let (sim, want) = (get(&m, &format!("i_{k}"))?, sc.current(*v));
-        worst.push(BSOURCE.figure(format!("bsource.{}", sc.level), sim, want, format!("at {v} V: ngspice vs table")));
-    }
-    Ok(bound::worst(worst).expect("four points"))
 }

@@ -34,6 +34,9 @@ pub enum Fault {
     /// The first conditioned group of a non-unate input written with the other state's sense
     /// (mux2i_1: S).
     OtherStateSense,
+    /// Partial-swing classification: the DC levels (V) compared with the output thresholds
+    /// as fractions of VDD (the x VDD forgotten), so every threshold sits at 1/VDD of its place.
+    SwingThresholdsInVdd,
     /// Delay calculator: the side inputs' case-analysis constants are ignored when a `when`
     /// group is chosen, so every state's group stays live and the worst (max) or best (min)
     /// state is taken instead of the one the constants select.
@@ -42,7 +45,7 @@ pub enum Fault {
     SwapMinMax,
 }
 
-pub const ALL: [Fault; 13] = [
+pub const ALL: [Fault; 14] = [
     Fault::SwapRiseFall,
     Fault::CapUnit,
     Fault::WrongSense,
@@ -54,6 +57,7 @@ pub const ALL: [Fault; 13] = [
     Fault::WorstAsMin,
     Fault::SwapOutputs,
     Fault::OtherStateSense,
+    Fault::SwingThresholdsInVdd,
     Fault::WhenIgnoresCase,
     Fault::SwapMinMax,
 ];
@@ -90,6 +94,12 @@ pub fn netlist(f: Option<Fault>, cell: &mut Subckt, device: &str) {
 /// Whether the breakdown source's second terminal goes to the source (the fault) instead of the drain.
 pub fn bsource_to_source(f: Option<Fault>) -> bool {
     f == Some(Fault::BsourceGateSource)
+}
+
+/// The supply the swing classification scales the thresholds' percentages by: 1 V under the
+/// fault (thresholds left as fractions), else `vdd`.
+pub fn swing_vdd(f: Option<Fault>, vdd: f64) -> f64 {
+    if f == Some(Fault::SwingThresholdsInVdd) { 1.0 } else { vdd }
 }
 
 /// Whether the delay calculator ignores case constants when it evaluates a `when`.

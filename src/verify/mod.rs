@@ -21,8 +21,11 @@ pub use yosys::{
     yosys_prove_equivalent,
 };
 pub mod bound;
+pub mod breakdown;
 pub mod checks;
 pub mod figure;
 pub mod path;
+pub mod readback;
 pub mod sample;
+pub mod swing;
 pub mod unseen;

@@ -88,6 +88,11 @@ pub fn cells() -> &'static [CellFix] {
     })
 }
 
+/// One of the eight cells by its short name ("nand3_1").
+pub fn cell(name: &str) -> &'static CellFix {
+    cells().iter().find(|c| c.fresh.cell().name == format!("sky130_fd_sc_hd__{name}")).unwrap()
+}
+
 /// One damaged variant of the CI sample, characterised (a Liberty written when timable).
 pub struct DamagedFix {
     /// Index into `cells()` of its fresh cell.
