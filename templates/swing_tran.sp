@@ -11,8 +11,8 @@ Vin in 0 PWL(0 0 {{t_r0}} 0 {{t_r1}} {{vdd}} {{t_f0}} {{vdd}} {{t_f1}} 0)
 {{side}}
 Xdut {{conn}} {{cell}}
 Cload out 0 {{load}}p
-* Stop at the last measure (see nldm_tran.sp).
-.option autostop
+* No .option autostop: ngspice 45 disables it for MIN/MAX measures (with a warning), so the run
+* goes to tstop; the measures end 10 ps before it.
 .tran {{tmax}} {{tstop}} 0 {{tmax}}
 .meas tran v_lo MIN v(out) FROM={{lo_from}} TO={{lo_to}}
 .meas tran v_hi MAX v(out) FROM={{hi_from}} TO={{hi_to}}

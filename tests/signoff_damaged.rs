@@ -1,8 +1,14 @@
 //! Damaged variants of the CI sample (tests/common DAMAGED_SAMPLE): unseen points for every
-//! timable variant, and the committed damaged samples equal what the sample writes.
+//! timable variant, the committed damaged samples equal what the sample writes, the
+//! partial-swing classification of every variant against a direct transient, and OpenSTA
+//! reading back every written damaged Liberty.
 mod common;
 use common::*;
 use meltcalc::characterize::benches;
+use meltcalc::verify::checks::state_timing;
+use meltcalc::verify::readback::{self, sample_points};
+use meltcalc::verify::sta_read_check;
+use meltcalc::verify::swing::swing_sides;
 use meltcalc::verify::unseen::{runs, states, worst_groups};
 
 const SEED: u64 = 0x6f62_6421; // "obd!"
@@ -49,4 +55,63 @@ fn committed_damaged_samples_are_what_the_sample_writes() {
         }
     }
     assert!(seen >= 2, "inv_2 and nand3_1 damaged samples are committed");
+}
+
+/// Every state of every variant, one transient each at the grid's slowest point: a timable
+/// variant's states cross all six output thresholds (low and high); a not-timable variant's
+/// missed thresholds are not crossed and its other thresholds are.
+#[test]
+fn swing_classification_of_every_variant_matches_a_transient() {
+    let f = fixture();
+    let (n0, s0) = (f.runner.invocations(), f.runner.core_seconds());
+    let mut missed = 0;
+    for d in damaged_sample() {
+        let swings = d.outcome.swings();
+        let b = benches(d.setup(), &d.variant).unwrap();
+        let figs = swing_sides(&f.runner, d.setup(), &b, &swings, &d.tag()).unwrap();
+        let n = swings.iter().map(|s| s.misses.len()).sum::<usize>();
+        println!(
+            "{}: {}, {} states, {n} missed thresholds, {} figures",
+            d.tag(),
+            if d.timable().is_some() { "timable" } else { "not timable" },
+            swings.len(),
+            figs.len()
+        );
+        assert_eq!(figs.len(), 12 * swings.len());
+        check_all(&figs);
+        missed += n;
+    }
+    assert!(missed > 0, "the sample has not-timable variants");
+    println!("{} ngspice runs, {:.1} core-s", f.runner.invocations() - n0, f.runner.core_seconds() - s0);
+}
+
+/// One OpenSTA reads every written damaged library of the sample with no Warning or Error;
+/// each input pin's capacitance reads back as written, and per state arc with case analysis
+/// exactly its group is live with its delays and slews at three grid points as written, and
+/// OpenSTA derives the written sense from them. (The 10 %-of-VDD sense check against the
+/// simulated level is for full-swing cells: nand3_1 P1 on X2 sits at VOL 0.2027 V.)
+#[test]
+fn opensta_reads_back_every_written_damaged_library() {
+    let written: Vec<_> = damaged_sample().iter().filter(|d| d.lib.is_some()).collect();
+    assert!(written.len() >= 3, "inv_2 P1, nand3_1 P1 on X2 and fa_1 P1 are written");
+    let paths: Vec<_> = written.iter().filter_map(|d| d.lib.clone()).collect();
+    let sta_cells = sta_read_check(&scratch("sta_read_damaged"), &paths).unwrap();
+    let mut n = 0;
+    for d in written {
+        let (c, lib, tag) = (d.timable().expect("written, so timable"), d.lib.as_ref().unwrap(), d.tag());
+        check_all(&readback::pin_caps(&sta_cells, c.cell(), &tag).unwrap());
+        let mut figs = Vec::new();
+        for b in benches(d.setup(), &d.variant).unwrap() {
+            let t = state_timing(c.cell(), &b).unwrap();
+            for (i, j) in sample_points(t.cell_rise.index_1.len(), t.cell_rise.index_2.len()) {
+                let w = scratch(&format!("sta_case_damaged_{n}"));
+                n += 1;
+                let (f1, sense_read) = readback::state_arc(&w, lib, c.cell(), &b, (i, j), &tag).unwrap();
+                figs.extend(f1);
+                assert_eq!(sense_read, b.state.sense, "{tag} {}: OpenSTA's sense", b.arc_name());
+            }
+        }
+        println!("{tag}: {} states read back", figs.len() / 12);
+        check_all(&figs);
+    }
 }

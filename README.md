@@ -56,13 +56,13 @@ Any kit other than sky130A is rejected with `meltcalc-101: nokit …`.
 | kit | `src/kit/` | Finds sky130A. Reads the cell's subckt from `libs.ref/sky130_fd_sc_hd/spice`. Makes a pruned copy of the `tt` section of `sky130.lib.spice` with only the FETs the cell uses: a small deck then runs in a median 0.148 s of wall time against 5.105 s with the full library (whole-process timing, paired runs, median ratio 0.028), and `tests/kit.rs` proves it gives bit-identical measures. |
 | logic | `src/logic/` | A nom parser of Liberty `function` strings (OpenSTA's precedence: `!`/`'`, `^`, AND, OR). Sensitisation from the function: for every output and input, each assignment of the other inputs under which the output follows the input is one arc state, with its sense (positive or negative unate) read from the function. Its `when` (`!A1&A2`) and `sdf_cond` (`A1 == 1'b0 && A2 == 1'b1`) come with it. |
 | scenario | `src/scenario.rs`, `data/obd_table1.tsv` | Parses Table I from the seed: P1..P3 and N1..N3, with separate output-high and output-low (K, p) pairs, plus the 2.8e-5 A/V linear term at P3. When V(g,d) ≥ 0 the output-low pair applies, otherwise the output-high pair. |
-| deck | `templates/*.sp`, `src/deck/` | `.sp` templates: NLDM transient, pin capacitance, DC transfer, output I-V, the B-source alone and a transistor-level path (`src/verify/path.rs`: a whole flattened netlist, one input ramped, rising then falling, every other input at its case-analysis constant, every output loaded; the nets that switch follow from the cells' functions, nodes are numbered so any net name is safe). A bench ties each side input to the rail of its state and leaves other outputs unloaded. The NLDM deck holds two copies of the cell, one per input edge, each starting from its own DC operating point, so no edge inherits charge on an internal node from a previous one. A damaged cell is a copy of the subckt named `<cell>__obd_<level>_<device>` with `Bobd_<device>` from the gate to the output-side channel terminal (see Damaged variants). |
+| deck | `templates/*.sp`, `src/deck/` | `.sp` templates: NLDM transient, pin capacitance, DC transfer, output I-V, a B-source line swept alone (copied from a generated cell deck), an output-swing transient (input rising, then falling, at the grid's slowest point) and a transistor-level path (`src/verify/path.rs`: a whole flattened netlist, one input ramped, rising then falling, every other input at its case-analysis constant, every output loaded; the nets that switch follow from the cells' functions, nodes are numbered so any net name is safe). A bench ties each side input to the rail of its state and leaves other outputs unloaded. The NLDM deck holds two copies of the cell, one per input edge, each starting from its own DC operating point, so no edge inherits charge on an internal node from a previous one. A damaged cell is a copy of the subckt named `<cell>__obd_<level>_<device>` with `Bobd_<device>` from the gate to the output-side channel terminal (see Damaged variants). |
 | run | `src/run/` | `ngspice -b` runs one thread per run, each deck in its own run folder, on a rayon pool sized by `nproc`. Results are cached by sha256(ngspice version + deck text). A failed run, a non-converged run or a missing measure is a numbered error that names the deck. It is never cached and never replaced by a default. Each cache entry carries its key, the deck's list of measures and a sha256 of its text; an entry that is empty, cut, edited or short of a measure is removed with a one-line note on stderr, and the deck reruns. ngspice children get SIGKILL when meltcalc dies, however it dies. A runner removes the run folders of dead jobs (the pid is in the folder name) when it starts. |
 | measure | `src/measure/` | `cell_rise`, `cell_fall`, `rise_transition`, `fall_transition` use the kit's thresholds and `slew_derate_from_library`; the sense is read from the simulated output levels and must equal the function's. `rise_capacitance` and `fall_capacitance` are charge/VDD, with the breakdown leakage current taken out by a mirror expression. VOH and VOL come from a 1 mV DC sweep. |
 | characterize | `src/characterize/` | `procedure.rs` yields each state's decks in rounds: DC transfer and pin capacitance; four probes at the grid's corners; then the whole grid, each point's window and step sized from the probes. `assemble.rs` turns the measures into the Liberty model. |
 | fit | `src/fit/` | NLDM table lookup as OpenSTA's `TableModel` does it (bilinear inside the grid, linear outside), and the worst group: the element-wise maximum over a sense's states. |
 | write | `src/write/` | One Liberty file per cell per scenario, its header and pin limits from the kit's tt Liberty. Each output pin holds, per related pin and sense, the unconditioned worst group, then one group per state with `when` and `sdf_cond`. Non-unate inputs get separate positive_unate and negative_unate groups, never `non_unate`. Every group of a pin uses the same indices; each distinct grid has its own `lu_table_template`, named by size and a hash of its indices, so files read together never disagree on a template. |
-| verify | `src/verify/`, `scripts/sta/*.tcl`, `scripts/yosys/*` | OpenSTA read-back of arcs (with case analysis per state), paths and caps; Yosys mapping onto the eight libraries with an equivalence proof; the sign-off checks (`checks.rs`, `unseen.rs`, `spec.rs`), their bounds (`bound.rs`) and the planted faults (`faults.rs`). |
+| verify | `src/verify/`, `scripts/sta/*.tcl`, `scripts/yosys/*` | OpenSTA read-back of arcs (with case analysis per state), paths and caps; Yosys mapping onto the eight libraries with an equivalence proof; the sign-off checks (`checks.rs`, `breakdown.rs`, `swing.rs`, `readback.rs`, `unseen.rs`, `spec.rs`), their bounds (`bound.rs`) and the planted faults (`faults.rs`). |
 | netlist | `src/netlist/` | A nom reader for structural Verilog as Yosys `write_verilog -noattr` and OpenROAD write it: buses (msb first), bit- and part-selects, concatenations, sized constants, escaped names, `assign`s of nets, bits and constants. Anything else (expressions, parameters, `inout`, `reg`, primitives, x/z constants) is a numbered error naming its line. `flatten` replaces instances of the netlist's own modules by their contents (`u1/u2/n3`) and resolves `assign` aliases to one canonical net each. |
 | dcalc | `src/dcalc/` | The delay calculator, as OpenSTA 3.1.0 times a netlist without parasitics (`notes/opensta-dcalc.md` has each rule with its experiment): `graph` (stages and arcs), `sim` (case analysis and constants through the cells' functions; which `when` groups are live), `calc` (lumped pin-capacitance loads, NLDM lookups, slews and arrivals for rise and fall, max and min), `report` (per stage and per path, `-from`/`-to`) and `sdf` (SDF 3.0 with COND per state). |
 
@@ -247,17 +247,20 @@ part of the error that the current drawn from the gate's driver makes.
 | OpenSTA's own rules that the calculator copies (loads per edge, slews merged whatever the constants, min analysis, constants through functions, netlist ties, what `read_sdf` takes) pinned on small netlists | `sta_ports.rs` | f32 |
 | Bad netlists (unknown cell, unknown pin, two drivers, undriven net, loop, no `endmodule`) and bad numbers (NaN, inf, negative transition or load, bad `--case`, `--from`, `--to`): one numbered error naming the line, no panic, no SDF written; a lookup outside a table is a warning naming the extrapolation | `dcalc_cli.rs` | — |
 | Every path case of `tests/cases/paths.tsv` (name, Verilog, top, from, to, case constants, input transition, load) in transistor-level ngspice: per input edge the arrival and slew at `to` and the arrival at every switching net; every stage measured, arrivals grow along the path, slews positive | `path_cases.rs` | — |
-| B-source current against K·V^p at ±1 V and ±1.8 V, all six levels | `signoff_breakdown.rs` | 1e-5 relative |
-| VOL/VOH of P1 against a prediction from the fresh output I-V and Table I; the P1 VOL rise is about 0.12 V | `signoff_breakdown.rs` | 2 mV |
+| B-source line of each level's damaged inv_2, taken from the DC transfer deck characterisation runs and swept alone: its current against K·V^p from Table I at ±1 V and ±VDD, all six levels | `signoff_breakdown.rs` | 1e-5 relative |
+| DC levels against a prediction from the fresh output I-V of the same state and Table I: inv_2 at all six levels, nand3_1 P1 on X3 in each of its three states (the gate on the arc's input, or a side input held high); the P1 VOL rise of inv_2 is 0.122 V. A source whose output-side terminal is not the output pin, or whose gate is on an internal node, is refused (`meltcalc-718`) | `signoff_breakdown.rs` | 2 mV |
+| Partial swing: every state of every variant of the CI sample, one transient at the grid's slowest point (largest input transition and load, conservative window): the lowest output after the edge that drives it low and the highest after the edge that drives it high, against each of the six output thresholds: not crossed where the state misses the threshold, crossed everywhere else (612 figures; the nearest lies 8.6 mV from its threshold, nand3_1 P1 on X3) | `signoff_damaged.rs` | 1 mV past the threshold |
+| OpenSTA reads every written damaged Liberty of the CI sample (inv_2 P1, nand3_1 P1 on X2, fa_1 P1) with no Warning or Error; input pin caps, and per state with case analysis exactly its group live with its delays and slews at three grid points, equal the written ones; OpenSTA derives the written sense | `signoff_damaged.rs` | f32 precision |
 | Cache: a rerun starts no ngspice (counted); a failure is not cached; a damaged entry reruns its deck; a copied work folder reruns nothing; stale run folders go | `runner.rs`, `cli.rs` | — |
 | Bad arguments (device, level, cell, output folder) fail with their numbered error before any ngspice run | `cli.rs` | — |
 | A killed meltcalc (SIGINT, SIGTERM, SIGKILL) leaves no process in its run folders | `interrupt.rs` | 5 s |
 | Yosys runs leave nothing in /tmp | `tmpdir.rs` | — |
-| Every bound above fails just past each edge (relative and absolute, + and −) and passes just inside; NaN/inf never pass | `gates.rs` | each bound |
+| Every bound above fails just past each edge (relative and absolute, + and −) and passes just inside, in the one-sided form too (each side); NaN/inf never pass | `gates.rs` | each bound |
 
 Every bound is one `Bound` in `src/verify/bound.rs`, with its reason, listed in `bound::ALL`; every check builds its
 figure through it (`Bound::figure`: value |measured − reference| / max(rel·|reference|, abs), bound 1; the kit
-comparison uses `Bound::median_figure`, median |error| in %).
+comparison uses `Bound::median_figure`, median |error| in %; the partial-swing check `Bound::side_figure`: how far the
+value lies past the limit on the wrong side / max(rel·|limit|, abs), bound 1, negative on the required side).
 
 Each planted fault is a test in `tests/faults.rs`, and each is caught by a value outside its tolerance on the arc it
 touches:
@@ -268,9 +271,11 @@ touches:
 | capacitance written ×1000 | OpenSTA read-back against the measured pin cap |
 | wrong `timing_sense` | OpenSTA's sense against the simulated output level |
 | one transistor's length doubled | unseen points against the true netlist, cell_fall |
-| B-source moved from gate–drain to gate–source | P1 VOL against its prediction |
-| K_OH and K_OL swapped | P1 VOL against its prediction |
-| p read as 2 instead of 5 | P1 VOL against its prediction |
+| B-source moved from gate–drain to gate–source | P1 VOL against its prediction: inv_2 A -> Y, and nand3_1 on X3 A -> Y when B&C (0.302 vs 0.369 V) |
+| K_OH and K_OL swapped | P1 VOL against its prediction (inv_2; nand3_1 on X3: 0.079 vs 0.369 V); the B-source line of the generated deck against Table I |
+| p read as 2 instead of 5 | P1 VOL against its prediction (inv_2; nand3_1 on X3: 0.148 vs 0.369 V); the B-source line of the generated deck against Table I |
+| partial swing classified against thresholds left as fractions of VDD (inv_2 P2 then misses the 50 % threshold too) | the transient at the slowest point goes 0.279 V below the 0.9 V threshold |
+| partial swing classified on the wrong side, both ways: nand3_1 P1 on X3 with its misses dropped, inv_2 P1 with a 20 % miss added | the transient against that threshold (8.6 mV and 238 mV on the other side) |
 | a21oi_2 B1: the `when` of two states swapped | OpenSTA with case analysis in one state against direct ngspice of that state |
 | a21oi_2: the worst group written as the minimum over states | the states' maximum from direct ngspice against the worst group |
 | fa_1: SUM's and COUT's tables swapped | the states' maximum from direct ngspice against the worst groups |
