@@ -81,6 +81,8 @@ fn committed_variant_report_agrees_with_the_sample() {
     }
     println!("{seen} sample variants found in reports/variants.csv");
     assert!(seen >= 10, "the full job's report covers the sample's default-device variants");
+}
+
 /// Every state of every variant, one transient each at the grid's slowest point: a timable
 /// variant's states cross all six output thresholds (low and high); a not-timable variant's
 /// missed thresholds are not crossed and its other thresholds are.
