@@ -36,44 +36,50 @@ fn inv_2_subckt_from_the_kit_netlist() {
     assert_eq!(read_subckt(&net, "no_such_cell").unwrap_err().code, 111);
 }
 
-/// The same NLDM deck against the full sky130.lib.spice and the pruned copy: every measure
-/// must be bit-identical (as printed by ngspice).
+/// The same NLDM deck against the full sky130.lib.spice and the pruned copy (the cell's FET
+/// subckts, only their size bins): every measure must be bit-identical (as printed by ngspice).
+/// inv_2 and fa_1 (four sizes, two of them on a bin boundary's side).
 #[test]
 fn pruned_models_give_bit_identical_measures() {
     let kit = Kit::locate().unwrap();
     let runner = Runner::new(&scratch("pruned_identity")).unwrap();
     let net = std::fs::read_to_string(kit.cells_spice()).unwrap();
-    let cell = read_subckt(&net, CELL).unwrap();
-    let kit_lib =
-        meltcalc::liberty::read_library_cells(&std::fs::read_to_string(kit.liberty()).unwrap(), &[CELL]).unwrap();
-    let th = kit_lib.header.thresholds.clone();
-    let pruned = models::pruned_copy(&kit, &cell.models(), &runner.models_dir()).unwrap();
-    let bench = |models| Bench {
-        cell: cell.clone(),
-        models,
-        vdd: 1.8,
-        temp: 25.0,
-        state: State {
-            related_pin: "A".into(),
-            pin: "Y".into(),
-            side: vec![],
-            sense: meltcalc::liberty::model::TimingSense::NegativeUnate,
-        },
-        other_outputs: vec![],
-        th: th.clone(),
-        breakdown: None,
-    };
-    let st = Stimulus::new(0.1224745, 0.012873, &th, TMAX_NS);
-    let full = runner.run(&bench(kit.models_lib()).nldm(&st, "full").unwrap()).unwrap();
-    let small = runner.run(&bench(pruned.clone()).nldm(&st, "pruned").unwrap()).unwrap();
-    println!(
-        "{} measures; pruned copy {} bytes vs full section",
-        full.len(),
-        std::fs::metadata(&pruned).unwrap().len()
-    );
-    assert_eq!(runner.invocations(), 2);
-    assert!(!full.is_empty());
-    assert_eq!(full, small);
+    let lib_text = std::fs::read_to_string(kit.liberty()).unwrap();
+    for (name, related_pin, pin) in [(CELL, "A", "Y"), ("sky130_fd_sc_hd__fa_1", "CIN", "COUT")] {
+        let cell = read_subckt(&net, name).unwrap();
+        let th = meltcalc::liberty::read_library_cells(&lib_text, &[name]).unwrap().header.thresholds;
+        let pruned = models::pruned_copy(&kit, &[&cell], &runner.models_dir()).unwrap();
+        let side = if name == CELL { vec![] } else { vec![("A".to_string(), true), ("B".to_string(), false)] };
+        let bench = |models| Bench {
+            cell: cell.clone(),
+            models,
+            vdd: 1.8,
+            temp: 25.0,
+            state: State {
+                related_pin: related_pin.into(),
+                pin: pin.into(),
+                side: side.clone(),
+                sense: meltcalc::liberty::model::TimingSense::PositiveUnate,
+            },
+            other_outputs: if name == CELL { vec![] } else { vec!["SUM".into()] },
+            th: th.clone(),
+            breakdown: None,
+        };
+        let st = Stimulus::new(0.1224745, 0.012873, &th, TMAX_NS);
+        let n0 = runner.invocations();
+        let full = runner.run(&bench(kit.models_lib()).nldm(&st, "full").unwrap()).unwrap();
+        let small = runner.run(&bench(pruned.clone()).nldm(&st, "pruned").unwrap()).unwrap();
+        let text = std::fs::read_to_string(&pruned).unwrap();
+        println!(
+            "{name}: {} measures; pruned copy {} bytes, {} model cards",
+            full.len(),
+            text.len(),
+            text.lines().filter(|l| l.starts_with(".model")).count()
+        );
+        assert_eq!(runner.invocations() - n0, 2);
+        assert!(!full.is_empty());
+        assert_eq!(full, small);
+    }
 }
 
 /// The README's table of default damaged devices is what the code picks: per cell and

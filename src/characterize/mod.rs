@@ -58,7 +58,7 @@ impl Setup {
         let text = std::fs::read_to_string(kit.liberty()).map_err(|e| err!(101, "nokit: {e}"))?;
         let kit_lib = crate::liberty::read_library_cells(&text, &[cell])?;
         let states = states(&kit_lib.cells[0], &base)?;
-        let models = models::pruned_copy(kit, &base.models(), &runner.models_dir())?;
+        let models = models::pruned_copy(kit, &[&base], &runner.models_dir())?;
         Ok(Setup { kit: kit.clone(), grid_split: DEFAULT_GRID_SPLIT, base, kit_lib, models, states })
     }
 
@@ -312,12 +312,12 @@ impl Outcome {
 /// that misses a threshold stops there (`Outcome::NotTimable`), the others get their tables.
 pub fn characterize_variant(runner: &Runner, setup: &Setup, v: &Variant) -> Result<Outcome> {
     let benches = benches(setup, v)?;
-    let dcs = procedure::dc_and_caps(runner, setup, &benches)?;
+    let dcs = procedure::dc_levels(runner, &benches)?;
     let th = &setup.kit_lib.header.thresholds;
     let swings: Vec<Swing> = benches
         .iter()
         .zip(&dcs)
-        .map(|(b, (dc, _))| {
+        .map(|(b, dc)| {
             let vdd = faults::swing_vdd(v.fault, b.vdd);
             Swing { state: b.state.clone(), dc: *dc, misses: misses(*dc, th, vdd) }
         })

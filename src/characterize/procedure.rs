@@ -1,8 +1,8 @@
 //! The procedure of one variant, in rounds of simulation tasks (as CharLib's procedures yield
-//! them): first, per arc state, the DC transfer and the input pin's capacitance (after which
-//! `characterize` stops a variant whose output does not swing across the thresholds); then the four
-//! corners of the grid with a generous window and a coarse step (the probes); then every grid
-//! point, its window and step sized from that state's probes.
+//! them): first, per arc state, the DC transfer (after which `characterize` stops a variant
+//! whose output does not swing across the thresholds); then the input pin's capacitance and the
+//! four corners of the grid with a generous window and a coarse step (the probes); then every
+//! grid point, its window and step sized from that state's probes.
 
 use super::{DC_STEP, Setup, grid};
 use crate::deck::Deck;
@@ -73,22 +73,19 @@ pub fn measure(b: &Bench, d: &Deck, m: &Measures) -> Result<ArcPoint> {
     Ok(p)
 }
 
-/// Every state's DC levels and pin capacitance (one round).
-pub fn dc_and_caps(runner: &Runner, setup: &Setup, benches: &[Bench]) -> Result<Vec<(DcLevels, PinCap)>> {
-    let mut decks = Vec::new();
-    for b in benches {
-        decks.push(b.dc_transfer(DC_STEP)?);
-        decks.push(b.pin_cap(&cap_stimulus(setup, b)?)?);
-    }
+/// Every state's DC levels (the first round: they decide whether the variant is timable).
+pub fn dc_levels(runner: &Runner, benches: &[Bench]) -> Result<Vec<DcLevels>> {
+    let decks: Vec<Deck> = benches.iter().map(|b| b.dc_transfer(DC_STEP)).collect::<Result<_>>()?;
     let res = runner.run_all(&decks)?;
+    decks.iter().zip(&res).map(|(d, r)| dc::levels(r).map_err(|e| d.blame(e))).collect()
+}
+
+/// Every state's input pin capacitance.
+fn pin_caps(res: &[Measures], decks: &[Deck], benches: &[Bench]) -> Result<Vec<PinCap>> {
     benches
         .iter()
-        .enumerate()
-        .map(|(k, b)| {
-            let dc = dc::levels(&res[2 * k]).map_err(|e| decks[2 * k].blame(e))?;
-            let cap = pincap::pin_cap(&res[2 * k + 1], b.vdd).map_err(|e| decks[2 * k + 1].blame(e))?;
-            Ok((dc, cap))
-        })
+        .zip(decks.iter().zip(res))
+        .map(|(b, (d, r))| pincap::pin_cap(r, b.vdd).map_err(|e| d.blame(e)))
         .collect()
 }
 
@@ -97,8 +94,13 @@ pub fn estimates(runner: &Runner, setup: &Setup, benches: &[Bench]) -> Result<Ve
     let decks: Vec<Vec<Deck>> = benches.iter().map(|b| probes(setup, b)).collect::<Result<_>>()?;
     let flat: Vec<Deck> = decks.iter().flatten().cloned().collect();
     let res = runner.run_all(&flat)?;
+    estimates_from(setup, benches, &decks, &res)
+}
+
+/// The estimates from the probes' results (`res` in the order of `decks`, flattened).
+fn estimates_from(setup: &Setup, benches: &[Bench], decks: &[Vec<Deck>], res: &[Measures]) -> Result<Vec<Estimate>> {
     let mut out = Vec::new();
-    for (k, (b, ds)) in benches.iter().zip(&decks).enumerate() {
+    for (k, (b, ds)) in benches.iter().zip(decks).enumerate() {
         let (i1, i2) = grid(setup, &b.state.pin)?;
         let mut ps = Vec::new();
         for (c, (i, j)) in corners(i1.len(), i2.len()).into_iter().enumerate() {
@@ -109,17 +111,24 @@ pub fn estimates(runner: &Runner, setup: &Setup, benches: &[Bench]) -> Result<Ve
     Ok(out)
 }
 
-/// The transient rounds for every bench, after `dc_and_caps` gave `dcs`; one StateRun per
-/// bench, in order.
-pub fn run(runner: &Runner, setup: &Setup, benches: &[Bench], dcs: Vec<(DcLevels, PinCap)>) -> Result<Vec<StateRun>> {
-    let est = estimates(runner, setup, benches)?;
+/// The transient rounds for every bench, after `dc_levels` gave `dcs`: pin capacitances and
+/// probes in one round, then the grid; one StateRun per bench, in order.
+pub fn run(runner: &Runner, setup: &Setup, benches: &[Bench], dcs: Vec<DcLevels>) -> Result<Vec<StateRun>> {
+    let cap_decks: Vec<Deck> = benches.iter().map(|b| b.pin_cap(&cap_stimulus(setup, b)?)).collect::<Result<_>>()?;
+    let probe_decks: Vec<Vec<Deck>> = benches.iter().map(|b| probes(setup, b)).collect::<Result<_>>()?;
+    let mut flat = cap_decks.clone();
+    flat.extend(probe_decks.iter().flatten().cloned());
+    let res = runner.run_all(&flat)?;
+    let (cap_res, probe_res) = res.split_at(cap_decks.len());
+    let caps = pin_caps(cap_res, &cap_decks, benches)?;
+    let est = estimates_from(setup, benches, &probe_decks, probe_res)?;
     let decks: Vec<Vec<Deck>> =
         benches.iter().zip(&est).map(|(b, e)| grid_decks(setup, b, e)).collect::<Result<_>>()?;
     let flat: Vec<Deck> = decks.iter().flatten().cloned().collect();
     let res = runner.run_all(&flat)?;
     let mut k = 0;
     let mut out = Vec::new();
-    for ((b, ds), (dc, cap)) in benches.iter().zip(&decks).zip(dcs) {
+    for (((b, ds), dc), cap) in benches.iter().zip(&decks).zip(dcs).zip(caps) {
         let (index_1, index_2) = grid(setup, &b.state.pin)?;
         let mut points = Vec::new();
         for d in ds {

@@ -119,10 +119,7 @@ pub struct PathBench<'a> {
 
 /// The pruned model copy holding every device of `subckts`, under `dir` (content-addressed).
 pub fn pruned_models(kit: &Kit, subckts: &[&Subckt], dir: &Path) -> Result<PathBuf> {
-    let mut devices: Vec<String> = subckts.iter().flat_map(|s| s.models()).collect();
-    devices.sort();
-    devices.dedup();
-    crate::kit::models::pruned_copy(kit, &devices, dir)
+    crate::kit::models::pruned_copy(kit, subckts, dir)
 }
 
 /// Build and run the deck of `path_deck`.

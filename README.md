@@ -53,7 +53,7 @@ Any kit other than sky130A is rejected with `meltcalc-101: nokit …`.
 
 | stage | where | what |
 |---|---|---|
-| kit | `src/kit/` | Finds sky130A. Reads the cell's subckt from `libs.ref/sky130_fd_sc_hd/spice`. Makes a pruned copy of the `tt` section of `sky130.lib.spice` with only the FETs the cell uses: a small deck then runs in a median 0.148 s of wall time against 5.105 s with the full library (whole-process timing, paired runs, median ratio 0.028), and `tests/kit.rs` proves it gives bit-identical measures. |
+| kit | `src/kit/` | Finds sky130A. Reads the cell's subckt from `libs.ref/sky130_fd_sc_hd/spice`. Makes a pruned copy of the `tt` section of `sky130.lib.spice` with only the FETs the cell uses: a small deck then runs in a median 0.148 s of wall time against 5.105 s with the full library (whole-process timing, paired runs, median ratio 0.028). Within each FET subckt only the size bins holding the cells' (w, l) stay: ngspice copies every bin for every instance, and fa_1's two-copy deck spent 0.26 s of its 0.36 s there (0.12 s with its 5 bins; the eight cells' fresh characterisation went from 1938 to 860 core-s). `tests/kit.rs` proves the copy gives bit-identical measures (inv_2 and fa_1). |
 | logic | `src/logic/` | A nom parser of Liberty `function` strings (OpenSTA's precedence: `!`/`'`, `^`, AND, OR). Sensitisation from the function: for every output and input, each assignment of the other inputs under which the output follows the input is one arc state, with its sense (positive or negative unate) read from the function. Its `when` (`!A1&A2`) and `sdf_cond` (`A1 == 1'b0 && A2 == 1'b1`) come with it. |
 | scenario | `src/scenario.rs`, `data/obd_table1.tsv` | Parses Table I from the seed: P1..P3 and N1..N3, with separate output-high and output-low (K, p) pairs, plus the 2.8e-5 A/V linear term at P3. When V(g,d) ≥ 0 the output-low pair applies, otherwise the output-high pair. |
 | deck | `templates/*.sp`, `src/deck/` | `.sp` templates: NLDM transient, pin capacitance, DC transfer, output I-V, a B-source line swept alone (copied from a generated cell deck), an output-swing transient (input rising, then falling, at the grid's slowest point) and a transistor-level path (`src/verify/path.rs`: a whole flattened netlist, one input ramped, rising then falling, every other input at its case-analysis constant, every output loaded; the nets that switch follow from the cells' functions, nodes are numbered so any net name is safe). A bench ties each side input to the rail of its state and leaves other outputs unloaded. The NLDM deck holds two copies of the cell, one per input edge, each starting from its own DC operating point, so no edge inherits charge on an internal node from a previous one. A damaged cell is a copy of the subckt named `<cell>__obd_<level>_<device>` with `Bobd_<device>` from the gate to the output-side channel terminal (see Damaged variants). |

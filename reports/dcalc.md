@@ -18,3 +18,5 @@ Written by `tests/signoff_dcalc.rs` on the committed cases (`tests/cases/paths.t
 | inv_chain11_p1 | in -> out | fall -> rise | 0.33561 | 0.33527 | +0.10 % |
 | mixed8_p1 | in -> y | rise -> fall | 0.59306 | 0.58102 | +2.07 % |
 | mixed8_p1 | in -> y | fall -> rise | 0.87068 | 0.85275 | +2.10 % |
+| mixed8_p1_nor | in -> y | rise -> fall | 0.62496 | 0.60541 | +3.23 % |
+| mixed8_p1_nor | in -> y | fall -> rise | 0.92458 | 0.86484 | +6.91 % |
