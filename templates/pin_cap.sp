@@ -11,8 +11,9 @@ Vin in 0 PWL(0 0 {{t_r0}} 0 {{t_r1}} {{vdd}} {{t_f0}} {{vdd}} {{t_f1}} 0)
 Xdut {{conn}} {{cell}}
 Cload out 0 {{load}}p
 Bcomp comp 0 V={ {{leak}} }
-* Stop at the last measure (see nldm_tran.sp): the charge is integrated up to t_end.
-.option autostop
+* The charge is integrated up to t_end, 10 ps before tstop. No `.option autostop`: ngspice 45
+* turns it off in any deck with an INTEG (or MIN/MAX/AVG/RMS) measure, so this run always
+* goes to tstop.
 .tran {{tmax}} {{tstop}} 0 {{tmax}}
 .meas tran q_rise INTEG par('i(Vin)+v(comp)') FROM={{t_r0}} TO={{t_f0}}
 .meas tran q_fall INTEG par('i(Vin)+v(comp)') FROM={{t_f0}} TO={{t_end}}

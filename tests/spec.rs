@@ -280,7 +280,8 @@ fn corner_matches_the_decks() {
     assert_eq!(corner_check(kit_lib(), &["* no corner\n.end\n"]).unwrap_err().code, 732);
 }
 
-/// Every library the sign-off wrote (the eight fresh cells and inv_2 under P1): header,
+/// Every library the sign-off wrote (the eight fresh cells, inv_2 under P1 and every timable
+/// variant of the damaged CI sample): header,
 /// derate, limits and operating conditions equal the kit's tt values, and the corner in its
 /// name matches the model section, temperature and supply of the decks that made it.
 #[test]
@@ -289,6 +290,11 @@ fn written_libraries_match_the_kit_spec_and_their_decks() {
     let mut libs: Vec<(&Setup, &meltcalc::characterize::Characterized, &PathBuf, meltcalc::characterize::Variant)> =
         cells().iter().map(|c| (&c.setup, &c.fresh, &c.lib, meltcalc::characterize::Variant::fresh())).collect();
     libs.push((&f.setup, &f.p1, &f.p1_lib, p1()));
+    for d in damaged_sample() {
+        if let (Some(c), Some(lib)) = (d.timable(), &d.lib) {
+            libs.push((d.setup(), c, lib, d.variant.clone()));
+        }
+    }
     for (setup, c, path, v) in libs {
         let m = spec_text(&std::fs::read_to_string(path).unwrap(), kit_text()).unwrap();
         println!("{}: {} mismatch(es) {m:?}", c.library.name, m.len());

@@ -213,6 +213,7 @@ case and edge are in `reports/dcalc.md`:
 | `when_pick` | 2 a21oi_2 through B1, state `!A1&!A2` | a wrong state costs +18 to +44 % |
 | `inv_chain11_p1` | `inv_chain11` with u6 damaged: `sky130_fd_sc_hd__inv_2__obd_p1_x0` (source from pin A to Y) | — |
 | `mixed8_p1` | `mixed8` with u5 damaged: `sky130_fd_sc_hd__fa_1__obd_p1_x24` (COUT's output-stage NMOS, gate internal), path through A -> COUT | as `mixed8` |
+| `mixed8_p1_nor` | `mixed8` with u3 damaged: `sky130_fd_sc_hd__nor2_4__obd_p1_x1` (source from pin A to Y, so its current comes from the driver u2), path through A -> Y | as `mixed8` |
 
 A netlist instance of a damaged cell is named as characterisation names it, `<cell>__obd_<level>_<device>[_gs]`
 (`verify::path::damaged_cells` reads it back): the tests characterise that variant of the fresh cell, the calculator
@@ -232,15 +233,17 @@ part of the error that the current drawn from the gate's driver makes.
 | Yosys: `read_liberty -lib` of the eight files, `abc -liberty` maps a design with AND, OR, XOR and MUX logic with `-e '.*'`, `check -assert` clean, and a SAT miter proves the mapped netlist equal to the source | `signoff_tools.rs` | equivalent |
 | The eight cells against the kit's shipped tt tables: per cell and class, median \|error\| over every kit group against our worst group of the same pin, related pin and sense; histograms in `reports/vs_kit.md` | `signoff_kit.rs` | 25 % |
 | Unseen points: per cell, 10 off-grid points (fixed seed) on every state arc, direct ngspice against the state's `when` group; and the maximum over each sense's states against the worst group | `signoff_unseen.rs` | max(5 %, 2 ps) |
+| Unseen points of every timable variant of the damaged CI sample (inv_2 at P1..N3, nand3_1 at P1 and N1 and P1 on X2, fa_1 at P1 and N1, default devices unless named; inv_2 P1, nand3_1 P1 on X2 and fa_1 P1 are timable): 10 off-grid points on every state arc, against the state's group and the worst groups; measured worst 0.28 of the bound (nand3_1 P1 X2 fall_transition) | `signoff_damaged.rs` | max(5 %, 2 ps) |
+| The committed damaged samples (inv_2 P1, nand3_1 P1 on X2) are what the sample writes; `reports/variants.csv` (the full job, run outside CI) agrees with the sample's status, VOL and VOH | `signoff_damaged.rs` | identical |
 | Every input pin's `rise_capacitance`, `fall_capacitance` and `capacitance` against a second ngspice measurement in each of its states | `signoff_tools.rs` | 5 % |
 | Sized points against a 0.1 ps step over twice the window: the four corners and the middle of every output pin of every cell, and inv_2 P1 | `step.rs` | max(0.2 %, 0.1 ps) |
-| Spec: the written header (units, thresholds, derate, nom_*, operating_conditions and its process/voltage/temperature, default_max_transition, voltage_map) and pin limits (output max_transition and max_capacitance, input max_transition) of every written library equal the kit's tt header; the corner name (`tt_025C_1v80`) matches each deck's `.lib` section, `.temp` and `Vpwr` | `spec.rs` | exact |
+| Spec: the written header (units, thresholds, derate, nom_*, operating_conditions and its process/voltage/temperature, default_max_transition, voltage_map) and pin limits (output max_transition and max_capacitance, input max_transition) of every written library (fresh and damaged) equal the kit's tt header; the corner name (`tt_025C_1v80`) matches each deck's `.lib` section, `.temp` and `Vpwr` | `spec.rs` | exact |
 | The committed samples are what characterisation writes | `cli.rs` | identical |
 | 11-stage inv_2 chain: calc against OpenSTA, and both against transistor-level ngspice, rise and fall | `signoff_path.rs` | 0.1 % and 10 % |
 | Delay calculator against OpenSTA reading the same eight libraries, every committed case with its constants and with none, the reader's netlists (hierarchy, buses, escaped names, netlist ties) and a netlist Yosys/ABC generate from `tests/cases/gen_cmp.v`: every output port's arrival and slew, rise and fall, max and min | `signoff_dcalc.rs` | 0.1 % |
 | SDF: OpenSTA reads the calculator's SDF of every case with no Warning or Error; its arrivals after `read_sdf` equal the calculator's and its own before | `signoff_dcalc.rs` | 1e-6 (f32) |
 | Delay calculator against ngspice of the whole transistor-level netlist, every committed case, both input edges (`reports/dcalc.md`) | `signoff_dcalc.rs` | 10 % per path |
-| Paths with one damaged stage (`inv_chain11_p1`, `mixed8_p1`): OpenSTA links the netlist of fresh and damaged instances and times it against ngspice with the same breakdown source, both edges; calc and OpenSTA against the ground-return control, measured (`reports/damaged_paths.md`) | `signoff_damaged_paths.rs` | 10 % per path |
+| Paths with one damaged stage (`inv_chain11_p1`, `mixed8_p1`, `mixed8_p1_nor`): OpenSTA links the netlist of fresh and damaged instances and times it against ngspice with the same breakdown source, both edges; calc and OpenSTA against the ground-return control, measured (`reports/damaged_paths.md`) | `signoff_damaged_paths.rs` | 10 % per path |
 | Verilog reader: buses, bit- and part-selects, concatenations, constants, escaped names, assigns, two-level hierarchy flattened (names and bindings), a Yosys-written netlist; every bad-input kind is its numbered error naming the line | `netlist.rs` | — |
 | Fuzz: the Verilog, Liberty and function readers fed every truncation of real inputs, shuffled lines and tokens, random bytes and token soups (fixed seed, bounded by count): no panic, no stack overflow | `fuzz.rs` | — |
 | Liberty read: a NaN or non-monotonic table index, a negative or non-finite capacitance or limit is a numbered error naming the line | `liberty_read.rs` | — |
