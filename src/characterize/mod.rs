@@ -62,6 +62,22 @@ impl Setup {
         Ok(Setup { kit: kit.clone(), grid_split: DEFAULT_GRID_SPLIT, base, kit_lib, models, states })
     }
 
+    /// The pruned models for `sub`: the setup's own unless `sub` sizes a device otherwise (a
+    /// planted length fault), which needs its own size bins (`kit::models`).
+    pub fn models_for(&self, sub: &Subckt) -> Result<PathBuf> {
+        let sized = |s: &Subckt| -> Vec<(String, Option<String>, Option<String>)> {
+            s.devices
+                .iter()
+                .map(|d| (d.model.clone(), d.param("w").map(String::from), d.param("l").map(String::from)))
+                .collect()
+        };
+        if sized(sub) == sized(&self.base) {
+            return Ok(self.models.clone());
+        }
+        let dir = self.models.parent().ok_or_else(|| err!(125, "{}: no folder", self.models.display()))?;
+        models::pruned_copy(&self.kit, &[sub], dir)
+    }
+
     pub fn kit_cell(&self) -> &Cell {
         &self.kit_lib.cells[0]
     }
@@ -195,6 +211,7 @@ pub fn variant_subckt(setup: &Setup, v: &Variant) -> Result<(Subckt, Option<Brea
 /// One bench per arc state, in `Setup::states` order.
 pub fn benches(setup: &Setup, v: &Variant) -> Result<Vec<Bench>> {
     let (cell, breakdown) = variant_subckt(setup, v)?;
+    let models = setup.models_for(&cell)?;
     let h = &setup.kit_lib.header;
     let outputs = setup.outputs();
     Ok(setup
@@ -202,7 +219,7 @@ pub fn benches(setup: &Setup, v: &Variant) -> Result<Vec<Bench>> {
         .iter()
         .map(|s| Bench {
             cell: cell.clone(),
-            models: setup.models.clone(),
+            models: models.clone(),
             vdd: h.nom_voltage,
             temp: h.nom_temperature,
             state: s.clone(),

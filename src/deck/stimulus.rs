@@ -205,17 +205,7 @@ mod tests {
     use super::*;
 
     fn th() -> Thresholds {
-        Thresholds {
-            input_threshold_pct_rise: 50.0,
-            input_threshold_pct_fall: 50.0,
-            output_threshold_pct_rise: 50.0,
-            output_threshold_pct_fall: 50.0,
-            slew_lower_threshold_pct_rise: 20.0,
-            slew_lower_threshold_pct_fall: 20.0,
-            slew_upper_threshold_pct_rise: 80.0,
-            slew_upper_threshold_pct_fall: 80.0,
-            slew_derate_from_library: 1.0,
-        }
+        Thresholds::uniform(50.0, 20.0, 80.0)
     }
 
     fn probe(s: f64, c: f64, d: f64, f: f64, sl: f64) -> Probe {

@@ -26,6 +26,23 @@ pub struct Thresholds {
     pub slew_derate_from_library: f64,
 }
 
+impl Thresholds {
+    /// The same thresholds for rise and fall, derate 1 (invented libraries in tests).
+    pub fn uniform(delay_pct: f64, slew_lower_pct: f64, slew_upper_pct: f64) -> Thresholds {
+        Thresholds {
+            input_threshold_pct_rise: delay_pct,
+            input_threshold_pct_fall: delay_pct,
+            output_threshold_pct_rise: delay_pct,
+            output_threshold_pct_fall: delay_pct,
+            slew_lower_threshold_pct_rise: slew_lower_pct,
+            slew_lower_threshold_pct_fall: slew_lower_pct,
+            slew_upper_threshold_pct_rise: slew_upper_pct,
+            slew_upper_threshold_pct_fall: slew_upper_pct,
+            slew_derate_from_library: 1.0,
+        }
+    }
+}
+
 #[derive(Debug, Clone, PartialEq)]
 pub struct Header {
     pub units: Units,
