@@ -151,6 +151,15 @@ impl Cell {
     pub fn pin(&self, name: &str) -> Option<&Pin> {
         self.pins.iter().find(|p| p.name == name)
     }
+
+    /// The timing group of output `pin` from `related_pin` with `sense` and `when` (None: the
+    /// unconditioned group).
+    pub fn group(&self, pin: &str, related_pin: &str, sense: TimingSense, when: Option<&str>) -> Option<&Timing> {
+        self.pin(pin)?
+            .timing
+            .iter()
+            .find(|t| t.related_pin == related_pin && t.timing_sense == sense && t.when.as_deref() == when)
+    }
 }
 
 #[derive(Debug, Clone, PartialEq)]

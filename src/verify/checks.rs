@@ -28,21 +28,17 @@ pub fn class_table<'t>(t: &'t Timing, class: &str) -> &'t Table {
 pub fn state_timing<'c>(cell: &'c Cell, b: &Bench) -> Result<&'c Timing> {
     let st = &b.state;
     let when = st.when();
-    cell.pin(&st.pin)
-        .and_then(|p| {
-            p.timing.iter().find(|t| t.related_pin == st.related_pin && t.timing_sense == st.sense && t.when == when)
-        })
-        .ok_or_else(|| {
-            err!(
-                710,
-                "cell {}: no {} group {} -> {} when {:?}",
-                cell.name,
-                st.sense.liberty(),
-                st.related_pin,
-                st.pin,
-                when
-            )
-        })
+    cell.group(&st.pin, &st.related_pin, st.sense, when.as_deref()).ok_or_else(|| {
+        err!(
+            710,
+            "cell {}: no {} group {} -> {} when {:?}",
+            cell.name,
+            st.sense.liberty(),
+            st.related_pin,
+            st.pin,
+            when
+        )
+    })
 }
 
 /// Ours against the kit's shipped tables on the kit's grid, per class pooled over every kit
@@ -53,23 +49,9 @@ pub fn vs_kit(kit: &Cell, ours: &Cell, tag: &str) -> Result<Vec<(Figure, Vec<f64
     let mut pairs = Vec::new();
     for kp in &kit.pins {
         for k in &kp.timing {
-            let o = ours
-                .pin(&kp.name)
-                .and_then(|p| {
-                    p.timing.iter().find(|t| {
-                        t.related_pin == k.related_pin && t.timing_sense == k.timing_sense && t.when.is_none()
-                    })
-                })
-                .ok_or_else(|| {
-                    err!(
-                        710,
-                        "cell {}: no {} group {} -> {}",
-                        ours.name,
-                        k.timing_sense.liberty(),
-                        k.related_pin,
-                        kp.name
-                    )
-                })?;
+            let o = ours.group(&kp.name, &k.related_pin, k.timing_sense, None).ok_or_else(|| {
+                err!(710, "cell {}: no {} group {} -> {}", ours.name, k.timing_sense.liberty(), k.related_pin, kp.name)
+            })?;
             pairs.push((k, o));
         }
     }

@@ -109,14 +109,9 @@ pub fn worst_groups(cell: &Cell, benches: &[Bench], runs: &[StateRuns], tag: &st
     for (ci, class) in CLASSES.iter().enumerate() {
         let mut pairs = Vec::new();
         for (pin, rp, sense) in &keys {
-            let t = cell
-                .pin(pin)
-                .and_then(|p| {
-                    p.timing.iter().find(|t| &t.related_pin == rp && t.timing_sense == *sense && t.when.is_none())
-                })
-                .ok_or_else(|| {
-                    err!(710, "cell {}: no unconditioned {} group {rp} -> {pin}", cell.name, sense.liberty())
-                })?;
+            let t = cell.group(pin, rp, *sense, None).ok_or_else(|| {
+                err!(710, "cell {}: no unconditioned {} group {rp} -> {pin}", cell.name, sense.liberty())
+            })?;
             let of: Vec<&StateRuns> = benches
                 .iter()
                 .zip(runs)

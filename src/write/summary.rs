@@ -29,14 +29,8 @@ pub fn changes(fresh: &Cell, damaged: &Cell) -> Result<Vec<Change>> {
         let mut worst = Change { delta: 0.0, pct: 0.0, at: String::new() };
         for dp in &damaged.pins {
             for dt in &dp.timing {
-                let ft = fresh
-                    .pin(&dp.name)
-                    .and_then(|p| {
-                        p.timing.iter().find(|f| {
-                            f.related_pin == dt.related_pin && f.timing_sense == dt.timing_sense && f.when == dt.when
-                        })
-                    })
-                    .ok_or_else(|| {
+                let ft =
+                    fresh.group(&dp.name, &dt.related_pin, dt.timing_sense, dt.when.as_deref()).ok_or_else(|| {
                         err!(
                             603,
                             "{}: fresh cell has no group {} -> {} {:?}",
