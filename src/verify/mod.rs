@@ -26,6 +26,7 @@ pub mod checks;
 pub mod figure;
 pub mod path;
 pub mod readback;
+pub mod reference;
 pub mod sample;
 pub mod swing;
 pub mod unseen;

@@ -1,0 +1,8 @@
+//! The independent reference: decks and measurements that share nothing with
+//! characterisation but the kit's cell netlist. Each reads again what it needs from the kit
+//! (`kit`: header, thresholds, supplies, the subckt's port order), loads the kit's full
+//! combined model library (not the pruned copy), and has its own template and `.measure`
+//! lines. A fault in characterisation's decks, stimulus sizing or measures is therefore not
+//! shared by these checks. Errors are 76x.
+
+pub mod kit;
