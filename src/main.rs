@@ -247,7 +247,7 @@ fn run(cli: Cli) -> Result<()> {
             let flat = meltcalc::netlist::flatten(&meltcalc::netlist::parse(&text)?, &top)?;
             let mut cons = Constraints::uniform(&flat, input_transition, load);
             cons.case = parse_case(&case)?;
-            let d = Dcalc::new(&libs, &flat, &cons, None)?;
+            let d = Dcalc::new(&libs, &flat, &cons)?;
             let starts = from
                 .iter()
                 .map(|p| {

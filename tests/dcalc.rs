@@ -294,7 +294,7 @@ fn chain_arrivals_match_hand_calculation() {
     let f = flat(CHAIN, "inv_chain11");
     let mut cons = Constraints::uniform(&f, 0.05, 0.0);
     cons.load.insert("out".into(), 0.017);
-    let d = Dcalc::new(&libs, &f, &cons, None).unwrap();
+    let d = Dcalc::new(&libs, &f, &cons).unwrap();
     let run = from_port(&d, "in");
     for in_rf in Rf::BOTH {
         let want = chain_by_hand(in_rf, 0.05, 0.017);
@@ -337,7 +337,7 @@ fn worst_report_picks_latest_and_earliest_ports() {
                sky130_fd_sc_hd__inv_2 u1 (.A(a), .Y(y1));\nsky130_fd_sc_hd__inv_2 u2 (.A(y1), .Y(y2));\n\
                sky130_fd_sc_hd__inv_2 u3 (.A(y2), .Y(y3));\nendmodule\n";
     let f = flat(src, "t");
-    let d = Dcalc::new(&libs, &f, &Constraints::uniform(&f, 0.05, 0.01), None).unwrap();
+    let d = Dcalc::new(&libs, &f, &Constraints::uniform(&f, 0.05, 0.01)).unwrap();
     let all = d.arrivals(&[]);
     let heads = |worst: usize, to: Vec<String>| -> Vec<String> {
         let text = report(&d, &all, &Report { stages: false, paths: true, to, worst: Some(worst) });
@@ -363,7 +363,7 @@ fn worst_report_picks_latest_and_earliest_ports() {
     // A constant port has no path.
     let mut cons = Constraints::uniform(&f, 0.05, 0.01);
     cons.case.insert("a".into(), true);
-    let d = Dcalc::new(&libs, &f, &cons, None).unwrap();
+    let d = Dcalc::new(&libs, &f, &cons).unwrap();
     let text = report(&d, &d.arrivals(&[]), &Report { stages: false, paths: true, to: vec![], worst: Some(3) });
     assert!(!text.contains("Path to"), "{text}");
 }
@@ -374,7 +374,7 @@ fn chain_extrapolates_beyond_grid_and_warns() {
     let libs = [inv_lib()];
     let f = flat(CHAIN, "inv_chain11");
     let cons = Constraints::uniform(&f, 2.0, 0.5);
-    let d = Dcalc::new(&libs, &f, &cons, None).unwrap();
+    let d = Dcalc::new(&libs, &f, &cons).unwrap();
     let run = from_port(&d, "in");
     let want = chain_by_hand(Rf::Fall, 2.0, 0.5);
     let out = d.graph.net("out").unwrap();
@@ -416,7 +416,7 @@ fn convergence_takes_latest_and_earliest() {
     let src = "module t (a, b, y, z);\ninput a, b;\noutput y, z;\nwire m;\n\
                nand u1 (.A(a), .B(b), .Y(m), .VPWR(vdd));\nbuf u2 (.A(m), .X(y));\nxor u3 (.A(m), .X(z));\nendmodule\n";
     let f = flat(src, "t");
-    let d = Dcalc::new(&libs, &f, &Constraints::default(), None).unwrap();
+    let d = Dcalc::new(&libs, &f, &Constraints::default()).unwrap();
     let all = d.arrivals(&[]);
     let m = d.graph.net("m").unwrap();
     assert!(close(all.at[MAX][m][0].unwrap().time, 1.0));
@@ -443,7 +443,7 @@ fn convergence_takes_latest_and_earliest() {
 fn calc_errors() {
     let libs = [inv_lib()];
     let cons = Constraints::default();
-    let code = |src: &str, top: &str| Dcalc::new(&libs, &flat(src, top), &cons, None).unwrap_err();
+    let code = |src: &str, top: &str| Dcalc::new(&libs, &flat(src, top), &cons).unwrap_err();
     let e = code("module m (a, y);\ninput a;\noutput y;\nnope u1 (.A(a), .Y(y));\nendmodule", "m");
     assert_eq!(e.code, 811);
     assert!(e.msg.contains("line 4"), "{e}");
@@ -465,10 +465,10 @@ fn calc_errors() {
     let f = flat(CHAIN, "inv_chain11");
     let mut bad = Constraints::default();
     bad.load.insert("in".into(), 0.1);
-    assert_eq!(Dcalc::new(&libs, &f, &bad, None).unwrap_err().code, 817);
+    assert_eq!(Dcalc::new(&libs, &f, &bad).unwrap_err().code, 817);
     let mut bad = Constraints::default();
     bad.case.insert("out".into(), true);
-    assert_eq!(Dcalc::new(&libs, &f, &bad, None).unwrap_err().code, 817);
+    assert_eq!(Dcalc::new(&libs, &f, &bad).unwrap_err().code, 817);
 }
 
 #[test]
@@ -477,13 +477,13 @@ fn bad_transitions_and_loads_are_819() {
     let f = flat(CHAIN, "inv_chain11");
     for v in [f64::NAN, f64::INFINITY, f64::NEG_INFINITY, -0.001] {
         let cons = Constraints::uniform(&f, v, 0.01);
-        let e = Dcalc::new(&libs, &f, &cons, None).unwrap_err();
+        let e = Dcalc::new(&libs, &f, &cons).unwrap_err();
         assert_eq!(e.code, 819, "{e}");
         assert!(e.msg.contains("input transition on in"), "{e}");
         let cons = Constraints::uniform(&f, 0.05, v);
-        let e = Dcalc::new(&libs, &f, &cons, None).unwrap_err();
+        let e = Dcalc::new(&libs, &f, &cons).unwrap_err();
         assert_eq!(e.code, 819, "{e}");
         assert!(e.msg.contains("load on out"), "{e}");
     }
-    assert!(Dcalc::new(&libs, &f, &Constraints::uniform(&f, 0.0, 0.0), None).is_ok());
+    assert!(Dcalc::new(&libs, &f, &Constraints::uniform(&f, 0.0, 0.0)).is_ok());
 }

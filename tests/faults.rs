@@ -82,7 +82,8 @@ fn wrong_timing_sense_caught_by_output_level() {
 #[test]
 fn doubled_length_caught_by_unseen_points() {
     let f = fixture();
-    let c = characterize(&f.runner, &f.setup, &Variant::fresh().with_fault(Fault::LengthDoubled)).unwrap();
+    let faulty = faults::setup(Fault::LengthDoubled, &f.setup, &f.runner).unwrap();
+    let c = characterize(&f.runner, &faulty, &Variant::fresh()).unwrap();
     let figs = unseen(&f.runner, &f.setup, &fresh_bench(), c.cell(), "fault_length", 20, SEED).unwrap();
     caught(named(&figs, "cell_fall"));
 }
@@ -93,7 +94,8 @@ fn doubled_length_caught_by_unseen_points() {
 fn p1_fault_vol(setup: &Setup, device: &str, related_pin: &str, fault: Fault) -> Figure {
     let f = fixture();
     let sc = scenario::by_level("P1").unwrap();
-    let out = characterize_variant(&f.runner, setup, &Variant::damaged(sc.clone(), device).with_fault(fault)).unwrap();
+    let v = faults::variant(fault, &Variant::damaged(faults::scenario(fault, &sc), device));
+    let out = characterize_variant(&f.runner, setup, &v).unwrap();
     let fresh = benches(setup, &Variant::fresh()).unwrap();
     let k = fresh.iter().position(|b| b.state.related_pin == related_pin).unwrap();
     let tag = format!("fault_{fault:?}.{}.P1.{device}.{}", short(&setup.base.name), fresh[k].arc_name());
@@ -140,7 +142,7 @@ fn p_as_2_and_swapped_k_caught_by_the_bsource_line() {
     let f = fixture();
     let sc = scenario::by_level("P1").unwrap();
     for fault in [Fault::PAs2, Fault::SwapK] {
-        let b = &benches(&f.setup, &p1().with_fault(fault)).unwrap()[0];
+        let b = &benches(&f.setup, &Variant::damaged(faults::scenario(fault, &sc), DEVICE)).unwrap()[0];
         caught(&bsource(&f.runner, b, &sc, &format!("fault_{fault:?}.inv_2.P1.X0")).unwrap());
     }
 }
@@ -151,10 +153,12 @@ fn p_as_2_and_swapped_k_caught_by_the_bsource_line() {
 #[test]
 fn swing_thresholds_in_vdd_caught_by_the_transient() {
     let f = fixture();
-    let v = Variant::damaged(scenario::by_level("P2").unwrap(), DEVICE).with_fault(Fault::SwingThresholdsInVdd);
+    let v = Variant::damaged(scenario::by_level("P2").unwrap(), DEVICE);
     let out = characterize_variant(&f.runner, &f.setup, &v).unwrap();
     let b = benches(&f.setup, &v).unwrap();
-    let figs = swing_sides(&f.runner, &f.setup, &b, &out.swings(), "fault_swing_vdd.inv_2.P2.X0").unwrap();
+    let mut swings = out.swings();
+    faults::swings(Fault::SwingThresholdsInVdd, &mut swings, &b[0].th);
+    let figs = swing_sides(&f.runner, &f.setup, &b, &swings, "fault_swing_vdd.inv_2.P2.X0").unwrap();
     caught(named(&figs, "output_threshold_pct_fall.vol"));
     caught(named(&figs, "output_threshold_pct_rise.vol"));
 }
@@ -276,4 +280,149 @@ fn other_state_sense_caught_by_output_level() {
     let g = v.groups.iter().find(|g| g.when_is(st.when().as_deref()).unwrap()).expect("the state's group");
     println!("state {:?}: function gives {}, OpenSTA reads {}", st.when(), st.sense.liberty(), g.sense.liberty());
     caught(&sense(&f.runner, &b[0], g.sense, "fault_mux_sense").unwrap());
+}
+
+/// nand3_1 P1 on X2 (partial swing: VOL 0.2027 V) written with every timing_sense flipped:
+/// the sense OpenSTA reads for the first state predicts the direction opposite to the one the
+/// output takes in ngspice.
+#[test]
+fn wrong_timing_sense_on_a_partial_swing_variant_caught_by_direction() {
+    let f = fixture();
+    let d = damaged_sample().iter().find(|d| d.tag() == "nand3_1.P1.X2").expect("nand3_1 P1 on X2 in the sample");
+    let (faulty, lib) = faulty_lib(d.timable().expect("nand3_1 P1 on X2 is timable"), Fault::WrongSense);
+    let b = &benches(d.setup(), &d.variant).unwrap()[0];
+    let cell = faulty.cell();
+    let (ins, outs) = (pins(cell, Direction::Input), pins(cell, Direction::Output));
+    let case: Vec<(&str, bool)> = b.state.side.iter().map(|(p, v)| (p.as_str(), *v)).collect();
+    let t = &cell.pin(&b.state.pin).unwrap().timing[0];
+    let (s, l) = (t.cell_rise.index_1[2], t.cell_rise.index_2[2]);
+    let (rp, pin) = (&b.state.related_pin, &b.state.pin);
+    let v =
+        sta_arc_case(&scratch("fault_sense_nand3_x2"), &lib, &cell.name, &ins, &outs, rp, pin, &case, s, l).unwrap();
+    // With the constants of the state OpenSTA disables an edge against the function's sense,
+    // so the group is found by its `when`, live or not: the sense is what OpenSTA read.
+    let g = v.groups.iter().find(|g| g.when_is(b.state.when().as_deref()).unwrap()).expect("the state's group");
+    assert_ne!(g.sense, b.state.sense, "the fault flips the sense OpenSTA reads");
+    caught(&sense(&f.runner, b, g.sense, "fault_sense.nand3_1.P1.X2").unwrap());
+}
+
+/// Each planted fault changes what it claims to change, on the cell or arc its catching test
+/// uses (a fault that changed nothing would be "caught" by a check that cannot pass). The
+/// match has no catch-all: a new fault must say here what it changes.
+#[test]
+fn every_fault_changes_its_target() {
+    use meltcalc::liberty::model::{Cell, Timing, TimingSense};
+    let f = fixture();
+    let inv = f.fresh.cell();
+    let faulty_cell = |c: &Characterized, fault: Fault| faulty_lib(c, fault).0.cell().clone();
+    let group = |c: &Cell, pin: &str, rp: &str, when: Option<&str>| -> Timing {
+        let p = c.pin(pin).unwrap();
+        p.timing.iter().find(|t| t.related_pin == rp && t.when.as_deref() == when).unwrap().clone()
+    };
+    let sc = scenario::by_level("P1").unwrap();
+    for fault in faults::ALL {
+        match fault {
+            Fault::SwapRiseFall => {
+                let (a, b) = (group(inv, "Y", "A", None), group(&faulty_cell(&f.fresh, fault), "Y", "A", None));
+                assert!(
+                    a.cell_rise != a.cell_fall && b.cell_rise == a.cell_fall && b.fall_transition == a.rise_transition
+                );
+            }
+            Fault::CapUnit => {
+                let (a, b) = (inv.pin("A").unwrap(), faulty_cell(&f.fresh, fault).pin("A").unwrap().clone());
+                assert_eq!(b.capacitance.unwrap(), 1000.0 * a.capacitance.unwrap());
+                assert_eq!(b.rise_capacitance.unwrap(), 1000.0 * a.rise_capacitance.unwrap());
+            }
+            Fault::WrongSense => {
+                let b = group(&faulty_cell(&f.fresh, fault), "Y", "A", None);
+                assert_eq!(
+                    (group(inv, "Y", "A", None).timing_sense, b.timing_sense),
+                    (TimingSense::NegativeUnate, TimingSense::PositiveUnate)
+                );
+            }
+            Fault::LengthDoubled => {
+                let s = faults::setup(fault, &f.setup, &f.runner).unwrap();
+                let dev = faults::doubled_device(&f.setup).unwrap();
+                let l = |s: &Setup| s.base.device(&dev).unwrap().param("l").unwrap().to_string();
+                assert_eq!((l(&f.setup).as_str(), l(&s).as_str()), ("150000u", "300000u"), "{dev}");
+                assert_ne!(s.models, f.setup.models, "models pruned for the new size");
+            }
+            Fault::BsourceGateSource => {
+                let node = |v: &Variant| benches(&f.setup, v).unwrap()[0].breakdown.clone().unwrap().2;
+                let v = p1();
+                assert_ne!(node(&v), node(&faults::variant(fault, &v)), "the source's second terminal moved");
+            }
+            Fault::SwapK | Fault::PAs2 => {
+                let s = faults::scenario(fault, &sc);
+                let ok = if fault == Fault::SwapK {
+                    s.oh.k == sc.ol.k && s.ol.k == sc.oh.k && sc.oh.k != sc.ol.k
+                } else {
+                    s.oh.p == 2.0 && s.ol.p == 2.0 && sc.ol.p != 2.0
+                };
+                assert!(ok, "{fault:?}: {s:?}");
+                assert_ne!(s.bsource("B", "g", "d"), sc.bsource("B", "g", "d"), "{fault:?}: the deck's source line");
+            }
+            Fault::SwapWhen => {
+                let a21 = cell("a21oi_2").fresh.cell();
+                let faulty = faulty_cell(&cell("a21oi_2").fresh, fault);
+                let (x, y) = (group(a21, "Y", "B1", Some("!A1&!A2")), group(&faulty, "Y", "B1", Some("!A1&!A2")));
+                assert!(x.cell_rise != y.cell_rise, "a21oi_2 B1 when !A1&!A2 now holds another state's tables");
+            }
+            Fault::WorstAsMin => {
+                let a21 = cell("a21oi_2").fresh.cell();
+                let faulty = faulty_cell(&cell("a21oi_2").fresh, fault);
+                assert!(group(a21, "Y", "B1", None).cell_rise != group(&faulty, "Y", "B1", None).cell_rise);
+            }
+            Fault::SwapOutputs => {
+                let fa = cell("fa_1").fresh.cell();
+                let faulty = faulty_cell(&cell("fa_1").fresh, fault);
+                let w = |c: &Cell, pin: &str| {
+                    c.pin(pin)
+                        .unwrap()
+                        .timing
+                        .iter()
+                        .find(|t| t.when.is_none() && t.related_pin == "CIN")
+                        .unwrap()
+                        .cell_rise
+                        .clone()
+                };
+                assert!(w(&faulty, "COUT") == w(fa, "SUM") && w(fa, "COUT") != w(fa, "SUM"));
+            }
+            Fault::OtherStateSense => {
+                let mux = cell("mux2i_1").fresh.cell();
+                let faulty = faulty_cell(&cell("mux2i_1").fresh, fault);
+                let senses = |c: &Cell| -> Vec<TimingSense> {
+                    c.pin("Y").unwrap().timing.iter().filter(|t| t.related_pin == "S").map(|t| t.timing_sense).collect()
+                };
+                assert_ne!(senses(mux), senses(&faulty));
+            }
+            Fault::SwingThresholdsInVdd => {
+                let v = Variant::damaged(scenario::by_level("P2").unwrap(), DEVICE);
+                let b = benches(&f.setup, &v).unwrap();
+                let mut swings = characterize_variant(&f.runner, &f.setup, &v).unwrap().swings();
+                let before: usize = swings.iter().map(|s| s.misses.len()).sum();
+                faults::swings(fault, &mut swings, &b[0].th);
+                let after: usize = swings.iter().map(|s| s.misses.len()).sum();
+                assert!(after > before, "inv_2 P2 misses {before} thresholds, {after} under the fault");
+            }
+            Fault::WhenIgnoresCase => {
+                let mut lib = cell("a21oi_2").fresh.library.clone();
+                let whens = |l: &meltcalc::liberty::model::Library| {
+                    l.cells[0].pins.iter().flat_map(|p| &p.timing).filter(|t| t.when.is_some()).count()
+                };
+                let before = whens(&lib);
+                faults::liberty(Some(fault), &mut lib);
+                assert!(before > 0 && whens(&lib) == 0);
+            }
+            Fault::SwapMinMax => {
+                use meltcalc::dcalc::calc::{Arrivals, Event};
+                let e = |t: f64| Some(Event { time: t, via: None });
+                let mut a = Arrivals { from: vec![0], at: [vec![[e(1.0), e(2.0)]], vec![[e(3.0), e(4.0)]]] };
+                let clean = a.at.clone();
+                faults::arrivals(fault, &mut a);
+                assert!(a.at[0] == clean[1] && a.at[1] == clean[0]);
+            }
+        }
+        println!("{fault:?}: changes its target");
+    }
 }

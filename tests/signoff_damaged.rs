@@ -5,7 +5,7 @@
 mod common;
 use common::*;
 use meltcalc::characterize::benches;
-use meltcalc::verify::checks::state_timing;
+use meltcalc::verify::checks::{sense, state_timing};
 use meltcalc::verify::readback::{self, sample_points};
 use meltcalc::verify::sta_read_check;
 use meltcalc::verify::swing::swing_sides;
@@ -114,15 +114,16 @@ fn swing_classification_of_every_variant_matches_a_transient() {
 /// One OpenSTA reads every written damaged library of the sample with no Warning or Error;
 /// each input pin's capacitance reads back as written, and per state arc with case analysis
 /// exactly its group is live with its delays and slews at three grid points as written, and
-/// OpenSTA derives the written sense from them. (The 10 %-of-VDD sense check against the
-/// simulated level is for full-swing cells: nand3_1 P1 on X2 sits at VOL 0.2027 V.)
+/// the sense OpenSTA uses predicts the direction the output takes in ngspice (the one-sided
+/// sense check, which holds a partial-swing state such as nand3_1 P1 on X2, VOL 0.2027 V, to
+/// the same rule as a full-swing one).
 #[test]
 fn opensta_reads_back_every_written_damaged_library() {
     let written: Vec<_> = damaged_sample().iter().filter(|d| d.lib.is_some()).collect();
     assert!(written.len() >= 3, "inv_2 P1, nand3_1 P1 on X2 and fa_1 P1 are written");
     let paths: Vec<_> = written.iter().filter_map(|d| d.lib.clone()).collect();
     let sta_cells = sta_read_check(&scratch("sta_read_damaged"), &paths).unwrap();
-    let mut n = 0;
+    let (f, mut n, mut senses) = (fixture(), 0, Vec::new());
     for d in written {
         let (c, lib, tag) = (d.timable().expect("written, so timable"), d.lib.as_ref().unwrap(), d.tag());
         check_all(&readback::pin_caps(&sta_cells, c.cell(), &tag).unwrap());
@@ -134,10 +135,13 @@ fn opensta_reads_back_every_written_damaged_library() {
                 n += 1;
                 let (f1, sense_read) = readback::state_arc(&w, lib, c.cell(), &b, (i, j), &tag).unwrap();
                 figs.extend(f1);
-                assert_eq!(sense_read, b.state.sense, "{tag} {}: OpenSTA's sense", b.arc_name());
+                if (i, j) == (0, 0) {
+                    senses.push(sense(&f.runner, &b, sense_read, &tag).unwrap());
+                }
             }
         }
         println!("{tag}: {} states read back", figs.len() / 12);
         check_all(&figs);
     }
+    check_all(&senses);
 }

@@ -63,7 +63,7 @@ fn damaged_stage_calc_sta_spice_and_ground_return() {
         lib_paths.extend(p.damaged.iter().map(|x| x.lib.clone()));
         let mut cons = Constraints::uniform(&p.flat, c.input_transition, c.load);
         cons.case = c.case.iter().cloned().collect();
-        let d = Dcalc::new(&libs, &p.flat, &cons, None).unwrap_or_else(|e| panic!("{}: {e}", c.name));
+        let d = Dcalc::new(&libs, &p.flat, &cons).unwrap_or_else(|e| panic!("{}: {e}", c.name));
         let arr = d.arrivals(&[d.graph.net(&c.from).unwrap()]);
         let calc_at = |net: &str, rises: bool| {
             let n = d.graph.net(net).unwrap();

@@ -14,11 +14,12 @@
 //! Writes reports/dcalc.md.
 mod common;
 use common::*;
+use meltcalc::dcalc::calc::Arrivals;
 use meltcalc::dcalc::{Constraints, Dcalc, MinMax, Rf, write_sdf};
 use meltcalc::liberty::model::Library;
 use meltcalc::netlist::{Flat, flatten, parse};
 use meltcalc::verify::bound::{Bound, DCALC_VS_STA, PATH_VS_SPICE, STA_READBACK_TABLE};
-use meltcalc::verify::faults::Fault;
+use meltcalc::verify::faults::{self, Fault};
 use meltcalc::verify::figure::Figure;
 use meltcalc::verify::sta_ports::{PortTiming, StaCase, sta_ports};
 use meltcalc::verify::yosys_map_libs;
@@ -68,10 +69,15 @@ struct Spec {
 }
 
 impl Spec {
-    fn calc(&self, fault: Option<Fault>) -> Dcalc<'static> {
+    fn calc(&self) -> Dcalc<'static> {
+        self.calc_on(&data().libs)
+    }
+
+    /// Timed with `libs` (the tests' libraries, or a planted fault's copy of them).
+    fn calc_on<'l>(&self, libs: &'l [Library]) -> Dcalc<'l> {
         let mut cons = Constraints::uniform(&self.flat, self.slew, self.load);
         cons.case = self.case.iter().cloned().collect();
-        Dcalc::new(&data().libs, &self.flat, &cons, fault).unwrap_or_else(|e| panic!("{}: {e}", self.name))
+        Dcalc::new(libs, &self.flat, &cons).unwrap_or_else(|e| panic!("{}: {e}", self.name))
     }
 
     fn sta(&self, sdf: Option<&std::path::Path>, tag: &str) -> Vec<PortTiming> {
@@ -158,8 +164,7 @@ fn mm_of(max: bool) -> MinMax {
 
 /// Calculator against OpenSTA: one figure per output port, edge, analysis and quantity
 /// (arrival, slew), and a figure for every edge one reaches and the other does not.
-fn vs_sta(name: &str, d: &Dcalc, sta: &[PortTiming], slew_too: bool, bound: &Bound) -> Vec<Figure> {
-    let arr = d.arrivals(&[]);
+fn vs_sta(name: &str, d: &Dcalc, arr: &Arrivals, sta: &[PortTiming], slew_too: bool, bound: &Bound) -> Vec<Figure> {
     let mut figs = Vec::new();
     for (port, _) in &d.graph.outputs {
         for rise in [true, false] {
@@ -199,7 +204,8 @@ fn calc_vs_opensta_every_output_with_and_without_constants() {
     for sp in specs() {
         let s = sp.sta(None, "liberty");
         assert!(!s.is_empty(), "{}: OpenSTA reached no output", sp.name);
-        let figs = vs_sta(&sp.name, &sp.calc(None), &s, true, &DCALC_VS_STA);
+        let calc = sp.calc();
+        let figs = vs_sta(&sp.name, &calc, &calc.arrivals(&[]), &s, true, &DCALC_VS_STA);
         worst = figs.iter().map(|f| f.value).fold(worst, f64::max);
         check_all(&figs);
     }
@@ -209,14 +215,14 @@ fn calc_vs_opensta_every_output_with_and_without_constants() {
 #[test]
 fn sdf_read_back_by_opensta_equals_the_calculator() {
     for sp in specs() {
-        let calc = sp.calc(None);
+        let calc = sp.calc();
         let sdf = scratch(&format!("dcalc_sdf_{}", sp.name)).join(format!("{}.sdf", sp.top));
         write_sdf(&calc, &sdf).unwrap();
         // sta_ports fails on any Warning or Error line, read_sdf's included.
         let after = sp.sta(Some(&sdf), "sdf");
         let before = sp.sta(None, "nosdf");
         // OpenSTA after read_sdf against the calculator, and against itself before.
-        check_all(&vs_sta(&format!("{}.sdf", sp.name), &calc, &after, false, &STA_READBACK_TABLE));
+        check_all(&vs_sta(&format!("{}.sdf", sp.name), &calc, &calc.arrivals(&[]), &after, false, &STA_READBACK_TABLE));
         assert_eq!(after.len(), before.len(), "{}: SDF changed which edges are reached", sp.name);
         let same: Vec<Figure> = after
             .iter()
@@ -236,10 +242,10 @@ fn sdf_read_back_by_opensta_equals_the_calculator() {
     }
 }
 
-/// (calculator, ngspice) arrival at `to` after each input edge of `from`, for a calculator
-/// run with `fault`.
-fn vs_spice(k: &Case, fault: Option<Fault>) -> Vec<(bool, bool, f64, f64)> {
-    let calc = specs().iter().find(|s| s.name == format!("{}.case", k.case.name)).unwrap().calc(fault);
+/// (calculator, ngspice) arrival at `to` after each input edge of `from`, the calculator
+/// timing with `libs`.
+fn vs_spice(k: &Case, libs: &[Library]) -> Vec<(bool, bool, f64, f64)> {
+    let calc = specs().iter().find(|s| s.name == format!("{}.case", k.case.name)).unwrap().calc_on(libs);
     let from = calc.graph.net(&k.case.from).unwrap();
     let arr = calc.arrivals(&[from]);
     let to = calc.port_net(&k.case.to).unwrap();
@@ -276,7 +282,7 @@ fn calc_vs_spice_every_case_both_edges() {
          | case | from -> to | input edge | calc (ns) | ngspice (ns) | error |\n|---|---|---|---|---|---|\n",
     );
     for k in path_runs() {
-        for (input_rises, to_rises, calc, spice) in vs_spice(k, None) {
+        for (input_rises, to_rises, calc, spice) in vs_spice(k, &data().libs) {
             let f = spice_figure(k, input_rises, calc, spice, "");
             md += &format!(
                 "| {} | {} -> {} | {} -> {} | {calc:.5} | {spice:.5} | {:+.2} % |\n",
@@ -296,7 +302,20 @@ fn calc_vs_spice_every_case_both_edges() {
 #[test]
 fn planted_fault_when_ignores_case_is_caught_by_spice() {
     let k = path_runs().iter().find(|k| k.case.name == "when_pick").expect("when_pick case");
-    for (input_rises, _, calc, spice) in vs_spice(k, Some(Fault::WhenIgnoresCase)) {
+    // The fault: the calculator is handed the libraries with every `when` lost.
+    let mut libs = data().libs.clone();
+    libs.iter_mut().for_each(|l| faults::liberty(Some(Fault::WhenIgnoresCase), l));
+    let a21 = |ls: &[Library]| -> usize {
+        ls.iter()
+            .flat_map(|l| &l.cells)
+            .filter(|c| c.name.ends_with("a21oi_2"))
+            .flat_map(|c| &c.pins)
+            .flat_map(|p| &p.timing)
+            .filter(|t| t.when.is_some())
+            .count()
+    };
+    assert!(a21(&data().libs) > 0 && a21(&libs) == 0, "the fault removes a21oi_2's `when`s");
+    for (input_rises, _, calc, spice) in vs_spice(k, &libs) {
         caught(&spice_figure(k, input_rises, calc, spice, ".fault_when_ignores_case"));
     }
 }
@@ -305,9 +324,13 @@ fn planted_fault_when_ignores_case_is_caught_by_spice() {
 fn planted_fault_swap_min_max_is_caught_by_opensta() {
     // Without constants min and max differ on every case with reconvergent or parallel paths.
     let sp = specs().iter().find(|s| s.name == "mixed8.free").expect("mixed8 case");
-    let calc = sp.calc(Some(Fault::SwapMinMax));
+    let calc = sp.calc();
+    let mut arr = calc.arrivals(&[]);
+    let clean = arr.at.clone();
+    faults::arrivals(Fault::SwapMinMax, &mut arr);
+    assert!(arr.at != clean, "the fault changes the arrivals");
     let s = sp.sta(None, "fault_minmax");
-    let figs = vs_sta("mixed8.fault_swap_min_max", &calc, &s, false, &DCALC_VS_STA);
+    let figs = vs_sta("mixed8.fault_swap_min_max", &calc, &arr, &s, false, &DCALC_VS_STA);
     let worst = figs.iter().max_by(|a, b| a.value.total_cmp(&b.value)).unwrap();
     caught(worst);
 }

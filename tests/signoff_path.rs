@@ -19,7 +19,7 @@ fn inv_chain11_calc_sta_spice() {
     let libs = vec![f.fresh.library.clone()];
     let m = meltcalc::netlist::flatten(&nl, top).unwrap();
     let cons = Constraints::uniform(&m, SLEW, LOAD);
-    let d = Dcalc::new(&libs, &m, &cons, None).unwrap();
+    let d = Dcalc::new(&libs, &m, &cons).unwrap();
     let sta = sta_path(&scratch("sta_chain"), std::slice::from_ref(&f.fresh_lib), &v, top, SLEW, LOAD).unwrap();
     let pb = PathBench {
         libs: &libs,

@@ -1,7 +1,8 @@
-//! The max step of the written points: on a fixed sample — the smallest point, the middle and
-//! the largest of the grid, on the first state of every cell, and of inv_2 under P1 — the sized
-//! point agrees with the same point run with a 0.1 ps step within `bound::STEP`, max(0.2 % of
-//! the fine value, 0.1 ps). (Each run ends at its last measure, so the window does not enter.)
+//! The max step of the written points: on a fixed sample — the four corners and the middle of
+//! the grid, on the first state of every output pin of every cell, and of inv_2 under P1 — the
+//! sized point agrees with the same point run with a 0.1 ps step within `bound::STEP`, max(0.2 %
+//! of the fine value, 0.1 ps). Each run ends at its last measure, so this checks the step, not
+//! the window (a window too short loses a measure, which is an error).
 mod common;
 use common::*;
 use meltcalc::characterize::{Setup, Variant, benches, grid, procedure};
@@ -12,8 +13,8 @@ use meltcalc::verify::bound::{STEP, worst};
 use meltcalc::verify::figure::Figure;
 
 const FINE_NS: f64 = 0.0001;
-/// Grid positions in halves of the grid: smallest, middle, largest.
-const SAMPLE: [(usize, usize); 3] = [(0, 0), (1, 1), (2, 2)];
+/// Grid positions in halves of the grid: the four corners and the middle.
+const SAMPLE: [(usize, usize); 5] = [(0, 0), (0, 2), (1, 1), (2, 0), (2, 2)];
 
 /// One sample point: its tag, bench, place and the sized step.
 struct Point<'a> {
@@ -71,19 +72,31 @@ fn agreement(cases: &[(&Setup, Bench, String)]) -> Vec<Figure> {
     figs.into_iter().flat_map(|(_, by_class)| by_class.map(|v| worst(v).unwrap())).collect()
 }
 
-/// The first state of the cell.
-fn first(setup: &Setup, v: &Variant) -> Bench {
-    benches(setup, v).unwrap().remove(0)
+/// The first state of every output pin of the cell.
+fn firsts(setup: &Setup, v: &Variant) -> Vec<Bench> {
+    let mut out: Vec<Bench> = Vec::new();
+    for b in benches(setup, v).unwrap() {
+        if !out.iter().any(|o| o.state.pin == b.state.pin) {
+            out.push(b);
+        }
+    }
+    out
 }
 
 #[test]
 fn sized_points_agree_with_a_fine_step() {
     let f = fixture();
-    let mut cases: Vec<(&Setup, Bench, String)> = cells()
-        .iter()
-        .map(|c| (&c.setup, first(&c.setup, &Variant::fresh()), short(&c.fresh.cell().name).to_string()))
-        .collect();
-    cases.push((&f.setup, first(&f.setup, &p1()), "inv_2_p1".into()));
+    let mut cases: Vec<(&Setup, Bench, String)> = Vec::new();
+    for c in cells() {
+        for b in firsts(&c.setup, &Variant::fresh()) {
+            let tag = format!("{}.{}", short(&c.fresh.cell().name), b.state.pin);
+            cases.push((&c.setup, b, tag));
+        }
+    }
+    for b in firsts(&f.setup, &p1()) {
+        cases.push((&f.setup, b, "inv_2_p1.Y".into()));
+    }
+    assert_eq!(cases.len(), 10, "nine output pins of the eight cells, and inv_2 P1");
     for fig in agreement(&cases) {
         check(&fig);
     }

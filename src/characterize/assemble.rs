@@ -4,7 +4,7 @@
 //! (max_transition, max_capacitance) are the kit pin's own.
 
 use super::procedure::StateRun;
-use super::{ArcResult, Characterized, Setup, Variant, library_name};
+use super::{ArcResult, Characterized, Setup, library_name};
 use crate::deck::bench::Bench;
 use crate::err;
 use crate::error::Result;
@@ -13,7 +13,6 @@ use crate::fit::worst::worst;
 use crate::liberty::model::{Cell, Library, Pin, Timing};
 use crate::measure::nldm::ArcPoint;
 use crate::measure::pincap::PinCap;
-use crate::verify::faults;
 use nalgebra::DMatrix;
 
 /// The state's four tables as one `timing()` group.
@@ -57,7 +56,7 @@ fn pin_groups(states: Vec<Timing>) -> Result<Vec<Timing>> {
     Ok(out)
 }
 
-pub fn library(setup: &Setup, v: &Variant, benches: &[Bench], runs: &[StateRun]) -> Result<Characterized> {
+pub fn library(setup: &Setup, benches: &[Bench], runs: &[StateRun]) -> Result<Characterized> {
     let kit_cell = setup.kit_cell();
     let name = benches.first().ok_or_else(|| err!(231, "no arcs"))?.cell.name.clone();
     let mut cell = Cell { name: name.clone(), ..kit_cell.clone() };
@@ -102,8 +101,7 @@ pub fn library(setup: &Setup, v: &Variant, benches: &[Bench], runs: &[StateRun])
         }
         pin_mut(&mut cell, &out_pin)?.timing = groups;
     }
-    let mut library = Library { name: library_name(&name), header: setup.kit_lib.header.clone(), cells: vec![cell] };
-    faults::liberty(v.fault, &mut library);
+    let library = Library { name: library_name(&name), header: setup.kit_lib.header.clone(), cells: vec![cell] };
     Ok(Characterized { library, arcs, pin_caps })
 }
 

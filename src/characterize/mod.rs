@@ -22,7 +22,6 @@ use crate::measure::pincap::PinCap;
 use crate::measure::swing::{Miss, misses};
 use crate::run::Runner;
 use crate::scenario::{Scenario, Stress};
-use crate::verify::faults::{self, Fault};
 use std::path::PathBuf;
 
 /// The eight cells the users named: `--cell all`.
@@ -62,20 +61,20 @@ impl Setup {
         Ok(Setup { kit: kit.clone(), grid_split: DEFAULT_GRID_SPLIT, base, kit_lib, models, states })
     }
 
-    /// The pruned models for `sub`: the setup's own unless `sub` sizes a device otherwise (a
-    /// planted length fault), which needs its own size bins (`kit::models`).
-    pub fn models_for(&self, sub: &Subckt) -> Result<PathBuf> {
-        let sized = |s: &Subckt| -> Vec<(String, Option<String>, Option<String>)> {
-            s.devices
-                .iter()
-                .map(|d| (d.model.clone(), d.param("w").map(String::from), d.param("l").map(String::from)))
-                .collect()
-        };
-        if sized(sub) == sized(&self.base) {
-            return Ok(self.models.clone());
-        }
-        let dir = self.models.parent().ok_or_else(|| err!(125, "{}: no folder", self.models.display()))?;
-        models::pruned_copy(&self.kit, &[sub], dir)
+    /// The same cell with another netlist (same ports): its states checked again and the
+    /// pruned models made for its devices' sizes. Checks use it to characterise a netlist as a
+    /// faulty kit reader would hand it on (`verify::faults::setup`).
+    pub fn with_netlist(&self, runner: &Runner, base: Subckt) -> Result<Setup> {
+        let states = states(self.kit_cell(), &base)?;
+        let models = models::pruned_copy(&self.kit, &[&base], &runner.models_dir())?;
+        Ok(Setup {
+            kit: self.kit.clone(),
+            grid_split: self.grid_split,
+            base,
+            kit_lib: self.kit_lib.clone(),
+            models,
+            states,
+        })
     }
 
     pub fn kit_cell(&self) -> &Cell {
@@ -130,29 +129,24 @@ pub fn states(cell: &Cell, net: &Subckt) -> Result<Vec<State>> {
     Ok(out)
 }
 
-/// Fresh, or a breakdown scenario on one device; optionally with a planted fault.
+/// Fresh, or a breakdown scenario on one device.
 #[derive(Debug, Clone)]
 pub struct Variant {
     pub scenario: Option<Scenario>,
     pub device: String,
     /// The source's second terminal: output-side channel terminal (default) or the other.
     pub terminal: Terminal,
-    pub fault: Option<Fault>,
 }
 
 impl Variant {
     pub fn fresh() -> Variant {
-        Variant { scenario: None, device: String::new(), terminal: Terminal::Drain, fault: None }
+        Variant { scenario: None, device: String::new(), terminal: Terminal::Drain }
     }
     pub fn damaged(sc: Scenario, device: &str) -> Variant {
-        Variant { scenario: Some(sc), device: device.to_string(), terminal: Terminal::Drain, fault: None }
+        Variant { scenario: Some(sc), device: device.to_string(), terminal: Terminal::Drain }
     }
     pub fn at(mut self, t: Terminal) -> Variant {
         self.terminal = t;
-        self
-    }
-    pub fn with_fault(mut self, f: Fault) -> Variant {
-        self.fault = Some(f);
         self
     }
     /// "fresh", or "P2 on X3" ("P2 on X3 gate-source").
@@ -193,17 +187,12 @@ impl Characterized {
 
 /// The subckt to simulate and its bench breakdown info.
 pub fn variant_subckt(setup: &Setup, v: &Variant) -> Result<(Subckt, Option<Breakdown>)> {
-    let mut base = setup.base.clone();
-    // The length fault hits the first device of the netlist as read (X0, an NMOS, in inv_2).
-    let first = base.devices.first().map(|d| d.name.clone()).unwrap_or_default();
-    faults::netlist(v.fault, &mut base, &first);
+    let base = setup.base.clone();
     match &v.scenario {
         None => Ok((base, None)),
         Some(sc) => {
-            let sim = faults::scenario(v.fault, sc);
-            let at = if faults::bsource_to_source(v.fault) { Terminal::Source } else { v.terminal };
-            let (s, g, d) = damaged(&base, &setup.outputs(), &sim, &v.device, at, v.terminal)?;
-            Ok((s, Some((sim, g, d))))
+            let (s, g, d) = damaged(&base, &setup.outputs(), sc, &v.device, v.terminal)?;
+            Ok((s, Some((sc.clone(), g, d))))
         }
     }
 }
@@ -211,7 +200,7 @@ pub fn variant_subckt(setup: &Setup, v: &Variant) -> Result<(Subckt, Option<Brea
 /// One bench per arc state, in `Setup::states` order.
 pub fn benches(setup: &Setup, v: &Variant) -> Result<Vec<Bench>> {
     let (cell, breakdown) = variant_subckt(setup, v)?;
-    let models = setup.models_for(&cell)?;
+    let models = setup.models.clone();
     let h = &setup.kit_lib.header;
     let outputs = setup.outputs();
     Ok(setup
@@ -334,17 +323,14 @@ pub fn characterize_variant(runner: &Runner, setup: &Setup, v: &Variant) -> Resu
     let swings: Vec<Swing> = benches
         .iter()
         .zip(&dcs)
-        .map(|(b, dc)| {
-            let vdd = faults::swing_vdd(v.fault, b.vdd);
-            Swing { state: b.state.clone(), dc: *dc, misses: misses(*dc, th, vdd) }
-        })
+        .map(|(b, dc)| Swing { state: b.state.clone(), dc: *dc, misses: misses(*dc, th, b.vdd) })
         .collect();
     if swings.iter().any(|s| !s.misses.is_empty()) {
         let cell = benches.first().map(|b| b.cell.name.clone()).unwrap_or_default();
         return Ok(Outcome::NotTimable(NotTimable { cell, swings }));
     }
     let runs = procedure::run(runner, setup, &benches, dcs)?;
-    Ok(Outcome::Timable(Box::new(assemble::library(setup, v, &benches, &runs)?)))
+    Ok(Outcome::Timable(Box::new(assemble::library(setup, &benches, &runs)?)))
 }
 
 /// Characterise a variant that must be timable (fresh cells, tests): not timable is error 406.

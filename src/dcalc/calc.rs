@@ -15,7 +15,6 @@ use crate::error::Result;
 use crate::fit::table::Table;
 use crate::liberty::model::{Library, Pin, TimingSense};
 use crate::netlist::Flat;
-use crate::verify::faults::{self, Fault};
 use std::collections::BTreeMap;
 
 #[derive(Debug, Clone, Copy, PartialEq, Eq, PartialOrd, Ord, Hash)]
@@ -157,7 +156,6 @@ pub struct Dcalc<'l> {
     pub delays: Vec<ArcDelay>,
     /// Table lookups outside a table's index range (extrapolated), one line per kind.
     pub warnings: Vec<String>,
-    fault: Option<Fault>,
 }
 
 /// Arrivals from a set of start points (arrival 0 at every edge of each).
@@ -190,10 +188,10 @@ pub fn out_edges(sense: TimingSense, from: Rf) -> &'static [Rf] {
 
 impl<'l> Dcalc<'l> {
     /// Errors: those of `Graph::build`, `Constraints::check` and `sim::simulate`.
-    pub fn new(libs: &'l [Library], flat: &Flat, cons: &Constraints, fault: Option<Fault>) -> Result<Dcalc<'l>> {
+    pub fn new(libs: &'l [Library], flat: &Flat, cons: &Constraints) -> Result<Dcalc<'l>> {
         cons.check(flat)?;
         let graph = Graph::build(libs, flat)?;
-        let sim = simulate(&graph, &cons.case, fault)?;
+        let sim = simulate(&graph, &cons.case)?;
         let nn = graph.nets.len();
         let mut load = vec![[0.0; 2]; nn];
         for (n, l) in load.iter_mut().enumerate() {
@@ -215,7 +213,7 @@ impl<'l> Dcalc<'l> {
                 slew[mm as usize][n] = [Some(t), Some(t)];
             }
         }
-        let mut d = Dcalc { graph, sim, load, slew, delays: Vec::new(), warnings: Vec::new(), fault };
+        let mut d = Dcalc { graph, sim, load, slew, delays: Vec::new(), warnings: Vec::new() };
         d.find_delays();
         Ok(d)
     }
@@ -287,7 +285,6 @@ impl<'l> Dcalc<'l> {
                 }
             }
         }
-        let swap = faults::swap_min_max(self.fault);
         // self.delays is already in topological order of stages.
         for (i, d) in self.delays.iter().enumerate().filter(|(_, d)| d.live) {
             let a = &g.arcs[d.arc];
@@ -297,10 +294,8 @@ impl<'l> Dcalc<'l> {
                 let m = mm as usize;
                 let Some(e) = at[m][from][d.from_rf as usize] else { continue };
                 let time = e.time + d.delay[m];
-                // Planted fault: min and max propagation exchanged.
-                let rule = if swap { [MinMax::Max, MinMax::Min][m] } else { mm };
                 let slot = &mut at[m][to][d.to_rf as usize];
-                if slot.is_none_or(|old| rule.worse(time, old.time)) {
+                if slot.is_none_or(|old| mm.worse(time, old.time)) {
                     *slot = Some(Event { time, via: Some(i) });
                 }
             }
@@ -373,7 +368,7 @@ impl Arrivals {
 
 /// Time `flat` with cells from `libs` (first library holding a cell wins) from every input.
 pub fn calc<'l>(libs: &'l [Library], flat: &Flat, cons: &Constraints) -> Result<(Dcalc<'l>, Arrivals)> {
-    let d = Dcalc::new(libs, flat, cons, None)?;
+    let d = Dcalc::new(libs, flat, cons)?;
     let a = d.arrivals(&[]);
     Ok((d, a))
 }

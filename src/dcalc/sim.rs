@@ -17,7 +17,6 @@ use crate::err;
 use crate::error::Result;
 use crate::liberty::model::TimingSense;
 use crate::logic::Expr;
-use crate::verify::faults::{self, Fault};
 use std::collections::{BTreeMap, HashSet};
 
 #[derive(Debug, Clone)]
@@ -107,7 +106,7 @@ fn function_sense(e: &Expr, x: &str, known: &dyn Fn(&str) -> Option<bool>) -> De
 }
 
 /// Errors: 817 a case on a port that is not an input.
-pub fn simulate(g: &Graph, case: &BTreeMap<String, bool>, fault: Option<Fault>) -> Result<Sim> {
+pub fn simulate(g: &Graph, case: &BTreeMap<String, bool>) -> Result<Sim> {
     let mut value = vec![None; g.nets.len()];
     for (port, &v) in case {
         let n = g
@@ -127,8 +126,6 @@ pub fn simulate(g: &Graph, case: &BTreeMap<String, bool>, fault: Option<Fault>) 
     let mut sense = vec![None; g.arcs.len()];
     // (stage, from pin) pairs with a conditioned group whose `when` holds.
     let mut cond_true: HashSet<(usize, &str)> = HashSet::new();
-    // Planted fault: the side inputs' constants are ignored when a `when` is evaluated.
-    let ignore = faults::when_ignores_case(fault);
     for (k, a) in g.arcs.iter().enumerate() {
         let inst = &g.insts[g.stages[a.stage].inst];
         let at = |p: &str| level(&value, inst.conn(p));
@@ -147,7 +144,7 @@ pub fn simulate(g: &Graph, case: &BTreeMap<String, bool>, fault: Option<Fault>) 
             }
         }
         if let Some(w) = a.when {
-            match eval_exact(&g.exprs[w], &|p| if ignore { None } else { at(p) }) {
+            match eval_exact(&g.exprs[w], &at) {
                 Some(false) => live[k] = false,
                 Some(true) => {
                     cond_true.insert((a.stage, a.from_pin));

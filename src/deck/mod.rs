@@ -82,21 +82,19 @@ impl Terminal {
 
 /// The damaged copy: `<cell>__obd_<level>_<device>` (`..._gs` for a gate-source source) with
 /// B-source Bobd_<device> from the device's gate to its output-side channel terminal, or to
-/// the other one. `named` is the terminal the name says (a planted fault simulates another).
-/// Returns the copy and the source's (gate, other) subckt nodes.
+/// the other one. Returns the copy and the source's (gate, other) subckt nodes.
 pub fn damaged(
     base: &Subckt,
     outputs: &[String],
     sc: &Scenario,
     device: &str,
     at: Terminal,
-    named: Terminal,
 ) -> Result<(Subckt, String, String)> {
     let (out_side, inner) = channel_sides(base, outputs, device)?;
     let g = base.device(device).map(|d| d.gate().to_string()).unwrap_or_default();
     let other = if at == Terminal::Drain { out_side } else { inner };
     let mut s = base.clone();
-    s.name = damaged_name(&base.name, sc, device, named);
+    s.name = damaged_name(&base.name, sc, device, at);
     s.extra.push(sc.bsource(&bsource_name(device), &g, &other));
     Ok((s, g, other))
 }

@@ -71,15 +71,16 @@ pub const BSOURCE: Bound = Bound {
     why: "B-source current against I = K*V^p from the table: ngspice prints 7 digits",
 };
 
-/// The output level with the input high against the rail the written timing_sense predicts.
-/// Levels are compared in units of VDD, so the bound is 10 % of VDD whatever the supply.
+/// The written timing_sense against the simulated direction of the output (one-sided form).
 pub const SENSE: Bound = Bound {
     name: "sense",
     rel: None,
-    abs: Some(0.1),
-    unit: "VDD",
-    why: "written timing_sense against the simulated output level with the input high: 10 % of VDD \
-          (README sign-off table); a wrong sense predicts the other rail",
+    abs: Some(0.001),
+    unit: "V",
+    why: "written timing_sense against the simulated direction: with the side inputs in the state, \
+          sign(sense) * (V(out) with the input at VDD - V(out) with it at 0 V) must lie above 0 V; it may lie \
+          past by 1 mV at most, the DC sweep's step. A partial-swing variant is judged like a full-swing one \
+          (nand3_1 P1 on X2 swings 1.597 V); a wrong sense lies past by the whole swing",
 };
 
 /// Brief: the delay calculator against OpenSTA reading the same Liberty with the same constants.
@@ -338,7 +339,7 @@ mod tests {
         assert_eq!(UNSEEN.describe(), "max(5 %, 0.002 ns)");
         assert_eq!(STEP.describe(), "max(0.2 %, 0.0001 ns)");
         assert_eq!(BSOURCE.describe(), "0.001 %");
-        assert_eq!(SENSE.describe(), "0.1 VDD");
+        assert_eq!(SENSE.describe(), "0.001 V");
         assert_eq!(num(0.0531329), "0.0531329");
         assert_eq!(num(2.5e-7), "2.5e-7");
         assert_eq!(num(-1.5), "-1.5");

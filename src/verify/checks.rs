@@ -1,7 +1,7 @@
 //! Sign-off checks that compare what meltcalc wrote with an independent measurement.
 //! Each returns Figures (value, bound); a planted fault must push a value past its bound.
 
-use super::bound::{self, KIT_MEDIAN, PIN_CAP, SENSE};
+use super::bound::{self, KIT_MEDIAN, PIN_CAP, SENSE, Side};
 use super::figure::Figure;
 use crate::deck::bench::Bench;
 use crate::deck::stimulus::{Stimulus, TMAX_NS};
@@ -163,21 +163,30 @@ pub fn pin_caps(
     Ok(figs)
 }
 
-/// Sense: the output level a Liberty sense predicts with the input held high, against the DC
-/// level ngspice gives, both in units of VDD, against `bound::SENSE`.
+/// Sense from the simulated direction: with the side inputs in the state, the DC output level
+/// with the input at each rail; a positive_unate sense predicts that the output rises with the
+/// input, negative_unate that it falls. The figure is `bound::SENSE` in its one-sided form on
+/// sign(sense) * (V(in = VDD) - V(in = 0)), which must lie above 0 V: a partial-swing variant
+/// is judged like a full-swing one, and a wrong sense lies past by the whole swing.
 pub fn sense(runner: &Runner, b: &Bench, sense: TimingSense, tag: &str) -> Result<Figure> {
     let m = runner.run(&b.dc_transfer(crate::characterize::DC_STEP)?)?;
-    let v_hi_in = get(&m, "v_out_hi_in")?;
-    let predicted = match sense {
-        TimingSense::NegativeUnate => 0.0,
-        TimingSense::PositiveUnate => b.vdd,
-        TimingSense::NonUnate => return Err(err!(712, "non_unate arc has no single output level")),
+    let (lo, hi) = (get(&m, "v_out_lo_in")?, get(&m, "v_out_hi_in")?);
+    let sign = match sense {
+        TimingSense::NegativeUnate => -1.0,
+        TimingSense::PositiveUnate => 1.0,
+        TimingSense::NonUnate => return Err(err!(712, "non_unate arc has no single direction")),
     };
-    Ok(SENSE.figure(
+    Ok(SENSE.side_figure(
         format!("sense.{tag}.{}", b.arc_name()),
-        v_hi_in / b.vdd,
-        predicted / b.vdd,
-        format!("{} predicts {predicted} V with the input high; ngspice gives {v_hi_in:.4} V", sense.liberty()),
+        sign * (hi - lo),
+        0.0,
+        Side::Above,
+        format!(
+            "{} predicts the output {} with the input; ngspice gives {lo:.4} V with the input low, {hi:.4} V high; \
+             signed change",
+            sense.liberty(),
+            if sign > 0.0 { "rising" } else { "falling" }
+        ),
     ))
 }
 

@@ -1,10 +1,18 @@
 //! Planted faults. Each is a defect a real characteriser could have; each must be caught by
 //! a sign-off check as a value outside its tolerance on the arc it touches, never by a
-//! simulator error. Netlist faults act on what is simulated; Liberty faults on what is written.
+//! simulator error. A fault is never a parameter of the production path: the checks apply it
+//! as a transformation of what production is handed (the kit netlist, the scenario, the
+//! variant) or of what it gives back (the Liberty model, the swing classification, the
+//! calculator's arrivals), and tests/faults.rs proves each one changed what it claims to.
 
+use crate::characterize::{Setup, Swing, Variant};
+use crate::dcalc::calc::Arrivals;
+use crate::deck::Terminal;
+use crate::error::Result;
 use crate::fit::table::Table;
-use crate::kit::cell::Subckt;
-use crate::liberty::model::{Cell, Library, Pin, Timing, TimingSense};
+use crate::liberty::model::{Cell, Library, Pin, Thresholds, Timing, TimingSense};
+use crate::measure::swing::misses;
+use crate::run::Runner;
 use crate::scenario::{PowerLaw, Scenario};
 
 #[derive(Debug, Clone, Copy, PartialEq, Eq)]
@@ -37,11 +45,12 @@ pub enum Fault {
     /// Partial-swing classification: the DC levels (V) compared with the output thresholds
     /// as fractions of VDD (the x VDD forgotten), so every threshold sits at 1/VDD of its place.
     SwingThresholdsInVdd,
-    /// Delay calculator: the side inputs' case-analysis constants are ignored when a `when`
-    /// group is chosen, so every state's group stays live and the worst (max) or best (min)
-    /// state is taken instead of the one the constants select.
+    /// Delay calculator: the libraries it is handed have lost every `when` (and `sdf_cond`),
+    /// so the side inputs' case-analysis constants select no group: every state's group stays
+    /// live and the worst (max) or best (min) state is taken instead of the one the constants
+    /// select.
     WhenIgnoresCase,
-    /// Delay calculator: earliest and latest arrival propagation exchanged.
+    /// Delay calculator: earliest and latest arrivals exchanged in what it gives back.
     SwapMinMax,
 }
 
@@ -62,12 +71,13 @@ pub const ALL: [Fault; 14] = [
     Fault::SwapMinMax,
 ];
 
-/// The scenario as a faulty table reader would hand it on.
-pub fn scenario(f: Option<Fault>, sc: &Scenario) -> Scenario {
+/// The scenario as a faulty table reader would hand it on (K swapped, p read as 2); any
+/// other fault hands it on unchanged.
+pub fn scenario(f: Fault, sc: &Scenario) -> Scenario {
     let mut s = sc.clone();
     match f {
-        Some(Fault::SwapK) => std::mem::swap(&mut s.oh.k, &mut s.ol.k),
-        Some(Fault::PAs2) => {
+        Fault::SwapK => std::mem::swap(&mut s.oh.k, &mut s.ol.k),
+        Fault::PAs2 => {
             s.oh = PowerLaw { p: 2.0, ..s.oh };
             s.ol = PowerLaw { p: 2.0, ..s.ol };
         }
@@ -76,40 +86,56 @@ pub fn scenario(f: Option<Fault>, sc: &Scenario) -> Scenario {
     s
 }
 
-/// The fresh netlist as a faulty kit reader would hand it on: `device`'s l doubled.
-pub fn netlist(f: Option<Fault>, cell: &mut Subckt, device: &str) {
-    if f != Some(Fault::LengthDoubled) {
-        return;
-    }
-    if let Some(d) = cell.devices.iter_mut().find(|d| d.name == device) {
-        for (k, v) in d.params.iter_mut() {
-            if k == "l" {
-                let (num, unit) = v.split_at(v.find(|c: char| c.is_ascii_alphabetic()).unwrap_or(v.len()));
-                *v = format!("{}{unit}", num.parse::<f64>().map(|x| 2.0 * x).unwrap_or(f64::NAN));
+/// The device whose length `Fault::LengthDoubled` doubles: the first of the netlist as read
+/// (X0, an NMOS, in inv_2).
+pub fn doubled_device(setup: &Setup) -> Option<String> {
+    setup.base.devices.first().map(|d| d.name.clone())
+}
+
+/// The setup as a faulty kit reader would hand it on: under `LengthDoubled` the first
+/// device's `l` doubled (with models pruned for the new size); otherwise a copy.
+pub fn setup(f: Fault, s: &Setup, runner: &Runner) -> Result<Setup> {
+    let mut base = s.base.clone();
+    if let (Fault::LengthDoubled, Some(name)) = (f, doubled_device(s)) {
+        if let Some(d) = base.devices.iter_mut().find(|d| d.name == name) {
+            for (k, v) in d.params.iter_mut() {
+                if k == "l" {
+                    let (num, unit) = v.split_at(v.find(|c: char| c.is_ascii_alphabetic()).unwrap_or(v.len()));
+                    *v = format!("{}{unit}", num.parse::<f64>().map(|x| 2.0 * x).unwrap_or(f64::NAN));
+                }
             }
+        }
+    }
+    s.with_netlist(runner, base)
+}
+
+/// The variant as a faulty placement simulates it: under `BsourceGateSource` the source goes
+/// from the gate to the other channel terminal (the variant's name then says `_gs`; the checks
+/// hold it to what the gate-drain variant must give). Under any other fault, unchanged.
+pub fn variant(f: Fault, v: &Variant) -> Variant {
+    match f {
+        Fault::BsourceGateSource => v.clone().at(Terminal::Source),
+        _ => v.clone(),
+    }
+}
+
+/// The partial-swing classification as a faulty classifier gives it: under
+/// `SwingThresholdsInVdd` each state's misses taken again against the thresholds as
+/// fractions of 1 V instead of VDD. Under any other fault, unchanged.
+pub fn swings(f: Fault, swings: &mut [Swing], th: &Thresholds) {
+    if f == Fault::SwingThresholdsInVdd {
+        for s in swings {
+            s.misses = misses(s.dc, th, 1.0);
         }
     }
 }
 
-/// Whether the breakdown source's second terminal goes to the source (the fault) instead of the drain.
-pub fn bsource_to_source(f: Option<Fault>) -> bool {
-    f == Some(Fault::BsourceGateSource)
-}
-
-/// The supply the swing classification scales the thresholds' percentages by: 1 V under the
-/// fault (thresholds left as fractions), else `vdd`.
-pub fn swing_vdd(f: Option<Fault>, vdd: f64) -> f64 {
-    if f == Some(Fault::SwingThresholdsInVdd) { 1.0 } else { vdd }
-}
-
-/// Whether the delay calculator ignores case constants when it evaluates a `when`.
-pub fn when_ignores_case(f: Option<Fault>) -> bool {
-    f == Some(Fault::WhenIgnoresCase)
-}
-
-/// Whether the delay calculator propagates min arrivals as max and max as min.
-pub fn swap_min_max(f: Option<Fault>) -> bool {
-    f == Some(Fault::SwapMinMax)
+/// The calculator's arrivals as a faulty propagation gives them back: under `SwapMinMax` the
+/// earliest and latest exchanged. Under any other fault, unchanged.
+pub fn arrivals(f: Fault, a: &mut Arrivals) {
+    if f == Fault::SwapMinMax {
+        a.at.swap(0, 1);
+    }
 }
 
 /// The written library as a faulty writer would produce it.
@@ -120,6 +146,11 @@ pub fn liberty(f: Option<Fault>, lib: &mut Library) {
             Some(Fault::WorstAsMin) => worst_as_min(cell),
             Some(Fault::SwapOutputs) => swap_outputs(cell),
             Some(Fault::OtherStateSense) => other_state_sense(cell),
+            Some(Fault::WhenIgnoresCase) => {
+                for t in cell.pins.iter_mut().flat_map(|p| p.timing.iter_mut()) {
+                    (t.when, t.sdf_cond) = (None, None);
+                }
+            }
             _ => {}
         }
         for pin in &mut cell.pins {

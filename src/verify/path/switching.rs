@@ -23,7 +23,7 @@ pub(super) fn switching(g: &Graph, from: &str, case: &BTreeMap<String, bool>) ->
     let at = |level: bool| {
         let mut c = case.clone();
         c.insert(from.to_string(), level);
-        simulate(g, &c, None)
+        simulate(g, &c)
     };
     let (lo, hi) = (at(false)?, at(true)?);
     let from_net = g.net(from);

@@ -229,14 +229,14 @@ part of the error that the current drawn from the gate's driver makes.
 | OpenSTA reads every written Liberty (the eight cells, inv_2 P1) with no Warning or Error; input pin caps read back equal the written ones | `signoff_tools.rs` | f32 precision (1e-6 relative) |
 | Per state arc, with `set_case_analysis` on the side inputs: exactly that state's group is live, and OpenSTA's delays and slews at three grid points equal its tables | `signoff_tools.rs` | f32 precision |
 | Without case analysis: OpenSTA's delay and arrival equal the maximum over the unconditioned groups | `signoff_tools.rs` | f32 precision |
-| The sense OpenSTA uses for each state against the state's simulated output level | `signoff_tools.rs` | 10 % of VDD |
+| The sense OpenSTA uses for each state against the direction the output takes in ngspice: sign(sense) × (V(out) with the input at VDD − V(out) with it at 0 V), side inputs in the state, must lie above 0 V | `signoff_tools.rs` | 1 mV past 0 V |
 | Yosys: `read_liberty -lib` of the eight files, `abc -liberty` maps a design with AND, OR, XOR and MUX logic with `-e '.*'`, `check -assert` clean, and a SAT miter proves the mapped netlist equal to the source | `signoff_tools.rs` | equivalent |
 | The eight cells against the kit's shipped tt tables: per cell and class, median \|error\| over every kit group against our worst group of the same pin, related pin and sense; histograms in `reports/vs_kit.md` | `signoff_kit.rs` | 25 % |
 | Unseen points: per cell, 10 off-grid points (fixed seed) on every state arc, direct ngspice against the state's `when` group; and the maximum over each sense's states against the worst group | `signoff_unseen.rs` | max(5 %, 2 ps) |
 | Unseen points of every timable variant of the damaged CI sample (inv_2 at P1..N3, nand3_1 at P1 and N1 and P1 on X2, fa_1 at P1 and N1, default devices unless named; inv_2 P1, nand3_1 P1 on X2 and fa_1 P1 are timable): 10 off-grid points on every state arc, against the state's group and the worst groups; measured worst 0.28 of the bound (nand3_1 P1 X2 fall_transition) | `signoff_damaged.rs` | max(5 %, 2 ps) |
 | The committed damaged samples (inv_2 P1, nand3_1 P1 on X2) are what the sample writes; `reports/variants.csv` (the full job, run outside CI) agrees with the sample's status, VOL and VOH | `signoff_damaged.rs` | identical |
 | Every input pin's `rise_capacitance`, `fall_capacitance` and `capacitance` against a second ngspice measurement in each of its states | `signoff_tools.rs` | 5 % |
-| Sized points against a 0.1 ps step over twice the window: the four corners and the middle of every output pin of every cell, and inv_2 P1 | `step.rs` | max(0.2 %, 0.1 ps) |
+| Sized points against a 0.1 ps step: the four corners and the middle of the grid, on the first state of every output pin of every cell, and of inv_2 P1 (each run ends at its last measure: this checks the step; a window too short loses a measure, an error) | `step.rs` | max(0.2 %, 0.1 ps) |
 | Spec: the written header (units, thresholds, derate, nom_*, operating_conditions and its process/voltage/temperature, default_max_transition, voltage_map) and pin limits (output max_transition and max_capacitance, input max_transition) of every written library (fresh and damaged) equal the kit's tt header; the corner name (`tt_025C_1v80`) matches each deck's `.lib` section, `.temp` and `Vpwr` | `spec.rs` | exact |
 | The committed samples are what characterisation writes | `cli.rs` | identical |
 | 11-stage inv_2 chain: calc against OpenSTA, and both against transistor-level ngspice, rise and fall | `signoff_path.rs` | 0.1 % and 10 % |
@@ -253,7 +253,7 @@ part of the error that the current drawn from the gate's driver makes.
 | B-source line of each level's damaged inv_2, taken from the DC transfer deck characterisation runs and swept alone: its current against K·V^p from Table I at ±1 V and ±VDD, all six levels | `signoff_breakdown.rs` | 1e-5 relative |
 | DC levels against a prediction from the fresh output I-V of the same state and Table I: inv_2 at all six levels, nand3_1 P1 on X3 in each of its three states (the gate on the arc's input, or a side input held high); the P1 VOL rise of inv_2 is 0.122 V. A source whose output-side terminal is not the output pin, or whose gate is on an internal node, is refused (`meltcalc-718`) | `signoff_breakdown.rs` | 2 mV |
 | Partial swing: every state of every variant of the CI sample, one transient at the grid's slowest point (largest input transition and load, conservative window): the lowest output after the edge that drives it low and the highest after the edge that drives it high, against each of the six output thresholds: not crossed where the state misses the threshold, crossed everywhere else (612 figures; the nearest lies 8.6 mV from its threshold, nand3_1 P1 on X3) | `signoff_damaged.rs` | 1 mV past the threshold |
-| OpenSTA reads every written damaged Liberty of the CI sample (inv_2 P1, nand3_1 P1 on X2, fa_1 P1) with no Warning or Error; input pin caps, and per state with case analysis exactly its group live with its delays and slews at three grid points, equal the written ones; OpenSTA derives the written sense | `signoff_damaged.rs` | f32 precision |
+| OpenSTA reads every written damaged Liberty of the CI sample (inv_2 P1, nand3_1 P1 on X2, fa_1 P1) with no Warning or Error; input pin caps, and per state with case analysis exactly its group live with its delays and slews at three grid points, equal the written ones; the sense OpenSTA reads predicts the direction ngspice gives, partial swing or not (nand3_1 P1 on X2 swings 1.597 V) | `signoff_damaged.rs` | f32 precision; 1 mV past 0 V |
 | Cache: a rerun starts no ngspice (counted); a failure is not cached; a damaged entry reruns its deck; a copied work folder reruns nothing; stale run folders go | `runner.rs`, `cli.rs` | — |
 | Bad arguments (device, level, cell, output folder) fail with their numbered error before any ngspice run | `cli.rs` | — |
 | A killed meltcalc (SIGINT, SIGTERM, SIGKILL) leaves no process in its run folders | `interrupt.rs` | 5 s |
@@ -265,14 +265,18 @@ figure through it (`Bound::figure`: value |measured − reference| / max(rel·|r
 comparison uses `Bound::median_figure`, median |error| in %; the partial-swing check `Bound::side_figure`: how far the
 value lies past the limit on the wrong side / max(rel·|limit|, abs), bound 1, negative on the required side).
 
-Each planted fault is a test in `tests/faults.rs`, and each is caught by a value outside its tolerance on the arc it
-touches:
+Each planted fault is a test in `tests/faults.rs` (the calculator's in `tests/signoff_dcalc.rs`), and each is caught by
+a value outside its tolerance on the arc it touches; a NaN or infinite figure never counts as caught. A fault is never a
+parameter of the production path: the check applies it (`src/verify/faults.rs`) as a transformation of what
+characterisation or the calculator is handed (the kit netlist, the scenario, the variant, the libraries) or of what
+it gives back (the Liberty model, the swing classification, the arrivals), and `every_fault_changes_its_target` proves
+that each one changed what it claims to:
 
 | planted fault | caught by |
 |---|---|
 | rise and fall tables swapped | unseen points, cell_rise and fall_transition |
 | capacitance written ×1000 | OpenSTA read-back against the measured pin cap |
-| wrong `timing_sense` | OpenSTA's sense against the simulated output level |
+| wrong `timing_sense` | OpenSTA's sense against the direction the output takes in ngspice: inv_2, and nand3_1 P1 on X2 (partial swing, VOL 0.2027 V) |
 | one transistor's length doubled | unseen points against the true netlist, cell_fall |
 | B-source moved from gate–drain to gate–source | P1 VOL against its prediction: inv_2 A -> Y, and nand3_1 on X3 A -> Y when B&C (0.302 vs 0.369 V) |
 | K_OH and K_OL swapped | P1 VOL against its prediction (inv_2; nand3_1 on X3: 0.079 vs 0.369 V); the B-source line of the generated deck against Table I |
@@ -282,9 +286,9 @@ touches:
 | a21oi_2 B1: the `when` of two states swapped | OpenSTA with case analysis in one state against direct ngspice of that state |
 | a21oi_2: the worst group written as the minimum over states | the states' maximum from direct ngspice against the worst group |
 | fa_1: SUM's and COUT's tables swapped | the states' maximum from direct ngspice against the worst groups |
-| mux2i_1 S: one state's group written with the other state's sense | the sense OpenSTA reads against the state's simulated output level |
-| delay calculator: the side inputs' constants ignored when a `when` group is chosen | `when_pick` against ngspice (+50 % / +44 %, bound 10 %) |
-| delay calculator: min and max exchanged in arrival propagation | `mixed8` without constants against OpenSTA (y fall min 0.832 vs 0.108 ns) |
+| mux2i_1 S: one state's group written with the other state's sense | the sense OpenSTA reads against the direction the output takes in ngspice |
+| delay calculator: handed the libraries with every `when` lost, so the side inputs' constants choose no group | `when_pick` against ngspice (+50 % / +44 %, bound 10 %) |
+| delay calculator: earliest and latest arrivals exchanged in what it gives back | `mixed8` without constants against OpenSTA |
 
 `UNMET.md` lists every figure not yet met. A test for a listed figure still runs and prints its value.
 
