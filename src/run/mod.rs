@@ -14,18 +14,24 @@ use crate::error::Result;
 use rayon::prelude::*;
 use std::collections::BTreeMap;
 use std::path::{Path, PathBuf};
+use std::sync::Arc;
 use std::sync::atomic::{AtomicBool, AtomicU64, AtomicUsize, Ordering};
 
 pub type Measures = BTreeMap<String, f64>;
 
+/// A transformation of every deck before it is keyed and run (`Runner::intercepted`).
+pub type Intercept = Arc<dyn Fn(&Deck) -> Deck + Send + Sync>;
+
 pub struct Runner {
     pub work: PathBuf,
     version: String,
-    pool: rayon::ThreadPool,
-    invocations: AtomicUsize,
+    /// Shared with the runners `intercepted` makes, as are the counters below.
+    pool: Arc<rayon::ThreadPool>,
+    invocations: Arc<AtomicUsize>,
     /// Microseconds of ngspice run time.
-    core_us: AtomicU64,
-    progress: AtomicBool,
+    core_us: Arc<AtomicU64>,
+    progress: Arc<AtomicBool>,
+    intercept: Option<Intercept>,
 }
 
 impl Runner {
@@ -48,11 +54,35 @@ impl Runner {
         Ok(Runner {
             work: work.to_path_buf(),
             version: ngspice::version()?,
-            pool,
-            invocations: AtomicUsize::new(0),
-            core_us: AtomicU64::new(0),
-            progress: AtomicBool::new(false),
+            pool: Arc::new(pool),
+            invocations: Arc::new(AtomicUsize::new(0)),
+            core_us: Arc::new(AtomicU64::new(0)),
+            progress: Arc::new(AtomicBool::new(false)),
+            intercept: None,
         })
+    }
+
+    /// A runner over the same work folder, cache, pool and counters that hands every deck to
+    /// `f` (after any transformation of this runner) and keys and runs what `f` returns. For
+    /// the checks only: a planted deck fault is applied between the deck builder and ngspice,
+    /// never as a parameter of the production path, which never calls this.
+    pub fn intercepted(&self, f: impl Fn(&Deck) -> Deck + Send + Sync + 'static) -> Runner {
+        let intercept: Intercept = match &self.intercept {
+            Some(g) => {
+                let g = g.clone();
+                Arc::new(move |d: &Deck| f(&g(d)))
+            }
+            None => Arc::new(f),
+        };
+        Runner {
+            work: self.work.clone(),
+            version: self.version.clone(),
+            pool: self.pool.clone(),
+            invocations: self.invocations.clone(),
+            core_us: self.core_us.clone(),
+            progress: self.progress.clone(),
+            intercept: Some(intercept),
+        }
     }
 
     /// The ngspice version line, as in every cache key.
@@ -81,6 +111,8 @@ impl Runner {
     }
 
     pub fn run(&self, deck: &Deck) -> Result<Measures> {
+        let changed = self.intercept.as_ref().map(|f| f(deck));
+        let deck = changed.as_ref().unwrap_or(deck);
         let key = self.cache_key(deck);
         let cache_dir = self.work.join("cache");
         let want = deck.measures();
