@@ -2,6 +2,7 @@
 //! a sign-off check as a value outside its tolerance on the arc it touches, never by a
 //! simulator error. Netlist faults act on what is simulated; Liberty faults on what is written.
 
+use crate::deck::{Deck, NLDM_TRAN};
 use crate::fit::table::Table;
 use crate::kit::cell::Subckt;
 use crate::liberty::model::{Cell, Library, Pin, Timing, TimingSense};
@@ -43,9 +44,13 @@ pub enum Fault {
     WhenIgnoresCase,
     /// Delay calculator: earliest and latest arrival propagation exchanged.
     SwapMinMax,
+    /// Characterisation decks: the input ramps of every NLDM deck last 0.8 times as long as
+    /// the input transition asks (applied to the decks by `deck`, through
+    /// `Runner::intercepted`).
+    RampScaled,
 }
 
-pub const ALL: [Fault; 14] = [
+pub const ALL: [Fault; 15] = [
     Fault::SwapRiseFall,
     Fault::CapUnit,
     Fault::WrongSense,
@@ -60,7 +65,55 @@ pub const ALL: [Fault; 14] = [
     Fault::SwingThresholdsInVdd,
     Fault::WhenIgnoresCase,
     Fault::SwapMinMax,
+    Fault::RampScaled,
 ];
+
+/// How long a ramp lasts under `Fault::RampScaled`, as a fraction of its true duration.
+pub const RAMP_SCALE: f64 = 0.8;
+
+/// A deck as a faulty deck builder would hand it to ngspice. Under `RampScaled`, the NLDM
+/// decks (told by their template's first line) get their `Vin_r`/`Vin_f` PWL ramps scaled to
+/// `RAMP_SCALE` of their duration, the points after each ramp moved with its end; every
+/// other deck, and every deck under another fault, is returned as it is.
+pub fn deck(f: Fault, d: &Deck) -> Deck {
+    let nldm = d.text.lines().next() == NLDM_TRAN.lines().next();
+    if f != Fault::RampScaled || !nldm {
+        return d.clone();
+    }
+    let lines: Vec<String> = d
+        .text
+        .lines()
+        .map(|l| match l.split_whitespace().next() {
+            Some("Vin_r" | "Vin_f") => scaled_pwl(l).unwrap_or_else(|| l.to_string()),
+            _ => l.to_string(),
+        })
+        .collect();
+    Deck { name: d.name.clone(), text: lines.join("\n") + "\n" }
+}
+
+/// `V.. a b PWL(t v t v ...)` with every segment whose level changes lasting RAMP_SCALE as
+/// long (times in ns with an `n` suffix, as the deck builder writes them).
+fn scaled_pwl(line: &str) -> Option<String> {
+    let (head, rest) = line.split_once("PWL(")?;
+    let (body, tail) = rest.split_once(')')?;
+    let tok: Vec<&str> = body.split_whitespace().collect();
+    let time = |t: &str| t.strip_suffix('n').unwrap_or(t).parse::<f64>().ok();
+    let mut pts = Vec::new();
+    for p in tok.chunks(2) {
+        pts.push((time(p[0])?, *p.get(1)?));
+    }
+    let mut out = vec![pts[0]];
+    let mut shift = 0.0;
+    for w in pts.windows(2) {
+        let ((t0, v0), (t1, v1)) = (w[0], w[1]);
+        if v0 != v1 {
+            shift -= (1.0 - RAMP_SCALE) * (t1 - t0);
+        }
+        out.push((t1 + shift, v1));
+    }
+    let body: Vec<String> = out.iter().map(|(t, v)| format!("{}n {v}", (t * 1e6).round() / 1e6)).collect();
+    Some(format!("{head}PWL({}){tail}", body.join(" ")))
+}
 
 /// The scenario as a faulty table reader would hand it on.
 pub fn scenario(f: Option<Fault>, sc: &Scenario) -> Scenario {
@@ -234,5 +287,32 @@ fn other_state_sense(cell: &mut Cell) {
             };
             return;
         }
+    }
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn ramp_scaled_edits_only_the_input_ramps_of_nldm_decks() {
+        let head = NLDM_TRAN.lines().next().unwrap();
+        let text = format!(
+            "{head}\nVpwr vpwr 0 1.8\nVin_r in_r 0 PWL(0 0 0.05n 0 0.55n 1.8)\nVin_f in_f 0 PWL(0 1.8 0.05n 1.8 0.3n 0)\n\
+             Vx x 0 PWL(0 0 1n 1.8)\n.end\n"
+        );
+        let d = Deck { name: "n".into(), text };
+        let f = deck(Fault::RampScaled, &d);
+        assert!(f.text.contains("Vin_r in_r 0 PWL(0n 0 0.05n 0 0.45n 1.8)\n"), "{}", f.text);
+        assert!(f.text.contains("Vin_f in_f 0 PWL(0n 1.8 0.05n 1.8 0.25n 0)\n"), "{}", f.text);
+        assert!(f.text.contains("Vx x 0 PWL(0 0 1n 1.8)\n") && f.text.ends_with(".end\n"));
+        assert_eq!(deck(Fault::SwapRiseFall, &d), d);
+        let other = Deck { name: "o".into(), text: d.text.replacen(head, "* another deck", 1) };
+        assert_eq!(deck(Fault::RampScaled, &other), other);
+        // points after a ramp move with its end
+        assert_eq!(
+            scaled_pwl("V a 0 PWL(0 0 1n 0 2n 1 5n 1 6n 0)").unwrap(),
+            "V a 0 PWL(0n 0 1n 0 1.8n 1 4.8n 1 5.6n 0)"
+        );
     }
 }
