@@ -149,6 +149,18 @@ pub const SWING_SIDE: Bound = Bound {
           nearest lies 8.6 mV from its threshold (nand3_1 P1 on X3, VOL 0.3686 V against 0.36 V)",
 };
 
+/// The direction of the reference deck's output edge against the one the written sense and
+/// the input edge predict. Temporary: it goes when `SENSE` takes this one-sided form.
+pub const DIRECTION: Bound = Bound {
+    name: "direction",
+    rel: None,
+    abs: Some(0.001),
+    unit: "V",
+    why: "reference deck (issue 21): the output change V_end - V_before, signed by the output edge the written \
+          timing_sense and the input edge predict, must lie above 0 V; 1 mV, the DC sweep's step. A wrong sense \
+          gives about -VDD. Temporary, until SENSE is reworked into this one-sided form",
+};
+
 /// Every bound; tests/gates.rs tests each edge of each one and fails on a bound left out.
 pub const ALL: &[&Bound] = &[
     &KIT_MEDIAN,
@@ -163,6 +175,7 @@ pub const ALL: &[&Bound] = &[
     &STA_READBACK_CAP,
     &STEP,
     &SWING_SIDE,
+    &DIRECTION,
 ];
 
 /// Which side of a limit a value must lie on (`Bound::side_figure`).
