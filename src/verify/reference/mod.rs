@@ -6,3 +6,5 @@
 //! shared by these checks. Errors are 76x.
 
 pub mod kit;
+pub mod timing;
+pub mod tran;

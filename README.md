@@ -234,6 +234,7 @@ part of the error that the current drawn from the gate's driver makes.
 | The eight cells against the kit's shipped tt tables: per cell and class, median \|error\| over every kit group against our worst group of the same pin, related pin and sense; histograms in `reports/vs_kit.md` | `signoff_kit.rs` | 25 % |
 | Unseen points: per cell, 10 off-grid points (fixed seed) on every state arc, direct ngspice against the state's `when` group; and the maximum over each sense's states against the worst group | `signoff_unseen.rs` | max(5 %, 2 ps) |
 | Unseen points of every timable variant of the damaged CI sample (inv_2 at P1..N3, nand3_1 at P1 and N1 and P1 on X2, fa_1 at P1 and N1, default devices unless named; inv_2 P1, nand3_1 P1 on X2 and fa_1 P1 are timable): 10 off-grid points on every state arc, against the state's group and the worst groups; measured worst 0.28 of the bound (nand3_1 P1 X2 fall_transition) | `signoff_damaged.rs` | max(5 %, 2 ps) |
+| Reference deck, independent of characterisation but for the kit's netlist (`src/verify/reference/`, `templates/ref_tran.sp`: one cell instance, one input edge per run, the kit's full model library and its netlist file whole, supplies from the kit header's `voltage_map`, side inputs on DC sources, its own ramp from the kit header, a fixed 0.5 ps step over a 10 ns window, no autostop, its own `CROSS=LAST` measures; an output not settled at the end is error 767): per cell, 2 off-grid points per output pin (the first in the grid's largest-slew interval) on a state picked by the seed, and every state of a21oi_2 B1, mux2i_1 S and fa_1 SUM at one point, each both input edges (70 runs, states from the written groups' `when`). The written tables against it per cell and class, those states' maximum against the worst group, and the direction of each output edge against the written sense (worst: nor2_4 cell_fall, 0.67 of the bound, 1.3 ps at a near-zero delay) | `signoff_reference.rs` | max(5 %, 2 ps); direction above 0 V (1 mV) |
 | The committed damaged samples (inv_2 P1, nand3_1 P1 on X2) are what the sample writes; `reports/variants.csv` (the full job, run outside CI) agrees with the sample's status, VOL and VOH | `signoff_damaged.rs` | identical |
 | Every input pin's `rise_capacitance`, `fall_capacitance` and `capacitance` against a second ngspice measurement in each of its states | `signoff_tools.rs` | 5 % |
 | Sized points against a 0.1 ps step over twice the window: the four corners and the middle of every output pin of every cell, and inv_2 P1 | `step.rs` | max(0.2 %, 0.1 ps) |
@@ -270,10 +271,11 @@ touches:
 
 | planted fault | caught by |
 |---|---|
-| rise and fall tables swapped | unseen points, cell_rise and fall_transition |
+| rise and fall tables swapped | unseen points, cell_rise and fall_transition; the reference deck on its own (cell_rise 21 ×, fall_transition 5.9 × the bound) |
 | capacitance written ×1000 | OpenSTA read-back against the measured pin cap |
-| wrong `timing_sense` | OpenSTA's sense against the simulated output level |
-| one transistor's length doubled | unseen points against the true netlist, cell_fall |
+| wrong `timing_sense` | OpenSTA's sense against the simulated output level; the reference deck's output edge against the written sense (−1.8 V) |
+| one transistor's length doubled | unseen points against the true netlist, cell_fall; the reference deck, cell_fall (4.5 × the bound) |
+| characterisation decks' input ramps 0.8 times as long, applied between the deck builder and ngspice (`Runner::intercepted`) | the reference deck, inv_2 cell_fall (7.4 × the bound, +14.8 ps); the unseen points, which share the deck builder, pass through the same runner (worst 0.35) |
 | B-source moved from gate–drain to gate–source | P1 VOL against its prediction: inv_2 A -> Y, and nand3_1 on X3 A -> Y when B&C (0.302 vs 0.369 V) |
 | K_OH and K_OL swapped | P1 VOL against its prediction (inv_2; nand3_1 on X3: 0.079 vs 0.369 V); the B-source line of the generated deck against Table I |
 | p read as 2 instead of 5 | P1 VOL against its prediction (inv_2; nand3_1 on X3: 0.148 vs 0.369 V); the B-source line of the generated deck against Table I |
@@ -360,4 +362,4 @@ at 10k: u9749 (o2bb2ai_1) B2 fall to Y rise, 0.386794 ns in the unconditioned gr
   libraries, so each Yosys run gets its own short TMPDIR, `/tmp/mc-<pid>-<n>`, removed afterwards.
 - **ngspice's last step.** ngspice 45 can fail the very last step before `tstop` ("Timestep too small", a remainder of
   about 1e-21 s left by rounding; seen at 3.2 ns with a 0.8 ps step). Every transient deck therefore ends at its last
-  measure (`.option autostop`) before `tstop`.
+  measure (`.option autostop`) before `tstop`. The decks where ngspice ignores autostop (MIN/MAX or INTEG measures: swing, pin capacitance) and the reference deck, which runs its fixed window to `tstop` by design, read their last level 10 ps before it; none of their runs has hit the failure.
