@@ -414,6 +414,14 @@ fn every_fault_changes_its_target() {
                 faults::liberty(Some(fault), &mut lib);
                 assert!(before > 0 && whens(&lib) == 0);
             }
+            Fault::RampScaled => {
+                use meltcalc::deck::stimulus::{Stimulus, TMAX_NS};
+                let b = &benches(&f.setup, &Variant::fresh()).unwrap()[0];
+                let d = b.nldm(&Stimulus::new(0.1, 0.01, &b.th, TMAX_NS), "ramp").unwrap();
+                assert_ne!(faults::deck(fault, &d).text, d.text, "the NLDM deck's ramps change");
+                let dc = b.dc_transfer(meltcalc::characterize::DC_STEP).unwrap();
+                assert_eq!(faults::deck(fault, &dc), dc, "other decks stay");
+            }
             Fault::SwapMinMax => {
                 use meltcalc::dcalc::calc::{Arrivals, Event};
                 let e = |t: f64| Some(Event { time: t, via: None });
