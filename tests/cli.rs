@@ -51,12 +51,12 @@ fn default_job_then_cached_rerun_then_dcalc() {
 fn unknown_kit_says_nokit() {
     let out = Command::new(env!("CARGO_BIN_EXE_meltcalc"))
         .args(["characterize", "--out", scratch("cli_nokit").to_str().unwrap()])
-        .env("PDK", "gf180mcuD")
+        .env("PDK", "nokit")
         .output()
         .unwrap();
     let err = String::from_utf8_lossy(&out.stderr);
     println!("{err}");
-    assert!(!out.status.success() && err.contains("nokit"));
+    assert!(!out.status.success() && err.contains("meltcalc-101: nokit: kit 'nokit' is not supported"), "{err}");
 }
 
 /// Every argument is checked before any ngspice run: a bad device, level, cell or output

@@ -10,10 +10,11 @@ use std::path::Path;
 
 #[test]
 fn unknown_kit_is_nokit() {
-    let e = Kit::at(Path::new("/opt/pdk"), "gf180mcuD").unwrap_err();
+    // `nokit` is a made-up name: meltcalc names no kit but sky130A, in tests either.
+    let e = Kit::at(Path::new("/opt/pdk"), "nokit").unwrap_err();
     println!("{e}");
     assert_eq!(e.code, 101);
-    assert!(e.to_string().contains("nokit"));
+    assert!(e.to_string().contains("meltcalc-101: nokit: kit 'nokit' is not supported (only sky130A)"), "{e}");
 }
 
 #[test]
