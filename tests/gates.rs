@@ -1,8 +1,9 @@
 //! Gate edges: for every bound in `bound::ALL`, for each kind it has (relative, absolute) and
 //! each side (+ and -), a value just past the limit fails and one just inside passes, through
 //! the same `Bound::figure` every check uses. Also the median and one-sided forms, non-finite
-//! values, and a scan of the sources so that a bound left out of `ALL` fails this test. No
-//! ngspice.
+//! values, and a scan of the sources so that a bound left out of `ALL` fails this test; and
+//! `caught()` of the planted faults refusing a non-finite figure. No ngspice.
+mod common;
 use meltcalc::verify::bound::{self, ALL, Bound, KIT_MEDIAN, SWING_SIDE, Side};
 use meltcalc::verify::figure::Figure;
 use std::path::{Path, PathBuf};
@@ -186,6 +187,24 @@ fn worst_of_a_check_keeps_a_failing_point() {
         let figs = [f64::NAN, 0.5].map(|k| b.figure(format!("gate.{}.worst_nan", b.name), r + k * a, r, ""));
         assert!(!bound::worst(figs).unwrap().met());
     }
+}
+
+/// `caught()` (tests/common) takes only a finite value past its bound: NaN and infinities, and
+/// a value within its bound, are no fault caught by value.
+#[test]
+fn caught_refuses_non_finite_figures_and_met_ones() {
+    let at = |v: f64| Figure::new("gate.caught", v, 1.0, "x", format!("value {v}"));
+    common::caught(&at(1.5));
+    for v in [f64::NAN, f64::INFINITY, f64::NEG_INFINITY, 1.0, 0.5, -3.0] {
+        let f = at(v);
+        let r = std::panic::catch_unwind(|| common::caught(&f));
+        assert!(r.is_err(), "caught() accepted {}", f.line());
+    }
+    let nan_bound = Figure::new("gate.caught", 2.0, f64::NAN, "x", "bound NaN");
+    assert!(std::panic::catch_unwind(|| common::caught(&nan_bound)).is_err());
+    // a planted fault whose figure came out NaN through a real bound
+    let nan = bound::UNSEEN.figure("gate.caught.unseen", f64::NAN, 0.1, "an edge that vanished");
+    assert!(std::panic::catch_unwind(|| common::caught(&nan)).is_err());
 }
 
 #[test]

@@ -197,10 +197,16 @@ pub fn check_all(figs: &[Figure]) {
     }
 }
 
-/// For planted faults: the figure must be outside its bound.
+/// For planted faults: the figure must be a finite value past its bound. A NaN or infinite
+/// figure (an edge that vanished, a measure that failed) is not a fault caught by value.
 pub fn caught(f: &Figure) {
     println!("caught? {}", f.line());
-    assert!(!f.met(), "planted fault NOT caught: {}", f.line());
+    assert!(
+        f.value.is_finite() && f.bound.is_finite(),
+        "planted fault NOT caught by a value (the figure is not finite): {}",
+        f.line()
+    );
+    assert!(f.value > f.bound, "planted fault NOT caught: {}", f.line());
 }
 
 /// A damaged cell a path netlist instantiates, characterised (it must be timable) and written.
