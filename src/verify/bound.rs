@@ -7,7 +7,11 @@
 //! inside passes. Non-finite values never pass.
 //!
 //! Project rule: no bound is widened to pass. A wider bound needs a measured reason, is one
-//! figure for a class of arcs, is at most twice the brief's, and is written here in `why`.
+//! figure for a class of arcs, is at most twice the brief's, and is written here: `brief` names
+//! the brief's deliverable whose figure governs the class, `wider` holds the measured numbers.
+//! tests/bounds_pinned.rs holds every value a second time, and the brief's figures in the
+//! brief's words: a value changed here alone, or wider than the brief without a measured
+//! reason, or more than twice it, fails there.
 
 use super::figure::Figure;
 
@@ -21,6 +25,13 @@ pub struct Bound {
     pub abs: Option<f64>,
     /// Unit of the compared values (and of `abs`).
     pub unit: &'static str,
+    /// The id (../shared/brief/items.tsv) of the brief's deliverable whose figure governs this
+    /// class of comparison; None where the brief gives no figure for it (then `why` says why
+    /// it is this wide).
+    pub brief: Option<&'static str>,
+    /// Where the bound is wider than its brief figure: the measured numbers that make it so.
+    /// None when it is not wider.
+    pub wider: Option<&'static str>,
     /// Where the figure comes from and why it is this wide.
     pub why: &'static str,
 }
@@ -31,6 +42,8 @@ pub const KIT_MEDIAN: Bound = Bound {
     rel: Some(0.25),
     abs: None,
     unit: "ns",
+    brief: Some("P3"),
+    wider: None,
     why: "brief's bound on the median |error| against the kit's shipped tt tables, per class, on the kit's grid",
 };
 
@@ -40,6 +53,8 @@ pub const UNSEEN: Bound = Bound {
     rel: Some(0.05),
     abs: Some(0.002),
     unit: "ns",
+    brief: Some("P5"),
+    wider: None,
     why: "brief's bound for unseen points: max(5 %, 2 ps) between interpolation of the written tables and ngspice",
 };
 
@@ -49,6 +64,8 @@ pub const PIN_CAP: Bound = Bound {
     rel: Some(0.05),
     abs: None,
     unit: "pF",
+    brief: None,
+    wider: None,
     why: "no brief figure: written pin capacitance against a second ngspice measurement at another grid point \
           must agree within 5 % (the spread over the grid is < 1 %, measured)",
 };
@@ -59,6 +76,8 @@ pub const DC_LEVEL: Bound = Bound {
     rel: None,
     abs: Some(0.002),
     unit: "V",
+    brief: Some("P6"),
+    wider: None,
     why: "predicted vs measured DC levels (VOL/VOH): the sweep steps 1 mV and the I-V is sampled every 2 mV",
 };
 
@@ -68,6 +87,8 @@ pub const BSOURCE: Bound = Bound {
     rel: Some(1e-5),
     abs: None,
     unit: "A",
+    brief: None,
+    wider: None,
     why: "B-source current against I = K*V^p from the table: ngspice prints 7 digits",
 };
 
@@ -78,6 +99,8 @@ pub const SENSE: Bound = Bound {
     rel: None,
     abs: Some(0.1),
     unit: "VDD",
+    brief: None,
+    wider: None,
     why: "written timing_sense against the simulated output level with the input high: 10 % of VDD \
           (README sign-off table); a wrong sense predicts the other rail",
 };
@@ -88,6 +111,8 @@ pub const DCALC_VS_STA: Bound = Bound {
     rel: Some(0.001),
     abs: None,
     unit: "ns",
+    brief: None,
+    wider: None,
     why: "brief: every primary-output arrival and slew, rise and fall, max and min, of the delay calculator \
           against OpenSTA reading the same Liberty with the same constants, within 0.1 % (the same lookup; \
           OpenSTA's f32 arithmetic is 1e-7)",
@@ -99,6 +124,8 @@ pub const PATH_VS_SPICE: Bound = Bound {
     rel: Some(0.10),
     abs: None,
     unit: "ns",
+    brief: Some("P2"),
+    wider: None,
     why: "brief: path arrival of the delay calculator (and OpenSTA) against ngspice of the whole \
           transistor-level netlist, every committed case and input edge, within 10 % per path",
 };
@@ -109,6 +136,8 @@ pub const STA_READBACK_TABLE: Bound = Bound {
     rel: Some(1e-6),
     abs: None,
     unit: "ns",
+    brief: None,
+    wider: None,
     why: "OpenSTA holds tables, SDF delays and arrivals in single precision (f32 epsilon 1.2e-7): delays and \
           slews read back through OpenSTA equal the written values to 1e-6, and so do its arrivals after \
           read_sdf of the calculator's SDF (measured: 1.2e-7 at worst)",
@@ -120,6 +149,8 @@ pub const STA_READBACK_CAP: Bound = Bound {
     rel: Some(1e-6),
     abs: None,
     unit: "pF",
+    brief: None,
+    wider: None,
     why: "OpenSTA holds capacitances in single precision (f32 epsilon 1.2e-7): pin caps read back through \
           OpenSTA equal the written values to 1e-6",
 };
@@ -130,6 +161,8 @@ pub const STEP: Bound = Bound {
     rel: Some(0.002),
     abs: Some(0.0001),
     unit: "ns",
+    brief: None,
+    wider: None,
     why: "brief: every measure with the transient max step agrees with a 0.1 ps-step run within 0.1 ps or 0.2 %, \
           whichever is larger (relative to the 0.1 ps-step value)",
 };
@@ -141,6 +174,8 @@ pub const SWING_SIDE: Bound = Bound {
     rel: None,
     abs: Some(0.001),
     unit: "V",
+    brief: Some("P6"),
+    wider: None,
     why: "partial-swing classification against a direct transient at the grid's slowest point: the lowest \
           (highest) output after the edge that drives it low (high) lies on the side of each output threshold \
           that the DC levels give, not crossing a threshold the state misses and crossing every other; it may \
