@@ -7,12 +7,18 @@ use meltcalc::dcalc::{Arrivals, Constraints, MinMax, Report, Rf, report};
 use meltcalc::fit::table::Table;
 use meltcalc::liberty::model::*;
 use meltcalc::netlist::{Flat, flatten, parse};
+use meltcalc::verify::bound::ARITH;
 use nalgebra::DMatrix;
 
 const CHAIN: &str = include_str!("cases/inv_chain11.v");
 
+/// The code's value against the hand-worked one (`bound::ARITH`).
 fn close(a: f64, b: f64) -> bool {
-    (a - b).abs() <= 1e-12 * (1.0 + a.abs().max(b.abs()))
+    let f = ARITH.figure("dcalc.arith", a, b, "code vs by hand");
+    if !f.met() {
+        println!("{}", f.line());
+    }
+    f.met()
 }
 
 // ---------------------------------------------------------------- lookup

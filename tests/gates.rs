@@ -24,7 +24,9 @@ fn references(b: &Bound, kind: Kind) -> Vec<f64> {
         (Kind::Rel, Some(rel), Some(abs)) => 1000.0 * abs / rel,
         (Kind::Rel, Some(_), None) => 1.0,
         (Kind::Abs, Some(rel), Some(abs)) => abs / rel / 1000.0,
-        (Kind::Abs, None, Some(_)) => 1.0,
+        // a reference the size of the tolerance, so that f64 resolves a part in 1e6 of it even
+        // for tolerances near f64 rounding (bound::ARITH)
+        (Kind::Abs, None, Some(abs)) => 1000.0 * abs,
         _ => return vec![],
     };
     let mut v = vec![r, -r];

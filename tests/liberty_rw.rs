@@ -8,6 +8,7 @@ use std::time::Instant;
 use meltcalc::fit::table::Table;
 use meltcalc::liberty::model::*;
 use meltcalc::liberty::{parse::parse, read_library, read_library_cells, read_library_file};
+use meltcalc::verify::bound::STA_PROPERTY;
 use meltcalc::write::liberty::{check_library, write_library};
 use nalgebra::DMatrix;
 
@@ -293,9 +294,11 @@ fn opensta_reads_written_library() {
     // OpenSTA reports a pin's capacitance as the larger of rise/fall
     let a = lib.cell("mc_inv_1").unwrap().pin("A").unwrap();
     let cap: f64 = text.lines().find_map(|l| l.strip_prefix("cap ")).unwrap().trim().parse().unwrap();
-    assert!((cap - a.rise_capacitance.unwrap()).abs() < 5e-7, "{text}");
+    let f = STA_PROPERTY.figure("liberty_rw.cap", cap, a.rise_capacitance.unwrap(), "OpenSTA's A capacitance");
+    assert!(f.met(), "{}\n{text}", f.line());
     let area: f64 = text.lines().find_map(|l| l.strip_prefix("area ")).unwrap().trim().parse().unwrap();
-    assert!((area - 3.7536).abs() < 5e-7, "{text}");
+    let f = STA_PROPERTY.figure("liberty_rw.area", area, 3.7536, "OpenSTA's mc_nand2_1 area");
+    assert!(f.met(), "{}\n{text}", f.line());
     assert!(text.contains("B -> Y"), "{text}");
 }
 

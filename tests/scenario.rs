@@ -1,6 +1,7 @@
 //! The scenario table: parsed from the seed, equal to the committed file, and the sign
 //! convention of the B-source current.
 use meltcalc::scenario::{self, Stress};
+use meltcalc::verify::bound::BSOURCE_ZERO;
 
 /// The seeds sit in ../shared/seeds beside the repository (MELTCALC_SEEDS overrides).
 fn seed() -> String {
@@ -36,7 +37,10 @@ fn current_is_continuous_and_signed() {
     for s in scenario::table() {
         assert_eq!(s.current(0.0), 0.0);
         assert!(s.current(1e-3) > 0.0 && s.current(-1e-3) < 0.0, "{}", s.level);
-        assert!(s.current(1e-9).abs() < 1e-12 && s.current(-1e-9).abs() < 1e-12);
+        for v in [1e-9, -1e-9] {
+            let f = BSOURCE_ZERO.figure(format!("scenario.{}.zero", s.level), s.current(v), 0.0, format!("I({v} V)"));
+            assert!(f.met(), "{}", f.line());
+        }
         // V >= 0 uses the output-low pair, V < 0 the output-high pair
         let g = s.g_lin.unwrap_or(0.0);
         assert_eq!(s.current(1.0), s.ol.k + g);

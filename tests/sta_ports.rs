@@ -8,17 +8,18 @@
 
 use meltcalc::liberty::model::{Cell, Library, Timing};
 use meltcalc::liberty::read_library_file;
+use meltcalc::verify::bound::{ARITH, Bound, STA_LOOKUP, STA_REPORT_ROWS, Side};
 use meltcalc::verify::{PortTiming, StaCase, StaPath, StaPorts, sta_ports, sta_ports_report};
 use std::path::{Path, PathBuf};
 
 const CELLS: [&str; 3] = ["nand3_1", "xor2_1", "inv_2"];
 const SLEW: f64 = 0.05;
 const LOAD: f64 = 0.01;
-/// report_checks prints f32 values in ns with 8 decimals: two printed numbers of up to ~1 ns
-/// agree to this (sta_ports::report_tol).
-const TOL_REPORT: f64 = 3e-7;
-/// OpenSTA's f32 lookups (and f32 SDF values) against our f64 lookups at 8-decimal inputs.
-const TOL_LOOKUP: f64 = 1e-7;
+/// A difference that tells two of OpenSTA's rules apart: far more than f32 lookups differ from
+/// ours (`bound::STA_LOOKUP`).
+fn telling() -> f64 {
+    100.0 * STA_LOOKUP.allowed(0.0)
+}
 
 fn root() -> PathBuf {
     PathBuf::from(env!("CARGO_MANIFEST_DIR"))
@@ -72,9 +73,12 @@ fn transition(g: &Timing, rise: bool, slew: f64, load: f64) -> f64 {
     if rise { g.rise_transition.lookup(slew, load) } else { g.fall_transition.lookup(slew, load) }
 }
 
-fn close(got: f64, want: f64, tol: f64, what: &str) {
-    println!("{what}: OpenSTA {got:.9}, expected {want:.9}");
-    assert!((got - want).abs() <= tol, "{what}: OpenSTA {got}, expected {want} (tolerance {tol})");
+/// OpenSTA's value against the expected one, as a figure of `bound` (report rows: STA_REPORT_ROWS;
+/// f32 lookups: STA_LOOKUP).
+fn close(got: f64, want: f64, bound: &Bound, what: &str) {
+    let f = bound.figure(format!("sta_ports.{}", bound.name), got, want, format!("{what}: OpenSTA vs expected"));
+    println!("{}", f.line());
+    assert!(f.met(), "{}", f.line());
 }
 
 fn run(name: &str, case: &[(&str, bool)], sdf: Option<&Path>, from: Option<&str>) -> StaPorts {
@@ -137,10 +141,10 @@ fn whole_netlist_arrivals_slews_loads_and_paths() {
         // The report's own arithmetic, and its last row against the port's arrival and slew.
         assert_eq!(p.points.first().unwrap().cell, "in");
         for w in p.points.windows(2) {
-            close(w[1].arrival, w[0].arrival + w[1].delay, TOL_REPORT, &format!("{} arrival chain", w[1].pin));
+            close(w[1].arrival, w[0].arrival + w[1].delay, &STA_REPORT_ROWS, &format!("{} arrival chain", w[1].pin));
         }
         let t = timing(&r, &p.port, p.rise, p.max);
-        close(p.points.last().unwrap().slew, t.slew, TOL_REPORT, &format!("{} slew in the report", p.port));
+        close(p.points.last().unwrap().slew, t.slew, &STA_REPORT_ROWS, &format!("{} slew in the report", p.port));
         // Loads: per driver edge the fanout pins' rise_ or fall_capacitance plus set_load, for
         // min and max alike.
         for pt in &p.points {
@@ -153,7 +157,7 @@ fn whole_netlist_arrivals_slews_loads_and_paths() {
                 _ => None,
             };
             if let Some(want) = want {
-                close(pt.cap.unwrap(), want, TOL_REPORT, &format!("load on {} ({})", pt.pin, p.port));
+                close(pt.cap.unwrap(), want, &STA_REPORT_ROWS, &format!("load on {} ({})", pt.pin, p.port));
             }
         }
     }
@@ -168,8 +172,8 @@ fn whole_netlist_arrivals_slews_loads_and_paths() {
         let a = p.point("u4[0]/A").unwrap();
         let y = p.point("u4[0]/Y").unwrap();
         let what = format!("w {} {}", if rise { "rise" } else { "fall" }, if max { "max" } else { "min" });
-        close(y.delay, delay(inv[0], rise, a.slew, LOAD), TOL_LOOKUP, &format!("{what}: u4[0] delay"));
-        close(y.slew, transition(inv[0], rise, a.slew, LOAD), TOL_LOOKUP, &format!("{what}: u4[0] slew"));
+        close(y.delay, delay(inv[0], rise, a.slew, LOAD), &STA_LOOKUP, &format!("{what}: u4[0] delay"));
+        close(y.slew, transition(inv[0], rise, a.slew, LOAD), &STA_LOOKUP, &format!("{what}: u4[0] slew"));
     }
 }
 
@@ -183,11 +187,9 @@ fn case_analysis_disables_arcs_but_not_their_slews() {
     for t in &r.timings {
         let p = timing(&plain, &t.port, t.rise, t.max);
         // Fewer live arcs, same slews: arrivals can only move inwards.
-        if t.max {
-            assert!(t.arrival <= p.arrival + 1e-12, "{t:?} against {p:?}");
-        } else {
-            assert!(t.arrival >= p.arrival - 1e-12, "{t:?} against {p:?}");
-        }
+        let side = if t.max { Side::Below } else { Side::Above };
+        let f = ARITH.side_figure("sta_ports.inwards", t.arrival, p.arrival, side, format!("{t:?} against {p:?}"));
+        assert!(f.met(), "{}", f.line());
         // Slews are merged over every arc into a pin, live or not: constants change no slew.
         assert_eq!(t.slew, p.slew, "slew at {} with constants", t.port);
     }
@@ -208,13 +210,13 @@ fn case_analysis_disables_arcs_but_not_their_slews() {
         let merged = all.iter().cloned().reduce(pick).unwrap();
         let live_only = transition(live[0], rise, slew_a, LOAD);
         let what = format!("y[0] {} {} slew", if rise { "rise" } else { "fall" }, if max { "max" } else { "min" });
-        close(timing(&r, "y[0]", rise, max).slew, merged, TOL_LOOKUP, &format!("{what}, all groups"));
+        close(timing(&r, "y[0]", rise, max).slew, merged, &STA_LOOKUP, &format!("{what}, all groups"));
         println!("{what}, live group alone: {live_only:.9}");
-        if (merged - live_only).abs() > 100.0 * TOL_LOOKUP {
+        if (merged - live_only).abs() > telling() {
             tells += 1;
         }
         // The live stage itself: its delay from the slew of the same analysis at its input.
-        close(row_delay(p, "u2/Y"), delay(live[0], rise, slew_a, LOAD), TOL_LOOKUP, &format!("{what}: u2 delay"));
+        close(row_delay(p, "u2/Y"), delay(live[0], rise, slew_a, LOAD), &STA_LOOKUP, &format!("{what}: u2 delay"));
     }
     assert!(tells > 0, "no slew at y[0] tells the merge over all groups from the live group alone");
 
@@ -226,7 +228,7 @@ fn case_analysis_disables_arcs_but_not_their_slews() {
     let b = libs.groups("nand3_1", "Y", "B");
     for (rise, max) in EDGES {
         let want = b.iter().map(|g| delay(g, rise, SLEW, LOAD)).fold(f64::NEG_INFINITY, f64::max);
-        close(timing(&r, "y[0]", rise, max).arrival, want, TOL_LOOKUP, "y[0] through B alone");
+        close(timing(&r, "y[0]", rise, max).arrival, want, &STA_LOOKUP, "y[0] through B alone");
         assert_eq!(path(&r, "y[0]", rise, max).start(), "c");
     }
 }
@@ -245,7 +247,7 @@ fn from_one_input_port() {
     for x in &t {
         assert_eq!(x.port, "y[0]");
         let want = b.iter().map(|g| delay(g, x.rise, SLEW, LOAD)).fold(f64::NEG_INFINITY, f64::max);
-        close(x.arrival, want, TOL_LOOKUP, "y[0] from c");
+        close(x.arrival, want, &STA_LOOKUP, "y[0] from c");
         assert_eq!(x.slew, timing(&plain, "y[0]", x.rise, x.max).slew);
     }
 }
@@ -261,7 +263,7 @@ fn sdf_constructs_and_values() {
     }
     let check = |r: &StaPorts, port: &str, rise: bool, max: bool, pin: &str, want: f64| {
         let what = format!("{port} {} {} {pin}", if rise { "rise" } else { "fall" }, if max { "max" } else { "min" });
-        close(row_delay(path(r, port, rise, max), pin), want, TOL_LOOKUP, &what);
+        close(row_delay(path(r, port, rise, max), pin), want, &STA_LOOKUP, &what);
     };
     // (min:typ:max): min analysis takes the first, max the last; (r) (f) by output edge.
     check(&r, "y[1]", true, true, "u3/Y", 0.07);
@@ -283,7 +285,7 @@ fn sdf_constructs_and_values() {
     for p in &r.paths {
         if p.point("u1/g1/A").is_some() {
             let y = p.point("u1/g1/Y").unwrap();
-            close(y.delay, if y.rise { 0.201 } else { 0.202 }, TOL_LOOKUP, &format!("u1/g1 on {p:?}"));
+            close(y.delay, if y.rise { 0.201 } else { 0.202 }, &STA_LOOKUP, &format!("u1/g1 on {p:?}"));
             g1 += 1;
         }
     }
@@ -316,10 +318,10 @@ fn sdf_constructs_and_values() {
         let liberty = |rise: bool| {
             libs.groups("nand3_1", "Y", pin).iter().map(|g| delay(g, rise, SLEW, LOAD)).fold(f64::INFINITY, f64::min)
         };
-        close(timing(&r, "y[0]", true, true).arrival, sdf_rise, TOL_LOOKUP, &format!("{pin} rise max"));
-        close(timing(&r, "y[0]", false, true).arrival, sdf_fall, TOL_LOOKUP, &format!("{pin} fall max"));
-        close(timing(&r, "y[0]", true, false).arrival, liberty(true), TOL_LOOKUP, &format!("{pin} rise min"));
-        close(timing(&r, "y[0]", false, false).arrival, liberty(false), TOL_LOOKUP, &format!("{pin} fall min"));
+        close(timing(&r, "y[0]", true, true).arrival, sdf_rise, &STA_LOOKUP, &format!("{pin} rise max"));
+        close(timing(&r, "y[0]", false, true).arrival, sdf_fall, &STA_LOOKUP, &format!("{pin} fall max"));
+        close(timing(&r, "y[0]", true, false).arrival, liberty(true), &STA_LOOKUP, &format!("{pin} rise min"));
+        close(timing(&r, "y[0]", false, false).arrival, liberty(false), &STA_LOOKUP, &format!("{pin} fall min"));
     }
 }
 
@@ -345,9 +347,9 @@ fn min_analysis_over_state_groups_and_slews_over_false_whens() {
         let worst_only =
             fold(groups.iter().filter(|g| g.when.is_none()).map(|g| delay(g, rise, SLEW, load(rise))).collect(), max);
         let what = format!("yn {} {}", if rise { "rise" } else { "fall" }, if max { "max" } else { "min" });
-        close(timing(&plain, "yn", rise, max).arrival, all, TOL_LOOKUP, &format!("{what} over all groups"));
+        close(timing(&plain, "yn", rise, max).arrival, all, &STA_LOOKUP, &format!("{what} over all groups"));
         println!("{what} over the unconditioned groups: {worst_only:.9}");
-        if !max && worst_only - all > 100.0 * TOL_LOOKUP {
+        if !max && worst_only - all > telling() {
             tells += 1;
         }
     }
@@ -364,13 +366,13 @@ fn min_analysis_over_state_groups_and_slews_over_false_whens() {
     for (rise, max) in EDGES {
         let what = format!("yn {} {}", if rise { "rise" } else { "fall" }, if max { "max" } else { "min" });
         let t = timing(&r, "yn", rise, max);
-        close(t.arrival, delay(live[0], rise, SLEW, load(rise)), TOL_LOOKUP, &format!("{what}, live group"));
+        close(t.arrival, delay(live[0], rise, SLEW, load(rise)), &STA_LOOKUP, &format!("{what}, live group"));
         let merged = fold(groups.iter().map(|g| transition(g, rise, SLEW, load(rise))).collect(), max);
         let live_only = transition(live[0], rise, SLEW, load(rise));
-        close(t.slew, merged, TOL_LOOKUP, &format!("{what} slew, all groups"));
+        close(t.slew, merged, &STA_LOOKUP, &format!("{what} slew, all groups"));
         assert_eq!(t.slew, timing(&plain, "yn", rise, max).slew);
         println!("{what} slew, live group alone: {live_only:.9}");
-        if (merged - live_only).abs() > 100.0 * TOL_LOOKUP {
+        if (merged - live_only).abs() > telling() {
             tells += 1;
         }
     }
@@ -398,9 +400,9 @@ fn netlist_ties_leave_the_slew_merge_case_constants_do_not() {
         assert_eq!(y.arrival, yc.arrival, "{what}");
         // Tied pins (1'b1 in the netlist): no slew, their arcs are not timed, A's alone set y's
         // slew. Pins held by set_case_analysis: their arcs still enter yc's slew.
-        close(y.slew, fold(&a_only), TOL_LOOKUP, &format!("y {what} slew, A's groups"));
-        close(yc.slew, fold(&all), TOL_LOOKUP, &format!("yc {what} slew, all groups"));
-        if (y.slew - yc.slew).abs() > 100.0 * TOL_LOOKUP {
+        close(y.slew, fold(&a_only), &STA_LOOKUP, &format!("y {what} slew, A's groups"));
+        close(yc.slew, fold(&all), &STA_LOOKUP, &format!("yc {what} slew, all groups"));
+        if (y.slew - yc.slew).abs() > telling() {
             tells += 1;
         }
     }

@@ -3,6 +3,7 @@
 //! expected number can be checked by hand; plus eight cells cut from the kit at test time.
 
 use meltcalc::liberty::model::TimingSense;
+use meltcalc::verify::bound::{ARITH, STA_HAND};
 use meltcalc::verify::{
     CaseGroup, CaseValues, Edge, Mapper, sta_arc, sta_arc_case, sta_path, sta_read_check, yosys_map, yosys_map_libs,
     yosys_prove_equivalent,
@@ -23,17 +24,18 @@ const FALL_TR: [[f64; 3]; 3] = [[0.04, 0.20, 0.80], [0.08, 0.24, 0.85], [0.18, 0
 const CAP_A_RISE: f64 = 0.003;
 const CAP_A_FALL: f64 = 0.002;
 
-/// Library values are single precision inside OpenSTA, reports have 8 decimals.
-const TOL: f64 = 2e-7;
-
 fn work(name: &str) -> PathBuf {
     let w = Path::new(env!("CARGO_TARGET_TMPDIR")).join("verify_tools").join(name);
     let _ = std::fs::remove_dir_all(&w);
     w
 }
 
+/// OpenSTA's value against the one worked by hand: library values are single precision inside
+/// OpenSTA, reports have 8 decimals (`bound::STA_HAND`).
 fn close(got: f64, want: f64, what: &str) {
-    assert!((got - want).abs() < TOL, "{what}: OpenSTA {got}, expected {want}");
+    let f = STA_HAND.figure("verify_tools.sta_hand", got, want, format!("{what}: OpenSTA vs by hand"));
+    println!("{}", f.line());
+    assert!(f.met(), "{}", f.line());
 }
 
 /// Segment of the index holding x; the end segments also extrapolate (as OpenSTA does).
@@ -126,7 +128,9 @@ fn arc_on_grid_returns_table_values() {
         close(a.fall_transition, FALL_TR[i][j], "fall_transition");
         assert_eq!(a.timing_sense, TimingSense::NegativeUnate);
         assert_eq!(a.rise_follows, Some(Edge::Fall));
-        assert!(a.arcs.iter().all(|x| (x.load_pf - c).abs() < TOL));
+        for x in &a.arcs {
+            close(x.load_pf, c, "load");
+        }
     }
 }
 
@@ -189,7 +193,8 @@ fn yosys_maps_not_a_to_one_test_inv() {
     assert_eq!(r.cell_counts.get("test_inv"), Some(&1));
     // ABC refuses a one-cell library, so the cell's own function is matched instead.
     assert_eq!(r.mapper, Mapper::Extract);
-    assert!((r.area - 4.0).abs() < 1e-9);
+    let f = ARITH.figure("verify_tools.area", r.area, 4.0, "Yosys area");
+    assert!(f.met(), "{}", f.line());
 }
 
 #[test]
@@ -455,7 +460,8 @@ fn yosys_maps_a_design_onto_several_one_cell_libraries_and_proves_it() {
         .iter()
         .map(|(k, n)| *n as f64 * [4.0, 6.0, 5.0, 8.0, 10.0, 7.0][known.iter().position(|x| x == k).unwrap()])
         .sum();
-    assert!((r.area - sum).abs() < 1e-9, "area {} against {} from the counts", r.area, sum);
+    let f = ARITH.figure("verify_tools.area", r.area, sum, "Yosys area against the counts");
+    assert!(f.met(), "{}", f.line());
     let log = std::fs::read_to_string(w.join("equiv/equiv.log")).unwrap();
     assert!(log.contains("SAT proof finished - no model found: SUCCESS!"));
 }

@@ -184,6 +184,112 @@ pub const SWING_SIDE: Bound = Bound {
           nearest lies 8.6 mV from its threshold (nand3_1 P1 on X3, VOL 0.3686 V against 0.36 V)",
 };
 
+/// A number report_checks printed against OpenSTA's own value of it (sta_ports' parser: each
+/// path's printed arrival against the vertex arrival).
+pub const STA_REPORT: Bound = Bound {
+    name: "sta_report",
+    rel: Some(1.2e-7),
+    abs: Some(1e-8),
+    unit: "ns",
+    brief: None,
+    wider: None,
+    why: "no brief figure: report_checks converts OpenSTA's f32 seconds to f32 ns (half an f32 ulp, 6e-8 \
+          relative) and prints 8 decimals (5e-9 ns), so a printed value lies within 6e-8 |v| + 5e-9 ns of \
+          OpenSTA's own, which max(1.2e-7 |v|, 1e-8 ns) covers at every v",
+};
+
+/// Rows of a report_checks path against each other and against the values they repeat: an
+/// arrival against the previous arrival plus the printed delay, a printed slew or load.
+pub const STA_REPORT_ROWS: Bound = Bound {
+    name: "sta_report_rows",
+    rel: None,
+    abs: Some(3e-7),
+    unit: "ns or pF",
+    brief: None,
+    wider: None,
+    why: "no brief figure: up to three printed numbers of at most ~1 ns or pF, each within \
+          1.2e-7 |v| + 1e-8 of OpenSTA's f32 value (sta_report), sum or compare to within 3e-7",
+};
+
+/// OpenSTA's f32 table lookups, delays and arrivals against meltcalc's f64 lookups of the same
+/// Liberty at the same (8-decimal) inputs.
+pub const STA_LOOKUP: Bound = Bound {
+    name: "sta_lookup",
+    rel: None,
+    abs: Some(1e-7),
+    unit: "ns",
+    brief: None,
+    wider: None,
+    why: "no brief figure: OpenSTA interpolates in f32 (epsilon 1.2e-7, values under 1 ns), meltcalc in \
+          f64 on the same tables; a different rule (another group, slew or load) moves a value by far more \
+          (tests/sta_ports.rs asks each rule's telling difference to exceed 100 times this)",
+};
+
+/// OpenSTA reading the handwritten test libraries (tests/cases/test_*.lib) against values
+/// worked by hand from their tables.
+pub const STA_HAND: Bound = Bound {
+    name: "sta_hand",
+    rel: None,
+    abs: Some(2e-7),
+    unit: "ns or pF",
+    brief: None,
+    wider: None,
+    why: "no brief figure: OpenSTA holds library values in f32 and its reports print 8 decimals; values \
+          under ~1 ns or pF worked by hand in f64 agree to 2e-7",
+};
+
+/// A written library read by OpenSTA (get_property of a pin's capacitance and a cell's area)
+/// against the written value.
+pub const STA_PROPERTY: Bound = Bound {
+    name: "sta_property",
+    rel: None,
+    abs: Some(5e-7),
+    unit: "pF or area",
+    brief: None,
+    wider: None,
+    why: "no brief figure: get_property prints OpenSTA's f32 value with its own few decimals; a small \
+          capacitance (~0.002 pF) and an area (~3.75) agree with the written value to 5e-7",
+};
+
+/// A plausibility window on inv_2's P1 VOL rise: 0.05..0.25 V, i.e. 0.15 V +- 0.10 V.
+pub const VOL_RISE_P1: Bound = Bound {
+    name: "vol_rise_p1",
+    rel: None,
+    abs: Some(0.10),
+    unit: "V",
+    brief: None,
+    wider: None,
+    why: "no brief figure (not a playback of a noise curve): a window 0.05..0.25 V (centre 0.15 V) around \
+          the ~0.12 V VOL rise the report's P1 level gives inv_2, so a source that does nearly nothing or \
+          far too much is told at once; the figure itself is dc_level's, against the prediction \
+          (measured rise 0.122 V)",
+};
+
+/// The breakdown current within 1 nV of 0 V: I(V) is continuous through 0.
+pub const BSOURCE_ZERO: Bound = Bound {
+    name: "bsource_zero",
+    rel: None,
+    abs: Some(1e-12),
+    unit: "A",
+    brief: None,
+    wider: None,
+    why: "no brief figure: at +-1 nV the largest term of any level is P3's linear 2.8e-5 A/V, 2.8e-14 A; \
+          a current that does not vanish at 0 V (p read as 0, an offset) is at least the smallest K, 1.2e-6 A",
+};
+
+/// Hand-worked f64 arithmetic against the code's (table lookups, arrivals, parsed measures,
+/// area sums).
+pub const ARITH: Bound = Bound {
+    name: "arith",
+    rel: None,
+    abs: Some(1e-12),
+    unit: "(the values' unit)",
+    brief: None,
+    wider: None,
+    why: "no brief figure: the same f64 arithmetic done by hand and by the code on values under ~10 \
+          differs by rounding only (f64 epsilon 2.2e-16, a few operations), far below 1e-12",
+};
+
 /// Every bound; tests/gates.rs tests each edge of each one and fails on a bound left out.
 pub const ALL: &[&Bound] = &[
     &KIT_MEDIAN,
@@ -198,6 +304,14 @@ pub const ALL: &[&Bound] = &[
     &STA_READBACK_CAP,
     &STEP,
     &SWING_SIDE,
+    &STA_REPORT,
+    &STA_REPORT_ROWS,
+    &STA_LOOKUP,
+    &STA_HAND,
+    &STA_PROPERTY,
+    &VOL_RISE_P1,
+    &BSOURCE_ZERO,
+    &ARITH,
 ];
 
 /// Which side of a limit a value must lie on (`Bound::side_figure`).

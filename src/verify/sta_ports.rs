@@ -6,6 +6,7 @@
 //! Script: scripts/sta/ports.tcl. What OpenSTA does with constants, slews, min analysis, loads
 //! and SDF is written down, with the experiments, in notes/opensta-dcalc.md.
 
+use super::bound::STA_REPORT;
 use super::sta::{abs, num, run_sta, tcl_list, tcl_word};
 use super::tool::check_ident;
 use crate::err;
@@ -253,24 +254,16 @@ fn parse_ports(text: &str) -> Result<StaPorts> {
         if last != Some((p.port.as_str(), "out", p.rise)) {
             return Err(err!(704, "OpenSTA path to {} {} ends at {:?}", p.port, rf_name(p.rise), last));
         }
+        let what = format!("OpenSTA {} path to {} {}", mm_name(p.max), p.port, rf_name(p.rise));
         let t = timings.iter().find(|t| t.port == p.port && t.rise == p.rise && t.max == p.max);
-        if t.map(|t| (t.arrival - p.arrival()).abs() > report_tol(t.arrival)).unwrap_or(true) {
-            return Err(err!(
-                704,
-                "OpenSTA {} path to {} {} has no matching arrival",
-                mm_name(p.max),
-                p.port,
-                rf_name(p.rise)
-            ));
+        let f = t.map(|t| STA_REPORT.figure("sta_ports.path_arrival", p.arrival(), t.arrival, "printed vs vertex"));
+        match f {
+            Some(f) if f.met() => {}
+            Some(f) => return Err(err!(704, "{what} has no matching arrival: {}", f.line())),
+            None => return Err(err!(704, "{what} has no matching arrival")),
         }
     }
     Ok(StaPorts { ports, timings, paths })
-}
-
-/// How far a number report_checks printed may be from OpenSTA's value: the report converts the
-/// f32 seconds to f32 ns (half an f32 ulp, 6e-8 relative) and prints 8 decimals (5e-9 ns).
-pub fn report_tol(v: f64) -> f64 {
-    1e-8 + 1.2e-7 * v.abs()
 }
 
 fn rf_name(rise: bool) -> &'static str {

@@ -6,6 +6,7 @@ use crate::kit::cell::Subckt;
 use crate::netlist::Conn;
 use crate::netlist::Instance;
 use crate::run::Measures;
+use crate::verify::bound::ARITH;
 
 fn lib(cell: &str) -> Library {
     let p = format!("{}/samples/meltcalc_sky130_fd_sc_hd__{cell}__tt_025C_1v80.lib", env!("CARGO_MANIFEST_DIR"));
@@ -144,9 +145,11 @@ fn read_walks_the_latest_input_back_from_to() {
     m.insert("f_lo".into(), 5.37e-9);
     let s = d.read(&m).unwrap();
     assert_eq!(s.rise.path, [0, 1, 2]);
-    assert!((s.rise.arrival - 0.4).abs() < 1e-9 && (s.rise.slew - 0.04).abs() < 1e-9, "{:?}", s.rise);
+    for (got, want) in [(s.rise.arrival, 0.4), (s.rise.slew, 0.04), (s.fall.arrival, 0.35), (s.fall.slew, 0.03)] {
+        let f = ARITH.figure("path.read", got, want, format!("{:?} {:?}", s.rise, s.fall));
+        assert!(f.met(), "{}", f.line());
+    }
     assert!(s.rise.to_rises && !s.fall.to_rises && !s.rise.stages[0].rises && s.fall.stages[0].rises);
-    assert!((s.fall.arrival - 0.35).abs() < 1e-9 && (s.fall.slew - 0.03).abs() < 1e-9, "{:?}", s.fall);
     // A rise-edge crossing after the fall starts: the window was too short.
     m.insert("r2".into(), d.t_fall_start + 1e-12);
     let e = d.read(&m).unwrap_err();
