@@ -1,8 +1,9 @@
 //! Gate edges: for every bound in `bound::ALL`, for each kind it has (relative, absolute) and
 //! each side (+ and -), a value just past the limit fails and one just inside passes, through
 //! the same `Bound::figure` every check uses. Also the median and one-sided forms, non-finite
-//! values, and a scan of the sources so that a bound left out of `ALL` fails this test; and
-//! `caught()` of the planted faults refusing a non-finite figure. No ngspice.
+//! values, and a scan of the sources so that a bound left out of `ALL`, or a tolerance written
+//! outside src/verify/bound.rs, fails this test; and `caught()` of the planted faults refusing a
+//! non-finite figure. No ngspice.
 mod common;
 use meltcalc::verify::bound::{self, ALL, Bound, KIT_MEDIAN, SWING_SIDE, Side};
 use meltcalc::verify::figure::Figure;
@@ -309,6 +310,110 @@ fn all_holds_every_bound_in_the_sources() {
         });
         assert!(used, "{ident} is used by no check");
     }
+}
+
+/// Parts of a name that say it holds a tolerance: `TOL_REPORT`, `tol`, `EPS`, `report_tol`.
+fn tolerance_name(name: &str, declared: &str) -> bool {
+    let words: &[&str] = if declared == "fn" { &["tol", "eps"] } else { &["tol", "tolerance", "eps", "epsilon"] };
+    name.split('_').any(|w| words.contains(&w.to_lowercase().as_str()))
+}
+
+/// Numeric tolerances written outside bound.rs in `text` (comments dropped): a constant,
+/// static or let named as a tolerance, a function named so (`report_tol`), and, where
+/// `asserts` is set, an assertion comparing `.abs()` or anything with a literal below one in
+/// exponent form (`.abs() < 1e-9`, `x <= 2e-7`).
+fn tolerance_sites(text: &str, asserts: bool) -> Vec<String> {
+    let mut out = Vec::new();
+    for line in text.lines() {
+        let code = line.split("//").next().unwrap_or("");
+        let words: Vec<&str> = code.split_whitespace().filter(|w| *w != "mut").collect();
+        for pair in words.windows(2) {
+            let name: String = pair[1].chars().take_while(|c| c.is_alphanumeric() || *c == '_').collect();
+            if ["const", "static", "let", "fn"].contains(&pair[0]) && tolerance_name(&name, pair[0]) {
+                out.push(code.trim().to_string());
+            }
+        }
+        if asserts && code.contains("assert") {
+            let compared = |op: &str| {
+                code.match_indices(op).any(|(i, _)| {
+                    let rest = code[i + op.len()..].trim_start_matches('=').trim_start();
+                    let lit: String =
+                        rest.chars().take_while(|c| c.is_ascii_alphanumeric() || *c == '.' || *c == '-').collect();
+                    let abs = code[..i].trim_end().ends_with(".abs()");
+                    let tiny = lit.starts_with(|c: char| c.is_ascii_digit()) && lit.contains("e-");
+                    (abs && lit.starts_with(|c: char| c.is_ascii_digit())) || tiny
+                })
+            };
+            if compared("<") || compared(">") {
+                out.push(code.trim().to_string());
+            }
+        }
+    }
+    out.dedup();
+    out
+}
+
+/// Every numeric tolerance lives in src/verify/bound.rs: no tolerance constant or function
+/// anywhere else in the crate, and no assertion in tests/ or src/verify/ against a bare
+/// tolerance literal.
+#[test]
+fn no_tolerance_outside_bound_rs() {
+    let root = PathBuf::from(env!("CARGO_MANIFEST_DIR"));
+    let home = root.join("src/verify/bound.rs");
+    let mut files = Vec::new();
+    for d in ["src", "tests", "examples"] {
+        if root.join(d).is_dir() {
+            rust_files(&root.join(d), &mut files);
+        }
+    }
+    let mut found = Vec::new();
+    for f in files.iter().filter(|f| **f != home) {
+        let rel = f.strip_prefix(&root).unwrap();
+        let asserts = rel.starts_with("tests") || rel.starts_with("src/verify");
+        for site in tolerance_sites(&std::fs::read_to_string(f).unwrap(), asserts) {
+            println!("{}: tolerance outside bound.rs: {site}", rel.display());
+            found.push(format!("{}: {site}", rel.display()));
+        }
+    }
+    println!("{} files scanned", files.len());
+    assert!(found.is_empty(), "tolerances belong in src/verify/bound.rs as a Bound in ALL: {found:#?}");
+}
+
+/// The tolerance scan on invented text: it finds what it must and leaves the rest.
+#[test]
+fn the_tolerance_scan_finds_tolerances() {
+    // each split, so that this file's own lines hold none of them
+    let hits = [
+        ["con", "st TOL: f64 = 2e-7;"].concat(),
+        ["con", "st TOL_LOOKUP: f64 = 1e-7;"].concat(),
+        ["l", "et tol = 0.01;"].concat(),
+        ["l", "et mut tol: f64 = 0.01;"].concat(),
+        ["sta", "tic EPS: f64 = 1e-9;"].concat(),
+        ["pub f", "n report_tol(v: f64) -> f64 {"].concat(),
+        ["assert!((a - b).abs() <", " 1e-9);"].concat(),
+        ["assert!((a - b).abs() <", "= 0.5, \"x\");"].concat(),
+        ["assert!(err <", "= 2e-7);"].concat(),
+        ["assert!(x >", " 1e-12 && y);"].concat(),
+    ];
+    for h in &hits {
+        assert_eq!(tolerance_sites(h, true).len(), 1, "not found: {h}");
+    }
+    let misses = [
+        "pub const STEPS_PER_EDGE: f64 = 40.0;",
+        "fn syntax_tolerance_and_errors() {",
+        "assert!(s.current(1e-3) > 0.0 && s.current(-1e-3) < 0.0);",
+        "assert!(n >= 3, \"three\");",
+        "let edge = 1e-6;",
+        "// const TOL: f64 = 1.0;",
+        "if (g - x).abs() > 1e-3 * g {",
+        "assert!(f.met(), \"{}\", f.line());",
+        "let words: &[&str] = if declared == \"fn\" { &[\"tol\"] } else { &[] };",
+    ];
+    for m in &misses {
+        assert!(tolerance_sites(m, true).is_empty(), "false alarm: {m}");
+    }
+    // outside tests/ and src/verify/ only names count
+    assert!(hits.iter().filter(|h| h.starts_with("assert")).all(|h| tolerance_sites(h, false).is_empty()));
 }
 
 #[test]
