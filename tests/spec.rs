@@ -309,3 +309,34 @@ fn written_libraries_match_the_kit_spec_and_their_decks() {
         assert!(m.is_empty(), "{}: {m:?}", c.library.name);
     }
 }
+
+/// B7: every written cell, fresh and damaged, keeps its kit cell's structure: area, footprint,
+/// pg_pins (name, type, voltage, bias pin), and per pin its direction, function and related
+/// power and ground pins, as the kit's tt Liberty has them.
+#[test]
+fn written_cells_keep_the_kit_cells_structure() {
+    let f = fixture();
+    let mut libs: Vec<(&Setup, &PathBuf)> = cells().iter().map(|c| (&c.setup, &c.lib)).collect();
+    libs.push((&f.setup, &f.p1_lib));
+    for d in damaged_sample() {
+        if let Some(lib) = &d.lib {
+            libs.push((d.setup(), lib));
+        }
+    }
+    for (setup, path) in libs {
+        let kit = &setup.kit_lib.cells[0];
+        let lib = meltcalc::liberty::read_library_file(path).unwrap();
+        assert_eq!(lib.cells.len(), 1, "{}: one cell per file", path.display());
+        let c = &lib.cells[0];
+        assert!(c.name.starts_with(&kit.name), "{}: {} is not a variant of {}", path.display(), c.name, kit.name);
+        assert_eq!((c.area, &c.cell_footprint), (kit.area, &kit.cell_footprint), "{}", c.name);
+        assert_eq!(c.pg_pins, kit.pg_pins, "{}: pg_pins", c.name);
+        let shape = |p: &Pin| {
+            (p.name.clone(), p.direction, p.function.clone(), p.related_power_pin.clone(), p.related_ground_pin.clone())
+        };
+        let (ours, theirs): (Vec<_>, Vec<_>) =
+            (c.pins.iter().map(shape).collect(), kit.pins.iter().map(shape).collect());
+        assert_eq!(ours, theirs, "{}: pins", c.name);
+        println!("{}: {} pg_pins and {} pins as the kit's {}", c.name, c.pg_pins.len(), c.pins.len(), kit.name);
+    }
+}
