@@ -36,12 +36,37 @@ impl Figure {
     }
 }
 
-/// Names listed in UNMET.md (first column of its table rows).
+/// Figure names listed in UNMET.md: the `figure` column of its table, `| id | figure | bound |
+/// measured |`. A row whose figure is `—` (nothing built yet) names no figure.
 pub fn unmet_names(unmet_md: &str) -> Vec<String> {
     unmet_md
         .lines()
-        .filter(|l| l.starts_with('|') && !l.starts_with("|---") && !l.starts_with("| figure"))
-        .filter_map(|l| l.split('|').nth(1).map(|s| s.trim().trim_matches('`').to_string()))
-        .filter(|s| !s.is_empty())
+        .filter(|l| l.starts_with('|') && !l.starts_with("|---") && !l.starts_with("| id"))
+        .filter_map(|l| l.split('|').nth(2).map(|s| s.trim().trim_matches('`').to_string()))
+        .filter(|s| !s.is_empty() && s != "—" && s != "-")
         .collect()
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn unmet_names_reads_the_figure_column() {
+        let md = "# Figures not yet met\n\ntext | with a bar\n\n| id | figure | bound | measured |\n|---|---|---|---|\n\
+                  | B4 | — | 15 mV | not built |\n\
+                  | P4 | `kit_extracted.inv_2.cell_rise` | 10 % | 12.5 % |\n\
+                  | P5 | unseen.fa_1.cell_fall | max(5 %, 2 ps) | 1.2 |\n\
+                  | R1 | - | — | not built |\n";
+        assert_eq!(unmet_names(md), ["kit_extracted.inv_2.cell_rise", "unseen.fa_1.cell_fall"]);
+        assert!(unmet_names("| id | figure | bound | measured |\n|---|---|---|---|\n").is_empty());
+        assert!(unmet_names("").is_empty());
+    }
+
+    #[test]
+    fn met_needs_a_finite_value_within_the_bound() {
+        let f = |v: f64| Figure::new("f", v, 1.0, "", "");
+        assert!(f(1.0).met() && f(-2.0).met());
+        assert!(!f(1.0 + 1e-12).met() && !f(f64::NAN).met() && !f(f64::INFINITY).met());
+    }
 }

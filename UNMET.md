@@ -1,7 +1,20 @@
 # Figures not yet met
 
-One list for the whole project; `.ci/run` prints it. A figure listed here still has its test
-run and print its value; nothing else is skipped. No release is cut while a row remains.
+One list for the whole project; `.ci/run` prints it. Each row is a deliverable of the brief
+(`../shared/brief/items.tsv`, by id) not built yet, or built with its figure not met; the built and
+met ones are in `PROOF.md`, and `tests/checklist.rs` keeps the two in step with the brief. `figure`
+is the exact name a test prints, which `check()` then excuses (the test still runs and prints its
+value), or `—` when nothing is built. Nothing else is skipped. No release is cut while a row remains.
 
-| figure | bound | measured |
-|---|---|---|
+| id | figure | bound | measured |
+|---|---|---|---|
+| B4 | — | DC transfer per sensitised arc: VOH, VOL, VIL and VIH at the unity-gain points, noise margins, convergence checked; played back within 15 mV (P6) | not built (issue 8): only VOH and VOL, from the 1 mV DC sweep |
+| B5 | — | glitch height that just flips the output against glitch width, by bisection; played back within 15 mV (P6) | not built (issue 10) |
+| B6 | — | output glitch peak and area against input glitch and load; played back within 15 mV (P6) | not built (issue 10) |
+| P4 | — | median error at most 10 % against the shipped tt tables with extracted netlists | not built (issue 9): plain netlists only (P3: worst median 23.7 %, fa_1 cell_fall) |
+| P6 | — | DC margins, immunity and propagation played back in ngspice at points never visited: voltages within 15 mV | not built: no noise curve is written yet (B4, B5, B6) |
+| P12 | — | OpenSTA reads every Liberty, SPEF and SDF written with no error or warning; Yosys maps a small design with any library written | built in part: every Liberty and SDF written is read clean, and Yosys maps with the eight fresh libraries and inv_2 P1; not the CI sample's damaged nand3_1 P1 on X2 and fa_1 P1; no SPEF is written yet (issue 9) |
+| P13 | — | a model that neither OpenSTA nor Yosys reads played back in ngspice against the transistor netlist | not built: the models that no reader reads are the DC and noise curves (B4, B5, B6) |
+| R1 | — | next release: ohmic breakdown resistor against the power law on the same arcs | not built (issue 16) |
+| R2 | — | next release: 11-stage chains with damaged stages in patterns, delay against breakdown resistance | not built (issue 17) |
+| R3 | — | next release: statistical threshold shifts, fixed seed, 100 samples, delay sigma per arc | not built (issue 18) |
