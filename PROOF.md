@@ -1,0 +1,27 @@
+# Proof map: the brief's deliverables that are built and met
+
+Each id of `../shared/brief/items.tsv` is in exactly one place: a row here (built and met: the tests that show it
+and its figure), or a row of `UNMET.md` (not built, or built with its figure not met). `tests/checklist.rs` keeps
+the three in step: an id in neither file or in both, an unknown id, or a test named here that does not exist
+(a `#[test]` fn of that name in that file) fails it. A deliverable no test can show (CI time) names a committed
+report instead, which must exist and name the id. Figures: the bound, and the worst measured value from the
+README and the stop notes (`issues stops`); each test prints its own.
+
+| id | item | tests | figure |
+|---|---|---|---|
+| B1 | Deck templates for the eight cells from the kit's plain netlists, with the kit's model library; a breakdown source on any chosen NMOS or PMOS | `tests/kit.rs::inv_2_subckt_from_the_kit_netlist`, `tests/kit.rs::pruned_models_give_bit_identical_measures`, `tests/kit.rs::default_devices_are_the_readme_table`, `tests/cli.rs::level_all_reports_not_timable_variants_and_exits_0`, `tests/signoff_breakdown.rs::nand3_1_p1_gives_the_predicted_dc_levels_in_every_state` | the pruned copy of the kit's combined library gives bit-identical measures (inv_2, fa_1); `--device all` runs every MOS device; sources on a chosen device (nand3_1 X3, X2) |
+| B2 | Breakdown I = K·V^p as a B-source gate to drain; Table I with output-high and output-low pairs; the hard level's linear term; every report carries the stress-scenario disclaimer | `tests/scenario.rs::committed_table_equals_seed_parse`, `tests/scenario.rs::six_levels_and_the_hard_level_linear_term`, `tests/scenario.rs::current_is_continuous_and_signed`, `tests/scenario.rs::bsource_line_parenthesises_the_ternary`, `tests/signoff_breakdown.rs::bsource_line_of_each_generated_deck_matches_table_all_levels`, `tests/cli.rs::default_job_then_cached_rerun_then_dcalc`, `tests/signoff_damaged.rs::committed_variant_report_agrees_with_the_sample` | bsource 1e-5 relative: worst 0.018 of the bound; the disclaimer in every Liberty header and report checked |
+| B3 | Each measurement a generated deck with .measure lines; results cached by a hash of the deck text, a rerun costs nothing | `tests/runner.rs::rerun_runs_nothing`, `tests/runner.rs::damaged_cache_entries_rerun`, `tests/runner.rs::copied_work_folder_reruns_nothing`, `tests/cli.rs::default_job_then_cached_rerun_then_dcalc` | a rerun starts 0 ngspice runs (counted) |
+| B7 | NLDM delay and slew tables, fresh and damaged, with the kit's thresholds, derate, units, grid; one file per cell per scenario; pins, functions, senses; damaged cells with suffixed names mixed with fresh ones in one path | `tests/spec.rs::written_libraries_match_the_kit_spec_and_their_decks`, `tests/spec.rs::written_cells_keep_the_kit_cells_structure`, `tests/signoff_tools.rs::opensta_reads_every_written_library_and_pin_caps_read_back`, `tests/signoff_tools.rs::case_analysis_reads_back_every_state_arc`, `tests/signoff_damaged.rs::opensta_reads_back_every_written_damaged_library`, `tests/cli.rs::committed_samples_of_the_eight_cells_are_current`, `tests/logic.rs::kit_senses_match_kit_arcs`, `tests/signoff_damaged_paths.rs::damaged_stage_calc_sta_spice_and_ground_return` | header, pin limits, pg_pins, pins and functions equal the kit's (exact); read back through OpenSTA within f32 (sta_readback_table 1e-6) |
+| B8 | Delay calculator: arrival and slew through a netlist by table interpolation and pin-capacitance loading | `tests/dcalc.rs::chain_arrivals_match_hand_calculation`, `tests/dcalc.rs::pin_cap_prefers_edge_values`, `tests/signoff_dcalc.rs::calc_vs_opensta_every_output_with_and_without_constants` | against hand calculation within arith (1e-12); against OpenSTA: see P1 |
+| P1 | Calculator path arrivals agree with OpenSTA reading the written Liberty | `tests/signoff_dcalc.rs::calc_vs_opensta_every_output_with_and_without_constants`, `tests/signoff_path.rs::inv_chain11_calc_sta_spice`, `tests/signoff_damaged_paths.rs::damaged_stage_calc_sta_spice_and_ground_return` | dcalc_vs_sta 0.1 %: worst 0.00015 of the bound (1.5e-7 relative, mixed8); damaged paths 7.6e-6 % |
+| P2 | Calculator path arrivals against ngspice of the full chains, within 10 % per path | `tests/signoff_dcalc.rs::calc_vs_spice_every_case_both_edges`, `tests/signoff_path.rs::inv_chain11_calc_sta_spice`, `tests/signoff_damaged_paths.rs::damaged_stage_calc_sta_spice_and_ground_return` | path_vs_spice 10 %: worst +9.10 % (when_pick, fall; `reports/dcalc.md`); damaged +6.91 % (mixed8_p1_nor) |
+| P3 | Fresh tables against the shipped tt tables, histograms per class; median error at most 25 % with plain netlists | `tests/signoff_kit.rs::eight_cells_against_shipped_tables` | kit_median 25 %: worst median 23.7 % (fa_1 cell_fall; `reports/vs_kit.md`) |
+| P5 | Against direct transistor-level runs, worst error at most max(5 %, 2 ps) at points the fit never saw | `tests/signoff_unseen.rs::unseen_points_every_state_of_the_eight_cells`, `tests/signoff_unseen.rs::unseen_points_p1`, `tests/signoff_damaged.rs::unseen_points_every_timable_variant_of_the_sample` | unseen max(5 %, 2 ps): worst 0.49 of the bound (o2bb2ai_1; worst groups 0.49); inv_2 P1 0.37; damaged sample 0.28 |
+| P7 | Planted fault: the breakdown source moved from gate-drain to gate-source, VOL shift vanishes; caught on a value | `tests/faults.rs::bsource_gate_source_caught_by_vol`, `tests/faults.rs::nand3_1_bsource_gate_source_caught_by_vol` | dc_level 2 mV: inv_2 off by 0.122 V; nand3_1 on X3 0.302 vs 0.369 V (33x) |
+| P8 | Planted fault: output-high and output-low K swapped; caught on a value | `tests/faults.rs::swapped_k_caught_by_vol`, `tests/faults.rs::nand3_1_swapped_k_caught_by_vol`, `tests/faults.rs::p_as_2_and_swapped_k_caught_by_the_bsource_line` | dc_level 2 mV: inv_2 off by 0.107 V; nand3_1 on X3 0.079 vs 0.369 V (145x) |
+| P9 | Planted fault: p read as 2 instead of 5 at the mildest level; caught on a value | `tests/faults.rs::p_as_2_caught_by_vol`, `tests/faults.rs::nand3_1_p_as_2_caught_by_vol`, `tests/faults.rs::p_as_2_and_swapped_k_caught_by_the_bsource_line` | dc_level 2 mV: inv_2 off by 0.095 V; nand3_1 on X3 0.148 vs 0.369 V (110x) |
+| P10 | I = K·V^p from Table I at 1 V and at the supply against the deck's current | `tests/signoff_breakdown.rs::bsource_line_of_each_generated_deck_matches_table_all_levels` | bsource 1e-5 relative, all six levels at ±1 V and ±VDD: worst 0.018 of the bound |
+| P11 | CI planted faults, each caught by a value on its arc: rise/fall swapped, a unit off by 1000, a wrong timing sense, a length doubled | `tests/faults.rs::swapped_rise_fall_tables_caught_by_unseen_points`, `tests/faults.rs::capacitance_in_wrong_unit_caught_by_pin_cap`, `tests/faults.rs::wrong_timing_sense_caught_by_output_level`, `tests/faults.rs::doubled_length_caught_by_unseen_points` | caught at 25.2x / 29.7x (unseen), 19989x (pin cap), 10x (sense), 3.25x (unseen cell_fall) |
+| P14 | CI ends within 60 minutes on a 2-core machine | `reports/ci.md` | 60 min on 2 cores: 30.2 min measured (issue 7's landing head) |
+| P15 | An unknown kit in a test is `nokit`; inputs we write in tests/cases/, files from elsewhere in tests/fixtures/ | `tests/kit.rs::unknown_kit_is_nokit`, `tests/cli.rs::unknown_kit_says_nokit`, `tests/checklist.rs::test_inputs_live_in_cases_or_fixtures` | meltcalc-101 names `nokit`; every test input file lies under tests/cases/ or tests/fixtures/ |

@@ -1,0 +1,16 @@
+# CI time (P14)
+
+The brief (P14): CI ends within 60 minutes on a 2-core machine. No test can time CI itself, so this short report
+holds the measured times, taken from the stop notes of each landing (`issues stops`). Each is `.ci/run` on a clean
+clone beside `shared/`, with an empty HOME (Debian's cargo and rustc 1.85.1), the build included.
+
+| when (head) | cores | CI time | note |
+|---|---|---|---|
+| issue 7 landed (65d7b4d) | 2 (`taskset -c 6,7`) | 1814 s (30.2 min) | 31 test binaries green, UNMET.md empty |
+| issue 7 landed (65d7b4d) | as landed | 629 s (10.5 min) | the landing's own CI record; its note does not give the cores |
+| issue 6 landed (39282e5) | 8 | 494 s (8.2 min) | 29 test binaries |
+| issue 5 (334aaae) | 2 (`taskset -c 0,1`) | 23 min 52 s | 1080 s of the tests' 1432 s were the eight cells' characterisation |
+| issue 5 landed | 8 | 6 min 57 s | 22 test binaries |
+
+Worst measured on 2 cores: 30.2 min against the 60 min bound. Issue 21 adds reference decks that load the kit's
+full model library (about 5 s a run): the 2-core time must be measured again when it lands, and this table updated.
