@@ -7,7 +7,9 @@ Read README.md first for the pipeline and the checks. The rules below are the pr
 - **Tolerances.** No tolerance is widened to make a check pass. A wider bound needs a measured reason, covers one class
   of arcs, is at most twice the brief's, and is written beside the check.
   Every bound is a `Bound` in `src/verify/bound.rs` (its reason in `why`) and is listed in `bound::ALL`;
-  `tests/gates.rs` tests its edges and fails on a bound that is not in `ALL`.
+  `tests/gates.rs` tests its edges and fails on a bound that is not in `ALL`, or on a tolerance written anywhere else
+  (a `TOL` constant, an assertion against `1e-9`). `tests/bounds_pinned.rs` holds every value a second time: change
+  both. A bound names the brief's figure of its class in `brief` and, where wider, the measured numbers in `wider`.
 - **Cells and arcs.** A cell is one name in `characterize::CELLS`; its arcs, states, `when` and `sdf_cond` come from
   its kit `function` (`src/logic/`), never from a hand-written table. A new kind of deck is a template in `templates/`
   and a method of `deck::bench::Bench`; a new round of simulations is a step of `characterize::procedure`.
@@ -26,7 +28,9 @@ Read README.md first for the pipeline and the checks. The rules below are the pr
   `tests/fixtures/`.
 - **Planted faults.** Each fault must be caught by a value outside its tolerance, never by a simulator error. A check
   that cannot fail is a defect.
-- **UNMET.md.** This is the single list of figures not yet met, and CI prints it. Nothing else is skipped.
+- **UNMET.md and PROOF.md.** Every id of the brief (`../shared/brief/items.tsv`) is in exactly one: UNMET.md (not built,
+  or its figure not met; the single list of figures not yet met, and CI prints it) or PROOF.md (the tests that show it
+  and its figure). `tests/checklist.rs` keeps them in step. Nothing else is skipped.
 - **Registry rules (hard).**
   - Ask a package registry only for packages that the project imports, never for another project's source or test
     data.

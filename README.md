@@ -258,9 +258,12 @@ part of the error that the current drawn from the gate's driver makes.
 | Bad arguments (device, level, cell, output folder) fail with their numbered error before any ngspice run | `cli.rs` | — |
 | A killed meltcalc (SIGINT, SIGTERM, SIGKILL) leaves no process in its run folders | `interrupt.rs` | 5 s |
 | Yosys runs leave nothing in /tmp | `tmpdir.rs` | — |
-| Every bound above fails just past each edge (relative and absolute, + and −) and passes just inside, in the one-sided form too (each side); NaN/inf never pass | `gates.rs` | each bound |
+| Every bound above fails just past each edge (relative and absolute, + and −) and passes just inside, in the one-sided form too (each side); NaN/inf never pass; a bound left out of `ALL`, or a tolerance written outside `bound.rs`, fails a scan of the sources; a planted fault's figure counts as caught only when finite and past its bound | `gates.rs` | each bound |
+| Every bound's value, kind and unit pinned a second time, and the brief's figures (25 % and 10 % medians, max(5 %, 2 ps), 10 % per path, 15 mV) typed with the words of `../shared/brief/items.tsv` they come from: a value changed in one place, a bound wider than its brief figure without a measured reason or over twice it, or one with no reason fails | `bounds_pinned.rs` | — |
+| The brief's checklist: every id of `../shared/brief/items.tsv` in exactly one of `UNMET.md` and `PROOF.md`, no unknown id, every test `PROOF.md` names exists | `checklist.rs` | — |
 
-Every bound is one `Bound` in `src/verify/bound.rs`, with its reason, listed in `bound::ALL`; every check builds its
+Every bound is one `Bound` in `src/verify/bound.rs`, with its reason and the brief's figure that governs it (if any),
+listed in `bound::ALL` and pinned by `tests/bounds_pinned.rs`; every check builds its
 figure through it (`Bound::figure`: value |measured − reference| / max(rel·|reference|, abs), bound 1; the kit
 comparison uses `Bound::median_figure`, median |error| in %; the partial-swing check `Bound::side_figure`: how far the
 value lies past the limit on the wrong side / max(rel·|limit|, abs), bound 1, negative on the required side).
@@ -286,7 +289,9 @@ touches:
 | delay calculator: the side inputs' constants ignored when a `when` group is chosen | `when_pick` against ngspice (+50 % / +44 %, bound 10 %) |
 | delay calculator: min and max exchanged in arrival propagation | `mixed8` without constants against OpenSTA (y fall min 0.832 vs 0.108 ns) |
 
-`UNMET.md` lists every figure not yet met. A test for a listed figure still runs and prints its value.
+`UNMET.md` lists, by the brief's id, every deliverable not built yet or not met, with its bound and measured value;
+`PROOF.md` maps every other id to the tests that show it and its figure. A test for a listed figure still runs and
+prints its value.
 
 ## Benchmark: the delay calculator against OpenSTA
 
