@@ -7,7 +7,11 @@
 //! inside passes. Non-finite values never pass.
 //!
 //! Project rule: no bound is widened to pass. A wider bound needs a measured reason, is one
-//! figure for a class of arcs, is at most twice the brief's, and is written here in `why`.
+//! figure for a class of arcs, is at most twice the brief's, and is written here: `brief` names
+//! the brief's deliverable whose figure governs the class, `wider` holds the measured numbers.
+//! tests/bounds_pinned.rs holds every value a second time, and the brief's figures in the
+//! brief's words: a value changed here alone, or wider than the brief without a measured
+//! reason, or more than twice it, fails there.
 
 use super::figure::Figure;
 
@@ -21,6 +25,13 @@ pub struct Bound {
     pub abs: Option<f64>,
     /// Unit of the compared values (and of `abs`).
     pub unit: &'static str,
+    /// The id (../shared/brief/items.tsv) of the brief's deliverable whose figure governs this
+    /// class of comparison; None where the brief gives no figure for it (then `why` says why
+    /// it is this wide).
+    pub brief: Option<&'static str>,
+    /// Where the bound is wider than its brief figure: the measured numbers that make it so.
+    /// None when it is not wider.
+    pub wider: Option<&'static str>,
     /// Where the figure comes from and why it is this wide.
     pub why: &'static str,
 }
@@ -31,6 +42,8 @@ pub const KIT_MEDIAN: Bound = Bound {
     rel: Some(0.25),
     abs: None,
     unit: "ns",
+    brief: Some("P3"),
+    wider: None,
     why: "brief's bound on the median |error| against the kit's shipped tt tables, per class, on the kit's grid",
 };
 
@@ -40,6 +53,8 @@ pub const UNSEEN: Bound = Bound {
     rel: Some(0.05),
     abs: Some(0.002),
     unit: "ns",
+    brief: Some("P5"),
+    wider: None,
     why: "brief's bound for unseen points: max(5 %, 2 ps) between interpolation of the written tables and ngspice",
 };
 
@@ -49,6 +64,8 @@ pub const PIN_CAP: Bound = Bound {
     rel: Some(0.05),
     abs: None,
     unit: "pF",
+    brief: None,
+    wider: None,
     why: "no brief figure: written pin capacitance against a second ngspice measurement at another grid point \
           must agree within 5 % (the spread over the grid is < 1 %, measured)",
 };
@@ -59,6 +76,8 @@ pub const DC_LEVEL: Bound = Bound {
     rel: None,
     abs: Some(0.002),
     unit: "V",
+    brief: Some("P6"),
+    wider: None,
     why: "predicted vs measured DC levels (VOL/VOH): the sweep steps 1 mV and the I-V is sampled every 2 mV",
 };
 
@@ -68,6 +87,8 @@ pub const BSOURCE: Bound = Bound {
     rel: Some(1e-5),
     abs: None,
     unit: "A",
+    brief: None,
+    wider: None,
     why: "B-source current against I = K*V^p from the table: ngspice prints 7 digits",
 };
 
@@ -77,6 +98,8 @@ pub const SENSE: Bound = Bound {
     rel: None,
     abs: Some(0.001),
     unit: "V",
+    brief: Some("P6"),
+    wider: None,
     why: "written timing_sense against the simulated direction: with the side inputs in the state, \
           sign(sense) * (V(out) with the input at VDD - V(out) with it at 0 V) must lie above 0 V; it may lie \
           past by 1 mV at most, the DC sweep's step. A partial-swing variant is judged like a full-swing one \
@@ -89,6 +112,8 @@ pub const DCALC_VS_STA: Bound = Bound {
     rel: Some(0.001),
     abs: None,
     unit: "ns",
+    brief: None,
+    wider: None,
     why: "brief: every primary-output arrival and slew, rise and fall, max and min, of the delay calculator \
           against OpenSTA reading the same Liberty with the same constants, within 0.1 % (the same lookup; \
           OpenSTA's f32 arithmetic is 1e-7)",
@@ -100,6 +125,8 @@ pub const PATH_VS_SPICE: Bound = Bound {
     rel: Some(0.10),
     abs: None,
     unit: "ns",
+    brief: Some("P2"),
+    wider: None,
     why: "brief: path arrival of the delay calculator (and OpenSTA) against ngspice of the whole \
           transistor-level netlist, every committed case and input edge, within 10 % per path",
 };
@@ -110,6 +137,8 @@ pub const STA_READBACK_TABLE: Bound = Bound {
     rel: Some(1e-6),
     abs: None,
     unit: "ns",
+    brief: None,
+    wider: None,
     why: "OpenSTA holds tables, SDF delays and arrivals in single precision (f32 epsilon 1.2e-7): delays and \
           slews read back through OpenSTA equal the written values to 1e-6, and so do its arrivals after \
           read_sdf of the calculator's SDF (measured: 1.2e-7 at worst)",
@@ -121,6 +150,8 @@ pub const STA_READBACK_CAP: Bound = Bound {
     rel: Some(1e-6),
     abs: None,
     unit: "pF",
+    brief: None,
+    wider: None,
     why: "OpenSTA holds capacitances in single precision (f32 epsilon 1.2e-7): pin caps read back through \
           OpenSTA equal the written values to 1e-6",
 };
@@ -131,6 +162,8 @@ pub const STEP: Bound = Bound {
     rel: Some(0.002),
     abs: Some(0.0001),
     unit: "ns",
+    brief: None,
+    wider: None,
     why: "brief: every measure with the transient max step agrees with a 0.1 ps-step run within 0.1 ps or 0.2 %, \
           whichever is larger (relative to the 0.1 ps-step value)",
 };
@@ -142,12 +175,120 @@ pub const SWING_SIDE: Bound = Bound {
     rel: None,
     abs: Some(0.001),
     unit: "V",
+    brief: Some("P6"),
+    wider: None,
     why: "partial-swing classification against a direct transient at the grid's slowest point: the lowest \
           (highest) output after the edge that drives it low (high) lies on the side of each output threshold \
           that the DC levels give, not crossing a threshold the state misses and crossing every other; it may \
           lie past by 1 mV at most, the DC sweep's step (ngspice's reltol 1e-3 is 0.36 mV at the 20 % \
           threshold). Measured on the CI sample: every extreme equals its DC level within 0.05 mV, and the \
           nearest lies 8.6 mV from its threshold (nand3_1 P1 on X3, VOL 0.3686 V against 0.36 V)",
+};
+
+/// A number report_checks printed against OpenSTA's own value of it (sta_ports' parser: each
+/// path's printed arrival against the vertex arrival).
+pub const STA_REPORT: Bound = Bound {
+    name: "sta_report",
+    rel: Some(1.2e-7),
+    abs: Some(1e-8),
+    unit: "ns",
+    brief: None,
+    wider: None,
+    why: "no brief figure: report_checks converts OpenSTA's f32 seconds to f32 ns (half an f32 ulp, 6e-8 \
+          relative) and prints 8 decimals (5e-9 ns), so a printed value lies within 6e-8 |v| + 5e-9 ns of \
+          OpenSTA's own, which max(1.2e-7 |v|, 1e-8 ns) covers at every v",
+};
+
+/// Rows of a report_checks path against each other and against the values they repeat: an
+/// arrival against the previous arrival plus the printed delay, a printed slew or load.
+pub const STA_REPORT_ROWS: Bound = Bound {
+    name: "sta_report_rows",
+    rel: None,
+    abs: Some(3e-7),
+    unit: "ns or pF",
+    brief: None,
+    wider: None,
+    why: "no brief figure: up to three printed numbers of at most ~1 ns or pF, each within \
+          1.2e-7 |v| + 1e-8 of OpenSTA's f32 value (sta_report), sum or compare to within 3e-7",
+};
+
+/// OpenSTA's f32 table lookups, delays and arrivals against meltcalc's f64 lookups of the same
+/// Liberty at the same (8-decimal) inputs.
+pub const STA_LOOKUP: Bound = Bound {
+    name: "sta_lookup",
+    rel: None,
+    abs: Some(1e-7),
+    unit: "ns",
+    brief: None,
+    wider: None,
+    why: "no brief figure: OpenSTA interpolates in f32 (epsilon 1.2e-7, values under 1 ns), meltcalc in \
+          f64 on the same tables; a different rule (another group, slew or load) moves a value by far more \
+          (tests/sta_ports.rs asks each rule's telling difference to exceed 100 times this)",
+};
+
+/// OpenSTA reading the handwritten test libraries (tests/cases/test_*.lib) against values
+/// worked by hand from their tables.
+pub const STA_HAND: Bound = Bound {
+    name: "sta_hand",
+    rel: None,
+    abs: Some(2e-7),
+    unit: "ns or pF",
+    brief: None,
+    wider: None,
+    why: "no brief figure: OpenSTA holds library values in f32 and its reports print 8 decimals; values \
+          under ~1 ns or pF worked by hand in f64 agree to 2e-7",
+};
+
+/// A written library read by OpenSTA (get_property of a pin's capacitance and a cell's area)
+/// against the written value.
+pub const STA_PROPERTY: Bound = Bound {
+    name: "sta_property",
+    rel: None,
+    abs: Some(5e-7),
+    unit: "pF or area",
+    brief: None,
+    wider: None,
+    why: "no brief figure: get_property prints OpenSTA's f32 value with its own few decimals; a small \
+          capacitance (~0.002 pF) and an area (~3.75) agree with the written value to 5e-7",
+};
+
+/// A plausibility window on inv_2's P1 VOL rise: 0.05..0.25 V, i.e. 0.15 V +- 0.10 V.
+pub const VOL_RISE_P1: Bound = Bound {
+    name: "vol_rise_p1",
+    rel: None,
+    abs: Some(0.10),
+    unit: "V",
+    brief: None,
+    wider: None,
+    why: "no brief figure (not a playback of a noise curve): a window 0.05..0.25 V (centre 0.15 V) around \
+          the ~0.12 V VOL rise the report's P1 level gives inv_2, so a source that does nearly nothing or \
+          far too much is told at once; the figure itself is dc_level's, against the prediction \
+          (measured rise 0.122 V)",
+};
+
+/// The breakdown current within 1 nV of 0 V: I(V) is continuous through 0.
+pub const BSOURCE_ZERO: Bound = Bound {
+    name: "bsource_zero",
+    rel: None,
+    abs: Some(1e-12),
+    unit: "A",
+    brief: None,
+    wider: None,
+    why: "no brief figure: at +-1 nV the largest term of any level is P3's linear 2.8e-5 A/V, 2.8e-14 A; \
+          a current that does not vanish at 0 V (p read as 0, an offset) is at least the smallest K, 1.2e-6 A",
+};
+
+/// Hand-worked f64 arithmetic against the code's (table lookups, arrivals, parsed measures,
+/// area sums).
+pub const ARITH: Bound = Bound {
+    name: "arith",
+    rel: None,
+    abs: Some(1e-12),
+    unit: "(the values' unit)",
+    brief: None,
+    wider: None,
+    why: "no brief figure: the same f64 arithmetic done by hand and by the code on values under ~10 \
+          differs by rounding only (f64 epsilon 2.2e-16, a few operations), far below 1e-12",
 };
 
 /// Every bound; tests/gates.rs tests each edge of each one and fails on a bound left out.
@@ -164,6 +305,14 @@ pub const ALL: &[&Bound] = &[
     &STA_READBACK_CAP,
     &STEP,
     &SWING_SIDE,
+    &STA_REPORT,
+    &STA_REPORT_ROWS,
+    &STA_LOOKUP,
+    &STA_HAND,
+    &STA_PROPERTY,
+    &VOL_RISE_P1,
+    &BSOURCE_ZERO,
+    &ARITH,
 ];
 
 /// Which side of a limit a value must lie on (`Bound::side_figure`).

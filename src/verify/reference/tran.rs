@@ -240,6 +240,7 @@ pub fn read(c: &RefCell, d: &Deck, m: &Measures) -> Result<RefEdge> {
 #[cfg(test)]
 mod tests {
     use super::*;
+    use crate::verify::bound::ARITH;
 
     fn header() -> KitHeader {
         KitHeader {
@@ -283,8 +284,9 @@ mod tests {
     #[test]
     fn ramp_follows_the_header_thresholds_and_derate() {
         let h = header();
-        assert!((full_ramp(&h, 0.3, true) - 0.3 * 0.5 * 100.0 / 60.0).abs() < 1e-12);
-        assert!((full_ramp(&h, 0.3, false) - 0.3 * 0.5 * 100.0 / 80.0).abs() < 1e-12);
+        let same = |got: f64, want: f64| ARITH.figure("ref.ramp", got, want, "").met();
+        assert!(same(full_ramp(&h, 0.3, true), 0.3 * 0.5 * 100.0 / 60.0));
+        assert!(same(full_ramp(&h, 0.3, false), 0.3 * 0.5 * 100.0 / 80.0));
     }
 
     #[test]
@@ -324,7 +326,8 @@ mod tests {
         .collect();
         let e = read(&c, &d, &m).unwrap();
         assert!(!e.output_rises);
-        assert!((e.delay - 0.1).abs() < 1e-9 && (e.transition - 0.3).abs() < 1e-9, "{e:?}");
+        let same = |got: f64, want: f64| ARITH.figure("ref.read", got, want, "").met();
+        assert!(same(e.delay, 0.1) && same(e.transition, 0.3), "{e:?}");
         m.insert("v_end".into(), 0.05);
         let err = read(&c, &d, &m).unwrap_err();
         assert!(err.code == 767 && err.msg.contains(&d.name), "{err}");
