@@ -34,11 +34,18 @@ impl Deck {
         err!(e.code, "deck {}: {}", self.name, e.msg)
     }
 
-    /// Names of the `.meas` statements: every one must come back from ngspice.
+    /// Names of the `.meas` statements: every one must come back from ngspice. A `meas`
+    /// command of a `.control` block counts too (same syntax without the dot): a deck that
+    /// runs many analyses from its control block (`verify::reference::cap`, one AC point per
+    /// bias) names each result on its own line, and ngspice prints it as `name = value`
+    /// like a `.meas` result.
     pub fn measures(&self) -> Vec<String> {
         self.text
             .lines()
-            .filter(|l| l.to_ascii_lowercase().starts_with(".meas"))
+            .filter(|l| {
+                let l = l.to_ascii_lowercase();
+                l.starts_with(".meas") || l.starts_with("meas ")
+            })
             .filter_map(|l| l.split_whitespace().nth(2).map(str::to_ascii_lowercase))
             .collect()
     }
@@ -130,6 +137,17 @@ pub fn bsource_name(device: &str) -> String {
 #[cfg(test)]
 mod tests {
     use super::*;
+
+    #[test]
+    fn measures_of_netlist_and_control_block() {
+        let d = Deck {
+            name: "t".into(),
+            text: ".meas tran q_rise INTEG i(v1) FROM=0 TO=1n\n* meas ac not_me\n.control\n\
+                   meas ac C_0 FIND vi(s) AT=1e6\nmeasure_not ac x\n.endc\n"
+                .into(),
+        };
+        assert_eq!(d.measures(), ["q_rise", "c_0"]);
+    }
 
     #[test]
     fn damaged_names_read_back() {

@@ -68,7 +68,8 @@ fn die_with_parent(cmd: &mut Command) {
     }
 }
 
-/// Every `.meas` of the deck must be present as `name = value`.
+/// Every measure of the deck (`Deck::measures`: its `.meas` lines and the `meas` commands of its
+/// control block) must be present as `name = value`.
 pub fn measures(deck: &Deck, stdout: &str) -> Result<Measures> {
     let mut m = Measures::new();
     for l in stdout.lines() {
