@@ -5,4 +5,5 @@
 //! lines. A fault in characterisation's decks, stimulus sizing or measures is therefore not
 //! shared by these checks. Errors are 76x.
 
+pub mod cap;
 pub mod kit;
