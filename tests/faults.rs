@@ -9,7 +9,7 @@ use meltcalc::measure::swing::{Miss, output_thresholds};
 use meltcalc::scenario;
 use meltcalc::verify::bound::{self, UNSEEN};
 use meltcalc::verify::breakdown::{bsource, dc_levels};
-use meltcalc::verify::checks::{pin_cap, sense};
+use meltcalc::verify::checks::{pin_cap, reference_caps, sense};
 use meltcalc::verify::faults::{self, Fault};
 use meltcalc::verify::figure::Figure;
 use meltcalc::verify::readback::pin_names as pins;
@@ -57,8 +57,6 @@ fn capacitance_in_wrong_unit_caught_by_pin_cap() {
     let (_, lib) = faulty_fresh_lib(Fault::CapUnit);
     let cells = sta_read_check(&scratch("fault_cap_sta"), &[lib]).unwrap();
     let a = cells[0].pins.iter().find(|p| p.name == "A").unwrap();
-    let b = fresh_bench();
-    let (i1, i2) = meltcalc::characterize::kit_grid(&f.setup, "Y").unwrap();
     // OpenSTA gives min/max over the edges; rise > fall for this pin in our measurement
     let c = f.fresh.cell().pin("A").unwrap();
     let written = if c.rise_capacitance >= c.fall_capacitance {
@@ -66,7 +64,10 @@ fn capacitance_in_wrong_unit_caught_by_pin_cap() {
     } else {
         (a.cap_min_pf, a.cap_max_pf)
     };
-    caught(&pin_cap(&f.runner, &b, (&i1, &i2), written, "fault_cap").unwrap());
+    // Against the second method (the AC reference), which shares no deck or measure with the
+    // characterisation that wrote the value.
+    let refs = reference_caps(&f.runner, &[(&f.setup, &Variant::fresh())]).unwrap();
+    caught(&pin_cap(&refs[0], "A", written, "fault_cap").unwrap());
 }
 
 #[test]

@@ -4,13 +4,16 @@
 //! design onto the eight libraries and the result is proven equivalent.
 mod common;
 use common::*;
-use meltcalc::characterize::{Variant, benches};
+use meltcalc::characterize::{Setup, Variant, benches};
 use meltcalc::liberty::model::{Cell, Direction, TimingSense};
 use meltcalc::verify::bound::STA_READBACK_TABLE;
-use meltcalc::verify::checks::{pin_cap, pin_caps, sense};
+use meltcalc::verify::checks::{pin_cap_integration, pin_caps, reference_caps, sense};
 use meltcalc::verify::readback::{self, pin_names as pins, sample_points};
+use meltcalc::verify::reference::cap::RefCap;
 use meltcalc::verify::{sta_arc, sta_arc_case, sta_read_check, yosys_map, yosys_map_libs};
 use std::path::PathBuf;
+use std::sync::OnceLock;
+use std::time::Instant;
 
 /// Every library the tests wrote: the eight fresh cells and inv_2 under P1.
 fn libs() -> Vec<(PathBuf, &'static Cell)> {
@@ -98,21 +101,64 @@ fn without_case_analysis_the_worst_group_wins() {
     }
 }
 
-/// Written capacitances of every input pin against a second ngspice measurement.
+/// The second method's pin capacitances (`verify::reference::cap`) of the eight cells fresh and
+/// of inv_2 P1 (its damaged subckt as characterised), in that order: measured once per test
+/// binary, one batch (two runs per cell, cached after the first time).
+fn reference() -> &'static [Vec<RefCap>] {
+    static R: OnceLock<Vec<Vec<RefCap>>> = OnceLock::new();
+    R.get_or_init(|| {
+        let f = fixture();
+        let (fresh, p1) = (Variant::fresh(), p1());
+        let mut v: Vec<(&Setup, &Variant)> = cells().iter().map(|c| (&c.setup, &fresh)).collect();
+        v.push((&f.setup, &p1));
+        let (n0, s0, cpu0, t0) = (f.runner.invocations(), f.runner.core_seconds(), children_cpu(), Instant::now());
+        let r = reference_caps(&f.runner, &v).unwrap();
+        println!(
+            "second pin-cap method: {} ngspice runs, {:.1} core-s (sum of run wall times), {:.1} s ngspice CPU, \
+             {:.1} s wall",
+            f.runner.invocations() - n0,
+            f.runner.core_seconds() - s0,
+            children_cpu() - cpu0,
+            t0.elapsed().as_secs_f64()
+        );
+        r
+    })
+}
+
+/// User + system CPU seconds of this process's finished children (the ngspice runs).
+fn children_cpu() -> f64 {
+    // SAFETY: getrusage only writes the struct it is given.
+    let mut u: libc::rusage = unsafe { std::mem::zeroed() };
+    unsafe { libc::getrusage(libc::RUSAGE_CHILDREN, &mut u) };
+    let s = |t: libc::timeval| t.tv_sec as f64 + t.tv_usec as f64 * 1e-6;
+    s(u.ru_utime) + s(u.ru_stime)
+}
+
+/// Written capacitances of every input pin (rise_capacitance, fall_capacitance, capacitance)
+/// against the second method, the pin's largest state; and that method's own integration
+/// error (every other bias point against all) per state.
 #[test]
 fn written_pin_caps_match_ngspice() {
     let f = fixture();
-    for c in cells() {
-        let b = benches(&c.setup, &Variant::fresh()).unwrap();
-        for fig in pin_caps(&f.runner, &c.setup, &b, c.fresh.cell(), short(&c.fresh.cell().name)).unwrap() {
+    let r = reference();
+    let mut written: Vec<(&Cell, String)> =
+        cells().iter().map(|c| (c.fresh.cell(), short(&c.fresh.cell().name).to_string())).collect();
+    written.push((f.p1.cell(), "inv_2_p1".into()));
+    for ((cell, tag), refs) in written.iter().zip(r) {
+        for s in refs {
+            let bd = if s.breakdown == 0.0 {
+                String::new()
+            } else {
+                format!("; the breakdown source's AC current, {:.7} pF, taken out", s.breakdown)
+            };
+            let (d, c, n, k) = (s.state.describe(), s.capacitance, s.points, s.refined);
+            println!("  {tag} {d}: {c:.7} pF ({n} points, {k} refined{bd})");
+        }
+        check_all(&pin_cap_integration(refs, tag));
+        for fig in pin_caps(cell, refs, tag).unwrap() {
             check(&fig);
         }
     }
-    let (i1, i2) = meltcalc::characterize::kit_grid(&f.setup, "Y").unwrap();
-    let b = &benches(&f.setup, &p1()).unwrap()[0];
-    let a = f.p1.cell().pin("A").unwrap();
-    let written = (a.rise_capacitance.unwrap(), a.fall_capacitance.unwrap());
-    check(&pin_cap(&f.runner, b, (&i1, &i2), written, "inv_2_p1").unwrap());
 }
 
 /// A small design with AND, OR, XOR and MUX logic maps onto the eight libraries with ABC, and

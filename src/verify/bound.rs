@@ -43,14 +43,15 @@ pub const UNSEEN: Bound = Bound {
     why: "brief's bound for unseen points: max(5 %, 2 ps) between interpolation of the written tables and ngspice",
 };
 
-/// Written pin capacitance against a second ngspice measurement at another grid point.
+/// Written pin capacitance against a second method (`reference::cap`, small-signal AC).
 pub const PIN_CAP: Bound = Bound {
     name: "pin_cap",
     rel: Some(0.05),
     abs: None,
     unit: "pF",
-    why: "no brief figure: written pin capacitance against a second ngspice measurement at another grid point \
-          must agree within 5 % (the spread over the grid is < 1 %, measured)",
+    why: "no brief figure: written pin capacitance (transient charge per edge) against a second method that \
+          shares only the kit netlist (AC over the input's bias) must agree within 5 % (measured: within 1.5 %, \
+          fa_1 CIN; the method's own integration error is at most 0.021 %)",
 };
 
 /// Predicted (fresh I-V and Table I) against measured DC levels of a damaged cell.

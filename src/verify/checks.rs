@@ -3,13 +3,13 @@
 
 use super::bound::{self, KIT_MEDIAN, PIN_CAP, SENSE};
 use super::figure::Figure;
+use super::reference::cap::{self, CapState, Dut, RefCap};
+use crate::characterize::{Setup, Variant};
 use crate::deck::bench::Bench;
-use crate::deck::stimulus::{Stimulus, TMAX_NS};
 use crate::err;
 use crate::error::Result;
 use crate::fit::table::Table;
 use crate::liberty::model::{Cell, Timing, TimingSense};
-use crate::measure::pincap;
 use crate::run::{Measures, Runner};
 
 pub const CLASSES: [&str; 4] = ["cell_rise", "cell_fall", "rise_transition", "fall_transition"];
@@ -102,65 +102,83 @@ pub fn histogram(errs: &[f64]) -> String {
     s
 }
 
-/// The second pin-capacitance measurement: grid point (1, 1) of the kit's grid, away from the
-/// middle point the written value came from.
-fn second_cap_deck(b: &Bench, grid: (&[f64], &[f64])) -> Result<crate::deck::Deck> {
-    b.pin_cap(&Stimulus::new(grid.0[1], grid.1[1], &b.th, TMAX_NS))
+/// The second method's capacitance (`reference::cap`) of every input state of each variant,
+/// per variant one RefCap per distinct (input, side levels). A variant is simulated as
+/// characterised (`characterize::variant_subckt`): a damaged copy is the device under test and
+/// goes into the deck beside the kit's netlist. Every cell is one run per pass.
+pub fn reference_caps(runner: &Runner, variants: &[(&Setup, &Variant)]) -> Result<Vec<Vec<RefCap>>> {
+    let Some((first, _)) = variants.first() else { return Ok(Vec::new()) };
+    let mut duts = Vec::new();
+    for (setup, v) in variants {
+        let (sub, _) = crate::characterize::variant_subckt(setup, v)?;
+        let copy = (sub != setup.base).then_some(sub);
+        let states = setup.states.iter().map(|s| CapState { pin: s.related_pin.clone(), side: s.side.clone() });
+        duts.push(Dut::new(&setup.base.name, &setup.inputs(), copy, states)?);
+    }
+    cap::measure(runner, &first.kit, &duts)
 }
 
-/// Written rise/fall capacitance (as read back, pF) against ngspice at grid point (1, 1).
-pub fn pin_cap(runner: &Runner, b: &Bench, grid: (&[f64], &[f64]), written: (f64, f64), tag: &str) -> Result<Figure> {
-    let c = pincap::pin_cap(&runner.run(&second_cap_deck(b, grid)?)?, b.vdd)?;
-    let name = format!("pin_cap.{tag}.{}", b.state.related_pin);
+/// A pin's reference: its state with the largest capacitance (the written one is the largest
+/// over the pin's states too).
+pub fn worst_state<'r>(refs: &'r [RefCap], pin: &str) -> Option<&'r RefCap> {
+    refs.iter().filter(|r| r.state.pin == pin).max_by(|a, b| a.capacitance.total_cmp(&b.capacitance))
+}
+
+fn reference_of<'r>(refs: &'r [RefCap], pin: &str, tag: &str) -> Result<&'r RefCap> {
+    worst_state(refs, pin).ok_or_else(|| err!(717, "{tag}: no reference capacitance of pin {pin}"))
+}
+
+/// Written rise/fall capacitance of `pin` (as read back, pF) against the second method.
+pub fn pin_cap(refs: &[RefCap], pin: &str, written: (f64, f64), tag: &str) -> Result<Figure> {
+    let r = reference_of(refs, pin, tag)?;
+    let name = format!("pin_cap.{tag}.{pin}");
+    let what = |edge: &str| format!("{edge}: written vs AC reference ({})", r.state.describe());
     Ok(bound::worst([
-        PIN_CAP.figure(&name, written.0, c.rise_capacitance, "rise: written vs ngspice"),
-        PIN_CAP.figure(&name, written.1, c.fall_capacitance, "fall: written vs ngspice"),
+        PIN_CAP.figure(&name, written.0, r.capacitance, what("rise")),
+        PIN_CAP.figure(&name, written.1, r.capacitance, what("fall")),
     ])
     .expect("two figures"))
 }
 
-/// Every input pin's written capacitances against a second measurement: each state of the
-/// pin at grid point (1, 1) of the kit's grid (the written value came from the middle point),
-/// the largest over the states for rise and for fall, and their mean for `capacitance`.
-pub fn pin_caps(
-    runner: &Runner,
-    setup: &crate::characterize::Setup,
-    benches: &[Bench],
-    cell: &Cell,
-    tag: &str,
-) -> Result<Vec<Figure>> {
-    let mut decks = Vec::new();
-    for b in benches {
-        let (i1, i2) = crate::characterize::kit_grid(setup, &b.state.pin)?;
-        decks.push(second_cap_deck(b, (&i1, &i2))?);
-    }
-    let res = runner.run_all(&decks)?;
+/// Every input pin's written rise_capacitance, fall_capacitance and capacitance against the
+/// second method (the pin's largest state): per pin the worst of the three.
+pub fn pin_caps(cell: &Cell, refs: &[RefCap], tag: &str) -> Result<Vec<Figure>> {
     let mut figs = Vec::new();
     for p in cell.pins.iter().filter(|p| p.direction == crate::liberty::model::Direction::Input) {
-        let mut m = (f64::NEG_INFINITY, f64::NEG_INFINITY);
-        for ((b, r), d) in benches.iter().zip(&res).zip(&decks) {
-            if b.state.related_pin == p.name {
-                let c = pincap::pin_cap(r, b.vdd).map_err(|e| d.blame(e))?;
-                m = (m.0.max(c.rise_capacitance), m.1.max(c.fall_capacitance));
-            }
-        }
+        let r = reference_of(refs, &p.name, tag)?;
         let name = format!("pin_cap.{tag}.{}", p.name);
         let w = |v: Option<f64>, what: &str| v.ok_or_else(|| err!(717, "cell {} pin {}: no {what}", cell.name, p.name));
+        let what = |attr: &str| format!("{attr} vs AC reference ({})", r.state.describe());
         figs.push(
             bound::worst([
-                PIN_CAP.figure(&name, w(p.rise_capacitance, "rise_capacitance")?, m.0, "rise_capacitance vs ngspice"),
-                PIN_CAP.figure(&name, w(p.fall_capacitance, "fall_capacitance")?, m.1, "fall_capacitance vs ngspice"),
-                PIN_CAP.figure(
-                    &name,
-                    w(p.capacitance, "capacitance")?,
-                    0.5 * (m.0 + m.1),
-                    "capacitance vs ngspice mean",
-                ),
+                PIN_CAP.figure(&name, w(p.rise_capacitance, "rise_capacitance")?, r.capacitance, what("rise")),
+                PIN_CAP.figure(&name, w(p.fall_capacitance, "fall_capacitance")?, r.capacitance, what("fall")),
+                PIN_CAP.figure(&name, w(p.capacitance, "capacitance")?, r.capacitance, what("capacitance")),
             ])
             .expect("three figures"),
         );
     }
     Ok(figs)
+}
+
+/// The second method's own integration error per state: the charge over every other bias
+/// point against all, which must lie well inside the bound the method checks.
+pub fn pin_cap_integration(refs: &[RefCap], tag: &str) -> Vec<Figure> {
+    refs.iter()
+        .map(|r| {
+            PIN_CAP.figure(
+                format!("pin_cap_integration.{tag}.{}", r.state.pin),
+                r.half,
+                r.capacitance,
+                format!(
+                    "{}: every other bias point vs all ({} points, {} refined)",
+                    r.state.describe(),
+                    r.points,
+                    r.refined
+                ),
+            )
+        })
+        .collect()
 }
 
 /// Sense: the output level a Liberty sense predicts with the input held high, against the DC
