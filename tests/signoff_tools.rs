@@ -7,7 +7,7 @@ use common::*;
 use meltcalc::characterize::{Setup, Variant, benches};
 use meltcalc::liberty::model::{Cell, Direction, TimingSense};
 use meltcalc::verify::bound::STA_READBACK_TABLE;
-use meltcalc::verify::checks::{pin_cap_integration, pin_caps, reference_caps, sense};
+use meltcalc::verify::checks::{CapRow, pin_cap_integration, pin_cap_report, pin_caps, reference_caps, sense};
 use meltcalc::verify::readback::{self, pin_names as pins, sample_points};
 use meltcalc::verify::reference::cap::RefCap;
 use meltcalc::verify::{sta_arc, sta_arc_case, sta_read_check, yosys_map, yosys_map_libs};
@@ -158,6 +158,33 @@ fn written_pin_caps_match_ngspice() {
         for fig in pin_caps(cell, refs, tag).unwrap() {
             check(&fig);
         }
+    }
+}
+
+/// reports/pin_caps.md is what the eight cells give: ours, the second method and the kit's caps,
+/// and per cell the median |error| of ours against the kit's. On a difference the test prints
+/// it, writes the new text under the target folder, and fails.
+#[test]
+fn pin_cap_report_is_current() {
+    let rows: Vec<CapRow> = cells()
+        .iter()
+        .zip(reference())
+        .map(|(c, refs)| CapRow { ours: c.fresh.cell(), kit: c.setup.kit_cell(), refs })
+        .collect();
+    let text = pin_cap_report(&rows).unwrap();
+    print!("{text}");
+    let committed = std::fs::read_to_string(root().join("reports/pin_caps.md")).unwrap_or_default();
+    if committed != text {
+        let new = PathBuf::from(env!("CARGO_TARGET_TMPDIR")).join("pin_caps.md");
+        std::fs::write(&new, &text).unwrap();
+        let (old, now): (Vec<&str>, Vec<&str>) = (committed.lines().collect(), text.lines().collect());
+        for k in 0..old.len().max(now.len()) {
+            let (a, b) = (old.get(k), now.get(k));
+            if a != b {
+                println!("line {}:\n- {}\n+ {}", k + 1, a.unwrap_or(&"(none)"), b.unwrap_or(&"(none)"));
+            }
+        }
+        panic!("reports/pin_caps.md differs from what the test computes; the new text is in {}", new.display());
     }
 }
 

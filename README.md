@@ -235,7 +235,8 @@ part of the error that the current drawn from the gate's driver makes.
 | Unseen points: per cell, 10 off-grid points (fixed seed) on every state arc, direct ngspice against the state's `when` group; and the maximum over each sense's states against the worst group | `signoff_unseen.rs` | max(5 %, 2 ps) |
 | Unseen points of every timable variant of the damaged CI sample (inv_2 at P1..N3, nand3_1 at P1 and N1 and P1 on X2, fa_1 at P1 and N1, default devices unless named; inv_2 P1, nand3_1 P1 on X2 and fa_1 P1 are timable): 10 off-grid points on every state arc, against the state's group and the worst groups; measured worst 0.28 of the bound (nand3_1 P1 X2 fall_transition) | `signoff_damaged.rs` | max(5 %, 2 ps) |
 | The committed damaged samples (inv_2 P1, nand3_1 P1 on X2) are what the sample writes; `reports/variants.csv` (the full job, run outside CI) agrees with the sample's status, VOL and VOH | `signoff_damaged.rs` | identical |
-| Every input pin's `rise_capacitance`, `fall_capacitance` and `capacitance` against a second ngspice measurement in each of its states | `signoff_tools.rs` | 5 % |
+| Every input pin's `rise_capacitance`, `fall_capacitance` and `capacitance` (the eight cells, inv_2 P1) against a second method that shares only the kit netlist with characterisation (small-signal AC over the input's bias, see below), the pin's largest state; its own integration error (every other bias point against all) per state. Measured: worst 0.29 of the bound (fa_1 CIN, -1.45 %), integration error at most 0.021 % (o2bb2ai_1 A1_N) | `signoff_tools.rs` | 5 % |
+| Pin caps against the kit's shipped `capacitance`, `rise_capacitance`, `fall_capacitance`: per cell and input pin ours, the second method and the kit's, per cell the median \|error\| of ours against the kit's (6.3 % nor2_4 to 38.5 % fa_1; the kit's netlists have no wiring); `reports/pin_caps.md` must equal what the test computes | `signoff_tools.rs` | report, identical |
 | Sized points against a 0.1 ps step over twice the window: the four corners and the middle of every output pin of every cell, and inv_2 P1 | `step.rs` | max(0.2 %, 0.1 ps) |
 | Spec: the written header (units, thresholds, derate, nom_*, operating_conditions and its process/voltage/temperature, default_max_transition, voltage_map) and pin limits (output max_transition and max_capacitance, input max_transition) of every written library (fresh and damaged) equal the kit's tt header; the corner name (`tt_025C_1v80`) matches each deck's `.lib` section, `.temp` and `Vpwr` | `spec.rs` | exact |
 | The committed samples are what characterisation writes | `cli.rs` | identical |
@@ -260,6 +261,17 @@ part of the error that the current drawn from the gate's driver makes.
 | Yosys runs leave nothing in /tmp | `tmpdir.rs` | — |
 | Every bound above fails just past each edge (relative and absolute, + and −) and passes just inside, in the one-sided form too (each side); NaN/inf never pass | `gates.rs` | each bound |
 
+**Second pin-cap method** (`src/verify/reference/cap.rs`, `templates/ref_cap.sp`): the kit's full model library and
+its cell netlist file included whole, supplies and temperature read again from the kit's header, one copy of the cell
+with its outputs unloaded. Per input state a small-signal AC analysis at 1 MHz at DC biases of the input from 0 to VDD
+gives C(V) = -Im(I) / (2 pi f V_ac); C = (integral of C dV) / VDD, the charge between the two DC states, which does not
+depend on the path. The bias steps 5 mV, then 0.1 mV wherever the trapezoid over a pair of steps moves by more than
+1e-4 of the charge (fa_1's high-gain nodes give spikes a few millivolts wide, some negative). A breakdown source on the
+pin carries an AC current with an imaginary part where the output lags (inv_2 P1: -0.00024 pF); it is read through a
+0 V source in series and taken out, as characterisation takes the source's whole current out. The control block runs
+one analysis per bias (its `meas` commands count as the deck's measures), so each cell costs two runs, one per pass:
+cold, 18 runs and 122 ngspice CPU-s for the eight cells and inv_2 P1 (fa_1 32 s, each other cell 8.5 to 16 s).
+
 Every bound is one `Bound` in `src/verify/bound.rs`, with its reason, listed in `bound::ALL`; every check builds its
 figure through it (`Bound::figure`: value |measured − reference| / max(rel·|reference|, abs), bound 1; the kit
 comparison uses `Bound::median_figure`, median |error| in %; the partial-swing check `Bound::side_figure`: how far the
@@ -271,7 +283,7 @@ touches:
 | planted fault | caught by |
 |---|---|
 | rise and fall tables swapped | unseen points, cell_rise and fall_transition |
-| capacitance written ×1000 | OpenSTA read-back against the measured pin cap |
+| capacitance written ×1000 | OpenSTA read-back against the second method's pin cap (AC) |
 | wrong `timing_sense` | OpenSTA's sense against the simulated output level |
 | one transistor's length doubled | unseen points against the true netlist, cell_fall |
 | B-source moved from gate–drain to gate–source | P1 VOL against its prediction: inv_2 A -> Y, and nand3_1 on X3 A -> Y when B&C (0.302 vs 0.369 V) |
