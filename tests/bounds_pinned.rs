@@ -41,6 +41,7 @@ const PINNED: &[Pin] = &[
     pin("vol_rise_p1", None, Some(0.10), "V"),
     pin("bsource_zero", None, Some(1e-12), "A"),
     pin("arith", None, Some(1e-12), "(the values' unit)"),
+    pin("cap_refine", Some(1e-4), None, "pF·V"),
 ];
 
 /// A figure of the brief, typed from it, with the words of its items.tsv row.

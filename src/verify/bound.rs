@@ -58,7 +58,7 @@ pub const UNSEEN: Bound = Bound {
     why: "brief's bound for unseen points: max(5 %, 2 ps) between interpolation of the written tables and ngspice",
 };
 
-/// Written pin capacitance against a second ngspice measurement at another grid point.
+/// Written pin capacitance against a second method (`reference::cap`, small-signal AC).
 pub const PIN_CAP: Bound = Bound {
     name: "pin_cap",
     rel: Some(0.05),
@@ -66,8 +66,9 @@ pub const PIN_CAP: Bound = Bound {
     unit: "pF",
     brief: None,
     wider: None,
-    why: "no brief figure: written pin capacitance against a second ngspice measurement at another grid point \
-          must agree within 5 % (the spread over the grid is < 1 %, measured)",
+    why: "no brief figure: written pin capacitance (transient charge per edge) against a second method that \
+          shares only the kit netlist (AC over the input's bias) must agree within 5 % (measured: within 1.5 %, \
+          fa_1 CIN; the method's own integration error is at most 0.021 %)",
 };
 
 /// Predicted (fresh I-V and Table I) against measured DC levels of a damaged cell.
@@ -291,6 +292,21 @@ pub const ARITH: Bound = Bound {
           differs by rounding only (f64 epsilon 2.2e-16, a few operations), far below 1e-12",
 };
 
+/// The second pin-cap method's integral: where a pair of 5 mV bias steps changes the charge by
+/// more than this, it is sampled again every 0.1 mV (`reference::cap::refine`).
+pub const CAP_REFINE: Bound = Bound {
+    name: "cap_refine",
+    rel: Some(1e-4),
+    abs: None,
+    unit: "pF·V",
+    brief: None,
+    wider: None,
+    why: "no brief figure: the second pin-cap method's charge integral, C(V) over the input's bias; a pair of \
+          bias steps whose trapezoid with and without its middle point differs by more than 1e-4 of the state's \
+          charge is sampled again, finer. 1e-4 keeps the integration error (every other point against all, \
+          measured at most 0.021 %, o2bb2ai_1 A1_N) far inside the 5 % the method checks (PIN_CAP)",
+};
+
 /// Every bound; tests/gates.rs tests each edge of each one and fails on a bound left out.
 pub const ALL: &[&Bound] = &[
     &KIT_MEDIAN,
@@ -313,6 +329,7 @@ pub const ALL: &[&Bound] = &[
     &VOL_RISE_P1,
     &BSOURCE_ZERO,
     &ARITH,
+    &CAP_REFINE,
 ];
 
 /// Which side of a limit a value must lie on (`Bound::side_figure`).

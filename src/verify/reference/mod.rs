@@ -3,8 +3,10 @@
 //! (`kit`: header, thresholds, supplies, the subckt's port order), loads the kit's full
 //! combined model library (not the pruned copy), and has its own template and `.measure`
 //! lines. A fault in characterisation's decks, stimulus sizing or measures is therefore not
-//! shared by these checks. Errors are 76x.
+//! shared by these checks: `tran` and `timing` for delays and slews, `cap` for pin
+//! capacitance. Errors are 760-772.
 
+pub mod cap;
 pub mod kit;
 pub mod timing;
 pub mod tran;

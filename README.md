@@ -236,7 +236,8 @@ part of the error that the current drawn from the gate's driver makes.
 | Unseen points of every timable variant of the damaged CI sample (inv_2 at P1..N3, nand3_1 at P1 and N1 and P1 on X2, fa_1 at P1 and N1, default devices unless named; inv_2 P1, nand3_1 P1 on X2 and fa_1 P1 are timable): 10 off-grid points on every state arc, against the state's group and the worst groups; measured worst 0.28 of the bound (nand3_1 P1 X2 fall_transition) | `signoff_damaged.rs` | max(5 %, 2 ps) |
 | Reference deck, independent of characterisation but for the kit's netlist (`src/verify/reference/`, `templates/ref_tran.sp`: one cell instance, one input edge per run, the kit's full model library and its netlist file whole, supplies from the kit header's `voltage_map`, side inputs on DC sources, its own ramp from the kit header, a fixed 0.5 ps step over a 10 ns window, no autostop, its own `CROSS=LAST` measures; an output not settled at the end is error 767): per cell, 2 off-grid points per output pin (the first in the grid's largest-slew interval) on a state picked by the seed, and every state of a21oi_2 B1, mux2i_1 S and fa_1 SUM at one point, each both input edges (70 runs, states from the written groups' `when`). The written tables against it per cell and class, those states' maximum against the worst group, and the direction of each output edge against the written sense (worst: nor2_4 cell_fall, 0.67 of the bound, 1.3 ps at a near-zero delay) | `signoff_reference.rs` | max(5 %, 2 ps); direction above 0 V (1 mV) |
 | The committed damaged samples (inv_2 P1, nand3_1 P1 on X2) are what the sample writes; `reports/variants.csv` (the full job, run outside CI) agrees with the sample's status, VOL and VOH | `signoff_damaged.rs` | identical |
-| Every input pin's `rise_capacitance`, `fall_capacitance` and `capacitance` against a second ngspice measurement in each of its states | `signoff_tools.rs` | 5 % |
+| Every input pin's `rise_capacitance`, `fall_capacitance` and `capacitance` (the eight cells, inv_2 P1) against a second method that shares only the kit netlist with characterisation (small-signal AC over the input's bias, see below), the pin's largest state; its own integration error (every other bias point against all) per state. Measured: worst 0.29 of the bound (fa_1 CIN, -1.45 %), integration error at most 0.021 % (o2bb2ai_1 A1_N) | `signoff_tools.rs` | 5 % |
+| Pin caps against the kit's shipped `capacitance`, `rise_capacitance`, `fall_capacitance`: per cell and input pin ours, the second method and the kit's, per cell the median \|error\| of ours against the kit's (6.3 % nor2_4 to 38.5 % fa_1; the kit's netlists have no wiring); `reports/pin_caps.md` must equal what the test computes | `signoff_tools.rs` | report, identical |
 | Sized points against a 0.1 ps step: the four corners and the middle of the grid, on the first state of every output pin of every cell, and of inv_2 P1 (each run ends at its last measure: this checks the step; a window too short loses a measure, an error) | `step.rs` | max(0.2 %, 0.1 ps) |
 | Spec: the written header (units, thresholds, derate, nom_*, operating_conditions and its process/voltage/temperature, default_max_transition, voltage_map) and pin limits (output max_transition and max_capacitance, input max_transition) of every written library (fresh and damaged) equal the kit's tt header; the corner name (`tt_025C_1v80`) matches each deck's `.lib` section, `.temp` and `Vpwr` | `spec.rs` | exact |
 | The committed samples are what characterisation writes | `cli.rs` | identical |
@@ -263,6 +264,17 @@ part of the error that the current drawn from the gate's driver makes.
 | Every bound's value, kind and unit pinned a second time, and the brief's figures (25 % and 10 % medians, max(5 %, 2 ps), 10 % per path, 15 mV) typed with the words of `../shared/brief/items.tsv` they come from: a value changed in one place, a bound wider than its brief figure without a measured reason or over twice it, or one with no reason fails | `bounds_pinned.rs` | — |
 | The brief's checklist: every id of `../shared/brief/items.tsv` in exactly one of `UNMET.md` and `PROOF.md`, no unknown id, every test `PROOF.md` names exists | `checklist.rs` | — |
 
+**Second pin-cap method** (`src/verify/reference/cap.rs`, `templates/ref_cap.sp`): the kit's full model library and
+its cell netlist file included whole, supplies and temperature read again from the kit's header, one copy of the cell
+with its outputs unloaded. Per input state a small-signal AC analysis at 1 MHz at DC biases of the input from 0 to VDD
+gives C(V) = -Im(I) / (2 pi f V_ac); C = (integral of C dV) / VDD, the charge between the two DC states, which does not
+depend on the path. The bias steps 5 mV, then 0.1 mV wherever the trapezoid over a pair of steps moves by more than
+1e-4 of the charge (fa_1's high-gain nodes give spikes a few millivolts wide, some negative). A breakdown source on the
+pin carries an AC current with an imaginary part where the output lags (inv_2 P1: -0.00024 pF); it is read through a
+0 V source in series and taken out, as characterisation takes the source's whole current out. The control block runs
+one analysis per bias (its `meas` commands count as the deck's measures), so each cell costs two runs, one per pass:
+cold, 18 runs and 122 ngspice CPU-s for the eight cells and inv_2 P1 (fa_1 32 s, each other cell 8.5 to 16 s).
+
 Every bound is one `Bound` in `src/verify/bound.rs`, with its reason and the brief's figure that governs it (if any),
 listed in `bound::ALL` and pinned by `tests/bounds_pinned.rs`; every check builds its
 figure through it (`Bound::figure`: value |measured − reference| / max(rel·|reference|, abs), bound 1; the kit
@@ -279,7 +291,7 @@ that each one changed what it claims to:
 | planted fault | caught by |
 |---|---|
 | rise and fall tables swapped | unseen points, cell_rise and fall_transition; the reference deck on its own (cell_rise 21 ×, fall_transition 5.9 × the bound) |
-| capacitance written ×1000 | OpenSTA read-back against the measured pin cap |
+| capacitance written ×1000 | OpenSTA read-back against the second method's pin cap (AC) |
 | wrong `timing_sense` | OpenSTA's sense against the direction the output takes in ngspice: inv_2, and nand3_1 P1 on X2 (partial swing, VOL 0.2027 V); the reference deck's output edge against the written sense (−1.8 V) |
 | one transistor's length doubled | unseen points against the true netlist, cell_fall; the reference deck, cell_fall (4.5 × the bound) |
 | characterisation decks' input ramps 0.8 times as long, applied between the deck builder and ngspice (`Runner::intercepted`) | the reference deck, inv_2 cell_fall (7.4 × the bound, +14.8 ps); the unseen points, which share the deck builder, pass through the same runner (worst 0.35) |
