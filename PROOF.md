@@ -17,11 +17,11 @@ README and the stop notes (`issues stops`); each test prints its own.
 | P1 | Calculator path arrivals agree with OpenSTA reading the written Liberty | `tests/signoff_dcalc.rs::calc_vs_opensta_every_output_with_and_without_constants`, `tests/signoff_path.rs::inv_chain11_calc_sta_spice`, `tests/signoff_damaged_paths.rs::damaged_stage_calc_sta_spice_and_ground_return` | dcalc_vs_sta 0.1 %: worst 0.00015 of the bound (1.5e-7 relative, mixed8); damaged paths 7.6e-6 % |
 | P2 | Calculator path arrivals against ngspice of the full chains, within 10 % per path | `tests/signoff_dcalc.rs::calc_vs_spice_every_case_both_edges`, `tests/signoff_path.rs::inv_chain11_calc_sta_spice`, `tests/signoff_damaged_paths.rs::damaged_stage_calc_sta_spice_and_ground_return` | path_vs_spice 10 %: worst +9.10 % (when_pick, fall; `reports/dcalc.md`); damaged +6.91 % (mixed8_p1_nor) |
 | P3 | Fresh tables against the shipped tt tables, histograms per class; median error at most 25 % with plain netlists | `tests/signoff_kit.rs::eight_cells_against_shipped_tables` | kit_median 25 %: worst median 23.7 % (fa_1 cell_fall; `reports/vs_kit.md`) |
-| P5 | Against direct transistor-level runs, worst error at most max(5 %, 2 ps) at points the fit never saw | `tests/signoff_unseen.rs::unseen_points_every_state_of_the_eight_cells`, `tests/signoff_unseen.rs::unseen_points_p1`, `tests/signoff_damaged.rs::unseen_points_every_timable_variant_of_the_sample` | unseen max(5 %, 2 ps): worst 0.49 of the bound (o2bb2ai_1; worst groups 0.49); inv_2 P1 0.37; damaged sample 0.28 |
+| P5 | Against direct transistor-level runs, worst error at most max(5 %, 2 ps) at points the fit never saw | `tests/signoff_unseen.rs::unseen_points_every_state_of_the_eight_cells`, `tests/signoff_unseen.rs::unseen_points_p1`, `tests/signoff_damaged.rs::unseen_points_every_timable_variant_of_the_sample`, `tests/signoff_reference.rs::reference_every_cell_and_class` | unseen max(5 %, 2 ps): worst 0.49 of the bound (o2bb2ai_1; worst groups 0.49); inv_2 P1 0.37; damaged sample 0.28. Against the independent reference deck (own template and measures, the kit's full model library, 70 runs, every cell and class): worst 0.67 (nor2_4 cell_fall) |
 | P7 | Planted fault: the breakdown source moved from gate-drain to gate-source, VOL shift vanishes; caught on a value | `tests/faults.rs::bsource_gate_source_caught_by_vol`, `tests/faults.rs::nand3_1_bsource_gate_source_caught_by_vol` | dc_level 2 mV: inv_2 off by 0.122 V; nand3_1 on X3 0.302 vs 0.369 V (33x) |
 | P8 | Planted fault: output-high and output-low K swapped; caught on a value | `tests/faults.rs::swapped_k_caught_by_vol`, `tests/faults.rs::nand3_1_swapped_k_caught_by_vol`, `tests/faults.rs::p_as_2_and_swapped_k_caught_by_the_bsource_line` | dc_level 2 mV: inv_2 off by 0.107 V; nand3_1 on X3 0.079 vs 0.369 V (145x) |
 | P9 | Planted fault: p read as 2 instead of 5 at the mildest level; caught on a value | `tests/faults.rs::p_as_2_caught_by_vol`, `tests/faults.rs::nand3_1_p_as_2_caught_by_vol`, `tests/faults.rs::p_as_2_and_swapped_k_caught_by_the_bsource_line` | dc_level 2 mV: inv_2 off by 0.095 V; nand3_1 on X3 0.148 vs 0.369 V (110x) |
 | P10 | I = K·V^p from Table I at 1 V and at the supply against the deck's current | `tests/signoff_breakdown.rs::bsource_line_of_each_generated_deck_matches_table_all_levels` | bsource 1e-5 relative, all six levels at ±1 V and ±VDD: worst 0.018 of the bound |
-| P11 | CI planted faults, each caught by a value on its arc: rise/fall swapped, a unit off by 1000, a wrong timing sense, a length doubled | `tests/faults.rs::swapped_rise_fall_tables_caught_by_unseen_points`, `tests/faults.rs::capacitance_in_wrong_unit_caught_by_pin_cap`, `tests/faults.rs::wrong_timing_sense_caught_by_output_level`, `tests/faults.rs::doubled_length_caught_by_unseen_points` | caught at 25.2x / 29.7x (unseen), 19989x (pin cap), 10x (sense), 3.25x (unseen cell_fall) |
+| P11 | CI planted faults, each caught by a value on its arc: rise/fall swapped, a unit off by 1000, a wrong timing sense, a length doubled | `tests/faults.rs::swapped_rise_fall_tables_caught_by_unseen_points`, `tests/faults.rs::capacitance_in_wrong_unit_caught_by_pin_cap`, `tests/faults.rs::wrong_timing_sense_caught_by_output_level`, `tests/faults.rs::wrong_timing_sense_on_a_partial_swing_variant_caught_by_direction`, `tests/faults.rs::doubled_length_caught_by_unseen_points`, `tests/faults.rs::every_fault_changes_its_target`, `tests/signoff_reference.rs::reference_catches_swapped_rise_and_fall_tables`, `tests/signoff_reference.rs::reference_catches_wrong_timing_sense`, `tests/signoff_reference.rs::reference_catches_a_doubled_length`, `tests/signoff_reference.rs::reference_catches_a_ramp_fault_the_unseen_check_shares` | caught at 25.2x / 29.7x (unseen), 19979x (pin cap against the AC method), 1800x (sense: inv_2; 1597x on nand3_1 P1 on X2), 3.25x (unseen cell_fall); the reference deck alone: 21x, 1800x, 4.5x, and 7.4x on the ramp fault the unseen check shares (which passes it at 0.35); every fault changes its target |
 | P14 | CI ends within 60 minutes on a 2-core machine | `reports/ci.md` | 60 min on 2 cores: 30.2 min measured (issue 7's landing head) |
 | P15 | An unknown kit in a test is `nokit`; inputs we write in tests/cases/, files from elsewhere in tests/fixtures/ | `tests/kit.rs::unknown_kit_is_nokit`, `tests/cli.rs::unknown_kit_says_nokit`, `tests/checklist.rs::test_inputs_live_in_cases_or_fixtures` | meltcalc-101 names `nokit`; every test input file lies under tests/cases/ or tests/fixtures/ |
