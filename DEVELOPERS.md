@@ -26,8 +26,16 @@ Read README.md first for the pipeline and the checks. The rules below are the pr
 - **What to commit.** Commit sources, small Liberty samples (`samples/`) and short reports (`reports/`). Never commit
   waveforms or bulk output. Test inputs we write go in `tests/cases/`; files taken from elsewhere go in
   `tests/fixtures/`.
-- **Planted faults.** Each fault must be caught by a value outside its tolerance, never by a simulator error. A check
-  that cannot fail is a defect.
+- **Planted faults.** Each fault must be caught by a value outside its tolerance, never by a simulator error, and a
+  NaN never counts as caught (`caught()` wants a finite value past its bound). A fault is never a parameter of the
+  production path: `src/verify/faults.rs` applies it as a transformation of what production is handed (the kit
+  netlist through `faults::setup`, the scenario, the variant, the calculator's libraries, the decks through
+  `Runner::intercepted`) or of what it gives back (the Liberty model, the swing classification, the arrivals). A new
+  fault adds its arm to `every_fault_changes_its_target` (tests/faults.rs), which proves it changed its target. A
+  check that cannot fail is a defect.
+- **Independent reference.** `src/verify/reference/` shares only the kit's netlist with characterisation: its own
+  templates (`ref_tran.sp`, `ref_cap.sp`), its own reader of the kit header, the kit's full model library. Keep it so:
+  it must not call `deck::bench`, `deck::stimulus`, `measure` or `characterize`.
 - **UNMET.md and PROOF.md.** Every id of the brief (`../shared/brief/items.tsv`) is in exactly one: UNMET.md (not built,
   or its figure not met; the single list of figures not yet met, and CI prints it) or PROOF.md (the tests that show it
   and its figure). `tests/checklist.rs` keeps them in step. Nothing else is skipped.
