@@ -7,7 +7,9 @@
 //! of its 0.36 s there; with its bins only it runs in 0.12 s. The bin ngspice picks is always
 //! kept (ranges are matched with a 1e-6 relative margin, so a boundary keeps both sides), and
 //! a size with no bin is an error. tests/kit.rs proves the copy gives bit-identical measures.
-//! The copy is made at run time under the work folder, never in the repository.
+//! The copy is made at run time under the work folder, never in the repository. It is named
+//! by its content hash and checked on every use (`store_copy`), and the runner checks it
+//! against its name before any deck that names it runs or is served from the cache.
 
 use super::cell::Subckt;
 use super::{Kit, MODEL_SECTION};
@@ -241,20 +243,71 @@ pub fn pruned_text(kit: &Kit, cells: &[&Subckt]) -> Result<String> {
     Ok(out)
 }
 
-/// Write the pruned copy for the devices of `cells` under `dir` (content-addressed, so
-/// parallel writers agree) and return its path.
+/// Write the pruned copy for the devices of `cells` under `dir` and return its path.
 pub fn pruned_copy(kit: &Kit, cells: &[&Subckt], dir: &Path) -> Result<PathBuf> {
-    let text = pruned_text(kit, cells)?;
-    let hash = Sha256::digest(text.as_bytes());
-    let name = format!("sky130_{MODEL_SECTION}_pruned_{}.lib.spice", hex(&hash[..8]));
-    let path = dir.join(name);
-    if !path.exists() {
-        fs::create_dir_all(dir).map_err(|e| err!(125, "{}: {e}", dir.display()))?;
-        let tmp = crate::run::unique_tmp(dir, &hex(&hash[..8]));
-        fs::write(&tmp, &text).map_err(|e| err!(125, "{}: {e}", tmp.display()))?;
-        fs::rename(&tmp, &path).map_err(|e| err!(125, "{}: {e}", path.display()))?;
+    store_copy(&pruned_text(kit, cells)?, dir)
+}
+
+/// Name of the copy whose text has sha256 `sum` (hex): the first 8 bytes name it, so parallel
+/// writers of one text agree on the file and two texts never share one.
+fn copy_name(sum: &str) -> String {
+    format!("sky130_{MODEL_SECTION}_pruned_{}.lib.spice", &sum[..16])
+}
+
+/// The content hash a copy's file name claims (16 hex digits), or None for another name.
+pub fn name_hash(file_name: &str) -> Option<&str> {
+    let (_, h) = file_name.strip_suffix(".lib.spice")?.rsplit_once("_pruned_")?;
+    (h.len() == 16 && h.bytes().all(|b| b.is_ascii_digit() || (b'a'..=b'f').contains(&b))).then_some(h)
+}
+
+/// `<copy>.sha256`: the copy's full sha256 in `sha256sum` form, so `sha256sum -c` checks it too.
+pub fn hash_file(copy: &Path) -> PathBuf {
+    let mut name = copy.as_os_str().to_owned();
+    name.push(".sha256");
+    PathBuf::from(name)
+}
+
+fn hash_line(sum: &str, copy: &Path) -> String {
+    format!("{sum}  {}\n", copy.file_name().map(|n| n.to_string_lossy()).unwrap_or_default())
+}
+
+/// Put `text` under `dir` as a content-addressed copy with its hash file beside it, and return
+/// the copy's path. A copy already there is read and trusted only when its sha256 equals the
+/// text's and its hash file says so: an edited or cut copy, or a missing or wrong hash file,
+/// gets a one-line note on stderr and is rewritten. Both files are written to a temporary name
+/// and renamed, the hash file first, so a reader (another job on the same work folder) never
+/// sees half a copy; the runner checks each copy against its name before a deck uses it.
+pub fn store_copy(text: &str, dir: &Path) -> Result<PathBuf> {
+    let sum = hex(&Sha256::digest(text.as_bytes()));
+    let path = dir.join(copy_name(&sum));
+    let side = hash_file(&path);
+    match fs::read(&path) {
+        Ok(found) if hex(&Sha256::digest(&found)) != sum => {
+            eprintln!("meltcalc: model copy {} differs from its hash (edited or cut); rebuilt", path.display());
+        }
+        Ok(_) if fs::read_to_string(&side).ok().as_deref() != Some(hash_line(&sum, &path).as_str()) => {
+            eprintln!(
+                "meltcalc: model copy {}: hash file {} missing or wrong; rebuilt",
+                path.display(),
+                side.display()
+            );
+        }
+        Ok(_) => return Ok(path),
+        Err(e) if e.kind() == std::io::ErrorKind::NotFound => {}
+        Err(e) => return Err(err!(125, "{}: {e}", path.display())),
+    }
+    fs::create_dir_all(dir).map_err(|e| err!(125, "{}: {e}", dir.display()))?;
+    for (to, body) in [(&side, hash_line(&sum, &path)), (&path, text.to_string())] {
+        let tmp = crate::run::unique_tmp(dir, &sum[..16]);
+        fs::write(&tmp, body).map_err(|e| err!(125, "{}: {e}", tmp.display()))?;
+        fs::rename(&tmp, to).map_err(|e| err!(125, "{}: {e}", to.display()))?;
     }
     Ok(path)
+}
+
+/// Whether the bytes of a copy have the hash its file name claims.
+pub fn matches_name(claimed: &str, bytes: &[u8]) -> bool {
+    hex(&Sha256::digest(bytes)).get(..16) == Some(claimed)
 }
 
 pub fn hex(bytes: &[u8]) -> String {
@@ -284,5 +337,18 @@ mod tests {
         let k = keep_bins(sub, "f", &[(5.5e-7, 1.5e-7)]).unwrap();
         assert!(k.contains("m.1") && k.contains("m.2") && !k.contains("m.3"));
         assert_eq!(keep_bins(sub, "f", &[(3e-7, 1.5e-7)]).unwrap_err().code, 127);
+    }
+
+    #[test]
+    fn copy_names_carry_their_hash() {
+        let sum = hex(&Sha256::digest(b"x"));
+        let name = copy_name(&sum);
+        assert_eq!(name_hash(&name), Some(&sum[..16]));
+        assert!(matches_name(&sum[..16], b"x") && !matches_name(&sum[..16], b"y"));
+        for other in
+            ["sky130_tt_pruned_0123.lib.spice", "sky130.lib.spice", "sky130_tt_pruned_0123456789ABCDEF.lib.spice"]
+        {
+            assert_eq!(name_hash(other), None, "{other}");
+        }
     }
 }
