@@ -1,11 +1,13 @@
 //! Runner: each deck runs `ngspice -b` in its own run folder with one thread; results are
-//! cached by a hash of the ngspice version and the deck text (which names the pruned model
-//! copy by its content hash; the work folder's own path is left out of the key). A failed
-//! run, a run that does not converge, or a missing measure is an error naming the deck; it
-//! is never cached and never replaced by a default. A cache entry that is cut, edited or
-//! meant for another deck is discarded with a note, and the deck reruns.
+//! cached by a hash of the ngspice version and the deck text, which names the pruned model
+//! copy by its content hash (checked before every run and every cache hit; the work folder's
+//! own path is left out of the key). A failed run, a run that does not converge, or a missing
+//! measure is an error naming the deck; it is never cached and never replaced by a default. A
+//! cache entry that is cut, edited or meant for another deck is discarded with a note, and the
+//! deck reruns.
 
 pub mod cache;
+pub mod copies;
 pub mod ngspice;
 
 use crate::deck::Deck;
@@ -26,6 +28,7 @@ pub struct Runner {
     /// Microseconds of ngspice run time.
     core_us: AtomicU64,
     progress: AtomicBool,
+    copies: copies::Copies,
 }
 
 impl Runner {
@@ -52,6 +55,7 @@ impl Runner {
             invocations: AtomicUsize::new(0),
             core_us: AtomicU64::new(0),
             progress: AtomicBool::new(false),
+            copies: copies::Copies::default(),
         })
     }
 
@@ -69,18 +73,20 @@ impl Runner {
         self.work.join("models")
     }
 
-    /// The cache key of a deck run by this runner. Decks name the pruned model copy by its
-    /// absolute path under the work folder, and that copy's file name already carries a hash
-    /// of its text. So the key hashes the deck with the work folder's path replaced by a fixed
-    /// placeholder: a moved or copied work folder keeps its results, while a different model
-    /// text still gives a different name and so a different key. (Hashing the model file's
-    /// content on every deck would cost a read per deck for the same guarantee.)
+    /// The cache key of a deck run by this runner: the deck text with the work folder's path
+    /// replaced by a fixed placeholder, so a moved or copied work folder keeps its results. The
+    /// deck names the pruned model copy by its path under the work folder, and the copy's file
+    /// name is the hash of the text it was written with; `run` refuses a deck (run or cache hit)
+    /// whose copy's content no longer has that hash (`copies`). So every result is stored and
+    /// served under a key whose model name is the hash of the content that produced it: the key
+    /// holds the copy's content hash, with no read of the copy per key.
     pub fn cache_key(&self, deck: &Deck) -> String {
         let work = format!("{}/", self.work.display());
         cache::key(&self.version, &deck.text.replace(&work, "<work>/"))
     }
 
     pub fn run(&self, deck: &Deck) -> Result<Measures> {
+        self.copies.check(&self.work, deck)?;
         let key = self.cache_key(deck);
         let cache_dir = self.work.join("cache");
         let want = deck.measures();
