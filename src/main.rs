@@ -187,7 +187,7 @@ fn run(cli: Cli) -> Result<()> {
                 for v in variants {
                     let what = v.describe();
                     eprintln!("meltcalc: {} {what}: {} arc state(s)", setup.base.name, setup.states.len());
-                    let (runs, core, t) = (runner.invocations(), runner.core_seconds(), Instant::now());
+                    let (before, t) = (runner.cost(), Instant::now());
                     let outcome = characterize_variant(&runner, setup, v)?;
                     rows.push(summary::Row::new(&setup.base.name, v, &outcome, fresh.as_ref())?);
                     let ver = runner.ngspice_version();
@@ -209,10 +209,9 @@ fn run(cli: Cli) -> Result<()> {
                         }
                     }
                     eprintln!(
-                        "meltcalc: {} {what}: {} ngspice run(s), {:.1} core-s, {:.1} s",
+                        "meltcalc: {} {what}: {}, {:.1} s elapsed",
                         setup.base.name,
-                        runner.invocations() - runs,
-                        runner.core_seconds() - core,
+                        runner.cost().since(&before),
                         t.elapsed().as_secs_f64()
                     );
                 }
@@ -230,11 +229,10 @@ fn run(cli: Cli) -> Result<()> {
             println!("{}", out.join("variants.md").display());
             println!("{}", out.join("variants.csv").display());
             println!(
-                "meltcalc: {written} variant(s) written, {not_timable} not timable, of {} cell(s) in {}; {} ngspice run(s), {:.1} core-s of ngspice, {:.1} s",
+                "meltcalc: {written} variant(s) written, {not_timable} not timable, of {} cell(s) in {}; {}, {:.1} s elapsed",
                 jobs.len(),
                 out.display(),
-                runner.invocations(),
-                runner.core_seconds(),
+                runner.cost(),
                 t0.elapsed().as_secs_f64()
             );
             println!("meltcalc: {}", variant::DISCLAIMER);

@@ -89,7 +89,7 @@ fn committed_variant_report_agrees_with_the_sample() {
 #[test]
 fn swing_classification_of_every_variant_matches_a_transient() {
     let f = fixture();
-    let (n0, s0) = (f.runner.invocations(), f.runner.core_seconds());
+    let c0 = f.runner.cost();
     let mut missed = 0;
     for d in damaged_sample() {
         let swings = d.outcome.swings();
@@ -108,7 +108,7 @@ fn swing_classification_of_every_variant_matches_a_transient() {
         missed += n;
     }
     assert!(missed > 0, "the sample has not-timable variants");
-    println!("{} ngspice runs, {:.1} core-s", f.runner.invocations() - n0, f.runner.core_seconds() - s0);
+    println!("{}", f.runner.cost().since(&c0));
 }
 
 /// One OpenSTA reads every written damaged library of the sample with no Warning or Error;

@@ -4,7 +4,7 @@
 //! own path is left out of the key). A failed run, a run that does not converge, or a missing
 //! measure is an error naming the deck; it is never cached and never replaced by a default. A
 //! cache entry that is cut, edited or meant for another deck is discarded with a note, and the
-//! deck reruns.
+//! deck reruns. Each run's CPU time (ngspice's user + system) and wall time are summed apart.
 
 pub mod cache;
 pub mod copies;
@@ -25,10 +25,51 @@ pub struct Runner {
     version: String,
     pool: rayon::ThreadPool,
     invocations: AtomicUsize,
-    /// Microseconds of ngspice run time.
-    core_us: AtomicU64,
+    /// CPU microseconds (user + system) of the ngspice children.
+    cpu_us: AtomicU64,
+    /// Wall microseconds of the runs, summed (each from its folder being made to its measures read).
+    wall_us: AtomicU64,
     progress: AtomicBool,
     copies: copies::Copies,
+}
+
+/// What a runner has spent so far: `cost()` now, `since` an earlier snapshot. Printed as
+/// "175 ngspice run(s), 12.8 core-s CPU, 21.9 s summed run wall".
+#[derive(Clone, Copy, Debug, Default, PartialEq)]
+pub struct Cost {
+    pub runs: usize,
+    pub cpu_us: u64,
+    pub wall_us: u64,
+}
+
+impl Cost {
+    pub fn since(&self, before: &Cost) -> Cost {
+        Cost {
+            runs: self.runs.saturating_sub(before.runs),
+            cpu_us: self.cpu_us.saturating_sub(before.cpu_us),
+            wall_us: self.wall_us.saturating_sub(before.wall_us),
+        }
+    }
+
+    pub fn cpu_seconds(&self) -> f64 {
+        self.cpu_us as f64 * 1e-6
+    }
+
+    pub fn wall_seconds(&self) -> f64 {
+        self.wall_us as f64 * 1e-6
+    }
+}
+
+impl std::fmt::Display for Cost {
+    fn fmt(&self, f: &mut std::fmt::Formatter<'_>) -> std::fmt::Result {
+        write!(
+            f,
+            "{} ngspice run(s), {:.1} core-s CPU, {:.1} s summed run wall",
+            self.runs,
+            self.cpu_seconds(),
+            self.wall_seconds()
+        )
+    }
 }
 
 impl Runner {
@@ -53,7 +94,8 @@ impl Runner {
             version: ngspice::version()?,
             pool,
             invocations: AtomicUsize::new(0),
-            core_us: AtomicU64::new(0),
+            cpu_us: AtomicU64::new(0),
+            wall_us: AtomicU64::new(0),
             progress: AtomicBool::new(false),
             copies: copies::Copies::default(),
         })
@@ -108,9 +150,11 @@ impl Runner {
         let dir =
             self.work.join("runs").join(format!("{}-{}-{}-{n}", sanitize(&deck.name), &key[..12], std::process::id()));
         let t0 = std::time::Instant::now();
-        let m = ngspice::run(&dir, deck).and_then(|out| ngspice::measures(deck, &out));
-        // One thread per run: its wall time is its core time.
-        self.core_us.fetch_add(t0.elapsed().as_micros() as u64, Ordering::SeqCst);
+        let (out, cpu_us) = ngspice::run(&dir, deck);
+        let m = out.and_then(|out| ngspice::measures(deck, &out));
+        // Wall time is not CPU time: on a loaded machine a run waits for a core.
+        self.cpu_us.fetch_add(cpu_us, Ordering::SeqCst);
+        self.wall_us.fetch_add(t0.elapsed().as_micros() as u64, Ordering::SeqCst);
         let m = m.map_err(|e| err!(e.code, "{} (run folder {})", e.msg, dir.display()))?;
         cache::store(&cache_dir, &key, &deck.name, &want, &m)?;
         // Kept only when the run failed, for inspection; results live in the cache.
@@ -145,9 +189,24 @@ impl Runner {
         self.progress.store(on, Ordering::Relaxed);
     }
 
-    /// Seconds of ngspice run time (= core-seconds: one thread per run) so far.
-    pub fn core_seconds(&self) -> f64 {
-        self.core_us.load(Ordering::SeqCst) as f64 * 1e-6
+    /// CPU seconds (user + system) of every ngspice this runner started: its core-seconds.
+    pub fn cpu_seconds(&self) -> f64 {
+        self.cost().cpu_seconds()
+    }
+
+    /// Wall seconds of every run this runner started, summed; more than `cpu_seconds` when
+    /// runs wait for a core. Cache hits add to neither.
+    pub fn wall_seconds(&self) -> f64 {
+        self.cost().wall_seconds()
+    }
+
+    /// Runs, CPU and summed wall time so far.
+    pub fn cost(&self) -> Cost {
+        Cost {
+            runs: self.invocations(),
+            cpu_us: self.cpu_us.load(Ordering::SeqCst),
+            wall_us: self.wall_us.load(Ordering::SeqCst),
+        }
     }
 }
 

@@ -4,8 +4,10 @@ use super::Measures;
 use crate::deck::Deck;
 use crate::err;
 use crate::error::Result;
+use std::io::Read;
+use std::os::unix::process::ExitStatusExt;
 use std::path::Path;
-use std::process::Command;
+use std::process::{Command, ExitStatus, Stdio};
 
 pub const PROGRAM: &str = "ngspice";
 
@@ -23,16 +25,24 @@ pub fn version() -> Result<String> {
         .ok_or_else(|| err!(302, "{PROGRAM} -v printed no version"))
 }
 
-/// Run the deck in `dir`; returns stdout. Non-zero exit, a signal, or a convergence
-/// failure is an error naming the deck.
-pub fn run(dir: &Path, deck: &Deck) -> Result<String> {
+/// Run the deck in `dir`; returns stdout, and the CPU microseconds (user + system) ngspice
+/// took, counted for a failed run too. Non-zero exit, a signal, or a convergence failure is an
+/// error naming the deck.
+pub fn run(dir: &Path, deck: &Deck) -> (Result<String>, u64) {
+    let mut cpu_us = 0;
+    let out = run_counted(dir, deck, &mut cpu_us);
+    (out, cpu_us)
+}
+
+fn run_counted(dir: &Path, deck: &Deck, cpu_us: &mut u64) -> Result<String> {
     std::fs::create_dir_all(dir).map_err(|e| err!(303, "run folder {}: {e}", dir.display()))?;
     std::fs::write(dir.join(".spiceinit"), SPICEINIT).map_err(|e| err!(303, "{}: {e}", dir.display()))?;
     std::fs::write(dir.join("deck.sp"), &deck.text).map_err(|e| err!(303, "{}: {e}", dir.display()))?;
     let mut cmd = Command::new(PROGRAM);
     cmd.args(["-b", "deck.sp"]).current_dir(dir).env("OMP_NUM_THREADS", "1");
     die_with_parent(&mut cmd);
-    let out = cmd.output().map_err(|e| err!(302, "cannot start {PROGRAM}: {e}"))?;
+    let out = output(&mut cmd).map_err(|e| err!(302, "cannot start {PROGRAM}: {e}"))?;
+    *cpu_us = out.cpu_us;
     let stdout = String::from_utf8_lossy(&out.stdout).to_string();
     let stderr = String::from_utf8_lossy(&out.stderr).to_string();
     let _ = std::fs::write(dir.join("ngspice.log"), format!("{stdout}\n--- stderr ---\n{stderr}"));
@@ -47,9 +57,61 @@ pub fn run(dir: &Path, deck: &Deck) -> Result<String> {
     Ok(stdout)
 }
 
+/// What one finished child gave.
+struct Output {
+    status: ExitStatus,
+    stdout: Vec<u8>,
+    stderr: Vec<u8>,
+    /// User + system time of the child (all its threads), from wait4's rusage.
+    cpu_us: u64,
+}
+
+/// `Command::output` with the child's CPU time: stdin closed, stdout read here and stderr on a
+/// helper thread (so neither pipe can fill and stall ngspice), then the child is reaped with
+/// wait4, which is the only call that hands back the rusage of one child.
+fn output(cmd: &mut Command) -> std::io::Result<Output> {
+    cmd.stdin(Stdio::null()).stdout(Stdio::piped()).stderr(Stdio::piped());
+    let mut child = cmd.spawn()?;
+    let (mut out, mut err) = (child.stdout.take(), child.stderr.take());
+    let errs = std::thread::spawn(move || {
+        let mut b = Vec::new();
+        if let Some(e) = err.as_mut() {
+            let _ = e.read_to_end(&mut b);
+        }
+        b
+    });
+    let mut stdout = Vec::new();
+    let read = out.as_mut().map_or(Ok(0), |o| o.read_to_end(&mut stdout));
+    let stderr = errs.join().unwrap_or_default();
+    // Reaped whatever the reads gave, so no zombie is left behind.
+    let (status, cpu_us) = reap(child.id())?;
+    read?;
+    Ok(Output { status, stdout, stderr, cpu_us })
+}
+
+/// wait4 on the child: its exit status and its user + system microseconds.
+fn reap(pid: u32) -> std::io::Result<(ExitStatus, u64)> {
+    let pid = pid as libc::pid_t;
+    let mut status: libc::c_int = 0;
+    // SAFETY: rusage is plain data; wait4 writes it and status for the child it reaps.
+    let mut usage: libc::rusage = unsafe { std::mem::zeroed() };
+    loop {
+        if unsafe { libc::wait4(pid, &mut status, 0, &mut usage) } == pid {
+            break;
+        }
+        let e = std::io::Error::last_os_error();
+        if e.kind() != std::io::ErrorKind::Interrupted {
+            return Err(e);
+        }
+    }
+    let us = |t: libc::timeval| t.tv_sec.max(0) as u64 * 1_000_000 + t.tv_usec.max(0) as u64;
+    Ok((ExitStatus::from_raw(status), us(usage.ru_utime) + us(usage.ru_stime)))
+}
+
 /// The child gets SIGKILL when the thread that started it ends, which covers every way
-/// meltcalc can die, SIGKILL included (no handler could run then). That thread is blocked in
-/// `output()` until the child ends, so only the death of the whole process ends it first.
+/// meltcalc can die, SIGKILL included (no handler could run then). That thread reads the
+/// child's stdout and then waits for it in wait4 until the child ends, so only the death of the
+/// whole process ends it first.
 fn die_with_parent(cmd: &mut Command) {
     use std::os::unix::process::CommandExt;
     let parent = std::process::id() as libc::pid_t;

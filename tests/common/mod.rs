@@ -294,13 +294,12 @@ pub fn path_runs() -> &'static [PathRun] {
         }
         let decks: Vec<_> =
             built.iter().flat_map(|b| std::iter::once(&b.2).chain(&b.4)).map(|d| d.deck.clone()).collect();
-        let (n0, s0, t0) = (f.runner.invocations(), f.runner.core_seconds(), std::time::Instant::now());
+        let (c0, t0) = (f.runner.cost(), std::time::Instant::now());
         let mut runs = f.runner.run_all(&decks).unwrap().into_iter();
         println!(
-            "{} path decks: {} ngspice runs, {:.1} core-s, {:.1} s wall",
+            "{} path decks: {}, {:.1} s elapsed",
             decks.len(),
-            f.runner.invocations() - n0,
-            f.runner.core_seconds() - s0,
+            f.runner.cost().since(&c0),
             t0.elapsed().as_secs_f64()
         );
         built
