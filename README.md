@@ -20,9 +20,12 @@ cargo test --release --no-fail-fast -- --nocapture          # every test and sig
 The first command writes `out/meltcalc_sky130_fd_sc_hd__inv_2__tt_025C_1v80.lib` and
 `out/meltcalc_sky130_fd_sc_hd__inv_2__obd_p1_x0__tt_025C_1v80.lib`, each with a short `.md` report, and the job's
 variant report `out/variants.md` and `out/variants.csv`. It then prints where
-the files are, how many ngspice runs it started, their core-seconds, and how long it took. A rerun starts no ngspice,
-because results are cached by a hash of the deck text and the ngspice version. The key leaves out the work folder's own
-path, so a moved or copied work folder keeps its results. `.ci/run` runs the test command and then prints `UNMET.md`.
+the files are, how many ngspice runs it started, their CPU time in core-seconds (user + system time of the ngspice
+processes), their wall times summed, and how long the job took (cold on two cores: `350 ngspice run(s), 16.0 core-s
+CPU, 16.5 s summed run wall, 8.8 s elapsed`). A rerun starts no ngspice, because results are cached by a hash of the
+deck text and the ngspice version. The key leaves out the work folder's own path, so a moved or copied work folder
+keeps its results, and it holds the model copy's content hash (see `run` below). `.ci/run` runs the test command and
+then prints `UNMET.md`.
 
 Other commands:
 
@@ -53,11 +56,11 @@ Any kit other than sky130A is rejected with `meltcalc-101: nokit …`.
 
 | stage | where | what |
 |---|---|---|
-| kit | `src/kit/` | Finds sky130A. Reads the cell's subckt from `libs.ref/sky130_fd_sc_hd/spice`. Makes a pruned copy of the `tt` section of `sky130.lib.spice` with only the FETs the cell uses: a small deck then runs in a median 0.148 s of wall time against 5.105 s with the full library (whole-process timing, paired runs, median ratio 0.028). Within each FET subckt only the size bins holding the cells' (w, l) stay: ngspice copies every bin for every instance, and fa_1's two-copy deck spent 0.26 s of its 0.36 s there (0.12 s with its 5 bins; the eight cells' fresh characterisation went from 1938 to 860 core-s). `tests/kit.rs` proves the copy gives bit-identical measures (inv_2 and fa_1). |
+| kit | `src/kit/` | Finds sky130A. Reads the cell's subckt from `libs.ref/sky130_fd_sc_hd/spice`. Makes a pruned copy of the `tt` section of `sky130.lib.spice` with only the FETs the cell uses: a small deck then runs in a median 0.148 s of wall time against 5.105 s with the full library (whole-process timing, paired runs, median ratio 0.028). Within each FET subckt only the size bins holding the cells' (w, l) stay: ngspice copies every bin for every instance, and fa_1's two-copy deck spent 0.26 s of its 0.36 s there (0.12 s with its 5 bins; the eight cells' fresh characterisation went from 1938 to 860 s of run wall time summed over the runs, on 8 cores, figures that earlier versions printed as core-s). `tests/kit.rs` proves the copy gives bit-identical measures (inv_2 and fa_1). The copy is `<work>/models/sky130_tt_pruned_<h>.lib.spice`, `<h>` the first 8 bytes of its text's sha256, with the full sha256 beside it in `<copy>.sha256` (as `sha256sum` writes it); both are written to a temporary name and renamed. Every use reads the copy again: a copy whose sha256 is not that of the text it should hold (edited or cut), or a missing or wrong hash file, gets one line on stderr (`meltcalc: model copy … differs from its hash (edited or cut); rebuilt`) and is rewritten. |
 | logic | `src/logic/` | A nom parser of Liberty `function` strings (OpenSTA's precedence: `!`/`'`, `^`, AND, OR). Sensitisation from the function: for every output and input, each assignment of the other inputs under which the output follows the input is one arc state, with its sense (positive or negative unate) read from the function. Its `when` (`!A1&A2`) and `sdf_cond` (`A1 == 1'b0 && A2 == 1'b1`) come with it. |
 | scenario | `src/scenario.rs`, `data/obd_table1.tsv` | Parses Table I from the seed: P1..P3 and N1..N3, with separate output-high and output-low (K, p) pairs, plus the 2.8e-5 A/V linear term at P3. When V(g,d) ≥ 0 the output-low pair applies, otherwise the output-high pair. |
 | deck | `templates/*.sp`, `src/deck/` | `.sp` templates: NLDM transient, pin capacitance, DC transfer, output I-V, a B-source line swept alone (copied from a generated cell deck), an output-swing transient (input rising, then falling, at the grid's slowest point) and a transistor-level path (`src/verify/path.rs`: a whole flattened netlist, one input ramped, rising then falling, every other input at its case-analysis constant, every output loaded; the nets that switch follow from the cells' functions, nodes are numbered so any net name is safe). A bench ties each side input to the rail of its state and leaves other outputs unloaded. The NLDM deck holds two copies of the cell, one per input edge, each starting from its own DC operating point, so no edge inherits charge on an internal node from a previous one. A damaged cell is a copy of the subckt named `<cell>__obd_<level>_<device>` with `Bobd_<device>` from the gate to the output-side channel terminal (see Damaged variants). |
-| run | `src/run/` | `ngspice -b` runs one thread per run, each deck in its own run folder, on a rayon pool sized by `nproc`. Results are cached by sha256(ngspice version + deck text). A failed run, a non-converged run or a missing measure is a numbered error that names the deck. It is never cached and never replaced by a default. Each cache entry carries its key, the deck's list of measures and a sha256 of its text; an entry that is empty, cut, edited or short of a measure is removed with a one-line note on stderr, and the deck reruns. ngspice children get SIGKILL when meltcalc dies, however it dies. A runner removes the run folders of dead jobs (the pid is in the folder name) when it starts. |
+| run | `src/run/` | `ngspice -b` runs one thread per run, each deck in its own run folder, on a rayon pool sized by `nproc`. Results are cached by sha256(ngspice version + deck text). A failed run, a non-converged run or a missing measure is a numbered error that names the deck. It is never cached and never replaced by a default. Each cache entry carries its key, the deck's list of measures and a sha256 of its text; an entry that is empty, cut, edited or short of a measure is removed with a one-line note on stderr, and the deck reruns. ngspice children get SIGKILL when meltcalc dies, however it dies. A runner removes the run folders of dead jobs (the pid is in the folder name) when it starts. Before a deck runs or a cached result is served, every model copy the deck names under the work folder must still have the content its name's hash says (each copy is read once per job, and again only when its inode, size, mtime or ctime change); otherwise `meltcalc-308` names the copy and the deck (`meltcalc-309`: the copy cannot be read), and nothing is run or served. The key hashes the deck text, so it holds the copy's name; since a result is only stored or served while the copy's content has the hash its name says, the key holds the copy's content hash, with the key format unchanged and no read of the copy per deck. Each run's CPU time (the ngspice process's user + system time, from `wait4`) and its wall time are summed apart: "core-s" in every summary is CPU time. |
 | measure | `src/measure/` | `cell_rise`, `cell_fall`, `rise_transition`, `fall_transition` use the kit's thresholds and `slew_derate_from_library`; the sense is read from the simulated output levels and must equal the function's. `rise_capacitance` and `fall_capacitance` are charge/VDD, with the breakdown leakage current taken out by a mirror expression. VOH and VOL come from a 1 mV DC sweep. |
 | characterize | `src/characterize/` | `procedure.rs` yields each state's decks in rounds: DC transfer and pin capacitance; four probes at the grid's corners; then the whole grid, each point's window and step sized from the probes. `assemble.rs` turns the measures into the Liberty model. |
 | fit | `src/fit/` | NLDM table lookup as OpenSTA's `TableModel` does it (bilinear inside the grid, linear outside), and the worst group: the element-wise maximum over a sense's states. |
@@ -85,28 +88,32 @@ no `when` and is its own worst group.
 probes of each state (a generous window, 5 ps step) give the delay and output transitions that size every grid
 point: the window covers the ramp, 2 estimated delays and 4 estimated transitions; the max step is the fastest
 estimated output transition over 40, at most the input ramp over 4, at least 0.5 ps. `tests/step.rs` checks the
-sized points of every cell against a 0.1 ps step over twice the window. Cold job time and ngspice core-seconds for
+sized points of every cell against a 0.1 ps step over twice the window. Cold job time and ngspice CPU time for
 the eight cells: see the table below.
 
-Cold job, the eight cells fresh (`meltcalc characterize --cell all --level none`, empty work folder, 8 cores):
+Cold job, the eight cells fresh (`meltcalc characterize --cell all --level none`, empty work folder, under
+`taskset -c 0,1`: two cores of an 8-core KVM guest whose other cores were busy, load average about 13). core-s is
+ngspice CPU time (user + system); the summed run wall time is larger where runs waited for a core. `/usr/bin/time`
+gave the whole job 1342.9 s of user + system time, ngspice's 1323.0 s of it.
 
-| cell | arc states | ngspice runs | core-seconds | wall time (8 cores) |
-|---|---|---|---|---|
-| inv_2 | 1 | 175 | 13.1 | 1.9 s |
-| nand3_1 | 3 | 525 | 37.2 | 5.0 s |
-| nor2_4 | 2 | 350 | 61.4 | 8.2 s |
-| a21oi_2 | 5 | 875 | 112.7 | 14.7 s |
-| o2bb2ai_1 | 12 | 2100 | 260.5 | 33.1 s |
-| mux2i_1 | 6 | 1050 | 122.2 | 15.8 s |
-| xor2_1 | 4 | 700 | 84.8 | 11.1 s |
-| fa_1 | 18 | 3150 | 1078.7 | 138.5 s |
-| all eight | 51 | 8925 | 1770.7 | 228.8 s |
+| cell | arc states | ngspice runs | core-s (CPU) | summed run wall (s) | elapsed (s, 2 cores) |
+|---|---|---|---|---|---|
+| inv_2 | 1 | 175 | 6.4 | 10.0 | 5.3 |
+| nand3_1 | 3 | 525 | 19.9 | 23.9 | 12.7 |
+| nor2_4 | 2 | 350 | 41.3 | 45.6 | 23.3 |
+| a21oi_2 | 5 | 875 | 79.8 | 117.5 | 59.7 |
+| o2bb2ai_1 | 12 | 2100 | 166.6 | 297.3 | 154.7 |
+| mux2i_1 | 6 | 1050 | 81.5 | 156.0 | 81.5 |
+| xor2_1 | 4 | 700 | 64.0 | 78.5 | 40.8 |
+| fa_1 | 18 | 3150 | 863.4 | 1064.5 | 544.2 |
+| all eight | 51 | 8925 | 1323.0 | 1793.3 | 922.7 |
 
-Each state costs 175 runs: 169 grid points, 4 probes, the DC transfer and the pin capacitance. fa_1's two copies of 28
-transistors make its runs the slowest (0.34 core-s each). Against the spine's scheme (input rising then falling in one
-copy, a window of twice the ramp + 1 ns + 30 ns/pF after each edge, a 0.5 ps max step everywhere), the default job
-(inv_2 fresh and P1, cold) takes 0.209 of the CPU time and 0.235 of the wall time (whole-process timing, paired runs, medians of the
-pairwise ratios over 3 runs each).
+On this shared machine CPU time itself varies: inv_2, nand3_1 and nor2_4 run cold again at load average 4 took 7.9,
+23.4 and 47.0 core-s. Each state costs 175 runs: 169 grid points, 4 probes, the DC transfer and the pin capacitance.
+fa_1's two copies of 28 transistors make its runs the slowest (0.27 core-s of CPU each, 0.34 s of wall). Against the
+spine's scheme (input rising then falling in one copy, a window of twice the ramp + 1 ns + 30 ns/pF after each edge, a
+0.5 ps max step everywhere), the default job (inv_2 fresh and P1, cold) takes 0.209 of the CPU time and 0.235 of the
+wall time (whole-process timing, paired runs, medians of the pairwise ratios over 3 runs each).
 
 ## Damaged variants
 
@@ -255,6 +262,8 @@ part of the error that the current drawn from the gate's driver makes.
 | Partial swing: every state of every variant of the CI sample, one transient at the grid's slowest point (largest input transition and load, conservative window): the lowest output after the edge that drives it low and the highest after the edge that drives it high, against each of the six output thresholds: not crossed where the state misses the threshold, crossed everywhere else (612 figures; the nearest lies 8.6 mV from its threshold, nand3_1 P1 on X3) | `signoff_damaged.rs` | 1 mV past the threshold |
 | OpenSTA reads every written damaged Liberty of the CI sample (inv_2 P1, nand3_1 P1 on X2, fa_1 P1) with no Warning or Error; input pin caps, and per state with case analysis exactly its group live with its delays and slews at three grid points, equal the written ones; OpenSTA derives the written sense | `signoff_damaged.rs` | f32 precision |
 | Cache: a rerun starts no ngspice (counted); a failure is not cached; a damaged entry reruns its deck; a copied work folder reruns nothing; stale run folders go | `runner.rs`, `cli.rs` | — |
+| Model copy (inv_2 fresh, the CLI, private work folders): a copy with one parameter value edited (same length), a copy cut to half, a missing or wrong `.sha256` are each rebuilt with the note, the next job runs no ngspice and writes output byte-identical to a clean job's; a copy edited after the setup is refused before any run or cache hit (`meltcalc-308`, naming the copy and the deck) with nothing stored, also after the runner had read it whole; a removed one is `meltcalc-309` | `model_copy.rs` | identical |
+| CPU time: a deck that only burns CPU gives CPU seconds > 0 and ≤ its wall time, equal to the kernel's own count of reaped children (`getrusage(RUSAGE_CHILDREN)`) but for microsecond rounding, counted once per run (two runs at once on the pool too); a cache hit adds neither CPU nor wall time | `cpu_time.rs` | 2 µs per run + 2 µs (rounding) |
 | Bad arguments (device, level, cell, output folder) fail with their numbered error before any ngspice run | `cli.rs` | — |
 | A killed meltcalc (SIGINT, SIGTERM, SIGKILL) leaves no process in its run folders | `interrupt.rs` | 5 s |
 | Yosys runs leave nothing in /tmp | `tmpdir.rs` | — |
@@ -352,7 +361,8 @@ at 10k: u9749 (o2bb2ai_1) B2 fall to Y rise, 0.386794 ns in the unconditioned gr
   hvt-PMOS stages are slower (see `reports/vs_kit.md`). Extracted netlists come in a later issue.
 - **Arcs.** Combinational arcs of the eight cells at tt. Sequential arcs and other corners come in later issues.
 - **Packages.** The packages named by the brief are used as named: nom, nalgebra, rayon, clap and sha2. One more is
-  added: libc, for `prctl(PR_SET_PDEATHSIG)` so that ngspice dies with meltcalc (and `kill` in `tests/interrupt.rs`).
+  added: libc, for `prctl(PR_SET_PDEATHSIG)` so that ngspice dies with meltcalc and `wait4` for each run's CPU time
+  (and `kill` in `tests/interrupt.rs`, `getrusage` in `tests/cpu_time.rs`).
 - **Toolchain.** The crate builds with Rust 1.85 (`rust-version` in `Cargo.toml`; no let-chains). With an empty HOME
   rustup's cargo cannot choose a toolchain, so `.ci/run` then installs Debian's `cargo` and `rustc` (1.85.1 on Debian
   13) and uses them by full path.
