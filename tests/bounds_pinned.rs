@@ -42,6 +42,7 @@ const PINNED: &[Pin] = &[
     pin("bsource_zero", None, Some(1e-12), "A"),
     pin("arith", None, Some(1e-12), "(the values' unit)"),
     pin("cap_refine", Some(1e-4), None, "pF·V"),
+    pin("cpu_rounding", None, Some(2e-6), "s per run"),
 ];
 
 /// A figure of the brief, typed from it, with the words of its items.tsv row.

@@ -45,17 +45,12 @@ fn reference_figures(runner: &Runner, lib: &Library, tag: &str) -> Vec<Figure> {
     figs
 }
 
-/// `f`, with the ngspice runs and core-seconds `runner` started meanwhile (tests that run at
+/// `f`, with the ngspice runs and CPU core-seconds `runner` started meanwhile (tests that run at
 /// the same time share the runner, so theirs may be counted too).
 fn costed<T>(runner: &Runner, what: &str, f: impl FnOnce() -> T) -> T {
-    let (n0, s0, t0) = (runner.invocations(), runner.core_seconds(), std::time::Instant::now());
+    let (c0, t0) = (runner.cost(), std::time::Instant::now());
     let out = f();
-    println!(
-        "{what}: {} ngspice runs, {:.1} core-s, {:.1} s wall",
-        runner.invocations() - n0,
-        runner.core_seconds() - s0,
-        t0.elapsed().as_secs_f64()
-    );
+    println!("{what}: {}, {:.1} s elapsed", runner.cost().since(&c0), t0.elapsed().as_secs_f64());
     out
 }
 

@@ -111,27 +111,11 @@ fn reference() -> &'static [Vec<RefCap>] {
         let (fresh, p1) = (Variant::fresh(), p1());
         let mut v: Vec<(&Setup, &Variant)> = cells().iter().map(|c| (&c.setup, &fresh)).collect();
         v.push((&f.setup, &p1));
-        let (n0, s0, cpu0, t0) = (f.runner.invocations(), f.runner.core_seconds(), children_cpu(), Instant::now());
+        let (c0, t0) = (f.runner.cost(), Instant::now());
         let r = reference_caps(&f.runner, &v).unwrap();
-        println!(
-            "second pin-cap method: {} ngspice runs, {:.1} core-s (sum of run wall times), {:.1} s ngspice CPU, \
-             {:.1} s wall",
-            f.runner.invocations() - n0,
-            f.runner.core_seconds() - s0,
-            children_cpu() - cpu0,
-            t0.elapsed().as_secs_f64()
-        );
+        println!("second pin-cap method: {}, {:.1} s elapsed", f.runner.cost().since(&c0), t0.elapsed().as_secs_f64());
         r
     })
-}
-
-/// User + system CPU seconds of this process's finished children (the ngspice runs).
-fn children_cpu() -> f64 {
-    // SAFETY: getrusage only writes the struct it is given.
-    let mut u: libc::rusage = unsafe { std::mem::zeroed() };
-    unsafe { libc::getrusage(libc::RUSAGE_CHILDREN, &mut u) };
-    let s = |t: libc::timeval| t.tv_sec as f64 + t.tv_usec as f64 * 1e-6;
-    s(u.ru_utime) + s(u.ru_stime)
 }
 
 /// Written capacitances of every input pin (rise_capacitance, fall_capacitance, capacitance)

@@ -1,11 +1,13 @@
 //! Runner: each deck runs `ngspice -b` in its own run folder with one thread; results are
-//! cached by a hash of the ngspice version and the deck text (which names the pruned model
-//! copy by its content hash; the work folder's own path is left out of the key). A failed
-//! run, a run that does not converge, or a missing measure is an error naming the deck; it
-//! is never cached and never replaced by a default. A cache entry that is cut, edited or
-//! meant for another deck is discarded with a note, and the deck reruns.
+//! cached by a hash of the ngspice version and the deck text, which names the pruned model
+//! copy by its content hash (checked before every run and every cache hit; the work folder's
+//! own path is left out of the key). A failed run, a run that does not converge, or a missing
+//! measure is an error naming the deck; it is never cached and never replaced by a default. A
+//! cache entry that is cut, edited or meant for another deck is discarded with a note, and the
+//! deck reruns. Each run's CPU time (ngspice's user + system) and wall time are summed apart.
 
 pub mod cache;
+pub mod copies;
 pub mod ngspice;
 
 use crate::deck::Deck;
@@ -28,10 +30,52 @@ pub struct Runner {
     /// Shared with the runners `intercepted` makes, as are the counters below.
     pool: Arc<rayon::ThreadPool>,
     invocations: Arc<AtomicUsize>,
-    /// Microseconds of ngspice run time.
-    core_us: Arc<AtomicU64>,
+    /// CPU microseconds (user + system) of the ngspice children.
+    cpu_us: Arc<AtomicU64>,
+    /// Wall microseconds of the runs, summed (each from its folder being made to its measures read).
+    wall_us: Arc<AtomicU64>,
     progress: Arc<AtomicBool>,
+    copies: Arc<copies::Copies>,
     intercept: Option<Intercept>,
+}
+
+/// What a runner has spent so far: `cost()` now, `since` an earlier snapshot. Printed as
+/// "175 ngspice run(s), 12.8 core-s CPU, 21.9 s summed run wall".
+#[derive(Clone, Copy, Debug, Default, PartialEq)]
+pub struct Cost {
+    pub runs: usize,
+    pub cpu_us: u64,
+    pub wall_us: u64,
+}
+
+impl Cost {
+    pub fn since(&self, before: &Cost) -> Cost {
+        Cost {
+            runs: self.runs.saturating_sub(before.runs),
+            cpu_us: self.cpu_us.saturating_sub(before.cpu_us),
+            wall_us: self.wall_us.saturating_sub(before.wall_us),
+        }
+    }
+
+    pub fn cpu_seconds(&self) -> f64 {
+        self.cpu_us as f64 * 1e-6
+    }
+
+    pub fn wall_seconds(&self) -> f64 {
+        self.wall_us as f64 * 1e-6
+    }
+}
+
+impl std::fmt::Display for Cost {
+    fn fmt(&self, f: &mut std::fmt::Formatter<'_>) -> std::fmt::Result {
+        write!(
+            f,
+            "{} ngspice run(s), {:.1} core-s CPU, {:.1} s summed run wall",
+            self.runs,
+            self.cpu_seconds(),
+            self.wall_seconds()
+        )
+    }
 }
 
 impl Runner {
@@ -56,8 +100,10 @@ impl Runner {
             version: ngspice::version()?,
             pool: Arc::new(pool),
             invocations: Arc::new(AtomicUsize::new(0)),
-            core_us: Arc::new(AtomicU64::new(0)),
+            cpu_us: Arc::new(AtomicU64::new(0)),
+            wall_us: Arc::new(AtomicU64::new(0)),
             progress: Arc::new(AtomicBool::new(false)),
+            copies: Arc::new(copies::Copies::default()),
             intercept: None,
         })
     }
@@ -79,8 +125,10 @@ impl Runner {
             version: self.version.clone(),
             pool: self.pool.clone(),
             invocations: self.invocations.clone(),
-            core_us: self.core_us.clone(),
+            cpu_us: self.cpu_us.clone(),
+            wall_us: self.wall_us.clone(),
             progress: self.progress.clone(),
+            copies: self.copies.clone(),
             intercept: Some(intercept),
         }
     }
@@ -99,12 +147,13 @@ impl Runner {
         self.work.join("models")
     }
 
-    /// The cache key of a deck run by this runner. Decks name the pruned model copy by its
-    /// absolute path under the work folder, and that copy's file name already carries a hash
-    /// of its text. So the key hashes the deck with the work folder's path replaced by a fixed
-    /// placeholder: a moved or copied work folder keeps its results, while a different model
-    /// text still gives a different name and so a different key. (Hashing the model file's
-    /// content on every deck would cost a read per deck for the same guarantee.)
+    /// The cache key of a deck run by this runner: the deck text with the work folder's path
+    /// replaced by a fixed placeholder, so a moved or copied work folder keeps its results. The
+    /// deck names the pruned model copy by its path under the work folder, and the copy's file
+    /// name is the hash of the text it was written with; `run` refuses a deck (run or cache hit)
+    /// whose copy's content no longer has that hash (`copies`). So every result is stored and
+    /// served under a key whose model name is the hash of the content that produced it: the key
+    /// holds the copy's content hash, with no read of the copy per key.
     pub fn cache_key(&self, deck: &Deck) -> String {
         let work = format!("{}/", self.work.display());
         cache::key(&self.version, &deck.text.replace(&work, "<work>/"))
@@ -113,6 +162,7 @@ impl Runner {
     pub fn run(&self, deck: &Deck) -> Result<Measures> {
         let changed = self.intercept.as_ref().map(|f| f(deck));
         let deck = changed.as_ref().unwrap_or(deck);
+        self.copies.check(&self.work, deck)?;
         let key = self.cache_key(deck);
         let cache_dir = self.work.join("cache");
         let want = deck.measures();
@@ -134,9 +184,11 @@ impl Runner {
         let dir =
             self.work.join("runs").join(format!("{}-{}-{}-{n}", sanitize(&deck.name), &key[..12], std::process::id()));
         let t0 = std::time::Instant::now();
-        let m = ngspice::run(&dir, deck).and_then(|out| ngspice::measures(deck, &out));
-        // One thread per run: its wall time is its core time.
-        self.core_us.fetch_add(t0.elapsed().as_micros() as u64, Ordering::SeqCst);
+        let (out, cpu_us) = ngspice::run(&dir, deck);
+        let m = out.and_then(|out| ngspice::measures(deck, &out));
+        // Wall time is not CPU time: on a loaded machine a run waits for a core.
+        self.cpu_us.fetch_add(cpu_us, Ordering::SeqCst);
+        self.wall_us.fetch_add(t0.elapsed().as_micros() as u64, Ordering::SeqCst);
         let m = m.map_err(|e| err!(e.code, "{} (run folder {})", e.msg, dir.display()))?;
         cache::store(&cache_dir, &key, &deck.name, &want, &m)?;
         // Kept only when the run failed, for inspection; results live in the cache.
@@ -171,9 +223,24 @@ impl Runner {
         self.progress.store(on, Ordering::Relaxed);
     }
 
-    /// Seconds of ngspice run time (= core-seconds: one thread per run) so far.
-    pub fn core_seconds(&self) -> f64 {
-        self.core_us.load(Ordering::SeqCst) as f64 * 1e-6
+    /// CPU seconds (user + system) of every ngspice this runner started: its core-seconds.
+    pub fn cpu_seconds(&self) -> f64 {
+        self.cost().cpu_seconds()
+    }
+
+    /// Wall seconds of every run this runner started, summed; more than `cpu_seconds` when
+    /// runs wait for a core. Cache hits add to neither.
+    pub fn wall_seconds(&self) -> f64 {
+        self.cost().wall_seconds()
+    }
+
+    /// Runs, CPU and summed wall time so far.
+    pub fn cost(&self) -> Cost {
+        Cost {
+            runs: self.invocations(),
+            cpu_us: self.cpu_us.load(Ordering::SeqCst),
+            wall_us: self.wall_us.load(Ordering::SeqCst),
+        }
     }
 }
 

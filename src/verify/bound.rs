@@ -307,6 +307,20 @@ pub const CAP_REFINE: Bound = Bound {
           measured at most 0.021 %, o2bb2ai_1 A1_N) far inside the 5 % the method checks (PIN_CAP)",
 };
 
+/// The runner's CPU seconds (each ngspice child's rusage from wait4, summed) against the
+/// kernel's count of this process's reaped children (getrusage RUSAGE_CHILDREN).
+pub const CPU_ROUNDING: Bound = Bound {
+    name: "cpu_rounding",
+    rel: None,
+    abs: Some(2e-6),
+    unit: "s per run",
+    brief: None,
+    wider: None,
+    why: "no brief figure: wait4 gives each child's user and system time truncated to whole microseconds (up \
+          to 2 us lost per run), and the kernel's count is truncated once at each of its two readings (one run's \
+          worth more); measured 0 to 3 us in all",
+};
+
 /// Every bound; tests/gates.rs tests each edge of each one and fails on a bound left out.
 pub const ALL: &[&Bound] = &[
     &KIT_MEDIAN,
@@ -330,6 +344,7 @@ pub const ALL: &[&Bound] = &[
     &BSOURCE_ZERO,
     &ARITH,
     &CAP_REFINE,
+    &CPU_ROUNDING,
 ];
 
 /// Which side of a limit a value must lie on (`Bound::side_figure`).
