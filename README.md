@@ -88,7 +88,8 @@ no `when` and is its own worst group.
 probes of each state (a generous window, 5 ps step) give the delay and output transitions that size every grid
 point: the window covers the ramp, 2 estimated delays and 4 estimated transitions; the max step is the fastest
 estimated output transition over 40, at most the input ramp over 4, at least 0.5 ps. `tests/step.rs` checks the
-sized points of every cell against a 0.1 ps step over twice the window. Cold job time and ngspice CPU time for
+sized points (the grid's corners and middle, the first state of every output pin) against a 0.1 ps step; a window
+too short loses a measure, which is an error naming the deck. Cold job time and ngspice CPU time for
 the eight cells: see the table below.
 
 Cold job, the eight cells fresh (`meltcalc characterize --cell all --level none`, empty work folder, under
