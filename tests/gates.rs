@@ -236,6 +236,19 @@ fn rust_files(dir: &Path, out: &mut Vec<PathBuf>) {
     }
 }
 
+/// The crate's root, src/verify/bound.rs, and every Rust file under src/, tests/ and examples/.
+fn crate_sources() -> (PathBuf, PathBuf, Vec<PathBuf>) {
+    let root = PathBuf::from(env!("CARGO_MANIFEST_DIR"));
+    let home = root.join("src/verify/bound.rs");
+    let mut files = Vec::new();
+    for d in ["src", "tests", "examples"] {
+        if root.join(d).is_dir() {
+            rust_files(&root.join(d), &mut files);
+        }
+    }
+    (root, home, files)
+}
+
 /// Struct literals of the bound type in `text` (comments dropped): `Bound` followed by `{`,
 /// not as a type declaration (`struct`, `impl`, `for`) or a return type (`->`).
 fn bound_literals(text: &str) -> Vec<String> {
@@ -266,14 +279,7 @@ fn bound_literals(text: &str) -> Vec<String> {
 /// used outside bound.rs (a bound no check uses cannot fail).
 #[test]
 fn all_holds_every_bound_in_the_sources() {
-    let root = PathBuf::from(env!("CARGO_MANIFEST_DIR"));
-    let home = root.join("src/verify/bound.rs");
-    let mut files = Vec::new();
-    for d in ["src", "tests", "examples"] {
-        if root.join(d).is_dir() {
-            rust_files(&root.join(d), &mut files);
-        }
-    }
+    let (_, home, files) = crate_sources();
     let mut elsewhere = String::new();
     let mut in_home = 0;
     for f in &files {
@@ -358,14 +364,7 @@ fn tolerance_sites(text: &str, asserts: bool) -> Vec<String> {
 /// tolerance literal.
 #[test]
 fn no_tolerance_outside_bound_rs() {
-    let root = PathBuf::from(env!("CARGO_MANIFEST_DIR"));
-    let home = root.join("src/verify/bound.rs");
-    let mut files = Vec::new();
-    for d in ["src", "tests", "examples"] {
-        if root.join(d).is_dir() {
-            rust_files(&root.join(d), &mut files);
-        }
-    }
+    let (root, home, files) = crate_sources();
     let mut found = Vec::new();
     for f in files.iter().filter(|f| **f != home) {
         let rel = f.strip_prefix(&root).unwrap();

@@ -131,18 +131,6 @@ fn copied_work_folder_reruns_nothing() {
     assert_eq!(rb.invocations(), 0, "a copied work folder reran its decks");
 }
 
-fn copy_tree(from: &std::path::Path, to: &std::path::Path) {
-    std::fs::create_dir_all(to).unwrap();
-    for e in std::fs::read_dir(from).unwrap().flatten() {
-        let dest = to.join(e.file_name());
-        if e.file_type().unwrap().is_dir() {
-            copy_tree(&e.path(), &dest);
-        } else {
-            std::fs::copy(e.path(), dest).unwrap();
-        }
-    }
-}
-
 /// Run folders of dead jobs go when a runner starts; those of live jobs (this one, pid 1) stay.
 #[test]
 fn stale_run_folders_of_dead_pids_are_removed() {
