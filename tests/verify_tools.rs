@@ -6,7 +6,7 @@ use meltcalc::liberty::model::TimingSense;
 use meltcalc::verify::bound::{ARITH, STA_HAND};
 use meltcalc::verify::{
     CaseGroup, CaseValues, Edge, Mapper, sta_arc, sta_arc_case, sta_path, sta_read_check, yosys_map, yosys_map_libs,
-    yosys_prove_equivalent,
+    yosys_map_outputs, yosys_prove_equivalent,
 };
 use std::path::{Path, PathBuf};
 
@@ -213,6 +213,83 @@ fn yosys_maps_with_abc_on_the_kit_library() {
     assert_eq!(r.mapper, Mapper::Abc);
     assert_eq!(r.cell_counts.values().sum::<usize>(), 1, "{:?}", r.cell_counts);
     assert!(r.cell_counts.keys().all(|k| k.starts_with("sky130_fd_sc_hd__nand2")), "{:?}", r.cell_counts);
+}
+
+/// test_fa.lib with SUM written as a sum of products, as meltcalc writes fa_1's (ABC refuses
+/// the one-cell library and skips two-output cells, so only `extract` can map it).
+fn fa_sop(w: &Path) -> PathBuf {
+    let lib = Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases/test_fa.lib");
+    let text = std::fs::read_to_string(lib).unwrap();
+    let sop = "(A&!B&!CIN) | (!A&B&!CIN) | (!A&!B&CIN) | (A&B&CIN)";
+    let edited = text.replace("function : \"A^B^CIN\";", &format!("function : \"{sop}\";"));
+    assert_ne!(edited, text, "the edit changed nothing");
+    std::fs::create_dir_all(w).unwrap();
+    let p = w.join("test_fa_sop.lib");
+    std::fs::write(&p, edited).unwrap();
+    p
+}
+
+const FA_OUTPUTS: [(&str, &str); 2] =
+    [("COUT", "(A&B) | (A&CIN) | (B&CIN)"), ("SUM", "(A&!B&!CIN) | (!A&B&!CIN) | (!A&!B&CIN) | (A&B&CIN)")];
+
+#[test]
+fn yosys_maps_both_outputs_of_a_full_adder_onto_one_instance_and_proves_it() {
+    let w = work("yosys_fa");
+    let lib = fa_sop(&w);
+    let r = yosys_map_outputs(&w.join("run"), &lib, "test_fa", &["A", "B", "CIN"], &FA_OUTPUTS).unwrap();
+    println!("test_fa: {:?} via {:?}, proven {}", r.cell_counts, r.mapper, r.proven);
+    assert_eq!(r.mapper, Mapper::Extract);
+    assert_eq!(r.cell_counts.len(), 1, "{:?}", r.cell_counts);
+    assert_eq!(r.cell_counts.get("test_fa"), Some(&1));
+    assert!(r.proven);
+    let log = std::fs::read_to_string(w.join("run/equiv/equiv.log")).unwrap();
+    assert!(log.contains("SAT proof finished - no model found: SUCCESS!"));
+    // The single-output API is the same mapping without the proof.
+    let one = yosys_map(&w.join("one"), Path::new(LIB), "test_inv", "!A", &["A"], "Y").unwrap();
+    assert!(!one.proven);
+}
+
+#[test]
+fn yosys_map_outputs_refuses_bad_outputs() {
+    let w = work("yosys_fa_bad");
+    let lib = fa_sop(&w);
+    let ins = ["A", "B", "CIN"];
+    let map = |name: &str, outs: &[(&str, &str)]| yosys_map_outputs(&w.join(name), &lib, "test_fa", &ins, outs);
+    assert_eq!(map("none", &[]).unwrap_err().code, 705);
+    assert_eq!(map("twice", &[FA_OUTPUTS[0], FA_OUTPUTS[0]]).unwrap_err().code, 705);
+    assert_eq!(map("in_out", &[("A", "B&CIN")]).unwrap_err().code, 705);
+    assert_eq!(map("stray", &[FA_OUTPUTS[0], ("SUM", "A^D")]).unwrap_err().code, 706);
+    // SUM computed as the carry: nothing of the cell matches both outputs, gates stay unmapped.
+    let e = map("wrong", &[FA_OUTPUTS[0], ("SUM", FA_OUTPUTS[0].1)]).unwrap_err();
+    assert_eq!(e.code, 707, "{e}");
+}
+
+/// Why scripts/yosys/map_extract.ys prepares the design with the cell's own passes and runs
+/// `extract -nodefaultswaps`: with `synth` on the design, or with extract's built-in swaps of
+/// commutative inputs, no full adder is found, although with neither the design's gate graph is
+/// the cell's own, gate for gate.
+#[test]
+fn extract_needs_the_same_passes_and_no_swaps() {
+    let w = work("yosys_fa_swaps");
+    let lib = fa_sop(&w);
+    yosys_map_outputs(&w.join("run"), &lib, "test_fa", &["A", "B", "CIN"], &FA_OUTPUTS).unwrap();
+    let run = w.join("run");
+    let script = std::fs::read_to_string(run.join("map_extract.ys")).unwrap();
+    let passes = "read_verilog design.v\nhierarchy -check -top top\nproc\ntechmap\nopt\n";
+    assert!(script.contains(passes) && script.contains("extract -nodefaultswaps -map %cellmap"));
+    let variants = [
+        ("default swaps", script.replace("extract -nodefaultswaps -map", "extract -map")),
+        ("synth", script.replace(passes, "read_verilog design.v\nsynth -top top\n")),
+    ];
+    for (what, edited) in variants {
+        let _ = std::fs::remove_file(run.join("stat.json"));
+        let (ok, log) = yosys_raw(&run, &edited);
+        assert!(ok, "{log}");
+        let stat = std::fs::read_to_string(run.join("stat.json")).unwrap();
+        println!("{what}: {}", stat[stat.rfind("num_cells_by_type").unwrap()..].replace(char::is_whitespace, ""));
+        assert!(!stat.contains("\"test_fa\""), "extract now matches with {what}: simplify map_extract.ys?");
+        assert!(stat.contains("\"$_"), "{what}: generic gates stay");
+    }
 }
 
 // ---- Side inputs held by set_case_analysis: tests/cases/test_xor2.lib and test_a21oi.lib ------

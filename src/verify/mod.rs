@@ -18,7 +18,7 @@ pub use sta_ports::{PortTiming, StaCase, StaPath, StaPathPoint, StaPorts, sta_po
 pub use tool::ShortTmp;
 pub use yosys::{
     MapReport, Mapper, liberty_function_to_verilog, liberty_functions_equal, yosys_map, yosys_map_libs,
-    yosys_prove_equivalent,
+    yosys_map_outputs, yosys_prove_equivalent,
 };
 pub mod bound;
 pub mod breakdown;

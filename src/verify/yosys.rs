@@ -1,8 +1,9 @@
 //! Yosys wrappers: write a tiny design computing a cell's Liberty `function`, map it onto the
-//! library and count the cells used (`yosys_map`); map a design onto several Liberty files and
-//! prove the result equivalent (`yosys_map_libs`). Scripts are .ys files in scripts/yosys/ that
-//! name fixed files in the work folder (lib.lib or lib0.lib.., design.v, map.abc); only the list
-//! of library files and the top module name are filled in.
+//! library and count the cells used (`yosys_map`); the same for every output of a cell at once,
+//! with the result proven equivalent (`yosys_map_outputs`); map a design onto several Liberty
+//! files and prove the result equivalent (`yosys_map_libs`). Scripts are .ys files in
+//! scripts/yosys/ that name fixed files in the work folder (lib.lib or lib0.lib.., design.v,
+//! map.abc, mapped.v); only the list of library files and the top module name are filled in.
 
 use super::tool::{self, check_ident};
 use crate::err;
@@ -33,12 +34,16 @@ pub struct MapReport {
     /// Cell type -> instances, from `stat -json -liberty`; only library cells (else an error).
     pub cell_counts: BTreeMap<String, usize>,
     pub area: f64,
+    /// The mapped netlist (`mapped.v` in the work folder) was proven equivalent to the design.
+    pub proven: bool,
 }
 
 /// Maps `output = function(inputs)` onto `lib`. Fails (7xx) on any Yosys warning, on
 /// `check -assert` problems, and when generic gates remain unmapped. A function that is a
 /// plain wire or a constant maps to no cell at all (no buffer or tie cell is inserted).
 /// `cell` names the cell under test; it only labels errors, the library decides the mapping.
+/// No equivalence proof (`lib` may be a whole kit library, which `read_liberty` cannot model);
+/// see [`yosys_map_outputs`].
 pub fn yosys_map(
     work: &Path,
     lib: &Path,
@@ -47,24 +52,70 @@ pub fn yosys_map(
     inputs: &[&str],
     output: &str,
 ) -> Result<MapReport> {
-    for p in inputs.iter().chain([&output]) {
-        check_ident("pin", p)?;
+    map_design(work, lib, cell, inputs, &[(output, function)])
+}
+
+/// Maps a design computing every `(output, function)` of a cell at once (fa_1: COUT and SUM,
+/// so both land on one instance) onto `lib`, as [`yosys_map`] does, then proves the mapped
+/// netlist equivalent to the design with each cell's logic from `lib`'s functions
+/// ([`yosys_prove_equivalent`], in `work/equiv`). `lib` must be one `read_liberty` can model
+/// (the libraries meltcalc writes; 740 when the proof fails).
+pub fn yosys_map_outputs(
+    work: &Path,
+    lib: &Path,
+    cell: &str,
+    inputs: &[&str],
+    outputs: &[(&str, &str)],
+) -> Result<MapReport> {
+    let mut r = map_design(work, lib, cell, inputs, outputs)?;
+    let (design, mapped) = (work.join("design.v"), work.join("mapped.v"));
+    yosys_prove_equivalent(&work.join("equiv"), &[lib.to_path_buf()], &design, &mapped, "top")?;
+    r.proven = true;
+    Ok(r)
+}
+
+/// Writes `design.v` (module `top`: the inputs, then each output assigned its function), maps it
+/// with ABC, or with `extract` when ABC refuses the library, and writes `mapped.v`.
+fn map_design(work: &Path, lib: &Path, cell: &str, inputs: &[&str], outputs: &[(&str, &str)]) -> Result<MapReport> {
+    if outputs.is_empty() {
+        return Err(err!(705, "{}: no output to map", cell));
     }
-    let expr = liberty_function_to_verilog(function)?;
-    if let Some(v) = function_idents(function)?.into_iter().find(|v| !inputs.contains(&v.as_str())) {
-        return Err(err!(706, "function \"{}\" of {} names `{}`, which is not an input", function, cell, v));
+    let ports: Vec<&str> = inputs.iter().copied().chain(outputs.iter().map(|(o, _)| *o)).collect();
+    for (k, p) in ports.iter().enumerate() {
+        check_ident("pin", p)?;
+        if ports[..k].contains(p) {
+            return Err(err!(705, "{}: pin {} is given twice", cell, p));
+        }
+    }
+    let mut assigns = Vec::new();
+    for (output, function) in outputs {
+        let expr = liberty_function_to_verilog(function)?;
+        if let Some(v) = function_idents(function)?.into_iter().find(|v| !inputs.contains(&v.as_str())) {
+            return Err(err!(706, "function \"{}\" of {} names `{}`, which is not an input", function, cell, v));
+        }
+        assigns.push((format!("{output} = {function}"), format!("  assign {output} = {expr};\n")));
     }
     tool::ensure_dir(work)?;
     std::fs::copy(lib, work.join("lib.lib"))
         .map_err(|e| err!(708, "cannot copy {} to {}: {}", lib.display(), work.display(), e))?;
-    let ports: Vec<&str> = inputs.iter().copied().chain([output]).collect();
-    let mut v = format!("// {cell}: {output} = {function}\nmodule top ({});\n", ports.join(", "));
+    let said: Vec<&str> = assigns.iter().map(|(s, _)| s.as_str()).collect();
+    let mut v = format!("// {cell}: {}\nmodule top ({});\n", said.join("; "), ports.join(", "));
     for i in inputs {
         v.push_str(&format!("  input {i};\n"));
     }
-    v.push_str(&format!("  output {output};\n  assign {output} = {expr};\nendmodule\n"));
+    for (o, _) in outputs {
+        v.push_str(&format!("  output {o};\n"));
+    }
+    for (_, a) in &assigns {
+        v.push_str(a);
+    }
+    v.push_str("endmodule\n");
     tool::write(&work.join("design.v"), &v)?;
     tool::write(&work.join("map.abc"), MAP_ABC_SCRIPT)?;
+    for old in ["stat.json", "mapped.v"] {
+        let _ = std::fs::remove_file(work.join(old));
+    }
+    let label = said.join("; ");
 
     let mapper = match run_yosys(work, "map_abc", MAP_ABC_YS) {
         Ok(()) => Mapper::Abc,
@@ -83,16 +134,9 @@ pub fn yosys_map(
     let (cell_counts, area) = parse_stat(&json)?;
     let generic: Vec<&String> = cell_counts.keys().filter(|k| k.starts_with('$')).collect();
     if !generic.is_empty() {
-        return Err(err!(
-            707,
-            "{} ({}): Yosys left unmapped gates {:?} in {}",
-            cell,
-            function,
-            generic,
-            work.display()
-        ));
+        return Err(err!(707, "{} ({}): Yosys left unmapped gates {:?} in {}", cell, label, generic, work.display()));
     }
-    Ok(MapReport { mapper, cell_counts, area })
+    Ok(MapReport { mapper, cell_counts, area, proven: false })
 }
 
 fn run_yosys(work: &Path, name: &str, ys: &str) -> Result<()> {
@@ -213,7 +257,7 @@ pub fn yosys_map_libs(work: &Path, libs: &[PathBuf], design: &str, top_module: &
         return Err(err!(707, "{top_module}: Yosys left unmapped gates {:?} in {}", generic, work.display()));
     }
     yosys_prove_equivalent(&work.join("equiv"), libs, &work.join("design.v"), &work.join("mapped.v"), top_module)?;
-    Ok(MapReport { mapper: Mapper::Abc, cell_counts, area })
+    Ok(MapReport { mapper: Mapper::Abc, cell_counts, area, proven: true })
 }
 
 /// Proves `gate` (a netlist of cells from `libs`) equivalent to `gold` (Verilog source), both
