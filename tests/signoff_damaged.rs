@@ -5,13 +5,11 @@
 mod common;
 use common::*;
 use meltcalc::characterize::benches;
-use meltcalc::liberty::model::Direction;
 use meltcalc::verify::checks::{sense, state_timing};
 use meltcalc::verify::readback::{self, sample_points};
+use meltcalc::verify::sta_read_check;
 use meltcalc::verify::swing::swing_sides;
 use meltcalc::verify::unseen::{runs, states, worst_groups};
-use meltcalc::verify::{sta_read_check, yosys_map_outputs};
-use std::collections::BTreeMap;
 
 const SEED: u64 = 0x6f62_6421; // "obd!"
 /// Points per state arc.
@@ -148,39 +146,16 @@ fn opensta_reads_back_every_written_damaged_library() {
     check_all(&senses);
 }
 
-/// Yosys maps onto each written damaged library of the sample, alone, a small design computing
-/// the cell's own functions as the kit's Liberty gives them, every output at once (fa_1's COUT
-/// and SUM land on one instance). ABC refuses a one-cell library, so `extract` maps it. The
-/// mapped netlist must be exactly one instance of the damaged cell, `check -assert` clean, and
-/// proven equivalent to the design by SAT with the cell's logic read from the written library.
+/// Yosys maps onto each written damaged library of the sample a small design computing the
+/// cell's own functions (`yosys_maps_damaged`: one instance of the damaged cell, `check -assert`
+/// clean, proven equivalent; fa_1's two outputs on one instance).
 #[test]
 fn yosys_maps_a_design_onto_every_written_damaged_library() {
     let written: Vec<_> = damaged_sample().iter().filter(|d| d.lib.is_some()).collect();
     assert!(written.len() >= 3, "inv_2 P1, nand3_1 P1 on X2 and fa_1 P1 are written");
     for d in &written {
-        let (c, lib, tag) = (d.timable().expect("written, so timable"), d.lib.as_ref().unwrap(), d.tag());
-        let cell = c.cell();
-        let kit = d.setup().kit_lib.cell(&d.setup().base.name).expect("the kit's cell");
-        let pins = |dir| kit.pins.iter().filter(move |p| p.direction == dir);
-        let inputs: Vec<&str> = pins(Direction::Input).map(|p| p.name.as_str()).collect();
-        let outputs: Vec<(&str, &str)> = pins(Direction::Output)
-            .map(|p| {
-                (p.name.as_str(), p.function.as_deref().unwrap_or_else(|| panic!("{tag}: {} has no function", p.name)))
-            })
-            .collect();
-        let w = scratch(&format!("yosys_damaged_{}", tag.replace('.', "_")));
-        let r = yosys_map_outputs(&w, lib, &cell.name, &inputs, &outputs).unwrap_or_else(|e| panic!("{tag}: {e}"));
-        let said: Vec<String> = outputs.iter().map(|(o, f)| format!("{o} = {f}")).collect();
-        println!(
-            "yosys.{tag}: {} mapped via {:?} to {:?} (area {}), check -assert clean, proven equivalent: {}",
-            said.join("; "),
-            r.mapper,
-            r.cell_counts,
-            r.area,
-            r.proven
-        );
-        assert_eq!(r.cell_counts, BTreeMap::from([(cell.name.clone(), 1)]), "{tag}: one instance of the cell");
-        assert!(r.proven, "{tag}: not proven");
+        let c = d.timable().expect("written, so timable");
+        yosys_maps_damaged(d.setup(), &c.cell().name, d.lib.as_ref().unwrap(), &d.tag());
     }
     let f = fixture();
     println!(

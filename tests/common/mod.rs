@@ -325,3 +325,36 @@ pub fn path_runs() -> &'static [PathRun] {
             .collect()
     })
 }
+
+/// Yosys maps onto the damaged library `lib` (alone) a small design computing its cell's
+/// functions as the kit's Liberty gives them (`setup`: the fresh cell's), every output at once
+/// (fa_1's COUT and SUM land on one instance). ABC refuses a one-cell library, so `extract`
+/// maps it. The mapped netlist must be exactly one instance of `damaged` (the cell's name in
+/// `lib`), `check -assert` clean, and proven equivalent to the design by SAT with the cell's
+/// logic read from `lib`. Prints what it mapped.
+pub fn yosys_maps_damaged(setup: &Setup, damaged: &str, lib: &std::path::Path, tag: &str) {
+    use meltcalc::liberty::model::Direction;
+    let kit = setup.kit_lib.cell(&setup.base.name).expect("the kit's cell");
+    let pins = |dir| kit.pins.iter().filter(move |p| p.direction == dir);
+    let inputs: Vec<&str> = pins(Direction::Input).map(|p| p.name.as_str()).collect();
+    let outputs: Vec<(&str, &str)> = pins(Direction::Output)
+        .map(|p| {
+            (p.name.as_str(), p.function.as_deref().unwrap_or_else(|| panic!("{tag}: {} has no function", p.name)))
+        })
+        .collect();
+    let w = scratch(&format!("yosys_damaged_{}", tag.replace('.', "_")));
+    let r = meltcalc::verify::yosys_map_outputs(&w, lib, damaged, &inputs, &outputs)
+        .unwrap_or_else(|e| panic!("{tag}: {e}"));
+    let said: Vec<String> = outputs.iter().map(|(o, f)| format!("{o} = {f}")).collect();
+    println!(
+        "yosys.{tag}: {} mapped via {:?} to {:?} (area {}), check -assert clean, proven equivalent: {}",
+        said.join("; "),
+        r.mapper,
+        r.cell_counts,
+        r.area,
+        r.proven
+    );
+    let one = std::collections::BTreeMap::from([(damaged.to_string(), 1)]);
+    assert_eq!(r.cell_counts, one, "{tag}: one instance of the damaged cell");
+    assert!(r.proven, "{tag}: not proven");
+}
