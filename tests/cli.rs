@@ -103,7 +103,8 @@ fn committed_samples_of_the_eight_cells_are_current() {
 
 /// `--level all` on inv_2: seven rows (fresh and six levels on the default devices), only P1
 /// timable; the others get a report and no Liberty, and the job exits 0. With `--terminal gs`
-/// the name says so; `--device all` runs every MOS device.
+/// the name says so (P2 on gs is timable: its Liberty is read by OpenSTA and mapped by Yosys);
+/// `--device all` runs every MOS device.
 #[test]
 fn level_all_reports_not_timable_variants_and_exits_0() {
     let out = scratch("cli_level_all");
@@ -143,6 +144,11 @@ fn level_all_reports_not_timable_variants_and_exits_0() {
     let gs = scratch("cli_gs");
     meltcalc(&["characterize", "--level", "P2", "--terminal", "gs", "--out", gs.to_str().unwrap()]);
     assert!(gs.join(format!("meltcalc_{CELL}__obd_p2_x0_gs__tt_025C_1v80.md")).is_file());
+    // The one Liberty the CI writes only here (P12): OpenSTA reads it with no Warning or Error,
+    // and Yosys maps the cell's function onto it.
+    let gs_lib = gs.join(format!("meltcalc_{CELL}__obd_p2_x0_gs__tt_025C_1v80.lib"));
+    meltcalc::verify::sta_read_check(&scratch("cli_gs_sta"), std::slice::from_ref(&gs_lib)).unwrap();
+    yosys_maps_damaged(&fixture().setup, &format!("{CELL}__obd_p2_x0_gs"), &gs_lib, "inv_2.P2.X0_gs");
 
     let all = scratch("cli_device_all");
     let text = meltcalc(&["characterize", "--level", "N3", "--device", "all", "--out", all.to_str().unwrap()]);

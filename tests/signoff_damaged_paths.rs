@@ -13,7 +13,7 @@
 //!   crosses the cell's pins; the cell's own stage supplies it, as characterised, and the
 //!   control then removes a current the damaged Liberty already holds.
 //!
-//! Writes reports/damaged_paths.md.
+//! Writes reports/damaged_paths.md. Yosys maps onto each damaged library the cases write.
 mod common;
 use common::*;
 use meltcalc::dcalc::{Constraints, Dcalc, MinMax, Rf};
@@ -125,6 +125,34 @@ fn damaged_stage_calc_sta_spice_and_ground_return() {
         }
     }
     std::fs::write(root().join("reports/damaged_paths.md"), md).unwrap();
+}
+
+/// Every damaged library the path cases write (nor2_4 P1 on X1 is written nowhere else): Yosys
+/// maps a small design computing the cell's functions onto it (`yosys_maps_damaged`: one
+/// instance of the damaged cell, `check -assert` clean, proven equivalent).
+#[test]
+fn yosys_maps_a_design_onto_every_damaged_library_of_the_paths() {
+    let mut seen: Vec<String> = Vec::new();
+    for x in path_runs().iter().flat_map(|p| &p.damaged) {
+        let name = &x.library.cells[0].name;
+        if seen.contains(name) {
+            continue;
+        }
+        let fresh = cells()
+            .iter()
+            .find(|c| name.starts_with(&format!("{}__obd_", c.setup.base.name)))
+            .unwrap_or_else(|| panic!("{name}: a variant of none of the eight cells"));
+        yosys_maps_damaged(&fresh.setup, name, &x.lib, short(name));
+        seen.push(name.clone());
+    }
+    assert!(seen.len() >= 3, "inv_2 P1, fa_1 P1 and nor2_4 P1 are instantiated: {seen:?}");
+    let f = fixture();
+    println!(
+        "{} libraries mapped; this process: {} ngspice runs, {:.1} core-s",
+        seen.len(),
+        f.runner.invocations(),
+        f.runner.core_seconds()
+    );
 }
 
 /// Per stage of the measured path: the calculator's arrival, ngspice's as is and the control's.
