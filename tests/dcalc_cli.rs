@@ -1,6 +1,8 @@
 //! `meltcalc dcalc` as a new user meets it: every bad netlist and every bad number is one
 //! numbered error (naming the netlist line where there is one), never a panic, and no SDF
-//! file is left behind, whole or half-written. Uses the committed samples: no ngspice.
+//! file is left behind, whole or half-written; the SDF of a run that extrapolates reads clean
+//! in OpenSTA. Uses the committed samples: no ngspice.
+use meltcalc::verify::sta_ports::{StaCase, sta_ports};
 use std::path::{Path, PathBuf};
 use std::process::{Command, Output};
 
@@ -108,4 +110,11 @@ fn outside_the_table_is_a_warning_naming_the_extrapolation() {
         "{err}"
     );
     assert!(sdf.is_file());
+    // Every SDF the CI writes is read by OpenSTA with no Warning or Error (P12), this one too.
+    let libs: Vec<PathBuf> = ["inv_2", "nand3_1"].iter().map(|c| PathBuf::from(sample(c))).collect();
+    let mut sc = StaCase::new(&libs, &v, "inv_chain11", 3.0, 2.0);
+    sc.sdf = Some(&sdf);
+    let read = sta_ports(&dir.join("sta"), &sc).unwrap();
+    println!("OpenSTA read the extrapolated SDF clean: {} port timings", read.len());
+    assert!(!read.is_empty());
 }
