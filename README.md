@@ -62,7 +62,7 @@ Any kit other than sky130A is rejected with `meltcalc-101: nokit …`.
 | characterize | `src/characterize/` | `procedure.rs` yields each state's decks in rounds: DC transfer and pin capacitance; four probes at the grid's corners; then the whole grid, each point's window and step sized from the probes. `assemble.rs` turns the measures into the Liberty model. |
 | fit | `src/fit/` | NLDM table lookup as OpenSTA's `TableModel` does it (bilinear inside the grid, linear outside), and the worst group: the element-wise maximum over a sense's states. |
 | write | `src/write/` | One Liberty file per cell per scenario, its header and pin limits from the kit's tt Liberty. Each output pin holds, per related pin and sense, the unconditioned worst group, then one group per state with `when` and `sdf_cond`. Non-unate inputs get separate positive_unate and negative_unate groups, never `non_unate`. Every group of a pin uses the same indices; each distinct grid has its own `lu_table_template`, named by size and a hash of its indices, so files read together never disagree on a template. |
-| verify | `src/verify/`, `scripts/sta/*.tcl`, `scripts/yosys/*` | OpenSTA read-back of arcs (with case analysis per state), paths and caps; Yosys mapping onto the eight libraries with an equivalence proof; the sign-off checks (`checks.rs`, `breakdown.rs`, `swing.rs`, `readback.rs`, `unseen.rs`, `spec.rs`), their bounds (`bound.rs`) and the planted faults (`faults.rs`). |
+| verify | `src/verify/`, `scripts/sta/*.tcl`, `scripts/yosys/*` | OpenSTA read-back of arcs (with case analysis per state), paths and caps; Yosys mapping onto the eight libraries and onto each damaged one, with an equivalence proof; the sign-off checks (`checks.rs`, `breakdown.rs`, `swing.rs`, `readback.rs`, `unseen.rs`, `spec.rs`), their bounds (`bound.rs`) and the planted faults (`faults.rs`). |
 | netlist | `src/netlist/` | A nom reader for structural Verilog as Yosys `write_verilog -noattr` and OpenROAD write it: buses (msb first), bit- and part-selects, concatenations, sized constants, escaped names, `assign`s of nets, bits and constants. Anything else (expressions, parameters, `inout`, `reg`, primitives, x/z constants) is a numbered error naming its line. `flatten` replaces instances of the netlist's own modules by their contents (`u1/u2/n3`) and resolves `assign` aliases to one canonical net each. |
 | dcalc | `src/dcalc/` | The delay calculator, as OpenSTA 3.1.0 times a netlist without parasitics (`notes/opensta-dcalc.md` has each rule with its experiment): `graph` (stages and arcs), `sim` (case analysis and constants through the cells' functions; which `when` groups are live), `calc` (lumped pin-capacitance loads, NLDM lookups, slews and arrivals for rise and fall, max and min), `report` (per stage and per path, `-from`/`-to`) and `sdf` (SDF 3.0 with COND per state). |
 
@@ -226,11 +226,11 @@ part of the error that the current drawn from the gate's driver makes.
 
 | check | test file | bound |
 |---|---|---|
-| OpenSTA reads every written Liberty (the eight cells, inv_2 P1) with no Warning or Error; input pin caps read back equal the written ones | `signoff_tools.rs` | f32 precision (1e-6 relative) |
+| OpenSTA reads every written Liberty (the eight cells, inv_2 P1) with no Warning or Error; input pin caps read back equal the written ones. The CLI's inv_2 P2 on gs also reads clean (`cli.rs`); the damaged sample's and the path cases' below | `signoff_tools.rs`, `cli.rs` | f32 precision (1e-6 relative) |
 | Per state arc, with `set_case_analysis` on the side inputs: exactly that state's group is live, and OpenSTA's delays and slews at three grid points equal its tables | `signoff_tools.rs` | f32 precision |
 | Without case analysis: OpenSTA's delay and arrival equal the maximum over the unconditioned groups | `signoff_tools.rs` | f32 precision |
 | The sense OpenSTA uses for each state against the direction the output takes in ngspice: sign(sense) × (V(out) with the input at VDD − V(out) with it at 0 V), side inputs in the state, must lie above 0 V | `signoff_tools.rs` | 1 mV past 0 V |
-| Yosys: `read_liberty -lib` of the eight files, `abc -liberty` maps a design with AND, OR, XOR and MUX logic with `-e '.*'`, `check -assert` clean, and a SAT miter proves the mapped netlist equal to the source | `signoff_tools.rs` | equivalent |
+| Yosys: `read_liberty -lib` of the eight files, `abc -liberty` maps a design with AND, OR, XOR and MUX logic with `-e '.*'`, `check -assert` clean, and a SAT miter proves the mapped netlist equal to the source. Every damaged Liberty written (the CI sample's inv_2 P1, nand3_1 P1 on X2 and fa_1 P1 on X24; the path cases' nor2_4 P1 on X1; the CLI's inv_2 P2 on gs), each alone: a design computing the kit's functions of the cell, every output at once, maps (`extract`, as ABC refuses a one-cell library) to exactly one instance of the damaged cell (fa_1: COUT and SUM on one), `check -assert` clean, proven equivalent | `signoff_tools.rs`, `signoff_damaged.rs`, `signoff_damaged_paths.rs`, `cli.rs` | equivalent |
 | The eight cells against the kit's shipped tt tables: per cell and class, median \|error\| over every kit group against our worst group of the same pin, related pin and sense; histograms in `reports/vs_kit.md` | `signoff_kit.rs` | 25 % |
 | Unseen points: per cell, 10 off-grid points (fixed seed) on every state arc, direct ngspice against the state's `when` group; and the maximum over each sense's states against the worst group | `signoff_unseen.rs` | max(5 %, 2 ps) |
 | Unseen points of every timable variant of the damaged CI sample (inv_2 at P1..N3, nand3_1 at P1 and N1 and P1 on X2, fa_1 at P1 and N1, default devices unless named; inv_2 P1, nand3_1 P1 on X2 and fa_1 P1 are timable): 10 off-grid points on every state arc, against the state's group and the worst groups; measured worst 0.28 of the bound (nand3_1 P1 X2 fall_transition) | `signoff_damaged.rs` | max(5 %, 2 ps) |
@@ -243,7 +243,7 @@ part of the error that the current drawn from the gate's driver makes.
 | The committed samples are what characterisation writes | `cli.rs` | identical |
 | 11-stage inv_2 chain: calc against OpenSTA, and both against transistor-level ngspice, rise and fall | `signoff_path.rs` | 0.1 % and 10 % |
 | Delay calculator against OpenSTA reading the same eight libraries, every committed case with its constants and with none, the reader's netlists (hierarchy, buses, escaped names, netlist ties) and a netlist Yosys/ABC generate from `tests/cases/gen_cmp.v`: every output port's arrival and slew, rise and fall, max and min | `signoff_dcalc.rs` | 0.1 % |
-| SDF: OpenSTA reads the calculator's SDF of every case with no Warning or Error; its arrivals after `read_sdf` equal the calculator's and its own before | `signoff_dcalc.rs` | 1e-6 (f32) |
+| SDF: OpenSTA reads the calculator's SDF of every case with no Warning or Error; its arrivals after `read_sdf` equal the calculator's and its own before. The CLI's SDF of a run that extrapolates also reads clean | `signoff_dcalc.rs`, `dcalc_cli.rs` | 1e-6 (f32) |
 | Delay calculator against ngspice of the whole transistor-level netlist, every committed case, both input edges (`reports/dcalc.md`) | `signoff_dcalc.rs` | 10 % per path |
 | Paths with one damaged stage (`inv_chain11_p1`, `mixed8_p1`, `mixed8_p1_nor`): OpenSTA links the netlist of fresh and damaged instances and times it against ngspice with the same breakdown source, both edges; calc and OpenSTA against the ground-return control, measured (`reports/damaged_paths.md`) | `signoff_damaged_paths.rs` | 10 % per path |
 | Verilog reader: buses, bit- and part-selects, concatenations, constants, escaped names, assigns, two-level hierarchy flattened (names and bindings), a Yosys-written netlist; every bad-input kind is its numbered error naming the line | `netlist.rs` | — |
@@ -367,8 +367,11 @@ at 10k: u9749 (o2bb2ai_1) B2 fall to Y rise, 0.386794 ns in the unconditioned gr
   templates differ, and a pin whose groups use different indices (ABC would silently drop them). ABC maps with the
   explicit script `scripts/yosys/map.abc`: its default script needs a buffer cell, which the eight lack. ABC takes
   `when` groups and uses the worst over an input's groups. **fa_1 stays unmapped by ABC**: it skips multi-output cells.
-  A one-cell library (a damaged variant) is mapped by `yosys_map` with `extract` against its own `function` when ABC
-  refuses it.
+  A one-cell library (a damaged variant) is mapped by `yosys_map` / `yosys_map_outputs` with `extract` against its own
+  `function` when ABC refuses it; `yosys_map_outputs` takes every output of the cell at once (fa_1's COUT and SUM map
+  onto one instance) and proves the result. `extract` matches gate for gate: the design gets the cell's own passes
+  (no `synth`, whose ABC restructures the gates) and `-nodefaultswaps` (with its swaps of commutative inputs Yosys
+  0.69 finds no match of a full adder's sum of products in an identical graph); `tests/verify_tools.rs` pins both.
 - **OpenSTA.** `report_dcalc` prints every group between two pins, disabled or not, and never the `when`;
   `scripts/sta/case.tcl` walks the timing edges itself and labels each with its `when` and why it is disabled.
 - **Extracted netlists.** The kit's plain netlists have W and L only; against the shipped tables the rising outputs of

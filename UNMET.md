@@ -13,7 +13,6 @@ value), or `—` when nothing is built. Nothing else is skipped. No release is c
 | B6 | — | output glitch peak and area against input glitch and load; played back within 15 mV (P6) | not built (issue 10) |
 | P4 | — | median error at most 10 % against the shipped tt tables with extracted netlists | not built (issue 9): plain netlists only (P3: worst median 23.7 %, fa_1 cell_fall) |
 | P6 | — | DC margins, immunity and propagation played back in ngspice at points never visited: voltages within 15 mV | not built: no noise curve is written yet (B4, B5, B6) |
-| P12 | — | OpenSTA reads every Liberty, SPEF and SDF written with no error or warning; Yosys maps a small design with any library written | built in part: every Liberty and SDF written is read clean, and Yosys maps with the eight fresh libraries and inv_2 P1; not the CI sample's damaged nand3_1 P1 on X2 and fa_1 P1; no SPEF is written yet (issue 9) |
 | P13 | — | a model that neither OpenSTA nor Yosys reads played back in ngspice against the transistor netlist | not built: the models that no reader reads are the DC and noise curves (B4, B5, B6) |
 | R1 | — | next release: ohmic breakdown resistor against the power law on the same arcs | not built (issue 16) |
 | R2 | — | next release: 11-stage chains with damaged stages in patterns, delay against breakdown resistance | not built (issue 17) |
