@@ -1,7 +1,7 @@
 //! Damaged variants of the CI sample (tests/common DAMAGED_SAMPLE): unseen points for every
 //! timable variant, the committed damaged samples equal what the sample writes, the
-//! partial-swing classification of every variant against a direct transient, and OpenSTA
-//! reading back every written damaged Liberty.
+//! partial-swing classification of every variant against a direct transient, OpenSTA
+//! reading back every written damaged Liberty, and Yosys mapping onto each of them.
 mod common;
 use common::*;
 use meltcalc::characterize::benches;
@@ -144,4 +144,19 @@ fn opensta_reads_back_every_written_damaged_library() {
         check_all(&figs);
     }
     check_all(&senses);
+}
+
+/// Yosys maps onto each written damaged library of the sample a small design computing the
+/// cell's own functions (`yosys_maps_damaged`: one instance of the damaged cell, `check -assert`
+/// clean, proven equivalent; fa_1's two outputs on one instance).
+#[test]
+fn yosys_maps_a_design_onto_every_written_damaged_library() {
+    let written: Vec<_> = damaged_sample().iter().filter(|d| d.lib.is_some()).collect();
+    assert!(written.len() >= 3, "inv_2 P1, nand3_1 P1 on X2 and fa_1 P1 are written");
+    for d in &written {
+        let c = d.timable().expect("written, so timable");
+        yosys_maps_damaged(d.setup(), &c.cell().name, d.lib.as_ref().unwrap(), &d.tag());
+    }
+    let f = fixture();
+    println!("{} libraries mapped; this process: {}", written.len(), f.runner.cost());
 }
