@@ -245,8 +245,14 @@ pub fn pin_cap_report(rows: &[CapRow]) -> Result<String> {
                 need(k.fall_capacitance, "kit", "fall_capacitance")?,
                 need(k.capacitance, "kit", "capacitance")?,
             ];
-            let vs_second =
-                ours.iter().map(|o| o - r.capacitance).fold(0.0f64, |a, d| if d.abs() > a.abs() { d } else { a });
+            // The signed error of largest magnitude. Not as `fold(0.0, |a, d| if d.abs() > a.abs() ...)`:
+            // rustc 1.85.1 with LLVM 19.1.7 (Debian 13) miscompiles that reduction at -O
+            // (tests/toolchain.rs).
+            let vs_second = ours
+                .iter()
+                .map(|o| o - r.capacitance)
+                .max_by(|a, b| a.abs().total_cmp(&b.abs()))
+                .expect("three attributes");
             let vs_kit: Vec<String> = ours.iter().zip(&kit).map(|(o, k)| pct(*o, *k)).collect();
             let e: Vec<f64> = ours.iter().zip(&kit).map(|(o, k)| 100.0 * (o - k) / k).collect();
             errs.extend(e.iter().map(|x| x.abs()));

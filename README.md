@@ -270,6 +270,7 @@ part of the error that the current drawn from the gate's driver makes.
 | Bad arguments (device, level, cell, output folder) fail with their numbered error before any ngspice run | `cli.rs` | — |
 | A killed meltcalc (SIGINT, SIGTERM, SIGKILL) leaves no process in its run folders | `interrupt.rs` | 5 s |
 | Yosys runs leave nothing in /tmp | `tmpdir.rs` | — |
+| The compiler builds a max-magnitude fold over an array as written (Debian 13's rustc 1.85.1 with LLVM 19.1.7 does not: see Notes, Toolchain) | `toolchain.rs` | exact |
 | Every bound above fails just past each edge (relative and absolute, + and −) and passes just inside, in the one-sided form too (each side); NaN/inf never pass; a bound left out of `ALL`, or a tolerance written outside `bound.rs`, fails a scan of the sources; a planted fault's figure counts as caught only when finite and past its bound | `gates.rs` | each bound |
 | Every bound's value, kind and unit pinned a second time, and the brief's figures (25 % and 10 % medians, max(5 %, 2 ps), 10 % per path, 15 mV) typed with the words of `../shared/brief/items.tsv` they come from: a value changed in one place, a bound wider than its brief figure without a measured reason or over twice it, or one with no reason fails | `bounds_pinned.rs` | — |
 | The brief's checklist: every id of `../shared/brief/items.tsv` in exactly one of `UNMET.md` and `PROOF.md`, no unknown id, every test `PROOF.md` names exists | `checklist.rs` | — |
@@ -391,8 +392,12 @@ at 10k: u9749 (o2bb2ai_1) B2 fall to Y rise, 0.386794 ns in the unconditioned gr
   added: libc, for `prctl(PR_SET_PDEATHSIG)` so that ngspice dies with meltcalc and `wait4` for each run's CPU time
   (and `kill` in `tests/interrupt.rs`, `getrusage` in `tests/cpu_time.rs`).
 - **Toolchain.** The crate builds with Rust 1.85 (`rust-version` in `Cargo.toml`; no let-chains). With an empty HOME
-  rustup's cargo cannot choose a toolchain, so `.ci/run` then installs Debian's `cargo` and `rustc` (1.85.1 on Debian
-  13) and uses them by full path.
+  rustup's cargo cannot choose a toolchain, so `.ci/run` points `RUSTUP_HOME` at the machine's `/root/.rustup`
+  (Rust 1.95 here). Debian's `cargo` and `rustc` (1.85.1 with LLVM 19.1.7 on Debian 13) are only the fallback where
+  there is none: that rustc miscompiles a max-magnitude fold over an array at -O (`fold(0.0, |a, d| if d.abs() >
+  a.abs() { d } else { a })` gives 2 for [-3, 2, -1]), which made `reports/pin_caps.md` come out otherwise under it.
+  The project writes such reductions with `max_by` and `total_cmp`, and `tests/toolchain.rs` fails on a compiler with
+  the bug, so its numbers are never trusted silently.
 - **Temporary files.** Yosys's `abc` leaves its `yosys-abc-*` folder in TMPDIR when ABC fails, as it does on one-cell
   libraries, so each Yosys run gets its own short TMPDIR, `/tmp/mc-<pid>-<n>`, removed afterwards.
 - **ngspice's last step.** ngspice 45 can fail the very last step before `tstop` ("Timestep too small", a remainder of
