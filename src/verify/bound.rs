@@ -459,7 +459,7 @@ impl Bound {
 }
 
 /// Median of finite values (NaN for none).
-fn median(mut v: Vec<f64>) -> f64 {
+pub fn median(mut v: Vec<f64>) -> f64 {
     if v.is_empty() {
         return f64::NAN;
     }

@@ -194,15 +194,6 @@ fn pct(ours: f64, reference: f64) -> String {
     format!("{:+.2}", 100.0 * (ours - reference) / reference)
 }
 
-fn median(mut v: Vec<f64>) -> f64 {
-    v.sort_by(f64::total_cmp);
-    match v.len() {
-        0 => f64::NAN,
-        n if n % 2 == 1 => v[n / 2],
-        n => 0.5 * (v[n / 2 - 1] + v[n / 2]),
-    }
-}
-
 /// reports/pin_caps.md: per cell and input pin ours (written), the second method and the kit's
 /// capacitance, rise_capacitance and fall_capacitance; per cell the median |error| of ours
 /// against the kit's (the three attributes of every input pin).
@@ -273,7 +264,7 @@ pub fn pin_cap_report(rows: &[CapRow]) -> Result<String> {
                 vs_kit.join(", "),
             );
         }
-        medians.push((cell, median(errs)));
+        medians.push((cell, bound::median(errs)));
     }
     let (below, all) = (signed.iter().filter(|e| **e < 0.0).count(), signed.len());
     t += &format!(
