@@ -4,6 +4,7 @@
 //! that sensitise each arc, `dcalc` times netlists of the written cells.
 
 pub mod characterize;
+pub mod dc;
 pub mod dcalc;
 pub mod deck;
 pub mod error;

@@ -18,30 +18,17 @@ struct Cli {
 
 #[derive(Subcommand)]
 enum Cmd {
-    /// Characterise a cell fresh and under breakdown scenarios; write Liberty and reports.
+    /// Characterise a cell fresh and under breakdown scenarios; write Liberty, the DC transfer
+    /// data and reports.
     Characterize {
-        /// Cells to characterise (repeatable), or `all` for the eight.
-        #[arg(long = "cell", default_values_t = vec!["sky130_fd_sc_hd__inv_2".to_string()])]
-        cells: Vec<String>,
-        /// Breakdown levels from Table I (P1..P3, N1..N3); repeatable; `all` for the six,
-        /// `none` for fresh only.
-        #[arg(long = "level", default_values_t = vec!["P1".to_string()])]
-        levels: Vec<String>,
-        /// Device that breaks down (MOS instance name in the kit netlist, e.g. X3); repeatable;
-        /// `all` for every MOS device. Default: per level, the cell's documented device of the
-        /// level's polarity (P1..P3 an NMOS, N1..N3 a PMOS; see the README).
-        #[arg(long = "device")]
-        devices: Vec<String>,
-        /// Second terminal of the breakdown source: gd = the device's output-side channel
-        /// terminal (drain), gs = the other one (source).
-        #[arg(long, value_enum, default_value_t = TerminalArg::Gd)]
-        terminal: TerminalArg,
-        /// Output folder for Liberty files and reports.
-        #[arg(long, default_value = "out")]
-        out: PathBuf,
-        /// Work folder: run folders, result cache, pruned model copy.
-        #[arg(long, env = "MELTCALC_WORK")]
-        work: Option<PathBuf>,
+        #[command(flatten)]
+        job: Job,
+    },
+    /// DC transfer curves and noise margins only (every variant, timable or not): dc.csv,
+    /// dc.md, dc_curves/ and dc_plots/ in the output folder.
+    Dc {
+        #[command(flatten)]
+        job: Job,
     },
     /// Time a gate-level netlist of characterised cells (NLDM, lumped loads, min and max).
     Dcalc {
@@ -82,6 +69,33 @@ enum Cmd {
     Scenarios,
 }
 
+/// What a characterisation or DC job covers, and where it writes.
+#[derive(clap::Args)]
+struct Job {
+    /// Cells to characterise (repeatable), or `all` for the eight.
+    #[arg(long = "cell", default_values_t = vec!["sky130_fd_sc_hd__inv_2".to_string()])]
+    cells: Vec<String>,
+    /// Breakdown levels from Table I (P1..P3, N1..N3); repeatable; `all` for the six,
+    /// `none` for fresh only.
+    #[arg(long = "level", default_values_t = vec!["P1".to_string()])]
+    levels: Vec<String>,
+    /// Device that breaks down (MOS instance name in the kit netlist, e.g. X3); repeatable;
+    /// `all` for every MOS device. Default: per level, the cell's documented device of the
+    /// level's polarity (P1..P3 an NMOS, N1..N3 a PMOS; see the README).
+    #[arg(long = "device")]
+    devices: Vec<String>,
+    /// Second terminal of the breakdown source: gd = the device's output-side channel
+    /// terminal (drain), gs = the other one (source).
+    #[arg(long, value_enum, default_value_t = TerminalArg::Gd)]
+    terminal: TerminalArg,
+    /// Output folder for Liberty files and reports.
+    #[arg(long, default_value = "out")]
+    out: PathBuf,
+    /// Work folder: run folders, result cache, pruned model copy.
+    #[arg(long, env = "MELTCALC_WORK")]
+    work: Option<PathBuf>,
+}
+
 #[derive(Clone, Copy, clap::ValueEnum)]
 enum TerminalArg {
     Gd,
@@ -115,7 +129,7 @@ fn plan(
     devices: &[String],
     terminal: Terminal,
     out: &std::path::Path,
-) -> Result<Vec<(Setup, Vec<Variant>)>> {
+) -> Result<Vec<Plan>> {
     let names: Vec<String> =
         if cells.iter().any(|c| c == "all") { CELLS.iter().map(|c| c.to_string()).collect() } else { cells.to_vec() };
     // `--level none`: fresh cells only; `--level all`: the six of Table I.
@@ -165,6 +179,145 @@ fn parse_case(items: &[String]) -> Result<std::collections::BTreeMap<String, boo
     Ok(case)
 }
 
+/// The job's notes for its reports: the tool, ngspice, the corner and the command line.
+fn job_notes(runner: &Runner, job: &Job) -> Vec<String> {
+    vec![
+        format!(
+            "meltcalc {} with {}, corner {}",
+            env!("CARGO_PKG_VERSION"),
+            runner.ngspice_version(),
+            meltcalc::kit::CORNER
+        ),
+        format!("job: --cell {} --level {}", job.cells.join(" --cell "), job.levels.join(" --level ")),
+    ]
+}
+
+/// A cell and the variants a job runs of it.
+type Plan = (Setup, Vec<Variant>);
+
+/// The checked plan of a job and its runner, progress on.
+fn start(job: &Job) -> Result<(Runner, Vec<Plan>)> {
+    let kit = Kit::locate()?;
+    let runner = Runner::new(&job.work.clone().unwrap_or_else(default_work))?;
+    runner.set_progress(true);
+    let jobs = plan(&kit, &runner, &job.cells, &job.levels, &job.devices, job.terminal.terminal(), &job.out)?;
+    Ok((runner, jobs))
+}
+
+fn characterize(job: &Job) -> Result<()> {
+    use meltcalc::write::{dc, summary, variant};
+    let t0 = Instant::now();
+    let (runner, jobs) = start(job)?;
+    let out = &job.out;
+    let (mut written, mut not_timable, mut rows) = (0, 0, Vec::new());
+    let mut outcomes = Vec::new();
+    for (setup, variants) in &jobs {
+        let mut fresh = None;
+        for v in variants {
+            let what = v.describe();
+            eprintln!("meltcalc: {} {what}: {} arc state(s)", setup.base.name, setup.states.len());
+            let (before, t) = (runner.cost(), Instant::now());
+            let outcome = characterize_variant(&runner, setup, v)?;
+            rows.push(summary::Row::new(&setup.base.name, v, &outcome, fresh.as_ref())?);
+            let ver = runner.ngspice_version();
+            match &outcome {
+                Outcome::Timable(c) => {
+                    let lib = variant::write(out, c, v, ver)?;
+                    println!("{}", lib.display());
+                    println!("{}", lib.with_extension("md").display());
+                    written += 1;
+                    if v.scenario.is_none() {
+                        fresh = Some((**c).clone());
+                    }
+                }
+                Outcome::NotTimable(n) => {
+                    let md = variant::write_not_timable(out, n, v, ver)?;
+                    eprintln!("meltcalc: {} {what}: not timable: {}", setup.base.name, n.reason());
+                    println!("{}", md.display());
+                    not_timable += 1;
+                }
+            }
+            eprintln!(
+                "meltcalc: {} {what}: {}, {:.1} s elapsed",
+                setup.base.name,
+                runner.cost().since(&before),
+                t.elapsed().as_secs_f64()
+            );
+            outcomes.push((setup.base.name.clone(), v.clone(), outcome));
+        }
+    }
+    let notes = job_notes(&runner, job);
+    summary::write(out, &rows, &notes)?;
+    println!("{}", out.join("variants.md").display());
+    println!("{}", out.join("variants.csv").display());
+    let runs: Vec<dc::DcRun> = outcomes
+        .iter()
+        .map(|(cell, v, o)| dc::DcRun { cell, variant: v, variant_cell: variant_cell(o), transfers: o.transfers() })
+        .collect();
+    for p in dc::write(out, &runs, &notes)? {
+        println!("{}", p.display());
+    }
+    println!(
+        "meltcalc: {written} variant(s) written, {not_timable} not timable, of {} cell(s) in {}; {}, {:.1} s elapsed",
+        jobs.len(),
+        out.display(),
+        runner.cost(),
+        t0.elapsed().as_secs_f64()
+    );
+    println!("meltcalc: {}", meltcalc::write::variant::DISCLAIMER);
+    Ok(())
+}
+
+/// The cell name a variant's outputs carry (`<cell>__obd_<level>_<device>` when damaged).
+fn variant_cell(o: &Outcome) -> String {
+    match o {
+        Outcome::Timable(c) => c.cell().name.clone(),
+        Outcome::NotTimable(n) => n.cell.clone(),
+    }
+}
+
+/// `meltcalc dc`: the DC rounds of every variant, timable or not, and their outputs.
+fn dc(job: &Job) -> Result<()> {
+    use meltcalc::write::dc;
+    let t0 = Instant::now();
+    let (runner, jobs) = start(job)?;
+    let mut results = Vec::new();
+    for (setup, variants) in &jobs {
+        for v in variants {
+            let what = v.describe();
+            eprintln!("meltcalc: {} {what}: DC transfer of {} arc state(s)", setup.base.name, setup.states.len());
+            let (before, t) = (runner.cost(), Instant::now());
+            let benches = meltcalc::characterize::benches(setup, v)?;
+            let cell = benches.first().map(|b| b.cell.name.clone()).unwrap_or_default();
+            let transfers = meltcalc::dc::procedure::transfers(&runner, &benches)?;
+            eprintln!(
+                "meltcalc: {} {what}: {}, {:.1} s elapsed",
+                setup.base.name,
+                runner.cost().since(&before),
+                t.elapsed().as_secs_f64()
+            );
+            results.push((setup.base.name.clone(), v.clone(), cell, transfers));
+        }
+    }
+    let runs: Vec<dc::DcRun> = results
+        .iter()
+        .map(|(cell, v, vc, t)| dc::DcRun { cell, variant: v, variant_cell: vc.clone(), transfers: t })
+        .collect();
+    for p in dc::write(&job.out, &runs, &job_notes(&runner, job))? {
+        println!("{}", p.display());
+    }
+    println!(
+        "meltcalc: DC transfer of {} variant(s) of {} cell(s) in {}; {}, {:.1} s elapsed",
+        runs.len(),
+        jobs.len(),
+        job.out.display(),
+        runner.cost(),
+        t0.elapsed().as_secs_f64()
+    );
+    println!("meltcalc: {}", meltcalc::write::variant::DISCLAIMER);
+    Ok(())
+}
+
 fn main() {
     if let Err(e) = run(Cli::parse()) {
         eprintln!("{e}");
@@ -174,69 +327,8 @@ fn main() {
 
 fn run(cli: Cli) -> Result<()> {
     match cli.cmd {
-        Cmd::Characterize { cells, levels, devices, terminal, out, work } => {
-            use meltcalc::write::{summary, variant};
-            let t0 = Instant::now();
-            let kit = Kit::locate()?;
-            let runner = Runner::new(&work.unwrap_or_else(default_work))?;
-            runner.set_progress(true);
-            let jobs = plan(&kit, &runner, &cells, &levels, &devices, terminal.terminal(), &out)?;
-            let (mut written, mut not_timable, mut rows) = (0, 0, Vec::new());
-            for (setup, variants) in &jobs {
-                let mut fresh = None;
-                for v in variants {
-                    let what = v.describe();
-                    eprintln!("meltcalc: {} {what}: {} arc state(s)", setup.base.name, setup.states.len());
-                    let (before, t) = (runner.cost(), Instant::now());
-                    let outcome = characterize_variant(&runner, setup, v)?;
-                    rows.push(summary::Row::new(&setup.base.name, v, &outcome, fresh.as_ref())?);
-                    let ver = runner.ngspice_version();
-                    match outcome {
-                        Outcome::Timable(c) => {
-                            let lib = variant::write(&out, &c, v, ver)?;
-                            println!("{}", lib.display());
-                            println!("{}", lib.with_extension("md").display());
-                            written += 1;
-                            if v.scenario.is_none() {
-                                fresh = Some(*c);
-                            }
-                        }
-                        Outcome::NotTimable(n) => {
-                            let md = variant::write_not_timable(&out, &n, v, ver)?;
-                            eprintln!("meltcalc: {} {what}: not timable: {}", setup.base.name, n.reason());
-                            println!("{}", md.display());
-                            not_timable += 1;
-                        }
-                    }
-                    eprintln!(
-                        "meltcalc: {} {what}: {}, {:.1} s elapsed",
-                        setup.base.name,
-                        runner.cost().since(&before),
-                        t.elapsed().as_secs_f64()
-                    );
-                }
-            }
-            let notes = vec![
-                format!(
-                    "meltcalc {} with {}, corner {}",
-                    env!("CARGO_PKG_VERSION"),
-                    runner.ngspice_version(),
-                    meltcalc::kit::CORNER
-                ),
-                format!("job: --cell {} --level {}", cells.join(" --cell "), levels.join(" --level ")),
-            ];
-            summary::write(&out, &rows, &notes)?;
-            println!("{}", out.join("variants.md").display());
-            println!("{}", out.join("variants.csv").display());
-            println!(
-                "meltcalc: {written} variant(s) written, {not_timable} not timable, of {} cell(s) in {}; {}, {:.1} s elapsed",
-                jobs.len(),
-                out.display(),
-                runner.cost(),
-                t0.elapsed().as_secs_f64()
-            );
-            println!("meltcalc: {}", variant::DISCLAIMER);
-        }
+        Cmd::Characterize { job } => characterize(&job)?,
+        Cmd::Dc { job } => dc(&job)?,
         Cmd::Dcalc { libs, netlist, top, input_transition, load, case, from, to, paths_only, worst, sdf } => {
             use meltcalc::dcalc::{Constraints, Dcalc, Report};
             let libs: Vec<_> = libs.iter().map(|p| meltcalc::liberty::read_library_file(p)).collect::<Result<_>>()?;

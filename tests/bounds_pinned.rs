@@ -43,6 +43,11 @@ const PINNED: &[Pin] = &[
     pin("arith", None, Some(1e-12), "(the values' unit)"),
     pin("cap_refine", Some(1e-4), None, "pF·V"),
     pin("cpu_rounding", None, Some(2e-6), "s per run"),
+    pin("dc_playback", None, Some(0.015), "V"),
+    pin("dc_refine", None, Some(0.005), "V"),
+    pin("dc_hysteresis", None, Some(0.001), "V"),
+    pin("dc_side", None, Some(1e-6), "V"),
+    pin("unity_side", None, Some(0.001), "V/V"),
 ];
 
 /// A figure of the brief, typed from it, with the words of its items.tsv row.

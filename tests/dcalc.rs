@@ -209,6 +209,8 @@ fn input(name: &str, cap: f64, rise: Option<f64>, fall: Option<f64>) -> Pin {
         function: None,
         related_power_pin: None,
         related_ground_pin: None,
+        input_voltage: None,
+        output_voltage: None,
         timing: vec![],
     }
 }
@@ -235,7 +237,13 @@ fn cell(name: &str, pins: Vec<Pin>) -> Cell {
 }
 
 fn library(cells: Vec<Cell>) -> Library {
-    Library { name: "invented".into(), header: common::invented::header("invented", vec![]), cells }
+    Library {
+        name: "invented".into(),
+        header: common::invented::header("invented", vec![]),
+        input_voltages: vec![],
+        output_voltages: vec![],
+        cells,
+    }
 }
 
 const INV: Arc4 =

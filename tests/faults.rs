@@ -310,6 +310,50 @@ fn wrong_timing_sense_on_a_partial_swing_variant_caught_by_direction() {
     caught(&sense(&f.runner, b, g.sense, "fault_sense.nand3_1.P1.X2").unwrap());
 }
 
+/// The DC sample's variant `tag` with a DC fault applied to what the DC rounds are handed and
+/// give back, played back against the reference: its figures, per arc state.
+fn dc_fault_figures(tag: &str, fault: Fault) -> (Vec<meltcalc::dc::Transfer>, Vec<Vec<Figure>>) {
+    use meltcalc::verify::dc::{Case, figures, play};
+    let f = fixture();
+    let d = dc_sample().iter().find(|d| d.tag == tag).unwrap();
+    let clean = benches(d.setup, &d.variant).unwrap();
+    let states: Vec<_> = clean.iter().map(|b| b.state.clone()).collect();
+    let mut t = meltcalc::dc::procedure::transfers(&f.runner, &faults::dc_benches(fault, &clean)).unwrap();
+    faults::dc_transfers(fault, &mut t, &states).unwrap();
+    let case = Case { tag: format!("fault_{fault:?}.{tag}"), setup: d.setup, variant: &d.variant, transfers: &t };
+    let played = play(&f.runner, &meltcalc::kit::Kit::locate().unwrap(), &[case]).unwrap().remove(0);
+    let figs = t.iter().zip(&played).map(|(x, p)| figures(x, p, &format!("fault_{fault:?}.{tag}")).unwrap()).collect();
+    (t, figs)
+}
+
+#[test]
+fn dc_swapped_vil_and_vih_caught_by_the_side_of_unity() {
+    let (_, figs) = dc_fault_figures("inv_2.fresh", Fault::DcSwapUnity);
+    caught(named(&figs[0], ".vil_side"));
+    caught(named(&figs[0], ".vih_side"));
+}
+
+#[test]
+fn dc_margins_with_swapped_levels_caught_by_playback() {
+    let (_, figs) = dc_fault_figures("inv_2.fresh", Fault::DcMarginsSwappedLevels);
+    caught(named(&figs[0], ".nml"));
+    caught(named(&figs[0], ".nmh"));
+}
+
+#[test]
+fn dc_curve_of_the_wrong_state_caught_by_playback() {
+    let (t, figs) = dc_fault_figures("nand3_1.fresh", Fault::DcWrongState);
+    let k = t.iter().position(|t| !t.state.side.is_empty()).unwrap();
+    caught(named(&figs[k], ".curve"));
+}
+
+#[test]
+fn dc_sweep_short_of_the_rail_caught_by_the_level_at_the_rail() {
+    // inv_2 P2: VOL read at 1.7 V input (its VOL still moves with the input there)
+    let (_, figs) = dc_fault_figures("inv_2.P2.X0", Fault::DcShortSweep);
+    caught(named(&figs[0], ".vol"));
+}
+
 /// Each planted fault changes what it claims to change, on the cell or arc its catching test
 /// uses (a fault that changed nothing would be "caught" by a check that cannot pass). The
 /// match has no catch-all: a new fault must say here what it changes.
@@ -425,6 +469,39 @@ fn every_fault_changes_its_target() {
                 assert_ne!(faults::deck(fault, &d).text, d.text, "the NLDM deck's ramps change");
                 let dc = b.dc_transfer(meltcalc::characterize::DC_STEP).unwrap();
                 assert_eq!(faults::deck(fault, &dc), dc, "other decks stay");
+            }
+            Fault::DcSwapUnity | Fault::DcMarginsSwappedLevels | Fault::DcShortSweep => {
+                let d = dc_sample().iter().find(|d| d.tag == "inv_2.P2.X0").unwrap();
+                let states: Vec<_> = d.transfers.iter().map(|t| t.state.clone()).collect();
+                let mut t = d.transfers.clone();
+                faults::dc_transfers(fault, &mut t, &states).unwrap();
+                let (a, b) = (&d.transfers[0], &t[0]);
+                let changed = match fault {
+                    Fault::DcSwapUnity => a.vil == b.vih && a.vih == b.vil && a.vil != a.vih,
+                    Fault::DcMarginsSwappedLevels => {
+                        b.nml != a.nml && b.nmh != a.nmh && b.vol == a.vol && b.voh == a.voh && b.vil == a.vil
+                    }
+                    _ => {
+                        let end = a.vdd - faults::SHORT_SWEEP;
+                        b.curve.last().unwrap().0 <= end
+                            && b.vol != a.vol
+                            && b.vol == a.at(b.curve.last().unwrap().0).unwrap()
+                    }
+                };
+                assert!(changed, "{fault:?}: {a:?} -> {b:?}");
+            }
+            Fault::DcWrongState => {
+                let d = dc_sample().iter().find(|d| d.tag == "nand3_1.fresh").unwrap();
+                let clean = benches(d.setup, &d.variant).unwrap();
+                let faulty = faults::dc_benches(fault, &clean);
+                let k = clean.iter().position(|b| !b.state.side.is_empty()).unwrap();
+                assert_ne!(clean[k].state.side, faulty[k].state.side, "one side input flipped");
+                assert_ne!(clean[k].dc_sweep(0.001, 1800).unwrap().text, faulty[k].dc_sweep(0.001, 1800).unwrap().text);
+                let mut t = d.transfers.clone();
+                t[k].state = faulty[k].state.clone();
+                faults::dc_transfers(fault, &mut t, &d.transfers.iter().map(|t| t.state.clone()).collect::<Vec<_>>())
+                    .unwrap();
+                assert_eq!(t[k].state, clean[k].state, "the curve is written under the true state");
             }
             Fault::SwapMinMax => {
                 use meltcalc::dcalc::calc::{Arrivals, Event};

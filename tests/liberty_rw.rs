@@ -71,6 +71,8 @@ fn input(name: &str, cap: f64) -> Pin {
         function: None,
         related_power_pin: Some("VPWR".into()),
         related_ground_pin: Some("VGND".into()),
+        input_voltage: None,
+        output_voltage: None,
         timing: vec![],
     }
 }
@@ -87,11 +89,23 @@ fn output(function: &str, timing: Vec<Timing>) -> Pin {
         function: Some(function.into()),
         related_power_pin: Some("VPWR".into()),
         related_ground_pin: Some("VGND".into()),
+        input_voltage: None,
+        output_voltage: None,
         timing,
     }
 }
 
-/// Invented library: an inverter on a 4x3 grid and a nand2 on a 2x2 grid (two templates).
+/// Invented voltage levels (thirds, so printing must be exact to round-trip).
+fn input_voltage(name: &str) -> InputVoltage {
+    InputVoltage { name: name.into(), vil: 1.8 / 3.0, vih: 1.8 * 2.0 / 3.0, vimin: -0.3, vimax: 2.1, note: None }
+}
+
+fn output_voltage(name: &str) -> OutputVoltage {
+    OutputVoltage { name: name.into(), vol: 0.1 / 3.0, voh: 1.8 - 0.1 / 3.0, vomin: 0.0, vomax: 1.8, note: None }
+}
+
+/// Invented library: an inverter on a 4x3 grid and a nand2 on a 2x2 grid (two templates); the
+/// inverter's pins name voltage groups, the nand2's do not.
 fn small_lib() -> Library {
     let s4 = [0.01, 0.05, 0.2, 1.0];
     let c3 = [0.0005, 0.005, 0.05];
@@ -104,6 +118,8 @@ fn small_lib() -> Library {
             "tt_025C_1v80",
             vec![("VPWR".into(), 1.8), ("VGND".into(), 0.0), ("VPB".into(), 1.8), ("VNB".into(), 0.0)],
         ),
+        input_voltages: vec![input_voltage(&voltage_group_name("mc_inv_1", "A"))],
+        output_voltages: vec![output_voltage(&voltage_group_name("mc_inv_1", "Y"))],
         cells: vec![
             Cell {
                 name: "mc_inv_1".into(),
@@ -111,8 +127,11 @@ fn small_lib() -> Library {
                 cell_footprint: Some("mc_inv".into()),
                 pg_pins: pg_pins(),
                 pins: vec![
-                    input("A", 0.004459),
-                    output("(!A)", vec![arc("A", TimingSense::NegativeUnate, &s4, &c3, 1.0)]),
+                    Pin { input_voltage: Some(voltage_group_name("mc_inv_1", "A")), ..input("A", 0.004459) },
+                    Pin {
+                        output_voltage: Some(voltage_group_name("mc_inv_1", "Y")),
+                        ..output("(!A)", vec![arc("A", TimingSense::NegativeUnate, &s4, &c3, 1.0)])
+                    },
                 ],
             },
             Cell {
@@ -328,4 +347,107 @@ fn check_rejects_function_on_unknown_pin() {
     let kit = std::fs::read_to_string(kit_tt()).unwrap();
     let dff = read_library_cells(&kit, &["sky130_fd_sc_hd__dfxtp_1"]).unwrap();
     assert!(check_library(&dff).is_err());
+}
+
+/// Voltage groups with notes: written after the header and before the templates, each note a
+/// comment line that cannot close early; the pin attributes right after `direction`; read back
+/// without the notes and bit for bit; and write -> read -> write a fixed point.
+#[test]
+fn voltage_groups_written_where_and_read_back() {
+    let mut lib = small_lib();
+    lib.input_voltages[0].note = Some("invented levels */ not measured\nsecond line".into());
+    lib.output_voltages[0].note = Some("invented output levels".into());
+    // a group no pin names is written and read as well
+    lib.input_voltages.push(input_voltage("spare"));
+    check_library(&lib).unwrap();
+    let text = write_library(&lib, &notes());
+    let lines: Vec<&str> = text.lines().collect();
+    let at = |want: &str| lines.iter().position(|l| *l == want).unwrap_or_else(|| panic!("no line `{want}`\n{text}"));
+    let (vin, vout) = (at("    input_voltage (\"mc_inv_1_A\") {"), at("    output_voltage (\"mc_inv_1_Y\") {"));
+    assert_eq!(lines[vin - 1], "    /* invented levels * / not measured second line */");
+    assert_eq!(lines[vout - 1], "    /* invented output levels */");
+    assert_eq!(
+        &lines[vin + 1..vin + 6],
+        ["        vil : 0.6;", "        vih : 1.2;", "        vimin : -0.3;", "        vimax : 2.1;", "    }"]
+    );
+    assert_eq!(lines[vout + 3], "        vomin : 0.0;");
+    let last_header = lines.iter().rposition(|l| l.starts_with("    voltage_map (")).unwrap();
+    let first_template = lines.iter().position(|l| l.starts_with("    lu_table_template (")).unwrap();
+    assert!(last_header < vin && vin < at("    input_voltage (\"spare\") {") && vout < first_template, "{text}");
+    let dir = |pin: &str| at(&format!("        pin (\"{pin}\") {{")) + 1;
+    assert_eq!(lines[dir("A") + 1], "            input_voltage : \"mc_inv_1_A\";");
+    assert_eq!(lines[dir("Y") + 1], "            output_voltage : \"mc_inv_1_Y\";");
+    assert_eq!(text.matches("input_voltage : ").count(), 1);
+
+    let back = read_library(&text).unwrap();
+    let mut want = lib.clone();
+    want.input_voltages.iter_mut().for_each(|v| v.note = None);
+    want.output_voltages.iter_mut().for_each(|v| v.note = None);
+    assert_eq!(back, want);
+    let again = write_library(&back, &notes());
+    assert_eq!(read_library(&again).unwrap(), back);
+    assert_eq!(write_library(&read_library(&again).unwrap(), &notes()), again);
+    // only the two note lines differ
+    let dropped: Vec<&str> = text.lines().filter(|l| !again.lines().any(|a| a == *l)).collect();
+    assert_eq!(dropped, [lines[vin - 1], lines[vout - 1]]);
+}
+
+#[test]
+fn voltage_group_levels_are_checked_when_read() {
+    let text = write_library(&small_lib(), &[]);
+    let line = |t: &str, want: &str| t.lines().position(|l| l.trim() == want).unwrap() + 1;
+    for (attr, value) in [("vil", "0.6"), ("vimax", "2.1"), ("voh", "1.7666666666666666"), ("vomin", "0.0")] {
+        let was = format!("{attr} : {value};");
+        assert!(text.contains(&was), "{was} not written");
+        for bad in ["nan", "inf", "-inf"] {
+            let cut = text.replacen(&was, &format!("{attr} : {bad};"), 1);
+            let e = read_library(&cut).unwrap_err();
+            assert_eq!(e.code, 510, "{e}");
+            assert!(e.msg.starts_with(&format!("liberty line {}: ", line(&cut, &format!("{attr} : {bad};")))), "{e}");
+        }
+        let cut = text.replacen(&was, "", 1);
+        let e = read_library(&cut).unwrap_err();
+        assert_eq!(e.code, 502, "{e}");
+        assert!(e.msg.contains(&format!("missing {attr}")), "{e}");
+    }
+}
+
+#[test]
+fn check_rejects_bad_voltage_groups() {
+    let refused = |lib: &Library, what: &str| {
+        let e = check_library(lib).unwrap_err();
+        assert_eq!(e.code, 605, "{e}");
+        assert!(e.msg.contains(what), "want `{what}`: {e}");
+    };
+    let lib = small_lib();
+    let mut l = lib.clone();
+    l.cells[1].pins[0].input_voltage = Some("nowhere".into());
+    refused(&l, "cell mc_nand2_1 pin A: input_voltage \"nowhere\" is not in the library");
+    // a name held only by the other kind of group
+    let mut l = lib.clone();
+    l.cells[0].pins[1].output_voltage = Some("mc_inv_1_A".into());
+    refused(&l, "output_voltage \"mc_inv_1_A\" is not in the library");
+    for (k, x) in [f64::NAN, f64::INFINITY, f64::NEG_INFINITY].into_iter().enumerate() {
+        let mut l = lib.clone();
+        match k {
+            0 => l.input_voltages[0].vimin = x,
+            1 => l.output_voltages[0].voh = x,
+            _ => l.input_voltages[0].vil = x,
+        }
+        refused(&l, "every level must be finite");
+    }
+    let mut l = lib.clone();
+    l.input_voltages[0].vil = 1.3;
+    refused(&l, "input_voltage \"mc_inv_1_A\": vil 1.3 is above vih 1.2");
+    let mut l = lib.clone();
+    l.output_voltages[0].vol = 1.8;
+    refused(&l, "output_voltage \"mc_inv_1_Y\": vol 1.8 is above voh 1.7666666666666666");
+    let mut l = lib.clone();
+    l.input_voltages.push(input_voltage("mc_inv_1_A"));
+    refused(&l, "input_voltage \"mc_inv_1_A\" is defined twice");
+    // equal low and high levels are allowed; so is one name for an input and an output group
+    let mut l = lib.clone();
+    l.input_voltages[0].vil = l.input_voltages[0].vih;
+    l.output_voltages.push(output_voltage("mc_inv_1_A"));
+    check_library(&l).unwrap();
 }

@@ -28,6 +28,8 @@ fn pin(name: &str, direction: Direction, max_transition: Option<f64>, max_capaci
         function: None,
         related_power_pin: None,
         related_ground_pin: None,
+        input_voltage: None,
+        output_voltage: None,
         timing: vec![],
     }
 }
@@ -37,6 +39,8 @@ fn invented_lib() -> Library {
     Library {
         name: "invented__tt_025C_1v80".into(),
         header: invented::header("tt_025C_1v80", vec![("VPWR".into(), 1.8), ("VGND".into(), 0.0)]),
+        input_voltages: vec![],
+        output_voltages: vec![],
         cells: vec![Cell {
             name: "inv_x".into(),
             area: 1.0,

@@ -1,10 +1,13 @@
 //! Measures -> Liberty model. Per output pin and related pin: first the unconditioned group of
 //! each sense (the element-wise worst over that sense's states), then one group per state with
 //! `when` and `sdf_cond`. Input pins get the largest capacitance over their states; limits
-//! (max_transition, max_capacitance) are the kit pin's own.
+//! (max_transition, max_capacitance) are the kit pin's own; every pin its `input_voltage` or
+//! `output_voltage` group from the DC transfer (`dc::groups`).
 
 use super::procedure::StateRun;
 use super::{ArcResult, Characterized, Setup, library_name};
+use crate::dc::Transfer;
+use crate::dc::groups::voltage_groups;
 use crate::deck::bench::Bench;
 use crate::err;
 use crate::error::Result;
@@ -56,7 +59,7 @@ fn pin_groups(states: Vec<Timing>) -> Result<Vec<Timing>> {
     Ok(out)
 }
 
-pub fn library(setup: &Setup, benches: &[Bench], runs: &[StateRun]) -> Result<Characterized> {
+pub fn library(setup: &Setup, benches: &[Bench], runs: &[StateRun], transfers: Vec<Transfer>) -> Result<Characterized> {
     let kit_cell = setup.kit_cell();
     let name = benches.first().ok_or_else(|| err!(231, "no arcs"))?.cell.name.clone();
     let mut cell = Cell { name: name.clone(), ..kit_cell.clone() };
@@ -101,8 +104,15 @@ pub fn library(setup: &Setup, benches: &[Bench], runs: &[StateRun]) -> Result<Ch
         }
         pin_mut(&mut cell, &out_pin)?.timing = groups;
     }
-    let library = Library { name: library_name(&name), header: setup.kit_lib.header.clone(), cells: vec![cell] };
-    Ok(Characterized { library, arcs, pin_caps })
+    let (input_voltages, output_voltages) = voltage_groups(&mut cell, &transfers);
+    let library = Library {
+        name: library_name(&name),
+        header: setup.kit_lib.header.clone(),
+        input_voltages,
+        output_voltages,
+        cells: vec![cell],
+    };
+    Ok(Characterized { library, arcs, pin_caps, transfers })
 }
 
 fn pin_mut<'c>(cell: &'c mut Cell, name: &str) -> Result<&'c mut Pin> {

@@ -8,6 +8,7 @@
 pub mod assemble;
 pub mod procedure;
 
+use crate::dc::Transfer;
 use crate::deck::bench::{Bench, Breakdown};
 use crate::deck::{Terminal, damaged};
 use crate::err;
@@ -177,6 +178,8 @@ pub struct Characterized {
     pub arcs: Vec<ArcResult>,
     /// Per input pin, the capacitance written (the largest over the pin's states).
     pub pin_caps: Vec<(String, PinCap)>,
+    /// Per state, in `Setup::states` order, its DC transfer.
+    pub transfers: Vec<Transfer>,
 }
 
 impl Characterized {
@@ -262,7 +265,7 @@ pub fn split(axis: &[f64], n: usize) -> Vec<f64> {
 }
 
 /// DC sweep step, V.
-pub const DC_STEP: f64 = 0.001;
+pub const DC_STEP: f64 = crate::dc::SWEEP_STEP;
 
 /// One arc state's DC levels and the output thresholds they do not cross.
 #[derive(Debug, Clone)]
@@ -279,6 +282,8 @@ pub struct NotTimable {
     pub cell: String,
     /// Every state, in `Setup::states` order (timable ones with no misses).
     pub swings: Vec<Swing>,
+    /// Per state, in `Setup::states` order, its DC transfer.
+    pub transfers: Vec<Transfer>,
 }
 
 impl NotTimable {
@@ -312,13 +317,22 @@ impl Outcome {
             Outcome::NotTimable(n) => n.swings.clone(),
         }
     }
+
+    /// Every state's DC transfer, in `Setup::states` order.
+    pub fn transfers(&self) -> &[Transfer] {
+        match self {
+            Outcome::Timable(c) => &c.transfers,
+            Outcome::NotTimable(n) => &n.transfers,
+        }
+    }
 }
 
 /// Characterise one variant of the setup's cell: its DC levels first; a variant with any state
 /// that misses a threshold stops there (`Outcome::NotTimable`), the others get their tables.
 pub fn characterize_variant(runner: &Runner, setup: &Setup, v: &Variant) -> Result<Outcome> {
     let benches = benches(setup, v)?;
-    let dcs = procedure::dc_levels(runner, &benches)?;
+    let transfers = crate::dc::procedure::transfers(runner, &benches)?;
+    let dcs: Vec<DcLevels> = transfers.iter().map(Transfer::levels).collect();
     let th = &setup.kit_lib.header.thresholds;
     let swings: Vec<Swing> = benches
         .iter()
@@ -327,10 +341,10 @@ pub fn characterize_variant(runner: &Runner, setup: &Setup, v: &Variant) -> Resu
         .collect();
     if swings.iter().any(|s| !s.misses.is_empty()) {
         let cell = benches.first().map(|b| b.cell.name.clone()).unwrap_or_default();
-        return Ok(Outcome::NotTimable(NotTimable { cell, swings }));
+        return Ok(Outcome::NotTimable(NotTimable { cell, swings, transfers }));
     }
     let runs = procedure::run(runner, setup, &benches, dcs)?;
-    Ok(Outcome::Timable(Box::new(assemble::library(setup, &benches, &runs)?)))
+    Ok(Outcome::Timable(Box::new(assemble::library(setup, &benches, &runs, transfers)?)))
 }
 
 /// Characterise a variant that must be timable (fresh cells, tests): not timable is error 406.

@@ -1,16 +1,16 @@
 //! The procedure of one variant, in rounds of simulation tasks (as CharLib's procedures yield
-//! them): first, per arc state, the DC transfer (after which `characterize` stops a variant
-//! whose output does not swing across the thresholds); then the input pin's capacitance and the
-//! four corners of the grid with a generous window and a coarse step (the probes); then every
-//! grid point, its window and step sized from that state's probes.
+//! them): first, per arc state, the DC transfer (`dc::procedure`, after which `characterize`
+//! stops a variant whose output does not swing across the thresholds); then the input pin's
+//! capacitance and the four corners of the grid with a generous window and a coarse step (the
+//! probes); then every grid point, its window and step sized from that state's probes.
 
-use super::{DC_STEP, Setup, grid};
+use super::{Setup, grid};
 use crate::deck::Deck;
 use crate::deck::bench::Bench;
 use crate::deck::stimulus::{Estimate, Stimulus, TMAX_NS};
 use crate::err;
 use crate::error::Result;
-use crate::measure::dc::{self, DcLevels};
+use crate::measure::dc::DcLevels;
 use crate::measure::nldm::{self, ArcPoint};
 use crate::measure::pincap::{self, PinCap};
 use crate::run::{Measures, Runner};
@@ -73,13 +73,6 @@ pub fn measure(b: &Bench, d: &Deck, m: &Measures) -> Result<ArcPoint> {
     Ok(p)
 }
 
-/// Every state's DC levels (the first round: they decide whether the variant is timable).
-pub fn dc_levels(runner: &Runner, benches: &[Bench]) -> Result<Vec<DcLevels>> {
-    let decks: Vec<Deck> = benches.iter().map(|b| b.dc_transfer(DC_STEP)).collect::<Result<_>>()?;
-    let res = runner.run_all(&decks)?;
-    decks.iter().zip(&res).map(|(d, r)| dc::levels(r).map_err(|e| d.blame(e))).collect()
-}
-
 /// Every state's input pin capacitance.
 fn pin_caps(res: &[Measures], decks: &[Deck], benches: &[Bench]) -> Result<Vec<PinCap>> {
     benches
@@ -111,7 +104,7 @@ fn estimates_from(setup: &Setup, benches: &[Bench], decks: &[Vec<Deck>], res: &[
     Ok(out)
 }
 
-/// The transient rounds for every bench, after `dc_levels` gave `dcs`: pin capacitances and
+/// The transient rounds for every bench, after the DC transfer gave `dcs`: pin capacitances and
 /// probes in one round, then the grid; one StateRun per bench, in order.
 pub fn run(runner: &Runner, setup: &Setup, benches: &[Bench], dcs: Vec<DcLevels>) -> Result<Vec<StateRun>> {
     let cap_decks: Vec<Deck> = benches.iter().map(|b| b.pin_cap(&cap_stimulus(setup, b)?)).collect::<Result<_>>()?;

@@ -2,7 +2,9 @@
 //! supply and the stimulus.
 
 use super::stimulus::{self, Stimulus, fmt, ns};
-use super::{BSOURCE_IV, DC_TRANSFER, Deck, NLDM_TRAN, OUTPUT_IV, PIN_CAP, SWING_TRAN, fill};
+use super::{
+    BSOURCE_IV, DC_GAIN, DC_SWEEP, DC_TRANSFER, DC_ZOOM, Deck, NLDM_TRAN, OUTPUT_IV, PIN_CAP, SWING_TRAN, fill,
+};
 use crate::err;
 use crate::error::Result;
 use crate::kit::cell::Subckt;
@@ -175,6 +177,58 @@ impl Bench {
         vars.push(("conn", self.connections("")?));
         vars.extend([("vstep", fmt(vstep)), ("vend", fmt(self.vdd + vstep))]);
         fill(&format!("{}.{}.dc", self.cell.name, self.arc_name()), DC_TRANSFER, &vars)
+    }
+
+    /// The DC transfer curve swept up and then down in steps of `vstep` (`dc::sweep`): measures
+    /// `up_<k>` and `dn_<k>`, the output with the input at k steps, k = 0..=`steps`.
+    pub fn dc_sweep(&self, vstep: f64, steps: usize) -> Result<Deck> {
+        let at = |k: usize| fmt(k as f64 * vstep);
+        let lines = |p: &str| {
+            (0..=steps).map(|k| format!("meas dc {p}_{k} FIND v(out) AT={}", at(k))).collect::<Vec<_>>().join("\n")
+        };
+        let mut vars = self.common()?;
+        vars.push(("conn", self.connections("")?));
+        vars.extend([
+            ("vstep", fmt(vstep)),
+            ("vend", fmt((steps + 1) as f64 * vstep)),
+            ("vbelow", fmt(-vstep)),
+            ("up", lines("up")),
+            ("down", lines("dn")),
+        ]);
+        fill(&format!("{}.{}.dc_sweep", self.cell.name, self.arc_name()), DC_SWEEP, &vars)
+    }
+
+    /// Finer sweeps of input intervals (`dc::refine`): interval j from `a` to `b` in `n` steps,
+    /// measures `z<j>_<i>` at its inner points i = 1..n-1. `round` tells the rounds' decks apart.
+    pub fn dc_zoom(&self, intervals: &[(f64, f64, usize)], round: usize) -> Result<Deck> {
+        let mut sweeps = Vec::new();
+        for (j, (a, b, n)) in intervals.iter().enumerate() {
+            let step = (b - a) / *n as f64;
+            sweeps.push(format!("dc Vin {} {} {}", fmt(*a), fmt(b + step), fmt(step)));
+            for i in 1..*n {
+                sweeps.push(format!("meas dc z{j}_{i} FIND v(out) AT={}", fmt(a + i as f64 * step)));
+            }
+        }
+        let mut vars = self.common()?;
+        vars.push(("conn", self.connections("")?));
+        vars.push(("sweeps", sweeps.join("\n")));
+        fill(&format!("{}.{}.dc_zoom{round}", self.cell.name, self.arc_name()), DC_ZOOM, &vars)
+    }
+
+    /// dVout/dVin at each input voltage of `at` (`dc::unity`): measures `g_<k>`, the real part
+    /// of the output of a unit AC input at `freq` Hz. `tag` tells the rounds' decks apart.
+    pub fn dc_gain(&self, at: &[f64], freq: f64, tag: &str) -> Result<Deck> {
+        let mut points = Vec::new();
+        for (k, x) in at.iter().enumerate() {
+            points.push("destroy all".to_string());
+            points.push(format!("alter vin dc = {}", fmt(*x)));
+            points.push(format!("ac lin 3 {} {}", fmt(0.5 * freq), fmt(1.5 * freq)));
+            points.push(format!("meas ac g_{k} FIND vr(out) AT={}", fmt(freq)));
+        }
+        let mut vars = self.common()?;
+        vars.push(("conn", self.connections("")?));
+        vars.extend([("freq", fmt(freq)), ("points", points.join("\n"))]);
+        fill(&format!("{}.{}.dc_gain.{tag}", self.cell.name, self.arc_name()), DC_GAIN, &vars)
     }
 
     /// Current into the forced output (`i(Vout)`) at each voltage of `at`, input held at `vin`.

@@ -17,6 +17,13 @@ pub const DC_TRANSFER: &str = include_str!("../../templates/dc_transfer.sp");
 pub const OUTPUT_IV: &str = include_str!("../../templates/output_iv.sp");
 pub const BSOURCE_IV: &str = include_str!("../../templates/bsource_iv.sp");
 pub const SWING_TRAN: &str = include_str!("../../templates/swing_tran.sp");
+pub const DC_SWEEP: &str = include_str!("../../templates/dc_sweep.sp");
+pub const DC_ZOOM: &str = include_str!("../../templates/dc_zoom.sp");
+pub const DC_GAIN: &str = include_str!("../../templates/dc_gain.sp");
+
+/// A deck whose text holds this line must converge at every DC point by Newton iteration alone:
+/// the runner refuses its run when ngspice fell back on gmin or source stepping (`run::ngspice`).
+pub const STRICT_CONVERGENCE: &str = "* meltcalc: strict convergence";
 
 /// Element name prefix of the breakdown B-source in a damaged copy (`Bobd_x3`).
 pub const BSOURCE_PREFIX: &str = "Bobd_";
@@ -38,16 +45,22 @@ impl Deck {
     /// command of a `.control` block counts too (same syntax without the dot): a deck that
     /// runs many analyses from its control block (`verify::reference::cap`, one AC point per
     /// bias) names each result on its own line, and ngspice prints it as `name = value`
-    /// like a `.meas` result.
+    /// like a `.meas` result. So does `print NAME` of one plain name: after `op`, `let NAME =
+    /// v(out)` and `print NAME` give `NAME = value` (an operating point has no sweep for a
+    /// `meas` to read).
     pub fn measures(&self) -> Vec<String> {
-        self.text
-            .lines()
-            .filter(|l| {
-                let l = l.to_ascii_lowercase();
-                l.starts_with(".meas") || l.starts_with("meas ")
-            })
-            .filter_map(|l| l.split_whitespace().nth(2).map(str::to_ascii_lowercase))
-            .collect()
+        let mut out = Vec::new();
+        for l in self.text.lines() {
+            let t: Vec<String> = l.split_whitespace().map(str::to_ascii_lowercase).collect();
+            match t.iter().map(String::as_str).collect::<Vec<_>>()[..] {
+                [m, _, name, ..] if m.starts_with(".meas") || m == "meas" => out.push(name.to_string()),
+                ["print", name] if name.chars().all(|c| c.is_ascii_alphanumeric() || c == '_') => {
+                    out.push(name.to_string())
+                }
+                _ => {}
+            }
+        }
+        out
     }
 }
 
@@ -141,10 +154,11 @@ mod tests {
         let d = Deck {
             name: "t".into(),
             text: ".meas tran q_rise INTEG i(v1) FROM=0 TO=1n\n* meas ac not_me\n.control\n\
-                   meas ac C_0 FIND vi(s) AT=1e6\nmeasure_not ac x\n.endc\n"
+                   meas ac C_0 FIND vi(s) AT=1e6\nmeasure_not ac x\nop\nlet V_3 = v(out)\nprint V_3\n\
+                   print v(out)\nprint a b\n.endc\n"
                 .into(),
         };
-        assert_eq!(d.measures(), ["q_rise", "c_0"]);
+        assert_eq!(d.measures(), ["q_rise", "c_0", "v_3"]);
     }
 
     #[test]

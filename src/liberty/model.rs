@@ -126,7 +126,40 @@ pub struct Pin {
     pub function: Option<String>,
     pub related_power_pin: Option<String>,
     pub related_ground_pin: Option<String>,
+    /// Name of the library's `input_voltage` group this pin uses.
+    pub input_voltage: Option<String>,
+    /// Name of the library's `output_voltage` group this pin uses.
+    pub output_voltage: Option<String>,
     pub timing: Vec<Timing>,
+}
+
+/// A library-level `input_voltage` group: the input noise levels of the pins that name it (V).
+/// `note` is written as a comment before the group and not read back.
+#[derive(Debug, Clone, PartialEq)]
+pub struct InputVoltage {
+    pub name: String,
+    pub vil: f64,
+    pub vih: f64,
+    pub vimin: f64,
+    pub vimax: f64,
+    pub note: Option<String>,
+}
+
+/// A library-level `output_voltage` group: the output levels of the pins that name it (V).
+#[derive(Debug, Clone, PartialEq)]
+pub struct OutputVoltage {
+    pub name: String,
+    pub vol: f64,
+    pub voh: f64,
+    pub vomin: f64,
+    pub vomax: f64,
+    pub note: Option<String>,
+}
+
+/// Name of the voltage group of one pin of one cell: a group per cell and pin, so files that
+/// are read together (OpenSTA, the merged library for ABC) never define one name twice.
+pub fn voltage_group_name(cell: &str, pin: &str) -> String {
+    format!("{cell}_{pin}")
 }
 
 #[derive(Debug, Clone, PartialEq)]
@@ -166,11 +199,19 @@ impl Cell {
 pub struct Library {
     pub name: String,
     pub header: Header,
+    pub input_voltages: Vec<InputVoltage>,
+    pub output_voltages: Vec<OutputVoltage>,
     pub cells: Vec<Cell>,
 }
 
 impl Library {
     pub fn cell(&self, name: &str) -> Option<&Cell> {
         self.cells.iter().find(|c| c.name == name)
+    }
+    pub fn input_voltage(&self, name: &str) -> Option<&InputVoltage> {
+        self.input_voltages.iter().find(|v| v.name == name)
+    }
+    pub fn output_voltage(&self, name: &str) -> Option<&OutputVoltage> {
+        self.output_voltages.iter().find(|v| v.name == name)
     }
 }

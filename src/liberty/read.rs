@@ -6,15 +6,19 @@
 //!
 //! Values are checked as they are read, each error naming the line: tables go through
 //! `Table::new` (shape, finite values, strictly increasing axes: 509), and header numbers must
-//! be finite, capacitances, limits and area also non-negative (510). `str::parse::<f64>`
-//! accepts `nan` and `inf`, so "is a number" alone would let them through.
+//! be finite, capacitances, limits and area also non-negative (510); the levels of the library's
+//! `input_voltage` / `output_voltage` groups must be finite too (510; the notes written before
+//! them are comments, not read). `str::parse::<f64>` accepts `nan` and `inf`, so "is a number"
+//! alone would let them through.
 
 use std::path::Path;
 
 use nalgebra::DMatrix;
 
 use super::ast::{Ast, Group, Simple};
-use super::model::{Cell, Direction, Header, Library, PgPin, Pin, Thresholds, Timing, TimingSense, Units};
+use super::model::{
+    Cell, Direction, Header, InputVoltage, Library, OutputVoltage, PgPin, Pin, Thresholds, Timing, TimingSense, Units,
+};
 use super::parse::parse;
 use crate::err;
 use crate::error::Result;
@@ -120,6 +124,34 @@ fn convert(ast: &Ast, only: Option<&[&str]>) -> Result<Library> {
     let name = root.arg0().ok_or_else(|| err!(502, "liberty line {}: library has no name", ast.line(root.tail)))?;
     let at = At::new(ast, root, format!("library \"{}\"", name));
     let header = header(&at)?;
+    let mut input_voltages = Vec::new();
+    for g in root.groups_named("input_voltage") {
+        let gname =
+            g.arg0().ok_or_else(|| err!(502, "liberty line {}: input_voltage has no name", ast.line(g.tail)))?;
+        let v = at.sub(g, format!("input_voltage \"{}\"", gname));
+        input_voltages.push(InputVoltage {
+            name: gname.to_string(),
+            vil: v.num("vil")?,
+            vih: v.num("vih")?,
+            vimin: v.num("vimin")?,
+            vimax: v.num("vimax")?,
+            note: None,
+        });
+    }
+    let mut output_voltages = Vec::new();
+    for g in root.groups_named("output_voltage") {
+        let gname =
+            g.arg0().ok_or_else(|| err!(502, "liberty line {}: output_voltage has no name", ast.line(g.tail)))?;
+        let v = at.sub(g, format!("output_voltage \"{}\"", gname));
+        output_voltages.push(OutputVoltage {
+            name: gname.to_string(),
+            vol: v.num("vol")?,
+            voh: v.num("voh")?,
+            vomin: v.num("vomin")?,
+            vomax: v.num("vomax")?,
+            note: None,
+        });
+    }
     let mut cells = Vec::new();
     for g in root.groups_named("cell") {
         let cname = g.arg0().unwrap_or("");
@@ -127,7 +159,7 @@ fn convert(ast: &Ast, only: Option<&[&str]>) -> Result<Library> {
             cells.push(cell(&at.sub(g, format!("cell \"{}\"", cname)), cname)?);
         }
     }
-    Ok(Library { name: name.to_string(), header, cells })
+    Ok(Library { name: name.to_string(), header, input_voltages, output_voltages, cells })
 }
 
 fn header(at: &At) -> Result<Header> {
@@ -237,6 +269,8 @@ fn pin(at: &At, name: &str) -> Result<Option<Pin>> {
         function: at.opt_str("function"),
         related_power_pin: at.opt_str("related_power_pin"),
         related_ground_pin: at.opt_str("related_ground_pin"),
+        input_voltage: at.opt_str("input_voltage"),
+        output_voltage: at.opt_str("output_voltage"),
         timing,
     }))
 }

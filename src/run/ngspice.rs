@@ -54,7 +54,37 @@ fn run_counted(dir: &Path, deck: &Deck, cpu_us: &mut u64) -> Result<String> {
             return Err(err!(306, "deck {} did not converge ({bad}) in {}", deck.name, dir.display()));
         }
     }
+    if let Some(note) = stepping_note(deck, &stdout, &stderr) {
+        return Err(err!(
+            310,
+            "deck {}: a DC point did not converge: ngspice warns \"{note}\" in {}",
+            deck.name,
+            dir.display()
+        ));
+    }
     Ok(stdout)
+}
+
+/// In a deck marked `deck::STRICT_CONVERGENCE`, the first line where ngspice warns that its
+/// fallbacks failed at a DC point (a gmin or source stepping that failed, a further gmin
+/// increment). Its notes that a dynamic gmin stepping started and *completed* are not warnings:
+/// Newton from the previous sweep point overshot on a steep stretch and the stepping found the
+/// point's solution (nand3_1 C -> Y with A and B high: 8 of 1802 points of a sweep); the sweep
+/// down must then still agree with the sweep up.
+pub fn stepping_note(deck: &Deck, stdout: &str, stderr: &str) -> Option<String> {
+    if !deck.text.contains(crate::deck::STRICT_CONVERGENCE) {
+        return None;
+    }
+    stdout
+        .lines()
+        .chain(stderr.lines())
+        .find(|l| {
+            let l = l.to_ascii_lowercase();
+            let stepping = ["gmin", "source step", "supplies"].iter().any(|s| l.contains(s));
+            let failed = ["fail", "warning", "further gmin increment"].iter().any(|s| l.contains(s));
+            stepping && failed
+        })
+        .map(|l| l.trim().to_string())
 }
 
 /// What one finished child gave.

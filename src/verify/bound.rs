@@ -321,6 +321,74 @@ pub const CPU_ROUNDING: Bound = Bound {
           worth more); measured 0 to 3 us in all",
 };
 
+/// Brief: DC curves played back in ngspice at points the sweep never visited.
+pub const DC_PLAYBACK: Bound = Bound {
+    name: "dc_playback",
+    rel: None,
+    abs: Some(0.015),
+    unit: "V",
+    brief: Some("P6"),
+    wider: None,
+    why: "brief's bound for DC margins played back in ngspice: the written curve interpolated at points between \
+          the sweep's, VOL and VOH at the rails, and the margins, against a direct .op of the transistor netlist \
+          (`verify::reference::dc`), within 15 mV; VIL and VIH within 15 mV of where the slope of two .op runs \
+          5 mV either side of them reaches unity",
+};
+
+/// Adjacent points of a written DC curve: where the output moves more, the sweep is refined.
+pub const DC_REFINE: Bound = Bound {
+    name: "dc_refine",
+    rel: None,
+    abs: Some(0.005),
+    unit: "V",
+    brief: Some("P6"),
+    wider: None,
+    why: "a written DC curve is a polyline: where the output moves more than 5 mV between two points the interval \
+          is swept again in finer steps (`dc::procedure::refine`), so linear interpolation of a monotone stretch \
+          lies within 5 mV of the circuit, a third of P6's 15 mV (a multi-stage cell's gain reaches 500-600: \
+          xor2_1 and fa_1 move 0.5 V within one 1 mV step of the first sweep)",
+};
+
+/// The DC transfer swept up against the same swept down.
+pub const DC_HYSTERESIS: Bound = Bound {
+    name: "dc_hysteresis",
+    rel: None,
+    abs: Some(0.001),
+    unit: "V",
+    brief: None,
+    wider: None,
+    why: "no brief figure (the issue's): the DC curve swept up and swept down agrees within 1 mV at every point, \
+          else the cell has a second operating point (hysteresis) and no single curve stands for it; measured \
+          5e-7 V at most (inv_2 P2, ngspice prints 7 digits) and 1e-10 V on fa_1 at gains of 600",
+};
+
+/// A DC level or margin on the side physics requires.
+pub const DC_SIDE: Bound = Bound {
+    name: "dc_side",
+    rel: None,
+    abs: Some(1e-6),
+    unit: "V",
+    brief: Some("P6"),
+    wider: None,
+    why: "one-sided: a positive stress on an NMOS raises VOL above the fresh cell's, a negative stress on a PMOS \
+          lowers VOH below it, a fresh cell's NML and NMH lie above 0 V; the value may lie past its limit by 1 uV \
+          at most, the resolution of ngspice's printed voltages (7 digits)",
+};
+
+/// Which way the gain crosses unity at a written VIL (rising) or VIH (falling), from the
+/// reference's .op runs 15 mV either side.
+pub const UNITY_SIDE: Bound = Bound {
+    name: "unity_side",
+    rel: None,
+    abs: Some(0.001),
+    unit: "V/V",
+    brief: None,
+    wider: None,
+    why: "no brief figure (a direction, not a voltage): the reference's slope 15 mV above a written VIL minus the slope 15 mV below must lie above \
+          0 (the gain rises through 1 at VIL), and below 0 at VIH; it may lie past by 0.001 V/V, ten times the \
+          resolution of a slope from two .op voltages 10 mV apart printed to 1 uV (1e-4 V/V)",
+};
+
 /// Every bound; tests/gates.rs tests each edge of each one and fails on a bound left out.
 pub const ALL: &[&Bound] = &[
     &KIT_MEDIAN,
@@ -345,6 +413,11 @@ pub const ALL: &[&Bound] = &[
     &ARITH,
     &CAP_REFINE,
     &CPU_ROUNDING,
+    &DC_PLAYBACK,
+    &DC_REFINE,
+    &DC_HYSTERESIS,
+    &DC_SIDE,
+    &UNITY_SIDE,
 ];
 
 /// Which side of a limit a value must lie on (`Bound::side_figure`).

@@ -6,11 +6,14 @@
 //! calculator's arrivals), and tests/faults.rs proves each one changed what it claims to.
 
 use crate::characterize::{Setup, Swing, Variant};
+use crate::dc::{self, Transfer};
 use crate::dcalc::calc::Arrivals;
+use crate::deck::bench::Bench;
 use crate::deck::{Deck, NLDM_TRAN, Terminal};
 use crate::error::Result;
 use crate::fit::table::Table;
 use crate::liberty::model::{Cell, Library, Pin, Thresholds, Timing, TimingSense};
+use crate::logic::State;
 use crate::measure::swing::misses;
 use crate::run::Runner;
 use crate::scenario::{PowerLaw, Scenario};
@@ -56,9 +59,22 @@ pub enum Fault {
     /// the input transition asks (applied to the decks by `deck`, through
     /// `Runner::intercepted`).
     RampScaled,
+    /// DC transfer: VIL and VIH exchanged in what the unity-gain search gives back (and the
+    /// margins taken from them).
+    DcSwapUnity,
+    /// DC transfer: NML and NMH computed with VOL and VOH exchanged.
+    DcMarginsSwappedLevels,
+    /// DC transfer: the first arc state with a side input simulated with that input flipped,
+    /// and its curve written for the true state (`dc_benches`, then `dc_transfers` restores the
+    /// label).
+    DcWrongState,
+    /// DC transfer: the sweep stopped `SHORT_SWEEP` V short of the upper rail, so the level at
+    /// the high input rail is read at VDD - 0.1 V (VOH of a positive-unate arc, VOL of a
+    /// negative-unate one), and the margins taken from it.
+    DcShortSweep,
 }
 
-pub const ALL: [Fault; 15] = [
+pub const ALL: [Fault; 19] = [
     Fault::SwapRiseFall,
     Fault::CapUnit,
     Fault::WrongSense,
@@ -74,7 +90,14 @@ pub const ALL: [Fault; 15] = [
     Fault::WhenIgnoresCase,
     Fault::SwapMinMax,
     Fault::RampScaled,
+    Fault::DcSwapUnity,
+    Fault::DcMarginsSwappedLevels,
+    Fault::DcWrongState,
+    Fault::DcShortSweep,
 ];
+
+/// How far short of the upper rail the sweep stops under `Fault::DcShortSweep`, V.
+pub const SHORT_SWEEP: f64 = 0.1;
 
 /// How long a ramp lasts under `Fault::RampScaled`, as a fraction of its true duration.
 pub const RAMP_SCALE: f64 = 0.8;
@@ -188,6 +211,41 @@ pub fn arrivals(f: Fault, a: &mut Arrivals) {
     if f == Fault::SwapMinMax {
         a.at.swap(0, 1);
     }
+}
+
+/// The benches the DC rounds are handed under `DcWrongState`: the first state with a side input
+/// simulated with its first side input at the other level. Under any other fault, unchanged.
+pub fn dc_benches(f: Fault, benches: &[Bench]) -> Vec<Bench> {
+    let mut b = benches.to_vec();
+    if f == Fault::DcWrongState {
+        if let Some(first) = b.iter_mut().find(|b| !b.state.side.is_empty()) {
+            first.state.side[0].1 = !first.state.side[0].1;
+        }
+    }
+    b
+}
+
+/// The transfers as a faulty DC stage gives them back, for the states `states` (in the order the
+/// benches were built: `DcWrongState` writes each curve under its true state).
+pub fn dc_transfers(f: Fault, transfers: &mut [Transfer], states: &[State]) -> Result<()> {
+    for (t, s) in transfers.iter_mut().zip(states) {
+        match f {
+            Fault::DcWrongState => t.state = s.clone(),
+            Fault::DcSwapUnity => {
+                (t.vil, t.vih) = (t.vih, t.vil);
+                (t.nml, t.nmh) = dc::margins(t.vol, t.voh, t.vil, t.vih);
+            }
+            Fault::DcMarginsSwappedLevels => (t.nml, t.nmh) = dc::margins(t.voh, t.vol, t.vil, t.vih),
+            Fault::DcShortSweep => {
+                let end = t.vdd - SHORT_SWEEP;
+                t.curve.retain(|p| p.0 <= end);
+                (t.vol, t.voh) = dc::levels(&t.curve, t.state.sense)?;
+                (t.nml, t.nmh) = dc::margins(t.vol, t.voh, t.vil, t.vih);
+            }
+            _ => {}
+        }
+    }
+    Ok(())
 }
 
 /// The written library as a faulty writer would produce it.

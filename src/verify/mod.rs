@@ -23,6 +23,7 @@ pub use yosys::{
 pub mod bound;
 pub mod breakdown;
 pub mod checks;
+pub mod dc;
 pub mod figure;
 pub mod path;
 pub mod readback;

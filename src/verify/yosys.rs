@@ -190,7 +190,13 @@ fn parse_stat(json: &str) -> Result<(BTreeMap<String, usize>, f64)> {
 //   refuses (742) an output pin whose timing tables do not all share index_1/index_2.
 // - ABC cannot use tables with a two-point axis (its genlib delay is NaN and it aborts on an
 //   assertion), and skips multi-output cells (a full adder is never mapped by ABC).
-// - Neither `read_liberty -lib` nor `read_liberty` warns on `when`/`sdf_cond`.
+// - Neither `read_liberty -lib` nor `read_liberty` warns on `when`/`sdf_cond`, nor on library
+//   `input_voltage`/`output_voltage` groups and the pin attributes naming them; ABC's read_lib
+//   passes over them too (tests/liberty_voltage.rs). So the merge keeps them, like any other
+//   library-level group, rather than editing them out of every cell's pins: meltcalc names a
+//   group after its cell and pin (`voltage_group_name`), and a cell is in one file only, so
+//   groups of different files never share a name; one name with different levels in two files
+//   is refused (741), as a pin would then name the wrong levels.
 
 const MAP_LIBS_YS: &str = include_str!("../../scripts/yosys/map_libs.ys");
 const EQUIV_YS: &str = include_str!("../../scripts/yosys/equiv.ys");
@@ -513,6 +519,30 @@ mod tests {
         assert!(!eq("B", "!B"));
         assert!(!eq("A", "A&B"));
         assert!(liberty_functions_equal("A&", "A").is_err());
+    }
+
+    /// A one-cell library whose pin A names input_voltage `group` (defined with `vil`).
+    fn voltage_lib(cell: &str, group: &str, vil: &str) -> String {
+        format!(
+            "library (l_{cell}) {{\n  time_unit : \"1ns\";\n  /* note */\n  input_voltage (\"{group}\") {{\n    \
+             vil : {vil};\n    vih : 1.0;\n  }}\n  cell (\"{cell}\") {{\n    pin (\"A\") {{\n      \
+             direction : \"input\";\n      input_voltage : \"{group}\";\n    }}\n  }}\n}}\n"
+        )
+    }
+
+    #[test]
+    fn merge_keeps_voltage_groups_once_and_refuses_a_clash() {
+        let merge = |a: &str, b: &str| merge_liberty(&[("a".into(), a), ("b".into(), b)]);
+        let (x, y) = (voltage_lib("x", "x_A", "0.7"), voltage_lib("y", "y_A", "0.6"));
+        let m = merge(&x, &y).unwrap();
+        assert_eq!(m.matches("input_voltage (\"x_A\") {").count(), 1, "{m}");
+        assert_eq!(m.matches("input_voltage (\"y_A\") {").count(), 1, "{m}");
+        assert!(m.find("input_voltage (\"y_A\")") < m.find("cell (\"x\")"), "groups before the cells:\n{m}");
+        // the same group in both files is kept once; different levels under one name are refused
+        let same = merge(&x, &voltage_lib("y", "x_A", "0.7")).unwrap();
+        assert_eq!(same.matches("input_voltage (\"x_A\") {").count(), 1, "{same}");
+        let e = merge(&x, &voltage_lib("y", "x_A", "0.6")).unwrap_err();
+        assert!(e.code == 741 && e.msg.contains("input_voltage(x_A) differs"), "{e}");
     }
 
     #[test]

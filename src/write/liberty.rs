@@ -23,6 +23,7 @@ pub fn write_library(lib: &Library, notes: &[String]) -> String {
     }
     let _ = writeln!(o, "library (\"{}\") {{", lib.name);
     header(&mut o, &lib.header);
+    voltage_groups(&mut o, lib);
     for t in grids(lib) {
         let _ = writeln!(o, "    lu_table_template (\"{}\") {{", template_name(t));
         o.push_str("        variable_1 : input_net_transition;\n");
@@ -41,6 +42,7 @@ pub fn write_library(lib: &Library, notes: &[String]) -> String {
 /// Checks a library before it is written: every `function` and `related_pin` must name a pin
 /// of its cell. OpenSTA segfaults on a function naming an unknown port (e.g. a flop's `IQ`,
 /// whose internal pin and ff group the model does not hold), so such a cell must not be written.
+/// OpenSTA reads voltage groups with no message at all, so they are checked here too (605).
 pub fn check_library(lib: &Library) -> Result<()> {
     for c in &lib.cells {
         let known = |n: &str| c.pins.iter().any(|p| p.name == n);
@@ -57,6 +59,37 @@ pub fn check_library(lib: &Library) -> Result<()> {
                     p.name,
                     t.related_pin
                 ));
+            }
+        }
+    }
+    check_voltages(lib)
+}
+
+/// 605: every voltage group a pin names must be in the library, once, with finite levels and
+/// low <= high (a swapped pair would read as an input that switches above its high level).
+fn check_voltages(lib: &Library) -> Result<()> {
+    let inputs = lib.input_voltages.iter().map(|v| ("input_voltage", &v.name, [v.vil, v.vih, v.vimin, v.vimax]));
+    let outputs = lib.output_voltages.iter().map(|v| ("output_voltage", &v.name, [v.vol, v.voh, v.vomin, v.vomax]));
+    let groups: Vec<(&str, &String, [f64; 4])> = inputs.chain(outputs).collect();
+    for (k, (kind, name, v)) in groups.iter().enumerate() {
+        if groups[..k].iter().any(|(kd, n, _)| kd == kind && n == name) {
+            return Err(err!(605, "{kind} \"{name}\" is defined twice"));
+        }
+        if let Some(x) = v.iter().find(|x| !x.is_finite()) {
+            return Err(err!(605, "{kind} \"{name}\": a level is {x}; every level must be finite"));
+        }
+        if v[0] > v[1] {
+            let (lo, hi) = if *kind == "input_voltage" { ("vil", "vih") } else { ("vol", "voh") };
+            return Err(err!(605, "{kind} \"{name}\": {lo} {} is above {hi} {}", num(v[0]), num(v[1])));
+        }
+    }
+    for c in &lib.cells {
+        for p in &c.pins {
+            for (kind, want) in [("input_voltage", &p.input_voltage), ("output_voltage", &p.output_voltage)] {
+                let Some(want) = want else { continue };
+                if !groups.iter().any(|(kd, n, _)| *kd == kind && *n == want) {
+                    return Err(err!(605, "cell {} pin {}: {kind} \"{want}\" is not in the library", c.name, p.name));
+                }
             }
         }
     }
@@ -151,6 +184,27 @@ fn header(o: &mut String, h: &Header) {
     }
 }
 
+/// The library's input_voltage then output_voltage groups, each after its note as a comment.
+fn voltage_groups(o: &mut String, lib: &Library) {
+    let inputs = lib.input_voltages.iter().map(|v| {
+        ("input_voltage", &v.name, &v.note, [("vil", v.vil), ("vih", v.vih), ("vimin", v.vimin), ("vimax", v.vimax)])
+    });
+    let outputs = lib.output_voltages.iter().map(|v| {
+        ("output_voltage", &v.name, &v.note, [("vol", v.vol), ("voh", v.voh), ("vomin", v.vomin), ("vomax", v.vomax)])
+    });
+    for (kind, name, note, levels) in inputs.chain(outputs) {
+        if let Some(n) = note {
+            // one comment line: a note must not close the comment early or break the line
+            let _ = writeln!(o, "    /* {} */", n.replace("*/", "* /").replace(['\n', '\r'], " "));
+        }
+        let _ = writeln!(o, "    {kind} (\"{name}\") {{");
+        for (k, v) in levels {
+            let _ = writeln!(o, "        {k} : {};", num(v));
+        }
+        o.push_str("    }\n");
+    }
+}
+
 fn cell(o: &mut String, c: &Cell) {
     let _ = writeln!(o, "    cell (\"{}\") {{", c.name);
     let _ = writeln!(o, "        area : {};", num(c.area));
@@ -178,6 +232,11 @@ fn cell(o: &mut String, c: &Cell) {
 fn pin(o: &mut String, p: &Pin) {
     let _ = writeln!(o, "        pin (\"{}\") {{", p.name);
     let _ = writeln!(o, "            direction : \"{}\";", p.direction.liberty());
+    for (k, v) in [("input_voltage", &p.input_voltage), ("output_voltage", &p.output_voltage)] {
+        if let Some(v) = v {
+            let _ = writeln!(o, "            {k} : \"{v}\";");
+        }
+    }
     for (k, v) in [
         ("capacitance", p.capacitance),
         ("rise_capacitance", p.rise_capacitance),

@@ -52,22 +52,31 @@ pub fn report(c: &Characterized, notes: &[String]) -> String {
     for (p, cap) in &c.pin_caps {
         r += &format!("| {p} | {:.6} | {:.6} |\n", cap.rise_capacitance, cap.fall_capacitance);
     }
-    r += "\n| arc | when | sense | VOH (V) | VOL (V) | rise_capacitance (pF) | fall_capacitance (pF) |\n";
-    r += "|---|---|---|---|---|---|---|\n";
-    for a in &c.arcs {
+    r += "\n| arc | when | sense | VOH (V) | VOL (V) | VIL (V) | VIH (V) | NML (V) | NMH (V) | rise_capacitance (pF) | \
+          fall_capacitance (pF) |\n";
+    r += "|---|---|---|---|---|---|---|---|---|---|---|\n";
+    let v = |x: Option<f64>| x.map_or_else(|| "none".to_string(), |x| format!("{x:.4}"));
+    for (a, t) in c.arcs.iter().zip(&c.transfers) {
         let s = &a.state;
         r += &format!(
-            "| {} -> {} | {} | {} | {:.4} | {:.4} | {:.6} | {:.6} |\n",
+            "| {} -> {} | {} | {} | {:.4} | {:.4} | {} | {} | {} | {} | {:.6} | {:.6} |\n",
             s.related_pin,
             s.pin,
             s.when().unwrap_or_else(|| "-".into()),
             s.sense.liberty(),
             a.dc.voh,
             a.dc.vol,
+            v(t.vil),
+            v(t.vih),
+            v(t.nml),
+            v(t.nmh),
             a.cap.rise_capacitance,
             a.cap.fall_capacitance
         );
     }
+    r += "\nThe Liberty's input_voltage and output_voltage groups hold, per pin, the worst of its arc states \
+          (an input the lowest VIL and highest VIH, an output the highest VOL and lowest VOH); dc.md has every \
+          state's curve.\n";
     r
 }
 

@@ -370,3 +370,87 @@ pub fn yosys_maps_damaged(setup: &Setup, damaged: &str, lib: &std::path::Path, t
     assert_eq!(r.cell_counts, one, "{tag}: one instance of the damaged cell");
     assert!(r.proven, "{tag}: not proven");
 }
+
+/// One variant of the DC CI sample with its transfers.
+pub struct DcFix {
+    pub setup: &'static Setup,
+    pub variant: Variant,
+    /// "inv_2.fresh", "inv_2.P1.X0", for figure names.
+    pub tag: String,
+    pub transfers: Vec<meltcalc::dc::Transfer>,
+}
+
+impl DcFix {
+    pub fn case(&self) -> meltcalc::verify::dc::Case<'_> {
+        meltcalc::verify::dc::Case {
+            tag: self.tag.clone(),
+            setup: self.setup,
+            variant: &self.variant,
+            transfers: &self.transfers,
+        }
+    }
+}
+
+/// The DC transfer's CI sample (issue 8): inv_2 fresh and at the six levels, nand3_1 fresh and
+/// at P1, xor2_1 fresh and at N1, each level on the cell's default device of its polarity. One
+/// batch of DC rounds for all (the same decks characterisation runs first, so cached).
+pub fn dc_sample() -> &'static [DcFix] {
+    static D: OnceLock<Vec<DcFix>> = OnceLock::new();
+    D.get_or_init(|| {
+        let f = fixture();
+        let kit = Kit::locate().unwrap();
+        let leak = |name: &str| -> &'static Setup { Box::leak(Box::new(Setup::new(&kit, &f.runner, name).unwrap())) };
+        let plan: [(&'static Setup, &[&str]); 3] = [
+            (&f.setup, &["fresh", "P1", "P2", "P3", "N1", "N2", "N3"]),
+            (leak("sky130_fd_sc_hd__nand3_1"), &["fresh", "P1"]),
+            (leak("sky130_fd_sc_hd__xor2_1"), &["fresh", "N1"]),
+        ];
+        let mut fixes = Vec::new();
+        let mut benches = Vec::new();
+        for (setup, levels) in plan {
+            for level in levels {
+                let (variant, tag) = match *level {
+                    "fresh" => (Variant::fresh(), format!("{}.fresh", short(&setup.base.name))),
+                    l => {
+                        let sc = meltcalc::scenario::by_level(l).unwrap();
+                        let dev = setup.default_device(sc.stress).unwrap();
+                        (Variant::damaged(sc, &dev), format!("{}.{l}.{dev}", short(&setup.base.name)))
+                    }
+                };
+                let b = meltcalc::characterize::benches(setup, &variant).unwrap();
+                fixes.push((setup, variant, tag, b.len()));
+                benches.extend(b);
+            }
+        }
+        let (c0, t0) = (f.runner.cost(), std::time::Instant::now());
+        let mut all = meltcalc::dc::procedure::transfers(&f.runner, &benches).unwrap().into_iter();
+        println!(
+            "DC sample: {} states, {}, {:.1} s elapsed",
+            benches.len(),
+            f.runner.cost().since(&c0),
+            t0.elapsed().as_secs_f64()
+        );
+        fixes
+            .into_iter()
+            .map(|(setup, variant, tag, n)| DcFix { setup, variant, tag, transfers: all.by_ref().take(n).collect() })
+            .collect()
+    })
+}
+
+/// The DC sample played back by the reference (one deck per variant, once per test binary).
+pub fn dc_played() -> &'static [Vec<meltcalc::verify::dc::Played>] {
+    static P: OnceLock<Vec<Vec<meltcalc::verify::dc::Played>>> = OnceLock::new();
+    P.get_or_init(|| {
+        let f = fixture();
+        let cases: Vec<_> = dc_sample().iter().map(DcFix::case).collect();
+        let (c0, t0) = (f.runner.cost(), std::time::Instant::now());
+        let p = meltcalc::verify::dc::play(&f.runner, &Kit::locate().unwrap(), &cases).unwrap();
+        println!(
+            "DC playback: {} reference decks, {}, {:.1} s elapsed",
+            cases.len(),
+            f.runner.cost().since(&c0),
+            t0.elapsed().as_secs_f64()
+        );
+        p
+    })
+}
