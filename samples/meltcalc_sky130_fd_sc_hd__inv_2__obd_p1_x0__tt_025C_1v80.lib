@@ -42,6 +42,20 @@ library ("meltcalc_sky130_fd_sc_hd__inv_2__obd_p1_x0__tt_025C_1v80") {
     voltage_map ("VPB", 1.8);
     voltage_map ("VPWR", 1.8);
     voltage_map ("VPWRIN", 1.8);
+    /* A: worst of its 1 arc state(s) from meltcalc's DC transfer: VIL the lowest, VIH the highest unity-gain input; vimin..vimax the swept range */
+    input_voltage ("sky130_fd_sc_hd__inv_2__obd_p1_x0_A") {
+        vil : 0.6959331;
+        vih : 0.881687;
+        vimin : 0.0;
+        vimax : 1.8;
+    }
+    /* Y: worst of its 1 arc state(s) from meltcalc's DC transfer: VOL the highest, VOH the lowest output at the input rails; vomin..vomax the lowest and highest output on the curves */
+    output_voltage ("sky130_fd_sc_hd__inv_2__obd_p1_x0_Y") {
+        vol : 0.1219991;
+        voh : 1.757033;
+        vomin : 0.0273809;
+        vomax : 1.783418;
+    }
     lu_table_template ("del_1_13_13_d1961da7") {
         variable_1 : input_net_transition;
         variable_2 : total_output_net_capacitance;
@@ -73,6 +87,7 @@ library ("meltcalc_sky130_fd_sc_hd__inv_2__obd_p1_x0__tt_025C_1v80") {
         }
         pin ("A") {
             direction : "input";
+            input_voltage : "sky130_fd_sc_hd__inv_2__obd_p1_x0_A";
             capacitance : 0.0040004;
             rise_capacitance : 0.0040007;
             fall_capacitance : 0.0040001;
@@ -82,6 +97,7 @@ library ("meltcalc_sky130_fd_sc_hd__inv_2__obd_p1_x0__tt_025C_1v80") {
         }
         pin ("Y") {
             direction : "output";
+            output_voltage : "sky130_fd_sc_hd__inv_2__obd_p1_x0_Y";
             max_transition : 1.497817;
             max_capacitance : 0.331431;
             function : "(!A)";

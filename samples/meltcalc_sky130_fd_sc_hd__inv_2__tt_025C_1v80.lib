@@ -41,6 +41,20 @@ library ("meltcalc_sky130_fd_sc_hd__inv_2__tt_025C_1v80") {
     voltage_map ("VPB", 1.8);
     voltage_map ("VPWR", 1.8);
     voltage_map ("VPWRIN", 1.8);
+    /* A: worst of its 1 arc state(s) from meltcalc's DC transfer: VIL the lowest, VIH the highest unity-gain input; vimin..vimax the swept range */
+    input_voltage ("sky130_fd_sc_hd__inv_2_A") {
+        vil : 0.6959161;
+        vih : 0.8757581;
+        vimin : 0.0;
+        vimax : 1.8;
+    }
+    /* Y: worst of its 1 arc state(s) from meltcalc's DC transfer: VOL the highest, VOH the lowest output at the input rails; vomin..vomax the lowest and highest output on the curves */
+    output_voltage ("sky130_fd_sc_hd__inv_2_Y") {
+        vol : 0.0;
+        voh : 1.8;
+        vomin : 0.0;
+        vomax : 1.8;
+    }
     lu_table_template ("del_1_13_13_d1961da7") {
         variable_1 : input_net_transition;
         variable_2 : total_output_net_capacitance;
@@ -72,6 +86,7 @@ library ("meltcalc_sky130_fd_sc_hd__inv_2__tt_025C_1v80") {
         }
         pin ("A") {
             direction : "input";
+            input_voltage : "sky130_fd_sc_hd__inv_2_A";
             capacitance : 0.0041122;
             rise_capacitance : 0.0041125;
             fall_capacitance : 0.004112;
@@ -81,6 +96,7 @@ library ("meltcalc_sky130_fd_sc_hd__inv_2__tt_025C_1v80") {
         }
         pin ("Y") {
             direction : "output";
+            output_voltage : "sky130_fd_sc_hd__inv_2_Y";
             max_transition : 1.497817;
             max_capacitance : 0.331431;
             function : "(!A)";

@@ -41,6 +41,27 @@ library ("meltcalc_sky130_fd_sc_hd__nor2_4__tt_025C_1v80") {
     voltage_map ("VPB", 1.8);
     voltage_map ("VPWR", 1.8);
     voltage_map ("VPWRIN", 1.8);
+    /* A: worst of its 1 arc state(s) from meltcalc's DC transfer: VIL the lowest, VIH the highest unity-gain input; vimin..vimax the swept range */
+    input_voltage ("sky130_fd_sc_hd__nor2_4_A") {
+        vil : 0.6876864;
+        vih : 0.8522373;
+        vimin : 0.0;
+        vimax : 1.8;
+    }
+    /* B: worst of its 1 arc state(s) from meltcalc's DC transfer: VIL the lowest, VIH the highest unity-gain input; vimin..vimax the swept range */
+    input_voltage ("sky130_fd_sc_hd__nor2_4_B") {
+        vil : 0.6841679;
+        vih : 0.8623866;
+        vimin : 0.0;
+        vimax : 1.8;
+    }
+    /* Y: worst of its 2 arc state(s) from meltcalc's DC transfer: VOL the highest, VOH the lowest output at the input rails; vomin..vomax the lowest and highest output on the curves */
+    output_voltage ("sky130_fd_sc_hd__nor2_4_Y") {
+        vol : 0.0;
+        voh : 1.8;
+        vomin : 0.0;
+        vomax : 1.8;
+    }
     lu_table_template ("del_1_13_13_0c47ee49") {
         variable_1 : input_net_transition;
         variable_2 : total_output_net_capacitance;
@@ -72,6 +93,7 @@ library ("meltcalc_sky130_fd_sc_hd__nor2_4__tt_025C_1v80") {
         }
         pin ("A") {
             direction : "input";
+            input_voltage : "sky130_fd_sc_hd__nor2_4_A";
             capacitance : 0.008099;
             rise_capacitance : 0.0080998;
             fall_capacitance : 0.0080981;
@@ -81,6 +103,7 @@ library ("meltcalc_sky130_fd_sc_hd__nor2_4__tt_025C_1v80") {
         }
         pin ("B") {
             direction : "input";
+            input_voltage : "sky130_fd_sc_hd__nor2_4_B";
             capacitance : 0.0082245;
             rise_capacitance : 0.0082253;
             fall_capacitance : 0.0082237;
@@ -90,6 +113,7 @@ library ("meltcalc_sky130_fd_sc_hd__nor2_4__tt_025C_1v80") {
         }
         pin ("Y") {
             direction : "output";
+            output_voltage : "sky130_fd_sc_hd__nor2_4_Y";
             max_transition : 1.496449;
             max_capacitance : 0.25178;
             function : "(!A&!B)";

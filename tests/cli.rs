@@ -89,6 +89,47 @@ fn bad_arguments_fail_before_any_run() {
     }
 }
 
+/// `meltcalc dc`: the DC outputs of every variant, timable or not (inv_2 fresh, P2, N1), with
+/// progress on stderr; a rerun starts no ngspice and writes the same files; a bad argument
+/// fails before any run and leaves no DC file.
+#[test]
+fn dc_job_writes_every_variant_and_reruns_nothing() {
+    let out = scratch("cli_dc");
+    let o = out.to_str().unwrap();
+    let args = ["dc", "--level", "P2", "--level", "N1", "--out", o];
+    let r = Command::new(env!("CARGO_BIN_EXE_meltcalc")).args(args).env("MELTCALC_WORK", work()).output().unwrap();
+    let (text, err) = (String::from_utf8_lossy(&r.stdout), String::from_utf8_lossy(&r.stderr));
+    print!("{text}{err}");
+    assert!(r.status.success());
+    assert!(err.contains("DC transfer of 1 arc state(s)") && err.contains("runs done"), "progress: {err}");
+    let csv = std::fs::read_to_string(out.join("dc.csv")).unwrap();
+    assert_eq!(csv.lines().next(), Some(meltcalc::write::dc::CSV_HEADER));
+    let rows: Vec<&str> = csv.lines().skip(1).collect();
+    assert_eq!(rows.len(), 3, "{csv}");
+    for (row, level) in rows.iter().zip(["fresh", "P2", "N1"]) {
+        assert_eq!(row.split(',').nth(1), Some(level), "{row}");
+    }
+    let md = std::fs::read_to_string(out.join("dc.md")).unwrap();
+    assert!(md.contains("not a claim about sky130 silicon") && md.contains("dc_plots/inv_2__A_Y.svg"));
+    let svg = std::fs::read_to_string(out.join("dc_plots/inv_2__A_Y.svg")).unwrap();
+    assert!(svg.starts_with("<svg") || svg.starts_with("<?xml"), "an SVG");
+    for v in ["", "__obd_p2_x0", "__obd_n1_x1"] {
+        let curve = out.join(format!("dc_curves/{CELL}{v}.csv"));
+        assert!(std::fs::read_to_string(&curve).unwrap().lines().count() > 1800, "{}", curve.display());
+    }
+    let again = meltcalc(&args);
+    assert!(again.contains("; 0 ngspice run(s)"), "rerun ran ngspice");
+    assert_eq!(std::fs::read_to_string(out.join("dc.csv")).unwrap(), csv, "a rerun writes the same");
+    let bad = scratch("cli_dc_bad");
+    let r = Command::new(env!("CARGO_BIN_EXE_meltcalc"))
+        .args(["dc", "--level", "P9", "--out", bad.to_str().unwrap()])
+        .env("MELTCALC_WORK", work())
+        .output()
+        .unwrap();
+    assert!(!r.status.success() && String::from_utf8_lossy(&r.stderr).contains("meltcalc-206"));
+    assert!(!bad.join("dc.csv").exists() && !bad.join("dc.md").exists(), "nothing written");
+}
+
 /// The eight committed samples are what characterisation writes today (all tables from this
 /// run's ngspice; a stale sample fails here).
 #[test]

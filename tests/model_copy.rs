@@ -52,13 +52,19 @@ fn private(name: &str) -> PathBuf {
     w
 }
 
-/// Every file of a folder and its bytes, by name.
+/// Every file of a folder and its sub-folders (the DC curves and plots) and its bytes, by its
+/// path below the folder.
 fn files(dir: &Path) -> BTreeMap<String, Vec<u8>> {
-    std::fs::read_dir(dir)
-        .map(|d| d.flatten().map(|e| (e.file_name().to_string_lossy().into_owned(), std::fs::read(e.path()).unwrap())))
-        .into_iter()
-        .flatten()
-        .collect()
+    let mut out = BTreeMap::new();
+    for e in std::fs::read_dir(dir).into_iter().flatten().flatten() {
+        let name = e.file_name().to_string_lossy().into_owned();
+        if e.path().is_dir() {
+            out.extend(files(&e.path()).into_iter().map(|(n, b)| (format!("{name}/{n}"), b)));
+        } else {
+            out.insert(name, std::fs::read(e.path()).unwrap());
+        }
+    }
+    out
 }
 
 /// The work folder's one model copy.

@@ -252,3 +252,21 @@ fn dc_report_is_current() {
     }
     assert!(stale.is_empty(), "stale: {stale:?}");
 }
+
+/// reports/dc_full.md (the full job, `meltcalc dc --cell all --level all`, run outside CI) holds
+/// the sample's variants as the sample gives them: each summary row stands there verbatim.
+#[test]
+fn full_job_report_agrees_with_the_sample() {
+    let full = std::fs::read_to_string(root().join("reports/dc_full.md")).unwrap();
+    for d in dc_sample() {
+        let run = meltcalc::write::dc::DcRun {
+            cell: &d.setup.base.name,
+            variant: &d.variant,
+            variant_cell: String::new(),
+            transfers: &d.transfers,
+        };
+        let row = meltcalc::write::dc::summary_row(&run);
+        println!("{row}");
+        assert!(full.lines().any(|l| l == row), "{}: reports/dc_full.md lacks or differs from\n{row}", d.tag);
+    }
+}

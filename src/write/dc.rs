@@ -156,6 +156,42 @@ fn empty_plot(cell: &str, t: &Transfer) -> Plot {
     }
 }
 
+/// One row of the summary: a cell and variant over its arc states (the highest VOL, the lowest
+/// VOH, the lowest margins, each with its arc; how many curves have no unity-gain point).
+pub fn summary_row(run: &DcRun) -> String {
+    let ts = run.transfers;
+    let pick = |key: &dyn Fn(&Transfer) -> Option<f64>, high: bool| {
+        ts.iter()
+            .filter_map(|t| key(t).map(|v| (v, t)))
+            .reduce(|a, b| if (b.0 > a.0) == high && b.0 != a.0 { b } else { a })
+            .map_or("-".to_string(), |(v, t)| format!("{v:.4} ({})", arc(&t.state)))
+    };
+    format!(
+        "| {} | {} | {} | {} | {} | {} | {} | {} |",
+        short(run.cell),
+        run.label(),
+        ts.len(),
+        pick(&|t| Some(t.vol), true),
+        pick(&|t| Some(t.voh), false),
+        pick(&|t| t.nml, false),
+        pick(&|t| t.nmh, false),
+        ts.iter().filter(|t| t.vil.is_none() || t.vih.is_none()).count(),
+    )
+}
+
+/// The summary table: one row per cell and variant.
+pub fn summary(runs: &[DcRun]) -> String {
+    let mut r = String::from(
+        "| cell | variant | arc states | highest VOL (V) | lowest VOH (V) | lowest NML (V) | lowest NMH (V) | \
+         curves without unity gain |\n|---|---|---|---|---|---|---|---|\n",
+    );
+    for run in runs {
+        r += &summary_row(run);
+        r.push('\n');
+    }
+    r
+}
+
 /// `dc.md`: the notes, the table, and a link to each plot (relative to the report).
 pub fn markdown(runs: &[DcRun], plot_files: &[String], notes: &[String]) -> String {
     let mut r = String::from("# DC transfer and noise margins\n\n");
@@ -169,6 +205,9 @@ pub fn markdown(runs: &[DcRun], plot_files: &[String], notes: &[String]) -> Stri
           found by multisection on the small-signal gain to 1 uV; NML = VIL - VOL, NMH = VOH - VIH. The curve \
           is swept up and down (they agree within 1 mV at every point) in 1 mV steps, finer where the output \
           moves more than 5 mV between points.\n\n";
+    r += "## Per cell and variant\n\n";
+    r += &summary(runs);
+    r += "\n## Per arc state\n\n";
     r += "| cell | variant | arc | sense | VOL (V) | VOH (V) | VIL (V) | VIH (V) | NML (V) | NMH (V) | max gain |\n";
     r += "|---|---|---|---|---|---|---|---|---|---|---|\n";
     for run in runs {

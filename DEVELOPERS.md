@@ -13,6 +13,12 @@ Read README.md first for the pipeline and the checks. The rules below are the pr
 - **Cells and arcs.** A cell is one name in `characterize::CELLS`; its arcs, states, `when` and `sdf_cond` come from
   its kit `function` (`src/logic/`), never from a hand-written table. A new kind of deck is a template in `templates/`
   and a method of `deck::bench::Bench`; a new round of simulations is a step of `characterize::procedure`.
+- **DC transfer.** The DC rounds live in `src/dc/` (a concern of its own, not a branch of `characterize`): a new round
+  is a function of `dc::procedure` handed every bench at once, a new DC deck a template with the line
+  `* meltcalc: strict convergence` and a method of `Bench`. Stopping rules are counts (rounds, points, a voltage
+  resolution); the curve's refinement threshold and the up/down agreement are bounds (`DC_REFINE`, `DC_HYSTERESIS`).
+  A Liberty entry that no tool uses (`input_voltage`, `output_voltage`) is still played back: `verify::dc` against
+  `verify::reference::dc`, which follows the reference's rule below.
 - **Netlists and the delay calculator.** Netlists are read and flattened in `src/netlist/`; the calculator
   (`src/dcalc/`) copies OpenSTA 3.1.0 rule for rule, each rule written with its experiment in `notes/opensta-dcalc.md`
   and pinned by `tests/sta_ports.rs`. A new path case is a row of `tests/cases/paths.tsv` (with a netlist in
@@ -34,7 +40,7 @@ Read README.md first for the pipeline and the checks. The rules below are the pr
   fault adds its arm to `every_fault_changes_its_target` (tests/faults.rs), which proves it changed its target. A
   check that cannot fail is a defect.
 - **Independent reference.** `src/verify/reference/` shares only the kit's netlist with characterisation: its own
-  templates (`ref_tran.sp`, `ref_cap.sp`), its own reader of the kit header, the kit's full model library. Keep it so:
+  templates (`ref_tran.sp`, `ref_cap.sp`, `ref_op.sp`), its own reader of the kit header, the kit's full model library. Keep it so:
   it must not call `deck::bench`, `deck::stimulus`, `measure` or `characterize`.
 - **UNMET.md and PROOF.md.** Every id of the brief (`../shared/brief/items.tsv`) is in exactly one: UNMET.md (not built,
   or its figure not met; the single list of figures not yet met, and CI prints it) or PROOF.md (the tests that show it

@@ -4,8 +4,10 @@ A cell characteriser for damaged silicon. meltcalc takes `sky130_fd_sc_hd` cells
 characterises them with ngspice 45, both fresh and with gate-oxide breakdown modelled as a gate-to-drain current source
 I = K·V^p. The breakdown parameters come from Table I of the oxide-breakdown report (`../shared/seeds/000_…txt`). From
 the results it writes NLDM Liberty that OpenSTA and Yosys read: every sensitised arc of a cell, state by state with
-`when` and `sdf_cond`, plus a worst-case group per input and sense. It also includes a delay calculator that times
-gate-level netlists of the cells it writes.
+`when` and `sdf_cond`, plus a worst-case group per input and sense, and per pin Liberty's `input_voltage` and
+`output_voltage` groups from a DC transfer curve of every arc state (VOL, VOH, VIL, VIH, noise margins; the curves
+themselves as CSV and plots). It also includes a delay calculator that times gate-level netlists of the cells it
+writes.
 
 > Breakdown variants are named stress scenarios applied to sky130 devices, not a claim about sky130 silicon.
 > Every Liberty header and report that meltcalc writes says so.
@@ -18,11 +20,12 @@ cargo test --release --no-fail-fast -- --nocapture          # every test and sig
 ```
 
 The first command writes `out/meltcalc_sky130_fd_sc_hd__inv_2__tt_025C_1v80.lib` and
-`out/meltcalc_sky130_fd_sc_hd__inv_2__obd_p1_x0__tt_025C_1v80.lib`, each with a short `.md` report, and the job's
-variant report `out/variants.md` and `out/variants.csv`. It then prints where
+`out/meltcalc_sky130_fd_sc_hd__inv_2__obd_p1_x0__tt_025C_1v80.lib`, each with a short `.md` report, the job's
+variant report `out/variants.md` and `out/variants.csv`, and its DC transfer data (`out/dc.md`, `out/dc.csv`,
+`out/dc_curves/`, `out/dc_plots/`, see DC transfer below). It then prints where
 the files are, how many ngspice runs it started, their CPU time in core-seconds (user + system time of the ngspice
-processes), their wall times summed, and how long the job took (cold on two cores: `350 ngspice run(s), 16.0 core-s
-CPU, 16.5 s summed run wall, 8.8 s elapsed`). A rerun starts no ngspice, because results are cached by a hash of the
+processes), their wall times summed, and how long the job took (cold on two cores: `360 ngspice run(s), 13.8 core-s
+CPU, 14.4 s summed run wall, 8.5 s elapsed`). A rerun starts no ngspice, because results are cached by a hash of the
 deck text and the ngspice version. The key leaves out the work folder's own path, so a moved or copied work folder
 keeps its results, and it holds the model copy's content hash (see `run` below). `.ci/run` runs the test command and
 then prints `UNMET.md`.
@@ -36,6 +39,8 @@ meltcalc dcalc --lib out/<fresh>.lib --netlist tests/cases/inv_chain11.v --top i
                --input-transition 0.05 --load 0.01
 meltcalc dcalc --lib out/<cell1>.lib --lib out/<cell2>.lib ... --netlist tests/cases/rca4.v --top rca4 \
                --case 'B[0]=1' --case CIN=0 --from 'A[0]' --to COUT --sdf rca4.sdf
+meltcalc dc --cell all --level all --out out                 # DC transfer only: every variant, timable or not
+meltcalc dc --cell sky130_fd_sc_hd__nor2_4 --level N1 --device all --out out
 meltcalc scenarios                           # Table I as parsed from the seed
 ```
 
@@ -59,13 +64,14 @@ Any kit other than sky130A is rejected with `meltcalc-101: nokit …`.
 | kit | `src/kit/` | Finds sky130A. Reads the cell's subckt from `libs.ref/sky130_fd_sc_hd/spice`. Makes a pruned copy of the `tt` section of `sky130.lib.spice` with only the FETs the cell uses: a small deck then runs in a median 0.148 s of wall time against 5.105 s with the full library (whole-process timing, paired runs, median ratio 0.028). Within each FET subckt only the size bins holding the cells' (w, l) stay: ngspice copies every bin for every instance, and fa_1's two-copy deck spent 0.26 s of its 0.36 s there (0.12 s with its 5 bins; the eight cells' fresh characterisation went from 1938 to 860 s of run wall time summed over the runs, on 8 cores, figures that earlier versions printed as core-s). `tests/kit.rs` proves the copy gives bit-identical measures (inv_2 and fa_1). The copy is `<work>/models/sky130_tt_pruned_<h>.lib.spice`, `<h>` the first 8 bytes of its text's sha256, with the full sha256 beside it in `<copy>.sha256` (as `sha256sum` writes it); both are written to a temporary name and renamed. Every use reads the copy again: a copy whose sha256 is not that of the text it should hold (edited or cut), or a missing or wrong hash file, gets one line on stderr (`meltcalc: model copy … differs from its hash (edited or cut); rebuilt`) and is rewritten. |
 | logic | `src/logic/` | A nom parser of Liberty `function` strings (OpenSTA's precedence: `!`/`'`, `^`, AND, OR). Sensitisation from the function: for every output and input, each assignment of the other inputs under which the output follows the input is one arc state, with its sense (positive or negative unate) read from the function. Its `when` (`!A1&A2`) and `sdf_cond` (`A1 == 1'b0 && A2 == 1'b1`) come with it. |
 | scenario | `src/scenario.rs`, `data/obd_table1.tsv` | Parses Table I from the seed: P1..P3 and N1..N3, with separate output-high and output-low (K, p) pairs, plus the 2.8e-5 A/V linear term at P3. When V(g,d) ≥ 0 the output-low pair applies, otherwise the output-high pair. |
-| deck | `templates/*.sp`, `src/deck/` | `.sp` templates: NLDM transient, pin capacitance, DC transfer, output I-V, a B-source line swept alone (copied from a generated cell deck), an output-swing transient (input rising, then falling, at the grid's slowest point) and a transistor-level path (`src/verify/path.rs`: a whole flattened netlist, one input ramped, rising then falling, every other input at its case-analysis constant, every output loaded; the nets that switch follow from the cells' functions, nodes are numbered so any net name is safe). A bench ties each side input to the rail of its state and leaves other outputs unloaded. The NLDM deck holds two copies of the cell, one per input edge, each starting from its own DC operating point, so no edge inherits charge on an internal node from a previous one. A damaged cell is a copy of the subckt named `<cell>__obd_<level>_<device>` with `Bobd_<device>` from the gate to the output-side channel terminal (see Damaged variants). |
+| deck | `templates/*.sp`, `src/deck/` | `.sp` templates: NLDM transient, pin capacitance, DC transfer (a sweep up and down, finer sweeps of intervals, small-signal gain at points), output I-V, a B-source line swept alone (copied from a generated cell deck), an output-swing transient (input rising, then falling, at the grid's slowest point) and a transistor-level path (`src/verify/path.rs`: a whole flattened netlist, one input ramped, rising then falling, every other input at its case-analysis constant, every output loaded; the nets that switch follow from the cells' functions, nodes are numbered so any net name is safe). A bench ties each side input to the rail of its state and leaves other outputs unloaded. The NLDM deck holds two copies of the cell, one per input edge, each starting from its own DC operating point, so no edge inherits charge on an internal node from a previous one. A damaged cell is a copy of the subckt named `<cell>__obd_<level>_<device>` with `Bobd_<device>` from the gate to the output-side channel terminal (see Damaged variants). |
 | run | `src/run/` | `ngspice -b` runs one thread per run, each deck in its own run folder, on a rayon pool sized by `nproc`. Results are cached by sha256(ngspice version + deck text). A failed run, a non-converged run or a missing measure is a numbered error that names the deck. It is never cached and never replaced by a default. Each cache entry carries its key, the deck's list of measures and a sha256 of its text; an entry that is empty, cut, edited or short of a measure is removed with a one-line note on stderr, and the deck reruns. ngspice children get SIGKILL when meltcalc dies, however it dies. A runner removes the run folders of dead jobs (the pid is in the folder name) when it starts. Before a deck runs or a cached result is served, every model copy the deck names under the work folder must still have the content its name's hash says (each copy is read once per job, and again only when its inode, size, mtime or ctime change); otherwise `meltcalc-308` names the copy and the deck (`meltcalc-309`: the copy cannot be read), and nothing is run or served. The key hashes the deck text, so it holds the copy's name; since a result is only stored or served while the copy's content has the hash its name says, the key holds the copy's content hash, with the key format unchanged and no read of the copy per deck. Each run's CPU time (the ngspice process's user + system time, from `wait4`) and its wall time are summed apart: "core-s" in every summary is CPU time. |
-| measure | `src/measure/` | `cell_rise`, `cell_fall`, `rise_transition`, `fall_transition` use the kit's thresholds and `slew_derate_from_library`; the sense is read from the simulated output levels and must equal the function's. `rise_capacitance` and `fall_capacitance` are charge/VDD, with the breakdown leakage current taken out by a mirror expression. VOH and VOL come from a 1 mV DC sweep. |
-| characterize | `src/characterize/` | `procedure.rs` yields each state's decks in rounds: DC transfer and pin capacitance; four probes at the grid's corners; then the whole grid, each point's window and step sized from the probes. `assemble.rs` turns the measures into the Liberty model. |
+| measure | `src/measure/` | `cell_rise`, `cell_fall`, `rise_transition`, `fall_transition` use the kit's thresholds and `slew_derate_from_library`; the sense is read from the simulated output levels and must equal the function's. `rise_capacitance` and `fall_capacitance` are charge/VDD, with the breakdown leakage current taken out by a mirror expression. VOH and VOL come from the DC transfer (`dc`). |
+| dc | `src/dc/` | The DC transfer of every arc state (`procedure.rs`, in rounds: sweep up and down, finer sweeps, unity-gain multisection): VOL, VOH, VIL, VIH, NML, NMH and the largest gain; `groups.rs` makes each pin's `input_voltage` / `output_voltage` group from its worst state. See DC transfer below. |
+| characterize | `src/characterize/` | `procedure.rs` yields each state's decks in rounds: DC transfer (`dc`) and pin capacitance; four probes at the grid's corners; then the whole grid, each point's window and step sized from the probes. `assemble.rs` turns the measures into the Liberty model. |
 | fit | `src/fit/` | NLDM table lookup as OpenSTA's `TableModel` does it (bilinear inside the grid, linear outside), and the worst group: the element-wise maximum over a sense's states. |
-| write | `src/write/` | One Liberty file per cell per scenario, its header and pin limits from the kit's tt Liberty. Each output pin holds, per related pin and sense, the unconditioned worst group, then one group per state with `when` and `sdf_cond`. Non-unate inputs get separate positive_unate and negative_unate groups, never `non_unate`. Every group of a pin uses the same indices; each distinct grid has its own `lu_table_template`, named by size and a hash of its indices, so files read together never disagree on a template. |
-| verify | `src/verify/`, `scripts/sta/*.tcl`, `scripts/yosys/*` | OpenSTA read-back of arcs (with case analysis per state), paths and caps; Yosys mapping onto the eight libraries and onto each damaged one, with an equivalence proof; the sign-off checks (`checks.rs`, `breakdown.rs`, `swing.rs`, `readback.rs`, `unseen.rs`, `spec.rs`), their bounds (`bound.rs`) and the planted faults (`faults.rs`). |
+| write | `src/write/` | One Liberty file per cell per scenario, its header and pin limits from the kit's tt Liberty. Each output pin holds, per related pin and sense, the unconditioned worst group, then one group per state with `when` and `sdf_cond`. Non-unate inputs get separate positive_unate and negative_unate groups, never `non_unate`. Every group of a pin uses the same indices; each distinct grid has its own `lu_table_template`, named by size and a hash of its indices, so files read together never disagree on a template. At library level, one `input_voltage` group per input pin and one `output_voltage` group per output pin (named `<cell>_<pin>`, each with a comment that it is the worst of the pin's states), which the pins name. `dc.rs` writes the DC data, `plot.rs` draws its SVG plots (no plotting crate: axes, ticks, legend, markers, per-pixel decimation that keeps steep steps). |
+| verify | `src/verify/`, `scripts/sta/*.tcl`, `scripts/yosys/*` | OpenSTA read-back of arcs (with case analysis per state), paths and caps; Yosys mapping onto the eight libraries and onto each damaged one, with an equivalence proof; the sign-off checks (`checks.rs`, `breakdown.rs`, `swing.rs`, `readback.rs`, `unseen.rs`, `spec.rs`, `dc.rs`), their bounds (`bound.rs`) and the planted faults (`faults.rs`). |
 | netlist | `src/netlist/` | A nom reader for structural Verilog as Yosys `write_verilog -noattr` and OpenROAD write it: buses (msb first), bit- and part-selects, concatenations, sized constants, escaped names, `assign`s of nets, bits and constants. Anything else (expressions, parameters, `inout`, `reg`, primitives, x/z constants) is a numbered error naming its line. `flatten` replaces instances of the netlist's own modules by their contents (`u1/u2/n3`) and resolves `assign` aliases to one canonical net each. |
 | dcalc | `src/dcalc/` | The delay calculator, as OpenSTA 3.1.0 times a netlist without parasitics (`notes/opensta-dcalc.md` has each rule with its experiment): `graph` (stages and arcs), `sim` (case analysis and constants through the cells' functions; which `when` groups are live), `calc` (lumped pin-capacitance loads, NLDM lookups, slews and arrivals for rise and fall, max and min), `report` (per stage and per path, `-from`/`-to`) and `sdf` (SDF 3.0 with COND per state). |
 
@@ -92,7 +98,8 @@ sized points (the grid's corners and middle, the first state of every output pin
 too short loses a measure, which is an error naming the deck. Cold job time and ngspice CPU time for
 the eight cells: see the table below.
 
-Cold job, the eight cells fresh (`meltcalc characterize --cell all --level none`, empty work folder, under
+Cold job, the eight cells fresh (`meltcalc characterize --cell all --level none`, empty work folder, measured before
+issue 8's DC transfer, which adds 5 to 11 runs per state (below), under
 `taskset -c 0,1`: two cores of an 8-core KVM guest whose other cores were busy, load average about 13). core-s is
 ngspice CPU time (user + system); the summed run wall time is larger where runs waited for a core. `/usr/bin/time`
 gave the whole job 1342.9 s of user + system time, ngspice's 1323.0 s of it.
@@ -110,11 +117,87 @@ gave the whole job 1342.9 s of user + system time, ngspice's 1323.0 s of it.
 | all eight | 51 | 8925 | 1323.0 | 1793.3 | 922.7 |
 
 On this shared machine CPU time itself varies: inv_2, nand3_1 and nor2_4 run cold again at load average 4 took 7.9,
-23.4 and 47.0 core-s. Each state costs 175 runs: 169 grid points, 4 probes, the DC transfer and the pin capacitance.
+23.4 and 47.0 core-s. Each state costs 175 runs: 169 grid points, 4 probes, the DC transfer and the pin capacitance; the DC transfer of
+issue 8 made that one DC run 5 to 11 (a sweep up and down, 0 to 4 rounds of finer sweeps, 4 rounds of gain points):
+the DC rounds of the eight cells fresh take 51 states and about 230 core-s, fa_1's 97 of them (each of its sweeps
+steps 3604 points at about 1 ms).
 fa_1's two copies of 28 transistors make its runs the slowest (0.27 core-s of CPU each, 0.34 s of wall). Against the
 spine's scheme (input rising then falling in one copy, a window of twice the ramp + 1 ns + 30 ns/pF after each edge, a
 0.5 ps max step everywhere), the default job (inv_2 fresh and P1, cold) takes 0.209 of the CPU time and 0.235 of the
 wall time (whole-process timing, paired runs, medians of the pairwise ratios over 3 runs each).
+
+## DC transfer and noise margins
+
+For every cell, every sensitised arc state (the timing arcs' states: side inputs at their levels) and every variant,
+timable or not, `src/dc/` measures the output against the related input:
+
+- **VOL and VOH** are the output with the input at the rail that drives it low and high (by the state's sense). A
+  partial-swing variant is told by them (see Damaged variants).
+- **VIL and VIH** are where the gain, sign(sense) x dVout/dVin, crosses 1: VIL the lowest rising crossing, VIH the
+  highest falling one. **NML = VIL - VOL**, **NMH = VOH - VIH**. A curve whose gain never reaches 1 (a broken stage)
+  has no VIL, VIH or margins and says so with its largest gain (`dc.csv`'s `note`); nothing is defaulted.
+
+The rounds (`dc::procedure`, templates `dc_sweep.sp`, `dc_zoom.sp`, `dc_gain.sp`), every stopping rule a count:
+
+1. **Sweep** (one run per state): the input from 0 to VDD in 1 mV steps and back down, one `dc` analysis each
+   (ngspice follows the previous point). Up and down must agree within 1 mV at every point (`bound::DC_HYSTERESIS`),
+   else `meltcalc-432` names the deck: a second operating point. Measured: at most 5 uV (inv_2 N2), 1e-10 V on fa_1
+   at gains of 600 and more.
+2. **Finer sweeps**, at most 4 rounds: every interval where the output moves more than 5 mV (`bound::DC_REFINE`) is
+   swept again in up to 200 steps (not finer than 0.1 uV). The written curve is then a polyline whose neighbouring
+   points lie within 5 mV (a multi-stage cell moves 0.5 V within one 1 mV step: xor2_1 and fa_1 reach gains of 500
+   to 12 900).
+3. **Unity-gain points**, at most 4 rounds: the curve's step gains bracket VIL and VIH; the small-signal gain (an AC
+   analysis at 1 mHz after each operating point: the derivative of the DC curve) at 11 points across each bracket
+   narrows it to the sub-interval where the gain crosses 1, down to 1 uV; the first round also reads the gain around
+   the steepest step, so a curve without unity points gets its true peak.
+
+**Convergence.** A DC deck carries the line `* meltcalc: strict convergence`: when ngspice warns that its fallbacks
+failed at a point (a gmin or source stepping that failed, a further gmin increment) the run is `meltcalc-310`, never
+a curve. Its notes that a dynamic gmin stepping started and completed are kept: on steep stretches Newton from the
+previous point overshoots and the stepping finds the point (nand3_1 C -> Y: 8 points of 3604), and the sweep down
+must still agree with the sweep up.
+
+**Outputs.** `dc.csv` (one row per cell x variant x arc state: cell, level, device, terminal, variant cell,
+related_pin, pin, when, sense, VOL, VOH, VIL, VIH, NML, NMH, max gain, hysteresis, curve points, largest step,
+note), `dc_curves/<variant cell>.csv` (every point of every state), `dc_plots/<cell>__<arc>.svg` (each arc state,
+fresh against every level, VIL and VIH marked) and `dc.md` (the table and the plots). `characterize` writes them for
+its variants, `meltcalc dc` runs only the DC rounds (with progress). In each written Liberty file, per pin, the
+worst state: an input's `input_voltage` has the lowest VIL and highest VIH over the states where it is the related
+pin (vimin..vimax the swept 0..VDD), an output's `output_voltage` the highest VOL and lowest VOH (vomin..vomax the
+lowest and highest output on its curves); OpenSTA and Yosys read them with no message (OpenSTA does not use them).
+`reports/dc_full.md` summarises the full job (`meltcalc dc --cell all --level all`, outside CI: 56 variants, 357
+curves, 1255 core-s cold; every curve has both unity-gain points) per cell and variant, and `reports/dc.md` is the CI
+sample's table, with the worst playback difference per curve:
+
+![inv_2 A -> Y, fresh and the six levels](reports/dc/inv_2__A_Y.svg)
+
+Positive stress on the NMOS raises VOL (P1 0.122 V, P2 0.621 V, P3 0.577 V); negative stress on the PMOS lowers VOH
+(N1 1.381 V, N2 1.106 V, N3 0.922 V). The source from the input pin to the output also bends the curve near the
+rails: at P2 the output rises again past 1.1 V input, at N1..N3 it rises from 0 V input towards the switching point.
+P3 leaves NML at -14 mV and N3 NMH at 37 mV.
+
+**Playback** (`verify::dc`, `verify::reference::dc`): a DC curve has no reader in OpenSTA or Yosys, so each curve of
+the CI sample is played back by an independent `.op` deck (`templates/ref_op.sp`: the kit's full model library, the
+kit's netlist file whole, supplies from the kit header, every input on a DC source of its own, one `op` per point)
+at 10 inputs from a fixed seed between the sweep's points (half uniform over 0..VDD, half where the curve crosses
+outputs uniform over its range, so the steep stretch is always visited), at both rails, and around VIL and VIH.
+There the slope of two `.op` runs 5 mV either side of the written point (and of the points 15 mV either side) must
+reach unity within 15 mV of it, read as a position: the slope tolerance that corresponds to 15 mV. The same with
+runs 0.5 mV either side: on xor2_1's states whose gain climbs to hundreds within a few mV, the 5 mV stencil reads a
+slope well above the derivative (3.3 at a VIH whose small-signal gain is 1), which puts its unity point up to
+14.1 mV from the written one, while the fine stencil's lies within 0.35 mV. And the slope 15 mV above VIL minus
+15 mV below must lie above 0 (below 0 at VIH): the gain rises through 1 at VIL.
+
+**Errors.** `meltcalc-310` a DC deck whose point converged only after a failed fallback (ngspice's warning quoted),
+`meltcalc-421` a measure missing from a DC deck's results, `meltcalc-431` a non-unate state (none is), `meltcalc-432`
+the sweeps up and down differ (deck, input and both outputs named), `meltcalc-433` the small-signal gain does not
+cross 1 where the sweep's steps did (deck, bracket and gains named); `meltcalc-604` a DC output cannot be written
+(every file is built first and written by way of a temporary name), `meltcalc-605` a voltage group the library does
+not hold, defined twice, non-finite or with vil above vih (vol above voh), `meltcalc-640`..`645` a plot without
+series, finite points, a range, a size or its markers' series; the reference `.op` deck `meltcalc-773`..`776` (a
+state that does not fit the kit's netlist, an input outside 0..VDD, a missing output, a copy under the kit's name),
+`meltcalc-780` a playback point outside the curve.
 
 ## Damaged variants
 
@@ -274,6 +357,11 @@ part of the error that the current drawn from the gate's driver makes.
 | Every bound above fails just past each edge (relative and absolute, + and −) and passes just inside, in the one-sided form too (each side); NaN/inf never pass; a bound left out of `ALL`, or a tolerance written outside `bound.rs`, fails a scan of the sources; a planted fault's figure counts as caught only when finite and past its bound | `gates.rs` | each bound |
 | Every bound's value, kind and unit pinned a second time, and the brief's figures (25 % and 10 % medians, max(5 %, 2 ps), 10 % per path, 15 mV) typed with the words of `../shared/brief/items.tsv` they come from: a value changed in one place, a bound wider than its brief figure without a measured reason or over twice it, or one with no reason fails | `bounds_pinned.rs` | — |
 | The brief's checklist: every id of `../shared/brief/items.tsv` in exactly one of `UNMET.md` and `PROOF.md`, no unknown id, every test `PROOF.md` names exists | `checklist.rs` | — |
+| DC playback (CI sample: inv_2 fresh and P1..N3, nand3_1 fresh and P1 on X3, xor2_1 fresh and N1 on X4, 21 curves): each curve interpolated at 10 fixed-seed inputs between its points, VOL and VOH at the rails, NML and NMH, against the reference's `.op`; VIL and VIH against where the slope of `.op` runs 5 mV (and 0.5 mV) either side reaches unity, and the slope's side of unity 15 mV either way. Measured: curves within 0.02 mV, levels and margins within 0.01 mV, unity points by the fine stencil within 0.35 mV, by the 5 mV stencil within 14.1 mV (xor2_1 N1 B -> X when !A, 0.94 of the bound) | `signoff_dc.rs` | 15 mV; side above / below 0 (0.001 V/V) |
+| DC physics: P1..P3 on inv_2's NMOS raise VOL above fresh, N1..N3 on its PMOS lower VOH; every fresh state's NML and NMH lie above 0 V (inv_2, nand3_1, xor2_1); inv_2 P1's DC-transfer VOL against the spine's prediction from the fresh output I-V and Table I (+0.015 mV) | `signoff_dc.rs` | 1 uV one-sided; 2 mV |
+| DC convergence: every curve swept up and down agrees (largest difference 5 uV) and its points lie within 5 mV of each other; a difference past 1 mV is `meltcalc-432` naming the deck (just inside kept); ngspice's stepping warnings fail a DC deck (`meltcalc-310`), its completed-stepping notes do not | `signoff_dc.rs` | 1 mV; 5 mV |
+| Liberty `input_voltage` / `output_voltage` of inv_2 fresh and P1 as written, read back, against the reference (VOL, VOH at the rails; VIL, VIH by the fine stencil, the pin's worst state); OpenSTA, Yosys and ABC read libraries with the groups with no message, written values read back exactly | `signoff_dc.rs`, `liberty_voltage.rs`, `liberty_rw.rs` | 15 mV; exact |
+| `meltcalc dc`: `dc.csv`, `dc.md`, curves and plots for every variant (inv_2 fresh, P2, N1), progress, a rerun runs nothing and writes the same, a bad level writes nothing; `reports/dc.md` and its plot are what the sample gives | `cli.rs`, `signoff_dc.rs` | identical |
 
 **Second pin-cap method** (`src/verify/reference/cap.rs`, `templates/ref_cap.sp`): the kit's full model library and
 its cell netlist file included whole, supplies and temperature read again from the kit's header, one copy of the cell
@@ -317,6 +405,10 @@ that each one changed what it claims to:
 | mux2i_1 S: one state's group written with the other state's sense | the sense OpenSTA reads against the direction the output takes in ngspice |
 | delay calculator: handed the libraries with every `when` lost, so the side inputs' constants choose no group | `when_pick` against ngspice (+50 % / +44 %, bound 10 %) |
 | delay calculator: earliest and latest arrivals exchanged in what it gives back | `mixed8` without constants against OpenSTA |
+| DC: VIL and VIH exchanged (margins taken from them) | the reference's slope on the wrong side of unity 15 mV either way: inv_2 fresh, 1103x and 764x the 0.001 V/V allowance |
+| DC: NML and NMH computed with VOL and VOH exchanged | NML and NMH against VIL - VOL and VOH - VIH of the reference's `.op`: inv_2 fresh, 1.8 V off (120x) |
+| DC: the curve of the wrong state (a side input flipped) written for an arc | the curve against the reference's `.op` of the true state: nand3_1 A -> Y when B&C, 1.8 V off (120x) |
+| DC: the sweep stopped 0.1 V short of the upper rail, the level read there | VOL against `.op` at the rail: inv_2 P2 (whose VOL still moves with the input), 48.6 mV off (3.2x); a full-swing state's level does not move there, so the fault is caught where it matters |
 
 `UNMET.md` lists, by the brief's id, every deliverable not built yet or not met, with its bound and measured value;
 `PROOF.md` maps every other id to the tests that show it and its figure. A test for a listed figure still runs and
@@ -387,6 +479,10 @@ at 10k: u9749 (o2bb2ai_1) B2 fall to Y rise, 0.386794 ns in the unconditioned gr
   `scripts/sta/case.tcl` walks the timing edges itself and labels each with its `when` and why it is disabled.
 - **Extracted netlists.** The kit's plain netlists have W and L only; against the shipped tables the rising outputs of
   hvt-PMOS stages are slower (see `reports/vs_kit.md`). Extracted netlists come in a later issue.
+- **DC data.** OpenSTA reads `input_voltage` and `output_voltage` with no message and does not use them (noise
+  analysis is not what it does); Yosys and ABC pass over them. The curves themselves have no reader but ngspice
+  playback. Plots are SVG drawn by `write::plot` (no plotting crate: nothing beyond the named packages is asked of a
+  registry).
 - **Arcs.** Combinational arcs of the eight cells at tt. Sequential arcs and other corners come in later issues.
 - **Packages.** The packages named by the brief are used as named: nom, nalgebra, rayon, clap and sha2. One more is
   added: libc, for `prctl(PR_SET_PDEATHSIG)` so that ngspice dies with meltcalc and `wait4` for each run's CPU time

@@ -8,12 +8,10 @@ value), or `—` when nothing is built. Nothing else is skipped. No release is c
 
 | id | figure | bound | measured |
 |---|---|---|---|
-| B4 | — | DC transfer per sensitised arc: VOH, VOL, VIL and VIH at the unity-gain points, noise margins, convergence checked; played back within 15 mV (P6) | not built (issue 8): only VOH and VOL, from the 1 mV DC sweep |
 | B5 | — | glitch height that just flips the output against glitch width, by bisection; played back within 15 mV (P6) | not built (issue 10) |
 | B6 | — | output glitch peak and area against input glitch and load; played back within 15 mV (P6) | not built (issue 10) |
 | P4 | — | median error at most 10 % against the shipped tt tables with extracted netlists | not built (issue 9): plain netlists only (P3: worst median 23.7 %, fa_1 cell_fall) |
-| P6 | — | DC margins, immunity and propagation played back in ngspice at points never visited: voltages within 15 mV | not built: no noise curve is written yet (B4, B5, B6) |
-| P13 | — | a model that neither OpenSTA nor Yosys reads played back in ngspice against the transistor netlist | not built: the models that no reader reads are the DC and noise curves (B4, B5, B6) |
+| P6 | — | DC margins, immunity and propagation played back in ngspice at points never visited: voltages within 15 mV | DC margins built and met (issue 8: curves within 0.02 mV, VIL/VIH within 14.1 mV by the 5 mV stencil, 0.35 mV by the fine one, `tests/signoff_dc.rs`); immunity and propagation not built (issue 10: B5, B6) |
 | R1 | — | next release: ohmic breakdown resistor against the power law on the same arcs | not built (issue 16) |
 | R2 | — | next release: 11-stage chains with damaged stages in patterns, delay against breakdown resistance | not built (issue 17) |
 | R3 | — | next release: statistical threshold shifts, fixed seed, 100 samples, delay sigma per arc | not built (issue 18) |
