@@ -99,7 +99,7 @@ too short loses a measure, which is an error naming the deck. Cold job time and 
 the eight cells: see the table below.
 
 Cold job, the eight cells fresh (`meltcalc characterize --cell all --level none`, empty work folder, measured before
-issue 8's DC transfer, which adds 5 to 11 runs per state (below), under
+issue 8's DC transfer, which adds 5 to 6 runs per state (below), under
 `taskset -c 0,1`: two cores of an 8-core KVM guest whose other cores were busy, load average about 13). core-s is
 ngspice CPU time (user + system); the summed run wall time is larger where runs waited for a core. `/usr/bin/time`
 gave the whole job 1342.9 s of user + system time, ngspice's 1323.0 s of it.
@@ -118,9 +118,9 @@ gave the whole job 1342.9 s of user + system time, ngspice's 1323.0 s of it.
 
 On this shared machine CPU time itself varies: inv_2, nand3_1 and nor2_4 run cold again at load average 4 took 7.9,
 23.4 and 47.0 core-s. Each state costs 175 runs: 169 grid points, 4 probes, the DC transfer and the pin capacitance; the DC transfer of
-issue 8 made that one DC run 5 to 11 (a sweep up and down, 0 to 4 rounds of finer sweeps, 4 rounds of gain points):
-the DC rounds of the eight cells fresh take 51 states and about 230 core-s, fa_1's 97 of them (each of its sweeps
-steps 3604 points at about 1 ms).
+issue 8 made that one DC run 6 to 7 (a sweep up and down, 1 to 2 rounds of finer sweeps, 4 rounds of gain points):
+the DC rounds of the eight cells fresh take 322 runs and 185 core-s (measured on 8 busy cores), fa_1's 118 of them
+(each of its sweeps steps 3604 points at about 1 ms).
 fa_1's two copies of 28 transistors make its runs the slowest (0.27 core-s of CPU each, 0.34 s of wall). Against the
 spine's scheme (input rising then falling in one copy, a window of twice the ramp + 1 ns + 30 ns/pF after each edge, a
 0.5 ps max step everywhere), the default job (inv_2 fresh and P1, cold) takes 0.209 of the CPU time and 0.235 of the
