@@ -130,7 +130,10 @@ pub fn plots(runs: &[DcRun]) -> Vec<(String, Plot)> {
             let label = run.label();
             for (what, x) in [("VIL", t.vil), ("VIH", t.vih)] {
                 if let Some((x, y)) = x.and_then(|x| t.at(x).map(|y| (x, y))) {
-                    p.markers.push(Marker { x, y, label: format!("{what} {x:.3}"), series });
+                    // the first curve's points are labelled; the others' cluster near them, and their
+                    // values are in the table
+                    let label = if series == 0 { format!("{what} {x:.3}") } else { String::new() };
+                    p.markers.push(Marker { x, y, label, series });
                 }
             }
             // past the palette's eight colours, dashes tell the curves apart
