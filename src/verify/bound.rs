@@ -359,7 +359,7 @@ pub const DC_HYSTERESIS: Bound = Bound {
     wider: None,
     why: "no brief figure (the issue's): the DC curve swept up and swept down agrees within 1 mV at every point, \
           else the cell has a second operating point (hysteresis) and no single curve stands for it; measured \
-          5e-7 V at most (inv_2 P2, ngspice prints 7 digits) and 1e-10 V on fa_1 at gains of 600",
+          at most 1.5e-5 V over the full job's 357 curves (a21oi_2 N1 on X1), 5e-6 V on the CI sample",
 };
 
 /// A DC level or margin on the side physics requires.

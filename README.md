@@ -141,8 +141,8 @@ The rounds (`dc::procedure`, templates `dc_sweep.sp`, `dc_zoom.sp`, `dc_gain.sp`
 
 1. **Sweep** (one run per state): the input from 0 to VDD in 1 mV steps and back down, one `dc` analysis each
    (ngspice follows the previous point). Up and down must agree within 1 mV at every point (`bound::DC_HYSTERESIS`),
-   else `meltcalc-432` names the deck: a second operating point. Measured: at most 5 uV (inv_2 N2), 1e-10 V on fa_1
-   at gains of 600 and more.
+   else `meltcalc-432` names the deck: a second operating point. Measured: at most 15 uV over the full job's 357
+   curves (a21oi_2 N1 on X1), 5 uV on the CI sample.
 2. **Finer sweeps**, at most 4 rounds: every interval where the output moves more than 5 mV (`bound::DC_REFINE`) is
    swept again in up to 200 steps (not finer than 0.1 uV). The written curve is then a polyline whose neighbouring
    points lie within 5 mV (a multi-stage cell moves 0.5 V within one 1 mV step: xor2_1 and fa_1 reach gains of 500
