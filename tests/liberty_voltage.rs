@@ -1,10 +1,11 @@
 //! Liberty `input_voltage` / `output_voltage` groups and the tools that read our files: the
-//! committed samples, each pin given its voltage group (invented levels: these are tool checks,
-//! not measurements), written again; our reader gives back every value bit for bit, OpenSTA
+//! committed samples, each pin's voltage group replaced by one with invented levels (these are
+//! tool checks, not measurements), written again; our reader gives back every value bit for bit, OpenSTA
 //! reads every file with no Warning or Error, Yosys reads each file (`read_liberty -lib` and,
 //! for the equivalence proof, `read_liberty`) under `-e '.*'`, and ABC maps a design onto the
 //! eight fresh libraries with the result proven equivalent. The spec check against the kit
-//! (which has no voltage groups) says the same of each sample with and without them.
+//! (which has no voltage groups) says the same of each sample with its measured groups, with
+//! invented ones and with none.
 mod common;
 use common::*;
 use meltcalc::liberty::model::{Direction, InputVoltage, Library, OutputVoltage, voltage_group_name};
@@ -27,10 +28,21 @@ fn samples() -> Vec<PathBuf> {
     v
 }
 
-/// `lib` with a voltage group per pin: input_voltage on inputs, output_voltage on outputs (both
-/// on an inout). The levels differ from pin to pin by a few mV, so a group read back against
-/// the wrong pin shows.
-fn with_voltages(mut lib: Library) -> Library {
+/// `lib` without voltage groups (the samples carry the measured ones).
+fn without_voltages(mut lib: Library) -> Library {
+    lib.input_voltages.clear();
+    lib.output_voltages.clear();
+    for p in lib.cells.iter_mut().flat_map(|c| c.pins.iter_mut()) {
+        (p.input_voltage, p.output_voltage) = (None, None);
+    }
+    lib
+}
+
+/// `lib` with a voltage group per pin, in place of any it had: input_voltage on inputs,
+/// output_voltage on outputs (both on an inout). The levels differ from pin to pin by a few mV,
+/// so a group read back against the wrong pin shows.
+fn with_voltages(lib: Library) -> Library {
+    let mut lib = without_voltages(lib);
     let note = |k: &str| Some(format!("invented {k} levels for a tool check */ not measured"));
     for c in &mut lib.cells {
         for (k, p) in c.pins.iter_mut().enumerate() {
@@ -147,11 +159,13 @@ fn spec_check_ignores_voltage_groups() {
     let kit = std::fs::read_to_string(meltcalc::kit::Kit::locate().expect("kit").liberty()).unwrap();
     for sample in samples() {
         let lib = read_library_file(&sample).unwrap();
-        assert!(lib.input_voltages.is_empty() && lib.output_voltages.is_empty());
-        let plain = spec_text(&write_library(&lib, &[]), &kit).unwrap();
+        assert!(!lib.input_voltages.is_empty() && !lib.output_voltages.is_empty(), "the samples carry groups");
+        let measured = spec_text(&write_library(&lib, &[]), &kit).unwrap();
+        let plain = spec_text(&write_library(&without_voltages(lib.clone()), &[]), &kit).unwrap();
         let with = spec_text(&write_library(&with_voltages(lib), &[]), &kit).unwrap();
         let name = sample.file_name().unwrap().to_string_lossy().into_owned();
         println!("{name}: {} spec mismatch(es) with and without voltage groups", plain.len());
         assert_eq!(with, plain, "{name}");
+        assert_eq!(measured, plain, "{name}");
     }
 }
