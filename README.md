@@ -357,7 +357,7 @@ part of the error that the current drawn from the gate's driver makes.
 | Every bound above fails just past each edge (relative and absolute, + and −) and passes just inside, in the one-sided form too (each side); NaN/inf never pass; a bound left out of `ALL`, or a tolerance written outside `bound.rs`, fails a scan of the sources; a planted fault's figure counts as caught only when finite and past its bound | `gates.rs` | each bound |
 | Every bound's value, kind and unit pinned a second time, and the brief's figures (25 % and 10 % medians, max(5 %, 2 ps), 10 % per path, 15 mV) typed with the words of `../shared/brief/items.tsv` they come from: a value changed in one place, a bound wider than its brief figure without a measured reason or over twice it, or one with no reason fails | `bounds_pinned.rs` | — |
 | The brief's checklist: every id of `../shared/brief/items.tsv` in exactly one of `UNMET.md` and `PROOF.md`, no unknown id, every test `PROOF.md` names exists | `checklist.rs` | — |
-| DC playback (CI sample: inv_2 fresh and P1..N3, nand3_1 fresh and P1 on X3, xor2_1 fresh and N1 on X4, 21 curves): each curve interpolated at 10 fixed-seed inputs between its points, VOL and VOH at the rails, NML and NMH, against the reference's `.op`; VIL and VIH against where the slope of `.op` runs 5 mV (and 0.5 mV) either side reaches unity, and the slope's side of unity 15 mV either way. Measured: curves within 0.02 mV, levels and margins within 0.01 mV, unity points by the fine stencil within 0.35 mV, by the 5 mV stencil within 14.1 mV (xor2_1 N1 B -> X when !A, 0.94 of the bound) | `signoff_dc.rs` | 15 mV; side above / below 0 (0.001 V/V) |
+| DC playback (CI sample: inv_2 fresh and P1..N3, nand3_1 fresh and P1 on X3, xor2_1 fresh and N1 on X4, 21 curves): each curve interpolated at 10 fixed-seed inputs between its points, VOL and VOH at the rails, NML and NMH, against the reference's `.op`; VIL and VIH against where the slope of `.op` runs 5 mV (and 0.5 mV) either side reaches unity, and the slope's side of unity 15 mV either way. Measured: curves within 0.02 mV, levels and margins within 0.001 mV, unity points by the fine stencil within 0.35 mV, by the 5 mV stencil within 14.1 mV (xor2_1 N1 B -> X when !A, 0.94 of the bound) | `signoff_dc.rs` | 15 mV; side above / below 0 (0.001 V/V) |
 | DC physics: P1..P3 on inv_2's NMOS raise VOL above fresh, N1..N3 on its PMOS lower VOH; every fresh state's NML and NMH lie above 0 V (inv_2, nand3_1, xor2_1); inv_2 P1's DC-transfer VOL against the spine's prediction from the fresh output I-V and Table I (+0.015 mV) | `signoff_dc.rs` | 1 uV one-sided; 2 mV |
 | DC convergence: every curve swept up and down agrees (largest difference 5 uV) and its points lie within 5 mV of each other; a difference past 1 mV is `meltcalc-432` naming the deck (just inside kept); ngspice's stepping warnings fail a DC deck (`meltcalc-310`), its completed-stepping notes do not | `signoff_dc.rs` | 1 mV; 5 mV |
 | Liberty `input_voltage` / `output_voltage` of inv_2 fresh and P1 as written, read back, against the reference (VOL, VOH at the rails; VIL, VIH by the fine stencil, the pin's worst state); OpenSTA, Yosys and ABC read libraries with the groups with no message, written values read back exactly | `signoff_dc.rs`, `liberty_voltage.rs`, `liberty_rw.rs` | 15 mV; exact |

@@ -6,6 +6,8 @@ clone beside `shared/`, with an empty HOME (Debian's cargo and rustc 1.85.1), th
 
 | when (head) | cores | CI time | note |
 |---|---|---|---|
+| issue 8 (31d531d) | 2 (`taskset -c 0,1`) | 2034 s (33 min 54 s); tests 2034 s as .ci/run counts them | 39 test binaries green; the DC transfer in every characterisation (6 to 7 runs per state), signoff_dc 20 s (11 reference `.op` decks of the full model library), reference_dc 9 s, liberty_voltage 3 s; the eight cells in cli.rs 687 s, faults.rs 566 s (410 s at issue 21: the DC faults and its characterisations' DC rounds) |
+| issue 8 (31d531d) | 8 | 753 s (12 min 33 s) | 39 test binaries green |
 | issue 21 (ae8f688) | 2 (`taskset -c 0,1`) | 1797 s (29 min 57 s); tests 1798 s as .ci/run counts them | 37 test binaries green; rustup's cargo 1.95 via RUSTUP_HOME=/root/.rustup; the reference deck (70 runs of the full model library) 201 s, the step check 207 s, the eight cells in cli.rs 640 s |
 | issue 21 (ae8f688) | 8 | 484 s (8 min 04 s) | 37 test binaries green |
 | issue 7 landed (65d7b4d) | 2 (`taskset -c 6,7`) | 1814 s (30.2 min) | 31 test binaries green, UNMET.md empty |
@@ -14,5 +16,5 @@ clone beside `shared/`, with an empty HOME (Debian's cargo and rustc 1.85.1), th
 | issue 5 (334aaae) | 2 (`taskset -c 0,1`) | 23 min 52 s | 1080 s of the tests' 1432 s were the eight cells' characterisation |
 | issue 5 landed | 8 | 6 min 57 s | 22 test binaries |
 
-Worst measured on 2 cores: 30.2 min (issue 7) against the 60 min bound; with issue 21's reference decks, 29 min 57 s
-(its toolchain moved from Debian's rustc 1.85.1 to rustup's 1.95).
+Worst measured on 2 cores: 33 min 54 s (issue 8, with the DC transfer and its playback) against the 60 min bound
+and the 45 min the next issue needs room within; 30.2 min at issue 7, 29 min 57 s at issue 21.
