@@ -292,8 +292,7 @@ impl NotTimable {
         let mut parts = Vec::new();
         for s in self.swings.iter().filter(|s| !s.misses.is_empty()) {
             let what: Vec<String> = s.misses.iter().map(Miss::describe).collect();
-            let when = s.state.when().map(|w| format!(" when {w}")).unwrap_or_default();
-            parts.push(format!("{} -> {}{when}: {}", s.state.related_pin, s.state.pin, what.join(", ")));
+            parts.push(format!("{}: {}", s.state.arc(), what.join(", ")));
         }
         parts.join("; ")
     }

@@ -25,6 +25,11 @@ impl State {
         self.cond(|(p, l)| format!("{p} == 1'b{}", u8::from(*l)), " && ")
     }
 
+    /// The arc in reports: `A -> Y`, or `A -> Y when B&!C` with side inputs.
+    pub fn arc(&self) -> String {
+        format!("{} -> {}{}", self.related_pin, self.pin, self.when().map(|w| format!(" when {w}")).unwrap_or_default())
+    }
+
     /// File- and deck-safe tag: `A_Y`, or `A_Y__B1_C0` with the side levels.
     pub fn tag(&self) -> String {
         let mut t = format!("{}_{}", self.related_pin, self.pin);

@@ -333,9 +333,9 @@ pub fn report(cases: &[Case], figs: &[Vec<Vec<Figure>>], notes: &[String]) -> St
         for (t, f) in c.transfers.iter().zip(per) {
             r += &format!(
                 "| {} | {} | {} | {:.4} | {:.4} | {} | {} | {} | {} | {:.2} | {} | {} |\n",
-                c.setup.base.name.trim_start_matches("sky130_fd_sc_hd__"),
+                crate::write::summary::short(&c.setup.base.name),
                 c.variant.describe(),
-                crate::write::dc::arc(&t.state),
+                t.state.arc(),
                 t.vol,
                 t.voh,
                 v(t.vil),

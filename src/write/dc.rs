@@ -8,9 +8,9 @@ use crate::characterize::Variant;
 use crate::dc::Transfer;
 use crate::err;
 use crate::error::Result;
-use crate::logic::State;
 use crate::run::unique_tmp;
 use crate::write::plot::{Marker, Plot, Series, svg};
+use crate::write::summary::{csv_field, short};
 use crate::write::variant::DISCLAIMER;
 use std::path::{Path, PathBuf};
 
@@ -30,21 +30,8 @@ impl DcRun<'_> {
     }
 }
 
-fn short(cell: &str) -> &str {
-    cell.trim_start_matches("sky130_fd_sc_hd__")
-}
-
-/// "A -> Y", "A -> X when !B".
-pub fn arc(s: &State) -> String {
-    format!("{} -> {}{}", s.related_pin, s.pin, s.when().map(|w| format!(" when {w}")).unwrap_or_default())
-}
-
 fn opt(x: Option<f64>, digits: usize) -> String {
     x.map(|v| format!("{v:.digits$}")).unwrap_or_default()
-}
-
-fn field(s: &str) -> String {
-    if s.contains([',', '"', '\n']) { format!("\"{}\"", s.replace('"', "\"\"")) } else { s.to_string() }
 }
 
 /// What a curve without a VIL or VIH says instead: "no unity-gain point (max gain 0.812)".
@@ -71,11 +58,11 @@ pub fn csv(runs: &[DcRun]) -> String {
         for t in run.transfers {
             let s = &t.state;
             let head = [run.cell, &level, &run.variant.device, &terminal, &run.variant_cell, &s.related_pin, &s.pin]
-                .map(field)
+                .map(csv_field)
                 .join(",");
             r += &format!(
                 "{head},{},{},{:.7},{:.7},{},{},{},{},{:.4},{:.1e},{},{:.7},{}\n",
-                field(&s.when().unwrap_or_default()),
+                csv_field(&s.when().unwrap_or_default()),
                 s.sense.liberty(),
                 t.vol,
                 t.voh,
@@ -87,7 +74,7 @@ pub fn csv(runs: &[DcRun]) -> String {
                 t.hysteresis,
                 t.curve.len(),
                 t.max_step,
-                field(&unity_note(t)),
+                csv_field(&unity_note(t)),
             );
         }
     }
@@ -100,9 +87,9 @@ pub fn curves_csv(transfers: &[Transfer]) -> String {
     for t in transfers {
         let head = format!(
             "{},{},{}",
-            field(&t.state.related_pin),
-            field(&t.state.pin),
-            field(&t.state.when().unwrap_or_default())
+            csv_field(&t.state.related_pin),
+            csv_field(&t.state.pin),
+            csv_field(&t.state.when().unwrap_or_default())
         );
         for (x, y) in &t.curve {
             r += &format!("{head},{x:.9},{y:.7}\n");
@@ -146,7 +133,7 @@ pub fn plots(runs: &[DcRun]) -> Vec<(String, Plot)> {
 fn empty_plot(cell: &str, t: &Transfer) -> Plot {
     let s = &t.state;
     Plot {
-        title: format!("{}: DC transfer {} ({})", short(cell), arc(s), s.sense.liberty()),
+        title: format!("{}: DC transfer {} ({})", short(cell), s.arc(), s.sense.liberty()),
         x_label: format!("V({}) (V)", s.related_pin),
         y_label: format!("V({}) (V)", s.pin),
         x_range: Some((0.0, t.vdd)),
@@ -167,7 +154,7 @@ pub fn summary_row(run: &DcRun) -> String {
         ts.iter()
             .filter_map(|t| key(t).map(|v| (v, t)))
             .reduce(|a, b| if (b.0 > a.0) == high && b.0 != a.0 { b } else { a })
-            .map_or("-".to_string(), |(v, t)| format!("{v:.4} ({})", arc(&t.state)))
+            .map_or("-".to_string(), |(v, t)| format!("{v:.4} ({})", t.state.arc()))
     };
     format!(
         "| {} | {} | {} | {} | {} | {} | {} | {} |",
@@ -220,7 +207,7 @@ pub fn markdown(runs: &[DcRun], plot_files: &[String], notes: &[String]) -> Stri
                 "| {} | {} | {} | {} | {:.4} | {:.4} | {} | {} | {} | {} | {:.2}{} |\n",
                 short(run.cell),
                 run.label(),
-                arc(&t.state),
+                t.state.arc(),
                 t.state.sense.liberty(),
                 t.vol,
                 t.voh,

@@ -103,17 +103,14 @@ impl Row {
                 (n.cell.clone(), false, n.reason(), Vec::new())
             }
         };
-        let arc = |s: &crate::logic::State| {
-            format!("{} -> {}{}", s.related_pin, s.pin, s.when().map(|w| format!(" when {w}")).unwrap_or_default())
-        };
         let mut vol = (f64::NEG_INFINITY, String::new());
         let mut voh = (f64::INFINITY, String::new());
         for (s, dc) in &levels {
             if dc.vol > vol.0 {
-                vol = (dc.vol, arc(s));
+                vol = (dc.vol, s.arc());
             }
             if dc.voh < voh.0 {
-                voh = (dc.voh, arc(s));
+                voh = (dc.voh, s.arc());
             }
         }
         let (level, terminal) = match &v.scenario {
@@ -139,7 +136,8 @@ impl Row {
     }
 }
 
-fn short(cell: &str) -> &str {
+/// A cell's name without the library's prefix: "nand3_1".
+pub fn short(cell: &str) -> &str {
     cell.trim_start_matches("sky130_fd_sc_hd__")
 }
 
@@ -201,7 +199,8 @@ pub fn markdown(rows: &[Row], notes: &[String]) -> String {
     r
 }
 
-fn csv_field(s: &str) -> String {
+/// A CSV field, quoted where it holds a comma, a quote or a line break.
+pub fn csv_field(s: &str) -> String {
     if s.contains([',', '"', '\n']) { format!("\"{}\"", s.replace('"', "\"\"")) } else { s.to_string() }
 }
 
