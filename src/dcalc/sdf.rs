@@ -120,12 +120,5 @@ fn hier_name(s: &str) -> String {
 /// Write the SDF of `d` to `path` whole or not at all: a temporary file beside it, renamed
 /// into place. Error 831.
 pub fn write_sdf(d: &Dcalc, path: &Path) -> Result<()> {
-    let text = sdf(d);
-    let tmp = path.with_extension(format!("sdf.tmp{}", std::process::id()));
-    let done = std::fs::write(&tmp, text).and_then(|_| std::fs::rename(&tmp, path));
-    if let Err(e) = done {
-        let _ = std::fs::remove_file(&tmp);
-        return Err(err!(831, "cannot write {}: {e}", path.display()));
-    }
-    Ok(())
+    crate::run::write_whole(path, sdf(d)).map_err(|e| err!(831, "cannot write {}: {e}", path.display()))
 }

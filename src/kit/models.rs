@@ -298,9 +298,7 @@ pub fn store_copy(text: &str, dir: &Path) -> Result<PathBuf> {
     }
     fs::create_dir_all(dir).map_err(|e| err!(125, "{}: {e}", dir.display()))?;
     for (to, body) in [(&side, hash_line(&sum, &path)), (&path, text.to_string())] {
-        let tmp = crate::run::unique_tmp(dir, &sum[..16]);
-        fs::write(&tmp, body).map_err(|e| err!(125, "{}: {e}", tmp.display()))?;
-        fs::rename(&tmp, to).map_err(|e| err!(125, "{}: {e}", to.display()))?;
+        crate::run::write_whole(to, body).map_err(|e| err!(125, "{}: {e}", to.display()))?;
     }
     Ok(path)
 }

@@ -111,9 +111,8 @@ pub fn entry_text(key: &str, deck: &str, want: &[String], m: &Measures) -> Strin
 /// Written to a temporary name and renamed, so a reader never sees half a file.
 pub fn store(dir: &Path, key: &str, deck: &str, want: &[String], m: &Measures) -> Result<()> {
     std::fs::create_dir_all(dir).map_err(|e| err!(305, "cache {}: {e}", dir.display()))?;
-    let tmp = crate::run::unique_tmp(dir, key);
-    std::fs::write(&tmp, entry_text(key, deck, want, m)).map_err(|e| err!(305, "cache {}: {e}", tmp.display()))?;
-    std::fs::rename(&tmp, path(dir, key)).map_err(|e| err!(305, "cache: {e}"))
+    let to = path(dir, key);
+    crate::run::write_whole(&to, entry_text(key, deck, want, m)).map_err(|e| err!(305, "cache {}: {e}", to.display()))
 }
 
 /// Removes an entry found bad. Another worker may have just stored a good entry for the same

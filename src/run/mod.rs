@@ -250,6 +250,19 @@ pub fn unique_tmp(dir: &Path, stem: &str) -> PathBuf {
     dir.join(format!(".tmp-{stem}-{}-{}", std::process::id(), N.fetch_add(1, Ordering::SeqCst)))
 }
 
+/// Write `bytes` to `path` whole or not at all: a temporary file beside it (`unique_tmp`),
+/// renamed into place, removed again when either step fails. A reader never sees half a file.
+pub fn write_whole(path: &Path, bytes: impl AsRef<[u8]>) -> std::io::Result<()> {
+    let dir = path.parent().filter(|d| !d.as_os_str().is_empty()).unwrap_or(Path::new("."));
+    let stem = path.file_name().map(|n| n.to_string_lossy().into_owned()).unwrap_or_default();
+    let tmp = unique_tmp(dir, &stem);
+    let done = std::fs::write(&tmp, bytes).and_then(|_| std::fs::rename(&tmp, path));
+    if done.is_err() {
+        let _ = std::fs::remove_file(&tmp);
+    }
+    done
+}
+
 /// Run folders are named `<deck>-<key>-<pid>-<n>`. Those of a job that died (killed, or the
 /// machine went down) are never cleaned by it: remove them when a runner starts, but only
 /// when their pid is not alive, since another job may share this work folder. A failed run's

@@ -8,7 +8,7 @@ use crate::characterize::Variant;
 use crate::dc::Transfer;
 use crate::err;
 use crate::error::Result;
-use crate::run::unique_tmp;
+use crate::run::write_whole;
 use crate::write::plot::{Marker, Plot, Series, svg};
 use crate::write::summary::{csv_field, short};
 use crate::write::variant::DISCLAIMER;
@@ -229,13 +229,11 @@ pub fn markdown(runs: &[DcRun], plot_files: &[String], notes: &[String]) -> Stri
     r
 }
 
-/// Write `text` to `path` by way of a temporary file in the same folder.
+/// Write `text` to `path` whole (`run::write_whole`), its folder made first.
 fn put(path: &Path, text: &str) -> Result<()> {
     let dir = path.parent().unwrap_or(Path::new("."));
     std::fs::create_dir_all(dir).map_err(|e| err!(604, "{}: {e}", dir.display()))?;
-    let tmp = unique_tmp(dir, "dc");
-    std::fs::write(&tmp, text).map_err(|e| err!(604, "{}: {e}", tmp.display()))?;
-    std::fs::rename(&tmp, path).map_err(|e| err!(604, "{}: {e}", path.display()))
+    write_whole(path, text).map_err(|e| err!(604, "{}: {e}", path.display()))
 }
 
 /// Every DC output of a job under `out`; returns the paths written, report first. Everything is
