@@ -27,6 +27,7 @@
 //! point on one copy of the cell: the full library's ~5 s load is paid once per pass.
 
 use super::kit::{self, KitHeader};
+use super::ports::{connections, level, node, supplies, without_level};
 use crate::deck::{Deck, fill};
 use crate::err;
 use crate::error::Result;
@@ -208,11 +209,6 @@ fn num(x: f64) -> String {
     if s.is_empty() || s == "-" || s == "-0" { "0".into() } else { s.to_string() }
 }
 
-/// Node-safe lower-case name of a pin.
-fn node(pin: &str) -> String {
-    pin.to_ascii_lowercase()
-}
-
 /// One cell's deck builder: its ports, inputs and supplies as the kit gives them.
 pub struct Bench<'a> {
     pub dut: &'a Dut,
@@ -244,7 +240,7 @@ impl<'a> Bench<'a> {
             if let Some(p) = named.into_iter().find(|p| !inputs.contains(p)) {
                 return Err(err!(770, "{} state {}: {p} is not an input", dut.cell, s.describe()));
             }
-            if let Some(p) = inputs.iter().find(|p| **p != s.pin && !s.side.iter().any(|(q, _)| q == *p)) {
+            if let Some(p) = without_level(&inputs, &s.pin, &s.side) {
                 return Err(err!(770, "{} state {}: input {p} has no level", dut.cell, s.describe()));
             }
         }
@@ -279,19 +275,6 @@ impl<'a> Bench<'a> {
         self.header.nom_voltage
     }
 
-    fn connections(&self) -> String {
-        let conn = self.ports.iter().map(|p| {
-            if self.header.supply(p).is_some() {
-                format!("sup_{}", node(p))
-            } else if self.inputs.contains(p) {
-                format!("in_{}", node(p))
-            } else {
-                format!("nc_{}", node(p))
-            }
-        });
-        conn.collect::<Vec<_>>().join(" ")
-    }
-
     /// The control block: per point (state index, bias), the sources set for it, one AC
     /// analysis and `meas ac c_<k>`, Im of the measured input's current at FREQ_HZ.
     fn steps(&self, points: &[(usize, f64)]) -> String {
@@ -303,8 +286,7 @@ impl<'a> Bench<'a> {
             s += "destroy all\n";
             if last != Some(*si) {
                 for p in &self.inputs {
-                    let level = st.side.iter().find(|(q, _)| q == p).map(|(_, l)| *l);
-                    let dc = level.map_or(*v, |l| if l { self.vdd() } else { 0.0 });
+                    let dc = level(&st.side, p, *v, self.vdd());
                     let ac = u8::from(*p == st.pin);
                     s += &format!("alter vin_{n} dc = {}\nalter vin_{n} acmag = {ac}\n", num(dc), n = node(p));
                 }
@@ -324,11 +306,7 @@ impl<'a> Bench<'a> {
 
     /// The deck of `points` (state index, bias V), measured in this order.
     pub fn deck(&self, points: &[(usize, f64)], pass: &str) -> Result<Deck> {
-        let supplies: Vec<String> = self
-            .ports
-            .iter()
-            .filter_map(|p| self.header.supply(p).map(|v| format!("Vsup_{n} sup_{n} 0 {}", num(v), n = node(p))))
-            .collect();
+        let supplies = supplies(&self.ports, self.header, num);
         let inputs: Vec<String> = self
             .inputs
             .iter()
@@ -348,7 +326,7 @@ impl<'a> Bench<'a> {
             ("temp", num(self.header.nom_temperature)),
             ("supplies", supplies.join("\n")),
             ("inputs", inputs.join("\n")),
-            ("conn", self.connections()),
+            ("conn", connections(&self.ports, self.header, &self.inputs, "nc")),
             ("saves", saves.join(" ")),
             ("steps", self.steps(points)),
         ];

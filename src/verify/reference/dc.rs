@@ -9,6 +9,7 @@
 //! `let v_<k> = v(out_<pin>)` as the measure `v_<k>` (`Deck::measures`).
 
 use super::kit::{self, KitHeader};
+use super::ports::{connections, level, node, supplies, without_level};
 use crate::deck::{Deck, fill};
 use crate::err;
 use crate::error::Result;
@@ -74,11 +75,6 @@ fn volts(v: f64) -> String {
     format!("{}", if v == 0.0 { 0.0 } else { v })
 }
 
-/// Node-safe lower-case name of a pin.
-fn node(pin: &str) -> String {
-    pin.to_ascii_lowercase()
-}
-
 /// One dut's deck builder: its ports, inputs and supplies as the kit gives them.
 pub struct OpBench<'a> {
     pub dut: &'a OpDut,
@@ -136,7 +132,7 @@ impl<'a> OpBench<'a> {
                     return Err(err!(773, "{}: side input {p} is not another input, or is given twice", what()));
                 }
             }
-            if let Some(p) = inputs.iter().find(|p| **p != s.input && !s.side.iter().any(|(q, _)| q == *p)) {
+            if let Some(p) = without_level(&inputs, &s.input, &s.side) {
                 return Err(err!(773, "{}: input {p} has no level", what()));
             }
             if s.at.is_empty() {
@@ -161,19 +157,6 @@ impl<'a> OpBench<'a> {
         self.header.nom_voltage
     }
 
-    fn connections(&self) -> String {
-        let conn = self.ports.iter().map(|p| {
-            if self.header.supply(p).is_some() {
-                format!("sup_{}", node(p))
-            } else if self.inputs.contains(p) {
-                format!("in_{}", node(p))
-            } else {
-                format!("out_{}", node(p))
-            }
-        });
-        conn.collect::<Vec<_>>().join(" ")
-    }
-
     /// The control block: per point k (numbered over all states in order) the sources set for
     /// it (every input when a state starts, then the swept one), `op` and `print v_<k>`, the
     /// voltage of the state's own output.
@@ -185,8 +168,7 @@ impl<'a> OpBench<'a> {
                 s += "destroy all\n";
                 if j == 0 {
                     for p in &self.inputs {
-                        let level = st.side.iter().find(|(q, _)| q == p).map(|(_, l)| *l);
-                        let dc = level.map_or(*v, |l| if l { self.vdd() } else { 0.0 });
+                        let dc = level(&st.side, p, *v, self.vdd());
                         s += &format!("alter vin_{} dc = {}\n", node(p), volts(dc));
                     }
                 } else {
@@ -202,11 +184,7 @@ impl<'a> OpBench<'a> {
 
     /// The deck of every state and point.
     pub fn deck(&self) -> Result<Deck> {
-        let supplies: Vec<String> = self
-            .ports
-            .iter()
-            .filter_map(|p| self.header.supply(p).map(|v| format!("Vsup_{n} sup_{n} 0 {}", volts(v), n = node(p))))
-            .collect();
+        let supplies = supplies(&self.ports, self.header, volts);
         let inputs: Vec<String> = self.inputs.iter().map(|p| format!("Vin_{n} in_{n} 0 DC 0", n = node(p))).collect();
         let copy =
             self.copy_text.clone().unwrap_or_else(|| "* the kit's own subckt, from the file included above".into());
@@ -219,7 +197,7 @@ impl<'a> OpBench<'a> {
             ("temp", volts(self.header.nom_temperature)),
             ("supplies", supplies.join("\n")),
             ("inputs", inputs.join("\n")),
-            ("conn", self.connections()),
+            ("conn", connections(&self.ports, self.header, &self.inputs, "out")),
             ("steps", self.steps()),
         ];
         fill(&format!("{}.ref_op", self.dut.name()), TEMPLATE, &vars)

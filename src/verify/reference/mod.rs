@@ -9,5 +9,6 @@
 pub mod cap;
 pub mod dc;
 pub mod kit;
+pub mod ports;
 pub mod timing;
 pub mod tran;
