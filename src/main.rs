@@ -210,7 +210,8 @@ fn characterize(job: &Job) -> Result<()> {
     let (runner, jobs) = start(job)?;
     let out = &job.out;
     let (mut written, mut not_timable, mut rows) = (0, 0, Vec::new());
-    let mut outcomes = Vec::new();
+    // Per variant: fresh cell, variant, variant cell and DC transfers, for the DC outputs.
+    let mut dc_runs = Vec::new();
     for (setup, variants) in &jobs {
         let mut fresh = None;
         for v in variants {
@@ -220,39 +221,44 @@ fn characterize(job: &Job) -> Result<()> {
             let outcome = characterize_variant(&runner, setup, v)?;
             rows.push(summary::Row::new(&setup.base.name, v, &outcome, fresh.as_ref())?);
             let ver = runner.ngspice_version();
-            match &outcome {
+            let (cell, transfers) = match outcome {
                 Outcome::Timable(c) => {
-                    let lib = variant::write(out, c, v, ver)?;
+                    let lib = variant::write(out, &c, v, ver)?;
                     println!("{}", lib.display());
                     println!("{}", lib.with_extension("md").display());
                     written += 1;
+                    let mut c = *c;
+                    let transfers = std::mem::take(&mut c.transfers);
+                    let cell = c.cell().name.clone();
                     if v.scenario.is_none() {
-                        fresh = Some((**c).clone());
+                        fresh = Some(c);
                     }
+                    (cell, transfers)
                 }
                 Outcome::NotTimable(n) => {
-                    let md = variant::write_not_timable(out, n, v, ver)?;
+                    let md = variant::write_not_timable(out, &n, v, ver)?;
                     eprintln!("meltcalc: {} {what}: not timable: {}", setup.base.name, n.reason());
                     println!("{}", md.display());
                     not_timable += 1;
+                    (n.cell, n.transfers)
                 }
-            }
+            };
             eprintln!(
                 "meltcalc: {} {what}: {}, {:.1} s elapsed",
                 setup.base.name,
                 runner.cost().since(&before),
                 t.elapsed().as_secs_f64()
             );
-            outcomes.push((setup.base.name.clone(), v.clone(), outcome));
+            dc_runs.push((setup.base.name.clone(), v.clone(), cell, transfers));
         }
     }
     let notes = job_notes(&runner, job);
     summary::write(out, &rows, &notes)?;
     println!("{}", out.join("variants.md").display());
     println!("{}", out.join("variants.csv").display());
-    let runs: Vec<dc::DcRun> = outcomes
+    let runs: Vec<dc::DcRun> = dc_runs
         .iter()
-        .map(|(cell, v, o)| dc::DcRun { cell, variant: v, variant_cell: variant_cell(o), transfers: o.transfers() })
+        .map(|(cell, v, vc, t)| dc::DcRun { cell, variant: v, variant_cell: vc.clone(), transfers: t })
         .collect();
     for p in dc::write(out, &runs, &notes)? {
         println!("{}", p.display());
@@ -266,14 +272,6 @@ fn characterize(job: &Job) -> Result<()> {
     );
     println!("meltcalc: {}", meltcalc::write::variant::DISCLAIMER);
     Ok(())
-}
-
-/// The cell name a variant's outputs carry (`<cell>__obd_<level>_<device>` when damaged).
-fn variant_cell(o: &Outcome) -> String {
-    match o {
-        Outcome::Timable(c) => c.cell().name.clone(),
-        Outcome::NotTimable(n) => n.cell.clone(),
-    }
 }
 
 /// `meltcalc dc`: the DC rounds of every variant, timable or not, and their outputs.

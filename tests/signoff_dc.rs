@@ -195,8 +195,7 @@ fn liberty_voltage_groups_against_the_reference() {
                     let of = d.transfers.iter().zip(p).filter(|(t, _)| t.state.pin == pin.name);
                     let (mut vol, mut voh) = (f64::NEG_INFINITY, f64::INFINITY);
                     for (t, pl) in of {
-                        let (a, b) = pl.rails();
-                        let (lo, hi) = if meltcalc::dc::sign(t.state.sense).unwrap() > 0.0 { (a, b) } else { (b, a) };
+                        let (lo, hi) = pl.levels(meltcalc::dc::sign(t.state.sense).unwrap());
                         (vol, voh) = (vol.max(lo), voh.min(hi));
                     }
                     figs.push(DC_PLAYBACK.figure(format!("{name}.vol"), g.vol, vol, "group vol vs reference .op"));

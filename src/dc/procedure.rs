@@ -130,11 +130,10 @@ struct Bracket {
     b: f64,
 }
 
-/// Bracket of a crossing of the curve's step gains: the inputs around the two steps whose
-/// gains cross, one curve point out on each side, within the curve.
-fn sweep_bracket(curve: &[(f64, f64)], s: f64, which: Crossing) -> Option<Bracket> {
-    let g: Vec<f64> = step_gains(curve, s).into_iter().map(|p| p.1).collect();
-    let j = crossing(&g, which)?;
+/// Bracket of a crossing of the curve's step gains `g` (`step_gains`): the inputs around the
+/// two steps whose gains cross, one curve point out on each side, within the curve.
+fn sweep_bracket(curve: &[(f64, f64)], g: &[f64], which: Crossing) -> Option<Bracket> {
+    let j = crossing(g, which)?;
     Some(Bracket { which, a: curve[j.saturating_sub(1)].0, b: curve[(j + 3).min(curve.len() - 1)].0 })
 }
 
@@ -144,10 +143,9 @@ fn unity(runner: &Runner, benches: &[Bench], curves: &[Vec<(f64, f64)>]) -> Resu
     let mut open: Vec<Vec<Bracket>> = Vec::new();
     let mut peaks: Vec<Option<Bracket>> = Vec::new();
     for (b, c) in benches.iter().zip(curves) {
-        let s = sign(b.state.sense)?;
-        open.push([Crossing::Rising, Crossing::Falling].into_iter().filter_map(|w| sweep_bracket(c, s, w)).collect());
-        let g = step_gains(c, s);
-        let steepest = (0..g.len()).max_by(|&i, &j| g[i].1.total_cmp(&g[j].1));
+        let g: Vec<f64> = step_gains(c, sign(b.state.sense)?).into_iter().map(|p| p.1).collect();
+        open.push([Crossing::Rising, Crossing::Falling].into_iter().filter_map(|w| sweep_bracket(c, &g, w)).collect());
+        let steepest = (0..g.len()).max_by(|&i, &j| g[i].total_cmp(&g[j]));
         peaks.push(steepest.map(|i| Bracket {
             which: Crossing::Rising,
             a: c[i.saturating_sub(1)].0,

@@ -142,6 +142,12 @@ impl Played {
         let n = self.points.playback.len();
         (self.out[n], self.out[n + 1])
     }
+    /// The reference's (VOL, VOH): its output at the rail that drives the output low and high
+    /// by the gain sign `s` of the state (read here, not by characterisation's `dc::levels`).
+    pub fn levels(&self, s: f64) -> (f64, f64) {
+        let (at0, atv) = self.rails();
+        if s > 0.0 { (at0, atv) } else { (atv, at0) }
+    }
     /// The three slopes (at `PROBE_AT`) of stencil `k` of the VIL or VIH probes, gain-signed
     /// by `s`.
     pub fn slopes(&self, vil: bool, s: f64, k: usize) -> Option<[f64; 3]> {
@@ -226,8 +232,7 @@ pub fn figures(t: &Transfer, p: &Played, tag: &str) -> Result<Vec<Figure>> {
         curve.push(DC_PLAYBACK.figure(name(tag, t, "curve"), c, r, format!("curve at {x} V vs .op")));
     }
     out.extend(super::bound::worst(curve));
-    let (at0, atv) = p.rails();
-    let (vol_ref, voh_ref) = if s > 0.0 { (at0, atv) } else { (atv, at0) };
+    let (vol_ref, voh_ref) = p.levels(s);
     out.push(DC_PLAYBACK.figure(name(tag, t, "vol"), t.vol, vol_ref, "written VOL vs .op at the rail"));
     out.push(DC_PLAYBACK.figure(name(tag, t, "voh"), t.voh, voh_ref, "written VOH vs .op at the rail"));
     if let (Some(nml), Some(vil)) = (t.nml, t.vil) {
