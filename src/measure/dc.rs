@@ -1,17 +1,9 @@
-//! DC levels from the transfer sweep: VOH and VOL of a single-input arc.
-
-use crate::err;
-use crate::error::Result;
-use crate::run::Measures;
+//! DC levels of an arc state: the output's lower and higher level with the input at its rails,
+//! as the partial-swing classification reads them (`dc::Transfer::levels` makes them from the
+//! DC transfer's sweep).
 
 #[derive(Debug, Clone, Copy, PartialEq)]
 pub struct DcLevels {
     pub voh: f64,
     pub vol: f64,
-}
-
-pub fn levels(m: &Measures) -> Result<DcLevels> {
-    let g = |k: &str| m.get(k).copied().ok_or_else(|| err!(421, "measure {k} missing"));
-    let (a, b) = (g("v_out_lo_in")?, g("v_out_hi_in")?);
-    Ok(DcLevels { voh: a.max(b), vol: a.min(b) })
 }
