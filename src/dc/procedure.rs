@@ -18,8 +18,9 @@ use crate::verify::bound::{DC_HYSTERESIS, DC_REFINE};
 
 /// Every state's transfer, in the order of `benches`.
 pub fn transfers(runner: &Runner, benches: &[Bench]) -> Result<Vec<Transfer>> {
-    let swept = sweep(runner, benches)?;
-    let mut curves: Vec<Vec<(f64, f64)>> = swept.iter().map(|s| s.curve.clone()).collect();
+    // the curves go on to be refined; what else the sweep gave stays beside them
+    let (mut curves, swept): (Vec<_>, Vec<_>) =
+        sweep(runner, benches)?.into_iter().map(|s| (s.curve, (s.hysteresis, s.deck))).unzip();
     for round in 0..ZOOM_ROUNDS {
         if !refine(runner, benches, &mut curves, round)? {
             break;
@@ -214,7 +215,7 @@ fn unity(runner: &Runner, benches: &[Bench], curves: &[Vec<(f64, f64)>]) -> Resu
 }
 
 /// One state's Transfer from its rounds.
-fn assemble(b: &Bench, s: Swept, curve: Vec<(f64, f64)>, u: Unity) -> Result<Transfer> {
+fn assemble(b: &Bench, (hysteresis, deck): (f64, String), curve: Vec<(f64, f64)>, u: Unity) -> Result<Transfer> {
     let (vol, voh) = levels(&curve, b.state.sense)?;
     let (nml, nmh) = margins(vol, voh, u.vil, u.vih);
     let steps = step_gains(&curve, sign(b.state.sense)?);
@@ -231,9 +232,9 @@ fn assemble(b: &Bench, s: Swept, curve: Vec<(f64, f64)>, u: Unity) -> Result<Tra
         nml,
         nmh,
         max_gain,
-        hysteresis: s.hysteresis,
+        hysteresis,
         max_step,
-        deck: s.deck,
+        deck,
     })
 }
 
