@@ -64,6 +64,11 @@ enum Cmd {
         /// Write the delays as SDF 3.0 to this file.
         #[arg(long)]
         sdf: Option<PathBuf>,
+        /// `sta`: as OpenSTA 3.1.0 (the default); `accurate`: slews over live arcs only, and
+        /// where several inputs of a cell switch after one input edge (--from one port, every
+        /// other input held by --case), the output timed from the input that switches it.
+        #[arg(long, value_enum, default_value_t = meltcalc::dcalc::Mode::Sta)]
+        mode: meltcalc::dcalc::Mode,
     },
     /// Print the breakdown scenario table (Table I of seed 000).
     Scenarios,
@@ -327,7 +332,7 @@ fn run(cli: Cli) -> Result<()> {
     match cli.cmd {
         Cmd::Characterize { job } => characterize(&job)?,
         Cmd::Dc { job } => dc(&job)?,
-        Cmd::Dcalc { libs, netlist, top, input_transition, load, case, from, to, paths_only, worst, sdf } => {
+        Cmd::Dcalc { libs, netlist, top, input_transition, load, case, from, to, paths_only, worst, sdf, mode } => {
             use meltcalc::dcalc::{Constraints, Dcalc, Report};
             let libs: Vec<_> = libs.iter().map(|p| meltcalc::liberty::read_library_file(p)).collect::<Result<_>>()?;
             let text =
@@ -335,7 +340,7 @@ fn run(cli: Cli) -> Result<()> {
             let flat = meltcalc::netlist::flatten(&meltcalc::netlist::parse(&text)?, &top)?;
             let mut cons = Constraints::uniform(&flat, input_transition, load);
             cons.case = parse_case(&case)?;
-            let d = Dcalc::new(&libs, &flat, &cons)?;
+            let d = Dcalc::with_remedies(&libs, &flat, &cons, mode.remedies())?;
             let starts = from
                 .iter()
                 .map(|p| {
@@ -349,7 +354,7 @@ fn run(cli: Cli) -> Result<()> {
                 return Err(meltcalc::err!(904, "--to {p}: not an output port of {top}"));
             }
             let arr = d.arrivals(&starts);
-            for w in &d.warnings {
+            for w in d.warnings.iter().chain(&arr.warnings) {
                 eprintln!("{w}");
             }
             let what = Report { stages: !paths_only, paths: true, to, worst };

@@ -48,6 +48,9 @@ const PINNED: &[Pin] = &[
     pin("dc_hysteresis", None, Some(0.001), "V"),
     pin("dc_side", None, Some(1e-6), "V"),
     pin("unity_side", None, Some(0.001), "V/V"),
+    pin("attribution_rest", None, Some(0.01), "of the path delay"),
+    pin("compact_vs_whole", Some(0.005), None, "ns"),
+    pin("path_slew", Some(0.20), None, "ns"),
 ];
 
 /// A figure of the brief, typed from it, with the words of its items.tsv row.

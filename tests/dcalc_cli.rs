@@ -118,3 +118,51 @@ fn outside_the_table_is_a_warning_naming_the_extrapolation() {
     println!("OpenSTA read the extrapolated SDF clean: {} port timings", read.len());
     assert!(!read.is_empty());
 }
+
+/// `--mode accurate` on alu8 from b[1] with every other input held as its worst path's
+/// sensitisation holds them: the calculator names the cells where several inputs switch
+/// (833: the output switches on an input before the latest) and times the output from the
+/// input that switches it, earlier than the `sta` mode, which keeps OpenSTA's latest input.
+#[test]
+fn accurate_mode_names_multiple_input_switching_and_times_from_the_causal_input() {
+    use meltcalc::characterize::CELLS;
+    let libs: Vec<String> = CELLS.iter().map(|c| sample(c.trim_start_matches("sky130_fd_sc_hd__"))).collect();
+    let parsed: Vec<_> = libs.iter().map(|p| meltcalc::liberty::read_library_file(Path::new(p)).unwrap()).collect();
+    let v = root().join("tests/cases/synth/alu8_mapped.v");
+    let flat =
+        meltcalc::netlist::flatten(&meltcalc::netlist::parse(&std::fs::read_to_string(&v).unwrap()).unwrap(), "alu8")
+            .unwrap();
+    let d =
+        meltcalc::dcalc::Dcalc::new(&parsed, &flat, &meltcalc::dcalc::Constraints::uniform(&flat, 0.1, 0.005)).unwrap();
+    let c = &meltcalc::verify::path::sensitize::worst_paths(&d, 20).unwrap()[0];
+    let run = |mode: &str| {
+        let mut args = vec!["dcalc", "--netlist", v.to_str().unwrap(), "--top", "alu8", "--paths-only"];
+        args.extend(["--input-transition", "0.1", "--load", "0.005", "--mode", mode, "--from", &c.from, "--to", &c.to]);
+        let mut owned: Vec<String> = args.iter().map(|s| s.to_string()).collect();
+        for l in &libs {
+            owned.extend(["--lib".to_string(), l.clone()]);
+        }
+        for (p, b) in &c.case {
+            owned.extend(["--case".to_string(), format!("{p}={}", u8::from(*b))]);
+        }
+        let out = Command::new(env!("CARGO_BIN_EXE_meltcalc")).args(&owned).output().unwrap();
+        assert!(out.status.success(), "{mode}: {}", String::from_utf8_lossy(&out.stderr));
+        (String::from_utf8_lossy(&out.stdout).to_string(), String::from_utf8_lossy(&out.stderr).to_string())
+    };
+    let (sta, sta_err) = run("sta");
+    let (acc, acc_err) = run("accurate");
+    assert!(sta.contains("sta mode") && acc.contains("accurate mode"), "{sta}\n{acc}");
+    for err in [&sta_err, &acc_err] {
+        assert!(err.contains("meltcalc-833: warning:") && err.contains("the accurate mode from"), "{err}");
+    }
+    // The latest max arrival at `to` printed by each mode: the accurate one is earlier.
+    let arrival = |out: &str| -> f64 {
+        out.lines()
+            .filter(|l| l.contains("max") && l.contains(&c.to))
+            .filter_map(|l| l.split_whitespace().rev().find_map(|w| w.parse::<f64>().ok()))
+            .fold(f64::NAN, f64::max)
+    };
+    let (a, b) = (arrival(&sta), arrival(&acc));
+    println!("alu8 {} -> {}: sta {a} ns, accurate {b} ns", c.from, c.to);
+    assert!(b < 0.9 * a, "accurate {b} not well before sta {a}");
+}

@@ -490,6 +490,34 @@ fn every_fault_changes_its_target() {
                 };
                 assert!(changed, "{fault:?}: {a:?} -> {b:?}");
             }
+            Fault::DeadArcSlews => {
+                // The accurate mode's remedies lose live_slews, and on a synthesized case with its
+                // path's constants some slew then differs.
+                let acc = meltcalc::dcalc::Mode::Accurate.remedies();
+                let mut r = acc;
+                faults::remedies(fault, &mut r);
+                assert!(acc.live_slews && !r.live_slews && r.causal_inputs == acc.causal_inputs);
+                let libs = fresh_libs();
+                let text = std::fs::read_to_string(root().join("tests/cases/synth/alu8_mapped.v")).unwrap();
+                let flat = meltcalc::netlist::flatten(&meltcalc::netlist::parse(&text).unwrap(), "alu8").unwrap();
+                let mut cons = meltcalc::dcalc::Constraints::uniform(&flat, SYNTH_SLEW, SYNTH_LOAD);
+                let free = meltcalc::dcalc::Dcalc::new(&libs, &flat, &cons).unwrap();
+                let chosen = meltcalc::verify::path::sensitize::worst_paths(&free, SYNTH_SEED).unwrap();
+                cons.case = chosen[0].case.iter().cloned().collect();
+                let a = meltcalc::dcalc::Dcalc::with_remedies(&libs, &flat, &cons, acc).unwrap();
+                let b = meltcalc::dcalc::Dcalc::with_remedies(&libs, &flat, &cons, r).unwrap();
+                assert!(a.slew != b.slew, "{fault:?}: no slew changed");
+            }
+            Fault::CaseWrongPort => {
+                let clean: Vec<(String, bool)> = [("a[0]", true), ("a[1]", true), ("a[2]", false), ("b", true)]
+                    .map(|(p, v)| (p.to_string(), v))
+                    .into();
+                let mut c = clean.clone();
+                faults::case(fault, &mut c);
+                let moved: Vec<usize> = (0..c.len()).filter(|&k| c[k] != clean[k]).collect();
+                assert_eq!(moved, [2], "{fault:?}: a[1]'s constant lands on a[2] and nothing else moves");
+                assert_eq!(c[2], ("a[2]".to_string(), true));
+            }
             Fault::DcWrongState => {
                 let d = dc_sample().iter().find(|d| d.tag == "nand3_1.fresh").unwrap();
                 let clean = benches(d.setup, &d.variant).unwrap();
@@ -506,7 +534,8 @@ fn every_fault_changes_its_target() {
             Fault::SwapMinMax => {
                 use meltcalc::dcalc::calc::{Arrivals, Event};
                 let e = |t: f64| Some(Event { time: t, via: None });
-                let mut a = Arrivals { from: vec![0], at: [vec![[e(1.0), e(2.0)]], vec![[e(3.0), e(4.0)]]] };
+                let mut a =
+                    Arrivals { from: vec![0], at: [vec![[e(1.0), e(2.0)]], vec![[e(3.0), e(4.0)]]], warnings: vec![] };
                 let clean = a.at.clone();
                 faults::arrivals(fault, &mut a);
                 assert!(a.at[0] == clean[1] && a.at[1] == clean[0]);

@@ -131,6 +131,27 @@ fn specs() -> &'static [Spec] {
                 });
             }
         }
+        // The synthesized cases (tests/cases/synth), free and with each chosen path's constants.
+        for r in synth_chosen() {
+            let mut cases = vec![("free".to_string(), vec![])];
+            for c in &r.chosen {
+                let tag = format!("{}_{}", c.from, if c.input_rises { "rise" } else { "fall" });
+                if !cases.iter().any(|(_, k)| *k == c.case) {
+                    cases.push((tag, c.case.clone()));
+                }
+            }
+            for (tag, case) in cases {
+                v.push(Spec {
+                    name: format!("synth.{}.{tag}", r.name),
+                    verilog: r.verilog.clone(),
+                    top: r.name.clone(),
+                    flat: r.flat.clone(),
+                    case,
+                    slew: SYNTH_SLEW,
+                    load: SYNTH_LOAD,
+                });
+            }
+        }
         // A netlist Yosys and ABC generate from RTL onto the written libraries (Yosys's names,
         // buses and assigns), timed free and with the multiplexer's select held.
         let work = scratch("dcalc_yosys_gen_cmp");

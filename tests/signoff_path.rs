@@ -4,7 +4,7 @@ mod common;
 use common::*;
 use meltcalc::dcalc::{Constraints, Dcalc, MinMax, Rf};
 use meltcalc::verify::bound::{DCALC_VS_STA, PATH_VS_SPICE};
-use meltcalc::verify::path::{PathBench, simulate};
+use meltcalc::verify::path::{Extent, PathBench, simulate};
 use meltcalc::verify::sta_path;
 
 const SLEW: f64 = 0.05; // ns, input transition
@@ -28,6 +28,7 @@ fn inv_chain11_calc_sta_spice() {
         header: &f.setup.kit_lib.header,
         slew: SLEW,
         load: LOAD,
+        extent: Extent::Whole,
     };
     let sim = simulate(&f.runner, &m, &pb).unwrap();
     let out = d.graph.net("out").unwrap();

@@ -9,6 +9,8 @@
 //! - arrivals are then the latest (max) / earliest (min) over live arcs.
 
 use crate::dcalc::graph::{Driver, Graph, PinConn};
+use crate::dcalc::mis;
+use crate::dcalc::mode::Remedies;
 use crate::dcalc::sim::{Sim, simulate};
 use crate::err;
 use crate::error::Result;
@@ -156,6 +158,8 @@ pub struct Dcalc<'l> {
     pub delays: Vec<ArcDelay>,
     /// Table lookups outside a table's index range (extrapolated), one line per kind.
     pub warnings: Vec<String>,
+    /// The remedies this calculation uses (none: OpenSTA's rules).
+    pub remedies: Remedies,
 }
 
 /// Arrivals from a set of start points (arrival 0 at every edge of each).
@@ -164,6 +168,9 @@ pub struct Arrivals {
     /// Input ports the arrivals start from (all inputs when timing the whole design).
     pub from: Vec<usize>,
     pub at: PerNet<Event>,
+    /// Multiple input switching, named per stage (`mis::notes`), when the logic fixes the order
+    /// of events (one start edge, every other input held).
+    pub warnings: Vec<String>,
 }
 
 /// Pin capacitance seen by an edge: rise_capacitance / fall_capacitance when given, else
@@ -187,8 +194,18 @@ pub fn out_edges(sense: TimingSense, from: Rf) -> &'static [Rf] {
 }
 
 impl<'l> Dcalc<'l> {
-    /// Errors: those of `Graph::build`, `Constraints::check` and `sim::simulate`.
+    /// OpenSTA's rules. Errors: those of `Graph::build`, `Constraints::check` and `sim::simulate`.
     pub fn new(libs: &'l [Library], flat: &Flat, cons: &Constraints) -> Result<Dcalc<'l>> {
+        Dcalc::with_remedies(libs, flat, cons, Remedies::default())
+    }
+
+    /// With `remedies` (see `Mode`). Errors: as `new`.
+    pub fn with_remedies(
+        libs: &'l [Library],
+        flat: &Flat,
+        cons: &Constraints,
+        remedies: Remedies,
+    ) -> Result<Dcalc<'l>> {
         cons.check(flat)?;
         let graph = Graph::build(libs, flat)?;
         let sim = simulate(&graph, &cons.case)?;
@@ -213,7 +230,7 @@ impl<'l> Dcalc<'l> {
                 slew[mm as usize][n] = [Some(t), Some(t)];
             }
         }
-        let mut d = Dcalc { graph, sim, load, slew, delays: Vec::new(), warnings: Vec::new() };
+        let mut d = Dcalc { graph, sim, load, slew, delays: Vec::new(), warnings: Vec::new(), remedies };
         d.find_delays();
         Ok(d)
     }
@@ -246,17 +263,17 @@ impl<'l> Dcalc<'l> {
                         let delay = [delay_table.lookup(s_min, cap), delay_table.lookup(s_max, cap)];
                         // Negative slews are clipped to zero (liberty/TableModel.cc).
                         let out = [slew_table.lookup(s_min, cap).max(0.0), slew_table.lookup(s_max, cap).max(0.0)];
-                        for mm in MinMax::BOTH {
+                        // Off for arrivals: the arc, or this edge pair against the sense the
+                        // function has under the constants.
+                        let live =
+                            self.sim.live[k] && self.sim.sense[k].is_none_or(|s| out_edges(s, from_rf)[0] == to_rf);
+                        for mm in MinMax::BOTH.into_iter().filter(|_| live || !self.remedies.live_slews) {
                             let m = mm as usize;
                             let slot = &mut self.slew[m][st.net][to_rf as usize];
                             if slot.is_none_or(|v| mm.worse(out[m], v)) {
                                 *slot = Some(out[m]);
                             }
                         }
-                        // Off for arrivals: the arc, or this edge pair against the sense the
-                        // function has under the constants.
-                        let live =
-                            self.sim.live[k] && self.sim.sense[k].is_none_or(|s| out_edges(s, from_rf)[0] == to_rf);
                         self.delays.push(ArcDelay { arc: k, from_rf, to_rf, delay, slew: out, live });
                     }
                 }
@@ -273,6 +290,38 @@ impl<'l> Dcalc<'l> {
     /// Arrivals from `from` (input port nets; every input when empty), arrival 0 at both
     /// edges of each start. Ties keep the first arc.
     pub fn arrivals(&self, from: &[usize]) -> Arrivals {
+        let both = self.arrivals_edges(from, &Rf::BOTH);
+        // One start with every other input held: each edge on its own fixes the order of
+        // events (multiple input switching: `mis`), in both modes for the warnings and, with
+        // causal_inputs, for the arrivals: each (net, edge) takes the worse of the two.
+        let [start] = from else { return both };
+        if mis::levels(self, from, &[Rf::Rise]).is_none() {
+            return both;
+        }
+        let (r, f) = (self.arrivals_edges(&[*start], &[Rf::Rise]), self.arrivals_edges(&[*start], &[Rf::Fall]));
+        let warnings = r.warnings.iter().chain(&f.warnings).cloned().collect();
+        if !self.remedies.causal_inputs {
+            return Arrivals { warnings, ..both };
+        }
+        let mut at = r.at.clone();
+        for mm in MinMax::BOTH {
+            let m = mm as usize;
+            for (n, edges) in f.at[m].iter().enumerate() {
+                for (e, ev) in edges.iter().enumerate() {
+                    if let Some(ev) = ev
+                        && at[m][n][e].is_none_or(|old| mm.worse(ev.time, old.time))
+                    {
+                        at[m][n][e] = Some(*ev);
+                    }
+                }
+            }
+        }
+        Arrivals { from: both.from, at, warnings }
+    }
+
+    /// Arrivals from `from` as `arrivals` gives them, started at the edges `edges` only
+    /// (report_checks -rise_from / -fall_from).
+    pub fn arrivals_edges(&self, from: &[usize], edges: &[Rf]) -> Arrivals {
         let g = &self.graph;
         let nn = g.nets.len();
         let mut at: PerNet<Event> = [vec![[None; 2]; nn], vec![[None; 2]; nn]];
@@ -281,26 +330,65 @@ impl<'l> Dcalc<'l> {
         for &n in &starts {
             if self.sim.value[n].is_none() {
                 for per_net in at.iter_mut() {
-                    per_net[n] = [Some(seed), Some(seed)];
+                    for &e in edges {
+                        per_net[n][e as usize] = Some(seed);
+                    }
                 }
             }
         }
-        // self.delays is already in topological order of stages.
-        for (i, d) in self.delays.iter().enumerate().filter(|(_, d)| d.live) {
-            let a = &g.arcs[d.arc];
-            let PinConn::Net(from) = a.from else { continue };
-            let to = g.stages[a.stage].net;
-            for mm in MinMax::BOTH {
-                let m = mm as usize;
-                let Some(e) = at[m][from][d.from_rf as usize] else { continue };
-                let time = e.time + d.delay[m];
-                let slot = &mut at[m][to][d.to_rf as usize];
-                if slot.is_none_or(|old| mm.worse(time, old.time)) {
-                    *slot = Some(Event { time, via: Some(i) });
+        let levels = mis::levels(self, &starts, edges);
+        let mut warnings = Vec::new();
+        // self.delays is in topological order of stages: one run of entries per stage.
+        let mut i = 0;
+        while i < self.delays.len() {
+            let stage = g.arcs[self.delays[i].arc].stage;
+            let end = i + self.delays[i..].iter().take_while(|d| g.arcs[d.arc].stage == stage).count();
+            let to = g.stages[stage].net;
+            // The causal input's pin and edge per analysis, where the logic fixes the order.
+            let mut only: [Option<(&str, Rf)>; 2] = [None, None];
+            if let Some(l) = levels.as_ref().filter(|l| mis::switches(l, to)) {
+                for mm in MinMax::BOTH {
+                    let m = mm as usize;
+                    let inputs: Vec<mis::Input> = mis::switching_inputs(g, stage, l)
+                        .into_iter()
+                        .filter_map(|(pin, n)| {
+                            let rf = mis::edge(l, n);
+                            let time = at[m][n][rf as usize]?.time;
+                            Some(mis::Input { pin, net: n, time, slew: self.slew[m][n][rf as usize].unwrap_or(0.0) })
+                        })
+                        .collect();
+                    let c = mis::causal(g, stage, l, &inputs);
+                    if mm == MinMax::Max {
+                        warnings.extend(mis::notes(g, stage, &inputs, c, mm));
+                    }
+                    // Only where one of the stage's live arcs starts at the causal input's edge.
+                    let arc_of = |(pin, rf): (&str, Rf)| {
+                        self.delays[i..end].iter().any(|d| d.live && g.arcs[d.arc].from_pin == pin && d.from_rf == rf)
+                    };
+                    if self.remedies.causal_inputs {
+                        only[m] = c.map(|c| (inputs[c].pin, mis::edge(l, inputs[c].net))).filter(|x| arc_of(*x));
+                    }
                 }
             }
+            for (k, d) in self.delays[i..end].iter().enumerate().filter(|(_, d)| d.live) {
+                let a = &g.arcs[d.arc];
+                let PinConn::Net(from) = a.from else { continue };
+                for mm in MinMax::BOTH {
+                    let m = mm as usize;
+                    if only[m].is_some_and(|(pin, rf)| pin != a.from_pin || rf != d.from_rf) {
+                        continue;
+                    }
+                    let Some(e) = at[m][from][d.from_rf as usize] else { continue };
+                    let time = e.time + d.delay[m];
+                    let slot = &mut at[m][to][d.to_rf as usize];
+                    if slot.is_none_or(|old| mm.worse(time, old.time)) {
+                        *slot = Some(Event { time, via: Some(i + k) });
+                    }
+                }
+            }
+            i = end;
         }
-        Arrivals { from: starts, at }
+        Arrivals { from: starts, at, warnings }
     }
 
     /// The net an output port carries, or None for a constant.

@@ -5,10 +5,13 @@
 
 pub mod calc;
 pub mod graph;
+pub mod mis;
+pub mod mode;
 pub mod report;
 pub mod sdf;
 pub mod sim;
 
 pub use calc::{Arrivals, Constraints, Dcalc, MinMax, Rf, calc};
+pub use mode::{Mode, Remedies};
 pub use report::{Report, report};
 pub use sdf::{sdf, write_sdf};

@@ -28,8 +28,14 @@ pub fn report(d: &Dcalc, arr: &Arrivals, what: &Report) -> String {
     let g = &d.graph;
     let mut out = String::new();
     let from: Vec<&str> = arr.from.iter().map(|&n| g.nets[n].as_str()).collect();
-    let _ = writeln!(out, "Delay calculation of {} (ns, pF); from {}", g.top, from.join(" "));
-    for w in &d.warnings {
+    let _ = writeln!(
+        out,
+        "Delay calculation of {} (ns, pF); from {}; {} mode",
+        g.top,
+        from.join(" "),
+        if d.remedies == crate::dcalc::Mode::Accurate.remedies() { "accurate" } else { "sta" }
+    );
+    for w in d.warnings.iter().chain(&arr.warnings) {
         let _ = writeln!(out, "{w}");
     }
     if what.stages {

@@ -105,8 +105,9 @@ fn function_sense(e: &Expr, x: &str, known: &dyn Fn(&str) -> Option<bool>) -> De
     }
 }
 
+/// Per net, its constant level under `case` (None where the functions leave it open).
 /// Errors: 817 a case on a port that is not an input.
-pub fn simulate(g: &Graph, case: &BTreeMap<String, bool>) -> Result<Sim> {
+pub fn values(g: &Graph, case: &BTreeMap<String, bool>) -> Result<Vec<Option<bool>>> {
     let mut value = vec![None; g.nets.len()];
     for (port, &v) in case {
         let n = g
@@ -122,6 +123,12 @@ pub fn simulate(g: &Graph, case: &BTreeMap<String, bool>) -> Result<Sim> {
             value[st.net] = eval_exact(&g.exprs[f], &|p| level(&value, inst.conn(p)));
         }
     }
+    Ok(value)
+}
+
+/// The constants and which arcs are live. Errors: those of `values`.
+pub fn simulate(g: &Graph, case: &BTreeMap<String, bool>) -> Result<Sim> {
+    let value = values(g, case)?;
     let mut live = vec![true; g.arcs.len()];
     let mut sense = vec![None; g.arcs.len()];
     // (stage, from pin) pairs with a conditioned group whose `when` holds.

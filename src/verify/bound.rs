@@ -389,6 +389,46 @@ pub const UNITY_SIDE: Bound = Bound {
           resolution of a slope from two .op voltages 10 mV apart printed to 1 uV (1e-4 V/V)",
 };
 
+/// The attribution of a synthesized path's stage errors: what the parts leave unexplained.
+pub const ATTRIBUTION_REST: Bound = Bound {
+    name: "attribution_rest",
+    rel: None,
+    abs: Some(0.01),
+    unit: "of the path delay",
+    brief: None,
+    wider: None,
+    why: "no brief figure (issue 20): per stage, the calculator's delay minus ngspice's, less the parts \
+          (table, input slew, load, multiple input switching) found by re-simulating the stage alone, must be \
+          within 1 % of the path's ngspice delay; the figure is that rest over the path delay",
+};
+
+/// A path net's slew from the calculator's accurate mode against ngspice of the whole netlist.
+pub const PATH_SLEW: Bound = Bound {
+    name: "path_slew",
+    rel: Some(0.20),
+    abs: None,
+    unit: "ns",
+    brief: None,
+    wider: None,
+    why: "no brief figure (issue 20): a net's slew on a synthesized path, the accurate mode against ngspice, \
+          where keeping the dead arcs' slews moves it most; 20 %: a table's slew is made with a linear input \
+          ramp, a path's inputs are not ramps (measured: the accurate mode's slews on the synthesized paths' \
+          nets where the dead arcs' slews differ lie within -14.5 % and +13.3 % of ngspice's, but at one stage \
+          timed from its causal input, +61.6 %, which this check does not read)",
+};
+
+/// The compact transistor-level deck of a synthesized path against the whole netlist's.
+pub const COMPACT_VS_WHOLE: Bound = Bound {
+    name: "compact_vs_whole",
+    rel: Some(0.005),
+    abs: None,
+    unit: "ns",
+    brief: None,
+    wider: None,
+    why: "no brief figure (issue 20): a path's arrival from the deck holding only the instances that drive or \
+          load a switching net, against the deck of the whole netlist, within 0.5 %",
+};
+
 /// Every bound; tests/gates.rs tests each edge of each one and fails on a bound left out.
 pub const ALL: &[&Bound] = &[
     &KIT_MEDIAN,
@@ -418,6 +458,9 @@ pub const ALL: &[&Bound] = &[
     &DC_HYSTERESIS,
     &DC_SIDE,
     &UNITY_SIDE,
+    &ATTRIBUTION_REST,
+    &COMPACT_VS_WHOLE,
+    &PATH_SLEW,
 ];
 
 /// Which side of a limit a value must lie on (`Bound::side_figure`).

@@ -8,6 +8,7 @@
 use crate::characterize::{Setup, Swing, Variant};
 use crate::dc::{self, Transfer};
 use crate::dcalc::calc::Arrivals;
+use crate::dcalc::mode::Remedies;
 use crate::deck::bench::Bench;
 use crate::deck::{Deck, NLDM_TRAN, Terminal};
 use crate::error::Result;
@@ -72,9 +73,16 @@ pub enum Fault {
     /// the high input rail is read at VDD - 0.1 V (VOH of a positive-unate arc, VOL of a
     /// negative-unate one), and the margins taken from it.
     DcShortSweep,
+    /// Delay calculator, accurate mode: the remedies it is handed keep the dead arcs' slews
+    /// (`live_slews` off), so a held input's transition sets a slew again.
+    DeadArcSlews,
+    /// Path sign-off: a side input's constant applied to the wrong port: the first port of the
+    /// case whose constant differs from the next port's gives its constant to that next port
+    /// (a bus bit off by one), in the constants handed to the calculator.
+    CaseWrongPort,
 }
 
-pub const ALL: [Fault; 19] = [
+pub const ALL: [Fault; 21] = [
     Fault::SwapRiseFall,
     Fault::CapUnit,
     Fault::WrongSense,
@@ -94,6 +102,8 @@ pub const ALL: [Fault; 19] = [
     Fault::DcMarginsSwappedLevels,
     Fault::DcWrongState,
     Fault::DcShortSweep,
+    Fault::DeadArcSlews,
+    Fault::CaseWrongPort,
 ];
 
 /// How far short of the upper rail the sweep stops under `Fault::DcShortSweep`, V.
@@ -101,6 +111,26 @@ pub const SHORT_SWEEP: f64 = 0.1;
 
 /// How long a ramp lasts under `Fault::RampScaled`, as a fraction of its true duration.
 pub const RAMP_SCALE: f64 = 0.8;
+
+/// The remedies as a faulty accurate mode would hand them to the calculator: under
+/// `DeadArcSlews`, the dead arcs' slews kept.
+pub fn remedies(f: Fault, r: &mut Remedies) {
+    if f == Fault::DeadArcSlews {
+        r.live_slews = false;
+    }
+}
+
+/// Case-analysis constants as a faulty path check would hand them to the calculator: under
+/// `CaseWrongPort`, the first port whose constant differs from the next port's gives it to
+/// that port.
+pub fn case(f: Fault, case: &mut [(String, bool)]) {
+    if f != Fault::CaseWrongPort {
+        return;
+    }
+    if let Some(k) = (0..case.len().saturating_sub(1)).find(|&k| case[k].1 != case[k + 1].1) {
+        case[k + 1].1 = case[k].1;
+    }
+}
 
 /// A deck as a faulty deck builder would hand it to ngspice. Under `RampScaled`, the NLDM
 /// decks (told by their template's first line) get their `Vin_r`/`Vin_f` PWL ramps scaled to

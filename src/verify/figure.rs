@@ -42,7 +42,8 @@ pub fn unmet_names(unmet_md: &str) -> Vec<String> {
     unmet_md
         .lines()
         .filter(|l| l.starts_with('|') && !l.starts_with("|---") && !l.starts_with("| id"))
-        .filter_map(|l| l.split('|').nth(2).map(|s| s.trim().trim_matches('`').to_string()))
+        .filter_map(|l| l.split('|').nth(2))
+        .flat_map(|cell| cell.split(", ").map(|s| s.trim().trim_matches('`').to_string()))
         .filter(|s| !s.is_empty() && s != "—" && s != "-")
         .collect()
 }
@@ -57,8 +58,12 @@ mod tests {
                   | B4 | — | 15 mV | not built |\n\
                   | P4 | `kit_extracted.inv_2.cell_rise` | 10 % | 12.5 % |\n\
                   | P5 | unseen.fa_1.cell_fall | max(5 %, 2 ps) | 1.2 |\n\
+                  | P2 | `synth.a.sta`, `synth.b.sta` | 10 % | 72 % |\n\
                   | R1 | - | — | not built |\n";
-        assert_eq!(unmet_names(md), ["kit_extracted.inv_2.cell_rise", "unseen.fa_1.cell_fall"]);
+        assert_eq!(
+            unmet_names(md),
+            ["kit_extracted.inv_2.cell_rise", "unseen.fa_1.cell_fall", "synth.a.sta", "synth.b.sta"]
+        );
         assert!(unmet_names("| id | figure | bound | measured |\n|---|---|---|---|\n").is_empty());
         assert!(unmet_names("").is_empty());
     }

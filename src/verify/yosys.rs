@@ -266,6 +266,26 @@ pub fn yosys_map_libs(work: &Path, libs: &[PathBuf], design: &str, top_module: &
     Ok(MapReport { mapper: Mapper::Abc, cell_counts, area, proven: true })
 }
 
+/// A synthesized path case (tests/cases/synth/): maps the RTL file `rtl`, whose top module is
+/// named as the file (`alu8.v`: `alu8`), onto `libs` with [`yosys_map_libs`] in `work` (so the
+/// result is proven equivalent) and gives back the netlist as Yosys wrote it, under one `//`
+/// line naming what made it: the text of `tests/cases/synth/<name>_mapped.v`, which
+/// `cargo run --release --example synth_cases` writes and tests/synth_cases.rs checks.
+pub fn synth_case(work: &Path, rtl: &Path, libs: &[PathBuf]) -> Result<(String, MapReport)> {
+    let (file, top) = match (rtl.file_name().and_then(|f| f.to_str()), rtl.file_stem().and_then(|s| s.to_str())) {
+        (Some(f), Some(s)) => (f, s),
+        _ => return Err(err!(705, "synth_case: {} names no Verilog file", rtl.display())),
+    };
+    let design = std::fs::read_to_string(rtl).map_err(|e| err!(708, "cannot read {}: {}", rtl.display(), e))?;
+    let report = yosys_map_libs(work, libs, &design, top)?;
+    let mapped = work.join("mapped.v");
+    let netlist = std::fs::read_to_string(&mapped).map_err(|e| err!(708, "cannot read {}: {}", mapped.display(), e))?;
+    let header = format!(
+        "// Made by `cargo run --release --example synth_cases` from {file} onto samples/*.lib: do not edit.\n"
+    );
+    Ok((header + &netlist, report))
+}
+
 /// Proves `gate` (a netlist of cells from `libs`) equivalent to `gold` (Verilog source), both
 /// with top module `top_module`: each cell's logic comes from its Liberty `function`
 /// (`read_liberty` without -lib), and SAT proves a miter of the two flattened designs for every

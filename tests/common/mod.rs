@@ -243,7 +243,7 @@ pub struct PathRun {
 pub fn path_runs() -> &'static [PathRun] {
     use meltcalc::characterize::{Outcome, characterize_variant};
     use meltcalc::verify::path::{
-        PathBench, SourceReturn, damaged_cells, damaged_subckt, path_deck, pruned_models, read_manifest,
+        Extent, PathBench, SourceReturn, damaged_cells, damaged_subckt, path_deck, pruned_models, read_manifest,
     };
     static P: OnceLock<Vec<PathRun>> = OnceLock::new();
     P.get_or_init(|| {
@@ -287,6 +287,7 @@ pub fn path_runs() -> &'static [PathRun] {
                     header: &f.setup.kit_lib.header,
                     slew: c.input_transition,
                     load: c.load,
+                    extent: Extent::Whole,
                 };
                 path_deck(&flat, &pb, &c.from, &c.to, &c.case).unwrap_or_else(|e| panic!("{}: {e}", c.name))
             };
@@ -452,5 +453,131 @@ pub fn dc_played() -> &'static [Vec<meltcalc::verify::dc::Played>] {
             t0.elapsed().as_secs_f64()
         );
         p
+    })
+}
+
+/// Input transition (ns) on every input and load (pF) on every output of the synthesized cases.
+pub const SYNTH_SLEW: f64 = 0.1;
+pub const SYNTH_LOAD: f64 = 0.005;
+/// The seed of the sensitisation search.
+pub const SYNTH_SEED: u64 = 20;
+
+/// One synthesized case (tests/cases/synth/<name>_mapped.v): its worst path per input edge,
+/// sensitised, and ngspice of the whole transistor-level netlist for each (one deck when both
+/// edges chose the same path and constants).
+pub struct SynthRun {
+    pub name: String,
+    pub verilog: PathBuf,
+    pub flat: meltcalc::netlist::Flat,
+    /// [input rise, input fall]
+    pub chosen: Vec<meltcalc::verify::path::sensitize::Chosen>,
+    /// Per chosen path, its deck and result (index into `decks`).
+    pub deck_of: Vec<usize>,
+    pub decks: Vec<(meltcalc::verify::path::PathDeck, meltcalc::verify::path::PathSim)>,
+}
+
+pub const SYNTH_CASES: [&str; 3] = ["magcmp8", "alu8", "sub_cmp_sel16"];
+
+/// The eight fresh libraries as written.
+pub fn fresh_libs() -> Vec<meltcalc::liberty::model::Library> {
+    cells().iter().map(|c| c.fresh.library.clone()).collect()
+}
+
+/// The transistor-level decks of each run's chosen paths (one per distinct path and
+/// constants, as `deck_of` numbers them) with `extent`, all run in one batch.
+pub fn synth_decks(
+    runs: &[&SynthRun],
+    extent: meltcalc::verify::path::Extent,
+) -> Vec<Vec<(meltcalc::verify::path::PathDeck, meltcalc::verify::path::PathSim)>> {
+    use meltcalc::verify::path::{PathBench, path_deck, pruned_models};
+    let f = fixture();
+    let kit = Kit::locate().unwrap();
+    let libs = fresh_libs();
+    let subckts: Vec<_> = cells().iter().map(|c| c.setup.base.clone()).collect();
+    let models = pruned_models(&kit, &subckts.iter().collect::<Vec<_>>(), &f.runner.models_dir()).unwrap();
+    let pb = PathBench {
+        libs: &libs,
+        subckts: &subckts,
+        models: &models,
+        header: &f.setup.kit_lib.header,
+        slew: SYNTH_SLEW,
+        load: SYNTH_LOAD,
+        extent,
+    };
+    let mut decks: Vec<(usize, meltcalc::verify::path::PathDeck)> = Vec::new();
+    for (i, run) in runs.iter().enumerate() {
+        let mut n = 0;
+        for (k, c) in run.chosen.iter().enumerate() {
+            if run.deck_of[k] == n {
+                let mut d =
+                    path_deck(&run.flat, &pb, &c.from, &c.to, &c.case).unwrap_or_else(|e| panic!("{}: {e}", run.name));
+                d.deck.name = format!("synth.{}.{n}.{extent:?}", run.name);
+                decks.push((i, d));
+                n += 1;
+            }
+        }
+    }
+    let (c0, t0) = (f.runner.cost(), std::time::Instant::now());
+    let texts: Vec<_> = decks.iter().map(|d| d.1.deck.clone()).collect();
+    let results = f.runner.run_all(&texts).unwrap();
+    println!(
+        "{} {extent:?} synthesized path deck(s): {}, {:.1} s elapsed",
+        texts.len(),
+        f.runner.cost().since(&c0),
+        t0.elapsed().as_secs_f64()
+    );
+    let mut out: Vec<Vec<_>> = runs.iter().map(|_| Vec::new()).collect();
+    for ((i, d), r) in decks.into_iter().zip(results) {
+        let s = d.read(&r).unwrap_or_else(|e| panic!("{}: {e}", runs[i].name));
+        out[i].push((d, s));
+    }
+    out
+}
+
+/// Every synthesized case with its chosen paths (no ngspice: `decks` empty).
+pub fn synth_chosen() -> &'static [SynthRun] {
+    use meltcalc::dcalc::{Constraints, Dcalc};
+    use meltcalc::verify::path::sensitize::worst_paths;
+    static S: OnceLock<Vec<SynthRun>> = OnceLock::new();
+    S.get_or_init(|| {
+        let libs = fresh_libs();
+        SYNTH_CASES
+            .iter()
+            .map(|name| {
+                let verilog = root().join(format!("tests/cases/synth/{name}_mapped.v"));
+                let nl = meltcalc::netlist::parse(&std::fs::read_to_string(&verilog).unwrap()).unwrap();
+                let flat = meltcalc::netlist::flatten(&nl, name).unwrap();
+                let d = Dcalc::new(&libs, &flat, &Constraints::uniform(&flat, SYNTH_SLEW, SYNTH_LOAD)).unwrap();
+                let chosen = worst_paths(&d, SYNTH_SEED).unwrap_or_else(|e| panic!("{name}: {e}"));
+                // One deck per distinct path and constants.
+                let mut deck_of: Vec<usize> = Vec::new();
+                for (k, c) in chosen.iter().enumerate() {
+                    let same = chosen[..k].iter().position(|o| (&o.from, &o.to, &o.case) == (&c.from, &c.to, &c.case));
+                    deck_of.push(same.map_or_else(|| deck_of.iter().max().map_or(0, |m| m + 1), |j| deck_of[j]));
+                }
+                SynthRun { name: name.to_string(), verilog, flat, chosen, deck_of, decks: Vec::new() }
+            })
+            .collect()
+    })
+}
+
+/// Every synthesized case with its chosen paths and their compact decks run (in one batch).
+pub fn synth_runs() -> &'static [SynthRun] {
+    static S: OnceLock<Vec<SynthRun>> = OnceLock::new();
+    S.get_or_init(|| {
+        let chosen = synth_chosen();
+        let decks = synth_decks(&chosen.iter().collect::<Vec<_>>(), meltcalc::verify::path::Extent::Compact);
+        chosen
+            .iter()
+            .zip(decks)
+            .map(|(r, decks)| SynthRun {
+                name: r.name.clone(),
+                verilog: r.verilog.clone(),
+                flat: r.flat.clone(),
+                chosen: r.chosen.clone(),
+                deck_of: r.deck_of.clone(),
+                decks,
+            })
+            .collect()
     })
 }

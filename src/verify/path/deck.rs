@@ -2,7 +2,8 @@
 //! and reading its measures back.
 
 use super::switching::switching;
-use super::{EdgeSim, PathBench, PathSim, STAGE_NS, StageArrival, Switching};
+use super::{COMPACT_FACTOR, COMPACT_NS, EdgeSim, Extent, PathBench, PathSim, STAGE_NS, StageArrival, Switching};
+use crate::dcalc::calc::{Constraints, Dcalc, MinMax};
 use crate::dcalc::graph::Graph;
 use crate::deck::stimulus::{self, Stimulus, TMAX_NS, fmt, ns};
 use crate::deck::{Deck, fill};
@@ -12,7 +13,7 @@ use crate::kit::cell::Subckt;
 use crate::liberty::model::{Direction, Thresholds};
 use crate::netlist::{Conn, Flat};
 use crate::run::Measures;
-use std::collections::{BTreeMap, HashMap};
+use std::collections::{BTreeMap, HashMap, HashSet};
 
 const PATH_TRAN: &str = include_str!("../../../templates/path_tran.sp");
 
@@ -29,6 +30,13 @@ pub struct PathDeck {
     /// When the input's fall starts, s: every crossing of the rise edge must come before.
     pub(super) t_fall_start: f64,
     derate: f64,
+    vdd: f64,
+    /// Ammeters and charge measures in the deck (not in `Extent::Whole`).
+    charge: bool,
+    th: Thresholds,
+    /// The fraction of VDD an output swings from its first slew threshold to its output
+    /// threshold: [rising, falling].
+    to_threshold: [f64; 2],
 }
 
 /// The rails, `0` and `vpwr`, are the only nodes not named `n<k>`/`nc<k>`.
@@ -48,7 +56,7 @@ fn comment(s: &str) -> String {
 /// the functions leave unknown, 728 `to` does not switch; the netlist's own errors
 /// (811-815, naming the line) come from the delay calculator's graph.
 pub fn path_deck(m: &Flat, pb: &PathBench, from: &str, to: &str, case: &[(String, bool)]) -> Result<PathDeck> {
-    let PathBench { libs, subckts, models, header, slew, load } = *pb;
+    let PathBench { libs, subckts, models, header, slew, load, extent } = *pb;
     let top = &m.name;
     if !m.inputs.iter().any(|i| i == from) {
         return Err(err!(726, "path deck {top}: from {from} is not an input port"));
@@ -117,9 +125,49 @@ pub fn path_deck(m: &Flat, pb: &PathBench, from: &str, to: &str, case: &[(String
         );
     }
     let mut insts = String::new();
+    let mut ammeters = String::new();
     let mut used: Vec<&Subckt> = Vec::new();
     let mut open = 0;
+    // Compact: the instances that drive or load a switching net; what else they read is held.
+    let switching_nets: HashSet<&str> = switching.iter().map(|s| s.net.as_str()).chain([from]).collect();
+    let kept: Vec<bool> = m
+        .instances
+        .iter()
+        .map(|i| {
+            extent != Extent::Compact
+                || i.conns.iter().any(|(_, c)| matches!(c, Conn::Net(n) if switching_nets.contains(n.as_str())))
+        })
+        .collect();
+    // Nets a kept instance drives, and the level of every net with `from` low.
+    let driven: HashSet<usize> = g.stages.iter().filter(|st| kept[st.inst]).map(|st| st.net).collect();
+    let low = {
+        let mut c = ports.clone();
+        c.insert(from.to_string(), false);
+        crate::dcalc::sim::values(&g, &c)?
+    };
+    let mut held = String::new();
+    let mut held_nets: HashSet<usize> = HashSet::new();
+    for (k, inst) in m.instances.iter().enumerate().filter(|(k, _)| kept[*k]) {
+        for (p, c) in &inst.conns {
+            let Conn::Net(net) = c else { continue };
+            let n = g.net(net).expect("a net of the graph");
+            let output = g.insts[k].cell.pin(p).is_some_and(|q| q.direction == Direction::Output);
+            if output || driven.contains(&n) || m.inputs.contains(net) || !held_nets.insert(n) {
+                continue;
+            }
+            let level = low[n].ok_or_else(|| err!(727, "path deck {top}: the level of {net} is unknown"))?;
+            let node = &node_of[net.as_str()];
+            held += &format!(
+                "* {} held: its driver is not in the compact deck\nVheld_{node} {node} 0 {}\n",
+                comment(net),
+                if level { fmt(vdd) } else { "0".into() }
+            );
+        }
+    }
     for (k, inst) in m.instances.iter().enumerate() {
+        if !kept[k] {
+            continue;
+        }
         let sc = subckts
             .iter()
             .find(|s| s.name == inst.cell)
@@ -133,7 +181,24 @@ pub fn path_deck(m: &Flat, pb: &PathBench, from: &str, to: &str, case: &[(String
                 }
                 ("VPWR" | "VPB", None) => rail(true),
                 ("VGND" | "VNB", None) => rail(false),
-                (_, Some(Conn::Net(net))) => node_of[net.as_str()].clone(),
+                // A switching net's driver reaches it through its ammeter (Vq<j>), except in
+                // the whole deck (kept as it was: an ammeter there makes the operating point of
+                // inv_chain11_p1 singular at the damaged stage's output).
+                (_, Some(Conn::Net(net))) => {
+                    let of = |s: &Switching| &s.net == net && s.inst == inst.name && s.pin == *p;
+                    match switching.iter().position(of).filter(|_| extent != Extent::Whole) {
+                        Some(j) => {
+                            let n = &node_of[net.as_str()];
+                            // Fq/Cq integrate the ammeter's current: v(nq<j>) is the charge
+                            // delivered, in pC; Rq gives the node a DC path.
+                            ammeters += &format!(
+                                "Vq{j} {n}q {n} 0\nFq{j} 0 nq{j} Vq{j} 1\nCq{j} nq{j} 0 1p\nRq{j} nq{j} 0 1e12\n"
+                            );
+                            format!("{}q", node_of[net.as_str()])
+                        }
+                        None => node_of[net.as_str()].clone(),
+                    }
+                }
                 (_, Some(Conn::Const(b))) => rail(*b),
                 (p, None) if g.insts[k].cell.pin(p).is_some_and(|q| q.direction == Direction::Output) => {
                     open += 1;
@@ -148,8 +213,30 @@ pub fn path_deck(m: &Flat, pb: &PathBench, from: &str, to: &str, case: &[(String
         }
     }
     let mut loads = String::new();
+    // Compact: a kept driver's loads that are not in the deck, as their Liberty pin caps.
+    let mut left: BTreeMap<usize, f64> = BTreeMap::new();
+    for (k, inst) in m.instances.iter().enumerate().filter(|(k, _)| !kept[*k]) {
+        for (p, c) in &inst.conns {
+            let (Conn::Net(net), Some(pin)) = (c, g.insts[k].cell.pin(p)) else { continue };
+            let n = g.net(net).expect("a net of the graph");
+            if pin.direction == Direction::Input && driven.contains(&n) {
+                *left.entry(n).or_default() += pin.capacitance.unwrap_or(0.0);
+            }
+        }
+    }
+    for (n, c) in left {
+        let node = &node_of[g.nets[n].as_str()];
+        loads += &format!(
+            "* loads of {} not in the compact deck: their pin caps\nCleft_{node} {node} 0 {}p\n",
+            comment(&g.nets[n]),
+            fmt(c)
+        );
+    }
     for (k, (o, c)) in m.outputs.iter().enumerate() {
         loads += &match c {
+            Conn::Net(n) if !driven.contains(&g.net(n).expect("a net of the graph")) && extent == Extent::Compact => {
+                format!("* output {} is not in the compact deck: no load\n", comment(o))
+            }
             Conn::Net(n) => format!("* output {}\nCload{k} {} 0 {}p\n", comment(o), node_of[n.as_str()], fmt(load)),
             Conn::Const(b) => format!("* output {} is the constant {}: no load\n", comment(o), u8::from(*b)),
         };
@@ -158,11 +245,14 @@ pub fn path_deck(m: &Flat, pb: &PathBench, from: &str, to: &str, case: &[(String
     // The window after each edge grows with the longest switching chain.
     let depth = switching.iter().map(|s| s.depth).max().unwrap_or(0);
     let mut st = Stimulus::new(slew, load, th, TMAX_NS);
-    let extra = STAGE_NS * depth as f64;
+    let mut extra = STAGE_NS * depth as f64;
+    if extent != Extent::Whole {
+        extra = extra.min(COMPACT_FACTOR * latest_arrival(m, pb, from, &ports)? + COMPACT_NS);
+    }
     st.t_f0 += extra;
     st.t_f1 += extra;
     st.tstop += 2.0 * extra;
-    let meas = measures(&switching, to_index, &st, th, vdd, &|net| node_of[net].clone());
+    let meas = measures(&switching, &st, th, vdd, extent != Extent::Whole, &|net| node_of[net].clone());
     let mut vars = stimulus::vars(&st);
     vars.extend([
         ("top", comment(top)),
@@ -176,8 +266,8 @@ pub fn path_deck(m: &Flat, pb: &PathBench, from: &str, to: &str, case: &[(String
         ("subckts", used.iter().map(|s| s.to_spice()).collect()),
         ("vdd", fmt(vdd)),
         ("in", node_of[from].clone()),
-        ("holds", holds),
-        ("instances", insts),
+        ("holds", holds + &held),
+        ("instances", insts + &ammeters),
         ("loads", loads),
         ("v_in_rise", v(th.input_threshold_pct_rise)),
         ("v_in_fall", v(th.input_threshold_pct_fall)),
@@ -192,18 +282,59 @@ pub fn path_deck(m: &Flat, pb: &PathBench, from: &str, to: &str, case: &[(String
         to_index,
         t_fall_start: st.t_f0 * 1e-9,
         derate: th.slew_derate_from_library,
+        vdd,
+        charge: extent != Extent::Whole,
+        th: th.clone(),
+        to_threshold: [
+            (th.output_threshold_pct_rise - th.slew_lower_threshold_pct_rise) / 100.0,
+            (th.slew_upper_threshold_pct_fall - th.output_threshold_pct_fall) / 100.0,
+        ],
     })
 }
 
-/// The measures: after each input edge (from its start, `td`), the first output-threshold
-/// crossing of every switching net in the direction the logic gives, and `to`'s slew
-/// thresholds. Names: `r<k>`/`f<k>` per net, `r_lo`/`r_hi`/`f_lo`/`f_hi` for `to`.
+/// The two levels (fractions of VDD) halfway between the output threshold and each slew
+/// threshold, in the order an edge in the `rises` direction crosses them.
+fn shape_levels(th: &Thresholds, rises: bool) -> [f64; 2] {
+    let half = |a: f64, b: f64| (a + b) / 200.0;
+    if rises {
+        [
+            half(th.slew_lower_threshold_pct_rise, th.output_threshold_pct_rise),
+            half(th.output_threshold_pct_rise, th.slew_upper_threshold_pct_rise),
+        ]
+    } else {
+        [
+            half(th.slew_upper_threshold_pct_fall, th.output_threshold_pct_fall),
+            half(th.output_threshold_pct_fall, th.slew_lower_threshold_pct_fall),
+        ]
+    }
+}
+
+/// The calculator's latest arrival (ns) of any net after either edge of `from`, max analysis,
+/// with the side inputs at `case`.
+fn latest_arrival(m: &Flat, pb: &PathBench, from: &str, case: &BTreeMap<String, bool>) -> Result<f64> {
+    let mut cons = Constraints::uniform(m, pb.slew, pb.load);
+    cons.case = case.clone();
+    let d = Dcalc::new(pb.libs, m, &cons)?;
+    let arr = d.arrivals(&[d.graph.net(from).expect("from is an input")]);
+    Ok(arr.at[MinMax::Max as usize].iter().flatten().flatten().map(|e| e.time).fold(0.0, f64::max))
+}
+
+/// The measures, after each input edge (from its start, `td`, to the next edge's start or the
+/// end of the run), of every switching net `k`: `<e><k>` its first output-threshold crossing in
+/// the direction the logic gives, `<e><k>_lo`/`_hi` its slew thresholds, `<e><k>_c` its first
+/// crossing either way, `<e><k>_q0`/`_q` the charge its driver has delivered through `Vq<k>`
+/// (pC) at its first slew threshold crossing and at its output threshold crossing (from the
+/// edge's start it would hold the charge a neighbour's earlier edge couples in) (with `charge`:
+/// not in the whole deck, which has no ammeters); `r<k>_op`
+/// its first crossing against the rise edge's direction (in the fall window when it toggles
+/// once) and `x<k>_last` its last crossing of the run (the fall edge's, when it toggles once).
+/// `<e>` is `r` (input rise) or `f`.
 fn measures(
     switching: &[Switching],
-    to_index: usize,
     st: &Stimulus,
     th: &Thresholds,
     vdd: f64,
+    charge: bool,
     node: &dyn Fn(&str) -> String,
 ) -> String {
     let v = |pct: f64| fmt(vdd * pct / 100.0);
@@ -211,20 +342,35 @@ fn measures(
     let dir = |rises: bool| if rises { "RISE" } else { "FALL" };
     for (e, input_rises, td) in [("r", true, st.t_r0), ("f", false, st.t_f0)] {
         for (k, s) in switching.iter().enumerate() {
+            let n = node(&s.net);
             let rises = s.high_with_from_high == input_rises;
             let th_out = if rises { th.output_threshold_pct_rise } else { th.output_threshold_pct_fall };
-            meas +=
-                &format!(".meas tran {e}{k} WHEN v({})={} {}=1 TD={}\n", node(&s.net), v(th_out), dir(rises), ns(td));
-        }
-        let s = &switching[to_index];
-        let rises = s.high_with_from_high == input_rises;
-        let (lo, hi) = if rises {
-            (th.slew_lower_threshold_pct_rise, th.slew_upper_threshold_pct_rise)
-        } else {
-            (th.slew_lower_threshold_pct_fall, th.slew_upper_threshold_pct_fall)
-        };
-        for (q, pct) in [("lo", lo), ("hi", hi)] {
-            meas += &format!(".meas tran {e}_{q} WHEN v({})={} {}=1 TD={}\n", node(&s.net), v(pct), dir(rises), ns(td));
+            let (lo, hi) = if rises {
+                (th.slew_lower_threshold_pct_rise, th.slew_upper_threshold_pct_rise)
+            } else {
+                (th.slew_lower_threshold_pct_fall, th.slew_upper_threshold_pct_fall)
+            };
+            let (d, t) = (dir(rises), ns(td));
+            meas += &format!(".meas tran {e}{k} WHEN v({n})={} {d}=1 TD={t}\n", v(th_out));
+            for (q, pct) in [("lo", lo), ("hi", hi)] {
+                meas += &format!(".meas tran {e}{k}_{q} WHEN v({n})={} {d}=1 TD={t}\n", v(pct));
+            }
+            meas += &format!(".meas tran {e}{k}_c WHEN v({n})={} CROSS=1 TD={t}\n", v(th_out));
+            // Between the slew thresholds, halfway to the output threshold on each side: the
+            // edge's shape where the next stage switches.
+            for (j, x) in shape_levels(th, rises).iter().enumerate() {
+                meas += &format!(".meas tran {e}{k}_s{j} WHEN v({n})={} {d}=1 TD={t}\n", fmt(vdd * x));
+            }
+            if charge {
+                let first = if rises { lo } else { hi };
+                meas += &format!(".meas tran {e}{k}_q0 FIND v(nq{k}) WHEN v({n})={} {d}=1 TD={t}\n", v(first));
+                meas += &format!(".meas tran {e}{k}_q FIND v(nq{k}) WHEN v({n})={} {d}=1 TD={t}\n", v(th_out));
+            }
+            if input_rises {
+                meas += &format!(".meas tran r{k}_op WHEN v({n})={} {}=1 TD={t}\n", v(th_out), dir(!rises));
+            } else {
+                meas += &format!(".meas tran x{k}_last WHEN v({n})={} CROSS=LAST\n", v(th_out));
+            }
         }
     }
     meas
@@ -240,27 +386,68 @@ impl PathDeck {
             let t_in = g(if input_rises { "t_in_rise" } else { "t_in_fall" })?;
             let mut stages = Vec::new();
             for (k, s) in self.switching.iter().enumerate() {
-                let t = g(&format!("{e}{k}"))?;
-                if input_rises && t >= self.t_fall_start {
+                let m = |q: &str| g(&format!("{e}{k}{q}"));
+                let (t, lo, hi) = (m("")?, m("_lo")?, m("_hi")?);
+                if input_rises && t.max(lo).max(hi) >= self.t_fall_start {
                     return Err(err!(
                         724,
-                        "deck {name}: {} crosses at {:.4} ns, after the input's fall starts at {:.4} ns: settle window too short",
+                        "deck {name}: {} crosses at {:.4} ns, still switching when the input's fall starts at {:.4} ns: settle window too short",
                         s.net,
-                        t * 1e9,
+                        t.max(lo).max(hi) * 1e9,
                         self.t_fall_start * 1e9
                     ));
                 }
+                // Once: the first crossing either way is this one, and the next one is the
+                // fall edge's (after the rise), or there is none after it (after the fall).
+                let once = m("_c")? == t
+                    && if input_rises {
+                        g(&format!("r{k}_op"))? >= self.t_fall_start
+                    } else {
+                        g(&format!("x{k}_last"))? == t
+                    };
                 stages.push(StageArrival {
                     inst: s.inst.clone(),
                     pin: s.pin.clone(),
                     net: s.net.clone(),
                     rises: s.high_with_from_high == input_rises,
                     arrival: (t - t_in) * 1e9,
+                    slew: (hi - lo).abs() * 1e9 / self.derate,
+                    shape: {
+                        let rises = s.high_with_from_high == input_rises;
+                        let th = &self.th;
+                        let (lo_x, mid_x, hi_x) = if rises {
+                            (
+                                th.slew_lower_threshold_pct_rise,
+                                th.output_threshold_pct_rise,
+                                th.slew_upper_threshold_pct_rise,
+                            )
+                        } else {
+                            (
+                                100.0 - th.slew_upper_threshold_pct_fall,
+                                100.0 - th.output_threshold_pct_fall,
+                                100.0 - th.slew_lower_threshold_pct_fall,
+                            )
+                        };
+                        let mid = shape_levels(th, rises);
+                        let f = |v: f64| if rises { v } else { 1.0 - v };
+                        let pts = [
+                            (lo_x / 100.0, lo.min(hi)),
+                            (f(mid[0]), m("_s0")?),
+                            (mid_x / 100.0, t),
+                            (f(mid[1]), m("_s1")?),
+                            (hi_x / 100.0, lo.max(hi)),
+                        ];
+                        pts.iter().map(|&(x, at)| (x, (at - t) * 1e9)).collect()
+                    },
+                    // pC over the swing to the threshold crossing (V): pF.
+                    charge_cap: if self.charge {
+                        let rises = s.high_with_from_high == input_rises;
+                        (m("_q")? - m("_q0")?).abs() / (self.vdd * self.to_threshold[usize::from(!rises)])
+                    } else {
+                        f64::NAN
+                    },
+                    once,
                 });
-            }
-            let (lo, hi) = (g(&format!("{e}_lo"))?, g(&format!("{e}_hi"))?);
-            if input_rises && lo.max(hi) >= self.t_fall_start {
-                return Err(err!(724, "deck {name}: {} still slewing when the input's fall starts", self.to));
             }
             let mut path = vec![self.to_index];
             let mut at = self.to_index;
@@ -274,14 +461,7 @@ impl PathDeck {
             }
             path.reverse();
             let to = &stages[self.to_index];
-            Ok(EdgeSim {
-                input_rises,
-                to_rises: to.rises,
-                arrival: to.arrival,
-                slew: (hi - lo).abs() * 1e9 / self.derate,
-                stages,
-                path,
-            })
+            Ok(EdgeSim { input_rises, to_rises: to.rises, arrival: to.arrival, slew: to.slew, stages, path })
         };
         Ok(PathSim { rise: edge("r", true)?, fall: edge("f", false)? })
     }

@@ -16,9 +16,12 @@
 //! characterised or with its current returned to ground (the control that hides the DC
 //! current the damaged gate draws from its driver).
 
+pub mod attribute;
 mod damaged;
 mod deck;
 mod manifest;
+pub mod sensitize;
+pub mod stage;
 mod switching;
 #[cfg(test)]
 mod tests;
@@ -71,6 +74,22 @@ pub struct StageArrival {
     pub rises: bool,
     /// ns after the input's threshold crossing.
     pub arrival: f64,
+    /// ns between the slew thresholds of this edge, divided by the derate (as Liberty writes it).
+    pub slew: f64,
+    /// The edge's shape: (fraction of the swing in its direction, ns from its output threshold
+    /// crossing) at its first slew threshold, halfway to the output threshold, the output
+    /// threshold, halfway on, and the second slew threshold. (Adding 5, 10, 90 and 95 % made the
+    /// attribution's rest larger, not smaller.)
+    pub shape: Vec<(f64, f64)>,
+    /// The charge the driver's output pin delivered into the net from its first slew threshold
+    /// crossing to its output threshold crossing, over the voltage between (pF): the
+    /// capacitance the delay sees of the fanout's pins in their actual state (and of the port
+    /// load on an output). NaN in the whole deck, which has no ammeters.
+    pub charge_cap: f64,
+    /// The net crossed its output threshold exactly once in the edge's window (the first
+    /// crossing after the edge starts is in the logic's direction and no crossing follows
+    /// before the window ends).
+    pub once: bool,
 }
 
 /// One input edge through the netlist.
@@ -115,7 +134,30 @@ pub struct PathBench<'a> {
     pub header: &'a Header,
     pub slew: f64,
     pub load: f64,
+    /// `Whole` or `Compact` (see `Extent`).
+    pub extent: Extent,
 }
+
+/// How much of the netlist the deck holds, and how long it runs after each edge.
+#[derive(Debug, Clone, Copy, PartialEq, Eq)]
+pub enum Extent {
+    /// Every instance; the window grows by STAGE_NS per stage of the longest switching chain.
+    Whole,
+    /// Only the instances that drive or load a net switching with `from`; every other net they
+    /// read is constant and held by a source at its level (the output ports they leave carry no
+    /// load). The window grows by COMPACT_FACTOR times the calculator's latest arrival of a
+    /// switching net (with the case constants) plus COMPACT_NS, when that is shorter.
+    /// For netlists of hundreds of cells (tests/signoff_synth.rs proves it against `Whole`).
+    Compact,
+    /// Every instance, with `Compact`'s window.
+    Sized,
+}
+
+/// `Extent::Compact`'s window: the calculator's latest arrival times COMPACT_FACTOR, plus
+/// COMPACT_NS. A switching net still crossing when the next edge starts is error 724, never a
+/// delay, so a window that is too short cannot pass unseen.
+pub const COMPACT_FACTOR: f64 = 2.0;
+pub const COMPACT_NS: f64 = 1.0;
 
 /// The pruned model copy holding every device of `subckts`, under `dir` (content-addressed).
 pub fn pruned_models(kit: &Kit, subckts: &[&Subckt], dir: &Path) -> Result<PathBuf> {

@@ -8,13 +8,14 @@ use crate::netlist::Instance;
 use crate::run::Measures;
 use crate::verify::bound::ARITH;
 
-fn lib(cell: &str) -> Library {
+/// A written sample's Liberty (samples/).
+pub(super) fn lib(cell: &str) -> Library {
     let p = format!("{}/samples/meltcalc_sky130_fd_sc_hd__{cell}__tt_025C_1v80.lib", env!("CARGO_MANIFEST_DIR"));
     crate::liberty::read_library_file(Path::new(&p)).unwrap()
 }
 
 /// A subckt with the kit's port order and no devices: enough for the deck's text.
-fn subckt(cell: &str, ports: &[&str]) -> Subckt {
+pub(super) fn subckt(cell: &str, ports: &[&str]) -> Subckt {
     Subckt {
         name: format!("sky130_fd_sc_hd__{cell}"),
         ports: ports.iter().map(|p| p.to_string()).collect(),
@@ -67,6 +68,7 @@ fn pb(b: &Bench) -> PathBench<'_> {
         header: &b.libs[0].header,
         slew: 0.05,
         load: 0.01,
+        extent: Extent::Whole,
     }
 }
 
@@ -110,6 +112,17 @@ fn awkward_names_become_numbered_nodes() {
     // fa_1's SUM is open, nand3_1's B tied high, the constant output carries no load.
     assert!(text.contains("x1 n4 n1 n2 0 0 vpwr vpwr n5 nc0 sky130_fd_sc_hd__fa_1\n"), "{text}");
     assert!(text.contains("x2 n5 vpwr n3 0 0 vpwr vpwr n6 sky130_fd_sc_hd__nand3_1\n"), "{text}");
+    assert!(!text.contains("Vq0") && !text.contains("INTEG"), "{text}");
+    // Compact (every instance here drives a switching net): each switching net's driver
+    // reaches it through an ammeter, whose charge is measured.
+    let mut p = pb(&b);
+    p.extent = Extent::Compact;
+    let c = path_deck(&awkward(), &p, "in", "y", &case("A[0]=1 a[0]=0 s{x}=1")).unwrap().deck.text;
+    assert!(c.contains("x1 n4 n1 n2 0 0 vpwr vpwr n5q nc0 sky130_fd_sc_hd__fa_1\n"), "{c}");
+    assert!(c.contains("x2 n5 vpwr n3 0 0 vpwr vpwr n6q sky130_fd_sc_hd__nand3_1\n"), "{c}");
+    assert!(c.contains("Vq1 n5q n5 0\nFq1 0 nq1 Vq1 1\nCq1 nq1 0 1p\nRq1 nq1 0 1e12\n"), "{c}");
+    assert!(c.contains(".meas tran r1_q0 FIND v(nq1) WHEN v(n5)=1.44 FALL=1 TD=0.05n\n"), "{c}");
+    assert!(c.contains(".meas tran r1_q FIND v(nq1) WHEN v(n5)=0.9 FALL=1 TD=0.05n\n"), "{c}");
     assert!(
         text.contains("Cload0 n6 0 0.01p\n* output co\nCload1 n5 0 0.01p\n* output z is the constant 0: no load\n"),
         "{text}"
@@ -121,9 +134,17 @@ fn awkward_names_become_numbered_nodes() {
     assert_eq!(d.to_index, 2);
     assert!(text.contains(".meas tran r0 WHEN v(n4)=0.9 FALL=1 TD=0.05n\n"), "{text}");
     assert!(text.contains(".meas tran r2 WHEN v(n6)=0.9 RISE=1 TD=0.05n\n"), "{text}");
-    assert!(text.contains(".meas tran r_lo WHEN v(n6)=0.36 RISE=1"), "{text}");
-    assert!(text.contains(".meas tran f_lo WHEN v(n6)=0.36 FALL=1"), "{text}");
+    assert!(text.contains(".meas tran r2_lo WHEN v(n6)=0.36 RISE=1"), "{text}");
+    assert!(
+        text.contains(".meas tran r2_s0 WHEN v(n6)=0.63 RISE=1")
+            && text.contains(".meas tran r0_s0 WHEN v(n4)=1.17 FALL=1"),
+        "{text}"
+    );
+    assert!(text.contains(".meas tran f2_lo WHEN v(n6)=0.36 FALL=1"), "{text}");
+    assert!(text.contains(".meas tran r0_hi WHEN v(n4)=1.44 FALL=1"), "{text}");
     assert!(text.contains(".meas tran f2 WHEN v(n6)=0.9 FALL=1"), "{text}");
+    assert!(text.contains(".meas tran r1_op WHEN v(n5)=0.9 RISE=1 TD=0.05n\n"), "{text}");
+    assert!(text.contains(".meas tran x1_last WHEN v(n5)=0.9 CROSS=LAST\n"), "{text}");
     // fall edge after three stages of allowance
     let td: Vec<&str> = text.lines().filter(|l| l.starts_with(".meas tran f0 ")).collect();
     let t_f0: f64 = 0.05 + (2.0 * 0.05 / 0.6 + 1.0 + 30.0 * 0.01_f64).max(0.05 / 0.6) + 3.0 * STAGE_NS;
@@ -133,16 +154,34 @@ fn awkward_names_become_numbered_nodes() {
 #[test]
 fn read_walks_the_latest_input_back_from_to() {
     let b = bench();
-    let d = path_deck(&awkward(), &pb(&b), "in", "y", &case("A[0]=1 a[0]=0 s{x}=1")).unwrap();
+    let mut p = pb(&b);
+    p.extent = Extent::Compact;
+    let d = path_deck(&awkward(), &p, "in", "y", &case("A[0]=1 a[0]=0 s{x}=1")).unwrap();
     let mut m = Measures::new();
-    for (k, v) in [("t_in_rise", 0.1e-9), ("t_in_fall", 5e-9), ("r0", 0.12e-9), ("r1", 0.4e-9), ("r2", 0.5e-9)] {
-        m.insert(k.into(), v);
+    m.insert("t_in_rise".into(), 0.1e-9);
+    m.insert("t_in_fall".into(), 5e-9);
+    // (net, rise-window crossing, its slew thresholds, fall-window crossing, its thresholds)
+    let at = [
+        (0, 0.12e-9, (0.11e-9, 0.13e-9), 5.03e-9, (5.02e-9, 5.04e-9)),
+        (1, 0.4e-9, (0.39e-9, 0.41e-9), 5.3e-9, (5.29e-9, 5.31e-9)),
+        (2, 0.5e-9, (0.48e-9, 0.52e-9), 5.35e-9, (5.37e-9, 5.34e-9)),
+    ];
+    for (k, r, (rlo, rhi), f, (flo, fhi)) in at {
+        // pC: 0.00054 pC over the 0.54 V from the first slew threshold to 0.9 V is 1 fF.
+        for (q, v) in [("", r), ("_lo", rlo), ("_hi", rhi), ("_c", r), ("_q0", 0.0005), ("_q", 0.00104)] {
+            m.insert(format!("r{k}{q}"), v);
+        }
+        for (q, v) in [("", f), ("_lo", flo), ("_hi", fhi), ("_c", f), ("_q0", 0.0014), ("_q", 0.00032)] {
+            m.insert(format!("f{k}{q}"), v);
+        }
+        // Halfway between the thresholds, either side of the crossing.
+        for (j, dt) in [-0.005e-9, 0.005e-9].into_iter().enumerate() {
+            m.insert(format!("r{k}_s{j}"), r + dt);
+            m.insert(format!("f{k}_s{j}"), f + dt);
+        }
+        m.insert(format!("r{k}_op"), f);
+        m.insert(format!("x{k}_last"), f);
     }
-    for (k, v) in [("f0", 5.03e-9), ("f1", 5.3e-9), ("f2", 5.35e-9), ("r_lo", 0.48e-9), ("r_hi", 0.52e-9)] {
-        m.insert(k.into(), v);
-    }
-    m.insert("f_hi".into(), 5.34e-9);
-    m.insert("f_lo".into(), 5.37e-9);
     let s = d.read(&m).unwrap();
     assert_eq!(s.rise.path, [0, 1, 2]);
     for (got, want) in [(s.rise.arrival, 0.4), (s.rise.slew, 0.04), (s.fall.arrival, 0.35), (s.fall.slew, 0.03)] {
@@ -150,6 +189,29 @@ fn read_walks_the_latest_input_back_from_to() {
         assert!(f.met(), "{}", f.line());
     }
     assert!(s.rise.to_rises && !s.fall.to_rises && !s.rise.stages[0].rises && s.fall.stages[0].rises);
+    for e in [&s.rise, &s.fall] {
+        assert!(e.stages.iter().all(|st| st.once), "{e:?}");
+    }
+    let (c_rise, c_fall) = (s.rise.stages[1].charge_cap, s.fall.stages[1].charge_cap);
+    for (got, want) in [(c_rise, 0.001), (c_fall, 0.002), (s.rise.stages[1].slew, 0.02)] {
+        let f = ARITH.figure("path.read.stage", got, want, format!("{:?}", s.rise.stages[1]));
+        assert!(f.met(), "{}", f.line());
+    }
+    // The shape: the levels in order of the swing, ns from the threshold crossing.
+    let x: Vec<f64> = s.rise.stages[1].shape.iter().map(|p| p.0).collect();
+    assert_eq!(x, [0.2, 0.35, 0.5, 0.65, 0.8]);
+    let t: Vec<f64> = s.rise.stages[1].shape.iter().map(|p| (p.1 * 1e4).round() / 1e4).collect();
+    assert_eq!(t, [-0.01, -0.005, 0.0, 0.005, 0.01]);
+    // A glitch: a second crossing in the rise window, or one after the fall edge's.
+    let mut g = m.clone();
+    g.insert("r1_op".into(), 0.45e-9);
+    assert!(!d.read(&g).unwrap().rise.stages[1].once);
+    let mut g = m.clone();
+    g.insert("x1_last".into(), 5.6e-9);
+    assert!(!d.read(&g).unwrap().fall.stages[1].once);
+    let mut g = m.clone();
+    g.insert("f1_c".into(), 5.1e-9);
+    assert!(!d.read(&g).unwrap().fall.stages[1].once);
     // A rise-edge crossing after the fall starts: the window was too short.
     m.insert("r2".into(), d.t_fall_start + 1e-12);
     let e = d.read(&m).unwrap_err();

@@ -1,0 +1,115 @@
+//! The compact transistor-level deck of each synthesized path (the instances that drive or load
+//! a switching net, the rest held at their levels) against the whole netlist's (every instance,
+//! the same window), for every case of tests/cases/synth and both input edges:
+//! `cargo run --release --example compact_vs_whole [WORK]` writes reports/compact_vs_whole.md.
+//! Run once outside CI (the whole sub_cmp_sel16 takes several hundred core-seconds); CI runs
+//! magcmp8 both ways (tests/signoff_synth.rs). The paths and constants are chosen as the
+//! sign-off chooses them, on the eight fresh libraries of samples/.
+
+use meltcalc::characterize::{CELLS, Setup};
+use meltcalc::dcalc::{Constraints, Dcalc};
+use meltcalc::kit::Kit;
+use meltcalc::run::Runner;
+use meltcalc::verify::bound::COMPACT_VS_WHOLE;
+use meltcalc::verify::path::sensitize::worst_paths;
+use meltcalc::verify::path::{Extent, PathBench, path_deck, pruned_models};
+use std::path::{Path, PathBuf};
+
+/// As tests/common: input transition, output load and the sensitisation's seed.
+const SLEW: f64 = 0.1;
+const LOAD: f64 = 0.005;
+const SEED: u64 = 20;
+const CASES: [&str; 3] = ["magcmp8", "alu8", "sub_cmp_sel16"];
+
+fn main() {
+    let root = Path::new(env!("CARGO_MANIFEST_DIR"));
+    let work = std::env::args().nth(1).map_or_else(|| root.join("target/compact_vs_whole"), PathBuf::from);
+    let kit = Kit::locate().unwrap_or_else(|e| fail(&e.to_string()));
+    let runner = Runner::new(&work).unwrap_or_else(|e| fail(&e.to_string()));
+    let libs: Vec<_> = CELLS
+        .iter()
+        .map(|c| {
+            let p = root.join(format!("samples/meltcalc_{c}__tt_025C_1v80.lib"));
+            meltcalc::liberty::read_library_file(&p).unwrap_or_else(|e| fail(&e.to_string()))
+        })
+        .collect();
+    let setups: Vec<Setup> =
+        CELLS.iter().map(|c| Setup::new(&kit, &runner, c).unwrap_or_else(|e| fail(&e.to_string()))).collect();
+    let subckts: Vec<_> = setups.iter().map(|s| s.base.clone()).collect();
+    let models = pruned_models(&kit, &subckts.iter().collect::<Vec<_>>(), &runner.models_dir())
+        .unwrap_or_else(|e| fail(&e.to_string()));
+    let mut md = String::from(
+        "# Compact path decks against the whole netlist\n\n\
+         Written by `cargo run --release --example compact_vs_whole`: each synthesized case's chosen paths \
+         (`tests/signoff_synth.rs`) run in ngspice twice, the compact deck (the instances that drive or load a \
+         net switching with the path's input, the rest held at their levels, their loads outside the deck as \
+         pin caps) and the whole netlist (every instance, the same window). Bound: 0.5 %.\n\n\
+         | case | path | input edge | compact (ns) | whole (ns) | difference | of the bound |\n\
+         |---|---|---|---|---|---|---|\n",
+    );
+    let (c0, t0) = (runner.cost(), std::time::Instant::now());
+    let mut worst = 0.0f64;
+    for name in CASES {
+        let v = root.join(format!("tests/cases/synth/{name}_mapped.v"));
+        let text = std::fs::read_to_string(&v).unwrap_or_else(|e| fail(&format!("{}: {e}", v.display())));
+        let flat = meltcalc::netlist::flatten(&meltcalc::netlist::parse(&text).unwrap(), name).unwrap();
+        let d = Dcalc::new(&libs, &flat, &Constraints::uniform(&flat, SLEW, LOAD)).unwrap();
+        let chosen = worst_paths(&d, SEED).unwrap_or_else(|e| fail(&e.to_string()));
+        let mut seen: Vec<&meltcalc::verify::path::sensitize::Chosen> = Vec::new();
+        for c in &chosen {
+            if seen.iter().any(|o| (&o.from, &o.to, &o.case) == (&c.from, &c.to, &c.case)) {
+                continue;
+            }
+            seen.push(c);
+            let deck = |extent| {
+                let pb = PathBench {
+                    libs: &libs,
+                    subckts: &subckts,
+                    models: &models,
+                    header: &setups[0].kit_lib.header,
+                    slew: SLEW,
+                    load: LOAD,
+                    extent,
+                };
+                path_deck(&flat, &pb, &c.from, &c.to, &c.case).unwrap_or_else(|e| fail(&e.to_string()))
+            };
+            let decks = [deck(Extent::Compact), deck(Extent::Sized)];
+            let runs = runner
+                .run_all(&[decks[0].deck.clone(), decks[1].deck.clone()])
+                .unwrap_or_else(|e| fail(&e.to_string()));
+            let sims: Vec<_> =
+                decks.iter().zip(&runs).map(|(d, r)| d.read(r).unwrap_or_else(|e| fail(&e.to_string()))).collect();
+            for (a, b) in [(&sims[0].rise, &sims[1].rise), (&sims[0].fall, &sims[1].fall)] {
+                let edge = if a.input_rises { "rise" } else { "fall" };
+                let f = COMPACT_VS_WHOLE.figure(format!("{name}.{}.{edge}", c.from), a.arrival, b.arrival, "");
+                worst = worst.max(f.value);
+                md += &format!(
+                    "| {name} | {} -> {} | {edge} | {:.5} | {:.5} | {:+.3} % | {:.2} |\n",
+                    c.from,
+                    c.to,
+                    a.arrival,
+                    b.arrival,
+                    100.0 * (a.arrival - b.arrival) / b.arrival,
+                    f.value
+                );
+                println!("{}", f.line());
+            }
+        }
+    }
+    md += &format!(
+        "\nWorst {worst:.2} of the bound. ngspice: {}, {:.0} s elapsed.\n",
+        runner.cost().since(&c0),
+        t0.elapsed().as_secs_f64()
+    );
+    let out = root.join("reports/compact_vs_whole.md");
+    std::fs::write(&out, md).unwrap_or_else(|e| fail(&format!("{}: {e}", out.display())));
+    println!("wrote {}", out.display());
+    if worst > 1.0 {
+        fail(&format!("a compact deck is {worst:.2} of the bound away from the whole netlist"));
+    }
+}
+
+fn fail(why: &str) -> ! {
+    eprintln!("compact_vs_whole: {why}");
+    std::process::exit(1);
+}

@@ -1,0 +1,42 @@
+//! How the calculator times: `sta`, as OpenSTA 3.1.0 does (the default, pinned to it within
+//! 0.1 %), or `accurate`, with remedies for where that departs from a transistor-level run of a
+//! path whose side inputs are held (tests/signoff_synth.rs measures each on every synthesized
+//! case; a remedy stays only where it lowers the error on every one).
+
+/// The remedies, each on or off.
+#[derive(Debug, Clone, Copy, PartialEq, Eq, Default)]
+pub struct Remedies {
+    /// Merge a net's slew over the live arcs only: OpenSTA merges every arc's slew into a pin,
+    /// also those the constants turn off, so a held side input's transition can set it.
+    pub live_slews: bool,
+    /// Where several inputs of a cell switch after one input edge (every other input held),
+    /// time the output from the input whose change gives it its final level: the first of
+    /// those that reach a controlling level, the last of those that release it. OpenSTA
+    /// takes the latest input for max (and the earliest for min) whatever the logic.
+    pub causal_inputs: bool,
+}
+
+#[derive(Debug, Clone, Copy, PartialEq, Eq, Default, clap::ValueEnum)]
+pub enum Mode {
+    /// As OpenSTA 3.1.0 does without parasitics.
+    #[default]
+    Sta,
+    /// With every remedy on.
+    Accurate,
+}
+
+impl Mode {
+    pub fn remedies(self) -> Remedies {
+        match self {
+            Mode::Sta => Remedies::default(),
+            Mode::Accurate => Remedies { live_slews: true, causal_inputs: true },
+        }
+    }
+
+    pub fn name(self) -> &'static str {
+        match self {
+            Mode::Sta => "sta",
+            Mode::Accurate => "accurate",
+        }
+    }
+}

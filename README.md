@@ -71,9 +71,9 @@ Any kit other than sky130A is rejected with `meltcalc-101: nokit …`.
 | characterize | `src/characterize/` | `procedure.rs` yields each state's decks in rounds: DC transfer (`dc`) and pin capacitance; four probes at the grid's corners; then the whole grid, each point's window and step sized from the probes. `assemble.rs` turns the measures into the Liberty model. |
 | fit | `src/fit/` | NLDM table lookup as OpenSTA's `TableModel` does it (bilinear inside the grid, linear outside), and the worst group: the element-wise maximum over a sense's states. |
 | write | `src/write/` | One Liberty file per cell per scenario, its header and pin limits from the kit's tt Liberty. Each output pin holds, per related pin and sense, the unconditioned worst group, then one group per state with `when` and `sdf_cond`. Non-unate inputs get separate positive_unate and negative_unate groups, never `non_unate`. Every group of a pin uses the same indices; each distinct grid has its own `lu_table_template`, named by size and a hash of its indices, so files read together never disagree on a template. At library level, one `input_voltage` group per input pin and one `output_voltage` group per output pin (named `<cell>_<pin>`, each with a comment that it is the worst of the pin's states), which the pins name. `dc.rs` writes the DC data, `plot.rs` draws its SVG plots (no plotting crate: axes, ticks, legend, markers, per-pixel decimation that keeps steep steps). |
-| verify | `src/verify/`, `scripts/sta/*.tcl`, `scripts/yosys/*` | OpenSTA read-back of arcs (with case analysis per state), paths and caps; Yosys mapping onto the eight libraries and onto each damaged one, with an equivalence proof; the sign-off checks (`checks.rs`, `breakdown.rs`, `swing.rs`, `readback.rs`, `unseen.rs`, `spec.rs`, `dc.rs`), their bounds (`bound.rs`) and the planted faults (`faults.rs`). |
+| verify | `src/verify/`, `scripts/sta/*.tcl`, `scripts/yosys/*` | OpenSTA read-back of arcs (with case analysis per state), paths and caps; Yosys mapping onto the eight libraries and onto each damaged one, with an equivalence proof; the sign-off checks (`checks.rs`, `breakdown.rs`, `swing.rs`, `readback.rs`, `unseen.rs`, `spec.rs`, `dc.rs`; `path/`: transistor-level path decks, whole or compact, `sensitize.rs` the worst paths and their constants, `stage.rs` one stage alone, `attribute.rs` a path's error stage by stage), their bounds (`bound.rs`) and the planted faults (`faults.rs`). |
 | netlist | `src/netlist/` | A nom reader for structural Verilog as Yosys `write_verilog -noattr` and OpenROAD write it: buses (msb first), bit- and part-selects, concatenations, sized constants, escaped names, `assign`s of nets, bits and constants. Anything else (expressions, parameters, `inout`, `reg`, primitives, x/z constants) is a numbered error naming its line. `flatten` replaces instances of the netlist's own modules by their contents (`u1/u2/n3`) and resolves `assign` aliases to one canonical net each. |
-| dcalc | `src/dcalc/` | The delay calculator, as OpenSTA 3.1.0 times a netlist without parasitics (`notes/opensta-dcalc.md` has each rule with its experiment): `graph` (stages and arcs), `sim` (case analysis and constants through the cells' functions; which `when` groups are live), `calc` (lumped pin-capacitance loads, NLDM lookups, slews and arrivals for rise and fall, max and min), `report` (per stage and per path, `-from`/`-to`) and `sdf` (SDF 3.0 with COND per state). |
+| dcalc | `src/dcalc/` | The delay calculator, as OpenSTA 3.1.0 times a netlist without parasitics (`notes/opensta-dcalc.md` has each rule with its experiment): `graph` (stages and arcs), `sim` (case analysis and constants through the cells' functions; which `when` groups are live), `calc` (lumped pin-capacitance loads, NLDM lookups, slews and arrivals for rise and fall, max and min), `report` (per stage and per path, `-from`/`-to`), `sdf` (SDF 3.0 with COND per state), `mode` (`sta`, `accurate`: which remedies) and `mis` (multiple input switching after one input edge: the causal input, warnings 832 and 833). |
 
 The cell structure (pins, function, `pg_pin`, area, footprint), the header (units, thresholds), the limits and the grid
 come from the kit's tt Liberty. Every table value and capacitance comes from meltcalc's own ngspice runs; no shipped
@@ -313,6 +313,52 @@ breakdown source. Such a case also runs a control deck whose breakdown sources d
 instead of the gate node (`SourceReturn::Ground`); `reports/damaged_paths.md` has both, per case and edge, with the
 part of the error that the current drawn from the gate's driver makes.
 
+### Two modes, and synthesized paths against ngspice
+
+`--mode sta` (the default) keeps OpenSTA's rules above; `--mode accurate` adds two remedies for where those rules
+depart from a transistor-level run of one input edge with every other input held (`src/dcalc/mode.rs`,
+`src/dcalc/mis.rs`):
+
+- slews merged over the live arcs only (OpenSTA merges every arc's slew into a pin, a held input's included);
+- multiple input switching: with one `--from` port and every other input held by `--case`, each net's level before
+  and after each input edge is known, so at a cell where several inputs switch the output is timed from the input
+  whose change gives it its final level (the first of those that reach a controlling level, the last of those that
+  release it). OpenSTA takes the latest input for max whatever the logic. Both modes name such cells:
+  `meltcalc-832` where two inputs switch within half a transition of each other, `meltcalc-833` where the output
+  switches on an input before the latest one.
+
+`tests/signoff_synth.rs` times three datapaths of the project's own, written in RTL (`tests/cases/synth/*.v`: a
+16-bit subtract-compare-select step, an 8-bit ALU slice, a cascadable 8-bit magnitude comparator), mapped by
+Yosys/ABC onto the eight fresh libraries (`cargo run --release --example synth_cases`; `tests/synth_cases.rs` checks
+the committed netlists are what the script makes and proves each equivalent to its RTL by SAT). Per case and input
+edge it takes the worst path the calculator finds without constants that can be sensitised with every other input
+held: the constants come from the project's own logic simulation (`src/verify/path/sensitize.rs`: hill climbing on
+how many path nets toggle, preferring side inputs that stay still; fixed seed, counted restarts). ngspice runs the
+compact deck (`Extent::Compact`: the instances that drive or load a switching net, every other net they read held at
+its level, the loads left out as their pin caps, the window twice the calculator's latest arrival plus 1 ns); each
+path net must toggle exactly once per edge. Measured (`reports/synth_paths.md`, ns):
+
+| case | path | `sta` | `accurate` |
+|---|---|---|---|
+| magcmp8 | b[7] rise -> gt rise | +72.39 % | +3.28 % |
+| magcmp8 | b[7] fall -> gt fall | +8.64 % | +8.13 % |
+| alu8 | b[1] rise -> zero fall | +95.45 % | +3.86 % |
+| alu8 | b[1] fall -> zero rise | +4.35 % | +0.16 % |
+| sub_cmp_sel16 | b[2] rise -> y[1] rise | +2.67 % | +1.59 % |
+| sub_cmp_sel16 | a[2] fall -> y[1] fall | +2.95 % | +1.86 % |
+
+Each stage's error along the `sta` path is split by running the stage alone (`src/verify/path/attribute.rs`,
+`templates/stage_tran.sp`, four copies of the cell in one deck): `table` (the calculator against the cell at the
+calculator's input slew and load), `slew` (ngspice's input waveform, played through its five measured crossings),
+`load` (the cell driving its real fanout, each fanout cell's other inputs at their levels when the stage switched,
+instead of the pin-cap sum) and `mis` (the other switching inputs moving as they did); `rest` is what is left, checked
+within 1 % of the path delay. The `sta` misses are multiple input switching (`mis` +0.279 of +0.337 ns on magcmp8,
++0.611 of +0.760 ns on alu8); elsewhere the largest parts are the load (pin caps are the worst state's, a fanout
+that does not switch draws less) and the input slew. Each remedy was measured alone on every committed case
+(`reports/synth_remedies.md`) and is kept because no case's error goes up. The compact deck equals the whole
+netlist's within 0.5 % (`reports/compact_vs_whole.md`, by `cargo run --release --example compact_vs_whole`; CI runs
+magcmp8 both ways).
+
 ## Sign-off checks (each a cargo test; each prints its figure)
 
 | check | test file | bound |
@@ -336,6 +382,9 @@ part of the error that the current drawn from the gate's driver makes.
 | Delay calculator against OpenSTA reading the same eight libraries, every committed case with its constants and with none, the reader's netlists (hierarchy, buses, escaped names, netlist ties) and a netlist Yosys/ABC generate from `tests/cases/gen_cmp.v`: every output port's arrival and slew, rise and fall, max and min | `signoff_dcalc.rs` | 0.1 % |
 | SDF: OpenSTA reads the calculator's SDF of every case with no Warning or Error; its arrivals after `read_sdf` equal the calculator's and its own before. The CLI's SDF of a run that extrapolates also reads clean | `signoff_dcalc.rs`, `dcalc_cli.rs` | 1e-6 (f32) |
 | Delay calculator against ngspice of the whole transistor-level netlist, every committed case, both input edges (`reports/dcalc.md`) | `signoff_dcalc.rs` | 10 % per path |
+| Synthesized cases (`tests/cases/synth`): the worst sensitisable path per input edge against ngspice of the compact transistor-level deck, `accurate` mode (`sta`: within 10 % or in `UNMET.md`); every path net toggles exactly once per edge; each stage's error split (table, input slew, load, multiple input switching) adds up within 1 % of the path delay; each remedy lowers no case's error; compact deck against the whole netlist (magcmp8) | `signoff_synth.rs` | 10 % per path; 1 % of the path; 0.5 % |
+| The synthesized netlists are what `examples/synth_cases.rs` makes from their RTL, and each is equivalent to it (SAT) | `synth_cases.rs` | identical |
+| One stage alone, four copies (table, slew, load, mis) on nor2_4: equal inputs give equal delays, a bigger load a bigger delay, a side input moving early or late as it does | `stage_alone.rs` | 1e-4 ns |
 | Paths with one damaged stage (`inv_chain11_p1`, `mixed8_p1`, `mixed8_p1_nor`): OpenSTA links the netlist of fresh and damaged instances and times it against ngspice with the same breakdown source, both edges; calc and OpenSTA against the ground-return control, measured (`reports/damaged_paths.md`) | `signoff_damaged_paths.rs` | 10 % per path |
 | Verilog reader: buses, bit- and part-selects, concatenations, constants, escaped names, assigns, two-level hierarchy flattened (names and bindings), a Yosys-written netlist; every bad-input kind is its numbered error naming the line | `netlist.rs` | — |
 | Fuzz: the Verilog, Liberty and function readers fed every truncation of real inputs, shuffled lines and tokens, random bytes and token soups (fixed seed, bounded by count): no panic, no stack overflow | `fuzz.rs` | — |
@@ -380,7 +429,7 @@ figure through it (`Bound::figure`: value |measured − reference| / max(rel·|r
 comparison uses `Bound::median_figure`, median |error| in %; the partial-swing check `Bound::side_figure`: how far the
 value lies past the limit on the wrong side / max(rel·|limit|, abs), bound 1, negative on the required side).
 
-Each planted fault is a test in `tests/faults.rs` (the calculator's in `tests/signoff_dcalc.rs`), and each is caught by
+Each planted fault is a test in `tests/faults.rs` (the calculator's in `tests/signoff_dcalc.rs` and `tests/signoff_synth.rs`), and each is caught by
 a value outside its tolerance on the arc it touches; a NaN or infinite figure never counts as caught. A fault is never a
 parameter of the production path: the check applies it (`src/verify/faults.rs`) as a transformation of what
 characterisation or the calculator is handed (the kit netlist, the scenario, the variant, the libraries) or of what
@@ -405,6 +454,8 @@ that each one changed what it claims to:
 | mux2i_1 S: one state's group written with the other state's sense | the sense OpenSTA reads against the direction the output takes in ngspice |
 | delay calculator: handed the libraries with every `when` lost, so the side inputs' constants choose no group | `when_pick` against ngspice (+50 % / +44 %, bound 10 %) |
 | delay calculator: earliest and latest arrivals exchanged in what it gives back | `mixed8` without constants against OpenSTA |
+| delay calculator, `accurate` mode handed remedies that keep the dead arcs' slews | the slew against ngspice's at the synthesized path's net where they differ most (alu8 fall, `_091_`: 2.4x the 20 % bound) |
+| path sign-off: a side input's constant applied to the wrong port (the next bus bit) | magcmp8's fall path, `accurate` mode against ngspice (-32.4 %, 3.2x the 10 % bound) |
 | DC: VIL and VIH exchanged (margins taken from them) | the reference's slope on the wrong side of unity 15 mV either way: inv_2 fresh, 1103x and 764x the 0.001 V/V allowance |
 | DC: NML and NMH computed with VOL and VOH exchanged | NML and NMH against VIL - VOL and VOH - VIH of the reference's `.op`: inv_2 fresh, 1.8 V off (120x) |
 | DC: the curve of the wrong state (a side input flipped) written for an arc | the curve against the reference's `.op` of the true state: nand3_1 A -> Y when B&C, 1.8 V off (120x) |

@@ -1,0 +1,16 @@
+# Compact path decks against the whole netlist
+
+Written by `cargo run --release --example compact_vs_whole`: each synthesized case's chosen paths (`tests/signoff_synth.rs`) run in ngspice twice, the compact deck (the instances that drive or load a net switching with the path's input, the rest held at their levels, their loads outside the deck as pin caps) and the whole netlist (every instance, the same window). Bound: 0.5 %.
+
+| case | path | input edge | compact (ns) | whole (ns) | difference | of the bound |
+|---|---|---|---|---|---|---|
+| magcmp8 | b[7] -> gt | rise | 0.46552 | 0.46553 | -0.001 % | 0.00 |
+| magcmp8 | b[7] -> gt | fall | 0.55407 | 0.55568 | -0.290 % | 0.58 |
+| alu8 | b[1] -> zero | rise | 0.79578 | 0.79572 | +0.007 % | 0.01 |
+| alu8 | b[1] -> zero | fall | 1.23105 | 1.23023 | +0.067 % | 0.13 |
+| sub_cmp_sel16 | b[2] -> y[1] | rise | 2.03250 | 2.03448 | -0.097 % | 0.19 |
+| sub_cmp_sel16 | b[2] -> y[1] | fall | 1.53739 | 1.53897 | -0.103 % | 0.21 |
+| sub_cmp_sel16 | a[2] -> y[1] | rise | 1.55715 | 1.55896 | -0.116 % | 0.23 |
+| sub_cmp_sel16 | a[2] -> y[1] | fall | 1.97156 | 1.97496 | -0.172 % | 0.34 |
+
+Worst 0.58 of the bound. ngspice: 8 ngspice run(s), 1216.9 core-s CPU, 1324.2 s summed run wall, 1010 s elapsed.
