@@ -56,9 +56,29 @@ impl Timed<'_> {
         remedies: Remedies,
         case: &[(String, bool)],
     ) -> (Dcalc<'l>, Arrivals) {
+        self.calc_with(libs, remedies, case, &Default::default())
+    }
+
+    /// With the per-state pin caps `caps` (used under `remedies.state_caps`).
+    fn calc_caps<'l>(
+        &self,
+        libs: &'l [meltcalc::liberty::model::Library],
+        remedies: Remedies,
+        caps: &meltcalc::dcalc::caps::StateCaps,
+    ) -> (Dcalc<'l>, Arrivals) {
+        self.calc_with(libs, remedies, &self.chosen.case, caps)
+    }
+
+    fn calc_with<'l>(
+        &self,
+        libs: &'l [meltcalc::liberty::model::Library],
+        remedies: Remedies,
+        case: &[(String, bool)],
+        caps: &meltcalc::dcalc::caps::StateCaps,
+    ) -> (Dcalc<'l>, Arrivals) {
         let mut cons = Constraints::uniform(&self.run.flat, SYNTH_SLEW, SYNTH_LOAD);
         cons.case = case.iter().cloned().collect();
-        let d = Dcalc::with_remedies(libs, &self.run.flat, &cons, remedies).unwrap();
+        let d = Dcalc::with_state_caps(libs, &self.run.flat, &cons, remedies, caps).unwrap();
         let from = d.graph.net(&self.chosen.from).unwrap();
         let arr = d.arrivals_edges(&[from], &[if self.chosen.input_rises { Rf::Rise } else { Rf::Fall }]);
         (d, arr)
@@ -298,15 +318,17 @@ fn each_remedy_lowers_the_error_on_every_case() {
         ("sta", Remedies::default()),
         ("live_slews", Remedies { live_slews: true, ..Remedies::default() }),
         ("causal_inputs", Remedies { causal_inputs: true, ..Remedies::default() }),
+        ("state_caps", Remedies { state_caps: true, ..Remedies::default() }),
         ("accurate", Mode::Accurate.remedies()),
     ];
+    let caps = fresh_state_caps();
     // (case, edge, |error| per setting)
     let mut rows: Vec<(String, &str, Vec<f64>)> = Vec::new();
     for t in timed() {
         let errs = settings
             .iter()
             .map(|(_, r)| {
-                let (d, arr) = t.calc(libs(), *r);
+                let (d, arr) = t.calc_caps(libs(), *r, &caps);
                 ((t.arrival(&d, &arr) - t.edge.arrival) / t.edge.arrival).abs()
             })
             .collect();
@@ -323,7 +345,7 @@ fn each_remedy_lowers_the_error_on_every_case() {
                 .map(|(_, r)| {
                     let mut cons = Constraints::uniform(&p.flat, p.case.input_transition, p.case.load);
                     cons.case = p.case.case.iter().cloned().collect();
-                    let d = Dcalc::with_remedies(&all, &p.flat, &cons, *r).unwrap();
+                    let d = Dcalc::with_state_caps(&all, &p.flat, &cons, *r, &caps).unwrap();
                     let from = d.graph.net(&p.case.from).unwrap();
                     let arr = d.arrivals_edges(&[from], &[if e.input_rises { Rf::Rise } else { Rf::Fall }]);
                     let to = d.port_net(&p.case.to).unwrap();
@@ -338,8 +360,11 @@ fn each_remedy_lowers_the_error_on_every_case() {
     let mut md = format!(
         "# The accurate mode's remedies, case by case\n\nWritten by `tests/signoff_synth.rs`: |error| against ngspice of every \
          committed path case (`tests/cases/paths.tsv`) and every synthesized path, per input edge, timed with no \
-         remedy (`sta`), each remedy alone, and both (`accurate`). A remedy is kept when no case's error (its \
-         larger edge) goes up and some case's goes down.\n\n| case | input edge | {} |\n|---|---|{}\n",
+         remedy (`sta`), each remedy alone, and the `accurate` mode. A remedy is kept in the `accurate` mode when \
+         no case's error (its larger edge) goes up and some case's goes down: `live_slews` and `causal_inputs` \
+         are; `state_caps` (a load pin whose cell's other inputs are constant takes the capacitance \
+         characterisation measured in that state, where it measured one: sensitised states only) raises \
+         rca4's and is not.\n\n| case | input edge | {} |\n|---|---|{}\n",
         settings.map(|s| s.0).join(" | "),
         "---|".repeat(settings.len())
     );
@@ -354,12 +379,16 @@ fn each_remedy_lowers_the_error_on_every_case() {
     let mut cases: Vec<&String> = rows.iter().map(|r| &r.0).collect();
     cases.dedup();
     let worst = |case: &String, k: usize| rows.iter().filter(|r| &r.0 == case).map(|r| r.2[k]).fold(0.0, f64::max);
-    for (k, (what, _)) in settings.iter().enumerate().skip(1) {
-        for case in &cases {
-            let (with, without) = (worst(case, k), worst(case, 0));
-            assert!(with <= without, "{what} raises the error of {case}: {with} against {without}");
-        }
-        assert!(cases.iter().any(|c| worst(c, k) < worst(c, 0)), "{what} lowers no case's error");
+    let acc = Mode::Accurate.remedies();
+    for (k, (what, r)) in settings.iter().enumerate().skip(1) {
+        let raised: Vec<&&String> = cases.iter().filter(|c| worst(c, k) > worst(c, 0)).collect();
+        let lowers = cases.iter().any(|c| worst(c, k) < worst(c, 0));
+        println!("{what}: raises {raised:?}, lowers some: {lowers}");
+        // In the accurate mode exactly when it raises no case's error and lowers some.
+        let in_accurate = (!r.live_slews || acc.live_slews)
+            && (!r.causal_inputs || acc.causal_inputs)
+            && (!r.state_caps || acc.state_caps);
+        assert_eq!(raised.is_empty() && lowers, in_accurate, "{what}: raises {raised:?}, lowers some: {lowers}");
     }
 }
 

@@ -8,6 +8,7 @@
 //!   its input pin's slew of the same analysis;
 //! - arrivals are then the latest (max) / earliest (min) over live arcs.
 
+use crate::dcalc::caps::StateCaps;
 use crate::dcalc::graph::{Driver, Graph, PinConn};
 use crate::dcalc::mis;
 use crate::dcalc::mode::Remedies;
@@ -15,7 +16,7 @@ use crate::dcalc::sim::{Sim, simulate};
 use crate::err;
 use crate::error::Result;
 use crate::fit::table::Table;
-use crate::liberty::model::{Library, Pin, TimingSense};
+use crate::liberty::model::{Direction, Library, Pin, TimingSense};
 use crate::netlist::Flat;
 use std::collections::BTreeMap;
 
@@ -206,6 +207,17 @@ impl<'l> Dcalc<'l> {
         cons: &Constraints,
         remedies: Remedies,
     ) -> Result<Dcalc<'l>> {
+        Dcalc::with_state_caps(libs, flat, cons, remedies, &StateCaps::default())
+    }
+
+    /// With `remedies` and, under `state_caps`, the per-state pin caps `caps`. Errors: as `new`.
+    pub fn with_state_caps(
+        libs: &'l [Library],
+        flat: &Flat,
+        cons: &Constraints,
+        remedies: Remedies,
+        caps: &StateCaps,
+    ) -> Result<Dcalc<'l>> {
         cons.check(flat)?;
         let graph = Graph::build(libs, flat)?;
         let sim = simulate(&graph, &cons.case)?;
@@ -214,6 +226,20 @@ impl<'l> Dcalc<'l> {
         for (n, l) in load.iter_mut().enumerate() {
             for rf in Rf::BOTH {
                 l[rf as usize] = graph.fanout[n].iter().map(|p| pin_cap(p, rf)).sum::<f64>();
+            }
+        }
+        if remedies.state_caps {
+            // Each load pin again, by instance: the state its cell's other inputs hold.
+            for inst in &graph.insts {
+                let level = |q: &str| sim.level(inst.conn(q)?);
+                for (p, c) in inst.pins.iter().filter(|(p, _)| p.direction == Direction::Input) {
+                    let PinConn::Net(n) = *c else { continue };
+                    for rf in Rf::BOTH {
+                        if let Some(cap) = caps.lookup(&inst.cell.name, &p.name, rf, &level) {
+                            load[n][rf as usize] += cap - pin_cap(p, rf);
+                        }
+                    }
+                }
             }
         }
         for (port, c) in &graph.outputs {

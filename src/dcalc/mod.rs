@@ -4,6 +4,7 @@
 //! (`report`) and SDF (`sdf`).
 
 pub mod calc;
+pub mod caps;
 pub mod graph;
 pub mod mis;
 pub mod mode;

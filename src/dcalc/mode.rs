@@ -14,6 +14,10 @@ pub struct Remedies {
     /// those that reach a controlling level, the last of those that release it. OpenSTA
     /// takes the latest input for max (and the earliest for min) whatever the logic.
     pub causal_inputs: bool,
+    /// A load pin whose cell's other inputs are all constant takes the capacitance measured in
+    /// the state they make (`caps::StateCaps`, where the calculator is handed them) instead of
+    /// the Liberty value, the largest over the pin's states.
+    pub state_caps: bool,
 }
 
 #[derive(Debug, Clone, Copy, PartialEq, Eq, Default, clap::ValueEnum)]
@@ -29,7 +33,7 @@ impl Mode {
     pub fn remedies(self) -> Remedies {
         match self {
             Mode::Sta => Remedies::default(),
-            Mode::Accurate => Remedies { live_slews: true, causal_inputs: true },
+            Mode::Accurate => Remedies { live_slews: true, causal_inputs: true, state_caps: false },
         }
     }
 

@@ -581,3 +581,22 @@ pub fn synth_runs() -> &'static [SynthRun] {
             .collect()
     })
 }
+
+/// The input pin caps characterisation measured per state, of the eight fresh cells.
+pub fn fresh_state_caps() -> meltcalc::dcalc::caps::StateCaps {
+    use meltcalc::dcalc::caps::{StateCap, StateCaps};
+    StateCaps(
+        cells()
+            .iter()
+            .flat_map(|c| {
+                let cell = c.fresh.cell().name.clone();
+                c.fresh.arcs.iter().map(move |a| StateCap {
+                    cell: cell.clone(),
+                    pin: a.state.related_pin.clone(),
+                    side: a.state.side.clone(),
+                    cap: [a.cap.rise_capacitance, a.cap.fall_capacitance],
+                })
+            })
+            .collect(),
+    )
+}

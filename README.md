@@ -355,7 +355,10 @@ instead of the pin-cap sum) and `mis` (the other switching inputs moving as they
 within 1 % of the path delay. The `sta` misses are multiple input switching (`mis` +0.279 of +0.337 ns on magcmp8,
 +0.611 of +0.760 ns on alu8); elsewhere the largest parts are the load (pin caps are the worst state's, a fanout
 that does not switch draws less) and the input slew. Each remedy was measured alone on every committed case
-(`reports/synth_remedies.md`) and is kept because no case's error goes up. The compact deck equals the whole
+(`reports/synth_remedies.md`) and is kept because no case's error goes up. A third, per-state pin caps
+(`src/dcalc/caps.rs`: a load pin whose cell's other inputs are constant takes the capacitance characterisation
+measured in that state, which Liberty's NLDM pin cannot hold; only sensitised states are measured), lowers most cases
+a little but raises rca4's (rise 0.41 -> 3.98 %), so the `accurate` mode leaves it off; the test keeps the verdict. The compact deck equals the whole
 netlist's within 0.5 % (`reports/compact_vs_whole.md`, by `cargo run --release --example compact_vs_whole`; CI runs
 magcmp8 both ways).
 
