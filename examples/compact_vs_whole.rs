@@ -2,8 +2,9 @@
 //! a switching net, the rest held at their levels) against the whole netlist's (every instance,
 //! the same window), for every case of tests/cases/synth and both input edges:
 //! `cargo run --release --example compact_vs_whole [WORK]` writes reports/compact_vs_whole.md.
-//! Run once outside CI (the whole sub_cmp_sel16 takes several hundred core-seconds); CI runs
-//! magcmp8 both ways (tests/signoff_synth.rs). The paths and constants are chosen as the
+//! Run once outside CI (the whole sub_cmp_sel16 takes several hundred core-seconds);
+//! tests/signoff_synth.rs checks the report against the bound and its compact arrivals against
+//! the run's own. The paths and constants are chosen as the
 //! sign-off chooses them, on the eight fresh libraries of samples/.
 
 use meltcalc::characterize::{CELLS, Setup};
@@ -47,8 +48,8 @@ fn main() {
          | case | path | input edge | compact (ns) | whole (ns) | difference | of the bound |\n\
          |---|---|---|---|---|---|---|\n",
     );
-    let (c0, t0) = (runner.cost(), std::time::Instant::now());
-    let mut worst = 0.0f64;
+    // Every case's paths first, then all their decks in one batch.
+    let mut paths = Vec::new();
     for name in CASES {
         let v = root.join(format!("tests/cases/synth/{name}_mapped.v"));
         let text = std::fs::read_to_string(&v).unwrap_or_else(|e| fail(&format!("{}: {e}", v.display())));
@@ -73,27 +74,28 @@ fn main() {
                 };
                 path_deck(&flat, &pb, &c.from, &c.to, &c.case).unwrap_or_else(|e| fail(&e.to_string()))
             };
-            let decks = [deck(Extent::Compact), deck(Extent::Sized)];
-            let runs = runner
-                .run_all(&[decks[0].deck.clone(), decks[1].deck.clone()])
-                .unwrap_or_else(|e| fail(&e.to_string()));
-            let sims: Vec<_> =
-                decks.iter().zip(&runs).map(|(d, r)| d.read(r).unwrap_or_else(|e| fail(&e.to_string()))).collect();
-            for (a, b) in [(&sims[0].rise, &sims[1].rise), (&sims[0].fall, &sims[1].fall)] {
-                let edge = if a.input_rises { "rise" } else { "fall" };
-                let f = COMPACT_VS_WHOLE.figure(format!("{name}.{}.{edge}", c.from), a.arrival, b.arrival, "");
-                worst = worst.max(f.value);
-                md += &format!(
-                    "| {name} | {} -> {} | {edge} | {:.5} | {:.5} | {:+.3} % | {:.2} |\n",
-                    c.from,
-                    c.to,
-                    a.arrival,
-                    b.arrival,
-                    100.0 * (a.arrival - b.arrival) / b.arrival,
-                    f.value
-                );
-                println!("{}", f.line());
-            }
+            paths.push((name, c.from.clone(), c.to.clone(), [deck(Extent::Compact), deck(Extent::Sized)]));
+        }
+    }
+    let (c0, t0) = (runner.cost(), std::time::Instant::now());
+    let decks: Vec<_> = paths.iter().flat_map(|p| p.3.iter().map(|d| d.deck.clone())).collect();
+    let runs = runner.run_all(&decks).unwrap_or_else(|e| fail(&e.to_string()));
+    let mut worst = 0.0f64;
+    for ((name, from, to, decks), r) in paths.iter().zip(runs.chunks(2)) {
+        let sims: Vec<_> =
+            decks.iter().zip(r).map(|(d, r)| d.read(r).unwrap_or_else(|e| fail(&e.to_string()))).collect();
+        for (a, b) in [(&sims[0].rise, &sims[1].rise), (&sims[0].fall, &sims[1].fall)] {
+            let edge = if a.input_rises { "rise" } else { "fall" };
+            let f = COMPACT_VS_WHOLE.figure(format!("{name}.{from}.{edge}"), a.arrival, b.arrival, "");
+            worst = worst.max(f.value);
+            md += &format!(
+                "| {name} | {from} -> {to} | {edge} | {:.5} | {:.5} | {:+.3} % | {:.2} |\n",
+                a.arrival,
+                b.arrival,
+                100.0 * (a.arrival - b.arrival) / b.arrival,
+                f.value
+            );
+            println!("{}", f.line());
         }
     }
     md += &format!(

@@ -66,11 +66,14 @@ fn ramps(slew_ns: f64, th: &Thresholds) -> (f64, f64) {
     )
 }
 
+/// The conservative window's fixed settle allowance, ns.
+pub const SETTLE_NS: f64 = 1.0;
+
 /// The conservative window after an input edge, ns: the ramp twice over plus 1 ns and an RC
 /// allowance of 30 ns/pF for the load. Needs no knowledge of the arc.
 fn conservative_window(slew_ns: f64, load_pf: f64, th: &Thresholds) -> f64 {
     let (rise, fall) = ramps(slew_ns, th);
-    2.0 * rise.max(fall) + 1.0 + 30.0 * load_pf
+    2.0 * rise.max(fall) + SETTLE_NS + 30.0 * load_pf
 }
 
 impl Stimulus {

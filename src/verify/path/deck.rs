@@ -245,10 +245,12 @@ pub fn path_deck(m: &Flat, pb: &PathBench, from: &str, to: &str, case: &[(String
     // The window after each edge grows with the longest switching chain.
     let depth = switching.iter().map(|s| s.depth).max().unwrap_or(0);
     let mut st = Stimulus::new(slew, load, th, TMAX_NS);
-    let mut extra = STAGE_NS * depth as f64;
-    if extent != Extent::Whole {
-        extra = extra.min(COMPACT_FACTOR * latest_arrival(m, pb, from, &ports)? + COMPACT_NS);
-    }
+    let extra = match extent {
+        Extent::Whole => STAGE_NS * depth as f64,
+        // The calculator's latest arrival stands for the conservative window's fixed settle.
+        _ => (COMPACT_FACTOR * latest_arrival(m, pb, from, &ports)? + COMPACT_NS).min(STAGE_NS * depth as f64)
+            - stimulus::SETTLE_NS,
+    };
     st.t_f0 += extra;
     st.t_f1 += extra;
     st.tstop += 2.0 * extra;

@@ -144,20 +144,22 @@ pub enum Extent {
     /// Every instance; the window grows by STAGE_NS per stage of the longest switching chain.
     Whole,
     /// Only the instances that drive or load a net switching with `from`; every other net they
-    /// read is constant and held by a source at its level (the output ports they leave carry no
-    /// load). The window grows by COMPACT_FACTOR times the calculator's latest arrival of a
-    /// switching net (with the case constants) plus COMPACT_NS, when that is shorter.
+    /// read is constant and held by a source at its level (the loads they leave out are put on
+    /// as their Liberty pin caps). The window is sized from the calculator (COMPACT_FACTOR).
     /// For netlists of hundreds of cells (tests/signoff_synth.rs proves it against `Whole`).
     Compact,
     /// Every instance, with `Compact`'s window.
     Sized,
 }
 
-/// `Extent::Compact`'s window: the calculator's latest arrival times COMPACT_FACTOR, plus
-/// COMPACT_NS. A switching net still crossing when the next edge starts is error 724, never a
-/// delay, so a window that is too short cannot pass unseen.
-pub const COMPACT_FACTOR: f64 = 2.0;
-pub const COMPACT_NS: f64 = 1.0;
+/// `Extent::Compact`'s window: the input ramp twice, 30 ns/pF of the output load, and the
+/// calculator's latest arrival times COMPACT_FACTOR plus COMPACT_NS in place of the conservative
+/// window's fixed 1 ns and STAGE_NS per stage (on the synthesized cases ngspice's latest
+/// crossing is within 0.95 to 1.05 times the calculator's). A switching net still crossing
+/// when the next edge starts is error 724, never a delay, so a window that is too short cannot
+/// pass unseen.
+pub const COMPACT_FACTOR: f64 = 1.5;
+pub const COMPACT_NS: f64 = 0.3;
 
 /// The pruned model copy holding every device of `subckts`, under `dir` (content-addressed).
 pub fn pruned_models(kit: &Kit, subckts: &[&Subckt], dir: &Path) -> Result<PathBuf> {

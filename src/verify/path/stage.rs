@@ -21,6 +21,9 @@ const STAGE_TRAN: &str = include_str!("../../../templates/stage_tran.sp");
 /// Every ramp of the deck starts at or after this time, ns, from the DC operating point.
 const T_FIRST_NS: f64 = 0.05;
 
+/// Settle allowance of a stage deck's window, ns (see `stage_deck`).
+const STAGE_SETTLE_NS: f64 = 0.3;
+
 /// An input pin of the stage that moves too (multiple input switching).
 #[derive(Debug, Clone, PartialEq)]
 pub struct Moving {
@@ -352,15 +355,17 @@ pub fn stage_deck(sc: &StageCase, models: &Path, header: &Header) -> Result<Stag
     }
 
     // The path pin crosses at t_path in every copy: late enough that every ramp starts after
-    // T_FIRST_NS. The run lasts the longest ramp twice, 1 ns and 30 ns/pF of the largest load
-    // after it (the conservative window of `Stimulus::new`), and after the latest moving pin.
+    // T_FIRST_NS. The run lasts the longest ramp twice, STAGE_SETTLE_NS and 30 ns/pF of the
+    // largest load after it (`Stimulus::new`'s window with 0.3 ns for its 1 ns: one cell, no
+    // internal stages to wait for), and after the latest moving pin. A crossing past the end
+    // is a missing measure, error 737, never a delay.
     let all = || copies.iter().flat_map(|c| c.ramps.iter());
     let lead = |r: &Ramp| r.points(th).1 - r.offset;
     let t_path = T_FIRST_NS + all().map(lead).fold(0.0, f64::max);
     let longest = all().map(|r| r.points(th).0.last().expect("two points at least").0).fold(0.0, f64::max);
     let latest = all().map(|r| r.offset).fold(0.0, f64::max);
     let max_load = copies.iter().map(|c| c.load).fold(0.0, f64::max);
-    let tstop = t_path + latest + 2.0 * longest + 1.0 + 30.0 * max_load;
+    let tstop = t_path + latest + 2.0 * longest + STAGE_SETTLE_NS + 30.0 * max_load;
 
     let v = |pct: f64| fmt(vdd * pct / 100.0);
     let rail = |b: bool| if b { fmt(vdd) } else { "0".to_string() };
@@ -680,7 +685,7 @@ mod tests {
             .and_then(|l| l.split_whitespace().nth(2))
             .map(|t| t.trim_end_matches('n').parse().unwrap())
             .unwrap();
-        assert!(close(tstop, t_path + 2.0 * a2 + 1.0 + 30.0 * 0.012), "{tstop}");
+        assert!(close(tstop, t_path + 2.0 * a2 + 0.3 + 30.0 * 0.012), "{tstop}");
         println!("{text}");
     }
 
@@ -719,7 +724,7 @@ mod tests {
         let b = pwl(&d.deck.text, "Vc3_B");
         assert!(close(b[0], 0.05 + 2.0), "{b:?}");
         let full = 0.3 / 0.6;
-        let tstop = 0.05 + full / 2.0 + 2.0 + 2.0 * full + 1.0 + 30.0 * 0.02;
+        let tstop = 0.05 + full / 2.0 + 2.0 + 2.0 * full + 0.3 + 30.0 * 0.02;
         assert!(d.deck.text.contains(&format!(".tran 0.0005n {} 0 0.0005n\n", ns(tstop))), "{}", d.deck.text);
     }
 

@@ -341,11 +341,11 @@ path net must toggle exactly once per edge. Measured (`reports/synth_paths.md`, 
 | case | path | `sta` | `accurate` |
 |---|---|---|---|
 | magcmp8 | b[7] rise -> gt rise | +72.39 % | +3.28 % |
-| magcmp8 | b[7] fall -> gt fall | +8.64 % | +8.13 % |
+| magcmp8 | b[7] fall -> gt fall | +8.60 % | +8.09 % |
 | alu8 | b[1] rise -> zero fall | +95.45 % | +3.86 % |
-| alu8 | b[1] fall -> zero rise | +4.35 % | +0.16 % |
+| alu8 | b[1] fall -> zero rise | +4.43 % | +0.24 % |
 | sub_cmp_sel16 | b[2] rise -> y[1] rise | +2.67 % | +1.59 % |
-| sub_cmp_sel16 | a[2] fall -> y[1] fall | +2.95 % | +1.86 % |
+| sub_cmp_sel16 | a[2] fall -> y[1] fall | +3.03 % | +1.93 % |
 
 Each stage's error along the `sta` path is split by running the stage alone (`src/verify/path/attribute.rs`,
 `templates/stage_tran.sp`, four copies of the cell in one deck): `table` (the calculator against the cell at the

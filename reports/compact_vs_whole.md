@@ -5,12 +5,12 @@ Written by `cargo run --release --example compact_vs_whole`: each synthesized ca
 | case | path | input edge | compact (ns) | whole (ns) | difference | of the bound |
 |---|---|---|---|---|---|---|
 | magcmp8 | b[7] -> gt | rise | 0.46552 | 0.46553 | -0.001 % | 0.00 |
-| magcmp8 | b[7] -> gt | fall | 0.55407 | 0.55568 | -0.290 % | 0.58 |
+| magcmp8 | b[7] -> gt | fall | 0.55428 | 0.55588 | -0.288 % | 0.58 |
 | alu8 | b[1] -> zero | rise | 0.79578 | 0.79572 | +0.007 % | 0.01 |
-| alu8 | b[1] -> zero | fall | 1.23105 | 1.23023 | +0.067 % | 0.13 |
+| alu8 | b[1] -> zero | fall | 1.23009 | 1.22929 | +0.065 % | 0.13 |
 | sub_cmp_sel16 | b[2] -> y[1] | rise | 2.03250 | 2.03448 | -0.097 % | 0.19 |
-| sub_cmp_sel16 | b[2] -> y[1] | fall | 1.53739 | 1.53897 | -0.103 % | 0.21 |
+| sub_cmp_sel16 | b[2] -> y[1] | fall | 1.53686 | 1.53844 | -0.103 % | 0.21 |
 | sub_cmp_sel16 | a[2] -> y[1] | rise | 1.55715 | 1.55896 | -0.116 % | 0.23 |
-| sub_cmp_sel16 | a[2] -> y[1] | fall | 1.97156 | 1.97496 | -0.172 % | 0.34 |
+| sub_cmp_sel16 | a[2] -> y[1] | fall | 1.97015 | 1.97354 | -0.172 % | 0.34 |
 
-Worst 0.58 of the bound. ngspice: 8 ngspice run(s), 1216.9 core-s CPU, 1324.2 s summed run wall, 1010 s elapsed.
+Worst 0.58 of the bound. ngspice: 8 ngspice run(s), 1504.8 core-s CPU, 1629.7 s summed run wall, 443 s elapsed.

@@ -5,11 +5,11 @@ Written by `tests/signoff_synth.rs`: |error| against ngspice of every committed 
 | case | input edge | sta | live_slews | causal_inputs | state_caps | accurate |
 |---|---|---|---|---|---|---|
 | synth.magcmp8 | rise | 72.395 % | 72.132 % | 3.928 % | 72.363 % | 3.283 % |
-| synth.magcmp8 | fall | 8.642 % | 8.126 % | 8.642 % | 8.643 % | 8.126 % |
+| synth.magcmp8 | fall | 8.601 % | 8.086 % | 8.601 % | 8.601 % | 8.086 % |
 | synth.alu8 | rise | 95.454 % | 93.410 % | 6.097 % | 95.292 % | 3.860 % |
-| synth.alu8 | fall | 4.353 % | 0.158 % | 4.353 % | 4.300 % | 0.158 % |
+| synth.alu8 | fall | 4.434 % | 0.236 % | 4.434 % | 4.381 % | 0.236 % |
 | synth.sub_cmp_sel16 | rise | 2.674 % | 1.586 % | 2.674 % | 2.631 % | 1.586 % |
-| synth.sub_cmp_sel16 | fall | 2.954 % | 1.857 % | 2.954 % | 2.954 % | 1.857 % |
+| synth.sub_cmp_sel16 | fall | 3.028 % | 1.930 % | 3.028 % | 3.028 % | 1.930 % |
 | inv_chain11 | rise | 0.333 % | 0.333 % | 0.333 % | 0.333 % | 0.333 % |
 | inv_chain11 | fall | 0.404 % | 0.404 % | 0.404 % | 0.404 % | 0.404 % |
 | mixed8 | rise | 1.766 % | 0.165 % | 1.766 % | 1.539 % | 0.165 % |
