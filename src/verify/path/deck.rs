@@ -248,8 +248,10 @@ pub fn path_deck(m: &Flat, pb: &PathBench, from: &str, to: &str, case: &[(String
     let extra = match extent {
         Extent::Whole => STAGE_NS * depth as f64,
         // The calculator's latest arrival stands for the conservative window's fixed settle.
-        _ => (COMPACT_FACTOR * latest_arrival(m, pb, from, &ports)? + COMPACT_NS).min(STAGE_NS * depth as f64)
-            - stimulus::SETTLE_NS,
+        _ => {
+            (COMPACT_FACTOR * latest_arrival(m, pb, from, &ports)? + COMPACT_NS).min(STAGE_NS * depth as f64)
+                - stimulus::SETTLE_NS
+        }
     };
     st.t_f0 += extra;
     st.t_f1 += extra;
