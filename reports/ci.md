@@ -6,6 +6,8 @@ clone beside `shared/`, with an empty HOME (Debian's cargo and rustc 1.85.1), th
 
 | when (head) | cores | CI time | note |
 |---|---|---|---|
+| issue 20 (a4805ee) | 2 (`taskset -c 0,1`) | 3002 s (50 min 02 s); tests 3002 s as .ci/run counts them | 42 test binaries green (40 test files); rustup's cargo 1.95. The synthesized paths (signoff_synth) 199 s: 4 compact path decks 235 core-s, 84 stage-alone decks 282 core-s. The machine was loaded: binaries this issue did not touch took up to 1.5x their issue-8 time (the eight cells in cli.rs 1038 s, 836 s in a run of the same code an hour earlier, 687 s at issue 8; faults.rs 754 s against 566 s), and one CPU-bound process runs 3.1 to 4.8 s on different cores of the machine at the same moment |
+| issue 20 (e26d2e4, a4805ee + rustfmt) | 8 | 1252 s (20 min 52 s) | 42 test binaries green; signoff_synth 157 s (compact decks 305 core-s, stage-alone decks 378 core-s); the same loaded machine (cli.rs 292 s) |
 | issue 8 (31d531d) | 2 (`taskset -c 0,1`) | 2034 s (33 min 54 s); tests 2034 s as .ci/run counts them | 39 test binaries green; the DC transfer in every characterisation (6 to 7 runs per state), signoff_dc 20 s (11 reference `.op` decks of the full model library), reference_dc 9 s, liberty_voltage 3 s; the eight cells in cli.rs 687 s, faults.rs 566 s (410 s at issue 21: the DC faults and its characterisations' DC rounds) |
 | issue 8 (31d531d) | 8 | 753 s (12 min 33 s) | 39 test binaries green |
 | issue 21 (ae8f688) | 2 (`taskset -c 0,1`) | 1797 s (29 min 57 s); tests 1798 s as .ci/run counts them | 37 test binaries green; rustup's cargo 1.95 via RUSTUP_HOME=/root/.rustup; the reference deck (70 runs of the full model library) 201 s, the step check 207 s, the eight cells in cli.rs 640 s |
@@ -16,5 +18,6 @@ clone beside `shared/`, with an empty HOME (Debian's cargo and rustc 1.85.1), th
 | issue 5 (334aaae) | 2 (`taskset -c 0,1`) | 23 min 52 s | 1080 s of the tests' 1432 s were the eight cells' characterisation |
 | issue 5 landed | 8 | 6 min 57 s | 22 test binaries |
 
-Worst measured on 2 cores: 33 min 54 s (issue 8, with the DC transfer and its playback) against the 60 min bound
-and the 45 min the next issue needs room within; 30.2 min at issue 7, 29 min 57 s at issue 21.
+Worst measured on 2 cores: 50 min 02 s (issue 20, with the synthesized paths, on a loaded machine) against the 60 min
+bound, past the 45 min the next issue needs room within; 33 min 54 s at issue 8, 30.2 min at issue 7, 29 min 57 s at
+issue 21.
