@@ -316,20 +316,16 @@ impl<'l> Dcalc<'l> {
     /// Arrivals from `from` (input port nets; every input when empty), arrival 0 at both
     /// edges of each start. Ties keep the first arc.
     pub fn arrivals(&self, from: &[usize]) -> Arrivals {
-        let both = self.arrivals_edges(from, &Rf::BOTH);
         // One start with every other input held: each edge on its own fixes the order of
         // events (multiple input switching: `mis`), in both modes for the warnings and, with
         // causal_inputs, for the arrivals: each (net, edge) takes the worse of the two.
-        let [start] = from else { return both };
-        if mis::levels(self, from, &[Rf::Rise]).is_none() {
-            return both;
-        }
-        let (r, f) = (self.arrivals_edges(&[*start], &[Rf::Rise]), self.arrivals_edges(&[*start], &[Rf::Fall]));
+        let Some(lh) = mis::held_low_high(self, from) else { return self.propagate(from, &Rf::BOTH, None) };
+        let [r, f] = Rf::BOTH.map(|e| self.propagate(from, &[e], Some(mis::oriented(&lh, e))));
         let warnings = r.warnings.iter().chain(&f.warnings).cloned().collect();
         if !self.remedies.causal_inputs {
-            return Arrivals { warnings, ..both };
+            return Arrivals { warnings, ..self.propagate(from, &Rf::BOTH, None) };
         }
-        let mut at = r.at.clone();
+        let mut at = r.at;
         for mm in MinMax::BOTH {
             let m = mm as usize;
             for (n, edges) in f.at[m].iter().enumerate() {
@@ -342,12 +338,19 @@ impl<'l> Dcalc<'l> {
                 }
             }
         }
-        Arrivals { from: both.from, at, warnings }
+        Arrivals { from: r.from, at, warnings }
     }
 
     /// Arrivals from `from` as `arrivals` gives them, started at the edges `edges` only
     /// (report_checks -rise_from / -fall_from).
     pub fn arrivals_edges(&self, from: &[usize], edges: &[Rf]) -> Arrivals {
+        self.propagate(from, edges, mis::levels(self, from, edges))
+    }
+
+    /// Arrivals from `from` started at `edges`; with `levels` (before and after the one start
+    /// edge), the stages where several inputs switch are named and, with causal_inputs, timed
+    /// from their causal input.
+    fn propagate(&self, from: &[usize], edges: &[Rf], levels: Option<mis::Levels>) -> Arrivals {
         let g = &self.graph;
         let nn = g.nets.len();
         let mut at: PerNet<Event> = [vec![[None; 2]; nn], vec![[None; 2]; nn]];
@@ -362,7 +365,6 @@ impl<'l> Dcalc<'l> {
                 }
             }
         }
-        let levels = mis::levels(self, &starts, edges);
         let mut warnings = Vec::new();
         // self.delays is in topological order of stages: one run of entries per stage.
         let mut i = 0;

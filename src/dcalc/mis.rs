@@ -9,29 +9,49 @@
 use crate::dcalc::calc::{Dcalc, MinMax, Rf};
 use crate::dcalc::graph::{Graph, PinConn};
 use crate::dcalc::sim::values;
+use crate::error::Result;
 use crate::liberty::model::Direction;
 use std::collections::BTreeMap;
 
 /// Each net's level before and after the start edge: [before, after].
 pub type Levels = [Vec<Option<bool>>; 2];
 
-/// The levels when the arrivals start at one edge of one input and every other input has a
-/// case constant; None otherwise (the logic does not fix the order of events then).
-pub fn levels(d: &Dcalc, starts: &[usize], edges: &[Rf]) -> Option<Levels> {
-    let g = &d.graph;
-    let ([start], [edge]) = (starts, edges) else { return None };
-    if g.inputs.iter().any(|&n| n != *start && d.sim.value[n].is_none()) {
-        return None;
-    }
-    let case: BTreeMap<String, bool> =
-        g.inputs.iter().filter(|&&n| n != *start).map(|&n| (g.nets[n].clone(), d.sim.value[n].unwrap())).collect();
+/// Each net's level with `from` low and with `from` high, every other input at `case`.
+/// Errors: those of `sim::values`.
+pub fn low_high(g: &Graph, from: &str, case: &BTreeMap<String, bool>) -> Result<Levels> {
     let at = |level: bool| {
         let mut c = case.clone();
-        c.insert(g.nets[*start].clone(), level);
-        values(g, &c).ok()
+        c.insert(from.to_string(), level);
+        values(g, &c)
     };
-    let rises = *edge == Rf::Rise;
-    Some([at(!rises)?, at(rises)?])
+    Ok([at(false)?, at(true)?])
+}
+
+/// `low_high` for the one start of the arrivals when every other input has a case constant;
+/// None otherwise (the logic does not fix the order of events then).
+pub fn held_low_high(d: &Dcalc, starts: &[usize]) -> Option<Levels> {
+    let g = &d.graph;
+    let [start] = starts else { return None };
+    let mut case = BTreeMap::new();
+    for &n in g.inputs.iter().filter(|&&n| n != *start) {
+        case.insert(g.nets[n].clone(), d.sim.value[n]?);
+    }
+    low_high(g, &g.nets[*start], &case).ok()
+}
+
+/// Levels [low, high] as [before, after] an edge of the start.
+pub fn oriented(lh: &Levels, edge: Rf) -> Levels {
+    match edge {
+        Rf::Rise => lh.clone(),
+        Rf::Fall => [lh[1].clone(), lh[0].clone()],
+    }
+}
+
+/// The levels before and after the start edge when the arrivals start at one edge of one
+/// input and every other input has a case constant; None otherwise.
+pub fn levels(d: &Dcalc, starts: &[usize], edges: &[Rf]) -> Option<Levels> {
+    let [edge] = edges else { return None };
+    Some(oriented(&held_low_high(d, starts)?, *edge))
 }
 
 pub fn switches(l: &Levels, n: usize) -> bool {

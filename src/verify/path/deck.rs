@@ -34,9 +34,6 @@ pub struct PathDeck {
     /// Ammeters and charge measures in the deck (not in `Extent::Whole`).
     charge: bool,
     th: Thresholds,
-    /// The fraction of VDD an output swings from its first slew threshold to its output
-    /// threshold: [rising, falling].
-    to_threshold: [f64; 2],
 }
 
 /// The rails, `0` and `vpwr`, are the only nodes not named `n<k>`/`nc<k>`.
@@ -289,28 +286,28 @@ pub fn path_deck(m: &Flat, pb: &PathBench, from: &str, to: &str, case: &[(String
         vdd,
         charge: extent != Extent::Whole,
         th: th.clone(),
-        to_threshold: [
-            (th.output_threshold_pct_rise - th.slew_lower_threshold_pct_rise) / 100.0,
-            (th.slew_upper_threshold_pct_fall - th.output_threshold_pct_fall) / 100.0,
-        ],
     })
 }
 
-/// The two levels (fractions of VDD) halfway between the output threshold and each slew
-/// threshold, in the order an edge in the `rises` direction crosses them.
-fn shape_levels(th: &Thresholds, rises: bool) -> [f64; 2] {
-    let half = |a: f64, b: f64| (a + b) / 200.0;
-    if rises {
-        [
-            half(th.slew_lower_threshold_pct_rise, th.output_threshold_pct_rise),
-            half(th.output_threshold_pct_rise, th.slew_upper_threshold_pct_rise),
-        ]
+/// An output edge's sampled levels as fractions of its swing, in the order it crosses them: its
+/// first slew threshold, halfway to the output threshold, the output threshold, halfway on,
+/// its second slew threshold (`_lo`/`_hi` in the edge's order, `_s0`, the crossing, `_s1`).
+fn swing_levels(th: &Thresholds, rises: bool) -> [f64; 5] {
+    let (first, mid, second) = if rises {
+        (th.slew_lower_threshold_pct_rise, th.output_threshold_pct_rise, th.slew_upper_threshold_pct_rise)
     } else {
-        [
-            half(th.slew_upper_threshold_pct_fall, th.output_threshold_pct_fall),
-            half(th.output_threshold_pct_fall, th.slew_lower_threshold_pct_fall),
-        ]
-    }
+        (
+            100.0 - th.slew_upper_threshold_pct_fall,
+            100.0 - th.output_threshold_pct_fall,
+            100.0 - th.slew_lower_threshold_pct_fall,
+        )
+    };
+    [first, (first + mid) / 2.0, mid, (mid + second) / 2.0, second].map(|x| x / 100.0)
+}
+
+/// A fraction of an edge's swing as a fraction of VDD.
+fn of_vdd(x: f64, rises: bool) -> f64 {
+    if rises { x } else { 1.0 - x }
 }
 
 /// The calculator's latest arrival (ns) of any net after either edge of `from`, max analysis,
@@ -362,8 +359,9 @@ fn measures(
             meas += &format!(".meas tran {e}{k}_c WHEN v({n})={} CROSS=1 TD={t}\n", v(th_out));
             // Between the slew thresholds, halfway to the output threshold on each side: the
             // edge's shape where the next stage switches.
-            for (j, x) in shape_levels(th, rises).iter().enumerate() {
-                meas += &format!(".meas tran {e}{k}_s{j} WHEN v({n})={} {d}=1 TD={t}\n", fmt(vdd * x));
+            let x = swing_levels(th, rises);
+            for (j, x) in [x[1], x[3]].iter().enumerate() {
+                meas += &format!(".meas tran {e}{k}_s{j} WHEN v({n})={} {d}=1 TD={t}\n", fmt(vdd * of_vdd(*x, rises)));
             }
             if charge {
                 let first = if rises { lo } else { hi };
@@ -409,44 +407,23 @@ impl PathDeck {
                     } else {
                         g(&format!("x{k}_last"))? == t
                     };
+                let rises = s.high_with_from_high == input_rises;
                 stages.push(StageArrival {
                     inst: s.inst.clone(),
                     pin: s.pin.clone(),
                     net: s.net.clone(),
-                    rises: s.high_with_from_high == input_rises,
+                    rises,
                     arrival: (t - t_in) * 1e9,
                     slew: (hi - lo).abs() * 1e9 / self.derate,
                     shape: {
-                        let rises = s.high_with_from_high == input_rises;
-                        let th = &self.th;
-                        let (lo_x, mid_x, hi_x) = if rises {
-                            (
-                                th.slew_lower_threshold_pct_rise,
-                                th.output_threshold_pct_rise,
-                                th.slew_upper_threshold_pct_rise,
-                            )
-                        } else {
-                            (
-                                100.0 - th.slew_upper_threshold_pct_fall,
-                                100.0 - th.output_threshold_pct_fall,
-                                100.0 - th.slew_lower_threshold_pct_fall,
-                            )
-                        };
-                        let mid = shape_levels(th, rises);
-                        let f = |v: f64| if rises { v } else { 1.0 - v };
-                        let pts = [
-                            (lo_x / 100.0, lo.min(hi)),
-                            (f(mid[0]), m("_s0")?),
-                            (mid_x / 100.0, t),
-                            (f(mid[1]), m("_s1")?),
-                            (hi_x / 100.0, lo.max(hi)),
-                        ];
-                        pts.iter().map(|&(x, at)| (x, (at - t) * 1e9)).collect()
+                        let x = swing_levels(&self.th, rises);
+                        let at = [lo.min(hi), m("_s0")?, t, m("_s1")?, lo.max(hi)];
+                        x.iter().zip(at).map(|(&x, at)| (x, (at - t) * 1e9)).collect()
                     },
-                    // pC over the swing to the threshold crossing (V): pF.
+                    // pC over the swing from the first slew threshold to the crossing: pF.
                     charge_cap: if self.charge {
-                        let rises = s.high_with_from_high == input_rises;
-                        (m("_q")? - m("_q0")?).abs() / (self.vdd * self.to_threshold[usize::from(!rises)])
+                        let x = swing_levels(&self.th, rises);
+                        (m("_q")? - m("_q0")?).abs() / (self.vdd * (x[2] - x[0]))
                     } else {
                         f64::NAN
                     },

@@ -10,7 +10,7 @@
 
 use crate::dcalc::calc::{Dcalc, MinMax, Rf};
 use crate::dcalc::graph::{Driver, Graph, PinConn};
-use crate::dcalc::sim::values;
+use crate::dcalc::mis::{low_high, switches};
 use crate::err;
 use crate::error::Result;
 use crate::liberty::model::Direction;
@@ -37,20 +37,6 @@ pub struct Chosen {
     pub case: Vec<(String, bool)>,
     /// 0 for the latest arrival of this input edge, k for the k-th next one.
     pub rank: usize,
-}
-
-/// Each net's level with `from` low and with `from` high, every other input at `case`.
-fn levels(g: &Graph, from: &str, case: &BTreeMap<String, bool>) -> Result<[Vec<Option<bool>>; 2]> {
-    let at = |level: bool| {
-        let mut c = case.clone();
-        c.insert(from.to_string(), level);
-        values(g, &c)
-    };
-    Ok([at(false)?, at(true)?])
-}
-
-fn toggles(l: &[Vec<Option<bool>>; 2], n: usize) -> bool {
-    matches!((l[0][n], l[1][n]), (Some(a), Some(b)) if a != b)
 }
 
 /// Per net of `path` after the first, the nets of its cell's other inputs (the side inputs).
@@ -82,10 +68,10 @@ pub fn sensitise(g: &Graph, from: &str, path: &[usize], seed: u64) -> Result<Opt
         |bits: &[bool]| -> BTreeMap<String, bool> { side.iter().zip(bits).map(|(p, b)| (p.to_string(), *b)).collect() };
     // (path nets toggling from its start, path cells whose side inputs hold, nets toggling)
     let score = |bits: &[bool]| -> Result<(usize, usize, usize)> {
-        let l = levels(g, from, &case(bits))?;
-        let prefix = path.iter().take_while(|&&n| toggles(&l, n)).count();
-        let still = sides.iter().filter(|ns| ns.iter().all(|&n| !toggles(&l, n))).count();
-        Ok((prefix, still, (0..g.nets.len()).filter(|&n| !toggles(&l, n)).count()))
+        let l = low_high(g, from, &case(bits))?;
+        let prefix = path.iter().take_while(|&&n| switches(&l, n)).count();
+        let still = sides.iter().filter(|ns| ns.iter().all(|&n| !switches(&l, n))).count();
+        Ok((prefix, still, (0..g.nets.len()).filter(|&n| !switches(&l, n)).count()))
     };
     let mut rng = SplitMix::new(seed);
     let mut best: Option<((usize, usize, usize), Vec<bool>)> = None;
