@@ -7,6 +7,7 @@ clone beside `shared/`, with an empty HOME (Debian's cargo and rustc 1.85.1), th
 | when (head) | cores | CI time | note |
 |---|---|---|---|
 | issue 20 (a4805ee) | 2 (`taskset -c 0,1`) | 3002 s (50 min 02 s); tests 3002 s as .ci/run counts them | 42 test binaries green (40 test files); rustup's cargo 1.95. The synthesized paths (signoff_synth) 199 s: 4 compact path decks 235 core-s, 84 stage-alone decks 282 core-s. The machine was loaded: binaries this issue did not touch took up to 1.5x their issue-8 time (the eight cells in cli.rs 1038 s, 836 s in a run of the same code an hour earlier, 687 s at issue 8; faults.rs 754 s against 566 s), and one CPU-bound process runs 3.1 to 4.8 s on different cores of the machine at the same moment |
+| issue 20 (8e73ac1, the review commit) | 8 | 1356 s (22 min 36 s) | 42 test binaries green; the same loaded machine |
 | issue 20 (e26d2e4, a4805ee + rustfmt) | 8 | 1252 s (20 min 52 s) | 42 test binaries green; signoff_synth 157 s (compact decks 305 core-s, stage-alone decks 378 core-s); the same loaded machine (cli.rs 292 s) |
 | issue 8 (31d531d) | 2 (`taskset -c 0,1`) | 2034 s (33 min 54 s); tests 2034 s as .ci/run counts them | 39 test binaries green; the DC transfer in every characterisation (6 to 7 runs per state), signoff_dc 20 s (11 reference `.op` decks of the full model library), reference_dc 9 s, liberty_voltage 3 s; the eight cells in cli.rs 687 s, faults.rs 566 s (410 s at issue 21: the DC faults and its characterisations' DC rounds) |
 | issue 8 (31d531d) | 8 | 753 s (12 min 33 s) | 39 test binaries green |
