@@ -1,8 +1,9 @@
-//! Regenerate data/obd_table1.tsv from the seed: `cargo run --example gen_table1`.
+//! Regenerate data/obd_table1.tsv from Table I of "A Model for Gate Oxide Breakdown in CMOS
+//! Inverters", found by its title in ../shared/seeds/INDEX.md:
+//! `cargo run --example gen_table1 > data/obd_table1.tsv`.
 fn main() {
-    let seed =
-        std::path::Path::new(env!("CARGO_MANIFEST_DIR")).join("../shared/seeds").join(meltcalc::scenario::SEED_FILE);
-    let text = std::fs::read_to_string(&seed).expect("seed file");
-    let t = meltcalc::scenario::parse_seed(&text).expect("Table I");
+    let seeds = std::path::Path::new(env!("CARGO_MANIFEST_DIR")).join("../shared/seeds");
+    let text = meltcalc::scenario::read_document(&seeds).unwrap_or_else(|e| panic!("{e}"));
+    let t = meltcalc::scenario::parse_table(&text).unwrap_or_else(|e| panic!("{e}"));
     print!("{}", meltcalc::scenario::to_tsv(&t));
 }

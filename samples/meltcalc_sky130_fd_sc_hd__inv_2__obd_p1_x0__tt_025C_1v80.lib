@@ -2,7 +2,7 @@
  * sky130_fd_sc_hd__inv_2__obd_p1_x0 characterised by meltcalc 0.1.0 with ngspice-45 : Circuit level simulation program
  * corner tt_025C_1v80: sky130A tt models; grid, thresholds and units from the kit's tt Liberty
  * every table and capacitance value is from meltcalc's own ngspice runs
- * oxide breakdown scenario P1 (Table I, seed 000_2b13ba3f65ec21e9): I = K*V(g,d)^p from the gate of X0 to its output-side channel terminal (drain)
+ * oxide breakdown scenario P1 (Table I of "A Model for Gate Oxide Breakdown in CMOS Inverters"): I = K*V(g,d)^p from the gate of X0 to its output-side channel terminal (drain)
  * V(g,d) >= 0: K = 1.2e-5 A/V^p, p = 5; V(g,d) < 0: K = 1.2e-6, p = 5
  * Breakdown variants are named stress scenarios applied to sky130 devices, not a claim about sky130 silicon.
  */

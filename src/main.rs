@@ -70,7 +70,8 @@ enum Cmd {
         #[arg(long, value_enum, default_value_t = meltcalc::dcalc::Mode::Sta)]
         mode: meltcalc::dcalc::Mode,
     },
-    /// Print the breakdown scenario table (Table I of seed 000).
+    /// Print the breakdown scenario table (Table I of "A Model for Gate Oxide Breakdown in CMOS
+    /// Inverters", as committed in data/obd_table1.tsv).
     Scenarios,
 }
 

@@ -1,6 +1,8 @@
-//! Breakdown scenarios: Table I of the oxide-breakdown report (seed 000), I = K*V^p between
-//! gate and drain. The table is parsed from the seed, never retyped; data/obd_table1.tsv is
-//! the committed parse, and a test re-parses the seed and asserts equality.
+//! Breakdown scenarios: Table I of "A Model for Gate Oxide Breakdown in CMOS Inverters",
+//! I = K*V^p between gate and drain. The table is parsed from the document's text, never
+//! retyped; data/obd_table1.tsv is the committed parse, and a test re-parses the document and
+//! asserts equality. The document is found by its title in the reference index
+//! (../shared/seeds/INDEX.md), so no file name of it is written here.
 //!
 //! Sign convention: the output-low pair applies where V(g,d) >= 0, the output-high pair where
 //! V(g,d) < 0, so I is continuous and zero at V = 0. The hard level adds G_lin*V in parallel.
@@ -9,7 +11,10 @@
 use crate::err;
 use crate::error::Result;
 
-pub const SEED_FILE: &str = "000_2b13ba3f65ec21e9.txt";
+/// The document Table I comes from, as the reference index titles it.
+pub const TITLE: &str = "A Model for Gate Oxide Breakdown in CMOS Inverters";
+/// How every file the project writes cites the table.
+pub const CITATION: &str = "Table I of \"A Model for Gate Oxide Breakdown in CMOS Inverters\"";
 pub const COMMITTED: &str = include_str!("../data/obd_table1.tsv");
 
 #[derive(Debug, Clone, Copy, PartialEq)]
@@ -45,7 +50,7 @@ impl Scenario {
     }
 
     /// ngspice expression of the current for the controlling voltage `v` (e.g. "V(a,y)").
-    /// pow(x,y) in ngspice is |x|^y, so the sign is put back by hand; the ternary is
+    /// pow(x,y) in ngspice is |x|^y, so the expression puts the sign back; the ternary is
     /// parenthesised before the linear term is added.
     pub fn expr(&self, v: &str) -> String {
         let mut e = format!(
@@ -90,13 +95,40 @@ fn field_value(f: &str) -> Option<f64> {
     f.parse().ok()
 }
 
-/// Parse Table I from the seed text.
-pub fn parse_seed(text: &str) -> Result<Vec<Scenario>> {
+/// The file of the document titled `title` in the reference index's text (INDEX.md): its
+/// `## <title>` section's `- file: <name> (...)` line.
+pub fn indexed_file(index: &str, title: &str) -> Result<String> {
+    let heading = format!("## {title}");
+    let mut lines = index.lines().skip_while(|l| l.trim_end() != heading);
+    if lines.next().is_none() {
+        return Err(err!(207, "reference index: no section titled \"{title}\""));
+    }
+    lines
+        .take_while(|l| !l.starts_with("## "))
+        .find_map(|l| l.trim().strip_prefix("- file:"))
+        .and_then(|f| f.split_whitespace().next())
+        // A plain name in the index's own folder: the index never sends the reader elsewhere.
+        .filter(|f| !f.contains('/') && !f.starts_with('.'))
+        .map(str::to_string)
+        .ok_or_else(|| err!(208, "reference index: the section \"{title}\" names no file of its folder"))
+}
+
+/// Read the text of Table I's document from the reference folder (`seeds`, holding INDEX.md).
+pub fn read_document(seeds: &std::path::Path) -> Result<String> {
+    let read = |p: std::path::PathBuf| {
+        std::fs::read_to_string(&p).map_err(|e| err!(209, "reference document {}: {e}", p.display()))
+    };
+    let file = indexed_file(&read(seeds.join("INDEX.md"))?, TITLE)?;
+    read(seeds.join(file))
+}
+
+/// Parse Table I from the document's text.
+pub fn parse_table(text: &str) -> Result<Vec<Scenario>> {
     let lines: Vec<&str> = text.lines().collect();
     let head = lines
         .iter()
         .position(|l| l.matches("Output High").count() == 2)
-        .ok_or_else(|| err!(201, "seed: Table I header (two 'Output High' columns) not found"))?;
+        .ok_or_else(|| err!(201, "Table I: header (two 'Output High' columns) not found"))?;
     let mut rows: Vec<Vec<f64>> = Vec::new();
     let mut linear = None;
     for l in &lines[head + 1..] {
@@ -106,13 +138,13 @@ pub fn parse_seed(text: &str) -> Result<Vec<Scenario>> {
             0 => continue,
             8 => rows.push(nums),
             2 if nums[1] == 1.0 => linear = Some(nums[0]),
-            n => return Err(err!(202, "seed: Table I row with {n} numbers: '{l}'")),
+            n => return Err(err!(202, "Table I: row with {n} numbers: '{l}'")),
         }
     }
     if rows.len() != 3 {
-        return Err(err!(203, "seed: Table I has {} levels, expected 3", rows.len()));
+        return Err(err!(203, "Table I has {} levels, expected 3", rows.len()));
     }
-    let linear = linear.ok_or_else(|| err!(204, "seed: Table I linear (hard-breakdown) term not found"))?;
+    let linear = linear.ok_or_else(|| err!(204, "Table I: linear (hard-breakdown) term not found"))?;
     let mut out = Vec::new();
     for (stress, off, prefix) in [(Stress::Positive, 0, "P"), (Stress::Negative, 4, "N")] {
         for (i, r) in rows.iter().enumerate() {
@@ -130,8 +162,9 @@ pub fn parse_seed(text: &str) -> Result<Vec<Scenario>> {
 }
 
 pub fn to_tsv(s: &[Scenario]) -> String {
-    let mut t = String::from(
-        "# Table I of seed 000 (I = K*V^p, gate to drain), parsed by meltcalc; do not edit by hand\n\
+    let mut t = format!(
+        "# {CITATION} (I = K*V^p, gate to drain), parsed by meltcalc from the document's text; \
+         regenerate with `cargo run --example gen_table1`, never edit\n\
          # level\tstress\tK_OH\tp_OH\tK_OL\tp_OL\tG_lin\n",
     );
     for x in s {

@@ -1,22 +1,44 @@
-//! The scenario table: parsed from the seed, equal to the committed file, and the sign
-//! convention of the B-source current.
+//! The scenario table: parsed from Table I of "A Model for Gate Oxide Breakdown in CMOS
+//! Inverters" (found by its title in the reference index), equal to the committed file, and the
+//! sign convention of the B-source current.
 use meltcalc::scenario::{self, Stress};
 use meltcalc::verify::bound::BSOURCE_ZERO;
 
-/// The seeds sit in ../shared/seeds beside the repository (MELTCALC_SEEDS overrides).
-fn seed() -> String {
-    let dir = std::env::var_os("MELTCALC_SEEDS")
+/// The reference documents sit in ../shared/seeds beside the repository (MELTCALC_SEEDS
+/// overrides).
+fn seeds() -> std::path::PathBuf {
+    std::env::var_os("MELTCALC_SEEDS")
         .map(std::path::PathBuf::from)
-        .unwrap_or_else(|| std::path::Path::new(env!("CARGO_MANIFEST_DIR")).join("../shared/seeds"));
-    let p = dir.join(scenario::SEED_FILE);
-    std::fs::read_to_string(&p).unwrap_or_else(|e| panic!("seed {}: {e}", p.display()))
+        .unwrap_or_else(|| std::path::Path::new(env!("CARGO_MANIFEST_DIR")).join("../shared/seeds"))
+}
+
+fn document() -> String {
+    scenario::read_document(&seeds()).unwrap_or_else(|e| panic!("{e}"))
 }
 
 #[test]
-fn committed_table_equals_seed_parse() {
-    let parsed = scenario::parse_seed(&seed()).unwrap();
+fn committed_table_equals_the_documents_table() {
+    let parsed = scenario::parse_table(&document()).unwrap();
     assert_eq!(scenario::to_tsv(&parsed), scenario::COMMITTED);
     assert_eq!(parsed, scenario::table());
+    // The committed file cites the table by the document's title.
+    assert!(scenario::COMMITTED.lines().next().unwrap().starts_with(&format!("# {}", scenario::CITATION)));
+}
+
+#[test]
+fn the_index_gives_the_documents_file_by_its_title() {
+    let index = std::fs::read_to_string(seeds().join("INDEX.md")).unwrap();
+    let file = scenario::indexed_file(&index, scenario::TITLE).unwrap();
+    println!("{} -> {file}", scenario::TITLE);
+    assert!(seeds().join(&file).is_file());
+    // Planted: a title the index lacks, a section without its file line, a name outside the folder.
+    assert_eq!(scenario::indexed_file(&index, "A Model for Something Else").unwrap_err().code, 207);
+    let no_file: String = index.lines().filter(|l| !l.contains("- file:")).collect::<Vec<_>>().join("\n");
+    assert_eq!(scenario::indexed_file(&no_file, scenario::TITLE).unwrap_err().code, 208);
+    let away = index.replace(&format!("- file: {file}"), "- file: ../spec/items.tsv");
+    assert_eq!(scenario::indexed_file(&away, scenario::TITLE).unwrap_err().code, 208);
+    let missing = std::env::temp_dir().join(format!("meltcalc-no-seeds-{}", std::process::id()));
+    assert_eq!(scenario::read_document(&missing).unwrap_err().code, 209);
 }
 
 #[test]
@@ -27,9 +49,16 @@ fn six_levels_and_the_hard_level_linear_term() {
     assert_eq!(t.iter().filter(|s| s.stress == Stress::Positive).count(), 3);
     let lin: Vec<_> = t.iter().filter_map(|s| s.g_lin.map(|g| (s.level.clone(), g))).collect();
     assert_eq!(lin, [("P3".to_string(), 2.8e-5)]);
-    // P1 from the seed: output high K = 1.2e-6, p = 5; output low K = 1.2e-5, p = 5
+    // P1 as Table I gives it: output high K = 1.2e-6, p = 5; output low K = 1.2e-5, p = 5
     let p1 = &t[0];
     assert_eq!((p1.oh.k, p1.oh.p, p1.ol.k, p1.ol.p), (1.2e-6, 5.0, 1.2e-5, 5.0));
+    // Each value typed here stands in the document's table row as written there.
+    let doc = document();
+    let row = doc.lines().find(|l| l.contains("Increasing +V stress")).expect("Table I's first row");
+    for typed in ["$1.2 \\cdot 10^{-6}$\t5", "$1.2 \\cdot 10^{-5}$\t5"] {
+        assert!(row.contains(typed), "Table I's first row lacks {typed}: {row}");
+    }
+    assert!(doc.lines().any(|l| l.starts_with("$2.8 \\cdot 10^{-5}$")), "Table I's linear term");
 }
 
 #[test]
@@ -59,8 +88,8 @@ fn bsource_line_parenthesises_the_ternary() {
 }
 
 #[test]
-fn malformed_seed_is_an_error() {
-    assert_eq!(scenario::parse_seed("no table here").unwrap_err().code, 201);
-    let cut: String = seed().lines().filter(|l| !l.starts_with("$2.8")).collect::<Vec<_>>().join("\n");
-    assert_eq!(scenario::parse_seed(&cut).unwrap_err().code, 204);
+fn malformed_table_is_an_error() {
+    assert_eq!(scenario::parse_table("no table here").unwrap_err().code, 201);
+    let cut: String = document().lines().filter(|l| !l.starts_with("$2.8")).collect::<Vec<_>>().join("\n");
+    assert_eq!(scenario::parse_table(&cut).unwrap_err().code, 204);
 }

@@ -26,8 +26,10 @@ pub fn notes(cell: &str, v: &Variant, ngspice: &str) -> Vec<String> {
                 Terminal::Source => "its other channel terminal (source)",
             };
             n.push(format!(
-                "oxide breakdown scenario {} (Table I, seed 000_2b13ba3f65ec21e9): I = K*V(g,d)^p from the gate of {} to {to}",
-                s.level, v.device
+                "oxide breakdown scenario {} ({}): I = K*V(g,d)^p from the gate of {} to {to}",
+                s.level,
+                crate::scenario::CITATION,
+                v.device
             ));
             n.push(format!(
                 "V(g,d) >= 0: K = {:e} A/V^p, p = {}; V(g,d) < 0: K = {:e}, p = {}{}",
