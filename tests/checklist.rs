@@ -1,7 +1,7 @@
-//! The brief's checklist: every id of ../shared/brief/items.tsv (the brief's deliverables) is in
-//! exactly one place, a row of UNMET.md (not built, or its figure not met) or a row of PROOF.md
+//! The specification's checklist: every id of ../shared/spec/items.tsv (the specification's
+//! deliverables) is in exactly one place, a row of UNMET.md (not built, or its figure not met) or a row of PROOF.md
 //! (the tests that show it built and met). Fails when an id is in neither or both, when either
-//! file names an id the brief does not have, when PROOF.md names a test that does not exist (a
+//! file names an id the specification does not have, when PROOF.md names a test that does not exist (a
 //! `#[test]` fn of that name in that file) or a report that does not name the id, and when
 //! items.tsv cannot be read. Gate cases run the checker on small invented inputs. No ngspice.
 use std::path::{Path, PathBuf};
@@ -10,10 +10,10 @@ fn root() -> PathBuf {
     PathBuf::from(env!("CARGO_MANIFEST_DIR"))
 }
 
-/// The brief's deliverables, as the clone beside shared/ sees them.
+/// The specification's deliverables, as the clone beside shared/ sees them.
 fn read_items(path: &Path) -> Result<String, String> {
     std::fs::read_to_string(path).map_err(|e| {
-        format!("cannot read {}: {e}; the clone must sit beside shared/ (../shared/brief/items.tsv)", path.display())
+        format!("cannot read {}: {e}; the clone must sit beside shared/ (../shared/spec/items.tsv)", path.display())
     })
 }
 
@@ -163,8 +163,8 @@ fn crate_file(p: &str) -> Option<String> {
 }
 
 #[test]
-fn every_id_of_the_brief_is_in_exactly_one_place() {
-    let path = root().join("../shared/brief/items.tsv");
+fn every_id_of_the_specification_is_in_exactly_one_place() {
+    let path = root().join("../shared/spec/items.tsv");
     let tsv = read_items(&path).unwrap_or_else(|e| panic!("{e}"));
     let unmet = std::fs::read_to_string(root().join("UNMET.md")).expect("UNMET.md");
     let proof = std::fs::read_to_string(root().join("PROOF.md")).expect("PROOF.md");
@@ -182,19 +182,20 @@ fn every_id_of_the_brief_is_in_exactly_one_place() {
     for x in &p {
         println!("checklist: {x}");
     }
-    assert!(p.is_empty(), "the brief's checklist is out of step:\n{}", p.join("\n"));
+    assert!(p.is_empty(), "the specification's checklist is out of step:\n{}", p.join("\n"));
 }
 
 #[test]
 fn an_unreadable_items_file_says_where_it_must_be() {
-    let e = read_items(&root().join("no/such/shared/brief/items.tsv")).unwrap_err();
+    let e = read_items(&root().join("no/such/shared/spec/items.tsv")).unwrap_err();
     println!("{e}");
     assert!(e.contains("the clone must sit beside shared/"), "{e}");
     assert!(!problems("", "", "", &|_| None).is_empty());
     assert!(problems("id\titem\nB1\n", "", "", &|_| None)[0].contains("B1"));
 }
 
-/// P15: test inputs are files we wrote (tests/cases/) or took from elsewhere (tests/fixtures/);
+/// P15: test inputs are files the project wrote (tests/cases/) or took from elsewhere
+/// (tests/fixtures/);
 /// nothing else but test sources lies under tests/.
 #[test]
 fn test_inputs_live_in_cases_or_fixtures() {
