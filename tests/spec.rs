@@ -232,7 +232,8 @@ fn bench(cell: &str, vdd: f64, temp: f64) -> Bench {
     let net = std::fs::read_to_string(Kit::locate().unwrap().cells_spice()).unwrap();
     Bench {
         cell: read_subckt(&net, cell).unwrap(),
-        models: PathBuf::from("/work/models/sky130_tt_pruned.lib.spice"),
+        // never read: the decks are compared as text
+        models: PathBuf::from(env!("CARGO_TARGET_TMPDIR")).join("models/sky130_tt_pruned.lib.spice"),
         vdd,
         temp,
         state: meltcalc::logic::State {

@@ -15,7 +15,7 @@ pub use sta::{
     StaPin, sta_arc, sta_arc_case, sta_path, sta_read_check,
 };
 pub use sta_ports::{PortTiming, StaCase, StaPath, StaPathPoint, StaPorts, sta_ports, sta_ports_report};
-pub use tool::ShortTmp;
+pub use tool::{SHORT_TMP_MAX, ShortTmp, short_enough};
 pub use yosys::{
     MapReport, Mapper, liberty_function_to_verilog, liberty_functions_equal, yosys_map, yosys_map_libs,
     yosys_map_outputs, yosys_prove_equivalent,

@@ -103,17 +103,44 @@ pub fn check_ident(what: &str, s: &str) -> Result<()> {
 
 /// A short TMPDIR of its own for one tool run, removed with its contents when dropped.
 /// Yosys's `abc` pass leaves its `yosys-abc-XXXXXX` folder in TMPDIR whenever ABC fails, as it
-/// does by design on our one-cell libraries, so a shared /tmp fills up. The test's own scratch
-/// folder cannot serve: ABC hangs when TMPDIR is longer than about 45 characters, and
-/// `/tmp/mc-<pid>-<n>` is at most 26.
+/// does by design on a one-cell library, so a shared temporary folder fills up. It lies under
+/// the process's temporary folder (TMPDIR, else the system's): `<TMPDIR>/mc-<pid>-<n>`. The
+/// test's own scratch folder cannot serve: ABC hangs when TMPDIR is longer than about 45
+/// characters, so a path longer than [`SHORT_TMP_MAX`] is refused (meltcalc-743) instead.
 pub struct ShortTmp(std::path::PathBuf);
 
+/// The longest TMPDIR handed to Yosys, in characters: ABC hung at 45 (Yosys 0.69), and the
+/// default `/tmp` gives about 20.
+pub const SHORT_TMP_MAX: usize = 40;
+
+/// A TMPDIR for Yosys is UTF-8 and at most [`SHORT_TMP_MAX`] characters long; else meltcalc-743.
+pub fn short_enough(p: &Path) -> Result<()> {
+    let len = p.to_str().map_or(usize::MAX, |s| s.chars().count());
+    if len > SHORT_TMP_MAX {
+        return Err(err!(
+            743,
+            "temporary folder {} is {} characters, over {SHORT_TMP_MAX} (or not UTF-8): Yosys's ABC hangs under a \
+             long TMPDIR; set TMPDIR to a shorter folder",
+            p.display(),
+            if len == usize::MAX { "?".to_string() } else { len.to_string() }
+        ));
+    }
+    Ok(())
+}
+
 impl ShortTmp {
+    /// Under the process's temporary folder (TMPDIR).
     pub fn new() -> Result<ShortTmp> {
+        ShortTmp::under(&std::env::temp_dir())
+    }
+
+    /// Under `base`: `<base>/mc-<pid>-<n>`.
+    pub fn under(base: &Path) -> Result<ShortTmp> {
         static N: std::sync::atomic::AtomicUsize = std::sync::atomic::AtomicUsize::new(0);
         let n = N.fetch_add(1, std::sync::atomic::Ordering::SeqCst);
-        let p = std::path::PathBuf::from(format!("/tmp/mc-{}-{n}", std::process::id()));
-        // Left by a dead process that had our pid: its name is ours now.
+        let p = base.join(format!("mc-{}-{n}", std::process::id()));
+        short_enough(&p)?;
+        // Left by a dead process that had this pid: its name is this process's now.
         let _ = std::fs::remove_dir_all(&p);
         std::fs::create_dir_all(&p).map_err(|e| err!(708, "cannot create {}: {}", p.display(), e))?;
         Ok(ShortTmp(p))
@@ -123,9 +150,9 @@ impl ShortTmp {
         &self.0
     }
 
-    /// For a `TMPDIR` value (the path is plain ASCII).
+    /// For a `TMPDIR` value (`under` made sure the path is UTF-8).
     pub fn as_str(&self) -> &str {
-        self.0.to_str().unwrap_or("/tmp")
+        self.0.to_str().unwrap_or_default()
     }
 }
 
