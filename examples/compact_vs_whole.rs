@@ -2,9 +2,12 @@
 //! a switching net, the rest held at their levels) against the whole netlist's (every instance,
 //! the same window), for every case of tests/cases/synth and both input edges:
 //! `cargo run --release --example compact_vs_whole [WORK]` writes reports/compact_vs_whole.md.
-//! Run once outside CI (the whole sub_cmp_sel16 takes several hundred core-seconds);
-//! tests/signoff_synth.rs checks the report against the bound and its compact arrivals against
-//! the run's own. The paths and constants are chosen as the
+//! Run once outside CI (the whole sub_cmp_sel16 alone takes several hundred core-seconds): the
+//! committed report's run took 8 ngspice runs, 1504.8 core-s CPU, 1629.7 s summed run wall,
+//! 443 s elapsed. CI only reads the committed report: tests/signoff_synth.rs checks its rows
+//! against the bound.
+//! The report holds no run cost (CPU or elapsed time), so a rerun on the same inputs writes the
+//! same text; the cost goes to stdout. The paths and constants are chosen as the
 //! sign-off chooses them, on the eight fresh libraries of samples/.
 
 use meltcalc::characterize::{CELLS, Setup};
@@ -39,14 +42,19 @@ fn main() {
     let subckts: Vec<_> = setups.iter().map(|s| s.base.clone()).collect();
     let models = pruned_models(&kit, &subckts.iter().collect::<Vec<_>>(), &runner.models_dir())
         .unwrap_or_else(|e| fail(&e.to_string()));
-    let mut md = String::from(
-        "# Compact path decks against the whole netlist\n\n\
-         Written by `cargo run --release --example compact_vs_whole`: each synthesized case's chosen paths \
+    let mut md = format!(
+        "# Compact path decks against the whole netlist\n\n{}\n\n\
+         Written outside CI by `cargo run --release --example compact_vs_whole` (`examples/compact_vs_whole.rs`). \
+         CI does not simulate the whole netlists: it only reads this committed \
+         report, whose rows `tests/signoff_synth.rs::compact_deck_equals_the_whole_netlist_as_reported` checks \
+         against the bound for every path it chooses.\n\n\
+         Each synthesized case's chosen paths \
          (`tests/signoff_synth.rs`) run in ngspice twice, the compact deck (the instances that drive or load a \
          net switching with the path's input, the rest held at their levels, their loads outside the deck as \
          pin caps) and the whole netlist (every instance, the same window). Bound: 0.5 %.\n\n\
          | case | path | input edge | compact (ns) | whole (ns) | difference | of the bound |\n\
          |---|---|---|---|---|---|---|\n",
+        meltcalc::write::variant::DISCLAIMER
     );
     // Every case's paths first, then all their decks in one batch.
     let mut paths = Vec::new();
@@ -98,11 +106,8 @@ fn main() {
             println!("{}", f.line());
         }
     }
-    md += &format!(
-        "\nWorst {worst:.2} of the bound. ngspice: {}, {:.0} s elapsed.\n",
-        runner.cost().since(&c0),
-        t0.elapsed().as_secs_f64()
-    );
+    md += &format!("\nWorst {worst:.2} of the bound.\n");
+    println!("ngspice: {}, {:.0} s elapsed", runner.cost().since(&c0), t0.elapsed().as_secs_f64());
     let out = root.join("reports/compact_vs_whole.md");
     std::fs::write(&out, md).unwrap_or_else(|e| fail(&format!("{}: {e}", out.display())));
     println!("wrote {}", out.display());

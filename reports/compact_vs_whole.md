@@ -1,6 +1,10 @@
 # Compact path decks against the whole netlist
 
-Written by `cargo run --release --example compact_vs_whole`: each synthesized case's chosen paths (`tests/signoff_synth.rs`) run in ngspice twice, the compact deck (the instances that drive or load a net switching with the path's input, the rest held at their levels, their loads outside the deck as pin caps) and the whole netlist (every instance, the same window). Bound: 0.5 %.
+Breakdown variants are named stress scenarios applied to sky130 devices, not a claim about sky130 silicon.
+
+Written outside CI by `cargo run --release --example compact_vs_whole` (`examples/compact_vs_whole.rs`). CI does not simulate the whole netlists: it only reads this committed report, whose rows `tests/signoff_synth.rs::compact_deck_equals_the_whole_netlist_as_reported` checks against the bound for every path it chooses.
+
+Each synthesized case's chosen paths (`tests/signoff_synth.rs`) run in ngspice twice, the compact deck (the instances that drive or load a net switching with the path's input, the rest held at their levels, their loads outside the deck as pin caps) and the whole netlist (every instance, the same window). Bound: 0.5 %.
 
 | case | path | input edge | compact (ns) | whole (ns) | difference | of the bound |
 |---|---|---|---|---|---|---|
@@ -13,4 +17,4 @@ Written by `cargo run --release --example compact_vs_whole`: each synthesized ca
 | sub_cmp_sel16 | a[2] -> y[1] | rise | 1.55715 | 1.55896 | -0.116 % | 0.23 |
 | sub_cmp_sel16 | a[2] -> y[1] | fall | 1.97015 | 1.97354 | -0.172 % | 0.34 |
 
-Worst 0.58 of the bound. ngspice: 8 ngspice run(s), 1504.8 core-s CPU, 1629.7 s summed run wall, 443 s elapsed.
+Worst 0.58 of the bound.
