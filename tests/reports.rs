@@ -81,7 +81,10 @@ fn one_changed_character_fails_and_leaves_the_new_text() {
     let changed = TEXT.replace("0.12345", "0.12346");
     let e = report_current(&committed, &new, "sub/r.md", &changed).unwrap_err();
     println!("{e}");
-    assert!(e.contains("reports/sub/r.md differs") && e.contains("1 line(s), the first line 5"), "{e}");
+    assert!(
+        e.contains("reports/sub/r.md differs") && e.contains("from line 5: 1 committed line(s) against 1 computed"),
+        "{e}"
+    );
     assert!(e.contains(&new.join("sub/r.md").display().to_string()), "{e}");
     assert_eq!(std::fs::read_to_string(new.join("sub/r.md")).unwrap(), changed);
     assert_eq!(std::fs::read_to_string(committed.join("sub/r.md")).unwrap(), TEXT, "the committed file untouched");

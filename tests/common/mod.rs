@@ -49,8 +49,9 @@ pub fn assert_current(rel: &str, text: &str) {
 }
 
 /// `assert_current` on any pair of folders: `committed/<rel>` against `text`. Ok when equal;
-/// else `text` is written to `new/<rel>`, the first 10 differing lines are printed (old `-`,
-/// new `+`), and the error names the committed file and the new one.
+/// else `text` is written to `new/<rel>`, the lines that differ (between the common head and
+/// tail, at most 10 each) are printed (old `-`, new `+`), and the error names the committed
+/// file and the new one.
 pub fn report_current(committed: &Path, new: &Path, rel: &str, text: &str) -> Result<(), String> {
     let old = match std::fs::read_to_string(committed.join(rel)) {
         Ok(old) if old == text => return Ok(()),
@@ -67,18 +68,22 @@ pub fn report_current(committed: &Path, new: &Path, rel: &str, text: &str) -> Re
         return Err(format!("reports/{rel} is not committed; the text the test computes is in {}", to.display()));
     };
     let (was, now): (Vec<&str>, Vec<&str>) = (old.lines().collect(), text.lines().collect());
-    let differ: Vec<usize> = (0..was.len().max(now.len())).filter(|k| was.get(*k) != now.get(*k)).collect();
-    for &k in differ.iter().take(10) {
-        println!(
-            "reports/{rel} line {}:\n- {}\n+ {}",
-            k + 1,
-            was.get(k).unwrap_or(&"(none)"),
-            now.get(k).unwrap_or(&"(none)")
-        );
+    // The lines between the common head and the common tail: the first that differ.
+    let head = was.iter().zip(&now).take_while(|(a, b)| a == b).count();
+    let tail = was[head..].iter().rev().zip(now[head..].iter().rev()).take_while(|(a, b)| a == b).count();
+    let (gone, came) = (&was[head..was.len() - tail], &now[head..now.len() - tail]);
+    println!("reports/{rel} from line {}:", head + 1);
+    for l in gone.iter().take(10) {
+        println!("- {l}");
     }
-    let lines = differ
-        .first()
-        .map_or("in line endings only".to_string(), |k| format!("{} line(s), the first line {}", differ.len(), k + 1));
+    for l in came.iter().take(10) {
+        println!("+ {l}");
+    }
+    let lines = if gone.is_empty() && came.is_empty() {
+        "in line endings only".to_string()
+    } else {
+        format!("from line {}: {} committed line(s) against {} computed", head + 1, gone.len(), came.len())
+    };
     Err(format!("reports/{rel} differs from what the test computes ({lines}); the new text is in {}", to.display()))
 }
 
