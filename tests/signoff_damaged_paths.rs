@@ -1,4 +1,4 @@
-//! Paths with one damaged stage (issue 7): each committed case whose netlist instantiates a
+//! Paths with one damaged stage: each committed case whose netlist instantiates a
 //! damaged cell (`inv_chain11_p1`, `mixed8_p1`: driver and load fresh), timed by the delay
 //! calculator and by OpenSTA reading the eight fresh libraries and the damaged Liberty, against
 //! ngspice of the whole transistor-level netlist with the same breakdown source:
@@ -13,7 +13,7 @@
 //!   crosses the cell's pins; the cell's own stage supplies it, as characterised, and the
 //!   control then removes a current the damaged Liberty already holds.
 //!
-//! Writes reports/damaged_paths.md. Yosys maps onto each damaged library the cases write.
+//! Computes reports/damaged_paths.md and fails when the committed copy differs. Yosys maps onto each damaged library the cases write.
 mod common;
 use common::*;
 use meltcalc::dcalc::{Constraints, Dcalc, MinMax, Rf};
@@ -34,9 +34,11 @@ fn pct(x: f64, reference: f64) -> f64 {
 fn damaged_stage_calc_sta_spice_and_ground_return() {
     let runs: Vec<&PathRun> = path_runs().iter().filter(|p| !p.damaged.is_empty()).collect();
     assert!(runs.len() >= 2, "{} cases with a damaged cell", runs.len());
-    let mut md = String::from(
-        "# Paths with one damaged stage\n\n\
-         Written by `tests/signoff_damaged_paths.rs` on the cases of `tests/cases/paths.tsv` that instantiate a \
+    let mut md = opening(
+        "Paths with one damaged stage",
+        "tests/signoff_damaged_paths.rs::damaged_stage_calc_sta_spice_and_ground_return",
+    );
+    md += "The cases of `tests/cases/paths.tsv` that instantiate a \
          damaged variant (driver and load fresh), at tt: the arrival at `to` after each input edge of `from`, side \
          inputs held. calc and OpenSTA read the eight fresh libraries and the damaged Liberty. *ngspice* runs the \
          whole transistor-level netlist with the damaged cell's breakdown source as characterised: its current \
@@ -53,8 +55,7 @@ fn damaged_stage_calc_sta_spice_and_ground_return() {
          Liberty already holds.\n\n\
          | case | damaged (gate) | input edge | calc (ns) | OpenSTA (ns) | ngspice (ns) | control (ns) \
          | calc vs OpenSTA | OpenSTA vs ngspice | calc vs ngspice | driver's current | calc vs control |\n\
-         |---|---|---|---|---|---|---|---|---|---|---|---|\n",
-    );
+         |---|---|---|---|---|---|---|---|---|---|---|---|\n";
     for p in runs {
         let c = &p.case;
         let mut libs: Vec<Library> = cells().iter().map(|x| x.fresh.library.clone()).collect();
@@ -124,7 +125,8 @@ fn damaged_stage_calc_sta_spice_and_ground_return() {
             );
         }
     }
-    std::fs::write(root().join("reports/damaged_paths.md"), md).unwrap();
+    print!("{md}");
+    assert_current("damaged_paths.md", &md);
 }
 
 /// Every damaged library the path cases write (nor2_4 P1 on X1 is written nowhere else): Yosys

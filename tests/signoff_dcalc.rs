@@ -11,7 +11,7 @@
 //!   the ngspice comparison on `when_pick`; min and max exchanged in propagation is caught by
 //!   the OpenSTA comparison.
 //!
-//! Writes reports/dcalc.md.
+//! Computes reports/dcalc.md and fails when the committed copy differs.
 mod common;
 use common::*;
 use meltcalc::dcalc::calc::Arrivals;
@@ -292,16 +292,17 @@ fn spice_figure(k: &Case, input_rises: bool, calc: f64, spice: f64, tag: &str) -
 
 #[test]
 fn calc_vs_spice_every_case_both_edges() {
-    let mut md = String::from(
-        "# Delay calculator against OpenSTA and ngspice\n\n\
-         Written by `tests/signoff_dcalc.rs` on the committed cases (`tests/cases/paths.tsv`), timed with the \
+    let mut md = opening(
+        "Delay calculator against OpenSTA and ngspice",
+        "tests/signoff_dcalc.rs::calc_vs_spice_every_case_both_edges",
+    );
+    md += "The committed cases (`tests/cases/paths.tsv`), timed with the \
          eight fresh libraries at tt and the damaged variants the cases name (`reports/damaged_paths.md`). The \
          calculator's arrival at `to` after each input edge of `from` (side inputs held by case analysis) against \
          ngspice of the whole transistor-level netlist (the kit's plain subckts, a damaged cell's with its \
          breakdown source, the same constants, a ramp whose 20-80 % time is the input transition, the same output \
          load). Bound: 10 % per path.\n\n\
-         | case | from -> to | input edge | calc (ns) | ngspice (ns) | error |\n|---|---|---|---|---|---|\n",
-    );
+         | case | from -> to | input edge | calc (ns) | ngspice (ns) | error |\n|---|---|---|---|---|---|\n";
     for k in path_runs() {
         for (input_rises, to_rises, calc, spice) in vs_spice(k, &data().libs) {
             let f = spice_figure(k, input_rises, calc, spice, "");
@@ -317,7 +318,8 @@ fn calc_vs_spice_every_case_both_edges() {
             check(&f);
         }
     }
-    std::fs::write(root().join("reports/dcalc.md"), md).unwrap();
+    print!("{md}");
+    assert_current("dcalc.md", &md);
 }
 
 #[test]

@@ -1,21 +1,22 @@
 //! The eight cells fresh against the kit's shipped tt tables: per cell and arc class, the
-//! median |error| over the kit's points of every kit group (each against our worst group of
-//! the same pin, related pin and sense), and a short report with per-cell histograms
-//! (reports/vs_kit.md).
+//! median |error| over the kit's points of every kit group (each against meltcalc's worst group
+//! of the same pin, related pin and sense), and a short report with per-cell histograms
+//! (reports/vs_kit.md, compared with the committed copy).
 mod common;
 use common::*;
 use meltcalc::verify::checks::{histogram, vs_kit};
 
 #[test]
 fn eight_cells_against_shipped_tables() {
-    let mut md = String::from(
-        "# The eight cells fresh vs the kit's shipped tt tables\n\n\
-         tt_025C_1v80, the kit's 7x7 grid points. Error = (meltcalc - kit) / kit; each kit `timing()` group is\n\
-         compared with meltcalc's unconditioned (worst) group of the same output, related pin and sense.\n\
-         Plain kit netlists (W and L only, no parasitics). Written by tests/signoff_kit.rs from meltcalc's own\n\
-         ngspice runs.\n\n\
-         | cell | cell_rise | cell_fall | rise_transition | fall_transition |\n|---|---|---|---|---|\n",
+    let mut md = opening(
+        "The eight cells fresh vs the kit's shipped tt tables",
+        "tests/signoff_kit.rs::eight_cells_against_shipped_tables",
     );
+    md += "tt_025C_1v80, the kit's 7x7 grid points. Error = (meltcalc - kit) / kit; each kit `timing()` group is\n\
+           compared with meltcalc's unconditioned (worst) group of the same output, related pin and sense.\n\
+           Plain kit netlists (W and L only, no parasitics); every meltcalc value is from meltcalc's own ngspice\n\
+           runs.\n\n\
+           | cell | cell_rise | cell_fall | rise_transition | fall_transition |\n|---|---|---|---|---|\n";
     let mut hist = String::new();
     let mut figs = Vec::new();
     for c in cells() {
@@ -34,10 +35,9 @@ fn eight_cells_against_shipped_tables() {
         figs.extend(f.into_iter().map(|(fig, _)| fig));
     }
     md += &format!("\nMedian |error| per class; bound {}.\n\n{hist}", meltcalc::verify::bound::KIT_MEDIAN.describe());
-    std::fs::create_dir_all(root().join("reports")).unwrap();
-    std::fs::write(root().join("reports/vs_kit.md"), &md).unwrap();
     print!("{md}");
     for fig in &figs {
         check(fig);
     }
+    assert_current("vs_kit.md", &md);
 }

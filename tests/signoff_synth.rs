@@ -14,7 +14,8 @@
 //!   they differ, against ngspice); a side input's constant applied to the wrong port (caught
 //!   against ngspice).
 //!
-//! Writes reports/synth_paths.md.
+//! Computes reports/synth_paths.md and reports/synth_remedies.md and fails when a committed copy
+//! differs.
 mod common;
 use common::*;
 use meltcalc::dcalc::{Arrivals, Constraints, Dcalc, MinMax, Mode, Remedies, Rf};
@@ -159,9 +160,9 @@ fn attributions() -> &'static Vec<(String, Mode, Attribution)> {
 
 #[test]
 fn worst_paths_against_spice_both_modes() {
-    let mut md = String::from(
-        "# Synthesized paths against ngspice\n\n\
-         Written by `tests/signoff_synth.rs`. Three datapaths of the project's own (`tests/cases/synth/*.v`), mapped \
+    let mut md =
+        opening("Synthesized paths against ngspice", "tests/signoff_synth.rs::worst_paths_against_spice_both_modes");
+    md += "Three datapaths of the project's own (`tests/cases/synth/*.v`), mapped \
          by Yosys/ABC onto the eight fresh libraries (`cargo run --release --example synth_cases`, proven \
          equivalent to the RTL by SAT). Per case and input edge, the worst path the calculator finds without \
          constants that can be sensitised with every other input held (the k-th worst when the k-1 before it \
@@ -171,8 +172,7 @@ fn worst_paths_against_spice_both_modes() {
          transition 0.1 ns on every input, 0.005 pF on every output). Bound: 10 % per path (`accurate`; `sta` \
          past it is in UNMET.md).\n\n\
          | case | path | rank | stages | ngspice (ns) | sta (ns) | sta error | accurate (ns) | accurate error |\n\
-         |---|---|---|---|---|---|---|---|---|\n",
-    );
+         |---|---|---|---|---|---|---|---|---|\n";
     let mut figs = Vec::new();
     for t in timed() {
         let mut row = format!(
@@ -199,8 +199,9 @@ fn worst_paths_against_spice_both_modes() {
         md += "\n";
     }
     md += &attribution_md();
-    std::fs::write(root().join("reports/synth_paths.md"), md).unwrap();
+    print!("{md}");
     check_all(&figs);
+    assert_current("synth_paths.md", &md);
 }
 
 /// The attribution tables of the report.
@@ -356,8 +357,12 @@ fn each_remedy_lowers_the_error_on_every_case() {
             rows.push((p.case.name.clone(), edge_name(e.input_rises), errs));
         }
     }
-    let mut md = format!(
-        "# The accurate mode's remedies, case by case\n\nWritten by `tests/signoff_synth.rs`: |error| against ngspice of every \
+    let mut md = opening(
+        "The accurate mode's remedies, case by case",
+        "tests/signoff_synth.rs::each_remedy_lowers_the_error_on_every_case",
+    );
+    md += &format!(
+        "The |error| against ngspice of every \
          committed path case (`tests/cases/paths.tsv`) and every synthesized path, per input edge, timed with no \
          remedy (`sta`), each remedy alone, and the `accurate` mode. A remedy is kept in the `accurate` mode when \
          no case's error (its larger edge) goes up and some case's goes down: `live_slews` and `causal_inputs` \
@@ -373,7 +378,6 @@ fn each_remedy_lowers_the_error_on_every_case() {
             errs.iter().map(|e| format!("{:.3} %", 100.0 * e)).collect::<Vec<_>>().join(" | ")
         );
     }
-    std::fs::write(root().join("reports/synth_remedies.md"), &md).unwrap();
     print!("{md}");
     let mut cases: Vec<&String> = rows.iter().map(|r| &r.0).collect();
     cases.dedup();
@@ -389,6 +393,7 @@ fn each_remedy_lowers_the_error_on_every_case() {
             && (!r.state_caps || acc.state_caps);
         assert_eq!(raised.is_empty() && lowers, in_accurate, "{what}: raises {raised:?}, lowers some: {lowers}");
     }
+    assert_current("synth_remedies.md", &md);
 }
 
 /// The net of the synthesized paths (accurate mode, path nets) where keeping the dead arcs'
