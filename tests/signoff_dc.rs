@@ -1,4 +1,4 @@
-//! DC transfer sign-off (issue 8) on the CI sample (`common::dc_sample`: inv_2 fresh and the six
+//! DC transfer sign-off on the CI sample (`common::dc_sample`: inv_2 fresh and the six
 //! levels, nand3_1 fresh and P1, xor2_1 fresh and N1, default devices): every curve played back
 //! against the independent reference at points the sweep never visited, the physics each stress
 //! level must show, convergence and hysteresis, the Liberty voltage groups against the reference,
@@ -15,7 +15,6 @@ use meltcalc::verify::bound::{DC_HYSTERESIS, DC_PLAYBACK, DC_REFINE};
 use meltcalc::verify::breakdown::dc_levels;
 use meltcalc::verify::dc::{figures, level_moves, margins_positive, report, unity_offset, worst_difference};
 use meltcalc::verify::figure::Figure;
-use std::path::PathBuf;
 
 /// Every figure of the sample, per variant and arc state.
 fn sample_figures() -> Vec<Vec<Vec<Figure>>> {
@@ -209,13 +208,14 @@ fn liberty_voltage_groups_against_the_reference() {
     check_all(&figs);
 }
 
-/// reports/dc.md is what the sample gives. On a difference the test prints it, writes the new
-/// text (and the inv_2 plot) under the target folder, and fails.
+/// reports/dc.md and its inv_2 plot reports/dc/inv_2__A_Y.svg are what the sample gives
+/// (`common::assert_current`).
 #[test]
 fn dc_report_is_current() {
     let cases: Vec<_> = dc_sample().iter().map(DcFix::case).collect();
     let notes = vec![format!("ngspice: {}", fixture().runner.ngspice_version())];
-    let text = report(&cases, &sample_figures(), &notes);
+    let text = opening("DC transfer: the CI sample", "tests/signoff_dc.rs::dc_report_is_current")
+        + &report(&cases, &sample_figures(), &notes);
     print!("{text}");
     let runs: Vec<meltcalc::write::dc::DcRun> = dc_sample()
         .iter()
@@ -229,27 +229,12 @@ fn dc_report_is_current() {
         .collect();
     let (_, plot) = meltcalc::write::dc::plots(&runs).remove(0);
     let svg = meltcalc::write::plot::svg(&plot).unwrap();
-    let dir = PathBuf::from(env!("CARGO_TARGET_TMPDIR")).join("reports");
-    let mut stale = Vec::new();
-    for (rel, now) in [("dc.md", &text), ("dc/inv_2__A_Y.svg", &svg)] {
-        let committed = std::fs::read_to_string(root().join("reports").join(rel)).unwrap_or_default();
-        if committed != *now {
-            let new = dir.join(rel);
-            std::fs::create_dir_all(new.parent().unwrap()).unwrap();
-            std::fs::write(&new, now).unwrap();
-            let (old, cur): (Vec<&str>, Vec<&str>) = (committed.lines().collect(), now.lines().collect());
-            for k in (0..old.len().max(cur.len())).filter(|k| old.get(*k) != cur.get(*k)).take(10) {
-                println!(
-                    "{rel} line {}:\n- {}\n+ {}",
-                    k + 1,
-                    old.get(k).unwrap_or(&"(none)"),
-                    cur.get(k).unwrap_or(&"(none)")
-                );
-            }
-            stale.push(format!("reports/{rel} (new text in {})", new.display()));
-        }
-    }
-    assert!(stale.is_empty(), "stale: {stale:?}");
+    // Both compared before failing, so a stale pair leaves both new texts.
+    let stale: Vec<String> = [("dc.md", &text), ("dc/inv_2__A_Y.svg", &svg)]
+        .into_iter()
+        .filter_map(|(rel, now)| report_current(&root().join("reports"), &new_reports(), rel, now).err())
+        .collect();
+    assert!(stale.is_empty(), "{}", stale.join("\n"));
 }
 
 /// reports/dc_full.md (the full job, `meltcalc dc --cell all --level all`, run outside CI) holds

@@ -145,31 +145,22 @@ fn written_pin_caps_match_ngspice() {
     }
 }
 
-/// reports/pin_caps.md is what the eight cells give: ours, the second method and the kit's caps,
-/// and per cell the median |error| of ours against the kit's. On a difference the test prints
-/// it, writes the new text under the target folder, and fails.
+/// reports/pin_caps.md is what the eight cells give: meltcalc's, the second method's and the
+/// kit's caps, and per cell the median |error| of meltcalc's against the kit's
+/// (`common::assert_current`).
 #[test]
 fn pin_cap_report_is_current() {
     let rows: Vec<CapRow> = cells()
         .iter()
         .zip(reference())
-        .map(|(c, refs)| CapRow { ours: c.fresh.cell(), kit: c.setup.kit_cell(), refs })
+        .map(|(c, refs)| CapRow { written: c.fresh.cell(), kit: c.setup.kit_cell(), refs })
         .collect();
-    let text = pin_cap_report(&rows).unwrap();
+    let text = opening(
+        "Input pin capacitance: meltcalc's, a second method's, and the kit's",
+        "tests/signoff_tools.rs::pin_cap_report_is_current",
+    ) + &pin_cap_report(&rows).unwrap();
     print!("{text}");
-    let committed = std::fs::read_to_string(root().join("reports/pin_caps.md")).unwrap_or_default();
-    if committed != text {
-        let new = PathBuf::from(env!("CARGO_TARGET_TMPDIR")).join("pin_caps.md");
-        std::fs::write(&new, &text).unwrap();
-        let (old, now): (Vec<&str>, Vec<&str>) = (committed.lines().collect(), text.lines().collect());
-        for k in 0..old.len().max(now.len()) {
-            let (a, b) = (old.get(k), now.get(k));
-            if a != b {
-                println!("line {}:\n- {}\n+ {}", k + 1, a.unwrap_or(&"(none)"), b.unwrap_or(&"(none)"));
-            }
-        }
-        panic!("reports/pin_caps.md differs from what the test computes; the new text is in {}", new.display());
-    }
+    assert_current("pin_caps.md", &text);
 }
 
 /// A small design with AND, OR, XOR and MUX logic maps onto the eight libraries with ABC, and

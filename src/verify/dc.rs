@@ -34,8 +34,9 @@ pub const PLAYBACK_POINTS: usize = 10;
 /// Distances from a written VIL or VIH of the slope probes, V.
 pub const PROBE_AT: [f64; 3] = [-0.015, 0.0, 0.015];
 
-/// Half-widths of the two slope stencils, V: the brief's two `.op` runs 5 mV either side, and a
-/// ten times finer pair. On a multi-stage cell the gain climbs from 1 to hundreds within a few
+/// Half-widths of the two slope stencils, V: two `.op` runs 5 mV either side (the project's own
+/// choice of stencil: the specification, P6, states only the 15 mV the positions are held to),
+/// and a ten times finer pair. On a multi-stage cell the gain climbs from 1 to hundreds within a few
 /// mV, where the 5 mV stencil reads a slope far from the derivative (xor2_1 A -> X when !B: 3.3
 /// at the written VIH, whose small-signal gain is 1), so its unity point lies up to 14 mV from
 /// the true one; the fine pair's lies within a fraction of a mV. Both are held to 15 mV.
@@ -301,7 +302,7 @@ pub fn margins_positive(t: &Transfer, tag: &str) -> Vec<Figure> {
 
 /// The worst playback difference of one transfer's voltage figures (curve, levels, margins,
 /// unity-point positions), V, and the figure's name suffix; `coarse` picks the positions read
-/// with the brief's 5 mV stencil (`vil`, `vih`), else every other voltage figure.
+/// with the 5 mV stencil (`vil`, `vih`), else every other voltage figure.
 pub fn worst_difference(figs: &[Figure], coarse: bool) -> Option<(f64, String)> {
     let allowed = DC_PLAYBACK.allowed(0.0);
     let unit = format!("x {}", DC_PLAYBACK.describe());
@@ -312,12 +313,12 @@ pub fn worst_difference(figs: &[Figure], coarse: bool) -> Option<(f64, String)> 
         .map(|(f, what)| (f.value * allowed, what.to_string()))
 }
 
-/// reports/dc.md: per variant of the sample and arc state, the written DC figures and the worst
-/// playback difference against the reference.
+/// The body of reports/dc.md (its title and opening are the test's): per variant of the sample
+/// and arc state, the written DC figures and the worst playback difference against the
+/// reference.
 pub fn report(cases: &[Case], figs: &[Vec<Vec<Figure>>], notes: &[String]) -> String {
     let v = |x: Option<f64>| x.map_or_else(|| "none".to_string(), |x| format!("{x:.4}"));
-    let mut r = String::from("# DC transfer: the CI sample\n\n");
-    r += &format!("{}\n\n", crate::write::variant::DISCLAIMER);
+    let mut r = String::new();
     for n in notes {
         r += &format!("- {n}\n");
     }
@@ -326,10 +327,11 @@ pub fn report(cases: &[Case], figs: &[Vec<Vec<Figure>>], notes: &[String]) -> St
           rails, and around VIL and VIH: the slope of two `.op` runs 5 mV either side of the written point (and of \
           points 15 mV away), and of two runs 0.5 mV either side, each read as the position where it reaches \
           unity. `worst playback` is the largest difference over the curve, VOL, VOH, NML, NMH and the fine \
-          stencil's positions; `5 mV stencil` the position by the brief's stencil (both bound 15 mV, P6). On \
+          stencil's positions; `5 mV stencil` the position by the 5 mV stencil, the project's own choice (both \
+          held to 15 mV, the specification's figure, P6, which names no stencil). On \
           xor2_1's states whose gain climbs to hundreds within a few mV the 5 mV stencil reads a slope well \
           above the derivative, so its unity point lies up to 14 mV from the written one while the fine \
-          stencil's lies within 0.4 mV. `tests/signoff_dc.rs` computes this page and fails when it differs.\n\n";
+          stencil's lies within 0.4 mV.\n\n";
     r += "| cell | variant | arc | VOL (V) | VOH (V) | VIL (V) | VIH (V) | NML (V) | NMH (V) | max gain | worst playback \
           (mV) | 5 mV stencil (mV) |\n";
     r += "|---|---|---|---|---|---|---|---|---|---|---|---|\n";
