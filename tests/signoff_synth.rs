@@ -421,6 +421,34 @@ fn dead_arc_net() -> (usize, String, f64, f64, f64) {
     best.unwrap()
 }
 
+/// Every net of every synthesized path as the accurate mode times it: the calculator's slew
+/// against ngspice's (`path_slew`, the project's own 20 %). A net that misses is a listed miss
+/// in UNMET.md by its figure's name, or the test fails.
+#[test]
+fn accurate_slews_of_every_path_net_against_spice() {
+    let mut figs = Vec::new();
+    for t in timed() {
+        let (d, arr) = t.calc(libs(), Mode::Accurate.remedies());
+        let to = d.port_net(&t.chosen.to).unwrap();
+        let rf = if t.edge.to_rises { Rf::Rise } else { Rf::Fall };
+        for (n, e, _, _) in arr.path(MinMax::Max, to, rf, &d).into_iter().skip(1) {
+            let net = &d.graph.nets[n];
+            let k = t.deck.switching.iter().position(|s| s.net == *net).unwrap();
+            let slew = d.slew[1][n][e as usize].unwrap();
+            figs.push(PATH_SLEW.figure(
+                format!("synth.{}.accurate.slew.{net}", t.name()),
+                slew,
+                t.edge.stages[k].slew,
+                format!("calc slew (accurate) vs ngspice at {net}"),
+            ));
+        }
+    }
+    for f in &figs {
+        println!("{}", f.line());
+    }
+    check_all(&figs);
+}
+
 #[test]
 fn planted_fault_dead_arc_slews_is_caught_against_spice() {
     let (i, net, clean, faulty, spice) = dead_arc_net();
