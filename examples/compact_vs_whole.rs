@@ -44,7 +44,8 @@ fn main() {
         .unwrap_or_else(|e| fail(&e.to_string()));
     let mut md = format!(
         "# Compact path decks against the whole netlist\n\n{}\n\n\
-         Written outside CI by `cargo run --release --example compact_vs_whole` (`examples/compact_vs_whole.rs`). \
+         Written outside CI by `cargo run --release --example compact_vs_whole` (`examples/compact_vs_whole.rs`) \
+         at {}. \
          CI does not simulate the whole netlists: it only reads this committed \
          report, whose rows `tests/signoff_synth.rs::compact_deck_equals_the_whole_netlist_as_reported` checks \
          against the bound for every path it chooses.\n\n\
@@ -54,7 +55,8 @@ fn main() {
          pin caps) and the whole netlist (every instance, the same window). Bound: 0.5 %.\n\n\
          | case | path | input edge | compact (ns) | whole (ns) | difference | of the bound |\n\
          |---|---|---|---|---|---|---|\n",
-        meltcalc::write::variant::DISCLAIMER
+        meltcalc::write::variant::DISCLAIMER,
+        commit(),
     );
     // Every case's paths first, then all their decks in one batch.
     let mut paths = Vec::new();
@@ -119,4 +121,23 @@ fn main() {
 fn fail(why: &str) -> ! {
     eprintln!("compact_vs_whole: {why}");
     std::process::exit(1);
+}
+
+/// The commit the report is made at, as `git rev-parse --short HEAD` gives it, with `+changes`
+/// where the work tree differs from it: the report names its run.
+fn commit() -> String {
+    let git = |args: &[&str]| {
+        std::process::Command::new("git")
+            .args(args)
+            .current_dir(env!("CARGO_MANIFEST_DIR"))
+            .output()
+            .ok()
+            .filter(|o| o.status.success())
+            .map(|o| String::from_utf8_lossy(&o.stdout).trim().to_string())
+    };
+    match (git(&["rev-parse", "--short", "HEAD"]), git(&["status", "--porcelain", "--untracked-files=no"])) {
+        (Some(c), Some(s)) if s.is_empty() => format!("commit {c}"),
+        (Some(c), Some(_)) => format!("commit {c} with uncommitted changes"),
+        _ => fail("git cannot name the commit this report is made at"),
+    }
 }

@@ -2,7 +2,7 @@
 
 Breakdown variants are named stress scenarios applied to sky130 devices, not a claim about sky130 silicon.
 
-Written outside CI by `cargo run --release --example compact_vs_whole` (`examples/compact_vs_whole.rs`). CI does not simulate the whole netlists: it only reads this committed report, whose rows `tests/signoff_synth.rs::compact_deck_equals_the_whole_netlist_as_reported` checks against the bound for every path it chooses.
+Written outside CI by `cargo run --release --example compact_vs_whole` (`examples/compact_vs_whole.rs`) at commit a4805ee. CI does not simulate the whole netlists: it only reads this committed report, whose rows `tests/signoff_synth.rs::compact_deck_equals_the_whole_netlist_as_reported` checks against the bound for every path it chooses.
 
 Each synthesized case's chosen paths (`tests/signoff_synth.rs`) run in ngspice twice, the compact deck (the instances that drive or load a net switching with the path's input, the rest held at their levels, their loads outside the deck as pin caps) and the whole netlist (every instance, the same window). Bound: 0.5 %.
 
