@@ -3,7 +3,7 @@
 //! when it unrolls it over an array of known length: it returns 2 for [-3, 2, -1] (found when
 //! reports/pin_caps.md, which picks the largest of three signed errors, came out otherwise
 //! under it; over a slice of unknown length it is right).
-//! `.ci/run` therefore uses the rustup toolchain (RUSTUP_HOME=/root/.rustup), and this test fails
+//! `.ci/run` therefore uses the machine's rustup toolchain (RUSTUP_HOME, set there), and this test fails
 //! on a toolchain that has the bug, so its numbers are never trusted silently. The project's own
 //! code picks the largest magnitude with `max_by` and `total_cmp`, which that compiler gets right.
 

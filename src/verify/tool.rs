@@ -110,7 +110,7 @@ pub fn check_ident(what: &str, s: &str) -> Result<()> {
 pub struct ShortTmp(std::path::PathBuf);
 
 /// The longest TMPDIR handed to Yosys, in characters: ABC hung at 45 (Yosys 0.69), and the
-/// default `/tmp` gives about 20.
+/// system's default temporary folder gives about 20.
 pub const SHORT_TMP_MAX: usize = 40;
 
 /// A TMPDIR for Yosys is UTF-8 and at most [`SHORT_TMP_MAX`] characters long; else meltcalc-743.

@@ -4,14 +4,17 @@ Read README.md first for the pipeline and the checks. The rules below are the pr
 
 - **Sources of numbers.** Every number comes from the project's own ngspice runs. You may read the kit's header, grids
   and tables to compare against, but never write them out. A failed run never gets a default.
-- **Tolerances.** No tolerance is widened to make a check pass. A wider bound needs a measured reason, covers one class
-  of arcs, is at most twice the brief's, and is written beside the check.
+- **Tolerances.** No tolerance is widened to make a check pass. A limit is the specification's (its id in
+  `../shared/spec/items.tsv`) or the project's own (tighter, or a check the specification has no figure for, with its
+  measured reason); never an issue's or a person's. A wider bound needs a measured reason, covers one class of arcs, is
+  at most twice the specification's figure, and is written beside the check.
   Every bound is a `Bound` in `src/verify/bound.rs` (its reason in `why`) and is listed in `bound::ALL`;
   `tests/gates.rs` tests its edges and fails on a bound that is not in `ALL`, or on a tolerance written anywhere else
-  (a `TOL` constant, an assertion against `1e-9`). `tests/bounds_pinned.rs` holds every value a second time: change
-  both. A bound names the brief's figure of its class in `brief` and, where wider, the measured numbers in `wider`.
+  (a `TOL` constant, an assertion against `1e-9` or against a literal factor or offset). `tests/bounds_pinned.rs` holds
+  every value a second time: change both. A bound names the specification's id of its class in `spec` (None: the
+  project's own, its reason in `why`) and, where wider, the measured numbers in `wider`.
 - **Cells and arcs.** A cell is one name in `characterize::CELLS`; its arcs, states, `when` and `sdf_cond` come from
-  its kit `function` (`src/logic/`), never from a hand-written table. A new kind of deck is a template in `templates/`
+  its kit `function` (`src/logic/`), never from a table typed into the code. A new kind of deck is a template in `templates/`
   and a method of `deck::bench::Bench`; a new round of simulations is a step of `characterize::procedure`.
 - **DC transfer.** The DC rounds live in `src/dc/` (a concern of its own, not a branch of `characterize`): a new round
   is a function of `dc::procedure` handed every bench at once, a new DC deck a template with the line
@@ -30,7 +33,7 @@ Read README.md first for the pipeline and the checks. The rules below are the pr
 - **One thread per ngspice run.** `.spiceinit` sets `num_threads=1`. Pools are sized with `nproc`, and limits are set by
   count (points, iterations), never by seconds.
 - **What to commit.** Commit sources, small Liberty samples (`samples/`) and short reports (`reports/`). Never commit
-  waveforms or bulk output. Test inputs we write go in `tests/cases/`; files taken from elsewhere go in
+  waveforms or bulk output. Test inputs the project writes go in `tests/cases/`; files taken from elsewhere go in
   `tests/fixtures/`.
 - **Planted faults.** Each fault must be caught by a value outside its tolerance, never by a simulator error, and a
   NaN never counts as caught (`caught()` wants a finite value past its bound). A fault is never a parameter of the
@@ -42,9 +45,15 @@ Read README.md first for the pipeline and the checks. The rules below are the pr
 - **Independent reference.** `src/verify/reference/` shares only the kit's netlist with characterisation: its own
   templates (`ref_tran.sp`, `ref_cap.sp`, `ref_op.sp`), its own reader of the kit header, the kit's full model library. Keep it so:
   it must not call `deck::bench`, `deck::stimulus`, `measure` or `characterize`.
-- **UNMET.md and PROOF.md.** Every id of the brief (`../shared/brief/items.tsv`) is in exactly one: UNMET.md (not built,
-  or its figure not met; the single list of figures not yet met, and CI prints it) or PROOF.md (the tests that show it
-  and its figure). `tests/checklist.rs` keeps them in step. Nothing else is skipped.
+- **UNMET.md and PROOF.md.** Every id of the specification (`../shared/spec/items.tsv`) is in exactly one: UNMET.md
+  (not built, or its figure not met; the single list of figures not yet met, and CI prints it) or PROOF.md (the tests
+  that show it and its figure). `tests/checklist.rs` keeps them in step. A check of the project's own that misses, or
+  does not yet cover what it should, is a row of UNMET.md's second table. Nothing else is skipped.
+- **Words.** A reference document is cited by its title and section (Table I of "A Model for Gate Oxide Breakdown in
+  CMOS Inverters"), never by its file name; the code finds it by its title in `../shared/seeds/INDEX.md`. The project
+  did the work: the words credit no person, and a figure names its run (a report a test regenerates and compares, a
+  test's printed value with the commit of the CI log it was read from, or a command with its commit). No path of one
+  machine outside `.ci/run`; temporary folders lie under TMPDIR. `tests/wording.rs` scans every committed file.
 - **Registry rules (hard).**
   - Ask a package registry only for packages that the project imports, never for another project's source or test
     data.

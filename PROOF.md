@@ -1,11 +1,16 @@
-# Proof map: the brief's deliverables that are built and met
+# Proof map: the specification's deliverables that are built and met
 
-Each id of `../shared/brief/items.tsv` is in exactly one place: a row here (built and met: the tests that show it
-and its figure), or a row of `UNMET.md` (not built, or built with its figure not met). `tests/checklist.rs` keeps
-the three in step: an id in neither file or in both, an unknown id, or a test named here that does not exist
-(a `#[test]` fn of that name in that file) fails it. A deliverable no test can show (CI time) names a committed
-report instead, which must exist and name the id. Figures: the bound, and the worst measured value from the
-README and the stop notes (`issues stops`); each test prints its own.
+Each id of `../shared/spec/items.tsv` (the specification's deliverables) is in exactly one place: a row here (built
+and met: the tests that show it and its figure), or a row of `UNMET.md` (not built, or built with its figure not
+met). `tests/checklist.rs` keeps the three in step: an id in neither file or in both, an unknown id, or a test named
+here that does not exist (a `#[test]` fn of that name in that file) fails it. A deliverable no test can show (CI
+time) names a committed report instead, which must exist and name the id.
+
+Figures: the limit (the specification's, or the project's own where it sets a tighter or an extra one; each is a
+`Bound` of `src/verify/bound.rs`), and the worst value the row's tests print, each naming the test file that prints
+it. Every test prints its figures on every CI run (`cargo test --release --no-fail-fast -- --nocapture`, which
+`.ci/run` runs); the values here were read off the CI log of commit {COMMIT} (later commits change only documents).
+A figure taken from a committed report names the report; the test that regenerates it fails when it differs.
 
 | id | item | tests | figure |
 |---|---|---|---|
@@ -22,7 +27,10 @@ README and the stop notes (`issues stops`); each test prints its own.
 | P8 | Planted fault: output-high and output-low K swapped; caught on a value | `tests/faults.rs::swapped_k_caught_by_vol`, `tests/faults.rs::nand3_1_swapped_k_caught_by_vol`, `tests/faults.rs::p_as_2_and_swapped_k_caught_by_the_bsource_line` | dc_level 2 mV: inv_2 off by 0.107 V; nand3_1 on X3 0.079 vs 0.369 V (145x) |
 | P9 | Planted fault: p read as 2 instead of 5 at the mildest level; caught on a value | `tests/faults.rs::p_as_2_caught_by_vol`, `tests/faults.rs::nand3_1_p_as_2_caught_by_vol`, `tests/faults.rs::p_as_2_and_swapped_k_caught_by_the_bsource_line` | dc_level 2 mV: inv_2 off by 0.095 V; nand3_1 on X3 0.148 vs 0.369 V (110x) |
 | P10 | I = K·V^p from Table I at 1 V and at the supply against the deck's current | `tests/signoff_breakdown.rs::bsource_line_of_each_generated_deck_matches_table_all_levels` | bsource 1e-5 relative, all six levels at ±1 V and ±VDD: worst 0.018 of the bound |
-| P11 | CI planted faults, each caught by a value on its arc: rise/fall swapped, a unit off by 1000, a wrong timing sense, a length doubled | `tests/faults.rs::swapped_rise_fall_tables_caught_by_unseen_points`, `tests/faults.rs::capacitance_in_wrong_unit_caught_by_pin_cap`, `tests/faults.rs::wrong_timing_sense_caught_by_output_level`, `tests/faults.rs::wrong_timing_sense_on_a_partial_swing_variant_caught_by_direction`, `tests/faults.rs::doubled_length_caught_by_unseen_points`, `tests/faults.rs::every_fault_changes_its_target`, `tests/signoff_reference.rs::reference_catches_swapped_rise_and_fall_tables`, `tests/signoff_reference.rs::reference_catches_wrong_timing_sense`, `tests/signoff_reference.rs::reference_catches_a_doubled_length`, `tests/signoff_reference.rs::reference_catches_a_ramp_fault_the_unseen_check_shares` | caught at 25.2x / 29.7x (unseen), 19979x (pin cap against the AC method), 1800x (sense: inv_2; 1597x on nand3_1 P1 on X2), 3.25x (unseen cell_fall); the reference deck alone: 21x, 1800x, 4.5x, and 7.4x on the ramp fault the unseen check shares (which passes it at 0.35); every fault changes its target |
+| P11a | CI planted fault: rise and fall swapped on an arc where they differ by more than the tolerance; caught by a value outside its tolerance on that arc | `tests/faults.rs::swapped_rise_fall_tables_caught_by_unseen_points`, `tests/signoff_reference.rs::reference_catches_swapped_rise_and_fall_tables`, `tests/faults.rs::every_fault_changes_its_target` | unseen max(5 %, 2 ps): inv_2's rise and fall tables swapped, caught at 25.2x (cell_rise) and 29.7x (fall_transition) the bound (`tests/faults.rs`); the reference deck alone 21.0x (cell_rise) and 5.9x (fall_transition) (`tests/signoff_reference.rs`) |
+| P11b | CI planted fault: a unit off by 1000; caught by a value outside its tolerance on that arc | `tests/faults.rs::capacitance_in_wrong_unit_caught_by_pin_cap`, `tests/faults.rs::every_fault_changes_its_target` | pin_cap 5 %: inv_2's capacitance written x1000, read back through OpenSTA against the second method's AC value, 19979x the bound (`tests/faults.rs`) |
+| P11c | CI planted fault: a wrong timing sense; caught by a value outside its tolerance on that arc | `tests/faults.rs::wrong_timing_sense_caught_by_output_level`, `tests/faults.rs::wrong_timing_sense_on_a_partial_swing_variant_caught_by_direction`, `tests/faults.rs::other_state_sense_caught_by_output_level`, `tests/signoff_reference.rs::reference_catches_wrong_timing_sense`, `tests/faults.rs::every_fault_changes_its_target` | sense 1 mV past 0 V: inv_2 1800x, nand3_1 P1 on X2 (partial swing) 1597x, mux2i_1 S one state's sense 1800x (`tests/faults.rs`); the reference deck's output edge against the written sense 1800x (`tests/signoff_reference.rs`) |
+| P11d | CI planted fault: one transistor's length doubled; caught by a value outside its tolerance on that arc | `tests/faults.rs::doubled_length_caught_by_unseen_points`, `tests/signoff_reference.rs::reference_catches_a_doubled_length`, `tests/faults.rs::every_fault_changes_its_target` | unseen max(5 %, 2 ps): inv_2 cell_fall 3.25x (`tests/faults.rs`); the reference deck 4.47x (`tests/signoff_reference.rs`) |
 | P12 | CI runs ngspice on a fixed sample of cells or nets and writes the models afresh; OpenSTA reads every Liberty, SPEF and SDF written with no error or warning; Yosys maps a small design with any library written | `tests/signoff_tools.rs::opensta_reads_every_written_library_and_pin_caps_read_back`, `tests/signoff_damaged.rs::opensta_reads_back_every_written_damaged_library`, `tests/signoff_damaged_paths.rs::damaged_stage_calc_sta_spice_and_ground_return`, `tests/signoff_dcalc.rs::sdf_read_back_by_opensta_equals_the_calculator`, `tests/dcalc_cli.rs::outside_the_table_is_a_warning_naming_the_extrapolation`, `tests/signoff_tools.rs::yosys_maps_a_design_onto_the_eight_libraries`, `tests/signoff_tools.rs::p1_library_reads_back_and_maps`, `tests/signoff_damaged.rs::yosys_maps_a_design_onto_every_written_damaged_library`, `tests/signoff_damaged_paths.rs::yosys_maps_a_design_onto_every_damaged_library_of_the_paths`, `tests/cli.rs::level_all_reports_not_timable_variants_and_exits_0`, `tests/verify_tools.rs::yosys_maps_both_outputs_of_a_full_adder_onto_one_instance_and_proves_it` | every Liberty written (the eight fresh; inv_2 P1, nand3_1 P1 on X2, fa_1 P1 on X24, nor2_4 P1 on X1, inv_2 P2 on gs) and every SDF written (each path case with its constants and with none; the extrapolating CLI run) read by OpenSTA with no Warning or Error; no SPEF is written yet (extraction, issue 9, adds one), so none is read. Yosys maps onto the eight fresh libraries (ABC) and onto each damaged one alone (`extract`; fa_1's COUT and SUM on one instance): `check -assert` clean, the mapped netlist proven equivalent (SAT) |
 | P13 | CI: a model that neither OpenSTA nor Yosys reads is played back in ngspice against the transistor netlist | `tests/signoff_dc.rs::playback_of_every_curve_at_points_the_sweep_never_visited`, `tests/signoff_dc.rs::liberty_voltage_groups_against_the_reference` | the DC transfer curves (CSV) and the Liberty input_voltage/output_voltage groups, which OpenSTA reads unused and Yosys passes over, played back by the reference `.op` deck: dc_playback 15 mV, worst 0.94 of the bound (the 5 mV stencil on xor2_1 N1), every other figure within 0.35 mV |
 | P14 | CI ends within 60 minutes on a 2-core machine | `reports/ci.md` | 60 min on 2 cores: 50 min 02 s measured (issue 20, a4805ee, clean clone, empty HOME, `taskset -c 0,1`, a loaded machine: cli.rs alone 1038 s against 687 s at issue 8); 33 min 54 s at issue 8, 29 min 57 s at issue 21, 30.2 min at issue 7 |

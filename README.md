@@ -2,7 +2,8 @@
 
 A cell characteriser for damaged silicon. meltcalc takes `sky130_fd_sc_hd` cells from the sky130A kit and
 characterises them with ngspice 45, both fresh and with gate-oxide breakdown modelled as a gate-to-drain current source
-I = K·V^p. The breakdown parameters come from Table I of the oxide-breakdown report (`../shared/seeds/000_…txt`). From
+I = K·V^p. The breakdown parameters come from Table I of "A Model for Gate Oxide Breakdown in CMOS Inverters" (a
+reference document beside the repository, found by its title in `../shared/seeds/INDEX.md`). From
 the results it writes NLDM Liberty that OpenSTA and Yosys read: every sensitised arc of a cell, state by state with
 `when` and `sdf_cond`, plus a worst-case group per input and sense, and per pin Liberty's `input_voltage` and
 `output_voltage` groups from a DC transfer curve of every arc state (VOL, VOH, VIL, VIH, noise margins; the curves
@@ -10,7 +11,13 @@ themselves as CSV and plots). It also includes a delay calculator that times gat
 writes.
 
 > Breakdown variants are named stress scenarios applied to sky130 devices, not a claim about sky130 silicon.
-> Every Liberty header and report that meltcalc writes says so.
+> Every Liberty header and report that meltcalc writes says so, and so does every report under `reports/`
+> (`tests/reports.rs` fails on one that does not).
+
+**Figures and their runs.** Every measured figure on this page names its run: a committed report that a test
+regenerates and compares (the test fails when the report differs), a value a named test prints on every CI run
+(read off the CI log of commit {C}; later commits change only documents), or a command run outside CI with the
+commit it ran on.
 
 ## Two commands on a fresh machine
 
@@ -24,8 +31,7 @@ The first command writes `out/meltcalc_sky130_fd_sc_hd__inv_2__tt_025C_1v80.lib`
 variant report `out/variants.md` and `out/variants.csv`, and its DC transfer data (`out/dc.md`, `out/dc.csv`,
 `out/dc_curves/`, `out/dc_plots/`, see DC transfer below). It then prints where
 the files are, how many ngspice runs it started, their CPU time in core-seconds (user + system time of the ngspice
-processes), their wall times summed, and how long the job took (cold on two cores: `360 ngspice run(s), 13.8 core-s
-CPU, 14.4 s summed run wall, 8.5 s elapsed`). A rerun starts no ngspice, because results are cached by a hash of the
+processes), their wall times summed, and how long the job took ({DEFAULT_JOB}). A rerun starts no ngspice, because results are cached by a hash of the
 deck text and the ngspice version. The key leaves out the work folder's own path, so a moved or copied work folder
 keeps its results, and it holds the model copy's content hash (see `run` below). `.ci/run` runs the test command and
 then prints `UNMET.md`.
@@ -38,10 +44,10 @@ meltcalc characterize --cell sky130_fd_sc_hd__xor2_1 --cell sky130_fd_sc_hd__fa_
 meltcalc dcalc --lib out/<fresh>.lib --netlist tests/cases/inv_chain11.v --top inv_chain11 \
                --input-transition 0.05 --load 0.01
 meltcalc dcalc --lib out/<cell1>.lib --lib out/<cell2>.lib ... --netlist tests/cases/rca4.v --top rca4 \
-               --case 'B[0]=1' --case CIN=0 --from 'A[0]' --to COUT --sdf rca4.sdf
+               --case 'B[0]=1' --case CIN=0 --from 'A[0]' --to COUT --sdf out/rca4.sdf
 meltcalc dc --cell all --level all --out out                 # DC transfer only: every variant, timable or not
 meltcalc dc --cell sky130_fd_sc_hd__nor2_4 --level N1 --device all --out out
-meltcalc scenarios                           # Table I as parsed from the seed
+meltcalc scenarios                           # Table I as committed (data/obd_table1.tsv)
 ```
 
 `--cell` is repeatable; `all` names the eight cells: inv_2, nand3_1, nor2_4, a21oi_2, o2bb2ai_1, mux2i_1, xor2_1
@@ -61,10 +67,10 @@ Any kit other than sky130A is rejected with `meltcalc-101: nokit …`.
 
 | stage | where | what |
 |---|---|---|
-| kit | `src/kit/` | Finds sky130A. Reads the cell's subckt from `libs.ref/sky130_fd_sc_hd/spice`. Makes a pruned copy of the `tt` section of `sky130.lib.spice` with only the FETs the cell uses: a small deck then runs in a median 0.148 s of wall time against 5.105 s with the full library (whole-process timing, paired runs, median ratio 0.028). Within each FET subckt only the size bins holding the cells' (w, l) stay: ngspice copies every bin for every instance, and fa_1's two-copy deck spent 0.26 s of its 0.36 s there (0.12 s with its 5 bins; the eight cells' fresh characterisation went from 1938 to 860 s of run wall time summed over the runs, on 8 cores, figures that earlier versions printed as core-s). `tests/kit.rs` proves the copy gives bit-identical measures (inv_2 and fa_1). The copy is `<work>/models/sky130_tt_pruned_<h>.lib.spice`, `<h>` the first 8 bytes of its text's sha256, with the full sha256 beside it in `<copy>.sha256` (as `sha256sum` writes it); both are written to a temporary name and renamed. Every use reads the copy again: a copy whose sha256 is not that of the text it should hold (edited or cut), or a missing or wrong hash file, gets one line on stderr (`meltcalc: model copy … differs from its hash (edited or cut); rebuilt`) and is rewritten. |
+| kit | `src/kit/` | Finds sky130A. Reads the cell's subckt from `libs.ref/sky130_fd_sc_hd/spice`. Makes a pruned copy of the `tt` section of `sky130.lib.spice` with only the FETs the cell uses, so that a small deck does not load the whole library (seconds per ngspice process). Within each FET subckt only the size bins holding the cells' (w, l) stay: ngspice copies every bin for every instance. `tests/kit.rs` runs one NLDM point (both input edges) of inv_2 A -> Y and one of fa_1 CIN -> COUT in one state with the copy and with the kit's full library and requires bit-identical measures; no other cell, state or point is compared. The copy is `<work>/models/sky130_tt_pruned_<h>.lib.spice`, `<h>` the first 8 bytes of its text's sha256, with the full sha256 beside it in `<copy>.sha256` (as `sha256sum` writes it); both are written to a temporary name and renamed. Every use reads the copy again: a copy whose sha256 is not that of the text it should hold (edited or cut), or a missing or wrong hash file, gets one line on stderr (`meltcalc: model copy … differs from its hash (edited or cut); rebuilt`) and is rewritten. |
 | logic | `src/logic/` | A nom parser of Liberty `function` strings (OpenSTA's precedence: `!`/`'`, `^`, AND, OR). Sensitisation from the function: for every output and input, each assignment of the other inputs under which the output follows the input is one arc state, with its sense (positive or negative unate) read from the function. Its `when` (`!A1&A2`) and `sdf_cond` (`A1 == 1'b0 && A2 == 1'b1`) come with it. |
-| scenario | `src/scenario.rs`, `data/obd_table1.tsv` | Parses Table I from the seed: P1..P3 and N1..N3, with separate output-high and output-low (K, p) pairs, plus the 2.8e-5 A/V linear term at P3. When V(g,d) ≥ 0 the output-low pair applies, otherwise the output-high pair. |
-| deck | `templates/*.sp`, `src/deck/` | `.sp` templates: NLDM transient, pin capacitance, DC transfer (a sweep up and down, finer sweeps of intervals, small-signal gain at points), output I-V, a B-source line swept alone (copied from a generated cell deck), an output-swing transient (input rising, then falling, at the grid's slowest point) and a transistor-level path (`src/verify/path.rs`: a whole flattened netlist, one input ramped, rising then falling, every other input at its case-analysis constant, every output loaded; the nets that switch follow from the cells' functions, nodes are numbered so any net name is safe). A bench ties each side input to the rail of its state and leaves other outputs unloaded. The NLDM deck holds two copies of the cell, one per input edge, each starting from its own DC operating point, so no edge inherits charge on an internal node from a previous one. A damaged cell is a copy of the subckt named `<cell>__obd_<level>_<device>` with `Bobd_<device>` from the gate to the output-side channel terminal (see Damaged variants). |
+| scenario | `src/scenario.rs`, `data/obd_table1.tsv` | Parses Table I from the text of "A Model for Gate Oxide Breakdown in CMOS Inverters" (found by its title in the reference index; `cargo run --example gen_table1` writes the committed file, which `tests/scenario.rs` parses again and compares): P1..P3 and N1..N3, with separate output-high and output-low (K, p) pairs, plus the 2.8e-5 A/V linear term at P3. When V(g,d) ≥ 0 the output-low pair applies, otherwise the output-high pair. |
+| deck | `templates/*.sp`, `src/deck/` | `.sp` templates: NLDM transient, pin capacitance, DC transfer (a sweep up and down, finer sweeps of intervals, small-signal gain at points), output I-V, a B-source line swept alone (copied from a generated cell deck), an output-swing transient (input rising, then falling, at the grid's slowest point) and a transistor-level path (`src/verify/path/`: a whole flattened netlist, one input ramped, rising then falling, every other input at its case-analysis constant, every output loaded; the nets that switch follow from the cells' functions, nodes are numbered so any net name is safe). A bench ties each side input to the rail of its state and leaves other outputs unloaded. The NLDM deck holds two copies of the cell, one per input edge, each starting from its own DC operating point, so no edge inherits charge on an internal node from a previous one. A damaged cell is a copy of the subckt named `<cell>__obd_<level>_<device>` with `Bobd_<device>` from the gate to the output-side channel terminal (see Damaged variants). |
 | run | `src/run/` | `ngspice -b` runs one thread per run, each deck in its own run folder, on a rayon pool sized by `nproc`. Results are cached by sha256(ngspice version + deck text). A failed run, a non-converged run or a missing measure is a numbered error that names the deck. It is never cached and never replaced by a default. Each cache entry carries its key, the deck's list of measures and a sha256 of its text; an entry that is empty, cut, edited or short of a measure is removed with a one-line note on stderr, and the deck reruns. ngspice children get SIGKILL when meltcalc dies, however it dies. A runner removes the run folders of dead jobs (the pid is in the folder name) when it starts. Before a deck runs or a cached result is served, every model copy the deck names under the work folder must still have the content its name's hash says (each copy is read once per job, and again only when its inode, size, mtime or ctime change); otherwise `meltcalc-308` names the copy and the deck (`meltcalc-309`: the copy cannot be read), and nothing is run or served. The key hashes the deck text, so it holds the copy's name; since a result is only stored or served while the copy's content has the hash its name says, the key holds the copy's content hash, with the key format unchanged and no read of the copy per deck. Each run's CPU time (the ngspice process's user + system time, from `wait4`) and its wall time are summed apart: "core-s" in every summary is CPU time. |
 | measure | `src/measure/` | `cell_rise`, `cell_fall`, `rise_transition`, `fall_transition` use the kit's thresholds and `slew_derate_from_library`; the sense is read from the simulated output levels and must equal the function's. `rise_capacitance` and `fall_capacitance` are charge/VDD, with the breakdown leakage current taken out by a mirror expression. VOH and VOL come from the DC transfer (`dc`). |
 | dc | `src/dc/` | The DC transfer of every arc state (`procedure.rs`, in rounds: sweep up and down, finer sweeps, unity-gain multisection): VOL, VOH, VIL, VIH, NML, NMH and the largest gain; `groups.rs` makes each pin's `input_voltage` / `output_voltage` group from its worst state. See DC transfer below. |
@@ -72,7 +78,7 @@ Any kit other than sky130A is rejected with `meltcalc-101: nokit …`.
 | fit | `src/fit/` | NLDM table lookup as OpenSTA's `TableModel` does it (bilinear inside the grid, linear outside), and the worst group: the element-wise maximum over a sense's states. |
 | write | `src/write/` | One Liberty file per cell per scenario, its header and pin limits from the kit's tt Liberty. Each output pin holds, per related pin and sense, the unconditioned worst group, then one group per state with `when` and `sdf_cond`. Non-unate inputs get separate positive_unate and negative_unate groups, never `non_unate`. Every group of a pin uses the same indices; each distinct grid has its own `lu_table_template`, named by size and a hash of its indices, so files read together never disagree on a template. At library level, one `input_voltage` group per input pin and one `output_voltage` group per output pin (named `<cell>_<pin>`, each with a comment that it is the worst of the pin's states), which the pins name. `dc.rs` writes the DC data, `plot.rs` draws its SVG plots (no plotting crate: axes, ticks, legend, markers, per-pixel decimation that keeps steep steps). |
 | verify | `src/verify/`, `scripts/sta/*.tcl`, `scripts/yosys/*` | OpenSTA read-back of arcs (with case analysis per state), paths and caps; Yosys mapping onto the eight libraries and onto each damaged one, with an equivalence proof; the sign-off checks (`checks.rs`, `breakdown.rs`, `swing.rs`, `readback.rs`, `unseen.rs`, `spec.rs`, `dc.rs`; `path/`: transistor-level path decks, whole or compact, `sensitize.rs` the worst paths and their constants, `stage.rs` one stage alone, `attribute.rs` a path's error stage by stage), their bounds (`bound.rs`) and the planted faults (`faults.rs`). |
-| netlist | `src/netlist/` | A nom reader for structural Verilog as Yosys `write_verilog -noattr` and OpenROAD write it: buses (msb first), bit- and part-selects, concatenations, sized constants, escaped names, `assign`s of nets, bits and constants. Anything else (expressions, parameters, `inout`, `reg`, primitives, x/z constants) is a numbered error naming its line. `flatten` replaces instances of the netlist's own modules by their contents (`u1/u2/n3`) and resolves `assign` aliases to one canonical net each. |
+| netlist | `src/netlist/` | A nom reader for structural Verilog as Yosys `write_verilog -noattr` and OpenROAD write it: buses (msb first), bit- and part-selects, concatenations, sized constants, escaped names, `assign`s of nets, bits and constants; a `` `timescale `` line is skipped (it does not change a netlist without delays). Anything else (expressions, parameters, `inout`, `reg`, primitives, x/z constants, other compiler directives) is a numbered error naming its line. `flatten` replaces instances of the netlist's own modules by their contents (`u1/u2/n3`) and resolves `assign` aliases to one canonical net each. |
 | dcalc | `src/dcalc/` | The delay calculator, as OpenSTA 3.1.0 times a netlist without parasitics (`notes/opensta-dcalc.md` has each rule with its experiment): `graph` (stages and arcs), `sim` (case analysis and constants through the cells' functions; which `when` groups are live), `calc` (lumped pin-capacitance loads, NLDM lookups, slews and arrivals for rise and fall, max and min), `report` (per stage and per path, `-from`/`-to`), `sdf` (SDF 3.0 with COND per state), `mode` (`sta`, `accurate`: which remedies) and `mis` (multiple input switching after one input edge: the causal input, warnings 832 and 833). |
 
 The cell structure (pins, function, `pg_pin`, area, footprint), the header (units, thresholds), the limits and the grid
@@ -80,9 +86,10 @@ come from the kit's tt Liberty. Every table value and capacitance comes from mel
 table is copied.
 
 **Grid.** meltcalc characterises on the kit's 7×7 grid, with each interval split once at its geometric mean, giving
-13×13 points that include all of the kit's points. On the bare 7×7 grid, bilinear interpolation missed direct ngspice
-runs of inv_2 by up to 6.5 % (cell_fall at 0.42 ns and 0.027 pF), which is over the brief's max(5 %, 2 ps).
-`Setup::grid_split = 1` restores the kit grid.
+13×13 points that include all of the kit's points. On the bare 7×7 grid, bilinear interpolation misses direct ngspice
+runs of inv_2 by up to 6.5 % (cell_fall at 0.418 ns and 0.0266 pF: 1.30 times P5's max(5 %, 2 ps)); on the split grid
+by at most 0.37 of it (`cargo run --release --example grid_split` at 8651e2a: 20 off-grid points, the unseen check's
+seed). `Setup::grid_split = 1` restores the kit grid.
 
 **Arcs and states.** From the functions: inv_2 1 state; nand3_1 3; nor2_4 2; a21oi_2 5 (B1 has 3); o2bb2ai_1 12 (3 per
 input); mux2i_1 6 (S is non-unate: one positive, one negative state); xor2_1 4 (A and B non-unate); fa_1 18 (COUT 6,
@@ -142,11 +149,12 @@ The rounds (`dc::procedure`, templates `dc_sweep.sp`, `dc_zoom.sp`, `dc_gain.sp`
 1. **Sweep** (one run per state): the input from 0 to VDD in 1 mV steps and back down, one `dc` analysis each
    (ngspice follows the previous point). Up and down must agree within 1 mV at every point (`bound::DC_HYSTERESIS`),
    else `meltcalc-432` names the deck: a second operating point. Measured: at most 15 uV over the full job's 357
-   curves (a21oi_2 N1 on X1), 5 uV on the CI sample.
+   curves (a21oi_2 N1 on X1; `reports/dc_full.md`, `meltcalc dc --cell all --level all` at fde21c6), 5 uV on the CI
+   sample (`tests/signoff_dc.rs`).
 2. **Finer sweeps**, at most 4 rounds: every interval where the output moves more than 5 mV (`bound::DC_REFINE`) is
    swept again in up to 200 steps (not finer than 0.1 uV). The written curve is then a polyline whose neighbouring
-   points lie within 5 mV (a multi-stage cell moves 0.5 V within one 1 mV step: xor2_1 and fa_1 reach gains of 500
-   to 12 900).
+   points lie within 5 mV (a multi-stage cell moves 0.5 V within one 1 mV step: xor2_1's states reach gains up to 534
+   on the CI sample, `reports/dc.md`).
 3. **Unity-gain points**, at most 4 rounds: the curve's step gains bracket VIL and VIH; the small-signal gain (an AC
    analysis at 1 mHz after each operating point: the derivative of the DC curve) at 11 points across each bracket
    narrows it to the sub-interval where the gain crosses 1, down to 1 uV; the first round also reads the gain around
@@ -155,8 +163,7 @@ The rounds (`dc::procedure`, templates `dc_sweep.sp`, `dc_zoom.sp`, `dc_gain.sp`
 **Convergence.** A DC deck carries the line `* meltcalc: strict convergence`: when ngspice warns that its fallbacks
 failed at a point (a gmin or source stepping that failed, a further gmin increment) the run is `meltcalc-310`, never
 a curve. Its notes that a dynamic gmin stepping started and completed are kept: on steep stretches Newton from the
-previous point overshoots and the stepping finds the point (nand3_1 C -> Y: 8 points of 3604), and the sweep down
-must still agree with the sweep up.
+previous point overshoots and the stepping finds the point, and the sweep down must still agree with the sweep up.
 
 **Outputs.** `dc.csv` (one row per cell x variant x arc state: cell, level, device, terminal, variant cell,
 related_pin, pin, when, sense, VOL, VOH, VIL, VIH, NML, NMH, max gain, hysteresis, curve points, largest step,
@@ -166,14 +173,15 @@ its variants, `meltcalc dc` runs only the DC rounds (with progress). In each wri
 worst state: an input's `input_voltage` has the lowest VIL and highest VIH over the states where it is the related
 pin (vimin..vimax the swept 0..VDD), an output's `output_voltage` the highest VOL and lowest VOH (vomin..vomax the
 lowest and highest output on its curves); OpenSTA and Yosys read them with no message (OpenSTA does not use them).
-`reports/dc_full.md` summarises the full job (`meltcalc dc --cell all --level all`, outside CI: 56 variants, 357
-curves, 1255 core-s cold; every curve has both unity-gain points) per cell and variant, and `reports/dc.md` is the CI
-sample's table, with the worst playback difference per curve:
+`reports/dc_full.md` summarises the full job (`meltcalc dc --cell all --level all`, run outside CI at fde21c6: 56
+variants, 357 curves, 1255 core-s cold on 8 cores; every curve has both unity-gain points) per cell and variant, and
+`tests/signoff_dc.rs` requires the CI sample's rows there to be what the sample gives; `reports/dc.md` is the CI
+sample's table, with the worst playback difference per curve (regenerated and compared by `tests/signoff_dc.rs`):
 
 ![inv_2 A -> Y, fresh and the six levels](reports/dc/inv_2__A_Y.svg)
 
 Positive stress on the NMOS raises VOL (P1 0.122 V, P2 0.621 V, P3 0.577 V); negative stress on the PMOS lowers VOH
-(N1 1.381 V, N2 1.106 V, N3 0.922 V). The source from the input pin to the output also bends the curve near the
+(N1 1.381 V, N2 1.106 V, N3 0.922 V; these and the margins below from `reports/dc.md`). The source from the input pin to the output also bends the curve near the
 rails: at P2 the output rises again past 1.1 V input, at N1..N3 it rises from 0 V input towards the switching point.
 P3 leaves NML at -14 mV and N3 NMH at 37 mV.
 
@@ -181,12 +189,14 @@ P3 leaves NML at -14 mV and N3 NMH at 37 mV.
 the CI sample is played back by an independent `.op` deck (`templates/ref_op.sp`: the kit's full model library, the
 kit's netlist file whole, supplies from the kit header, every input on a DC source of its own, one `op` per point)
 at 10 inputs from a fixed seed between the sweep's points (half uniform over 0..VDD, half where the curve crosses
-outputs uniform over its range, so the steep stretch is always visited), at both rails, and around VIL and VIH.
+outputs uniform over its range, so the steep stretch is always visited), at both rails (which are sweep points: VOL
+and VOH are defined there), and around VIL and VIH.
 There the slope of two `.op` runs 5 mV either side of the written point (and of the points 15 mV either side) must
 reach unity within 15 mV of it, read as a position: the slope tolerance that corresponds to 15 mV. The same with
 runs 0.5 mV either side: on xor2_1's states whose gain climbs to hundreds within a few mV, the 5 mV stencil reads a
-slope well above the derivative (3.3 at a VIH whose small-signal gain is 1), which puts its unity point up to
-14.1 mV from the written one, while the fine stencil's lies within 0.35 mV. And the slope 15 mV above VIL minus
+slope well above the derivative (3.31 at xor2_1's VIH of A -> X when !B, whose small-signal gain is 1), which puts
+its unity point up to 14.1 mV from the written one, while the fine stencil's lies within 0.35 mV (`reports/dc.md`,
+`tests/signoff_dc.rs`). The 5 mV stencil is the project's own choice; the specification's figure is the 15 mV (P6). And the slope 15 mV above VIL minus
 15 mV below must lie above 0 (below 0 at VIH): the gain rises through 1 at VIL.
 
 **Errors.** `meltcalc-310` a DC deck whose point converged only after a failed fallback (ngspice's warning quoted),
@@ -218,12 +228,12 @@ output side (`src/kit/topology.rs`): the terminal fewer channel hops from a *sta
 an internal node that drives a gate (fa_1's carry node). Hops run through other devices' channels and never through a
 supply rail; a terminal on a rail is never the drain; on a tie the netlist's first terminal stays. In a series stack
 the drain is thus the terminal nearer the output (nand3_1's X1, gate B, in the middle of the NMOS stack: the node
-towards X3 and Y). `--terminal gs` puts the source between the gate and the other channel terminal instead (the
-report's Fig. 3 shows both).
+towards X3 and Y). `--terminal gs` puts the source between the gate and the other channel terminal instead (Fig. 3 of
+"A Model for Gate Oxide Breakdown in CMOS Inverters" shows both).
 
 **Which device.** `--device X3` (repeatable) or `--device all` (every MOS device of the cell). Without `--device`,
 each level damages the cell's documented device of the level's polarity: positive stress (P1..P3) an NMOS, negative
-stress (N1..N3) a PMOS, as in the report. The default device of a polarity is, among the devices of that polarity whose
+stress (N1..N3) a PMOS, as in Table I of "A Model for Gate Oxide Breakdown in CMOS Inverters". The default device of a polarity is, among the devices of that polarity whose
 channel reaches the first output pin without crossing a rail, the one gated by the first input pin that sits nearest
 that output (fewest hops, netlist order on a tie); if no such device is gated by the first input, the nearest device
 of all, which is the output stage (fa_1, o2bb2ai_1). `tests/kit.rs` checks this table against the code:
@@ -251,8 +261,9 @@ pin capacitances with the breakdown leakage taken out.
 **Reports.** Each variant gets `<library>.md` (a not-timable one only that). Each job writes `variants.md` and
 `variants.csv` to its output folder: per cell × level × device, written or not timable with the reason, the highest
 VOL and lowest VOH over the states, and per table class the largest change against the fresh cell (ps and %).
-`reports/variants.md` is the summary of the full job (`--cell all --level all`, default devices), which runs outside
-CI; `samples/` holds the damaged inv_2 (P1 on X0) and nand3_1 (P1 on X2) libraries.
+`reports/variants.md` is the summary of the full job (`meltcalc characterize --cell all --level all`, default devices,
+run outside CI at 70b9e37; `tests/signoff_damaged.rs` requires the CI sample's rows of `reports/variants.csv` to be what
+the sample gives); `samples/` holds the damaged inv_2 (P1 on X0) and nand3_1 (P1 on X2) libraries.
 
 ## Delay calculator
 
@@ -301,7 +312,7 @@ case and edge are in `reports/dcalc.md`:
 | `mixed8` | a chain through each of the eight cells, fa_1's SUM to a second output | side inputs of every stage through ports |
 | `rca4` | 4-bit ripple-carry adder of fa_1 (buses), A[0] to COUT through the carry chain | A[i] ≠ B[i] above bit 0, B[0] ≠ CIN |
 | `xor_parity` | 8 xor2_1, the path alternating A and B | each pin timed in both senses |
-| `when_pick` | 2 a21oi_2 through B1, state `!A1&!A2` | a wrong state costs +18 to +44 % |
+| `when_pick` | 2 a21oi_2 through B1, state `!A1&!A2` | the side inputs' constants pick the state's group (without them the worst group: +50 % / +44 % against ngspice, the planted fault below) |
 | `inv_chain11_p1` | `inv_chain11` with u6 damaged: `sky130_fd_sc_hd__inv_2__obd_p1_x0` (source from pin A to Y) | — |
 | `mixed8_p1` | `mixed8` with u5 damaged: `sky130_fd_sc_hd__fa_1__obd_p1_x24` (COUT's output-stage NMOS, gate internal), path through A -> COUT | as `mixed8` |
 | `mixed8_p1_nor` | `mixed8` with u3 damaged: `sky130_fd_sc_hd__nor2_4__obd_p1_x1` (source from pin A to Y, so its current comes from the driver u2), path through A -> Y | as `mixed8` |
@@ -335,8 +346,11 @@ edge it takes the worst path the calculator finds without constants that can be 
 held: the constants come from the project's own logic simulation (`src/verify/path/sensitize.rs`: hill climbing on
 how many path nets toggle, preferring side inputs that stay still; fixed seed, counted restarts). ngspice runs the
 compact deck (`Extent::Compact`: the instances that drive or load a switching net, every other net they read held at
-its level, the loads left out as their pin caps, the window twice the calculator's latest arrival plus 1 ns); each
-path net must toggle exactly once per edge. Measured (`reports/synth_paths.md`, ns):
+its level, the loads left out as their pin caps, the window after each input edge 1.5 times the calculator's latest
+arrival plus 0.3 ns, at most 0.6 ns per stage of the longest switching chain); each path net must toggle exactly once
+per edge, and the `accurate` mode's slew at each net of its path must lie within 20 % of ngspice's (`path_slew`, the
+project's own; one net misses, listed in `UNMET.md`). Measured (`reports/synth_paths.md`, regenerated and compared by
+`tests/signoff_synth.rs`):
 
 | case | path | `sta` | `accurate` |
 |---|---|---|---|
@@ -352,17 +366,26 @@ Each stage's error along the `sta` path is split by running the stage alone (`sr
 calculator's input slew and load), `slew` (ngspice's input waveform, played through its five measured crossings),
 `load` (the cell driving its real fanout, each fanout cell's other inputs at their levels when the stage switched,
 instead of the pin-cap sum) and `mis` (the other switching inputs moving as they did); `rest` is what is left, checked
-within 1 % of the path delay. The `sta` misses are multiple input switching (`mis` +0.279 of +0.337 ns on magcmp8,
-+0.611 of +0.760 ns on alu8); elsewhere the largest parts are the load (pin caps are the worst state's, a fanout
-that does not switch draws less) and the input slew. Each remedy was measured alone on every committed case
-(`reports/synth_remedies.md`) and is kept because no case's error goes up. A third, per-state pin caps
+within 1 % of the path delay (`attribution_rest`, the project's own; one stage misses, listed in `UNMET.md` with P2).
+The `sta` misses are multiple input switching (`mis` +0.2792 of +0.3370 ns on magcmp8, +0.6121 of +0.7596 ns on
+alu8); elsewhere the largest parts are the load (pin caps are the worst state's, a fanout that does not switch draws
+less) and the input slew (`reports/synth_paths.md`). Each remedy was measured alone on every committed case
+(`reports/synth_remedies.md`, regenerated and compared by `tests/signoff_synth.rs`) and is kept because no case's
+error, the larger of its two edges, goes up and some case's goes down. Per edge one does go up: `live_slews` raises
+xor_parity rise from 0.019 to 1.632 % and rca4 rise from 0.414 to 0.688 %, while it lowers their other edges more
+(7.351 to 0.575 %, 1.558 to 1.482 %). A third, per-state pin caps
 (`src/dcalc/caps.rs`: a load pin whose cell's other inputs are constant takes the capacitance characterisation
 measured in that state, which Liberty's NLDM pin cannot hold; only sensitised states are measured), lowers most cases
-a little but raises rca4's (rise 0.41 -> 3.98 %), so the `accurate` mode leaves it off; the test keeps the verdict. The compact deck equals the whole
-netlist's within 0.5 % (`reports/compact_vs_whole.md`, by `cargo run --release --example compact_vs_whole`; CI runs
-magcmp8 both ways).
+a little but raises rca4's (rise 0.414 -> 3.975 %), so the `accurate` mode leaves it off; the test keeps the verdict.
+The compact deck equals the whole netlist's within 0.5 % (`compact_vs_whole`, the project's own): worst 0.58 of the
+bound in `reports/compact_vs_whole.md`, made outside CI by `cargo run --release --example compact_vs_whole` at
+a4805ee (the whole netlists cost about 1500 core-s). CI does not simulate the whole netlists: `tests/signoff_synth.rs`
+reads the committed report and checks that it holds every chosen path, both edges, within the bound (a listed miss in
+`UNMET.md`).
 
 ## Sign-off checks (each a cargo test; each prints its figure)
+
+Measured values in this table are what the row's test prints (the CI log of commit {C}), or the report it names.
 
 | check | test file | bound |
 |---|---|---|
@@ -371,7 +394,7 @@ magcmp8 both ways).
 | Without case analysis: OpenSTA's delay and arrival equal the maximum over the unconditioned groups | `signoff_tools.rs` | f32 precision |
 | The sense OpenSTA uses for each state against the direction the output takes in ngspice: sign(sense) × (V(out) with the input at VDD − V(out) with it at 0 V), side inputs in the state, must lie above 0 V | `signoff_tools.rs` | 1 mV past 0 V |
 | Yosys: `read_liberty -lib` of the eight files, `abc -liberty` maps a design with AND, OR, XOR and MUX logic with `-e '.*'`, `check -assert` clean, and a SAT miter proves the mapped netlist equal to the source. Every damaged Liberty written (the CI sample's inv_2 P1, nand3_1 P1 on X2 and fa_1 P1 on X24; the path cases' nor2_4 P1 on X1; the CLI's inv_2 P2 on gs), each alone: a design computing the kit's functions of the cell, every output at once, maps (`extract`, as ABC refuses a one-cell library) to exactly one instance of the damaged cell (fa_1: COUT and SUM on one), `check -assert` clean, proven equivalent | `signoff_tools.rs`, `signoff_damaged.rs`, `signoff_damaged_paths.rs`, `cli.rs` | equivalent |
-| The eight cells against the kit's shipped tt tables: per cell and class, median \|error\| over every kit group against our worst group of the same pin, related pin and sense; histograms in `reports/vs_kit.md` | `signoff_kit.rs` | 25 % |
+| The eight cells against the kit's shipped tt tables: per cell and class, median \|error\| over every kit group against meltcalc's worst group of the same pin, related pin and sense; histograms in `reports/vs_kit.md` | `signoff_kit.rs` | 25 % |
 | Unseen points: per cell, 10 off-grid points (fixed seed) on every state arc, direct ngspice against the state's `when` group; and the maximum over each sense's states against the worst group | `signoff_unseen.rs` | max(5 %, 2 ps) |
 | Unseen points of every timable variant of the damaged CI sample (inv_2 at P1..N3, nand3_1 at P1 and N1 and P1 on X2, fa_1 at P1 and N1, default devices unless named; inv_2 P1, nand3_1 P1 on X2 and fa_1 P1 are timable): 10 off-grid points on every state arc, against the state's group and the worst groups; measured worst 0.28 of the bound (nand3_1 P1 X2 fall_transition) | `signoff_damaged.rs` | max(5 %, 2 ps) |
 | Reference deck, independent of characterisation but for the kit's netlist (`src/verify/reference/`, `templates/ref_tran.sp`: one cell instance, one input edge per run, the kit's full model library and its netlist file whole, supplies from the kit header's `voltage_map`, side inputs on DC sources, its own ramp from the kit header, a fixed 0.5 ps step over a 10 ns window, no autostop, its own `CROSS=LAST` measures; an output not settled at the end is error 767): per cell, 2 off-grid points per output pin (the first in the grid's largest-slew interval) on a state picked by the seed, and every state of a21oi_2 B1, mux2i_1 S and fa_1 SUM at one point, each both input edges (70 runs, states from the written groups' `when`). The written tables against it per cell and class, those states' maximum against the worst group, and the direction of each output edge against the written sense (worst: nor2_4 cell_fall, 0.67 of the bound, 1.3 ps at a near-zero delay) | `signoff_reference.rs` | max(5 %, 2 ps); direction above 0 V (1 mV) |
@@ -385,7 +408,7 @@ magcmp8 both ways).
 | Delay calculator against OpenSTA reading the same eight libraries, every committed case with its constants and with none, the reader's netlists (hierarchy, buses, escaped names, netlist ties) and a netlist Yosys/ABC generate from `tests/cases/gen_cmp.v`: every output port's arrival and slew, rise and fall, max and min | `signoff_dcalc.rs` | 0.1 % |
 | SDF: OpenSTA reads the calculator's SDF of every case with no Warning or Error; its arrivals after `read_sdf` equal the calculator's and its own before. The CLI's SDF of a run that extrapolates also reads clean | `signoff_dcalc.rs`, `dcalc_cli.rs` | 1e-6 (f32) |
 | Delay calculator against ngspice of the whole transistor-level netlist, every committed case, both input edges (`reports/dcalc.md`) | `signoff_dcalc.rs` | 10 % per path |
-| Synthesized cases (`tests/cases/synth`): the worst sensitisable path per input edge against ngspice of the compact transistor-level deck, `accurate` mode (`sta`: within 10 % or in `UNMET.md`); every path net toggles exactly once per edge; each stage's error split (table, input slew, load, multiple input switching) adds up within 1 % of the path delay; each remedy lowers no case's error; compact deck against the whole netlist (magcmp8) | `signoff_synth.rs` | 10 % per path; 1 % of the path; 0.5 % |
+| Synthesized cases (`tests/cases/synth`): the worst sensitisable path per input edge against ngspice of the compact transistor-level deck, `accurate` mode (`sta`: within 10 % or in `UNMET.md`); every path net toggles exactly once per edge; the `accurate` mode's slew at every net of its path against ngspice's (one net listed in `UNMET.md`); each stage's error split (table, input slew, load, multiple input switching) adds up within 1 % of the path delay (one stage listed in `UNMET.md`); each remedy raises no case's error; the committed `reports/compact_vs_whole.md` (made outside CI) holds every chosen path, both edges, within its bound | `signoff_synth.rs` | 10 % per path; 20 %; 1 % of the path; 0.5 % |
 | The synthesized netlists are what `examples/synth_cases.rs` makes from their RTL, and each is equivalent to it (SAT) | `synth_cases.rs` | identical |
 | One stage alone, four copies (table, slew, load, mis) on nor2_4: equal inputs give equal delays, a bigger load a bigger delay, a side input moving early or late as it does | `stage_alone.rs` | 1e-4 ns |
 | Paths with one damaged stage (`inv_chain11_p1`, `mixed8_p1`, `mixed8_p1_nor`): OpenSTA links the netlist of fresh and damaged instances and times it against ngspice with the same breakdown source, both edges; calc and OpenSTA against the ground-return control, measured (`reports/damaged_paths.md`) | `signoff_damaged_paths.rs` | 10 % per path |
@@ -404,11 +427,14 @@ magcmp8 both ways).
 | CPU time: a deck that only burns CPU gives CPU seconds > 0 and ≤ its wall time, equal to the kernel's own count of reaped children (`getrusage(RUSAGE_CHILDREN)`) but for microsecond rounding, counted once per run (two runs at once on the pool too); a cache hit adds neither CPU nor wall time | `cpu_time.rs` | 2 µs per run + 2 µs (rounding) |
 | Bad arguments (device, level, cell, output folder) fail with their numbered error before any ngspice run | `cli.rs` | — |
 | A killed meltcalc (SIGINT, SIGTERM, SIGKILL) leaves no process in its run folders | `interrupt.rs` | 5 s |
-| Yosys runs leave nothing in /tmp | `tmpdir.rs` | — |
+| Yosys runs leave nothing in the temporary folder (TMPDIR, else the system's); each gets a short TMPDIR of its own under it, and one too long for ABC (over 40 characters) is refused (`meltcalc-743`) with nothing made | `tmpdir.rs` | — |
 | The compiler builds a max-magnitude fold over an array as written (Debian 13's rustc 1.85.1 with LLVM 19.1.7 does not: see Notes, Toolchain) | `toolchain.rs` | exact |
 | Every bound above fails just past each edge (relative and absolute, + and −) and passes just inside, in the one-sided form too (each side); NaN/inf never pass; a bound left out of `ALL`, or a tolerance written outside `bound.rs`, fails a scan of the sources; a planted fault's figure counts as caught only when finite and past its bound | `gates.rs` | each bound |
-| Every bound's value, kind and unit pinned a second time, and the brief's figures (25 % and 10 % medians, max(5 %, 2 ps), 10 % per path, 15 mV) typed with the words of `../shared/brief/items.tsv` they come from: a value changed in one place, a bound wider than its brief figure without a measured reason or over twice it, or one with no reason fails | `bounds_pinned.rs` | — |
-| The brief's checklist: every id of `../shared/brief/items.tsv` in exactly one of `UNMET.md` and `PROOF.md`, no unknown id, every test `PROOF.md` names exists | `checklist.rs` | — |
+| Every bound's value, kind and unit pinned a second time, and the specification's figures (25 % and 10 % medians, max(5 %, 2 ps), 10 % per path, 15 mV) typed with the words of `../shared/spec/items.tsv` they come from: a value changed in one place, a bound wider than its specification figure without a measured reason or over twice it, or one of the project's own with no reason fails | `bounds_pinned.rs` | — |
+| The specification's checklist: every id of `../shared/spec/items.tsv` in exactly one of `UNMET.md` and `PROOF.md`, no unknown id, every test `PROOF.md` names exists | `checklist.rs` | — |
+| Table I: found by the document's title in `../shared/seeds/INDEX.md` (a missing title, a section without its file or a file outside the folder is `meltcalc-207`/`208`, an unreadable one `209`), parsed from the document's text, equal to the committed `data/obd_table1.tsv`, and each value the tests type found in the document's row | `scenario.rs` | exact |
+| Every report under `reports/` carries the stress-scenario disclaimer; every report a test computes (`vs_kit.md`, `dcalc.md`, `damaged_paths.md`, `synth_paths.md`, `synth_remedies.md`, `pin_caps.md`, `dc.md` and its plot) equals the committed copy, else the test fails and writes the new text under `target/tmp/reports/`; planted: a report without the sentence, one changed character, a report not committed | `reports.rs` and the report's own test | identical |
+| Every committed file (`git ls-files`): no reference document named by its file name or number (other than the index the reader opens), no "the report's" citation without its title, every damaged Liberty sample citing Table I by the document's title; no limit credited to any source but the specification or the project, no work credited to a person rather than the project (first person plural, or manual work); no path of one machine outside `.ci/run`. Planted: a copy of a damaged sample with the old numbered citation, and one line of each kind | `wording.rs` | — |
 | DC playback (CI sample: inv_2 fresh and P1..N3, nand3_1 fresh and P1 on X3, xor2_1 fresh and N1 on X4, 21 curves): each curve interpolated at 10 fixed-seed inputs between its points, VOL and VOH at the rails, NML and NMH, against the reference's `.op`; VIL and VIH against where the slope of `.op` runs 5 mV (and 0.5 mV) either side reaches unity, and the slope's side of unity 15 mV either way. Measured: curves within 0.02 mV, levels and margins within 0.001 mV, unity points by the fine stencil within 0.35 mV, by the 5 mV stencil within 14.1 mV (xor2_1 N1 B -> X when !A, 0.94 of the bound) | `signoff_dc.rs` | 15 mV; side above / below 0 (0.001 V/V) |
 | DC physics: P1..P3 on inv_2's NMOS raise VOL above fresh, N1..N3 on its PMOS lower VOH; every fresh state's NML and NMH lie above 0 V (inv_2, nand3_1, xor2_1); inv_2 P1's DC-transfer VOL against the spine's prediction from the fresh output I-V and Table I (+0.015 mV) | `signoff_dc.rs` | 1 uV one-sided; 2 mV |
 | DC convergence: every curve swept up and down agrees (largest difference 5 uV) and its points lie within 5 mV of each other; a difference past 1 mV is `meltcalc-432` naming the deck (just inside kept); ngspice's stepping warnings fail a DC deck (`meltcalc-310`), its completed-stepping notes do not | `signoff_dc.rs` | 1 mV; 5 mV |
@@ -421,12 +447,11 @@ with its outputs unloaded. Per input state a small-signal AC analysis at 1 MHz a
 gives C(V) = -Im(I) / (2 pi f V_ac); C = (integral of C dV) / VDD, the charge between the two DC states, which does not
 depend on the path. The bias steps 5 mV, then 0.1 mV wherever the trapezoid over a pair of steps moves by more than
 1e-4 of the charge (fa_1's high-gain nodes give spikes a few millivolts wide, some negative). A breakdown source on the
-pin carries an AC current with an imaginary part where the output lags (inv_2 P1: -0.00024 pF); it is read through a
+pin carries an AC current with an imaginary part where the output lags; it is read through a
 0 V source in series and taken out, as characterisation takes the source's whole current out. The control block runs
-one analysis per bias (its `meas` commands count as the deck's measures), so each cell costs two runs, one per pass:
-cold, 18 runs and 122 ngspice CPU-s for the eight cells and inv_2 P1 (fa_1 32 s, each other cell 8.5 to 16 s).
+one analysis per bias (its `meas` commands count as the deck's measures), so each cell costs two runs, one per pass.
 
-Every bound is one `Bound` in `src/verify/bound.rs`, with its reason and the brief's figure that governs it (if any),
+Every bound is one `Bound` in `src/verify/bound.rs`, with its reason and the specification's figure that governs it (if any; else it is the project's own),
 listed in `bound::ALL` and pinned by `tests/bounds_pinned.rs`; every check builds its
 figure through it (`Bound::figure`: value |measured − reference| / max(rel·|reference|, abs), bound 1; the kit
 comparison uses `Bound::median_figure`, median |error| in %; the partial-swing check `Bound::side_figure`: how far the
@@ -437,7 +462,8 @@ a value outside its tolerance on the arc it touches; a NaN or infinite figure ne
 parameter of the production path: the check applies it (`src/verify/faults.rs`) as a transformation of what
 characterisation or the calculator is handed (the kit netlist, the scenario, the variant, the libraries) or of what
 it gives back (the Liberty model, the swing classification, the arrivals), and `every_fault_changes_its_target` proves
-that each one changed what it claims to:
+that each one changed what it claims to. The values are what the tests print (their `caught?` lines in the CI log of
+commit {C}):
 
 | planted fault | caught by |
 |---|---|
@@ -464,7 +490,8 @@ that each one changed what it claims to:
 | DC: the curve of the wrong state (a side input flipped) written for an arc | the curve against the reference's `.op` of the true state: nand3_1 A -> Y when B&C, 1.8 V off (120x) |
 | DC: the sweep stopped 0.1 V short of the upper rail, the level read there | VOL against `.op` at the rail: inv_2 P2 (whose VOL still moves with the input), 48.6 mV off (3.2x); a full-swing state's level does not move there, so the fault is caught where it matters |
 
-`UNMET.md` lists, by the brief's id, every deliverable not built yet or not met, with its bound and measured value;
+`UNMET.md` lists, by the specification's id, every deliverable not built yet or not met, with its bound and measured
+value, and the project's own checks that miss or do not yet cover what they should;
 `PROOF.md` maps every other id to the tests that show it and its figure. A test for a listed figure still runs and
 prints its value.
 
@@ -538,18 +565,20 @@ at 10k: u9749 (o2bb2ai_1) B2 fall to Y rise, 0.386794 ns in the unconditioned gr
   playback. Plots are SVG drawn by `write::plot` (no plotting crate: nothing beyond the named packages is asked of a
   registry).
 - **Arcs.** Combinational arcs of the eight cells at tt. Sequential arcs and other corners come in later issues.
-- **Packages.** The packages named by the brief are used as named: nom, nalgebra, rayon, clap and sha2. One more is
+- **Packages.** The packages the specification names are used as named: nom, nalgebra, rayon, clap and sha2. One more is
   added: libc, for `prctl(PR_SET_PDEATHSIG)` so that ngspice dies with meltcalc and `wait4` for each run's CPU time
   (and `kill` in `tests/interrupt.rs`, `getrusage` in `tests/cpu_time.rs`).
 - **Toolchain.** The crate builds with Rust 1.85 (`rust-version` in `Cargo.toml`; no let-chains). With an empty HOME
-  rustup's cargo cannot choose a toolchain, so `.ci/run` points `RUSTUP_HOME` at the machine's `/root/.rustup`
-  (Rust 1.95 here). Debian's `cargo` and `rustc` (1.85.1 with LLVM 19.1.7 on Debian 13) are only the fallback where
+  rustup's cargo cannot choose a toolchain, so `.ci/run` points `RUSTUP_HOME` at the machine's rustup home (see
+  `.ci/run`; Rust 1.95 here). Debian's `cargo` and `rustc` (1.85.1 with LLVM 19.1.7 on Debian 13) are only the fallback where
   there is none: that rustc miscompiles a max-magnitude fold over an array at -O (`fold(0.0, |a, d| if d.abs() >
   a.abs() { d } else { a })` gives 2 for [-3, 2, -1]), which made `reports/pin_caps.md` come out otherwise under it.
   The project writes such reductions with `max_by` and `total_cmp`, and `tests/toolchain.rs` fails on a compiler with
   the bug, so its numbers are never trusted silently.
 - **Temporary files.** Yosys's `abc` leaves its `yosys-abc-*` folder in TMPDIR when ABC fails, as it does on one-cell
-  libraries, so each Yosys run gets its own short TMPDIR, `/tmp/mc-<pid>-<n>`, removed afterwards.
+  libraries, so each Yosys run gets its own short TMPDIR, `mc-<pid>-<n>` under the process's TMPDIR (else the
+  system's temporary folder), removed afterwards. ABC hangs under a long TMPDIR, so one over 40 characters is refused
+  (`meltcalc-743`): set TMPDIR to a short folder.
 - **ngspice's last step.** ngspice 45 can fail the very last step before `tstop` ("Timestep too small", a remainder of
   about 1e-21 s left by rounding; seen at 3.2 ns with a 0.8 ps step). Every transient deck therefore ends at its last
   measure (`.option autostop`) before `tstop`. The decks where ngspice ignores autostop (MIN/MAX or INTEG measures: swing, pin capacitance) and the reference deck, which runs its fixed window to `tstop` by design, read their last level 10 ps before it; none of their runs has hit the failure.

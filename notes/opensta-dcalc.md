@@ -12,7 +12,7 @@ where they disagree with the binary, the binary wins and the difference is noted
 
 1. **Loads** **[test]**. For a driver's rise: the sum of `rise_capacitance` of every fanout pin
    (`capacitance` when absent), plus `set_load` of output ports on the net; `fall_capacitance` for
-   its fall. The same for min and max analysis (no `*_capacitance_range` in our files). An
+   its fall. The same for min and max analysis (no `*_capacitance_range` in meltcalc's files). An
    output port that also drives a gate gets both (u3/Y in ports_mix.v: 0.01 + 0.004112 falling).
 2. **Slews** **[test]**. Input ports: the `set_input_transition` value for rise and fall, min and
    max (stored as f32: 0.05 ns reads back 4.99999972e-11 s). A driver pin: per edge, the max
@@ -38,10 +38,10 @@ where they disagree with the binary, the binary wins and the difference is noted
      port with a constant has no timing: sta_ports leaves it out);
    - a group with `when`: off if the `when` evaluates to 0; live if 1 *or undetermined* (X);
    - a group without `when`: off as soon as another group between the same two pins has a `when`
-     that evaluates to 1, **whatever the senses** (a hand-made xor with a positive_unate `when B`
+     that evaluates to 1, **whatever the senses** (a test xor cell written for the experiment, with a positive_unate `when B`
      group switched off the negative_unate unconditioned one with B=1, leaving no path at all);
      otherwise live. Newer sources add: only if that group has arcs to every output edge the
-     unconditioned one has (always true for our files);
+     unconditioned one has (always true for meltcalc's files);
    - an edge pair whose sense disagrees with the cell function's sense under the constants is off
      (xor2 with B=1: A is negative unate, so the positive_unate groups' rise->rise and fall->fall
      pairs carry nothing); with the other input unknown the sense is non_unate and every pair is
@@ -106,7 +106,7 @@ INTERCONNECT entries and VOLTAGE/PROCESS/TEMPERATURE. It does not round-trip for
 input: the plain IOPATH of the positive_unate unconditioned group, written last, overwrites every
 A->X group on reading, so read back the negative_unate `when B` group of xor2 has the positive
 group's delays (0.1376 instead of 0.0709 ns falling) and y[1] rise max moves from 0.391875 to
-0.380568 ns. Our writer should use COND per state and CONDELSE with posedge/negedge per
+0.380568 ns. meltcalc's writer should use COND per state and CONDELSE with posedge/negedge per
 unconditioned group, never a bare IOPATH on a pin with several groups.
 
 ## OpenSTA 3.1.0 quirks met on the way

@@ -1,8 +1,13 @@
 # CI time (P14)
 
-The brief (P14): CI ends within 60 minutes on a 2-core machine. No test can time CI itself, so this short report
-holds the measured times, taken from the stop notes of each landing (`issues stops`). Each is `.ci/run` on a clean
-clone beside `shared/`, with an empty HOME (Debian's cargo and rustc 1.85.1), the build included.
+Breakdown variants are named stress scenarios applied to sky130 devices, not a claim about sky130 silicon.
+
+The specification (P14): CI ends within 60 minutes on a 2-core machine; the project keeps it near 30 minutes so later
+work has room. No test can time CI itself, so this short report holds the measured times. Each row names its run: the
+command is `.ci/run` on a clean clone beside `shared/` with an empty HOME (`git clone . ../x && cd ../x && env -i
+PATH="$PATH" HOME="$(mktemp -d)" CI=true bash .ci/run`, under `taskset` where the cores column says so), the build
+included, on the commit in the first column; the toolchain is rustup's where the note says so, else Debian's cargo
+and rustc 1.85.1. The figures were read off each run's output and copied into the stop notes of the landing.
 
 | when (head) | cores | CI time | note |
 |---|---|---|---|
@@ -11,7 +16,7 @@ clone beside `shared/`, with an empty HOME (Debian's cargo and rustc 1.85.1), th
 | issue 20 (e26d2e4, a4805ee + rustfmt) | 8 | 1252 s (20 min 52 s) | 42 test binaries green; signoff_synth 157 s (compact decks 305 core-s, stage-alone decks 378 core-s); the same loaded machine (cli.rs 292 s) |
 | issue 8 (31d531d) | 2 (`taskset -c 0,1`) | 2034 s (33 min 54 s); tests 2034 s as .ci/run counts them | 39 test binaries green; the DC transfer in every characterisation (6 to 7 runs per state), signoff_dc 20 s (11 reference `.op` decks of the full model library), reference_dc 9 s, liberty_voltage 3 s; the eight cells in cli.rs 687 s, faults.rs 566 s (410 s at issue 21: the DC faults and its characterisations' DC rounds) |
 | issue 8 (31d531d) | 8 | 753 s (12 min 33 s) | 39 test binaries green |
-| issue 21 (ae8f688) | 2 (`taskset -c 0,1`) | 1797 s (29 min 57 s); tests 1798 s as .ci/run counts them | 37 test binaries green; rustup's cargo 1.95 via RUSTUP_HOME=/root/.rustup; the reference deck (70 runs of the full model library) 201 s, the step check 207 s, the eight cells in cli.rs 640 s |
+| issue 21 (ae8f688) | 2 (`taskset -c 0,1`) | 1797 s (29 min 57 s); tests 1798 s as .ci/run counts them | 37 test binaries green; rustup's cargo 1.95 (RUSTUP_HOME set by .ci/run); the reference deck (70 runs of the full model library) 201 s, the step check 207 s, the eight cells in cli.rs 640 s |
 | issue 21 (ae8f688) | 8 | 484 s (8 min 04 s) | 37 test binaries green |
 | issue 7 landed (65d7b4d) | 2 (`taskset -c 6,7`) | 1814 s (30.2 min) | 31 test binaries green, UNMET.md empty |
 | issue 7 landed (65d7b4d) | as landed | 629 s (10.5 min) | the landing's own CI record; its note does not give the cores |
