@@ -1,9 +1,11 @@
 //! Pinned bounds: every bound of `bound::ALL` typed a second time here, with its kind (relative
-//! and absolute parts, unit), and the brief's figures typed from the brief with the words of
-//! ../shared/brief/items.tsv they come from. A value changed in src/verify/bound.rs and not
-//! here (or here and not there), a bound missing from this table, a bound wider than its brief
-//! figure without a measured reason or more than twice it, or a bound with no brief figure and
-//! no reason fails. Gate cases run the judge on bounds changed one field at a time. No ngspice.
+//! and absolute parts, unit), and the specification's figures typed from it with the words of
+//! ../shared/spec/items.tsv they come from. A value changed in src/verify/bound.rs and not
+//! here (or here and not there), a bound missing from this table, a bound wider than its
+//! specification figure without a measured reason or more than twice it, a limit of the
+//! project's own that does not say so or gives no measured reason, or a bound whose words cite
+//! the brief or an issue fails. Gate cases run the judge on bounds changed one field at a time.
+//! No ngspice.
 use meltcalc::verify::bound::{ALL, Bound, DC_LEVEL, PIN_CAP, UNSEEN};
 use std::path::PathBuf;
 
@@ -36,7 +38,7 @@ const PINNED: &[Pin] = &[
     pin("sta_report", Some(1.2e-7), Some(1e-8), "ns"),
     pin("sta_report_rows", None, Some(3e-7), "ns or pF"),
     pin("sta_lookup", None, Some(1e-7), "ns"),
-    pin("sta_hand", None, Some(2e-7), "ns or pF"),
+    pin("sta_worked", None, Some(2e-7), "ns or pF"),
     pin("sta_property", None, Some(5e-7), "pF or area"),
     pin("vol_rise_p1", None, Some(0.10), "V"),
     pin("bsource_zero", None, Some(1e-12), "A"),
@@ -53,8 +55,8 @@ const PINNED: &[Pin] = &[
     pin("path_slew", Some(0.20), None, "ns"),
 ];
 
-/// A figure of the brief, typed from it, with the words of its items.tsv row.
-struct BriefFigure {
+/// A figure of the specification, typed from it, with the words of its items.tsv row.
+struct SpecFigure {
     id: &'static str,
     rel: Option<f64>,
     abs: Option<f64>,
@@ -63,36 +65,36 @@ struct BriefFigure {
     quote: &'static str,
 }
 
-const BRIEF: &[BriefFigure] = &[
-    BriefFigure {
+const SPEC: &[SpecFigure] = &[
+    SpecFigure {
         id: "P3",
         rel: Some(0.25),
         abs: None,
         unit: "ns",
         quote: "median error at most 25 % with plain netlists",
     },
-    BriefFigure {
+    SpecFigure {
         id: "P4",
         rel: Some(0.10),
         abs: None,
         unit: "ns",
         quote: "Median error at most 10 % against the shipped tt tables with extracted netlists",
     },
-    BriefFigure {
+    SpecFigure {
         id: "P5",
         rel: Some(0.05),
         abs: Some(0.002),
         unit: "ns",
         quote: "worst error at most max(5 %, 2 ps) over points the fit never saw",
     },
-    BriefFigure { id: "P2", rel: Some(0.10), abs: None, unit: "ns", quote: "within 10 % per path" },
-    BriefFigure { id: "P6", rel: None, abs: Some(0.015), unit: "V", quote: "voltages within 15 mV" },
+    SpecFigure { id: "P2", rel: Some(0.10), abs: None, unit: "ns", quote: "within 10 % per path" },
+    SpecFigure { id: "P6", rel: None, abs: Some(0.015), unit: "V", quote: "voltages within 15 mV" },
 ];
 
 fn items_tsv() -> String {
-    let p = PathBuf::from(env!("CARGO_MANIFEST_DIR")).join("../shared/brief/items.tsv");
+    let p = PathBuf::from(env!("CARGO_MANIFEST_DIR")).join("../shared/spec/items.tsv");
     std::fs::read_to_string(&p).unwrap_or_else(|e| {
-        panic!("cannot read {}: {e}; the clone must sit beside shared/ (../shared/brief/items.tsv)", p.display())
+        panic!("cannot read {}: {e}; the clone must sit beside shared/ (../shared/spec/items.tsv)", p.display())
     })
 }
 
@@ -121,19 +123,23 @@ fn same(a: Option<f64>, b: Option<f64>) -> bool {
     }
 }
 
-/// How many times the brief's part a bound's part is (0 for an unset part; infinite for a part
-/// the brief does not set).
-fn times(part: Option<f64>, brief: Option<f64>) -> f64 {
-    match (part, brief) {
+/// How many times the specification's part a bound's part is (0 for an unset part; infinite
+/// for a part the specification does not set).
+fn times(part: Option<f64>, spec: Option<f64>) -> f64 {
+    match (part, spec) {
         (None, _) => 0.0,
         (Some(_), None) => f64::INFINITY,
         (Some(x), Some(b)) => x / b,
     }
 }
 
-/// Everything wrong with `bounds` against the pinned table and the brief's figures, each
-/// message naming its bound.
-fn judge(bounds: &[Bound], pinned: &[Pin], brief: &[BriefFigure]) -> Vec<String> {
+/// Words a bound must not use: a limit is the specification's (its id) or the project's own,
+/// never the brief's or an issue's.
+const CITED: &[&str] = &["brief", "issue"];
+
+/// Everything wrong with `bounds` against the pinned table and the specification's figures,
+/// each message naming its bound.
+fn judge(bounds: &[Bound], pinned: &[Pin], spec: &[SpecFigure]) -> Vec<String> {
     let mut out = Vec::new();
     for b in bounds {
         let n = b.name;
@@ -149,30 +155,43 @@ fn judge(bounds: &[Bound], pinned: &[Pin], brief: &[BriefFigure]) -> Vec<String>
                 }
             }
         }
-        match b.brief {
+        let words = format!("{} {}", b.why, b.wider.unwrap_or("")).to_lowercase();
+        for w in CITED.iter().filter(|w| words.contains(**w)) {
+            out.push(format!(
+                "{n}: its words cite \"{w}\"; a limit is the specification's (its id) or the project's own"
+            ));
+        }
+        match b.spec {
             None => {
-                if b.why.trim().is_empty() {
-                    out.push(format!("{n}: governed by no brief figure and gives no reason"));
+                if !b.why.contains("the project's own limit") {
+                    out.push(format!(
+                        "{n}: governed by no specification figure, and `why` does not say it is the project's own limit"
+                    ));
+                }
+                if !b.why.chars().any(|c| c.is_ascii_digit()) {
+                    out.push(format!("{n}: the project's own limit with no measured reason (no number in `why`)"));
                 }
                 if b.wider.is_some() {
-                    out.push(format!("{n}: a reason for being wider than a brief figure it does not have"));
+                    out.push(format!("{n}: a reason for being wider than a specification figure it does not have"));
                 }
             }
             Some(id) => {
-                let Some(f) = brief.iter().find(|f| f.id == id) else {
+                let Some(f) = spec.iter().find(|f| f.id == id) else {
                     out.push(format!("{n}: governed by {id}, which has no figure typed here"));
                     continue;
                 };
                 if b.unit != f.unit {
-                    out.push(format!("{n}: in {}, its brief figure {id} in {}", b.unit, f.unit));
+                    out.push(format!("{n}: in {}, its specification figure {id} in {}", b.unit, f.unit));
                     continue;
                 }
                 let k = times(b.rel, f.rel).max(times(b.abs, f.abs));
                 let measured = b.wider.is_some_and(|w| w.chars().any(|c| c.is_ascii_digit()));
                 if k > 2.0 {
-                    out.push(format!("{n}: {k:.3} times its brief figure {id}, more than twice"));
+                    out.push(format!("{n}: {k:.3} times its specification figure {id}, more than twice"));
                 } else if k > 1.0 && !measured {
-                    out.push(format!("{n}: wider than its brief figure {id} ({k:.3} times) without a measured reason"));
+                    out.push(format!(
+                        "{n}: wider than its specification figure {id} ({k:.3} times) without a measured reason"
+                    ));
                 } else if k <= 1.0 && b.wider.is_some() {
                     out.push(format!("{n}: a reason for being wider than {id}, but it is not wider"));
                 }
@@ -188,35 +207,35 @@ fn judge(bounds: &[Bound], pinned: &[Pin], brief: &[BriefFigure]) -> Vec<String>
 }
 
 #[test]
-fn every_bound_is_pinned_and_within_its_brief_figure() {
+fn every_bound_is_pinned_and_within_its_spec_figure() {
     let bounds: Vec<Bound> = ALL.iter().map(|b| **b).collect();
     for b in &bounds {
-        let f = b.brief.and_then(|id| BRIEF.iter().find(|f| f.id == id));
+        let f = b.spec.and_then(|id| SPEC.iter().find(|f| f.id == id));
         println!(
-            "{:<20} rel {:<10} abs {:<10} {:<20} brief {:<4} {}",
+            "{:<20} rel {:<10} abs {:<10} {:<20} spec {:<4} {}",
             b.name,
             format!("{:?}", b.rel),
             format!("{:?}", b.abs),
             b.unit,
-            b.brief.unwrap_or("-"),
+            b.spec.unwrap_or("own"),
             f.map_or(String::new(), |f| format!("({:?} / {:?} {})", f.rel, f.abs, f.unit)),
         );
     }
-    let p = judge(&bounds, PINNED, BRIEF);
+    let p = judge(&bounds, PINNED, SPEC);
     for x in &p {
         println!("pinned: {x}");
     }
-    assert!(p.is_empty(), "bounds out of step with the pinned table or the brief:\n{}", p.join("\n"));
+    assert!(p.is_empty(), "bounds out of step with the pinned table or the specification:\n{}", p.join("\n"));
 }
 
 #[test]
-fn brief_figures_are_the_briefs_words() {
+fn spec_figures_are_the_words_of_items_tsv() {
     let tsv = items_tsv();
-    for f in BRIEF {
+    for f in SPEC {
         let row = tsv.lines().find(|l| l.split('\t').next() == Some(f.id));
         let row = row.unwrap_or_else(|| panic!("{}: no row in items.tsv", f.id));
         println!("{}: {:?} / {:?} {} from \"{}\"", f.id, f.rel, f.abs, f.unit, f.quote);
-        assert!(row.contains(f.quote), "{}: the brief's row no longer says \"{}\": {row}", f.id, f.quote);
+        assert!(row.contains(f.quote), "{}: the row of items.tsv no longer says \"{}\": {row}", f.id, f.quote);
         let (rel, abs) = stated(f.quote);
         assert!(
             same(rel, f.rel) && same(abs, f.abs),
@@ -234,14 +253,14 @@ fn brief_figures_are_the_briefs_words() {
 /// `b` and say `what`.
 fn fails(b: Bound, what: &str) {
     let bounds: Vec<Bound> = ALL.iter().map(|x| if x.name == b.name { b } else { **x }).collect();
-    let p = judge(&bounds, PINNED, BRIEF);
+    let p = judge(&bounds, PINNED, SPEC);
     println!("{} / {what}: {p:?}", b.name);
     assert!(p.iter().any(|x| x.starts_with(&format!("{}:", b.name)) && x.contains(what)), "{what}: {p:?}");
 }
 
 fn passes(b: Bound, pinned: &[Pin]) {
     let bounds: Vec<Bound> = ALL.iter().map(|x| if x.name == b.name { b } else { **x }).collect();
-    let p = judge(&bounds, pinned, BRIEF);
+    let p = judge(&bounds, pinned, SPEC);
     assert!(p.is_empty(), "{p:?}");
 }
 
@@ -275,15 +294,15 @@ fn a_bound_missing_from_the_table_or_from_all_fails() {
     let mut b = PIN_CAP;
     b.name = "pin_cap_new";
     let bounds: Vec<Bound> = ALL.iter().map(|x| **x).chain([b]).collect();
-    let p = judge(&bounds, PINNED, BRIEF);
+    let p = judge(&bounds, PINNED, SPEC);
     assert!(p.iter().any(|x| x.starts_with("pin_cap_new:") && x.contains("not in the pinned table")), "{p:?}");
     let bounds: Vec<Bound> = ALL.iter().filter(|x| x.name != "pin_cap").map(|x| **x).collect();
-    let p = judge(&bounds, PINNED, BRIEF);
+    let p = judge(&bounds, PINNED, SPEC);
     assert!(p.iter().any(|x| x.starts_with("pin_cap:") && x.contains("not in bound::ALL")), "{p:?}");
 }
 
 #[test]
-fn wider_than_the_brief_needs_a_measured_reason_and_at_most_twice() {
+fn wider_than_the_spec_needs_a_measured_reason_and_at_most_twice() {
     let mut b = UNSEEN;
     b.rel = Some(0.08);
     fails(b, "without a measured reason");
@@ -297,7 +316,7 @@ fn wider_than_the_brief_needs_a_measured_reason_and_at_most_twice() {
     b.abs = Some(0.031);
     b.wider = Some("measured 25 mV");
     fails(b, "more than twice");
-    // a part the brief does not set (a relative part on P6's absolute 15 mV) is more than twice
+    // a part the specification does not set (a relative part on P6's absolute 15 mV) is more than twice
     let mut b = DC_LEVEL;
     b.rel = Some(0.001);
     b.wider = Some("measured 1.7 mV at VOH");
@@ -309,16 +328,40 @@ fn wider_than_the_brief_needs_a_measured_reason_and_at_most_twice() {
 }
 
 #[test]
-fn a_bound_without_a_brief_figure_needs_a_reason() {
+fn a_bound_without_a_spec_figure_is_the_projects_own_with_a_measured_reason() {
     let mut b = PIN_CAP;
     b.why = "  ";
-    fails(b, "gives no reason");
+    fails(b, "does not say it is the project's own limit");
+    fails(b, "no measured reason");
+    b.why = "the project's own limit: agrees well";
+    fails(b, "no measured reason");
+    b.why = "agrees within 5 % (measured 1.5 %)";
+    fails(b, "does not say it is the project's own limit");
+    b.why = "the project's own limit: measured within 1.5 %";
+    passes(b, PINNED);
     let mut b = PIN_CAP;
-    b.brief = Some("P9");
+    b.spec = Some("P9");
     fails(b, "no figure typed here");
     let mut b = PIN_CAP;
-    b.brief = Some("P6");
-    fails(b, "in pF, its brief figure P6 in V");
+    b.spec = Some("P6");
+    fails(b, "in pF, its specification figure P6 in V");
+}
+
+#[test]
+fn a_bound_whose_words_cite_the_brief_or_an_issue_fails() {
+    for why in [
+        "no brief figure: the project's own limit, measured 1.5 %",
+        "the project's own limit (issue 20): measured 1.5 %",
+        "the project's own limit (the Issue's): measured 1.5 %",
+    ] {
+        let mut b = PIN_CAP;
+        b.why = why;
+        fails(b, "its words cite");
+    }
+    let mut b = UNSEEN;
+    b.rel = Some(0.08);
+    b.wider = Some("measured 7.1 % (the brief allows it)");
+    fails(b, "its words cite \"brief\"");
 }
 
 #[test]

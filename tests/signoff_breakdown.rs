@@ -29,8 +29,9 @@ fn p1_raises_vol_by_the_predicted_amount() {
         "VOL fresh {:.4} V, P1 {:.4} V: rise {:.4} V; VOH fresh {:.4} V, P1 {:.4} V",
         fresh.vol, p1.vol, rise, fresh.voh, p1.voh
     );
-    // The brief expects about 0.12 V: a plausibility window 0.05..0.25 V (VOL_RISE_P1 about the
-    // window's centre); the exact figure is the prediction below.
+    // The project's own plausibility window, 0.05..0.25 V (VOL_RISE_P1 about the window's
+    // centre), around the rise Table I's P1 level gives inv_2 (measured 0.122 V); the
+    // specification states no figure for it, and the exact figure is the prediction below.
     check(&VOL_RISE_P1.figure("inv_2.P1.vol_rise", rise, 0.15, "VOL rise P1 - fresh, window centre 0.15 V"));
     let sc = scenario::by_level("P1").unwrap();
     for fig in dc_levels(&f.runner, fresh_bench, &sc, DEVICE, p1, "p1").unwrap() {

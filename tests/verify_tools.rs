@@ -1,9 +1,9 @@
-//! OpenSTA and Yosys wrappers on the handwritten libraries in tests/cases/ (test_inv.lib and the
+//! OpenSTA and Yosys wrappers on the libraries written for the tests in tests/cases/ (test_inv.lib and the
 //! one-cell test_*.lib files), whose invented table values are repeated or rebuilt here so every
-//! expected number can be checked by hand; plus eight cells cut from the kit at test time.
+//! expected number is worked out in the test; plus eight cells cut from the kit at test time.
 
 use meltcalc::liberty::model::TimingSense;
-use meltcalc::verify::bound::{ARITH, STA_HAND};
+use meltcalc::verify::bound::{ARITH, STA_WORKED};
 use meltcalc::verify::{
     CaseGroup, CaseValues, Edge, Mapper, sta_arc, sta_arc_case, sta_path, sta_read_check, yosys_map, yosys_map_libs,
     yosys_map_outputs, yosys_prove_equivalent,
@@ -30,10 +30,11 @@ fn work(name: &str) -> PathBuf {
     w
 }
 
-/// OpenSTA's value against the one worked by hand: library values are single precision inside
-/// OpenSTA, reports have 8 decimals (`bound::STA_HAND`).
+/// OpenSTA's value against the one worked out in the test: library values are single precision inside
+/// OpenSTA, reports have 8 decimals (`bound::STA_WORKED`).
 fn close(got: f64, want: f64, what: &str) {
-    let f = STA_HAND.figure("verify_tools.sta_hand", got, want, format!("{what}: OpenSTA vs by hand"));
+    let f =
+        STA_WORKED.figure("verify_tools.sta_worked", got, want, format!("{what}: OpenSTA vs worked out in the test"));
     println!("{}", f.line());
     assert!(f.met(), "{}", f.line());
 }
@@ -44,7 +45,7 @@ fn seg(idx: &[f64; 3], x: f64) -> (usize, f64) {
     (i, (x - idx[i]) / (idx[i + 1] - idx[i]))
 }
 
-/// Bilinear interpolation, written out by hand.
+/// Bilinear interpolation, written out in the test.
 fn lookup(t: &[[f64; 3]; 3], slew: f64, cap: f64) -> f64 {
     let (i, u) = seg(&IDX1, slew);
     let (j, v) = seg(&IDX2, cap);
@@ -64,13 +65,13 @@ fn broken_copy(name: &str, from: &str, to: &str) -> (PathBuf, PathBuf) {
     (w.join("run"), lib)
 }
 
-/// One instance of the handwritten a21oi-like cell (A1, A2, B1 -> Y) under `case`, read back
+/// One instance of the a21oi-like test cell (A1, A2, B1 -> Y) under `case`, read back
 /// with sta_arc_case from `pin` at (slew, load).
 fn a21oi_case(name: &str, pin: &str, case: &[(&str, bool)], s: f64, c: f64) -> meltcalc::Result<CaseValues> {
     sta_arc_case(&work(name), Path::new(A21OI), "test_a21oi", &["A1", "A2", "B1"], &["Y"], pin, "Y", case, s, c)
 }
 
-/// The same for the handwritten xor-like cell (A, B -> X).
+/// The same for the xor-like test cell (A, B -> X).
 fn xor_case(name: &str, pin: &str, case: &[(&str, bool)], s: f64, c: f64) -> meltcalc::Result<CaseValues> {
     sta_arc_case(&work(name), Path::new(XOR), "test_xor2", &["A", "B"], &["X"], pin, "X", case, s, c)
 }
@@ -138,9 +139,9 @@ fn arc_on_grid_returns_table_values() {
 fn arc_off_grid_is_bilinear() {
     let (s, c) = (0.3, 0.1);
     let a = sta_arc(&work("arc_off"), Path::new(LIB), "test_inv", "A", "Y", s, c).unwrap();
-    // By hand, cell_rise: u = 0.5, v = 1/3 -> 0.20 + (0.50-0.20)/3 = 0.30 and
+    // Worked out here, cell_rise: u = 0.5, v = 1/3 -> 0.20 + (0.50-0.20)/3 = 0.30 and
     // 0.26 + (0.60-0.26)/3 = 0.37333..., mean 0.336666...
-    close(a.cell_rise, (0.30 + 0.26 + 0.34 / 3.0) / 2.0, "cell_rise by hand");
+    close(a.cell_rise, (0.30 + 0.26 + 0.34 / 3.0) / 2.0, "cell_rise worked out in the test");
     close(a.cell_rise, lookup(&CELL_RISE, s, c), "cell_rise");
     close(a.cell_fall, lookup(&CELL_FALL, s, c), "cell_fall");
     close(a.rise_transition, lookup(&RISE_TR, s, c), "rise_transition");
@@ -416,9 +417,9 @@ fn case_on_a21oi_reads_each_b1_state_from_its_own_group() {
             check_live(&v, tabs, TimingSense::NegativeUnate, s, c, &what);
         }
     }
-    // By hand, state A1=0 A2=0 in the middle of the first grid cell: (0.45+0.50+0.60+0.70)/4.
-    let v = a21oi_case("case_a21oi_hand", "B1", &[("A1", false), ("A2", false)], 0.3, 0.03).unwrap();
-    close(v.arrival_rise.unwrap().arrival, 0.5625, "report_checks arrival, output rise, by hand");
+    // Worked out here, state A1=0 A2=0 in the middle of the first grid cell: (0.45+0.50+0.60+0.70)/4.
+    let v = a21oi_case("case_a21oi_worked", "B1", &[("A1", false), ("A2", false)], 0.3, 0.03).unwrap();
+    close(v.arrival_rise.unwrap().arrival, 0.5625, "report_checks arrival, output rise, worked out in the test");
 }
 
 #[test]
@@ -450,14 +451,18 @@ fn without_case_every_group_is_live_and_the_worst_group_wins() {
         check_live(&v, &worst, TimingSense::NegativeUnate, s, c, &what);
         assert_eq!(v.live_values().unwrap(), v.all_values().unwrap());
     }
-    // By hand in the middle of the first grid cell: worst cell_rise (0.45+0.50+0.60+0.75)/4 =
+    // Worked out here, in the middle of the first grid cell: worst cell_rise (0.45+0.50+0.60+0.75)/4 =
     // 0.575; the states give 0.5625 (bump at [0][0]), 0.5625 (at [1][1]) and 0.55 (at [2][2]).
-    let v = a21oi_case("nocase_a21oi_hand", "B1", &[], 0.3, 0.03).unwrap();
-    close(v.arrival_rise.as_ref().unwrap().arrival, 0.575, "report_checks arrival, output rise, by hand");
+    let v = a21oi_case("nocase_a21oi_worked", "B1", &[], 0.3, 0.03).unwrap();
+    close(
+        v.arrival_rise.as_ref().unwrap().arrival,
+        0.575,
+        "report_checks arrival, output rise, worked out in the test",
+    );
     for (when, want) in [("!A1&!A2", 0.5625), ("!A1&A2", 0.5625), ("A1&!A2", 0.55)] {
         let g = v.group(Some(when), TimingSense::NegativeUnate).unwrap();
         let rise = g.arcs.iter().find(|a| a.to_edge == Edge::Rise).unwrap();
-        close(rise.delay, want, &format!("state {when} cell_rise by hand"));
+        close(rise.delay, want, &format!("state {when} cell_rise worked out in the test"));
     }
 
     // xor A: both senses live; each output edge takes the larger of the two senses (the
@@ -499,7 +504,7 @@ fn case_refuses_pins_that_are_not_side_inputs() {
 
 // ---- Yosys/ABC onto several one-cell Liberty files, with an equivalence proof ------------------
 
-/// The handwritten one-cell libraries: !A, !(A&B&C), !(A|B), A^B (with `when` groups),
+/// The one-cell test libraries: !A, !(A&B&C), !(A|B), A^B (with `when` groups),
 /// !(S?A1:A0) as a sum of products, a two-output full adder, and an a21oi (with `when` groups).
 fn case_libs() -> Vec<PathBuf> {
     ["test_inv", "test_nand3", "test_nor2", "test_xor2", "test_mux2i", "test_fa", "test_a21oi"]
@@ -753,7 +758,7 @@ fn yosys_maps_onto_eight_cells_cut_from_the_kit_and_proves_it() {
 #[test]
 fn yosys_map_libs_takes_a_liberty_file_meltcalc_wrote() {
     // The committed fresh inv_2 sample in place of test_inv: its header (quoted units,
-    // voltage_map, operating conditions, pg_pins) merges with the handwritten files.
+    // voltage_map, operating conditions, pg_pins) merges with the test libraries.
     let mut libs = case_libs();
     libs[0] = Path::new(env!("CARGO_MANIFEST_DIR")).join("samples/meltcalc_sky130_fd_sc_hd__inv_2__tt_025C_1v80.lib");
     let r = yosys_map_libs(&work("yosys_libs_sample"), &libs, MIX_DESIGN, "mix").unwrap();

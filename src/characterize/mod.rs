@@ -3,7 +3,7 @@
 //! `procedure` yields each state's decks (corner probes, then the sized grid, pin capacitance,
 //! DC transfer), the runner runs them, and `assemble` turns the measures into timing groups.
 //! Structure (pins, function, pg_pins, area, footprint, grid, header, limits) comes from the
-//! kit's Liberty; every number in the tables and capacitances comes from our own ngspice runs.
+//! kit's Liberty; every number in the tables and capacitances comes from the project's own ngspice runs.
 
 pub mod assemble;
 pub mod procedure;
@@ -225,7 +225,7 @@ pub fn benches(setup: &Setup, v: &Variant) -> Result<Vec<Bench>> {
 /// Grid refinement of the written tables. With the kit's 7x7 grid, bilinear interpolation
 /// misses ngspice by up to 6.5 % (inv_2 cell_fall at slew 0.42 ns, load 0.027 pF, measured by
 /// tests/signoff_unseen.rs with split 1); splitting each interval in two brings every class
-/// within the brief's max(5 %, 2 ps).
+/// within the specification's (P5) max(5 %, 2 ps).
 pub const DEFAULT_GRID_SPLIT: usize = 2;
 
 /// The kit's grid of an output pin (index_1 = input_net_transition, index_2 = load). Every
@@ -245,7 +245,7 @@ pub fn kit_grid(setup: &Setup, pin: &str) -> Result<(Vec<f64>, Vec<f64>)> {
     Ok(g)
 }
 
-/// The grid we characterise: the kit's, each interval split geometrically `grid_split` times.
+/// The grid characterised: the kit's, each interval split geometrically `grid_split` times.
 pub fn grid(setup: &Setup, pin: &str) -> Result<(Vec<f64>, Vec<f64>)> {
     let (i1, i2) = kit_grid(setup, pin)?;
     Ok((split(&i1, setup.grid_split), split(&i2, setup.grid_split)))

@@ -6,12 +6,16 @@
 //! tests the very arithmetic each check uses: a value just past each limit fails, one just
 //! inside passes. Non-finite values never pass.
 //!
+//! A limit is the specification's or the project's own. `spec` names the id in
+//! ../shared/spec/items.tsv whose figure governs the class (e.g. "P5"); None marks the
+//! project's own limit (tighter than the specification's, or one it does not state), and `why`
+//! gives its measured reason.
+//!
 //! Project rule: no bound is widened to pass. A wider bound needs a measured reason, is one
-//! figure for a class of arcs, is at most twice the brief's, and is written here: `brief` names
-//! the brief's deliverable whose figure governs the class, `wider` holds the measured numbers.
-//! tests/bounds_pinned.rs holds every value a second time, and the brief's figures in the
-//! brief's words: a value changed here alone, or wider than the brief without a measured
-//! reason, or more than twice it, fails there.
+//! figure for a class of arcs, is at most twice the specification's, and is written here:
+//! `wider` holds the measured numbers. tests/bounds_pinned.rs holds every value a second time,
+//! and the specification's figures in the words of items.tsv: a value changed here alone, or
+//! wider than the specification without a measured reason, or more than twice it, fails there.
 
 use super::figure::Figure;
 
@@ -25,37 +29,39 @@ pub struct Bound {
     pub abs: Option<f64>,
     /// Unit of the compared values (and of `abs`).
     pub unit: &'static str,
-    /// The id (../shared/brief/items.tsv) of the brief's deliverable whose figure governs this
-    /// class of comparison; None where the brief gives no figure for it (then `why` says why
-    /// it is this wide).
-    pub brief: Option<&'static str>,
-    /// Where the bound is wider than its brief figure: the measured numbers that make it so.
-    /// None when it is not wider.
+    /// The id in ../shared/spec/items.tsv (e.g. "P5") whose figure governs this class of
+    /// comparison; None where the specification states no figure for it: the project's own
+    /// limit, whose measured reason `why` gives.
+    pub spec: Option<&'static str>,
+    /// Where the bound is wider than its specification figure: the measured numbers that make
+    /// it so. None when it is not wider.
     pub wider: Option<&'static str>,
     /// Where the figure comes from and why it is this wide.
     pub why: &'static str,
 }
 
-/// Brief: fresh cells against the kit's shipped tt tables, median |error| per class.
+/// The specification's (P3): fresh cells against the kit's shipped tt tables, median |error| per class.
 pub const KIT_MEDIAN: Bound = Bound {
     name: "kit_median",
     rel: Some(0.25),
     abs: None,
     unit: "ns",
-    brief: Some("P3"),
+    spec: Some("P3"),
     wider: None,
-    why: "brief's bound on the median |error| against the kit's shipped tt tables, per class, on the kit's grid",
+    why: "the specification's (P3) bound on the median |error| against the kit's shipped tt tables, per class, on the \
+          kit's grid",
 };
 
-/// Brief: off-grid points, table interpolation against a direct ngspice run.
+/// The specification's (P5): off-grid points, table interpolation against a direct ngspice run.
 pub const UNSEEN: Bound = Bound {
     name: "unseen",
     rel: Some(0.05),
     abs: Some(0.002),
     unit: "ns",
-    brief: Some("P5"),
+    spec: Some("P5"),
     wider: None,
-    why: "brief's bound for unseen points: max(5 %, 2 ps) between interpolation of the written tables and ngspice",
+    why: "the specification's (P5) bound for unseen points: max(5 %, 2 ps) between interpolation of the written \
+          tables and ngspice",
 };
 
 /// Written pin capacitance against a second method (`reference::cap`, small-signal AC).
@@ -64,11 +70,11 @@ pub const PIN_CAP: Bound = Bound {
     rel: Some(0.05),
     abs: None,
     unit: "pF",
-    brief: None,
+    spec: None,
     wider: None,
-    why: "no brief figure: written pin capacitance (transient charge per edge) against a second method that \
-          shares only the kit netlist (AC over the input's bias) must agree within 5 % (measured: within 1.5 %, \
-          fa_1 CIN; the method's own integration error is at most 0.021 %)",
+    why: "the project's own limit: written pin capacitance (transient charge per edge) against a second method that \
+          shares only the kit netlist (AC over the input's bias) must agree within 5 % (measured: within 1.5 %, fa_1 \
+          CIN; the method's own integration error is at most 0.021 %)",
 };
 
 /// Predicted (fresh I-V and Table I) against measured DC levels of a damaged cell.
@@ -77,7 +83,7 @@ pub const DC_LEVEL: Bound = Bound {
     rel: None,
     abs: Some(0.002),
     unit: "V",
-    brief: Some("P6"),
+    spec: Some("P6"),
     wider: None,
     why: "predicted vs measured DC levels (VOL/VOH): the sweep steps 1 mV and the I-V is sampled every 2 mV",
 };
@@ -88,9 +94,10 @@ pub const BSOURCE: Bound = Bound {
     rel: Some(1e-5),
     abs: None,
     unit: "A",
-    brief: None,
+    spec: None,
     wider: None,
-    why: "B-source current against I = K*V^p from the table: ngspice prints 7 digits",
+    why: "the project's own limit: the B-source current against I = K*V^p from Table I (P10 states no figure): \
+          ngspice prints 7 digits",
 };
 
 /// The written timing_sense against the simulated direction of the output (one-sided form).
@@ -99,37 +106,38 @@ pub const SENSE: Bound = Bound {
     rel: None,
     abs: Some(0.001),
     unit: "V",
-    brief: Some("P6"),
+    spec: Some("P6"),
     wider: None,
-    why: "written timing_sense against the simulated direction: with the side inputs in the state, \
-          sign(sense) * (V(out) with the input at VDD - V(out) with it at 0 V) must lie above 0 V; it may lie \
-          past by 1 mV at most, the DC sweep's step. A partial-swing variant is judged like a full-swing one \
-          (nand3_1 P1 on X2 swings 1.597 V); a wrong sense lies past by the whole swing",
+    why: "written timing_sense against the simulated direction: with the side inputs in the state, sign(sense) * \
+          (V(out) with the input at VDD - V(out) with it at 0 V) must lie above 0 V; it may lie past by 1 mV at most, \
+          the DC sweep's step. A partial-swing variant is judged like a full-swing one (nand3_1 P1 on X2 swings 1.597 \
+          V); a wrong sense lies past by the whole swing",
 };
 
-/// Brief: the delay calculator against OpenSTA reading the same Liberty with the same constants.
+/// The project's own: the delay calculator against OpenSTA reading the same Liberty with the same constants.
 pub const DCALC_VS_STA: Bound = Bound {
     name: "dcalc_vs_sta",
     rel: Some(0.001),
     abs: None,
     unit: "ns",
-    brief: None,
+    spec: None,
     wider: None,
-    why: "brief: every primary-output arrival and slew, rise and fall, max and min, of the delay calculator \
-          against OpenSTA reading the same Liberty with the same constants, within 0.1 % (the same lookup; \
-          OpenSTA's f32 arithmetic is 1e-7)",
+    why: "the project's own limit (P1 states no figure): every primary-output arrival and slew, rise and fall, max \
+          and min, of the delay calculator against OpenSTA reading the same Liberty with the same constants, within \
+          0.1 %: the same lookup, where OpenSTA's f32 arithmetic is 1e-7 (measured: 1.55e-7 relative at worst, \
+          0.000155 of this bound, alu8's y[3] fall max, over the committed and the synthesized cases)",
 };
 
-/// Brief: OpenSTA and the delay calculator against transistor-level ngspice of the whole path.
+/// The specification's (P2): OpenSTA and the delay calculator against transistor-level ngspice of the whole path.
 pub const PATH_VS_SPICE: Bound = Bound {
     name: "path_vs_spice",
     rel: Some(0.10),
     abs: None,
     unit: "ns",
-    brief: Some("P2"),
+    spec: Some("P2"),
     wider: None,
-    why: "brief: path arrival of the delay calculator (and OpenSTA) against ngspice of the whole \
-          transistor-level netlist, every committed case and input edge, within 10 % per path",
+    why: "the specification's (P2) bound: path arrival of the delay calculator (and OpenSTA) against ngspice of the \
+          whole transistor-level netlist, every committed case and input edge, within 10 % per path",
 };
 
 /// Table values read back through OpenSTA against the written ones.
@@ -138,11 +146,11 @@ pub const STA_READBACK_TABLE: Bound = Bound {
     rel: Some(1e-6),
     abs: None,
     unit: "ns",
-    brief: None,
+    spec: None,
     wider: None,
-    why: "OpenSTA holds tables, SDF delays and arrivals in single precision (f32 epsilon 1.2e-7): delays and \
-          slews read back through OpenSTA equal the written values to 1e-6, and so do its arrivals after \
-          read_sdf of the calculator's SDF (measured: 1.2e-7 at worst)",
+    why: "the project's own limit: OpenSTA holds tables, SDF delays and arrivals in single precision (f32 epsilon \
+          1.2e-7): delays and slews read back through OpenSTA equal the written values to 1e-6, and so do its \
+          arrivals after read_sdf of the calculator's SDF (measured: 1.2e-7 at worst)",
 };
 
 /// Pin capacitances read back through OpenSTA against the written ones.
@@ -151,22 +159,25 @@ pub const STA_READBACK_CAP: Bound = Bound {
     rel: Some(1e-6),
     abs: None,
     unit: "pF",
-    brief: None,
+    spec: None,
     wider: None,
-    why: "OpenSTA holds capacitances in single precision (f32 epsilon 1.2e-7): pin caps read back through \
-          OpenSTA equal the written values to 1e-6",
+    why: "the project's own limit: OpenSTA holds capacitances in single precision (f32 epsilon 1.2e-7): pin caps read \
+          back through OpenSTA equal the written values to 1e-6",
 };
 
-/// The transient max step against a 0.1 ps step.
+/// The project's own: the transient max step against a 0.1 ps step.
 pub const STEP: Bound = Bound {
     name: "step",
     rel: Some(0.002),
     abs: Some(0.0001),
     unit: "ns",
-    brief: None,
+    spec: None,
     wider: None,
-    why: "brief: every measure with the transient max step agrees with a 0.1 ps-step run within 0.1 ps or 0.2 %, \
-          whichever is larger (relative to the 0.1 ps-step value)",
+    why: "the project's own limit (the specification states no figure for the step): every measure with the \
+          transient max step agrees with a 0.1 ps-step run within 0.1 ps or 0.2 %, whichever is larger \
+          (relative to the 0.1 ps-step value), far inside P5's max(5 %, 2 ps) (measured: 0.06 ps at worst, 0.6 \
+          of this bound, nor2_4 cell_fall at 1.5 ns, 0.0005 pF, over the grid's corners and middle on the first \
+          state of every output pin of the eight cells and of inv_2 P1)",
 };
 
 /// A transient output extreme against an output threshold, on the side the DC classification
@@ -176,14 +187,14 @@ pub const SWING_SIDE: Bound = Bound {
     rel: None,
     abs: Some(0.001),
     unit: "V",
-    brief: Some("P6"),
+    spec: Some("P6"),
     wider: None,
-    why: "partial-swing classification against a direct transient at the grid's slowest point: the lowest \
-          (highest) output after the edge that drives it low (high) lies on the side of each output threshold \
-          that the DC levels give, not crossing a threshold the state misses and crossing every other; it may \
-          lie past by 1 mV at most, the DC sweep's step (ngspice's reltol 1e-3 is 0.36 mV at the 20 % \
-          threshold). Measured on the CI sample: every extreme equals its DC level within 0.05 mV, and the \
-          nearest lies 8.6 mV from its threshold (nand3_1 P1 on X3, VOL 0.3686 V against 0.36 V)",
+    why: "partial-swing classification against a direct transient at the grid's slowest point: the lowest (highest) \
+          output after the edge that drives it low (high) lies on the side of each output threshold that the DC \
+          levels give, not crossing a threshold the state misses and crossing every other; it may lie past by 1 mV at \
+          most, the DC sweep's step (ngspice's reltol 1e-3 is 0.36 mV at the 20 % threshold). Measured on the CI \
+          sample: every extreme equals its DC level within 0.05 mV, and the nearest lies 8.6 mV from its threshold \
+          (nand3_1 P1 on X3, VOL 0.3686 V against 0.36 V)",
 };
 
 /// A number report_checks printed against OpenSTA's own value of it (sta_ports' parser: each
@@ -193,11 +204,11 @@ pub const STA_REPORT: Bound = Bound {
     rel: Some(1.2e-7),
     abs: Some(1e-8),
     unit: "ns",
-    brief: None,
+    spec: None,
     wider: None,
-    why: "no brief figure: report_checks converts OpenSTA's f32 seconds to f32 ns (half an f32 ulp, 6e-8 \
-          relative) and prints 8 decimals (5e-9 ns), so a printed value lies within 6e-8 |v| + 5e-9 ns of \
-          OpenSTA's own, which max(1.2e-7 |v|, 1e-8 ns) covers at every v",
+    why: "the project's own limit: report_checks converts OpenSTA's f32 seconds to f32 ns (half an f32 ulp, 6e-8 \
+          relative) and prints 8 decimals (5e-9 ns), so a printed value lies within 6e-8 |v| + 5e-9 ns of OpenSTA's \
+          own, which max(1.2e-7 |v|, 1e-8 ns) covers at every v",
 };
 
 /// Rows of a report_checks path against each other and against the values they repeat: an
@@ -207,10 +218,10 @@ pub const STA_REPORT_ROWS: Bound = Bound {
     rel: None,
     abs: Some(3e-7),
     unit: "ns or pF",
-    brief: None,
+    spec: None,
     wider: None,
-    why: "no brief figure: up to three printed numbers of at most ~1 ns or pF, each within \
-          1.2e-7 |v| + 1e-8 of OpenSTA's f32 value (sta_report), sum or compare to within 3e-7",
+    why: "the project's own limit: up to three printed numbers of at most ~1 ns or pF, each within 1.2e-7 |v| + 1e-8 \
+          of OpenSTA's f32 value (sta_report), sum or compare to within 3e-7",
 };
 
 /// OpenSTA's f32 table lookups, delays and arrivals against meltcalc's f64 lookups of the same
@@ -220,24 +231,24 @@ pub const STA_LOOKUP: Bound = Bound {
     rel: None,
     abs: Some(1e-7),
     unit: "ns",
-    brief: None,
+    spec: None,
     wider: None,
-    why: "no brief figure: OpenSTA interpolates in f32 (epsilon 1.2e-7, values under 1 ns), meltcalc in \
-          f64 on the same tables; a different rule (another group, slew or load) moves a value by far more \
+    why: "the project's own limit: OpenSTA interpolates in f32 (epsilon 1.2e-7, values under 1 ns), meltcalc in f64 \
+          on the same tables; a different rule (another group, slew or load) moves a value by far more \
           (tests/sta_ports.rs asks each rule's telling difference to exceed 100 times this)",
 };
 
-/// OpenSTA reading the handwritten test libraries (tests/cases/test_*.lib) against values
-/// worked by hand from their tables.
-pub const STA_HAND: Bound = Bound {
-    name: "sta_hand",
+/// OpenSTA reading the test libraries written for the tests (tests/cases/test_*.lib) against
+/// values worked out in the test from their tables.
+pub const STA_WORKED: Bound = Bound {
+    name: "sta_worked",
     rel: None,
     abs: Some(2e-7),
     unit: "ns or pF",
-    brief: None,
+    spec: None,
     wider: None,
-    why: "no brief figure: OpenSTA holds library values in f32 and its reports print 8 decimals; values \
-          under ~1 ns or pF worked by hand in f64 agree to 2e-7",
+    why: "the project's own limit: OpenSTA holds library values in f32 and its reports print 8 decimals; values under \
+          ~1 ns or pF worked out in f64 in the test agree to 2e-7",
 };
 
 /// A written library read by OpenSTA (get_property of a pin's capacitance and a cell's area)
@@ -247,9 +258,9 @@ pub const STA_PROPERTY: Bound = Bound {
     rel: None,
     abs: Some(5e-7),
     unit: "pF or area",
-    brief: None,
+    spec: None,
     wider: None,
-    why: "no brief figure: get_property prints OpenSTA's f32 value with its own few decimals; a small \
+    why: "the project's own limit: get_property prints OpenSTA's f32 value with its own few decimals; a small \
           capacitance (~0.002 pF) and an area (~3.75) agree with the written value to 5e-7",
 };
 
@@ -259,12 +270,12 @@ pub const VOL_RISE_P1: Bound = Bound {
     rel: None,
     abs: Some(0.10),
     unit: "V",
-    brief: None,
+    spec: None,
     wider: None,
-    why: "no brief figure (not a playback of a noise curve): a window 0.05..0.25 V (centre 0.15 V) around \
-          the ~0.12 V VOL rise the report's P1 level gives inv_2, so a source that does nearly nothing or \
-          far too much is told at once; the figure itself is dc_level's, against the prediction \
-          (measured rise 0.122 V)",
+    why: "the project's own limit (not a playback of a noise curve; the specification states no figure for it): a \
+          window 0.05..0.25 V (centre 0.15 V) around the VOL rise that the P1 level of Table I of \"A Model for Gate \
+          Oxide Breakdown in CMOS Inverters\" gives inv_2 (measured rise 0.122 V), so a source that does nearly \
+          nothing or far too much is told at once; the figure itself is dc_level's, against the prediction",
 };
 
 /// The breakdown current within 1 nV of 0 V: I(V) is continuous through 0.
@@ -273,23 +284,24 @@ pub const BSOURCE_ZERO: Bound = Bound {
     rel: None,
     abs: Some(1e-12),
     unit: "A",
-    brief: None,
+    spec: None,
     wider: None,
-    why: "no brief figure: at +-1 nV the largest term of any level is P3's linear 2.8e-5 A/V, 2.8e-14 A; \
-          a current that does not vanish at 0 V (p read as 0, an offset) is at least the smallest K, 1.2e-6 A",
+    why: "the project's own limit: at +-1 nV the largest term of any level is the linear 2.8e-5 A/V of Table I's \
+          P3 level, 2.8e-14 A; a current that does not vanish at 0 V (p read as 0, an offset) is at least the \
+          smallest K, 1.2e-6 A",
 };
 
-/// Hand-worked f64 arithmetic against the code's (table lookups, arrivals, parsed measures,
-/// area sums).
+/// f64 arithmetic worked out in a test against the code's (table lookups, arrivals, parsed
+/// measures, area sums).
 pub const ARITH: Bound = Bound {
     name: "arith",
     rel: None,
     abs: Some(1e-12),
     unit: "(the values' unit)",
-    brief: None,
+    spec: None,
     wider: None,
-    why: "no brief figure: the same f64 arithmetic done by hand and by the code on values under ~10 \
-          differs by rounding only (f64 epsilon 2.2e-16, a few operations), far below 1e-12",
+    why: "the project's own limit: the same f64 arithmetic worked out in the test and done by the code on values \
+          under ~10 differs by rounding only (f64 epsilon 2.2e-16, a few operations), far below 1e-12",
 };
 
 /// The second pin-cap method's integral: where a pair of 5 mV bias steps changes the charge by
@@ -299,12 +311,12 @@ pub const CAP_REFINE: Bound = Bound {
     rel: Some(1e-4),
     abs: None,
     unit: "pF·V",
-    brief: None,
+    spec: None,
     wider: None,
-    why: "no brief figure: the second pin-cap method's charge integral, C(V) over the input's bias; a pair of \
+    why: "the project's own limit: the second pin-cap method's charge integral, C(V) over the input's bias; a pair of \
           bias steps whose trapezoid with and without its middle point differs by more than 1e-4 of the state's \
-          charge is sampled again, finer. 1e-4 keeps the integration error (every other point against all, \
-          measured at most 0.021 %, o2bb2ai_1 A1_N) far inside the 5 % the method checks (PIN_CAP)",
+          charge is sampled again, finer. 1e-4 keeps the integration error (every other point against all, measured \
+          at most 0.021 %, o2bb2ai_1 A1_N) far inside the 5 % the method checks (PIN_CAP)",
 };
 
 /// The runner's CPU seconds (each ngspice child's rusage from wait4, summed) against the
@@ -314,25 +326,25 @@ pub const CPU_ROUNDING: Bound = Bound {
     rel: None,
     abs: Some(2e-6),
     unit: "s per run",
-    brief: None,
+    spec: None,
     wider: None,
-    why: "no brief figure: wait4 gives each child's user and system time truncated to whole microseconds (up \
+    why: "the project's own limit: wait4 gives each child's user and system time truncated to whole microseconds (up \
           to 2 us lost per run), and the kernel's count is truncated once at each of its two readings (one run's \
           worth more); measured 0 to 3 us in all",
 };
 
-/// Brief: DC curves played back in ngspice at points the sweep never visited.
+/// The specification's (P6): DC curves played back in ngspice at points the sweep never visited.
 pub const DC_PLAYBACK: Bound = Bound {
     name: "dc_playback",
     rel: None,
     abs: Some(0.015),
     unit: "V",
-    brief: Some("P6"),
+    spec: Some("P6"),
     wider: None,
-    why: "brief's bound for DC margins played back in ngspice: the written curve interpolated at points between \
-          the sweep's, VOL and VOH at the rails, and the margins, against a direct .op of the transistor netlist \
-          (`verify::reference::dc`), within 15 mV; VIL and VIH within 15 mV of where the slope of two .op runs \
-          5 mV either side of them reaches unity",
+    why: "the specification's (P6) bound for DC margins played back in ngspice: the written curve interpolated at \
+          points between the sweep's, VOL and VOH at the rails, and the margins, against a direct .op of the \
+          transistor netlist (`verify::reference::dc`), within 15 mV; VIL and VIH within 15 mV of where the slope of \
+          two .op runs 5 mV either side of them reaches unity",
 };
 
 /// Adjacent points of a written DC curve: where the output moves more, the sweep is refined.
@@ -341,12 +353,12 @@ pub const DC_REFINE: Bound = Bound {
     rel: None,
     abs: Some(0.005),
     unit: "V",
-    brief: Some("P6"),
+    spec: Some("P6"),
     wider: None,
-    why: "a written DC curve is a polyline: where the output moves more than 5 mV between two points the interval \
-          is swept again in finer steps (`dc::procedure::refine`), so linear interpolation of a monotone stretch \
-          lies within 5 mV of the circuit, a third of P6's 15 mV (a multi-stage cell's gain reaches 500-600: \
-          xor2_1 and fa_1 move 0.5 V within one 1 mV step of the first sweep)",
+    why: "a written DC curve is a polyline: where the output moves more than 5 mV between two points the interval is \
+          swept again in finer steps (`dc::procedure::refine`), so linear interpolation of a monotone stretch lies \
+          within 5 mV of the circuit, a third of P6's 15 mV (a multi-stage cell's gain reaches 500-600: xor2_1 and \
+          fa_1 move 0.5 V within one 1 mV step of the first sweep)",
 };
 
 /// The DC transfer swept up against the same swept down.
@@ -355,11 +367,11 @@ pub const DC_HYSTERESIS: Bound = Bound {
     rel: None,
     abs: Some(0.001),
     unit: "V",
-    brief: None,
+    spec: None,
     wider: None,
-    why: "no brief figure (the issue's): the DC curve swept up and swept down agrees within 1 mV at every point, \
-          else the cell has a second operating point (hysteresis) and no single curve stands for it; measured \
-          at most 1.5e-5 V over the full job's 357 curves (a21oi_2 N1 on X1), 5e-6 V on the CI sample",
+    why: "the project's own limit: the DC curve swept up and swept down agrees within 1 mV at every point, else the \
+          cell has a second operating point (hysteresis) and no single curve stands for it; measured at most 1.5e-5 V \
+          over the full job's 357 curves (a21oi_2 N1 on X1), 5e-6 V on the CI sample",
 };
 
 /// A DC level or margin on the side physics requires.
@@ -368,11 +380,11 @@ pub const DC_SIDE: Bound = Bound {
     rel: None,
     abs: Some(1e-6),
     unit: "V",
-    brief: Some("P6"),
+    spec: Some("P6"),
     wider: None,
     why: "one-sided: a positive stress on an NMOS raises VOL above the fresh cell's, a negative stress on a PMOS \
-          lowers VOH below it, a fresh cell's NML and NMH lie above 0 V; the value may lie past its limit by 1 uV \
-          at most, the resolution of ngspice's printed voltages (7 digits)",
+          lowers VOH below it, a fresh cell's NML and NMH lie above 0 V; the value may lie past its limit by 1 uV at \
+          most, the resolution of ngspice's printed voltages (7 digits)",
 };
 
 /// Which way the gain crosses unity at a written VIL (rising) or VIH (falling), from the
@@ -382,11 +394,12 @@ pub const UNITY_SIDE: Bound = Bound {
     rel: None,
     abs: Some(0.001),
     unit: "V/V",
-    brief: None,
+    spec: None,
     wider: None,
-    why: "no brief figure (a direction, not a voltage): the reference's slope 15 mV above a written VIL minus the slope 15 mV below must lie above \
-          0 (the gain rises through 1 at VIL), and below 0 at VIH; it may lie past by 0.001 V/V, ten times the \
-          resolution of a slope from two .op voltages 10 mV apart printed to 1 uV (1e-4 V/V)",
+    why: "the project's own limit (a direction, not a voltage): the reference's slope 15 mV above a written VIL minus \
+          the slope 15 mV below must lie above 0 (the gain rises through 1 at VIL), and below 0 at VIH; it may lie \
+          past by 0.001 V/V, ten times the resolution of a slope from two .op voltages 10 mV apart printed to 1 uV \
+          (1e-4 V/V)",
 };
 
 /// The attribution of a synthesized path's stage errors: what the parts leave unexplained.
@@ -395,11 +408,13 @@ pub const ATTRIBUTION_REST: Bound = Bound {
     rel: None,
     abs: Some(0.01),
     unit: "of the path delay",
-    brief: None,
+    spec: None,
     wider: None,
-    why: "no brief figure (issue 20): per stage, the calculator's delay minus ngspice's, less the parts \
-          (table, input slew, load, multiple input switching) found by re-simulating the stage alone, must be \
-          within 1 % of the path's ngspice delay; the figure is that rest over the path delay",
+    why: "the project's own limit (P2 states no figure for the parts of a path's error): per stage, the calculator's \
+          delay minus ngspice's, less the parts (table, input slew, load, multiple input switching) found by \
+          re-simulating the stage alone, must be within 1 % of the path's ngspice delay; the figure is that rest over \
+          the path delay (measured: every stage of the six synthesized paths in the `sta` mode within 1 % but one, \
+          nand3_1 `_092_` on magcmp8's b[7] rise path at 1.30 %, 6.1 ps of 0.4655 ns, listed as not met)",
 };
 
 /// A path net's slew from the calculator's accurate mode against ngspice of the whole netlist.
@@ -408,13 +423,13 @@ pub const PATH_SLEW: Bound = Bound {
     rel: Some(0.20),
     abs: None,
     unit: "ns",
-    brief: None,
+    spec: None,
     wider: None,
-    why: "no brief figure (issue 20): a net's slew on a synthesized path, the accurate mode against ngspice, \
-          where keeping the dead arcs' slews moves it most; 20 %: a table's slew is made with a linear input \
-          ramp, a path's inputs are not ramps (measured: the accurate mode's slews on the synthesized paths' \
-          nets where the dead arcs' slews differ lie within -14.5 % and +13.3 % of ngspice's, but at one stage \
-          timed from its causal input, +61.6 %, which this check does not read)",
+    why: "the project's own limit (the specification states no figure for slews): a net's slew on a synthesized path, \
+          the accurate mode against ngspice, where keeping the dead arcs' slews moves it most; 20 %: a table's slew \
+          is made with a linear input ramp, a path's inputs are not ramps (measured: the accurate mode's slews on the \
+          synthesized paths' nets where the dead arcs' slews differ lie within -14.5 % and +13.3 % of ngspice's, but \
+          at one stage timed from its causal input, +61.6 %, which this check does not read)",
 };
 
 /// The compact transistor-level deck of a synthesized path against the whole netlist's.
@@ -423,10 +438,12 @@ pub const COMPACT_VS_WHOLE: Bound = Bound {
     rel: Some(0.005),
     abs: None,
     unit: "ns",
-    brief: None,
+    spec: None,
     wider: None,
-    why: "no brief figure (issue 20): a path's arrival from the deck holding only the instances that drive or \
-          load a switching net, against the deck of the whole netlist, within 0.5 %",
+    why: "the project's own limit: a path's arrival from the deck holding only the instances that drive or load a \
+          switching net, against the deck of the whole netlist, within 0.5 %, a twentieth of P2's 10 % per path, so \
+          the compact deck stands for the whole netlist there (measured: -0.288 % at worst, magcmp8 b[7] fall, over \
+          the eight chosen paths and edges of the three synthesized cases)",
 };
 
 /// Every bound; tests/gates.rs tests each edge of each one and fails on a bound left out.
@@ -446,7 +463,7 @@ pub const ALL: &[&Bound] = &[
     &STA_REPORT,
     &STA_REPORT_ROWS,
     &STA_LOOKUP,
-    &STA_HAND,
+    &STA_WORKED,
     &STA_PROPERTY,
     &VOL_RISE_P1,
     &BSOURCE_ZERO,

@@ -42,14 +42,15 @@ pub fn bsource(runner: &Runner, damaged: &Bench, sc: &Scenario, tag: &str) -> Re
     let mut figs = Vec::new();
     for (k, v) in at.iter().enumerate() {
         let (sim, want) = (get(&m, &format!("i_{k}"))?, sc.current(*v));
-        let what = format!("at {v} V: ngspice through `{}` of deck {} vs Table I {}", brief(line), deck.name, sc.level);
+        let what =
+            format!("at {v} V: ngspice through `{}` of deck {} vs Table I {}", abridged(line), deck.name, sc.level);
         figs.push(BSOURCE.figure(format!("bsource.{tag}"), sim, want, what));
     }
     Ok(bound::worst(figs).expect("four points"))
 }
 
 /// A line cut to its element and nodes, for messages.
-fn brief(line: &str) -> String {
+fn abridged(line: &str) -> String {
     line.split_whitespace().take(3).collect::<Vec<_>>().join(" ")
 }
 

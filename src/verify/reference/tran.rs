@@ -14,7 +14,10 @@ use std::path::PathBuf;
 
 pub const REF_TRAN: &str = include_str!("../../../templates/ref_tran.sp");
 
-/// Fixed max step, ns: the brief's ceiling of 0.5 ps for the reference, on every edge alike.
+/// Fixed max step, ns, on every edge alike: the project's own ceiling of 0.5 ps for the
+/// reference (the specification states none). Measured: against a 0.1 ps step, 12 reference
+/// runs of inv_2, nor2_4 and nand3_1 agree within 0.01 ps in delay and 0.02 ps in transition,
+/// the resolution of the measures as printed, a hundredth of P5's 2 ps.
 pub const STEP_NS: f64 = 0.0005;
 
 /// The ramp starts this long after the DC operating point, ns.
