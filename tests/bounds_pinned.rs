@@ -53,6 +53,10 @@ const PINNED: &[Pin] = &[
     pin("attribution_rest", None, Some(0.01), "of the path delay"),
     pin("compact_vs_whole", Some(0.005), None, "ns"),
     pin("path_slew", Some(0.20), None, "ns"),
+    pin("accurate_earlier", Some(0.10), None, "ns"),
+    pin("stage_load_slower", None, Some(0.01), "ns"),
+    pin("stage_side_late", None, Some(0.2), "ns"),
+    pin("stage_side_early", Some(0.05), None, "ns"),
 ];
 
 /// A figure of the specification, typed from it, with the words of its items.tsv row.

@@ -2,6 +2,7 @@
 //! numbered error (naming the netlist line where there is one), never a panic, and no SDF
 //! file is left behind, whole or half-written; the SDF of a run that extrapolates reads clean
 //! in OpenSTA. Uses the committed samples: no ngspice.
+use meltcalc::verify::bound::{ACCURATE_EARLIER, Side};
 use meltcalc::verify::sta_ports::{StaCase, sta_ports};
 use std::path::{Path, PathBuf};
 use std::process::{Command, Output};
@@ -164,5 +165,13 @@ fn accurate_mode_names_multiple_input_switching_and_times_from_the_causal_input(
     };
     let (a, b) = (arrival(&sta), arrival(&acc));
     println!("alu8 {} -> {}: sta {a} ns, accurate {b} ns", c.from, c.to);
-    assert!(b < 0.9 * a, "accurate {b} not well before sta {a}");
+    let f = ACCURATE_EARLIER.margin_figure(
+        "dcalc_cli.alu8.accurate_earlier",
+        b,
+        a,
+        Side::Below,
+        format!("alu8 {} -> {}: accurate vs sta, latest max arrival", c.from, c.to),
+    );
+    println!("{}", f.line());
+    assert!(f.met(), "accurate not well before sta: {}", f.line());
 }

@@ -5,6 +5,7 @@
 use meltcalc::characterize::Setup;
 use meltcalc::kit::Kit;
 use meltcalc::run::Runner;
+use meltcalc::verify::bound::{STAGE_LOAD_SLOWER, STAGE_SIDE_EARLY, STAGE_SIDE_LATE, Side};
 use meltcalc::verify::path::pruned_models;
 use meltcalc::verify::path::stage::{Moving, StageAlone, StageCase, stage_deck};
 use std::path::PathBuf;
@@ -87,11 +88,29 @@ fn nor2_4_alone_table_slew_load_mis() {
     // PMOS starts from a charged mid and Y rises a little sooner (2 % after 0.3 ns, 1 % after
     // 2 ns: mid leaks down slowly). The whole-path run has that history too.
     let mis = same.mis.unwrap();
-    assert!(mis <= same.load && mis > 0.95 * same.load, "{same:?}");
+    let f = STAGE_SIDE_EARLY.figure("stage_alone.same.mis", mis, same.load, "B 0.3 ns before A vs B held");
+    println!("{}", f.line());
+    assert!(mis <= same.load && f.met(), "{}; {same:?}", f.line());
     let early = r[3].mis.unwrap();
     assert!(early <= same.load && same.load - early < same.load - mis, "{:?}", r[3]);
     // Three times the load: slower.
-    assert!(r[1].load > r[1].slew + 0.01, "{:?}", r[1]);
+    let f = STAGE_LOAD_SLOWER.margin_figure(
+        "stage_alone.bigger.load",
+        r[1].load,
+        r[1].slew,
+        Side::Above,
+        "0.03 pF vs 0.01 pF",
+    );
+    println!("{}", f.line());
+    assert!(f.met(), "{}; {:?}", f.line(), r[1]);
     // B falling 0.3 ns after A: Y rises only after B falls.
-    assert!(r[2].mis.unwrap() > r[2].load + 0.2, "{:?}", r[2]);
+    let f = STAGE_SIDE_LATE.margin_figure(
+        "stage_alone.late_b.mis",
+        r[2].mis.unwrap(),
+        r[2].load,
+        Side::Above,
+        "B 0.3 ns after A vs B held",
+    );
+    println!("{}", f.line());
+    assert!(f.met(), "{}; {:?}", f.line(), r[2]);
 }

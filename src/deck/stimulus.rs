@@ -206,6 +206,7 @@ pub fn vars(st: &Stimulus) -> Vec<(&'static str, String)> {
 #[cfg(test)]
 mod tests {
     use super::*;
+    use crate::verify::bound::ARITH;
 
     fn th() -> Thresholds {
         Thresholds::uniform(50.0, 20.0, 80.0)
@@ -226,7 +227,8 @@ mod tests {
         let e = Estimate::from_probes(&p).unwrap();
         assert_eq!(e.at(0.01, 0.001), p[1]);
         let mid = e.at(0.755, 0.1505);
-        assert!((mid.delay - (0.01 + 0.5 + 0.2 + 1.0) / 4.0).abs() < 1e-12);
+        let f = ARITH.figure("stimulus.mid_delay", mid.delay, (0.01 + 0.5 + 0.2 + 1.0) / 4.0, "centre of the probes");
+        assert!(f.met(), "{}", f.line());
         assert_eq!(e.at(5.0, 9.0).delay, 1.0);
         assert!(Estimate::from_probes(&p[..3]).is_none());
     }
@@ -241,12 +243,14 @@ mod tests {
         ];
         let e = Estimate::from_probes(&p).unwrap();
         let st = Stimulus::sized(1.5, 0.3, &th(), &e);
-        assert!((st.tmax - 0.02).abs() < 1e-12, "{}", st.tmax); // 0.8 ns / 40
+        let f = ARITH.figure("stimulus.tmax", st.tmax, 0.02, "0.8 ns / 40");
+        assert!(f.met(), "{}", f.line());
         assert_eq!(round_step(0.000555111), 0.000555);
         let ramp = 1.5 / 0.6;
         assert_eq!(st.t_f0, st.t_r0);
         let end = st.t_r0 + ramp + 2.0 * 1.0 + 4.0 * 1.6 + 0.05;
-        assert!(st.tstop >= end && st.tstop < end + 2.0 * st.tmax, "{} vs {end}", st.tstop);
+        let f = ARITH.figure("stimulus.tstop", st.tstop, end, "ramp, 2 delays, 4 transitions and the margin");
+        assert!(f.met(), "{}", f.line());
         let fast = Stimulus::sized(0.01, 0.001, &th(), &e);
         assert_eq!(fast.tmax, TMAX_MIN_NS);
         assert!(fast.tstop < Stimulus::new(0.01, 0.001, &th(), TMAX_NS).tstop);

@@ -446,6 +446,65 @@ pub const COMPACT_VS_WHOLE: Bound = Bound {
           the eight chosen paths and edges of the three synthesized cases)",
 };
 
+/// The calculator's accurate mode against its `sta` mode on a path where an output switches on
+/// an input before the latest (margin form: the accurate arrival must lie below the `sta` one
+/// by at least this much).
+pub const ACCURATE_EARLIER: Bound = Bound {
+    name: "accurate_earlier",
+    rel: Some(0.10),
+    abs: None,
+    unit: "ns",
+    spec: None,
+    wider: None,
+    why: "the project's own limit (a margin, not an error): on alu8 from b[1], with the other inputs held as \
+          the worst path's sensitisation holds them, the accurate mode times the output from the input that \
+          switches it, and must come at least 10 % of the sta mode's arrival before OpenSTA's latest-input \
+          rule, far more than a table's error (P5's 5 %) could move it (measured: the latest max arrival at \
+          zero 1.233 ns against 1.55537 ns, 20.7 % earlier)",
+};
+
+/// One stage alone (`verify::path::stage`): the copy driving three times the load against the
+/// copy driving the calculator's load (margin form: slower by at least this much).
+pub const STAGE_LOAD_SLOWER: Bound = Bound {
+    name: "stage_load_slower",
+    rel: None,
+    abs: Some(0.01),
+    unit: "ns",
+    spec: None,
+    wider: None,
+    why: "the project's own limit (a margin, not an error): nor2_4 alone, Y rising from A, driving 0.03 pF \
+          must be at least 10 ps slower than driving 0.01 pF, so a load copy that ignores its load is told \
+          (measured: 0.19072 against 0.11382 ns, 76.9 ps slower)",
+};
+
+/// One stage alone: a side input that switches after the path pin against the copy where it
+/// is held (margin form: later by at least this much).
+pub const STAGE_SIDE_LATE: Bound = Bound {
+    name: "stage_side_late",
+    rel: None,
+    abs: Some(0.2),
+    unit: "ns",
+    spec: None,
+    wider: None,
+    why: "the project's own limit (a margin, not an error): nor2_4 alone, B falling 0.3 ns after A, Y rises \
+          only after B falls, so the copy with B moving must be at least 0.2 ns later than the copy with B \
+          held, two thirds of the skew (measured: 0.38038 against 0.09422 ns, 0.286 ns later)",
+};
+
+/// One stage alone: a side input that switched well before the path pin against the copy where
+/// it is held.
+pub const STAGE_SIDE_EARLY: Bound = Bound {
+    name: "stage_side_early",
+    rel: Some(0.05),
+    abs: None,
+    unit: "ns",
+    spec: None,
+    wider: None,
+    why: "the project's own limit: nor2_4 alone, B falling 0.3 ns before A leaves the delay within 5 % of the \
+          copy with B held; not exactly, since the PMOS stack's middle node starts charged (measured: 0.09209 \
+          against 0.09422 ns, 2.26 % sooner; 0.09296 ns, 1.34 % sooner, with B 2 ns before A)",
+};
+
 /// Every bound; tests/gates.rs tests each edge of each one and fails on a bound left out.
 pub const ALL: &[&Bound] = &[
     &KIT_MEDIAN,
@@ -478,9 +537,13 @@ pub const ALL: &[&Bound] = &[
     &ATTRIBUTION_REST,
     &COMPACT_VS_WHOLE,
     &PATH_SLEW,
+    &ACCURATE_EARLIER,
+    &STAGE_LOAD_SLOWER,
+    &STAGE_SIDE_LATE,
+    &STAGE_SIDE_EARLY,
 ];
 
-/// Which side of a limit a value must lie on (`Bound::side_figure`).
+/// Which side of a limit a value must lie on (`Bound::side_figure`, `Bound::margin_figure`).
 #[derive(Debug, Clone, Copy, PartialEq, Eq)]
 pub enum Side {
     Above,
@@ -574,6 +637,37 @@ impl Bound {
             num(a),
         );
         Figure::new(name, value, 1.0, &format!("x {}", self.describe()), detail)
+    }
+
+    /// Margin form: `measured` must lie on `side` of `limit` by at least allowed(limit) (a
+    /// change that must show, as a bigger load must slow a stage). Value = 1 + (allowed - how
+    /// far it lies beyond the limit on `side`) / allowed(limit), bound 1: exactly 1 at the
+    /// margin, below 1 beyond it, just over 1 just short of it, and above 2 on the wrong side
+    /// of the limit; NaN (never met) when either value is not finite.
+    pub fn margin_figure(
+        &self,
+        name: impl Into<String>,
+        measured: f64,
+        limit: f64,
+        side: Side,
+        detail: impl Into<String>,
+    ) -> Figure {
+        let beyond = match side {
+            Side::Above => measured - limit,
+            Side::Below => limit - measured,
+        };
+        let (a, u) = (self.allowed(limit), self.unit);
+        let value = if measured.is_finite() && a.is_finite() && a > 0.0 { 1.0 + (a - beyond) / a } else { f64::NAN };
+        let detail = format!(
+            "{}: {} {u}, required {} {} {u} by at least {} {u} (beyond it by {} {u})",
+            detail.into(),
+            num(measured),
+            side.word(),
+            num(limit),
+            num(a),
+            num(beyond),
+        );
+        Figure::new(name, value, 1.0, &format!("x margin {}", self.describe()), detail)
     }
 
     /// Median form, for relative bounds: value = median over the points of

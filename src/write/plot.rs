@@ -62,6 +62,8 @@ const LABEL_FONT: f64 = 12.0;
 const TITLE_FONT: f64 = 14.0;
 const LEGEND_FONT: f64 = 11.0;
 const NOTE_FONT: f64 = 9.0;
+/// How much narrower than the plot the title and the footnote are set, px.
+const TEXT_INSET: f64 = 8.0;
 const MARK_FONT: f64 = 10.0;
 /// Above the frame: the title's line.
 const TOP: f64 = 34.0;
@@ -624,7 +626,7 @@ fn legend(o: &mut String, p: &Plot, f: &Frame) {
 fn texts(o: &mut String, p: &Plot, f: &Frame) {
     let (pw, ph) = (p.width as f64, p.height as f64);
     if !p.title.is_empty() {
-        text(o, (pw / 2.0, 20.0), TITLE_FONT, "middle", pw - 8.0, &p.title, " font-weight=\"bold\"");
+        text(o, (pw / 2.0, 20.0), TITLE_FONT, "middle", pw - TEXT_INSET, &p.title, " font-weight=\"bold\"");
     }
     if !p.x_label.is_empty() {
         text(o, (f.left + f.w / 2.0, f.bottom() + 34.0), LABEL_FONT, "middle", f.w, &p.x_label, "");
@@ -635,7 +637,7 @@ fn texts(o: &mut String, p: &Plot, f: &Frame) {
         text(o, (16.0, f.top + f.h / 2.0), LABEL_FONT, "middle", f.h, &p.y_label, &turn);
     }
     if let Some(note) = &p.footnote {
-        text(o, (4.0, ph - 5.0), NOTE_FONT, "start", pw - 8.0, note, " fill=\"#555555\"");
+        text(o, (4.0, ph - 5.0), NOTE_FONT, "start", pw - TEXT_INSET, note, " fill=\"#555555\"");
     }
 }
 
@@ -870,7 +872,7 @@ mod tests {
         let line = s.lines().find(|l| l.contains("font-weight=\"bold\"")).unwrap();
         let size: f64 = line.split("font-size=\"").nth(1).unwrap().split('"').next().unwrap().parse().unwrap();
         println!("title at {size} px: {line}");
-        assert!(size < TITLE_FONT && text_width(&p.title, size) <= p.width as f64 - 8.0, "{line}");
+        assert!(size < TITLE_FONT && text_width(&p.title, size) <= p.width as f64 - TEXT_INSET, "{line}");
     }
 
     #[test]
@@ -919,7 +921,8 @@ mod tests {
         };
         let (d, f) = drawn(&p);
         println!("{} of 50000 points drawn over {} columns", d.len(), f.w);
-        assert!(d.len() as f64 <= 4.0 * (f.w + 2.0), "{} points", d.len());
+        // at most four points per pixel column, and the frame spans at most w + 2 columns
+        assert!(d.len() <= 4 * (f.w as usize + 2), "{} points", d.len());
         let (top, bottom) = (num(f.top).parse::<f64>().unwrap(), num(f.bottom()).parse::<f64>().unwrap());
         let step = d.windows(2).any(|w| w[0].0.floor() == w[1].0.floor() && w[0].1 == top && w[1].1 == bottom);
         assert!(step, "the step is gone: {d:?}");
