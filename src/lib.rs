@@ -1,6 +1,6 @@
 //! meltcalc: characterise sky130_fd_sc_hd cells, fresh and with gate-oxide breakdown.
 //! The modules follow the pipeline: kit -> deck -> run -> measure -> fit -> write -> verify;
-//! `liberty` reads Liberty (kit and our own), `logic` parses cell functions and finds the states
+//! `liberty` reads Liberty (the kit's and meltcalc's own), `logic` parses cell functions and finds the states
 //! that sensitise each arc, `dcalc` times netlists of the written cells.
 
 pub mod characterize;

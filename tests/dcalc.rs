@@ -1,5 +1,5 @@
 //! Delay calculator: table lookup, Verilog reader, and propagation on libraries built in
-//! code with invented, exactly bilinear tables so expected arrivals follow by hand.
+//! code with invented, exactly bilinear tables so expected arrivals follow from arithmetic worked out in the tests.
 mod common;
 
 use meltcalc::dcalc::calc::{Dcalc, pin_cap};
@@ -12,9 +12,9 @@ use nalgebra::DMatrix;
 
 const CHAIN: &str = include_str!("cases/inv_chain11.v");
 
-/// The code's value against the hand-worked one (`bound::ARITH`).
+/// The code's value against the one worked out in the test (`bound::ARITH`).
 fn close(a: f64, b: f64) -> bool {
-    let f = ARITH.figure("dcalc.arith", a, b, "code vs by hand");
+    let f = ARITH.figure("dcalc.arith", a, b, "code vs worked out in the test");
     if !f.met() {
         println!("{}", f.line());
     }
@@ -55,11 +55,11 @@ fn lookup_off_grid_bilinear() {
     let t = grid();
     // Centre of cell (0,0): mean of its corners.
     assert!(close(t.lookup(0.15, 0.015), (1.0 + 2.0 + 3.0 + 5.0) / 4.0));
-    // Arbitrary point in cell (1,1), worked by hand: d1 = (0.3-0.2)/0.3 = 1/3, d2 = 0.25.
+    // Arbitrary point in cell (1,1), worked out in the test: d1 = (0.3-0.2)/0.3 = 1/3, d2 = 0.25.
     let d1 = 1.0 / 3.0;
     let d2 = 0.25;
-    let hand = (1.0 - d1) * (1.0 - d2) * 5.0 + d1 * (1.0 - d2) * 7.0 + d1 * d2 * 15.0 + (1.0 - d1) * d2 * 9.0;
-    assert!(close(t.lookup(0.3, 0.03), hand));
+    let worked = (1.0 - d1) * (1.0 - d2) * 5.0 + d1 * (1.0 - d2) * 7.0 + d1 * d2 * 15.0 + (1.0 - d1) * d2 * 9.0;
+    assert!(close(t.lookup(0.3, 0.03), worked));
 }
 
 #[test]
@@ -80,10 +80,10 @@ fn lookup_extrapolates_from_end_segments() {
         let want = bilinear(&t, i, j, x1, x2);
         assert!(close(t.lookup(x1, x2), want), "({}, {}) {} vs {}", x1, x2, t.lookup(x1, x2), want);
     }
-    // One case by hand: x1 = 1.0 on [0.2, 0.5] -> d1 = 8/3; x2 = 0.1 on [0.02, 0.06] -> d2 = 2.
+    // One case worked out in the test: x1 = 1.0 on [0.2, 0.5] -> d1 = 8/3; x2 = 0.1 on [0.02, 0.06] -> d2 = 2.
     let (d1, d2) = (8.0 / 3.0, 2.0);
-    let hand = (1.0 - d1) * (1.0 - d2) * 5.0 + d1 * (1.0 - d2) * 7.0 + d1 * d2 * 15.0 + (1.0 - d1) * d2 * 9.0;
-    assert!(close(t.lookup(1.0, 0.1), hand));
+    let worked = (1.0 - d1) * (1.0 - d2) * 5.0 + d1 * (1.0 - d2) * 7.0 + d1 * d2 * 15.0 + (1.0 - d1) * d2 * 9.0;
+    assert!(close(t.lookup(1.0, 0.1), worked));
 }
 
 #[test]
@@ -267,8 +267,8 @@ fn eval(k: (f64, f64, f64), slew: f64, load: f64) -> f64 {
     k.0 + k.1 * slew + k.2 * load
 }
 
-/// Expected (arrival, slew) at `out` through the chain for an input edge, by hand.
-fn chain_by_hand(in_rf: Rf, in_slew: f64, port_load: f64) -> Vec<(Rf, f64, f64)> {
+/// Expected (arrival, slew) at `out` through the chain for an input edge, worked out in the test.
+fn chain_worked(in_rf: Rf, in_slew: f64, port_load: f64) -> Vec<(Rf, f64, f64)> {
     let (mut rf, mut t, mut s) = (in_rf, 0.0, in_slew);
     let mut stages = Vec::new();
     for k in 1..=11 {
@@ -303,7 +303,7 @@ const MAX: usize = MinMax::Max as usize;
 const MIN: usize = MinMax::Min as usize;
 
 #[test]
-fn chain_arrivals_match_hand_calculation() {
+fn chain_arrivals_match_worked_arithmetic() {
     let libs = [inv_lib()];
     let f = flat(CHAIN, "inv_chain11");
     let mut cons = Constraints::uniform(&f, 0.05, 0.0);
@@ -311,7 +311,7 @@ fn chain_arrivals_match_hand_calculation() {
     let d = Dcalc::new(&libs, &f, &cons).unwrap();
     let run = from_port(&d, "in");
     for in_rf in Rf::BOTH {
-        let want = chain_by_hand(in_rf, 0.05, 0.017);
+        let want = chain_worked(in_rf, 0.05, 0.017);
         for (k, &(rf, arr, slew)) in want.iter().enumerate() {
             let net = d.graph.stages[k].net;
             // One path: min and max agree.
@@ -336,7 +336,7 @@ fn chain_arrivals_match_hand_calculation() {
     assert_eq!(d.load[out], [0.017, 0.017]);
 
     let text = report(&d, &run, &Report { stages: true, paths: true, to: vec![], worst: None });
-    let want = chain_by_hand(Rf::Rise, 0.05, 0.017);
+    let want = chain_worked(Rf::Rise, 0.05, 0.017);
     assert!(text.contains(&format!("{:.5}", want[10].1)), "{}", text);
     assert!(text.lines().any(|l| l.starts_with("u11/Y ")), "{}", text);
     assert!(text.contains("Path to out fall (max)"), "{}", text);
@@ -390,7 +390,7 @@ fn chain_extrapolates_beyond_grid_and_warns() {
     let cons = Constraints::uniform(&f, 2.0, 0.5);
     let d = Dcalc::new(&libs, &f, &cons).unwrap();
     let run = from_port(&d, "in");
-    let want = chain_by_hand(Rf::Fall, 2.0, 0.5);
+    let want = chain_worked(Rf::Fall, 2.0, 0.5);
     let out = d.graph.net("out").unwrap();
     let got = run.at[MAX][out][Rf::Rise as usize].unwrap().time;
     assert!(close(got, want[10].1), "{} vs {}", got, want[10].1);

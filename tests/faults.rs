@@ -60,7 +60,7 @@ fn capacitance_in_wrong_unit_caught_by_pin_cap() {
     let (_, lib) = faulty_fresh_lib(Fault::CapUnit);
     let cells = sta_read_check(&scratch("fault_cap_sta"), &[lib]).unwrap();
     let a = cells[0].pins.iter().find(|p| p.name == "A").unwrap();
-    // OpenSTA gives min/max over the edges; rise > fall for this pin in our measurement
+    // OpenSTA gives min/max over the edges; rise > fall for this pin in the project's measurement
     let c = f.fresh.cell().pin("A").unwrap();
     let written = if c.rise_capacitance >= c.fall_capacitance {
         (a.cap_max_pf, a.cap_min_pf)

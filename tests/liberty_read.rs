@@ -73,7 +73,7 @@ fn lookup_never_panics() {
     assert!(t.lookup(f64::NAN, 0.01).is_nan());
     assert!(t.lookup(0.1, f64::NAN).is_nan());
     let _ = t.lookup(f64::NEG_INFINITY, f64::INFINITY);
-    // Public fields set by hand past `Table::new`'s checks.
+    // Public fields set directly, past `Table::new`'s checks.
     let bad = [
         Table { index_1: vec![], index_2: vec![0.1], values: DMatrix::from_element(0, 1, 1.0) },
         Table { index_1: vec![0.1, 0.2], index_2: vec![0.1], values: DMatrix::from_element(1, 1, 1.0) },

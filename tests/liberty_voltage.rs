@@ -1,6 +1,6 @@
-//! Liberty `input_voltage` / `output_voltage` groups and the tools that read our files: the
+//! Liberty `input_voltage` / `output_voltage` groups and the tools that read meltcalc's files: the
 //! committed samples, each pin's voltage group replaced by one with invented levels (these are
-//! tool checks, not measurements), written again; our reader gives back every value bit for bit, OpenSTA
+//! tool checks, not measurements), written again; meltcalc's reader gives back every value bit for bit, OpenSTA
 //! reads every file with no Warning or Error, Yosys reads each file (`read_liberty -lib` and,
 //! for the equivalence proof, `read_liberty`) under `-e '.*'`, and ABC maps a design onto the
 //! eight fresh libraries with the result proven equivalent. The spec check against the kit
@@ -82,7 +82,7 @@ fn tools_read_samples_with_voltage_groups() {
         check_library(&lib).unwrap();
         let path = libs_dir.join(sample.file_name().unwrap());
         std::fs::write(&path, write_library(&lib, &["tool check: invented voltage groups".into()])).unwrap();
-        // our reader: every value as written (notes are comments, not read back)
+        // meltcalc's reader: every value as written (notes are comments, not read back)
         let mut want = lib.clone();
         want.input_voltages.iter_mut().for_each(|v| v.note = None);
         want.output_voltages.iter_mut().for_each(|v| v.note = None);

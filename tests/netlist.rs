@@ -185,7 +185,7 @@ fn two_level_hierarchy_flattens_with_paths_and_bindings() {
 }
 
 #[test]
-fn hierarchy_times_as_its_hand_flattened_copy() {
+fn hierarchy_times_as_its_flattened_copy() {
     let root = env!("CARGO_MANIFEST_DIR");
     let lib = |f: &str| read_library(&std::fs::read_to_string(format!("{}/tests/cases/{}", root, f)).unwrap()).unwrap();
     let libs = [lib("hier_cells.lib")];

@@ -79,7 +79,7 @@ fn damaged_cache_entries_rerun() {
     fewer.remove(&want[1]);
     let edited = {
         let v = &text[at..at + line.len() - want[0].len() - 1];
-        // Change one mantissa digit, as a hand edit would.
+        // Change one mantissa digit, as an edit outside meltcalc would.
         let d = v.find(|c: char| c.is_ascii_digit() && c != '0').unwrap();
         let nv = format!("{}{}{}", &v[..d], if &v[d..d + 1] == "9" { "8" } else { "9" }, &v[d + 1..]);
         text.replacen(v, &nv, 1)
@@ -87,7 +87,7 @@ fn damaged_cache_entries_rerun() {
     let cases: Vec<(&str, String)> = vec![
         ("empty file", String::new()),
         ("cut inside a number", text[..at + 3].to_string()),
-        ("value edited by hand", edited),
+        ("value edited outside meltcalc", edited),
         // Well formed, checksum right, but a measure short: both the listed and the unlisted way.
         ("measure missing from list", meltcalc::run::cache::entry_text(&key, &deck.name, &want[..1], &fewer)),
         ("measure missing, listed", meltcalc::run::cache::entry_text(&key, &deck.name, &want, &fewer)),

@@ -1,4 +1,4 @@
-//! The independent reference deck (issue 21): a fixed-seed sample of off-grid points on every
+//! The independent reference deck: a fixed-seed sample of off-grid points on every
 //! cell, output pin and table class of the written fresh libraries, plus every state of
 //! a21oi_2 B1, mux2i_1 S and fa_1 SUM, each run on the reference deck (one cell instance, one
 //! input edge, the kit's full model library, its own ramp, window and measures) against

@@ -1,7 +1,7 @@
 # One instance u1 of the cell with every input pin on its own input port and every output pin on
 # its own output port (ports are named after the pins). Side inputs get constants with
 # set_case_analysis. For every timing edge (one per Liberty timing() group) from u1/from_pin to
-# u1/to_pin we print its sense, its `when` (as OpenSTA renders it), why OpenSTA disabled it (empty
+# u1/to_pin this prints its sense, its `when` (as OpenSTA renders it), why OpenSTA disabled it (empty
 # when live) and, per edge pair, the table lookups (delay and slew). report_dcalc itself prints
 # every edge between the pins, live or not, and never its `when`, so this loop walks the same
 # edges and labels each one. Last, report_checks gives the max arrival at the output port for

@@ -120,7 +120,7 @@ fn pin_mut<'c>(cell: &'c mut Cell, name: &str) -> Result<&'c mut Pin> {
     cell.pins.iter_mut().find(|p| p.name == name).ok_or_else(|| err!(233, "cell {cname}: no pin {name}"))
 }
 
-/// Tables are written to 1e-7 of the unit (0.1 fs, 0.1 aF): far below what we measure.
+/// Tables are written to 1e-7 of the unit (0.1 fs, 0.1 aF): far below what the project measures.
 fn round(x: f64) -> f64 {
     (x * 1e7).round() / 1e7
 }

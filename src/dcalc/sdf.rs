@@ -1,5 +1,5 @@
 //! SDF 3.0 from the calculator: one CELL per instance with the IOPATH delays of its arcs for
-//! the constraints it was timed with, so that an STA reading the SDF reproduces our arrivals.
+//! the constraints it was timed with, so that an STA reading the SDF reproduces the calculator's arrivals.
 //! - A group with `sdf_cond` is written under `(COND <sdf_cond> ...)`, which OpenSTA matches
 //!   against the Liberty `sdf_cond` string; the unconditioned groups of a pin pair that also has
 //!   conditioned ones under `(CONDELSE ...)`. A bare IOPATH would set every group between the

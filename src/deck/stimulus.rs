@@ -184,7 +184,7 @@ pub fn ns(t: f64) -> String {
     format!("{}n", fmt(t))
 }
 
-/// Plain number with enough digits to be exact for our grids.
+/// Plain number with enough digits to be exact for the project's grids.
 pub fn fmt(x: f64) -> String {
     let s = format!("{x:.12}");
     let s = s.trim_end_matches('0').trim_end_matches('.');

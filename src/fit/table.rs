@@ -42,7 +42,7 @@ impl Table {
     /// constant along that axis. OpenSTA works in f32; this is f64, so results agree to
     /// float precision only.
     ///
-    /// Never panics: a NaN input, or a table whose public fields were set by hand to an empty
+    /// Never panics: a NaN input, or a table whose public fields were set directly to an empty
     /// axis or a shape that does not match (which `Table::new` refuses), gives NaN.
     pub fn lookup(&self, x1: f64, x2: f64) -> f64 {
         let v = &self.values;

@@ -50,7 +50,7 @@ impl Kit {
     pub fn models_lib(&self) -> PathBuf {
         self.root.join("libs.tech/combined/sky130.lib.spice")
     }
-    /// The kit's shipped Liberty at our corner: header, grid and comparison only.
+    /// The kit's shipped Liberty at the project's corner: header, grid and comparison only.
     pub fn liberty(&self) -> PathBuf {
         self.root.join(format!("libs.ref/{LIBRARY}/lib/{LIBRARY}__{CORNER}.lib"))
     }

@@ -1,6 +1,6 @@
 //! Pruned model copy. Loading the whole `sky130.lib.spice` tt section costs seconds per
-//! ngspice process; the cells need only a few FET subckts. We copy the section's own
-//! `.param` lines, inline its parameter and global files, and keep from models_fet.spice
+//! ngspice process; the cells need only a few FET subckts. The copy keeps the section's own
+//! `.param` lines, inlines its parameter and global files, and keeps from models_fet.spice
 //! only the subckts the cells use, and within each only the size bins (`.model <name>.<k>`
 //! with lmin/lmax/wmin/wmax) that hold one of the cells' (w, l). The bins sit inside the FET
 //! subckt, so ngspice copies all of them for every instance: fa_1's two-copy deck spent 0.26 s

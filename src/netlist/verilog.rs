@@ -212,7 +212,7 @@ impl<'l, 'a> ModuleParser<'l, 'a> {
                 }
                 k if UNSUPPORTED.contains(&k) => return Err(lx.fail(804, at, &format!("`{}` is not supported", k))),
                 // A primitive has positional terminals; `nand u1 (.A(a), ...)` is read as a
-                // cell named nand, as cells of that name exist in tests and hand-written netlists.
+                // cell named nand, as cells of that name exist in tests and in netlists written for them.
                 k if PRIMITIVES.contains(&k) && !self.named_instance(r) => {
                     return Err(lx.fail(804, at, &format!("gate primitive `{}` is not supported", k)));
                 }

@@ -13,7 +13,7 @@
 //! ```
 //!
 //! The checksum is the last line, so a file cut anywhere (a full disk, a killed writer on a
-//! file system without atomic rename) fails it, and so does a hand edit.
+//! file system without atomic rename) fails it, and so does an edit made outside meltcalc.
 
 use super::Measures;
 use crate::err;

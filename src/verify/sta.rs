@@ -1,6 +1,6 @@
 //! OpenSTA wrappers: read-back of Liberty, one arc through one instance (plain, or with the side
 //! inputs held by set_case_analysis), and a chain path.
-//! Scripts are Tcl templates in scripts/sta/; we prepend `set var value` lines and run
+//! Scripts are Tcl templates in scripts/sta/; the wrapper prepends `set var value` lines and runs
 //! `sta -no_init -no_splash -exit <script>` in the work folder. Any "Warning"/"Error" line is
 //! an error (OpenSTA keeps going after most of them), and each script must reach its last
 //! line (it prints MELTCALC_DONE), so an early exit inside Tcl is caught too.
@@ -115,7 +115,7 @@ pub struct PathTiming {
 pub(super) fn tcl_word(p: &Path) -> Result<String> {
     let s = p.to_str().ok_or_else(|| err!(705, "path {} is not UTF-8", p.display()))?;
     if s.contains(['{', '}', '\\', '\n']) {
-        return Err(err!(705, "path `{}` has characters we do not quote for Tcl", s));
+        return Err(err!(705, "path `{}` has characters meltcalc does not quote for Tcl", s));
     }
     Ok(format!("{{{}}}", s))
 }

@@ -172,7 +172,7 @@ pub fn sta_ports_report(work: &Path, c: &StaCase) -> Result<StaPorts> {
     parse_ports(&text).map_err(|e| err!(e.code, "{} ({} in {})", e.msg, c.top, c.verilog.display()))
 }
 
-/// A port name as we pass it to Tcl in braces: an identifier, or one bit `a[2]` of a bus.
+/// A port name as meltcalc passes it to Tcl in braces: an identifier, or one bit `a[2]` of a bus.
 fn check_port(what: &str, s: &str) -> Result<()> {
     let (base, bit) = match s.strip_suffix(']').and_then(|r| r.split_once('[')) {
         Some((b, i)) => (b, Some(i)),

@@ -180,7 +180,7 @@ fn parse_stat(json: &str) -> Result<(BTreeMap<String, usize>, f64)> {
 // Measured with Yosys 0.69 and its ABC (tests/verify_tools.rs):
 // - ABC's read_lib refuses every one-cell file on its own ("Library with only 1 cell classes
 //   cannot be used"), also when Yosys passes several with `abc -liberty a -liberty b` (that is
-//   `read_lib -m`: each file is checked before merging). So we merge the files into one Liberty
+//   `read_lib -m`: each file is checked before merging). So meltcalc merges the files into one Liberty
 //   library, abc.lib, and give ABC only that; Yosys itself reads the caller's files.
 // - Without a buffer cell, ABC's default script (&nf) crashes ("ABC failed with status B"); the
 //   explicit scripts/yosys/map.abc maps (ABC only notes "cannot detect the buffer gate").

@@ -1,4 +1,4 @@
-/* Handwritten test library for the netlist tests: test_inv and test_nand3 as in
+/* Test library written for meltcalc's netlist tests: test_inv and test_nand3 as in
    test_inv.lib and test_nand3.lib, but every table carries its own index_1 and index_2 (the
    reader does not take indices from templates). Every number is invented: entry [i][j] of a
    table is base + 0.2*i + 0.1*j. Not a real process. */

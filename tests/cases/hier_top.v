@@ -1,7 +1,7 @@
 // Two-level hierarchy of test_inv and test_nand3 cells in the style of Yosys
 // `write_verilog -noattr`: non-ANSI ports, buses of both bit orders, bit- and part-selects,
 // a concatenation, constants, escaped names and assigns. tests/cases/hier_top_flat.v is the
-// same design flattened by hand.
+// same design, flattened in that file.
 module inv2(a, y);
   input a;
   output y;

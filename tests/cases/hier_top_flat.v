@@ -1,4 +1,4 @@
-// tests/cases/hier_top.v flattened by hand, with the names `flatten` gives (escaped here).
+// tests/cases/hier_top.v flattened in this file, with the names `flatten` gives (escaped here).
 module top(d, q, k);
   input [3:0] d;
   output [0:1] q;

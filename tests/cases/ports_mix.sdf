@@ -1,4 +1,4 @@
-// Hand-written SDF for tests/sta_ports.rs over tests/cases/ports_mix.v: each construct the
+// SDF written for tests/sta_ports.rs over tests/cases/ports_mix.v: each construct the
 // delay calculator's SDF writer may use, with distinct invented delays (ns) so every annotation
 // can be told apart. u1/x1 (xor2_1): COND with the Liberty sdf_cond (spaces or none) and
 // posedge/negedge to reach one arc of a group, CONDELSE for the unconditioned groups;

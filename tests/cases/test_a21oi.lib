@@ -1,4 +1,4 @@
-/* Handwritten test library for meltcalc verify tests.
+/* Test library written for meltcalc's verify tests.
    ONE aoi21-like cell, Y = !((A1&A2)|B1), written the way meltcalc writes it: per related pin
    one timing() group per sensitising state (when/sdf_cond) and one unconditioned group holding
    the element-wise maximum over the states. B1 has three states (A1 A2 = 00, 01, 10).

@@ -1,4 +1,4 @@
-/* Handwritten test library for meltcalc verify tests.
+/* Test library written for meltcalc's verify tests.
    ONE full-adder-like cell with two outputs: COUT = majority(A, B, CIN), SUM = A^B^CIN
    (ABC skips multi-output cells, so ABC never maps a design onto it).
    Timing groups carry no `when`. Every number is invented (round, clearly fake): entry [i][j]

@@ -1,6 +1,6 @@
-/* Handwritten test library for meltcalc verify tests.
+/* Test library written for meltcalc's verify tests.
    ONE inverter; every number is invented (round, clearly fake) so values
-   read back through OpenSTA can be checked by hand. Not a real process. */
+   read back through OpenSTA can be worked out in the tests. Not a real process. */
 library (test_inv) {
   delay_model : table_lookup;
   time_unit : "1ns";

@@ -1,4 +1,4 @@
-/* Handwritten test library for meltcalc verify tests.
+/* Test library written for meltcalc's verify tests.
    ONE inverting-mux-like cell, Y = !(S ? A1 : A0), written as a sum of products.
    Timing groups carry no `when`. Every number is invented (round, clearly fake): entry [i][j]
    of a table is base + 0.2*i + 0.1*j, bases differ per group and table (+0.01 each).

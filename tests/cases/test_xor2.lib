@@ -1,4 +1,4 @@
-/* Handwritten test library for meltcalc verify tests.
+/* Test library written for meltcalc's verify tests.
    ONE xor-like cell, X = A^B, written the way meltcalc writes a non-unate input: per related
    pin one timing() group per sensitising state (when/sdf_cond, each its own sense) and one
    unconditioned group per sense holding the element-wise maximum over that sense's states
