@@ -613,10 +613,11 @@ fn yosys_map_libs_refuses_files_with_other_units() {
 /// Runs Yosys on `script` in `w` (with `-e '.*'`); returns (success, log + output).
 fn yosys_raw(w: &Path, script: &str) -> (bool, String) {
     std::fs::write(w.join("raw.ys"), script).unwrap();
+    let tmp = meltcalc::verify::ShortTmp::new().unwrap();
     let out = std::process::Command::new("yosys")
         .args(["-q", "-e", ".*", "-l", "raw.log", "-s", "raw.ys"])
         .current_dir(w)
-        .env("TMPDIR", "/tmp")
+        .env("TMPDIR", tmp.as_str())
         .output()
         .unwrap();
     let log = std::fs::read_to_string(w.join("raw.log")).unwrap_or_default();
@@ -667,10 +668,11 @@ fn abc_facts_behind_the_merged_library() {
     }
     std::fs::write(w.join("other.lib"), format!("{head_x}{body}")).unwrap();
     let abc_xor_a_rise = |lib: &str| -> (String, f64) {
+        let tmp = meltcalc::verify::ShortTmp::new().unwrap();
         let out = std::process::Command::new("yosys-abc")
             .args(["-c", &format!("read_lib -w -d {lib}")])
             .current_dir(&w)
-            .env("TMPDIR", "/tmp")
+            .env("TMPDIR", tmp.as_str())
             .output()
             .unwrap();
         assert!(out.status.success());

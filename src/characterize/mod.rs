@@ -91,7 +91,8 @@ impl Setup {
     }
 
     /// The documented device a scenario damages by default (`kit::topology::default_device`):
-    /// positive stress an NMOS, negative stress a PMOS, as in the report's Table I.
+    /// positive stress an NMOS, negative stress a PMOS, as in Table I of "A Model for Gate
+    /// Oxide Breakdown in CMOS Inverters".
     pub fn default_device(&self, stress: Stress) -> Result<String> {
         let pol = match stress {
             Stress::Positive => Polarity::Nmos,

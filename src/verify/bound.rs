@@ -426,10 +426,10 @@ pub const PATH_SLEW: Bound = Bound {
     spec: None,
     wider: None,
     why: "the project's own limit (the specification states no figure for slews): a net's slew on a synthesized path, \
-          the accurate mode against ngspice, where keeping the dead arcs' slews moves it most; 20 %: a table's slew \
-          is made with a linear input ramp, a path's inputs are not ramps (measured: the accurate mode's slews on the \
-          synthesized paths' nets where the dead arcs' slews differ lie within -14.5 % and +13.3 % of ngspice's, but \
-          at one stage timed from its causal input, +61.6 %, which this check does not read)",
+          the accurate mode against ngspice, at every net of the six paths (and the planted fault's at the net where \
+          keeping the dead arcs' slews moves it most); 20 %: a table's slew is made with a linear input ramp, a \
+          path's inputs are not ramps (measured: every net within 16.7 % of ngspice's but one, alu8 rise `_069_` at \
+          +61.6 %, the output of a stage timed from its causal input, listed in UNMET.md)",
 };
 
 /// The compact transistor-level deck of a synthesized path against the whole netlist's.
