@@ -31,7 +31,9 @@ The first command writes `out/meltcalc_sky130_fd_sc_hd__inv_2__tt_025C_1v80.lib`
 variant report `out/variants.md` and `out/variants.csv`, and its DC transfer data (`out/dc.md`, `out/dc.csv`,
 `out/dc_curves/`, `out/dc_plots/`, see DC transfer below). It then prints where
 the files are, how many ngspice runs it started, their CPU time in core-seconds (user + system time of the ngspice
-processes), their wall times summed, and how long the job took ({DEFAULT_JOB}). A rerun starts no ngspice, because results are cached by a hash of the
+processes), their wall times summed, and how long the job took (cold, an empty work folder, on two cores: `360 ngspice run(s), 25.2 core-s CPU, 26.4 s summed
+run wall, 15.2 s elapsed`; `taskset -c 6,7 meltcalc characterize --work <empty folder>`, the binary of commit
+81502d1). A rerun starts no ngspice, because results are cached by a hash of the
 deck text and the ngspice version. The key leaves out the work folder's own path, so a moved or copied work folder
 keeps its results, and it holds the model copy's content hash (see `run` below). `.ci/run` runs the test command and
 then prints `UNMET.md`.
@@ -102,36 +104,28 @@ probes of each state (a generous window, 5 ps step) give the delay and output tr
 point: the window covers the ramp, 2 estimated delays and 4 estimated transitions; the max step is the fastest
 estimated output transition over 40, at most the input ramp over 4, at least 0.5 ps. `tests/step.rs` checks the
 sized points (the grid's corners and middle, the first state of every output pin) against a 0.1 ps step; a window
-too short loses a measure, which is an error naming the deck. Cold job time and ngspice CPU time for
-the eight cells: see the table below.
+too short loses a measure, which is an error naming the deck.
 
-Cold job, the eight cells fresh (`meltcalc characterize --cell all --level none`, empty work folder, measured before
-issue 8's DC transfer, which adds 5 to 6 runs per state (below), under
-`taskset -c 0,1`: two cores of an 8-core KVM guest whose other cores were busy, load average about 13). core-s is
-ngspice CPU time (user + system); the summed run wall time is larger where runs waited for a core. `/usr/bin/time`
-gave the whole job 1342.9 s of user + system time, ngspice's 1323.0 s of it.
+Cold job, the eight cells fresh, one cell at a time, each with an empty work folder (`taskset -c 6,7 meltcalc
+characterize --cell sky130_fd_sc_hd__<cell> --level none --work <empty folder>`, the binary of commit 81502d1; two
+cores of an 8-core AMD EPYC guest whose other cores ran other jobs, load average 3 to 7). core-s is ngspice CPU time
+(user + system, as the job prints it); the summed run wall time is larger where runs waited for a core.
 
 | cell | arc states | ngspice runs | core-s (CPU) | summed run wall (s) | elapsed (s, 2 cores) |
 |---|---|---|---|---|---|
-| inv_2 | 1 | 175 | 6.4 | 10.0 | 5.3 |
-| nand3_1 | 3 | 525 | 19.9 | 23.9 | 12.7 |
-| nor2_4 | 2 | 350 | 41.3 | 45.6 | 23.3 |
-| a21oi_2 | 5 | 875 | 79.8 | 117.5 | 59.7 |
-| o2bb2ai_1 | 12 | 2100 | 166.6 | 297.3 | 154.7 |
-| mux2i_1 | 6 | 1050 | 81.5 | 156.0 | 81.5 |
-| xor2_1 | 4 | 700 | 64.0 | 78.5 | 40.8 |
-| fa_1 | 18 | 3150 | 863.4 | 1064.5 | 544.2 |
-| all eight | 51 | 8925 | 1323.0 | 1793.3 | 922.7 |
+| inv_2 | 1 | 180 | 13.1 | 13.9 | 8.1 |
+| nand3_1 | 3 | 540 | 40.1 | 46.5 | 25.4 |
+| nor2_4 | 2 | 360 | 65.8 | 76.1 | 39.4 |
+| a21oi_2 | 5 | 900 | 133.2 | 156.3 | 84.0 |
+| o2bb2ai_1 | 12 | 2160 | 274.5 | 305.5 | 160.0 |
+| mux2i_1 | 6 | 1081 | 115.3 | 119.3 | 64.4 |
+| xor2_1 | 4 | 721 | 91.2 | 93.4 | 49.1 |
+| fa_1 | 18 | 3254 | 1073.0 | 1097.2 | 565.6 |
+| all eight | 51 | 9196 | 1806.2 | 1908.2 | 996.0 |
 
-On this shared machine CPU time itself varies: inv_2, nand3_1 and nor2_4 run cold again at load average 4 took 7.9,
-23.4 and 47.0 core-s. Each state costs 175 runs: 169 grid points, 4 probes, the DC transfer and the pin capacitance; the DC transfer of
-issue 8 made that one DC run 6 to 7 (a sweep up and down, 1 to 2 rounds of finer sweeps, 4 rounds of gain points):
-the DC rounds of the eight cells fresh take 322 runs and 185 core-s (measured on 8 busy cores), fa_1's 118 of them
-(each of its sweeps steps 3604 points at about 1 ms).
-fa_1's two copies of 28 transistors make its runs the slowest (0.27 core-s of CPU each, 0.34 s of wall). Against the
-spine's scheme (input rising then falling in one copy, a window of twice the ramp + 1 ns + 30 ns/pF after each edge, a
-0.5 ps max step everywhere), the default job (inv_2 fresh and P1, cold) takes 0.209 of the CPU time and 0.235 of the
-wall time (whole-process timing, paired runs, medians of the pairwise ratios over 3 runs each).
+Each state costs 180 or 181 runs: 169 grid points, 4 probes, the pin capacitance and 6 or 7 of the DC transfer (a
+sweep up and down, 1 to 2 rounds of finer sweeps, 4 rounds of gain points). fa_1's two copies of 28 transistors make
+its runs the slowest (0.33 core-s of CPU each in the table).
 
 ## DC transfer and noise margins
 
@@ -501,47 +495,44 @@ Not a test: a recipe and its figures. `examples/gen_netlist.rs` writes a random 
 (splitmix64, seed 1 unless `--seed`): 64 input ports; levels widen from 32 instances by doubling up to
 instances/200; an instance takes its first input from an output of the level before and its others from the last 4
 levels or, one pin in 16, an input port; at most 8 loads per net; every output that loads nothing is an output port.
-The 10k netlist has 201 levels and 401 output ports, the 100k one 204 levels and 3661. Both tools read the eight
-fresh `samples/` libraries, set an input transition of 0.05 ns and a load of 0.005 pF, time the whole design (min and
-max), and print the paths to the 100 output ports with the latest and the 100 with the earliest arrival, one path per
-port through its worse edge (`meltcalc dcalc --paths-only --worst 100`; OpenSTA 3.1.0 `report_checks -path_delay
-min_max -unconstrained -group_path_count 100 -endpoint_path_count 1`, `scripts/bench/sta_bench.tcl`). Both pick the
-same 100 ports per analysis; at each size two neighbours swap places, where their arrivals differ by less than 2e-6
-relative. Without `--worst`, `--paths-only` prints four paths per port (1.2 million lines, 104 MB at 100k); the
-script's `BENCH_WORST=all` prints the same from OpenSTA.
+The 10k netlist has 201 levels and 401 output ports, the 100k one 204 levels and 3661 (the header lines the generator
+writes). Both tools read the eight fresh `samples/` libraries, set an input transition of 0.05 ns and a load of
+0.005 pF, time the whole design (min and max), and print the paths to the 100 output ports with the latest and the
+100 with the earliest arrival, one path per port through its worse edge (`meltcalc dcalc --paths-only --worst 100`;
+OpenSTA 3.1.0 `report_checks -path_delay min_max -unconstrained -group_path_count 100 -endpoint_path_count 1`,
+`scripts/bench/sta_bench.tcl`). Without `--worst`, `--paths-only` prints four paths per port (1 211 853 lines,
+104 MB at 100k); the script's `BENCH_WORST=all` prints the same from OpenSTA. A gate-level input ramp of 0.05 ns
+gives some stages input slews below the tables' first index, so meltcalc prints its extrapolation warnings
+(`meltcalc-830`) on stderr.
 
 ```sh
 cargo build --release --examples
-target/release/examples/gen_netlist --instances 10000 > gen10k.v      # --instances 100000 > gen100k.v
+mkdir -p out
+target/release/examples/gen_netlist --instances 10000 > out/gen10k.v      # --instances 100000 > out/gen100k.v
 LIBS=$(for c in inv_2 nand3_1 nor2_4 a21oi_2 o2bb2ai_1 mux2i_1 xor2_1 fa_1; do
        echo --lib samples/meltcalc_sky130_fd_sc_hd__${c}__tt_025C_1v80.lib; done)
-/usr/bin/time -v target/release/meltcalc dcalc $LIBS --netlist gen10k.v --top bench --paths-only --worst 100 > mc.txt
-BENCH_VERILOG=gen10k.v /usr/bin/time -v sta -no_init -no_splash -exit scripts/bench/sta_bench.tcl > sta.txt
+/usr/bin/time -v target/release/meltcalc dcalc $LIBS --netlist out/gen10k.v --top bench --paths-only --worst 100 > out/mc.txt
+BENCH_VERILOG=out/gen10k.v /usr/bin/time -v sta -no_init -no_splash -exit scripts/bench/sta_bench.tcl > out/sta.txt
 ```
 
-Figures: whole-process timing, paired runs (meltcalc and OpenSTA in turn), median of 5 (worst 100 at 10k) or 3
-runs; two cores of an Intel Xeon, both tools single-threaded; peak is the resident set. The ratio is the median of the
-pairwise ratios meltcalc/OpenSTA. The every-port rows write to /dev/null.
+Figures: the binary of commit 81502d1 (the calculator's code is unchanged since), whole-process timing, paired runs
+(meltcalc and OpenSTA in turn, one warm-up each, then 5 counted runs each), both tools single-threaded on two pinned
+cores of an 8-core AMD EPYC guest whose other cores were busy (load average 5 to 7); each tool's output read through
+a pipe and discarded; peak is the resident set. Medians; the ratio is the median of the pairwise ratios
+meltcalc/OpenSTA.
 
 | instances | report | meltcalc wall s | meltcalc cpu s | meltcalc peak MiB | OpenSTA wall s | OpenSTA cpu s | OpenSTA peak MiB | ratio (wall) |
 |---|---|---|---|---|---|---|---|---|
-| 10 000 | worst 100 | 0.338 | 0.336 | 40.4 | 0.982 | 0.981 | 67.4 | 0.344 |
-| 100 000 | worst 100 | 3.726 | 3.722 | 338.9 | 8.875 | 8.870 | 366.5 | 0.404 |
-| 10 000 | every port | 0.482 | 0.481 | 47.5 | 1.599 | 1.598 | 68.2 | 0.362 |
-| 100 000 | every port | 5.401 | 5.396 | 443.5 | 12.215 | 12.210 | 373.4 | 0.442 |
+| 10 000 | worst 100 | 0.525 | 0.524 | 40.5 | 1.352 | 1.266 | 67.4 | 0.364 |
+| 100 000 | worst 100 | 4.510 | 4.506 | 339.1 | 9.992 | 9.989 | 366.4 | 0.474 |
+| 10 000 | every port | 0.516 | 0.512 | 47.9 | 1.652 | 1.630 | 68.1 | 0.307 |
+| 100 000 | every port | 6.786 | 6.747 | 443.9 | 21.850 | 21.843 | 373.1 | 0.328 |
 
-Writing the netlist takes 0.021 s (10k) and 0.178 s (100k) of wall time. From 10k to 100k instances the worst-100
-run takes 11.0 times as long with meltcalc and 9.0 times with OpenSTA; the every-port run 11.2 and 7.6 times, for a
-report that grows 11 times (more ports, longer paths). meltcalc builds the whole report in memory before printing it,
-which is most of its higher peak in the every-port run at 100k.
-
-Arrivals and slews agree with OpenSTA's (`report_checks -digits 9` against meltcalc's own arrivals, read through
-the library) at every pin of the four paths per output port, 103 535 pins at
-10k and 1 153 269 at 100k: within 2.7e-6 relative (arrivals) and 1.2e-6 (slews). OpenSTA sums arrivals in f32 and
-takes a later arrival only when it is later by more than 1e-6 relative (`fuzzyGreater`, util/Fuzzy.cc). Where two
-`when` groups of one arc give arrivals that close, it keeps the first edge, and meltcalc keeps the later. An example
-at 10k: u9749 (o2bb2ai_1) B2 fall to Y rise, 0.386794 ns in the unconditioned group and in `!A1_N&!A2_N&!B1`, and
-0.386745 ns in the other two states. OpenSTA's arrival at u9749/Y is 54.166061 ns and meltcalc's 54.166101 ns.
+meltcalc builds the whole report in memory before printing it, which is most of its higher peak in the every-port
+run at 100k. OpenSTA sums arrivals in f32 and takes a later arrival only when it is later by more than 1e-6 relative
+(`fuzzyGreater`, util/Fuzzy.cc): where two `when` groups of one arc give arrivals that close, it keeps the first edge
+and meltcalc the later, so the two may differ by that much. The calculator's agreement with OpenSTA is checked in CI
+on the committed and synthesized cases (`tests/signoff_dcalc.rs`, 0.1 %); this benchmark times, it does not compare.
 
 ## Notes and limits
 
@@ -579,6 +570,6 @@ at 10k: u9749 (o2bb2ai_1) B2 fall to Y rise, 0.386794 ns in the unconditioned gr
   libraries, so each Yosys run gets its own short TMPDIR, `mc-<pid>-<n>` under the process's TMPDIR (else the
   system's temporary folder), removed afterwards. ABC hangs under a long TMPDIR, so one over 40 characters is refused
   (`meltcalc-743`): set TMPDIR to a short folder.
-- **ngspice's last step.** ngspice 45 can fail the very last step before `tstop` ("Timestep too small", a remainder of
-  about 1e-21 s left by rounding; seen at 3.2 ns with a 0.8 ps step). Every transient deck therefore ends at its last
+- **ngspice's last step.** ngspice 45 can fail the very last step before `tstop` ("Timestep too small", on a
+  remainder that rounding leaves). Every transient deck therefore ends at its last
   measure (`.option autostop`) before `tstop`. The decks where ngspice ignores autostop (MIN/MAX or INTEG measures: swing, pin capacitance) and the reference deck, which runs its fixed window to `tstop` by design, read their last level 10 ps before it; none of their runs has hit the failure.
