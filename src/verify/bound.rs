@@ -557,6 +557,20 @@ impl Side {
             Side::Below => "below",
         }
     }
+
+    /// How far `measured` lies past `limit` on the wrong side (negative on this side).
+    fn past(self, measured: f64, limit: f64) -> f64 {
+        match self {
+            Side::Above => limit - measured,
+            Side::Below => measured - limit,
+        }
+    }
+}
+
+/// `x` in units of `allowed`; NaN (never met) unless `measured` and `allowed` are finite and
+/// something is allowed.
+fn in_allowed(x: f64, measured: f64, allowed: f64) -> f64 {
+    if measured.is_finite() && allowed.is_finite() && allowed > 0.0 { x / allowed } else { f64::NAN }
 }
 
 impl Bound {
@@ -584,8 +598,7 @@ impl Bound {
     /// |measured - reference| / allowed(reference); NaN (never met) when either value is not
     /// finite or nothing is allowed (a relative bound against a zero reference cannot judge).
     pub fn ratio(&self, measured: f64, reference: f64) -> f64 {
-        let a = self.allowed(reference);
-        if measured.is_finite() && a.is_finite() && a > 0.0 { (measured - reference).abs() / a } else { f64::NAN }
+        in_allowed((measured - reference).abs(), measured, self.allowed(reference))
     }
 
     /// Figure for one comparison: value |measured - reference| / allowed, bound 1. The detail
@@ -621,12 +634,9 @@ impl Bound {
         side: Side,
         detail: impl Into<String>,
     ) -> Figure {
-        let past = match side {
-            Side::Above => limit - measured,
-            Side::Below => measured - limit,
-        };
+        let past = side.past(measured, limit);
         let (a, u) = (self.allowed(limit), self.unit);
-        let value = if measured.is_finite() && a.is_finite() && a > 0.0 { past / a } else { f64::NAN };
+        let value = in_allowed(past, measured, a);
         let detail = format!(
             "{}: {} {u}, required {} {} {u} (past it by {} {u}; allowed {} {u})",
             detail.into(),
@@ -652,12 +662,9 @@ impl Bound {
         side: Side,
         detail: impl Into<String>,
     ) -> Figure {
-        let beyond = match side {
-            Side::Above => measured - limit,
-            Side::Below => limit - measured,
-        };
+        let beyond = -side.past(measured, limit);
         let (a, u) = (self.allowed(limit), self.unit);
-        let value = if measured.is_finite() && a.is_finite() && a > 0.0 { 1.0 + (a - beyond) / a } else { f64::NAN };
+        let value = 1.0 + in_allowed(a - beyond, measured, a);
         let detail = format!(
             "{}: {} {u}, required {} {} {u} by at least {} {u} (beyond it by {} {u})",
             detail.into(),
