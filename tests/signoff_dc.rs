@@ -1,6 +1,7 @@
 //! DC transfer sign-off on the CI sample (`common::dc_sample`: inv_2 fresh and the six
 //! levels, nand3_1 fresh and P1, xor2_1 fresh and N1, default devices): every curve played back
-//! against the independent reference at points the sweep never visited, the physics each stress
+//! against the independent reference at points between the sweep's and at the rails (sweep
+//! points, where VOL and VOH are defined), the physics each stress
 //! level must show, convergence and hysteresis, the Liberty voltage groups against the reference,
 //! and reports/dc.md.
 mod common;
@@ -26,7 +27,7 @@ fn sample_figures() -> Vec<Vec<Vec<Figure>>> {
 }
 
 #[test]
-fn playback_of_every_curve_at_points_the_sweep_never_visited() {
+fn playback_of_every_curve_between_the_sweeps_points_and_at_the_rails() {
     let all = sample_figures();
     for (d, per) in dc_sample().iter().zip(&all) {
         for (t, figs) in d.transfers.iter().zip(per) {

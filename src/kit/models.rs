@@ -3,10 +3,11 @@
 //! `.param` lines, inlines its parameter and global files, and keeps from models_fet.spice
 //! only the subckts the cells use, and within each only the size bins (`.model <name>.<k>`
 //! with lmin/lmax/wmin/wmax) that hold one of the cells' (w, l). The bins sit inside the FET
-//! subckt, so ngspice copies all of them for every instance: fa_1's two-copy deck spent 0.26 s
-//! of its 0.36 s there; with its bins only it runs in 0.12 s. The bin ngspice picks is always
-//! kept (ranges are matched with a 1e-6 relative margin, so a boundary keeps both sides), and
-//! a size with no bin is an error. tests/kit.rs proves the copy gives bit-identical measures.
+//! subckt, so ngspice copies all of them for every instance, which took most of a small deck's
+//! run time. The bin ngspice picks is always kept (ranges are matched with a 1e-6 relative
+//! margin, so a boundary keeps both sides), and a size with no bin is an error. tests/kit.rs
+//! compares one NLDM point of inv_2 and one of fa_1 with the kit's full library: their measures
+//! are bit-identical.
 //! The copy is made at run time under the work folder, never in the repository. It is named
 //! by its content hash and checked on every use (`store_copy`), and the runner checks it
 //! against its name before any deck that names it runs or is served from the cache.

@@ -333,7 +333,8 @@ pub const CPU_ROUNDING: Bound = Bound {
           worth more); measured 0 to 3 us in all",
 };
 
-/// The specification's (P6): DC curves played back in ngspice at points the sweep never visited.
+/// The specification's (P6): DC curves played back in ngspice at points between the sweep's, the
+/// levels at the rails.
 pub const DC_PLAYBACK: Bound = Bound {
     name: "dc_playback",
     rel: None,

@@ -146,7 +146,8 @@ pub enum Extent {
     /// Only the instances that drive or load a net switching with `from`; every other net they
     /// read is constant and held by a source at its level (the loads they leave out are put on
     /// as their Liberty pin caps). The window is sized from the calculator (COMPACT_FACTOR).
-    /// For netlists of hundreds of cells (tests/signoff_synth.rs proves it against `Whole`).
+    /// For netlists of hundreds of cells (examples/compact_vs_whole.rs compares it with `Whole`
+    /// outside CI; tests/signoff_synth.rs reads that report).
     Compact,
     /// Every instance, with `Compact`'s window.
     Sized,

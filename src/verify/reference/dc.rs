@@ -2,7 +2,10 @@
 //! DC transfer curves back against: the output of a cell, the kit's or a damaged copy, at given
 //! voltages of one input with every other input at a fixed level (an arc state).
 //! Characterisation sweeps its own bench in one `.dc` analysis; here every point is an operating
-//! point of its own (`op`), on a deck that shares only the kit's netlist with characterisation.
+//! point of its own (`op`), on a deck that shares only the kit's netlist with characterisation
+//! for a fresh cell; a damaged copy is characterisation's own subckt text (the kit's with its
+//! breakdown source line), handed in, so it plays back what characterisation placed (a listed
+//! miss in UNMET.md).
 //!
 //! One deck per cell (or copy) holds every state and point: the full model library's ~5 s load
 //! is paid once per ngspice process. The runner reads `print v_<k>` after

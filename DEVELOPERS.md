@@ -42,7 +42,8 @@ Read README.md first for the pipeline and the checks. The rules below are the pr
   `Runner::intercepted`) or of what it gives back (the Liberty model, the swing classification, the arrivals). A new
   fault adds its arm to `every_fault_changes_its_target` (tests/faults.rs), which proves it changed its target. A
   check that cannot fail is a defect.
-- **Independent reference.** `src/verify/reference/` shares only the kit's netlist with characterisation: its own
+- **Independent reference.** `src/verify/reference/` shares only the kit's netlist with characterisation (but for
+  the DC playback of a damaged cell, which takes characterisation's damaged subckt: a listed miss in UNMET.md): its own
   templates (`ref_tran.sp`, `ref_cap.sp`, `ref_op.sp`), its own reader of the kit header, the kit's full model library. Keep it so:
   it must not call `deck::bench`, `deck::stimulus`, `measure` or `characterize`.
 - **UNMET.md and PROOF.md.** Every id of the specification (`../shared/spec/items.tsv`) is in exactly one: UNMET.md

@@ -17,7 +17,7 @@ A figure taken from a committed report names the report; the test that regenerat
 | B1 | Deck templates for the eight cells from the kit's plain netlists, with the kit's model library; a breakdown source on any chosen NMOS or PMOS | `tests/kit.rs::inv_2_subckt_from_the_kit_netlist`, `tests/kit.rs::pruned_models_give_bit_identical_measures`, `tests/kit.rs::default_devices_are_the_readme_table`, `tests/cli.rs::level_all_reports_not_timable_variants_and_exits_0`, `tests/signoff_breakdown.rs::nand3_1_p1_gives_the_predicted_dc_levels_in_every_state` | the pruned copy of the kit's combined library gives bit-identical measures at the points compared (one NLDM point of inv_2 A -> Y, one of fa_1 CIN -> COUT in one state; `tests/kit.rs`); `--device all` runs every MOS device; sources on a chosen device (nand3_1 X3, X2) |
 | B2 | Breakdown I = K·V^p as a B-source gate to drain; Table I with output-high and output-low pairs; the hard level's linear term; every report carries the stress-scenario disclaimer | `tests/scenario.rs::committed_table_equals_the_documents_table`, `tests/scenario.rs::the_index_gives_the_documents_file_by_its_title`, `tests/scenario.rs::six_levels_and_the_hard_level_linear_term`, `tests/scenario.rs::current_is_continuous_and_signed`, `tests/scenario.rs::bsource_line_parenthesises_the_ternary`, `tests/signoff_breakdown.rs::bsource_line_of_each_generated_deck_matches_table_all_levels`, `tests/cli.rs::default_job_then_cached_rerun_then_dcalc`, `tests/signoff_damaged.rs::committed_variant_report_agrees_with_the_sample`, `tests/reports.rs::every_report_carries_the_disclaimer`, `tests/wording.rs::damaged_samples_cite_table_i_by_title` | Table I parsed from the document found by its title, equal to `data/obd_table1.tsv` (exact); bsource 1e-5 relative: worst 0.018 of the bound (`tests/signoff_breakdown.rs`); the disclaimer in every Liberty header, every job report and every report under `reports/` |
 | B3 | Each measurement a generated deck with .measure lines; results cached by a hash of the deck text, a rerun costs nothing | `tests/runner.rs::rerun_runs_nothing`, `tests/runner.rs::damaged_cache_entries_rerun`, `tests/runner.rs::copied_work_folder_reruns_nothing`, `tests/cli.rs::default_job_then_cached_rerun_then_dcalc` | a rerun starts 0 ngspice runs (counted) |
-| B4 | DC transfer curve per sensitised arc: VOH, VOL, VIL and VIH at the unity-gain points, and the noise margins; convergence checked before any value is kept | `tests/signoff_dc.rs::playback_of_every_curve_at_points_the_sweep_never_visited`, `tests/signoff_dc.rs::positive_stress_raises_vol_negative_stress_lowers_voh_fresh_margins_positive`, `tests/signoff_dc.rs::p1_vol_of_the_transfer_matches_the_prediction`, `tests/signoff_dc.rs::every_curve_without_hysteresis_and_fine_enough`, `tests/signoff_dc.rs::hysteresis_is_an_error_naming_the_deck`, `tests/signoff_dc.rs::convergence_warnings_fail_a_dc_deck`, `tests/signoff_dc.rs::liberty_voltage_groups_against_the_reference`, `tests/signoff_dc.rs::dc_report_is_current`, `tests/signoff_dc.rs::full_job_report_agrees_with_the_sample`, `tests/cli.rs::dc_job_writes_every_variant_and_reruns_nothing`, `tests/liberty_voltage.rs::tools_read_samples_with_voltage_groups`, `tests/faults.rs::dc_swapped_vil_and_vih_caught_by_the_side_of_unity`, `tests/faults.rs::dc_margins_with_swapped_levels_caught_by_playback`, `tests/faults.rs::dc_curve_of_the_wrong_state_caught_by_playback`, `tests/faults.rs::dc_sweep_short_of_the_rail_caught_by_the_level_at_the_rail` | dc_playback 15 mV (CI sample, 21 curves, `reports/dc.md`): curves within 0.02 mV, levels and margins within 0.001 mV, VIL/VIH within 0.35 mV (0.5 mV stencil) and 14.1 mV (the project's own 5 mV stencil, xor2_1 N1); dc_hysteresis 1 mV (the project's own): at most 5 uV (`tests/signoff_dc.rs`); dc_refine 5 mV; P1..P3 raise VOL, N1..N3 lower VOH, fresh margins positive (dc_side 1 uV); the four DC faults caught (1103x, 120x, 120x, 3.2x; `tests/faults.rs`) |
+| B4 | DC transfer curve per sensitised arc: VOH, VOL, VIL and VIH at the unity-gain points, and the noise margins; convergence checked before any value is kept | `tests/signoff_dc.rs::playback_of_every_curve_between_the_sweeps_points_and_at_the_rails`, `tests/signoff_dc.rs::positive_stress_raises_vol_negative_stress_lowers_voh_fresh_margins_positive`, `tests/signoff_dc.rs::p1_vol_of_the_transfer_matches_the_prediction`, `tests/signoff_dc.rs::every_curve_without_hysteresis_and_fine_enough`, `tests/signoff_dc.rs::hysteresis_is_an_error_naming_the_deck`, `tests/signoff_dc.rs::convergence_warnings_fail_a_dc_deck`, `tests/signoff_dc.rs::liberty_voltage_groups_against_the_reference`, `tests/signoff_dc.rs::dc_report_is_current`, `tests/signoff_dc.rs::full_job_report_agrees_with_the_sample`, `tests/cli.rs::dc_job_writes_every_variant_and_reruns_nothing`, `tests/liberty_voltage.rs::tools_read_samples_with_voltage_groups`, `tests/faults.rs::dc_swapped_vil_and_vih_caught_by_the_side_of_unity`, `tests/faults.rs::dc_margins_with_swapped_levels_caught_by_playback`, `tests/faults.rs::dc_curve_of_the_wrong_state_caught_by_playback`, `tests/faults.rs::dc_sweep_short_of_the_rail_caught_by_the_level_at_the_rail` | dc_playback 15 mV (CI sample, 21 curves, `reports/dc.md`): curves within 0.02 mV, levels and margins within 0.001 mV, VIL/VIH within 0.35 mV (0.5 mV stencil) and 14.1 mV (the project's own 5 mV stencil, xor2_1 N1); dc_hysteresis 1 mV (the project's own): at most 5 uV (`tests/signoff_dc.rs`); dc_refine 5 mV; P1..P3 raise VOL, N1..N3 lower VOH, fresh margins positive (dc_side 1 uV); the four DC faults caught (1103x, 120x, 120x, 3.2x; `tests/faults.rs`) |
 | B7 | NLDM delay and slew tables, fresh and damaged, with the kit's thresholds, derate, units, grid; one file per cell per scenario; pins, functions, senses; damaged cells with suffixed names mixed with fresh ones in one path | `tests/spec.rs::written_libraries_match_the_kit_spec_and_their_decks`, `tests/spec.rs::written_cells_keep_the_kit_cells_structure`, `tests/signoff_tools.rs::opensta_reads_every_written_library_and_pin_caps_read_back`, `tests/signoff_tools.rs::case_analysis_reads_back_every_state_arc`, `tests/signoff_damaged.rs::opensta_reads_back_every_written_damaged_library`, `tests/cli.rs::committed_samples_of_the_eight_cells_are_current`, `tests/logic.rs::kit_senses_match_kit_arcs`, `tests/signoff_damaged_paths.rs::damaged_stage_calc_sta_spice_and_ground_return` | header, pin limits, pg_pins, pins and functions equal the kit's (exact); read back through OpenSTA within f32 (sta_readback_table 1e-6) |
 | B8 | Delay calculator: arrival and slew through a netlist by table interpolation and pin-capacitance loading | `tests/dcalc.rs::chain_arrivals_match_worked_arithmetic`, `tests/dcalc.rs::pin_cap_prefers_edge_values`, `tests/signoff_dcalc.rs::calc_vs_opensta_every_output_with_and_without_constants` | against the arithmetic worked out in the test within arith (1e-12); against OpenSTA: see P1 |
 | P1 | Calculator path arrivals agree with OpenSTA reading the written Liberty | `tests/signoff_dcalc.rs::calc_vs_opensta_every_output_with_and_without_constants`, `tests/signoff_path.rs::inv_chain11_calc_sta_spice`, `tests/signoff_damaged_paths.rs::damaged_stage_calc_sta_spice_and_ground_return` | dcalc_vs_sta 0.1 % (the project's own; the specification states no figure): worst {DCALC_WORST} (`tests/signoff_dcalc.rs`), damaged paths within {DAMAGED_STA} (`tests/signoff_damaged_paths.rs`) |
@@ -32,6 +32,6 @@ A figure taken from a committed report names the report; the test that regenerat
 | P11c | CI planted fault: a wrong timing sense; caught by a value outside its tolerance on that arc | `tests/faults.rs::wrong_timing_sense_caught_by_output_level`, `tests/faults.rs::wrong_timing_sense_on_a_partial_swing_variant_caught_by_direction`, `tests/faults.rs::other_state_sense_caught_by_output_level`, `tests/signoff_reference.rs::reference_catches_wrong_timing_sense`, `tests/faults.rs::every_fault_changes_its_target` | sense 1 mV past 0 V: inv_2 1800x, nand3_1 P1 on X2 (partial swing) 1597x, mux2i_1 S one state's sense 1800x (`tests/faults.rs`); the reference deck's output edge against the written sense 1800x (`tests/signoff_reference.rs`) |
 | P11d | CI planted fault: one transistor's length doubled; caught by a value outside its tolerance on that arc | `tests/faults.rs::doubled_length_caught_by_unseen_points`, `tests/signoff_reference.rs::reference_catches_a_doubled_length`, `tests/faults.rs::every_fault_changes_its_target` | unseen max(5 %, 2 ps): inv_2 cell_fall 3.25x (`tests/faults.rs`); the reference deck 4.47x (`tests/signoff_reference.rs`) |
 | P12 | CI runs ngspice on a fixed sample of cells or nets and writes the models afresh; OpenSTA reads every Liberty, SPEF and SDF written with no error or warning; Yosys maps a small design with any library written | `tests/signoff_tools.rs::opensta_reads_every_written_library_and_pin_caps_read_back`, `tests/signoff_damaged.rs::opensta_reads_back_every_written_damaged_library`, `tests/signoff_damaged_paths.rs::damaged_stage_calc_sta_spice_and_ground_return`, `tests/signoff_dcalc.rs::sdf_read_back_by_opensta_equals_the_calculator`, `tests/dcalc_cli.rs::outside_the_table_is_a_warning_naming_the_extrapolation`, `tests/signoff_tools.rs::yosys_maps_a_design_onto_the_eight_libraries`, `tests/signoff_tools.rs::p1_library_reads_back_and_maps`, `tests/signoff_damaged.rs::yosys_maps_a_design_onto_every_written_damaged_library`, `tests/signoff_damaged_paths.rs::yosys_maps_a_design_onto_every_damaged_library_of_the_paths`, `tests/cli.rs::level_all_reports_not_timable_variants_and_exits_0`, `tests/verify_tools.rs::yosys_maps_both_outputs_of_a_full_adder_onto_one_instance_and_proves_it` | every Liberty written (the eight fresh; inv_2 P1, nand3_1 P1 on X2, fa_1 P1 on X24, nor2_4 P1 on X1, inv_2 P2 on gs) and every SDF written (each path case with its constants and with none; the extrapolating CLI run) read by OpenSTA with no Warning or Error; no SPEF is written yet (extraction is not built: P4), so none is read. Yosys maps onto the eight fresh libraries (ABC) and onto each damaged one alone (`extract`; fa_1's COUT and SUM on one instance): `check -assert` clean, the mapped netlist proven equivalent (SAT) |
-| P13 | CI: a model that neither OpenSTA nor Yosys reads is played back in ngspice against the transistor netlist | `tests/signoff_dc.rs::playback_of_every_curve_at_points_the_sweep_never_visited`, `tests/signoff_dc.rs::liberty_voltage_groups_against_the_reference` | the DC transfer curves (CSV) and the Liberty input_voltage/output_voltage groups, which OpenSTA reads unused and Yosys passes over, played back by the reference `.op` deck: dc_playback 15 mV, worst 0.94 of the bound (the 5 mV stencil on xor2_1 N1), every other figure within 0.35 mV |
+| P13 | CI: a model that neither OpenSTA nor Yosys reads is played back in ngspice against the transistor netlist | `tests/signoff_dc.rs::playback_of_every_curve_between_the_sweeps_points_and_at_the_rails`, `tests/signoff_dc.rs::liberty_voltage_groups_against_the_reference` | the DC transfer curves (CSV) and the Liberty input_voltage/output_voltage groups, which OpenSTA reads unused and Yosys passes over, played back by the reference `.op` deck: dc_playback 15 mV, worst 0.94 of the bound (the 5 mV stencil on xor2_1 N1), every other figure within 0.35 mV |
 | P14 | CI ends within 60 minutes on a 2-core machine | `reports/ci.md` | 60 min on 2 cores: {CI2} (`reports/ci.md`: `.ci/run` on a clean clone with an empty HOME, `taskset -c 0,1`, each row with its commit) |
 | P15 | An unknown kit in a test is `nokit`; inputs the project writes in tests/cases/, files from elsewhere in tests/fixtures/ | `tests/kit.rs::unknown_kit_is_nokit`, `tests/cli.rs::unknown_kit_says_nokit`, `tests/checklist.rs::test_inputs_live_in_cases_or_fixtures` | meltcalc-101 names `nokit`; every test input file lies under tests/cases/ or tests/fixtures/ |
