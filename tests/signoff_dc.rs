@@ -93,11 +93,12 @@ fn p1_vol_of_the_transfer_matches_the_prediction() {
 /// lie within DC_REFINE of each other, so the written polyline holds the curve.
 #[test]
 fn every_curve_without_hysteresis_and_fine_enough() {
-    let mut figs = Vec::new();
+    // Apart, so that each check prints its own worst.
+    let (mut hysteresis, mut figs) = (Vec::new(), Vec::new());
     for d in dc_sample() {
         for t in &d.transfers {
             let name = format!("{}.{}", d.tag, t.state.tag());
-            figs.push(DC_HYSTERESIS.figure(format!("dc_hysteresis.{name}"), t.hysteresis, 0.0, &t.deck));
+            hysteresis.push(DC_HYSTERESIS.figure(format!("dc_hysteresis.{name}"), t.hysteresis, 0.0, &t.deck));
             figs.push(DC_REFINE.figure(
                 format!("dc_refine.{name}"),
                 t.max_step,
@@ -109,6 +110,7 @@ fn every_curve_without_hysteresis_and_fine_enough() {
             assert_eq!(t.curve.last().map(|p| p.0), Some(t.vdd));
         }
     }
+    check_all(&hysteresis);
     check_all(&figs);
 }
 

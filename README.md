@@ -16,7 +16,7 @@ writes.
 
 **Figures and their runs.** Every measured figure on this page names its run: a committed report that a test
 regenerates and compares (the test fails when the report differs), a value a named test prints on every CI run
-(read off the CI log of commit {C}; later commits change only documents), or a command run outside CI with the
+(read off the CI log of commit 3d51fb8, whose figures the later commits' CI prints unchanged; `reports/ci.md`), or a command run outside CI with the
 commit it ran on.
 
 ## Two commands on a fresh machine
@@ -379,7 +379,7 @@ reads the committed report and checks that it holds every chosen path, both edge
 
 ## Sign-off checks (each a cargo test; each prints its figure)
 
-Measured values in this table are what the row's test prints (the CI log of commit {C}), or the report it names.
+Measured values in this table are what the row's test prints (the CI log of commit 3d51fb8), or the report it names.
 
 | check | test file | bound |
 |---|---|---|
@@ -390,11 +390,11 @@ Measured values in this table are what the row's test prints (the CI log of comm
 | Yosys: `read_liberty -lib` of the eight files, `abc -liberty` maps a design with AND, OR, XOR and MUX logic with `-e '.*'`, `check -assert` clean, and a SAT miter proves the mapped netlist equal to the source. Every damaged Liberty written (the CI sample's inv_2 P1, nand3_1 P1 on X2 and fa_1 P1 on X24; the path cases' nor2_4 P1 on X1; the CLI's inv_2 P2 on gs), each alone: a design computing the kit's functions of the cell, every output at once, maps (`extract`, as ABC refuses a one-cell library) to exactly one instance of the damaged cell (fa_1: COUT and SUM on one), `check -assert` clean, proven equivalent | `signoff_tools.rs`, `signoff_damaged.rs`, `signoff_damaged_paths.rs`, `cli.rs` | equivalent |
 | The eight cells against the kit's shipped tt tables: per cell and class, median \|error\| over every kit group against meltcalc's worst group of the same pin, related pin and sense; histograms in `reports/vs_kit.md` | `signoff_kit.rs` | 25 % |
 | Unseen points: per cell, 10 off-grid points (fixed seed) on every state arc, direct ngspice against the state's `when` group; and the maximum over each sense's states against the worst group | `signoff_unseen.rs` | max(5 %, 2 ps) |
-| Unseen points of every timable variant of the damaged CI sample (inv_2 at P1..N3, nand3_1 at P1 and N1 and P1 on X2, fa_1 at P1 and N1, default devices unless named; inv_2 P1, nand3_1 P1 on X2 and fa_1 P1 are timable): 10 off-grid points on every state arc, against the state's group and the worst groups; measured worst 0.28 of the bound (nand3_1 P1 X2 fall_transition) | `signoff_damaged.rs` | max(5 %, 2 ps) |
+| Unseen points of every timable variant of the damaged CI sample (inv_2 at P1..N3, nand3_1 at P1 and N1 and P1 on X2, fa_1 at P1 and N1, default devices unless named; inv_2 P1, nand3_1 P1 on X2 and fa_1 P1 are timable): 10 off-grid points on every state arc, against the state's group and the worst groups; measured worst 0.28 of the bound (inv_2 P1 cell_fall) | `signoff_damaged.rs` | max(5 %, 2 ps) |
 | Reference deck, independent of characterisation but for the kit's netlist (`src/verify/reference/`, `templates/ref_tran.sp`: one cell instance, one input edge per run, the kit's full model library and its netlist file whole, supplies from the kit header's `voltage_map`, side inputs on DC sources, its own ramp from the kit header, a fixed 0.5 ps step over a 10 ns window, no autostop, its own `CROSS=LAST` measures; an output not settled at the end is error 767): per cell, 2 off-grid points per output pin (the first in the grid's largest-slew interval) on a state picked by the seed, and every state of a21oi_2 B1, mux2i_1 S and fa_1 SUM at one point, each both input edges (70 runs, states from the written groups' `when`). The written tables against it per cell and class, those states' maximum against the worst group, and the direction of each output edge against the written sense (worst: nor2_4 cell_fall, 0.67 of the bound, 1.3 ps at a near-zero delay) | `signoff_reference.rs` | max(5 %, 2 ps); direction above 0 V (1 mV) |
 | The committed damaged samples (inv_2 P1, nand3_1 P1 on X2) are what the sample writes; `reports/variants.csv` (the full job, run outside CI) agrees with the sample's status, VOL and VOH | `signoff_damaged.rs` | identical |
 | Every input pin's `rise_capacitance`, `fall_capacitance` and `capacitance` (the eight cells, inv_2 P1) against a second method that shares only the kit netlist with characterisation (small-signal AC over the input's bias, see below), the pin's largest state; its own integration error (every other bias point against all) per state. Measured: worst 0.29 of the bound (fa_1 CIN, -1.45 %), integration error at most 0.021 % (o2bb2ai_1 A1_N) | `signoff_tools.rs` | 5 % |
-| Pin caps against the kit's shipped `capacitance`, `rise_capacitance`, `fall_capacitance`: per cell and input pin ours, the second method and the kit's, per cell the median \|error\| of ours against the kit's (6.3 % nor2_4 to 38.5 % fa_1; the kit's netlists have no wiring); `reports/pin_caps.md` must equal what the test computes | `signoff_tools.rs` | report, identical |
+| Pin caps against the kit's shipped `capacitance`, `rise_capacitance`, `fall_capacitance`: per cell and input pin ours, the second method and the kit's, per cell the median \|error\| of ours against the kit's (6.3 % nor2_4 to 38.5 % fa_1 in `reports/pin_caps.md`; the kit's netlists have no wiring); `reports/pin_caps.md` must equal what the test computes | `signoff_tools.rs` | report, identical |
 | Sized points against a 0.1 ps step: the four corners and the middle of the grid, on the first state of every output pin of every cell, and of inv_2 P1 (each run ends at its last measure: this checks the step; a window too short loses a measure, an error) | `step.rs` | max(0.2 %, 0.1 ps) |
 | Spec: the written header (units, thresholds, derate, nom_*, operating_conditions and its process/voltage/temperature, default_max_transition, voltage_map) and pin limits (output max_transition and max_capacitance, input max_transition) of every written library (fresh and damaged) equal the kit's tt header; the corner name (`tt_025C_1v80`) matches each deck's `.lib` section, `.temp` and `Vpwr` | `spec.rs` | exact |
 | The committed samples are what characterisation writes | `cli.rs` | identical |
@@ -430,7 +430,7 @@ Measured values in this table are what the row's test prints (the CI log of comm
 | Every report under `reports/` carries the stress-scenario disclaimer; every report a test computes (`vs_kit.md`, `dcalc.md`, `damaged_paths.md`, `synth_paths.md`, `synth_remedies.md`, `pin_caps.md`, `dc.md` and its plot) equals the committed copy, else the test fails and writes the new text under `target/tmp/reports/`; planted: a report without the sentence, one changed character, a report not committed | `reports.rs` and the report's own test | identical |
 | Every committed file (`git ls-files`): no reference document named by its file name or number (other than the index the reader opens), no "the report's" citation without its title, every damaged Liberty sample citing Table I by the document's title; no limit credited to any source but the specification or the project, no work credited to a person rather than the project (first person plural, or manual work); no path of one machine outside `.ci/run`. Planted: a copy of a damaged sample with the old numbered citation, and one line of each kind | `wording.rs` | — |
 | DC playback (CI sample: inv_2 fresh and P1..N3, nand3_1 fresh and P1 on X3, xor2_1 fresh and N1 on X4, 21 curves): each curve interpolated at 10 fixed-seed inputs between its points, VOL and VOH at the rails, NML and NMH, against the reference's `.op`; VIL and VIH against where the slope of `.op` runs 5 mV (and 0.5 mV) either side reaches unity, and the slope's side of unity 15 mV either way. Measured: curves within 0.02 mV, levels and margins within 0.001 mV, unity points by the fine stencil within 0.35 mV, by the 5 mV stencil within 14.1 mV (xor2_1 N1 B -> X when !A, 0.94 of the bound) | `signoff_dc.rs` | 15 mV; side above / below 0 (0.001 V/V) |
-| DC physics: P1..P3 on inv_2's NMOS raise VOL above fresh, N1..N3 on its PMOS lower VOH; every fresh state's NML and NMH lie above 0 V (inv_2, nand3_1, xor2_1); inv_2 P1's DC-transfer VOL against the spine's prediction from the fresh output I-V and Table I (+0.015 mV) | `signoff_dc.rs` | 1 uV one-sided; 2 mV |
+| DC physics: P1..P3 on inv_2's NMOS raise VOL above fresh, N1..N3 on its PMOS lower VOH; every fresh state's NML and NMH lie above 0 V (inv_2, nand3_1, xor2_1); inv_2 P1's DC-transfer VOL against the prediction from the fresh output I-V and Table I (-0.03 uV) | `signoff_dc.rs` | 1 uV one-sided; 2 mV |
 | DC convergence: every curve swept up and down agrees (largest difference 5 uV) and its points lie within 5 mV of each other; a difference past 1 mV is `meltcalc-432` naming the deck (just inside kept); ngspice's stepping warnings fail a DC deck (`meltcalc-310`), its completed-stepping notes do not | `signoff_dc.rs` | 1 mV; 5 mV |
 | Liberty `input_voltage` / `output_voltage` of inv_2 fresh and P1 as written, read back, against the reference (VOL, VOH at the rails; VIL, VIH by the fine stencil, the pin's worst state); OpenSTA, Yosys and ABC read libraries with the groups with no message, written values read back exactly | `signoff_dc.rs`, `liberty_voltage.rs`, `liberty_rw.rs` | 15 mV; exact |
 | `meltcalc dc`: `dc.csv`, `dc.md`, curves and plots for every variant (inv_2 fresh, P2, N1), progress, a rerun runs nothing and writes the same, a bad level writes nothing; `reports/dc.md` and its plot are what the sample gives | `cli.rs`, `signoff_dc.rs` | identical |
@@ -457,7 +457,7 @@ parameter of the production path: the check applies it (`src/verify/faults.rs`) 
 characterisation or the calculator is handed (the kit netlist, the scenario, the variant, the libraries) or of what
 it gives back (the Liberty model, the swing classification, the arrivals), and `every_fault_changes_its_target` proves
 that each one changed what it claims to. The values are what the tests print (their `caught?` lines in the CI log of
-commit {C}):
+commit 3d51fb8):
 
 | planted fault | caught by |
 |---|---|
