@@ -15,9 +15,9 @@ use std::path::PathBuf;
 pub const REF_TRAN: &str = include_str!("../../../templates/ref_tran.sp");
 
 /// Fixed max step, ns, on every edge alike: the project's own ceiling of 0.5 ps for the
-/// reference (the specification states none). Measured: against a 0.1 ps step, 12 reference
-/// runs of inv_2, nor2_4 and nand3_1 agree within 0.01 ps in delay and 0.02 ps in transition,
-/// the resolution of the measures as printed, a hundredth of P5's 2 ps.
+/// reference (the specification states none), a quarter of P5's 2 ps. ngspice interpolates a
+/// crossing between time points, so a measure moves by far less than the step: characterisation's
+/// sized steps, each at least 0.5 ps, stay within 0.06 ps of a 0.1 ps-step run (tests/step.rs).
 pub const STEP_NS: f64 = 0.0005;
 
 /// The ramp starts this long after the DC operating point, ns.
