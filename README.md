@@ -16,7 +16,7 @@ writes.
 
 **Figures and their runs.** Every measured figure on this page names its run: a committed report that a test
 regenerates and compares (the test fails when the report differs), a value a named test prints on every CI run
-(read off the CI log of commit 3d51fb8, whose figures the later commits' CI prints unchanged; `reports/ci.md`), or a command run outside CI with the
+(read off the CI log of commit 8999ed1, whose figures the later commits' CI prints unchanged; `reports/ci.md`), or a command run outside CI with the
 commit it ran on.
 
 ## Two commands on a fresh machine
@@ -379,7 +379,7 @@ reads the committed report and checks that it holds every chosen path, both edge
 
 ## Sign-off checks (each a cargo test; each prints its figure)
 
-Measured values in this table are what the row's test prints (the CI log of commit 3d51fb8), or the report it names.
+Measured values in this table are what the row's test prints (the CI log of commit 8999ed1), or the report it names.
 
 | check | test file | bound |
 |---|---|---|
@@ -457,7 +457,7 @@ parameter of the production path: the check applies it (`src/verify/faults.rs`) 
 characterisation or the calculator is handed (the kit netlist, the scenario, the variant, the libraries) or of what
 it gives back (the Liberty model, the swing classification, the arrivals), and `every_fault_changes_its_target` proves
 that each one changed what it claims to. The values are what the tests print (their `caught?` lines in the CI log of
-commit 3d51fb8):
+commit 8999ed1):
 
 | planted fault | caught by |
 |---|---|

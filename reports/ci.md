@@ -11,6 +11,8 @@ and rustc 1.85.1. The figures were read off each run's output and copied into th
 
 | when (head) | cores | CI time | note |
 |---|---|---|---|
+| issue 26 (8999ed1) | 8 | 1034 s (17 min 14 s); tests 1034 s as .ci/run counts them | 44 test binaries green (42 test files, the library, the binary); rustup's cargo 1.95; the figures README.md and PROOF.md quote were read off this run's log |
+| issue 26 (3d51fb8) | 8 | 1159 s (19 min 19 s); tests 1159 s as .ci/run counts them | 44 test binaries green; the same figures as 8999ed1 (which adds one printed line) |
 | issue 20 (a4805ee) | 2 (`taskset -c 0,1`) | 3002 s (50 min 02 s); tests 3002 s as .ci/run counts them | 42 test binaries green (40 test files); rustup's cargo 1.95. The synthesized paths (signoff_synth) 199 s: 4 compact path decks 235 core-s, 84 stage-alone decks 282 core-s. The machine was loaded: binaries this issue did not touch took up to 1.5x their issue-8 time (the eight cells in cli.rs 1038 s, 836 s in a run of the same code an hour earlier, 687 s at issue 8; faults.rs 754 s against 566 s), and one CPU-bound process runs 3.1 to 4.8 s on different cores of the machine at the same moment |
 | issue 20 (8e73ac1, the review commit) | 8 | 1356 s (22 min 36 s) | 42 test binaries green; the same loaded machine |
 | issue 20 (e26d2e4, a4805ee + rustfmt) | 8 | 1252 s (20 min 52 s) | 42 test binaries green; signoff_synth 157 s (compact decks 305 core-s, stage-alone decks 378 core-s); the same loaded machine (cli.rs 292 s) |
