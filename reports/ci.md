@@ -11,6 +11,7 @@ and rustc 1.85.1. The figures were read off each run's output and copied into th
 
 | when (head) | cores | CI time | note |
 |---|---|---|---|
+| issue 26 (c119da7, the code of 8999ed1 and its documents) | 2 (`taskset -c 0,1`) | 3034 s (50 min 34 s); tests 3034 s as .ci/run counts them | 44 test binaries green; rustup's cargo 1.95; the same figures as 8999ed1; the largest binaries: the eight cells in cli.rs 988 s, faults.rs 739 s, signoff_reference 297 s, step 226 s, signoff_synth 204 s |
 | issue 26 (8999ed1) | 8 | 1034 s (17 min 14 s); tests 1034 s as .ci/run counts them | 44 test binaries green (42 test files, the library, the binary); rustup's cargo 1.95; the figures README.md and PROOF.md quote were read off this run's log |
 | issue 26 (3d51fb8) | 8 | 1159 s (19 min 19 s); tests 1159 s as .ci/run counts them | 44 test binaries green; the same figures as 8999ed1 (which adds one printed line) |
 | issue 20 (a4805ee) | 2 (`taskset -c 0,1`) | 3002 s (50 min 02 s); tests 3002 s as .ci/run counts them | 42 test binaries green (40 test files); rustup's cargo 1.95. The synthesized paths (signoff_synth) 199 s: 4 compact path decks 235 core-s, 84 stage-alone decks 282 core-s. The machine was loaded: binaries this issue did not touch took up to 1.5x their issue-8 time (the eight cells in cli.rs 1038 s, 836 s in a run of the same code an hour earlier, 687 s at issue 8; faults.rs 754 s against 566 s), and one CPU-bound process runs 3.1 to 4.8 s on different cores of the machine at the same moment |
@@ -26,6 +27,6 @@ and rustc 1.85.1. The figures were read off each run's output and copied into th
 | issue 5 (334aaae) | 2 (`taskset -c 0,1`) | 23 min 52 s | 1080 s of the tests' 1432 s were the eight cells' characterisation |
 | issue 5 landed | 8 | 6 min 57 s | 22 test binaries |
 
-Worst measured on 2 cores: 50 min 02 s (issue 20, with the synthesized paths, on a loaded machine) against the 60 min
-bound, past the 45 min the next issue needs room within; 33 min 54 s at issue 8, 30.2 min at issue 7, 29 min 57 s at
-issue 21.
+Worst measured on 2 cores: 50 min 34 s (issue 26, c119da7) against the specification's 60 min, past the 30 minutes
+the project aims at so that later work has room (the eight cells' whole characterisation in cli.rs and the faults are
+most of it); 50 min 02 s at issue 20, 33 min 54 s at issue 8, 30.2 min at issue 7, 29 min 57 s at issue 21.
