@@ -95,21 +95,35 @@ fn field_value(f: &str) -> Option<f64> {
     f.parse().ok()
 }
 
+/// Every document of the reference index's text (INDEX.md), in order: its `## <title>` and the
+/// name its section's first `- file: <name> (...)` line gives (None without one). The one
+/// reader of the index's form: `indexed_file` and the wording check both use it.
+pub fn indexed_documents(index: &str) -> Vec<(String, Option<String>)> {
+    let mut out: Vec<(String, Option<String>, bool)> = Vec::new();
+    for l in index.lines() {
+        if let Some(title) = l.strip_prefix("## ") {
+            out.push((title.trim_end().to_string(), None, false));
+        } else if let (Some(f), Some((_, file, seen))) = (l.trim().strip_prefix("- file:"), out.last_mut()) {
+            if !*seen {
+                *file = f.split_whitespace().next().map(str::to_string);
+                *seen = true;
+            }
+        }
+    }
+    out.into_iter().map(|(title, file, _)| (title, file)).collect()
+}
+
 /// The file of the document titled `title` in the reference index's text (INDEX.md): its
 /// `## <title>` section's `- file: <name> (...)` line.
 pub fn indexed_file(index: &str, title: &str) -> Result<String> {
-    let heading = format!("## {title}");
-    let mut lines = index.lines().skip_while(|l| l.trim_end() != heading);
-    if lines.next().is_none() {
-        return Err(err!(207, "reference index: no section titled \"{title}\""));
-    }
-    lines
-        .take_while(|l| !l.starts_with("## "))
-        .find_map(|l| l.trim().strip_prefix("- file:"))
-        .and_then(|f| f.split_whitespace().next())
+    let docs = indexed_documents(index);
+    let (_, file) = docs
+        .into_iter()
+        .find(|(t, _)| t == title)
+        .ok_or_else(|| err!(207, "reference index: no section titled \"{title}\""))?;
+    file
         // A plain name in the index's own folder: the index never sends the reader elsewhere.
         .filter(|f| !f.contains('/') && !f.starts_with('.'))
-        .map(str::to_string)
         .ok_or_else(|| err!(208, "reference index: the section \"{title}\" names no file of its folder"))
 }
 

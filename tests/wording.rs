@@ -40,12 +40,8 @@ fn document_files() -> Vec<String> {
     let p = root().join("../shared/seeds/INDEX.md");
     let index = std::fs::read_to_string(&p)
         .unwrap_or_else(|e| panic!("cannot read {}: {e}; the clone must sit beside shared/", p.display()));
-    let files: Vec<String> = index
-        .lines()
-        .filter_map(|l| l.trim().strip_prefix("- file:"))
-        .filter_map(|f| f.split_whitespace().next())
-        .map(str::to_string)
-        .collect();
+    let files: Vec<String> =
+        meltcalc::scenario::indexed_documents(&index).into_iter().filter_map(|(_, file)| file).collect();
     assert!(!files.is_empty(), "{}: no `- file:` lines", p.display());
     files
 }
