@@ -84,6 +84,24 @@ impl Timed<'_> {
         (d, arr)
     }
 
+    /// Each net of the accurate mode's path after its input, with the calculator's slew there
+    /// under `remedies` and ngspice's: (net, calc slew, ngspice slew).
+    fn path_slews(&self, remedies: Remedies) -> Vec<(String, f64, f64)> {
+        let (d, arr) = self.calc(libs(), Mode::Accurate.remedies());
+        let (dr, _) = self.calc(libs(), remedies);
+        let to = d.port_net(&self.chosen.to).unwrap();
+        let rf = if self.edge.to_rises { Rf::Rise } else { Rf::Fall };
+        let path = arr.path(MinMax::Max, to, rf, &d);
+        path.into_iter()
+            .skip(1)
+            .map(|(n, e, _, _)| {
+                let net = &d.graph.nets[n];
+                let k = self.deck.switching.iter().position(|s| s.net == *net).unwrap();
+                (net.clone(), dr.slew[1][n][e as usize].unwrap(), self.edge.stages[k].slew)
+            })
+            .collect()
+    }
+
     /// The calculator's arrival at `to` in ngspice's edge (NaN when it reaches none).
     fn arrival(&self, d: &Dcalc, arr: &Arrivals) -> f64 {
         let to = d.port_net(&self.chosen.to).unwrap();
@@ -400,21 +418,15 @@ fn each_remedy_lowers_the_error_on_every_case() {
 /// slews moves the slew most, relatively: (timed path index, net, clean slew, faulty slew,
 /// ngspice's slew).
 fn dead_arc_net() -> (usize, String, f64, f64, f64) {
+    let mut bad = Mode::Accurate.remedies();
+    faults::remedies(Fault::DeadArcSlews, &mut bad);
     let mut best: Option<(usize, String, f64, f64, f64)> = None;
     for (i, t) in timed().iter().enumerate() {
-        let acc = Mode::Accurate.remedies();
-        let mut bad = acc;
-        faults::remedies(Fault::DeadArcSlews, &mut bad);
-        let (d, arr) = t.calc(libs(), acc);
-        let (db, _) = t.calc(libs(), bad);
-        let to = d.port_net(&t.chosen.to).unwrap();
-        let rf = if t.edge.to_rises { Rf::Rise } else { Rf::Fall };
-        for (n, e, _, _) in arr.path(MinMax::Max, to, rf, &d).into_iter().skip(1) {
-            let (a, b) = (d.slew[1][n][e as usize].unwrap(), db.slew[1][n][e as usize].unwrap());
-            let k = t.deck.switching.iter().position(|s| s.net == d.graph.nets[n]).unwrap();
+        let faulty = t.path_slews(bad);
+        for ((net, a, spice), (_, b, _)) in t.path_slews(Mode::Accurate.remedies()).into_iter().zip(faulty) {
             let moved = (b - a).abs() / a;
             if best.as_ref().is_none_or(|x| moved > (x.3 - x.2).abs() / x.2) {
-                best = Some((i, d.graph.nets[n].clone(), a, b, t.edge.stages[k].slew));
+                best = Some((i, net, a, b, spice));
             }
         }
     }
@@ -428,17 +440,11 @@ fn dead_arc_net() -> (usize, String, f64, f64, f64) {
 fn accurate_slews_of_every_path_net_against_spice() {
     let mut figs = Vec::new();
     for t in timed() {
-        let (d, arr) = t.calc(libs(), Mode::Accurate.remedies());
-        let to = d.port_net(&t.chosen.to).unwrap();
-        let rf = if t.edge.to_rises { Rf::Rise } else { Rf::Fall };
-        for (n, e, _, _) in arr.path(MinMax::Max, to, rf, &d).into_iter().skip(1) {
-            let net = &d.graph.nets[n];
-            let k = t.deck.switching.iter().position(|s| s.net == *net).unwrap();
-            let slew = d.slew[1][n][e as usize].unwrap();
+        for (net, slew, spice) in t.path_slews(Mode::Accurate.remedies()) {
             figs.push(PATH_SLEW.figure(
                 format!("synth.{}.accurate.slew.{net}", t.name()),
                 slew,
-                t.edge.stages[k].slew,
+                spice,
                 format!("calc slew (accurate) vs ngspice at {net}"),
             ));
         }
