@@ -4,6 +4,7 @@
 //! file names an id the specification does not have, when PROOF.md names a test that does not exist (a
 //! `#[test]` fn of that name in that file) or a report that does not name the id, and when
 //! items.tsv cannot be read. Gate cases run the checker on small invented inputs. No ngspice.
+mod common;
 use std::path::{Path, PathBuf};
 
 fn root() -> PathBuf {
@@ -199,15 +200,8 @@ fn an_unreadable_items_file_says_where_it_must_be() {
 /// nothing else but test sources lies under tests/.
 #[test]
 fn test_inputs_live_in_cases_or_fixtures() {
-    fn walk(dir: &Path, out: &mut Vec<PathBuf>) {
-        for e in std::fs::read_dir(dir).unwrap().flatten() {
-            let p = e.path();
-            if p.is_dir() { walk(&p, out) } else { out.push(p) }
-        }
-    }
     let tests = root().join("tests");
-    let mut files = Vec::new();
-    walk(&tests, &mut files);
+    let files = common::files_under(&tests, None);
     let stray: Vec<_> = files
         .iter()
         .map(|f| f.strip_prefix(&tests).unwrap())

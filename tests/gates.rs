@@ -7,7 +7,7 @@
 mod common;
 use meltcalc::verify::bound::{self, ALL, Bound, KIT_MEDIAN, SWING_SIDE, Side};
 use meltcalc::verify::figure::Figure;
-use std::path::{Path, PathBuf};
+use std::path::PathBuf;
 
 /// How far past / inside the limit, as a fraction of what is allowed.
 const EDGE: f64 = 1e-6;
@@ -263,17 +263,6 @@ fn every_bound_is_sound() {
     }
 }
 
-fn rust_files(dir: &Path, out: &mut Vec<PathBuf>) {
-    for e in std::fs::read_dir(dir).unwrap().flatten() {
-        let p = e.path();
-        if p.is_dir() {
-            rust_files(&p, out);
-        } else if p.extension().is_some_and(|x| x == "rs") {
-            out.push(p);
-        }
-    }
-}
-
 /// The crate's root, src/verify/bound.rs, and every Rust file under src/, tests/ and examples/.
 fn crate_sources() -> (PathBuf, PathBuf, Vec<PathBuf>) {
     let root = PathBuf::from(env!("CARGO_MANIFEST_DIR"));
@@ -281,7 +270,7 @@ fn crate_sources() -> (PathBuf, PathBuf, Vec<PathBuf>) {
     let mut files = Vec::new();
     for d in ["src", "tests", "examples"] {
         if root.join(d).is_dir() {
-            rust_files(&root.join(d), &mut files);
+            files.extend(common::files_under(&root.join(d), Some("rs")));
         }
     }
     (root, home, files)

@@ -9,18 +9,7 @@ use std::path::{Path, PathBuf};
 /// The .md files under `dir` (and its subfolders) that do not hold `DISCLAIMER` verbatim, as
 /// paths relative to `dir`, sorted.
 fn lacking_disclaimer(dir: &Path) -> Vec<String> {
-    fn walk(dir: &Path, out: &mut Vec<PathBuf>) {
-        for e in std::fs::read_dir(dir).unwrap().flatten() {
-            let p = e.path();
-            if p.is_dir() {
-                walk(&p, out)
-            } else if p.extension().is_some_and(|x| x == "md") {
-                out.push(p)
-            }
-        }
-    }
-    let mut files = Vec::new();
-    walk(dir, &mut files);
+    let files = files_under(dir, Some("md"));
     let mut out: Vec<String> = files
         .iter()
         .filter(|f| !std::fs::read_to_string(f).unwrap().contains(DISCLAIMER))

@@ -87,6 +87,21 @@ pub fn report_current(committed: &Path, new: &Path, rel: &str, text: &str) -> Re
     Err(format!("reports/{rel} differs from what the test computes ({lines}); the new text is in {}", to.display()))
 }
 
+/// Every file under `dir` and its subfolders whose name ends in `.<ext>` (every file for None),
+/// in the order the file system lists them.
+pub fn files_under(dir: &Path, ext: Option<&str>) -> Vec<PathBuf> {
+    let mut out = Vec::new();
+    for e in std::fs::read_dir(dir).unwrap_or_else(|e| panic!("{}: {e}", dir.display())).flatten() {
+        let p = e.path();
+        if p.is_dir() {
+            out.extend(files_under(&p, ext));
+        } else if ext.is_none_or(|x| p.extension().is_some_and(|y| y == x)) {
+            out.push(p);
+        }
+    }
+    out
+}
+
 /// A scratch folder for one test.
 pub fn scratch(name: &str) -> PathBuf {
     let d = PathBuf::from(env!("CARGO_TARGET_TMPDIR")).join("scratch").join(name);
