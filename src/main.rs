@@ -206,6 +206,8 @@ fn start(job: &Job) -> Result<(Runner, Vec<Plan>)> {
     let kit = Kit::locate()?;
     let runner = Runner::new(&job.work.clone().unwrap_or_else(default_work))?;
     runner.set_progress(true);
+    // Which ngspice keys this job's cache look-ups: results of another version are not served.
+    eprintln!("meltcalc: {} ({})", runner.ngspice_version(), runner.ngspice_path().display());
     let jobs = plan(&kit, &runner, &job.cells, &job.levels, &job.devices, job.terminal.terminal(), &job.out)?;
     Ok((runner, jobs))
 }

@@ -167,3 +167,134 @@ fn intercepted_runner_runs_the_transformed_deck_on_the_same_cache() {
     assert_ne!(r.run(&deck).unwrap(), via, "the plain runner runs the deck as given");
     assert_eq!(r.invocations(), 2);
 }
+
+/// The key of one deck under two ngspice version lines differs; under one line it is the same,
+/// and another deck under that line has another key.
+#[test]
+fn cache_key_differs_by_ngspice_version() {
+    use meltcalc::run::cache::key;
+    let deck = bsource_iv(&scenario::by_level("P1").unwrap().bsource("Bobd", "g", "d"), &[1.0]).unwrap();
+    let other = bsource_iv(&scenario::by_level("P1").unwrap().bsource("Bobd", "g", "d"), &[0.5]).unwrap();
+    let (v45, v44) = ("ngspice-45 : Circuit level simulation program", "ngspice-44 : Circuit level simulation program");
+    assert_ne!(key(v45, &deck.text), key(v44, &deck.text), "one deck under two versions has one key");
+    assert_ne!(key(v45, &deck.text), key("ngspice-45", &deck.text), "the whole version line is keyed");
+    assert_eq!(key(v45, &deck.text), key(v45, &deck.text.clone()));
+    assert_ne!(key(v45, &deck.text), key(v45, &other.text));
+}
+
+/// The version line of `ngspice -v`: the first line naming `ngspice-` and a number, without
+/// the banner's asterisks; none in a text with no such line.
+#[test]
+fn ngspice_version_line_is_read_or_refused() {
+    use meltcalc::run::ngspice::version_line;
+    let banner = "******\n** ngspice-45 : Circuit level simulation program\n** Compiled with KLU Direct Linear \
+                  Solver\n** Please get your ngspice manual from https://ngspice.sourceforge.io/docs.html\n******\n";
+    assert_eq!(version_line(banner).as_deref(), Some("ngspice-45 : Circuit level simulation program"));
+    assert_eq!(version_line("ngspice-44\n").as_deref(), Some("ngspice-44"));
+    for bad in ["", "\n", "******\n** ngspice- : Circuit level simulation program\n", "ngspice-\n", "ngspice 45\n"] {
+        assert_eq!(version_line(bad), None, "{bad:?}");
+    }
+}
+
+/// An executable `ngspice` in `dir` that prints `v_out` (a shell word list) for `-v` and exits
+/// with `v_status`, and hands every other call to `real`, logging its arguments to `dir`/calls.
+fn stand_in(dir: &std::path::Path, real: &str, v_out: &str, v_status: u8) {
+    use std::os::unix::fs::PermissionsExt;
+    let log = dir.join("calls");
+    let script = format!(
+        "#!/bin/sh\nif [ \"$1\" = -v ]; then printf '%s\\n' {v_out}; exit {v_status}; fi\n\
+         echo \"$*\" >> '{}'\nexec '{real}' \"$@\"\n",
+        log.display()
+    );
+    let p = dir.join("ngspice");
+    std::fs::write(&p, script).unwrap();
+    std::fs::set_permissions(&p, std::fs::Permissions::from_mode(0o755)).unwrap();
+}
+
+/// `meltcalc dc` of fresh inv_2 (6 ngspice runs) on `work`, with `path` as PATH; its output
+/// and the run count it prints, or its stderr when it fails.
+fn dc_job(work: &std::path::Path, out: &std::path::Path, path: &str) -> Result<(String, usize), String> {
+    let r = std::process::Command::new(env!("CARGO_BIN_EXE_meltcalc"))
+        .args(["dc", "--cell", CELL, "--level", "none", "--out"])
+        .arg(out)
+        .arg("--work")
+        .arg(work)
+        .env("PATH", path)
+        .output()
+        .unwrap();
+    let (text, err) = (String::from_utf8_lossy(&r.stdout).to_string(), String::from_utf8_lossy(&r.stderr).to_string());
+    if !r.status.success() {
+        return Err(err);
+    }
+    // "...; 6 ngspice run(s), 2.5 core-s CPU, ..." -> 6
+    let runs = text
+        .lines()
+        .find_map(|l| l.split_once(" ngspice run(s)")?.0.rsplit(' ').next()?.parse().ok())
+        .unwrap_or_else(|| panic!("no run count printed: {text}{err}"));
+    Ok((text, runs))
+}
+
+/// The ngspice version is part of the key (README, Two commands; the run stage): a job on a
+/// private work folder, then the same job with an `ngspice` first on PATH that reports
+/// ngspice-44 and hands its runs to the real one: every deck runs again, through the stand-in,
+/// and the report names ngspice-44; the real ngspice again runs nothing, nor does the stand-in
+/// again (each version has its own entries). A version that cannot be read (no ngspice on PATH,
+/// `-v` failing, no version line, `ngspice-` without a number) is `meltcalc-302` naming the
+/// command, before any run or cache entry.
+#[test]
+fn another_ngspice_version_reruns_every_deck() {
+    let (work, bin) = (scratch("runner_version_work"), scratch("runner_version_bin"));
+    let real = std::process::Command::new("sh").args(["-c", "command -v ngspice"]).output().unwrap();
+    let real = String::from_utf8(real.stdout).unwrap().trim().to_string();
+    assert!(real.starts_with('/'), "ngspice not on PATH: {real:?}");
+    let path = std::env::var("PATH").unwrap();
+    let with_stand_in = format!("{}:{path}", bin.display());
+    let out: Vec<_> = (0..5).map(|n| scratch(&format!("runner_version_out{n}"))).collect();
+    let read = |n: usize, file: &str| std::fs::read_to_string(out[n].join(file)).unwrap();
+    stand_in(&bin, &real, "'******' '** ngspice-44 : Circuit level simulation program' '******'", 0);
+
+    let (_, first) = dc_job(&work, &out[0], &path).unwrap();
+    let (_, second) = dc_job(&work, &out[1], &with_stand_in).unwrap();
+    let through = std::fs::read_to_string(bin.join("calls")).unwrap_or_default();
+    let (_, third) = dc_job(&work, &out[2], &path).unwrap();
+    let (_, fourth) = dc_job(&work, &out[3], &with_stand_in).unwrap();
+    println!("runs: real ngspice {first}, stand-in (ngspice-44) {second}, real again {third}, stand-in again {fourth}");
+    assert!(first > 0, "the first job ran nothing");
+    assert_eq!(second, first, "a job under another ngspice version was served the first version's results");
+    assert_eq!(through.lines().filter(|l| l.starts_with("-b ")).count(), second, "the runs went through the stand-in");
+    assert_eq!((third, fourth), (0, 0), "each version's own entries serve it");
+    // Each report names the ngspice that made its numbers, and the stand-in's runs (the real
+    // ngspice underneath) gave the same numbers.
+    assert!(!read(0, "dc.md").contains("ngspice-44"), "the real ngspice must report another version than the stand-in");
+    assert!(read(1, "dc.md").contains("with ngspice-44 : Circuit level"));
+    assert_eq!((read(2, "dc.md"), read(3, "dc.md")), (read(0, "dc.md"), read(1, "dc.md")));
+    assert_eq!(read(1, "dc.csv"), read(0, "dc.csv"));
+
+    let empty = scratch("runner_version_nothing");
+    let cases = [
+        ("no ngspice on PATH", None, empty.display().to_string(), "no executable ngspice on PATH"),
+        ("-v fails", Some(("'ngspice-44'", 1)), with_stand_in.clone(), "failed (exit status: 1)"),
+        (
+            "no version line",
+            Some(("'** Circuit level simulation program'", 0)),
+            with_stand_in.clone(),
+            "no version line",
+        ),
+        (
+            "no number",
+            Some(("'** ngspice- : Circuit level simulation program'", 0)),
+            with_stand_in.clone(),
+            "no version line",
+        ),
+    ];
+    for (what, v, path, says) in cases {
+        if let Some((v_out, status)) = v {
+            stand_in(&bin, &real, v_out, status);
+        }
+        let fresh = scratch("runner_version_refused");
+        let err = dc_job(&fresh, &out[4], &path).expect_err(what);
+        println!("{what}: {}", err.lines().last().unwrap_or(""));
+        assert!(err.contains("meltcalc-302") && err.contains("ngspice -v`") && err.contains(says), "{what}: {err}");
+        assert!(!fresh.join("cache").exists() && !fresh.join("runs").exists(), "{what}: a run or cache entry was made");
+    }
+}

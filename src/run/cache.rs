@@ -23,7 +23,9 @@ use std::path::{Path, PathBuf};
 
 const MAGIC: &str = "meltcalc-cache 1";
 
-/// Key of a deck whose text no longer names the work folder (see `Runner::run`).
+/// Key of a deck whose text no longer names the work folder (see `Runner::run`), under the
+/// version line of the ngspice that runs it (`ngspice::Ngspice`): the same deck under another
+/// version is another key, so a result is never served to a version that did not make it.
 pub fn key(version: &str, deck: &str) -> String {
     let mut h = Sha256::new();
     h.update(version.as_bytes());

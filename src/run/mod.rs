@@ -1,10 +1,13 @@
 //! Runner: each deck runs `ngspice -b` in its own run folder with one thread; results are
-//! cached by a hash of the ngspice version and the deck text, which names the pruned model
-//! copy by its content hash (checked before every run and every cache hit; the work folder's
-//! own path is left out of the key). A failed run, a run that does not converge, or a missing
-//! measure is an error naming the deck; it is never cached and never replaced by a default. A
-//! cache entry that is cut, edited or meant for another deck is discarded with a note, and the
-//! deck reruns. Each run's CPU time (ngspice's user + system) and wall time are summed apart.
+//! cached by a hash of the ngspice version and the deck text. The ngspice is the first on PATH
+//! when the runner is made, started by its path for every run, and the version is the line its
+//! `-v` prints then (`ngspice::Ngspice`): a result is served only to the version that made it.
+//! The deck text names the pruned model copy by its content hash (checked before every run and
+//! every cache hit; the work folder's own path is left out of the key). A failed run, a run
+//! that does not converge, or a missing measure is an error naming the deck; it is never cached
+//! and never replaced by a default. A cache entry that is cut, edited or meant for another deck
+//! is discarded with a note, and the deck reruns. Each run's CPU time (ngspice's user + system)
+//! and wall time are summed apart.
 
 pub mod cache;
 pub mod copies;
@@ -26,7 +29,8 @@ pub type Intercept = Arc<dyn Fn(&Deck) -> Deck + Send + Sync>;
 
 pub struct Runner {
     pub work: PathBuf,
-    version: String,
+    /// Found on PATH once, when the runner is made; its version keys every result.
+    ngspice: ngspice::Ngspice,
     /// Shared with the runners `intercepted` makes, as are the counters below.
     pool: Arc<rayon::ThreadPool>,
     invocations: Arc<AtomicUsize>,
@@ -97,7 +101,7 @@ impl Runner {
         remove_stale_runs(&work.join("runs"));
         Ok(Runner {
             work: work.to_path_buf(),
-            version: ngspice::version()?,
+            ngspice: ngspice::Ngspice::locate()?,
             pool: Arc::new(pool),
             invocations: Arc::new(AtomicUsize::new(0)),
             cpu_us: Arc::new(AtomicU64::new(0)),
@@ -122,7 +126,7 @@ impl Runner {
         };
         Runner {
             work: self.work.clone(),
-            version: self.version.clone(),
+            ngspice: self.ngspice.clone(),
             pool: self.pool.clone(),
             invocations: self.invocations.clone(),
             cpu_us: self.cpu_us.clone(),
@@ -135,7 +139,12 @@ impl Runner {
 
     /// The ngspice version line, as in every cache key.
     pub fn ngspice_version(&self) -> &str {
-        &self.version
+        &self.ngspice.version
+    }
+
+    /// The ngspice every run of this runner starts (the first on PATH when it was made).
+    pub fn ngspice_path(&self) -> &Path {
+        &self.ngspice.path
     }
 
     /// How many times ngspice was started by this runner.
@@ -156,7 +165,7 @@ impl Runner {
     /// holds the copy's content hash, with no read of the copy per key.
     pub fn cache_key(&self, deck: &Deck) -> String {
         let work = format!("{}/", self.work.display());
-        cache::key(&self.version, &deck.text.replace(&work, "<work>/"))
+        cache::key(&self.ngspice.version, &deck.text.replace(&work, "<work>/"))
     }
 
     pub fn run(&self, deck: &Deck) -> Result<Measures> {
@@ -184,7 +193,7 @@ impl Runner {
         let dir =
             self.work.join("runs").join(format!("{}-{}-{}-{n}", sanitize(&deck.name), &key[..12], std::process::id()));
         let t0 = std::time::Instant::now();
-        let (out, cpu_us) = ngspice::run(&dir, deck);
+        let (out, cpu_us) = ngspice::run(&self.ngspice.path, &dir, deck);
         let m = out.and_then(|out| ngspice::measures(deck, &out));
         // Wall time is not CPU time: on a loaded machine a run waits for a core.
         self.cpu_us.fetch_add(cpu_us, Ordering::SeqCst);

@@ -6,7 +6,7 @@ use crate::err;
 use crate::error::Result;
 use std::io::Read;
 use std::os::unix::process::ExitStatusExt;
-use std::path::Path;
+use std::path::{Path, PathBuf};
 use std::process::{Command, ExitStatus, Stdio};
 
 pub const PROGRAM: &str = "ngspice";
@@ -15,33 +15,97 @@ pub const PROGRAM: &str = "ngspice";
 /// compatibility mode for `nf`/`W` and no model check, as the kit's spinit asks.
 pub const SPICEINIT: &str = "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n";
 
-/// `ngspice -v` first line, part of every cache key.
-pub fn version() -> Result<String> {
-    let out = Command::new(PROGRAM).arg("-v").output().map_err(|e| err!(302, "cannot start {PROGRAM}: {e}"))?;
-    let text = String::from_utf8_lossy(&out.stdout);
-    text.lines()
-        .find(|l| l.contains("ngspice-"))
-        .map(|l| l.trim_matches(['*', ' ']).to_string())
-        .ok_or_else(|| err!(302, "{PROGRAM} -v printed no version"))
+/// The ngspice of one job: the first executable `ngspice` on PATH when the runner starts, by
+/// its absolute path, and the version line its `-v` prints. Every run of the job starts that
+/// very file, and that version is part of every cache key the job looks up or stores: a result
+/// is served only to the ngspice version that made it, even if a folder on PATH gains or loses
+/// an ngspice while the job runs. A version that cannot be read stops the job (`meltcalc-302`, naming the
+/// command) before any run or cache look-up; there is no default version.
+#[derive(Clone, Debug, PartialEq)]
+pub struct Ngspice {
+    pub path: PathBuf,
+    pub version: String,
 }
 
-/// Run the deck in `dir`; returns stdout, and the CPU microseconds (user + system) ngspice
-/// took, counted for a failed run too. Non-zero exit, a signal, or a convergence failure is an
-/// error naming the deck.
-pub fn run(dir: &Path, deck: &Deck) -> (Result<String>, u64) {
+impl Ngspice {
+    pub fn locate() -> Result<Ngspice> {
+        let path = on_path(PROGRAM)?;
+        let version = version_of(&path)?;
+        Ok(Ngspice { path, version })
+    }
+}
+
+/// The first executable file `name` in the folders of PATH, in the order execvp searches them
+/// (an empty entry is the current folder), made absolute: runs start in their run folders.
+fn on_path(name: &str) -> Result<PathBuf> {
+    let why = "its version, part of every cache key, cannot be read; nothing was run or served";
+    let path = std::env::var_os("PATH")
+        .filter(|p| !p.is_empty())
+        .ok_or_else(|| err!(302, "`{name} -v`: PATH is not set, so no {name} can be found: {why}"))?;
+    for dir in std::env::split_paths(&path) {
+        let p = if dir.as_os_str().is_empty() { PathBuf::from(name) } else { dir.join(name) };
+        if executable(&p) {
+            return std::path::absolute(&p).map_err(|e| err!(302, "`{name} -v`: {}: {e}", p.display()));
+        }
+    }
+    Err(err!(302, "`{name} -v`: no executable {name} on PATH ({}): {why}", path.to_string_lossy()))
+}
+
+/// A regular file (or a link to one) this process may execute.
+fn executable(p: &Path) -> bool {
+    use std::os::unix::ffi::OsStrExt;
+    let Ok(c) = std::ffi::CString::new(p.as_os_str().as_bytes()) else { return false };
+    // SAFETY: access reads the NUL-terminated path and writes nothing.
+    p.is_file() && unsafe { libc::access(c.as_ptr(), libc::X_OK) } == 0
+}
+
+/// The version line `<path> -v` prints (`version_line`). Error 302, naming the command, when
+/// it cannot start, exits with a failure, or prints no version line.
+fn version_of(path: &Path) -> Result<String> {
+    let cmd = format!("{} -v", path.display());
+    let why = "its version is part of every cache key; nothing was run or served";
+    let out = Command::new(path)
+        .arg("-v")
+        .stdin(Stdio::null())
+        .output()
+        .map_err(|e| err!(302, "`{cmd}` cannot start: {e}; {why}"))?;
+    let text = String::from_utf8_lossy(&out.stdout);
+    if !out.status.success() {
+        let said = tail(&String::from_utf8_lossy(&out.stderr));
+        let said = if said.is_empty() { "nothing on stderr".to_string() } else { said };
+        return Err(err!(302, "`{cmd}` failed ({}): {said}; {why}", out.status));
+    }
+    version_line(&text).ok_or_else(|| {
+        err!(302, "`{cmd}` printed no version line (`ngspice-` and a number) on stdout: `{}`; {why}", tail(&text))
+    })
+}
+
+/// The first line of `ngspice -v`'s output that names a version (`ngspice-` followed by a
+/// digit), without the banner's asterisks: "ngspice-45 : Circuit level simulation program".
+/// None when no line does: an empty or number-less version never keys a result.
+pub fn version_line(text: &str) -> Option<String> {
+    text.lines()
+        .find(|l| l.match_indices("ngspice-").any(|(i, m)| l[i + m.len()..].starts_with(|c: char| c.is_ascii_digit())))
+        .map(|l| l.trim_matches(['*', ' ']).to_string())
+}
+
+/// Run the deck in `dir` with the ngspice at `program` (`Ngspice::path`); returns stdout, and
+/// the CPU microseconds (user + system) ngspice took, counted for a failed run too. Non-zero
+/// exit, a signal, or a convergence failure is an error naming the deck.
+pub fn run(program: &Path, dir: &Path, deck: &Deck) -> (Result<String>, u64) {
     let mut cpu_us = 0;
-    let out = run_counted(dir, deck, &mut cpu_us);
+    let out = run_counted(program, dir, deck, &mut cpu_us);
     (out, cpu_us)
 }
 
-fn run_counted(dir: &Path, deck: &Deck, cpu_us: &mut u64) -> Result<String> {
+fn run_counted(program: &Path, dir: &Path, deck: &Deck, cpu_us: &mut u64) -> Result<String> {
     std::fs::create_dir_all(dir).map_err(|e| err!(303, "run folder {}: {e}", dir.display()))?;
     std::fs::write(dir.join(".spiceinit"), SPICEINIT).map_err(|e| err!(303, "{}: {e}", dir.display()))?;
     std::fs::write(dir.join("deck.sp"), &deck.text).map_err(|e| err!(303, "{}: {e}", dir.display()))?;
-    let mut cmd = Command::new(PROGRAM);
+    let mut cmd = Command::new(program);
     cmd.args(["-b", "deck.sp"]).current_dir(dir).env("OMP_NUM_THREADS", "1");
     die_with_parent(&mut cmd);
-    let out = output(&mut cmd).map_err(|e| err!(302, "cannot start {PROGRAM}: {e}"))?;
+    let out = output(&mut cmd).map_err(|e| err!(302, "cannot start {}: {e}", program.display()))?;
     *cpu_us = out.cpu_us;
     let stdout = String::from_utf8_lossy(&out.stdout).to_string();
     let stderr = String::from_utf8_lossy(&out.stderr).to_string();
