@@ -17,7 +17,7 @@ A figure taken from a committed report names the report; the test that regenerat
 |---|---|---|---|
 | B1 | Deck templates for the eight cells from the kit's plain netlists, with the kit's model library; a breakdown source on any chosen NMOS or PMOS | `tests/kit.rs::inv_2_subckt_from_the_kit_netlist`, `tests/kit.rs::pruned_models_give_bit_identical_measures`, `tests/kit.rs::default_devices_are_the_readme_table`, `tests/cli.rs::level_all_reports_not_timable_variants_and_exits_0`, `tests/signoff_breakdown.rs::nand3_1_p1_gives_the_predicted_dc_levels_in_every_state` | the pruned copy of the kit's combined library gives bit-identical measures at the points compared (one NLDM point of inv_2 A -> Y, one of fa_1 CIN -> COUT in one state; `tests/kit.rs`); `--device all` runs every MOS device; sources on a chosen device (nand3_1 X3, X2) |
 | B2 | Breakdown I = K·V^p as a B-source gate to drain; Table I with output-high and output-low pairs; the hard level's linear term; every report carries the stress-scenario disclaimer | `tests/scenario.rs::committed_table_equals_the_documents_table`, `tests/scenario.rs::the_index_gives_the_documents_file_by_its_title`, `tests/scenario.rs::six_levels_and_the_hard_level_linear_term`, `tests/scenario.rs::current_is_continuous_and_signed`, `tests/scenario.rs::bsource_line_parenthesises_the_ternary`, `tests/signoff_breakdown.rs::bsource_line_of_each_generated_deck_matches_table_all_levels`, `tests/cli.rs::default_job_then_cached_rerun_then_dcalc`, `tests/signoff_damaged.rs::committed_variant_report_agrees_with_the_sample`, `tests/reports.rs::every_report_carries_the_disclaimer`, `tests/wording.rs::damaged_samples_cite_table_i_by_title` | Table I parsed from the document found by its title, equal to `data/obd_table1.tsv` (exact); bsource 1e-5 relative: worst 0.018 of the bound (`tests/signoff_breakdown.rs`); the disclaimer in every Liberty header, every job report and every report under `reports/` |
-| B3 | Each measurement a generated deck with .measure lines; results cached by a hash of the deck text, a rerun costs nothing | `tests/runner.rs::rerun_runs_nothing`, `tests/runner.rs::damaged_cache_entries_rerun`, `tests/runner.rs::copied_work_folder_reruns_nothing`, `tests/cli.rs::default_job_then_cached_rerun_then_dcalc` | a rerun starts 0 ngspice runs (counted) |
+| B3 | Each measurement a generated deck with .measure lines; results cached by a hash of the deck text, a rerun costs nothing | `tests/runner.rs::rerun_runs_nothing`, `tests/runner.rs::damaged_cache_entries_rerun`, `tests/runner.rs::copied_work_folder_reruns_nothing`, `tests/runner.rs::cache_key_differs_by_ngspice_version`, `tests/runner.rs::another_ngspice_version_reruns_every_deck`, `tests/cli.rs::default_job_then_cached_rerun_then_dcalc` | a rerun starts 0 ngspice runs (counted); under another ngspice version (`ngspice -v` of the first ngspice on PATH) every deck runs again, and an unreadable version is `meltcalc-302` |
 | B4 | DC transfer curve per sensitised arc: VOH, VOL, VIL and VIH at the unity-gain points, and the noise margins; convergence checked before any value is kept | `tests/signoff_dc.rs::playback_of_every_curve_between_the_sweeps_points_and_at_the_rails`, `tests/signoff_dc.rs::positive_stress_raises_vol_negative_stress_lowers_voh_fresh_margins_positive`, `tests/signoff_dc.rs::p1_vol_of_the_transfer_matches_the_prediction`, `tests/signoff_dc.rs::every_curve_without_hysteresis_and_fine_enough`, `tests/signoff_dc.rs::hysteresis_is_an_error_naming_the_deck`, `tests/signoff_dc.rs::convergence_warnings_fail_a_dc_deck`, `tests/signoff_dc.rs::liberty_voltage_groups_against_the_reference`, `tests/signoff_dc.rs::dc_report_is_current`, `tests/signoff_dc.rs::full_job_report_agrees_with_the_sample`, `tests/cli.rs::dc_job_writes_every_variant_and_reruns_nothing`, `tests/liberty_voltage.rs::tools_read_samples_with_voltage_groups`, `tests/faults.rs::dc_swapped_vil_and_vih_caught_by_the_side_of_unity`, `tests/faults.rs::dc_margins_with_swapped_levels_caught_by_playback`, `tests/faults.rs::dc_curve_of_the_wrong_state_caught_by_playback`, `tests/faults.rs::dc_sweep_short_of_the_rail_caught_by_the_level_at_the_rail` | dc_playback 15 mV (CI sample, 21 curves, `reports/dc.md`): curves within 0.02 mV, levels and margins within 0.001 mV, VIL/VIH within 0.35 mV (0.5 mV stencil) and 14.1 mV (the project's own 5 mV stencil, xor2_1 N1); dc_hysteresis 1 mV (the project's own): at most 5 uV (`tests/signoff_dc.rs`); dc_refine 5 mV; P1..P3 raise VOL, N1..N3 lower VOH, fresh margins positive (dc_side 1 uV); the four DC faults caught (1103x, 120x, 120x, 3.2x; `tests/faults.rs`) |
 | B7 | NLDM delay and slew tables, fresh and damaged, with the kit's thresholds, derate, units, grid; one file per cell per scenario; pins, functions, senses; damaged cells with suffixed names mixed with fresh ones in one path | `tests/spec.rs::written_libraries_match_the_kit_spec_and_their_decks`, `tests/spec.rs::written_cells_keep_the_kit_cells_structure`, `tests/signoff_tools.rs::opensta_reads_every_written_library_and_pin_caps_read_back`, `tests/signoff_tools.rs::case_analysis_reads_back_every_state_arc`, `tests/signoff_damaged.rs::opensta_reads_back_every_written_damaged_library`, `tests/cli.rs::committed_samples_of_the_eight_cells_are_current`, `tests/logic.rs::kit_senses_match_kit_arcs`, `tests/signoff_damaged_paths.rs::damaged_stage_calc_sta_spice_and_ground_return` | header, pin limits, pg_pins, pins and functions equal the kit's (exact); read back through OpenSTA within f32 (sta_readback_table 1e-6) |
 | B8 | Delay calculator: arrival and slew through a netlist by table interpolation and pin-capacitance loading | `tests/dcalc.rs::chain_arrivals_match_worked_arithmetic`, `tests/dcalc.rs::pin_cap_prefers_edge_values`, `tests/signoff_dcalc.rs::calc_vs_opensta_every_output_with_and_without_constants` | against the arithmetic worked out in the test within arith (1e-12); against OpenSTA: see P1 |

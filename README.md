@@ -34,9 +34,10 @@ the files are, how many ngspice runs it started, their CPU time in core-seconds 
 processes), their wall times summed, and how long the job took (cold, an empty work folder, on two cores: `360 ngspice run(s), 25.2 core-s CPU, 26.4 s summed
 run wall, 15.2 s elapsed`; `taskset -c 6,7 meltcalc characterize --work <empty folder>`, the binary of commit
 81502d1). A rerun starts no ngspice, because results are cached by a hash of the
-deck text and the ngspice version. The key leaves out the work folder's own path, so a moved or copied work folder
-keeps its results, and it holds the model copy's content hash (see `run` below). `.ci/run` runs the test command and
-then prints `UNMET.md`.
+deck text and the ngspice version: the version line `ngspice -v` prints for the ngspice first on PATH when the job
+starts, the ngspice every run of the job then starts. A job under another ngspice version reruns every deck. The key
+leaves out the work folder's own path, so a moved or copied work folder keeps its results, and it holds the model
+copy's content hash (see `run` below). `.ci/run` runs the test command and then prints `UNMET.md`.
 
 Other commands:
 
@@ -73,7 +74,7 @@ Any kit other than sky130A is rejected with `meltcalc-101: nokit …`.
 | logic | `src/logic/` | A nom parser of Liberty `function` strings (OpenSTA's precedence: `!`/`'`, `^`, AND, OR). Sensitisation from the function: for every output and input, each assignment of the other inputs under which the output follows the input is one arc state, with its sense (positive or negative unate) read from the function. Its `when` (`!A1&A2`) and `sdf_cond` (`A1 == 1'b0 && A2 == 1'b1`) come with it. |
 | scenario | `src/scenario.rs`, `data/obd_table1.tsv` | Parses Table I from the text of "A Model for Gate Oxide Breakdown in CMOS Inverters" (found by its title in the reference index; `cargo run --example gen_table1` writes the committed file, which `tests/scenario.rs` parses again and compares): P1..P3 and N1..N3, with separate output-high and output-low (K, p) pairs, plus the 2.8e-5 A/V linear term at P3. When V(g,d) ≥ 0 the output-low pair applies, otherwise the output-high pair. |
 | deck | `templates/*.sp`, `src/deck/` | `.sp` templates: NLDM transient, pin capacitance, DC transfer (a sweep up and down, finer sweeps of intervals, small-signal gain at points), output I-V, a B-source line swept alone (copied from a generated cell deck), an output-swing transient (input rising, then falling, at the grid's slowest point) and a transistor-level path (`src/verify/path/`: a whole flattened netlist, one input ramped, rising then falling, every other input at its case-analysis constant, every output loaded; the nets that switch follow from the cells' functions, nodes are numbered so any net name is safe). A bench ties each side input to the rail of its state and leaves other outputs unloaded. The NLDM deck holds two copies of the cell, one per input edge, each starting from its own DC operating point, so no edge inherits charge on an internal node from a previous one. A damaged cell is a copy of the subckt named `<cell>__obd_<level>_<device>` with `Bobd_<device>` from the gate to the output-side channel terminal (see Damaged variants). |
-| run | `src/run/` | `ngspice -b` runs one thread per run, each deck in its own run folder, on a rayon pool sized by `nproc`. Results are cached by sha256(ngspice version + deck text). A failed run, a non-converged run or a missing measure is a numbered error that names the deck. It is never cached and never replaced by a default. Each cache entry carries its key, the deck's list of measures and a sha256 of its text; an entry that is empty, cut, edited or short of a measure is removed with a one-line note on stderr, and the deck reruns. ngspice children get SIGKILL when meltcalc dies, however it dies. A runner removes the run folders of dead jobs (the pid is in the folder name) when it starts. Before a deck runs or a cached result is served, every model copy the deck names under the work folder must still have the content its name's hash says (each copy is read once per job, and again only when its inode, size, mtime or ctime change); otherwise `meltcalc-308` names the copy and the deck (`meltcalc-309`: the copy cannot be read), and nothing is run or served. The key hashes the deck text, so it holds the copy's name; since a result is only stored or served while the copy's content has the hash its name says, the key holds the copy's content hash, with the key format unchanged and no read of the copy per deck. Each run's CPU time (the ngspice process's user + system time, from `wait4`) and its wall time are summed apart: "core-s" in every summary is CPU time. |
+| run | `src/run/` | `ngspice -b` runs one thread per run, each deck in its own run folder, on a rayon pool sized by `nproc`. Results are cached by sha256(ngspice version + deck text). The version is the line `ngspice -v` prints (`ngspice-45 : Circuit level simulation program`) for the first executable `ngspice` on PATH when the job starts; every run of the job starts that file by its path, so a result is served only to the version that made it (a job prints that line and path on stderr when it starts). A version that cannot be read (no ngspice on PATH, `-v` failing, or no line with `ngspice-` and a number) is `meltcalc-302` naming the command, before any run or cache look-up; there is no default version. A failed run, a non-converged run or a missing measure is a numbered error that names the deck. It is never cached and never replaced by a default. Each cache entry carries its key, the deck's list of measures and a sha256 of its text; an entry that is empty, cut, edited or short of a measure is removed with a one-line note on stderr, and the deck reruns. ngspice children get SIGKILL when meltcalc dies, however it dies. A runner removes the run folders of dead jobs (the pid is in the folder name) when it starts. Before a deck runs or a cached result is served, every model copy the deck names under the work folder must still have the content its name's hash says (each copy is read once per job, and again only when its inode, size, mtime or ctime change); otherwise `meltcalc-308` names the copy and the deck (`meltcalc-309`: the copy cannot be read), and nothing is run or served. The key hashes the deck text, so it holds the copy's name; since a result is only stored or served while the copy's content has the hash its name says, the key holds the copy's content hash, with the key format unchanged and no read of the copy per deck. Each run's CPU time (the ngspice process's user + system time, from `wait4`) and its wall time are summed apart: "core-s" in every summary is CPU time. |
 | measure | `src/measure/` | `cell_rise`, `cell_fall`, `rise_transition`, `fall_transition` use the kit's thresholds and `slew_derate_from_library`; the sense is read from the simulated output levels and must equal the function's. `rise_capacitance` and `fall_capacitance` are charge/VDD, with the breakdown leakage current taken out by a mirror expression. VOH and VOL come from the DC transfer (`dc`). |
 | dc | `src/dc/` | The DC transfer of every arc state (`procedure.rs`, in rounds: sweep up and down, finer sweeps, unity-gain multisection): VOL, VOH, VIL, VIH, NML, NMH and the largest gain; `groups.rs` makes each pin's `input_voltage` / `output_voltage` group from its worst state. See DC transfer below. |
 | characterize | `src/characterize/` | `procedure.rs` yields each state's decks in rounds: DC transfer (`dc`) and pin capacitance; four probes at the grid's corners; then the whole grid, each point's window and step sized from the probes. `assemble.rs` turns the measures into the Liberty model. |
@@ -416,7 +417,7 @@ Measured values in this table are what the row's test prints (the CI log of comm
 | DC levels against a prediction from the fresh output I-V of the same state and Table I: inv_2 at all six levels, nand3_1 P1 on X3 in each of its three states (the gate on the arc's input, or a side input held high); the P1 VOL rise of inv_2 is 0.122 V. A source whose output-side terminal is not the output pin, or whose gate is on an internal node, is refused (`meltcalc-718`) | `signoff_breakdown.rs` | 2 mV |
 | Partial swing: every state of every variant of the CI sample, one transient at the grid's slowest point (largest input transition and load, conservative window): the lowest output after the edge that drives it low and the highest after the edge that drives it high, against each of the six output thresholds: not crossed where the state misses the threshold, crossed everywhere else (612 figures; the nearest lies 8.6 mV from its threshold, nand3_1 P1 on X3) | `signoff_damaged.rs` | 1 mV past the threshold |
 | OpenSTA reads every written damaged Liberty of the CI sample (inv_2 P1, nand3_1 P1 on X2, fa_1 P1) with no Warning or Error; input pin caps, and per state with case analysis exactly its group live with its delays and slews at three grid points, equal the written ones; the sense OpenSTA reads predicts the direction ngspice gives, partial swing or not (nand3_1 P1 on X2 swings 1.597 V) | `signoff_damaged.rs` | f32 precision; 1 mV past 0 V |
-| Cache: a rerun starts no ngspice (counted); a failure is not cached; a damaged entry reruns its deck; a copied work folder reruns nothing; stale run folders go | `runner.rs`, `cli.rs` | — |
+| Cache: a rerun starts no ngspice (counted); a failure is not cached; a damaged entry reruns its deck; a copied work folder reruns nothing; stale run folders go; one deck under two ngspice version lines has two keys; a job (`meltcalc dc` of fresh inv_2, a private work folder) whose first `ngspice` on PATH reports ngspice-44 and hands its runs to the real one runs again, through it, every deck the first job ran, and each version's entries then serve it with 0 runs; a version that cannot be read (no ngspice on PATH, `-v` failing, no version line, `ngspice-` without a number) is `meltcalc-302` naming the command, with nothing run or stored | `runner.rs`, `cli.rs` | — |
 | Model copy (inv_2 fresh, the CLI, private work folders): a copy with one parameter value edited (same length), a copy cut to half, a missing or wrong `.sha256` are each rebuilt with the note, the next job runs no ngspice and writes output byte-identical to a clean job's; a copy edited after the setup is refused before any run or cache hit (`meltcalc-308`, naming the copy and the deck) with nothing stored, also after the runner had read it whole; a removed one is `meltcalc-309` | `model_copy.rs` | identical |
 | CPU time: a deck that only burns CPU gives CPU seconds > 0 and ≤ its wall time, equal to the kernel's own count of reaped children (`getrusage(RUSAGE_CHILDREN)`) but for microsecond rounding, counted once per run (two runs at once on the pool too); a cache hit adds neither CPU nor wall time | `cpu_time.rs` | 2 µs per run + 2 µs (rounding) |
 | Bad arguments (device, level, cell, output folder) fail with their numbered error before any ngspice run | `cli.rs` | — |
