@@ -64,10 +64,11 @@ enum Cmd {
         /// Write the delays as SDF 3.0 to this file.
         #[arg(long)]
         sdf: Option<PathBuf>,
-        /// `sta`: as OpenSTA 3.1.0 (the default); `accurate`: slews over live arcs only, and
-        /// where several inputs of a cell switch after one input edge (--from one port, every
-        /// other input held by --case), the output timed from the input that switches it.
-        #[arg(long, value_enum, default_value_t = meltcalc::dcalc::Mode::Sta)]
+        /// `accurate` (the default, the mode offered for path sign-off): slews over live arcs
+        /// only, and where several inputs of a cell switch after one input edge (one free input,
+        /// or --from one port with every other input held by --case), the output timed from the
+        /// input that switches it; `sta`: as OpenSTA 3.1.0, not offered for path sign-off.
+        #[arg(long, value_enum, default_value_t = meltcalc::dcalc::Mode::default())]
         mode: meltcalc::dcalc::Mode,
     },
     /// Print the breakdown scenario table (Table I of "A Model for Gate Oxide Breakdown in CMOS
@@ -212,12 +213,44 @@ fn start(job: &Job) -> Result<(Runner, Vec<Plan>)> {
     Ok((runner, jobs))
 }
 
+/// A damaged variant timable as a cell, timed as the middle stage of a path
+/// (`characterize::in_path`): true when every point lies within the path bound; else its report
+/// is written (no Liberty), its row says so, and false.
+fn in_path_met(
+    runner: &Runner,
+    setup: &meltcalc::characterize::Setup,
+    v: &meltcalc::characterize::Variant,
+    c: &meltcalc::characterize::Characterized,
+    driver: &mut Option<meltcalc::characterize::in_path::Driver>,
+    out: &std::path::Path,
+    row: Option<&mut meltcalc::write::summary::Row>,
+) -> Result<bool> {
+    use meltcalc::characterize::in_path;
+    if driver.is_none() {
+        *driver = Some(in_path::Driver::new(runner, &setup.kit)?);
+    }
+    let drv = driver.as_ref().expect("made above");
+    let ip = in_path::check(runner, setup, &meltcalc::characterize::benches(setup, v)?, c, drv)?;
+    if ip.met() {
+        return Ok(true);
+    }
+    let md = meltcalc::write::variant::write_not_in_path(out, &c.cell().name, &ip, v, runner.ngspice_version())?;
+    eprintln!("meltcalc: {} {}: not timable in a path: {}", setup.base.name, v.describe(), ip.describe());
+    println!("{}", md.display());
+    if let Some(r) = row {
+        r.refuse_in_path(&ip);
+    }
+    Ok(false)
+}
+
 fn characterize(job: &Job) -> Result<()> {
     use meltcalc::write::{dc, summary, variant};
     let t0 = Instant::now();
     let (runner, jobs) = start(job)?;
     let out = &job.out;
     let (mut written, mut not_timable, mut rows) = (0, 0, Vec::new());
+    // The fresh driver of the in-path check, characterised once, when a damaged variant needs it.
+    let mut driver: Option<meltcalc::characterize::in_path::Driver> = None;
     // Per variant: fresh cell, variant, variant cell and DC transfers, for the DC outputs.
     let mut dc_runs = Vec::new();
     for (setup, variants) in &jobs {
@@ -230,6 +263,11 @@ fn characterize(job: &Job) -> Result<()> {
             rows.push(summary::Row::new(&setup.base.name, v, &outcome, fresh.as_ref())?);
             let ver = runner.ngspice_version();
             let (cell, transfers) = match outcome {
+                Outcome::Timable(c) if v.scenario.is_some() && !in_path_met(&runner, setup, v, &c, &mut driver, out, rows.last_mut())? => {
+                    not_timable += 1;
+                    let mut c = *c;
+                    (c.cell().name.clone(), std::mem::take(&mut c.transfers))
+                }
                 Outcome::Timable(c) => {
                     let lib = variant::write(out, &c, v, ver)?;
                     println!("{}", lib.display());
@@ -357,6 +395,13 @@ fn run(cli: Cli) -> Result<()> {
                 return Err(meltcalc::err!(904, "--to {p}: not an output port of {top}"));
             }
             let arr = d.arrivals(&starts);
+            if mode == meltcalc::dcalc::Mode::Sta {
+                eprintln!(
+                    "meltcalc-835: note: --mode sta times as OpenSTA 3.1.0 does and is not offered for path sign-off \
+                     against transistor level (a cell where several inputs switch is timed from its latest input); \
+                     the default mode is accurate"
+                );
+            }
             for w in d.warnings.iter().chain(&arr.warnings) {
                 eprintln!("{w}");
             }

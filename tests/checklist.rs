@@ -106,6 +106,11 @@ fn problems(items_tsv: &str, unmet: &str, proof: &str, read: &dyn Fn(&str) -> Op
             if placed.iter().any(|(p, f)| *p == id && *f == file) {
                 out.push(format!("{id}: listed twice in {file}"));
             }
+            // A deliverable not built or not met stands on the list without a figure to excuse:
+            // every figure a test prints is a gate there (tests/common::check).
+            if file == "UNMET.md" && row.get(1).is_some_and(|c| c != "—") {
+                out.push(format!("{id}: UNMET.md names a figure ({}); no figure of the specification is excused", row[1]));
+            }
             placed.push((id.clone(), file));
             if file == "PROOF.md" && row.len() == columns {
                 out.extend(proof_refs(&id, &row[2], read));
@@ -266,6 +271,7 @@ fn an_id_twice_in_one_file_fails() {
 #[test]
 fn an_unknown_id_fails_in_either_file() {
     fails(&format!("{UNMET}| Z9 | — | 1 % | not built |\n"), PROOF, "Z9", "does not have");
+    fails(&UNMET.replace("| A1 | — |", "| A1 | `unseen.inv_2.cell_fall` |"), PROOF, "A1", "names a figure");
     fails(UNMET, &format!("{PROOF}| Z8 | x | `tests/x.rs::shows_a2` | 1 % |\n"), "Z8", "does not have");
 }
 

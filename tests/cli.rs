@@ -1,5 +1,6 @@
-//! The README's main command: the default job writes both inv_2 libraries and, run again on
-//! the same work folder, starts no ngspice. The dcalc command times the chain.
+//! The README's main command: the default job writes the fresh inv_2 library and reports inv_2
+//! P1 on X0 not timable in a path (the in-path check: no Liberty written for it) and, run again
+//! on the same work folder, starts no ngspice. The dcalc command times the chain.
 mod common;
 use common::*;
 use std::process::Command;
@@ -21,19 +22,21 @@ fn default_job_then_cached_rerun_then_dcalc() {
     assert!(again.contains("; 0 ngspice run(s)"), "rerun ran ngspice");
     let fresh = out.join("meltcalc_sky130_fd_sc_hd__inv_2__tt_025C_1v80.lib");
     let p1 = out.join("meltcalc_sky130_fd_sc_hd__inv_2__obd_p1_x0__tt_025C_1v80.lib");
-    assert!(fresh.is_file() && p1.is_file());
-    // The committed samples are what the default job writes.
-    for lib in [&fresh, &p1] {
-        let sample = root().join("samples").join(lib.file_name().unwrap());
-        assert_eq!(
-            std::fs::read_to_string(lib).unwrap(),
-            std::fs::read_to_string(&sample).unwrap(),
-            "{} is stale",
-            sample.display()
-        );
-    }
-    let text = std::fs::read_to_string(&p1).unwrap();
+    assert!(fresh.is_file() && !p1.exists(), "the fresh library only");
+    // The committed sample of the fresh cell is what the default job writes.
+    let sample = root().join("samples").join(fresh.file_name().unwrap());
+    assert_eq!(
+        std::fs::read_to_string(&fresh).unwrap(),
+        std::fs::read_to_string(&sample).unwrap(),
+        "{} is stale",
+        sample.display()
+    );
+    // P1 misses the path bound as a stage of a path: its report says so, with the points.
+    let text = std::fs::read_to_string(p1.with_extension("md")).unwrap();
+    assert!(text.contains("not timable in a path: no Liberty written") && text.contains("| A -> Y |"), "{text}");
     assert!(text.contains("not a claim about sky130 silicon"));
+    let csv = std::fs::read_to_string(out.join("variants.csv")).unwrap();
+    assert!(csv.lines().any(|l| l.contains(",sky130_fd_sc_hd__inv_2__obd_p1_x0,not timable in a path,")), "{csv}");
     let chain = root().join("tests/cases/inv_chain11.v");
     let r = meltcalc(&[
         "dcalc",

@@ -533,7 +533,7 @@ fn every_fault_changes_its_target() {
             }
             Fault::SwapMinMax => {
                 use meltcalc::dcalc::calc::{Arrivals, Event};
-                let e = |t: f64| Some(Event { time: t, via: None });
+                let e = |t: f64| Some(Event { time: t, via: None, delay: 0.0, slew: 0.0 });
                 let mut a =
                     Arrivals { from: vec![0], at: [vec![[e(1.0), e(2.0)]], vec![[e(3.0), e(4.0)]]], warnings: vec![] };
                 let clean = a.at.clone();

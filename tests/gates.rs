@@ -230,6 +230,53 @@ fn worst_of_a_check_keeps_a_failing_point() {
     }
 }
 
+/// `check` (tests/common) fails every figure past its bound, whatever UNMET.md lists; only a
+/// bound of `bound::LISTABLE` (the project's own diagnostics) may stand as a listed miss, and
+/// only while UNMET.md's section of the project's own listed misses names the figure. Each term
+/// of the verdict, just past and just inside the bound, and UNMET.md garbled.
+#[test]
+fn only_a_diagnostic_named_in_the_own_section_is_a_listed_miss() {
+    use bound::{ATTRIBUTION_REST, LISTABLE, PATH_VS_SPICE, UNSEEN};
+    for l in LISTABLE {
+        assert!(l.spec.is_none(), "{}: a limit of the specification is a gate, never listable", l.name);
+    }
+    let name = "gate.listed";
+    let own = format!(
+        "# Figures not yet met\n\n| id | figure | bound | measured |\n|---|---|---|---|\n| P2 | `first.table` | 10 % | x |\n\n\
+         ## The project's own checks: listed misses\n\n| check | figure | limit | measured | why |\n|---|---|---|---|---|\n\
+         | a diagnostic | `{name}` | 1 % | x | x |\n\n## Finds in files the project cannot change\n\n| file | find |\n|---|---|\n\
+         | f | `after.section` |\n"
+    );
+    let fig = |b: &Bound, n: &str, k: f64| b.figure(n, 1.0 + k * b.allowed(1.0), 1.0, "");
+    for b in [&ATTRIBUTION_REST, &UNSEEN, &PATH_VS_SPICE] {
+        let inside = fig(b, name, 1.0 - EDGE);
+        let past = fig(b, name, 1.0 + EDGE);
+        show(&past);
+        assert_eq!(common::listed_verdict(b, &inside, &own), Ok(false), "{}: just inside passes", b.name);
+        assert!(std::panic::catch_unwind(|| common::check(&past)).is_err(), "{}: check fails just past", b.name);
+        let listed = common::listed_verdict(b, &past, &own);
+        if LISTABLE.iter().any(|l| l.name == b.name) {
+            assert_eq!(listed, Ok(true), "{}: a listed diagnostic", b.name);
+        } else {
+            assert!(listed.is_err(), "{}: a gate is never excused: {listed:?}", b.name);
+        }
+    }
+    let a = &ATTRIBUTION_REST;
+    for (what, n, text) in [
+        ("named only in the first table", "first.table", own.clone()),
+        ("named after the section", "after.section", own.clone()),
+        ("not named", "gate.other", own.clone()),
+        ("the section missing", name, own.replace("## The project's own checks: listed misses", "## Other")),
+        ("UNMET.md empty", name, String::new()),
+    ] {
+        let r = common::listed_verdict(a, &fig(a, n, 1.0 + EDGE), &text);
+        assert!(r.is_err(), "{what}: {r:?}");
+    }
+    // NaN is never met, and never a listed miss of a gate.
+    let nan = UNSEEN.figure(name, f64::NAN, 0.1, "");
+    assert!(common::listed_verdict(&UNSEEN, &nan, &own).is_err());
+}
+
 /// `caught()` (tests/common) takes only a finite value past its bound: NaN and infinities, and
 /// a value within its bound, are no fault caught by value.
 #[test]

@@ -68,10 +68,21 @@ fn committed_variant_report_agrees_with_the_sample() {
             .contains("not a claim about sky130 silicon")
     );
     let mut seen = 0;
+    use meltcalc::characterize::in_path;
+    let f = fixture();
+    let driver = in_path::Driver::new(&f.runner, &meltcalc::kit::Kit::locate().unwrap()).unwrap();
     for d in damaged_sample() {
-        let row =
+        let mut row =
             meltcalc::write::summary::Row::new(&d.setup().base.name, &d.variant, &d.outcome, Some(&d.fresh().fresh))
                 .unwrap();
+        // As the job does: a variant timable as a cell is written only when it passes in a path.
+        if let Some(c) = d.timable() {
+            let ip = in_path::check(&f.runner, d.setup(), &benches(d.setup(), &d.variant).unwrap(), c, &driver).unwrap();
+            println!("{}: {}", d.tag(), ip.describe());
+            if !ip.met() {
+                row.refuse_in_path(&ip);
+            }
+        }
         let line = meltcalc::write::summary::csv(std::slice::from_ref(&row));
         let ours: Vec<&str> = line.lines().nth(1).unwrap().split(',').take(10).collect();
         let Some(committed) = csv.lines().find(|l| l.split(',').nth(4) == Some(ours[4])) else { continue };

@@ -6,7 +6,8 @@
 //! - SDF: OpenSTA reads the calculator's SDF with no Warning or Error, and its arrivals after
 //!   read_sdf equal the calculator's;
 //! - against ngspice of the whole transistor-level netlist (side inputs at the constants):
-//!   the arrival at `to` after each input edge, within 10 % per path;
+//!   the arrival at `to` after each input edge in the default mode (`accurate`, the one offered
+//!   for path sign-off), within 10 % per path; `sta` measured beside it;
 //! - planted faults: a `when` group chosen with the side inputs' constants ignored is caught by
 //!   the ngspice comparison on `when_pick`; min and max exchanged in propagation is caught by
 //!   the OpenSTA comparison.
@@ -15,7 +16,7 @@
 mod common;
 use common::*;
 use meltcalc::dcalc::calc::Arrivals;
-use meltcalc::dcalc::{Constraints, Dcalc, MinMax, Rf, write_sdf};
+use meltcalc::dcalc::{Constraints, Dcalc, MinMax, Mode, Rf, write_sdf};
 use meltcalc::liberty::model::Library;
 use meltcalc::netlist::{Flat, flatten, parse};
 use meltcalc::verify::bound::{Bound, DCALC_VS_STA, PATH_VS_SPICE, STA_READBACK_TABLE};
@@ -73,11 +74,16 @@ impl Spec {
         self.calc_on(&data().libs)
     }
 
-    /// Timed with `libs` (the tests' libraries, or a planted fault's copy of them).
+    /// Timed with `libs` (the tests' libraries, or a planted fault's copy of them), OpenSTA's rules.
     fn calc_on<'l>(&self, libs: &'l [Library]) -> Dcalc<'l> {
+        self.calc_mode(libs, Mode::Sta)
+    }
+
+    /// Timed with `libs` in `mode`.
+    fn calc_mode<'l>(&self, libs: &'l [Library], mode: Mode) -> Dcalc<'l> {
         let mut cons = Constraints::uniform(&self.flat, self.slew, self.load);
         cons.case = self.case.iter().cloned().collect();
-        Dcalc::new(libs, &self.flat, &cons).unwrap_or_else(|e| panic!("{}: {e}", self.name))
+        Dcalc::with_remedies(libs, &self.flat, &cons, mode.remedies()).unwrap_or_else(|e| panic!("{}: {e}", self.name))
     }
 
     fn sta(&self, sdf: Option<&std::path::Path>, tag: &str) -> Vec<PortTiming> {
@@ -265,8 +271,8 @@ fn sdf_read_back_by_opensta_equals_the_calculator() {
 
 /// (calculator, ngspice) arrival at `to` after each input edge of `from`, the calculator
 /// timing with `libs`.
-fn vs_spice(k: &Case, libs: &[Library]) -> Vec<(bool, bool, f64, f64)> {
-    let calc = specs().iter().find(|s| s.name == format!("{}.case", k.case.name)).unwrap().calc_on(libs);
+fn vs_spice(k: &Case, libs: &[Library], mode: Mode) -> Vec<(bool, bool, f64, f64)> {
+    let calc = specs().iter().find(|s| s.name == format!("{}.case", k.case.name)).unwrap().calc_mode(libs, mode);
     let from = calc.graph.net(&k.case.from).unwrap();
     let arr = calc.arrivals(&[from]);
     let to = calc.port_net(&k.case.to).unwrap();
@@ -301,20 +307,27 @@ fn calc_vs_spice_every_case_both_edges() {
          calculator's arrival at `to` after each input edge of `from` (side inputs held by case analysis) against \
          ngspice of the whole transistor-level netlist (the kit's plain subckts, a damaged cell's with its \
          breakdown source, the same constants, a ramp whose 20-80 % time is the input transition, the same output \
-         load). Bound: 10 % per path.\n\n\
-         | case | from -> to | input edge | calc (ns) | ngspice (ns) | error |\n|---|---|---|---|---|---|\n";
+         load), in the default mode (`accurate`, the one offered for path sign-off) and in `sta` (OpenSTA's rules, \
+         measured, not offered for path sign-off). Bound: 10 % per path, the default mode's (a miss fails the test).\n\n\
+         | case | from -> to | input edge | ngspice (ns) | accurate (ns) | error | sta (ns) | error |\n|---|---|---|---|---|---|---|---|\n";
     for k in path_runs() {
-        for (input_rises, to_rises, calc, spice) in vs_spice(k, &data().libs) {
+        let sta = vs_spice(k, &data().libs, Mode::Sta);
+        for ((input_rises, to_rises, calc, spice), (_, _, calc_sta, _)) in
+            vs_spice(k, &data().libs, Mode::default()).into_iter().zip(sta)
+        {
             let f = spice_figure(k, input_rises, calc, spice, "");
             md += &format!(
-                "| {} | {} -> {} | {} -> {} | {calc:.5} | {spice:.5} | {:+.2} % |\n",
+                "| {} | {} -> {} | {} -> {} | {spice:.5} | {calc:.5} | {:+.2} % | {calc_sta:.5} | {:+.2} % |\n",
                 k.case.name,
                 k.case.from,
                 k.case.to,
                 if input_rises { "rise" } else { "fall" },
                 if to_rises { "rise" } else { "fall" },
-                100.0 * (calc - spice) / spice
+                100.0 * (calc - spice) / spice,
+                100.0 * (calc_sta - spice) / spice
             );
+            let s = spice_figure(k, input_rises, calc_sta, spice, ".sta");
+            println!("{}  (measured: `sta` is not offered for path sign-off)", s.line());
             check(&f);
         }
     }
@@ -338,7 +351,7 @@ fn planted_fault_when_ignores_case_is_caught_by_spice() {
             .count()
     };
     assert!(a21(&data().libs) > 0 && a21(&libs) == 0, "the fault removes a21oi_2's `when`s");
-    for (input_rises, _, calc, spice) in vs_spice(k, &libs) {
+    for (input_rises, _, calc, spice) in vs_spice(k, &libs, Mode::default()) {
         caught(&spice_figure(k, input_rises, calc, spice, ".fault_when_ignores_case"));
     }
 }

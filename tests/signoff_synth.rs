@@ -3,7 +3,9 @@
 //! edge, sensitised with every other input held (`verify::path::sensitize`), against ngspice of
 //! the transistor-level netlist (the compact deck: the instances that drive or load a switching
 //! net), timed by the calculator in both modes:
-//! - `accurate` within 10 % on every path; `sta` within 10 % or listed in UNMET.md;
+//! - the default mode (`accurate`, the one offered for path sign-off) within 10 % on every path,
+//!   else the test fails; `sta` (OpenSTA's rules) measured and reported, not offered for path
+//!   sign-off (it stands in UNMET.md by name with its measured error);
 //! - every net of each path toggles exactly once per input edge in the ngspice run;
 //! - the attribution of each stage's error (table, input slew, load, multiple input switching)
 //!   adds up to the stage's error within 1 % of the path delay;
@@ -88,7 +90,7 @@ impl Timed<'_> {
     /// under `remedies` and ngspice's: (net, calc slew, ngspice slew).
     fn path_slews(&self, remedies: Remedies) -> Vec<(String, f64, f64)> {
         let (d, arr) = self.calc(libs(), Mode::Accurate.remedies());
-        let (dr, _) = self.calc(libs(), remedies);
+        let (dr, ar) = self.calc(libs(), remedies);
         let to = d.port_net(&self.chosen.to).unwrap();
         let rf = if self.edge.to_rises { Rf::Rise } else { Rf::Fall };
         let path = arr.path(MinMax::Max, to, rf, &d);
@@ -97,7 +99,9 @@ impl Timed<'_> {
             .map(|(n, e, _, _)| {
                 let net = &d.graph.nets[n];
                 let k = self.deck.switching.iter().position(|s| s.net == *net).unwrap();
-                (net.clone(), dr.slew[1][n][e as usize].unwrap(), self.edge.stages[k].slew)
+                // The slew these arrivals were timed with (the accurate mode's causal arc's).
+                let calc = ar.at[1][n][e as usize].map(|ev| ev.slew).or(dr.slew[1][n][e as usize]).unwrap();
+                (net.clone(), calc, self.edge.stages[k].slew)
             })
             .collect()
     }
@@ -187,8 +191,9 @@ fn worst_paths_against_spice_both_modes() {
          cannot: `rank`), the constants from the project's own logic simulation; timed by the calculator with \
          those constants in both modes, against ngspice of the transistor-level netlist (the kit's plain \
          subckts; the instances that drive or load a switching net, the rest held at their levels; input \
-         transition 0.1 ns on every input, 0.005 pF on every output). Bound: 10 % per path (`accurate`; `sta` \
-         past it is in UNMET.md).\n\n\
+         transition 0.1 ns on every input, 0.005 pF on every output). Bound: 10 % per path for the default \
+         mode, `accurate`, the one offered for path sign-off (a miss fails the test); `sta`, OpenSTA's rules, is \
+         measured and not offered for path sign-off (UNMET.md names it with these errors).\n\n\
          | case | path | rank | stages | ngspice (ns) | sta (ns) | sta error | accurate (ns) | accurate error |\n\
          |---|---|---|---|---|---|---|---|---|\n";
     let mut figs = Vec::new();
@@ -210,7 +215,12 @@ fn worst_paths_against_spice_both_modes() {
             for w in &arr.warnings {
                 println!("{} {}: {w}", t.name(), mode.name());
             }
-            figs.push(path_figure(&t, mode.name(), calc));
+            let f = path_figure(&t, mode.name(), calc);
+            if mode == Mode::default() {
+                figs.push(f);
+            } else {
+                println!("{}  (measured: `{}` is not offered for path sign-off)", f.line(), mode.name());
+            }
             row += &format!(" {calc:.4} | {:+.2} % |", 100.0 * (calc - t.edge.arrival) / t.edge.arrival);
         }
         md += &row;
@@ -298,10 +308,9 @@ fn attribution_adds_up_within_one_percent_of_the_path() {
         check(&ARITH.figure(format!("synth.{name}.attribution.sum"), sum, a.calc - a.spice, "stage errors summed"));
     }
     for f in &figs {
-        println!("{}", f.line());
+        listed_miss(&ATTRIBUTION_REST, f);
     }
-    check_all(&figs);
-    println!("attribution: worst rest {worst:.3} of the bound (a figure past it is excused only by UNMET.md)");
+    println!("attribution: worst rest {worst:.3} of the bound (a diagnostic: a miss stands only as a listed miss)");
 }
 
 #[test]
@@ -434,8 +443,7 @@ fn dead_arc_net() -> (usize, String, f64, f64, f64) {
 }
 
 /// Every net of every synthesized path as the accurate mode times it: the calculator's slew
-/// against ngspice's (`path_slew`, the project's own 20 %). A net that misses is a listed miss
-/// in UNMET.md by its figure's name, or the test fails.
+/// against ngspice's (`path_slew`, the project's own 20 %). A net that misses fails the test.
 #[test]
 fn accurate_slews_of_every_path_net_against_spice() {
     let mut figs = Vec::new();

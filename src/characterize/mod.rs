@@ -6,6 +6,7 @@
 //! kit's Liberty; every number in the tables and capacitances comes from the project's own ngspice runs.
 
 pub mod assemble;
+pub mod in_path;
 pub mod procedure;
 
 use crate::dc::Transfer;

@@ -141,6 +141,13 @@ pub struct Event {
     pub time: f64,
     /// Index into `Dcalc::delays`.
     pub via: Option<usize>,
+    /// The delay of that arc edge as these arrivals timed it (0 at a start point): `delays`'
+    /// own, or, where the accurate mode times a stage from its causal input, the lookup at the
+    /// input slews that timing gives.
+    pub delay: f64,
+    /// The net's slew for this edge and analysis as these arrivals timed it: `Dcalc::slew`, or
+    /// the causal arc's output slew where the accurate mode times a stage from its causal input.
+    pub slew: f64,
 }
 
 /// Per net, per edge; the outer index is `MinMax`.
@@ -277,18 +284,8 @@ impl<'l> Dcalc<'l> {
                     let in_slew = MinMax::BOTH.map(|mm| self.slew[mm as usize][from][from_rf as usize]);
                     let (Some(s_min), Some(s_max)) = (in_slew[0], in_slew[1]) else { continue };
                     for &to_rf in out_edges(t.timing_sense, from_rf) {
-                        let (delay_table, slew_table) = match to_rf {
-                            Rf::Rise => (&t.cell_rise, &t.rise_transition),
-                            Rf::Fall => (&t.cell_fall, &t.fall_transition),
-                        };
-                        let cap = self.load[st.net][to_rf as usize];
                         let arc = || format!("{} {}->{}", g.insts[st.inst].cell.name, a.from_pin, st.pin.name);
-                        for x1 in [s_min, s_max] {
-                            extrapolated.note(arc, delay_table, x1, cap);
-                        }
-                        let delay = [delay_table.lookup(s_min, cap), delay_table.lookup(s_max, cap)];
-                        // Negative slews are clipped to zero (liberty/TableModel.cc).
-                        let out = [slew_table.lookup(s_min, cap).max(0.0), slew_table.lookup(s_max, cap).max(0.0)];
+                        let (delay, out) = self.lookup(k, to_rf, [s_min, s_max], Some((&mut extrapolated, &arc)));
                         // Off for arrivals: the arc, or this edge pair against the sense the
                         // function has under the constants.
                         let live =
@@ -313,13 +310,55 @@ impl<'l> Dcalc<'l> {
         self.warnings = extrapolated.warnings();
     }
 
+    /// Delay and output slew, [min, max], of arc `k` to the output edge `to_rf` at the input
+    /// slews `in_slew` ([min, max]) and the stage's lumped load; lookups outside a table are
+    /// noted in `extrapolated` (with the arc's name) when given.
+    fn lookup(
+        &self,
+        k: usize,
+        to_rf: Rf,
+        in_slew: [f64; 2],
+        extrapolated: Option<(&mut Extrapolated, &dyn Fn() -> String)>,
+    ) -> ([f64; 2], [f64; 2]) {
+        let a = &self.graph.arcs[k];
+        let t = a.timing;
+        let (delay_table, slew_table) = match to_rf {
+            Rf::Rise => (&t.cell_rise, &t.rise_transition),
+            Rf::Fall => (&t.cell_fall, &t.fall_transition),
+        };
+        let cap = self.load[self.graph.stages[a.stage].net][to_rf as usize];
+        if let Some((x, arc)) = extrapolated {
+            for x1 in in_slew {
+                x.note(arc, delay_table, x1, cap);
+            }
+        }
+        let delay = in_slew.map(|s| delay_table.lookup(s, cap));
+        // Negative slews are clipped to zero (liberty/TableModel.cc).
+        let out = in_slew.map(|s| slew_table.lookup(s, cap).max(0.0));
+        (delay, out)
+    }
+
+    /// The input ports with no case-analysis constant: the start points when `from` is empty.
+    pub fn free_inputs(&self) -> Vec<usize> {
+        self.graph.inputs.iter().copied().filter(|&n| self.sim.value[n].is_none()).collect()
+    }
+
+    /// The start points of arrivals from `from`: `from`, or every free input when it is empty.
+    fn starts(&self, from: &[usize]) -> Vec<usize> {
+        if from.is_empty() { self.free_inputs() } else { from.to_vec() }
+    }
+
     /// Arrivals from `from` (input port nets; every input when empty), arrival 0 at both
     /// edges of each start. Ties keep the first arc.
     pub fn arrivals(&self, from: &[usize]) -> Arrivals {
         // One start with every other input held: each edge on its own fixes the order of
         // events (multiple input switching: `mis`), in both modes for the warnings and, with
         // causal_inputs, for the arrivals: each (net, edge) takes the worse of the two.
-        let Some(lh) = mis::held_low_high(self, from) else { return self.propagate(from, &Rf::BOTH, None) };
+        let Some(lh) = mis::held_low_high(self, &self.starts(from)) else {
+            let mut arr = self.propagate(from, &Rf::BOTH, None);
+            arr.warnings.extend(self.unresolved(from));
+            return arr;
+        };
         let [r, f] = Rf::BOTH.map(|e| self.propagate(from, &[e], Some(mis::oriented(&lh, e))));
         let warnings = r.warnings.iter().chain(&f.warnings).cloned().collect();
         if !self.remedies.causal_inputs {
@@ -344,7 +383,36 @@ impl<'l> Dcalc<'l> {
     /// Arrivals from `from` as `arrivals` gives them, started at the edges `edges` only
     /// (report_checks -rise_from / -fall_from).
     pub fn arrivals_edges(&self, from: &[usize], edges: &[Rf]) -> Arrivals {
-        self.propagate(from, edges, mis::levels(self, from, edges))
+        match mis::levels(self, &self.starts(from), edges) {
+            Some(l) => self.propagate(from, edges, Some(l)),
+            None => {
+                let mut arr = self.propagate(from, edges, None);
+                arr.warnings.extend(self.unresolved(from));
+                arr
+            }
+        }
+    }
+
+    /// With causal_inputs on but the order of events unknown (several start edges, or an input
+    /// besides the start without a case constant): warning 834 naming the free inputs, since
+    /// a cell where several inputs switch is then timed from its latest input, as OpenSTA does.
+    fn unresolved(&self, from: &[usize]) -> Option<String> {
+        if !self.remedies.causal_inputs {
+            return None;
+        }
+        let free = self.free_inputs();
+        let starts = self.starts(from);
+        if free.len() <= 1 && starts.len() <= 1 {
+            return None;
+        }
+        let names = |v: &[usize]| v.iter().map(|&n| self.graph.nets[n].as_str()).collect::<Vec<_>>().join(" ");
+        Some(format!(
+            "meltcalc-834: warning: the accurate mode finds each cell's causal input only from one start input \
+             with every other input held (--from PORT, --case on the rest); start(s) {} and free input(s) {}: \
+             a cell where several inputs switch is timed from its latest input, as OpenSTA does",
+            names(&starts),
+            names(&free)
+        ))
     }
 
     /// Arrivals from `from` started at `edges`; with `levels` (before and after the one start
@@ -355,12 +423,17 @@ impl<'l> Dcalc<'l> {
         let nn = g.nets.len();
         let mut at: PerNet<Event> = [vec![[None; 2]; nn], vec![[None; 2]; nn]];
         let starts: Vec<usize> = if from.is_empty() { g.inputs.clone() } else { from.to_vec() };
-        let seed = Event { time: 0.0, via: None };
+        // Where the accurate mode times a stage from its causal input, the stage's output slew
+        // is that arc's (not the merge over every live arc), and every later lookup uses it:
+        // the slews of this timing, starting from the calculation's own.
+        let causal = levels.is_some() && self.remedies.causal_inputs;
+        let mut slew = self.slew.clone();
         for &n in &starts {
             if self.sim.value[n].is_none() {
-                for per_net in at.iter_mut() {
+                for (m, per_net) in at.iter_mut().enumerate() {
                     for &e in edges {
-                        per_net[n][e as usize] = Some(seed);
+                        let s = self.slew[m][n][e as usize].unwrap_or(0.0);
+                        per_net[n][e as usize] = Some(Event { time: 0.0, via: None, delay: 0.0, slew: s });
                     }
                 }
             }
@@ -374,6 +447,8 @@ impl<'l> Dcalc<'l> {
             let to = g.stages[stage].net;
             // The causal input's pin and edge per analysis, where the logic fixes the order.
             let mut only: [Option<(&str, Rf)>; 2] = [None, None];
+            // Where several inputs switch, the causal arc also sets the output slew.
+            let mut several = [false; 2];
             if let Some(l) = levels.as_ref().filter(|l| mis::switches(l, to)) {
                 for mm in MinMax::BOTH {
                     let m = mm as usize;
@@ -382,7 +457,7 @@ impl<'l> Dcalc<'l> {
                         .filter_map(|(pin, n)| {
                             let rf = mis::edge(l, n);
                             let time = at[m][n][rf as usize]?.time;
-                            Some(mis::Input { pin, net: n, time, slew: self.slew[m][n][rf as usize].unwrap_or(0.0) })
+                            Some(mis::Input { pin, net: n, time, slew: slew[m][n][rf as usize].unwrap_or(0.0) })
                         })
                         .collect();
                     let c = mis::causal(g, stage, l, &inputs);
@@ -395,23 +470,55 @@ impl<'l> Dcalc<'l> {
                     };
                     if self.remedies.causal_inputs {
                         only[m] = c.map(|c| (inputs[c].pin, mis::edge(l, inputs[c].net))).filter(|x| arc_of(*x));
+                        several[m] = inputs.len() > 1;
                     }
                 }
             }
-            for (k, d) in self.delays[i..end].iter().enumerate().filter(|(_, d)| d.live) {
+            // The stage's output slews of this timing, per analysis and edge (causal only).
+            let mut out_slew: [[Option<f64>; 2]; 2] = [[None; 2]; 2];
+            let mut reached: Vec<(usize, usize)> = Vec::new();
+            // Every entry for the slews (the dead ones too unless live_slews), the live ones for
+            // the arrivals.
+            for (k, d) in self.delays[i..end].iter().enumerate().filter(|(_, d)| d.live || causal) {
                 let a = &g.arcs[d.arc];
                 let PinConn::Net(from) = a.from else { continue };
+                let (delay, out) = if causal {
+                    let s = MinMax::BOTH.map(|mm| slew[mm as usize][from][d.from_rf as usize].unwrap_or(0.0));
+                    self.lookup(d.arc, d.to_rf, s, None)
+                } else {
+                    (d.delay, d.slew)
+                };
                 for mm in MinMax::BOTH {
                     let m = mm as usize;
-                    if only[m].is_some_and(|(pin, rf)| pin != a.from_pin || rf != d.from_rf) {
+                    let other = only[m].is_some_and(|(pin, rf)| pin != a.from_pin || rf != d.from_rf);
+                    if (d.live || !self.remedies.live_slews) && !(other && several[m]) {
+                        let o = &mut out_slew[m][d.to_rf as usize];
+                        if o.is_none_or(|v| mm.worse(out[m], v)) {
+                            *o = Some(out[m]);
+                        }
+                    }
+                    if !d.live || other {
                         continue;
                     }
                     let Some(e) = at[m][from][d.from_rf as usize] else { continue };
-                    let time = e.time + d.delay[m];
+                    let time = e.time + delay[m];
                     let slot = &mut at[m][to][d.to_rf as usize];
                     if slot.is_none_or(|old| mm.worse(time, old.time)) {
-                        *slot = Some(Event { time, via: Some(i + k) });
+                        *slot = Some(Event { time, via: Some(i + k), delay: delay[m], slew: 0.0 });
+                        reached.push((m, d.to_rf as usize));
                     }
+                }
+            }
+            for m in 0..2 {
+                for e in 0..2 {
+                    if causal && out_slew[m][e].is_some() {
+                        slew[m][to][e] = out_slew[m][e];
+                    }
+                }
+            }
+            for (m, e) in reached {
+                if let Some(ev) = at[m][to][e].as_mut() {
+                    ev.slew = slew[m][to][e].unwrap_or(0.0);
                 }
             }
             i = end;

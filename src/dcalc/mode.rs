@@ -1,7 +1,10 @@
-//! How the calculator times: `sta`, as OpenSTA 3.1.0 does (the default, pinned to it within
-//! 0.1 %), or `accurate`, with remedies for where that departs from a transistor-level run of a
-//! path whose side inputs are held (tests/signoff_synth.rs measures each on every synthesized
-//! case; a remedy stays only where it lowers the error on every one).
+//! How the calculator times: `accurate` (the default), with remedies for where OpenSTA's rules
+//! depart from a transistor-level run of a path whose side inputs are held, or `sta`, as OpenSTA
+//! 3.1.0 does (pinned to it within 0.1 %). Only the default is offered for path sign-off against
+//! transistor level (P2): `sta` times a cell where several inputs switch from the latest input,
+//! which misses a reconvergent path by up to +95 % (reports/synth_paths.md), so it stands in
+//! UNMET.md by name with its measured error. tests/signoff_synth.rs measures each remedy on every
+//! case; a remedy stays only where it lowers the error on every one.
 
 /// The remedies, each on or off.
 #[derive(Debug, Clone, Copy, PartialEq, Eq, Default)]
@@ -22,10 +25,11 @@ pub struct Remedies {
 
 #[derive(Debug, Clone, Copy, PartialEq, Eq, Default, clap::ValueEnum)]
 pub enum Mode {
-    /// As OpenSTA 3.1.0 does without parasitics.
-    #[default]
+    /// As OpenSTA 3.1.0 does without parasitics; not offered for path sign-off against
+    /// transistor level (multiple input switching: see UNMET.md).
     Sta,
-    /// With every remedy on.
+    /// With the kept remedies on: the mode offered for path sign-off.
+    #[default]
     Accurate,
 }
 

@@ -113,8 +113,10 @@ fn stages(out: &mut String, d: &Dcalc, arr: &Arrivals) {
         let mut cols = Vec::new();
         for rf in Rf::BOTH {
             for mm in [MinMax::Max, MinMax::Min] {
-                cols.push(fmt_opt(arr.at[mm as usize][n][rf as usize].map(|e| e.time)));
-                cols.push(fmt_opt(d.slew[mm as usize][n][rf as usize]));
+                let ev = arr.at[mm as usize][n][rf as usize];
+                cols.push(fmt_opt(ev.map(|e| e.time)));
+                // The slew these arrivals were timed with where the net is reached.
+                cols.push(fmt_opt(ev.map(|e| e.slew).or(d.slew[mm as usize][n][rf as usize])));
             }
         }
         let load = d.load[n][0].max(d.load[n][1]);
@@ -142,7 +144,8 @@ fn path(out: &mut String, d: &Dcalc, arr: &Arrivals, port: &str, n: usize, mm: M
     let _ = writeln!(out, "  {:>9} {:>9} {:>9} {:>8}  pin (cell) [when]", "delay", "arrival", "slew", "load");
     let mark = |e: Rf| if e == Rf::Rise { '^' } else { 'v' };
     for &(net, e, t, via) in &p {
-        let slew = fmt_opt(d.slew[mm as usize][net][e as usize]);
+        let ev = arr.at[mm as usize][net][e as usize];
+        let slew = fmt_opt(ev.map(|e| e.slew).or(d.slew[mm as usize][net][e as usize]));
         match via {
             None => {
                 let _ = writeln!(out, "  {:>9} {t:>9.5} {slew:>9} {:>8}  {} {} (input)", "", "", g.nets[net], mark(e));
@@ -156,7 +159,7 @@ fn path(out: &mut String, d: &Dcalc, arr: &Arrivals, port: &str, n: usize, mm: M
                 let _ = writeln!(
                     out,
                     "  {:>9.5} {t:>9.5} {slew:>9} {:>8.5}  {}/{} {} ({}) from {}{when}",
-                    ad.delay[mm as usize],
+                    ev.map_or(ad.delay[mm as usize], |e| e.delay),
                     d.load[net][e as usize],
                     inst.name,
                     st.pin.name,

@@ -3,7 +3,8 @@
 
 use super::stimulus::{self, Stimulus, fmt, ns};
 use super::{
-    BSOURCE_IV, DC_GAIN, DC_SWEEP, DC_TRANSFER, DC_ZOOM, Deck, NLDM_TRAN, OUTPUT_IV, PIN_CAP, SWING_TRAN, fill,
+    BSOURCE_IV, DC_GAIN, DC_SWEEP, DC_TRANSFER, DC_ZOOM, Deck, IN_PATH_TRAN, NLDM_TRAN, OUTPUT_IV, PIN_CAP, SWING_TRAN,
+    fill,
 };
 use crate::err;
 use crate::error::Result;
@@ -170,6 +171,58 @@ impl Bench {
             ("hi_to", hi.1),
         ]);
         fill(&format!("{}.{}.swing", self.cell.name, self.arc_name()), SWING_TRAN, &vars)
+    }
+
+    /// The cell as the middle stage of a path (`characterize::in_path`) on the sequential
+    /// stimulus `st`: `driver` (a one-input, one-output cell of the kit, fresh) drives the arc's
+    /// input through the 0 V source Vpin, a second copy of `driver` loads the arc's output, and
+    /// `st`'s load loads that. Measures the delay-threshold crossings at the path's input and
+    /// end after each edge, and the DC current the input pin draws with the input low and high.
+    /// Error 217: `driver` is not one input and one output.
+    pub fn in_path(&self, driver: &Subckt, st: &Stimulus) -> Result<Deck> {
+        let th = &self.th;
+        let io: Vec<&String> =
+            driver.ports.iter().filter(|p| !matches!(p.as_str(), "VPWR" | "VPB" | "VGND" | "VNB")).collect();
+        let [a, y] = io.as_slice() else {
+            return Err(err!(217, "driver {}: ports {:?}: not one input and one output", driver.name, driver.ports));
+        };
+        let conn = |input: &str, output: &str| {
+            driver
+                .ports
+                .iter()
+                .map(|p| match p.as_str() {
+                    "VPWR" | "VPB" => "vpwr",
+                    "VGND" | "VNB" => "0",
+                    p if p == a.as_str() => input,
+                    p if p == y.as_str() => output,
+                    _ => unreachable!("every driver port is a supply, its input or its output"),
+                })
+                .collect::<Vec<_>>()
+                .join(" ")
+        };
+        // The end of the path after the input rises: through two inverting stages and the arc.
+        let (after_rise, after_fall) = match self.state.sense {
+            TimingSense::NegativeUnate => (th.output_threshold_pct_fall, th.output_threshold_pct_rise),
+            TimingSense::PositiveUnate => (th.output_threshold_pct_rise, th.output_threshold_pct_fall),
+            TimingSense::NonUnate => return Err(err!(216, "arc {}: a non_unate state has no path", self.arc_name())),
+        };
+        let mut vars = self.common()?;
+        vars.push(("conn", self.connections("_p")?));
+        vars.extend(self.timed(st));
+        vars.extend([
+            ("driver", driver.name.clone()),
+            ("driver_subckt", driver.to_spice()),
+            ("drv_conn", conn("in", "drv")),
+            ("ld_conn", conn("out_p", "far")),
+            ("v_in_rise", self.v(th.input_threshold_pct_rise)),
+            ("v_in_fall", self.v(th.input_threshold_pct_fall)),
+            ("v_far_rise", self.v(after_rise)),
+            ("v_far_fall", self.v(after_fall)),
+            ("t_before_rise", ns(st.t_r0 / 2.0)),
+            ("t_before_fall", ns(st.t_f0)),
+        ]);
+        let name = format!("{}.{}.in_path.{}_{}", self.cell.name, self.arc_name(), fmt(st.slew_ns), fmt(st.load_pf));
+        fill(&name, IN_PATH_TRAN, &vars)
     }
 
     pub fn dc_transfer(&self, vstep: f64) -> Result<Deck> {

@@ -17,6 +17,7 @@ pub const DC_TRANSFER: &str = include_str!("../../templates/dc_transfer.sp");
 pub const OUTPUT_IV: &str = include_str!("../../templates/output_iv.sp");
 pub const BSOURCE_IV: &str = include_str!("../../templates/bsource_iv.sp");
 pub const SWING_TRAN: &str = include_str!("../../templates/swing_tran.sp");
+pub const IN_PATH_TRAN: &str = include_str!("../../templates/in_path_tran.sp");
 pub const DC_SWEEP: &str = include_str!("../../templates/dc_sweep.sp");
 pub const DC_ZOOM: &str = include_str!("../../templates/dc_zoom.sp");
 pub const DC_GAIN: &str = include_str!("../../templates/dc_gain.sp");

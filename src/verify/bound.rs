@@ -507,6 +507,13 @@ pub const STAGE_SIDE_EARLY: Bound = Bound {
 };
 
 /// Every bound; tests/gates.rs tests each edge of each one and fails on a bound left out.
+/// The bounds of the project's own diagnostics, whose misses may stand in UNMET.md as listed
+/// misses while the check still runs and prints its value. None is an accuracy gate (kit
+/// median, unseen points, timed paths, a comparison with a reference run): those fail CI when
+/// missed, whatever UNMET.md says. ATTRIBUTION_REST checks how well the stage-alone copies
+/// explain a path's error, not the calculator's accuracy.
+pub const LISTABLE: &[&Bound] = &[&ATTRIBUTION_REST];
+
 pub const ALL: &[&Bound] = &[
     &KIT_MEDIAN,
     &UNSEEN,

@@ -80,6 +80,9 @@ pub struct Row {
     pub changes: Vec<Change>,
     /// Why not timable; empty when written.
     pub reason: String,
+    /// False where the variant is timable as a cell but misses the path bound as a stage of a
+    /// path (`characterize::in_path`): no Liberty is written, its changes are still reported.
+    pub in_path: bool,
 }
 
 impl Row {
@@ -128,11 +131,24 @@ impl Row {
             voh,
             changes,
             reason,
+            in_path: true,
         })
     }
 
+    /// The variant's tables were measured, but as a stage of a path it misses the path bound
+    /// (`ip`): not written; the reason gives its worst path error and pin current.
+    pub fn refuse_in_path(&mut self, ip: &crate::characterize::in_path::InPath) {
+        self.written = false;
+        self.in_path = false;
+        self.reason = ip.describe();
+    }
+
     fn status(&self) -> &'static str {
-        if self.written { "written" } else { "not timable" }
+        match (self.written, self.in_path) {
+            (true, _) => "written",
+            (false, true) => "not timable",
+            (false, false) => "not timable in a path",
+        }
     }
 }
 
@@ -152,7 +168,9 @@ pub fn markdown(rows: &[Row], notes: &[String]) -> String {
           |change| against the fresh cell over every timing group and grid point, in ps, and in % of \
           the fresh value at that point. A variant is not timable \
           when a state's output does not cross one of the library's output thresholds (50 % delay, \
-          20/80 % slew); no Liberty is written for it.\n\n";
+          20/80 % slew), and not timable in a path when, as the middle stage of a three-stage path \
+          (a fresh inv_2 before and after it), the delay calculator misses ngspice by more than the \
+          path bound at one of the checked points; no Liberty is written for either.\n\n";
     r += "| cell | level | device | status | VOL (V) | VOH (V) |";
     for c in CLASSES {
         r += &format!(" {c} ps (%) |");
@@ -186,7 +204,7 @@ pub fn markdown(rows: &[Row], notes: &[String]) -> String {
     }
     let wr: Vec<&Row> = rows.iter().filter(|w| !w.changes.is_empty()).collect();
     if !wr.is_empty() {
-        r += "\n## Written: where the largest change is\n\n";
+        r += "\n## Largest change against the fresh cell: where it is\n\n";
         for w in wr {
             let at: Vec<String> = CLASSES
                 .iter()

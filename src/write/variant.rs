@@ -131,3 +131,57 @@ pub fn write_not_timable(out: &Path, n: &NotTimable, v: &Variant, ngspice: &str)
     std::fs::write(&md, not_timable_report(n, &notes)).map_err(|e| err!(602, "{}: {e}", md.display()))?;
     Ok(md)
 }
+
+/// The report of a variant that is timable as a cell but misses the path bound as the middle
+/// stage of a path (`characterize::in_path`): every point timed, with the DC current its input
+/// pin draws from its driver.
+pub fn not_in_path_report(cell: &str, ip: &crate::characterize::in_path::InPath, notes: &[String]) -> String {
+    use crate::characterize::in_path::{DRIVER, LOADS_PF, SLEWS_NS};
+    let mut r = format!("# {} (not timable in a path: no Liberty written)\n\n", library_name(cell));
+    for l in notes {
+        r += &format!("- {l}\n");
+    }
+    r += &format!(
+        "\nIts NLDM tables were measured with an ideal source on the input and a capacitor on the output. As the \
+         middle stage of a path, a fresh {DRIVER} driving it and another loading it, input transitions {SLEWS_NS:?} ns \
+         and loads {LOADS_PF:?} pF on the path's end, the delay calculator (with the driver's and these tables) misses \
+         ngspice of the same three stages by more than the path bound (P2, 10 %) at one point at least, so no Liberty \
+         is written: a breakdown source whose gate is an input pin draws DC current from the driver (no NLDM table \
+         holds it), and an output short of a rail drives the next cell with less than the full swing its table was \
+         made with. {}\n\n",
+        ip.describe()
+    );
+    r += "| arc | input transition (ns) | load (pF) | input edge | calc (ns) | ngspice (ns) | error | pin current, input low (uA) | pin current, input high (uA) |\n|---|---|---|---|---|---|---|---|---|\n";
+    for p in &ip.points {
+        r += &format!(
+            "| {} | {} | {} | {} | {:.5} | {:.5} | {:+.2} % | {:.1} | {:.1} |\n",
+            p.arc,
+            p.slew,
+            p.load,
+            if p.input_rises { "rise" } else { "fall" },
+            p.calc,
+            p.spice,
+            p.error_pct(),
+            1e6 * p.i_low,
+            1e6 * p.i_high
+        );
+    }
+    r
+}
+
+/// Write `<out>/<library>.md` for a variant not timable in a path; returns its path.
+pub fn write_not_in_path(
+    out: &Path,
+    cell: &str,
+    ip: &crate::characterize::in_path::InPath,
+    v: &Variant,
+    ngspice: &str,
+) -> Result<PathBuf> {
+    std::fs::create_dir_all(out).map_err(|e| err!(602, "{}: {e}", out.display()))?;
+    let md = out.join(format!("{}.md", library_name(cell)));
+    let mut notes = notes(cell, v, ngspice);
+    notes[0] =
+        format!("{cell} simulated by meltcalc {} with {ngspice}: not timable in a path", env!("CARGO_PKG_VERSION"));
+    std::fs::write(&md, not_in_path_report(cell, ip, &notes)).map_err(|e| err!(602, "{}: {e}", md.display()))?;
+    Ok(md)
+}

@@ -253,20 +253,16 @@ pub fn short(cell: &str) -> &str {
     cell.trim_start_matches("sky130_fd_sc_hd__")
 }
 
-/// Print the figure; fail unless it is met or listed in UNMET.md (listed figures still run
-/// and print their value).
+/// Print the figure; fail unless it is met. No list excuses a figure here: an accuracy gate
+/// (kit median, unseen points, timed paths, every comparison with a reference) fails CI when
+/// missed, whatever UNMET.md says (`listed_miss` is for the project's own diagnostics only).
 pub fn check(f: &Figure) {
     println!("{}", f.line());
-    let unmet = std::fs::read_to_string(root().join("UNMET.md")).unwrap_or_default();
-    if unmet_names(&unmet).contains(&f.name) {
-        println!("  (listed in UNMET.md)");
-        return;
-    }
     assert!(f.met(), "figure not met: {}", f.line());
 }
 
-/// Many figures of one check: each that misses goes through `check` (so it fails, unless
-/// UNMET.md lists it), then the worst is printed as the check's figure.
+/// Many figures of one gate: each that misses fails (`check`), then the worst is printed as
+/// the check's figure.
 pub fn check_all(figs: &[Figure]) {
     for f in figs.iter().filter(|f| !f.met()) {
         check(f);
@@ -274,6 +270,48 @@ pub fn check_all(figs: &[Figure]) {
     if let Some(worst) = figs.iter().max_by(|a, b| a.value.total_cmp(&b.value)) {
         println!("{}  (worst of {})", worst.line(), figs.len());
     }
+}
+
+/// A figure of one of the project's own diagnostics (`bound::LISTABLE`: no accuracy gate is
+/// among them): printed; a miss passes only while UNMET.md's table of the project's own listed
+/// misses names it (`listed_verdict`), so the check still runs and prints its value.
+pub fn listed_miss(b: &meltcalc::verify::bound::Bound, f: &Figure) {
+    println!("{}", f.line());
+    let unmet = std::fs::read_to_string(root().join("UNMET.md")).unwrap_or_else(|e| panic!("UNMET.md: {e}"));
+    match listed_verdict(b, f, &unmet) {
+        Ok(true) => println!("  (a listed miss of the project's own checks, UNMET.md)"),
+        Ok(false) => {}
+        Err(e) => panic!("{e}"),
+    }
+}
+
+/// The verdict of `listed_miss` on the text of UNMET.md: Ok(false) met, Ok(true) a listed miss
+/// (a bound of `bound::LISTABLE` and the figure's name in the figure column of UNMET.md's
+/// section "The project's own checks: listed misses"), Err otherwise, naming why.
+pub fn listed_verdict(b: &meltcalc::verify::bound::Bound, f: &Figure, unmet: &str) -> Result<bool, String> {
+    if f.met() {
+        return Ok(false);
+    }
+    if !meltcalc::verify::bound::LISTABLE.iter().any(|l| l.name == b.name) {
+        return Err(format!("figure not met: {} (bound {} is a gate: no list excuses it)", f.line(), b.name));
+    }
+    let own = own_listed(unmet).ok_or_else(|| {
+        format!("figure not met: {} (UNMET.md has no section of the project's own listed misses)", f.line())
+    })?;
+    if unmet_names(own).contains(&f.name) {
+        Ok(true)
+    } else {
+        Err(format!("figure not met: {} (not a listed miss in UNMET.md)", f.line()))
+    }
+}
+
+/// The section of UNMET.md that lists the project's own checks' misses: from its heading to
+/// the next heading.
+pub fn own_listed(unmet: &str) -> Option<&str> {
+    const HEAD: &str = "## The project's own checks: listed misses";
+    let at = unmet.find(HEAD)? + HEAD.len();
+    let rest = &unmet[at..];
+    Some(&rest[..rest.find("\n## ").unwrap_or(rest.len())])
 }
 
 /// For planted faults: the figure must be a finite value past its bound. A NaN or infinite
@@ -320,12 +358,26 @@ pub struct PathRun {
 /// Liberty joins the kit's for the deck's logic, its subckt (with the breakdown source) the
 /// kit's, and the case gets a second deck, the ground-return control.
 pub fn path_runs() -> &'static [PathRun] {
-    use meltcalc::characterize::{Outcome, characterize_variant};
-    use meltcalc::verify::path::{
-        Extent, PathBench, SourceReturn, damaged_cells, damaged_subckt, path_deck, pruned_models, read_manifest,
-    };
     static P: OnceLock<Vec<PathRun>> = OnceLock::new();
     P.get_or_init(|| {
+        let dir = root().join("tests/cases");
+        let text = std::fs::read_to_string(dir.join("paths.tsv")).unwrap();
+        build_path_runs(&dir, meltcalc::verify::path::read_manifest(&text).unwrap())
+    })
+}
+
+/// The folder of a case of ../shared/cases: `c-<name>`.
+pub fn shared_case(name: &str) -> PathBuf {
+    root().join("../shared/cases").join(format!("c-{name}"))
+}
+
+/// Path cases (each netlist named relative to `dir`) run as `path_runs` runs the committed ones:
+/// damaged cells characterised and written, the whole transistor-level deck (and the
+/// ground-return control where a cell is damaged) in one ngspice batch.
+pub fn build_path_runs(dir: &Path, cases: Vec<meltcalc::verify::path::PathCase>) -> Vec<PathRun> {
+    use meltcalc::characterize::{Outcome, characterize_variant};
+    use meltcalc::verify::path::{Extent, PathBench, SourceReturn, damaged_cells, damaged_subckt, path_deck, pruned_models};
+    {
         let f = fixture();
         let kit = Kit::locate().unwrap();
         let out = PathBuf::from(env!("CARGO_TARGET_TMPDIR")).join("meltcalc-out");
@@ -334,8 +386,6 @@ pub fn path_runs() -> &'static [PathRun] {
         let libs: Vec<_> = setups.iter().map(|s| s.kit_lib.clone()).collect();
         let subckts: Vec<_> = setups.iter().map(|s| s.base.clone()).collect();
         let models = pruned_models(&kit, &subckts.iter().collect::<Vec<_>>(), &f.runner.models_dir()).unwrap();
-        let dir = root().join("tests/cases");
-        let cases = read_manifest(&std::fs::read_to_string(dir.join("paths.tsv")).unwrap()).unwrap();
         let mut built = Vec::new();
         for c in cases {
             let src = std::fs::read_to_string(dir.join(&c.verilog)).unwrap();
@@ -402,7 +452,7 @@ pub fn path_runs() -> &'static [PathRun] {
                 PathRun { verilog: dir.join(&case.verilog), case, flat, deck, spice, damaged, ground_return }
             })
             .collect()
-    })
+    }
 }
 
 /// A copy of the folder `from` (a work folder) at `to`.

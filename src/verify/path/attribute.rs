@@ -153,7 +153,7 @@ pub fn attribute(
             path_rises: rf_in == Rf::Rise,
             constants,
             moving,
-            calc_slew: d.slew[max][n_in][rf_in as usize].unwrap_or(0.0),
+            calc_slew: arr.at[max][n_in][rf_in as usize].map_or(0.0, |ev| ev.slew),
             calc_load: d.load[n][rf as usize],
             spice_slew: s_in.1,
             spice_load: e.stages[k_out].charge_cap,

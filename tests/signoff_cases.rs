@@ -1,0 +1,279 @@
+//! Cases of ../shared/cases that time a path (P2: within 10 % of transistor level per path),
+//! run by the README's test command as they stand there (netlists and run flags read from each
+//! case's folder and README):
+//! - c-mis-path: a reconvergent path (in -> nand3_1 A directly and B through four inv_2). The
+//!   default mode (`accurate`, the one offered for path sign-off) against the project's own
+//!   ngspice of the whole transistor-level netlist and against the case's transistor-level
+//!   figures, both edges, from the case's command and with `--from` left out (the one free
+//!   input is the start); a miss fails. `--mode sta` (OpenSTA's rules, not offered for path
+//!   sign-off) is measured and printed, with its note 835 and the warning 833 it must give.
+mod common;
+use common::*;
+use meltcalc::verify::bound::PATH_VS_SPICE;
+use meltcalc::verify::figure::Figure;
+use meltcalc::verify::path::{PathCase, read_manifest};
+use std::path::Path;
+use std::process::Command;
+
+/// The flags of the case README's run command (the text between the backquotes after `Run:`),
+/// as (flag, value) pairs in order; a flag without a value (none of the cases has one) fails.
+fn run_flags(readme: &str) -> Vec<(String, String)> {
+    let at = readme.find("Run: `").expect("the case README names its command after `Run: `") + "Run: `".len();
+    let cmd = &readme[at..at + readme[at..].find('`').expect("the command's closing backquote")];
+    let words: Vec<&str> = cmd.split_whitespace().skip_while(|w| !w.starts_with("--")).collect();
+    let mut out = Vec::new();
+    let mut k = 0;
+    while k < words.len() {
+        let flag = words[k];
+        assert!(flag.starts_with("--") && k + 1 < words.len(), "{cmd}: `{flag}` without a value");
+        // A placeholder (`<fresh inv_2>`) runs to the word that closes it.
+        let mut end = k + 1;
+        if words[end].starts_with('<') {
+            while !words[end].ends_with('>') {
+                end += 1;
+                assert!(end < words.len(), "{cmd}: unclosed placeholder");
+            }
+        }
+        let value = words[k + 1..=end].join(" ");
+        assert!(!value.starts_with("--"), "{cmd}: `{flag}` without a value");
+        out.push((flag.to_string(), value));
+        k = end + 1;
+    }
+    out
+}
+
+fn flag<'a>(flags: &'a [(String, String)], name: &str) -> Vec<&'a str> {
+    flags.iter().filter(|(f, _)| f == name).map(|(_, v)| v.as_str()).collect()
+}
+
+/// The case's transistor-level figures: per row of its table whose first cell reads
+/// `<out edge> (in <input edge>)`, (input rises, the figure in the column named `column`).
+fn reference(readme: &str, column: &str) -> Vec<(bool, f64)> {
+    let rows: Vec<Vec<&str>> = readme
+        .lines()
+        .filter(|l| l.starts_with('|') && !l.starts_with("|---"))
+        .map(|l| l.trim_matches('|').split('|').map(str::trim).collect())
+        .collect();
+    let col = rows[0].iter().position(|h| *h == column).unwrap_or_else(|| panic!("no column `{column}`"));
+    let out: Vec<(bool, f64)> = rows[1..]
+        .iter()
+        .map(|r| {
+            let input_rises = match r[0].split("(in ").nth(1) {
+                Some(e) if e.starts_with("rise") => true,
+                Some(e) if e.starts_with("fall") => false,
+                _ => panic!("row `{}`: no input edge", r[0]),
+            };
+            (input_rises, r[col].parse().unwrap_or_else(|e| panic!("`{}`: {e}", r[col])))
+        })
+        .collect();
+    assert_eq!(out.len(), 2, "both edges in the case's table");
+    out
+}
+
+/// The fresh sample library of a cell: samples/meltcalc_<cell>__tt_025C_1v80.lib.
+fn sample(cell: &str) -> String {
+    root().join(format!("samples/meltcalc_{cell}__tt_025C_1v80.lib")).to_string_lossy().into_owned()
+}
+
+/// `meltcalc dcalc` with `args`: (stdout, stderr); it must succeed.
+fn dcalc(args: &[String]) -> (String, String) {
+    let out = Command::new(env!("CARGO_BIN_EXE_meltcalc")).arg("dcalc").args(args).output().unwrap();
+    let (o, e) = (String::from_utf8_lossy(&out.stdout).into_owned(), String::from_utf8_lossy(&out.stderr).into_owned());
+    assert!(out.status.success(), "meltcalc dcalc {}: {e}", args.join(" "));
+    (o, e)
+}
+
+/// The latest arrival the report prints for `port`'s edge (`Path to <port> <edge> (max): arrival X`).
+fn arrival(report: &str, port: &str, rises: bool) -> f64 {
+    let head = format!("Path to {port} {} (max): arrival ", if rises { "rise" } else { "fall" });
+    let line = report.lines().find(|l| l.starts_with(&head)).unwrap_or_else(|| panic!("no `{head}` in\n{report}"));
+    line[head.len()..].trim().parse().unwrap()
+}
+
+/// A case's command as a path case (the manifest's form) with the netlist in the case folder.
+fn as_path_case(name: &str, dir: &Path, flags: &[(String, String)], load: &str) -> PathCase {
+    let one = |f: &str| *flag(flags, f).first().unwrap_or_else(|| panic!("{name}: no {f}"));
+    let case: Vec<&str> = flag(flags, "--case");
+    let netlist = one("--netlist");
+    assert!(dir.join(netlist).is_file(), "{name}: {netlist} in {}", dir.display());
+    let line = [
+        name,
+        netlist,
+        one("--top"),
+        one("--from"),
+        one("--to"),
+        &case.join(" "),
+        one("--input-transition"),
+        load,
+    ]
+    .join("\t");
+    let header = meltcalc::verify::path::MANIFEST_HEADER.join("\t");
+    read_manifest(&format!("{header}\n{line}\n")).unwrap().remove(0)
+}
+
+#[test]
+fn mis_path_default_mode_within_the_path_bound() {
+    let dir = shared_case("mis-path");
+    let readme = std::fs::read_to_string(dir.join("README.md")).unwrap();
+    let flags = run_flags(&readme);
+    let case = as_path_case("mis_path", &dir, &flags, flag(&flags, "--load")[0]);
+    let run = &build_path_runs(&dir, vec![case.clone()])[0];
+    let theirs = reference(&readme, "transistor level");
+    let common_args = |from: bool| {
+        let mut a: Vec<String> = vec![
+            "--lib".into(),
+            sample("sky130_fd_sc_hd__inv_2"),
+            "--lib".into(),
+            sample("sky130_fd_sc_hd__nand3_1"),
+            "--netlist".into(),
+            dir.join(&case.verilog).to_string_lossy().into_owned(),
+        ];
+        for (f, v) in flags.iter().filter(|(f, _)| !matches!(f.as_str(), "--lib" | "--netlist" | "--mode")) {
+            if f != "--from" || from {
+                a.push(f.clone());
+                a.push(v.clone());
+            }
+        }
+        a
+    };
+    let mut figs: Vec<Figure> = Vec::new();
+    for from in [true, false] {
+        let (report, err) = dcalc(&common_args(from));
+        print!("{err}");
+        for e in [&run.spice.rise, &run.spice.fall] {
+            let calc = arrival(&report, &case.to, e.to_rises);
+            let edge = if e.input_rises { "rise" } else { "fall" };
+            let tag = if from { "" } else { ".no_from" };
+            figs.push(PATH_VS_SPICE.figure(
+                format!("case.mis_path.default{tag}.{edge}"),
+                calc,
+                e.arrival,
+                format!("default mode vs the project's ngspice, in {edge} -> {}", case.to),
+            ));
+            let (_, t) = theirs.iter().find(|(r, _)| *r == e.input_rises).unwrap();
+            figs.push(PATH_VS_SPICE.figure(
+                format!("case.mis_path.default{tag}.{edge}.vs_case"),
+                calc,
+                *t,
+                format!("default mode vs the case's transistor-level figure, in {edge} -> {}", case.to),
+            ));
+        }
+    }
+    // The sta mode: measured, not a gate; it must say it is not offered for sign-off and name
+    // the reconvergent cell.
+    let mut sta = common_args(true);
+    sta.extend(["--mode".to_string(), "sta".to_string()]);
+    let (report, err) = dcalc(&sta);
+    assert!(err.contains("meltcalc-835") && err.contains("meltcalc-833"), "sta mode's note and warning:\n{err}");
+    for e in [&run.spice.rise, &run.spice.fall] {
+        let calc = arrival(&report, &case.to, e.to_rises);
+        let f = PATH_VS_SPICE.figure("case.mis_path.sta", calc, e.arrival, "sta mode vs ngspice");
+        println!("{}  (measured: `sta` is not offered for path sign-off)", f.line());
+    }
+    for f in &figs {
+        println!("{}", f.line());
+    }
+    check_all(&figs);
+}
+
+/// c-damaged-driver: the nor2_4 variants the case names (`meltcalc characterize` with the case's
+/// cell and levels) miss the path bound as a stage of a path, so the job writes no Liberty for
+/// them: each is reported not timable in a path, with the errors the in-path check measured. At
+/// the case's own points (0.05 ns input, its two loads, arc A -> Y with B held at 0) the check
+/// times the case's three stages: its calculator must equal the case's (OpenSTA 3.1.0, the
+/// project's agreement bound) and its ngspice the case's transistor-level figures (the path bound),
+/// and the points past the path bound are the case's.
+#[test]
+fn damaged_driver_variants_are_not_written_for_path_use() {
+    use meltcalc::characterize::{Outcome, Setup, Variant, benches, characterize_variant, in_path};
+    use meltcalc::verify::bound::DCALC_VS_STA;
+    let dir = shared_case("damaged-driver");
+    let readme = std::fs::read_to_string(dir.join("README.md")).unwrap();
+    // The job the case names: `meltcalc characterize --cell <cell> --level <a> --level <b>`.
+    let at = readme.find("`meltcalc characterize").expect("the case's characterize command") + 1;
+    let cmd = &readme[at..at + readme[at..].find('`').unwrap()];
+    let words: Vec<&str> = cmd.split_whitespace().skip(1).collect();
+    let cell = words[words.iter().position(|w| *w == "--cell").unwrap() + 1];
+    let levels: Vec<&str> = words.windows(2).filter(|w| w[0] == "--level").map(|w| w[1]).collect();
+    assert!(!levels.is_empty(), "{cmd}");
+    let out = scratch("case_damaged_driver");
+    let o = out.to_str().unwrap();
+    let mut args = words.clone();
+    args.extend(["--out", o]);
+    let run = Command::new(env!("CARGO_BIN_EXE_meltcalc")).args(&args).env("MELTCALC_WORK", work()).output().unwrap();
+    let err = String::from_utf8_lossy(&run.stderr);
+    assert!(run.status.success(), "meltcalc {}: {err}", args.join(" "));
+    let csv = std::fs::read_to_string(out.join("variants.csv")).unwrap();
+    let f = fixture();
+    let kit = meltcalc::kit::Kit::locate().unwrap();
+    let setup = Setup::new(&kit, &f.runner, cell).unwrap();
+    let driver = in_path::Driver::new(&f.runner, &kit).unwrap();
+    let theirs = case_rows(&readme);
+    let mut figs = Vec::new();
+    for level in &levels {
+        let sc = meltcalc::scenario::by_level(level).unwrap();
+        let v = Variant::damaged(sc.clone(), &setup.default_device(sc.stress).unwrap());
+        let name = format!("{cell}__obd_{}_{}", level.to_ascii_lowercase(), v.device.to_ascii_lowercase());
+        let lib = out.join(format!("meltcalc_{name}__tt_025C_1v80.lib"));
+        let md = std::fs::read_to_string(out.join(format!("meltcalc_{name}__tt_025C_1v80.md"))).unwrap();
+        assert!(!lib.exists(), "{} written", lib.display());
+        assert!(md.contains("not timable in a path: no Liberty written"), "{name}: {md}");
+        let row = csv.lines().find(|l| l.contains(&format!(",{name},"))).unwrap_or_else(|| panic!("{name} in {csv}"));
+        assert!(row.contains(",not timable in a path,"), "{row}");
+        let Outcome::Timable(c) = characterize_variant(&f.runner, &setup, &v).unwrap() else {
+            panic!("{name}: timable as a cell, as the case says")
+        };
+        let ip = in_path::check(&f.runner, &setup, &benches(&setup, &v).unwrap(), &c, &driver).unwrap();
+        println!("{name}: {}", ip.describe());
+        assert!(!ip.met());
+        let tag = format!("_{}", level.to_ascii_lowercase());
+        for (netlist, load, input_rises, calc, spice) in theirs.iter().filter(|r| r.0.ends_with(&format!("{tag}.v"))) {
+            let p = ip
+                .points
+                .iter()
+                .find(|p| p.arc == "A -> Y when !B" && p.slew == 0.05 && p.load == *load && p.input_rises == *input_rises)
+                .unwrap_or_else(|| panic!("{name}: no in-path point at {load} pF"));
+            let edge = if *input_rises { "rise" } else { "fall" };
+            let id = format!("case.damaged_driver.{netlist}.{load}.{edge}");
+            figs.push(DCALC_VS_STA.figure(format!("{id}.calc"), p.calc, *calc, "in-path calc vs the case's calculator"));
+            figs.push(PATH_VS_SPICE.figure(format!("{id}.spice"), p.spice, *spice, "in-path ngspice vs the case's"));
+            let miss = PATH_VS_SPICE.figure(&id, p.calc, p.spice, "in-path calc vs ngspice, as the case's error");
+            let case_miss = PATH_VS_SPICE.figure(&id, *calc, *spice, "the case's calculator vs its transistor level");
+            println!("{}  (measured)", miss.line());
+            assert_eq!(miss.met(), case_miss.met(), "{id}: the case's verdict");
+        }
+    }
+    // A garbled driver (a cell with three inputs) is an error, never a verdict.
+    let nand = Setup::new(&kit, &f.runner, "sky130_fd_sc_hd__nand3_1").unwrap();
+    let bad = in_path::Driver { setup: nand, library: driver.library.clone() };
+    let sc = meltcalc::scenario::by_level(levels[0]).unwrap();
+    let v = Variant::damaged(sc.clone(), &setup.default_device(sc.stress).unwrap());
+    let Outcome::Timable(c) = characterize_variant(&f.runner, &setup, &v).unwrap() else { panic!() };
+    let e = in_path::check(&f.runner, &setup, &benches(&setup, &v).unwrap(), &c, &bad).unwrap_err();
+    assert!(e.to_string().contains("meltcalc-217"), "{e}");
+    for f in &figs {
+        println!("{}", f.line());
+    }
+    assert!(figs.len() >= 8, "the case's eight rows");
+    check_all(&figs);
+}
+
+/// The case's table rows: (netlist, load pF, input rises, calculator ns, transistor level ns).
+fn case_rows(readme: &str) -> Vec<(String, f64, bool, f64, f64)> {
+    let rows: Vec<Vec<&str>> = readme
+        .lines()
+        .filter(|l| l.starts_with('|') && !l.starts_with("|---"))
+        .map(|l| l.trim_matches('|').split('|').map(str::trim).collect())
+        .collect();
+    let col = |name: &str| rows[0].iter().position(|h| h.starts_with(name)).unwrap_or_else(|| panic!("column {name}"));
+    let (n, l, e, c, t) = (col("netlist"), col("L (pF)"), col("edge at out"), col("calculator"), col("transistor level"));
+    rows[1..]
+        .iter()
+        .map(|r| {
+            let num = |k: usize| r[k].parse::<f64>().unwrap_or_else(|e| panic!("`{}`: {e}", r[k]));
+            let input_rises = r[e].contains("(in rise)");
+            assert!(input_rises || r[e].contains("(in fall)"), "{}", r[e]);
+            (format!("{}.v", r[n]), num(l), input_rises, num(c), num(t))
+        })
+        .collect()
+}

@@ -262,7 +262,9 @@ the sample gives); `samples/` holds the damaged inv_2 (P1 on X0) and nand3_1 (P1
 
 ## Delay calculator
 
-`meltcalc dcalc` times a gate-level netlist of the written cells as OpenSTA does without parasitics:
+`meltcalc dcalc` times a gate-level netlist of the written cells without parasitics, by default in the `accurate`
+mode (the one offered for path sign-off against transistor level, P2; see Two modes below), which departs from OpenSTA's
+rules only where a transistor-level run of one input edge does; `--mode sta` times as OpenSTA 3.1.0 does:
 `--input-transition` (ns) on every input port, `--load` (pF) on every output port, `--case PORT=0|1`
 (set_case_analysis, repeatable; bus bits as `A[0]`). It prints, for every stage (instance output pin), the arrival and
 slew for rise and fall, latest (max) and earliest (min), and the worst path to each output port edge pin by pin, with
@@ -321,17 +323,28 @@ part of the error that the current drawn from the gate's driver makes.
 
 ### Two modes, and synthesized paths against ngspice
 
-`--mode sta` (the default) keeps OpenSTA's rules above; `--mode accurate` adds two remedies for where those rules
-depart from a transistor-level run of one input edge with every other input held (`src/dcalc/mode.rs`,
-`src/dcalc/mis.rs`):
+`--mode accurate` (the default) adds two remedies to OpenSTA's rules above, for where those rules depart from a
+transistor-level run of one input edge with every other input held (`src/dcalc/mode.rs`, `src/dcalc/mis.rs`);
+`--mode sta` keeps OpenSTA's rules (the calculator equals OpenSTA 3.1.0 there, P1):
 
 - slews merged over the live arcs only (OpenSTA merges every arc's slew into a pin, a held input's included);
-- multiple input switching: with one `--from` port and every other input held by `--case`, each net's level before
-  and after each input edge is known, so at a cell where several inputs switch the output is timed from the input
-  whose change gives it its final level (the first of those that reach a controlling level, the last of those that
-  release it). OpenSTA takes the latest input for max whatever the logic. Both modes name such cells:
-  `meltcalc-832` where two inputs switch within half a transition of each other, `meltcalc-833` where the output
-  switches on an input before the latest one.
+- multiple input switching: with one start input (`--from` one port with every other input held by `--case`, or a
+  netlist whose inputs but one are held), each net's level before and after each input edge is known, so at a cell
+  where several inputs switch the output is timed from the input whose change gives it its final level (the first
+  of those that reach a controlling level, the last of those that release it), and the output's slew is that arc's,
+  which every later stage's lookup uses. OpenSTA takes the latest input for max whatever the logic. Both modes name
+  such cells: `meltcalc-832` where two inputs switch within half a transition of each other, `meltcalc-833` where the
+  output switches on an input before the latest one. Where the order of events is not known (several free inputs),
+  the `accurate` mode says so (`meltcalc-834`, naming the starts and free inputs) and times such a cell from its
+  latest input, as OpenSTA does: the path bound is shown only for paths timed from one start input with the others
+  held.
+
+**Which mode may sign off a path.** Only the default, `accurate`: `tests/signoff_synth.rs`, `tests/signoff_dcalc.rs`
+and `tests/signoff_cases.rs` hold it within 10 % of transistor level on every path they time, and fail CI on a miss.
+`sta` misses reconvergent paths where a cell switches on an earlier input (below: up to +95 %; the reconvergent
+case `../shared/cases/c-mis-path`, +104.5 %): it is not offered for path sign-off, says so on stderr
+(`meltcalc-835`) and stands in `UNMET.md` by name with its measured errors; the tests print its figures as
+measurements.
 
 `tests/signoff_synth.rs` times three datapaths of the project's own, written in RTL (`tests/cases/synth/*.v`: a
 16-bit subtract-compare-select step, an 8-bit ALU slice, a cascadable 8-bit magnitude comparator), mapped by

@@ -10,8 +10,8 @@ The |error| against ngspice of every committed path case (`tests/cases/paths.tsv
 |---|---|---|---|---|---|---|
 | synth.magcmp8 | rise | 72.395 % | 72.132 % | 3.928 % | 72.363 % | 3.283 % |
 | synth.magcmp8 | fall | 8.601 % | 8.086 % | 8.601 % | 8.601 % | 8.086 % |
-| synth.alu8 | rise | 95.454 % | 93.410 % | 6.097 % | 95.292 % | 3.860 % |
-| synth.alu8 | fall | 4.434 % | 0.236 % | 4.434 % | 4.381 % | 0.236 % |
+| synth.alu8 | rise | 95.454 % | 93.410 % | 4.464 % | 95.292 % | 2.626 % |
+| synth.alu8 | fall | 4.434 % | 0.236 % | 4.168 % | 4.381 % | 0.236 % |
 | synth.sub_cmp_sel16 | rise | 2.674 % | 1.586 % | 2.674 % | 2.631 % | 1.586 % |
 | synth.sub_cmp_sel16 | fall | 3.028 % | 1.930 % | 3.028 % | 3.028 % | 1.930 % |
 | inv_chain11 | rise | 0.333 % | 0.333 % | 0.333 % | 0.333 % | 0.333 % |
