@@ -62,8 +62,12 @@ fn a_row_of_unmet_naming_an_accuracy_figure_excuses_nothing() {
     println!("caught? {}", bad.line());
     assert!(bad.value.is_finite() && bad.value > bad.bound, "the scaled table misses: {}", bad.line());
     let unmet = std::fs::read_to_string(root().join("UNMET.md")).unwrap();
-    let planted = unmet.replacen("| R1 |", &format!("| P5 | `{name}` | max(5 %, 2 ps) | planted |\n| R1 |"), 1)
-        + &format!("| planted | `{name}` | max(5 %, 2 ps) | planted | planted |\n");
+    let mut planted = unmet.replacen("| R1 |", &format!("| P5 | `{name}` | max(5 %, 2 ps) | planted |\n| R1 |"), 1);
+    // And a row of the project's own listed misses, after that table's rule line.
+    let own = planted.find("## The project's own checks: listed misses").expect("the section");
+    let rule = own + planted[own..].find("|---").unwrap();
+    let after = rule + planted[rule..].find('\n').unwrap() + 1;
+    planted.insert_str(after, &format!("| planted | `{name}` | max(5 %, 2 ps) | planted | planted |\n"));
     assert!(planted.matches(name).count() == 2 && own_listed(&planted).unwrap().contains(name), "rows planted");
     assert!(std::panic::catch_unwind(|| check(&bad)).is_err(), "check fails whatever UNMET.md lists");
     let e = listed_verdict(&UNSEEN, &bad, &planted).unwrap_err();

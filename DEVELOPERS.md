@@ -48,8 +48,12 @@ Read README.md first for the pipeline and the checks. The rules below are the pr
   it must not call `deck::bench`, `deck::stimulus`, `measure` or `characterize`.
 - **UNMET.md and PROOF.md.** Every id of the specification (`../shared/spec/items.tsv`) is in exactly one: UNMET.md
   (not built, or its figure not met; the single list of figures not yet met, and CI prints it) or PROOF.md (the tests
-  that show it and its figure). `tests/checklist.rs` keeps them in step. A check of the project's own that misses, or
-  does not yet cover what it should, is a row of UNMET.md's second table. Nothing else is skipped.
+  that show it and its figure). `tests/checklist.rs` keeps them in step. No accuracy gate stands on that list: a
+  figure a test judges with `check` fails CI when missed, whatever UNMET.md says; only a bound of `bound::LISTABLE`
+  (the project's own diagnostics, never an accuracy figure) may stand as a listed miss, through `listed_miss` and a
+  row of UNMET.md's second table. A check of the project's own that does not yet cover what it should is a row there
+  too. A mode, cell, arc or corner whose model misses is left out of what is written or offered and stands in the
+  third table by name with its measured error. Nothing else is skipped.
 - **Words.** A reference document is cited by its title and section (Table I of "A Model for Gate Oxide Breakdown in
   CMOS Inverters"), never by its file name; the code finds it by its title in `../shared/seeds/INDEX.md`. The project
   did the work: the words credit no person, and a figure names its run (a report a test regenerates and compares, a

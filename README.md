@@ -26,9 +26,10 @@ cargo run --release -- characterize          # main job: inv_2 fresh + P1 (on X0
 cargo test --release --no-fail-fast -- --nocapture          # every test and sign-off check; prints each measured figure
 ```
 
-The first command writes `out/meltcalc_sky130_fd_sc_hd__inv_2__tt_025C_1v80.lib` and
-`out/meltcalc_sky130_fd_sc_hd__inv_2__obd_p1_x0__tt_025C_1v80.lib`, each with a short `.md` report, the job's
-variant report `out/variants.md` and `out/variants.csv`, and its DC transfer data (`out/dc.md`, `out/dc.csv`,
+The first command writes `out/meltcalc_sky130_fd_sc_hd__inv_2__tt_025C_1v80.lib` with a short `.md` report, and
+for P1 on X0 only `out/meltcalc_sky130_fd_sc_hd__inv_2__obd_p1_x0__tt_025C_1v80.md`: the variant is timable as a
+cell but misses the path bound as a stage of a path (see Damaged variants, the in-path check), so no Liberty is
+written for it and the report gives every point timed; then the job's variant report `out/variants.md` and `out/variants.csv`, and its DC transfer data (`out/dc.md`, `out/dc.csv`,
 `out/dc_curves/`, `out/dc_plots/`, see DC transfer below). It then prints where
 the files are, how many ngspice runs it started, their CPU time in core-seconds (user + system time of the ngspice
 processes), their wall times summed, and how long the job took (cold, an empty work folder, on two cores: `360 ngspice run(s), 25.2 core-s CPU, 26.4 s summed
@@ -209,7 +210,9 @@ state that does not fit the kit's netlist, an input outside 0..VDD, a missing ou
 A damaged variant is the cell's kit netlist with one ngspice B-source, I = K·V^p from Table I (`Bobd_<device>`),
 between a MOS device's gate and one of its channel terminals. It is named `<cell>__obd_<level>_<device>` (for example
 `sky130_fd_sc_hd__inv_2__obd_p1_x0`; `…_gs` with `--terminal gs`), one Liberty file per cell, scenario and device,
-so a netlist can mix fresh and damaged instances.
+so a netlist could mix fresh and damaged instances; a variant is written only when it passes the in-path check below,
+and none of the nine variants of the full job that are timable as cells does (`UNMET.md`, B7): which variants a path
+may use is what the job writes, and today that is fresh cells only.
 
 ```sh
 meltcalc characterize --cell all --level all                 # the eight cells, fresh and the six levels, default devices
@@ -250,15 +253,34 @@ kit's output thresholds (50 % delay, 20 % and 80 % slew, rise and fall) has no N
 variant is reported *not timable*, with VOL/VOH and the missed thresholds per arc and state
 (`src/measure/swing.rs`). No Liberty is written for it (a cell with a missing arc would drop paths in STA silently),
 nothing is defaulted, and the job goes on with the other variants and exits 0. A simulator failure stays an error.
-Timable variants get the same Liberty as fresh cells: every state arc with `when`/`sdf_cond`, the worst groups, and
-pin capacitances with the breakdown leakage taken out.
+A variant timable as a cell gets the same tables as a fresh cell: every state arc with `when`/`sdf_cond`, the worst
+groups, and pin capacitances with the breakdown leakage taken out.
+
+**The in-path check** (`src/characterize/in_path.rs`, `templates/in_path_tran.sp`). Those tables are made with an
+ideal source on the input and a capacitor on the output; in a path neither holds. A breakdown source whose gate is an
+input pin draws DC current from the pin's driver (`../shared/cases/c-damaged-driver`: nor2_4 P3's source holds its
+inv_2 driver's high level at 1.098 V), which no NLDM table holds; and an output short of a rail drives the next cell
+with less than the full-swing ramp its table was made with (the arcs of nor2_4 P3 whose gate is not the damaged one
+miss too, by -12.9 %). So before it is written, every arc state of a variant timable as a cell is timed as the middle
+stage of a three-stage path: a fresh inv_2 drives its input, a fresh inv_2 loads its output, input transitions 0.01,
+0.05 and 0.2 ns and loads 0.0005, 0.005 and 0.05 pF on the path's end, both input edges; the delay calculator (default
+mode, the fresh inv_2's tables measured in the same work folder and the variant's) against ngspice of the same three
+stages (the kit's netlists, the variant's breakdown source as characterised), each within the path bound (10 %, P2).
+The deck also measures the DC current the input pin draws from its driver with the path's input low and high. A
+variant with one point past the bound is *not timable in a path*: no Liberty is written, its `.md` report lists every
+point with that current, and the job goes on and exits 0. Fresh cells pass the same check (fresh inv_2 and nor2_4
+within 7.2 %). The full job's nine variants timable as cells all miss it (`reports/variants.md`); the check is shown
+with the fresh inv_2 as driver and load only: a weaker driver loses more of its swing to a damaged pin.
 
 **Reports.** Each variant gets `<library>.md` (a not-timable one only that). Each job writes `variants.md` and
-`variants.csv` to its output folder: per cell × level × device, written or not timable with the reason, the highest
-VOL and lowest VOH over the states, and per table class the largest change against the fresh cell (ps and %).
-`reports/variants.md` is the summary of the full job (`meltcalc characterize --cell all --level all`, default devices,
-run outside CI at 70b9e37; `tests/signoff_damaged.rs` requires the CI sample's rows of `reports/variants.csv` to be what
-the sample gives); `samples/` holds the damaged inv_2 (P1 on X0) and nand3_1 (P1 on X2) libraries.
+`variants.csv` to its output folder: per cell × level × device, written, not timable or not timable in a path with
+the reason, the highest VOL and lowest VOH over the states, and per table class the largest change against the fresh
+cell (ps and %; also for a variant not timable in a path, whose tables were measured). `reports/variants.md` is the
+summary of the full job (`meltcalc characterize --cell all --level all`, default devices, run outside CI at FULLJOB;
+`tests/signoff_damaged.rs` requires the CI sample's rows of `reports/variants.csv` to be what the sample gives, the
+in-path check included). `samples/` also holds the tables of the damaged inv_2 (P1 on X0) and nand3_1 (P1 on X2) as
+the Liberty writer gives them, for the format checks (`tests/signoff_damaged.rs`, `tests/wording.rs`): the job does not
+write them, as neither passes the in-path check.
 
 ## Delay calculator
 
@@ -357,14 +379,15 @@ compact deck (`Extent::Compact`: the instances that drive or load a switching ne
 its level, the loads left out as their pin caps, the window after each input edge 1.5 times the calculator's latest
 arrival plus 0.3 ns, at most 0.6 ns per stage of the longest switching chain); each path net must toggle exactly once
 per edge, and the `accurate` mode's slew at each net of its path must lie within 20 % of ngspice's (`path_slew`, the
-project's own; one net misses, listed in `UNMET.md`). Measured (`reports/synth_paths.md`, regenerated and compared by
+project's own; every net within 0.84 of it, alu8 rise `_069_` at -15.9 % since a stage timed from its causal input
+takes that arc's slew: +61.6 % before). Measured (`reports/synth_paths.md`, regenerated and compared by
 `tests/signoff_synth.rs`):
 
 | case | path | `sta` | `accurate` |
 |---|---|---|---|
 | magcmp8 | b[7] rise -> gt rise | +72.39 % | +3.28 % |
 | magcmp8 | b[7] fall -> gt fall | +8.60 % | +8.09 % |
-| alu8 | b[1] rise -> zero fall | +95.45 % | +3.86 % |
+| alu8 | b[1] rise -> zero fall | +95.45 % | +2.63 % |
 | alu8 | b[1] fall -> zero rise | +4.43 % | +0.24 % |
 | sub_cmp_sel16 | b[2] rise -> y[1] rise | +2.67 % | +1.59 % |
 | sub_cmp_sel16 | a[2] fall -> y[1] fall | +3.03 % | +1.93 % |
@@ -374,7 +397,8 @@ Each stage's error along the `sta` path is split by running the stage alone (`sr
 calculator's input slew and load), `slew` (ngspice's input waveform, played through its five measured crossings),
 `load` (the cell driving its real fanout, each fanout cell's other inputs at their levels when the stage switched,
 instead of the pin-cap sum) and `mis` (the other switching inputs moving as they did); `rest` is what is left, checked
-within 1 % of the path delay (`attribution_rest`, the project's own; one stage misses, listed in `UNMET.md` with P2).
+within 1 % of the path delay (`attribution_rest`, the project's own, a diagnostic of the `sta` mode's misses, not an
+accuracy gate; one stage misses: the one listed miss in `UNMET.md`).
 The `sta` misses are multiple input switching (`mis` +0.2792 of +0.3370 ns on magcmp8, +0.6121 of +0.7596 ns on
 alu8); elsewhere the largest parts are the load (pin caps are the worst state's, a fanout that does not switch draws
 less) and the input slew (`reports/synth_paths.md`). Each remedy was measured alone on every committed case
@@ -411,12 +435,14 @@ Measured values in this table are what the row's test prints (the CI log of comm
 | Pin caps against the kit's shipped `capacitance`, `rise_capacitance`, `fall_capacitance`: per cell and input pin ours, the second method and the kit's, per cell the median \|error\| of ours against the kit's (6.3 % nor2_4 to 38.5 % fa_1 in `reports/pin_caps.md`; the kit's netlists have no wiring); `reports/pin_caps.md` must equal what the test computes | `signoff_tools.rs` | report, identical |
 | Sized points against a 0.1 ps step: the four corners and the middle of the grid, on the first state of every output pin of every cell, and of inv_2 P1 (each run ends at its last measure: this checks the step; a window too short loses a measure, an error) | `step.rs` | max(0.2 %, 0.1 ps) |
 | Spec: the written header (units, thresholds, derate, nom_*, operating_conditions and its process/voltage/temperature, default_max_transition, voltage_map) and pin limits (output max_transition and max_capacitance, input max_transition) of every written library (fresh and damaged) equal the kit's tt header; the corner name (`tt_025C_1v80`) matches each deck's `.lib` section, `.temp` and `Vpwr` | `spec.rs` | exact |
-| The committed samples are what characterisation writes | `cli.rs` | identical |
+| The committed samples are what characterisation writes; the default job writes no Liberty for inv_2 P1 on X0, whose report says it is not timable in a path | `cli.rs` | identical |
 | 11-stage inv_2 chain: calc against OpenSTA, and both against transistor-level ngspice, rise and fall | `signoff_path.rs` | 0.1 % and 10 % |
 | Delay calculator against OpenSTA reading the same eight libraries, every committed case with its constants and with none, the reader's netlists (hierarchy, buses, escaped names, netlist ties) and a netlist Yosys/ABC generate from `tests/cases/gen_cmp.v`: every output port's arrival and slew, rise and fall, max and min | `signoff_dcalc.rs` | 0.1 % |
 | SDF: OpenSTA reads the calculator's SDF of every case with no Warning or Error; its arrivals after `read_sdf` equal the calculator's and its own before. The CLI's SDF of a run that extrapolates also reads clean | `signoff_dcalc.rs`, `dcalc_cli.rs` | 1e-6 (f32) |
-| Delay calculator against ngspice of the whole transistor-level netlist, every committed case, both input edges (`reports/dcalc.md`) | `signoff_dcalc.rs` | 10 % per path |
-| Synthesized cases (`tests/cases/synth`): the worst sensitisable path per input edge against ngspice of the compact transistor-level deck, `accurate` mode (`sta`: within 10 % or in `UNMET.md`); every path net toggles exactly once per edge; the `accurate` mode's slew at every net of its path against ngspice's (one net listed in `UNMET.md`); each stage's error split (table, input slew, load, multiple input switching) adds up within 1 % of the path delay (one stage listed in `UNMET.md`); each remedy raises no case's error; the committed `reports/compact_vs_whole.md` (made outside CI) holds every chosen path, both edges, within its bound | `signoff_synth.rs` | 10 % per path; 20 %; 1 % of the path; 0.5 % |
+| Delay calculator against ngspice of the whole transistor-level netlist, every committed case, both input edges, the default mode (`sta` measured beside it; `reports/dcalc.md`) | `signoff_dcalc.rs` | 10 % per path |
+| The cases of `../shared/cases` that time a path, read from the case folders: `c-mis-path` (reconvergent, in -> nand3_1 A and B through four inv_2) in the default mode, with and without `--from`, against the project's ngspice of the whole netlist and the case's figures (worst +0.52 %), `sta` measured with its note 835 and warning 833; `c-damaged-driver`: the case's `meltcalc characterize` writes no Liberty for nor2_4 P3 and N1 ("not timable in a path"), the in-path check reproduces the case's calculator (0.1 %) and transistor-level figures and its misses, a driver with three inputs is error 217 | `signoff_cases.rs` | 10 % per path; 0.1 % |
+| The in-path check's verdict: each point just inside the path bound passes and just past it fails, on each side; NaN and no point fail; one arc past among many fails the variant; its worst point and pin current are the largest in either order | `in_path.rs` (unit) | 10 % per path |
+| Synthesized cases (`tests/cases/synth`): the worst sensitisable path per input edge against ngspice of the compact transistor-level deck, default (`accurate`) mode, a miss fails (`sta` measured beside it, not offered for path sign-off); every path net toggles exactly once per edge; the `accurate` mode's slew at every net of its path against ngspice's; each stage's error split (table, input slew, load, multiple input switching) adds up within 1 % of the path delay (a diagnostic: one stage a listed miss in `UNMET.md`); each remedy raises no case's error; the committed `reports/compact_vs_whole.md` (made outside CI) holds every chosen path, both edges, within its bound | `signoff_synth.rs` | 10 % per path; 20 %; 1 % of the path; 0.5 % |
 | The synthesized netlists are what `examples/synth_cases.rs` makes from their RTL, and each is equivalent to it (SAT) | `synth_cases.rs` | identical |
 | One stage alone, four copies (table, slew, load, mis) on nor2_4: equal inputs give equal delays, a bigger load a bigger delay, a side input moving early or late as it does | `stage_alone.rs` | 1e-4 ns |
 | Paths with one damaged stage (`inv_chain11_p1`, `mixed8_p1`, `mixed8_p1_nor`): OpenSTA links the netlist of fresh and damaged instances and times it against ngspice with the same breakdown source, both edges; calc and OpenSTA against the ground-return control, measured (`reports/damaged_paths.md`) | `signoff_damaged_paths.rs` | 10 % per path |
@@ -499,9 +525,12 @@ commit 8999ed1):
 | DC: the sweep stopped 0.1 V short of the upper rail, the level read there | VOL against `.op` at the rail: inv_2 P2 (whose VOL still moves with the input), 48.6 mV off (3.2x); a full-swing state's level does not move there, so the fault is caught where it matters |
 
 `UNMET.md` lists, by the specification's id, every deliverable not built yet or not met, with its bound and measured
-value, and the project's own checks that miss or do not yet cover what they should;
-`PROOF.md` maps every other id to the tests that show it and its figure. A test for a listed figure still runs and
-prints its value.
+value (never a figure: every accuracy figure a test prints is a gate that fails CI when missed, `tests/common::check`,
+whatever `UNMET.md` says; `tests/checklist.rs` refuses a figure in its first table, and
+`tests/signoff_unseen.rs::a_row_of_unmet_naming_an_accuracy_figure_excuses_nothing` plants one), the project's own
+checks that do not yet cover what they should and the one diagnostic whose miss may stand there (`bound::LISTABLE`,
+whose test still runs and prints its value), and what is left out of what meltcalc offers because its model misses, by
+name with its measured error; `PROOF.md` maps every other id to the tests that show it and its figure.
 
 ## Benchmark: the delay calculator against OpenSTA
 
@@ -525,7 +554,7 @@ mkdir -p out
 target/release/examples/gen_netlist --instances 10000 > out/gen10k.v      # --instances 100000 > out/gen100k.v
 LIBS=$(for c in inv_2 nand3_1 nor2_4 a21oi_2 o2bb2ai_1 mux2i_1 xor2_1 fa_1; do
        echo --lib samples/meltcalc_sky130_fd_sc_hd__${c}__tt_025C_1v80.lib; done)
-/usr/bin/time -v target/release/meltcalc dcalc $LIBS --netlist out/gen10k.v --top bench --paths-only --worst 100 > out/mc.txt
+/usr/bin/time -v target/release/meltcalc dcalc $LIBS --netlist out/gen10k.v --top bench --paths-only --worst 100 --mode sta > out/mc.txt
 BENCH_VERILOG=out/gen10k.v /usr/bin/time -v sta -no_init -no_splash -exit scripts/bench/sta_bench.tcl > out/sta.txt
 ```
 

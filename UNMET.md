@@ -2,17 +2,20 @@
 
 One list for the whole project; `.ci/run` prints it. Each row of the first table is a deliverable of the
 specification (`../shared/spec/items.tsv`, by id) not built yet, or built with its figure not met; the built and met
-ones are in `PROOF.md`, and `tests/checklist.rs` keeps the two in step with the specification. The second table lists
-the project's own checks that miss their limit or do not yet cover what they are meant to (a listed miss: the test
-still runs and prints its value). `figure` is the exact name a test prints, which `check()` then excuses (the test
-still runs and prints its value), or `—` when nothing is built or no test prints one. Each measured value names the
-test or report that gives it. Nothing else is skipped. No release is cut while a row remains.
+ones are in `PROOF.md`, and `tests/checklist.rs` keeps the two in step with the specification. No figure stands in
+the first table (its figure column is `—`, which `tests/checklist.rs` requires): every accuracy figure a test prints
+is a gate that fails CI when missed (`tests/common::check`), whatever this file says. The second table lists the
+project's own checks that do not yet cover what they are meant to, and the one diagnostic whose miss may stand as a
+listed miss (`bound::LISTABLE`: how well the stage-alone copies explain a path's error, not an accuracy figure; its
+test still runs and prints its value). The third lists what is left out of what meltcalc offers because its model
+misses, by name with its measured error. Each measured value names the test or report that gives it. Nothing else
+is skipped. No release is cut while a row remains.
 
 | id | figure | bound | measured |
 |---|---|---|---|
 | B5 | — | glitch height that just flips the output against glitch width, by bisection; played back within 15 mV (P6) | not built (issue 29) |
 | B6 | — | output glitch peak and area against input glitch and load; played back within 15 mV (P6) | not built (issue 32) |
-| P2 | `synth.magcmp8.b[7]_rise.sta`, `synth.alu8.b[1]_rise.sta`, `synth.magcmp8.b[7]_rise.sta.attribution._092_` | 10 % per path (P2), the `sta` mode on the synthesized cases; and per stage, the parts of its error (table, input slew, load, multiple input switching) adding up to it within 1 % of the path delay (`attribution_rest`, the project's own) | `sta` (`reports/synth_paths.md`, regenerated and compared by `tests/signoff_synth.rs`): magcmp8 +72.39 % (0.8025 against 0.4655 ns; +0.2792 of the +0.3370 ns is multiple input switching at o2bb2ai_1 `_104_`, which switches on B2 before A2_N, the latest input, from which OpenSTA's rule times it) and alu8 +95.45 % (1.5554 against 0.7958 ns; most of it at nor2_4 `_287_`, which falls on A before B arrives); the `accurate` mode (the output timed from the input that switches it) is +3.28 % and +3.86 % there. Attribution (`tests/signoff_synth.rs`): nand3_1 `_092_` on magcmp8 rise leaves a rest of 1.30 % of the 0.4655 ns path (-0.0061 ns; its fanout two nor2_4 and an inv_2), every other stage of the six paths within 1 %. P2 is met on the committed path cases (`reports/dcalc.md`) and by the `accurate` mode on every synthesized path (`reports/synth_paths.md`) |
+| B7 | — | damaged cells with suffixed names mixed with fresh ones in one path, within the path bound (10 %, P2) | fresh tables built and met (`tests/spec.rs`, `tests/signoff_tools.rs`, `tests/signoff_unseen.rs`, `tests/signoff_reference.rs`; OpenSTA and Yosys read every library written). Damaged: the tables of every variant timable as a cell are measured and checked (`tests/signoff_damaged.rs`), but none of the nine of the full job passes the in-path check (`characterize::in_path`: the variant between two fresh inv_2, three input transitions, three loads, both edges), so the job writes no damaged Liberty for path use; the nine stand by name in the third table below with their worst errors (`reports/variants.md`) |
 | P4 | — | median error at most 10 % against the shipped tt tables with extracted netlists | not built (no open issue): plain netlists only (P3: worst median 23.7 %, fa_1 cell_fall, `reports/vs_kit.md`) |
 | P6 | — | DC margins, immunity and propagation played back in ngspice at points never visited: voltages within 15 mV | DC margins built and met (`reports/dc.md`, regenerated and compared by `tests/signoff_dc.rs`); immunity and propagation not built (issues 29 and 32: B5, B6) |
 | R1 | — | next release: ohmic breakdown resistor against the power law on the same arcs | not built (no open issue) |
@@ -26,7 +29,14 @@ test or report that gives it. Nothing else is skipped. No release is cut while a
 | DC reference independent of characterisation (`verify::reference::dc`) | — | its own deck, sharing only the kit's netlist with characterisation | fresh cells: met. Damaged cells: the `.op` deck plays back characterisation's own damaged subckt (the kit subckt with characterisation's `Bobd_<device>` line), so a fault in how characterisation places the breakdown source would be played back as written | the reference builds no breakdown source of its own yet (issue 34) |
 | DC playback at points the sweep never visited (P6) | — | every played-back voltage at a point the sweep did not visit | the curve is played back at 10 points between the sweep's points; VOL and VOH at the rails, which are sweep points (`tests/signoff_dc.rs`) | the levels are defined at the rails; an unvisited point near a rail is not yet played back (issue 34) |
 | Compact path deck against the whole netlist (`compact_vs_whole`, 0.5 %) | — | CI simulates both | CI reads the committed `reports/compact_vs_whole.md` (worst 0.58 of the bound there, made by `cargo run --release --example compact_vs_whole` outside CI: 1505 core-s) and checks its rows; no whole netlist is simulated in CI | the whole netlists cost 1505 core-s, over the CI budget (issue 34) |
-| `path_slew` on every net of the synthesized paths, `accurate` mode against ngspice (`tests/signoff_synth.rs::accurate_slews_of_every_path_net_against_spice`) | `synth.alu8.b[1]_rise.accurate.slew._069_` | 20 % (`path_slew`, the project's own) | +61.63 % (0.0413 against 0.0256 ns) at `_069_`, the output of nor2_4 `_287_`, which falls on A before B arrives and which the `accurate` mode times from A, its causal input; every other net of the six paths within 0.84 of the bound | not explained yet: the NLDM slew of A -> Y at A's slew and the net's pin-cap load is the table's, and the stage-alone copies (`reports/synth_paths.md`) split the delay, not the slew |
+| Attribution of each stage's error on the synthesized paths (`tests/signoff_synth.rs::attribution_adds_up_within_one_percent_of_the_path`, a diagnostic of the `sta` mode's misses, `bound::LISTABLE`) | `synth.magcmp8.b[7]_rise.sta.attribution._092_` | 1 % of the path delay (`attribution_rest`, the project's own) | nand3_1 `_092_` on magcmp8 rise leaves a rest of 1.30 % of the 0.4655 ns path (-0.0061 ns; its fanout two nor2_4 and an inv_2); every other stage of the six paths within 1 % | five refinements tried (the charge from the edge's start, three-point input shapes, lumped charge, tail points, held inputs driven by real cells): none left it under 1 % |
+
+## Left out of what is offered, by name, with the measured error
+
+| what | left out of | bound | measured | until |
+|---|---|---|---|---|
+| `meltcalc dcalc --mode sta` (OpenSTA 3.1.0's rules) | path sign-off against transistor level: the default mode is `accurate`; `sta` says so on stderr (`meltcalc-835`) | 10 % per path (P2) | magcmp8 b[7] rise -> gt +72.39 % (0.8025 against 0.4655 ns; +0.2792 of the +0.3370 ns is multiple input switching at o2bb2ai_1 `_104_`, which switches on B2 before A2_N), alu8 b[1] rise -> zero +95.45 % (1.5554 against 0.7958 ns; nor2_4 `_287_` falls on A before B arrives) (`reports/synth_paths.md`); `../shared/cases/c-mis-path` out fall +104.48 % (0.22278 against 0.10895 ns; `tests/signoff_cases.rs`) | OpenSTA's latest-input rule is what `sta` copies (P1 holds it equal to OpenSTA); it stays out of path sign-off |
+| inv_2 P1 on X0, nor2_4 P1 on X1, nor2_4 P3 on X1, nor2_4 N1 on X2, a21oi_2 P1 on X10, o2bb2ai_1 P1 on X9, mux2i_1 P1 on X9, xor2_1 P1 on X9, fa_1 P1 on X24 (every variant of the full job timable as a cell) | the written library: `meltcalc characterize` writes no Liberty for them ("not timable in a path") | 10 % per path (P2), in-path check | worst in-path error per variant, and the largest DC current an input pin draws from its driver: see `reports/variants.md` (the full job); the CI sample and cases: inv_2 P1 +29.5 % (0.2 ns, 0.0005 pF; 91.6 uA), nor2_4 P3 +98.8 % (199.8 uA), nor2_4 N1 +34.6 % (174.9 uA) (`tests/signoff_cases.rs`, `tests/cli.rs`) | the calculator carries the current a damaged input pin draws from its driver and a partial-swing input's effect on the next stage; no NLDM table holds either |
 
 ## Finds in files the project cannot change (../shared)
 
