@@ -237,3 +237,149 @@ pub fn write(out: &Path, rows: &[Row], notes: &[String]) -> Result<()> {
     }
     Ok(())
 }
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::fit::table::Table;
+    use crate::liberty::model::{Direction, Pin, Timing, TimingSense};
+    use crate::verify::bound::ARITH;
+    use nalgebra::DMatrix;
+
+    /// Fresh values of each group (on every class): all different, so a change taken against
+    /// the wrong point or the damaged value as its base shows.
+    const FRESH_A: [f64; 4] = [1.0, 2.0, 3.0, 4.0];
+    const FRESH_B: [f64; 4] = [1.5, 2.5, 3.5, 4.5];
+
+    /// Per class (`CLASSES` order) the changes of group A and of group B, row-major on the 2x2
+    /// grid (0.1, 1 ns) x (0.01, 0.1 pF), and the largest |change| worked out here: (delta,
+    /// % of the fresh value there, where). Each largest lies in a different group and corner,
+    /// with its own sign; the smallest |change| of each class is another point.
+    const CHANGES: [([f64; 4], [f64; 4], (f64, f64, &str)); 4] = [
+        ([0.001, -0.002, 0.003, -0.4], [0.01, 0.02, -0.03, 0.05], (-0.4, -0.4 / 4.0 * 100.0, "A -> Y at 1 ns, 0.1 pF")),
+        (
+            [0.002, -0.01, 0.02, -0.03],
+            [0.5, 0.001, -0.004, 0.003],
+            (0.5, 0.5 / 1.5 * 100.0, "B -> Y when !A at 0.1 ns, 0.01 pF"),
+        ),
+        ([0.01, 0.3, -0.02, 0.001], [-0.05, 0.04, 0.002, -0.1], (0.3, 0.3 / 2.0 * 100.0, "A -> Y at 0.1 ns, 0.1 pF")),
+        (
+            [0.001, 0.05, -0.002, 0.06],
+            [0.004, -0.003, -0.7, 0.1],
+            (-0.7, -0.7 / 3.5 * 100.0, "B -> Y when !A at 1 ns, 0.01 pF"),
+        ),
+    ];
+
+    fn table(v: [f64; 4]) -> Table {
+        Table::new(vec![0.1, 1.0], vec![0.01, 0.1], DMatrix::from_row_slice(2, 2, &v)).unwrap()
+    }
+
+    fn group(related: &str, when: Option<&str>, fresh: [f64; 4], delta: impl Fn(usize) -> [f64; 4]) -> Timing {
+        let t = |k: usize| table(std::array::from_fn(|i| fresh[i] + delta(k)[i]));
+        Timing {
+            related_pin: related.into(),
+            timing_sense: TimingSense::NegativeUnate,
+            timing_type: "combinational".into(),
+            when: when.map(String::from),
+            sdf_cond: None,
+            cell_rise: t(0),
+            cell_fall: t(1),
+            rise_transition: t(2),
+            fall_transition: t(3),
+        }
+    }
+
+    /// The cell with its groups A -> Y and B -> Y when !A, in that order or the other.
+    fn cell(name: &str, damaged: bool, a_first: bool) -> Cell {
+        let d = |k: usize, which: usize| {
+            let c = CHANGES[k];
+            if !damaged {
+                [0.0; 4]
+            } else if which == 0 {
+                c.0
+            } else {
+                c.1
+            }
+        };
+        let mut timing = vec![group("A", None, FRESH_A, |k| d(k, 0)), group("B", Some("!A"), FRESH_B, |k| d(k, 1))];
+        if !a_first {
+            timing.reverse();
+        }
+        let y = Pin {
+            name: "Y".into(),
+            direction: Direction::Output,
+            capacitance: None,
+            rise_capacitance: None,
+            fall_capacitance: None,
+            max_transition: None,
+            max_capacitance: None,
+            function: None,
+            related_power_pin: None,
+            related_ground_pin: None,
+            input_voltage: None,
+            output_voltage: None,
+            timing,
+        };
+        Cell { name: name.into(), area: 1.0, cell_footprint: None, pg_pins: vec![], pins: vec![y] }
+    }
+
+    fn same(got: f64, want: f64) -> bool {
+        ARITH.figure("summary.changes", got, want, "code vs worked out in the test").met()
+    }
+
+    /// The largest |change| of each class, with its sign, its % of the fresh value (not of the
+    /// damaged one) and where it is, whichever order the groups come in (both orders, in both
+    /// cells); the smallest |change| or the first or last one seen is another value.
+    #[test]
+    fn largest_change_of_each_class_with_sign_and_fresh_base_in_both_orders() {
+        for (fresh_first, damaged_first) in [(true, true), (false, false), (true, false), (false, true)] {
+            let fresh = cell("nokit__ab", false, fresh_first);
+            let damaged = cell("nokit__ab__obd_p1_x0", true, damaged_first);
+            let got = changes(&fresh, &damaged).unwrap();
+            assert_eq!(got.len(), CLASSES.len());
+            for ((class, g), (a, b, (delta, pct, at))) in CLASSES.iter().zip(&got).zip(CHANGES) {
+                println!("{class}: {g:?}");
+                let smallest = a.iter().chain(&b).map(|x| x.abs()).fold(f64::INFINITY, f64::min);
+                assert!(smallest < delta.abs(), "{class}: the test's smallest change differs from its largest");
+                assert!(same(g.delta, delta), "{class}: change {} where the largest is {delta}", g.delta);
+                assert!(same(g.pct, pct), "{class}: {} % where the fresh value's base gives {pct} %", g.pct);
+                assert_eq!(g.at, at, "{class}");
+            }
+        }
+    }
+
+    /// The CSV and the Markdown put each class's change under its own heading, in ns and ps.
+    #[test]
+    fn written_changes_sit_under_their_class() {
+        let fresh = cell("nokit__ab", false, true);
+        let damaged = cell("nokit__ab__obd_p1_x0", true, true);
+        let row = Row {
+            cell: "nokit__ab".into(),
+            level: "P1".into(),
+            device: "X0".into(),
+            terminal: "gd".into(),
+            variant_cell: damaged.name.clone(),
+            written: true,
+            vol: (0.1, "A -> Y".into()),
+            voh: (1.7, "A -> Y".into()),
+            changes: changes(&fresh, &damaged).unwrap(),
+            reason: String::new(),
+        };
+        let text = csv(std::slice::from_ref(&row));
+        let mut lines = text.lines();
+        let head: Vec<&str> = lines.next().unwrap().split(',').collect();
+        let vals: Vec<&str> = lines.next().unwrap().split(',').collect();
+        assert_eq!(head.len(), vals.len(), "{text}");
+        for (class, (_, _, (delta, pct, _))) in CLASSES.iter().zip(CHANGES) {
+            let col = |h: String| vals[head.iter().position(|x| *x == h).unwrap()].parse::<f64>().unwrap();
+            assert_eq!(col(format!("{class}_change_ns")), format!("{delta:.5}").parse::<f64>().unwrap(), "{class}");
+            assert_eq!(col(format!("{class}_change_pct")), format!("{pct:.2}").parse::<f64>().unwrap(), "{class}");
+        }
+        let md = markdown(std::slice::from_ref(&row), &[]);
+        let line = md.lines().find(|l| l.starts_with("- nokit__ab__obd_p1_x0: ")).unwrap();
+        for (class, (_, _, (delta, pct, at))) in CLASSES.iter().zip(CHANGES) {
+            let want = format!("{class} {:+.1} ps, {pct:+.1} % ({at})", 1e3 * delta);
+            assert!(line.contains(&want), "{want} in {line}");
+        }
+    }
+}

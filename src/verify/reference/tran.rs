@@ -1,9 +1,10 @@
-//! The reference transient (templates/ref_tran.sp): one instance of the kit's cell, one input
-//! edge per run, the kit's full model library and its cell netlist file included whole. The
-//! ramp, the window, the thresholds, the `.measure` lines and their reading are this module's
-//! own; only `deck::fill` (plain `{{key}}` substitution) and the runner are shared with
-//! characterisation.
+//! The reference transient (templates/ref_tran.sp): one instance of the kit's cell, or of a
+//! damaged copy the reference builds on its own (`breakdown`), one input edge per run, the
+//! kit's full model library and its cell netlist file included whole. The ramp, the window,
+//! the thresholds, the `.measure` lines and their reading are this module's own; only
+//! `deck::fill` (plain `{{key}}` substitution) and the runner are shared with characterisation.
 
+use super::breakdown::RefBreakdown;
 use super::kit::{KitHeader, cells_spice, full_models, subckt_ports};
 use crate::deck::{Deck, fill};
 use crate::err;
@@ -31,8 +32,14 @@ pub const WINDOW_NS: f64 = 10.0;
 /// The output's last level is read this long before tstop, ns (FIND at tstop itself can miss).
 pub const END_BEFORE_NS: f64 = 0.01;
 
-/// A settled output lies within this fraction of nom_voltage of a rail at the end.
+/// A settled output lies within this fraction of nom_voltage of a rail at the end (a fresh
+/// cell), and moves less than it over the window's last `FLAT_NS` (every cell).
 pub const SETTLE_FRACTION: f64 = 0.01;
+
+/// The stretch at the end of the window over which the output must hold still, ns. A damaged
+/// copy's output need not end at a rail (inv_2 P1 holds its low level at 0.122 V), so for it
+/// this is the whole settling rule.
+pub const FLAT_NS: f64 = 1.0;
 
 /// One cell as the reference simulates it: the kit's netlist file, the full models, the
 /// kit header, the subckt's port order and the cell's outputs (from the Liberty under test).
@@ -44,6 +51,9 @@ pub struct RefCell {
     pub netlist: PathBuf,
     pub ports: Vec<String>,
     pub outputs: Vec<String>,
+    /// A damaged copy's subckt text (`breakdown`), defined in the deck after the kit's
+    /// netlist; `name` is then the copy's. None: the kit's own cell.
+    pub copy: Option<String>,
 }
 
 impl RefCell {
@@ -57,7 +67,19 @@ impl RefCell {
             netlist,
             ports: subckt_ports(&text, cell)?,
             outputs: outputs.to_vec(),
+            copy: None,
         })
+    }
+
+    /// The kit's `cell` with the reference's own breakdown source `b` (a copy under the name
+    /// `b` gives it, with the kit cell's ports).
+    pub fn damaged(kit: &Kit, header: &KitHeader, cell: &str, outputs: &[String], b: &RefBreakdown) -> Result<RefCell> {
+        let mut c = RefCell::new(kit, header, cell, outputs)?;
+        let text = std::fs::read_to_string(&c.netlist).map_err(|e| err!(766, "{}: {e}", c.netlist.display()))?;
+        let (name, copy) = b.subckt(&text, cell, outputs)?;
+        c.name = name;
+        c.copy = Some(copy);
+        Ok(c)
     }
 }
 
@@ -177,6 +199,7 @@ pub fn deck(c: &RefCell, p: &RefPoint, tag: &str) -> Result<Deck> {
         ("models", c.models.display().to_string()),
         ("section", MODEL_SECTION.to_string()),
         ("netlist", c.netlist.display().to_string()),
+        ("copy", c.copy.clone().unwrap_or_else(|| "* the kit's own subckt, from the file included above".into())),
         ("temp", num(h.nom_temperature)),
         ("supplies", supplies.join("\n")),
         ("sides", if sides.is_empty() { "* no side inputs".into() } else { sides.join("\n") }),
@@ -190,6 +213,7 @@ pub fn deck(c: &RefCell, p: &RefPoint, tag: &str) -> Result<Deck> {
         ("v_in", v(v_in)),
         ("in_edge", in_edge.into()),
         ("t_end", ns(t_end)),
+        ("t_late", ns(t_end - FLAT_NS)),
         ("v_out_rise", v(h.output_threshold_pct_rise)),
         ("v_out_fall", v(h.output_threshold_pct_fall)),
         ("v_lo_rise", v(h.slew_lower_threshold_pct_rise)),
@@ -214,13 +238,21 @@ fn get(d: &Deck, m: &Measures, k: &str) -> Result<f64> {
 pub fn read(c: &RefCell, d: &Deck, m: &Measures) -> Result<RefEdge> {
     let h = &c.header;
     let vdd = h.nom_voltage;
-    let (v_before, v_end) = (get(d, m, "v_before")?, get(d, m, "v_end")?);
+    let (v_before, v_late, v_end) = (get(d, m, "v_before")?, get(d, m, "v_late")?, get(d, m, "v_end")?);
     let margin = SETTLE_FRACTION * vdd;
-    if v_end.abs().min((v_end - vdd).abs()) > margin {
+    if c.copy.is_none() && v_end.abs().min((v_end - vdd).abs()) > margin {
         return Err(err!(
             767,
             "reference deck {}: output not settled at the end of the window ({v_end:.4} V, more than {margin:.4} V \
              from either rail): window too short",
+            d.name
+        ));
+    }
+    if (v_end - v_late).abs() > margin {
+        return Err(err!(
+            767,
+            "reference deck {}: output still moving at the end of the window ({v_late:.4} V {FLAT_NS} ns before \
+             the last level, {v_end:.4} V at it; more than {margin:.4} V): window too short",
             d.name
         ));
     }
@@ -270,6 +302,7 @@ mod tests {
             netlist: "/c.spice".into(),
             ports: ["A", "B", "VGND", "VNB", "VPB", "VPWR", "Y", "Z"].map(String::from).to_vec(),
             outputs: vec!["Y".into(), "Z".into()],
+            copy: None,
         }
     }
 
@@ -303,7 +336,8 @@ mod tests {
         assert!(d.text.contains(".meas tran out_hi_fall WHEN v(out)=1.62 CROSS=LAST\n"));
         assert!(d.text.contains(".meas tran t_in WHEN v(in)=0.9 FALL=1\n"));
         assert!(!d.text.lines().any(|l| l.starts_with(".option")));
-        assert_eq!(d.measures().len(), 9);
+        assert!(d.text.contains(".meas tran v_late FIND v(out) AT=9.2775n\n"), "{}", d.text);
+        assert_eq!(d.measures().len(), 10);
         let mut p = point(true);
         p.side.clear();
         assert_eq!(deck(&cell(), &p, "p0").unwrap_err().code, 766);
@@ -316,6 +350,7 @@ mod tests {
         let mut m: Measures = [
             ("t_in", 0.25e-9),
             ("v_before", 1.8),
+            ("v_late", 0.002),
             ("v_end", 0.001),
             ("out_th_rise", 9e-9),
             ("out_th_fall", 0.35e-9),
@@ -338,5 +373,25 @@ mod tests {
         assert_eq!(read(&c, &d, &m).unwrap_err().code, 767);
         m.insert("v_end".into(), f64::NAN);
         assert_eq!(read(&c, &d, &m).unwrap_err().code, 768);
+        // At a rail but still moving over the last FLAT_NS: 767 too.
+        m.insert("v_end".into(), 0.001);
+        m.insert("v_late".into(), 0.03);
+        assert_eq!(read(&c, &d, &m).unwrap_err().code, 767);
+        // A damaged copy may end off the rails (a raised low level), if it holds still there.
+        let mut dc = cell();
+        dc.copy = Some(".subckt sky130_fd_sc_hd__x__ref_p1_x0 A B VGND VNB VPB VPWR Y Z\n.ends\n".into());
+        dc.name = "sky130_fd_sc_hd__x__ref_p1_x0".into();
+        let dd = deck(&dc, &point(true), "p0").unwrap();
+        assert!(
+            dd.text.contains("\n.subckt sky130_fd_sc_hd__x__ref_p1_x0 A B")
+                && dd.text.contains(" out nc_z sky130_fd_sc_hd__x__ref_p1_x0\n")
+        );
+        m.insert("v_end".into(), 0.122);
+        m.insert("v_late".into(), 0.123);
+        let e = read(&dc, &dd, &m).unwrap();
+        assert!(!e.output_rises && same(e.v_end, 0.122), "{e:?}");
+        assert_eq!(read(&c, &d, &m).unwrap_err().code, 767, "a fresh cell must end at a rail");
+        m.insert("v_late".into(), 0.2);
+        assert_eq!(read(&dc, &dd, &m).unwrap_err().code, 767, "still moving");
     }
 }
