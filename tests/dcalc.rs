@@ -24,8 +24,10 @@ fn close(a: f64, b: f64) -> bool {
 // ---------------------------------------------------------------- lookup
 
 fn grid() -> Table {
-    // Deliberately non-bilinear values so interpolation weights matter.
-    let v = DMatrix::from_row_slice(3, 3, &[1.0, 2.0, 4.0, 3.0, 5.0, 9.0, 4.0, 7.0, 15.0]);
+    // Deliberately non-bilinear values so interpolation weights matter; the four corners of the
+    // table (1, 4, 6, 15) and of each cell all differ, so an index or axis taken for another
+    // gives another value.
+    let v = DMatrix::from_row_slice(3, 3, &[1.0, 2.0, 4.0, 3.0, 5.0, 9.0, 6.0, 7.0, 15.0]);
     Table::new(vec![0.1, 0.2, 0.5], vec![0.01, 0.02, 0.06], v).unwrap()
 }
 
@@ -60,6 +62,43 @@ fn lookup_off_grid_bilinear() {
     let d2 = 0.25;
     let worked = (1.0 - d1) * (1.0 - d2) * 5.0 + d1 * (1.0 - d2) * 7.0 + d1 * d2 * 15.0 + (1.0 - d1) * d2 * 9.0;
     assert!(close(t.lookup(0.3, 0.03), worked));
+}
+
+/// Off the grid in both axes, in the last interval of both, in the first of one and the last of
+/// the other, and outside (extrapolated from the end segments), each against arithmetic worked
+/// out here with the table's numbers; the table's corners all differ, and each point's value
+/// differs from the one with the axes exchanged or the interval one off.
+#[test]
+fn lookup_off_grid_in_the_last_interval_and_outside_worked_out() {
+    let t = grid();
+    let corners = [t.values[(0, 0)], t.values[(0, 2)], t.values[(2, 0)], t.values[(2, 2)]];
+    for (i, a) in corners.iter().enumerate() {
+        assert!(corners[i + 1..].iter().all(|b| b != a), "corners {corners:?} all differ");
+    }
+    // (x1, x2, value worked out: d1 on index_1's interval, d2 on index_2's, then the four
+    // corners of the interval weighted (1-d1)(1-d2), d1(1-d2), (1-d1)d2, d1 d2).
+    let cases = [
+        // Last interval of both: [0.2, 0.5] d1 = 0.5, [0.02, 0.06] d2 = 0.75; corners 5, 7, 9, 15.
+        (0.35, 0.05, 0.5 * 0.25 * 5.0 + 0.5 * 0.25 * 7.0 + 0.5 * 0.75 * 9.0 + 0.5 * 0.75 * 15.0),
+        // First interval of index_1 (d1 = 0.3), last of index_2 (d2 = 0.25); corners 2, 5, 4, 9.
+        (0.13, 0.03, 0.7 * 0.75 * 2.0 + 0.3 * 0.75 * 5.0 + 0.7 * 0.25 * 4.0 + 0.3 * 0.25 * 9.0),
+        // Last of index_1 (d1 = 0.9), first of index_2 (d2 = 0.6); corners 3, 6, 5, 7.
+        (0.47, 0.016, 0.1 * 0.4 * 3.0 + 0.9 * 0.4 * 6.0 + 0.1 * 0.6 * 5.0 + 0.9 * 0.6 * 7.0),
+        // Above both: the last intervals extended, d1 = (0.8-0.2)/0.3 = 2, d2 = (0.08-0.02)/0.04 = 1.5.
+        (0.8, 0.08, -1.0 * -0.5 * 5.0 + 2.0 * -0.5 * 7.0 + -1.0 * 1.5 * 9.0 + 2.0 * 1.5 * 15.0),
+        // Below both: the first intervals extended, d1 = (0.05-0.1)/0.1 = -0.5, d2 = (0.0-0.01)/0.01 = -1.
+        (0.05, 0.0, 1.5 * 2.0 * 1.0 + -0.5 * 2.0 * 3.0 + 1.5 * -1.0 * 2.0 + -0.5 * -1.0 * 5.0),
+        // Above index_1 (d1 = 2), below index_2 (d2 = -1): the last and the first interval; corners 3, 6, 5, 7.
+        (0.8, 0.0, -1.0 * 2.0 * 3.0 + 2.0 * 2.0 * 6.0 + -1.0 * -1.0 * 5.0 + 2.0 * -1.0 * 7.0),
+    ];
+    let exchanged = Table::new(t.index_1.clone(), t.index_2.clone(), t.values.transpose()).unwrap();
+    for (x1, x2, worked) in cases {
+        let got = t.lookup(x1, x2);
+        println!("lookup({x1}, {x2}) = {got}, worked out {worked}");
+        assert!(close(got, worked), "({x1}, {x2}): {got} vs {worked}");
+        let other = exchanged.lookup(x1, x2);
+        assert!(!ARITH.figure("dcalc.arith", other, worked, "").met(), "({x1}, {x2}): the axes exchanged give {other}");
+    }
 }
 
 #[test]
@@ -500,4 +539,63 @@ fn bad_transitions_and_loads_are_819() {
         assert!(e.msg.contains("load on out"), "{e}");
     }
     assert!(Dcalc::new(&libs, &f, &Constraints::uniform(&f, 0.0, 0.0)).is_ok());
+}
+
+/// The stage table prints each analysis's arrival and slew under its own heading, read back by
+/// the headings (tests/common/stages.rs): a two-input cell whose arcs give unequal arrivals and
+/// slews, with the later arrival on the sharper slew and on the slower one, each pairing with
+/// the arcs on either pin (both orders). Printing one analysis's value under the other's
+/// heading reads back as the other's value and fails.
+#[test]
+fn stage_table_prints_max_and_min_under_their_headings() {
+    let arc = |delay: f64, slew: f64| Arc4 {
+        rise: (delay, 0.0, 0.0),
+        fall: (delay + 0.01, 0.0, 0.0),
+        rise_tr: (slew, 0.0, 0.0),
+        fall_tr: (slew + 0.001, 0.0, 0.0),
+    };
+    let (late, early) = (1.0, 0.1);
+    let (soft, sharp) = (0.3, 0.02);
+    let pairings = [
+        (arc(late, sharp), arc(early, soft)),
+        (arc(early, soft), arc(late, sharp)),
+        (arc(late, soft), arc(early, sharp)),
+        (arc(early, sharp), arc(late, soft)),
+    ];
+    let src = "module t (a, b, y);\ninput a, b;\noutput y;\nnand u1 (.A(a), .B(b), .Y(y));\nendmodule\n";
+    let f = flat(src, "t");
+    for (k, (on_a, on_b)) in pairings.into_iter().enumerate() {
+        let nand = cell(
+            "nand",
+            vec![
+                input("A", 0.001, None, None),
+                input("B", 0.001, None, None),
+                output(
+                    "Y",
+                    vec![timing("A", TimingSense::NegativeUnate, on_a), timing("B", TimingSense::NegativeUnate, on_b)],
+                ),
+            ],
+        );
+        let libs = [library(vec![nand])];
+        let d = Dcalc::new(&libs, &f, &Constraints::uniform(&f, 0.05, 0.01)).unwrap();
+        let text = report(&d, &d.arrivals(&[]), &Report { stages: true, paths: false, to: vec![], worst: None });
+        println!("pairing {k}:\n{text}");
+        let rows = common::stages::stage_rows(&text);
+        assert_eq!(rows.len(), 1);
+        let r = &rows[0];
+        assert_eq!(r.pin, "u1/Y");
+        // The inputs rise and fall; the output edge's own table adds 0.01 ns (fall) and 0.001 ns.
+        for (rf, dd, ds) in [("rise", 0.0, 0.0), ("fall", 0.01, 0.001)] {
+            let want = [
+                (format!("arrival_max_{rf}"), late + dd),
+                (format!("arrival_min_{rf}"), early + dd),
+                (format!("slew_max_{rf}"), soft + ds),
+                (format!("slew_min_{rf}"), sharp + ds),
+            ];
+            for (prop, w) in want {
+                let got = r.get(&prop).unwrap();
+                assert!(close(got, w), "pairing {k}: {prop} printed {got}, worked out {w}");
+            }
+        }
+    }
 }

@@ -1,9 +1,14 @@
 //! `meltcalc dcalc` as a new user meets it: every bad netlist and every bad number is one
 //! numbered error (naming the netlist line where there is one), never a panic, and no SDF
 //! file is left behind, whole or half-written; the SDF of a run that extrapolates reads clean
-//! in OpenSTA. Uses the committed samples: no ngspice.
-use meltcalc::verify::bound::{ACCURATE_EARLIER, Side};
-use meltcalc::verify::sta_ports::{StaCase, sta_ports};
+//! in OpenSTA; the printed stage table of the stage case holds OpenSTA's values per pin, each
+//! under its own heading. Uses the committed samples: no ngspice.
+#[path = "common/stages.rs"]
+mod stages;
+use meltcalc::verify::bound::{ACCURATE_EARLIER, DCALC_VS_STA, Side};
+use meltcalc::verify::figure::Figure;
+use meltcalc::verify::sta_ports::{PIN_PROPERTIES, StaCase, sta_pins, sta_ports};
+use stages::{StageRow, stage_rows};
 use std::path::{Path, PathBuf};
 use std::process::{Command, Output};
 
@@ -174,4 +179,148 @@ fn accurate_mode_names_multiple_input_switching_and_times_from_the_causal_input(
     );
     println!("{}", f.line());
     assert!(f.met(), "accurate not well before sta: {}", f.line());
+}
+
+/// The case of the stage table: a netlist, its constraints, and OpenSTA's values per pin.
+const STAGE_CASE: &str = "../shared/cases/c-stage-slews";
+
+/// `expected.tsv` of the stage case: per pin, per property of its heading line (`# pin
+/// slew_max_rise ...`, OpenSTA's property names), the value in ns.
+fn expected_pins(text: &str) -> Vec<(String, Vec<(String, f64)>)> {
+    let head: Vec<&str> = text
+        .lines()
+        .find_map(|l| l.strip_prefix("# pin"))
+        .unwrap_or_else(|| panic!("{STAGE_CASE}/expected.tsv: no `# pin` heading"))
+        .split_whitespace()
+        .collect();
+    assert_eq!(head.len(), PIN_PROPERTIES.len(), "{STAGE_CASE}/expected.tsv heading: {head:?}");
+    let rows: Vec<(String, Vec<(String, f64)>)> = text
+        .lines()
+        .filter(|l| !l.starts_with('#') && !l.trim().is_empty())
+        .map(|l| {
+            let f: Vec<&str> = l.split('\t').collect();
+            assert_eq!(f.len(), head.len() + 1, "{STAGE_CASE}/expected.tsv: {l}");
+            let vals = head
+                .iter()
+                .zip(&f[1..])
+                .map(|(h, v)| (h.to_string(), v.parse::<f64>().unwrap_or_else(|e| panic!("expected.tsv `{v}`: {e}"))))
+                .collect();
+            (f[0].to_string(), vals)
+        })
+        .collect();
+    assert!(!rows.is_empty(), "{STAGE_CASE}/expected.tsv has no rows");
+    rows
+}
+
+/// Every value of the printed stage table against `reference` (pin, property, value; None an
+/// arrival no path reaches), through `bound::DCALC_VS_STA`; a pin or value the table lacks, or
+/// an unreached value on one side only, gives a figure that is not met (NaN).
+fn stage_figures(rows: &[StageRow], reference: &[(String, String, Option<f64>)], what: &str) -> Vec<Figure> {
+    let mut figs = Vec::new();
+    for (pin, prop, want) in reference {
+        let got = rows.iter().find(|r| r.pin == *pin).map(|r| r.get(prop));
+        let name = format!("dcalc_cli.ck_chain.{pin}.{prop}");
+        match (got, want) {
+            (Some(None), None) => continue,
+            (Some(Some(g)), Some(w)) => {
+                figs.push(DCALC_VS_STA.figure(name, g, *w, format!("printed stage table vs {what}")))
+            }
+            (g, w) => figs.push(DCALC_VS_STA.figure(
+                name,
+                f64::NAN,
+                w.unwrap_or(f64::NAN),
+                format!("printed {g:?} vs {what} {w:?}: one side without a value"),
+            )),
+        }
+    }
+    figs
+}
+
+/// The printed table with the slews of the two analyses exchanged under their headings: in each
+/// stage row, the value under `rise_max`'s slew swapped with `rise_min`'s, and fall alike.
+fn slews_swapped(text: &str) -> String {
+    let mut in_table = false;
+    let mut out = String::new();
+    for l in text.lines() {
+        let w: Vec<&str> = l.split_whitespace().collect();
+        in_table = (in_table || l.starts_with("Stages:")) && !l.trim().is_empty();
+        if in_table && w.len() == 14 && w[4] == "|" && w[9] == "|" {
+            let mut v = w.clone();
+            v.swap(6, 8);
+            v.swap(11, 13);
+            out += &v.join(" ");
+        } else {
+            out += l;
+        }
+        out.push('\n');
+    }
+    out
+}
+
+/// `meltcalc dcalc --mode sta` on the stage case (`ck_chain.v`, seven of the eight fresh
+/// samples, its constants, input transition and load): every stage row of the printed table,
+/// arrival and slew, rise and fall, max and min, against the case's `expected.tsv` (OpenSTA
+/// 3.1.0, read per pin with get_property) and against the project's own OpenSTA run on the same
+/// files read the same way (`sta_pins`: every instance output pin, those outside the case's
+/// table too), within `bound::DCALC_VS_STA`. Planted: the printed table with the max and min
+/// slews exchanged under their headings must miss the case's values.
+#[test]
+fn stage_table_against_opensta_per_pin() {
+    let dir = scratch("dcalc_stage_slews");
+    let case = root().join(STAGE_CASE);
+    let v = case.join("ck_chain.v");
+    let cells = ["inv_2", "nand3_1", "nor2_4", "xor2_1", "a21oi_2", "mux2i_1", "o2bb2ai_1"];
+    let mut args: Vec<String> = ["dcalc", "--netlist", v.to_str().unwrap(), "--top", "ck_chain", "--mode", "sta"]
+        .iter()
+        .map(|s| s.to_string())
+        .collect();
+    for a in ["--input-transition", "0.05", "--load", "0.01", "--case", "one=1", "--case", "zero=0"] {
+        args.push(a.into());
+    }
+    for c in cells {
+        args.extend(["--lib".into(), sample(c)]);
+    }
+    let out = Command::new(env!("CARGO_BIN_EXE_meltcalc")).args(&args).output().unwrap();
+    let text = String::from_utf8_lossy(&out.stdout).to_string();
+    assert!(out.status.success(), "{}", String::from_utf8_lossy(&out.stderr));
+    println!("{text}");
+    let rows = stage_rows(&text);
+
+    let expected = expected_pins(&std::fs::read_to_string(case.join("expected.tsv")).unwrap());
+    let from_case: Vec<(String, String, Option<f64>)> = expected
+        .iter()
+        .flat_map(|(pin, vals)| vals.iter().map(move |(p, x)| (pin.clone(), p.clone(), Some(*x))))
+        .collect();
+    let libs: Vec<PathBuf> = cells.iter().map(|c| PathBuf::from(sample(c))).collect();
+    let constants = [("one".to_string(), true), ("zero".to_string(), false)];
+    let mut sc = StaCase::new(&libs, &v, "ck_chain", 0.05, 0.01);
+    sc.case = &constants;
+    let sta = sta_pins(&dir.join("sta"), &sc).unwrap();
+    assert_eq!(sta.len(), rows.len(), "OpenSTA's instance output pins against the table's stage rows");
+    let from_sta: Vec<(String, String, Option<f64>)> =
+        sta.iter().flat_map(|p| PIN_PROPERTIES.iter().map(move |q| (p.pin.clone(), q.to_string(), p.get(q)))).collect();
+    // Max and min differ where the case says, so the check can tell them apart.
+    let differ = expected.iter().filter(|(_, v)| v[0].1 != v[1].1 || v[2].1 != v[3].1).count();
+    println!("{differ} of {} stages of the case with max and min slews that differ", expected.len());
+    assert!(differ >= 6, "the case's max and min slews differ on six stages");
+
+    for (what, reference) in [("expected.tsv", &from_case), ("OpenSTA get_property", &from_sta)] {
+        let figs = stage_figures(&rows, reference, what);
+        assert_eq!(figs.len(), reference.iter().filter(|r| r.2.is_some()).count(), "{what}: every value compared");
+        for f in figs.iter().filter(|f| !f.met()) {
+            println!("{}", f.line());
+        }
+        let worst = figs.iter().max_by(|a, b| a.value.total_cmp(&b.value)).unwrap();
+        println!("{}  (worst of {} against {what})", worst.line(), figs.len());
+        assert!(figs.iter().all(|f| f.met()), "{what}: a stage value misses");
+    }
+
+    let planted = stage_rows(&slews_swapped(&text));
+    assert_ne!(planted, rows, "the transformation exchanges the slews");
+    let figs = stage_figures(&planted, &from_case, "expected.tsv");
+    let caught: Vec<&Figure> = figs.iter().filter(|f| f.value.is_finite() && f.value > f.bound).collect();
+    let worst = figs.iter().max_by(|a, b| a.value.total_cmp(&b.value)).unwrap();
+    println!("caught? {}  ({} values past the bound)", worst.line(), caught.len());
+    assert!(caught.iter().any(|f| f.name.ends_with("u7/Y.slew_min_rise")), "planted slew exchange NOT caught");
+    assert!(caught.len() >= 6, "planted slew exchange caught on {} values only", caught.len());
 }

@@ -13,6 +13,8 @@ use meltcalc::kit::Kit;
 use meltcalc::liberty::model::{Cell, Library, Timing, TimingSense};
 use meltcalc::liberty::read_library_file;
 use meltcalc::run::Runner;
+use meltcalc::verify::bound::UNSEEN;
+use meltcalc::verify::checks::CLASSES;
 use meltcalc::verify::faults::{self, Fault};
 use meltcalc::verify::figure::Figure;
 use meltcalc::verify::reference::kit::KitHeader;
@@ -167,4 +169,244 @@ fn reference_catches_a_ramp_fault_the_unseen_check_shares() {
     println!("-- the reference");
     let figs = reference_figures(&f.runner, &lib, "fault_ramp.inv_2");
     caught(named(&figs, ".cell_fall"));
+}
+
+// ------------------------------------------------- the main job's variant report
+
+/// The case that holds the main job's expected changes (its README's table, parsed).
+const VARIANT_CASE: &str = "../shared/cases/c-variant-changes/README.md";
+
+/// One table class of the P1 row as a report gives it: change in ns and % of the fresh value.
+#[derive(Debug, Clone, Copy)]
+struct Written {
+    delta: f64,
+    pct: f64,
+}
+
+/// The fields of one CSV line (quoted fields may hold commas).
+fn csv_fields(line: &str) -> Vec<String> {
+    let (mut out, mut cur, mut quoted) = (Vec::new(), String::new(), false);
+    let mut chars = line.chars().peekable();
+    while let Some(c) = chars.next() {
+        match (c, quoted) {
+            ('"', true) if chars.peek() == Some(&'"') => {
+                cur.push('"');
+                chars.next();
+            }
+            ('"', _) => quoted = !quoted,
+            (',', false) => out.push(std::mem::take(&mut cur)),
+            _ => cur.push(c),
+        }
+    }
+    out.push(cur);
+    out
+}
+
+/// `variants.csv`'s row of `variant_cell`: per class (`CLASSES` order) its change, read by the
+/// column headings `<class>_change_ns` and `<class>_change_pct`.
+fn csv_changes(csv: &str, variant_cell: &str) -> Vec<Written> {
+    let mut lines = csv.lines();
+    let head = csv_fields(lines.next().expect("variants.csv is empty"));
+    let rows: Vec<Vec<String>> =
+        lines.map(csv_fields).filter(|f| f.get(4).is_some_and(|c| c == variant_cell)).collect();
+    assert_eq!(rows.len(), 1, "variants.csv: one row of {variant_cell}:\n{csv}");
+    let col = |h: String| {
+        let k = head.iter().position(|x| *x == h).unwrap_or_else(|| panic!("variants.csv has no column {h}"));
+        rows[0][k].parse::<f64>().unwrap_or_else(|e| panic!("variants.csv {h} `{}`: {e}", rows[0][k]))
+    };
+    CLASSES
+        .iter()
+        .map(|c| Written { delta: col(format!("{c}_change_ns")), pct: col(format!("{c}_change_pct")) })
+        .collect()
+}
+
+/// `variants.md`'s "where the largest change is" line of `variant_cell`: per class its change
+/// (ps read as ns) and %, and where it lies.
+fn md_changes(md: &str, variant_cell: &str) -> Vec<(Written, String)> {
+    let head = format!("- {variant_cell}: ");
+    let line = md.lines().find_map(|l| l.strip_prefix(&head)).unwrap_or_else(|| panic!("variants.md: no {head}"));
+    let parts: Vec<&str> = line.split("; ").collect();
+    assert_eq!(parts.len(), CLASSES.len(), "variants.md: {line}");
+    CLASSES
+        .iter()
+        .zip(parts)
+        .map(|(c, p)| {
+            // "cell_rise -150.9 ps, -12.2 % (A -> Y at 0.01 ns, 0.331431 pF)"
+            let rest = p.strip_prefix(&format!("{c} ")).unwrap_or_else(|| panic!("variants.md: `{p}` is not {c}"));
+            let (ps, rest) = rest.split_once(" ps, ").unwrap_or_else(|| panic!("variants.md: `{p}`"));
+            let (pct, at) = rest.split_once(" % (").unwrap_or_else(|| panic!("variants.md: `{p}`"));
+            let num = |s: &str| s.parse::<f64>().unwrap_or_else(|e| panic!("variants.md `{s}` in `{p}`: {e}"));
+            (Written { delta: num(ps) / 1e3, pct: num(pct) }, at.trim_end_matches(')').to_string())
+        })
+        .collect()
+}
+
+/// The case README's table, per class (`CLASSES` order): its change (ps read as ns) and %, and
+/// the grid point (input transition ns, load pF) where it lies.
+fn case_changes(text: &str) -> Vec<(Written, (f64, f64))> {
+    let num = |s: &str, unit: &str| {
+        let v = s.trim().strip_suffix(unit).unwrap_or_else(|| panic!("{VARIANT_CASE}: `{s}` lacks {unit}"));
+        v.trim().parse::<f64>().unwrap_or_else(|e| panic!("{VARIANT_CASE}: `{s}`: {e}"))
+    };
+    CLASSES
+        .iter()
+        .map(|c| {
+            let row = text
+                .lines()
+                .find_map(|l| l.strip_prefix(&format!("| {c} |")))
+                .unwrap_or_else(|| panic!("{VARIANT_CASE}: no row of {c}"));
+            let f: Vec<&str> = row.split('|').map(str::trim).collect();
+            let (slew, load) = f[2].split_once(',').unwrap_or_else(|| panic!("{VARIANT_CASE}: where `{}`", f[2]));
+            (Written { delta: num(f[0], "ps") / 1e3, pct: num(f[1], "%") }, (num(slew, "ns"), num(load, "pF")))
+        })
+        .collect()
+}
+
+/// The reference's delay or transition of `class` from a run whose output took that edge.
+fn ref_measured(e: &meltcalc::verify::reference::tran::RefEdge, class: &str) -> Option<f64> {
+    match (class, e.output_rises) {
+        ("cell_rise", true) | ("cell_fall", false) => Some(e.delay),
+        ("rise_transition", true) | ("fall_transition", false) => Some(e.transition),
+        _ => None,
+    }
+}
+
+/// Per class, the reference's largest |damaged - fresh| over its runs: (change, fresh value,
+/// input transition, load).
+type RefChange = (f64, f64, f64, f64);
+
+/// The written changes of one class against the reference's and the case's: the change as the
+/// CSV and the Markdown write it, and the fresh value its % implies, each through
+/// `bound::UNSEEN`.
+fn change_figures(tag: &str, class: &str, csv: Written, md: Written, r: RefChange, case: Written) -> Vec<Figure> {
+    let (rd, rf, s, c) = r;
+    let at = format!("reference at {s} ns, {c} pF, fresh {rf:.5} ns");
+    vec![
+        UNSEEN.figure(format!("{tag}.{class}.change"), csv.delta, rd, format!("variants.csv vs {at}")),
+        UNSEEN.figure(format!("{tag}.{class}.md_change"), md.delta, rd, format!("variants.md (ps) vs {at}")),
+        UNSEEN.figure(
+            format!("{tag}.{class}.pct_base"),
+            100.0 * csv.delta / csv.pct,
+            rf,
+            format!("the fresh value variants.csv's change and % imply vs {at}"),
+        ),
+        UNSEEN.figure(
+            format!("{tag}.{class}.change_vs_case"),
+            csv.delta,
+            case.delta,
+            format!("variants.csv vs {VARIANT_CASE}"),
+        ),
+    ]
+}
+
+/// The main job (`meltcalc characterize`: inv_2 fresh and P1 on X0) writes in `variants.csv`
+/// and `variants.md`, per table class, the largest change of P1 against the fresh cell. Held
+/// against the reference deck run fresh and with its own breakdown source (P1 of Table I on
+/// X0) at the grid points where `../shared/cases/c-variant-changes` places the largest changes
+/// and at the small corner, both input edges: per class the reference's largest |change| over
+/// those runs; and against the case's table. A report that keeps the smallest change is planted
+/// (a transformation of the written values here) and must be caught on every class.
+#[test]
+fn reference_variant_changes_of_the_main_job() {
+    use meltcalc::verify::reference::breakdown::RefBreakdown;
+    use meltcalc::verify::reference::tran::{self, RefCell, RefPoint};
+    let f = fixture();
+    let out = scratch("variant_changes_main_job");
+    let run = std::process::Command::new(env!("CARGO_BIN_EXE_meltcalc"))
+        .args(["characterize", "--out", out.to_str().unwrap()])
+        .env("MELTCALC_WORK", work())
+        .output()
+        .unwrap();
+    assert!(run.status.success(), "meltcalc characterize: {}", String::from_utf8_lossy(&run.stderr));
+    println!("{}", String::from_utf8_lossy(&run.stdout));
+    let damaged_cell = format!("{CELL}__obd_p1_x0");
+    let csv = csv_changes(&std::fs::read_to_string(out.join("variants.csv")).unwrap(), &damaged_cell);
+    let md = md_changes(&std::fs::read_to_string(out.join("variants.md")).unwrap(), &damaged_cell);
+    let case_text =
+        std::fs::read_to_string(root().join(VARIANT_CASE)).unwrap_or_else(|e| panic!("{VARIANT_CASE}: {e}"));
+    let case = case_changes(&case_text);
+
+    // The case's points and the grid's small corner (first index of both axes), both edges.
+    let fresh_lib = read_library_file(&out.join(format!("meltcalc_{CELL}__tt_025C_1v80.lib"))).unwrap();
+    let t = &fresh_lib.cells[0].pin("Y").unwrap().timing[0];
+    let mut points = vec![(t.cell_rise.index_1[0], t.cell_rise.index_2[0])];
+    for (_, p) in &case {
+        if !points.contains(p) {
+            points.push(*p);
+        }
+    }
+    let (kit, h) = header();
+    let outputs = vec!["Y".to_string()];
+    let b = RefBreakdown::new(&meltcalc::scenario::by_level("P1").unwrap(), DEVICE);
+    let cells =
+        [RefCell::new(&kit, &h, CELL, &outputs).unwrap(), RefCell::damaged(&kit, &h, CELL, &outputs, &b).unwrap()];
+    let mut runs = Vec::new();
+    for &(slew, load) in &points {
+        for input_rises in [true, false] {
+            let p = RefPoint { pin: "Y".into(), related_pin: "A".into(), side: vec![], input_rises, slew, load };
+            for c in &cells {
+                runs.push((c, p.clone(), tran::deck(c, &p, &format!("{slew}ns.{load}pF")).unwrap()));
+            }
+        }
+    }
+    let decks: Vec<_> = runs.iter().map(|(_, _, d)| d.clone()).collect();
+    let res = costed(&f.runner, &format!("reference fresh and P1: {} decks", decks.len()), || {
+        f.runner.run_all(&decks).unwrap()
+    });
+    let edges: Vec<_> = runs.iter().zip(&res).map(|((c, _, d), m)| tran::read(c, d, m).unwrap()).collect();
+    // Per class, over the runs (fresh then damaged at each point and edge), the largest |change|.
+    let mut reference: Vec<Option<RefChange>> = vec![None; CLASSES.len()];
+    for (k, pair) in edges.chunks(2).enumerate() {
+        let (fr, dm) = (&pair[0], &pair[1]);
+        let p = &runs[2 * k].1;
+        assert_eq!(fr.output_rises, dm.output_rises, "fresh and P1 take the same output edge at {p:?}");
+        for (i, class) in CLASSES.iter().enumerate() {
+            let (Some(a), Some(d)) = (ref_measured(fr, class), ref_measured(dm, class)) else { continue };
+            println!(
+                "reference {class} at {} ns, {} pF: fresh {a:.5}, P1 {d:.5}, change {:+.5} ns",
+                p.slew,
+                p.load,
+                d - a
+            );
+            if reference[i].is_none_or(|(x, ..)| (d - a).abs() > x.abs()) {
+                reference[i] = Some((d - a, a, p.slew, p.load));
+            }
+        }
+    }
+    let tag = "variants.inv_2.P1.X0";
+    let mut figs = Vec::new();
+    for (i, class) in CLASSES.iter().enumerate() {
+        let r = reference[i].unwrap_or_else(|| panic!("no reference run measured {class}"));
+        println!("{class}: variants.csv {:+.5} ns ({:+.2} %), variants.md at {}", csv[i].delta, csv[i].pct, md[i].1);
+        figs.extend(change_figures(tag, class, csv[i], md[i].0, r, case[i].0));
+    }
+    for fig in &figs {
+        check(fig);
+    }
+
+    // Planted: a report that keeps the smallest |change| over the grid, worked out here from the
+    // two written libraries, must miss the reference on every class.
+    let p1_lib = read_library_file(&out.join(format!("meltcalc_{damaged_cell}__tt_025C_1v80.lib"))).unwrap();
+    let (fc, dc) = (&fresh_lib.cells[0], &p1_lib.cells[0]);
+    for (i, class) in CLASSES.iter().enumerate() {
+        let mut least: Option<Written> = None;
+        for (dt, ft) in dc.pin("Y").unwrap().timing.iter().zip(&fc.pin("Y").unwrap().timing) {
+            let (d, f) =
+                (meltcalc::verify::checks::class_table(dt, class), meltcalc::verify::checks::class_table(ft, class));
+            for (a, s) in d.index_1.iter().enumerate() {
+                for (j, c) in d.index_2.iter().enumerate() {
+                    let (delta, fv) = (d.values[(a, j)] - f.lookup(*s, *c), f.lookup(*s, *c));
+                    if least.is_none_or(|l| delta.abs() < l.delta.abs()) {
+                        least = Some(Written { delta, pct: 100.0 * delta / fv });
+                    }
+                }
+            }
+        }
+        let least = least.unwrap();
+        assert!(least.delta.abs() < csv[i].delta.abs(), "{class}: the smallest change differs from the largest");
+        let planted =
+            change_figures(&format!("{tag}.planted_smallest"), class, least, least, reference[i].unwrap(), case[i].0);
+        caught(&planted[0]);
+        caught(&planted[1]);
+    }
 }

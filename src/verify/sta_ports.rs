@@ -2,7 +2,8 @@
 //! every output port bit (rise/fall, min/max) from every input port starting at time 0, with
 //! optional `set_case_analysis` on input ports, an SDF file and a `-from` port; plus the latest
 //! (max) and earliest (min) path to each output port bit and edge as report_checks prints it,
-//! stage by stage.
+//! stage by stage; and (`sta_pins`, scripts/sta/pins.tcl) the slew and arrival of every instance
+//! output pin as get_property reads them.
 //! Script: scripts/sta/ports.tcl. What OpenSTA does with constants, slews, min analysis, loads
 //! and SDF is written down, with the experiments, in notes/opensta-dcalc.md.
 
@@ -14,6 +15,7 @@ use crate::error::Result;
 use std::path::{Path, PathBuf};
 
 const PORTS_TCL: &str = include_str!("../../scripts/sta/ports.tcl");
+const PINS_TCL: &str = include_str!("../../scripts/sta/pins.tcl");
 
 /// One OpenSTA run over a netlist. Times in ns, capacitances in pF.
 #[derive(Debug, Clone, Copy)]
@@ -134,40 +136,7 @@ pub fn sta_ports(work: &Path, c: &StaCase) -> Result<Vec<PortTiming>> {
 
 /// [`sta_ports`] plus, from the same run, the max and min path to each output port bit and edge.
 pub fn sta_ports_report(work: &Path, c: &StaCase) -> Result<StaPorts> {
-    if c.libs.is_empty() {
-        return Err(err!(705, "sta_ports: no Liberty files given"));
-    }
-    check_ident("top module", c.top)?;
-    for (i, (p, _)) in c.case.iter().enumerate() {
-        check_port("case port", p)?;
-        if c.case[..i].iter().any(|(q, _)| q == p) {
-            return Err(err!(705, "sta_ports: case on {p} given twice"));
-        }
-    }
-    if let Some(f) = c.from {
-        check_port("from port", f)?;
-    }
-    for (what, v) in [("input transition", c.input_transition), ("load", c.load)] {
-        if !v.is_finite() || v < 0.0 {
-            return Err(err!(705, "sta_ports: {what} {v} is not a non-negative number"));
-        }
-    }
-    let libs: Result<Vec<PathBuf>> = c.libs.iter().map(|p| abs(p)).collect();
-    let case: Vec<String> = c.case.iter().map(|(p, b)| format!("{{{p} {}}}", u8::from(*b))).collect();
-    let sdf = match c.sdf {
-        Some(p) => tcl_word(&abs(p)?)?,
-        None => "{}".to_string(),
-    };
-    let vars = [
-        ("libs", tcl_list(&libs?)?),
-        ("verilog", tcl_word(&abs(c.verilog)?)?),
-        ("top", c.top.to_string()),
-        ("slew", format!("{:e}", c.input_transition)),
-        ("load", format!("{:e}", c.load)),
-        ("case", format!("{{{}}}", case.join(" "))),
-        ("sdf", sdf),
-        ("from", format!("{{{}}}", c.from.unwrap_or(""))),
-    ];
+    let vars = script_vars(c)?;
     let text = run_sta(work, "ports", &vars, PORTS_TCL)?;
     parse_ports(&text).map_err(|e| err!(e.code, "{} ({} in {})", e.msg, c.top, c.verilog.display()))
 }
@@ -266,6 +235,113 @@ fn parse_ports(text: &str) -> Result<StaPorts> {
     Ok(StaPorts { ports, timings, paths })
 }
 
+/// The `set` lines of a run over `c`, each argument checked first.
+fn script_vars(c: &StaCase) -> Result<Vec<(&'static str, String)>> {
+    if c.libs.is_empty() {
+        return Err(err!(705, "sta_ports: no Liberty files given"));
+    }
+    check_ident("top module", c.top)?;
+    for (i, (p, _)) in c.case.iter().enumerate() {
+        check_port("case port", p)?;
+        if c.case[..i].iter().any(|(q, _)| q == p) {
+            return Err(err!(705, "sta_ports: case on {p} given twice"));
+        }
+    }
+    if let Some(f) = c.from {
+        check_port("from port", f)?;
+    }
+    for (what, v) in [("input transition", c.input_transition), ("load", c.load)] {
+        if !v.is_finite() || v < 0.0 {
+            return Err(err!(705, "sta_ports: {what} {v} is not a non-negative number"));
+        }
+    }
+    let libs: Result<Vec<PathBuf>> = c.libs.iter().map(|p| abs(p)).collect();
+    let case: Vec<String> = c.case.iter().map(|(p, b)| format!("{{{p} {}}}", u8::from(*b))).collect();
+    let sdf = match c.sdf {
+        Some(p) => tcl_word(&abs(p)?)?,
+        None => "{}".to_string(),
+    };
+    Ok(vec![
+        ("libs", tcl_list(&libs?)?),
+        ("verilog", tcl_word(&abs(c.verilog)?)?),
+        ("top", c.top.to_string()),
+        ("slew", format!("{:e}", c.input_transition)),
+        ("load", format!("{:e}", c.load)),
+        ("case", format!("{{{}}}", case.join(" "))),
+        ("sdf", sdf),
+        ("from", format!("{{{}}}", c.from.unwrap_or(""))),
+    ])
+}
+
+/// The properties `sta_pins` reads of every instance output pin, in the order of its values.
+pub const PIN_PROPERTIES: [&str; 8] = [
+    "slew_max_rise",
+    "slew_min_rise",
+    "slew_max_fall",
+    "slew_min_fall",
+    "arrival_max_rise",
+    "arrival_min_rise",
+    "arrival_max_fall",
+    "arrival_min_fall",
+];
+
+/// One instance output pin as OpenSTA times it: `PIN_PROPERTIES` in order, ns (None: an
+/// arrival no path reaches).
+#[derive(Debug, Clone, PartialEq)]
+pub struct PinTiming {
+    pub pin: String,
+    pub values: [Option<f64>; 8],
+}
+
+impl PinTiming {
+    /// The value of one of `PIN_PROPERTIES`.
+    pub fn get(&self, property: &str) -> Option<f64> {
+        PIN_PROPERTIES.iter().position(|p| *p == property).and_then(|k| self.values[k])
+    }
+}
+
+/// Every instance output pin of the design (scripts/sta/pins.tcl): OpenSTA's slew and arrival
+/// per edge and analysis, read with get_property on the pin, with the constraints of `c` (its
+/// `sdf` and `from` are not used). A pin without all eight properties, or a value that is not a
+/// number (INF and -INF, an unreached arrival, excepted), is error 704.
+pub fn sta_pins(work: &Path, c: &StaCase) -> Result<Vec<PinTiming>> {
+    let vars = script_vars(c)?;
+    let text = run_sta(work, "pins", &vars, PINS_TCL)?;
+    parse_pins(&text).map_err(|e| err!(e.code, "{} ({} in {})", e.msg, c.top, c.verilog.display()))
+}
+
+fn parse_pins(text: &str) -> Result<Vec<PinTiming>> {
+    let mut out: Vec<(String, [Option<Option<f64>>; 8])> = Vec::new();
+    for line in text.lines() {
+        let t: Vec<&str> = line.split_whitespace().collect();
+        let ["PIN", pin, prop, v] = t.as_slice() else { continue };
+        let k = PIN_PROPERTIES
+            .iter()
+            .position(|p| p == prop)
+            .ok_or_else(|| err!(704, "unexpected property `{prop}` in OpenSTA line: {line}"))?;
+        let value = match *v {
+            "INF" | "-INF" if prop.starts_with("arrival") => None,
+            _ => Some(num(v, line)?),
+        };
+        if out.last().is_none_or(|(p, _)| p != pin) {
+            out.push((pin.to_string(), [None; 8]));
+        }
+        let slot = &mut out.last_mut().expect("pushed").1[k];
+        if slot.replace(value).is_some() {
+            return Err(err!(704, "OpenSTA printed {prop} of {pin} twice"));
+        }
+    }
+    out.into_iter()
+        .map(|(pin, vals)| {
+            let mut values = [None; 8];
+            for (k, v) in vals.into_iter().enumerate() {
+                values[k] = v.ok_or_else(|| err!(704, "OpenSTA printed no {} of {pin}", PIN_PROPERTIES[k]))?;
+            }
+            Ok(PinTiming { pin, values })
+        })
+        .collect()
+}
+
 fn rf_name(rise: bool) -> &'static str {
     if rise { "rise" } else { "fall" }
 }
@@ -309,6 +385,24 @@ mod tests {
         assert!(check_port("p", "a[x]").is_err());
         assert!(check_port("p", "a b").is_err());
         assert!(check_port("p", "a}").is_err());
+    }
+
+    #[test]
+    fn pins_are_read_whole() {
+        let mut text = String::new();
+        for (k, p) in PIN_PROPERTIES.iter().enumerate() {
+            let v = if *p == "arrival_min_fall" { "INF".to_string() } else { format!("0.{k}5") };
+            text += &format!("PIN u1/Y {p} {v}\n");
+        }
+        let pins = parse_pins(&format!("x\n{text}MELTCALC_DONE\n")).unwrap();
+        assert_eq!(pins.len(), 1);
+        assert_eq!((pins[0].get("slew_max_rise"), pins[0].get("arrival_max_fall")), (Some(0.05), Some(0.65)));
+        assert_eq!(pins[0].get("arrival_min_fall"), None);
+        let short: String = text.lines().take(7).map(|l| format!("{l}\n")).collect();
+        assert_eq!(parse_pins(&short).unwrap_err().code, 704, "a property missing");
+        assert_eq!(parse_pins(&format!("{text}PIN u1/Y slew_max_rise 0.1\n")).unwrap_err().code, 704, "twice");
+        assert_eq!(parse_pins("PIN u1/Y slew_max_rise INF\n").unwrap_err().code, 704, "an infinite slew");
+        assert_eq!(parse_pins("PIN u1/Y slew_maxrise 0.1\n").unwrap_err().code, 704, "an unknown property");
     }
 
     #[test]

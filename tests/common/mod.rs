@@ -3,6 +3,7 @@
 #![allow(dead_code)]
 
 pub mod invented;
+pub mod stages;
 
 use meltcalc::characterize::{Characterized, Setup, Variant, characterize};
 use meltcalc::kit::Kit;
