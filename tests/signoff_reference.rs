@@ -5,7 +5,9 @@
 //! interpolation of the written tables: worst error <= max(5 %, 2 ps) per cell and class, and
 //! every output edge in the direction the written sense predicts. The reference shares only
 //! the kit's netlist with characterisation, so it catches on its own the timing faults the
-//! spine plants, and a deck fault the unseen-point check shares with characterisation.
+//! spine plants, and a deck fault the unseen-point check shares with characterisation. The main
+//! job's variant report (the largest change of inv_2 P1 per class) is held against the
+//! reference run fresh and with a breakdown source of its own, and against its case.
 mod common;
 use common::*;
 use meltcalc::characterize::{Characterized, Variant, benches, characterize};

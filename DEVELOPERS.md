@@ -44,7 +44,9 @@ Read README.md first for the pipeline and the checks. The rules below are the pr
   check that cannot fail is a defect.
 - **Independent reference.** `src/verify/reference/` shares only the kit's netlist with characterisation (but for
   the DC playback of a damaged cell, which takes characterisation's damaged subckt: a listed miss in UNMET.md): its own
-  templates (`ref_tran.sp`, `ref_cap.sp`, `ref_op.sp`), its own reader of the kit header, the kit's full model library. Keep it so:
+  templates (`ref_tran.sp`, `ref_cap.sp`, `ref_op.sp`), its own reader of the kit header, the kit's full model library,
+  and for a damaged variant's transient its own breakdown source (`breakdown.rs`: a copy of the kit subckt, its own
+  B-source text from Table I's values; it shares those values as `scenario` parses them). Keep it so:
   it must not call `deck::bench`, `deck::stimulus`, `measure` or `characterize`.
 - **UNMET.md and PROOF.md.** Every id of the specification (`../shared/spec/items.tsv`) is in exactly one: UNMET.md
   (not built, or its figure not met; the single list of figures not yet met, and CI prints it) or PROOF.md (the tests

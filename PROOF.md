@@ -20,10 +20,10 @@ A figure taken from a committed report names the report; the test that regenerat
 | B3 | Each measurement a generated deck with .measure lines; results cached by a hash of the deck text, a rerun costs nothing | `tests/runner.rs::rerun_runs_nothing`, `tests/runner.rs::damaged_cache_entries_rerun`, `tests/runner.rs::copied_work_folder_reruns_nothing`, `tests/cli.rs::default_job_then_cached_rerun_then_dcalc` | a rerun starts 0 ngspice runs (counted) |
 | B4 | DC transfer curve per sensitised arc: VOH, VOL, VIL and VIH at the unity-gain points, and the noise margins; convergence checked before any value is kept | `tests/signoff_dc.rs::playback_of_every_curve_between_the_sweeps_points_and_at_the_rails`, `tests/signoff_dc.rs::positive_stress_raises_vol_negative_stress_lowers_voh_fresh_margins_positive`, `tests/signoff_dc.rs::p1_vol_of_the_transfer_matches_the_prediction`, `tests/signoff_dc.rs::every_curve_without_hysteresis_and_fine_enough`, `tests/signoff_dc.rs::hysteresis_is_an_error_naming_the_deck`, `tests/signoff_dc.rs::convergence_warnings_fail_a_dc_deck`, `tests/signoff_dc.rs::liberty_voltage_groups_against_the_reference`, `tests/signoff_dc.rs::dc_report_is_current`, `tests/signoff_dc.rs::full_job_report_agrees_with_the_sample`, `tests/cli.rs::dc_job_writes_every_variant_and_reruns_nothing`, `tests/liberty_voltage.rs::tools_read_samples_with_voltage_groups`, `tests/faults.rs::dc_swapped_vil_and_vih_caught_by_the_side_of_unity`, `tests/faults.rs::dc_margins_with_swapped_levels_caught_by_playback`, `tests/faults.rs::dc_curve_of_the_wrong_state_caught_by_playback`, `tests/faults.rs::dc_sweep_short_of_the_rail_caught_by_the_level_at_the_rail` | dc_playback 15 mV (CI sample, 21 curves, `reports/dc.md`): curves within 0.02 mV, levels and margins within 0.001 mV, VIL/VIH within 0.35 mV (0.5 mV stencil) and 14.1 mV (the project's own 5 mV stencil, xor2_1 N1); dc_hysteresis 1 mV (the project's own): at most 5 uV (`tests/signoff_dc.rs`); dc_refine 5 mV; P1..P3 raise VOL, N1..N3 lower VOH, fresh margins positive (dc_side 1 uV); the four DC faults caught (1103x, 120x, 120x, 3.2x; `tests/faults.rs`) |
 | B7 | NLDM delay and slew tables, fresh and damaged, with the kit's thresholds, derate, units, grid; one file per cell per scenario; pins, functions, senses; damaged cells with suffixed names mixed with fresh ones in one path | `tests/spec.rs::written_libraries_match_the_kit_spec_and_their_decks`, `tests/spec.rs::written_cells_keep_the_kit_cells_structure`, `tests/signoff_tools.rs::opensta_reads_every_written_library_and_pin_caps_read_back`, `tests/signoff_tools.rs::case_analysis_reads_back_every_state_arc`, `tests/signoff_damaged.rs::opensta_reads_back_every_written_damaged_library`, `tests/cli.rs::committed_samples_of_the_eight_cells_are_current`, `tests/logic.rs::kit_senses_match_kit_arcs`, `tests/signoff_damaged_paths.rs::damaged_stage_calc_sta_spice_and_ground_return` | header, pin limits, pg_pins, pins and functions equal the kit's (exact); read back through OpenSTA within f32 (sta_readback_table 1e-6) |
-| B8 | Delay calculator: arrival and slew through a netlist by table interpolation and pin-capacitance loading | `tests/dcalc.rs::chain_arrivals_match_worked_arithmetic`, `tests/dcalc.rs::pin_cap_prefers_edge_values`, `tests/signoff_dcalc.rs::calc_vs_opensta_every_output_with_and_without_constants` | against the arithmetic worked out in the test within arith (1e-12); against OpenSTA: see P1 |
-| P1 | Calculator path arrivals agree with OpenSTA reading the written Liberty | `tests/signoff_dcalc.rs::calc_vs_opensta_every_output_with_and_without_constants`, `tests/signoff_path.rs::inv_chain11_calc_sta_spice`, `tests/signoff_damaged_paths.rs::damaged_stage_calc_sta_spice_and_ground_return` | dcalc_vs_sta 0.1 % (the project's own; the specification states no figure): worst 0.000155 of the bound (1.55e-7 relative, alu8's y[3] fall max), over every committed case (the damaged ones included) and the synthesized cases, with their constants and without (`tests/signoff_dcalc.rs`) |
+| B8 | Delay calculator: arrival and slew through a netlist by table interpolation and pin-capacitance loading | `tests/dcalc.rs::chain_arrivals_match_worked_arithmetic`, `tests/dcalc.rs::pin_cap_prefers_edge_values`, `tests/dcalc.rs::lookup_off_grid_in_the_last_interval_and_outside_worked_out`, `tests/dcalc.rs::stage_table_prints_max_and_min_under_their_headings`, `tests/signoff_dcalc.rs::calc_vs_opensta_every_output_with_and_without_constants`, `tests/dcalc_cli.rs::stage_table_against_opensta_per_pin` | against the arithmetic worked out in the test within arith (1e-12), the lookup on a table whose four corners differ (off the grid in both axes, in the last interval, outside) and the printed stage table of a cell with unequal min and max in both orders; against OpenSTA: see P1 |
+| P1 | Calculator path arrivals agree with OpenSTA reading the written Liberty | `tests/signoff_dcalc.rs::calc_vs_opensta_every_output_with_and_without_constants`, `tests/dcalc_cli.rs::stage_table_against_opensta_per_pin`, `tests/signoff_path.rs::inv_chain11_calc_sta_spice`, `tests/signoff_damaged_paths.rs::damaged_stage_calc_sta_spice_and_ground_return` | dcalc_vs_sta 0.1 % (the project's own; the specification states no figure): worst 0.000155 of the bound (1.55e-7 relative, alu8's y[3] fall max), over every committed case (the damaged ones included) and the synthesized cases, with their constants and without (`tests/signoff_dcalc.rs`); the printed stage table of `../shared/cases/c-stage-slews`, every stage row against the case's OpenSTA values and the project's own OpenSTA run read per pin: worst 0.24 and 0.35 of the bound (the table's five decimals), and with the max and min slews planted under each other's heading 1160x (`tests/dcalc_cli.rs`, run at d8d625f) |
 | P3 | Fresh tables against the shipped tt tables, histograms per class; median error at most 25 % with plain netlists | `tests/signoff_kit.rs::eight_cells_against_shipped_tables` | kit_median 25 %: worst median 23.7 % (fa_1 cell_fall; `reports/vs_kit.md`, regenerated and compared by `tests/signoff_kit.rs`) |
-| P5 | Against direct transistor-level runs, worst error at most max(5 %, 2 ps) at points the fit never saw | `tests/signoff_unseen.rs::unseen_points_every_state_of_the_eight_cells`, `tests/signoff_unseen.rs::unseen_points_p1`, `tests/signoff_damaged.rs::unseen_points_every_timable_variant_of_the_sample`, `tests/signoff_reference.rs::reference_every_cell_and_class`, `tests/signoff_reference.rs::reference_catches_a_ramp_fault_the_unseen_check_shares` | unseen max(5 %, 2 ps): worst 0.49 of the bound (o2bb2ai_1 cell_fall; worst groups 0.49, o2bb2ai_1) and inv_2 P1 0.37 (`tests/signoff_unseen.rs`); damaged sample 0.28 (inv_2 P1 cell_fall; `tests/signoff_damaged.rs`). Against the independent reference deck (own template and measures, the kit's full model library, 70 runs, every cell and class): worst 0.67 (nor2_4 cell_fall; `tests/signoff_reference.rs`), which also catches the ramp fault that the unseen check, sharing the deck builder, passes (7.39x the bound on inv_2 cell_fall, where the unseen points stay at 0.35) |
+| P5 | Against direct transistor-level runs, worst error at most max(5 %, 2 ps) at points the fit never saw | `tests/signoff_unseen.rs::unseen_points_every_state_of_the_eight_cells`, `tests/signoff_unseen.rs::unseen_points_p1`, `tests/signoff_damaged.rs::unseen_points_every_timable_variant_of_the_sample`, `tests/signoff_reference.rs::reference_every_cell_and_class`, `tests/signoff_reference.rs::reference_catches_a_ramp_fault_the_unseen_check_shares`, `tests/signoff_reference.rs::reference_variant_changes_of_the_main_job`, `src/write/summary.rs::largest_change_of_each_class_with_sign_and_fresh_base_in_both_orders` | unseen max(5 %, 2 ps): worst 0.49 of the bound (o2bb2ai_1 cell_fall; worst groups 0.49, o2bb2ai_1) and inv_2 P1 0.37 (`tests/signoff_unseen.rs`); damaged sample 0.28 (inv_2 P1 cell_fall; `tests/signoff_damaged.rs`). Against the independent reference deck (own template and measures, the kit's full model library, 70 runs, every cell and class): worst 0.67 (nor2_4 cell_fall; `tests/signoff_reference.rs`), which also catches the ramp fault that the unseen check, sharing the deck builder, passes (7.39x the bound on inv_2 cell_fall, where the unseen points stay at 0.35). The main job's variant report, inv_2 P1's largest change per class, against the reference run fresh and with its own breakdown source and against `../shared/cases/c-variant-changes`: worst 0.031 of the bound, a report keeping the smallest change 11x to 20x (`tests/signoff_reference.rs`, run at d8d625f) |
 | P7 | Planted fault: the breakdown source moved from gate-drain to gate-source, VOL shift vanishes; caught on a value | `tests/faults.rs::bsource_gate_source_caught_by_vol`, `tests/faults.rs::nand3_1_bsource_gate_source_caught_by_vol` | dc_level 2 mV: inv_2 off by 0.122 V; nand3_1 on X3 0.302 vs 0.369 V (33x) |
 | P8 | Planted fault: output-high and output-low K swapped; caught on a value | `tests/faults.rs::swapped_k_caught_by_vol`, `tests/faults.rs::nand3_1_swapped_k_caught_by_vol`, `tests/faults.rs::p_as_2_and_swapped_k_caught_by_the_bsource_line` | dc_level 2 mV: inv_2 off by 0.107 V; nand3_1 on X3 0.079 vs 0.369 V (145x) |
 | P9 | Planted fault: p read as 2 instead of 5 at the mildest level; caught on a value | `tests/faults.rs::p_as_2_caught_by_vol`, `tests/faults.rs::nand3_1_p_as_2_caught_by_vol`, `tests/faults.rs::p_as_2_and_swapped_k_caught_by_the_bsource_line` | dc_level 2 mV: inv_2 off by 0.095 V; nand3_1 on X3 0.148 vs 0.369 V (110x) |

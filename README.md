@@ -254,7 +254,17 @@ pin capacitances with the breakdown leakage taken out.
 
 **Reports.** Each variant gets `<library>.md` (a not-timable one only that). Each job writes `variants.md` and
 `variants.csv` to its output folder: per cell × level × device, written or not timable with the reason, the highest
-VOL and lowest VOH over the states, and per table class the largest change against the fresh cell (ps and %).
+VOL and lowest VOH over the states, and per table class the largest change against the fresh cell (ps and %): damaged
+minus fresh at every written grid point of every timing group, the largest |change| kept with its sign, its % taken of
+the fresh value there (`write::summary::changes`; its unit test, on unequal changes with the groups in both orders, fails
+when the smallest is kept, the sign flips or the damaged value is the base). `tests/signoff_reference.rs` holds the
+main job's P1 row (inv_2 P1 on X0, `meltcalc characterize` run by the test) against the reference deck run fresh and
+with a breakdown source of its own (`verify::reference::breakdown`: a copy of the kit subckt with its own B-source text
+from Table I's values) at the grid points where `../shared/cases/c-variant-changes` places the largest changes and at
+the small corner, both input edges, and against that case's table, each within max(5 %, 2 ps): cell_rise -150.9 ps
+(-12.2 %), cell_fall -22.9 ps, rise_transition +28.0 ps, fall_transition +45.5 ps; worst 0.031 of the bound (the fresh
+value cell_fall's % implies); a report that keeps the smallest change, planted by the test, misses by 11x to 20x the
+bound (`cargo test --release --test signoff_reference reference_variant_changes_of_the_main_job` at d8d625f).
 `reports/variants.md` is the summary of the full job (`meltcalc characterize --cell all --level all`, default devices,
 run outside CI at 70b9e37; `tests/signoff_damaged.rs` requires the CI sample's rows of `reports/variants.csv` to be what
 the sample gives); `samples/` holds the damaged inv_2 (P1 on X0) and nand3_1 (P1 on X2) libraries.
@@ -266,8 +276,16 @@ the sample gives); `samples/` holds the damaged inv_2 (P1 on X0) and nand3_1 (P1
 (set_case_analysis, repeatable; bus bits as `A[0]`). It prints, for every stage (instance output pin), the arrival and
 slew for rise and fall, latest (max) and earliest (min), and the worst path to each output port edge pin by pin, with
 the `when` of the group each stage used; `--from`/`--to` restrict paths as report_checks does, `--paths-only` leaves out
-the stage table. `--sdf FILE` writes the delays as SDF 3.0. The rules, each measured on OpenSTA 3.1.0
-(`notes/opensta-dcalc.md`, pinned by `tests/sta_ports.rs`):
+the stage table. `--sdf FILE` writes the delays as SDF 3.0. The stage table is checked per pin: `tests/dcalc_cli.rs`
+runs `meltcalc dcalc --mode sta` on `../shared/cases/c-stage-slews` (seven fresh samples, the case's constants) and
+holds every stage row, read back by its headings, against the case's `expected.tsv` and against OpenSTA on the same
+files read per pin with `get_property` (`verify::sta_ports::sta_pins`, `scripts/sta/pins.tcl`), within 0.1 %
+(`bound::DCALC_VS_STA`; worst 0.24 and 0.35 of it, the table's five decimals); the same table with the max and min
+slews under each other's heading, planted by the test, misses on 22 values (u7/Y 1160x the bound); `tests/dcalc.rs`
+prints the table of a cell whose arcs give unequal min and max, in both orders, and reads each value back under its
+heading (`cargo test --release --test dcalc_cli --test dcalc` at d8d625f). A value below 5 ps cannot be held to 0.1 %
+through the printed table (its rounding alone is 0.1 % there); the case's smallest is 6.75 ps. The rules, each
+measured on OpenSTA 3.1.0 (`notes/opensta-dcalc.md`, pinned by `tests/sta_ports.rs`):
 
 - A net's load for an edge is the sum of its load pins' `rise_capacitance` / `fall_capacitance` plus `set_load`.
 - Constants from `--case` and from `1'b0`/`1'b1` ties go through each instance's cell function, exactly (every level of
@@ -391,7 +409,8 @@ Measured values in this table are what the row's test prints (the CI log of comm
 | The eight cells against the kit's shipped tt tables: per cell and class, median \|error\| over every kit group against meltcalc's worst group of the same pin, related pin and sense; histograms in `reports/vs_kit.md` | `signoff_kit.rs` | 25 % |
 | Unseen points: per cell, 10 off-grid points (fixed seed) on every state arc, direct ngspice against the state's `when` group; and the maximum over each sense's states against the worst group | `signoff_unseen.rs` | max(5 %, 2 ps) |
 | Unseen points of every timable variant of the damaged CI sample (inv_2 at P1..N3, nand3_1 at P1 and N1 and P1 on X2, fa_1 at P1 and N1, default devices unless named; inv_2 P1, nand3_1 P1 on X2 and fa_1 P1 are timable): 10 off-grid points on every state arc, against the state's group and the worst groups; measured worst 0.28 of the bound (inv_2 P1 cell_fall) | `signoff_damaged.rs` | max(5 %, 2 ps) |
-| Reference deck, independent of characterisation but for the kit's netlist (`src/verify/reference/`, `templates/ref_tran.sp`: one cell instance, one input edge per run, the kit's full model library and its netlist file whole, supplies from the kit header's `voltage_map`, side inputs on DC sources, its own ramp from the kit header, a fixed 0.5 ps step over a 10 ns window, no autostop, its own `CROSS=LAST` measures; an output not settled at the end is error 767): per cell, 2 off-grid points per output pin (the first in the grid's largest-slew interval) on a state picked by the seed, and every state of a21oi_2 B1, mux2i_1 S and fa_1 SUM at one point, each both input edges (70 runs, states from the written groups' `when`). The written tables against it per cell and class, those states' maximum against the worst group, and the direction of each output edge against the written sense (worst: nor2_4 cell_fall, 0.67 of the bound, 1.3 ps at a near-zero delay) | `signoff_reference.rs` | max(5 %, 2 ps); direction above 0 V (1 mV) |
+| Reference deck, independent of characterisation but for the kit's netlist (`src/verify/reference/`, `templates/ref_tran.sp`: one cell instance, one input edge per run, the kit's full model library and its netlist file whole, supplies from the kit header's `voltage_map`, side inputs on DC sources, its own ramp from the kit header, a fixed 0.5 ps step over a 10 ns window, no autostop, its own `CROSS=LAST` measures; an output not settled at the end, off the rails for a fresh cell or moving by more than 1 % of VDD over the window's last 1 ns for any, is error 767): per cell, 2 off-grid points per output pin (the first in the grid's largest-slew interval) on a state picked by the seed, and every state of a21oi_2 B1, mux2i_1 S and fa_1 SUM at one point, each both input edges (70 runs, states from the written groups' `when`). The written tables against it per cell and class, those states' maximum against the worst group, and the direction of each output edge against the written sense (worst: nor2_4 cell_fall, 0.67 of the bound, 1.3 ps at a near-zero delay) | `signoff_reference.rs` | max(5 %, 2 ps); direction above 0 V (1 mV) |
+| Variant report of the main job (`meltcalc characterize`), the P1 row: per class the largest change (CSV and Markdown) and the fresh value its % implies against the reference deck run fresh and with its own breakdown source (P1 of Table I on X0) at the points of `../shared/cases/c-variant-changes` and the small corner, both edges (12 runs), and against that case's table; planted: the smallest change kept. Unit test of `write::summary::changes` (`src/write/summary.rs`): unequal changes, groups in both orders, sign and fresh base | `signoff_reference.rs` | max(5 %, 2 ps) |
 | The committed damaged samples (inv_2 P1, nand3_1 P1 on X2) are what the sample writes; `reports/variants.csv` (the full job, run outside CI) agrees with the sample's status, VOL and VOH | `signoff_damaged.rs` | identical |
 | Every input pin's `rise_capacitance`, `fall_capacitance` and `capacitance` (the eight cells, inv_2 P1) against a second method that shares only the kit netlist with characterisation (small-signal AC over the input's bias, see below), the pin's largest state; its own integration error (every other bias point against all) per state. Measured: worst 0.29 of the bound (fa_1 CIN, -1.45 %), integration error at most 0.021 % (o2bb2ai_1 A1_N) | `signoff_tools.rs` | 5 % |
 | Pin caps against the kit's shipped `capacitance`, `rise_capacitance`, `fall_capacitance`: per cell and input pin ours, the second method and the kit's, per cell the median \|error\| of ours against the kit's (6.3 % nor2_4 to 38.5 % fa_1 in `reports/pin_caps.md`; the kit's netlists have no wiring); `reports/pin_caps.md` must equal what the test computes | `signoff_tools.rs` | report, identical |
@@ -400,6 +419,7 @@ Measured values in this table are what the row's test prints (the CI log of comm
 | The committed samples are what characterisation writes | `cli.rs` | identical |
 | 11-stage inv_2 chain: calc against OpenSTA, and both against transistor-level ngspice, rise and fall | `signoff_path.rs` | 0.1 % and 10 % |
 | Delay calculator against OpenSTA reading the same eight libraries, every committed case with its constants and with none, the reader's netlists (hierarchy, buses, escaped names, netlist ties) and a netlist Yosys/ABC generate from `tests/cases/gen_cmp.v`: every output port's arrival and slew, rise and fall, max and min | `signoff_dcalc.rs` | 0.1 % |
+| Stage table of `meltcalc dcalc --mode sta` on `../shared/cases/c-stage-slews`: every stage row (arrival and slew, rise and fall, max and min), read by its headings, against the case's `expected.tsv` and OpenSTA read per pin (`get_property`); planted: max and min slews under each other's heading. The table of a cell with unequal min and max in both orders; table lookup off the grid in both axes, in the last interval and outside, on a table whose corners differ, against worked arithmetic | `dcalc_cli.rs`, `dcalc.rs` | 0.1 %; 1e-12 |
 | SDF: OpenSTA reads the calculator's SDF of every case with no Warning or Error; its arrivals after `read_sdf` equal the calculator's and its own before. The CLI's SDF of a run that extrapolates also reads clean | `signoff_dcalc.rs`, `dcalc_cli.rs` | 1e-6 (f32) |
 | Delay calculator against ngspice of the whole transistor-level netlist, every committed case, both input edges (`reports/dcalc.md`) | `signoff_dcalc.rs` | 10 % per path |
 | Synthesized cases (`tests/cases/synth`): the worst sensitisable path per input edge against ngspice of the compact transistor-level deck, `accurate` mode (`sta`: within 10 % or in `UNMET.md`); every path net toggles exactly once per edge; the `accurate` mode's slew at every net of its path against ngspice's (one net listed in `UNMET.md`); each stage's error split (table, input slew, load, multiple input switching) adds up within 1 % of the path delay (one stage listed in `UNMET.md`); each remedy raises no case's error; the committed `reports/compact_vs_whole.md` (made outside CI) holds every chosen path, both edges, within its bound | `signoff_synth.rs` | 10 % per path; 20 %; 1 % of the path; 0.5 % |

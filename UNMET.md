@@ -23,7 +23,7 @@ test or report that gives it. Nothing else is skipped. No release is cut while a
 
 | check | figure | limit | measured | why not met yet |
 |---|---|---|---|---|
-| DC reference independent of characterisation (`verify::reference::dc`) | — | its own deck, sharing only the kit's netlist with characterisation | fresh cells: met. Damaged cells: the `.op` deck plays back characterisation's own damaged subckt (the kit subckt with characterisation's `Bobd_<device>` line), so a fault in how characterisation places the breakdown source would be played back as written | the reference builds no breakdown source of its own yet (issue 34) |
+| DC reference independent of characterisation (`verify::reference::dc`) | — | its own deck, sharing only the kit's netlist with characterisation | fresh cells: met. Damaged cells: the `.op` deck plays back characterisation's own damaged subckt (the kit subckt with characterisation's `Bobd_<device>` line), so a fault in how characterisation places the breakdown source would be played back as written | the `.op` reference builds no breakdown source of its own yet; the transient reference's (`verify::reference::breakdown`) is not used there (issue 34) |
 | DC playback at points the sweep never visited (P6) | — | every played-back voltage at a point the sweep did not visit | the curve is played back at 10 points between the sweep's points; VOL and VOH at the rails, which are sweep points (`tests/signoff_dc.rs`) | the levels are defined at the rails; an unvisited point near a rail is not yet played back (issue 34) |
 | Compact path deck against the whole netlist (`compact_vs_whole`, 0.5 %) | — | CI simulates both | CI reads the committed `reports/compact_vs_whole.md` (worst 0.58 of the bound there, made by `cargo run --release --example compact_vs_whole` outside CI: 1505 core-s) and checks its rows; no whole netlist is simulated in CI | the whole netlists cost 1505 core-s, over the CI budget (issue 34) |
 | `path_slew` on every net of the synthesized paths, `accurate` mode against ngspice (`tests/signoff_synth.rs::accurate_slews_of_every_path_net_against_spice`) | `synth.alu8.b[1]_rise.accurate.slew._069_` | 20 % (`path_slew`, the project's own) | +61.63 % (0.0413 against 0.0256 ns) at `_069_`, the output of nor2_4 `_287_`, which falls on A before B arrives and which the `accurate` mode times from A, its causal input; every other net of the six paths within 0.84 of the bound | not explained yet: the NLDM slew of A -> Y at A's slew and the net's pin-cap load is the table's, and the stage-alone copies (`reports/synth_paths.md`) split the delay, not the slew |
