@@ -6,6 +6,7 @@ use crate::characterize::{Characterized, Outcome, Variant};
 use crate::err;
 use crate::error::Result;
 use crate::liberty::model::Cell;
+use crate::measure::dc::DcLevels;
 use crate::verify::checks::{CLASSES, class_table};
 use crate::write::variant::DISCLAIMER;
 use std::path::Path;
@@ -62,6 +63,22 @@ pub fn changes(fresh: &Cell, damaged: &Cell) -> Result<Vec<Change>> {
     Ok(out)
 }
 
+/// The highest VOL and the lowest VOH over a variant's states, each with its state's arc (the
+/// first state on a tie).
+pub fn worst_levels(levels: impl IntoIterator<Item = (String, DcLevels)>) -> ((f64, String), (f64, String)) {
+    let mut vol = (f64::NEG_INFINITY, String::new());
+    let mut voh = (f64::INFINITY, String::new());
+    for (arc, dc) in levels {
+        if dc.vol > vol.0 {
+            vol = (dc.vol, arc.clone());
+        }
+        if dc.voh < voh.0 {
+            voh = (dc.voh, arc);
+        }
+    }
+    (vol, voh)
+}
+
 /// One row of the report.
 #[derive(Debug, Clone)]
 pub struct Row {
@@ -103,16 +120,7 @@ impl Row {
                 (n.cell.clone(), false, n.reason(), Vec::new())
             }
         };
-        let mut vol = (f64::NEG_INFINITY, String::new());
-        let mut voh = (f64::INFINITY, String::new());
-        for (s, dc) in &levels {
-            if dc.vol > vol.0 {
-                vol = (dc.vol, s.arc());
-            }
-            if dc.voh < voh.0 {
-                voh = (dc.voh, s.arc());
-            }
-        }
+        let (vol, voh) = worst_levels(levels.iter().map(|(s, dc)| (s.arc(), *dc)));
         let (level, terminal) = match &v.scenario {
             None => ("fresh".to_string(), String::new()),
             Some(s) => (s.level.clone(), v.terminal.tag().to_string()),
@@ -345,6 +353,29 @@ mod tests {
                 assert!(same(g.pct, pct), "{class}: {} % where the fresh value's base gives {pct} %", g.pct);
                 assert_eq!(g.at, at, "{class}");
             }
+        }
+    }
+
+    /// The report's highest VOL and lowest VOH over the states, each with its arc, on states
+    /// whose levels all differ (the highest VOL and the lowest VOH on different states, neither
+    /// the first nor the last), in both orders; the lowest VOL or highest VOH is another value.
+    #[test]
+    fn highest_vol_and_lowest_voh_in_both_orders() {
+        let states = [
+            ("A -> Y when B", 0.05, 1.70),
+            ("B -> Y when A", 0.31, 1.62),
+            ("C -> Y", 0.12, 1.41),
+            ("D -> Y", 0.02, 1.79),
+        ];
+        for reversed in [false, true] {
+            let mut v: Vec<(String, DcLevels)> =
+                states.iter().map(|(a, vol, voh)| (a.to_string(), DcLevels { vol: *vol, voh: *voh })).collect();
+            if reversed {
+                v.reverse();
+            }
+            let (vol, voh) = worst_levels(v);
+            assert_eq!(vol, (0.31, "B -> Y when A".to_string()), "reversed {reversed}");
+            assert_eq!(voh, (1.41, "C -> Y".to_string()), "reversed {reversed}");
         }
     }
 

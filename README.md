@@ -254,7 +254,8 @@ pin capacitances with the breakdown leakage taken out.
 
 **Reports.** Each variant gets `<library>.md` (a not-timable one only that). Each job writes `variants.md` and
 `variants.csv` to its output folder: per cell × level × device, written or not timable with the reason, the highest
-VOL and lowest VOH over the states, and per table class the largest change against the fresh cell (ps and %): damaged
+VOL and lowest VOH over the states (`write::summary::worst_levels`, unit-tested on unequal levels in both orders), and
+per table class the largest change against the fresh cell (ps and %): damaged
 minus fresh at every written grid point of every timing group, the largest |change| kept with its sign, its % taken of
 the fresh value there (`write::summary::changes`; its unit test, on unequal changes with the groups in both orders, fails
 when the smallest is kept, the sign flips or the damaged value is the base). `tests/signoff_reference.rs` holds the
