@@ -6,7 +6,7 @@ use common::*;
 use meltcalc::characterize::{Setup, Variant, benches, characterize_variant};
 use meltcalc::scenario;
 use meltcalc::verify::bound::VOL_RISE_P1;
-use meltcalc::verify::breakdown::{bsource, dc_levels};
+use meltcalc::verify::breakdown::{bsource, dc_levels, line_against_table};
 use meltcalc::verify::checks::sense;
 
 #[test]
@@ -16,6 +16,28 @@ fn bsource_line_of_each_generated_deck_matches_table_all_levels() {
         let dev = f.setup.default_device(sc.stress).unwrap();
         let b = &benches(&f.setup, &Variant::damaged(sc.clone(), &dev)).unwrap()[0];
         check(&bsource(&f.runner, b, &sc, &format!("inv_2.{}.{dev}", sc.level)).unwrap());
+    }
+}
+
+/// The reference's own breakdown source (`verify::reference::breakdown`, its own expression
+/// text), as it places it in inv_2's copy, swept alone at +-1 V and +-VDD against Table I, all
+/// six levels: the same figure as characterisation's line above.
+#[test]
+fn reference_bsource_line_matches_table_all_levels() {
+    use meltcalc::verify::reference::breakdown::RefBreakdown;
+    let f = fixture();
+    let kit = meltcalc::kit::Kit::locate().unwrap();
+    let netlist = std::fs::read_to_string(kit.cells_spice()).unwrap();
+    for sc in scenario::table() {
+        let dev = f.setup.default_device(sc.stress).unwrap();
+        let (name, text) = RefBreakdown::new(&sc, &dev).subckt(&netlist, CELL, &["Y".to_string()]).unwrap();
+        let lines: Vec<&str> = text.lines().filter(|l| l.starts_with("Bref_")).collect();
+        assert_eq!(lines.len(), 1, "{name}: one breakdown source");
+        let tag = format!("bsource.reference.inv_2.{}.{dev}", sc.level);
+        let vdd = meltcalc::verify::reference::kit::KitHeader::read(&kit).unwrap().nom_voltage;
+        check(
+            &line_against_table(&f.runner, lines[0], &format!("the reference's copy {name}"), vdd, &sc, &tag).unwrap(),
+        );
     }
 }
 

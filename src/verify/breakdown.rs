@@ -36,15 +36,27 @@ pub fn bsource_line(deck: &Deck) -> Result<&str> {
 pub fn bsource(runner: &Runner, damaged: &Bench, sc: &Scenario, tag: &str) -> Result<Figure> {
     let deck = damaged.dc_transfer(DC_STEP)?;
     let line = bsource_line(&deck)?;
-    let vdd = damaged.vdd;
+    line_against_table(runner, line, &format!("deck {}", deck.name), damaged.vdd, sc, &format!("bsource.{tag}"))
+}
+
+/// Any B-source line (`from`: where it was taken) swept alone at V(g,d) = +-1 V and +-`vdd`:
+/// the current ngspice reports through it against I = K*V^p of `sc` from Table I, the worst
+/// of the four points as figure `name`.
+pub fn line_against_table(
+    runner: &Runner,
+    line: &str,
+    from: &str,
+    vdd: f64,
+    sc: &Scenario,
+    name: &str,
+) -> Result<Figure> {
     let at = [-vdd, -1.0, 1.0, vdd];
     let m = runner.run(&bsource_iv(line, &at)?)?;
     let mut figs = Vec::new();
     for (k, v) in at.iter().enumerate() {
         let (sim, want) = (get(&m, &format!("i_{k}"))?, sc.current(*v));
-        let what =
-            format!("at {v} V: ngspice through `{}` of deck {} vs Table I {}", abridged(line), deck.name, sc.level);
-        figs.push(BSOURCE.figure(format!("bsource.{tag}"), sim, want, what));
+        let what = format!("at {v} V: ngspice through `{}` of {from} vs Table I {}", abridged(line), sc.level);
+        figs.push(BSOURCE.figure(name, sim, want, what));
     }
     Ok(bound::worst(figs).expect("four points"))
 }
