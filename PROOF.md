@@ -27,7 +27,7 @@ A figure taken from a committed report names the report; the test that regenerat
 | P7 | Planted fault: the breakdown source moved from gate-drain to gate-source, VOL shift vanishes; caught on a value | `tests/faults.rs::bsource_gate_source_caught_by_vol`, `tests/faults.rs::nand3_1_bsource_gate_source_caught_by_vol` | dc_level 2 mV: inv_2 off by 0.122 V; nand3_1 on X3 0.302 vs 0.369 V (33x) |
 | P8 | Planted fault: output-high and output-low K swapped; caught on a value | `tests/faults.rs::swapped_k_caught_by_vol`, `tests/faults.rs::nand3_1_swapped_k_caught_by_vol`, `tests/faults.rs::p_as_2_and_swapped_k_caught_by_the_bsource_line` | dc_level 2 mV: inv_2 off by 0.107 V; nand3_1 on X3 0.079 vs 0.369 V (145x) |
 | P9 | Planted fault: p read as 2 instead of 5 at the mildest level; caught on a value | `tests/faults.rs::p_as_2_caught_by_vol`, `tests/faults.rs::nand3_1_p_as_2_caught_by_vol`, `tests/faults.rs::p_as_2_and_swapped_k_caught_by_the_bsource_line` | dc_level 2 mV: inv_2 off by 0.095 V; nand3_1 on X3 0.148 vs 0.369 V (110x) |
-| P10 | I = K·V^p from Table I at 1 V and at the supply against the deck's current | `tests/signoff_breakdown.rs::bsource_line_of_each_generated_deck_matches_table_all_levels` | bsource 1e-5 relative, all six levels at ±1 V and ±VDD: worst 0.018 of the bound |
+| P10 | I = K·V^p from Table I at 1 V and at the supply against the deck's current | `tests/signoff_breakdown.rs::bsource_line_of_each_generated_deck_matches_table_all_levels`, `tests/signoff_breakdown.rs::reference_bsource_line_matches_table_all_levels` | bsource 1e-5 relative, all six levels at ±1 V and ±VDD: worst 0.018 of the bound; the reference's own line (`verify::reference::breakdown`) worst 0.018 of the bound too (`tests/signoff_breakdown.rs`, run at 28546f0) |
 | P11a | CI planted fault: rise and fall swapped on an arc where they differ by more than the tolerance; caught by a value outside its tolerance on that arc | `tests/faults.rs::swapped_rise_fall_tables_caught_by_unseen_points`, `tests/signoff_reference.rs::reference_catches_swapped_rise_and_fall_tables`, `tests/faults.rs::every_fault_changes_its_target` | unseen max(5 %, 2 ps): inv_2's rise and fall tables swapped, caught at 25.2x (cell_rise) and 29.7x (fall_transition) the bound (`tests/faults.rs`); the reference deck alone 21.0x (cell_rise) and 5.9x (fall_transition) (`tests/signoff_reference.rs`) |
 | P11b | CI planted fault: a unit off by 1000; caught by a value outside its tolerance on that arc | `tests/faults.rs::capacitance_in_wrong_unit_caught_by_pin_cap`, `tests/faults.rs::every_fault_changes_its_target` | pin_cap 5 %: inv_2's capacitance written x1000, read back through OpenSTA against the second method's AC value, 19979x the bound (`tests/faults.rs`) |
 | P11c | CI planted fault: a wrong timing sense; caught by a value outside its tolerance on that arc | `tests/faults.rs::wrong_timing_sense_caught_by_output_level`, `tests/faults.rs::wrong_timing_sense_on_a_partial_swing_variant_caught_by_direction`, `tests/faults.rs::other_state_sense_caught_by_output_level`, `tests/signoff_reference.rs::reference_catches_wrong_timing_sense`, `tests/faults.rs::every_fault_changes_its_target` | sense 1 mV past 0 V: inv_2 1800x, nand3_1 P1 on X2 (partial swing) 1597x, mux2i_1 S one state's sense 1800x (`tests/faults.rs`); the reference deck's output edge against the written sense 1800x (`tests/signoff_reference.rs`) |

@@ -433,7 +433,7 @@ Measured values in this table are what the row's test prints (the CI log of comm
 | OpenSTA's own rules that the calculator copies (loads per edge, slews merged whatever the constants, min analysis, constants through functions, netlist ties, what `read_sdf` takes) pinned on small netlists | `sta_ports.rs` | f32 |
 | Bad netlists (unknown cell, unknown pin, two drivers, undriven net, loop, no `endmodule`) and bad numbers (NaN, inf, negative transition or load, bad `--case`, `--from`, `--to`): one numbered error naming the line, no panic, no SDF written; a lookup outside a table is a warning naming the extrapolation | `dcalc_cli.rs` | — |
 | Every path case of `tests/cases/paths.tsv` (name, Verilog, top, from, to, case constants, input transition, load) in transistor-level ngspice: per input edge the arrival and slew at `to` and the arrival at every switching net; every stage measured, arrivals grow along the path, slews positive | `path_cases.rs` | — |
-| B-source line of each level's damaged inv_2, taken from the DC transfer deck characterisation runs and swept alone: its current against K·V^p from Table I at ±1 V and ±VDD, all six levels | `signoff_breakdown.rs` | 1e-5 relative |
+| B-source line of each level's damaged inv_2, taken from the DC transfer deck characterisation runs and swept alone: its current against K·V^p from Table I at ±1 V and ±VDD, all six levels; the same for the reference's own line (`verify::reference::breakdown`) | `signoff_breakdown.rs` | 1e-5 relative |
 | DC levels against a prediction from the fresh output I-V of the same state and Table I: inv_2 at all six levels, nand3_1 P1 on X3 in each of its three states (the gate on the arc's input, or a side input held high); the P1 VOL rise of inv_2 is 0.122 V. A source whose output-side terminal is not the output pin, or whose gate is on an internal node, is refused (`meltcalc-718`) | `signoff_breakdown.rs` | 2 mV |
 | Partial swing: every state of every variant of the CI sample, one transient at the grid's slowest point (largest input transition and load, conservative window): the lowest output after the edge that drives it low and the highest after the edge that drives it high, against each of the six output thresholds: not crossed where the state misses the threshold, crossed everywhere else (612 figures; the nearest lies 8.6 mV from its threshold, nand3_1 P1 on X3) | `signoff_damaged.rs` | 1 mV past the threshold |
 | OpenSTA reads every written damaged Liberty of the CI sample (inv_2 P1, nand3_1 P1 on X2, fa_1 P1) with no Warning or Error; input pin caps, and per state with case analysis exactly its group live with its delays and slews at three grid points, equal the written ones; the sense OpenSTA reads predicts the direction ngspice gives, partial swing or not (nand3_1 P1 on X2 swings 1.597 V) | `signoff_damaged.rs` | f32 precision; 1 mV past 0 V |
