@@ -388,7 +388,9 @@ fn reference_variant_changes_of_the_main_job() {
 
     // Planted: a report that keeps the smallest |change| over the grid, worked out here from the
     // two written libraries, must miss the reference on every class.
-    let p1_lib = read_library_file(&out.join(format!("meltcalc_{damaged_cell}__tt_025C_1v80.lib"))).unwrap();
+    // The job writes no Liberty for P1 (not timable in a path): its tables as characterised.
+    let p1_lib = fixture().p1.library.clone();
+    assert_eq!(p1_lib.cells[0].name, damaged_cell, "the fixture's P1 is the job's variant");
     let (fc, dc) = (&fresh_lib.cells[0], &p1_lib.cells[0]);
     for (i, class) in CLASSES.iter().enumerate() {
         let mut least: Option<Written> = None;
