@@ -287,7 +287,7 @@ edges, and against that case's table, each within max(5 %, 2 ps): cell_rise -150
 rise_transition +28.0 ps, fall_transition +45.5 ps; worst 0.031 of the bound (the fresh value cell_fall's % implies);
 a report that keeps the smallest change, planted by the test, misses by 11x to 20x the bound (`cargo test --release
 --test signoff_reference reference_variant_changes_of_the_main_job` at d8d625f). `reports/variants.md` is the summary
-of the full job (`meltcalc characterize --cell all --level all`, default devices, run outside CI at FULLJOB;
+of the full job (`meltcalc characterize --cell all --level all`, default devices, run outside CI at 646c607: 8 variants written, 48 not timable (nine of them not timable in a path), 1547 ngspice runs on a warm work folder;
 `tests/signoff_damaged.rs` requires the CI sample's rows of `reports/variants.csv` to be what the sample gives, the
 in-path check included). `samples/` also holds the tables of the damaged inv_2 (P1 on X0) and nand3_1 (P1 on X2) as
 the Liberty writer gives them, for the format checks (`tests/signoff_damaged.rs`, `tests/wording.rs`): the job does not

@@ -5,12 +5,12 @@ Breakdown variants are named stress scenarios applied to sky130 devices, not a c
 - meltcalc 0.1.0 with ngspice-45 : Circuit level simulation program, corner tt_025C_1v80
 - job: --cell all --level all
 
-VOL is the highest and VOH the lowest DC output level over the cell's arc states (input at a rail, side inputs at their state). The change columns give, per table class, the largest |change| against the fresh cell over every timing group and grid point, in ps, and in % of the fresh value at that point. A variant is not timable when a state's output does not cross one of the library's output thresholds (50 % delay, 20/80 % slew); no Liberty is written for it.
+VOL is the highest and VOH the lowest DC output level over the cell's arc states (input at a rail, side inputs at their state). The change columns give, per table class, the largest |change| against the fresh cell over every timing group and grid point, in ps, and in % of the fresh value at that point. A variant is not timable when a state's output does not cross one of the library's output thresholds (50 % delay, 20/80 % slew), and not timable in a path when, as the middle stage of a three-stage path (a fresh inv_2 before and after it), the delay calculator misses ngspice by more than the path bound at one of the checked points; no Liberty is written for either.
 
 | cell | level | device | status | VOL (V) | VOH (V) | cell_rise ps (%) | cell_fall ps (%) | rise_transition ps (%) | fall_transition ps (%) |
 |---|---|---|---|---|---|---|---|---|---|
 | inv_2 | fresh |  | written | 0.000 | 1.800 | - | - | - | - |
-| inv_2 | P1 | X0 | written | 0.122 | 1.757 | -150.9 (-12 %) | -22.9 (-4 %) | +28.0 (+2 %) | +45.5 (+5 %) |
+| inv_2 | P1 | X0 | not timable in a path | 0.122 | 1.757 | -150.9 (-12 %) | -22.9 (-4 %) | +28.0 (+2 %) | +45.5 (+5 %) |
 | inv_2 | P2 | X0 | not timable | 0.621 | 1.704 | - | - | - | - |
 | inv_2 | P3 | X0 | not timable | 0.577 | 1.494 | - | - | - | - |
 | inv_2 | N1 | X1 | not timable | 0.037 | 1.381 | - | - | - | - |
@@ -24,42 +24,42 @@ VOL is the highest and VOH the lowest DC output level over the cell's arc states
 | nand3_1 | N2 | X0 | not timable | 0.176 | 0.976 | - | - | - | - |
 | nand3_1 | N3 | X0 | not timable | 0.143 | 0.784 | - | - | - | - |
 | nor2_4 | fresh |  | written | 0.000 | 1.800 | - | - | - | - |
-| nor2_4 | P1 | X1 | written | 0.069 | 1.757 | -67.5 (-7 %) | -34.0 (-5 %) | +18.4 (+1 %) | +34.0 (+6 %) |
+| nor2_4 | P1 | X1 | not timable in a path | 0.069 | 1.757 | -67.5 (-7 %) | -34.0 (-5 %) | +18.4 (+1 %) | +34.0 (+6 %) |
 | nor2_4 | P2 | X1 | not timable | 0.398 | 1.705 | - | - | - | - |
-| nor2_4 | P3 | X1 | written | 0.313 | 1.501 | -364.9 (-23 %) | -312.8 (-48 %) | +1281.7 (+95 %) | +626.3 (+540 %) |
-| nor2_4 | N1 | X2 | written | 0.001 | 1.506 | +762.4 (+47 %) | -126.0 (-19 %) | +1233.7 (+93 %) | +212.2 (+40 %) |
+| nor2_4 | P3 | X1 | not timable in a path | 0.313 | 1.501 | -364.9 (-23 %) | -312.8 (-48 %) | +1281.7 (+95 %) | +626.3 (+540 %) |
+| nor2_4 | N1 | X2 | not timable in a path | 0.001 | 1.506 | +762.4 (+47 %) | -126.0 (-19 %) | +1233.7 (+93 %) | +212.2 (+40 %) |
 | nor2_4 | N2 | X2 | not timable | 0.002 | 1.244 | - | - | - | - |
 | nor2_4 | N3 | X2 | not timable | 0.001 | 1.077 | - | - | - | - |
 | a21oi_2 | fresh |  | written | 0.000 | 1.800 | - | - | - | - |
-| a21oi_2 | P1 | X10 | written | 0.198 | 1.721 | -662.7 (-41 %) | -62.9 (-10 %) | +392.9 (+79 %) | +162.1 (+92 %) |
+| a21oi_2 | P1 | X10 | not timable in a path | 0.198 | 1.721 | -662.7 (-41 %) | -62.9 (-10 %) | +392.9 (+79 %) | +162.1 (+92 %) |
 | a21oi_2 | P2 | X10 | not timable | 0.788 | 1.619 | - | - | - | - |
 | a21oi_2 | P3 | X10 | not timable | 0.823 | 1.262 | - | - | - | - |
 | a21oi_2 | N1 | X1 | not timable | 0.002 | 1.381 | - | - | - | - |
 | a21oi_2 | N2 | X1 | not timable | 0.006 | 1.106 | - | - | - | - |
 | a21oi_2 | N3 | X1 | not timable | 0.005 | 0.922 | - | - | - | - |
 | o2bb2ai_1 | fresh |  | written | 0.000 | 1.800 | - | - | - | - |
-| o2bb2ai_1 | P1 | X9 | written | 0.231 | 1.727 | -875.6 (-49 %) | -72.8 (-8 %) | +465.3 (+56 %) | +255.1 (+189 %) |
+| o2bb2ai_1 | P1 | X9 | not timable in a path | 0.231 | 1.727 | -875.6 (-49 %) | -72.8 (-8 %) | +465.3 (+56 %) | +255.1 (+189 %) |
 | o2bb2ai_1 | P2 | X9 | not timable | 0.799 | 1.624 | - | - | - | - |
 | o2bb2ai_1 | P3 | X9 | not timable | 0.941 | 1.242 | - | - | - | - |
 | o2bb2ai_1 | N1 | X1 | not timable | 0.120 | 1.112 | - | - | - | - |
 | o2bb2ai_1 | N2 | X1 | not timable | 0.127 | 0.858 | - | - | - | - |
 | o2bb2ai_1 | N3 | X1 | not timable | 0.101 | 0.663 | - | - | - | - |
 | mux2i_1 | fresh |  | written | 0.000 | 1.800 | - | - | - | - |
-| mux2i_1 | P1 | X9 | written | 0.302 | 1.663 | -942.4 (-55 %) | -154.1 (-17 %) | +852.9 (+108 %) | +601.6 (+305 %) |
+| mux2i_1 | P1 | X9 | not timable in a path | 0.302 | 1.663 | -942.4 (-55 %) | -154.1 (-17 %) | +852.9 (+108 %) | +601.6 (+305 %) |
 | mux2i_1 | P2 | X9 | not timable | 0.987 | 1.472 | - | - | - | - |
 | mux2i_1 | P3 | X9 | not timable | 1.106 | 0.916 | - | - | - | - |
 | mux2i_1 | N1 | X2 | not timable | 0.120 | 1.112 | - | - | - | - |
 | mux2i_1 | N2 | X2 | not timable | 0.127 | 0.858 | - | - | - | - |
 | mux2i_1 | N3 | X2 | not timable | 0.101 | 0.663 | - | - | - | - |
 | xor2_1 | fresh |  | written | 0.000 | 1.800 | - | - | - | - |
-| xor2_1 | P1 | X9 | written | 0.203 | 1.790 | -258.0 (-14 %) | +319.2 (+91 %) | +90.6 (+12 %) | +208.9 (+37 %) |
+| xor2_1 | P1 | X9 | not timable in a path | 0.203 | 1.790 | -258.0 (-14 %) | +319.2 (+91 %) | +90.6 (+12 %) | +208.9 (+37 %) |
 | xor2_1 | P2 | X9 | not timable | 0.846 | 1.704 | - | - | - | - |
 | xor2_1 | P3 | X9 | not timable | 0.909 | 1.408 | - | - | - | - |
 | xor2_1 | N1 | X4 | not timable | 0.003 | 1.244 | - | - | - | - |
 | xor2_1 | N2 | X4 | not timable | 0.011 | 0.976 | - | - | - | - |
 | xor2_1 | N3 | X4 | not timable | 0.009 | 0.784 | - | - | - | - |
 | fa_1 | fresh |  | written | 0.000 | 1.800 | - | - | - | - |
-| fa_1 | P1 | X24 | written | 0.060 | 1.731 | -245.1 (-17 %) | -224.2 (-30 %) | +78.0 (+113 %) | +153.3 (+23 %) |
+| fa_1 | P1 | X24 | not timable in a path | 0.060 | 1.731 | -245.1 (-17 %) | -224.2 (-30 %) | +78.0 (+113 %) | +153.3 (+23 %) |
 | fa_1 | P2 | X24 | not timable | 0.522 | 1.626 | - | - | - | - |
 | fa_1 | P3 | X24 | not timable | 0.701 | 1.223 | - | - | - | - |
 | fa_1 | N1 | X25 | not timable | 0.029 | 1.386 | - | - | - | - |
@@ -68,6 +68,7 @@ VOL is the highest and VOH the lowest DC output level over the cell's arc states
 
 ## Not timable: why
 
+- sky130_fd_sc_hd__inv_2__obd_p1_x0 (P1 on X0): in a path (sky130_fd_sc_hd__inv_2 -> cell -> sky130_fd_sc_hd__inv_2): worst +29.5 % at A -> Y (0.2 ns input rise, 0.0005 pF; calc 0.09854 ns, ngspice 0.07612 ns), bound 10 %; largest DC pin current 91.6 uA
 - sky130_fd_sc_hd__inv_2__obd_p2_x0 (P2 on X0): A -> Y: VOL 0.6213 V at or above slew_lower_threshold_pct_rise (0.3600 V), VOL 0.6213 V at or above slew_lower_threshold_pct_fall (0.3600 V)
 - sky130_fd_sc_hd__inv_2__obd_p3_x0 (P3 on X0): A -> Y: VOL 0.5774 V at or above slew_lower_threshold_pct_rise (0.3600 V), VOL 0.5774 V at or above slew_lower_threshold_pct_fall (0.3600 V)
 - sky130_fd_sc_hd__inv_2__obd_n1_x1 (N1 on X1): A -> Y: VOH 1.3814 V at or below slew_upper_threshold_pct_rise (1.4400 V), VOH 1.3814 V at or below slew_upper_threshold_pct_fall (1.4400 V)
@@ -79,36 +80,44 @@ VOL is the highest and VOH the lowest DC output level over the cell's arc states
 - sky130_fd_sc_hd__nand3_1__obd_n1_x0 (N1 on X0): A -> Y when B&C: VOH 1.2445 V at or below slew_upper_threshold_pct_rise (1.4400 V), VOH 1.2445 V at or below slew_upper_threshold_pct_fall (1.4400 V)
 - sky130_fd_sc_hd__nand3_1__obd_n2_x0 (N2 on X0): A -> Y when B&C: VOH 0.9756 V at or below slew_upper_threshold_pct_rise (1.4400 V), VOH 0.9756 V at or below slew_upper_threshold_pct_fall (1.4400 V)
 - sky130_fd_sc_hd__nand3_1__obd_n3_x0 (N3 on X0): A -> Y when B&C: VOH 0.7842 V at or below output_threshold_pct_rise (0.9000 V), VOH 0.7842 V at or below output_threshold_pct_fall (0.9000 V), VOH 0.7842 V at or below slew_upper_threshold_pct_rise (1.4400 V), VOH 0.7842 V at or below slew_upper_threshold_pct_fall (1.4400 V)
+- sky130_fd_sc_hd__nor2_4__obd_p1_x1 (P1 on X1): in a path (sky130_fd_sc_hd__inv_2 -> cell -> sky130_fd_sc_hd__inv_2): worst +24.7 % at A -> Y when !B (0.2 ns input rise, 0.0005 pF; calc 0.14830 ns, ngspice 0.11897 ns), bound 10 %; largest DC pin current 97.8 uA
 - sky130_fd_sc_hd__nor2_4__obd_p2_x1 (P2 on X1): A -> Y when !B: VOL 0.3977 V at or above slew_lower_threshold_pct_rise (0.3600 V), VOL 0.3977 V at or above slew_lower_threshold_pct_fall (0.3600 V)
+- sky130_fd_sc_hd__nor2_4__obd_p3_x1 (P3 on X1): in a path (sky130_fd_sc_hd__inv_2 -> cell -> sky130_fd_sc_hd__inv_2): worst +98.8 % at A -> Y when !B (0.2 ns input rise, 0.0005 pF; calc 0.13886 ns, ngspice 0.06985 ns), bound 10 %; largest DC pin current 199.8 uA
+- sky130_fd_sc_hd__nor2_4__obd_n1_x2 (N1 on X2): in a path (sky130_fd_sc_hd__inv_2 -> cell -> sky130_fd_sc_hd__inv_2): worst +34.6 % at A -> Y when !B (0.2 ns input fall, 0.0005 pF; calc 0.17368 ns, ngspice 0.12899 ns), bound 10 %; largest DC pin current -174.9 uA
 - sky130_fd_sc_hd__nor2_4__obd_n2_x2 (N2 on X2): A -> Y when !B: VOH 1.2445 V at or below slew_upper_threshold_pct_rise (1.4400 V), VOH 1.2445 V at or below slew_upper_threshold_pct_fall (1.4400 V); B -> Y when !A: VOH 1.2445 V at or below slew_upper_threshold_pct_rise (1.4400 V), VOH 1.2445 V at or below slew_upper_threshold_pct_fall (1.4400 V)
 - sky130_fd_sc_hd__nor2_4__obd_n3_x2 (N3 on X2): A -> Y when !B: VOH 1.0773 V at or below slew_upper_threshold_pct_rise (1.4400 V), VOH 1.0773 V at or below slew_upper_threshold_pct_fall (1.4400 V); B -> Y when !A: VOH 1.0773 V at or below slew_upper_threshold_pct_rise (1.4400 V), VOH 1.0773 V at or below slew_upper_threshold_pct_fall (1.4400 V)
+- sky130_fd_sc_hd__a21oi_2__obd_p1_x10 (P1 on X10): in a path (sky130_fd_sc_hd__inv_2 -> cell -> sky130_fd_sc_hd__inv_2): worst -20.2 % at A2 -> Y when A1&!B1 (0.01 ns input fall, 0.05 pF; calc 0.28014 ns, ngspice 0.35104 ns), bound 10 %; largest DC pin current 82.6 uA
 - sky130_fd_sc_hd__a21oi_2__obd_p2_x10 (P2 on X10): A1 -> Y when A2&!B1: VOL 0.7877 V at or above slew_lower_threshold_pct_rise (0.3600 V), VOL 0.7877 V at or above slew_lower_threshold_pct_fall (0.3600 V); A2 -> Y when A1&!B1: VOL 0.7877 V at or above slew_lower_threshold_pct_rise (0.3600 V), VOL 0.7877 V at or above slew_lower_threshold_pct_fall (0.3600 V); B1 -> Y when A1&!A2: VOL 0.6213 V at or above slew_lower_threshold_pct_rise (0.3600 V), VOL 0.6213 V at or above slew_lower_threshold_pct_fall (0.3600 V)
 - sky130_fd_sc_hd__a21oi_2__obd_p3_x10 (P3 on X10): A1 -> Y when A2&!B1: VOL 0.8230 V at or above slew_lower_threshold_pct_rise (0.3600 V), VOL 0.8230 V at or above slew_lower_threshold_pct_fall (0.3600 V), VOH 1.2623 V at or below slew_upper_threshold_pct_rise (1.4400 V), VOH 1.2623 V at or below slew_upper_threshold_pct_fall (1.4400 V); A2 -> Y when A1&!B1: VOL 0.8230 V at or above slew_lower_threshold_pct_rise (0.3600 V), VOL 0.8230 V at or above slew_lower_threshold_pct_fall (0.3600 V); B1 -> Y when !A1&!A2: VOH 1.3747 V at or below slew_upper_threshold_pct_rise (1.4400 V), VOH 1.3747 V at or below slew_upper_threshold_pct_fall (1.4400 V); B1 -> Y when !A1&A2: VOH 1.2623 V at or below slew_upper_threshold_pct_rise (1.4400 V), VOH 1.2623 V at or below slew_upper_threshold_pct_fall (1.4400 V); B1 -> Y when A1&!A2: VOL 0.5774 V at or above slew_lower_threshold_pct_rise (0.3600 V), VOL 0.5774 V at or above slew_lower_threshold_pct_fall (0.3600 V)
 - sky130_fd_sc_hd__a21oi_2__obd_n1_x1 (N1 on X1): A1 -> Y when A2&!B1: VOH 1.3814 V at or below slew_upper_threshold_pct_rise (1.4400 V), VOH 1.3814 V at or below slew_upper_threshold_pct_fall (1.4400 V); B1 -> Y when !A1&A2: VOH 1.3814 V at or below slew_upper_threshold_pct_rise (1.4400 V), VOH 1.3814 V at or below slew_upper_threshold_pct_fall (1.4400 V)
 - sky130_fd_sc_hd__a21oi_2__obd_n2_x1 (N2 on X1): A1 -> Y when A2&!B1: VOH 1.1062 V at or below slew_upper_threshold_pct_rise (1.4400 V), VOH 1.1062 V at or below slew_upper_threshold_pct_fall (1.4400 V); B1 -> Y when !A1&!A2: VOH 1.2445 V at or below slew_upper_threshold_pct_rise (1.4400 V), VOH 1.2445 V at or below slew_upper_threshold_pct_fall (1.4400 V); B1 -> Y when !A1&A2: VOH 1.1062 V at or below slew_upper_threshold_pct_rise (1.4400 V), VOH 1.1062 V at or below slew_upper_threshold_pct_fall (1.4400 V)
 - sky130_fd_sc_hd__a21oi_2__obd_n3_x1 (N3 on X1): A1 -> Y when A2&!B1: VOH 0.9219 V at or below slew_upper_threshold_pct_rise (1.4400 V), VOH 0.9219 V at or below slew_upper_threshold_pct_fall (1.4400 V); B1 -> Y when !A1&!A2: VOH 1.0773 V at or below slew_upper_threshold_pct_rise (1.4400 V), VOH 1.0773 V at or below slew_upper_threshold_pct_fall (1.4400 V); B1 -> Y when !A1&A2: VOH 0.9219 V at or below slew_upper_threshold_pct_rise (1.4400 V), VOH 0.9219 V at or below slew_upper_threshold_pct_fall (1.4400 V)
+- sky130_fd_sc_hd__o2bb2ai_1__obd_p1_x9 (P1 on X9): in a path (sky130_fd_sc_hd__inv_2 -> cell -> sky130_fd_sc_hd__inv_2): worst -23.2 % at B2 -> Y when !A1_N&!A2_N&!B1 (0.01 ns input fall, 0.05 pF; calc 0.28228 ns, ngspice 0.36760 ns), bound 10 %; largest DC pin current -0.0 uA
 - sky130_fd_sc_hd__o2bb2ai_1__obd_p2_x9 (P2 on X9): A1_N -> Y when A2_N&!B1&B2: VOL 0.6938 V at or above slew_lower_threshold_pct_rise (0.3600 V), VOL 0.6938 V at or above slew_lower_threshold_pct_fall (0.3600 V); A1_N -> Y when A2_N&B1&!B2: VOL 0.6938 V at or above slew_lower_threshold_pct_rise (0.3600 V), VOL 0.6938 V at or above slew_lower_threshold_pct_fall (0.3600 V); A1_N -> Y when A2_N&B1&B2: VOL 0.6305 V at or above slew_lower_threshold_pct_rise (0.3600 V), VOL 0.6305 V at or above slew_lower_threshold_pct_fall (0.3600 V); A2_N -> Y when A1_N&!B1&B2: VOL 0.6938 V at or above slew_lower_threshold_pct_rise (0.3600 V), VOL 0.6938 V at or above slew_lower_threshold_pct_fall (0.3600 V); A2_N -> Y when A1_N&B1&!B2: VOL 0.6938 V at or above slew_lower_threshold_pct_rise (0.3600 V), VOL 0.6938 V at or above slew_lower_threshold_pct_fall (0.3600 V); A2_N -> Y when A1_N&B1&B2: VOL 0.6305 V at or above slew_lower_threshold_pct_rise (0.3600 V), VOL 0.6305 V at or above slew_lower_threshold_pct_fall (0.3600 V); B1 -> Y when !A1_N&!A2_N&!B2: VOL 0.7988 V at or above slew_lower_threshold_pct_rise (0.3600 V), VOL 0.7988 V at or above slew_lower_threshold_pct_fall (0.3600 V); B1 -> Y when !A1_N&A2_N&!B2: VOL 0.6938 V at or above slew_lower_threshold_pct_rise (0.3600 V), VOL 0.6938 V at or above slew_lower_threshold_pct_fall (0.3600 V); B1 -> Y when A1_N&!A2_N&!B2: VOL 0.6938 V at or above slew_lower_threshold_pct_rise (0.3600 V), VOL 0.6938 V at or above slew_lower_threshold_pct_fall (0.3600 V); B2 -> Y when !A1_N&!A2_N&!B1: VOL 0.7988 V at or above slew_lower_threshold_pct_rise (0.3600 V), VOL 0.7988 V at or above slew_lower_threshold_pct_fall (0.3600 V); B2 -> Y when !A1_N&A2_N&!B1: VOL 0.6938 V at or above slew_lower_threshold_pct_rise (0.3600 V), VOL 0.6938 V at or above slew_lower_threshold_pct_fall (0.3600 V); B2 -> Y when A1_N&!A2_N&!B1: VOL 0.6938 V at or above slew_lower_threshold_pct_rise (0.3600 V), VOL 0.6938 V at or above slew_lower_threshold_pct_fall (0.3600 V)
 - sky130_fd_sc_hd__o2bb2ai_1__obd_p3_x9 (P3 on X9): A1_N -> Y when A2_N&!B1&B2: VOL 0.8518 V at or above slew_lower_threshold_pct_rise (0.3600 V), VOL 0.8518 V at or above slew_lower_threshold_pct_fall (0.3600 V), VOH 1.2417 V at or below slew_upper_threshold_pct_rise (1.4400 V), VOH 1.2417 V at or below slew_upper_threshold_pct_fall (1.4400 V); A1_N -> Y when A2_N&B1&!B2: VOL 0.8518 V at or above slew_lower_threshold_pct_rise (0.3600 V), VOL 0.8518 V at or above slew_lower_threshold_pct_fall (0.3600 V), VOH 1.2417 V at or below slew_upper_threshold_pct_rise (1.4400 V), VOH 1.2417 V at or below slew_upper_threshold_pct_fall (1.4400 V); A1_N -> Y when A2_N&B1&B2: VOL 0.7844 V at or above slew_lower_threshold_pct_rise (0.3600 V), VOL 0.7844 V at or above slew_lower_threshold_pct_fall (0.3600 V), VOH 1.2417 V at or below slew_upper_threshold_pct_rise (1.4400 V), VOH 1.2417 V at or below slew_upper_threshold_pct_fall (1.4400 V); A2_N -> Y when A1_N&!B1&B2: VOL 0.8518 V at or above slew_lower_threshold_pct_rise (0.3600 V), VOL 0.8518 V at or above slew_lower_threshold_pct_fall (0.3600 V), VOH 1.2417 V at or below slew_upper_threshold_pct_rise (1.4400 V), VOH 1.2417 V at or below slew_upper_threshold_pct_fall (1.4400 V); A2_N -> Y when A1_N&B1&!B2: VOL 0.8518 V at or above slew_lower_threshold_pct_rise (0.3600 V), VOL 0.8518 V at or above slew_lower_threshold_pct_fall (0.3600 V), VOH 1.2417 V at or below slew_upper_threshold_pct_rise (1.4400 V), VOH 1.2417 V at or below slew_upper_threshold_pct_fall (1.4400 V); A2_N -> Y when A1_N&B1&B2: VOL 0.7844 V at or above slew_lower_threshold_pct_rise (0.3600 V), VOL 0.7844 V at or above slew_lower_threshold_pct_fall (0.3600 V), VOH 1.2417 V at or below slew_upper_threshold_pct_rise (1.4400 V), VOH 1.2417 V at or below slew_upper_threshold_pct_fall (1.4400 V); B1 -> Y when !A1_N&!A2_N&!B2: VOL 0.9415 V at or above output_threshold_pct_rise (0.9000 V), VOL 0.9415 V at or above output_threshold_pct_fall (0.9000 V), VOL 0.9415 V at or above slew_lower_threshold_pct_rise (0.3600 V), VOL 0.9415 V at or above slew_lower_threshold_pct_fall (0.3600 V); B1 -> Y when !A1_N&A2_N&!B2: VOL 0.8518 V at or above slew_lower_threshold_pct_rise (0.3600 V), VOL 0.8518 V at or above slew_lower_threshold_pct_fall (0.3600 V); B1 -> Y when A1_N&!A2_N&!B2: VOL 0.8518 V at or above slew_lower_threshold_pct_rise (0.3600 V), VOL 0.8518 V at or above slew_lower_threshold_pct_fall (0.3600 V); B2 -> Y when !A1_N&!A2_N&!B1: VOL 0.9415 V at or above output_threshold_pct_rise (0.9000 V), VOL 0.9415 V at or above output_threshold_pct_fall (0.9000 V), VOL 0.9415 V at or above slew_lower_threshold_pct_rise (0.3600 V), VOL 0.9415 V at or above slew_lower_threshold_pct_fall (0.3600 V); B2 -> Y when !A1_N&A2_N&!B1: VOL 0.8518 V at or above slew_lower_threshold_pct_rise (0.3600 V), VOL 0.8518 V at or above slew_lower_threshold_pct_fall (0.3600 V); B2 -> Y when A1_N&!A2_N&!B1: VOL 0.8518 V at or above slew_lower_threshold_pct_rise (0.3600 V), VOL 0.8518 V at or above slew_lower_threshold_pct_fall (0.3600 V)
 - sky130_fd_sc_hd__o2bb2ai_1__obd_n1_x1 (N1 on X1): A1_N -> Y when A2_N&B1&!B2: VOH 1.2445 V at or below slew_upper_threshold_pct_rise (1.4400 V), VOH 1.2445 V at or below slew_upper_threshold_pct_fall (1.4400 V); A2_N -> Y when A1_N&B1&!B2: VOH 1.2445 V at or below slew_upper_threshold_pct_rise (1.4400 V), VOH 1.2445 V at or below slew_upper_threshold_pct_fall (1.4400 V); B1 -> Y when !A1_N&!A2_N&!B2: VOH 1.1123 V at or below slew_upper_threshold_pct_rise (1.4400 V), VOH 1.1123 V at or below slew_upper_threshold_pct_fall (1.4400 V); B1 -> Y when !A1_N&A2_N&!B2: VOH 1.1123 V at or below slew_upper_threshold_pct_rise (1.4400 V), VOH 1.1123 V at or below slew_upper_threshold_pct_fall (1.4400 V); B1 -> Y when A1_N&!A2_N&!B2: VOH 1.1123 V at or below slew_upper_threshold_pct_rise (1.4400 V), VOH 1.1123 V at or below slew_upper_threshold_pct_fall (1.4400 V); B2 -> Y when !A1_N&!A2_N&!B1: VOH 1.1123 V at or below slew_upper_threshold_pct_rise (1.4400 V), VOH 1.1123 V at or below slew_upper_threshold_pct_fall (1.4400 V); B2 -> Y when !A1_N&A2_N&!B1: VOH 1.1123 V at or below slew_upper_threshold_pct_rise (1.4400 V), VOH 1.1123 V at or below slew_upper_threshold_pct_fall (1.4400 V); B2 -> Y when A1_N&!A2_N&!B1: VOH 1.1123 V at or below slew_upper_threshold_pct_rise (1.4400 V), VOH 1.1123 V at or below slew_upper_threshold_pct_fall (1.4400 V)
 - sky130_fd_sc_hd__o2bb2ai_1__obd_n2_x1 (N2 on X1): A1_N -> Y when A2_N&B1&!B2: VOH 0.9756 V at or below slew_upper_threshold_pct_rise (1.4400 V), VOH 0.9756 V at or below slew_upper_threshold_pct_fall (1.4400 V); A2_N -> Y when A1_N&B1&!B2: VOH 0.9756 V at or below slew_upper_threshold_pct_rise (1.4400 V), VOH 0.9756 V at or below slew_upper_threshold_pct_fall (1.4400 V); B1 -> Y when !A1_N&!A2_N&!B2: VOH 0.8580 V at or below output_threshold_pct_rise (0.9000 V), VOH 0.8580 V at or below output_threshold_pct_fall (0.9000 V), VOH 0.8580 V at or below slew_upper_threshold_pct_rise (1.4400 V), VOH 0.8580 V at or below slew_upper_threshold_pct_fall (1.4400 V); B1 -> Y when !A1_N&A2_N&!B2: VOH 0.8580 V at or below output_threshold_pct_rise (0.9000 V), VOH 0.8580 V at or below output_threshold_pct_fall (0.9000 V), VOH 0.8580 V at or below slew_upper_threshold_pct_rise (1.4400 V), VOH 0.8580 V at or below slew_upper_threshold_pct_fall (1.4400 V); B1 -> Y when A1_N&!A2_N&!B2: VOH 0.8580 V at or below output_threshold_pct_rise (0.9000 V), VOH 0.8580 V at or below output_threshold_pct_fall (0.9000 V), VOH 0.8580 V at or below slew_upper_threshold_pct_rise (1.4400 V), VOH 0.8580 V at or below slew_upper_threshold_pct_fall (1.4400 V); B2 -> Y when !A1_N&!A2_N&!B1: VOH 0.8580 V at or below output_threshold_pct_rise (0.9000 V), VOH 0.8580 V at or below output_threshold_pct_fall (0.9000 V), VOH 0.8580 V at or below slew_upper_threshold_pct_rise (1.4400 V), VOH 0.8580 V at or below slew_upper_threshold_pct_fall (1.4400 V); B2 -> Y when !A1_N&A2_N&!B1: VOH 0.8580 V at or below output_threshold_pct_rise (0.9000 V), VOH 0.8580 V at or below output_threshold_pct_fall (0.9000 V), VOH 0.8580 V at or below slew_upper_threshold_pct_rise (1.4400 V), VOH 0.8580 V at or below slew_upper_threshold_pct_fall (1.4400 V); B2 -> Y when A1_N&!A2_N&!B1: VOH 0.8580 V at or below output_threshold_pct_rise (0.9000 V), VOH 0.8580 V at or below output_threshold_pct_fall (0.9000 V), VOH 0.8580 V at or below slew_upper_threshold_pct_rise (1.4400 V), VOH 0.8580 V at or below slew_upper_threshold_pct_fall (1.4400 V)
 - sky130_fd_sc_hd__o2bb2ai_1__obd_n3_x1 (N3 on X1): A1_N -> Y when A2_N&B1&!B2: VOH 0.7842 V at or below output_threshold_pct_rise (0.9000 V), VOH 0.7842 V at or below output_threshold_pct_fall (0.9000 V), VOH 0.7842 V at or below slew_upper_threshold_pct_rise (1.4400 V), VOH 0.7842 V at or below slew_upper_threshold_pct_fall (1.4400 V); A2_N -> Y when A1_N&B1&!B2: VOH 0.7842 V at or below output_threshold_pct_rise (0.9000 V), VOH 0.7842 V at or below output_threshold_pct_fall (0.9000 V), VOH 0.7842 V at or below slew_upper_threshold_pct_rise (1.4400 V), VOH 0.7842 V at or below slew_upper_threshold_pct_fall (1.4400 V); B1 -> Y when !A1_N&!A2_N&!B2: VOH 0.6630 V at or below output_threshold_pct_rise (0.9000 V), VOH 0.6630 V at or below output_threshold_pct_fall (0.9000 V), VOH 0.6630 V at or below slew_upper_threshold_pct_rise (1.4400 V), VOH 0.6630 V at or below slew_upper_threshold_pct_fall (1.4400 V); B1 -> Y when !A1_N&A2_N&!B2: VOH 0.6630 V at or below output_threshold_pct_rise (0.9000 V), VOH 0.6630 V at or below output_threshold_pct_fall (0.9000 V), VOH 0.6630 V at or below slew_upper_threshold_pct_rise (1.4400 V), VOH 0.6630 V at or below slew_upper_threshold_pct_fall (1.4400 V); B1 -> Y when A1_N&!A2_N&!B2: VOH 0.6630 V at or below output_threshold_pct_rise (0.9000 V), VOH 0.6630 V at or below output_threshold_pct_fall (0.9000 V), VOH 0.6630 V at or below slew_upper_threshold_pct_rise (1.4400 V), VOH 0.6630 V at or below slew_upper_threshold_pct_fall (1.4400 V); B2 -> Y when !A1_N&!A2_N&!B1: VOH 0.6630 V at or below output_threshold_pct_rise (0.9000 V), VOH 0.6630 V at or below output_threshold_pct_fall (0.9000 V), VOH 0.6630 V at or below slew_upper_threshold_pct_rise (1.4400 V), VOH 0.6630 V at or below slew_upper_threshold_pct_fall (1.4400 V); B2 -> Y when !A1_N&A2_N&!B1: VOH 0.6630 V at or below output_threshold_pct_rise (0.9000 V), VOH 0.6630 V at or below output_threshold_pct_fall (0.9000 V), VOH 0.6630 V at or below slew_upper_threshold_pct_rise (1.4400 V), VOH 0.6630 V at or below slew_upper_threshold_pct_fall (1.4400 V); B2 -> Y when A1_N&!A2_N&!B1: VOH 0.6630 V at or below output_threshold_pct_rise (0.9000 V), VOH 0.6630 V at or below output_threshold_pct_fall (0.9000 V), VOH 0.6630 V at or below slew_upper_threshold_pct_rise (1.4400 V), VOH 0.6630 V at or below slew_upper_threshold_pct_fall (1.4400 V)
+- sky130_fd_sc_hd__mux2i_1__obd_p1_x9 (P1 on X9): in a path (sky130_fd_sc_hd__inv_2 -> cell -> sky130_fd_sc_hd__inv_2): worst -31.2 % at A1 -> Y when A0&S (0.01 ns input fall, 0.05 pF; calc 0.28550 ns, ngspice 0.41467 ns), bound 10 %; largest DC pin current 67.7 uA
 - sky130_fd_sc_hd__mux2i_1__obd_p2_x9 (P2 on X9): A0 -> Y when !A1&!S: VOL 0.9866 V at or above output_threshold_pct_rise (0.9000 V), VOL 0.9866 V at or above output_threshold_pct_fall (0.9000 V), VOL 0.9866 V at or above slew_lower_threshold_pct_rise (0.3600 V), VOL 0.9866 V at or above slew_lower_threshold_pct_fall (0.3600 V); A0 -> Y when A1&!S: VOL 0.9866 V at or above output_threshold_pct_rise (0.9000 V), VOL 0.9866 V at or above output_threshold_pct_fall (0.9000 V), VOL 0.9866 V at or above slew_lower_threshold_pct_rise (0.3600 V), VOL 0.9866 V at or above slew_lower_threshold_pct_fall (0.3600 V); A1 -> Y when A0&S: VOL 0.9866 V at or above output_threshold_pct_rise (0.9000 V), VOL 0.9866 V at or above output_threshold_pct_fall (0.9000 V), VOL 0.9866 V at or above slew_lower_threshold_pct_rise (0.3600 V), VOL 0.9866 V at or above slew_lower_threshold_pct_fall (0.3600 V); S -> Y when A0&!A1: VOL 0.9866 V at or above output_threshold_pct_rise (0.9000 V), VOL 0.9866 V at or above output_threshold_pct_fall (0.9000 V), VOL 0.9866 V at or above slew_lower_threshold_pct_rise (0.3600 V), VOL 0.9866 V at or above slew_lower_threshold_pct_fall (0.3600 V)
 - sky130_fd_sc_hd__mux2i_1__obd_p3_x9 (P3 on X9): A0 -> Y when !A1&!S: VOL 0.9158 V at or above output_threshold_pct_rise (0.9000 V), VOL 0.9158 V at or above output_threshold_pct_fall (0.9000 V), VOL 0.9158 V at or above slew_lower_threshold_pct_rise (0.3600 V), VOL 0.9158 V at or above slew_lower_threshold_pct_fall (0.3600 V), VOH 1.1057 V at or below slew_upper_threshold_pct_rise (1.4400 V), VOH 1.1057 V at or below slew_upper_threshold_pct_fall (1.4400 V); A0 -> Y when A1&!S: VOL 0.9158 V at or above output_threshold_pct_rise (0.9000 V), VOL 0.9158 V at or above output_threshold_pct_fall (0.9000 V), VOL 0.9158 V at or above slew_lower_threshold_pct_rise (0.3600 V), VOL 0.9158 V at or above slew_lower_threshold_pct_fall (0.3600 V), VOH 1.1057 V at or below slew_upper_threshold_pct_rise (1.4400 V), VOH 1.1057 V at or below slew_upper_threshold_pct_fall (1.4400 V); A1 -> Y when !A0&S: VOH 0.9158 V at or below slew_upper_threshold_pct_rise (1.4400 V), VOH 0.9158 V at or below slew_upper_threshold_pct_fall (1.4400 V); A1 -> Y when A0&S: VOL 1.1057 V at or above output_threshold_pct_rise (0.9000 V), VOL 1.1057 V at or above output_threshold_pct_fall (0.9000 V), VOL 1.1057 V at or above slew_lower_threshold_pct_rise (0.3600 V), VOL 1.1057 V at or above slew_lower_threshold_pct_fall (0.3600 V); S -> Y when !A0&A1: VOH 0.9158 V at or below slew_upper_threshold_pct_rise (1.4400 V), VOH 0.9158 V at or below slew_upper_threshold_pct_fall (1.4400 V); S -> Y when A0&!A1: VOL 1.1057 V at or above output_threshold_pct_rise (0.9000 V), VOL 1.1057 V at or above output_threshold_pct_fall (0.9000 V), VOL 1.1057 V at or above slew_lower_threshold_pct_rise (0.3600 V), VOL 1.1057 V at or above slew_lower_threshold_pct_fall (0.3600 V)
 - sky130_fd_sc_hd__mux2i_1__obd_n1_x2 (N1 on X2): A0 -> Y when !A1&!S: VOH 1.1123 V at or below slew_upper_threshold_pct_rise (1.4400 V), VOH 1.1123 V at or below slew_upper_threshold_pct_fall (1.4400 V); A0 -> Y when A1&!S: VOH 1.1123 V at or below slew_upper_threshold_pct_rise (1.4400 V), VOH 1.1123 V at or below slew_upper_threshold_pct_fall (1.4400 V); A1 -> Y when !A0&S: VOH 1.1123 V at or below slew_upper_threshold_pct_rise (1.4400 V), VOH 1.1123 V at or below slew_upper_threshold_pct_fall (1.4400 V); S -> Y when !A0&A1: VOH 1.1123 V at or below slew_upper_threshold_pct_rise (1.4400 V), VOH 1.1123 V at or below slew_upper_threshold_pct_fall (1.4400 V)
 - sky130_fd_sc_hd__mux2i_1__obd_n2_x2 (N2 on X2): A0 -> Y when !A1&!S: VOH 0.8580 V at or below output_threshold_pct_rise (0.9000 V), VOH 0.8580 V at or below output_threshold_pct_fall (0.9000 V), VOH 0.8580 V at or below slew_upper_threshold_pct_rise (1.4400 V), VOH 0.8580 V at or below slew_upper_threshold_pct_fall (1.4400 V); A0 -> Y when A1&!S: VOH 0.8580 V at or below output_threshold_pct_rise (0.9000 V), VOH 0.8580 V at or below output_threshold_pct_fall (0.9000 V), VOH 0.8580 V at or below slew_upper_threshold_pct_rise (1.4400 V), VOH 0.8580 V at or below slew_upper_threshold_pct_fall (1.4400 V); A1 -> Y when !A0&S: VOH 0.8580 V at or below output_threshold_pct_rise (0.9000 V), VOH 0.8580 V at or below output_threshold_pct_fall (0.9000 V), VOH 0.8580 V at or below slew_upper_threshold_pct_rise (1.4400 V), VOH 0.8580 V at or below slew_upper_threshold_pct_fall (1.4400 V); S -> Y when !A0&A1: VOH 0.8580 V at or below output_threshold_pct_rise (0.9000 V), VOH 0.8580 V at or below output_threshold_pct_fall (0.9000 V), VOH 0.8580 V at or below slew_upper_threshold_pct_rise (1.4400 V), VOH 0.8580 V at or below slew_upper_threshold_pct_fall (1.4400 V)
 - sky130_fd_sc_hd__mux2i_1__obd_n3_x2 (N3 on X2): A0 -> Y when !A1&!S: VOH 0.6630 V at or below output_threshold_pct_rise (0.9000 V), VOH 0.6630 V at or below output_threshold_pct_fall (0.9000 V), VOH 0.6630 V at or below slew_upper_threshold_pct_rise (1.4400 V), VOH 0.6630 V at or below slew_upper_threshold_pct_fall (1.4400 V); A0 -> Y when A1&!S: VOH 0.6630 V at or below output_threshold_pct_rise (0.9000 V), VOH 0.6630 V at or below output_threshold_pct_fall (0.9000 V), VOH 0.6630 V at or below slew_upper_threshold_pct_rise (1.4400 V), VOH 0.6630 V at or below slew_upper_threshold_pct_fall (1.4400 V); A1 -> Y when !A0&S: VOH 0.6630 V at or below output_threshold_pct_rise (0.9000 V), VOH 0.6630 V at or below output_threshold_pct_fall (0.9000 V), VOH 0.6630 V at or below slew_upper_threshold_pct_rise (1.4400 V), VOH 0.6630 V at or below slew_upper_threshold_pct_fall (1.4400 V); S -> Y when !A0&A1: VOH 0.6630 V at or below output_threshold_pct_rise (0.9000 V), VOH 0.6630 V at or below output_threshold_pct_fall (0.9000 V), VOH 0.6630 V at or below slew_upper_threshold_pct_rise (1.4400 V), VOH 0.6630 V at or below slew_upper_threshold_pct_fall (1.4400 V)
+- sky130_fd_sc_hd__xor2_1__obd_p1_x9 (P1 on X9): in a path (sky130_fd_sc_hd__inv_2 -> cell -> sky130_fd_sc_hd__inv_2): worst -18.6 % at B -> X when A (0.01 ns input fall, 0.05 pF; calc 0.31087 ns, ngspice 0.38197 ns), bound 10 %; largest DC pin current 81.0 uA
 - sky130_fd_sc_hd__xor2_1__obd_p2_x9 (P2 on X9): A -> X when B: VOL 0.8462 V at or above slew_lower_threshold_pct_rise (0.3600 V), VOL 0.8462 V at or above slew_lower_threshold_pct_fall (0.3600 V); B -> X when A: VOL 0.8462 V at or above slew_lower_threshold_pct_rise (0.3600 V), VOL 0.8462 V at or above slew_lower_threshold_pct_fall (0.3600 V)
 - sky130_fd_sc_hd__xor2_1__obd_p3_x9 (P3 on X9): A -> X when B: VOL 0.9085 V at or above output_threshold_pct_rise (0.9000 V), VOL 0.9085 V at or above output_threshold_pct_fall (0.9000 V), VOL 0.9085 V at or above slew_lower_threshold_pct_rise (0.3600 V), VOL 0.9085 V at or above slew_lower_threshold_pct_fall (0.3600 V), VOH 1.4078 V at or below slew_upper_threshold_pct_rise (1.4400 V), VOH 1.4078 V at or below slew_upper_threshold_pct_fall (1.4400 V); B -> X when !A: VOH 1.4078 V at or below slew_upper_threshold_pct_rise (1.4400 V), VOH 1.4078 V at or below slew_upper_threshold_pct_fall (1.4400 V); B -> X when A: VOL 0.9085 V at or above output_threshold_pct_rise (0.9000 V), VOL 0.9085 V at or above output_threshold_pct_fall (0.9000 V), VOL 0.9085 V at or above slew_lower_threshold_pct_rise (0.3600 V), VOL 0.9085 V at or above slew_lower_threshold_pct_fall (0.3600 V)
 - sky130_fd_sc_hd__xor2_1__obd_n1_x4 (N1 on X4): A -> X when B: VOH 1.2445 V at or below slew_upper_threshold_pct_rise (1.4400 V), VOH 1.2445 V at or below slew_upper_threshold_pct_fall (1.4400 V); B -> X when !A: VOH 1.2445 V at or below slew_upper_threshold_pct_rise (1.4400 V), VOH 1.2445 V at or below slew_upper_threshold_pct_fall (1.4400 V)
 - sky130_fd_sc_hd__xor2_1__obd_n2_x4 (N2 on X4): A -> X when B: VOH 0.9756 V at or below slew_upper_threshold_pct_rise (1.4400 V), VOH 0.9756 V at or below slew_upper_threshold_pct_fall (1.4400 V); B -> X when !A: VOH 0.9756 V at or below slew_upper_threshold_pct_rise (1.4400 V), VOH 0.9756 V at or below slew_upper_threshold_pct_fall (1.4400 V)
 - sky130_fd_sc_hd__xor2_1__obd_n3_x4 (N3 on X4): A -> X when B: VOH 0.7842 V at or below output_threshold_pct_rise (0.9000 V), VOH 0.7842 V at or below output_threshold_pct_fall (0.9000 V), VOH 0.7842 V at or below slew_upper_threshold_pct_rise (1.4400 V), VOH 0.7842 V at or below slew_upper_threshold_pct_fall (1.4400 V); B -> X when !A: VOH 0.7842 V at or below output_threshold_pct_rise (0.9000 V), VOH 0.7842 V at or below output_threshold_pct_fall (0.9000 V), VOH 0.7842 V at or below slew_upper_threshold_pct_rise (1.4400 V), VOH 0.7842 V at or below slew_upper_threshold_pct_fall (1.4400 V)
+- sky130_fd_sc_hd__fa_1__obd_p1_x24 (P1 on X24): in a path (sky130_fd_sc_hd__inv_2 -> cell -> sky130_fd_sc_hd__inv_2): worst +22.0 % at CIN -> SUM when !A&B (0.01 ns input fall, 0.0005 pF; calc 0.30490 ns, ngspice 0.24985 ns), bound 10 %; largest DC pin current -0.0 uA
 - sky130_fd_sc_hd__fa_1__obd_p2_x24 (P2 on X24): A -> COUT when !B&CIN: VOL 0.5225 V at or above slew_lower_threshold_pct_rise (0.3600 V), VOL 0.5225 V at or above slew_lower_threshold_pct_fall (0.3600 V); A -> COUT when B&!CIN: VOL 0.5225 V at or above slew_lower_threshold_pct_rise (0.3600 V), VOL 0.5225 V at or above slew_lower_threshold_pct_fall (0.3600 V); B -> COUT when !A&CIN: VOL 0.5225 V at or above slew_lower_threshold_pct_rise (0.3600 V), VOL 0.5225 V at or above slew_lower_threshold_pct_fall (0.3600 V); B -> COUT when A&!CIN: VOL 0.5225 V at or above slew_lower_threshold_pct_rise (0.3600 V), VOL 0.5225 V at or above slew_lower_threshold_pct_fall (0.3600 V); CIN -> COUT when !A&B: VOL 0.5225 V at or above slew_lower_threshold_pct_rise (0.3600 V), VOL 0.5225 V at or above slew_lower_threshold_pct_fall (0.3600 V); CIN -> COUT when A&!B: VOL 0.5225 V at or above slew_lower_threshold_pct_rise (0.3600 V), VOL 0.5225 V at or above slew_lower_threshold_pct_fall (0.3600 V)
 - sky130_fd_sc_hd__fa_1__obd_p3_x24 (P3 on X24): A -> COUT when !B&CIN: VOL 0.7006 V at or above slew_lower_threshold_pct_rise (0.3600 V), VOL 0.7006 V at or above slew_lower_threshold_pct_fall (0.3600 V), VOH 1.2226 V at or below slew_upper_threshold_pct_rise (1.4400 V), VOH 1.2226 V at or below slew_upper_threshold_pct_fall (1.4400 V); A -> COUT when B&!CIN: VOL 0.7006 V at or above slew_lower_threshold_pct_rise (0.3600 V), VOL 0.7006 V at or above slew_lower_threshold_pct_fall (0.3600 V), VOH 1.2226 V at or below slew_upper_threshold_pct_rise (1.4400 V), VOH 1.2226 V at or below slew_upper_threshold_pct_fall (1.4400 V); B -> COUT when !A&CIN: VOL 0.7006 V at or above slew_lower_threshold_pct_rise (0.3600 V), VOL 0.7006 V at or above slew_lower_threshold_pct_fall (0.3600 V), VOH 1.2226 V at or below slew_upper_threshold_pct_rise (1.4400 V), VOH 1.2226 V at or below slew_upper_threshold_pct_fall (1.4400 V); B -> COUT when A&!CIN: VOL 0.7006 V at or above slew_lower_threshold_pct_rise (0.3600 V), VOL 0.7006 V at or above slew_lower_threshold_pct_fall (0.3600 V), VOH 1.2226 V at or below slew_upper_threshold_pct_rise (1.4400 V), VOH 1.2226 V at or below slew_upper_threshold_pct_fall (1.4400 V); CIN -> COUT when !A&B: VOL 0.7006 V at or above slew_lower_threshold_pct_rise (0.3600 V), VOL 0.7006 V at or above slew_lower_threshold_pct_fall (0.3600 V), VOH 1.2226 V at or below slew_upper_threshold_pct_rise (1.4400 V), VOH 1.2226 V at or below slew_upper_threshold_pct_fall (1.4400 V); CIN -> COUT when A&!B: VOL 0.7006 V at or above slew_lower_threshold_pct_rise (0.3600 V), VOL 0.7006 V at or above slew_lower_threshold_pct_fall (0.3600 V), VOH 1.2226 V at or below slew_upper_threshold_pct_rise (1.4400 V), VOH 1.2226 V at or below slew_upper_threshold_pct_fall (1.4400 V)
 - sky130_fd_sc_hd__fa_1__obd_n1_x25 (N1 on X25): A -> COUT when !B&CIN: VOH 1.3859 V at or below slew_upper_threshold_pct_rise (1.4400 V), VOH 1.3859 V at or below slew_upper_threshold_pct_fall (1.4400 V); A -> COUT when B&!CIN: VOH 1.3859 V at or below slew_upper_threshold_pct_rise (1.4400 V), VOH 1.3859 V at or below slew_upper_threshold_pct_fall (1.4400 V); B -> COUT when !A&CIN: VOH 1.3859 V at or below slew_upper_threshold_pct_rise (1.4400 V), VOH 1.3859 V at or below slew_upper_threshold_pct_fall (1.4400 V); B -> COUT when A&!CIN: VOH 1.3859 V at or below slew_upper_threshold_pct_rise (1.4400 V), VOH 1.3859 V at or below slew_upper_threshold_pct_fall (1.4400 V); CIN -> COUT when !A&B: VOH 1.3859 V at or below slew_upper_threshold_pct_rise (1.4400 V), VOH 1.3859 V at or below slew_upper_threshold_pct_fall (1.4400 V); CIN -> COUT when A&!B: VOH 1.3859 V at or below slew_upper_threshold_pct_rise (1.4400 V), VOH 1.3859 V at or below slew_upper_threshold_pct_fall (1.4400 V)
 - sky130_fd_sc_hd__fa_1__obd_n2_x25 (N2 on X25): A -> COUT when !B&CIN: VOH 1.1677 V at or below slew_upper_threshold_pct_rise (1.4400 V), VOH 1.1677 V at or below slew_upper_threshold_pct_fall (1.4400 V); A -> COUT when B&!CIN: VOH 1.1677 V at or below slew_upper_threshold_pct_rise (1.4400 V), VOH 1.1677 V at or below slew_upper_threshold_pct_fall (1.4400 V); B -> COUT when !A&CIN: VOH 1.1677 V at or below slew_upper_threshold_pct_rise (1.4400 V), VOH 1.1677 V at or below slew_upper_threshold_pct_fall (1.4400 V); B -> COUT when A&!CIN: VOH 1.1677 V at or below slew_upper_threshold_pct_rise (1.4400 V), VOH 1.1677 V at or below slew_upper_threshold_pct_fall (1.4400 V); CIN -> COUT when !A&B: VOH 1.1677 V at or below slew_upper_threshold_pct_rise (1.4400 V), VOH 1.1677 V at or below slew_upper_threshold_pct_fall (1.4400 V); CIN -> COUT when A&!B: VOH 1.1677 V at or below slew_upper_threshold_pct_rise (1.4400 V), VOH 1.1677 V at or below slew_upper_threshold_pct_fall (1.4400 V)
 - sky130_fd_sc_hd__fa_1__obd_n3_x25 (N3 on X25): A -> COUT when !B&CIN: VOH 0.9889 V at or below slew_upper_threshold_pct_rise (1.4400 V), VOH 0.9889 V at or below slew_upper_threshold_pct_fall (1.4400 V); A -> COUT when B&!CIN: VOH 0.9889 V at or below slew_upper_threshold_pct_rise (1.4400 V), VOH 0.9889 V at or below slew_upper_threshold_pct_fall (1.4400 V); B -> COUT when !A&CIN: VOH 0.9889 V at or below slew_upper_threshold_pct_rise (1.4400 V), VOH 0.9889 V at or below slew_upper_threshold_pct_fall (1.4400 V); B -> COUT when A&!CIN: VOH 0.9889 V at or below slew_upper_threshold_pct_rise (1.4400 V), VOH 0.9889 V at or below slew_upper_threshold_pct_fall (1.4400 V); CIN -> COUT when !A&B: VOH 0.9889 V at or below slew_upper_threshold_pct_rise (1.4400 V), VOH 0.9889 V at or below slew_upper_threshold_pct_fall (1.4400 V); CIN -> COUT when A&!B: VOH 0.9889 V at or below slew_upper_threshold_pct_rise (1.4400 V), VOH 0.9889 V at or below slew_upper_threshold_pct_fall (1.4400 V)
 
-## Written: where the largest change is
+## Largest change against the fresh cell: where it is
 
 - sky130_fd_sc_hd__inv_2__obd_p1_x0: cell_rise -150.9 ps, -12.2 % (A -> Y at 0.01 ns, 0.331431 pF); cell_fall -22.9 ps, -4.2 % (A -> Y at 0.01 ns, 0.331431 pF); rise_transition +28.0 ps, +1.6 % (A -> Y at 1.5 ns, 0.331431 pF); fall_transition +45.5 ps, +5.4 % (A -> Y at 1.5 ns, 0.331431 pF)
 - sky130_fd_sc_hd__nor2_4__obd_p1_x1: cell_rise -67.5 ps, -6.8 % (A -> Y at 0.01 ns, 0.25178 pF); cell_fall -34.0 ps, -5.2 % (B -> Y at 1.5 ns, 0.25178 pF); rise_transition +18.4 ps, +1.4 % (A -> Y at 1.5 ns, 0.25178 pF); fall_transition +34.0 ps, +6.3 % (B -> Y at 1.5 ns, 0.25178 pF)
