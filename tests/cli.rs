@@ -146,21 +146,22 @@ fn committed_samples_of_the_eight_cells_are_current() {
 }
 
 /// `--level all` on inv_2: seven rows (fresh and six levels on the default devices), only P1
-/// timable; the others get a report and no Liberty, and the job exits 0. With `--terminal gs`
-/// the name says so (P2 on gs is timable: its Liberty is read by OpenSTA and mapped by Yosys);
-/// `--device all` runs every MOS device.
+/// timable as a cell, and it is not timable in a path (the in-path check): the damaged ones get
+/// a report and no Liberty, and the job exits 0. With `--terminal gs` the name says so (P2 on gs
+/// is timable as a cell and not in a path; its tables, written here as the Liberty writer gives
+/// them, are read by OpenSTA and mapped by Yosys); `--device all` runs every MOS device.
 #[test]
 fn level_all_reports_not_timable_variants_and_exits_0() {
     let out = scratch("cli_level_all");
     let o = out.to_str().unwrap();
     let text = meltcalc(&["characterize", "--level", "all", "--out", o]);
-    assert!(text.contains("2 variant(s) written, 5 not timable"), "{text}");
+    assert!(text.contains("1 variant(s) written, 6 not timable"), "{text}");
     let csv = std::fs::read_to_string(out.join("variants.csv")).unwrap();
     let rows: Vec<&str> = csv.lines().skip(1).collect();
     assert_eq!(rows.len(), 7, "{csv}");
     for (level, dev, status) in [
         ("fresh", "", "written"),
-        ("P1", "X0", "written"),
+        ("P1", "X0", "not timable in a path"),
         ("P2", "X0", "not timable"),
         ("P3", "X0", "not timable"),
         ("N1", "X1", "not timable"),
@@ -187,10 +188,16 @@ fn level_all_reports_not_timable_variants_and_exits_0() {
 
     let gs = scratch("cli_gs");
     meltcalc(&["characterize", "--level", "P2", "--terminal", "gs", "--out", gs.to_str().unwrap()]);
-    assert!(gs.join(format!("meltcalc_{CELL}__obd_p2_x0_gs__tt_025C_1v80.md")).is_file());
-    // The one Liberty the CI writes only here (P12): OpenSTA reads it with no Warning or Error,
-    // and Yosys maps the cell's function onto it.
-    let gs_lib = gs.join(format!("meltcalc_{CELL}__obd_p2_x0_gs__tt_025C_1v80.lib"));
+    let gs_md = std::fs::read_to_string(gs.join(format!("meltcalc_{CELL}__obd_p2_x0_gs__tt_025C_1v80.md"))).unwrap();
+    assert!(gs_md.contains("not timable in a path"), "{gs_md}");
+    assert!(!gs.join(format!("meltcalc_{CELL}__obd_p2_x0_gs__tt_025C_1v80.lib")).exists());
+    // Its tables as the Liberty writer gives them (P12): OpenSTA reads them with no Warning or
+    // Error, and Yosys maps the cell's function onto them.
+    let f = fixture();
+    let mut v = meltcalc::characterize::Variant::damaged(meltcalc::scenario::by_level("P2").unwrap(), "X0");
+    v.terminal = meltcalc::deck::Terminal::Source;
+    let c = meltcalc::characterize::characterize(&f.runner, &f.setup, &v).unwrap();
+    let gs_lib = meltcalc::write::variant::write(&scratch("cli_gs_lib"), &c, &v, f.runner.ngspice_version()).unwrap();
     meltcalc::verify::sta_read_check(&scratch("cli_gs_sta"), std::slice::from_ref(&gs_lib)).unwrap();
     yosys_maps_damaged(&fixture().setup, &format!("{CELL}__obd_p2_x0_gs"), &gs_lib, "inv_2.P2.X0_gs");
 
