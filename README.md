@@ -32,9 +32,9 @@ cell but misses the path bound as a stage of a path (see Damaged variants, the i
 written for it and the report gives every point timed; then the job's variant report `out/variants.md` and `out/variants.csv`, and its DC transfer data (`out/dc.md`, `out/dc.csv`,
 `out/dc_curves/`, `out/dc_plots/`, see DC transfer below). It then prints where
 the files are, how many ngspice runs it started, their CPU time in core-seconds (user + system time of the ngspice
-processes), their wall times summed, and how long the job took (cold, an empty work folder, on two cores: `360 ngspice run(s), 25.2 core-s CPU, 26.4 s summed
-run wall, 15.2 s elapsed`; `taskset -c 6,7 meltcalc characterize --work <empty folder>`, the binary of commit
-81502d1). A rerun starts no ngspice, because results are cached by a hash of the
+processes), their wall times summed, and how long the job took (cold, an empty work folder, on two cores: `369 ngspice run(s), 26.3 core-s CPU, 27.1 s summed
+run wall, 15.9 s elapsed`, of which the in-path check of P1 is 9 runs; `taskset -c 0,1 meltcalc characterize --work
+<empty folder>`, the binary of commit d2fa236). A rerun starts no ngspice, because results are cached by a hash of the
 deck text and the ngspice version: the version line `ngspice -v` prints for the ngspice first on PATH when the job
 starts, the ngspice every run of the job then starts. A job under another ngspice version reruns every deck. The key
 leaves out the work folder's own path, so a moved or copied work folder keeps its results, and it holds the model
@@ -212,7 +212,7 @@ between a MOS device's gate and one of its channel terminals. It is named `<cell
 `sky130_fd_sc_hd__inv_2__obd_p1_x0`; `…_gs` with `--terminal gs`), one Liberty file per cell, scenario and device,
 so a netlist could mix fresh and damaged instances; a variant is written only when it passes the in-path check below,
 and none of the nine variants of the full job that are timable as cells does (`UNMET.md`, B7): which variants a path
-may use is what the job writes, and today that is fresh cells only.
+may use is what the job writes, which for the full job (every level on the default devices) is the fresh cells only.
 
 ```sh
 meltcalc characterize --cell all --level all                 # the eight cells, fresh and the six levels, default devices
@@ -354,6 +354,10 @@ case and edge are in `reports/dcalc.md`:
 | `inv_chain11_p1` | `inv_chain11` with u6 damaged: `sky130_fd_sc_hd__inv_2__obd_p1_x0` (source from pin A to Y) | — |
 | `mixed8_p1` | `mixed8` with u5 damaged: `sky130_fd_sc_hd__fa_1__obd_p1_x24` (COUT's output-stage NMOS, gate internal), path through A -> COUT | as `mixed8` |
 | `mixed8_p1_nor` | `mixed8` with u3 damaged: `sky130_fd_sc_hd__nor2_4__obd_p1_x1` (source from pin A to Y, so its current comes from the driver u2), path through A -> Y | as `mixed8` |
+
+These three cases time variants the job does not write (each is not timable in a path, `UNMET.md`): the tests write
+their characterised tables as the Liberty writer gives them, to measure how the calculator and OpenSTA fare on long
+paths through them; that is a measurement, not an offer for path use.
 
 A netlist instance of a damaged cell is named as characterisation names it, `<cell>__obd_<level>_<device>[_gs]`
 (`verify::path::damaged_cells` reads it back): the tests characterise that variant of the fresh cell, the calculator
