@@ -1,22 +1,27 @@
-//! Planted faults: each must be caught by a sign-off value outside its tolerance on the arc
-//! it touches (not by a simulator error). The same checks pass on the unfaulted libraries
-//! (tests/signoff_*.rs), so each check can both pass and fail.
+//! Planted faults, each caught by a sign-off value outside its tolerance on the arc it touches
+//! (never by a simulator error; a NaN never counts). Data faults (an edited Liberty model or
+//! library, an edited kit netlist: tests/common/faults.rs) are transformations these tests
+//! apply to what production gives back or is handed. Code faults are patches
+//! (tests/cases/faults/*.patch, each headed as a deliberate test bug) applied one at a time to
+//! a copy of the crate's sources under the target folder, built there and run against the
+//! check in tests/fault_checks.rs (or another test file) that must catch them. The same
+//! checks pass on the crate as it is (tests/signoff_*.rs, tests/fault_checks.rs), so each
+//! check can both pass and fail.
 mod common;
+use common::faults::{self, Fault};
 use common::*;
-use meltcalc::characterize::{Characterized, Outcome, Setup, Variant, benches, characterize, characterize_variant};
+use meltcalc::characterize::{Characterized, Variant, benches, characterize};
 use meltcalc::liberty::model::Direction;
-use meltcalc::measure::swing::{Miss, output_thresholds};
-use meltcalc::scenario;
 use meltcalc::verify::bound::{self, UNSEEN};
-use meltcalc::verify::breakdown::{bsource, dc_levels};
 use meltcalc::verify::checks::{pin_cap, reference_caps, sense};
-use meltcalc::verify::faults::{self, Fault};
 use meltcalc::verify::figure::Figure;
 use meltcalc::verify::readback::pin_names as pins;
-use meltcalc::verify::swing::swing_sides;
 use meltcalc::verify::unseen::{runs, states, unseen, worst_groups};
 use meltcalc::verify::{sta_arc, sta_arc_case, sta_read_check};
 use meltcalc::write::liberty::write_library;
+use std::collections::BTreeMap;
+use std::path::{Path, PathBuf};
+use std::sync::OnceLock;
 
 const SEED: u64 = 0x6d65_6c74;
 
@@ -32,7 +37,7 @@ fn faulty_fresh_lib(f: Fault) -> (Characterized, std::path::PathBuf) {
 /// A cell's library with a Liberty fault, written to a file.
 fn faulty_lib(fresh: &Characterized, f: Fault) -> (Characterized, std::path::PathBuf) {
     let mut c = fresh.clone();
-    faults::liberty(Some(f), &mut c.library);
+    faults::liberty(f, &mut c.library);
     // One folder per call: tests run in parallel and several plant the same fault.
     static N: std::sync::atomic::AtomicUsize = std::sync::atomic::AtomicUsize::new(0);
     let n = N.fetch_add(1, std::sync::atomic::Ordering::SeqCst);
@@ -86,110 +91,10 @@ fn wrong_timing_sense_caught_by_output_level() {
 #[test]
 fn doubled_length_caught_by_unseen_points() {
     let f = fixture();
-    let faulty = faults::setup(Fault::LengthDoubled, &f.setup, &f.runner).unwrap();
+    let faulty = faults::length_doubled(&f.setup, &f.runner).unwrap();
     let c = characterize(&f.runner, &faulty, &Variant::fresh()).unwrap();
     let figs = unseen(&f.runner, &f.setup, &fresh_bench(), c.cell(), "fault_length", 20, SEED).unwrap();
     caught(named(&figs, "cell_fall"));
-}
-
-/// A breakdown fault in the deck: characterise `setup`'s cell at P1 on `device` with it, then
-/// predict the DC levels of the first state from `related_pin` from the fresh I-V and the
-/// committed table. The VOL figure of that arc.
-fn p1_fault_vol(setup: &Setup, device: &str, related_pin: &str, fault: Fault) -> Figure {
-    let f = fixture();
-    let sc = scenario::by_level("P1").unwrap();
-    let v = faults::variant(fault, &Variant::damaged(faults::scenario(fault, &sc), device));
-    let out = characterize_variant(&f.runner, setup, &v).unwrap();
-    let fresh = benches(setup, &Variant::fresh()).unwrap();
-    let k = fresh.iter().position(|b| b.state.related_pin == related_pin).unwrap();
-    let tag = format!("fault_{fault:?}.{}.P1.{device}.{}", short(&setup.base.name), fresh[k].arc_name());
-    let figs = dc_levels(&f.runner, &fresh[k], &sc, device, out.swings()[k].dc, &tag).unwrap();
-    named(&figs, "vol").clone()
-}
-
-#[test]
-fn bsource_gate_source_caught_by_vol() {
-    caught(&p1_fault_vol(&fixture().setup, DEVICE, "A", Fault::BsourceGateSource));
-}
-
-#[test]
-fn swapped_k_caught_by_vol() {
-    caught(&p1_fault_vol(&fixture().setup, DEVICE, "A", Fault::SwapK));
-}
-
-#[test]
-fn p_as_2_caught_by_vol() {
-    caught(&p1_fault_vol(&fixture().setup, DEVICE, "A", Fault::PAs2));
-}
-
-/// nand3_1 P1 on X3 (gate A, drain Y), state A -> Y when B&C: the source moved to gate-source
-/// (X3's inner node, a_193_47#) leaves the output node alone, and the VOL shift vanishes.
-#[test]
-fn nand3_1_bsource_gate_source_caught_by_vol() {
-    caught(&p1_fault_vol(&cell("nand3_1").setup, "X3", "A", Fault::BsourceGateSource));
-}
-
-#[test]
-fn nand3_1_swapped_k_caught_by_vol() {
-    caught(&p1_fault_vol(&cell("nand3_1").setup, "X3", "A", Fault::SwapK));
-}
-
-#[test]
-fn nand3_1_p_as_2_caught_by_vol() {
-    caught(&p1_fault_vol(&cell("nand3_1").setup, "X3", "A", Fault::PAs2));
-}
-
-/// The B-source line of the generated deck carries the faulty table reading: swept alone it
-/// is not I = K*V^p of Table I.
-#[test]
-fn p_as_2_and_swapped_k_caught_by_the_bsource_line() {
-    let f = fixture();
-    let sc = scenario::by_level("P1").unwrap();
-    for fault in [Fault::PAs2, Fault::SwapK] {
-        let b = &benches(&f.setup, &Variant::damaged(faults::scenario(fault, &sc), DEVICE)).unwrap()[0];
-        caught(&bsource(&f.runner, b, &sc, &format!("fault_{fault:?}.inv_2.P1.X0")).unwrap());
-    }
-}
-
-/// The partial-swing classification with its thresholds left in units of VDD: inv_2 P2 on X0
-/// (VOL 0.62 V) is classified as missing the 50 % delay threshold too (0.5 V where the kit's
-/// is 0.9 V). The transient at the grid's slowest point goes below 0.9 V.
-#[test]
-fn swing_thresholds_in_vdd_caught_by_the_transient() {
-    let f = fixture();
-    let v = Variant::damaged(scenario::by_level("P2").unwrap(), DEVICE);
-    let out = characterize_variant(&f.runner, &f.setup, &v).unwrap();
-    let b = benches(&f.setup, &v).unwrap();
-    let mut swings = out.swings();
-    faults::swings(Fault::SwingThresholdsInVdd, &mut swings, &b[0].th);
-    let figs = swing_sides(&f.runner, &f.setup, &b, &swings, "fault_swing_vdd.inv_2.P2.X0").unwrap();
-    caught(named(&figs, "output_threshold_pct_fall.vol"));
-    caught(named(&figs, "output_threshold_pct_rise.vol"));
-}
-
-/// Classifications on the wrong side, both ways: nand3_1 P1 on X3 (VOL 0.3686 V, missing the
-/// 20 % thresholds at 0.36 V) with its misses dropped, and inv_2 P1 (VOL 0.12 V, timable) with
-/// a miss of the 20 % threshold added.
-#[test]
-fn wrong_side_classifications_caught_by_the_transient() {
-    let f = fixture();
-    let c = cell("nand3_1");
-    let v = Variant::damaged(scenario::by_level("P1").unwrap(), "X3");
-    let mut swings = characterize_variant(&f.runner, &c.setup, &v).unwrap().swings();
-    assert!(swings[0].misses.iter().any(|m| m.threshold == "slew_lower_threshold_pct_fall"), "{swings:?}");
-    swings.iter_mut().for_each(|s| s.misses.clear());
-    let b = benches(&c.setup, &v).unwrap();
-    let figs = swing_sides(&f.runner, &c.setup, &b, &swings, "fault_dropped_miss.nand3_1.P1.X3").unwrap();
-    caught(named(&figs, "A.Y.B1_C1.slew_lower_threshold_pct_fall.vol"));
-
-    let mut swings = Outcome::Timable(Box::new(f.p1.clone())).swings();
-    let b = benches(&f.setup, &p1()).unwrap();
-    let (threshold, volts) = output_thresholds(&b[0].th, b[0].vdd)[3];
-    assert_eq!(threshold, "slew_lower_threshold_pct_fall");
-    let value = swings[0].dc.vol;
-    swings[0].misses.push(Miss { threshold, volts, level: "VOL", value });
-    let figs = swing_sides(&f.runner, &f.setup, &b, &swings, "fault_added_miss.inv_2.P1.X0").unwrap();
-    caught(named(&figs, &format!("{threshold}.vol")));
 }
 
 /// a21oi_2 B1: the `when` of states !A1&!A2 and !A1&A2 exchanged. With case analysis in state
@@ -310,53 +215,355 @@ fn wrong_timing_sense_on_a_partial_swing_variant_caught_by_direction() {
     caught(&sense(&f.runner, b, g.sense, "fault_sense.nand3_1.P1.X2").unwrap());
 }
 
-/// The DC sample's variant `tag` with a DC fault applied to what the DC rounds are handed and
-/// give back, played back against the reference: its figures, per arc state.
-fn dc_fault_figures(tag: &str, fault: Fault) -> (Vec<meltcalc::dc::Transfer>, Vec<Vec<Figure>>) {
-    use meltcalc::verify::dc::{Case, figures, play};
-    let f = fixture();
-    let d = dc_sample().iter().find(|d| d.tag == tag).unwrap();
-    let clean = benches(d.setup, &d.variant).unwrap();
-    let states: Vec<_> = clean.iter().map(|b| b.state.clone()).collect();
-    let mut t = meltcalc::dc::procedure::transfers(&f.runner, &faults::dc_benches(fault, &clean)).unwrap();
-    faults::dc_transfers(fault, &mut t, &states).unwrap();
-    let case = Case { tag: format!("fault_{fault:?}.{tag}"), setup: d.setup, variant: &d.variant, transfers: &t };
-    let played = play(&f.runner, &meltcalc::kit::Kit::locate().unwrap(), &[case]).unwrap().remove(0);
-    let figs = t.iter().zip(&played).map(|(x, p)| figures(x, p, &format!("fault_{fault:?}.{tag}")).unwrap()).collect();
-    (t, figs)
+// ------------------------------------------------------------------ code faults: patches
+
+/// A code fault: its patch (tests/cases/faults/<patch>.patch), the test file and test of the
+/// patched copy that must catch it, and the figures it must push past their bounds (each named
+/// by the end of its name, which holds the arc it touches).
+struct CodeFault {
+    patch: &'static str,
+    test_file: &'static str,
+    test: &'static str,
+    caught: &'static [&'static str],
+    /// Figures (by a part of their names) of a check that shares the bug with the code it
+    /// checks: the patch must leave them within their bounds (that check's blind spot, shown).
+    blind: &'static [&'static str],
 }
 
-#[test]
-fn dc_swapped_vil_and_vih_caught_by_the_side_of_unity() {
-    let (_, figs) = dc_fault_figures("inv_2.fresh", Fault::DcSwapUnity);
-    caught(named(&figs[0], ".vil_side"));
-    caught(named(&figs[0], ".vih_side"));
+const P1_CHECK: &str = "p1_dc_levels_and_bsource_line_against_the_documents_table";
+const SWING_CHECK: &str = "swing_classification_against_the_transient";
+const DC_CHECK: &str = "dc_transfers_against_the_reference";
+
+/// Every code fault, in the order the copy applies them.
+const CODE_FAULTS: [CodeFault; 13] = [
+    CodeFault {
+        patch: "p_as_2",
+        test_file: "fault_checks",
+        test: P1_CHECK,
+        caught: &[
+            "p1_check.inv_2.P1.X0.A.Y.vol",
+            "p1_check.nand3_1.P1.X3.A.Y.B1_C1.vol",
+            "bsource.p1_check.inv_2.P1.X0.A.Y",
+        ],
+        blind: &[],
+    },
+    CodeFault {
+        patch: "swap_k",
+        test_file: "fault_checks",
+        test: P1_CHECK,
+        caught: &[
+            "p1_check.inv_2.P1.X0.A.Y.vol",
+            "p1_check.nand3_1.P1.X3.A.Y.B1_C1.vol",
+            "bsource.p1_check.inv_2.P1.X0.A.Y",
+        ],
+        blind: &[],
+    },
+    CodeFault {
+        patch: "bsource_gate_source",
+        test_file: "fault_checks",
+        test: P1_CHECK,
+        caught: &["p1_check.inv_2.P1.X0.A.Y.vol", "p1_check.nand3_1.P1.X3.A.Y.B1_C1.vol"],
+        blind: &[],
+    },
+    CodeFault {
+        patch: "swing_thresholds_in_vdd",
+        test_file: "fault_checks",
+        test: SWING_CHECK,
+        caught: &["swing_check.inv_2.P2.X0.A.Y.output_threshold_pct_fall.vol"],
+        blind: &[],
+    },
+    CodeFault {
+        patch: "swing_wrong_side",
+        test_file: "fault_checks",
+        test: SWING_CHECK,
+        caught: &[
+            "swing_check.inv_2.P1.X0.A.Y.slew_lower_threshold_pct_fall.vol",
+            "swing_check.nand3_1.P1.X3.A.Y.B1_C1.slew_lower_threshold_pct_fall.vol",
+        ],
+        blind: &[],
+    },
+    CodeFault {
+        patch: "dc_swap_unity",
+        test_file: "fault_checks",
+        test: DC_CHECK,
+        caught: &["dc_check.inv_2.fresh.A_Y.vil_side", "dc_check.inv_2.fresh.A_Y.vih_side"],
+        blind: &[],
+    },
+    CodeFault {
+        patch: "dc_margins_swapped_levels",
+        test_file: "fault_checks",
+        test: DC_CHECK,
+        caught: &["dc_check.inv_2.fresh.A_Y.nml", "dc_check.inv_2.fresh.A_Y.nmh"],
+        blind: &[],
+    },
+    CodeFault {
+        patch: "dc_wrong_state",
+        test_file: "fault_checks",
+        test: DC_CHECK,
+        caught: &["dc_check.nand3_1.fresh.A_Y__B1_C1.curve"],
+        blind: &[],
+    },
+    CodeFault {
+        patch: "dc_short_sweep",
+        test_file: "fault_checks",
+        test: DC_CHECK,
+        caught: &["dc_check.inv_2.P2.X0.A_Y.vol"],
+        blind: &[],
+    },
+    CodeFault {
+        patch: "ramp_scaled",
+        test_file: "fault_checks",
+        test: "inv_2_tables_against_the_reference_deck",
+        caught: &["ref_check.inv_2.cell_fall"],
+        blind: &["unseen_check.inv_2."],
+    },
+    CodeFault {
+        patch: "swap_min_max",
+        test_file: "fault_checks",
+        test: "mixed8_min_and_max_arrivals_against_opensta",
+        caught: &["dcalc_check.mixed8.free.arrival.y.rise.max"],
+        blind: &[],
+    },
+    CodeFault {
+        patch: "case_wrong_port",
+        test_file: "fault_checks",
+        test: "cli_case_constants_against_opensta",
+        caught: &["cli_check.xor_parity.arrival.x8.rise.max"],
+        blind: &[],
+    },
+    CodeFault {
+        patch: "dead_arc_slews",
+        test_file: "signoff_synth",
+        test: "accurate_slews_of_every_path_net_against_spice",
+        caught: &["accurate.slew._091_"],
+        blind: &[],
+    },
+];
+
+/// One figure line as `Figure::line` prints it: (name, value, bound). `NaN` and `inf` parse.
+fn figure_line(l: &str) -> Option<(String, f64, f64)> {
+    let rest = l.strip_prefix("MET ").or_else(|| l.strip_prefix("MISS "))?.trim_start();
+    let (name, rest) = rest.split_once(": ")?;
+    let value = rest.split_whitespace().next()?.parse().ok()?;
+    let bound = rest.split_once("(bound ")?.1.split_whitespace().next()?.parse().ok()?;
+    Some((name.to_string(), value, bound))
 }
 
-#[test]
-fn dc_margins_with_swapped_levels_caught_by_playback() {
-    let (_, figs) = dc_fault_figures("inv_2.fresh", Fault::DcMarginsSwappedLevels);
-    caught(named(&figs[0], ".nml"));
-    caught(named(&figs[0], ".nmh"));
+/// A figure a run printed: value, bound and the whole line.
+type Printed = (f64, f64, String);
+
+/// The figures a run printed, by name (a figure printed twice keeps its last line).
+fn figures_of(out: &str) -> BTreeMap<String, Printed> {
+    out.lines().filter_map(|l| figure_line(l).map(|(n, v, b)| (n, (v, b, l.trim().to_string())))).collect()
 }
 
-#[test]
-fn dc_curve_of_the_wrong_state_caught_by_playback() {
-    let (t, figs) = dc_fault_figures("nand3_1.fresh", Fault::DcWrongState);
-    let k = t.iter().position(|t| !t.state.side.is_empty()).unwrap();
-    caught(named(&figs[k], ".curve"));
+/// The figures whose names end with `suffix`.
+fn ending<'a>(figs: &'a BTreeMap<String, Printed>, suffix: &str) -> Vec<(&'a String, f64, f64, &'a str)> {
+    figs.iter().filter(|(n, _)| n.ends_with(suffix)).map(|(n, (v, b, l))| (n, *v, *b, l.as_str())).collect()
 }
 
+/// The copy: `<target tmp>/fault-copy/meltcalc`, beside `shared` (a link to the crate's
+/// `../shared`, which the copy's tests find as `<crate root>/../shared`), built into
+/// `<target tmp>/fault-copy/target`.
+fn copy_dir() -> PathBuf {
+    PathBuf::from(env!("CARGO_TARGET_TMPDIR")).join("fault-copy")
+}
+
+/// A fresh copy of the crate's sources (every top-level entry but `target` and hidden ones).
+fn make_copy() -> PathBuf {
+    let dir = copy_dir();
+    let krate = dir.join("meltcalc");
+    let _ = std::fs::remove_dir_all(&krate);
+    std::fs::create_dir_all(&krate).unwrap();
+    for e in std::fs::read_dir(root()).unwrap().flatten() {
+        let name = e.file_name().to_string_lossy().into_owned();
+        if name == "target" || name.starts_with('.') {
+            continue;
+        }
+        if e.file_type().unwrap().is_dir() {
+            copy_tree(&e.path(), &krate.join(&name));
+        } else {
+            std::fs::copy(e.path(), krate.join(&name)).unwrap();
+        }
+    }
+    let shared = dir.join("shared");
+    let _ = std::fs::remove_file(&shared);
+    std::os::unix::fs::symlink(root().join("../shared").canonicalize().expect("../shared beside the crate"), &shared)
+        .unwrap();
+    krate
+}
+
+/// The copy's target folder. When new, it is seeded with this build's compiled dependencies
+/// (`deps/`, `build/`, `.fingerprint/` of `<target>/release`, timestamps kept, meltcalc's own
+/// units and test binaries left out), so the copy compiles only the meltcalc crate.
+fn copy_target() -> PathBuf {
+    let target = copy_dir().join("target");
+    let seeded = target.join("release/.fingerprint");
+    if seeded.exists() {
+        return target;
+    }
+    let exe = std::env::current_exe().unwrap();
+    let profile = exe.parent().and_then(Path::parent).expect("<target>/release/deps/<test binary>");
+    let tests: Vec<String> = common::files_under(&root().join("tests"), Some("rs"))
+        .iter()
+        .filter_map(|f| f.file_stem().map(|s| s.to_string_lossy().into_owned()))
+        .collect();
+    for sub in ["deps", "build", ".fingerprint"] {
+        let to = target.join("release").join(sub);
+        std::fs::create_dir_all(&to).unwrap();
+        let entries: Vec<PathBuf> =
+            std::fs::read_dir(profile.join(sub)).map(|d| d.flatten().map(|e| e.path()).collect()).unwrap_or_default();
+        let keep: Vec<&PathBuf> = entries
+            .iter()
+            .filter(|p| {
+                let name = p.file_name().unwrap().to_string_lossy();
+                let stem = name.split('-').next().unwrap_or("");
+                !name.contains("meltcalc") && !tests.iter().any(|t| t == stem)
+            })
+            .collect();
+        if !keep.is_empty() {
+            let ok = std::process::Command::new("cp").arg("-a").args(&keep).arg(&to).status().unwrap().success();
+            assert!(ok, "seeding {} from {}", to.display(), profile.display());
+        }
+    }
+    target
+}
+
+/// `cargo test` of one test in the copy, in release with the meltcalc crate itself at
+/// opt-level 1 and incremental (its rebuild after a patch is the cost; the dependencies are this
+/// build's, `copy_target`), over the tests' own ngspice work folder: decks a patch does not
+/// change come from the cache. Returns stdout and stderr, and the wall seconds it took.
+fn cargo_test(krate: &Path, test_file: &str, test: &str) -> (String, f64) {
+    let t0 = std::time::Instant::now();
+    let cargo = std::env::var("CARGO").unwrap_or_else(|_| "cargo".into());
+    let out = std::process::Command::new(cargo)
+        .current_dir(krate)
+        .args(["--config", "profile.release.package.meltcalc.opt-level=1"])
+        .args(["test", "--release", "--test", test_file, "--", "--exact", "--nocapture", test])
+        .env("CARGO_TARGET_DIR", copy_target())
+        .env("CARGO_INCREMENTAL", "1")
+        .env("MELTCALC_TEST_WORK", work())
+        .output()
+        .expect("cargo runs");
+    let text = format!("{}\n{}", String::from_utf8_lossy(&out.stdout), String::from_utf8_lossy(&out.stderr));
+    (text, t0.elapsed().as_secs_f64())
+}
+
+/// What the copy printed: unpatched per test (the baseline), and per code fault, the figures of
+/// its patched run or why there are none (a patch that no longer applies, a build that fails).
+struct CopyRuns {
+    baseline: BTreeMap<(&'static str, &'static str), BTreeMap<String, Printed>>,
+    patched: Vec<Result<BTreeMap<String, Printed>, String>>,
+}
+
+/// The paths a patch changes (its `+++ b/<path>` lines).
+fn patched_files(patch: &str) -> Vec<String> {
+    patch.lines().filter_map(|l| l.strip_prefix("+++ b/")).map(|p| p.split('\t').next().unwrap().to_string()).collect()
+}
+
+/// Each test the code faults name run once on the unpatched copy, then each patch in turn:
+/// applied (`patch -p1`, no fuzz), built, its test run, its files restored from the crate.
+fn copy_runs() -> &'static CopyRuns {
+    static R: OnceLock<CopyRuns> = OnceLock::new();
+    R.get_or_init(|| {
+        let krate = make_copy();
+        let mut baseline = BTreeMap::new();
+        for f in &CODE_FAULTS {
+            if let std::collections::btree_map::Entry::Vacant(e) = baseline.entry((f.test_file, f.test)) {
+                let (out, secs) = cargo_test(&krate, f.test_file, f.test);
+                println!("copy, unpatched: {} {}: {secs:.1} s (build and run)", f.test_file, f.test);
+                e.insert(figures_of(&out));
+            }
+        }
+        let mut patched = Vec::new();
+        for f in &CODE_FAULTS {
+            let file = root().join(format!("tests/cases/faults/{}.patch", f.patch));
+            let text = std::fs::read_to_string(&file).unwrap_or_default();
+            let head: Vec<&str> = text.lines().take_while(|l| l.starts_with('#')).collect();
+            if !head.first().is_some_and(|l| l.starts_with("# Deliberate test bug")) {
+                patched.push(Err(format!("{} does not open with `# Deliberate test bug`", file.display())));
+                continue;
+            }
+            let applied = std::process::Command::new("patch")
+                .current_dir(&krate)
+                .args(["-p1", "--batch", "--forward", "--fuzz=0", "--no-backup-if-mismatch", "-r", "-", "-i"])
+                .arg(&file)
+                .output()
+                .expect("patch runs");
+            let result = if !applied.status.success() {
+                Err(format!(
+                    "{} no longer applies: {}",
+                    file.display(),
+                    String::from_utf8_lossy(&applied.stdout).trim()
+                ))
+            } else {
+                let (out, secs) = cargo_test(&krate, f.test_file, f.test);
+                println!("copy with {}: {} {}: {secs:.1} s (build and run)", f.patch, f.test_file, f.test);
+                let figs = figures_of(&out);
+                if out.contains("error: could not compile") {
+                    Err(format!("the copy with {} does not build:\n{out}", f.patch))
+                } else if figs.is_empty() {
+                    Err(format!("the copy with {} printed no figure:\n{out}", f.patch))
+                } else {
+                    Ok(figs)
+                }
+            };
+            for p in patched_files(&text) {
+                std::fs::copy(root().join(&p), krate.join(&p)).unwrap();
+            }
+            patched.push(result);
+        }
+        CopyRuns { baseline, patched }
+    })
+}
+
+/// Each code fault's patch, applied to a copy of the sources, is caught by its check: every
+/// figure it names is printed by the patched run, finite and past its bound.
 #[test]
-fn dc_sweep_short_of_the_rail_caught_by_the_level_at_the_rail() {
-    // inv_2 P2: VOL read at 1.7 V input (its VOL still moves with the input there)
-    let (_, figs) = dc_fault_figures("inv_2.P2.X0", Fault::DcShortSweep);
-    caught(named(&figs[0], ".vol"));
+fn code_faults_patched_into_a_copy_are_caught_by_value() {
+    let runs = copy_runs();
+    let mut failed = Vec::new();
+    for (f, r) in CODE_FAULTS.iter().zip(&runs.patched) {
+        let figs = match r {
+            Ok(figs) => figs,
+            Err(why) => {
+                failed.push(format!("{}: {why}", f.patch));
+                continue;
+            }
+        };
+        for suffix in f.caught {
+            let hits = ending(figs, suffix);
+            if hits.is_empty() {
+                failed.push(format!("{}: no figure {suffix} in {} {}", f.patch, f.test_file, f.test));
+            }
+            for (name, value, bound, line) in hits {
+                println!("caught? {}: {line}", f.patch);
+                if !(value.is_finite() && bound.is_finite() && value > bound) {
+                    failed.push(format!("{}: NOT caught by a value: {name} {value} (bound {bound})", f.patch));
+                }
+            }
+        }
+        for part in f.blind {
+            let shared: Vec<_> = figs.iter().filter(|(n, _)| n.contains(part)).collect();
+            if shared.is_empty() {
+                failed.push(format!("{}: no figure {part} in {} {}", f.patch, f.test_file, f.test));
+            }
+            for (name, (value, bound, line)) in shared {
+                println!("shares the bug (blind spot) {}: {line}", f.patch);
+                if !(value.is_finite() && value <= bound) {
+                    failed.push(format!("{}: {name} was expected to share the bug: {value} (bound {bound})", f.patch));
+                }
+            }
+        }
+    }
+    assert!(failed.is_empty(), "code faults not caught:\n{}", failed.join("\n"));
 }
 
 /// Each planted fault changes what it claims to change, on the cell or arc its catching test
-/// uses (a fault that changed nothing would be "caught" by a check that cannot pass). The
-/// match has no catch-all: a new fault must say here what it changes.
+/// uses (a fault that changed nothing would be "caught" by a check that cannot pass). For a
+/// data fault, the edited data against the clean; for a code fault, the patched copy's figures
+/// against the unpatched copy's, which meet their bounds. The match has no catch-all: a new
+/// data fault must say here what it changes.
 #[test]
 fn every_fault_changes_its_target() {
     use meltcalc::liberty::model::{Cell, Timing, TimingSense};
@@ -367,7 +574,6 @@ fn every_fault_changes_its_target() {
         let p = c.pin(pin).unwrap();
         p.timing.iter().find(|t| t.related_pin == rp && t.when.as_deref() == when).unwrap().clone()
     };
-    let sc = scenario::by_level("P1").unwrap();
     for fault in faults::ALL {
         match fault {
             Fault::SwapRiseFall => {
@@ -389,26 +595,12 @@ fn every_fault_changes_its_target() {
                 );
             }
             Fault::LengthDoubled => {
-                let s = faults::setup(fault, &f.setup, &f.runner).unwrap();
+                let s = faults::length_doubled(&f.setup, &f.runner).unwrap();
                 let dev = faults::doubled_device(&f.setup).unwrap();
-                let l = |s: &Setup| s.base.device(&dev).unwrap().param("l").unwrap().to_string();
+                let l =
+                    |s: &meltcalc::characterize::Setup| s.base.device(&dev).unwrap().param("l").unwrap().to_string();
                 assert_eq!((l(&f.setup).as_str(), l(&s).as_str()), ("150000u", "300000u"), "{dev}");
                 assert_ne!(s.models, f.setup.models, "models pruned for the new size");
-            }
-            Fault::BsourceGateSource => {
-                let node = |v: &Variant| benches(&f.setup, v).unwrap()[0].breakdown.clone().unwrap().2;
-                let v = p1();
-                assert_ne!(node(&v), node(&faults::variant(fault, &v)), "the source's second terminal moved");
-            }
-            Fault::SwapK | Fault::PAs2 => {
-                let s = faults::scenario(fault, &sc);
-                let ok = if fault == Fault::SwapK {
-                    s.oh.k == sc.ol.k && s.ol.k == sc.oh.k && sc.oh.k != sc.ol.k
-                } else {
-                    s.oh.p == 2.0 && s.ol.p == 2.0 && sc.ol.p != 2.0
-                };
-                assert!(ok, "{fault:?}: {s:?}");
-                assert_ne!(s.bsource("B", "g", "d"), sc.bsource("B", "g", "d"), "{fault:?}: the deck's source line");
             }
             Fault::SwapWhen => {
                 let a21 = cell("a21oi_2").fresh.cell();
@@ -444,103 +636,43 @@ fn every_fault_changes_its_target() {
                 };
                 assert_ne!(senses(mux), senses(&faulty));
             }
-            Fault::SwingThresholdsInVdd => {
-                let v = Variant::damaged(scenario::by_level("P2").unwrap(), DEVICE);
-                let b = benches(&f.setup, &v).unwrap();
-                let mut swings = characterize_variant(&f.runner, &f.setup, &v).unwrap().swings();
-                let before: usize = swings.iter().map(|s| s.misses.len()).sum();
-                faults::swings(fault, &mut swings, &b[0].th);
-                let after: usize = swings.iter().map(|s| s.misses.len()).sum();
-                assert!(after > before, "inv_2 P2 misses {before} thresholds, {after} under the fault");
-            }
             Fault::WhenIgnoresCase => {
                 let mut lib = cell("a21oi_2").fresh.library.clone();
                 let whens = |l: &meltcalc::liberty::model::Library| {
                     l.cells[0].pins.iter().flat_map(|p| &p.timing).filter(|t| t.when.is_some()).count()
                 };
                 let before = whens(&lib);
-                faults::liberty(Some(fault), &mut lib);
+                faults::liberty(fault, &mut lib);
                 assert!(before > 0 && whens(&lib) == 0);
-            }
-            Fault::RampScaled => {
-                use meltcalc::deck::stimulus::{Stimulus, TMAX_NS};
-                let b = &benches(&f.setup, &Variant::fresh()).unwrap()[0];
-                let d = b.nldm(&Stimulus::new(0.1, 0.01, &b.th, TMAX_NS), "ramp").unwrap();
-                assert_ne!(faults::deck(fault, &d).text, d.text, "the NLDM deck's ramps change");
-                let dc = b.dc_transfer(meltcalc::characterize::DC_STEP).unwrap();
-                assert_eq!(faults::deck(fault, &dc), dc, "other decks stay");
-            }
-            Fault::DcSwapUnity | Fault::DcMarginsSwappedLevels | Fault::DcShortSweep => {
-                let d = dc_sample().iter().find(|d| d.tag == "inv_2.P2.X0").unwrap();
-                let states: Vec<_> = d.transfers.iter().map(|t| t.state.clone()).collect();
-                let mut t = d.transfers.clone();
-                faults::dc_transfers(fault, &mut t, &states).unwrap();
-                let (a, b) = (&d.transfers[0], &t[0]);
-                let changed = match fault {
-                    Fault::DcSwapUnity => a.vil == b.vih && a.vih == b.vil && a.vil != a.vih,
-                    Fault::DcMarginsSwappedLevels => {
-                        b.nml != a.nml && b.nmh != a.nmh && b.vol == a.vol && b.voh == a.voh && b.vil == a.vil
-                    }
-                    _ => {
-                        let end = a.vdd - faults::SHORT_SWEEP;
-                        b.curve.last().unwrap().0 <= end
-                            && b.vol != a.vol
-                            && b.vol == a.at(b.curve.last().unwrap().0).unwrap()
-                    }
-                };
-                assert!(changed, "{fault:?}: {a:?} -> {b:?}");
-            }
-            Fault::DeadArcSlews => {
-                // The accurate mode's remedies lose live_slews, and on a synthesized case with its
-                // path's constants some slew then differs.
-                let acc = meltcalc::dcalc::Mode::Accurate.remedies();
-                let mut r = acc;
-                faults::remedies(fault, &mut r);
-                assert!(acc.live_slews && !r.live_slews && r.causal_inputs == acc.causal_inputs);
-                let libs = fresh_libs();
-                let text = std::fs::read_to_string(root().join("tests/cases/synth/alu8_mapped.v")).unwrap();
-                let flat = meltcalc::netlist::flatten(&meltcalc::netlist::parse(&text).unwrap(), "alu8").unwrap();
-                let mut cons = meltcalc::dcalc::Constraints::uniform(&flat, SYNTH_SLEW, SYNTH_LOAD);
-                let free = meltcalc::dcalc::Dcalc::new(&libs, &flat, &cons).unwrap();
-                let chosen = meltcalc::verify::path::sensitize::worst_paths(&free, SYNTH_SEED).unwrap();
-                cons.case = chosen[0].case.iter().cloned().collect();
-                let a = meltcalc::dcalc::Dcalc::with_remedies(&libs, &flat, &cons, acc).unwrap();
-                let b = meltcalc::dcalc::Dcalc::with_remedies(&libs, &flat, &cons, r).unwrap();
-                assert!(a.slew != b.slew, "{fault:?}: no slew changed");
-            }
-            Fault::CaseWrongPort => {
-                let clean: Vec<(String, bool)> = [("a[0]", true), ("a[1]", true), ("a[2]", false), ("b", true)]
-                    .map(|(p, v)| (p.to_string(), v))
-                    .into();
-                let mut c = clean.clone();
-                faults::case(fault, &mut c);
-                let moved: Vec<usize> = (0..c.len()).filter(|&k| c[k] != clean[k]).collect();
-                assert_eq!(moved, [2], "{fault:?}: a[1]'s constant lands on a[2] and nothing else moves");
-                assert_eq!(c[2], ("a[2]".to_string(), true));
-            }
-            Fault::DcWrongState => {
-                let d = dc_sample().iter().find(|d| d.tag == "nand3_1.fresh").unwrap();
-                let clean = benches(d.setup, &d.variant).unwrap();
-                let faulty = faults::dc_benches(fault, &clean);
-                let k = clean.iter().position(|b| !b.state.side.is_empty()).unwrap();
-                assert_ne!(clean[k].state.side, faulty[k].state.side, "one side input flipped");
-                assert_ne!(clean[k].dc_sweep(0.001, 1800).unwrap().text, faulty[k].dc_sweep(0.001, 1800).unwrap().text);
-                let mut t = d.transfers.clone();
-                t[k].state = faulty[k].state.clone();
-                faults::dc_transfers(fault, &mut t, &d.transfers.iter().map(|t| t.state.clone()).collect::<Vec<_>>())
-                    .unwrap();
-                assert_eq!(t[k].state, clean[k].state, "the curve is written under the true state");
-            }
-            Fault::SwapMinMax => {
-                use meltcalc::dcalc::calc::{Arrivals, Event};
-                let e = |t: f64| Some(Event { time: t, via: None });
-                let mut a =
-                    Arrivals { from: vec![0], at: [vec![[e(1.0), e(2.0)]], vec![[e(3.0), e(4.0)]]], warnings: vec![] };
-                let clean = a.at.clone();
-                faults::arrivals(fault, &mut a);
-                assert!(a.at[0] == clean[1] && a.at[1] == clean[0]);
             }
         }
         println!("{fault:?}: changes its target");
     }
+    let runs = copy_runs();
+    let mut failed = Vec::new();
+    for (f, r) in CODE_FAULTS.iter().zip(&runs.patched) {
+        let clean = &runs.baseline[&(f.test_file, f.test)];
+        let Ok(figs) = r else {
+            failed
+                .push(format!("{}: no patched run (see code_faults_patched_into_a_copy_are_caught_by_value)", f.patch));
+            continue;
+        };
+        for suffix in f.caught {
+            let before = ending(clean, suffix);
+            if before.is_empty() {
+                failed.push(format!("{}: the unpatched copy printed no figure {suffix}", f.patch));
+            }
+            for (name, value, bound, _) in before {
+                let after = figs.get(name).map(|x| x.0);
+                println!("{}: {name}: unpatched {value} (bound {bound}), patched {after:?}", f.patch);
+                if !(value.is_finite() && value <= bound) {
+                    failed.push(format!("{}: the unpatched copy misses {name}: {value} (bound {bound})", f.patch));
+                }
+                if after.is_none_or(|a| a == value) {
+                    failed.push(format!("{}: {name} unchanged by the patch ({after:?})", f.patch));
+                }
+            }
+        }
+    }
+    assert!(failed.is_empty(), "code faults that change nothing:\n{}", failed.join("\n"));
 }

@@ -149,21 +149,3 @@ fn stale_run_folders_of_dead_pids_are_removed() {
     assert!(!folder(dead).exists(), "stale run folder of dead pid {dead} kept");
     assert!(folder(std::process::id()).exists() && folder(1).exists(), "a live job's run folder was removed");
 }
-
-/// `Runner::intercepted`: every deck goes through the function before it is keyed and run,
-/// over the same cache and counters; the runner it came from is left as it was.
-#[test]
-fn intercepted_runner_runs_the_transformed_deck_on_the_same_cache() {
-    let work = scratch("runner_intercepted");
-    let line = scenario::by_level("N2").unwrap().bsource("Bobd", "g", "d");
-    let (deck, other) = (bsource_iv(&line, &[1.0]).unwrap(), bsource_iv(&line, &[0.5]).unwrap());
-    let r = Runner::new(&work).unwrap();
-    let to_other = other.clone();
-    let i = r.intercepted(move |_| to_other.clone());
-    let via = i.run(&deck).unwrap();
-    assert_eq!(r.invocations(), 1, "counters are shared");
-    assert_eq!(r.run(&other).unwrap(), via, "the transformed deck's result, on the same cache");
-    assert_eq!(r.invocations(), 1, "the transformed deck was keyed as itself");
-    assert_ne!(r.run(&deck).unwrap(), via, "the plain runner runs the deck as given");
-    assert_eq!(r.invocations(), 2);
-}

@@ -7,19 +7,19 @@
 //!   read_sdf equal the calculator's;
 //! - against ngspice of the whole transistor-level netlist (side inputs at the constants):
 //!   the arrival at `to` after each input edge, within 10 % per path;
-//! - planted faults: a `when` group chosen with the side inputs' constants ignored is caught by
-//!   the ngspice comparison on `when_pick`; min and max exchanged in propagation is caught by
-//!   the OpenSTA comparison.
+//! - planted fault: a `when` group chosen with the side inputs' constants ignored (the
+//!   libraries handed to the calculator without their `when`s) is caught by the ngspice
+//!   comparison on `when_pick`. Min and max exchanged is a patch of tests/faults.rs.
 //!
 //! Computes reports/dcalc.md and fails when the committed copy differs.
 mod common;
+use common::faults::{self, Fault};
 use common::*;
 use meltcalc::dcalc::calc::Arrivals;
 use meltcalc::dcalc::{Constraints, Dcalc, MinMax, Rf, write_sdf};
 use meltcalc::liberty::model::Library;
 use meltcalc::netlist::{Flat, flatten, parse};
 use meltcalc::verify::bound::{Bound, DCALC_VS_STA, PATH_VS_SPICE, STA_READBACK_TABLE};
-use meltcalc::verify::faults::{self, Fault};
 use meltcalc::verify::figure::Figure;
 use meltcalc::verify::sta_ports::{PortTiming, StaCase, sta_ports};
 use meltcalc::verify::yosys_map_libs;
@@ -327,7 +327,7 @@ fn planted_fault_when_ignores_case_is_caught_by_spice() {
     let k = path_runs().iter().find(|k| k.case.name == "when_pick").expect("when_pick case");
     // The fault: the calculator is handed the libraries with every `when` lost.
     let mut libs = data().libs.clone();
-    libs.iter_mut().for_each(|l| faults::liberty(Some(Fault::WhenIgnoresCase), l));
+    libs.iter_mut().for_each(|l| faults::liberty(Fault::WhenIgnoresCase, l));
     let a21 = |ls: &[Library]| -> usize {
         ls.iter()
             .flat_map(|l| &l.cells)
@@ -341,19 +341,4 @@ fn planted_fault_when_ignores_case_is_caught_by_spice() {
     for (input_rises, _, calc, spice) in vs_spice(k, &libs) {
         caught(&spice_figure(k, input_rises, calc, spice, ".fault_when_ignores_case"));
     }
-}
-
-#[test]
-fn planted_fault_swap_min_max_is_caught_by_opensta() {
-    // Without constants min and max differ on every case with reconvergent or parallel paths.
-    let sp = specs().iter().find(|s| s.name == "mixed8.free").expect("mixed8 case");
-    let calc = sp.calc();
-    let mut arr = calc.arrivals(&[]);
-    let clean = arr.at.clone();
-    faults::arrivals(Fault::SwapMinMax, &mut arr);
-    assert!(arr.at != clean, "the fault changes the arrivals");
-    let s = sp.sta(None, "fault_minmax");
-    let figs = vs_sta("mixed8.fault_swap_min_max", &calc, &arr, &s, false, &DCALC_VS_STA);
-    let worst = figs.iter().max_by(|a, b| a.value.total_cmp(&b.value)).unwrap();
-    caught(worst);
 }

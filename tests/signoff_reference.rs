@@ -5,19 +5,19 @@
 //! interpolation of the written tables: worst error <= max(5 %, 2 ps) per cell and class, and
 //! every output edge in the direction the written sense predicts. The reference shares only
 //! the kit's netlist with characterisation, so it catches on its own the timing faults the
-//! spine plants, and a deck fault the unseen-point check shares with characterisation.
+//! spine plants, and a deck fault the unseen-point check shares with characterisation (the
+//! ramp patch of tests/faults.rs, caught by tests/fault_checks.rs's reference check).
 mod common;
+use common::faults::{self, Fault};
 use common::*;
-use meltcalc::characterize::{Characterized, Variant, benches, characterize};
+use meltcalc::characterize::{Variant, characterize};
 use meltcalc::kit::Kit;
 use meltcalc::liberty::model::{Cell, Library, Timing, TimingSense};
 use meltcalc::liberty::read_library_file;
 use meltcalc::run::Runner;
-use meltcalc::verify::faults::{self, Fault};
 use meltcalc::verify::figure::Figure;
 use meltcalc::verify::reference::kit::KitHeader;
 use meltcalc::verify::reference::timing::{self, compare, worst_groups};
-use meltcalc::verify::unseen::unseen;
 use meltcalc::write::liberty::write_library;
 
 const SEED: u64 = 0x6d65_6c74; // "melt"
@@ -96,7 +96,7 @@ fn reference_catches_swapped_rise_and_fall_tables() {
     let f = fixture();
     let fresh = read_library_file(&f.fresh_lib).unwrap();
     let mut lib = fresh.clone();
-    faults::liberty(Some(Fault::SwapRiseFall), &mut lib);
+    faults::liberty(Fault::SwapRiseFall, &mut lib);
     let lib = written(&lib, "ref_fault_swap", "planted fault SwapRiseFall");
     assert_eq!(arc(&lib).cell_rise, arc(&fresh).cell_fall, "the fault swaps A -> Y's tables");
     assert_ne!(arc(&lib).cell_rise, arc(&fresh).cell_rise, "the fault changes A -> Y's cell_rise");
@@ -110,7 +110,7 @@ fn reference_catches_wrong_timing_sense() {
     let f = fixture();
     let fresh = read_library_file(&f.fresh_lib).unwrap();
     let mut lib = fresh.clone();
-    faults::liberty(Some(Fault::WrongSense), &mut lib);
+    faults::liberty(Fault::WrongSense, &mut lib);
     let lib = written(&lib, "ref_fault_sense", "planted fault WrongSense");
     assert_eq!(arc(&fresh).timing_sense, TimingSense::NegativeUnate);
     assert_eq!(arc(&lib).timing_sense, TimingSense::PositiveUnate, "the fault flips A -> Y's sense");
@@ -123,48 +123,11 @@ fn reference_catches_a_doubled_length() {
     let f = fixture();
     let fresh = read_library_file(&f.fresh_lib).unwrap();
     let c = costed(&f.runner, "inv_2 characterised with a doubled length", || {
-        let faulty = faults::setup(Fault::LengthDoubled, &f.setup, &f.runner).unwrap();
+        let faulty = faults::length_doubled(&f.setup, &f.runner).unwrap();
         characterize(&f.runner, &faulty, &Variant::fresh()).unwrap()
     });
     let lib = written(&c.library, "ref_fault_length", "planted fault LengthDoubled");
     assert_ne!(arc(&lib).cell_fall, arc(&fresh).cell_fall, "the fault changes A -> Y's cell_fall");
     let figs = reference_figures(&f.runner, &lib, "fault_length.inv_2");
-    caught(named(&figs, ".cell_fall"));
-}
-
-/// The characterisation decks' input ramps scaled by 0.8 between the deck builder and ngspice.
-/// The unseen-point check shares the deck builder, so through the same runner it shares the
-/// fault and passes (its blind spot); the reference does not share it and catches it.
-#[test]
-fn reference_catches_a_ramp_fault_the_unseen_check_shares() {
-    let f = fixture();
-    let fresh = read_library_file(&f.fresh_lib).unwrap();
-    let faulty = f.runner.intercepted(|d| faults::deck(Fault::RampScaled, d));
-    let b = benches(&f.setup, &Variant::fresh()).unwrap().remove(0);
-    let st = meltcalc::deck::stimulus::Stimulus::probe(1.5, 0.3, &b.th);
-    let d = b.nldm(&st, "ramp_check").unwrap();
-    let fd = faults::deck(Fault::RampScaled, &d);
-    assert_ne!(fd, d, "the fault changes the NLDM deck");
-    println!("true:   {}", d.text.lines().find(|l| l.starts_with("Vin_r")).unwrap());
-    println!("faulty: {}", fd.text.lines().find(|l| l.starts_with("Vin_r")).unwrap());
-    let dc = b.dc_transfer(0.001).unwrap();
-    assert_eq!(faults::deck(Fault::RampScaled, &dc), dc, "the fault leaves other decks alone");
-
-    let c: Characterized = costed(&faulty, "inv_2 characterised through the faulty runner", || {
-        characterize(&faulty, &f.setup, &Variant::fresh()).unwrap()
-    });
-    let lib = written(&c.library, "ref_fault_ramp", "planted fault RampScaled");
-    assert_ne!(arc(&lib).cell_fall, arc(&fresh).cell_fall, "the fault changes A -> Y's tables");
-
-    println!("-- the unseen-point check through the same faulty runner (blind spot: it must pass)");
-    let old = costed(&faulty, "unseen points through the faulty runner", || {
-        unseen(&faulty, &f.setup, &b, c.cell(), "fault_ramp.inv_2", 20, SEED).unwrap()
-    });
-    for fig in old {
-        println!("{}", fig.line());
-        assert!(fig.met(), "the unseen check was expected to share the fault: {}", fig.line());
-    }
-    println!("-- the reference");
-    let figs = reference_figures(&f.runner, &lib, "fault_ramp.inv_2");
     caught(named(&figs, ".cell_fall"));
 }

@@ -10,9 +10,8 @@
 //! - each remedy of the accurate mode lowers no case's error (and lowers some);
 //! - the compact deck equals the whole netlist's within 0.5 % (reports/compact_vs_whole.md, by
 //!   `cargo run --release --example compact_vs_whole` once outside CI; checked current here);
-//! - planted faults: the accurate mode keeping the dead arcs' slews (caught on the slew where
-//!   they differ, against ngspice); a side input's constant applied to the wrong port (caught
-//!   against ngspice).
+//! - the slew at every net of every path (accurate mode) against ngspice's: the check
+//!   tests/faults.rs runs on a copy of the crate patched to keep the dead arcs' slews.
 //!
 //! Computes reports/synth_paths.md and reports/synth_remedies.md and fails when a committed copy
 //! differs.
@@ -20,7 +19,6 @@ mod common;
 use common::*;
 use meltcalc::dcalc::{Arrivals, Constraints, Dcalc, MinMax, Mode, Remedies, Rf};
 use meltcalc::verify::bound::{ARITH, ATTRIBUTION_REST, COMPACT_VS_WHOLE, PATH_SLEW, PATH_VS_SPICE};
-use meltcalc::verify::faults::{self, Fault};
 use meltcalc::verify::figure::Figure;
 use meltcalc::verify::path::attribute::{Attribution, attribute};
 use meltcalc::verify::path::sensitize::Chosen;
@@ -414,25 +412,6 @@ fn each_remedy_lowers_the_error_on_every_case() {
     assert_current("synth_remedies.md", &md);
 }
 
-/// The net of the synthesized paths (accurate mode, path nets) where keeping the dead arcs'
-/// slews moves the slew most, relatively: (timed path index, net, clean slew, faulty slew,
-/// ngspice's slew).
-fn dead_arc_net() -> (usize, String, f64, f64, f64) {
-    let mut bad = Mode::Accurate.remedies();
-    faults::remedies(Fault::DeadArcSlews, &mut bad);
-    let mut best: Option<(usize, String, f64, f64, f64)> = None;
-    for (i, t) in timed().iter().enumerate() {
-        let faulty = t.path_slews(bad);
-        for ((net, a, spice), (_, b, _)) in t.path_slews(Mode::Accurate.remedies()).into_iter().zip(faulty) {
-            let moved = (b - a).abs() / a;
-            if best.as_ref().is_none_or(|x| moved > (x.3 - x.2).abs() / x.2) {
-                best = Some((i, net, a, b, spice));
-            }
-        }
-    }
-    best.unwrap()
-}
-
 /// Every net of every synthesized path as the accurate mode times it: the calculator's slew
 /// against ngspice's (`path_slew`, the project's own 20 %). A net that misses is a listed miss
 /// in UNMET.md by its figure's name, or the test fails.
@@ -453,42 +432,6 @@ fn accurate_slews_of_every_path_net_against_spice() {
         println!("{}", f.line());
     }
     check_all(&figs);
-}
-
-#[test]
-fn planted_fault_dead_arc_slews_is_caught_against_spice() {
-    let (i, net, clean, faulty, spice) = dead_arc_net();
-    let t = &timed()[i];
-    println!(
-        "{}: {net}: accurate slew {clean:.5}, with the dead arcs' slews {faulty:.5}, ngspice {spice:.5} ns",
-        t.name()
-    );
-    assert_ne!(faulty, clean, "the fault changes the slew at {net}");
-    let fig = |v: f64, tag: &str| {
-        PATH_SLEW.figure(
-            format!("synth.{}.slew.{net}{tag}", t.name()),
-            v,
-            spice,
-            format!("calc slew (accurate{tag}) vs ngspice at {net}"),
-        )
-    };
-    check(&fig(clean, ""));
-    caught(&fig(faulty, ".fault_dead_arc_slews"));
-}
-
-#[test]
-fn planted_fault_case_on_the_wrong_port_is_caught_against_spice() {
-    // magcmp8's input-fall path: a[1]'s constant lands on a[2], a side input of a stage on it.
-    let t = timed().into_iter().find(|t| t.run.name == "magcmp8" && !t.chosen.input_rises).unwrap();
-    let mut c = t.chosen.case.clone();
-    faults::case(Fault::CaseWrongPort, &mut c);
-    assert_ne!(c, t.chosen.case, "the fault changes a constant");
-    let (d, arr) = t.calc_case(libs(), Mode::Accurate.remedies(), &c);
-    let (d0, arr0) = t.calc(libs(), Mode::Accurate.remedies());
-    let (faulty, clean) = (t.arrival(&d, &arr), t.arrival(&d0, &arr0));
-    assert_ne!(faulty, clean, "the fault changes the calculator's arrival");
-    check(&path_figure(&t, "accurate", clean));
-    caught(&path_figure(&t, "accurate.fault_case_wrong_port", faulty));
 }
 
 /// The compact deck against the whole netlist's (every instance, the same window), proven

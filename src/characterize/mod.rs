@@ -62,22 +62,6 @@ impl Setup {
         Ok(Setup { kit: kit.clone(), grid_split: DEFAULT_GRID_SPLIT, base, kit_lib, models, states })
     }
 
-    /// The same cell with another netlist (same ports): its states checked again and the
-    /// pruned models made for its devices' sizes. Checks use it to characterise a netlist as a
-    /// faulty kit reader would hand it on (`verify::faults::setup`).
-    pub fn with_netlist(&self, runner: &Runner, base: Subckt) -> Result<Setup> {
-        let states = states(self.kit_cell(), &base)?;
-        let models = models::pruned_copy(&self.kit, &[&base], &runner.models_dir())?;
-        Ok(Setup {
-            kit: self.kit.clone(),
-            grid_split: self.grid_split,
-            base,
-            kit_lib: self.kit_lib.clone(),
-            models,
-            states,
-        })
-    }
-
     pub fn kit_cell(&self) -> &Cell {
         &self.kit_lib.cells[0]
     }

@@ -1,5 +1,5 @@
 //! A cell's plain SPICE subckt from the kit netlist, kept as devices so decks can copy it
-//! under another name, add a breakdown source, or plant a fault.
+//! under another name or add a breakdown source.
 
 use crate::err;
 use crate::error::Result;

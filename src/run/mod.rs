@@ -16,27 +16,21 @@ use crate::error::Result;
 use rayon::prelude::*;
 use std::collections::BTreeMap;
 use std::path::{Path, PathBuf};
-use std::sync::Arc;
 use std::sync::atomic::{AtomicBool, AtomicU64, AtomicUsize, Ordering};
 
 pub type Measures = BTreeMap<String, f64>;
 
-/// A transformation of every deck before it is keyed and run (`Runner::intercepted`).
-pub type Intercept = Arc<dyn Fn(&Deck) -> Deck + Send + Sync>;
-
 pub struct Runner {
     pub work: PathBuf,
     version: String,
-    /// Shared with the runners `intercepted` makes, as are the counters below.
-    pool: Arc<rayon::ThreadPool>,
-    invocations: Arc<AtomicUsize>,
+    pool: rayon::ThreadPool,
+    invocations: AtomicUsize,
     /// CPU microseconds (user + system) of the ngspice children.
-    cpu_us: Arc<AtomicU64>,
+    cpu_us: AtomicU64,
     /// Wall microseconds of the runs, summed (each from its folder being made to its measures read).
-    wall_us: Arc<AtomicU64>,
-    progress: Arc<AtomicBool>,
-    copies: Arc<copies::Copies>,
-    intercept: Option<Intercept>,
+    wall_us: AtomicU64,
+    progress: AtomicBool,
+    copies: copies::Copies,
 }
 
 /// What a runner has spent so far: `cost()` now, `since` an earlier snapshot. Printed as
@@ -98,39 +92,13 @@ impl Runner {
         Ok(Runner {
             work: work.to_path_buf(),
             version: ngspice::version()?,
-            pool: Arc::new(pool),
-            invocations: Arc::new(AtomicUsize::new(0)),
-            cpu_us: Arc::new(AtomicU64::new(0)),
-            wall_us: Arc::new(AtomicU64::new(0)),
-            progress: Arc::new(AtomicBool::new(false)),
-            copies: Arc::new(copies::Copies::default()),
-            intercept: None,
+            pool,
+            invocations: AtomicUsize::new(0),
+            cpu_us: AtomicU64::new(0),
+            wall_us: AtomicU64::new(0),
+            progress: AtomicBool::new(false),
+            copies: copies::Copies::default(),
         })
-    }
-
-    /// A runner over the same work folder, cache, pool and counters that hands every deck to
-    /// `f` (after any transformation of this runner) and keys and runs what `f` returns. For
-    /// the checks only: a planted deck fault is applied between the deck builder and ngspice,
-    /// never as a parameter of the production path, which never calls this.
-    pub fn intercepted(&self, f: impl Fn(&Deck) -> Deck + Send + Sync + 'static) -> Runner {
-        let intercept: Intercept = match &self.intercept {
-            Some(g) => {
-                let g = g.clone();
-                Arc::new(move |d: &Deck| f(&g(d)))
-            }
-            None => Arc::new(f),
-        };
-        Runner {
-            work: self.work.clone(),
-            version: self.version.clone(),
-            pool: self.pool.clone(),
-            invocations: self.invocations.clone(),
-            cpu_us: self.cpu_us.clone(),
-            wall_us: self.wall_us.clone(),
-            progress: self.progress.clone(),
-            copies: self.copies.clone(),
-            intercept: Some(intercept),
-        }
     }
 
     /// The ngspice version line, as in every cache key.
@@ -160,8 +128,6 @@ impl Runner {
     }
 
     pub fn run(&self, deck: &Deck) -> Result<Measures> {
-        let changed = self.intercept.as_ref().map(|f| f(deck));
-        let deck = changed.as_ref().unwrap_or(deck);
         self.copies.check(&self.work, deck)?;
         let key = self.cache_key(deck);
         let cache_dir = self.work.join("cache");

@@ -3,7 +3,6 @@
 //! Every call runs in a caller-given `work` folder that keeps the generated netlist,
 //! filled-in script and tool log for inspection. Errors are 7xx.
 
-pub mod faults;
 pub mod spec;
 pub mod sta;
 pub mod sta_ports;

@@ -2,6 +2,7 @@
 //! target folder, so each test binary after the first reuses the ngspice results).
 #![allow(dead_code)]
 
+pub mod faults;
 pub mod invented;
 
 use meltcalc::characterize::{Characterized, Setup, Variant, characterize};
@@ -18,9 +19,14 @@ pub fn root() -> PathBuf {
     PathBuf::from(env!("CARGO_MANIFEST_DIR"))
 }
 
-/// Work folder of all test runs (run folders, cache, pruned models): in the target folder.
+/// Work folder of all test runs (run folders, cache, pruned models): in the target folder, or
+/// `MELTCALC_TEST_WORK` when tests/faults.rs runs a patched copy of the crate over the tests'
+/// own folder (decks a patch does not change are then cache hits).
 pub fn work() -> PathBuf {
-    PathBuf::from(env!("CARGO_TARGET_TMPDIR")).join("meltcalc-work")
+    match std::env::var_os("MELTCALC_TEST_WORK") {
+        Some(w) => PathBuf::from(w),
+        None => PathBuf::from(env!("CARGO_TARGET_TMPDIR")).join("meltcalc-work"),
+    }
 }
 
 /// The opening of a committed report a test computes: its title, the disclaimer

@@ -36,12 +36,17 @@ Read README.md first for the pipeline and the checks. The rules below are the pr
   waveforms or bulk output. Test inputs the project writes go in `tests/cases/`; files taken from elsewhere go in
   `tests/fixtures/`.
 - **Planted faults.** Each fault must be caught by a value outside its tolerance, never by a simulator error, and a
-  NaN never counts as caught (`caught()` wants a finite value past its bound). A fault is never a parameter of the
-  production path: `src/verify/faults.rs` applies it as a transformation of what production is handed (the kit
-  netlist through `faults::setup`, the scenario, the variant, the calculator's libraries, the decks through
-  `Runner::intercepted`) or of what it gives back (the Liberty model, the swing classification, the arrivals). A new
-  fault adds its arm to `every_fault_changes_its_target` (tests/faults.rs), which proves it changed its target. A
-  check that cannot fail is a defect.
+  NaN never counts as caught (`caught()` wants a finite value past its bound). Nothing in `src/` plants a fault: no
+  fault enum, no fault function, no hook. A data fault (an edited Liberty model or library, an edited kit netlist) is
+  a transformation in `tests/common/faults.rs` that the test applies to what production gives back or is handed. A
+  code fault is a patch `tests/cases/faults/<name>.patch` whose first lines say it is a deliberate test bug (its
+  comments claim nothing false); `CODE_FAULTS` in `tests/faults.rs` names the check that must catch it (a test of
+  `tests/fault_checks.rs` or of another test file, which passes on the crate as it is) and the figures it must push
+  past their bounds. The test copies the sources under the target folder, applies each patch in turn, builds and
+  runs that one check there (`cargo test --test <file> -- --exact <test>`, over the tests' ngspice cache), reads the
+  printed figures and restores the patched files; a patch that no longer applies fails the test by name. A new data
+  fault adds its arm to `every_fault_changes_its_target`, a new code fault its row to `CODE_FAULTS` (its patched
+  figures must differ from the unpatched copy's, which meet their bounds). A check that cannot fail is a defect.
 - **Independent reference.** `src/verify/reference/` shares only the kit's netlist with characterisation (but for
   the DC playback of a damaged cell, which takes characterisation's damaged subckt: a listed miss in UNMET.md): its own
   templates (`ref_tran.sp`, `ref_cap.sp`, `ref_op.sp`), its own reader of the kit header, the kit's full model library. Keep it so:
