@@ -489,7 +489,7 @@ fn copy_runs() -> &'static CopyRuns {
                 .args(["-p1", "--batch", "--forward", "--fuzz=0", "--no-backup-if-mismatch", "-r", "-", "-i"])
                 .arg(&file)
                 .output()
-                .expect("patch runs");
+                .expect("the `patch` tool, which applies each code fault");
             let result = if !applied.status.success() {
                 Err(format!(
                     "{} no longer applies: {}",
