@@ -18,15 +18,15 @@ A figure taken from a committed report names the report; the test that regenerat
 | B1 | Deck templates for the eight cells from the kit's plain netlists, with the kit's model library; a breakdown source on any chosen NMOS or PMOS | `tests/kit.rs::inv_2_subckt_from_the_kit_netlist`, `tests/kit.rs::pruned_models_give_bit_identical_measures`, `tests/kit.rs::default_devices_are_the_readme_table`, `tests/cli.rs::level_all_reports_not_timable_variants_and_exits_0`, `tests/signoff_breakdown.rs::nand3_1_p1_gives_the_predicted_dc_levels_in_every_state` | the pruned copy of the kit's combined library gives bit-identical measures at the points compared (one NLDM point of inv_2 A -> Y, one of fa_1 CIN -> COUT in one state; `tests/kit.rs`); `--device all` runs every MOS device; sources on a chosen device (nand3_1 X3, X2) |
 | B2 | Breakdown I = K·V^p as a B-source gate to drain; Table I with output-high and output-low pairs; the hard level's linear term; every report carries the stress-scenario disclaimer | `tests/scenario.rs::committed_table_equals_the_documents_table`, `tests/scenario.rs::the_index_gives_the_documents_file_by_its_title`, `tests/scenario.rs::six_levels_and_the_hard_level_linear_term`, `tests/scenario.rs::current_is_continuous_and_signed`, `tests/scenario.rs::bsource_line_parenthesises_the_ternary`, `tests/signoff_breakdown.rs::bsource_line_of_each_generated_deck_matches_table_all_levels`, `tests/cli.rs::default_job_then_cached_rerun_then_dcalc`, `tests/signoff_damaged.rs::committed_variant_report_agrees_with_the_sample`, `tests/reports.rs::every_report_carries_the_disclaimer`, `tests/wording.rs::damaged_samples_cite_table_i_by_title` | Table I parsed from the document found by its title, equal to `data/obd_table1.tsv` (exact); bsource 1e-5 relative: worst 0.018 of the bound (`tests/signoff_breakdown.rs`); the disclaimer in every Liberty header, every job report and every report under `reports/` |
 | B3 | Each measurement a generated deck with .measure lines; results cached by a hash of the deck text, a rerun costs nothing | `tests/runner.rs::rerun_runs_nothing`, `tests/runner.rs::damaged_cache_entries_rerun`, `tests/runner.rs::copied_work_folder_reruns_nothing`, `tests/cli.rs::default_job_then_cached_rerun_then_dcalc` | a rerun starts 0 ngspice runs (counted) |
-| B4 | DC transfer curve per sensitised arc: VOH, VOL, VIL and VIH at the unity-gain points, and the noise margins; convergence checked before any value is kept | `tests/signoff_dc.rs::playback_of_every_curve_between_the_sweeps_points_and_at_the_rails`, `tests/signoff_dc.rs::positive_stress_raises_vol_negative_stress_lowers_voh_fresh_margins_positive`, `tests/signoff_dc.rs::p1_vol_of_the_transfer_matches_the_prediction`, `tests/signoff_dc.rs::every_curve_without_hysteresis_and_fine_enough`, `tests/signoff_dc.rs::hysteresis_is_an_error_naming_the_deck`, `tests/signoff_dc.rs::convergence_warnings_fail_a_dc_deck`, `tests/signoff_dc.rs::liberty_voltage_groups_against_the_reference`, `tests/signoff_dc.rs::dc_report_is_current`, `tests/signoff_dc.rs::full_job_report_agrees_with_the_sample`, `tests/cli.rs::dc_job_writes_every_variant_and_reruns_nothing`, `tests/liberty_voltage.rs::tools_read_samples_with_voltage_groups`, `tests/faults.rs::dc_swapped_vil_and_vih_caught_by_the_side_of_unity`, `tests/faults.rs::dc_margins_with_swapped_levels_caught_by_playback`, `tests/faults.rs::dc_curve_of_the_wrong_state_caught_by_playback`, `tests/faults.rs::dc_sweep_short_of_the_rail_caught_by_the_level_at_the_rail` | dc_playback 15 mV (CI sample, 21 curves, `reports/dc.md`): curves within 0.02 mV, levels and margins within 0.001 mV, VIL/VIH within 0.35 mV (0.5 mV stencil) and 14.1 mV (the project's own 5 mV stencil, xor2_1 N1); dc_hysteresis 1 mV (the project's own): at most 5 uV (`tests/signoff_dc.rs`); dc_refine 5 mV; P1..P3 raise VOL, N1..N3 lower VOH, fresh margins positive (dc_side 1 uV); the four DC faults caught (1103x, 120x, 120x, 3.2x; `tests/faults.rs`) |
+| B4 | DC transfer curve per sensitised arc: VOH, VOL, VIL and VIH at the unity-gain points, and the noise margins; convergence checked before any value is kept | `tests/signoff_dc.rs::playback_of_every_curve_between_the_sweeps_points_and_at_the_rails`, `tests/signoff_dc.rs::positive_stress_raises_vol_negative_stress_lowers_voh_fresh_margins_positive`, `tests/signoff_dc.rs::p1_vol_of_the_transfer_matches_the_prediction`, `tests/signoff_dc.rs::every_curve_without_hysteresis_and_fine_enough`, `tests/signoff_dc.rs::hysteresis_is_an_error_naming_the_deck`, `tests/signoff_dc.rs::convergence_warnings_fail_a_dc_deck`, `tests/signoff_dc.rs::liberty_voltage_groups_against_the_reference`, `tests/signoff_dc.rs::dc_report_is_current`, `tests/signoff_dc.rs::full_job_report_agrees_with_the_sample`, `tests/cli.rs::dc_job_writes_every_variant_and_reruns_nothing`, `tests/liberty_voltage.rs::tools_read_samples_with_voltage_groups`, `tests/fault_checks.rs::dc_transfers_against_the_reference`, `tests/faults.rs::code_faults_patched_into_a_copy_are_caught_by_value` | dc_playback 15 mV (CI sample, 21 curves, `reports/dc.md`): curves within 0.02 mV, levels and margins within 0.001 mV, VIL/VIH within 0.35 mV (0.5 mV stencil) and 14.1 mV (the project's own 5 mV stencil, xor2_1 N1); dc_hysteresis 1 mV (the project's own): at most 5 uV (`tests/signoff_dc.rs`); dc_refine 5 mV; P1..P3 raise VOL, N1..N3 lower VOH, fresh margins positive (dc_side 1 uV); the four DC code faults, patches applied to a copy of the sources, caught (1103x, 120x, 120x, 3.2x; `tests/faults.rs`) |
 | B7 | NLDM delay and slew tables, fresh and damaged, with the kit's thresholds, derate, units, grid; one file per cell per scenario; pins, functions, senses; damaged cells with suffixed names mixed with fresh ones in one path | `tests/spec.rs::written_libraries_match_the_kit_spec_and_their_decks`, `tests/spec.rs::written_cells_keep_the_kit_cells_structure`, `tests/signoff_tools.rs::opensta_reads_every_written_library_and_pin_caps_read_back`, `tests/signoff_tools.rs::case_analysis_reads_back_every_state_arc`, `tests/signoff_damaged.rs::opensta_reads_back_every_written_damaged_library`, `tests/cli.rs::committed_samples_of_the_eight_cells_are_current`, `tests/logic.rs::kit_senses_match_kit_arcs`, `tests/signoff_damaged_paths.rs::damaged_stage_calc_sta_spice_and_ground_return` | header, pin limits, pg_pins, pins and functions equal the kit's (exact); read back through OpenSTA within f32 (sta_readback_table 1e-6) |
 | B8 | Delay calculator: arrival and slew through a netlist by table interpolation and pin-capacitance loading | `tests/dcalc.rs::chain_arrivals_match_worked_arithmetic`, `tests/dcalc.rs::pin_cap_prefers_edge_values`, `tests/signoff_dcalc.rs::calc_vs_opensta_every_output_with_and_without_constants` | against the arithmetic worked out in the test within arith (1e-12); against OpenSTA: see P1 |
 | P1 | Calculator path arrivals agree with OpenSTA reading the written Liberty | `tests/signoff_dcalc.rs::calc_vs_opensta_every_output_with_and_without_constants`, `tests/signoff_path.rs::inv_chain11_calc_sta_spice`, `tests/signoff_damaged_paths.rs::damaged_stage_calc_sta_spice_and_ground_return` | dcalc_vs_sta 0.1 % (the project's own; the specification states no figure): worst 0.000155 of the bound (1.55e-7 relative, alu8's y[3] fall max), over every committed case (the damaged ones included) and the synthesized cases, with their constants and without (`tests/signoff_dcalc.rs`) |
 | P3 | Fresh tables against the shipped tt tables, histograms per class; median error at most 25 % with plain netlists | `tests/signoff_kit.rs::eight_cells_against_shipped_tables` | kit_median 25 %: worst median 23.7 % (fa_1 cell_fall; `reports/vs_kit.md`, regenerated and compared by `tests/signoff_kit.rs`) |
-| P5 | Against direct transistor-level runs, worst error at most max(5 %, 2 ps) at points the fit never saw | `tests/signoff_unseen.rs::unseen_points_every_state_of_the_eight_cells`, `tests/signoff_unseen.rs::unseen_points_p1`, `tests/signoff_damaged.rs::unseen_points_every_timable_variant_of_the_sample`, `tests/signoff_reference.rs::reference_every_cell_and_class`, `tests/signoff_reference.rs::reference_catches_a_ramp_fault_the_unseen_check_shares` | unseen max(5 %, 2 ps): worst 0.49 of the bound (o2bb2ai_1 cell_fall; worst groups 0.49, o2bb2ai_1) and inv_2 P1 0.37 (`tests/signoff_unseen.rs`); damaged sample 0.28 (inv_2 P1 cell_fall; `tests/signoff_damaged.rs`). Against the independent reference deck (own template and measures, the kit's full model library, 70 runs, every cell and class): worst 0.67 (nor2_4 cell_fall; `tests/signoff_reference.rs`), which also catches the ramp fault that the unseen check, sharing the deck builder, passes (7.39x the bound on inv_2 cell_fall, where the unseen points stay at 0.35) |
-| P7 | Planted fault: the breakdown source moved from gate-drain to gate-source, VOL shift vanishes; caught on a value | `tests/faults.rs::bsource_gate_source_caught_by_vol`, `tests/faults.rs::nand3_1_bsource_gate_source_caught_by_vol` | dc_level 2 mV: inv_2 off by 0.122 V; nand3_1 on X3 0.302 vs 0.369 V (33x) |
-| P8 | Planted fault: output-high and output-low K swapped; caught on a value | `tests/faults.rs::swapped_k_caught_by_vol`, `tests/faults.rs::nand3_1_swapped_k_caught_by_vol`, `tests/faults.rs::p_as_2_and_swapped_k_caught_by_the_bsource_line` | dc_level 2 mV: inv_2 off by 0.107 V; nand3_1 on X3 0.079 vs 0.369 V (145x) |
-| P9 | Planted fault: p read as 2 instead of 5 at the mildest level; caught on a value | `tests/faults.rs::p_as_2_caught_by_vol`, `tests/faults.rs::nand3_1_p_as_2_caught_by_vol`, `tests/faults.rs::p_as_2_and_swapped_k_caught_by_the_bsource_line` | dc_level 2 mV: inv_2 off by 0.095 V; nand3_1 on X3 0.148 vs 0.369 V (110x) |
+| P5 | Against direct transistor-level runs, worst error at most max(5 %, 2 ps) at points the fit never saw | `tests/signoff_unseen.rs::unseen_points_every_state_of_the_eight_cells`, `tests/signoff_unseen.rs::unseen_points_p1`, `tests/signoff_damaged.rs::unseen_points_every_timable_variant_of_the_sample`, `tests/signoff_reference.rs::reference_every_cell_and_class`, `tests/fault_checks.rs::inv_2_tables_against_the_reference_deck`, `tests/faults.rs::code_faults_patched_into_a_copy_are_caught_by_value` | unseen max(5 %, 2 ps): worst 0.49 of the bound (o2bb2ai_1 cell_fall; worst groups 0.49, o2bb2ai_1) and inv_2 P1 0.37 (`tests/signoff_unseen.rs`); damaged sample 0.28 (inv_2 P1 cell_fall; `tests/signoff_damaged.rs`). Against the independent reference deck (own template and measures, the kit's full model library, 70 runs, every cell and class): worst 0.67 (nor2_4 cell_fall; `tests/signoff_reference.rs`), which also catches the ramp patch that the unseen check, sharing the deck builder, passes in the same patched copy (7.39x the bound on inv_2 cell_fall, where the unseen points stay at 0.35; `tests/faults.rs`) |
+| P7 | Planted fault: the breakdown source moved from gate-drain to gate-source, VOL shift vanishes; caught on a value | `tests/fault_checks.rs::p1_dc_levels_and_bsource_line_against_the_documents_table`, `tests/faults.rs::code_faults_patched_into_a_copy_are_caught_by_value` | dc_level 2 mV: the patch `bsource_gate_source` applied to a copy of the sources: inv_2 off by 0.122 V (61x); nand3_1 on X3 0.302 vs 0.369 V (33x) (`tests/faults.rs`) |
+| P8 | Planted fault: output-high and output-low K swapped; caught on a value | `tests/fault_checks.rs::p1_dc_levels_and_bsource_line_against_the_documents_table`, `tests/faults.rs::code_faults_patched_into_a_copy_are_caught_by_value` | dc_level 2 mV: the patch `swap_k` applied to a copy of the sources: inv_2 off by 0.107 V (53x); nand3_1 on X3 0.079 vs 0.369 V (145x); the B-source line against the document's Table I 900000x its 1e-5 bound (`tests/faults.rs`) |
+| P9 | Planted fault: p read as 2 instead of 5 at the mildest level; caught on a value | `tests/fault_checks.rs::p1_dc_levels_and_bsource_line_against_the_documents_table`, `tests/faults.rs::code_faults_patched_into_a_copy_are_caught_by_value` | dc_level 2 mV: the patch `p_as_2` applied to a copy of the sources: inv_2 off by 0.095 V (48x); nand3_1 on X3 0.148 vs 0.369 V (110x); the B-source line against the document's Table I 82853x its 1e-5 bound (`tests/faults.rs`) |
 | P10 | I = K·V^p from Table I at 1 V and at the supply against the deck's current | `tests/signoff_breakdown.rs::bsource_line_of_each_generated_deck_matches_table_all_levels` | bsource 1e-5 relative, all six levels at ±1 V and ±VDD: worst 0.018 of the bound |
 | P11a | CI planted fault: rise and fall swapped on an arc where they differ by more than the tolerance; caught by a value outside its tolerance on that arc | `tests/faults.rs::swapped_rise_fall_tables_caught_by_unseen_points`, `tests/signoff_reference.rs::reference_catches_swapped_rise_and_fall_tables`, `tests/faults.rs::every_fault_changes_its_target` | unseen max(5 %, 2 ps): inv_2's rise and fall tables swapped, caught at 25.2x (cell_rise) and 29.7x (fall_transition) the bound (`tests/faults.rs`); the reference deck alone 21.0x (cell_rise) and 5.9x (fall_transition) (`tests/signoff_reference.rs`) |
 | P11b | CI planted fault: a unit off by 1000; caught by a value outside its tolerance on that arc | `tests/faults.rs::capacitance_in_wrong_unit_caught_by_pin_cap`, `tests/faults.rs::every_fault_changes_its_target` | pin_cap 5 %: inv_2's capacitance written x1000, read back through OpenSTA against the second method's AC value, 19979x the bound (`tests/faults.rs`) |

@@ -79,7 +79,7 @@ Any kit other than sky130A is rejected with `meltcalc-101: nokit …`.
 | characterize | `src/characterize/` | `procedure.rs` yields each state's decks in rounds: DC transfer (`dc`) and pin capacitance; four probes at the grid's corners; then the whole grid, each point's window and step sized from the probes. `assemble.rs` turns the measures into the Liberty model. |
 | fit | `src/fit/` | NLDM table lookup as OpenSTA's `TableModel` does it (bilinear inside the grid, linear outside), and the worst group: the element-wise maximum over a sense's states. |
 | write | `src/write/` | One Liberty file per cell per scenario, its header and pin limits from the kit's tt Liberty. Each output pin holds, per related pin and sense, the unconditioned worst group, then one group per state with `when` and `sdf_cond`. Non-unate inputs get separate positive_unate and negative_unate groups, never `non_unate`. Every group of a pin uses the same indices; each distinct grid has its own `lu_table_template`, named by size and a hash of its indices, so files read together never disagree on a template. At library level, one `input_voltage` group per input pin and one `output_voltage` group per output pin (named `<cell>_<pin>`, each with a comment that it is the worst of the pin's states), which the pins name. `dc.rs` writes the DC data, `plot.rs` draws its SVG plots (no plotting crate: axes, ticks, legend, markers, per-pixel decimation that keeps steep steps). |
-| verify | `src/verify/`, `scripts/sta/*.tcl`, `scripts/yosys/*` | OpenSTA read-back of arcs (with case analysis per state), paths and caps; Yosys mapping onto the eight libraries and onto each damaged one, with an equivalence proof; the sign-off checks (`checks.rs`, `breakdown.rs`, `swing.rs`, `readback.rs`, `unseen.rs`, `spec.rs`, `dc.rs`; `path/`: transistor-level path decks, whole or compact, `sensitize.rs` the worst paths and their constants, `stage.rs` one stage alone, `attribute.rs` a path's error stage by stage), their bounds (`bound.rs`) and the planted faults (`faults.rs`). |
+| verify | `src/verify/`, `scripts/sta/*.tcl`, `scripts/yosys/*` | OpenSTA read-back of arcs (with case analysis per state), paths and caps; Yosys mapping onto the eight libraries and onto each damaged one, with an equivalence proof; the sign-off checks (`checks.rs`, `breakdown.rs`, `swing.rs`, `readback.rs`, `unseen.rs`, `spec.rs`, `dc.rs`; `path/`: transistor-level path decks, whole or compact, `sensitize.rs` the worst paths and their constants, `stage.rs` one stage alone, `attribute.rs` a path's error stage by stage), and their bounds (`bound.rs`); the planted faults live in the tests (`tests/common/faults.rs`, `tests/cases/faults/`). |
 | netlist | `src/netlist/` | A nom reader for structural Verilog as Yosys `write_verilog -noattr` and OpenROAD write it: buses (msb first), bit- and part-selects, concatenations, sized constants, escaped names, `assign`s of nets, bits and constants; a `` `timescale `` line is skipped (it does not change a netlist without delays). Anything else (expressions, parameters, `inout`, `reg`, primitives, x/z constants, other compiler directives) is a numbered error naming its line. `flatten` replaces instances of the netlist's own modules by their contents (`u1/u2/n3`) and resolves `assign` aliases to one canonical net each. |
 | dcalc | `src/dcalc/` | The delay calculator, as OpenSTA 3.1.0 times a netlist without parasitics (`notes/opensta-dcalc.md` has each rule with its experiment): `graph` (stages and arcs), `sim` (case analysis and constants through the cells' functions; which `when` groups are live), `calc` (lumped pin-capacitance loads, NLDM lookups, slews and arrivals for rise and fall, max and min), `report` (per stage and per path, `-from`/`-to`), `sdf` (SDF 3.0 with COND per state), `mode` (`sta`, `accurate`: which remedies) and `mis` (multiple input switching after one input edge: the causal input, warnings 832 and 833). |
 
@@ -451,38 +451,53 @@ figure through it (`Bound::figure`: value |measured − reference| / max(rel·|r
 comparison uses `Bound::median_figure`, median |error| in %; the partial-swing check `Bound::side_figure`: how far the
 value lies past the limit on the wrong side / max(rel·|limit|, abs), bound 1, negative on the required side).
 
-Each planted fault is a test in `tests/faults.rs` (the calculator's in `tests/signoff_dcalc.rs` and `tests/signoff_synth.rs`), and each is caught by
-a value outside its tolerance on the arc it touches; a NaN or infinite figure never counts as caught. A fault is never a
-parameter of the production path: the check applies it (`src/verify/faults.rs`) as a transformation of what
-characterisation or the calculator is handed (the kit netlist, the scenario, the variant, the libraries) or of what
-it gives back (the Liberty model, the swing classification, the arrivals), and `every_fault_changes_its_target` proves
-that each one changed what it claims to. The values are what the tests print (their `caught?` lines in the CI log of
-commit 8999ed1):
+Each planted fault is caught by a value outside its tolerance on the arc it touches; a NaN or infinite figure never
+counts as caught, and neither does a simulator error. Nothing in `src/` plants a fault: the crate carries no fault
+enum, no fault function and no deck hook. A **data fault** (an edited Liberty model or library, an edited kit netlist)
+is a transformation the test applies (`tests/common/faults.rs`) to what characterisation or the calculator gives back
+or is handed; its tests are in `tests/faults.rs` (the calculator's in `tests/signoff_dcalc.rs`, the reference deck's
+in `tests/signoff_reference.rs`). A **code fault** is a patch, `tests/cases/faults/<name>.patch`, whose first lines
+say it is a deliberate test bug. `tests/faults.rs::code_faults_patched_into_a_copy_are_caught_by_value` copies the
+crate's sources under the target folder, applies each patch in turn (`patch -p1`, no fuzz: a patch that no longer
+applies fails the test by name), builds the copy and runs there the one check that must catch it (a test of
+`tests/fault_checks.rs`, or of `tests/signoff_synth.rs`; each passes on the crate as it is), reads the figures the copy
+prints and restores the patched files. The copy's target folder starts with this build's compiled dependencies, so
+only the meltcalc crate is rebuilt per patch (opt-level 1, incremental), and it runs over the tests' ngspice cache, so
+only the decks a patch changes are run. `every_fault_changes_its_target` shows that each data fault changes what it
+claims to, and that each patch moves its figures from within their bounds (the unpatched copy) to past them.
 
-| planted fault | caught by |
+The data faults' values are what the tests print (their `caught?` lines in the CI log of commit 8999ed1; the tests
+and the code they check are unchanged since). The code faults' values are the `caught?` lines of
+`taskset -c 3-5 cargo test --release --test faults -- --nocapture` at commit d16e1ca (ratio to the bound in
+parentheses).
+
+| planted data fault | caught by |
 |---|---|
 | rise and fall tables swapped | unseen points, cell_rise and fall_transition; the reference deck on its own (cell_rise 21 ×, fall_transition 5.9 × the bound) |
 | capacitance written ×1000 | OpenSTA read-back against the second method's pin cap (AC) |
 | wrong `timing_sense` | OpenSTA's sense against the direction the output takes in ngspice: inv_2, and nand3_1 P1 on X2 (partial swing, VOL 0.2027 V); the reference deck's output edge against the written sense (−1.8 V) |
-| one transistor's length doubled | unseen points against the true netlist, cell_fall; the reference deck, cell_fall (4.5 × the bound) |
-| characterisation decks' input ramps 0.8 times as long, applied between the deck builder and ngspice (`Runner::intercepted`) | the reference deck, inv_2 cell_fall (7.4 × the bound, +14.8 ps); the unseen points, which share the deck builder, pass through the same runner (worst 0.35) |
-| B-source moved from gate–drain to gate–source | P1 VOL against its prediction: inv_2 A -> Y, and nand3_1 on X3 A -> Y when B&C (0.302 vs 0.369 V) |
-| K_OH and K_OL swapped | P1 VOL against its prediction (inv_2; nand3_1 on X3: 0.079 vs 0.369 V); the B-source line of the generated deck against Table I |
-| p read as 2 instead of 5 | P1 VOL against its prediction (inv_2; nand3_1 on X3: 0.148 vs 0.369 V); the B-source line of the generated deck against Table I |
-| partial swing classified against thresholds left as fractions of VDD (inv_2 P2 then misses the 50 % threshold too) | the transient at the slowest point goes 0.279 V below the 0.9 V threshold |
-| partial swing classified on the wrong side, both ways: nand3_1 P1 on X3 with its misses dropped, inv_2 P1 with a 20 % miss added | the transient against that threshold (8.6 mV and 238 mV on the other side) |
+| one transistor's length doubled (the kit netlist edited) | unseen points against the true netlist, cell_fall; the reference deck, cell_fall (4.5 × the bound) |
 | a21oi_2 B1: the `when` of two states swapped | OpenSTA with case analysis in one state against direct ngspice of that state |
 | a21oi_2: the worst group written as the minimum over states | the states' maximum from direct ngspice against the worst group |
 | fa_1: SUM's and COUT's tables swapped | the states' maximum from direct ngspice against the worst groups |
 | mux2i_1 S: one state's group written with the other state's sense | the sense OpenSTA reads against the direction the output takes in ngspice |
-| delay calculator: handed the libraries with every `when` lost, so the side inputs' constants choose no group | `when_pick` against ngspice (+50 % / +44 %, bound 10 %) |
-| delay calculator: earliest and latest arrivals exchanged in what it gives back | `mixed8` without constants against OpenSTA |
-| delay calculator, `accurate` mode handed remedies that keep the dead arcs' slews | the slew against ngspice's at the synthesized path's net where they differ most (alu8 fall, `_091_`: 2.4x the 20 % bound) |
-| path sign-off: a side input's constant applied to the wrong port (the next bus bit) | magcmp8's fall path, `accurate` mode against ngspice (-32.4 %, 3.2x the 10 % bound) |
-| DC: VIL and VIH exchanged (margins taken from them) | the reference's slope on the wrong side of unity 15 mV either way: inv_2 fresh, 1103x and 764x the 0.001 V/V allowance |
-| DC: NML and NMH computed with VOL and VOH exchanged | NML and NMH against VIL - VOL and VOH - VIH of the reference's `.op`: inv_2 fresh, 1.8 V off (120x) |
-| DC: the curve of the wrong state (a side input flipped) written for an arc | the curve against the reference's `.op` of the true state: nand3_1 A -> Y when B&C, 1.8 V off (120x) |
-| DC: the sweep stopped 0.1 V short of the upper rail, the level read there | VOL against `.op` at the rail: inv_2 P2 (whose VOL still moves with the input), 48.6 mV off (3.2x); a full-swing state's level does not move there, so the fault is caught where it matters |
+| the libraries handed to the delay calculator with every `when` lost, so the side inputs' constants choose no group | `when_pick` against ngspice (+50 % / +44 %, bound 10 %) |
+
+| code fault (patch) | caught by (`tests/fault_checks.rs` unless named) |
+|---|---|
+| `ramp_scaled`: the stimulus makes characterisation's input ramps 0.8 times as long | the reference deck against the written inv_2 tables, cell_fall (7.39x, +14.8 ps); the unseen points, which share the deck builder, pass in the same patched run (worst 0.35) |
+| `bsource_gate_source`: the breakdown source placed gate–source instead of gate–drain | P1 VOL against its prediction from the fresh I-V and the document's Table I: inv_2 A -> Y (0.000 vs 0.122 V, 61x), nand3_1 on X3 A -> Y when B&C (0.302 vs 0.369 V, 33x) |
+| `swap_k`: the table reader takes K_OH and K_OL from each other's column | P1 VOL against its prediction (inv_2 53x; nand3_1 on X3: 0.079 vs 0.369 V, 145x); the B-source line of the generated deck swept alone against the document's Table I |
+| `p_as_2`: the table reader takes every p as 2 (5 at P1) | P1 VOL against its prediction (inv_2 48x; nand3_1 on X3: 0.148 vs 0.369 V, 110x); the B-source line against the document's Table I |
+| `swing_thresholds_in_vdd`: partial swing classified against thresholds as fractions of 1 V (inv_2 P2 then misses the 50 % threshold too) | the transient at the slowest point goes 0.279 V below the 0.9 V threshold (279x) |
+| `swing_wrong_side`: VOL compared with each threshold the wrong way round (nand3_1 P1 on X3 loses its 20 % misses, inv_2 P1 gains them) | the transient against that threshold (8.6 mV and 238 mV on the other side) |
+| `swap_min_max`: the calculator gives back its earliest and latest arrivals exchanged | `mixed8` without constants against OpenSTA (y rise max: 0.228 vs 0.939 ns, 757x the 0.1 % bound) |
+| `dead_arc_slews`: the `accurate` mode keeps the dead arcs' slews | `tests/signoff_synth.rs`'s slew at every path net against ngspice: alu8 fall, `_091_` (2.4x the 20 % bound) |
+| `case_wrong_port`: `meltcalc dcalc --case` gives a side input's constant to the next port (xor_parity: p2 gets p1's 0) | the binary's arrival with the committed constants against OpenSTA's with the same constants: xor_parity x8 rise, 1.284 vs 1.202 ns (67x the 0.1 % bound) |
+| `dc_swap_unity`: VIL and VIH exchanged (margins taken from them) | the reference's slope on the wrong side of unity 15 mV either way: inv_2 fresh, 1103x and 764x the 0.001 V/V allowance |
+| `dc_margins_swapped_levels`: NML and NMH computed with VOL and VOH exchanged | NML and NMH against VIL - VOL and VOH - VIH of the reference's `.op`: inv_2 fresh, 1.8 V off (120x) |
+| `dc_wrong_state`: the DC rounds simulate a state with a side input flipped, its curve written for the true state | the curve against the reference's `.op` of the true state: nand3_1 A -> Y when B&C, 1.8 V off (120x) |
+| `dc_short_sweep`: the sweep stops 0.1 V short of the upper rail, the level read there | VOL against `.op` at the rail: inv_2 P2 (whose VOL still moves with the input), 48.6 mV off (3.2x); a full-swing state's level does not move there, so the fault is caught where it matters |
 
 `UNMET.md` lists, by the specification's id, every deliverable not built yet or not met, with its bound and measured
 value, and the project's own checks that miss or do not yet cover what they should;
