@@ -188,7 +188,10 @@ fn cli_case_constants_against_opensta() {
     assert_eq!(case.len(), 8, "xor_parity holds p1..p8: {case:?}");
     let given: Vec<String> = case.iter().map(|(p, b)| format!("{p}={}", u8::from(*b))).collect();
     let mut args: Vec<String> =
-        ["dcalc", "--top", "xor_parity", "--input-transition", "0.2", "--load", "0.02"].map(String::from).into();
+        // OpenSTA's rules (`--mode sta`, which the calculator holds equal to OpenSTA), as the reference uses.
+        ["dcalc", "--mode", "sta", "--top", "xor_parity", "--input-transition", "0.2", "--load", "0.02"]
+            .map(String::from)
+            .into();
     args.extend(["--netlist".to_string(), v.display().to_string()]);
     for p in &paths {
         args.extend(["--lib".to_string(), p.display().to_string()]);
