@@ -5,7 +5,7 @@
 * path's delay, to set against the delay calculator's on the same three stages. i_lo and i_hi
 * are the DC current the cell's input pin draws from its driver (through Vpin) with the path's
 * input low and high, settled before each edge: what an NLDM table, made with an ideal source
-* on the pin, does not hold.
+* on the pin, does not hold. v_* are the breakdown source's gate and drain at the same instants.
 .lib "{{models}}" tt
 .temp {{temp}}
 {{subckt}}
@@ -23,6 +23,7 @@ Cload far 0 {{load}}p
 .tran {{tmax}} {{tstop}} 0 {{tmax}}
 .meas tran i_lo FIND i(Vpin) AT={{t_before_rise}}
 .meas tran i_hi FIND i(Vpin) AT={{t_before_fall}}
+{{v_meas}}
 .meas tran t_in_rise WHEN v(in)={{v_in_rise}} RISE=1
 .meas tran t_in_fall WHEN v(in)={{v_in_fall}} FALL=1
 .meas tran t_far_rise WHEN v(far)={{v_far_rise}} CROSS=1 TD={{t_r0}}

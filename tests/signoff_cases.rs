@@ -226,6 +226,7 @@ fn damaged_driver_variants_are_not_written_for_path_use() {
         let ip = in_path::check(&f.runner, &setup, &benches(&setup, &v).unwrap(), &c, &driver).unwrap();
         println!("{name}: {}", ip.describe());
         assert!(!ip.met());
+        figs.extend(pin_current_figures(&name, &ip, level));
         let tag = format!("_{}", level.to_ascii_lowercase());
         for (netlist, load, input_rises, calc, spice) in theirs.iter().filter(|r| r.0.ends_with(&format!("{tag}.v"))) {
             let p = ip
@@ -276,4 +277,36 @@ fn case_rows(readme: &str) -> Vec<(String, f64, bool, f64, f64)> {
             (format!("{}.v", r[n]), num(l), input_rises, num(c), num(t))
         })
         .collect()
+}
+
+/// The DC current each arc's input pin draws from its driver, as the in-path check reports it,
+/// against I = K*V^p of Table I parsed from the document at the V(gate, drain) the same run
+/// measured: the arc from the breakdown source's gate pin draws it, every other arc nothing.
+/// With the input low and high exchanged (planted here) the gate pin's figures must miss.
+fn pin_current_figures(name: &str, ip: &meltcalc::characterize::in_path::InPath, level: &str) -> Vec<Figure> {
+    use meltcalc::verify::bound::{BSOURCE, BSOURCE_ZERO};
+    let doc = meltcalc::scenario::read_document(&root().join("../shared/seeds")).unwrap();
+    let sc = meltcalc::scenario::parse_table(&doc).unwrap().into_iter().find(|s| s.level == level).unwrap();
+    let (gate, _) = ip.source.clone().expect("a damaged variant");
+    let mut figs = Vec::new();
+    let mut from_gate = 0;
+    for p in &ip.points {
+        let v = p.v_gd.expect("the source's voltages measured");
+        let measured = [p.i_low, p.i_high];
+        let id = format!("case.damaged_driver.{name}.{}.{}.{}.pin_current", p.arc, p.slew, p.load);
+        if p.arc.starts_with(&format!("{gate} -> ")) {
+            from_gate += 1;
+            for (k, at) in ["low", "high"].iter().enumerate() {
+                figs.push(BSOURCE.figure(format!("{id}.{at}"), measured[k], sc.current(v[k]), "pin current vs Table I"));
+            }
+            let swapped = BSOURCE.figure(format!("{id}.swapped"), measured[1], sc.current(v[0]), "low and high exchanged");
+            assert!(!swapped.met(), "the check sees low and high exchanged: {}", swapped.line());
+        } else {
+            for (k, at) in ["low", "high"].iter().enumerate() {
+                figs.push(BSOURCE_ZERO.figure(format!("{id}.{at}"), measured[k], 0.0, "no source on this pin"));
+            }
+        }
+    }
+    assert!(from_gate > 0, "{name}: an arc from the gate pin {gate}");
+    figs
 }

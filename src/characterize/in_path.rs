@@ -49,6 +49,8 @@ pub struct Point {
     /// high: nonzero only where a breakdown source's gate is that pin.
     pub i_low: f64,
     pub i_high: f64,
+    /// V(gate, drain) of the breakdown source at the same two instants (V); None for a fresh cell.
+    pub v_gd: Option<[f64; 2]>,
 }
 
 impl Point {
@@ -76,6 +78,8 @@ impl Point {
 pub struct InPath {
     pub cell: String,
     pub points: Vec<Point>,
+    /// The breakdown source's (gate, drain) nodes of the cell; None for a fresh cell.
+    pub source: Option<(String, String)>,
 }
 
 impl InPath {
@@ -171,10 +175,15 @@ pub fn check(runner: &Runner, setup: &Setup, benches: &[Bench], c: &Characterize
             let spice = 1e9 * (get(&format!("t_far_{edge}"))? - get(&format!("t_in_{edge}"))?);
             let calc = calc(&libs, &c.cell().name, &driver.setup.base.name, b, slew, load, input_rises)?;
             let (i_low, i_high) = (get("i_lo")?, get("i_hi")?);
-            points.push(Point { arc: arc.clone(), slew, load, input_rises, spice, calc, i_low, i_high });
+            let v_gd = match &b.breakdown {
+                Some(_) => Some([get("v_g_lo")? - get("v_d_lo")?, get("v_g_hi")? - get("v_d_hi")?]),
+                None => None,
+            };
+            points.push(Point { arc: arc.clone(), slew, load, input_rises, spice, calc, i_low, i_high, v_gd });
         }
     }
-    Ok(InPath { cell: c.cell().name.clone(), points })
+    let source = benches[0].breakdown.as_ref().map(|(_, g, d)| (g.clone(), d.clone()));
+    Ok(InPath { cell: c.cell().name.clone(), points, source })
 }
 
 /// The calculator's delay through the three stages for one input edge: a netlist of the path
@@ -237,7 +246,7 @@ mod tests {
     use super::*;
 
     fn point(arc: &str, spice: f64, calc: f64, i: f64) -> Point {
-        Point { arc: arc.into(), slew: 0.05, load: 0.005, input_rises: true, spice, calc, i_low: i, i_high: -i / 2.0 }
+        Point { arc: arc.into(), slew: 0.05, load: 0.005, input_rises: true, spice, calc, i_low: i, i_high: -i / 2.0, v_gd: None }
     }
 
     /// The path bound's edge on each side: 1e-9 relative past it misses, as far inside passes.
@@ -250,17 +259,17 @@ mod tests {
     fn the_verdict_fails_just_past_the_bound_on_each_side_and_passes_just_inside() {
         let e = 1e-9;
         for k in [1.0 - e, -(1.0 - e), 0.0] {
-            assert!(InPath { cell: "c".into(), points: vec![at(k)] }.met(), "{k} inside");
+            assert!(InPath { cell: "c".into(), points: vec![at(k)], source: None }.met(), "{k} inside");
         }
         for k in [1.0 + e, -(1.0 + e), f64::NAN] {
-            assert!(!InPath { cell: "c".into(), points: vec![at(k)] }.met(), "{k} past");
+            assert!(!InPath { cell: "c".into(), points: vec![at(k)], source: None }.met(), "{k} past");
         }
         // No point timed is no pass.
-        assert!(!InPath { cell: "c".into(), points: vec![] }.met());
+        assert!(!InPath { cell: "c".into(), points: vec![], source: None }.met());
         // One arc past among many within: the variant fails, and that point is the worst.
         let mut pts: Vec<Point> = (0..8).map(|k| at(0.1 * k as f64)).collect();
         pts.insert(3, point("B -> Y", 0.1, 0.1 * (1.0 - (1.0 + e) * PATH_VS_SPICE.rel.unwrap()), 0.0));
-        let ip = InPath { cell: "c".into(), points: pts };
+        let ip = InPath { cell: "c".into(), points: pts, source: None };
         assert!(!ip.met());
         assert_eq!(ip.worst().unwrap().arc, "B -> Y");
     }
@@ -270,14 +279,14 @@ mod tests {
         let small = point("small", 0.1, 0.101, 1e-6);
         let large = point("large", 0.1, 0.08, -5e-5);
         for pts in [vec![small.clone(), large.clone()], vec![large.clone(), small.clone()]] {
-            let ip = InPath { cell: "c".into(), points: pts };
+            let ip = InPath { cell: "c".into(), points: pts, source: None };
             assert_eq!(ip.worst().unwrap().arc, "large");
             assert_eq!(ip.pin_current(), -5e-5);
             assert!(ip.describe().contains("-20.0 %") && ip.describe().contains("-50.0 uA"), "{}", ip.describe());
         }
         // A NaN error ranks worst.
         let nan = point("nan", 0.1, f64::NAN, 0.0);
-        let ip = InPath { cell: "c".into(), points: vec![large, nan] };
+        let ip = InPath { cell: "c".into(), points: vec![large, nan], source: None };
         assert_eq!(ip.worst().unwrap().arc, "nan");
     }
 }

@@ -206,10 +206,34 @@ impl Bench {
             TimingSense::PositiveUnate => (th.output_threshold_pct_rise, th.output_threshold_pct_fall),
             TimingSense::NonUnate => return Err(err!(216, "arc {}: a non_unate state has no path", self.arc_name())),
         };
+        // The breakdown source's gate and drain as nodes of this deck (ports on the `_p` copy).
+        let node = |n: &str| match self.port_node(n, "_p") {
+            Some(b) if self.cell.ports.iter().any(|p| p == n) => b,
+            _ => format!("xdut.{}", n.to_ascii_lowercase()),
+        };
+        let (t_lo, t_hi) = (ns(st.t_r0 / 2.0), ns(st.t_f0));
+        let v_meas = match &self.breakdown {
+            Some((_, g, d)) => [("g", g), ("d", d)]
+                .iter()
+                .flat_map(|(k, n)| {
+                    // A terminal on ground (a side input held low) has no voltage to find.
+                    match node(n).as_str() {
+                        "0" => [format!(".meas tran v_{k}_lo param='0'"), format!(".meas tran v_{k}_hi param='0'")],
+                        n => [
+                            format!(".meas tran v_{k}_lo FIND v({n}) AT={t_lo}"),
+                            format!(".meas tran v_{k}_hi FIND v({n}) AT={t_hi}"),
+                        ],
+                    }
+                })
+                .collect::<Vec<_>>()
+                .join("\n"),
+            None => "* no breakdown source".to_string(),
+        };
         let mut vars = self.common()?;
         vars.push(("conn", self.connections("_p")?));
         vars.extend(self.timed(st));
         vars.extend([
+            ("v_meas", v_meas),
             ("driver", driver.name.clone()),
             ("driver_subckt", driver.to_spice()),
             ("drv_conn", conn("in", "drv")),
@@ -218,8 +242,8 @@ impl Bench {
             ("v_in_fall", self.v(th.input_threshold_pct_fall)),
             ("v_far_rise", self.v(after_rise)),
             ("v_far_fall", self.v(after_fall)),
-            ("t_before_rise", ns(st.t_r0 / 2.0)),
-            ("t_before_fall", ns(st.t_f0)),
+            ("t_before_rise", t_lo),
+            ("t_before_fall", t_hi),
         ]);
         let name = format!("{}.{}.in_path.{}_{}", self.cell.name, self.arc_name(), fmt(st.slew_ns), fmt(st.load_pf));
         fill(&name, IN_PATH_TRAN, &vars)
