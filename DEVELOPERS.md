@@ -16,6 +16,10 @@ Read README.md first for the pipeline and the checks. The rules below are the pr
 - **Cells and arcs.** A cell is one name in `characterize::CELLS`; its arcs, states, `when` and `sdf_cond` come from
   its kit `function` (`src/logic/`), never from a table typed into the code. A new kind of deck is a template in `templates/`
   and a method of `deck::bench::Bench`; a new round of simulations is a step of `characterize::procedure`.
+- **In-path check.** A damaged variant timable as a cell is written only when `characterize::in_path` times every
+  arc state as the middle stage of a three-stage path (fresh inv_2 before and after, `SLEWS_NS` x `LOADS_PF`, both
+  edges) within the path bound; otherwise the job writes its report and no Liberty. A new point or driver is a
+  constant there; the verdict's edges are unit-tested in that file.
 - **DC transfer.** The DC rounds live in `src/dc/` (a concern of its own, not a branch of `characterize`): a new round
   is a function of `dc::procedure` handed every bench at once, a new DC deck a template with the line
   `* meltcalc: strict convergence` and a method of `Bench`. Stopping rules are counts (rounds, points, a voltage
