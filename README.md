@@ -18,7 +18,7 @@ writes.
 regenerates and compares (the test fails when the report differs), a value a named test prints on every CI run
 (read off the CI log of commit 8999ed1 for the checks that existed then, whose figures the later commits' CI prints
 unchanged; for the checks added since, the in-path check, the cases of `../shared/cases`, the stage table, the variant
-report and the planted code faults, off the CI log of commit 05e7b54; `reports/ci.md`), or a command run outside CI
+report and the planted code faults, off the CI log of commit 6d0db45; `reports/ci.md`), or a command run outside CI
 with the commit it ran on.
 
 ## Two commands on a fresh machine
@@ -445,7 +445,7 @@ reads the committed report and checks that it holds every chosen path, both edge
 
 ## Sign-off checks (each a cargo test; each prints its figure)
 
-Measured values in this table are what the row's test prints (the CI log of commit 8999ed1, and of 05e7b54 for the
+Measured values in this table are what the row's test prints (the CI log of commit 8999ed1, and of 6d0db45 for the
 rows added since), or the report it names.
 
 | check | test file | bound |
