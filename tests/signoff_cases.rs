@@ -310,3 +310,22 @@ fn pin_current_figures(name: &str, ip: &meltcalc::characterize::in_path::InPath,
     assert!(from_gate > 0, "{name}: an arc from the gate pin {gate}");
     figs
 }
+
+/// The in-path check is not one that nothing passes: fresh inv_2 and nor2_4, timed the same way
+/// (fresh inv_2 before and after, every slew and load, both edges), lie within the path bound.
+#[test]
+fn fresh_cells_pass_the_in_path_check() {
+    use meltcalc::characterize::{Variant, benches, in_path};
+    let f = fixture();
+    let driver = in_path::Driver::new(&f.runner, &meltcalc::kit::Kit::locate().unwrap()).unwrap();
+    for cell in ["sky130_fd_sc_hd__inv_2", "sky130_fd_sc_hd__nor2_4"] {
+        let c = cells().iter().find(|c| c.setup.base.name == cell).unwrap();
+        let b = benches(&c.setup, &Variant::fresh()).unwrap();
+        let ip = in_path::check(&f.runner, &c.setup, &b, &c.fresh, &driver).unwrap();
+        println!("{cell} fresh: {}", ip.describe());
+        let figs: Vec<Figure> = ip.points.iter().map(|p| p.figure(cell)).collect();
+        assert_eq!(figs.len(), b.len() * 18, "every state, slew, load and edge");
+        check_all(&figs);
+        assert!(ip.met());
+    }
+}

@@ -273,8 +273,8 @@ source's V(gate, drain) at the same instants: `tests/signoff_cases.rs` holds tha
 parsed from the document at those voltages (the gate pin's arcs; every other arc's pin draws none: worst 0.08 of the
 1e-5 relative bound on nor2_4 P3 and N1), and fails it with low and high exchanged. A
 variant with one point past the bound is *not timable in a path*: no Liberty is written, its `.md` report lists every
-point with that current, and the job goes on and exits 0. Fresh cells pass the same check (fresh inv_2 and nor2_4
-within 7.2 %). The full job's nine variants timable as cells all miss it (`reports/variants.md`); the check is shown
+point with that current, and the job goes on and exits 0. Fresh cells pass the same check (fresh inv_2 within 7.2 %,
+nor2_4 within 8.8 %, both at 0.2 ns and 0.0005 pF: `tests/signoff_cases.rs::fresh_cells_pass_the_in_path_check`). The full job's nine variants timable as cells all miss it (`reports/variants.md`); the check is shown
 with the fresh inv_2 as driver and load only: a weaker driver loses more of its swing to a damaged pin.
 
 **Reports.** Each variant gets `<library>.md` (a not-timable one only that). Each job writes `variants.md` and
@@ -471,7 +471,7 @@ rows added since), or the report it names.
 | Stage table of `meltcalc dcalc --mode sta` on `../shared/cases/c-stage-slews`: every stage row (arrival and slew, rise and fall, max and min), read by its headings, against the case's `expected.tsv` and OpenSTA read per pin (`get_property`); planted: max and min slews under each other's heading. The table of a cell with unequal min and max in both orders; table lookup off the grid in both axes, in the last interval and outside, on a table whose corners differ, against worked arithmetic | `dcalc_cli.rs`, `dcalc.rs` | 0.1 %; 1e-12 |
 | SDF: OpenSTA reads the calculator's SDF of every case with no Warning or Error; its arrivals after `read_sdf` equal the calculator's and its own before. The CLI's SDF of a run that extrapolates also reads clean | `signoff_dcalc.rs`, `dcalc_cli.rs` | 1e-6 (f32) |
 | Delay calculator against ngspice of the whole transistor-level netlist, every committed case, both input edges, the default mode (`sta` measured beside it; `reports/dcalc.md`) | `signoff_dcalc.rs` | 10 % per path |
-| The cases of `../shared/cases` that time a path, read from the case folders: `c-mis-path` (reconvergent, in -> nand3_1 A and B through four inv_2) in the default mode, with and without `--from`, against the project's ngspice of the whole netlist and the case's figures (worst +0.52 %), `sta` measured with its note 835 and warning 833; `c-damaged-driver`: the case's `meltcalc characterize` writes no Liberty for nor2_4 P3 and N1 ("not timable in a path"), the in-path check reproduces the case's calculator (0.1 %) and transistor-level figures and its misses, the pin current it reports equals Table I's at the measured V(gate, drain), a driver with three inputs is error 217 | `signoff_cases.rs` | 10 % per path; 0.1 %; 1e-5 relative |
+| The cases of `../shared/cases` that time a path, read from the case folders: `c-mis-path` (reconvergent, in -> nand3_1 A and B through four inv_2) in the default mode, with and without `--from`, against the project's ngspice of the whole netlist and the case's figures (worst +0.52 %), `sta` measured with its note 835 and warning 833; `c-damaged-driver`: the case's `meltcalc characterize` writes no Liberty for nor2_4 P3 and N1 ("not timable in a path"), the in-path check reproduces the case's calculator (0.1 %) and transistor-level figures and its misses, the pin current it reports equals Table I's at the measured V(gate, drain), a driver with three inputs is error 217; fresh inv_2 and nor2_4 pass the in-path check (worst 8.8 %) | `signoff_cases.rs` | 10 % per path; 0.1 %; 1e-5 relative |
 | The in-path check's verdict: each point just inside the path bound passes and just past it fails, on each side; NaN and no point fail; one arc past among many fails the variant; its worst point and pin current are the largest in either order | `in_path.rs` (unit) | 10 % per path |
 | Synthesized cases (`tests/cases/synth`): the worst sensitisable path per input edge against ngspice of the compact transistor-level deck, default (`accurate`) mode, a miss fails (`sta` measured beside it, not offered for path sign-off); every path net toggles exactly once per edge; the `accurate` mode's slew at every net of its path against ngspice's; each stage's error split (table, input slew, load, multiple input switching) adds up within 1 % of the path delay (a diagnostic: one stage a listed miss in `UNMET.md`); each remedy raises no case's error; the committed `reports/compact_vs_whole.md` (made outside CI) holds every chosen path, both edges, within its bound | `signoff_synth.rs` | 10 % per path; 20 %; 1 % of the path; 0.5 % |
 | The synthesized netlists are what `examples/synth_cases.rs` makes from their RTL, and each is equivalent to it (SAT) | `synth_cases.rs` | identical |
