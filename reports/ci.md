@@ -11,7 +11,8 @@ and rustc 1.85.1. The figures were read off each run's output and copied into th
 
 | when (head) | cores | CI time | note |
 |---|---|---|---|
-| issues 38-42 (6d0db45, the final code: 05e7b54 plus the in-path pin-current check and documents) | 8 | 1344 s (22 min 24 s); tests 1344 s as .ci/run counts them | 46 test binaries green, 369 tests; rustup's cargo 1.95; faults.rs 375 s, cli.rs 283 s, step 120 s, signoff_reference 106 s; the figures README.md and PROOF.md quote for the checks added by these issues were read off this run's log |
+| issues 38-42 (12f1122, the final code: 6d0db45 plus the fresh cells' in-path test) | 8 | 1397 s (23 min 18 s); tests 1397 s as .ci/run counts them | 46 test binaries green, 370 tests; rustup's cargo 1.95 |
+| issues 38-42 (6d0db45: 05e7b54 plus the in-path pin-current check and documents) | 8 | 1344 s (22 min 24 s); tests 1344 s as .ci/run counts them | 46 test binaries green, 369 tests; rustup's cargo 1.95; faults.rs 375 s, cli.rs 283 s, step 120 s, signoff_reference 106 s; the figures README.md and PROOF.md quote for the checks added by these issues were read off this run's log |
 | issues 38-42 (05e7b54) | 2 (`taskset -c 0,1`) | 3493 s (58 min 13 s); tests 3493 s as .ci/run counts them | 46 test binaries green, 369 tests; rustup's cargo 1.95; the largest binaries: faults.rs 1115 s (the nine data faults and the thirteen code-fault patches, each built into a copy of the sources and run: 232 s of builds and runs, the copy's unpatched synthesized-path run 198 s, whose decks signoff_synth then finds in the cache), the eight cells in cli.rs 950 s, step 311 s, signoff_reference 276 s (the main job's variant report against the reference, 12 runs, added), signoff_damaged 165 s (the in-path check of the sample's three variants, added), signoff_cases 67 s (the shared cases, added). Within the specification's 60 min, past the project's 30-minute aim |
 | issue 26 (c119da7, the code of 8999ed1 and its documents) | 2 (`taskset -c 0,1`) | 3034 s (50 min 34 s); tests 3034 s as .ci/run counts them | 44 test binaries green; rustup's cargo 1.95; the same figures as 8999ed1; the largest binaries: the eight cells in cli.rs 988 s, faults.rs 739 s, signoff_reference 297 s, step 226 s, signoff_synth 204 s |
 | issue 26 (8999ed1) | 8 | 1034 s (17 min 14 s); tests 1034 s as .ci/run counts them | 44 test binaries green (42 test files, the library, the binary); rustup's cargo 1.95; the figures README.md and PROOF.md quote were read off this run's log |
