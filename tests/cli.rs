@@ -18,7 +18,20 @@ fn default_job_then_cached_rerun_then_dcalc() {
     let out = scratch("cli_out");
     let o = out.to_str().unwrap();
     meltcalc(&["characterize", "--out", o]);
-    let again = meltcalc(&["characterize", "--out", o]);
+    // The rerun as the README gives it on a fresh machine: no PDK_ROOT, no PDK, an empty HOME;
+    // the kit is found at the default the README states, and every run comes from the cache.
+    let home = scratch("cli_empty_home");
+    let r = Command::new(env!("CARGO_BIN_EXE_meltcalc"))
+        .args(["characterize", "--out", o])
+        .env_clear()
+        .env("PATH", std::env::var_os("PATH").unwrap())
+        .env("HOME", &home)
+        .env("MELTCALC_WORK", work())
+        .output()
+        .unwrap();
+    let again = String::from_utf8_lossy(&r.stdout).to_string();
+    assert!(r.status.success(), "without PDK_ROOT: {again}{}", String::from_utf8_lossy(&r.stderr));
+    print!("{again}");
     assert!(again.contains("; 0 ngspice run(s)"), "rerun ran ngspice");
     let fresh = out.join("meltcalc_sky130_fd_sc_hd__inv_2__tt_025C_1v80.lib");
     let p1 = out.join("meltcalc_sky130_fd_sc_hd__inv_2__obd_p1_x0__tt_025C_1v80.lib");

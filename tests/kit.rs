@@ -109,3 +109,31 @@ fn default_devices_are_the_readme_table() {
         assert!(readme.contains(&row), "README's default-device table lacks: {row}");
     }
 }
+
+/// PDK_ROOT and PDK take the README's defaults (/opt/pdk, sky130A) when unset or empty; a set
+/// value is used as it is; a default that holds no kit is nokit naming the default and the file.
+#[test]
+fn unset_kit_variables_take_their_defaults() {
+    let root = std::env::var("PDK_ROOT").unwrap();
+    let here = Path::new(&root);
+    let none = |s: &str| Some(std::ffi::OsString::from(s));
+    // Unset and empty: the default root and kit.
+    for (r, p) in [(None, None), (none(""), none(""))] {
+        let k = Kit::from_vars(r, p, here).unwrap();
+        assert_eq!(k.root, here.join("sky130A"));
+    }
+    assert_eq!(meltcalc::kit::DEFAULT_PDK_ROOT, "/opt/pdk");
+    // A set root is used, not the default (which here holds no kit).
+    let k = Kit::from_vars(none(&root), None, Path::new("/nonexistent/pdk")).unwrap();
+    assert_eq!(k.root, here.join("sky130A"));
+    // The default holds no kit: nokit, naming the default and the missing file.
+    let e = Kit::from_vars(None, None, Path::new("/nonexistent/pdk")).unwrap_err();
+    println!("{e}");
+    assert_eq!(e.code, 101);
+    let m = e.to_string();
+    assert!(m.starts_with("meltcalc-101: nokit: PDK_ROOT is not set and its default /nonexistent/pdk holds no kit: "), "{m}");
+    assert!(m.contains("/nonexistent/pdk/sky130A/") && m.contains(" is missing"), "{m}");
+    // An unset root does not make another kit name acceptable.
+    let e = Kit::from_vars(None, none("nokit"), here).unwrap_err();
+    assert!(e.to_string().contains("kit 'nokit' is not supported"), "{e}");
+}

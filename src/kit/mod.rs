@@ -7,10 +7,13 @@ pub mod topology;
 
 use crate::err;
 use crate::error::Result;
+use std::ffi::OsString;
 use std::path::{Path, PathBuf};
 
 /// The only process meltcalc knows; anything else is `nokit`.
 pub const KNOWN_KIT: &str = "sky130A";
+/// Where the kit lies when PDK_ROOT is unset: the kit's place on the machines the project runs on.
+pub const DEFAULT_PDK_ROOT: &str = "/opt/pdk";
 pub const LIBRARY: &str = "sky130_fd_sc_hd";
 /// The corner this first form characterises (kit Liberty name and model section).
 pub const CORNER: &str = "tt_025C_1v80";
@@ -23,12 +26,27 @@ pub struct Kit {
 }
 
 impl Kit {
-    /// From $PDK_ROOT and $PDK (PDK defaults to sky130A when unset).
+    /// From $PDK_ROOT and $PDK, each taking its default when unset or empty: the README's
+    /// table gives the same two defaults, and `tests/cli.rs` runs the main job without either.
     pub fn locate() -> Result<Kit> {
-        let root = std::env::var("PDK_ROOT")
-            .map_err(|_| err!(101, "nokit: PDK_ROOT is not set; meltcalc needs {KNOWN_KIT}"))?;
-        let pdk = std::env::var("PDK").unwrap_or_else(|_| KNOWN_KIT.to_string());
-        Kit::at(Path::new(&root), &pdk)
+        Kit::from_vars(std::env::var_os("PDK_ROOT"), std::env::var_os("PDK"), Path::new(DEFAULT_PDK_ROOT))
+    }
+
+    /// The kit named by the two variables' values (None: unset), `default_root` standing in for
+    /// an unset PDK_ROOT. Where the default is taken and holds no kit, the error says so.
+    pub fn from_vars(pdk_root: Option<OsString>, pdk: Option<OsString>, default_root: &Path) -> Result<Kit> {
+        let set = |v: Option<OsString>| v.filter(|v| !v.is_empty());
+        let pdk = match set(pdk) {
+            None => KNOWN_KIT.to_string(),
+            Some(v) => v.into_string().map_err(|v| err!(101, "nokit: PDK {v:?} is not a kit name"))?,
+        };
+        match set(pdk_root) {
+            Some(root) => Kit::at(Path::new(&root), &pdk),
+            None => Kit::at(default_root, &pdk).map_err(|e| {
+                let why = e.msg.trim_start_matches("nokit: ");
+                err!(101, "nokit: PDK_ROOT is not set and its default {} holds no kit: {why}", default_root.display())
+            }),
+        }
     }
 
     pub fn at(pdk_root: &Path, pdk: &str) -> Result<Kit> {

@@ -24,6 +24,7 @@ pub mod breakdown;
 pub mod checks;
 pub mod dc;
 pub mod figure;
+pub mod off_grid;
 pub mod path;
 pub mod readback;
 pub mod reference;

@@ -36,15 +36,17 @@ impl SplitMix {
     }
 }
 
-/// `n` points log-uniform inside the grid's span, none on a grid line (the grids are
-/// geometric, so log-uniform spreads points evenly over the cells of the table).
+/// `n` points log-uniform inside the grid's span, off the grid on both axes as
+/// `verify::off_grid` means it (the grids are geometric, so log-uniform spreads points evenly
+/// over the cells of the table). The checks that use them hold each point against its grid
+/// with `off_grid::require`, apart from this draw.
 pub fn off_grid(index_1: &[f64], index_2: &[f64], n: usize, seed: u64) -> Vec<(f64, f64)> {
     let mut r = SplitMix::new(seed);
     let pick = |r: &mut SplitMix, ax: &[f64]| loop {
         let (lo, hi) = (ax[0].ln(), ax[ax.len() - 1].ln());
         let x = (lo + (hi - lo) * r.unit()).exp();
         let x = (x * 1e6).round() / 1e6;
-        if ax.iter().all(|g| (g - x).abs() > 1e-3 * g) {
+        if super::off_grid::interior(ax, x).is_some_and(|(_, f)| f >= super::off_grid::MIN_INTERIOR) {
             return x;
         }
     };

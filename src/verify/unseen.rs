@@ -11,6 +11,7 @@
 use super::bound::{self, UNSEEN};
 use super::checks::{CLASSES, class_table, state_timing};
 use super::figure::Figure;
+use super::off_grid::{Within, require};
 use super::sample::off_grid;
 use crate::characterize::{Setup, grid, procedure};
 use crate::deck::bench::Bench;
@@ -41,6 +42,9 @@ pub fn runs(runner: &Runner, setup: &Setup, benches: &[Bench], n: usize, seed: u
     for (b, e) in benches.iter().zip(&est) {
         let (i1, i2) = grid(setup, &b.state.pin)?;
         let p = off_grid(&i1, &i2, n, seed);
+        // The figures are P5's only at points the tables interpolate: each is held against the
+        // grid here, apart from the draw.
+        require(&format!("unseen points of {} {}", b.cell.name, b.arc_name()), &i1, &i2, &p, Within::Span)?;
         for (k, (s, c)) in p.iter().enumerate() {
             decks.push(b.nldm(&Stimulus::sized(*s, *c, &b.th, e), &format!("unseen{k}"))?);
         }

@@ -23,6 +23,7 @@ use crate::run::Runner;
 use crate::verify::bound::{self, SENSE, Side, UNSEEN};
 use crate::verify::checks::{CLASSES, class_table};
 use crate::verify::figure::Figure;
+use crate::verify::off_grid::{Within, require};
 use crate::verify::sample::{SplitMix, off_grid};
 
 /// Output pins whose every state runs at one point, both edges: (cell, related pin (None:
@@ -108,7 +109,10 @@ pub fn sample(kit: &Kit, header: &KitHeader, cell: &Cell, seed: u64) -> Result<S
             return Err(err!(769, "cell {} pin {}: a grid of one point has no off-grid points", cell.name, p.name));
         }
         let mut pts = off_grid(&i1[i1.len() - 2..], i2, 1, r.next_u64());
+        let what = format!("reference points of {} pin {}", cell.name, p.name);
+        require(&what, i1, i2, &pts, Within::LastSlew)?;
         pts.extend(off_grid(i1, i2, POINTS_PER_PIN - 1, r.next_u64()));
+        require(&what, i1, i2, &pts, Within::Span)?;
         for x in pts {
             let g = *r.pick(&groups);
             for rises in [true, false] {
@@ -117,6 +121,7 @@ pub fn sample(kit: &Kit, header: &KitHeader, cell: &Cell, seed: u64) -> Result<S
         }
         for (_, rp, _) in ALL_STATES.iter().filter(|(c, _, o)| *c == cell.name && *o == p.name) {
             let x = off_grid(i1, i2, 1, r.next_u64())[0];
+            require(&format!("{what}, every state"), i1, i2, &[x], Within::Span)?;
             for g in groups.iter().filter(|g| rp.is_none_or(|rp| g.related_pin == rp)) {
                 for rises in [true, false] {
                     cases.push(case(&p.name, g, x, rises, true)?);

@@ -64,10 +64,10 @@ Environment variables:
 
 | Variable | Use | Default |
 |---|---|---|
-| `PDK_ROOT`, `PDK` | Where the kit is found | `/opt/pdk`, `sky130A` |
+| `PDK_ROOT`, `PDK` | Where the kit is found | `/opt/pdk`, `sky130A`, each taken when the variable is unset or empty (`kit::DEFAULT_PDK_ROOT`; `tests/cli.rs` reruns the main job with neither set and an empty HOME) |
 | `MELTCALC_WORK` or `--work` | Run folders, result cache and the pruned model copy; always outside the repository | `~/.cache/meltcalc` |
 
-Any kit other than sky130A is rejected with `meltcalc-101: nokit …`.
+Any kit other than sky130A is rejected with `meltcalc-101: nokit …`; so is a default `/opt/pdk` that holds no sky130A (the message names the default and the missing file).
 
 ## What it does (pipeline = tree)
 
@@ -456,9 +456,9 @@ rows added since), or the report it names.
 | The sense OpenSTA uses for each state against the direction the output takes in ngspice: sign(sense) × (V(out) with the input at VDD − V(out) with it at 0 V), side inputs in the state, must lie above 0 V | `signoff_tools.rs` | 1 mV past 0 V |
 | Yosys: `read_liberty -lib` of the eight files, `abc -liberty` maps a design with AND, OR, XOR and MUX logic with `-e '.*'`, `check -assert` clean, and a SAT miter proves the mapped netlist equal to the source. Every damaged Liberty written (the CI sample's inv_2 P1, nand3_1 P1 on X2 and fa_1 P1 on X24; the path cases' nor2_4 P1 on X1; the CLI's inv_2 P2 on gs), each alone: a design computing the kit's functions of the cell, every output at once, maps (`extract`, as ABC refuses a one-cell library) to exactly one instance of the damaged cell (fa_1: COUT and SUM on one), `check -assert` clean, proven equivalent | `signoff_tools.rs`, `signoff_damaged.rs`, `signoff_damaged_paths.rs`, `cli.rs` | equivalent |
 | The eight cells against the kit's shipped tt tables: per cell and class, median \|error\| over every kit group against meltcalc's worst group of the same pin, related pin and sense; histograms in `reports/vs_kit.md` | `signoff_kit.rs` | 25 % |
-| Unseen points: per cell, 10 off-grid points (fixed seed) on every state arc, direct ngspice against the state's `when` group; and the maximum over each sense's states against the worst group | `signoff_unseen.rs` | max(5 %, 2 ps) |
+| Unseen points: per cell, 10 off-grid points (fixed seed) on every state arc, direct ngspice against the state's `when` group; and the maximum over each sense's states against the worst group. Before any run each point is held against the grid it is read on, apart from the draw (`verify::off_grid`): on both axes inside an interval, at least 1 % of the interval's width from either grid value, else error 738 and the check fails (unit-tested: each axis and end just inside and just past, grid values, the sampler's points snapped to the grid) | `signoff_unseen.rs` | max(5 %, 2 ps) |
 | Unseen points of every timable variant of the damaged CI sample (inv_2 at P1..N3, nand3_1 at P1 and N1 and P1 on X2, fa_1 at P1 and N1, default devices unless named; inv_2 P1, nand3_1 P1 on X2 and fa_1 P1 are timable as cells, none in a path, so the job writes none of them; the tests write their tables to check them): 10 off-grid points on every state arc, against the state's group and the worst groups; measured worst 0.28 of the bound (inv_2 P1 cell_fall) | `signoff_damaged.rs` | max(5 %, 2 ps) |
-| Reference deck, independent of characterisation but for the kit's netlist (`src/verify/reference/`, `templates/ref_tran.sp`: one cell instance, one input edge per run, the kit's full model library and its netlist file whole, supplies from the kit header's `voltage_map`, side inputs on DC sources, its own ramp from the kit header, a fixed 0.5 ps step over a 10 ns window, no autostop, its own `CROSS=LAST` measures; an output not settled at the end, off the rails for a fresh cell or moving by more than 1 % of VDD over the window's last 1 ns for any, is error 767): per cell, 2 off-grid points per output pin (the first in the grid's largest-slew interval) on a state picked by the seed, and every state of a21oi_2 B1, mux2i_1 S and fa_1 SUM at one point, each both input edges (70 runs, states from the written groups' `when`). The written tables against it per cell and class, those states' maximum against the worst group, and the direction of each output edge against the written sense (worst: nor2_4 cell_fall, 0.67 of the bound, 1.3 ps at a near-zero delay) | `signoff_reference.rs` | max(5 %, 2 ps); direction above 0 V (1 mV) |
+| Reference deck, independent of characterisation but for the kit's netlist (`src/verify/reference/`, `templates/ref_tran.sp`: one cell instance, one input edge per run, the kit's full model library and its netlist file whole, supplies from the kit header's `voltage_map`, side inputs on DC sources, its own ramp from the kit header, a fixed 0.5 ps step over a 10 ns window, no autostop, its own `CROSS=LAST` measures; an output not settled at the end, off the rails for a fresh cell or moving by more than 1 % of VDD over the window's last 1 ns for any, is error 767): per cell, 2 off-grid points per output pin (the first in the grid's largest-slew interval; both held against the grid and that interval before any run, as the unseen points are, error 738) on a state picked by the seed, and every state of a21oi_2 B1, mux2i_1 S and fa_1 SUM at one point, each both input edges (70 runs, states from the written groups' `when`). The written tables against it per cell and class, those states' maximum against the worst group, and the direction of each output edge against the written sense (worst: nor2_4 cell_fall, 0.67 of the bound, 1.3 ps at a near-zero delay) | `signoff_reference.rs` | max(5 %, 2 ps); direction above 0 V (1 mV) |
 | Variant report of the main job (`meltcalc characterize`), the P1 row: per class the largest change (CSV and Markdown) and the fresh value its % implies against the reference deck run fresh and with its own breakdown source (P1 of Table I on X0) at the points of `../shared/cases/c-variant-changes` and the small corner, both edges (12 runs), and against that case's table; planted: the smallest change kept. Unit test of `write::summary::changes` (`src/write/summary.rs`): unequal changes, groups in both orders, sign and fresh base | `signoff_reference.rs` | max(5 %, 2 ps) |
 | The committed damaged samples (inv_2 P1, nand3_1 P1 on X2) are what the sample writes; `reports/variants.csv` (the full job, run outside CI) agrees with the sample's status, VOL and VOH | `signoff_damaged.rs` | identical |
 | Every input pin's `rise_capacitance`, `fall_capacitance` and `capacitance` (the eight cells, inv_2 P1) against a second method that shares only the kit netlist with characterisation (small-signal AC over the input's bias, see below), the pin's largest state; its own integration error (every other bias point against all) per state. Measured: worst 0.29 of the bound (fa_1 CIN, -1.45 %), integration error at most 0.021 % (o2bb2ai_1 A1_N) | `signoff_tools.rs` | 5 % |
