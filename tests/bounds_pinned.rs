@@ -48,6 +48,8 @@ const PINNED: &[Pin] = &[
     pin("dc_playback", None, Some(0.015), "V"),
     pin("dc_refine", None, Some(0.005), "V"),
     pin("dc_hysteresis", None, Some(0.001), "V"),
+    pin("dc_digits", None, Some(2e-7), "V"),
+    pin("dc_gain_digits", None, Some(2e-7), "V/V"),
     pin("dc_side", None, Some(1e-6), "V"),
     pin("unity_side", None, Some(0.001), "V/V"),
     pin("attribution_rest", None, Some(0.01), "of the path delay"),

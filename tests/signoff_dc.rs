@@ -257,3 +257,227 @@ fn full_job_report_agrees_with_the_sample() {
         assert!(full.lines().any(|l| l == row), "{}: reports/dc_full.md lacks or differs from\n{row}", d.tag);
     }
 }
+
+/// The sample's variants whose tag starts with `prefix`, each with its reference playback.
+fn with_playback(prefix: &str) -> Vec<(&'static DcFix, &'static [meltcalc::verify::dc::Played])> {
+    dc_sample().iter().zip(dc_played()).filter(|(d, _)| d.tag.starts_with(prefix)).map(|(d, p)| (d, &p[..])).collect()
+}
+
+/// The DC files of the whole sample as a job writes them (`write::dc::write`, which `meltcalc
+/// dc` and `meltcalc characterize` call), each variant under the cell name its benches carry.
+fn write_sample(out: &std::path::Path) -> common::dc_files::Written {
+    let s = dc_sample();
+    let names: Vec<String> = s.iter().map(|d| benches(d.setup, &d.variant).unwrap()[0].cell.name.clone()).collect();
+    let runs: Vec<meltcalc::write::dc::DcRun> = s
+        .iter()
+        .zip(&names)
+        .map(|(d, vc)| meltcalc::write::dc::DcRun {
+            cell: &d.setup.base.name,
+            variant: &d.variant,
+            variant_cell: vc.clone(),
+            transfers: &d.transfers,
+        })
+        .collect();
+    meltcalc::write::dc::write(out, &runs, &[]).unwrap();
+    common::dc_files::read_out(out).unwrap_or_else(|e| panic!("{e}"))
+}
+
+/// Prints the worst figure of each kind, then fails on any figure missed.
+fn judge(what: &str, figs: &[meltcalc::verify::figure::Figure]) {
+    for (kind, w, n) in common::dc_files::worst_per_kind(figs) {
+        println!("{}  (worst {kind} of {n}, {what})", w.line());
+    }
+    check_all(figs);
+}
+
+/// dc.csv and dc_curves/ of the whole sample (21 states), read back by the tests' own reader
+/// (`common::dc_files`) and held column by column: VOL, VOH, VIL, VIH, NML and NMH against the
+/// reference playback's own values (P6's 15 mV), the identity columns and the sense against the
+/// kit function evaluated by the test, each curve against the reference at its playback points
+/// and rails, the counts, steps, gain and hysteresis against the curve file, their bounds and
+/// what was measured.
+#[test]
+fn written_dc_files_against_the_reference_and_the_function() {
+    let out = scratch("dc_files_sample");
+    let w = write_sample(&out);
+    let figs =
+        common::dc_files::hold(&w, &with_playback("")).and_then(|h| h.figures()).unwrap_or_else(|e| panic!("{e}"));
+    judge("dc_files sample", &figs);
+}
+
+/// The command of a user (`meltcalc dc --cell sky130_fd_sc_hd__inv_2 --level all`, the sample's
+/// own decks, so cache hits): its dc.csv and dc_curves/ read back and held as above; the P3
+/// row's NML and NMH are printed beside the reference's VIL - VOL and VOH - VIH.
+#[test]
+fn cli_dc_job_files_against_the_reference_and_the_function() {
+    let pairs = with_playback("inv_2.");
+    let out = scratch("dc_files_cli");
+    let r = std::process::Command::new(env!("CARGO_BIN_EXE_meltcalc"))
+        .args(["dc", "--cell", CELL, "--level", "all", "--out", out.to_str().unwrap()])
+        .env("MELTCALC_WORK", work())
+        .output()
+        .unwrap();
+    let said = String::from_utf8_lossy(&r.stdout).to_string();
+    println!("{}", said.lines().find(|l| l.contains("ngspice run(s)")).unwrap_or_default());
+    assert!(r.status.success(), "{}", String::from_utf8_lossy(&r.stderr));
+    let w = common::dc_files::read_out(&out).unwrap_or_else(|e| panic!("{e}"));
+    let figs = common::dc_files::hold(&w, &pairs).and_then(|h| h.figures()).unwrap_or_else(|e| panic!("{e}"));
+    for f in figs.iter().filter(|f| f.name.starts_with("dc_files.inv_2.P3.X0.") && f.name.ends_with("nml")) {
+        println!("{}", f.line());
+    }
+    for f in figs.iter().filter(|f| f.name.starts_with("dc_files.inv_2.P3.X0.") && f.name.ends_with("nmh")) {
+        println!("{}", f.line());
+    }
+    judge("dc_files cli", &figs);
+}
+
+/// The worst figure of `figs` whose kind (the name's last part) is one of `kinds`.
+fn worst_of(figs: &[Figure], kinds: &[&str]) -> Figure {
+    let of = figs.iter().filter(|f| kinds.contains(&f.name.rsplit('.').next().unwrap_or_default())).cloned();
+    meltcalc::verify::bound::worst(of).unwrap_or_else(|| panic!("no figure of {kinds:?}"))
+}
+
+/// Planted on the sample's written files (`common::faults::DcFault`, edits of the written
+/// text): NML and NMH under each other's heading, NML's sign flipped, VOH in mV, the curves of
+/// two states exchanged; each caught by the reference figure it moves, finite and past its
+/// bound. Then every number column with its sign flipped and in mV, every pair of them under
+/// each other's heading, and the curves of every pair of states of one variant exchanged, each
+/// caught by value; and every column removed, renamed or garbled, a row, a curve file, a curve
+/// column or point removed or garbled, each failing the check.
+#[test]
+fn dc_file_faults_are_caught_by_value_and_garbled_files_fail() {
+    use common::dc_files::{DC_COLUMNS, Written, hold, read_curves, read_dc_csv};
+    use common::faults::{DcFault, DcGarble, dc_files, dc_garbled};
+    let out = scratch("dc_files_faults");
+    let w = write_sample(&out);
+    let pairs = with_playback("");
+    let figs = |w: &Written| hold(w, &pairs).unwrap_or_else(|e| panic!("{e}")).figs;
+    let rows = read_dc_csv(&w.csv).unwrap();
+    let xor = "sky130_fd_sc_hd__xor2_1";
+    let named = [
+        (DcFault::SwapColumns("nml_v", "nmh_v"), &["nml", "nmh"][..]),
+        (DcFault::Scale("nml_v", -1.0), &["nml"][..]),
+        (DcFault::Scale("voh_v", 1000.0), &["voh"][..]),
+        (DcFault::SwapCurves(xor, 0, 1), &["curve"][..]),
+    ];
+    for (fault, kinds) in named {
+        let bad = dc_files(fault, &w);
+        // the edit changes what it claims to
+        match fault {
+            DcFault::SwapColumns(..) => {
+                let b = read_dc_csv(&bad.csv).unwrap();
+                assert!(rows.iter().zip(&b).all(|(r, b)| (b.nml, b.nmh) == (r.nmh, r.nml)), "{fault:?}");
+            }
+            DcFault::Scale(_, k) => {
+                let b = read_dc_csv(&bad.csv).unwrap();
+                let col = |r: &common::dc_files::DcRow| if k < 0.0 { r.nml.unwrap() } else { r.voh };
+                assert!(rows.iter().zip(&b).all(|(r, b)| col(b) == k * col(r)), "{fault:?}");
+            }
+            DcFault::SwapCurves(f, a, b) => {
+                let (was, now) = (read_curves(&w.curves[f], f).unwrap(), read_curves(&bad.curves[f], f).unwrap());
+                assert_eq!((&now[a].0, &now[a].1), (&was[a].0, &was[b].1), "{fault:?}");
+                assert_eq!((&now[b].0, &now[b].1), (&was[b].0, &was[a].1), "{fault:?}");
+            }
+        }
+        println!("{fault:?}:");
+        caught(&worst_of(&figs(&bad), kinds));
+    }
+    // every number column, sign and unit; every pair of them swapped
+    let numbers = ["vol_v", "voh_v", "vil_v", "vih_v", "nml_v", "nmh_v", "max_gain", "hysteresis_v", "max_step_v"];
+    let mut planted = Vec::new();
+    for c in numbers {
+        planted.extend([DcFault::Scale(c, -1.0), DcFault::Scale(c, 1000.0)]);
+    }
+    for (i, a) in numbers.iter().enumerate() {
+        planted.extend(numbers[i + 1..].iter().map(|b| DcFault::SwapColumns(a, b)));
+    }
+    for (f, text) in &w.curves {
+        let n = read_curves(text, f).unwrap().len();
+        for a in 0..n {
+            planted.extend((a + 1..n).map(|b| DcFault::SwapCurves(Box::leak(f.clone().into_boxed_str()), a, b)));
+        }
+    }
+    let (mut least, mut least_curve): (Option<(f64, String)>, Option<(f64, String)>) = (None, None);
+    for fault in &planted {
+        // a curve exchanged must show against the reference's own curve, not only in the counts
+        let all = figs(&dc_files(*fault, &w));
+        let got = match fault {
+            DcFault::SwapCurves(..) => worst_of(&all, &["curve"]),
+            _ => meltcalc::verify::bound::worst(all).unwrap(),
+        };
+        assert!(got.value.is_finite() && got.value > got.bound, "{fault:?} NOT caught: {}", got.line());
+        let slot = if matches!(fault, DcFault::SwapCurves(..)) { &mut least_curve } else { &mut least };
+        if slot.as_ref().is_none_or(|(v, _)| got.value < *v) {
+            *slot = Some((got.value, format!("{fault:?}: {}", got.line())));
+        }
+    }
+    let n = planted.iter().filter(|f| matches!(f, DcFault::SwapCurves(..))).count();
+    println!("caught? {} column edits and {n} exchanges of two states' curves, each by value", planted.len() - n);
+    println!("caught? the least caught column edit: {}", least.unwrap().1);
+    println!("caught? the least caught curve exchange: {}", least_curve.unwrap().1);
+    // garbled or removed: each fails
+    let (vc0, damaged) = (rows[0].variant_cell.clone(), rows.iter().find(|r| r.level != "fresh").unwrap());
+    let mut garbles: Vec<DcGarble> = Vec::new();
+    for c in DC_COLUMNS {
+        garbles.extend([
+            DcGarble::DropColumn(c.into()),
+            DcGarble::RenameColumn(c.into()),
+            DcGarble::GarbleValue(c.into()),
+        ]);
+    }
+    garbles.extend([DcGarble::ExtraColumn, DcGarble::DropRow]);
+    for f in [&vc0, &damaged.variant_cell] {
+        garbles.extend([
+            DcGarble::DropCurveFile(f.clone()),
+            DcGarble::DropCurveColumn(f.clone()),
+            DcGarble::GarbleCurvePoint(f.clone()),
+            DcGarble::DropCurvePoint(f.clone()),
+        ]);
+    }
+    for g in &garbles {
+        let bad = dc_garbled(g, &w);
+        assert_ne!(bad, w, "{g:?} changes nothing");
+        match hold(&bad, &pairs) {
+            Err(e) => println!("{g:?}: fails: {e}"),
+            Ok(h) => {
+                assert!(!h.passes(), "{g:?} passes");
+                println!("{g:?}: fails: {:?}", h.errors.first().cloned().unwrap_or_else(|| "a figure missed".into()));
+            }
+        }
+    }
+    std::fs::remove_file(out.join("dc.csv")).unwrap();
+    let e = common::dc_files::read_out(&out).unwrap_err();
+    println!("dc.csv removed: fails: {e}");
+    println!("{} garbled or removed files, each failing", garbles.len() + 1);
+}
+
+/// The reader's and the function evaluator's own edges: quoting, a stray quote, a state of
+/// two blocks, the largest step and the function's states on unequal inputs in both orders.
+#[test]
+fn dc_file_reader_edges() {
+    use common::dc_files::{Fun, largest_step, read_curves, records, side_of};
+    assert_eq!(records("a,\"b,c\",\"d\"\"e\"\n").unwrap(), [["a", "b,c", "d\"e"]]);
+    for bad in ["a,\"b\n", "a,b\"c\n", "a,\"b\"c\n"] {
+        assert!(records(bad).is_err(), "{bad:?}");
+    }
+    let head = "related_pin,pin,when,vin_v,vout_v\n";
+    assert!(read_curves(&format!("{head}A,Y,,0,1\nA,Y,,1,0\n"), "c").is_ok());
+    assert!(read_curves(&format!("{head}A,Y,,0,1\nB,Y,,0,1\nA,Y,,1,0\n"), "c").is_err(), "two blocks");
+    assert!(read_curves(&format!("{head}A,Y,,1,1\nA,Y,,0,0\n"), "c").is_err(), "descending");
+    // the largest step, either order
+    assert_eq!(largest_step(&[(0.0, 1.0), (1.0, 0.9), (2.0, 0.4)]), 0.5);
+    assert_eq!(largest_step(&[(0.0, 1.0), (1.0, 0.5), (2.0, 0.4)]), 0.5);
+    assert_eq!(side_of("!A&B").unwrap(), [("A".to_string(), false), ("B".to_string(), true)].into());
+    assert!(side_of("A&A").is_err() && side_of("A|B").is_err() && side_of("&").is_err());
+    let f = Fun::parse("(A&!B) | (!A&B)").unwrap();
+    let at = |a, b| [("A".to_string(), a), ("B".to_string(), b)].into();
+    assert_eq!(
+        [false, true, true, false],
+        [at(false, false), at(true, false), at(false, true), at(true, true)].map(|x| f.eval(&x).unwrap())
+    );
+    // precedence: not, xor, and, or
+    let g = Fun::parse("A | B & C' ^ 1").unwrap();
+    let at3 = |a, b, c| [("A".to_string(), a), ("B".to_string(), b), ("C".to_string(), c)].into();
+    assert!(!g.eval(&at3(false, true, false)).unwrap() && g.eval(&at3(false, true, true)).unwrap());
+    assert!(Fun::parse("A &").is_err() && Fun::parse("(A").is_err() && Fun::parse("A $ B").is_err());
+}

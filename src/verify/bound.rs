@@ -375,6 +375,34 @@ pub const DC_HYSTERESIS: Bound = Bound {
           over the full job's 357 curves (a21oi_2 N1 on X1), 5e-6 V on the CI sample",
 };
 
+/// The written DC files read back: a voltage column against the value measured, and a figure
+/// recomputed from the curve file's printed points against the column that states it.
+pub const DC_DIGITS: Bound = Bound {
+    name: "dc_digits",
+    rel: None,
+    abs: Some(2e-7),
+    unit: "V",
+    spec: None,
+    wider: None,
+    why: "the project's own limit, the files' printed precision: `dc.csv` prints every voltage to 7 decimals and \
+          `dc_curves/` the outputs to 7 and the inputs to 12, so a column read back differs from the value measured \
+          by at most 0.05 uV, and a step recomputed from two printed points (or a step's output change against \
+          the largest gain times its input change) from the column by at most three roundings, 0.15 uV; a column \
+          under another's heading, in mV for V or with its sign flipped lies past it by its own size",
+};
+
+/// The largest gain written in `dc.csv` against the value measured.
+pub const DC_GAIN_DIGITS: Bound = Bound {
+    name: "dc_gain_digits",
+    rel: None,
+    abs: Some(2e-7),
+    unit: "V/V",
+    spec: None,
+    wider: None,
+    why: "the project's own limit, the file's printed precision: `dc.csv` prints the largest gain to 7 decimals, so \
+          read back it differs from the value measured by at most 5e-8 V/V",
+};
+
 /// A DC level or margin on the side physics requires.
 pub const DC_SIDE: Bound = Bound {
     name: "dc_side",
@@ -540,6 +568,8 @@ pub const ALL: &[&Bound] = &[
     &DC_PLAYBACK,
     &DC_REFINE,
     &DC_HYSTERESIS,
+    &DC_DIGITS,
+    &DC_GAIN_DIGITS,
     &DC_SIDE,
     &UNITY_SIDE,
     &ATTRIBUTION_REST,

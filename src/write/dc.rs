@@ -47,7 +47,8 @@ pub fn unity_note(t: &Transfer) -> String {
 pub const CSV_HEADER: &str = "cell,level,device,terminal,variant_cell,related_pin,pin,when,sense,vol_v,voh_v,vil_v,\
                               vih_v,nml_v,nmh_v,max_gain,hysteresis_v,curve_points,max_step_v,note";
 
-/// `dc.csv`: one row per cell x variant x arc state. Voltages to 0.1 uV.
+/// `dc.csv`: one row per cell x variant x arc state. Voltages to 0.1 uV, the largest gain to
+/// 1e-7 V/V.
 pub fn csv(runs: &[DcRun]) -> String {
     let mut r = format!("{CSV_HEADER}\n");
     for run in runs {
@@ -61,7 +62,7 @@ pub fn csv(runs: &[DcRun]) -> String {
                 .map(csv_field)
                 .join(",");
             r += &format!(
-                "{head},{},{},{:.7},{:.7},{},{},{},{},{:.4},{:.1e},{},{:.7},{}\n",
+                "{head},{},{},{:.7},{:.7},{},{},{},{},{:.7},{:.7},{},{:.7},{}\n",
                 csv_field(&s.when().unwrap_or_default()),
                 s.sense.liberty(),
                 t.vol,
@@ -81,7 +82,9 @@ pub fn csv(runs: &[DcRun]) -> String {
     r
 }
 
-/// `dc_curves/<variant cell>.csv`: every point of every state's curve.
+/// `dc_curves/<variant cell>.csv`: every point of every state's curve, the output to 0.1 uV, the
+/// input to 1 pV (the finer sweeps' steps reach 0.1 uV where the gain is in the hundreds, so a
+/// slope read from the file wants more digits of input than of output).
 pub fn curves_csv(transfers: &[Transfer]) -> String {
     let mut r = String::from("related_pin,pin,when,vin_v,vout_v\n");
     for t in transfers {
@@ -92,7 +95,7 @@ pub fn curves_csv(transfers: &[Transfer]) -> String {
             csv_field(&t.state.when().unwrap_or_default())
         );
         for (x, y) in &t.curve {
-            r += &format!("{head},{x:.9},{y:.7}\n");
+            r += &format!("{head},{x:.12},{y:.7}\n");
         }
     }
     r

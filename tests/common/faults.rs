@@ -205,3 +205,174 @@ fn other_state_sense(cell: &mut Cell) {
         }
     }
 }
+
+/// Planted faults of the DC files a job writes (`dc.csv`, `dc_curves/<variant cell>.csv`):
+/// each an edit of the written text, which `common::dc_files::hold` must catch by a value past
+/// its bound (tests/signoff_dc.rs).
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub enum DcFault {
+    /// The values of two `dc.csv` columns under each other's heading (NML and NMH).
+    SwapColumns(&'static str, &'static str),
+    /// Every value of one `dc.csv` column multiplied: -1 its sign flipped, 1000 mV written for V.
+    Scale(&'static str, f64),
+    /// In the curve file of one variant cell, the points of its a-th and b-th states exchanged,
+    /// each state's heading (related_pin, pin, when) kept.
+    SwapCurves(&'static str, usize, usize),
+}
+
+fn csv_line(fields: &[String]) -> String {
+    fields.iter().map(|f| meltcalc::write::summary::csv_field(f)).collect::<Vec<_>>().join(",")
+}
+
+/// Every line of a CSV text with `edit` applied to its fields (the header's too), `index` the
+/// column's position by header name (None when the header lacks it).
+fn edit_csv(text: &str, edit: impl Fn(usize, &mut Vec<String>)) -> String {
+    let recs = super::dc_files::records(text).expect("a written CSV");
+    recs.into_iter()
+        .enumerate()
+        .map(|(k, mut r)| {
+            edit(k, &mut r);
+            csv_line(&r) + "\n"
+        })
+        .collect()
+}
+
+fn column(text: &str, name: &str) -> usize {
+    let head = super::dc_files::records(text).expect("a written CSV").remove(0);
+    head.iter().position(|h| h == name).unwrap_or_else(|| panic!("no column {name}"))
+}
+
+/// The written files with the fault applied.
+pub fn dc_files(f: DcFault, w: &super::dc_files::Written) -> super::dc_files::Written {
+    let mut w = w.clone();
+    match f {
+        DcFault::SwapColumns(a, b) => {
+            let (a, b) = (column(&w.csv, a), column(&w.csv, b));
+            w.csv = edit_csv(&w.csv, |k, r| {
+                if k > 0 {
+                    r.swap(a, b)
+                }
+            });
+        }
+        DcFault::Scale(c, factor) => {
+            let c = column(&w.csv, c);
+            w.csv = edit_csv(&w.csv, |k, r| {
+                if k > 0 && !r[c].is_empty() {
+                    r[c] = format!("{}", factor * r[c].parse::<f64>().expect("a number"));
+                }
+            });
+        }
+        DcFault::SwapCurves(file, a, b) => {
+            let text = w.curves.get(file).unwrap_or_else(|| panic!("no curve file {file}"));
+            let mut recs = super::dc_files::records(text).expect("a written CSV");
+            let head = recs.remove(0);
+            let mut blocks: Vec<Vec<Vec<String>>> = Vec::new();
+            for r in recs {
+                match blocks.last_mut() {
+                    Some(bl) if bl[0][..3] == r[..3] => bl.push(r),
+                    _ => blocks.push(vec![r]),
+                }
+            }
+            let (ha, hb) = (blocks[a][0][..3].to_vec(), blocks[b][0][..3].to_vec());
+            blocks.swap(a, b);
+            for r in &mut blocks[a] {
+                r.splice(..3, ha.iter().cloned());
+            }
+            for r in &mut blocks[b] {
+                r.splice(..3, hb.iter().cloned());
+            }
+            let mut t = csv_line(&head) + "\n";
+            for r in blocks.iter().flatten() {
+                t += &(csv_line(r) + "\n");
+            }
+            w.curves.insert(file.to_string(), t);
+        }
+    }
+    w
+}
+
+/// Garbled or removed DC files: each must fail `hold` (an error, or a figure missed).
+#[derive(Debug, Clone, PartialEq)]
+pub enum DcGarble {
+    /// One `dc.csv` column removed, header and values.
+    DropColumn(String),
+    /// One `dc.csv` column's heading renamed.
+    RenameColumn(String),
+    /// One value of a `dc.csv` column (first data row) replaced by text that is not its kind.
+    GarbleValue(String),
+    /// A column `dc.csv` does not have.
+    ExtraColumn,
+    /// The first data row of `dc.csv` removed.
+    DropRow,
+    /// A curve file removed.
+    DropCurveFile(String),
+    /// A curve file's `vout_v` column removed.
+    DropCurveColumn(String),
+    /// A curve file's first point's output replaced by text.
+    GarbleCurvePoint(String),
+    /// A curve file's last point removed.
+    DropCurvePoint(String),
+}
+
+pub fn dc_garbled(g: &DcGarble, w: &super::dc_files::Written) -> super::dc_files::Written {
+    let mut w = w.clone();
+    let curve_edit = |w: &mut super::dc_files::Written, file: &str, edit: &dyn Fn(&str) -> String| {
+        let t = w.curves.get(file).unwrap_or_else(|| panic!("no curve file {file}")).clone();
+        w.curves.insert(file.to_string(), edit(&t));
+    };
+    match g {
+        DcGarble::DropColumn(c) => {
+            let c = column(&w.csv, c);
+            w.csv = edit_csv(&w.csv, |_, r| {
+                r.remove(c);
+            });
+        }
+        DcGarble::RenameColumn(c) => {
+            let c = column(&w.csv, c);
+            w.csv = edit_csv(&w.csv, |k, r| {
+                if k == 0 {
+                    r[c] = format!("{}_x", r[c])
+                }
+            });
+        }
+        DcGarble::GarbleValue(c) => {
+            let c = column(&w.csv, c);
+            w.csv = edit_csv(&w.csv, |k, r| {
+                if k == 1 {
+                    r[c] = "1.0.0?".into()
+                }
+            });
+        }
+        DcGarble::ExtraColumn => {
+            w.csv = edit_csv(&w.csv, |k, r| r.push(if k == 0 { "extra_v".into() } else { "0.1".into() }));
+        }
+        DcGarble::DropRow => {
+            let mut lines: Vec<&str> = w.csv.lines().collect();
+            lines.remove(1);
+            w.csv = lines.join("\n") + "\n";
+        }
+        DcGarble::DropCurveFile(f) => {
+            w.curves.remove(f.as_str()).unwrap_or_else(|| panic!("no curve file {f}"));
+        }
+        DcGarble::DropCurveColumn(f) => curve_edit(&mut w, f, &|t| {
+            let c = column(t, "vout_v");
+            edit_csv(t, |_, r| {
+                r.remove(c);
+            })
+        }),
+        DcGarble::GarbleCurvePoint(f) => curve_edit(&mut w, f, &|t| {
+            let c = column(t, "vout_v");
+            edit_csv(t, |k, r| {
+                if k == 1 {
+                    r[c] = "1.0.0?".into()
+                }
+            })
+        }),
+        DcGarble::DropCurvePoint(f) => curve_edit(&mut w, f, &|t| {
+            let mut lines: Vec<&str> = t.lines().collect();
+            lines.pop();
+            lines.join("\n") + "\n"
+        }),
+    }
+    w
+}

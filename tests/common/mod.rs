@@ -2,6 +2,7 @@
 //! target folder, so each test binary after the first reuses the ngspice results).
 #![allow(dead_code)]
 
+pub mod dc_files;
 pub mod faults;
 pub mod invented;
 pub mod stages;
