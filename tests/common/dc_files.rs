@@ -233,6 +233,20 @@ pub fn read_curves(text: &str, file: &str) -> Result<Vec<(StateKey, Vec<(f64, f6
     Ok(out)
 }
 
+/// `read_curves`, each text read once per test binary (the fault tests hold many edits of the
+/// same files).
+fn read_curves_once(text: &str, file: &str) -> Result<Vec<(StateKey, Vec<(f64, f64)>)>, String> {
+    type Read = Result<Vec<(StateKey, Vec<(f64, f64)>)>, String>;
+    static SEEN: std::sync::Mutex<BTreeMap<(String, String), Read>> = std::sync::Mutex::new(BTreeMap::new());
+    let key = (file.to_string(), text.to_string());
+    if let Some(r) = SEEN.lock().unwrap().get(&key) {
+        return r.clone();
+    }
+    let r = read_curves(text, file);
+    SEEN.lock().unwrap().insert(key, r.clone());
+    r
+}
+
 /// A Liberty `function` as the kit writes it, evaluated here: `!x`, `x'`, `^`, `&` `*` or
 /// juxtaposition, `|` `+`, parentheses, 0 and 1; tightest first not, xor, and, or.
 #[derive(Debug, Clone, PartialEq)]
@@ -493,7 +507,7 @@ pub fn hold(w: &Written, fixes: &[(&DcFix, &[Played])]) -> Result<Held, String> 
         let mine: Vec<&DcRow> = rows.iter().filter(|r| r.variant_cell == *vc).collect();
         let want = sensitised(fix.setup)?;
         let file = format!("dc_curves/{vc}.csv");
-        let curves = read_curves(w.curves.get(vc).ok_or_else(|| format!("{file}: missing"))?, &file)?;
+        let curves = read_curves_once(w.curves.get(vc).ok_or_else(|| format!("{file}: missing"))?, &file)?;
         let mut seen = Vec::new();
         for r in &mine {
             let got = [&r.cell, &r.level, &r.device, &r.terminal, &r.variant_cell];
