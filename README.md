@@ -167,7 +167,28 @@ previous point overshoots and the stepping finds the point, and the sweep down m
 related_pin, pin, when, sense, VOL, VOH, VIL, VIH, NML, NMH, max gain, hysteresis, curve points, largest step,
 note), `dc_curves/<variant cell>.csv` (every point of every state), `dc_plots/<cell>__<arc>.svg` (each arc state,
 fresh against every level, VIL and VIH marked) and `dc.md` (the table and the plots). `characterize` writes them for
-its variants, `meltcalc dc` runs only the DC rounds (with progress). In each written Liberty file, per pin, the
+its variants, `meltcalc dc` runs only the DC rounds (with progress). Voltages and the largest gain are written to 7
+decimals, curve inputs to 12 (the finer sweeps' steps reach 0.1 uV where the gain is in the hundreds). The written
+files are read back by a reader of the tests' own (`tests/common/dc_files.rs`: by header name, every column; a
+column missing, extra, renamed or unparsed, a row or a curve file missing is a failure) and held, row by row, against
+sources the writer does not share (`tests/signoff_dc.rs`, the CI sample's 21 states written by `write::dc::write`,
+and the files of `meltcalc dc --cell sky130_fd_sc_hd__inv_2 --level all`): VOL and VOH against the reference's `.op`
+at the rails, VIL and VIH against where its fine stencil's slope reaches unity, NML and NMH against VIL - VOL and
+VOH - VIH of the reference's own values, each curve at its playback points and rails, all within 15 mV (P6); cell,
+level, device, terminal, variant cell, related pin, pin, `when` and sense against the variant asked for and the
+kit function evaluated by the test (the rows are exactly the function's sensitised states, each once), the sense
+also against the reference's rails; curve points, largest step and largest gain against the curve file, the step
+within `DC_REFINE`, the hysteresis within `DC_HYSTERESIS` and not below 0; every number against what was measured
+within the printed digits (`DC_DIGITS`, 0.2 uV). Measured (what the tests print, `taskset -c 0,1 cargo test --release
+--test signoff_dc -- --nocapture` at 04f9658; CI prints the same lines): levels within 0.4
+uV, VIL, VIH, NML and NMH within 0.35 mV (xor2_1 N1 B -> X when !A), curves within 0.02 mV; the CLI's P3 row NML
+-13.9178 mV and NMH 0.620568 V against the reference's -13.9180 mV and 0.620567 V. Planted on the written text
+(`tests/common/faults.rs`, `DcFault`): NML and NMH under each other's heading (52x the bound, inv_2 P2), NML's sign
+flipped (106x, xor2_1 N1), VOH in mV (119880x), two states' curves exchanged (120x, xor2_1 A -> X); and every number
+column with its sign flipped or in mV and every pair of them exchanged (54 edits, the least 50x: a hysteresis of 5 uV
+with its sign flipped), the curves of every pair of states of a variant exchanged (18, the least 4.4x against the
+reference's curve, nand3_1 P1's B and C states), each caught by value; each column removed, renamed or garbled, a
+row, a curve file, its output column or a point removed or garbled (71 cases) each fails. In each written Liberty file, per pin, the
 worst state: an input's `input_voltage` has the lowest VIL and highest VIH over the states where it is the related
 pin (vimin..vimax the swept 0..VDD), an output's `output_voltage` the highest VOL and lowest VOH (vomin..vomax the
 lowest and highest output on its curves); OpenSTA and Yosys read them with no message (OpenSTA does not use them).
@@ -505,6 +526,7 @@ rows added since), or the report it names.
 | DC convergence: every curve swept up and down agrees (largest difference 5 uV) and its points lie within 5 mV of each other; a difference past 1 mV is `meltcalc-432` naming the deck (just inside kept); ngspice's stepping warnings fail a DC deck (`meltcalc-310`), its completed-stepping notes do not | `signoff_dc.rs` | 1 mV; 5 mV |
 | Liberty `input_voltage` / `output_voltage` of inv_2 fresh and P1 as written, read back, against the reference (VOL, VOH at the rails; VIL, VIH by the fine stencil, the pin's worst state); OpenSTA, Yosys and ABC read libraries with the groups with no message, written values read back exactly | `signoff_dc.rs`, `liberty_voltage.rs`, `liberty_rw.rs` | 15 mV; exact |
 | `meltcalc dc`: `dc.csv`, `dc.md`, curves and plots for every variant (inv_2 fresh, P2, N1), progress, a rerun runs nothing and writes the same, a bad level writes nothing; `reports/dc.md` and its plot are what the sample gives | `cli.rs`, `signoff_dc.rs` | identical |
+| The DC files as written (`dc.csv`, `dc_curves/`; the CI sample's 21 states, and `meltcalc dc` of inv_2 at every level) read back by the tests' own reader, every column by name: VOL, VOH, VIL, VIH, NML, NMH and every curve against the reference playback's own values (worst 0.35 mV, xor2_1 N1; the CLI's P3 NML -13.9178 mV against -13.9180 mV, NMH 0.620568 against 0.620567 V); identity columns, states and sense against the kit function evaluated by the test; curve points, largest step and gain against the curve file; every number against what was measured. Planted on the written text: NML/NMH swapped (52x), a sign flipped (106x), mV for V (119880x), two states' curves exchanged (120x; all 18 pairs, least 4.4x), 54 column edits each caught by value; 71 garbled or removed files or columns each fail (printed by the test at 04f9658) | `signoff_dc.rs` | 15 mV; printed digits (0.2 uV) |
 
 **Second pin-cap method** (`src/verify/reference/cap.rs`, `templates/ref_cap.sp`): the kit's full model library and
 its cell netlist file included whole, supplies and temperature read again from the kit's header, one copy of the cell
