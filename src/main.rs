@@ -61,7 +61,10 @@ enum Cmd {
         /// -group_path_count N -endpoint_path_count 1).
         #[arg(long, value_name = "N")]
         worst: Option<usize>,
-        /// Write the delays as SDF 3.0 to this file.
+        /// Write SDF 3.0 to this file: each arc edge's delay as this run (its mode) timed it, at
+        /// the slew its input's arrival carries. A tool reading the file times every cell from its
+        /// latest input (earliest for min); where the default mode times a cell from an earlier
+        /// input, warning 836 names each pin edge a reader times otherwise, with that arrival.
         #[arg(long)]
         sdf: Option<PathBuf>,
         /// `accurate` (the default, the mode offered for path sign-off): slews over live arcs
@@ -394,7 +397,14 @@ fn run(cli: Cli) -> Result<()> {
             if let Some(p) = to.iter().find(|p| !d.graph.outputs.iter().any(|(o, _)| o == *p)) {
                 return Err(meltcalc::err!(904, "--to {p}: not an output port of {top}"));
             }
-            let arr = d.arrivals(&starts);
+            let mut arr = d.arrivals(&starts);
+            if sdf.is_some() {
+                // The SDF holds each arc's delay as these arrivals timed it; name every output edge
+                // whose arrival a reader of the file (latest input for max, earliest for min) gets
+                // otherwise (the accurate mode's causal inputs).
+                let differ = meltcalc::dcalc::sdf::differ(&d, &arr);
+                arr.warnings.extend(differ.iter().map(|x| x.warning()));
+            }
             if mode == meltcalc::dcalc::Mode::Sta {
                 eprintln!(
                     "meltcalc-835: note: --mode sta times as OpenSTA 3.1.0 does and is not offered for path sign-off \
@@ -408,7 +418,7 @@ fn run(cli: Cli) -> Result<()> {
             let what = Report { stages: !paths_only, paths: true, to, worst };
             print!("{}", meltcalc::dcalc::report(&d, &arr, &what));
             if let Some(path) = sdf {
-                meltcalc::dcalc::write_sdf(&d, &path)?;
+                meltcalc::dcalc::write_sdf(&d, &arr, &path)?;
                 eprintln!("meltcalc: wrote {}", path.display());
             }
         }

@@ -599,3 +599,94 @@ fn stage_table_prints_max_and_min_under_their_headings() {
         }
     }
 }
+
+/// Warning 836 (`sdf::differ`): a reader of the SDF takes, at every cell, the latest input for
+/// max and the earliest for min over the file's delays, whatever the logic; the accurate mode
+/// times a cell where several inputs switch from its causal input. A nand2 with one input
+/// straight from the start `a` (0.1 ns arc) and the other through two buffers (0.2 ns each, then
+/// 0.1 ns), an inverter (0.03 ns) after it, every slew 0.05 ns; the late input on B and on A
+/// (both orders). Worked out in the test: `a` falling, the early input brings the nand's output
+/// up at 0.1 ns (the accurate mode's max and min), the reader's max is the late input's 0.5 ns;
+/// `a` rising, the late input brings it down at 0.5 ns, the reader's min is 0.1 ns; the inverter
+/// follows each 0.03 ns later. Exactly those four pin edges are named, each with both values and
+/// the input each comes from; `--mode sta` names none. Min and max exchanged in the reader (or
+/// in what it is compared with) gives other values and other edges, and fails.
+#[test]
+fn sdf_reader_takes_the_latest_and_the_earliest_input_in_both_orders() {
+    use meltcalc::dcalc::Mode;
+    use meltcalc::dcalc::sdf::differ;
+    let fixed = |d: f64| Arc4 {
+        rise: (d, 0.0, 0.0),
+        fall: (d, 0.0, 0.0),
+        rise_tr: (0.05, 0.0, 0.0),
+        fall_tr: (0.05, 0.0, 0.0),
+    };
+    let with_function = |mut p: Pin, f: &str| {
+        p.function = Some(f.into());
+        p
+    };
+    let nand = cell(
+        "nand",
+        vec![
+            input("A", 0.001, None, None),
+            input("B", 0.001, None, None),
+            with_function(
+                output(
+                    "Y",
+                    vec![
+                        timing("A", TimingSense::NegativeUnate, fixed(0.1)),
+                        timing("B", TimingSense::NegativeUnate, fixed(0.1)),
+                    ],
+                ),
+                "!(A&B)",
+            ),
+        ],
+    );
+    let buf = cell(
+        "buf",
+        vec![
+            input("A", 0.001, None, None),
+            with_function(output("X", vec![timing("A", TimingSense::PositiveUnate, fixed(0.2))]), "A"),
+        ],
+    );
+    let inv = cell(
+        "inv",
+        vec![
+            input("A", 0.001, None, None),
+            with_function(output("Y", vec![timing("A", TimingSense::NegativeUnate, fixed(0.03))]), "!A"),
+        ],
+    );
+    let libs = [library(vec![nand, buf, inv])];
+    for (late, early) in [("B", "A"), ("A", "B")] {
+        let src = format!(
+            "module t (a, y);\ninput a;\noutput y;\nwire b1, b2, n;\nbuf u1 (.A(a), .X(b1));\nbuf u2 (.A(b1), .X(b2));\n\
+             nand u3 (.{late}(b2), .{early}(a), .Y(n));\ninv u4 (.A(n), .Y(y));\nendmodule\n"
+        );
+        let f = flat(&src, "t");
+        let cons = Constraints::uniform(&f, 0.05, 0.01);
+        let sta = Dcalc::with_remedies(&libs, &f, &cons, Mode::Sta.remedies()).unwrap();
+        assert_eq!(differ(&sta, &sta.arrivals(&[])), vec![], "late on {late}: --mode sta names nothing");
+        let d = Dcalc::with_remedies(&libs, &f, &cons, Mode::Accurate.remedies()).unwrap();
+        let named = differ(&d, &d.arrivals(&[]));
+        for w in &named {
+            println!("late on {late}: {}", w.warning());
+        }
+        // (pin, edge, analysis, the reader's arrival and input, the run's), worked out above.
+        let want = [
+            ("u3/Y", Rf::Rise, MinMax::Max, (0.5, format!("{late} fall")), (0.1, format!("{early} fall"))),
+            ("u3/Y", Rf::Fall, MinMax::Min, (0.1, format!("{early} rise")), (0.5, format!("{late} rise"))),
+            ("u4/Y", Rf::Rise, MinMax::Min, (0.13, "A fall".to_string()), (0.53, "A fall".to_string())),
+            ("u4/Y", Rf::Fall, MinMax::Max, (0.53, "A rise".to_string()), (0.13, "A rise".to_string())),
+        ];
+        assert_eq!(named.len(), want.len(), "late on {late}: {named:#?}");
+        for (pin, rf, mm, reader, calc) in want {
+            let w = named
+                .iter()
+                .find(|w| w.pin == pin && w.rf == rf && w.mm == mm)
+                .unwrap_or_else(|| panic!("late on {late}: {pin} {} {} not named", rf.name(), mm.name()));
+            let (r, c) = (w.reader.clone().unwrap(), w.calc.clone().unwrap());
+            assert!(close(r.0, reader.0) && r.1 == reader.1, "late on {late}: {}", w.warning());
+            assert!(close(c.0, calc.0) && c.1 == calc.1, "late on {late}: {}", w.warning());
+        }
+    }
+}

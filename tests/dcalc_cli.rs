@@ -324,3 +324,132 @@ fn stage_table_against_opensta_per_pin() {
     assert!(caught.iter().any(|f| f.name.ends_with("u7/Y.slew_min_rise")), "planted slew exchange NOT caught");
     assert!(caught.len() >= 6, "planted slew exchange caught on {} values only", caught.len());
 }
+
+/// The shared reconvergent case: `in` drives nand3_1 u5's A directly and its B through four inv_2,
+/// C held at 1 by the port `one`.
+const MIS_CASE: &str = "../shared/cases/c-mis-path";
+
+/// One warning 836 as printed: pin, edge, analysis, the reader's arrival and the run's (ns; None:
+/// "no arrival"). A line it cannot read panics.
+fn warning_836(line: &str) -> (String, String, String, Option<f64>, Option<f64>) {
+    let rest = line.strip_prefix("meltcalc-836: warning: ").unwrap_or_else(|| panic!("not an 836 line: {line}"));
+    let words: Vec<&str> = rest.split_whitespace().collect();
+    let (pin, rf, mm) = (words[0], words[2], words[3].trim_end_matches(':'));
+    assert!(["rise", "fall"].contains(&rf) && ["max", "min"].contains(&mm), "836 line: {line}");
+    let value = |after: &str| -> Option<f64> {
+        let at = rest.find(after).unwrap_or_else(|| panic!("no `{after}` in {line}")) + after.len();
+        let w = rest[at..].split_whitespace().next().unwrap();
+        if w == "no" { None } else { Some(w.parse().unwrap_or_else(|e| panic!("`{w}` in {line}: {e}"))) }
+    };
+    (pin.to_string(), rf.to_string(), mm.to_string(), value(" gets "), value("; this run has "))
+}
+
+/// OpenSTA's arrivals after read_sdf at every stage row of the printed table against what the
+/// run says a reader gets: the 836 value where `named` names the pin, edge and analysis (and the
+/// warning's "this run" equal to the table's value), else the table's own, within
+/// `bound::DCALC_VS_STA` (the table's five decimals). Second: OpenSTA against the table at each
+/// named edge, each of which must miss.
+fn mis_readback(
+    rows: &[StageRow],
+    named: &[(String, String, String, Option<f64>, Option<f64>)],
+    sta: &[meltcalc::verify::sta_ports::PinTiming],
+) -> (Vec<Figure>, Vec<Figure>) {
+    let (mut meet, mut miss) = (Vec::new(), Vec::new());
+    for r in rows.iter().filter(|r| r.pin.contains('/')) {
+        let p = sta.iter().find(|p| p.pin == r.pin);
+        for (rf, mm) in [("rise", "max"), ("rise", "min"), ("fall", "max"), ("fall", "min")] {
+            let prop = format!("arrival_{mm}_{rf}");
+            let o = p.and_then(|p| p.arrival(&prop));
+            let c = r.get(&prop);
+            let fig = |what: &str, x: Option<f64>, y: Option<f64>| {
+                DCALC_VS_STA.figure(
+                    format!("dcalc_cli.mis.sdf.{}.{prop}{what}", r.pin),
+                    x.unwrap_or(f64::NAN),
+                    y.unwrap_or(f64::NAN),
+                    format!(
+                        "OpenSTA after read_sdf vs {}",
+                        if what == ".warning_836" { "warning 836's value" } else { "the stage table" }
+                    ),
+                )
+            };
+            match named.iter().find(|w| w.0 == r.pin && w.1 == rf && w.2 == mm) {
+                Some(w) => {
+                    meet.push(fig(".warning_836", o, w.3));
+                    meet.push(DCALC_VS_STA.figure(
+                        format!("dcalc_cli.mis.836_this_run.{}.{prop}", r.pin),
+                        w.4.unwrap_or(f64::NAN),
+                        c.unwrap_or(f64::NAN),
+                        "warning 836's value of this run vs the stage table",
+                    ));
+                    miss.push(fig(".named_vs_table", o, c));
+                }
+                None if o.is_none() && c.is_none() && p.is_some() => {}
+                None => meet.push(fig("", o, c)),
+            }
+        }
+    }
+    (meet, miss)
+}
+
+/// `meltcalc dcalc --sdf` on the shared reconvergent case (`mis.v`, fresh inv_2 and nand3_1
+/// samples, `--case one=1`, 0.05 ns, 0.01 pF), in the default mode and in `--mode sta`: OpenSTA
+/// reads each SDF with no Warning or Error, and its arrival after read_sdf at every instance output
+/// pin, edge and analysis (read in full through `sta_pins`) equals the printed stage table's
+/// wherever warning 836 does not name it, and the value the warning states where it does (the
+/// latest input's arrival over the file's delays, for max; the earliest, for min); OpenSTA and
+/// the table differ at exactly the named edges. `--mode sta` names none. Planted: the default
+/// mode's warnings left out, the named edges miss.
+#[test]
+fn sdf_of_the_reconvergent_case_read_back_by_opensta_in_both_modes() {
+    let case = root().join(MIS_CASE);
+    let v = case.join("mis.v");
+    let libs: Vec<PathBuf> = ["inv_2", "nand3_1"].iter().map(|c| PathBuf::from(sample(c))).collect();
+    let constants = [("one".to_string(), true)];
+    for mode in ["accurate", "sta"] {
+        let dir = scratch(&format!("dcalc_mis_sdf_{mode}"));
+        let sdf = dir.join("mis.sdf");
+        let args = ["--input-transition", "0.05", "--load", "0.01", "--case", "one=1", "--mode", mode];
+        let out = dcalc(&v, "mis", &args, &sdf);
+        let (text, err) = (String::from_utf8_lossy(&out.stdout), String::from_utf8_lossy(&out.stderr));
+        assert!(out.status.success(), "{mode}: {err}");
+        print!("{err}");
+        let lines = |t: &str| t.lines().filter(|l| l.starts_with("meltcalc-836")).map(String::from).collect::<Vec<_>>();
+        assert_eq!(lines(&text), lines(&err), "{mode}: the report and stderr carry the same 836 lines");
+        let named: Vec<_> = lines(&err).iter().map(|l| warning_836(l)).collect();
+        let rows = stage_rows(&text);
+        let mut sc = StaCase::new(&libs, &v, "mis", 0.05, 0.01);
+        sc.case = &constants;
+        sc.sdf = Some(&sdf);
+        // sta_pins fails on any Warning or Error line, read_sdf's included.
+        let sta = sta_pins(&dir.join("sta"), &sc).unwrap();
+        let (meet, miss) = mis_readback(&rows, &named, &sta);
+        assert!(meet.len() >= 4 * 6, "{mode}: every stage's four arrivals compared ({})", meet.len());
+        for f in meet.iter().filter(|f| !f.met()) {
+            println!("{}", f.line());
+        }
+        let worst = meet.iter().max_by(|a, b| a.value.total_cmp(&b.value)).unwrap();
+        println!("{mode}: {}  (worst of {}; {} edges named by 836)", worst.line(), meet.len(), named.len());
+        assert!(meet.iter().all(|f| f.met()), "{mode}: OpenSTA after read_sdf misses what the run says");
+        for f in &miss {
+            assert!(!f.met(), "{mode}: named by 836 but OpenSTA equals the table: {}", f.line());
+        }
+        // The figures at out's driver, which CI prints: OpenSTA after read_sdf against the value
+        // warning 836 states (default mode) or the run's (sta), and 836's value of the run.
+        for f in meet.iter().filter(|f| f.name.contains(".u6/Y.")) {
+            println!("{}  ({mode} mode)", f.line());
+        }
+        if mode == "sta" {
+            assert!(named.is_empty(), "--mode sta names no pin: {named:?}");
+            continue;
+        }
+        assert!(
+            named.iter().any(|w| w.0 == "u6/Y" && w.1 == "fall" && w.2 == "max"),
+            "836 names out's driver, fall max: {named:?}"
+        );
+        let (planted, _) = mis_readback(&rows, &[], &sta);
+        let caught: Vec<&Figure> = planted.iter().filter(|f| f.value.is_finite() && f.value > f.bound).collect();
+        let worst = planted.iter().max_by(|a, b| a.value.total_cmp(&b.value)).unwrap();
+        println!("caught? {}  ({} values past the bound)", worst.line(), caught.len());
+        assert_eq!(caught.len(), named.len(), "planted: the warnings left out, every named edge misses");
+    }
+}

@@ -4,7 +4,11 @@
 //!   fall, max and min, with the case's constants and with none (where min and max differ),
 //!   within 0.1 %;
 //! - SDF: OpenSTA reads the calculator's SDF with no Warning or Error, and its arrivals after
-//!   read_sdf equal the calculator's;
+//!   read_sdf equal the calculator's in `--mode sta`; in the default mode (`accurate`) the SDF
+//!   holds the delay of every arc edge each arrival came through, and OpenSTA's arrival after
+//!   read_sdf at every instance output pin, edge and analysis equals the calculator's wherever
+//!   warning 836 (`sdf::differ`) does not name it, and the value the warning states where it
+//!   does; the named set is exactly where OpenSTA's arrival and the calculator's differ;
 //! - against ngspice of the whole transistor-level netlist (side inputs at the constants):
 //!   the arrival at `to` after each input edge in the default mode (`accurate`, the one offered
 //!   for path sign-off), within 10 % per path; `sta` measured beside it;
@@ -17,12 +21,14 @@ mod common;
 use common::faults::{self, Fault};
 use common::*;
 use meltcalc::dcalc::calc::Arrivals;
+use meltcalc::dcalc::graph::{Driver, PinConn};
+use meltcalc::dcalc::sdf::{Differ, differ};
 use meltcalc::dcalc::{Constraints, Dcalc, MinMax, Mode, Rf, write_sdf};
 use meltcalc::liberty::model::Library;
 use meltcalc::netlist::{Flat, flatten, parse};
-use meltcalc::verify::bound::{Bound, DCALC_VS_STA, PATH_VS_SPICE, STA_READBACK_TABLE};
+use meltcalc::verify::bound::{ARITH, Bound, DCALC_VS_STA, PATH_VS_SPICE, STA_READBACK_TABLE};
 use meltcalc::verify::figure::Figure;
-use meltcalc::verify::sta_ports::{PortTiming, StaCase, sta_ports};
+use meltcalc::verify::sta_ports::{PinTiming, PortTiming, StaCase, sta_pins, sta_ports};
 use meltcalc::verify::yosys_map_libs;
 use std::path::PathBuf;
 use std::sync::OnceLock;
@@ -91,6 +97,15 @@ impl Spec {
         s.case = &self.case;
         s.sdf = sdf;
         sta_ports(&scratch(&format!("dcalc_sta_{}_{tag}", self.name)), &s)
+            .unwrap_or_else(|e| panic!("{}: {e}", self.name))
+    }
+
+    /// OpenSTA at every instance output pin (get_property, arrivals in full), after read_sdf of `sdf`.
+    fn sta_pins(&self, sdf: &std::path::Path, tag: &str) -> Vec<PinTiming> {
+        let mut s = StaCase::new(&data().lib_paths, &self.verilog, &self.top, self.slew, self.load);
+        s.case = &self.case;
+        s.sdf = Some(sdf);
+        sta_pins(&scratch(&format!("dcalc_pins_{}_{tag}", self.name)), &s)
             .unwrap_or_else(|e| panic!("{}: {e}", self.name))
     }
 }
@@ -244,7 +259,10 @@ fn sdf_read_back_by_opensta_equals_the_calculator() {
     for sp in specs() {
         let calc = sp.calc();
         let sdf = scratch(&format!("dcalc_sdf_{}", sp.name)).join(format!("{}.sdf", sp.top));
-        write_sdf(&calc, &sdf).unwrap();
+        let arr = calc.arrivals(&[]);
+        // Under OpenSTA's rules a reader gets the calculator's arrivals: no warning 836.
+        assert_eq!(differ(&calc, &arr), vec![], "{}: --mode sta names pins a reader times otherwise", sp.name);
+        write_sdf(&calc, &arr, &sdf).unwrap();
         // sta_ports fails on any Warning or Error line, read_sdf's included.
         let after = sp.sta(Some(&sdf), "sdf");
         let before = sp.sta(None, "nosdf");
@@ -267,6 +285,152 @@ fn sdf_read_back_by_opensta_equals_the_calculator() {
             .collect();
         check_all(&same);
     }
+}
+
+/// OpenSTA's name of an instance pin without its escapes (`u1\[0\]/Y` -> `u1[0]/Y`).
+fn plain(pin: &str) -> String {
+    pin.replace('\\', "")
+}
+
+/// OpenSTA's arrivals after read_sdf at every instance output pin of `d` against what the
+/// calculator says a reader of its SDF gets: the value warning 836 states (`differ`) where it
+/// names the pin, edge and analysis, else the calculator's own arrival, within
+/// `bound::STA_READBACK_TABLE` (a pin OpenSTA lacks, or an edge reached on one side only, gives a
+/// figure that is not met). Second: for each named edge, OpenSTA against the calculator's own
+/// arrival, each of which must miss (the named edges are exactly those where the two differ).
+fn readback_figures(
+    name: &str,
+    d: &Dcalc,
+    arr: &Arrivals,
+    named: &[Differ],
+    pins: &[PinTiming],
+) -> (Vec<Figure>, Vec<Figure>) {
+    let g = &d.graph;
+    let (mut meet, mut miss) = (Vec::new(), Vec::new());
+    for (s, st) in g.stages.iter().enumerate() {
+        if d.sim.value[st.net].is_some() {
+            continue;
+        }
+        let pin = format!("{}/{}", g.insts[st.inst].name, st.pin.name);
+        let sta = pins.iter().find(|p| plain(&p.pin) == plain(&pin));
+        for rf in Rf::BOTH {
+            for mm in MinMax::BOTH {
+                let prop = format!("arrival_{}_{}", mm.name(), rf.name());
+                let o = sta.and_then(|p| p.arrival(&prop));
+                let c = arr.at[mm as usize][st.net][rf as usize].map(|e| e.time);
+                let w = named.iter().find(|w| w.stage == s && w.rf == rf && w.mm == mm);
+                let fig = |what: &str, x: Option<f64>, r: Option<f64>| {
+                    STA_READBACK_TABLE.figure(
+                        format!("dcalc.{name}.sdf_pin.{pin}.{prop}{what}"),
+                        x.unwrap_or(f64::NAN),
+                        r.unwrap_or(f64::NAN),
+                        format!(
+                            "OpenSTA after read_sdf vs {}",
+                            if what == ".warning_836" { "warning 836's value" } else { "the calculator" }
+                        ),
+                    )
+                };
+                if sta.is_none() {
+                    meet.push(fig(" (no such pin in OpenSTA)", None, c));
+                    continue;
+                }
+                match w {
+                    Some(w) => {
+                        let r = w.reader.as_ref().map(|x| x.0);
+                        if o.is_some() || r.is_some() {
+                            meet.push(fig(".warning_836", o, r));
+                        }
+                        miss.push(fig(".named_vs_calc", o, c));
+                    }
+                    None if o.is_none() && c.is_none() => {}
+                    None => meet.push(fig("", o, c)),
+                }
+            }
+        }
+    }
+    (meet, miss)
+}
+
+/// The default mode's SDF (`accurate`, what `meltcalc dcalc --sdf` writes by default) of every
+/// timing of `specs` (the committed path cases with their constants and with none, the reader's
+/// netlists, the synthesized cases with each chosen path's constants, the Yosys netlist): the
+/// delay of every arc edge an arrival came through is the one in the file; OpenSTA reads the file
+/// with no Warning or Error; its arrival after read_sdf at every instance output pin, edge and
+/// analysis equals the calculator's where warning 836 does not name it, and the warning's value
+/// where it does, and differs from the calculator's there; a warning that says a pin's
+/// difference comes from the stage before names that stage too. Planted: the same readings
+/// against the calculator with the warnings left out miss at the named pins.
+#[test]
+fn default_mode_sdf_read_back_by_opensta_per_pin() {
+    let (mut compared, mut named_total, mut worst) = (0usize, 0usize, 0.0f64);
+    let mut with_named = Vec::new();
+    for sp in specs() {
+        let calc = sp.calc_mode(&data().libs, Mode::default());
+        let arr = calc.arrivals(&[]);
+        // The file holds the delay each arrival came through.
+        let delays = calc.timed_delays(&arr);
+        let mut held = Vec::new();
+        for mm in MinMax::BOTH {
+            for (n, edges) in arr.at[mm as usize].iter().enumerate() {
+                for (e, ev) in edges.iter().enumerate() {
+                    if let Some((ev, i)) = ev.and_then(|ev| Some((ev, ev.via?))) {
+                        held.push(ARITH.figure(
+                            format!("dcalc.{}.sdf_delay.{}.{e}.{}", sp.name, calc.graph.nets[n], mm.name()),
+                            delays[i][mm as usize],
+                            ev.delay,
+                            "the SDF's delay vs the one the arrival came through",
+                        ));
+                    }
+                }
+            }
+        }
+        assert!(held.iter().all(|f| f.met()), "{}: {:?}", sp.name, held.iter().find(|f| !f.met()).map(|f| f.line()));
+        let named = differ(&calc, &arr);
+        // "As this run: the stage before differs": the driver of that input is named too.
+        for w in named.iter().filter(|w| matches!((&w.reader, &w.calc), (Some(a), Some(b)) if a.1 == b.1)) {
+            let ad = &calc.delays[w.via[1].expect("a named stage's arrival has an arc")];
+            let PinConn::Net(n) = calc.graph.arcs[ad.arc].from else { panic!("{}: tied input", w.pin) };
+            let before = match calc.graph.driver[n] {
+                Driver::Stage(s) => named.iter().any(|x| x.stage == s && x.rf == ad.from_rf && x.mm == w.mm),
+                _ => false,
+            };
+            assert!(before, "{}: {} says the stage before differs, which is not named", sp.name, w.warning());
+        }
+        let sdf = scratch(&format!("dcalc_sdf_accurate_{}", sp.name)).join(format!("{}.sdf", sp.top));
+        write_sdf(&calc, &arr, &sdf).unwrap();
+        // sta_pins fails on any Warning or Error line, read_sdf's included.
+        let pins = sp.sta_pins(&sdf, "accurate");
+        let (meet, miss) = readback_figures(&format!("{}.accurate", sp.name), &calc, &arr, &named, &pins);
+        assert!(!meet.is_empty(), "{}: no pin compared", sp.name);
+        check_all(&meet);
+        for f in &miss {
+            assert!(!f.met(), "{}: named by warning 836 but OpenSTA equals the calculator: {}", sp.name, f.line());
+        }
+        worst = meet.iter().map(|f| f.value).fold(worst, f64::max);
+        compared += meet.len();
+        if !named.is_empty() {
+            for w in &named {
+                println!("{}: {}", sp.name, w.warning());
+            }
+            // Planted: the warnings left out, the named pins must miss.
+            let (planted, _) = readback_figures(&format!("{}.no_836", sp.name), &calc, &arr, &[], &pins);
+            let caught: Vec<&Figure> = planted.iter().filter(|f| f.value.is_finite() && f.value > f.bound).collect();
+            let worst = planted.iter().max_by(|a, b| a.value.total_cmp(&b.value)).unwrap();
+            println!("caught? {}  ({} values past the bound, {} named)", worst.line(), caught.len(), named.len());
+            assert_eq!(caught.len(), miss.iter().filter(|f| f.value.is_finite()).count(), "{}: planted", sp.name);
+            assert!(!caught.is_empty(), "{}: the warnings left out NOT caught", sp.name);
+            named_total += named.len();
+            with_named.push(sp.name.as_str());
+        }
+    }
+    assert!(named_total > 0, "no timing names a pin: the named branch of the check never ran");
+    println!(
+        "MET default-mode SDF read back per pin: worst {worst:.4} of the {} bound over {compared} pin arrivals of {} \
+         timings; warning 836 names {named_total} pin edges in {}",
+        STA_READBACK_TABLE.describe(),
+        specs().len(),
+        with_named.join(" ")
+    );
 }
 
 /// (calculator, ngspice) arrival at `to` after each input edge of `from`, the calculator

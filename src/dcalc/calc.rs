@@ -338,6 +338,27 @@ impl<'l> Dcalc<'l> {
         (delay, out)
     }
 
+    /// Every entry of `delays` as the arrivals `arr` timed it, [min, max] (ns): the arc edge
+    /// looked up at the slew its input's arrival carries for each analysis (`Event::slew`: the
+    /// slews these arrivals propagated, which the accurate mode's causal timing changes after a
+    /// cell where several inputs switch) and the stage's load; the entry's own delay where its
+    /// input has no arrival. Under OpenSTA's rules (and wherever no causal timing changed a slew)
+    /// this is `delays`' own. What the SDF holds (`sdf::sdf`).
+    pub fn timed_delays(&self, arr: &Arrivals) -> Vec<[f64; 2]> {
+        self.delays
+            .iter()
+            .map(|d| {
+                let PinConn::Net(from) = self.graph.arcs[d.arc].from else { return d.delay };
+                let slew = MinMax::BOTH.map(|mm| arr.at[mm as usize][from][d.from_rf as usize].map(|e| e.slew));
+                if slew == [None, None] {
+                    return d.delay;
+                }
+                let (delay, _) = self.lookup(d.arc, d.to_rf, slew.map(|s| s.unwrap_or(0.0)), None);
+                [0, 1].map(|m| if slew[m].is_some() { delay[m] } else { d.delay[m] })
+            })
+            .collect()
+    }
+
     /// The input ports with no case-analysis constant: the start points when `from` is empty.
     pub fn free_inputs(&self) -> Vec<usize> {
         self.graph.inputs.iter().copied().filter(|&n| self.sim.value[n].is_none()).collect()

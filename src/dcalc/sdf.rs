@@ -1,5 +1,14 @@
 //! SDF 3.0 from the calculator: one CELL per instance with the IOPATH delays of its arcs for
-//! the constraints it was timed with, so that an STA reading the SDF reproduces the calculator's arrivals.
+//! the constraints it was timed with.
+//! - Each arc edge's delay is the one the run's arrivals timed it with: looked up at the slew
+//!   its input's arrival carries, per analysis, and the stage's load (`Dcalc::timed_delays`). In
+//!   `--mode sta` these are OpenSTA's own, and a reader's arrivals equal the run's. In the
+//!   accurate mode a cell where several inputs switch is timed from its causal input, which may
+//!   not be the latest; a reader of the SDF (OpenSTA, or any STA) takes the latest input for max
+//!   and the earliest for min whatever the logic, and no per-arc delay can make it do otherwise
+//!   without holding a delay that is wrong when another input switches the cell. `differ` names
+//!   every instance output edge whose arrival a reader gets otherwise, with that arrival (the
+//!   CLI's warning 836); the file still holds each arc's own delay.
 //! - A group with `sdf_cond` is written under `(COND <sdf_cond> ...)`, which OpenSTA matches
 //!   against the Liberty `sdf_cond` string; the unconditioned groups of a pin pair that also has
 //!   conditioned ones under `(CONDELSE ...)`. A bare IOPATH would set every group between the
@@ -10,9 +19,11 @@
 //! - A value is `(v)` when min and max agree, else `(min::max)`; `()` where the edge has no
 //!   delay (its input is constant). Wires are lumped loads: no INTERCONNECT.
 
-use crate::dcalc::calc::{Dcalc, Rf};
+use crate::dcalc::calc::{Arrivals, Dcalc, MinMax, PerNet, Rf};
+use crate::dcalc::graph::PinConn;
 use crate::err;
 use crate::error::Result;
+use crate::verify::bound::STA_READBACK_TABLE;
 use std::collections::BTreeMap;
 use std::fmt::Write;
 use std::path::Path;
@@ -23,8 +34,10 @@ type Edges = BTreeMap<(Rf, Rf), [f64; 2]>;
 /// An instance's IOPATHs: (output pin, from pin, sdf_cond) -> edges.
 type Paths<'a> = BTreeMap<(&'a str, &'a str, Option<&'a str>), Edges>;
 
-pub fn sdf(d: &Dcalc) -> String {
+/// The SDF of `d` with the delays the arrivals `arr` timed (`Dcalc::timed_delays`).
+pub fn sdf(d: &Dcalc, arr: &Arrivals) -> String {
     let g = &d.graph;
+    let delays = d.timed_delays(arr);
     let mut out = String::new();
     let _ = writeln!(out, "(DELAYFILE");
     let _ = writeln!(out, "  (SDFVERSION \"3.0\")");
@@ -36,11 +49,11 @@ pub fn sdf(d: &Dcalc) -> String {
     let _ = writeln!(out, "  (TIMESCALE 1ns)");
     // Per instance, per (output pin, from pin, sdf_cond): the edges' delays.
     let mut cells: Vec<Paths> = vec![BTreeMap::new(); g.insts.len()];
-    for ad in &d.delays {
+    for (ad, delay) in d.delays.iter().zip(&delays) {
         let a = &g.arcs[ad.arc];
         let st = &g.stages[a.stage];
         let key = (st.pin.name.as_str(), a.from_pin, a.timing.sdf_cond.as_deref());
-        cells[st.inst].entry(key).or_default().insert((ad.from_rf, ad.to_rf), ad.delay);
+        cells[st.inst].entry(key).or_default().insert((ad.from_rf, ad.to_rf), *delay);
     }
     for (k, paths) in cells.iter().enumerate() {
         if paths.is_empty() {
@@ -119,6 +132,138 @@ fn hier_name(s: &str) -> String {
 
 /// Write the SDF of `d` to `path` whole or not at all: a temporary file beside it, renamed
 /// into place. Error 831.
-pub fn write_sdf(d: &Dcalc, path: &Path) -> Result<()> {
-    crate::run::write_whole(path, sdf(d)).map_err(|e| err!(831, "cannot write {}: {e}", path.display()))
+pub fn write_sdf(d: &Dcalc, arr: &Arrivals, path: &Path) -> Result<()> {
+    crate::run::write_whole(path, sdf(d, arr)).map_err(|e| err!(831, "cannot write {}: {e}", path.display()))
+}
+
+/// An arrival as a reader of the SDF times it: the time (ns) and the index into
+/// `Dcalc::delays` of the arc edge it came through (None at a start).
+pub type ReaderEvent = (f64, Option<usize>);
+
+/// The arrivals an STA reading the SDF written from `arr` gives, as OpenSTA does after
+/// `read_sdf`: from the starts of `arr` (0 at both edges), each net edge the latest (max) or
+/// earliest (min) over the live arc edges into it of the input's arrival plus the file's delay
+/// (`delays`, one per entry of `Dcalc::delays`), whatever the logic. Ties keep the first arc.
+pub fn reader_arrivals(d: &Dcalc, arr: &Arrivals, delays: &[[f64; 2]]) -> PerNet<ReaderEvent> {
+    let g = &d.graph;
+    let nn = g.nets.len();
+    let mut at: PerNet<ReaderEvent> = [vec![[None; 2]; nn], vec![[None; 2]; nn]];
+    for &n in arr.from.iter().filter(|&&n| d.sim.value[n].is_none()) {
+        for per_net in at.iter_mut() {
+            per_net[n] = [Some((0.0, None)); 2];
+        }
+    }
+    // `Dcalc::delays` is in topological order of stages.
+    for (i, (ad, delay)) in d.delays.iter().zip(delays).enumerate().filter(|(_, (ad, _))| ad.live) {
+        let a = &g.arcs[ad.arc];
+        let PinConn::Net(from) = a.from else { continue };
+        let to = g.stages[a.stage].net;
+        for mm in MinMax::BOTH {
+            let m = mm as usize;
+            let Some((t, _)) = at[m][from][ad.from_rf as usize] else { continue };
+            let time = t + delay[m];
+            let slot = &mut at[m][to][ad.to_rf as usize];
+            if slot.is_none_or(|(old, _)| mm.worse(time, old)) {
+                *slot = Some((time, Some(i)));
+            }
+        }
+    }
+    at
+}
+
+/// One instance output edge whose arrival a reader of the SDF gets otherwise than the run.
+#[derive(Debug, Clone, PartialEq)]
+pub struct Differ {
+    /// Index into `Graph::stages`.
+    pub stage: usize,
+    /// `u5/Y`: instance and output pin, as OpenSTA names the pin.
+    pub pin: String,
+    pub cell: String,
+    pub rf: Rf,
+    pub mm: MinMax,
+    /// The reader's arrival (ns) and the input pin and edge it comes from (`B rise`); None: not
+    /// reached.
+    pub reader: Option<(f64, String)>,
+    /// The run's arrival and input pin and edge.
+    pub calc: Option<(f64, String)>,
+    /// The arc edges (indices into `Dcalc::delays`) the reader's and the run's arrivals come
+    /// through.
+    pub via: [Option<usize>; 2],
+}
+
+impl Differ {
+    /// Warning 836, one line: the pin and edge, the reader's arrival with the input pin it comes
+    /// from, the run's.
+    pub fn warning(&self) -> String {
+        let which = match self.mm {
+            MinMax::Max => "latest",
+            MinMax::Min => "earliest",
+        };
+        let reader = match (&self.reader, &self.calc) {
+            (Some((t, p)), Some((_, q))) if p == q => {
+                format!("{t:.5} ns (from {p}, as this run: the stage before differs)")
+            }
+            (Some((t, p)), _) => format!("{t:.5} ns (from {p}, the {which} input over the file's delays)"),
+            (None, _) => "no arrival".to_string(),
+        };
+        let calc = match &self.calc {
+            Some((t, p)) => format!("{t:.5} ns (from {p})"),
+            None => "no arrival".to_string(),
+        };
+        format!(
+            "meltcalc-836: warning: {} ({}) {} {}: a tool reading the SDF, which times every cell from its {which} \
+             input, gets {reader}; this run has {calc}",
+            self.pin,
+            self.cell,
+            self.rf.name(),
+            self.mm.name(),
+        )
+    }
+}
+
+/// Whether two arrivals differ by more than OpenSTA holds a time to (`bound::STA_READBACK_TABLE`:
+/// single precision), or one is reached and the other not.
+pub fn arrivals_differ(reader: Option<f64>, calc: Option<f64>) -> bool {
+    match (reader, calc) {
+        (None, None) => false,
+        (Some(r), Some(c)) => r != c && !(STA_READBACK_TABLE.ratio(r, c) <= 1.0),
+        _ => true,
+    }
+}
+
+/// Every instance output edge, rise and fall, max and min, whose arrival a reader of the SDF
+/// written from `arr` (`reader_arrivals` over `Dcalc::timed_delays`) gets otherwise than `arr`
+/// (`arrivals_differ`), stages in topological order. Empty under OpenSTA's rules.
+pub fn differ(d: &Dcalc, arr: &Arrivals) -> Vec<Differ> {
+    let g = &d.graph;
+    let delays = d.timed_delays(arr);
+    let reader = reader_arrivals(d, arr, &delays);
+    let input = |via: Option<usize>| {
+        via.map_or(String::new(), |i| format!("{} {}", g.arcs[d.delays[i].arc].from_pin, d.delays[i].from_rf.name()))
+    };
+    let mut out = Vec::new();
+    for &s in &g.order {
+        let st = &g.stages[s];
+        let inst = &g.insts[st.inst];
+        for rf in Rf::BOTH {
+            for mm in [MinMax::Max, MinMax::Min] {
+                let (m, e) = (mm as usize, rf as usize);
+                let r = reader[m][st.net][e];
+                let c = arr.at[m][st.net][e];
+                if arrivals_differ(r.map(|x| x.0), c.map(|x| x.time)) {
+                    out.push(Differ {
+                        stage: s,
+                        pin: format!("{}/{}", inst.name, st.pin.name),
+                        cell: inst.cell.name.clone(),
+                        rf,
+                        mm,
+                        reader: r.map(|(t, via)| (t, input(via))),
+                        calc: c.map(|ev| (ev.time, input(ev.via))),
+                        via: [r.and_then(|x| x.1), c.and_then(|ev| ev.via)],
+                    });
+                }
+            }
+        }
+    }
+    out
 }

@@ -150,7 +150,9 @@ pub const STA_READBACK_TABLE: Bound = Bound {
     wider: None,
     why: "the project's own limit: OpenSTA holds tables, SDF delays and arrivals in single precision (f32 epsilon \
           1.2e-7): delays and slews read back through OpenSTA equal the written values to 1e-6, and so do its \
-          arrivals after read_sdf of the calculator's SDF (measured: 1.2e-7 at worst)",
+          arrivals after read_sdf of the calculator's SDF (measured: 1.2e-7 at worst); so `meltcalc dcalc --sdf` \
+          names a pin edge whose arrival a reader of the file gets otherwise (warning 836) only where the two differ \
+          by more than this",
 };
 
 /// Pin capacitances read back through OpenSTA against the written ones.

@@ -291,6 +291,9 @@ pub const PIN_PROPERTIES: [&str; 8] = [
 pub struct PinTiming {
     pub pin: String,
     pub values: [Option<f64>; 8],
+    /// The four arrivals (`PIN_PROPERTIES[4..]`, in that order) in full, ns: the arrival of the
+    /// pin vertex's worst path, where get_property rounds to 1e-6 ns. None where not reached.
+    pub exact: [Option<f64>; 4],
 }
 
 impl PinTiming {
@@ -298,12 +301,19 @@ impl PinTiming {
     pub fn get(&self, property: &str) -> Option<f64> {
         PIN_PROPERTIES.iter().position(|p| *p == property).and_then(|k| self.values[k])
     }
+
+    /// One of the four arrival properties (`arrival_max_rise`) in full; None for an arrival no
+    /// path reaches or a property that is not an arrival.
+    pub fn arrival(&self, property: &str) -> Option<f64> {
+        PIN_PROPERTIES[4..].iter().position(|p| *p == property).and_then(|k| self.exact[k])
+    }
 }
 
 /// Every instance output pin of the design (scripts/sta/pins.tcl): OpenSTA's slew and arrival
-/// per edge and analysis, read with get_property on the pin, with the constraints of `c` (its
-/// `sdf` and `from` are not used). A pin without all eight properties, or a value that is not a
-/// number (INF and -INF, an unreached arrival, excepted), is error 704.
+/// per edge and analysis, read with get_property on the pin, and each arrival in full, with the
+/// constraints of `c` and its SDF if given (its `from` is not used: arrivals from every input). A
+/// pin without all eight properties, a value that is not a number (INF and -INF, an unreached
+/// arrival, excepted), or an arrival reached in one form and not in the other is error 704.
 pub fn sta_pins(work: &Path, c: &StaCase) -> Result<Vec<PinTiming>> {
     let vars = script_vars(c)?;
     let text = run_sta(work, "pins", &vars, PINS_TCL)?;
@@ -312,8 +322,20 @@ pub fn sta_pins(work: &Path, c: &StaCase) -> Result<Vec<PinTiming>> {
 
 fn parse_pins(text: &str) -> Result<Vec<PinTiming>> {
     let mut out: Vec<(String, [Option<Option<f64>>; 8])> = Vec::new();
+    let mut exact: Vec<(String, usize, f64)> = Vec::new();
     for line in text.lines() {
         let t: Vec<&str> = line.split_whitespace().collect();
+        if let ["EXACT", pin, prop, v] = t.as_slice() {
+            let k = PIN_PROPERTIES[4..]
+                .iter()
+                .position(|p| p == prop)
+                .ok_or_else(|| err!(704, "unexpected arrival property `{prop}` in OpenSTA line: {line}"))?;
+            if exact.iter().any(|(p, j, _)| p == pin && *j == k) {
+                return Err(err!(704, "OpenSTA printed the exact {prop} of {pin} twice"));
+            }
+            exact.push((pin.to_string(), k, num(v, line)? * 1e9));
+            continue;
+        }
         let ["PIN", pin, prop, v] = t.as_slice() else { continue };
         let k = PIN_PROPERTIES
             .iter()
@@ -337,7 +359,14 @@ fn parse_pins(text: &str) -> Result<Vec<PinTiming>> {
             for (k, v) in vals.into_iter().enumerate() {
                 values[k] = v.ok_or_else(|| err!(704, "OpenSTA printed no {} of {pin}", PIN_PROPERTIES[k]))?;
             }
-            Ok(PinTiming { pin, values })
+            let mut full = [None; 4];
+            for (k, slot) in full.iter_mut().enumerate() {
+                *slot = exact.iter().find(|(p, j, _)| *p == pin && *j == k).map(|x| x.2);
+                if slot.is_some() != values[4 + k].is_some() {
+                    return Err(err!(704, "OpenSTA's {} of {pin}: reached in one form only", PIN_PROPERTIES[4 + k]));
+                }
+            }
+            Ok(PinTiming { pin, values, exact: full })
         })
         .collect()
 }
@@ -394,13 +423,22 @@ mod tests {
             let v = if *p == "arrival_min_fall" { "INF".to_string() } else { format!("0.{k}5") };
             text += &format!("PIN u1/Y {p} {v}\n");
         }
-        let pins = parse_pins(&format!("x\n{text}MELTCALC_DONE\n")).unwrap();
+        let full = "EXACT u1/Y arrival_max_rise 4.5000000001e-10\nEXACT u1/Y arrival_min_rise 5.5e-10\n\
+                    EXACT u1/Y arrival_max_fall 6.5e-10\n";
+        let pins = parse_pins(&format!("x\n{text}{full}MELTCALC_DONE\n")).unwrap();
         assert_eq!(pins.len(), 1);
         assert_eq!((pins[0].get("slew_max_rise"), pins[0].get("arrival_max_fall")), (Some(0.05), Some(0.65)));
         assert_eq!(pins[0].get("arrival_min_fall"), None);
+        assert_eq!(pins[0].arrival("arrival_max_rise"), Some(4.5000000001e-10 * 1e9));
+        assert_eq!((pins[0].arrival("arrival_min_fall"), pins[0].arrival("slew_max_rise")), (None, None));
+        let one_form = full.lines().take(2).map(|l| format!("{l}\n")).collect::<String>();
+        assert_eq!(parse_pins(&format!("{text}{one_form}")).unwrap_err().code, 704, "an exact arrival missing");
+        let extra = format!("{full}EXACT u1/Y arrival_min_fall 7.5e-10\n");
+        assert_eq!(parse_pins(&format!("{text}{extra}")).unwrap_err().code, 704, "an exact arrival get_property lacks");
+        assert_eq!(parse_pins(&format!("{text}{full}{full}")).unwrap_err().code, 704, "an exact arrival twice");
         let short: String = text.lines().take(7).map(|l| format!("{l}\n")).collect();
         assert_eq!(parse_pins(&short).unwrap_err().code, 704, "a property missing");
-        assert_eq!(parse_pins(&format!("{text}PIN u1/Y slew_max_rise 0.1\n")).unwrap_err().code, 704, "twice");
+        assert_eq!(parse_pins(&format!("{text}{full}PIN u1/Y slew_max_rise 0.1\n")).unwrap_err().code, 704, "twice");
         assert_eq!(parse_pins("PIN u1/Y slew_max_rise INF\n").unwrap_err().code, 704, "an infinite slew");
         assert_eq!(parse_pins("PIN u1/Y slew_maxrise 0.1\n").unwrap_err().code, 704, "an unknown property");
     }

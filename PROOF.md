@@ -32,7 +32,7 @@ A figure taken from a committed report names the report; the test that regenerat
 | P11b | CI planted fault: a unit off by 1000; caught by a value outside its tolerance on that arc | `tests/faults.rs::capacitance_in_wrong_unit_caught_by_pin_cap`, `tests/faults.rs::every_fault_changes_its_target` | pin_cap 5 %: inv_2's capacitance written x1000, read back through OpenSTA against the second method's AC value, 19979x the bound (`tests/faults.rs`) |
 | P11c | CI planted fault: a wrong timing sense; caught by a value outside its tolerance on that arc | `tests/faults.rs::wrong_timing_sense_caught_by_output_level`, `tests/faults.rs::wrong_timing_sense_on_a_partial_swing_variant_caught_by_direction`, `tests/faults.rs::other_state_sense_caught_by_output_level`, `tests/signoff_reference.rs::reference_catches_wrong_timing_sense`, `tests/faults.rs::every_fault_changes_its_target` | sense 1 mV past 0 V: inv_2 1800x, nand3_1 P1 on X2 (partial swing) 1597x, mux2i_1 S one state's sense 1800x (`tests/faults.rs`); the reference deck's output edge against the written sense 1800x (`tests/signoff_reference.rs`) |
 | P11d | CI planted fault: one transistor's length doubled; caught by a value outside its tolerance on that arc | `tests/faults.rs::doubled_length_caught_by_unseen_points`, `tests/signoff_reference.rs::reference_catches_a_doubled_length`, `tests/faults.rs::every_fault_changes_its_target` | unseen max(5 %, 2 ps): inv_2 cell_fall 3.25x (`tests/faults.rs`); the reference deck 4.47x (`tests/signoff_reference.rs`) |
-| P12 | CI runs ngspice on a fixed sample of cells or nets and writes the models afresh; OpenSTA reads every Liberty, SPEF and SDF written with no error or warning; Yosys maps a small design with any library written | `tests/signoff_tools.rs::opensta_reads_every_written_library_and_pin_caps_read_back`, `tests/signoff_damaged.rs::opensta_reads_back_every_written_damaged_library`, `tests/signoff_damaged_paths.rs::damaged_stage_calc_sta_spice_and_ground_return`, `tests/signoff_dcalc.rs::sdf_read_back_by_opensta_equals_the_calculator`, `tests/dcalc_cli.rs::outside_the_table_is_a_warning_naming_the_extrapolation`, `tests/signoff_tools.rs::yosys_maps_a_design_onto_the_eight_libraries`, `tests/signoff_tools.rs::p1_library_reads_back_and_maps`, `tests/signoff_damaged.rs::yosys_maps_a_design_onto_every_written_damaged_library`, `tests/signoff_damaged_paths.rs::yosys_maps_a_design_onto_every_damaged_library_of_the_paths`, `tests/cli.rs::level_all_reports_not_timable_variants_and_exits_0`, `tests/verify_tools.rs::yosys_maps_both_outputs_of_a_full_adder_onto_one_instance_and_proves_it` | every Liberty written (the eight fresh; inv_2 P1, nand3_1 P1 on X2, fa_1 P1 on X24, nor2_4 P1 on X1, inv_2 P2 on gs) and every SDF written (each path case with its constants and with none; the extrapolating CLI run) read by OpenSTA with no Warning or Error; no SPEF is written yet (extraction is not built: P4), so none is read. Yosys maps onto the eight fresh libraries (ABC) and onto each damaged one alone (`extract`; fa_1's COUT and SUM on one instance): `check -assert` clean, the mapped netlist proven equivalent (SAT) |
+| P12 | CI runs ngspice on a fixed sample of cells or nets and writes the models afresh; OpenSTA reads every Liberty, SPEF and SDF written with no error or warning; Yosys maps a small design with any library written | `tests/signoff_tools.rs::opensta_reads_every_written_library_and_pin_caps_read_back`, `tests/signoff_damaged.rs::opensta_reads_back_every_written_damaged_library`, `tests/signoff_damaged_paths.rs::damaged_stage_calc_sta_spice_and_ground_return`, `tests/signoff_dcalc.rs::sdf_read_back_by_opensta_equals_the_calculator`, `tests/signoff_dcalc.rs::default_mode_sdf_read_back_by_opensta_per_pin`, `tests/dcalc_cli.rs::sdf_of_the_reconvergent_case_read_back_by_opensta_in_both_modes`, `tests/dcalc_cli.rs::outside_the_table_is_a_warning_naming_the_extrapolation`, `tests/signoff_tools.rs::yosys_maps_a_design_onto_the_eight_libraries`, `tests/signoff_tools.rs::p1_library_reads_back_and_maps`, `tests/signoff_damaged.rs::yosys_maps_a_design_onto_every_written_damaged_library`, `tests/signoff_damaged_paths.rs::yosys_maps_a_design_onto_every_damaged_library_of_the_paths`, `tests/cli.rs::level_all_reports_not_timable_variants_and_exits_0`, `tests/verify_tools.rs::yosys_maps_both_outputs_of_a_full_adder_onto_one_instance_and_proves_it` | every Liberty written (the eight fresh; inv_2 P1, nand3_1 P1 on X2, fa_1 P1 on X24, nor2_4 P1 on X1, inv_2 P2 on gs) and every SDF written (each path case with its constants and with none, in `--mode sta` and in the default mode; the CLI's of `c-mis-path` in both modes; the extrapolating CLI run) read by OpenSTA with no Warning or Error; no SPEF is written yet (extraction is not built: P4), so none is read. Yosys maps onto the eight fresh libraries (ABC) and onto each damaged one alone (`extract`; fa_1's COUT and SUM on one instance): `check -assert` clean, the mapped netlist proven equivalent (SAT) |
 | P13 | CI: a model that neither OpenSTA nor Yosys reads is played back in ngspice against the transistor netlist | `tests/signoff_dc.rs::playback_of_every_curve_between_the_sweeps_points_and_at_the_rails`, `tests/signoff_dc.rs::liberty_voltage_groups_against_the_reference` | the DC transfer curves (CSV) and the Liberty input_voltage/output_voltage groups, which OpenSTA reads unused and Yosys passes over, played back by the reference `.op` deck: dc_playback 15 mV, worst 0.94 of the bound (the 5 mV stencil on xor2_1 N1), every other figure within 0.35 mV |
 | P14 | CI ends within 60 minutes on a 2-core machine | `reports/ci.md` | 60 min on 2 cores: 59 min 00 s at 0e9a8e6, the latest 2-core run (58 min 13 s at 05e7b54) (`reports/ci.md`: `.ci/run` on a clean clone with an empty HOME, `taskset -c 0,1`, each row with its commit); past the project's 30-minute aim |
 | P15 | An unknown kit in a test is `nokit`; inputs the project writes in tests/cases/, files from elsewhere in tests/fixtures/ | `tests/kit.rs::unknown_kit_is_nokit`, `tests/cli.rs::unknown_kit_says_nokit`, `tests/checklist.rs::test_inputs_live_in_cases_or_fixtures` | meltcalc-101 names `nokit`; every test input file lies under tests/cases/ or tests/fixtures/ |

@@ -85,7 +85,7 @@ Any kit other than sky130A is rejected with `meltcalc-101: nokit …`.
 | write | `src/write/` | One Liberty file per cell per scenario, its header and pin limits from the kit's tt Liberty. Each output pin holds, per related pin and sense, the unconditioned worst group, then one group per state with `when` and `sdf_cond`. Non-unate inputs get separate positive_unate and negative_unate groups, never `non_unate`. Every group of a pin uses the same indices; each distinct grid has its own `lu_table_template`, named by size and a hash of its indices, so files read together never disagree on a template. At library level, one `input_voltage` group per input pin and one `output_voltage` group per output pin (named `<cell>_<pin>`, each with a comment that it is the worst of the pin's states), which the pins name. `dc.rs` writes the DC data, `plot.rs` draws its SVG plots (no plotting crate: axes, ticks, legend, markers, per-pixel decimation that keeps steep steps). |
 | verify | `src/verify/`, `scripts/sta/*.tcl`, `scripts/yosys/*` | OpenSTA read-back of arcs (with case analysis per state), paths and caps; Yosys mapping onto the eight libraries and onto each damaged one, with an equivalence proof; the sign-off checks (`checks.rs`, `breakdown.rs`, `swing.rs`, `readback.rs`, `unseen.rs`, `spec.rs`, `dc.rs`; `path/`: transistor-level path decks, whole or compact, `sensitize.rs` the worst paths and their constants, `stage.rs` one stage alone, `attribute.rs` a path's error stage by stage), and their bounds (`bound.rs`); the planted faults live in the tests (`tests/common/faults.rs`, `tests/cases/faults/`). |
 | netlist | `src/netlist/` | A nom reader for structural Verilog as Yosys `write_verilog -noattr` and OpenROAD write it: buses (msb first), bit- and part-selects, concatenations, sized constants, escaped names, `assign`s of nets, bits and constants; a `` `timescale `` line is skipped (it does not change a netlist without delays). Anything else (expressions, parameters, `inout`, `reg`, primitives, x/z constants, other compiler directives) is a numbered error naming its line. `flatten` replaces instances of the netlist's own modules by their contents (`u1/u2/n3`) and resolves `assign` aliases to one canonical net each. |
-| dcalc | `src/dcalc/` | The delay calculator, as OpenSTA 3.1.0 times a netlist without parasitics (`notes/opensta-dcalc.md` has each rule with its experiment): `graph` (stages and arcs), `sim` (case analysis and constants through the cells' functions; which `when` groups are live), `calc` (lumped pin-capacitance loads, NLDM lookups, slews and arrivals for rise and fall, max and min), `report` (per stage and per path, `-from`/`-to`), `sdf` (SDF 3.0 with COND per state), `mode` (`sta`, `accurate`: which remedies) and `mis` (multiple input switching after one input edge: the causal input, warnings 832 and 833). |
+| dcalc | `src/dcalc/` | The delay calculator, as OpenSTA 3.1.0 times a netlist without parasitics (`notes/opensta-dcalc.md` has each rule with its experiment): `graph` (stages and arcs), `sim` (case analysis and constants through the cells' functions; which `when` groups are live), `calc` (lumped pin-capacitance loads, NLDM lookups, slews and arrivals for rise and fall, max and min), `report` (per stage and per path, `-from`/`-to`), `sdf` (SDF 3.0 with COND per state, and the arrivals a reader of it gets: warning 836), `mode` (`sta`, `accurate`: which remedies) and `mis` (multiple input switching after one input edge: the causal input, warnings 832 and 833). |
 
 The cell structure (pins, function, `pg_pin`, area, footprint), the header (units, thresholds), the limits and the grid
 come from the kit's tt Liberty. Every table value and capacitance comes from meltcalc's own ngspice runs; no shipped
@@ -307,7 +307,14 @@ rules only where a transistor-level run of one input edge does; `--mode sta` tim
 (set_case_analysis, repeatable; bus bits as `A[0]`). It prints, for every stage (instance output pin), the arrival and
 slew for rise and fall, latest (max) and earliest (min), and the worst path to each output port edge pin by pin, with
 the `when` of the group each stage used; `--from`/`--to` restrict paths as report_checks does, `--paths-only` leaves out
-the stage table. `--sdf FILE` writes the delays as SDF 3.0. The stage table is checked per pin: `tests/dcalc_cli.rs`
+the stage table. `--sdf FILE` writes SDF 3.0 holding, per arc edge and analysis, the delay this run's arrivals timed it
+with: the lookup at the slew its input's arrival carries and the stage's load (in `--mode sta` OpenSTA's own delays;
+in the default mode the slews after a cell timed from its causal input are that arc's, Two modes below). A tool reading
+the file takes, at every cell, the latest input for max and the earliest for min (OpenSTA does), so where the default
+mode times a cell from an earlier input it gets another arrival there and after it: the command names each such
+instance output pin, edge and analysis in warning `meltcalc-836`, with the arrival a reader gets (from the file's own
+delays, from the run's start points) and the run's, and writes the file (SDF of the default mode, below). The stage
+table is checked per pin: `tests/dcalc_cli.rs`
 runs `meltcalc dcalc --mode sta` on `../shared/cases/c-stage-slews` (seven fresh samples, the case's constants) and
 holds every stage row, read back by its headings, against the case's `expected.tsv` and against OpenSTA on the same
 files read per pin with `get_property` (`verify::sta_ports::sta_pins`, `scripts/sta/pins.tcl`), within 0.1 %
@@ -342,7 +349,8 @@ constructs (parameters, `inout`, `reg`, primitives), 805 bad constants (`1'bx`),
 808 depth or size; 811 a cell in no library, 812 an unknown pin, 813 a net with two drivers, 814 an undriven net or
 output, 815 a combinational loop (each naming its line); 816 no such top, 817 a constraint on a port of the wrong
 direction, 818 library units other than ns/pF, 819 a transition or load that is NaN, infinite or negative; 830 the
-extrapolation warning; 831 the SDF cannot be written; 903 a bad `--case`, 904 a bad `--from`/`--to`. Reading Liberty:
+extrapolation warning; 831 the SDF cannot be written; 836 (a warning; the SDF is written) an instance output edge
+that a reader of the SDF times otherwise than the run; 903 a bad `--case`, 904 a bad `--from`/`--to`. Reading Liberty:
 509 a table with a non-finite or non-increasing index, 510 a negative or non-finite capacitance or limit.
 
 Committed cases (`tests/cases/paths.tsv`: Verilog, top, from, to, case constants, input transition, load), each timed
@@ -395,6 +403,22 @@ and `tests/signoff_cases.rs` hold it within 10 % of transistor level on every pa
 case `../shared/cases/c-mis-path`, +104.5 %): it is not offered for path sign-off, says so on stderr
 (`meltcalc-835`) and stands in `UNMET.md` by name with its measured errors; the tests print its figures as
 measurements.
+
+**SDF of the default mode.** SDF carries one delay per arc edge and analysis, and every reader (OpenSTA after
+`read_sdf`, a simulator) times a cell from the latest input for max and the earliest for min whatever the logic. Where
+the `accurate` mode times a cell from an earlier causal input (warning 833), no delay written for the later input's arc
+can give the reader the run's arrival without being wrong whenever that input alone switches the cell, so the file
+holds each arc's own delay at the slews and loads the run propagated, and `meltcalc dcalc --sdf` names in warning
+`meltcalc-836` every instance output pin, edge and analysis whose arrival a reader gets otherwise, with that arrival
+(the latest, or earliest, input's over the file's delays: `dcalc::sdf::differ`) and the run's; pins after a named one
+are named too ("as this run: the stage before differs"). Where 836 names nothing, a reader's arrivals are the run's.
+On `../shared/cases/c-mis-path` (default mode, `--case one=1`, 0.05 ns, 0.01 pF) it names u5/Y rise max and fall min
+and u6/Y fall max and rise min: OpenSTA after `read_sdf` gives out fall (max) 0.21892 ns, the value the warning states,
+where the run has 0.10952 ns (the case's transistor-level figure: 0.10895 ns); with `--mode sta` 0.22277 ns against
+the run's 0.22278 ns, no 836 (the `MET dcalc_cli.mis.` lines that
+`tests/dcalc_cli.rs::sdf_of_the_reconvergent_case_read_back_by_opensta_in_both_modes` prints in CI). So a flow that
+times or simulates with the SDF of a reconvergent path gets, at the named pins, the value 836 states, not the
+`accurate` mode's arrival.
 
 `tests/signoff_synth.rs` times three datapaths of the project's own, written in RTL (`tests/cases/synth/*.v`: a
 16-bit subtract-compare-select step, an 8-bit ALU slice, a cascadable 8-bit magnitude comparator), mapped by
@@ -469,7 +493,7 @@ rows added since), or the report it names.
 | 11-stage inv_2 chain: calc against OpenSTA, and both against transistor-level ngspice, rise and fall | `signoff_path.rs` | 0.1 % and 10 % |
 | Delay calculator against OpenSTA reading the same eight libraries, every committed case with its constants and with none, the reader's netlists (hierarchy, buses, escaped names, netlist ties) and a netlist Yosys/ABC generate from `tests/cases/gen_cmp.v`: every output port's arrival and slew, rise and fall, max and min | `signoff_dcalc.rs` | 0.1 % |
 | Stage table of `meltcalc dcalc --mode sta` on `../shared/cases/c-stage-slews`: every stage row (arrival and slew, rise and fall, max and min), read by its headings, against the case's `expected.tsv` and OpenSTA read per pin (`get_property`); planted: max and min slews under each other's heading. The table of a cell with unequal min and max in both orders; table lookup off the grid in both axes, in the last interval and outside, on a table whose corners differ, against worked arithmetic | `dcalc_cli.rs`, `dcalc.rs` | 0.1 %; 1e-12 |
-| SDF: OpenSTA reads the calculator's SDF of every case with no Warning or Error; its arrivals after `read_sdf` equal the calculator's and its own before. The CLI's SDF of a run that extrapolates also reads clean | `signoff_dcalc.rs`, `dcalc_cli.rs` | 1e-6 (f32) |
+| SDF: OpenSTA reads the calculator's SDF of every case with no Warning or Error, in both modes. `--mode sta`: its arrivals after `read_sdf` equal the calculator's and its own before, and warning 836 names nothing. Default mode (`accurate`, what `--sdf` writes unless told otherwise): the file holds the delay every arrival came through, and OpenSTA's arrival after `read_sdf` at every instance output pin, edge and analysis equals the calculator's wherever warning 836 does not name it and the value the warning states where it does (a reader's latest or earliest input over the file's delays), the named set being exactly where the two differ: every committed path case with its constants and with none, the reader's netlists, the synthesized cases with each chosen path's constants, the Yosys netlist (`signoff_dcalc.rs`), and the CLI on `c-mis-path` read per pin against its printed table (out fall max: OpenSTA 0.21892 ns, the warning's value, the run 0.10952 ns; `--mode sta` 0.22277 against 0.22278 ns). Planted: the warnings left out, every named edge misses. The reader's rule on a nand2 with the late input on either pin (both orders; min and max exchanged fails). The CLI's SDF of a run that extrapolates also reads clean | `signoff_dcalc.rs`, `dcalc_cli.rs`, `dcalc.rs` | 1e-6 (f32); 0.1 % (printed table); 1e-12 |
 | Delay calculator against ngspice of the whole transistor-level netlist, every committed case, both input edges, the default mode (`sta` measured beside it; `reports/dcalc.md`) | `signoff_dcalc.rs` | 10 % per path |
 | The cases of `../shared/cases` that time a path, read from the case folders: `c-mis-path` (reconvergent, in -> nand3_1 A and B through four inv_2) in the default mode, with and without `--from`, against the project's ngspice of the whole netlist and the case's figures (worst +0.52 %), `sta` measured with its note 835 and warning 833; `c-damaged-driver`: the case's `meltcalc characterize` writes no Liberty for nor2_4 P3 and N1 ("not timable in a path"), the in-path check reproduces the case's calculator (0.1 %) and transistor-level figures and its misses, the pin current it reports equals Table I's at the measured V(gate, drain), a driver with three inputs is error 217; fresh inv_2 and nor2_4 pass the in-path check (worst 8.8 %) | `signoff_cases.rs` | 10 % per path; 0.1 %; 1e-5 relative |
 | The in-path check's verdict: each point just inside the path bound passes and just past it fails, on each side; NaN and no point fail; one arc past among many fails the variant; its worst point and pin current are the largest in either order | `in_path.rs` (unit) | 10 % per path |

@@ -99,6 +99,13 @@ IOPATH A -> Y not found` and nothing annotated; unescaped `(INSTANCE u4[0])` -> 
 found; a CELLTYPE other than the instance's cell -> 190; a pin the cell lacks -> 194;
 `(0.5:0.6)` -> Error 170 syntax error.
 
+After `read_sdf` the search is the same as without it: at every pin the latest (max) / earliest (min) over the
+live arcs of the input's arrival plus the annotated delay, whatever the cell's logic **[test]**
+(tests/dcalc_cli.rs on ../shared/cases/c-mis-path, get_property per pin and the vertex's worst path in full):
+nand3_1 u5 with A from the start and B through four inv_2 gets u5/Y rise (max) from B, 0.177341 ns, though A
+alone switches it at 0.06794 ns. This is why the default mode's SDF carries per-arc delays and warning 836 names
+the pins a reader times otherwise (README, SDF of the default mode).
+
 `write_sdf -digits 8 -no_timestamp f.sdf` exists. Per timing group it writes
 `(COND <sdf_cond> (IOPATH A X (rmin::rmax) (fmin::fmax)))` for conditioned groups and a plain
 `(IOPATH A X ...)` for unconditioned ones (no CONDELSE, no posedge/negedge), plus zero
