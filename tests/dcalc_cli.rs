@@ -181,6 +181,172 @@ fn accurate_mode_names_multiple_input_switching_and_times_from_the_causal_input(
     assert!(f.met(), "accurate not well before sta: {}", f.line());
 }
 
+/// `meltcalc dcalc` of a module of tests/cases/side_levels.v (a21oi_2 u3 with A2 tied to 1, in
+/// -> u4 -> out) with `libs` (inv_2 and a21oi_2), 0.05 ns and 0.01 pF, `extra` flags: per edge
+/// at out, u3's line on the latest path as (from pin, `when` or ""), and stderr.
+fn side_run(top: &str, libs: &[String], extra: &[&str]) -> ([(String, String); 2], String) {
+    let v = root().join("tests/cases/side_levels.v");
+    let mut args: Vec<String> = ["dcalc", "--netlist", v.to_str().unwrap(), "--top", top, "--paths-only"]
+        .iter()
+        .map(|s| s.to_string())
+        .collect();
+    for l in libs {
+        args.extend(["--lib".to_string(), l.clone()]);
+    }
+    args.extend(["--input-transition", "0.05", "--load", "0.01"].iter().map(|s| s.to_string()));
+    args.extend(extra.iter().map(|s| s.to_string()));
+    let out = Command::new(env!("CARGO_BIN_EXE_meltcalc")).args(&args).output().unwrap();
+    let (text, err) =
+        (String::from_utf8_lossy(&out.stdout).into_owned(), String::from_utf8_lossy(&out.stderr).into_owned());
+    assert!(out.status.success(), "{top}: {err}");
+    let u3 = |edge: &str| -> (String, String) {
+        let head = format!("Path to out {edge} (max)");
+        let at = text.find(&head).unwrap_or_else(|| panic!("{top}: no `{head}` in\n{text}"));
+        let line = text[at..].lines().find(|l| l.contains("u3/Y")).unwrap_or_else(|| panic!("{top}: no u3 on {head}"));
+        let from = line.split(" from ").nth(1).expect("from pin");
+        let pin = from.split_whitespace().next().unwrap().to_string();
+        let when = from.split_once('[').map_or(String::new(), |(_, w)| w.trim_end_matches(']').to_string());
+        println!("{top} {}: out {edge}: u3 from {pin} [{when}]", extra.join(" "));
+        (pin, when)
+    };
+    ([u3("rise"), u3("fall")], err)
+}
+
+fn side_libs() -> Vec<String> {
+    vec![sample("inv_2"), sample("a21oi_2")]
+}
+
+/// The accurate mode times a21oi_2 u3 (Y = !((A1&A2)|B1), A2 tied to 1) with the `when` group its
+/// other inputs' levels at the switching input's event select, each input switching before and
+/// after the other: side_order (A1 from in, B1 two inverters later): out fall on B1 with A1
+/// already 0 ([!A1&A2]), out rise on A1 with B1 still 0 ([A2&!B1]); side_swap (the pins
+/// exchanged): out rise on B1 with A1 still 0, out fall on A1 with B1 already 0; side_held (A1
+/// held at 0 by --case): [!A1&A2] on both edges; side_together (A1 and B1 two inverters each,
+/// the events within the ordering margin): undecided, the worst group (no `when`) with warning
+/// 836 naming u3 and the input. The sta mode keeps OpenSTA's rule: with A1 free, every group of
+/// B1 is live and the worst wins (no `when`). No ngspice: the committed samples.
+#[test]
+fn accurate_mode_picks_the_when_group_of_the_side_levels_at_the_event() {
+    let libs = side_libs();
+    let g = |pin: &str, when: &str| (pin.to_string(), when.to_string());
+    let cases: [(&str, &[&str], [(String, String); 2]); 4] = [
+        ("side_order", &[], [g("A1", "A2&!B1"), g("B1", "!A1&A2")]),
+        ("side_swap", &[], [g("B1", "!A1&A2"), g("A1", "A2&!B1")]),
+        ("side_held", &["--case", "a=0"], [g("B1", "!A1&A2"), g("B1", "!A1&A2")]),
+        ("side_together", &[], [g("A1", ""), g("B1", "")]),
+    ];
+    for (top, extra, want) in cases {
+        let (got, err) = side_run(top, &libs, extra);
+        assert_eq!(got, want, "{top}: u3's group per out edge (rise, fall)\n{err}");
+        let undecided = err.lines().filter(|l| l.starts_with("meltcalc-836: warning: u3 ")).count();
+        assert!(!err.contains("meltcalc-837"), "{top}: {err}");
+        if top == "side_together" {
+            for pin in ["A1", "B1"] {
+                assert!(
+                    err.contains(&format!("switches on {pin} at")) && undecided == 2,
+                    "{top}: 836 for {pin}:\n{err}"
+                );
+            }
+        } else {
+            assert_eq!(undecided, 0, "{top}: {err}");
+        }
+    }
+    let (sta, err) = side_run("side_order", &libs, &["--mode", "sta"]);
+    assert_eq!(sta[1], g("B1", ""), "sta mode: B1's worst group");
+    assert!(!err.contains("meltcalc-836") && !err.contains("meltcalc-837"), "{err}");
+}
+
+/// The ordering rule alone (`mis::level_at`): a side input is at its final level when it
+/// arrived `order_window` (ORDER_MARGIN times the larger transition) or more before the event,
+/// at its initial level when it arrives that much after, undecided in between; just past and
+/// just inside the window on each side, with the larger transition on the side input and on
+/// the event's (a window of the smaller transition would order the inside points).
+#[test]
+fn a_side_level_is_known_only_outside_the_ordering_window() {
+    use meltcalc::dcalc::mis::{Input, ORDER_MARGIN, level_at, order_window};
+    const PAST: f64 = 1.000001;
+    const INSIDE: f64 = 0.999999;
+    let at = |time: f64, slew: f64| Input { pin: "P", net: 0, time, slew };
+    for (side_slew, event_slew) in [(0.02, 0.06), (0.06, 0.02)] {
+        let w = ORDER_MARGIN * 0.06;
+        assert_eq!(order_window(&at(0.1, side_slew), &at(0.2, event_slew)), w);
+        // before = true, after = false, so that the two are told apart.
+        let level = |side_time: f64| level_at(&at(side_time, side_slew), true, false, &at(0.1, event_slew));
+        let rows = [
+            ("side before, past", 0.1 - PAST * w, Some(false)),
+            ("side before, inside", 0.1 - INSIDE * w, None),
+            ("together", 0.1, None),
+            ("side after, inside", 0.1 + INSIDE * w, None),
+            ("side after, past", 0.1 + PAST * w, Some(true)),
+        ];
+        for (what, t, want) in rows {
+            println!("slews side {side_slew} event {event_slew}: {what}: {:?}", level(t));
+            assert_eq!(level(t), want, "{what} (side slew {side_slew}, event slew {event_slew})");
+        }
+    }
+}
+
+/// `mis::pick` over one input's groups: a `when` that holds keeps only the groups that hold (the
+/// unconditioned one off); none holding keeps the unconditioned and the undecided ones and drops
+/// those that are 0; none left keeps all.
+#[test]
+fn pick_keeps_the_holding_group_else_all_not_ruled_out() {
+    use meltcalc::dcalc::mis::pick;
+    use meltcalc::logic::parse_function;
+    let (a, b) = (parse_function("!A1&A2").unwrap(), parse_function("A1&!A2").unwrap());
+    let whens = [Some(&a), Some(&b), None];
+    let level = |a1: Option<bool>| move |p: &str| if p == "A1" { a1 } else { Some(true) };
+    assert_eq!(pick(&whens, &level(Some(false))), [true, false, false], "A1 = 0: [!A1&A2] alone");
+    assert_eq!(pick(&whens, &level(Some(true))), [false, false, true], "A1 = 1: the unconditioned");
+    assert_eq!(pick(&whens, &level(None)), [true, false, true], "A1 undecided: all but the one ruled out");
+    assert_eq!(pick(&whens[..2], &level(Some(true))), [true, true], "none left: all");
+}
+
+/// The a21oi_2 sample with its B1 group for the state `!A1&A2` left out, or with that group's
+/// `when` garbled into `A1&A2` (a state in which B1 does not switch Y): side_order's out fall
+/// (u3 switching on B1 with A1 = 0, A2 = 1) finds no group for its state and is timed with the
+/// worst of the others (the unconditioned), with warning 837 naming u3, the pin and the state.
+#[test]
+fn a_missing_or_garbled_when_group_falls_back_with_a_warning() {
+    let text = std::fs::read_to_string(sample("a21oi_2")).unwrap();
+    let key = "when : \"!A1&A2\";";
+    let at = text.find(key).expect("the sample's [!A1&A2] group of B1");
+    let open = text[..at].rfind("timing ()").unwrap();
+    let mut depth = 0;
+    let mut close = open;
+    for (k, c) in text[open..].char_indices() {
+        match c {
+            '{' => depth += 1,
+            '}' => {
+                depth -= 1;
+                if depth == 0 {
+                    close = open + k + 1;
+                    break;
+                }
+            }
+            _ => {}
+        }
+    }
+    let dir = scratch("side_levels_when");
+    for (what, lib) in [
+        ("left out", format!("{}{}", &text[..open], &text[close..])),
+        ("garbled", text.replacen(key, "when : \"A1&A2\";", 1)),
+    ] {
+        let path = dir.join(format!("a21oi_2_{}.lib", what.replace(' ', "_")));
+        std::fs::write(&path, lib).unwrap();
+        let libs = vec![sample("inv_2"), path.display().to_string()];
+        let (got, err) = side_run("side_order", &libs, &[]);
+        println!("{what}: {err}");
+        assert_eq!(got[1], ("B1".to_string(), String::new()), "{what}: B1's unconditioned group");
+        assert!(
+            err.lines().any(|l| l.starts_with("meltcalc-837: warning: u3 ")
+                && l.contains("switches on B1")
+                && l.contains("state A1=0 A2=1")),
+            "{what}: warning 837:\n{err}"
+        );
+    }
+}
+
 /// The case of the stage table: a netlist, its constraints, and OpenSTA's values per pin.
 const STAGE_CASE: &str = "../shared/cases/c-stage-slews";
 

@@ -7,6 +7,10 @@
 //!   figures, both edges, from the case's command and with `--from` left out (the one free
 //!   input is the start); a miss fails. `--mode sta` (OpenSTA's rules, not offered for path
 //!   sign-off) is measured and printed, with its note 835 and the warning 833 it must give.
+//! - c-mis-aoi: a reconvergent path through a21oi_2 (in -> A1 directly and B1 through two inv_2,
+//!   A2 tied to 1) and its control (A1 tied to 0): the default mode against the project's own
+//!   ngspice of each whole netlist and the case's figures, both edges; u3 on in fall takes the
+//!   `when` group of the state its side input's level at the event makes.
 mod common;
 use common::*;
 use meltcalc::verify::bound::PATH_VS_SPICE;
@@ -176,6 +180,118 @@ fn mis_path_default_mode_within_the_path_bound() {
     check_all(&figs);
 }
 
+/// The case's transistor-level figures from a table whose rows name the netlist first:
+/// (netlist, input rises, the figure in the column named `column`), the edge read from the
+/// column `edge at out` (`<out edge> (in <input edge>)`).
+fn netlist_rows(readme: &str, column: &str) -> Vec<(String, bool, f64)> {
+    let rows: Vec<Vec<&str>> = readme
+        .lines()
+        .filter(|l| l.starts_with('|') && !l.starts_with("|---"))
+        .map(|l| l.trim_matches('|').split('|').map(str::trim).collect())
+        .collect();
+    let col = |name: &str| rows[0].iter().position(|h| *h == name).unwrap_or_else(|| panic!("no column `{name}`"));
+    let (net, edge, fig) = (col("netlist"), col("edge at out"), col(column));
+    rows[1..]
+        .iter()
+        .map(|r| {
+            let input_rises = match r[edge].split("(in ").nth(1) {
+                Some(e) if e.starts_with("rise") => true,
+                Some(e) if e.starts_with("fall") => false,
+                _ => panic!("row `{}`: no input edge", r[edge]),
+            };
+            (r[net].to_string(), input_rises, r[fig].parse().unwrap_or_else(|e| panic!("`{}`: {e}", r[fig])))
+        })
+        .collect()
+}
+
+/// c-mis-aoi: in drives a21oi_2 u3's A1 directly and its B1 through two inv_2 (A2 tied to 1); on
+/// in fall u3 switches on B1 after A1 has fallen, in the state of its `[!A1&A2]` group. The
+/// default mode (`accurate`) from the case's command (no `--from`: in is the one free input), on
+/// mis_aoi.v and its control ctl_aoi.v (A1 tied to 0), both edges, against the project's own
+/// ngspice of the whole transistor-level netlist and against the case's transistor-level
+/// figures where it gives one; a miss fails. The stage line of u3 on in fall names the group the
+/// side level selects. The sta mode (OpenSTA's rules, not offered for path sign-off) is measured.
+#[test]
+fn mis_aoi_default_mode_within_the_path_bound() {
+    let dir = shared_case("mis-aoi");
+    let readme = std::fs::read_to_string(dir.join("README.md")).unwrap();
+    let flags = run_flags(&readme);
+    let theirs = netlist_rows(&readme, "transistor level");
+    assert_eq!(theirs.len(), 3, "the case's three rows");
+    let one = |f: &str| *flag(&flags, f).first().unwrap_or_else(|| panic!("c-mis-aoi: no {f}"));
+    // The case's command, then "the same for ctl_aoi.v (top ctl_aoi)".
+    let netlists = [(one("--netlist"), one("--top")), ("ctl_aoi.v", "ctl_aoi")];
+    let header = meltcalc::verify::path::MANIFEST_HEADER.join("\t");
+    let mut manifest = format!("{header}\n");
+    for (v, top) in netlists {
+        assert!(dir.join(v).is_file(), "{v} in {}", dir.display());
+        let row = [top, v, top, "in", "out", "-", one("--input-transition"), one("--load")];
+        manifest += &format!("{}\n", row.join("\t"));
+    }
+    let runs = build_path_runs(&dir, read_manifest(&manifest).unwrap());
+    let mut figs: Vec<Figure> = Vec::new();
+    for run in &runs {
+        let args = |mode: Option<&str>| {
+            let mut a: Vec<String> = vec![
+                "--lib".into(),
+                sample("sky130_fd_sc_hd__inv_2"),
+                "--lib".into(),
+                sample("sky130_fd_sc_hd__a21oi_2"),
+                "--netlist".into(),
+                dir.join(&run.case.verilog).to_string_lossy().into_owned(),
+                "--top".into(),
+                run.case.top.clone(),
+            ];
+            for (f, v) in
+                flags.iter().filter(|(f, _)| !matches!(f.as_str(), "--lib" | "--netlist" | "--top" | "--mode"))
+            {
+                a.push(f.clone());
+                a.push(v.clone());
+            }
+            if let Some(m) = mode {
+                a.extend(["--mode".to_string(), m.to_string()]);
+            }
+            a
+        };
+        let (report, err) = dcalc(&args(None));
+        print!("{err}");
+        let name = &run.case.name;
+        for e in [&run.spice.rise, &run.spice.fall] {
+            let calc = arrival(&report, "out", e.to_rises);
+            let edge = if e.input_rises { "rise" } else { "fall" };
+            figs.push(PATH_VS_SPICE.figure(
+                format!("case.{name}.default.{edge}"),
+                calc,
+                e.arrival,
+                format!("default mode vs the project's ngspice, in {edge} -> out"),
+            ));
+            if let Some((_, _, t)) = theirs.iter().find(|(v, r, _)| *v == run.case.verilog && *r == e.input_rises) {
+                figs.push(PATH_VS_SPICE.figure(
+                    format!("case.{name}.default.{edge}.vs_case"),
+                    calc,
+                    *t,
+                    format!("default mode vs the case's transistor-level figure, in {edge} -> out"),
+                ));
+            }
+        }
+        // On in fall (out fall) u3 switches on B1 with A1 = 0 and A2 = 1: its group [!A1&A2].
+        let head = "Path to out fall (max)";
+        let u3 = report[report.find(head).expect(head)..].lines().find(|l| l.contains("u3/Y")).unwrap().to_string();
+        assert!(u3.contains("from B1 [!A1&A2]"), "{name}: u3 on in fall: {u3}");
+        assert!(!err.contains("meltcalc-836") && !err.contains("meltcalc-837"), "{name}: {err}");
+        let (sta, _) = dcalc(&args(Some("sta")));
+        for e in [&run.spice.rise, &run.spice.fall] {
+            let calc = arrival(&sta, "out", e.to_rises);
+            let f = PATH_VS_SPICE.figure(format!("case.{name}.sta"), calc, e.arrival, "sta mode vs ngspice");
+            println!("{}  (measured: `sta` is not offered for path sign-off)", f.line());
+        }
+    }
+    for f in &figs {
+        println!("{}", f.line());
+    }
+    check_all(&figs);
+}
+
 /// c-damaged-driver: the nor2_4 variants the case names (`meltcalc characterize` with the case's
 /// cell and levels) miss the path bound as a stage of a path, so the job writes no Liberty for
 /// them: each is reported not timable in a path, with the errors the in-path check measured. At
@@ -232,11 +348,18 @@ fn damaged_driver_variants_are_not_written_for_path_use() {
             let p = ip
                 .points
                 .iter()
-                .find(|p| p.arc == "A -> Y when !B" && p.slew == 0.05 && p.load == *load && p.input_rises == *input_rises)
+                .find(|p| {
+                    p.arc == "A -> Y when !B" && p.slew == 0.05 && p.load == *load && p.input_rises == *input_rises
+                })
                 .unwrap_or_else(|| panic!("{name}: no in-path point at {load} pF"));
             let edge = if *input_rises { "rise" } else { "fall" };
             let id = format!("case.damaged_driver.{netlist}.{load}.{edge}");
-            figs.push(DCALC_VS_STA.figure(format!("{id}.calc"), p.calc, *calc, "in-path calc vs the case's calculator"));
+            figs.push(DCALC_VS_STA.figure(
+                format!("{id}.calc"),
+                p.calc,
+                *calc,
+                "in-path calc vs the case's calculator",
+            ));
             figs.push(PATH_VS_SPICE.figure(format!("{id}.spice"), p.spice, *spice, "in-path ngspice vs the case's"));
             let miss = PATH_VS_SPICE.figure(&id, p.calc, p.spice, "in-path calc vs ngspice, as the case's error");
             let case_miss = PATH_VS_SPICE.figure(&id, *calc, *spice, "the case's calculator vs its transistor level");
@@ -267,7 +390,8 @@ fn case_rows(readme: &str) -> Vec<(String, f64, bool, f64, f64)> {
         .map(|l| l.trim_matches('|').split('|').map(str::trim).collect())
         .collect();
     let col = |name: &str| rows[0].iter().position(|h| h.starts_with(name)).unwrap_or_else(|| panic!("column {name}"));
-    let (n, l, e, c, t) = (col("netlist"), col("L (pF)"), col("edge at out"), col("calculator"), col("transistor level"));
+    let (n, l, e, c, t) =
+        (col("netlist"), col("L (pF)"), col("edge at out"), col("calculator"), col("transistor level"));
     rows[1..]
         .iter()
         .map(|r| {
@@ -297,9 +421,15 @@ fn pin_current_figures(name: &str, ip: &meltcalc::characterize::in_path::InPath,
         if p.arc.starts_with(&format!("{gate} -> ")) {
             from_gate += 1;
             for (k, at) in ["low", "high"].iter().enumerate() {
-                figs.push(BSOURCE.figure(format!("{id}.{at}"), measured[k], sc.current(v[k]), "pin current vs Table I"));
+                figs.push(BSOURCE.figure(
+                    format!("{id}.{at}"),
+                    measured[k],
+                    sc.current(v[k]),
+                    "pin current vs Table I",
+                ));
             }
-            let swapped = BSOURCE.figure(format!("{id}.swapped"), measured[1], sc.current(v[0]), "low and high exchanged");
+            let swapped =
+                BSOURCE.figure(format!("{id}.swapped"), measured[1], sc.current(v[0]), "low and high exchanged");
             assert!(!swapped.met(), "the check sees low and high exchanged: {}", swapped.line());
         } else {
             for (k, at) in ["low", "high"].iter().enumerate() {

@@ -344,6 +344,7 @@ fn each_remedy_lowers_the_error_on_every_case() {
         ("live_slews", Remedies { live_slews: true, ..Remedies::default() }),
         ("causal_inputs", Remedies { causal_inputs: true, ..Remedies::default() }),
         ("state_caps", Remedies { state_caps: true, ..Remedies::default() }),
+        ("side_levels", Remedies { side_levels: true, ..Remedies::default() }),
         ("accurate", Mode::Accurate.remedies()),
     ];
     let caps = fresh_state_caps();
@@ -390,8 +391,8 @@ fn each_remedy_lowers_the_error_on_every_case() {
         "The |error| against ngspice of every \
          committed path case (`tests/cases/paths.tsv`) and every synthesized path, per input edge, timed with no \
          remedy (`sta`), each remedy alone, and the `accurate` mode. A remedy is kept in the `accurate` mode when \
-         no case's error (its larger edge) goes up and some case's goes down: `live_slews` and `causal_inputs` \
-         are; `state_caps` (a load pin whose cell's other inputs are constant takes the capacitance \
+         no case's error (its larger edge) goes up and some case's goes down: `live_slews`, `causal_inputs` and \
+         `side_levels` are; `state_caps` (a load pin whose cell's other inputs are constant takes the capacitance \
          characterisation measured in that state, where it measured one: sensitised states only) raises \
          rca4's and is not.\n\n| case | input edge | {} |\n|---|---|{}\n",
         settings.map(|s| s.0).join(" | "),
@@ -415,7 +416,8 @@ fn each_remedy_lowers_the_error_on_every_case() {
         // In the accurate mode exactly when it raises no case's error and lowers some.
         let in_accurate = (!r.live_slews || acc.live_slews)
             && (!r.causal_inputs || acc.causal_inputs)
-            && (!r.state_caps || acc.state_caps);
+            && (!r.state_caps || acc.state_caps)
+            && (!r.side_levels || acc.side_levels);
         assert_eq!(raised.is_empty() && lowers, in_accurate, "{what}: raises {raised:?}, lowers some: {lowers}");
     }
     assert_current("synth_remedies.md", &md);

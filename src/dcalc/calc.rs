@@ -361,7 +361,7 @@ impl<'l> Dcalc<'l> {
         };
         let [r, f] = Rf::BOTH.map(|e| self.propagate(from, &[e], Some(mis::oriented(&lh, e))));
         let warnings = r.warnings.iter().chain(&f.warnings).cloned().collect();
-        if !self.remedies.causal_inputs {
+        if !self.remedies.causal_inputs && !self.remedies.side_levels {
             return Arrivals { warnings, ..self.propagate(from, &Rf::BOTH, None) };
         }
         let mut at = r.at;
@@ -393,11 +393,12 @@ impl<'l> Dcalc<'l> {
         }
     }
 
-    /// With causal_inputs on but the order of events unknown (several start edges, or an input
-    /// besides the start without a case constant): warning 834 naming the free inputs, since
-    /// a cell where several inputs switch is then timed from its latest input, as OpenSTA does.
+    /// With causal_inputs or side_levels on but the order of events unknown (several start
+    /// edges, or an input besides the start without a case constant): warning 834 naming the
+    /// free inputs, since a cell where several inputs switch is then timed from its latest
+    /// input, and a cell's `when` group picked by the constants only, as OpenSTA does.
     fn unresolved(&self, from: &[usize]) -> Option<String> {
-        if !self.remedies.causal_inputs {
+        if !self.remedies.causal_inputs && !self.remedies.side_levels {
             return None;
         }
         let free = self.free_inputs();
@@ -409,7 +410,8 @@ impl<'l> Dcalc<'l> {
         Some(format!(
             "meltcalc-834: warning: the accurate mode finds each cell's causal input only from one start input \
              with every other input held (--from PORT, --case on the rest); start(s) {} and free input(s) {}: \
-             a cell where several inputs switch is timed from its latest input, as OpenSTA does",
+             a cell where several inputs switch is timed from its latest input, and with the worst of the \
+             `when` groups its constants leave, as OpenSTA does",
             names(&starts),
             names(&free)
         ))
@@ -417,7 +419,8 @@ impl<'l> Dcalc<'l> {
 
     /// Arrivals from `from` started at `edges`; with `levels` (before and after the one start
     /// edge), the stages where several inputs switch are named and, with causal_inputs, timed
-    /// from their causal input.
+    /// from their causal input; with side_levels, each switching stage's arcs take the `when`
+    /// groups the other inputs' levels at the event select (`mis::side_groups`).
     fn propagate(&self, from: &[usize], edges: &[Rf], levels: Option<mis::Levels>) -> Arrivals {
         let g = &self.graph;
         let nn = g.nets.len();
@@ -426,7 +429,7 @@ impl<'l> Dcalc<'l> {
         // Where the accurate mode times a stage from its causal input, the stage's output slew
         // is that arc's (not the merge over every live arc), and every later lookup uses it:
         // the slews of this timing, starting from the calculation's own.
-        let causal = levels.is_some() && self.remedies.causal_inputs;
+        let causal = levels.is_some() && (self.remedies.causal_inputs || self.remedies.side_levels);
         let mut slew = self.slew.clone();
         for &n in &starts {
             if self.sim.value[n].is_none() {
@@ -449,6 +452,9 @@ impl<'l> Dcalc<'l> {
             let mut only: [Option<(&str, Rf)>; 2] = [None, None];
             // Where several inputs switch, the causal arc also sets the output slew.
             let mut several = [false; 2];
+            // Per analysis, per entry of the stage: whether the side levels leave its group.
+            let mut kept = [vec![true; end - i], vec![true; end - i]];
+            let mut side_notes: [Vec<String>; 2] = [Vec::new(), Vec::new()];
             if let Some(l) = levels.as_ref().filter(|l| mis::switches(l, to)) {
                 for mm in MinMax::BOTH {
                     let m = mm as usize;
@@ -472,8 +478,18 @@ impl<'l> Dcalc<'l> {
                         only[m] = c.map(|c| (inputs[c].pin, mis::edge(l, inputs[c].net))).filter(|x| arc_of(*x));
                         several[m] = inputs.len() > 1;
                     }
+                    if self.remedies.side_levels {
+                        let warn = only[m].map(|(pin, _)| pin);
+                        (kept[m], side_notes[m]) = mis::side_groups(self, stage, i..end, l, &inputs, warn);
+                    }
                 }
             }
+            // The side-level warnings of the max analysis, and those of min it does not repeat.
+            let [min_notes, max_notes] = side_notes;
+            let min_only: Vec<String> =
+                min_notes.iter().filter(|w| !max_notes.contains(w)).map(|w| format!("{w} (min analysis)")).collect();
+            warnings.extend(max_notes);
+            warnings.extend(min_only);
             // The stage's output slews of this timing, per analysis and edge (causal only).
             let mut out_slew: [[Option<f64>; 2]; 2] = [[None; 2]; 2];
             let mut reached: Vec<(usize, usize)> = Vec::new();
@@ -491,13 +507,14 @@ impl<'l> Dcalc<'l> {
                 for mm in MinMax::BOTH {
                     let m = mm as usize;
                     let other = only[m].is_some_and(|(pin, rf)| pin != a.from_pin || rf != d.from_rf);
-                    if (d.live || !self.remedies.live_slews) && !(other && several[m]) {
+                    let dropped = !kept[m][k];
+                    if (d.live || !self.remedies.live_slews) && !(other && several[m]) && !dropped {
                         let o = &mut out_slew[m][d.to_rf as usize];
                         if o.is_none_or(|v| mm.worse(out[m], v)) {
                             *o = Some(out[m]);
                         }
                     }
-                    if !d.live || other {
+                    if !d.live || other || dropped {
                         continue;
                     }
                     let Some(e) = at[m][from][d.from_rf as usize] else { continue };

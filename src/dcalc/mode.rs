@@ -21,6 +21,14 @@ pub struct Remedies {
     /// the state they make (`caps::StateCaps`, where the calculator is handed them) instead of
     /// the Liberty value, the largest over the pin's states.
     pub state_caps: bool,
+    /// Where the levels before and after the start edge are known, time a switching cell's
+    /// output with the `when` group (delay and transition tables) whose condition the other
+    /// inputs' levels at the event satisfy: a held input's level, the final level of one that
+    /// switched clearly before, the initial level of one that switches clearly after
+    /// (`mis::level_at`, `mis::ORDER_MARGIN`). Where a level is undecided, or no group holds in
+    /// the state, the worst group, with a warning (836, 837). OpenSTA picks a group only by
+    /// constants: with a free side input every group is live and the worst wins.
+    pub side_levels: bool,
 }
 
 #[derive(Debug, Clone, Copy, PartialEq, Eq, Default, clap::ValueEnum)]
@@ -37,7 +45,7 @@ impl Mode {
     pub fn remedies(self) -> Remedies {
         match self {
             Mode::Sta => Remedies::default(),
-            Mode::Accurate => Remedies { live_slews: true, causal_inputs: true, state_caps: false },
+            Mode::Accurate => Remedies { live_slews: true, causal_inputs: true, state_caps: false, side_levels: true },
         }
     }
 

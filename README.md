@@ -373,7 +373,7 @@ part of the error that the current drawn from the gate's driver makes.
 
 ### Two modes, and synthesized paths against ngspice
 
-`--mode accurate` (the default) adds two remedies to OpenSTA's rules above, for where those rules depart from a
+`--mode accurate` (the default) adds three remedies to OpenSTA's rules above, for where those rules depart from a
 transistor-level run of one input edge with every other input held (`src/dcalc/mode.rs`, `src/dcalc/mis.rs`);
 `--mode sta` keeps OpenSTA's rules (the calculator equals OpenSTA 3.1.0 there, P1):
 
@@ -388,6 +388,25 @@ transistor-level run of one input edge with every other input held (`src/dcalc/m
   the `accurate` mode says so (`meltcalc-834`, naming the starts and free inputs) and times such a cell from its
   latest input, as OpenSTA does: the path bound is shown only for paths timed from one start input with the others
   held.
+- side inputs' levels (`side_levels`): with the same one start input, a switching cell is timed with the `when` group
+  (its delay and its transition table) whose condition the other inputs' levels at the switching input's event meet:
+  a held input's level (tied, `--case`, or a net that does not switch on this edge), the final level of an input that
+  switched clearly before, the initial level of one that switches clearly after. "Clearly" is `mis::ORDER_MARGIN`,
+  a rule of the product: the two 50 % crossings at least half the larger of the two transitions apart, the window
+  `meltcalc-832` names (on a 20-80 % ramp the earlier input is then at 80 % of its swing or beyond when the later
+  one crosses 50 %); `tests/dcalc_cli.rs::a_side_level_is_known_only_outside_the_ordering_window` holds its edge on
+  both sides, with the larger transition on either input. Where a level is undecided (inside that window, or a
+  switching input with no arrival) the cell keeps the worst of the groups the constants leave, with `meltcalc-836`
+  naming the cell, the input and the undecided one; where every level is known but the library has no group for
+  that state, the worst of the others, with `meltcalc-837` naming the state. OpenSTA picks a group by constants
+  only, so with a side input that switches every group stays live and the worst wins.
+  `../shared/cases/c-mis-aoi` is such a path: in drives a21oi_2 u3's A1 directly and its B1 through two inv_2 (A2
+  tied to 1); on in fall u3 switches on B1 after A1 has fallen, the state `[!A1&A2]`, which the default mode now
+  names on u3's stage line (delay 0.06008 ns where the unconditioned worst group gave 0.07928 ns): out fall 0.17477
+  against 0.17254 ns of the project's ngspice of the whole netlist, +1.29 % (+14.73 % before, and in `sta`), the
+  control `ctl_aoi.v` (A1 tied to 0) +1.35 %; worst of both netlists and edges +1.35 %
+  (`tests/signoff_cases.rs::mis_aoi_default_mode_within_the_path_bound`, which CI prints; `sta` misses mis_aoi's
+  out rise by +37.20 %, timing u3 from B1, which arrives after u3 has switched on A1).
 
 **Which mode may sign off a path.** Only the default, `accurate`: `tests/signoff_synth.rs`, `tests/signoff_dcalc.rs`
 and `tests/signoff_cases.rs` hold it within 10 % of transistor level on every path they time, and fail CI on a miss.
@@ -413,9 +432,9 @@ takes that arc's slew: +61.6 % before). Measured (`reports/synth_paths.md`, rege
 
 | case | path | `sta` | `accurate` |
 |---|---|---|---|
-| magcmp8 | b[7] rise -> gt rise | +72.39 % | +3.28 % |
+| magcmp8 | b[7] rise -> gt rise | +72.39 % | +3.25 % |
 | magcmp8 | b[7] fall -> gt fall | +8.60 % | +8.09 % |
-| alu8 | b[1] rise -> zero fall | +95.45 % | +2.63 % |
+| alu8 | b[1] rise -> zero fall | +95.45 % | +2.56 % |
 | alu8 | b[1] fall -> zero rise | +4.43 % | +0.24 % |
 | sub_cmp_sel16 | b[2] rise -> y[1] rise | +2.67 % | +1.59 % |
 | sub_cmp_sel16 | a[2] fall -> y[1] fall | +3.03 % | +1.93 % |
@@ -431,7 +450,9 @@ The `sta` misses are multiple input switching (`mis` +0.2792 of +0.3370 ns on ma
 alu8); elsewhere the largest parts are the load (pin caps are the worst state's, a fanout that does not switch draws
 less) and the input slew (`reports/synth_paths.md`). Each remedy was measured alone on every committed case
 (`reports/synth_remedies.md`, regenerated and compared by `tests/signoff_synth.rs`) and is kept because no case's
-error, the larger of its two edges, goes up and some case's goes down. Per edge one does go up: `live_slews` raises
+error, the larger of its two edges, goes up and some case's goes down (`side_levels` alone lowers alu8 rise from
+95.454 to 89.697 % and changes no other case; in the `accurate` mode it takes magcmp8 rise from 3.283 to 3.252 % and
+alu8 rise from 2.626 to 2.560 %). Per edge one does go up: `live_slews` raises
 xor_parity rise from 0.019 to 1.632 % and rca4 rise from 0.414 to 0.688 %, while it lowers their other edges more
 (7.351 to 0.575 %, 1.558 to 1.482 %). A third, per-state pin caps
 (`src/dcalc/caps.rs`: a load pin whose cell's other inputs are constant takes the capacitance characterisation
@@ -471,7 +492,7 @@ rows added since), or the report it names.
 | Stage table of `meltcalc dcalc --mode sta` on `../shared/cases/c-stage-slews`: every stage row (arrival and slew, rise and fall, max and min), read by its headings, against the case's `expected.tsv` and OpenSTA read per pin (`get_property`); planted: max and min slews under each other's heading. The table of a cell with unequal min and max in both orders; table lookup off the grid in both axes, in the last interval and outside, on a table whose corners differ, against worked arithmetic | `dcalc_cli.rs`, `dcalc.rs` | 0.1 %; 1e-12 |
 | SDF: OpenSTA reads the calculator's SDF of every case with no Warning or Error; its arrivals after `read_sdf` equal the calculator's and its own before. The CLI's SDF of a run that extrapolates also reads clean | `signoff_dcalc.rs`, `dcalc_cli.rs` | 1e-6 (f32) |
 | Delay calculator against ngspice of the whole transistor-level netlist, every committed case, both input edges, the default mode (`sta` measured beside it; `reports/dcalc.md`) | `signoff_dcalc.rs` | 10 % per path |
-| The cases of `../shared/cases` that time a path, read from the case folders: `c-mis-path` (reconvergent, in -> nand3_1 A and B through four inv_2) in the default mode, with and without `--from`, against the project's ngspice of the whole netlist and the case's figures (worst +0.52 %), `sta` measured with its note 835 and warning 833; `c-damaged-driver`: the case's `meltcalc characterize` writes no Liberty for nor2_4 P3 and N1 ("not timable in a path"), the in-path check reproduces the case's calculator (0.1 %) and transistor-level figures and its misses, the pin current it reports equals Table I's at the measured V(gate, drain), a driver with three inputs is error 217; fresh inv_2 and nor2_4 pass the in-path check (worst 8.8 %) | `signoff_cases.rs` | 10 % per path; 0.1 %; 1e-5 relative |
+| The cases of `../shared/cases` that time a path, read from the case folders: `c-mis-path` (reconvergent, in -> nand3_1 A and B through four inv_2) in the default mode, with and without `--from`, against the project's ngspice of the whole netlist and the case's figures (worst +0.52 %), `sta` measured with its note 835 and warning 833; `c-mis-aoi` (reconvergent, in -> a21oi_2 A1 and B1 through two inv_2, A2 tied to 1) and its control `ctl_aoi.v` in the default mode, both edges, against the project's ngspice of each whole netlist and the case's figures (worst +1.35 %), u3 on in fall timed with its `[!A1&A2]` group, `sta` measured; `c-damaged-driver`: the case's `meltcalc characterize` writes no Liberty for nor2_4 P3 and N1 ("not timable in a path"), the in-path check reproduces the case's calculator (0.1 %) and transistor-level figures and its misses, the pin current it reports equals Table I's at the measured V(gate, drain), a driver with three inputs is error 217; fresh inv_2 and nor2_4 pass the in-path check (worst 8.8 %) | `signoff_cases.rs` | 10 % per path; 0.1 %; 1e-5 relative |
 | The in-path check's verdict: each point just inside the path bound passes and just past it fails, on each side; NaN and no point fail; one arc past among many fails the variant; its worst point and pin current are the largest in either order | `in_path.rs` (unit) | 10 % per path |
 | Synthesized cases (`tests/cases/synth`): the worst sensitisable path per input edge against ngspice of the compact transistor-level deck, default (`accurate`) mode, a miss fails (`sta` measured beside it, not offered for path sign-off); every path net toggles exactly once per edge; the `accurate` mode's slew at every net of its path against ngspice's; each stage's error split (table, input slew, load, multiple input switching) adds up within 1 % of the path delay (a diagnostic: one stage a listed miss in `UNMET.md`); each remedy raises no case's error; the committed `reports/compact_vs_whole.md` (made outside CI) holds every chosen path, both edges, within its bound | `signoff_synth.rs` | 10 % per path; 20 %; 1 % of the path; 0.5 % |
 | The synthesized netlists are what `examples/synth_cases.rs` makes from their RTL, and each is equivalent to it (SAT) | `synth_cases.rs` | identical |

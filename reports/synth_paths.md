@@ -8,9 +8,9 @@ Three datapaths of the project's own (`tests/cases/synth/*.v`), mapped by Yosys/
 
 | case | path | rank | stages | ngspice (ns) | sta (ns) | sta error | accurate (ns) | accurate error |
 |---|---|---|---|---|---|---|---|---|
-| magcmp8 | b[7] rise -> gt rise | 3 | 7 | 0.4655 | 0.8025 | +72.39 % | 0.4808 | +3.28 % |
+| magcmp8 | b[7] rise -> gt rise | 3 | 7 | 0.4655 | 0.8025 | +72.39 % | 0.4807 | +3.25 % |
 | magcmp8 | b[7] fall -> gt fall | 1 | 7 | 0.5543 | 0.6020 | +8.60 % | 0.5991 | +8.09 % |
-| alu8 | b[1] rise -> zero fall | 0 | 14 | 0.7958 | 1.5554 | +95.45 % | 0.8167 | +2.63 % |
+| alu8 | b[1] rise -> zero fall | 0 | 14 | 0.7958 | 1.5554 | +95.45 % | 0.8161 | +2.56 % |
 | alu8 | b[1] fall -> zero rise | 0 | 14 | 1.2301 | 1.2846 | +4.43 % | 1.2330 | +0.24 % |
 | sub_cmp_sel16 | b[2] rise -> y[1] rise | 66 | 20 | 2.0325 | 2.0868 | +2.67 % | 2.0647 | +1.59 % |
 | sub_cmp_sel16 | a[2] fall -> y[1] fall | 66 | 19 | 1.9701 | 2.0298 | +3.03 % | 2.0082 | +1.93 % |
