@@ -26,8 +26,8 @@ use std::ops::Range;
 /// together and a table made with one input moving and the other still does not hold (warning
 /// 832), and neither input's level at the other's event is taken as known (warning 836). Half
 /// a transition puts the earlier input, on a linear ramp, at 80 % of its swing or beyond when
-/// the later one is at 50 % (the transitions are 20-80 % times): a rule of the product, the
-/// window 832 has always named, not a tolerance on a measured value.
+/// the later one is at 50 % (the transitions are 20-80 % times): a rule of the product (the
+/// window warning 832 names), not a tolerance on a measured value.
 pub const ORDER_MARGIN: f64 = 0.5;
 
 /// The window within which two events are not ordered (ns): `ORDER_MARGIN` times the larger of

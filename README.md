@@ -342,7 +342,7 @@ constructs (parameters, `inout`, `reg`, primitives), 805 bad constants (`1'bx`),
 808 depth or size; 811 a cell in no library, 812 an unknown pin, 813 a net with two drivers, 814 an undriven net or
 output, 815 a combinational loop (each naming its line); 816 no such top, 817 a constraint on a port of the wrong
 direction, 818 library units other than ns/pF, 819 a transition or load that is NaN, infinite or negative; 830 the
-extrapolation warning; 831 the SDF cannot be written; 903 a bad `--case`, 904 a bad `--from`/`--to`. Reading Liberty:
+extrapolation warning; 831 the SDF cannot be written; 832 to 837 the warnings and note of the two modes (below); 903 a bad `--case`, 904 a bad `--from`/`--to`. Reading Liberty:
 509 a table with a non-finite or non-increasing index, 510 a negative or non-finite capacitance or limit.
 
 Committed cases (`tests/cases/paths.tsv`: Verilog, top, from, to, case constants, input transition, load), each timed
@@ -386,7 +386,7 @@ transistor-level run of one input edge with every other input held (`src/dcalc/m
   such cells: `meltcalc-832` where two inputs switch within half a transition of each other, `meltcalc-833` where the
   output switches on an input before the latest one. Where the order of events is not known (several free inputs),
   the `accurate` mode says so (`meltcalc-834`, naming the starts and free inputs) and times such a cell from its
-  latest input, as OpenSTA does: the path bound is shown only for paths timed from one start input with the others
+  latest input with the worst of the groups its constants leave, as OpenSTA does: the path bound is shown only for paths timed from one start input with the others
   held.
 - side inputs' levels (`side_levels`): with the same one start input, a switching cell is timed with the `when` group
   (its delay and its transition table) whose condition the other inputs' levels at the switching input's event meet:
@@ -405,7 +405,8 @@ transistor-level run of one input edge with every other input held (`src/dcalc/m
   names on u3's stage line (delay 0.06008 ns where the unconditioned worst group gave 0.07928 ns): out fall 0.17477
   against 0.17254 ns of the project's ngspice of the whole netlist, +1.29 % (+14.73 % before, and in `sta`), the
   control `ctl_aoi.v` (A1 tied to 0) +1.35 %; worst of both netlists and edges +1.35 %
-  (`tests/signoff_cases.rs::mis_aoi_default_mode_within_the_path_bound`, which CI prints; `sta` misses mis_aoi's
+  (`tests/signoff_cases.rs::mis_aoi_default_mode_within_the_path_bound`, which CI prints; `cargo test --release
+  --test signoff_cases` at d643809; `sta` misses mis_aoi's
   out rise by +37.20 %, timing u3 from B1, which arrives after u3 has switched on A1).
 
 **Which mode may sign off a path.** Only the default, `accurate`: `tests/signoff_synth.rs`, `tests/signoff_dcalc.rs`
