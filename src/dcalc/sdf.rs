@@ -238,8 +238,17 @@ pub fn differ(d: &Dcalc, arr: &Arrivals) -> Vec<Differ> {
     let g = &d.graph;
     let delays = d.timed_delays(arr);
     let reader = reader_arrivals(d, arr, &delays);
+    // The input pin and edge, and the group's `when` where it has one: a reader may take
+    // another group of the same input than the run did (the default mode picks the group the
+    // side inputs' levels select, a reader every group whose condition is not ruled out).
     let input = |via: Option<usize>| {
-        via.map_or(String::new(), |i| format!("{} {}", g.arcs[d.delays[i].arc].from_pin, d.delays[i].from_rf.name()))
+        via.map_or(String::new(), |i| {
+            let a = &g.arcs[d.delays[i].arc];
+            match &a.timing.when {
+                Some(w) => format!("{} {} [{w}]", a.from_pin, d.delays[i].from_rf.name()),
+                None => format!("{} {}", a.from_pin, d.delays[i].from_rf.name()),
+            }
+        })
     };
     let mut out = Vec::new();
     for &s in &g.order {
