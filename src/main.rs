@@ -266,7 +266,10 @@ fn characterize(job: &Job) -> Result<()> {
             rows.push(summary::Row::new(&setup.base.name, v, &outcome, fresh.as_ref())?);
             let ver = runner.ngspice_version();
             let (cell, transfers) = match outcome {
-                Outcome::Timable(c) if v.scenario.is_some() && !in_path_met(&runner, setup, v, &c, &mut driver, out, rows.last_mut())? => {
+                Outcome::Timable(c)
+                    if v.scenario.is_some()
+                        && !in_path_met(&runner, setup, v, &c, &mut driver, out, rows.last_mut())? =>
+                {
                     not_timable += 1;
                     let mut c = *c;
                     (c.cell().name.clone(), std::mem::take(&mut c.transfers))

@@ -131,7 +131,10 @@ fn unset_kit_variables_take_their_defaults() {
     println!("{e}");
     assert_eq!(e.code, 101);
     let m = e.to_string();
-    assert!(m.starts_with("meltcalc-101: nokit: PDK_ROOT is not set and its default /nonexistent/pdk holds no kit: "), "{m}");
+    assert!(
+        m.starts_with("meltcalc-101: nokit: PDK_ROOT is not set and its default /nonexistent/pdk holds no kit: "),
+        "{m}"
+    );
     assert!(m.contains("/nonexistent/pdk/sky130A/") && m.contains(" is missing"), "{m}");
     // An unset root does not make another kit name acceptable.
     let e = Kit::from_vars(None, none("nokit"), here).unwrap_err();

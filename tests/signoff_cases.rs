@@ -100,17 +100,9 @@ fn as_path_case(name: &str, dir: &Path, flags: &[(String, String)], load: &str) 
     let case: Vec<&str> = flag(flags, "--case");
     let netlist = one("--netlist");
     assert!(dir.join(netlist).is_file(), "{name}: {netlist} in {}", dir.display());
-    let line = [
-        name,
-        netlist,
-        one("--top"),
-        one("--from"),
-        one("--to"),
-        &case.join(" "),
-        one("--input-transition"),
-        load,
-    ]
-    .join("\t");
+    let line =
+        [name, netlist, one("--top"), one("--from"), one("--to"), &case.join(" "), one("--input-transition"), load]
+            .join("\t");
     let header = meltcalc::verify::path::MANIFEST_HEADER.join("\t");
     read_manifest(&format!("{header}\n{line}\n")).unwrap().remove(0)
 }

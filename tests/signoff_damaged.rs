@@ -77,7 +77,8 @@ fn committed_variant_report_agrees_with_the_sample() {
                 .unwrap();
         // As the job does: a variant timable as a cell is written only when it passes in a path.
         if let Some(c) = d.timable() {
-            let ip = in_path::check(&f.runner, d.setup(), &benches(d.setup(), &d.variant).unwrap(), c, &driver).unwrap();
+            let ip =
+                in_path::check(&f.runner, d.setup(), &benches(d.setup(), &d.variant).unwrap(), c, &driver).unwrap();
             println!("{}: {}", d.tag(), ip.describe());
             if !ip.met() {
                 row.refuse_in_path(&ip);

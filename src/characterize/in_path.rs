@@ -95,11 +95,7 @@ impl InPath {
 
     /// The largest DC current (A, by magnitude, signed) any arc's input pin draws from its driver.
     pub fn pin_current(&self) -> f64 {
-        self.points
-            .iter()
-            .flat_map(|p| [p.i_low, p.i_high])
-            .max_by(|a, b| a.abs().total_cmp(&b.abs()))
-            .unwrap_or(0.0)
+        self.points.iter().flat_map(|p| [p.i_low, p.i_high]).max_by(|a, b| a.abs().total_cmp(&b.abs())).unwrap_or(0.0)
     }
 
     /// One line: the worst point and the largest pin current.
@@ -137,7 +133,8 @@ pub struct Driver {
 impl Driver {
     pub fn new(runner: &Runner, kit: &crate::kit::Kit) -> Result<Driver> {
         let setup = Setup::new(kit, runner, DRIVER)?;
-        let library = crate::characterize::characterize(runner, &setup, &crate::characterize::Variant::fresh())?.library;
+        let library =
+            crate::characterize::characterize(runner, &setup, &crate::characterize::Variant::fresh())?.library;
         Ok(Driver { setup, library })
     }
 }
@@ -167,7 +164,8 @@ pub fn check(runner: &Runner, setup: &Setup, benches: &[Bench], c: &Characterize
     let mut points = Vec::new();
     for (k, m) in runs.iter().enumerate() {
         let (b, slew, load) = (&benches[k / per], SLEWS_NS[k % per / LOADS_PF.len()], LOADS_PF[k % LOADS_PF.len()]);
-        let get = |name: &str| m.get(name).copied().ok_or_else(|| err!(421, "deck {}: no measure {name}", decks[k].name));
+        let get =
+            |name: &str| m.get(name).copied().ok_or_else(|| err!(421, "deck {}: no measure {name}", decks[k].name));
         let arc = b.state.arc();
         for input_rises in [true, false] {
             let edge = if input_rises { "rise" } else { "fall" };
@@ -236,9 +234,9 @@ fn calc(libs: &[Library], cell: &str, drv: &str, b: &Bench, slew: f64, load: f64
         _ => Rf::Rise,
     };
     let arr = d.arrivals_edges(&[from], &[rf]);
-    arr.at[MinMax::Max as usize][to][far as usize]
-        .map(|e| e.time)
-        .ok_or_else(|| err!(251, "in_path: the calculator reaches no {} at far through {cell} {}", far.name(), st.arc()))
+    arr.at[MinMax::Max as usize][to][far as usize].map(|e| e.time).ok_or_else(|| {
+        err!(251, "in_path: the calculator reaches no {} at far through {cell} {}", far.name(), st.arc())
+    })
 }
 
 #[cfg(test)]
@@ -246,7 +244,17 @@ mod tests {
     use super::*;
 
     fn point(arc: &str, spice: f64, calc: f64, i: f64) -> Point {
-        Point { arc: arc.into(), slew: 0.05, load: 0.005, input_rises: true, spice, calc, i_low: i, i_high: -i / 2.0, v_gd: None }
+        Point {
+            arc: arc.into(),
+            slew: 0.05,
+            load: 0.005,
+            input_rises: true,
+            spice,
+            calc,
+            i_low: i,
+            i_high: -i / 2.0,
+            v_gd: None,
+        }
     }
 
     /// The path bound's edge on each side: 1e-9 relative past it misses, as far inside passes.

@@ -128,9 +128,7 @@ mod tests {
     /// value on either axis (a sampler that snaps to the grid) fail.
     #[test]
     fn the_sampler_s_points_pass_and_the_same_points_snapped_to_the_grid_fail() {
-        let nearest = |ax: &[f64], x: f64| {
-            *ax.iter().min_by(|a, b| (*a - x).abs().total_cmp(&(*b - x).abs())).unwrap()
-        };
+        let nearest = |ax: &[f64], x: f64| *ax.iter().min_by(|a, b| (*a - x).abs().total_cmp(&(*b - x).abs())).unwrap();
         for seed in 0..200 {
             let p = crate::verify::sample::off_grid(&I1, &I2, 20, seed);
             require("t", &I1, &I2, &p, Within::Span).unwrap();

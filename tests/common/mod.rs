@@ -148,6 +148,18 @@ pub fn fixture() -> &'static Fixture {
     })
 }
 
+/// `f` of every item on a thread of its own, results in the items' order (a panic is passed on).
+/// The fixtures characterise their cells and variants this way: all share the runner's pool
+/// (one ngspice a core), and a round of few runs of one (a DC sweep, the probes) leaves the
+/// other cores to the others' runs instead of idle.
+pub fn par_map<T: Sync, R: Send>(items: &[T], f: impl Fn(&T) -> R + Sync) -> Vec<R> {
+    std::thread::scope(|s| {
+        let f = &f;
+        let hs: Vec<_> = items.iter().map(|x| s.spawn(move || f(x))).collect();
+        hs.into_iter().map(|h| h.join().unwrap_or_else(|e| std::panic::resume_unwind(e))).collect()
+    })
+}
+
 /// One of the eight cells, characterised fresh and written.
 pub struct CellFix {
     pub setup: Setup,
@@ -162,16 +174,13 @@ pub fn cells() -> &'static [CellFix] {
         let f = fixture();
         let kit = Kit::locate().expect("kit");
         let out = PathBuf::from(env!("CARGO_TARGET_TMPDIR")).join("meltcalc-out");
-        meltcalc::characterize::CELLS
-            .iter()
-            .map(|name| {
-                let setup = Setup::new(&kit, &f.runner, name).expect("setup");
-                let v = Variant::fresh();
-                let fresh = characterize(&f.runner, &setup, &v).unwrap_or_else(|e| panic!("{name}: {e}"));
-                let lib = meltcalc::write::variant::write(&out, &fresh, &v, f.runner.ngspice_version()).unwrap();
-                CellFix { setup, fresh, lib }
-            })
-            .collect()
+        par_map(&meltcalc::characterize::CELLS, |name| {
+            let setup = Setup::new(&kit, &f.runner, name).expect("setup");
+            let v = Variant::fresh();
+            let fresh = characterize(&f.runner, &setup, &v).unwrap_or_else(|e| panic!("{name}: {e}"));
+            let lib = meltcalc::write::variant::write(&out, &fresh, &v, f.runner.ngspice_version()).unwrap();
+            CellFix { setup, fresh, lib }
+        })
     })
 }
 
@@ -234,25 +243,22 @@ pub fn damaged_sample() -> &'static [DamagedFix] {
     D.get_or_init(|| {
         let f = fixture();
         let out = PathBuf::from(env!("CARGO_TARGET_TMPDIR")).join("meltcalc-out");
-        DAMAGED_SAMPLE
-            .iter()
-            .map(|(cell, level, device)| {
-                let k = meltcalc::characterize::CELLS.iter().position(|c| c == cell).expect("one of the eight");
-                let setup = &cells()[k].setup;
-                let sc = meltcalc::scenario::by_level(level).unwrap();
-                let dev = device.map(String::from).unwrap_or_else(|| setup.default_device(sc.stress).unwrap());
-                let variant = Variant::damaged(sc, &dev);
-                let outcome = meltcalc::characterize::characterize_variant(&f.runner, setup, &variant)
-                    .unwrap_or_else(|e| panic!("{cell} {level} {dev}: {e}"));
-                let lib = match &outcome {
-                    meltcalc::characterize::Outcome::Timable(c) => {
-                        Some(meltcalc::write::variant::write(&out, c, &variant, f.runner.ngspice_version()).unwrap())
-                    }
-                    meltcalc::characterize::Outcome::NotTimable(_) => None,
-                };
-                DamagedFix { cell: k, variant, outcome, lib }
-            })
-            .collect()
+        par_map(&DAMAGED_SAMPLE, |(cell, level, device)| {
+            let k = meltcalc::characterize::CELLS.iter().position(|c| c == cell).expect("one of the eight");
+            let setup = &cells()[k].setup;
+            let sc = meltcalc::scenario::by_level(level).unwrap();
+            let dev = device.map(String::from).unwrap_or_else(|| setup.default_device(sc.stress).unwrap());
+            let variant = Variant::damaged(sc, &dev);
+            let outcome = meltcalc::characterize::characterize_variant(&f.runner, setup, &variant)
+                .unwrap_or_else(|e| panic!("{cell} {level} {dev}: {e}"));
+            let lib = match &outcome {
+                meltcalc::characterize::Outcome::Timable(c) => {
+                    Some(meltcalc::write::variant::write(&out, c, &variant, f.runner.ngspice_version()).unwrap())
+                }
+                meltcalc::characterize::Outcome::NotTimable(_) => None,
+            };
+            DamagedFix { cell: k, variant, outcome, lib }
+        })
     })
 }
 
@@ -384,7 +390,9 @@ pub fn shared_case(name: &str) -> PathBuf {
 /// ground-return control where a cell is damaged) in one ngspice batch.
 pub fn build_path_runs(dir: &Path, cases: Vec<meltcalc::verify::path::PathCase>) -> Vec<PathRun> {
     use meltcalc::characterize::{Outcome, characterize_variant};
-    use meltcalc::verify::path::{Extent, PathBench, SourceReturn, damaged_cells, damaged_subckt, path_deck, pruned_models};
+    use meltcalc::verify::path::{
+        Extent, PathBench, SourceReturn, damaged_cells, damaged_subckt, path_deck, pruned_models,
+    };
     {
         let f = fixture();
         let kit = Kit::locate().unwrap();
