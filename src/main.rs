@@ -213,9 +213,10 @@ fn start(job: &Job) -> Result<(Runner, Vec<Plan>)> {
     Ok((runner, jobs))
 }
 
-/// A damaged variant timable as a cell, timed as the middle stage of a path
-/// (`characterize::in_path`): true when every point lies within the path bound; else its report
-/// is written (no Liberty), its row says so, and false.
+/// A damaged variant timable as a cell, for path use (`characterize::in_path`): refused from the
+/// netlist when its breakdown source has a terminal on an input pin (`in_path::pin_drawn`),
+/// else timed as the middle stage of a path. True when every point lies within the path bound;
+/// else its report is written (no Liberty), its row says so, and false.
 fn in_path_met(
     runner: &Runner,
     setup: &meltcalc::characterize::Setup,
@@ -226,6 +227,16 @@ fn in_path_met(
     row: Option<&mut meltcalc::write::summary::Row>,
 ) -> Result<bool> {
     use meltcalc::characterize::in_path;
+    // A source with a terminal on an input pin: refused from the netlist, no in-path run.
+    if let Some(pd) = in_path::pin_drawn(setup, v)? {
+        let md = meltcalc::write::variant::write_pin_drawn(out, c, &pd, v, runner.ngspice_version())?;
+        eprintln!("meltcalc: {} {}: not timable in a path: {}", setup.base.name, v.describe(), pd.reason());
+        println!("{}", md.display());
+        if let Some(r) = row {
+            r.refuse_pin_drawn(&pd);
+        }
+        return Ok(false);
+    }
     if driver.is_none() {
         *driver = Some(in_path::Driver::new(runner, &setup.kit)?);
     }
@@ -263,7 +274,10 @@ fn characterize(job: &Job) -> Result<()> {
             rows.push(summary::Row::new(&setup.base.name, v, &outcome, fresh.as_ref())?);
             let ver = runner.ngspice_version();
             let (cell, transfers) = match outcome {
-                Outcome::Timable(c) if v.scenario.is_some() && !in_path_met(&runner, setup, v, &c, &mut driver, out, rows.last_mut())? => {
+                Outcome::Timable(c)
+                    if v.scenario.is_some()
+                        && !in_path_met(&runner, setup, v, &c, &mut driver, out, rows.last_mut())? =>
+                {
                     not_timable += 1;
                     let mut c = *c;
                     (c.cell().name.clone(), std::mem::take(&mut c.transfers))

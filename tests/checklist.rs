@@ -109,7 +109,10 @@ fn problems(items_tsv: &str, unmet: &str, proof: &str, read: &dyn Fn(&str) -> Op
             // A deliverable not built or not met stands on the list without a figure to excuse:
             // every figure a test prints is a gate there (tests/common::check).
             if file == "UNMET.md" && row.get(1).is_some_and(|c| c != "—") {
-                out.push(format!("{id}: UNMET.md names a figure ({}); no figure of the specification is excused", row[1]));
+                out.push(format!(
+                    "{id}: UNMET.md names a figure ({}); no figure of the specification is excused",
+                    row[1]
+                ));
             }
             placed.push((id.clone(), file));
             if file == "PROOF.md" && row.len() == columns {

@@ -1,5 +1,5 @@
 //! The README's main command: the default job writes the fresh inv_2 library and reports inv_2
-//! P1 on X0 not timable in a path (the in-path check: no Liberty written for it) and, run again
+//! P1 on X0 not timable in a path (its source's gate is pin A: no Liberty written for it) and, run again
 //! on the same work folder, starts no ngspice. The dcalc command times the chain.
 mod common;
 use common::*;
@@ -31,9 +31,11 @@ fn default_job_then_cached_rerun_then_dcalc() {
         "{} is stale",
         sample.display()
     );
-    // P1 misses the path bound as a stage of a path: its report says so, with the points.
+    // P1's source has its gate on pin A: not timable in a path, decided from the netlist; its
+    // report says so, with what its tables gave.
     let text = std::fs::read_to_string(p1.with_extension("md")).unwrap();
     assert!(text.contains("not timable in a path: no Liberty written") && text.contains("| A -> Y |"), "{text}");
+    assert!(text.contains("(gate on pin A) draws DC current from pin A's driver"), "{text}");
     assert!(text.contains("not a claim about sky130 silicon"));
     let csv = std::fs::read_to_string(out.join("variants.csv")).unwrap();
     assert!(csv.lines().any(|l| l.contains(",sky130_fd_sc_hd__inv_2__obd_p1_x0,not timable in a path,")), "{csv}");
@@ -146,9 +148,9 @@ fn committed_samples_of_the_eight_cells_are_current() {
 }
 
 /// `--level all` on inv_2: seven rows (fresh and six levels on the default devices), only P1
-/// timable as a cell, and it is not timable in a path (the in-path check): the damaged ones get
-/// a report and no Liberty, and the job exits 0. With `--terminal gs` the name says so (P2 on gs
-/// is timable as a cell and not in a path; its tables, written here as the Liberty writer gives
+/// timable as a cell, and it is not timable in a path (its source's gate is pin A): the damaged
+/// ones get a report and no Liberty, and the job exits 0. With `--terminal gs` the name says so
+/// (P2 on gs is timable as a cell and not in a path, its gate on pin A too; its tables, written here as the Liberty writer gives
 /// them, are read by OpenSTA and mapped by Yosys); `--device all` runs every MOS device.
 #[test]
 fn level_all_reports_not_timable_variants_and_exits_0() {
@@ -189,7 +191,7 @@ fn level_all_reports_not_timable_variants_and_exits_0() {
     let gs = scratch("cli_gs");
     meltcalc(&["characterize", "--level", "P2", "--terminal", "gs", "--out", gs.to_str().unwrap()]);
     let gs_md = std::fs::read_to_string(gs.join(format!("meltcalc_{CELL}__obd_p2_x0_gs__tt_025C_1v80.md"))).unwrap();
-    assert!(gs_md.contains("not timable in a path"), "{gs_md}");
+    assert!(gs_md.contains("not timable in a path") && gs_md.contains("(gate on pin A)"), "{gs_md}");
     assert!(!gs.join(format!("meltcalc_{CELL}__obd_p2_x0_gs__tt_025C_1v80.lib")).exists());
     // Its tables as the Liberty writer gives them (P12): OpenSTA reads them with no Warning or
     // Error, and Yosys maps the cell's function onto them.

@@ -109,3 +109,54 @@ fn default_devices_are_the_readme_table() {
         assert!(readme.contains(&row), "README's default-device table lacks: {row}");
     }
 }
+
+/// Which damaged variants the job may write for path use, from the netlists alone
+/// (`characterize::in_path::pin_drawn`): a breakdown source with a terminal on an input pin is
+/// refused, naming the pin; one on internal nodes, output pins and rails is left to the in-path
+/// check. Over every MOS device of the eight cells, at both terminals, the devices left are the
+/// README's list, and every refused one names its gate pin (no kit cell joins a channel to an
+/// input pin: the rule's channel-terminal side is the unit test's in `kit::topology`).
+#[test]
+fn sources_on_input_pins_are_refused_for_path_use_and_the_rest_is_the_readme_list() {
+    use meltcalc::characterize::{CELLS, Setup, Variant, in_path::pin_drawn};
+    use meltcalc::deck::Terminal;
+    let runner = Runner::new(&work()).unwrap();
+    let kit = Kit::locate().unwrap();
+    // The README's words, wherever its lines break.
+    let readme =
+        std::fs::read_to_string(root().join("README.md")).unwrap().split_whitespace().collect::<Vec<_>>().join(" ");
+    let sc = meltcalc::scenario::by_level("P1").unwrap();
+    let mut left = Vec::new();
+    for c in CELLS {
+        let s = Setup::new(&kit, &runner, c).unwrap();
+        assert!(pin_drawn(&s, &Variant::fresh()).unwrap().is_none(), "{c} fresh");
+        let mut inner = Vec::new();
+        for d in s.mos_devices() {
+            let gate = s.base.device(&d).unwrap().gate().to_string();
+            for t in [Terminal::Drain, Terminal::Source] {
+                let pd = pin_drawn(&s, &Variant::damaged(sc.clone(), &d).at(t)).unwrap();
+                match (&pd, s.inputs().contains(&gate)) {
+                    (Some(p), true) => {
+                        assert_eq!(p.pins.len(), 1, "{c} {d}: {p:?}");
+                        assert_eq!((p.pins[0].pin.as_str(), p.pins[0].terminal), (gate.as_str(), "gate"));
+                        assert!(p.reason().contains(&format!("from pin {gate}'s driver")), "{}", p.reason());
+                    }
+                    (None, false) => {}
+                    _ => panic!("{c} {d} {t:?} (gate {gate}): {pd:?}"),
+                }
+            }
+            if !s.inputs().contains(&gate) {
+                inner.push(d);
+            }
+        }
+        if !inner.is_empty() {
+            left.push(format!("{} {}", short(c), inner.join(", ")));
+        }
+    }
+    let line = format!("internal-source devices: {}.", left.join("; "));
+    println!("{line}");
+    assert!(readme.contains(&line), "README lacks: {line}");
+    // A device that is not a MOS device is an error, never a verdict.
+    let s = Setup::new(&kit, &runner, CELLS[1]).unwrap();
+    assert!(pin_drawn(&s, &Variant::damaged(sc, "X9")).is_err());
+}

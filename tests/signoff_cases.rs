@@ -96,17 +96,9 @@ fn as_path_case(name: &str, dir: &Path, flags: &[(String, String)], load: &str) 
     let case: Vec<&str> = flag(flags, "--case");
     let netlist = one("--netlist");
     assert!(dir.join(netlist).is_file(), "{name}: {netlist} in {}", dir.display());
-    let line = [
-        name,
-        netlist,
-        one("--top"),
-        one("--from"),
-        one("--to"),
-        &case.join(" "),
-        one("--input-transition"),
-        load,
-    ]
-    .join("\t");
+    let line =
+        [name, netlist, one("--top"), one("--from"), one("--to"), &case.join(" "), one("--input-transition"), load]
+            .join("\t");
     let header = meltcalc::verify::path::MANIFEST_HEADER.join("\t");
     read_manifest(&format!("{header}\n{line}\n")).unwrap().remove(0)
 }
@@ -177,12 +169,14 @@ fn mis_path_default_mode_within_the_path_bound() {
 }
 
 /// c-damaged-driver: the nor2_4 variants the case names (`meltcalc characterize` with the case's
-/// cell and levels) miss the path bound as a stage of a path, so the job writes no Liberty for
-/// them: each is reported not timable in a path, with the errors the in-path check measured. At
-/// the case's own points (0.05 ns input, its two loads, arc A -> Y with B held at 0) the check
-/// times the case's three stages: its calculator must equal the case's (OpenSTA 3.1.0, the
-/// project's agreement bound) and its ngspice the case's transistor-level figures (the path bound),
-/// and the points past the path bound are the case's.
+/// cell and levels) have their breakdown source's gate on input pin A, so the job writes no
+/// Liberty for them: each is reported not timable in a path, decided from the netlist (no in-path
+/// run in the job). The test still times them with the in-path check (`in_path::check`, as the
+/// job times an internal-source variant): at the case's own points (0.05 ns input, its two
+/// loads, arc A -> Y with B held at 0) the check times the case's three stages: its calculator
+/// must equal the case's (OpenSTA 3.1.0, the project's agreement bound) and its ngspice the
+/// case's transistor-level figures (the path bound), the points past the path bound are the
+/// case's, and the pin currents it measures are Table I's.
 #[test]
 fn damaged_driver_variants_are_not_written_for_path_use() {
     use meltcalc::characterize::{Outcome, Setup, Variant, benches, characterize_variant, in_path};
@@ -218,8 +212,9 @@ fn damaged_driver_variants_are_not_written_for_path_use() {
         let md = std::fs::read_to_string(out.join(format!("meltcalc_{name}__tt_025C_1v80.md"))).unwrap();
         assert!(!lib.exists(), "{} written", lib.display());
         assert!(md.contains("not timable in a path: no Liberty written"), "{name}: {md}");
+        assert!(md.contains("(gate on pin A) draws DC current from pin A's driver"), "{name}: {md}");
         let row = csv.lines().find(|l| l.contains(&format!(",{name},"))).unwrap_or_else(|| panic!("{name} in {csv}"));
-        assert!(row.contains(",not timable in a path,"), "{row}");
+        assert!(row.contains(",not timable in a path,") && row.contains("pin A's driver"), "{row}");
         let Outcome::Timable(c) = characterize_variant(&f.runner, &setup, &v).unwrap() else {
             panic!("{name}: timable as a cell, as the case says")
         };
@@ -232,11 +227,18 @@ fn damaged_driver_variants_are_not_written_for_path_use() {
             let p = ip
                 .points
                 .iter()
-                .find(|p| p.arc == "A -> Y when !B" && p.slew == 0.05 && p.load == *load && p.input_rises == *input_rises)
+                .find(|p| {
+                    p.arc == "A -> Y when !B" && p.slew == 0.05 && p.load == *load && p.input_rises == *input_rises
+                })
                 .unwrap_or_else(|| panic!("{name}: no in-path point at {load} pF"));
             let edge = if *input_rises { "rise" } else { "fall" };
             let id = format!("case.damaged_driver.{netlist}.{load}.{edge}");
-            figs.push(DCALC_VS_STA.figure(format!("{id}.calc"), p.calc, *calc, "in-path calc vs the case's calculator"));
+            figs.push(DCALC_VS_STA.figure(
+                format!("{id}.calc"),
+                p.calc,
+                *calc,
+                "in-path calc vs the case's calculator",
+            ));
             figs.push(PATH_VS_SPICE.figure(format!("{id}.spice"), p.spice, *spice, "in-path ngspice vs the case's"));
             let miss = PATH_VS_SPICE.figure(&id, p.calc, p.spice, "in-path calc vs ngspice, as the case's error");
             let case_miss = PATH_VS_SPICE.figure(&id, *calc, *spice, "the case's calculator vs its transistor level");
@@ -267,7 +269,8 @@ fn case_rows(readme: &str) -> Vec<(String, f64, bool, f64, f64)> {
         .map(|l| l.trim_matches('|').split('|').map(str::trim).collect())
         .collect();
     let col = |name: &str| rows[0].iter().position(|h| h.starts_with(name)).unwrap_or_else(|| panic!("column {name}"));
-    let (n, l, e, c, t) = (col("netlist"), col("L (pF)"), col("edge at out"), col("calculator"), col("transistor level"));
+    let (n, l, e, c, t) =
+        (col("netlist"), col("L (pF)"), col("edge at out"), col("calculator"), col("transistor level"));
     rows[1..]
         .iter()
         .map(|r| {
@@ -297,9 +300,15 @@ fn pin_current_figures(name: &str, ip: &meltcalc::characterize::in_path::InPath,
         if p.arc.starts_with(&format!("{gate} -> ")) {
             from_gate += 1;
             for (k, at) in ["low", "high"].iter().enumerate() {
-                figs.push(BSOURCE.figure(format!("{id}.{at}"), measured[k], sc.current(v[k]), "pin current vs Table I"));
+                figs.push(BSOURCE.figure(
+                    format!("{id}.{at}"),
+                    measured[k],
+                    sc.current(v[k]),
+                    "pin current vs Table I",
+                ));
             }
-            let swapped = BSOURCE.figure(format!("{id}.swapped"), measured[1], sc.current(v[0]), "low and high exchanged");
+            let swapped =
+                BSOURCE.figure(format!("{id}.swapped"), measured[1], sc.current(v[0]), "low and high exchanged");
             assert!(!swapped.met(), "the check sees low and high exchanged: {}", swapped.line());
         } else {
             for (k, at) in ["low", "high"].iter().enumerate() {
@@ -328,4 +337,84 @@ fn fresh_cells_pass_the_in_path_check() {
         check_all(&figs);
         assert!(ip.met());
     }
+}
+
+/// c-written-variant-driver: nand3_1 N1 on X2 (the case's `meltcalc characterize` command) has
+/// its breakdown source's gate on input pin C, so pin C's driver supplies the source's DC
+/// current and the variant's delay depends on that driver (the case's table: within the path
+/// bound with inv_2 as driver, past it with a fresh nand3_1 or o2bb2ai_1, or three such pins on
+/// one driver). The job must write no Liberty for it: its status is not timable in a path, the
+/// reason names pin C (the pin the case names as the gate), decided from the netlist with no
+/// in-path run, and it writes nothing half (the variant's report whole, no .lib, no other file).
+#[test]
+fn written_variant_driver_case_is_not_written_for_path_use() {
+    use meltcalc::characterize::{Setup, Variant, in_path};
+    let dir = shared_case("written-variant-driver");
+    let readme = std::fs::read_to_string(dir.join("README.md")).unwrap();
+    let at = readme.find("`meltcalc characterize").expect("the case's characterize command") + 1;
+    let cmd = &readme[at..at + readme[at..].find('`').unwrap()];
+    let words: Vec<&str> = cmd.split_whitespace().skip(1).collect();
+    let arg = |f: &str| words[words.iter().position(|w| *w == f).unwrap_or_else(|| panic!("{cmd}: no {f}")) + 1];
+    let (cell, level, device) = (arg("--cell"), arg("--level"), arg("--device"));
+    // The pin the case names as the source's gate: "gate = pin C".
+    let g = readme.find("gate = pin ").expect("the case names the gate pin") + "gate = pin ".len();
+    let pin: String = readme[g..].chars().take_while(|c| c.is_ascii_alphanumeric() || *c == '_').collect();
+    // The case's table has rows past the path bound (its calculator against its transistor level).
+    let rows = case_rows(&readme);
+    let past = rows.iter().filter(|r| !PATH_VS_SPICE.figure("case.written_variant_driver", r.3, r.4, "").met()).count();
+    println!("c-written-variant-driver: {past} of {} rows of the case's table past the path bound", rows.len());
+    assert!(past > 0 && rows.len() >= 10, "the case's ten rows, some past the bound");
+
+    let out = scratch("case_written_variant_driver");
+    let mut args = words.clone();
+    args.extend(["--out", out.to_str().unwrap()]);
+    let run = Command::new(env!("CARGO_BIN_EXE_meltcalc")).args(&args).env("MELTCALC_WORK", work()).output().unwrap();
+    let (stdout, err) = (String::from_utf8_lossy(&run.stdout), String::from_utf8_lossy(&run.stderr));
+    assert!(run.status.success(), "meltcalc {}: {err}", args.join(" "));
+    let name = format!("{cell}__obd_{}_{}", level.to_ascii_lowercase(), device.to_ascii_lowercase());
+    let lib = out.join(format!("meltcalc_{name}__tt_025C_1v80.lib"));
+    let md_path = lib.with_extension("md");
+    assert!(!lib.exists(), "{} written", lib.display());
+    let md = std::fs::read_to_string(&md_path).unwrap();
+    println!("{}", md.lines().find(|l| l.starts_with("The breakdown source")).unwrap_or_default());
+    for want in [
+        "not timable in a path: no Liberty written".to_string(),
+        format!("gate on pin {pin}"),
+        format!("DC current from pin {pin}'s driver"),
+        "no in-path run".into(),
+        "not a claim about sky130 silicon".into(),
+        "dc.md has every state's DC transfer curve.\n".into(),
+    ] {
+        assert!(md.contains(&want), "{name}'s report lacks `{want}`:\n{md}");
+    }
+    assert!(md.contains("| C -> Y | A&B |"), "the report keeps its tables' DC levels per arc:\n{md}");
+    let csv = std::fs::read_to_string(out.join("variants.csv")).unwrap();
+    let row = csv.lines().find(|l| l.contains(&format!(",{name},"))).unwrap_or_else(|| panic!("{name} in {csv}"));
+    assert!(row.contains(",not timable in a path,") && row.contains(&format!("pin {pin}'s driver")), "{row}");
+    // Its tables were measured: the row keeps their change against the fresh cell.
+    let fields: Vec<&str> = row.split(',').collect();
+    assert!(fields[10].parse::<f64>().is_ok(), "{row}");
+    let said =
+        format!("{level} on {device}: not timable in a path: the breakdown source on {device} (gate on pin {pin})");
+    assert!(err.contains(&said), "stderr lacks `{said}`:\n{err}");
+    // Nothing half: the fresh cell's Liberty and report, the variant's report, the job's
+    // reports and DC data; no other Liberty, no temporary file.
+    let fresh = format!("meltcalc_{cell}__tt_025C_1v80");
+    for p in files_under(&out, None) {
+        let f = p.strip_prefix(&out).unwrap().to_string_lossy().into_owned();
+        let ok = f == format!("{fresh}.lib")
+            || f == format!("{fresh}.md")
+            || f == format!("meltcalc_{name}__tt_025C_1v80.md")
+            || ["variants.md", "variants.csv", "dc.md", "dc.csv"].contains(&f.as_str())
+            || (f.starts_with("dc_curves/") && f.ends_with(".csv"))
+            || (f.starts_with("dc_plots/") && f.ends_with(".svg"));
+        assert!(ok, "{f}: not a file the job should leave");
+        assert!(stdout.contains(&p.display().to_string()), "{f} written but not named on stdout");
+    }
+    // The same verdict from the library, from the netlist alone.
+    let f = fixture();
+    let setup = Setup::new(&meltcalc::kit::Kit::locate().unwrap(), &f.runner, cell).unwrap();
+    let sc = meltcalc::scenario::by_level(level).unwrap();
+    let pd = in_path::pin_drawn(&setup, &Variant::damaged(sc, device)).unwrap().expect("refused from the netlist");
+    assert_eq!(pd.pins.iter().map(|p| p.pin.as_str()).collect::<Vec<_>>(), [pin.as_str()]);
 }

@@ -75,9 +75,14 @@ fn committed_variant_report_agrees_with_the_sample() {
         let mut row =
             meltcalc::write::summary::Row::new(&d.setup().base.name, &d.variant, &d.outcome, Some(&d.fresh().fresh))
                 .unwrap();
-        // As the job does: a variant timable as a cell is written only when it passes in a path.
-        if let Some(c) = d.timable() {
-            let ip = in_path::check(&f.runner, d.setup(), &benches(d.setup(), &d.variant).unwrap(), c, &driver).unwrap();
+        // As the job does: a variant timable as a cell is written only when its source has no
+        // terminal on an input pin (decided from the netlist) and it passes in a path.
+        if let Some(pd) = d.timable().and(in_path::pin_drawn(d.setup(), &d.variant).unwrap()) {
+            println!("{}: {}", d.tag(), pd.reason());
+            row.refuse_pin_drawn(&pd);
+        } else if let Some(c) = d.timable() {
+            let ip =
+                in_path::check(&f.runner, d.setup(), &benches(d.setup(), &d.variant).unwrap(), c, &driver).unwrap();
             println!("{}: {}", d.tag(), ip.describe());
             if !ip.met() {
                 row.refuse_in_path(&ip);

@@ -168,3 +168,84 @@ fn stages(name: &str, edge: &str, p: &PathRun, e: &EdgeSim, g: &EdgeSim, calc_at
         );
     }
 }
+
+/// The rows of reports/internal_source_paths.md: per row of
+/// tests/cases/internal_source/paths.tsv and input edge, (case, input rises, calc, ngspice). Err
+/// names a row missing, doubled or one whose numbers do not parse.
+fn internal_source_rows(md: &str, manifest: &str) -> Result<Vec<(String, bool, f64, f64)>, String> {
+    let rows: Vec<Vec<&str>> = md
+        .lines()
+        .filter(|l| l.starts_with("| ") && !l.starts_with("| case"))
+        .map(|l| l.trim_matches('|').split('|').map(str::trim).collect())
+        .collect();
+    let cases = meltcalc::verify::path::read_manifest(manifest).map_err(|e| e.to_string())?;
+    let mut out = Vec::new();
+    for c in &cases {
+        for (edge, rises) in [("rise", true), ("fall", false)] {
+            let found: Vec<&Vec<&str>> = rows.iter().filter(|r| r[0] == c.name && r.get(1) == Some(&edge)).collect();
+            let [r] = found.as_slice() else {
+                return Err(format!("{} rows of {} input {edge}", found.len(), c.name));
+            };
+            let num =
+                |k: usize| r.get(k).and_then(|x| x.parse::<f64>().ok()).ok_or(format!("{} {edge}: column {k}", c.name));
+            out.push((c.name.clone(), rises, num(3)?, num(4)?));
+        }
+    }
+    if out.len() != rows.len() {
+        return Err(format!("{} rows for {} points of the manifest", rows.len(), out.len()));
+    }
+    Ok(out)
+}
+
+/// Internal-source variants the job writes (xor2_1 P1 on X2: its breakdown source runs from the
+/// internal node a_35_297# to X; mux2i_1 P2 on X4) in paths other than the in-path check's: other
+/// drivers and loads, three such pins on one driver, both senses, calc against the whole transistor-level
+/// path (`reports/internal_source_paths.md`, made outside CI by `examples/internal_source_paths.rs`;
+/// no run here). Every point of the committed manifest must stand in the report within the path
+/// bound; a report with a row dropped or a number garbled fails, and one pushed past the bound
+/// misses.
+#[test]
+fn internal_source_variant_in_other_paths_as_reported() {
+    let md = std::fs::read_to_string(root().join("reports/internal_source_paths.md")).unwrap();
+    let manifest = std::fs::read_to_string(root().join("tests/cases/internal_source/paths.tsv")).unwrap();
+    // Each variant the report names is one whose source touches no input pin, by the job's rule.
+    let runner = meltcalc::run::Runner::new(&work()).unwrap();
+    let kit = meltcalc::kit::Kit::locate().unwrap();
+    let named: Vec<&str> = md.lines().filter_map(|l| l.strip_prefix("Variant `")?.split('`').next()).collect();
+    assert!(named.len() >= 2, "{named:?}");
+    for n in &named {
+        let (cell, level, device, t) = meltcalc::deck::split_damaged_name(n).unwrap();
+        let setup = meltcalc::characterize::Setup::new(&kit, &runner, cell).unwrap();
+        let device = device.to_ascii_uppercase();
+        let v = meltcalc::characterize::Variant::damaged(meltcalc::scenario::by_level(level).unwrap(), &device).at(t);
+        assert!(meltcalc::characterize::in_path::pin_drawn(&setup, &v).unwrap().is_none(), "{n}");
+    }
+    let rows = internal_source_rows(&md, &manifest).unwrap();
+    let figs: Vec<_> = rows
+        .iter()
+        .map(|(c, rises, calc, spice)| {
+            let edge = if *rises { "rise" } else { "fall" };
+            PATH_VS_SPICE.figure(format!("internal_source.{c}.{edge}"), *calc, *spice, "calc vs ngspice, as reported")
+        })
+        .collect();
+    for f in &figs {
+        println!("{}", f.line());
+    }
+    let paths = meltcalc::verify::path::read_manifest(&manifest).unwrap().len();
+    assert_eq!(figs.len(), 2 * paths, "{paths} paths, both edges");
+    assert!(paths >= 70, "{paths} paths");
+    check_all(&figs);
+    // Garbled: a row dropped, a number unreadable, a row doubled.
+    let row = md.lines().find(|l| l.starts_with("| nand_b0_0.2_0.005 | rise |")).unwrap();
+    for bad in [
+        md.replace(&format!("{row}\n"), ""),
+        md.replace(row, &row.replacen("| 0.", "| x.", 1)),
+        md.replace(row, &format!("{row}\n{row}")),
+    ] {
+        let e = internal_source_rows(&bad, &manifest).unwrap_err();
+        println!("garbled: {e}");
+    }
+    // Planted: one point's calc 11 % above its ngspice misses.
+    let (c, rises, _, spice) = &rows[0];
+    assert!(!PATH_VS_SPICE.figure(format!("internal_source.{c}.{rises}"), spice * 1.11, *spice, "planted").met());
+}

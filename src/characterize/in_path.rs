@@ -10,13 +10,24 @@
 //! netlists, the variant's breakdown source as characterised), both input edges, within the
 //! path bound (`PATH_VS_SPICE`, P2). A variant with any point past it is not written: it is
 //! reported with its measured path errors and the DC current its pins draw from their drivers.
+//!
+//! A variant whose breakdown source has a terminal on an input pin (`pin_drawn`, decided from
+//! the netlist before any run of this check) is never written for path use: the DC current it
+//! passes through that pin comes from the pin's driver, so its delay depends on the driver's
+//! strength and fanout, which Liberty does not carry; one driver's check cannot vouch for
+//! another (`../shared/cases/c-written-variant-driver`: nand3_1 N1 on X2, gate on C, within the
+//! bound with inv_2 as driver and past it with a fresh nand3_1 or o2bb2ai_1, or three such pins
+//! on one driver). Only a variant whose source sits on internal nodes, output pins or rails,
+//! whose driver sees the pin's capacitance alone as for a fresh cell, is timed here.
 
-use crate::characterize::{Characterized, Setup};
+use crate::characterize::{Characterized, Setup, Variant};
 use crate::dcalc::{Constraints, Dcalc, MinMax, Mode, Rf};
+use crate::deck::Terminal;
 use crate::deck::bench::Bench;
 use crate::deck::stimulus::{Stimulus, TMAX_NS};
 use crate::err;
 use crate::error::Result;
+use crate::kit::topology::{PinTerminal, pin_terminals, source_nodes};
 use crate::liberty::model::{Direction, Library, TimingSense};
 use crate::run::Runner;
 use crate::verify::bound::PATH_VS_SPICE;
@@ -95,11 +106,7 @@ impl InPath {
 
     /// The largest DC current (A, by magnitude, signed) any arc's input pin draws from its driver.
     pub fn pin_current(&self) -> f64 {
-        self.points
-            .iter()
-            .flat_map(|p| [p.i_low, p.i_high])
-            .max_by(|a, b| a.abs().total_cmp(&b.abs()))
-            .unwrap_or(0.0)
+        self.points.iter().flat_map(|p| [p.i_low, p.i_high]).max_by(|a, b| a.abs().total_cmp(&b.abs())).unwrap_or(0.0)
     }
 
     /// One line: the worst point and the largest pin current.
@@ -128,6 +135,47 @@ fn rank(p: &Point) -> f64 {
     if e.is_nan() { f64::INFINITY } else { e }
 }
 
+/// A damaged variant not written for path use because its breakdown source has a terminal on
+/// an input pin (`kit::topology::pin_terminals`).
+#[derive(Debug, Clone, PartialEq)]
+pub struct PinDrawn {
+    /// The variant's cell name, as its Liberty would have had it.
+    pub cell: String,
+    pub device: String,
+    pub pins: Vec<PinTerminal>,
+}
+
+impl PinDrawn {
+    /// "the breakdown source on X2 (gate on pin C) draws DC current from pin C's driver; ..."
+    pub fn reason(&self) -> String {
+        let on: Vec<String> = self.pins.iter().map(|p| format!("{} on pin {}", p.terminal, p.pin)).collect();
+        let from: Vec<String> = self.pins.iter().map(|p| format!("pin {}'s driver", p.pin)).collect();
+        format!(
+            "the breakdown source on {} ({}) draws DC current from {}; its delay depends on the driver's strength and \
+             fanout, which Liberty does not carry, so it is not written for path use (decided from the netlist: no \
+             in-path run)",
+            self.device,
+            on.join(", "),
+            from.join(" and ")
+        )
+    }
+}
+
+/// Whether a variant is refused for path use by its topology: Some when its breakdown source
+/// (`v.terminal`'s channel terminal and the gate) has a terminal on one of the cell's input
+/// pins; None for a fresh cell or a source on internal nodes, output pins or rails, which the
+/// in-path check (`check`) then times. Errors: those of a device that is not a MOS device.
+pub fn pin_drawn(setup: &Setup, v: &Variant) -> Result<Option<PinDrawn>> {
+    let Some(sc) = &v.scenario else { return Ok(None) };
+    let (g, d) = source_nodes(&setup.base, &setup.outputs(), &v.device, v.terminal == Terminal::Drain)?;
+    let pins = pin_terminals(&setup.inputs(), (&g, &d));
+    if pins.is_empty() {
+        return Ok(None);
+    }
+    let cell = crate::deck::damaged_name(&setup.base.name, sc, &v.device, v.terminal);
+    Ok(Some(PinDrawn { cell, device: v.device.clone(), pins }))
+}
+
 /// The driver cell, fresh: its setup and characterised library (cached runs).
 pub struct Driver {
     pub setup: Setup,
@@ -137,7 +185,8 @@ pub struct Driver {
 impl Driver {
     pub fn new(runner: &Runner, kit: &crate::kit::Kit) -> Result<Driver> {
         let setup = Setup::new(kit, runner, DRIVER)?;
-        let library = crate::characterize::characterize(runner, &setup, &crate::characterize::Variant::fresh())?.library;
+        let library =
+            crate::characterize::characterize(runner, &setup, &crate::characterize::Variant::fresh())?.library;
         Ok(Driver { setup, library })
     }
 }
@@ -167,7 +216,8 @@ pub fn check(runner: &Runner, setup: &Setup, benches: &[Bench], c: &Characterize
     let mut points = Vec::new();
     for (k, m) in runs.iter().enumerate() {
         let (b, slew, load) = (&benches[k / per], SLEWS_NS[k % per / LOADS_PF.len()], LOADS_PF[k % LOADS_PF.len()]);
-        let get = |name: &str| m.get(name).copied().ok_or_else(|| err!(421, "deck {}: no measure {name}", decks[k].name));
+        let get =
+            |name: &str| m.get(name).copied().ok_or_else(|| err!(421, "deck {}: no measure {name}", decks[k].name));
         let arc = b.state.arc();
         for input_rises in [true, false] {
             let edge = if input_rises { "rise" } else { "fall" };
@@ -236,9 +286,9 @@ fn calc(libs: &[Library], cell: &str, drv: &str, b: &Bench, slew: f64, load: f64
         _ => Rf::Rise,
     };
     let arr = d.arrivals_edges(&[from], &[rf]);
-    arr.at[MinMax::Max as usize][to][far as usize]
-        .map(|e| e.time)
-        .ok_or_else(|| err!(251, "in_path: the calculator reaches no {} at far through {cell} {}", far.name(), st.arc()))
+    arr.at[MinMax::Max as usize][to][far as usize].map(|e| e.time).ok_or_else(|| {
+        err!(251, "in_path: the calculator reaches no {} at far through {cell} {}", far.name(), st.arc())
+    })
 }
 
 #[cfg(test)]
@@ -246,7 +296,17 @@ mod tests {
     use super::*;
 
     fn point(arc: &str, spice: f64, calc: f64, i: f64) -> Point {
-        Point { arc: arc.into(), slew: 0.05, load: 0.005, input_rises: true, spice, calc, i_low: i, i_high: -i / 2.0, v_gd: None }
+        Point {
+            arc: arc.into(),
+            slew: 0.05,
+            load: 0.005,
+            input_rises: true,
+            spice,
+            calc,
+            i_low: i,
+            i_high: -i / 2.0,
+            v_gd: None,
+        }
     }
 
     /// The path bound's edge on each side: 1e-9 relative past it misses, as far inside passes.

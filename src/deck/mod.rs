@@ -8,7 +8,7 @@ pub mod stimulus;
 use crate::err;
 use crate::error::Result;
 use crate::kit::cell::Subckt;
-use crate::kit::topology::channel_sides;
+use crate::kit::topology::source_nodes;
 use crate::scenario::Scenario;
 
 pub const NLDM_TRAN: &str = include_str!("../../templates/nldm_tran.sp");
@@ -111,9 +111,7 @@ pub fn damaged(
     device: &str,
     at: Terminal,
 ) -> Result<(Subckt, String, String)> {
-    let (out_side, inner) = channel_sides(base, outputs, device)?;
-    let g = base.device(device).map(|d| d.gate().to_string()).unwrap_or_default();
-    let other = if at == Terminal::Drain { out_side } else { inner };
+    let (g, other) = source_nodes(base, outputs, device, at == Terminal::Drain)?;
     let mut s = base.clone();
     s.name = damaged_name(&base.name, sc, device, at);
     s.extra.push(sc.bsource(&bsource_name(device), &g, &other));

@@ -88,6 +88,36 @@ pub fn channel_sides(sub: &Subckt, outputs: &[String], device: &str) -> Result<(
     Ok(if h(&b) < h(&a) { (b, a) } else { (a, b) })
 }
 
+/// The nodes a breakdown source on `device` joins: its gate, and its output-side channel
+/// terminal (`output_side`, the gate-drain case) or the other one (gate-source).
+pub fn source_nodes(sub: &Subckt, outputs: &[String], device: &str, output_side: bool) -> Result<(String, String)> {
+    let (out_side, inner) = channel_sides(sub, outputs, device)?;
+    let g = sub.device(device).map(|d| d.gate().to_string()).unwrap_or_default();
+    Ok((g, if output_side { out_side } else { inner }))
+}
+
+/// Where a breakdown source meets one of the cell's input pins.
+#[derive(Debug, Clone, PartialEq, Eq)]
+pub struct PinTerminal {
+    pub pin: String,
+    /// The source's terminal there: "gate" or "channel terminal".
+    pub terminal: &'static str,
+}
+
+/// The input pins among a source's nodes (`source_nodes`), gate first. A source with a
+/// terminal on an input pin passes DC current through that pin, so the pin's driver supplies
+/// it: the cell's delay then depends on the driver's strength and fanout, which no NLDM table
+/// carries. Empty for a source between internal nodes, output pins or rails.
+pub fn pin_terminals(inputs: &[String], (gate, other): (&str, &str)) -> Vec<PinTerminal> {
+    let mut out = Vec::new();
+    for (node, terminal) in [(gate, "gate"), (other, "channel terminal")] {
+        if inputs.iter().any(|i| i == node) && !out.iter().any(|p: &PinTerminal| p.pin == node) {
+            out.push(PinTerminal { pin: node.to_string(), terminal });
+        }
+    }
+    out
+}
+
 /// The default device of a polarity: among the devices of that polarity whose channel reaches
 /// the first output without crossing a rail, the one gated by the first input nearest that
 /// output (fewest hops from its output-side terminal; netlist order on a tie); if none is gated
@@ -142,6 +172,55 @@ X3 n2 A Y VNB sky130_fd_pr__nfet_01v8 w=1 l=0.15
         assert_eq!(channel_sides(&sub, &o, "X1").unwrap(), ("n2".into(), "n1".into()));
         assert_eq!(channel_sides(&sub, &o, "X2").unwrap(), ("n1".into(), "VGND".into()));
         assert!(channel_sides(&sub, &o, "X9").is_err());
+    }
+
+    /// An inverter on an internal node driving the output stage (as o2bb2ai_1's X4/X9), and a
+    /// pass device whose channel joins input pin D to the output (gate internal).
+    const INNER: &str = ".subckt inner A B D VGND VNB VPB VPWR Y
+X0 VPWR A n1 VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15
+X1 n1 A VGND VNB sky130_fd_pr__nfet_01v8 w=1 l=0.15
+X2 Y n1 n2 VNB sky130_fd_pr__nfet_01v8 w=1 l=0.15
+X3 n2 B VGND VNB sky130_fd_pr__nfet_01v8 w=1 l=0.15
+X4 VPWR n1 Y VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15
+X5 D n1 Y VNB sky130_fd_pr__nfet_01v8 w=1 l=0.15
+.ends
+";
+
+    /// The input pins a source on `device` meets: (pin, terminal) pairs.
+    fn touched(net: &str, name: &str, inputs: &[&str], device: &str, output_side: bool) -> Vec<(String, &'static str)> {
+        let sub = read_subckt(net, name).unwrap();
+        let nodes = source_nodes(&sub, &s(&["Y"]), device, output_side).unwrap();
+        pin_terminals(&s(inputs), (&nodes.0, &nodes.1)).into_iter().map(|p| (p.pin, p.terminal)).collect()
+    }
+
+    #[test]
+    fn a_source_with_a_terminal_on_an_input_pin_is_found_on_each_side_of_the_rule() {
+        let nand = ["A", "B", "C"];
+        // Gate on a pin, gate-drain and gate-source: nand3's X2 (gate C, drain n1, source VGND)
+        // and X3 (gate A, drain Y, source n2).
+        assert_eq!(touched(NAND3, "nand3", &nand, "X2", true), [("C".to_string(), "gate")]);
+        assert_eq!(touched(NAND3, "nand3", &nand, "X2", false), [("C".to_string(), "gate")]);
+        assert_eq!(touched(NAND3, "nand3", &nand, "X3", true), [("A".to_string(), "gate")]);
+        assert_eq!(touched(NAND3, "nand3", &nand, "X0", false), [("A".to_string(), "gate")]);
+        let inner = ["A", "B", "D"];
+        // Internal gate, channel terminals on the output, an internal node or a rail: none.
+        for (dev, out_side) in [("X2", true), ("X2", false), ("X4", true), ("X4", false)] {
+            assert!(touched(INNER, "inner", &inner, dev, out_side).is_empty(), "{dev} {out_side}");
+        }
+        // Internal gate, a channel terminal on input pin D: on the gate-source side only.
+        assert!(touched(INNER, "inner", &inner, "X5", true).is_empty());
+        assert_eq!(touched(INNER, "inner", &inner, "X5", false), [("D".to_string(), "channel terminal")]);
+        // An output pin is not an input: a source from an internal gate to Y touches none; the rule
+        // reads the inputs it is given, so dropping the inputs drops every refusal.
+        assert!(touched(NAND3, "nand3", &[], "X2", true).is_empty());
+        assert!(pin_terminals(&s(&["A", "B"]), ("n1", "Y")).is_empty());
+        // Both terminals on pins: gate first, one entry per pin.
+        let both = pin_terminals(&s(&["A", "B"]), ("A", "B"));
+        assert_eq!(
+            both.iter().map(|p| (p.pin.as_str(), p.terminal)).collect::<Vec<_>>(),
+            [("A", "gate"), ("B", "channel terminal")]
+        );
+        assert_eq!(pin_terminals(&s(&["A"]), ("A", "A")).len(), 1);
     }
 
     #[test]

@@ -151,6 +151,14 @@ impl Row {
         self.reason = ip.describe();
     }
 
+    /// The variant's tables were measured, but its breakdown source has a terminal on an input
+    /// pin (`characterize::in_path::pin_drawn`): not written for path use; the reason names the pin.
+    pub fn refuse_pin_drawn(&mut self, pd: &crate::characterize::in_path::PinDrawn) {
+        self.written = false;
+        self.in_path = false;
+        self.reason = pd.reason();
+    }
+
     fn status(&self) -> &'static str {
         match (self.written, self.in_path) {
             (true, _) => "written",
@@ -178,7 +186,10 @@ pub fn markdown(rows: &[Row], notes: &[String]) -> String {
           when a state's output does not cross one of the library's output thresholds (50 % delay, \
           20/80 % slew), and not timable in a path when, as the middle stage of a three-stage path \
           (a fresh inv_2 before and after it), the delay calculator misses ngspice by more than the \
-          path bound at one of the checked points; no Liberty is written for either.\n\n";
+          path bound at one of the checked points, or when its breakdown source has a terminal on an \
+          input pin, whose driver then supplies the source's DC current (its delay depends on the \
+          driver, which Liberty does not carry; decided from the netlist, with no in-path run); no \
+          Liberty is written for either.\n\n";
     r += "| cell | level | device | status | VOL (V) | VOH (V) |";
     for c in CLASSES {
         r += &format!(" {c} ps (%) |");

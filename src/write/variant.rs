@@ -146,9 +146,9 @@ pub fn not_in_path_report(cell: &str, ip: &crate::characterize::in_path::InPath,
          middle stage of a path, a fresh {DRIVER} driving it and another loading it, input transitions {SLEWS_NS:?} ns \
          and loads {LOADS_PF:?} pF on the path's end, the delay calculator (with the driver's and these tables) misses \
          ngspice of the same three stages by more than the path bound (P2, 10 %) at one point at least, so no Liberty \
-         is written: a breakdown source whose gate is an input pin draws DC current from the driver (no NLDM table \
-         holds it), and an output short of a rail drives the next cell with less than the full swing its table was \
-         made with. {}\n\n",
+         is written: an output short of a rail drives the next cell with less than the full swing its table was \
+         made with (a variant whose breakdown source has a terminal on an input pin is refused before this check, \
+         as its driver supplies the source's DC current). {}\n\n",
         ip.describe()
     );
     r += "| arc | input transition (ns) | load (pF) | input edge | calc (ns) | ngspice (ns) | error | pin current, input low (uA) | pin current, input high (uA) |\n|---|---|---|---|---|---|---|---|---|\n";
@@ -167,6 +167,51 @@ pub fn not_in_path_report(cell: &str, ip: &crate::characterize::in_path::InPath,
         );
     }
     r
+}
+
+/// The report of a variant timable as a cell whose breakdown source has a terminal on an input
+/// pin (`characterize::in_path::pin_drawn`): why no Liberty is written, then what its tables
+/// gave (pin capacitances, per arc state its DC levels and noise margins) as for a written one.
+pub fn pin_drawn_report(c: &Characterized, pd: &crate::characterize::in_path::PinDrawn, notes: &[String]) -> String {
+    let body = report(c, notes);
+    let rest = body.split_once("\n\n").map(|(_, r)| r).unwrap_or_default();
+    let (list, tables) = rest.split_once("\n\n").unwrap_or((rest, ""));
+    // No Liberty: the closing note on its voltage groups gives way to where the curves are.
+    let tables = tables.split("\nThe Liberty's").next().unwrap_or_default();
+    format!(
+        "# {} (not timable in a path: no Liberty written)\n\n{list}\n\n{}. Its NLDM tables were measured with an \
+         ideal source on the input, which supplies that current whatever it is; a gate-level driver supplies it at \
+         a cost that depends on its strength and on how many such pins it drives, and shifts every delay through \
+         it. What the tables gave:\n\n{tables}\ndc.md has every state's DC transfer curve.\n",
+        c.library.name,
+        upper_first(&pd.reason())
+    )
+}
+
+fn upper_first(s: &str) -> String {
+    let mut c = s.chars();
+    c.next().map(|f| f.to_uppercase().chain(c).collect()).unwrap_or_default()
+}
+
+/// Write `<out>/<library>.md` (no Liberty) for a variant refused for path use by its topology;
+/// returns its path.
+pub fn write_pin_drawn(
+    out: &Path,
+    c: &Characterized,
+    pd: &crate::characterize::in_path::PinDrawn,
+    v: &Variant,
+    ngspice: &str,
+) -> Result<PathBuf> {
+    std::fs::create_dir_all(out).map_err(|e| err!(602, "{}: {e}", out.display()))?;
+    let md = out.join(format!("{}.md", c.library.name));
+    let mut n = notes(&c.cell().name, v, ngspice);
+    n[0] = format!(
+        "{} simulated by meltcalc {} with {ngspice}: not timable in a path",
+        c.cell().name,
+        env!("CARGO_PKG_VERSION")
+    );
+    std::fs::write(&md, pin_drawn_report(c, pd, &n)).map_err(|e| err!(602, "{}: {e}", md.display()))?;
+    Ok(md)
 }
 
 /// Write `<out>/<library>.md` for a variant not timable in a path; returns its path.

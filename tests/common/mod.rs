@@ -383,7 +383,9 @@ pub fn shared_case(name: &str) -> PathBuf {
 /// ground-return control where a cell is damaged) in one ngspice batch.
 pub fn build_path_runs(dir: &Path, cases: Vec<meltcalc::verify::path::PathCase>) -> Vec<PathRun> {
     use meltcalc::characterize::{Outcome, characterize_variant};
-    use meltcalc::verify::path::{Extent, PathBench, SourceReturn, damaged_cells, damaged_subckt, path_deck, pruned_models};
+    use meltcalc::verify::path::{
+        Extent, PathBench, SourceReturn, damaged_cells, damaged_subckt, path_deck, pruned_models,
+    };
     {
         let f = fixture();
         let kit = Kit::locate().unwrap();

@@ -1,0 +1,7 @@
+module p_inv (in, b, out);
+  input in, b; output out;
+  wire a, y;
+  sky130_fd_sc_hd__inv_2 u1 (.A(in), .Y(a));
+  sky130_fd_sc_hd__xor2_1__obd_p1_x2 u2 (.A(a), .B(b), .X(y));
+  sky130_fd_sc_hd__inv_2 u3 (.A(y), .Y(out));
+endmodule

@@ -16,10 +16,15 @@ Read README.md first for the pipeline and the checks. The rules below are the pr
 - **Cells and arcs.** A cell is one name in `characterize::CELLS`; its arcs, states, `when` and `sdf_cond` come from
   its kit `function` (`src/logic/`), never from a table typed into the code. A new kind of deck is a template in `templates/`
   and a method of `deck::bench::Bench`; a new round of simulations is a step of `characterize::procedure`.
-- **In-path check.** A damaged variant timable as a cell is written only when `characterize::in_path` times every
-  arc state as the middle stage of a three-stage path (fresh inv_2 before and after, `SLEWS_NS` x `LOADS_PF`, both
-  edges) within the path bound; otherwise the job writes its report and no Liberty. A new point or driver is a
-  constant there; the verdict's edges are unit-tested in that file.
+- **In-path check.** A damaged variant timable as a cell whose breakdown source has a terminal on an input pin
+  (`characterize::in_path::pin_drawn`, from `kit::topology::pin_terminals`) is never written for path use: that
+  pin's driver supplies the source's DC current, so the delay depends on the driver's strength and fanout, which
+  Liberty does not carry, and one driver's check cannot vouch for another (`../shared/cases/c-written-variant-driver`).
+  It is decided from the netlist before any in-path run; its tables are still measured for the report. Any other
+  damaged variant is written only when `characterize::in_path` times every arc state as the middle stage of a
+  three-stage path (fresh inv_2 before and after, `SLEWS_NS` x `LOADS_PF`, both edges) within the path bound;
+  otherwise the job writes its report and no Liberty. A new point or driver is a constant there; the verdict's edges
+  are unit-tested in that file, the topology rule in `kit::topology` and on the kit's cells in `tests/kit.rs`.
 - **DC transfer.** The DC rounds live in `src/dc/` (a concern of its own, not a branch of `characterize`): a new round
   is a function of `dc::procedure` handed every bench at once, a new DC deck a template with the line
   `* meltcalc: strict convergence` and a method of `Bench`. Stopping rules are counts (rounds, points, a voltage
