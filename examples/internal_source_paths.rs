@@ -2,11 +2,11 @@
 //! channel terminal the output or an internal node), which the job writes, in paths other than
 //! the in-path check's: other drivers
 //! (fresh nand3_1, o2bb2ai_1), a driver with three such pins, other loads (nand3_1, a fanout of
-//! four fresh cells), both senses of the arc (xor2_1 P1 on X2, mux2i_1 P2 on X4 and N2 on X5), the calculator (default mode, the fresh samples'
+//! four fresh cells), both senses of the arc (xor2_1 P1 on X2, mux2i_1 P2 on X4 and N2 on X5, fa_1 P1 on X14), the calculator (default mode, the fresh samples'
 //! libraries and the variant's tables) against ngspice of the whole transistor-level path with
 //! the variant's breakdown source. `cargo run --release --example internal_source_paths [WORK]`
 //! writes reports/internal_source_paths.md from tests/cases/internal_source/paths.tsv. Run
-//! outside CI (118 path decks, both edges each, and the variants' characterisation); CI reads
+//! outside CI (152 path decks, both edges each, and the variants' characterisation); CI reads
 //! the committed report (tests/signoff_damaged_paths.rs checks every row against the bound).
 //! The report holds no run cost, so a rerun on the same inputs writes the same text.
 
@@ -118,7 +118,8 @@ fn main() {
            its side input B, so both senses of the arc (xor2_1 P1 on X2); the `m_` netlists the same through \
            mux2i_1's S (`a01`/`a10`: A0 and A1 held, both senses), and `m_a1nand`, `m_a1fan` through its A1 with S \
            at 1 (a nand3_1 driving one or three instances), on mux2i_1 P2 on X4; the `n_` netlists as the `m_` ones \
-           on mux2i_1 N2 on X5, through A0 with S at 0 in place of A1. Bound: 10 % per path (P2).\n\n\
+           on mux2i_1 N2 on X5, through A0 with S at 0 in place of A1; the `f_` netlists as the first ones on \
+           fa_1 P1 on X14, through A to SUM, CIN at 0 and B its side input. Bound: 10 % per path (P2).\n\n\
            | case | input edge | out edge | calc (ns) | ngspice (ns) | error | of the bound |\n\
            |---|---|---|---|---|---|---|\n";
     for r in &rows {

@@ -198,7 +198,7 @@ fn internal_source_rows(md: &str, manifest: &str) -> Result<Vec<(String, bool, f
 }
 
 /// Internal-source variants the job writes (xor2_1 P1 on X2: its breakdown source runs from the
-/// internal node a_35_297# to X; mux2i_1 P2 on X4 and N2 on X5) in paths other than the in-path check's: other
+/// internal node a_35_297# to X; mux2i_1 P2 on X4 and N2 on X5; fa_1 P1 on X14) in paths other than the in-path check's: other
 /// drivers and loads, three such pins on one driver, both senses, calc against the whole transistor-level
 /// path (`reports/internal_source_paths.md`, made outside CI by `examples/internal_source_paths.rs`;
 /// no run here). Every point of the committed manifest must stand in the report within the path
@@ -212,7 +212,7 @@ fn internal_source_variant_in_other_paths_as_reported() {
     let runner = meltcalc::run::Runner::new(&work()).unwrap();
     let kit = meltcalc::kit::Kit::locate().unwrap();
     let named: Vec<&str> = md.lines().filter_map(|l| l.strip_prefix("Variant `")?.split('`').next()).collect();
-    assert!(named.len() >= 3, "{named:?}");
+    assert!(named.len() >= 4, "{named:?}");
     for n in &named {
         let (cell, level, device, t) = meltcalc::deck::split_damaged_name(n).unwrap();
         let setup = meltcalc::characterize::Setup::new(&kit, &runner, cell).unwrap();
@@ -233,7 +233,7 @@ fn internal_source_variant_in_other_paths_as_reported() {
     }
     let paths = meltcalc::verify::path::read_manifest(&manifest).unwrap().len();
     assert_eq!(figs.len(), 2 * paths, "{paths} paths, both edges");
-    assert!(paths >= 118, "{paths} paths");
+    assert!(paths >= 152, "{paths} paths");
     check_all(&figs);
     // Garbled: a row dropped, a number unreadable, a row doubled.
     let row = md.lines().find(|l| l.starts_with("| nand_b0_0.2_0.005 | rise |")).unwrap();
