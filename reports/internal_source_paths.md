@@ -7,8 +7,9 @@ Written outside CI by `cargo run --release --example internal_source_paths` (`ex
 Variant `sky130_fd_sc_hd__xor2_1__obd_p1_x2`: its breakdown source runs from a_35_297# to X, no input pin.
 Variant `sky130_fd_sc_hd__mux2i_1__obd_p2_x4`: its breakdown source runs from a_283_205# to a_204_297#, no input pin.
 Variant `sky130_fd_sc_hd__mux2i_1__obd_n2_x5`: its breakdown source runs from a_283_205# to a_27_47#, no input pin.
+Variant `sky130_fd_sc_hd__fa_1__obd_p1_x14`: its breakdown source runs from a_995_47# to SUM, no input pin.
 
-Each netlist of `tests/cases/internal_source/` (its `paths.tsv` row: input transition, load on `out`, side inputs held) run whole in ngspice with the variant's breakdown source, the input ramped rising then falling; calc is `meltcalc dcalc`'s default mode on the fresh samples and the variant's tables. Netlists: `p_inv` (fresh inv_2 -> variant A -> inv_2, the in-path check's own structure), `p_nand` (driver a fresh nand3_1), `p_o2bb` (driver a fresh o2bb2ai_1 through B1), `p_nandfan` (the nand3_1 driving A of three instances of the variant), `p_loadnand` (load a fresh nand3_1), `p_loadfan` (driver nand3_1; the variant loaded by inv_2, two nand3_1 and an o2bb2ai_1), each through xor2_1's A, `b0`/`b1` its side input B, so both senses of the arc (xor2_1 P1 on X2); the `m_` netlists the same through mux2i_1's S (`a01`/`a10`: A0 and A1 held, both senses), and `m_a1nand`, `m_a1fan` through its A1 with S at 1 (a nand3_1 driving one or three instances), on mux2i_1 P2 on X4; the `n_` netlists as the `m_` ones on mux2i_1 N2 on X5, through A0 with S at 0 in place of A1. Bound: 10 % per path (P2).
+Each netlist of `tests/cases/internal_source/` (its `paths.tsv` row: input transition, load on `out`, side inputs held) run whole in ngspice with the variant's breakdown source, the input ramped rising then falling; calc is `meltcalc dcalc`'s default mode on the fresh samples and the variant's tables. Netlists: `p_inv` (fresh inv_2 -> variant A -> inv_2, the in-path check's own structure), `p_nand` (driver a fresh nand3_1), `p_o2bb` (driver a fresh o2bb2ai_1 through B1), `p_nandfan` (the nand3_1 driving A of three instances of the variant), `p_loadnand` (load a fresh nand3_1), `p_loadfan` (driver nand3_1; the variant loaded by inv_2, two nand3_1 and an o2bb2ai_1), each through xor2_1's A, `b0`/`b1` its side input B, so both senses of the arc (xor2_1 P1 on X2); the `m_` netlists the same through mux2i_1's S (`a01`/`a10`: A0 and A1 held, both senses), and `m_a1nand`, `m_a1fan` through its A1 with S at 1 (a nand3_1 driving one or three instances), on mux2i_1 P2 on X4; the `n_` netlists as the `m_` ones on mux2i_1 N2 on X5, through A0 with S at 0 in place of A1; the `f_` netlists as the first ones on fa_1 P1 on X14, through A to SUM, CIN at 0 and B its side input. Bound: 10 % per path (P2).
 
 | case | input edge | out edge | calc (ns) | ngspice (ns) | error | of the bound |
 |---|---|---|---|---|---|---|
@@ -248,5 +249,73 @@ Each netlist of `tests/cases/internal_source/` (its `paths.tsv` row: input trans
 | n_a0fan_0.2_0.005 | fall | rise | 0.28483 | 0.28051 | +1.54 % | 0.15 |
 | n_a0fan_0.2_0.05 | rise | fall | 0.38781 | 0.39354 | -1.46 % | 0.15 |
 | n_a0fan_0.2_0.05 | fall | rise | 0.45252 | 0.46546 | -2.78 % | 0.28 |
+| f_inv_b0_0.01_0.005 | rise | rise | 0.31796 | 0.31231 | +1.81 % | 0.18 |
+| f_inv_b0_0.01_0.005 | fall | fall | 0.14063 | 0.13961 | +0.73 % | 0.07 |
+| f_inv_b0_0.05_0.005 | rise | rise | 0.33081 | 0.32385 | +2.15 % | 0.22 |
+| f_inv_b0_0.05_0.005 | fall | fall | 0.15857 | 0.15693 | +1.05 % | 0.10 |
+| f_inv_b0_0.2_0.005 | rise | rise | 0.35054 | 0.34218 | +2.44 % | 0.24 |
+| f_inv_b0_0.2_0.005 | fall | fall | 0.21646 | 0.21287 | +1.69 % | 0.17 |
+| f_nand_b0_0.05_0.005 | rise | rise | 0.37258 | 0.36842 | +1.13 % | 0.11 |
+| f_nand_b0_0.05_0.005 | fall | fall | 0.18395 | 0.18255 | +0.77 % | 0.08 |
+| f_nand_b0_0.05_0.05 | rise | rise | 0.54032 | 0.55003 | -1.77 % | 0.18 |
+| f_nand_b0_0.05_0.05 | fall | fall | 0.25992 | 0.26679 | -2.58 % | 0.26 |
+| f_nand_b0_0.2_0.005 | rise | rise | 0.41651 | 0.40906 | +1.82 % | 0.18 |
+| f_nand_b0_0.2_0.005 | fall | fall | 0.25141 | 0.24752 | +1.57 % | 0.16 |
+| f_nand_b0_0.2_0.05 | rise | rise | 0.58425 | 0.59066 | -1.09 % | 0.11 |
+| f_nand_b0_0.2_0.05 | fall | fall | 0.32746 | 0.33175 | -1.29 % | 0.13 |
+| f_o2bb_b0_0.05_0.005 | rise | rise | 0.36842 | 0.36246 | +1.64 % | 0.16 |
+| f_o2bb_b0_0.05_0.005 | fall | fall | 0.26753 | 0.26166 | +2.24 % | 0.22 |
+| f_o2bb_b0_0.2_0.005 | rise | rise | 0.40729 | 0.39923 | +2.02 % | 0.20 |
+| f_o2bb_b0_0.2_0.005 | fall | fall | 0.32573 | 0.31912 | +2.07 % | 0.21 |
+| f_nandfan_b0_0.05_0.005 | rise | rise | 0.45184 | 0.44799 | +0.86 % | 0.09 |
+| f_nandfan_b0_0.05_0.005 | fall | fall | 0.25708 | 0.25396 | +1.23 % | 0.12 |
+| f_nandfan_b0_0.05_0.05 | rise | rise | 0.61958 | 0.62958 | -1.59 % | 0.16 |
+| f_nandfan_b0_0.05_0.05 | fall | fall | 0.33343 | 0.33826 | -1.43 % | 0.14 |
+| f_nandfan_b0_0.2_0.005 | rise | rise | 0.50359 | 0.49724 | +1.28 % | 0.13 |
+| f_nandfan_b0_0.2_0.005 | fall | fall | 0.32633 | 0.32226 | +1.26 % | 0.13 |
+| f_nandfan_b0_0.2_0.05 | rise | rise | 0.67133 | 0.67883 | -1.11 % | 0.11 |
+| f_nandfan_b0_0.2_0.05 | fall | fall | 0.40272 | 0.40656 | -0.95 % | 0.09 |
+| f_loadnand_b0_0.05_0.005 | rise | rise | 0.32967 | 0.32646 | +0.98 % | 0.10 |
+| f_loadnand_b0_0.05_0.005 | fall | fall | 0.17606 | 0.17745 | -0.78 % | 0.08 |
+| f_loadnand_b0_0.2_0.005 | rise | rise | 0.34941 | 0.34481 | +1.33 % | 0.13 |
+| f_loadnand_b0_0.2_0.005 | fall | fall | 0.23399 | 0.23336 | +0.27 % | 0.03 |
+| f_loadfan_b0_0.05_0.005 | rise | rise | 0.42588 | 0.42006 | +1.39 % | 0.14 |
+| f_loadfan_b0_0.05_0.005 | fall | fall | 0.23821 | 0.23655 | +0.70 % | 0.07 |
+| f_loadfan_b0_0.2_0.005 | rise | rise | 0.46981 | 0.46067 | +1.98 % | 0.20 |
+| f_loadfan_b0_0.2_0.005 | fall | fall | 0.30565 | 0.30156 | +1.36 % | 0.14 |
+| f_inv_b1_0.01_0.005 | rise | fall | 0.34270 | 0.34171 | +0.29 % | 0.03 |
+| f_inv_b1_0.01_0.005 | fall | rise | 0.28762 | 0.28338 | +1.50 % | 0.15 |
+| f_inv_b1_0.05_0.005 | rise | fall | 0.35689 | 0.35426 | +0.74 % | 0.07 |
+| f_inv_b1_0.05_0.005 | fall | rise | 0.30566 | 0.30092 | +1.58 % | 0.16 |
+| f_inv_b1_0.2_0.005 | rise | fall | 0.38105 | 0.37636 | +1.25 % | 0.12 |
+| f_inv_b1_0.2_0.005 | fall | rise | 0.36520 | 0.35907 | +1.71 % | 0.17 |
+| f_nand_b1_0.05_0.005 | rise | fall | 0.40538 | 0.40755 | -0.53 % | 0.05 |
+| f_nand_b1_0.05_0.005 | fall | rise | 0.33241 | 0.32891 | +1.06 % | 0.11 |
+| f_nand_b1_0.05_0.05 | rise | fall | 0.48251 | 0.49185 | -1.90 % | 0.19 |
+| f_nand_b1_0.05_0.05 | fall | rise | 0.50010 | 0.51271 | -2.46 % | 0.25 |
+| f_nand_b1_0.2_0.005 | rise | fall | 0.45308 | 0.45025 | +0.63 % | 0.06 |
+| f_nand_b1_0.2_0.005 | fall | rise | 0.40167 | 0.39561 | +1.53 % | 0.15 |
+| f_nand_b1_0.2_0.05 | rise | fall | 0.53021 | 0.53454 | -0.81 % | 0.08 |
+| f_nand_b1_0.2_0.05 | fall | rise | 0.56936 | 0.57939 | -1.73 % | 0.17 |
+| f_o2bb_b1_0.05_0.005 | rise | fall | 0.39910 | 0.39841 | +0.17 % | 0.02 |
+| f_o2bb_b1_0.05_0.005 | fall | rise | 0.42235 | 0.41572 | +1.60 % | 0.16 |
+| f_o2bb_b1_0.2_0.005 | rise | fall | 0.44066 | 0.43677 | +0.89 % | 0.09 |
+| f_o2bb_b1_0.2_0.005 | fall | rise | 0.48106 | 0.47332 | +1.64 % | 0.16 |
+| f_nandfan_b1_0.05_0.005 | rise | fall | 0.49511 | 0.49966 | -0.91 % | 0.09 |
+| f_nandfan_b1_0.05_0.005 | fall | rise | 0.41356 | 0.41047 | +0.75 % | 0.08 |
+| f_nandfan_b1_0.05_0.05 | rise | fall | 0.57224 | 0.58396 | -2.01 % | 0.20 |
+| f_nandfan_b1_0.05_0.05 | fall | rise | 0.58125 | 0.59430 | -2.20 % | 0.22 |
+| f_nandfan_b1_0.2_0.005 | rise | fall | 0.54826 | 0.54894 | -0.12 % | 0.01 |
+| f_nandfan_b1_0.2_0.005 | fall | rise | 0.48366 | 0.47899 | +0.97 % | 0.10 |
+| f_nandfan_b1_0.2_0.05 | rise | fall | 0.62540 | 0.63323 | -1.24 % | 0.12 |
+| f_nandfan_b1_0.2_0.05 | fall | rise | 0.65135 | 0.66280 | -1.73 % | 0.17 |
+| f_loadnand_b1_0.05_0.005 | rise | fall | 0.37526 | 0.37375 | +0.40 % | 0.04 |
+| f_loadnand_b1_0.05_0.005 | fall | rise | 0.30654 | 0.30614 | +0.13 % | 0.01 |
+| f_loadnand_b1_0.2_0.005 | rise | fall | 0.39942 | 0.39585 | +0.90 % | 0.09 |
+| f_loadnand_b1_0.2_0.005 | fall | rise | 0.36608 | 0.36428 | +0.49 % | 0.05 |
+| f_loadfan_b1_0.05_0.005 | rise | fall | 0.45937 | 0.46192 | -0.55 % | 0.06 |
+| f_loadfan_b1_0.05_0.005 | fall | rise | 0.38387 | 0.37685 | +1.86 % | 0.19 |
+| f_loadfan_b1_0.2_0.005 | rise | fall | 0.50707 | 0.50461 | +0.49 % | 0.05 |
+| f_loadfan_b1_0.2_0.005 | fall | rise | 0.45313 | 0.44357 | +2.16 % | 0.22 |
 
-Worst: nand_b0_0.05_0.05 input rise at -6.14 % (0.61 of the bound); 236 of 236 points within the bound.
+Worst: nand_b0_0.05_0.05 input rise at -6.14 % (0.61 of the bound); 304 of 304 points within the bound.
