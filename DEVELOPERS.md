@@ -25,6 +25,9 @@ Read README.md first for the pipeline and the checks. The rules below are the pr
   three-stage path (fresh inv_2 before and after, `SLEWS_NS` x `LOADS_PF`, both edges) within the path bound;
   otherwise the job writes its report and no Liberty. A new point or driver is a constant there; the verdict's edges
   are unit-tested in that file, the topology rule in `kit::topology` and on the kit's cells in `tests/kit.rs`.
+  Written internal-source variants in paths with other drivers and loads are rows of
+  `tests/cases/internal_source/paths.tsv` (a netlist instantiating the variant by name); `cargo run --release
+  --example internal_source_paths` rewrites `reports/internal_source_paths.md` outside CI, and CI checks its rows.
 - **DC transfer.** The DC rounds live in `src/dc/` (a concern of its own, not a branch of `characterize`): a new round
   is a function of `dc::procedure` handed every bench at once, a new DC deck a template with the line
   `* meltcalc: strict convergence` and a method of `Bench`. Stopping rules are counts (rounds, points, a voltage

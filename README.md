@@ -30,13 +30,14 @@ cargo test --release --no-fail-fast -- --nocapture          # every test and sig
 
 The first command writes `out/meltcalc_sky130_fd_sc_hd__inv_2__tt_025C_1v80.lib` with a short `.md` report, and
 for P1 on X0 only `out/meltcalc_sky130_fd_sc_hd__inv_2__obd_p1_x0__tt_025C_1v80.md`: the variant is timable as a
-cell but misses the path bound as a stage of a path (see Damaged variants, the in-path check), so no Liberty is
-written for it and the report gives every point timed; then the job's variant report `out/variants.md` and `out/variants.csv`, and its DC transfer data (`out/dc.md`, `out/dc.csv`,
+cell, but its breakdown source's gate is input pin A, so A's driver supplies the source's current and the variant's
+delay in a path depends on that driver, which Liberty does not carry (see Damaged variants); no Liberty is written
+for it and the report gives what its tables gave; then the job's variant report `out/variants.md` and `out/variants.csv`, and its DC transfer data (`out/dc.md`, `out/dc.csv`,
 `out/dc_curves/`, `out/dc_plots/`, see DC transfer below). It then prints where
 the files are, how many ngspice runs it started, their CPU time in core-seconds (user + system time of the ngspice
-processes), their wall times summed, and how long the job took (cold, an empty work folder, on two cores: `369 ngspice run(s), 26.3 core-s CPU, 27.1 s summed
-run wall, 15.9 s elapsed`, of which the in-path check of P1 is 9 runs; `taskset -c 0,1 meltcalc characterize --work
-<empty folder>`, the binary of commit d2fa236). A rerun starts no ngspice, because results are cached by a hash of the
+processes), their wall times summed, and how long the job took (cold, an empty work folder, on two cores: `360 ngspice run(s), 15.4 core-s CPU, 16.0 s summed
+run wall, 9.4 s elapsed`, no in-path run, as P1's source is on pin A; `taskset -c 2,3 meltcalc characterize --work
+<empty folder>`, the binary of commit ce7a05a). A rerun starts no ngspice, because results are cached by a hash of the
 deck text and the ngspice version: the version line `ngspice -v` prints for the ngspice first on PATH when the job
 starts, the ngspice every run of the job then starts. A job under another ngspice version reruns every deck. The key
 leaves out the work folder's own path, so a moved or copied work folder keeps its results, and it holds the model
@@ -212,9 +213,12 @@ state that does not fit the kit's netlist, an input outside 0..VDD, a missing ou
 A damaged variant is the cell's kit netlist with one ngspice B-source, I = K·V^p from Table I (`Bobd_<device>`),
 between a MOS device's gate and one of its channel terminals. It is named `<cell>__obd_<level>_<device>` (for example
 `sky130_fd_sc_hd__inv_2__obd_p1_x0`; `…_gs` with `--terminal gs`), one Liberty file per cell, scenario and device,
-so a netlist could mix fresh and damaged instances; a variant is written only when it passes the in-path check below,
-and none of the nine variants of the full job that are timable as cells does (`UNMET.md`, B7): which variants a path
-may use is what the job writes, which for the full job (every level on the default devices) is the fresh cells only.
+so a netlist could mix fresh and damaged instances. A variant is written for path use only when its breakdown source
+has no terminal on an input pin of the cell and it passes the in-path check below: which variants a path may use is
+what the job writes. Of the nine variants of the full job (every level on the default devices) that are timable as
+cells, seven have the source's gate on an input pin and two (o2bb2ai_1 P1 on X9 and fa_1 P1 on X24, gates internal)
+miss the in-path check, so the full job writes the fresh cells only (`reports/variants.md`, `UNMET.md` B7); other
+devices give written variants (below).
 
 ```sh
 meltcalc characterize --cell all --level all                 # the eight cells, fresh and the six levels, default devices
@@ -258,24 +262,68 @@ nothing is defaulted, and the job goes on with the other variants and exits 0. A
 A variant timable as a cell gets the same tables as a fresh cell: every state arc with `when`/`sdf_cond`, the worst
 groups, and pin capacitances with the breakdown leakage taken out.
 
-**The in-path check** (`src/characterize/in_path.rs`, `templates/in_path_tran.sp`). Those tables are made with an
-ideal source on the input and a capacitor on the output; in a path neither holds. A breakdown source whose gate is an
-input pin draws DC current from the pin's driver (`../shared/cases/c-damaged-driver`: nor2_4 P3's source holds its
-inv_2 driver's high level at 1.098 V), which no NLDM table holds; and an output short of a rail drives the next cell
-with less than the full-swing ramp its table was made with (the arcs of nor2_4 P3 whose gate is not the damaged one
-miss too, by -12.9 %). So before it is written, every arc state of a variant timable as a cell is timed as the middle
-stage of a three-stage path: a fresh inv_2 drives its input, a fresh inv_2 loads its output, input transitions 0.01,
-0.05 and 0.2 ns and loads 0.0005, 0.005 and 0.05 pF on the path's end, both input edges; the delay calculator (default
-mode, the fresh inv_2's tables measured in the same work folder and the variant's) against ngspice of the same three
-stages (the kit's netlists, the variant's breakdown source as characterised), each within the path bound (10 %, P2).
-The deck also measures the DC current the input pin draws from its driver with the path's input low and high, and the
-source's V(gate, drain) at the same instants: `tests/signoff_cases.rs` holds that current against I = K·V^p of Table I
-parsed from the document at those voltages (the gate pin's arcs; every other arc's pin draws none: worst 0.08 of the
-1e-5 relative bound on nor2_4 P3 and N1), and fails it with low and high exchanged. A
-variant with one point past the bound is *not timable in a path*: no Liberty is written, its `.md` report lists every
-point with that current, and the job goes on and exits 0. Fresh cells pass the same check (fresh inv_2 within 7.2 %,
-nor2_4 within 8.8 %, both at 0.2 ns and 0.0005 pF: `tests/signoff_cases.rs::fresh_cells_pass_the_in_path_check`). The full job's nine variants timable as cells all miss it (`reports/variants.md`); the check is shown
-with the fresh inv_2 as driver and load only: a weaker driver loses more of its swing to a damaged pin.
+**Sources on input pins** (`characterize::in_path::pin_drawn`, from `kit::topology::pin_terminals`). Those tables
+are made with an ideal source on the input and a capacitor on the output; in a path neither holds. A breakdown source
+with a terminal on an input pin (its gate, at either terminal, or a channel terminal) passes DC current through that
+pin, and the pin's driver supplies it: the variant's delay then depends on the driver's strength and on how many such
+pins it drives, which no Liberty table carries. `../shared/cases/c-written-variant-driver` shows it on nand3_1 N1 on
+X2 (gate on pin C): within the path bound with a fresh inv_2 as driver (+8.6 %), past it with a fresh nand3_1
+(+14.3 %), a fresh o2bb2ai_1 (+14.0 %) or a nand3_1 driving three such pins (+22.9 %), the case's own figures; a check
+with one driver cannot vouch for another. Such a variant is never written for path use: its status is *not timable in
+a path*, the reason names the pin ("the breakdown source on X2 (gate on pin C) draws DC current from pin C's driver;
+its delay depends on the driver's strength and fanout, which Liberty does not carry …"), decided from the netlist
+before any in-path run (none is run for it). Its tables are still measured: its `.md` report gives the pin
+capacitances and every state's DC levels, its rows the largest changes against the fresh cell. `tests/signoff_cases.rs`
+runs the case's command (`meltcalc characterize --cell sky130_fd_sc_hd__nand3_1 --level N1 --device X2`): no Liberty,
+that status and reason naming the pin the case names, the report whole and no other file. Over every MOS device of the
+eight cells, at both terminals, the devices whose source touches no input pin (gate on an internal node; no kit cell
+joins a channel terminal to an input pin) are the internal-source devices: o2bb2ai_1 X4, X9; mux2i_1 X4, X5; xor2_1
+X2, X8; fa_1 X14, X16, X19, X20, X24, X25. (`tests/kit.rs` checks this list against the code; the rule's edges,
+gate-source and a channel terminal on a pin included, are unit-tested in `kit::topology`.)
+
+**The in-path check** (`src/characterize/in_path.rs`, `templates/in_path_tran.sp`), for an internal-source variant
+timable as a cell. Its driver sees only the pin's capacitance, as for a fresh cell; but an output short of a rail
+drives the next cell with less than the full-swing ramp its table was made with. So before it is written, every arc
+state is timed as the middle stage of a three-stage path: a fresh inv_2 drives its input, a fresh inv_2 loads its
+output, input transitions 0.01, 0.05 and 0.2 ns and loads 0.0005, 0.005 and 0.05 pF on the path's end, both input
+edges; the delay calculator (default mode, the fresh inv_2's tables measured in the same work folder and the
+variant's) against ngspice of the same three stages (the kit's netlists, the variant's breakdown source as
+characterised), each within the path bound (10 %, P2). A variant with one point past the bound is *not timable in a
+path*: no Liberty is written, its `.md` report lists every point, and the job goes on and exits 0. The deck also
+measures the DC current the input pin draws from its driver with the path's input low and high, and the source's
+V(gate, drain) at the same instants (none for an internal source). `tests/signoff_cases.rs` times the variants of
+`../shared/cases/c-damaged-driver` (nor2_4 P3 and N1, gate on pin A, which the job refuses from the netlist) with the
+same check: it reproduces the case's calculator and transistor-level figures and its misses, and holds the pin current
+against I = K·V^p of Table I parsed from the document at those voltages (the gate pin's arcs; every other arc's pin
+draws none: worst 0.08 of the 1e-5 relative bound), and fails it with low and high exchanged. Fresh cells pass the
+same check (fresh inv_2 within 7.2 %, nor2_4 within 8.8 %, both at 0.2 ns and 0.0005 pF:
+`tests/signoff_cases.rs::fresh_cells_pass_the_in_path_check`).
+
+**Which internal-source variants are written** (run outside CI, gate-drain, the binary of ce7a05a: `meltcalc
+characterize --cell <cell> --level all --device <its internal-source devices>` for xor2_1, mux2i_1 and o2bb2ai_1,
+from the cache of runs made with the binary of 733e935, whose check of these variants is the same). Written: xor2_1
+P1 on X2 and on X8 (one source, a_35_297# to X), mux2i_1 P1 and P2 on X4 (a_283_205# to a_204_297#), N1 and N2 on
+X5 (a_283_205# to a_27_47#). Not timable in a path: mux2i_1 P1 on X5 (-12.0 % at A0 -> Y when A1&!S, 0.01 ns input
+fall, 0.05 pF), o2bb2ai_1 P1 on X4 and on X9 (one source, a_112_297# to Y: -23.2 % at B2 -> Y when !A1_N&!A2_N&!B1,
+0.01 ns input fall, 0.05 pF). Every other level on those devices is not timable. fa_1 (18 states, about 1 core-s per
+DC run, 800 to 900 core-s per variant's tables) was sampled: P1 on X24 is not timable in a path (the full job: +22.0 %
+at CIN -> SUM when !A&B, 0.01 ns input fall, 0.0005 pF); `meltcalc dc --cell sky130_fd_sc_hd__fa_1 --level P1 --level
+N1 --device X14 --device X20` (one source, a_995_47# to SUM) gives P1 timable as a cell (VOL 0.060 V, VOH 1.731 V) and
+N1 not (VOH 1.386 V), and `meltcalc characterize --cell sky130_fd_sc_hd__fa_1 --level P1 --device X14` writes fa_1 P1
+on X14 (3294 ngspice runs, 794.7 core-s CPU); fa_1's other internal-source variants were not run.
+
+**In other paths.** The in-path check uses the fresh inv_2 as driver and load. For an internal-source variant the
+driver sees the pin's capacitance only, as for a fresh cell. `reports/internal_source_paths.md` (`cargo run --release
+--example internal_source_paths` at ed58ffc) times four written variants, xor2_1 P1 on X2, mux2i_1 P2 on X4 and N2 on
+X5 and fa_1 P1 on X14, in 152 paths with other drivers (a fresh nand3_1, a fresh o2bb2ai_1, a nand3_1 driving three
+instances of the variant), other loads (a fresh nand3_1; an inv_2, two nand3_1 and an o2bb2ai_1 together), both senses
+of each arc, input transitions 0.01 to 0.2 ns and loads 0.005 and 0.05 pF: the calculator against ngspice of the whole
+path, all 304 points within the path bound, worst -6.14 % (0.61 of the bound: xor2_1 through A from a nand3_1, 0.05 ns
+input rise, 0.05 pF; fa_1 P1 on X14 at worst 0.26 of the bound).
+`tests/signoff_damaged_paths.rs::internal_source_variant_in_other_paths_as_reported` checks every row of the committed
+report in CI (no run). The written variants not timed there (xor2_1 P1 on X8, the same source as on X2; mux2i_1 P1 on
+X4 and N1 on X5) rest on the in-path check alone; so does any internal-source variant of the kit cells not listed
+above.
 
 **Reports.** Each variant gets `<library>.md` (a not-timable one only that). Each job writes `variants.md` and
 `variants.csv` to its output folder: per cell × level × device, written, not timable or not timable in a path with
@@ -292,11 +340,14 @@ edges, and against that case's table, each within max(5 %, 2 ps): cell_rise -150
 rise_transition +28.0 ps, fall_transition +45.5 ps; worst 0.031 of the bound (the fresh value cell_fall's % implies);
 a report that keeps the smallest change, planted by the test, misses by 11x to 20x the bound (`cargo test --release
 --test signoff_reference reference_variant_changes_of_the_main_job` at d8d625f). `reports/variants.md` is the summary
-of the full job (`meltcalc characterize --cell all --level all`, default devices, run outside CI at 646c607: 8 variants written, 48 not timable (nine of them not timable in a path), 1547 ngspice runs on a warm work folder;
+of the full job (`meltcalc characterize --cell all --level all`, default devices, run outside CI: 8 variants written,
+48 not timable (nine of them not timable in a path: seven refused from the netlist, two by the in-path check); 17550
+ngspice runs, 3503.6 core-s CPU, 3006 s elapsed on two cores from a work folder holding only some of the cells'
+runs, with the binary of 6213086, and again with that of ce7a05a, whose source is the same, from the cache: 0 runs;
 `tests/signoff_damaged.rs` requires the CI sample's rows of `reports/variants.csv` to be what the sample gives, the
-in-path check included). `samples/` also holds the tables of the damaged inv_2 (P1 on X0) and nand3_1 (P1 on X2) as
+refusal of sources on input pins and the in-path check included). `samples/` also holds the tables of the damaged inv_2 (P1 on X0) and nand3_1 (P1 on X2) as
 the Liberty writer gives them, for the format checks (`tests/signoff_damaged.rs`, `tests/wording.rs`): the job does not
-write them, as neither passes the in-path check.
+write them, as the source of each has its gate on an input pin (A; C).
 
 ## Delay calculator
 
@@ -465,13 +516,15 @@ rows added since), or the report it names.
 | Pin caps against the kit's shipped `capacitance`, `rise_capacitance`, `fall_capacitance`: per cell and input pin ours, the second method and the kit's, per cell the median \|error\| of ours against the kit's (6.3 % nor2_4 to 38.5 % fa_1 in `reports/pin_caps.md`; the kit's netlists have no wiring); `reports/pin_caps.md` must equal what the test computes | `signoff_tools.rs` | report, identical |
 | Sized points against a 0.1 ps step: the four corners and the middle of the grid, on the first state of every output pin of every cell, and of inv_2 P1 (each run ends at its last measure: this checks the step; a window too short loses a measure, an error) | `step.rs` | max(0.2 %, 0.1 ps) |
 | Spec: the written header (units, thresholds, derate, nom_*, operating_conditions and its process/voltage/temperature, default_max_transition, voltage_map) and pin limits (output max_transition and max_capacitance, input max_transition) of every written library (fresh and damaged) equal the kit's tt header; the corner name (`tt_025C_1v80`) matches each deck's `.lib` section, `.temp` and `Vpwr` | `spec.rs` | exact |
-| The committed samples are what characterisation writes; the default job writes no Liberty for inv_2 P1 on X0, whose report says it is not timable in a path | `cli.rs` | identical |
+| The committed samples are what characterisation writes; the default job writes no Liberty for inv_2 P1 on X0, whose report says it is not timable in a path and names pin A, its source's gate (so does P2 on X0 with `--terminal gs`) | `cli.rs` | identical |
 | 11-stage inv_2 chain: calc against OpenSTA, and both against transistor-level ngspice, rise and fall | `signoff_path.rs` | 0.1 % and 10 % |
 | Delay calculator against OpenSTA reading the same eight libraries, every committed case with its constants and with none, the reader's netlists (hierarchy, buses, escaped names, netlist ties) and a netlist Yosys/ABC generate from `tests/cases/gen_cmp.v`: every output port's arrival and slew, rise and fall, max and min | `signoff_dcalc.rs` | 0.1 % |
 | Stage table of `meltcalc dcalc --mode sta` on `../shared/cases/c-stage-slews`: every stage row (arrival and slew, rise and fall, max and min), read by its headings, against the case's `expected.tsv` and OpenSTA read per pin (`get_property`); planted: max and min slews under each other's heading. The table of a cell with unequal min and max in both orders; table lookup off the grid in both axes, in the last interval and outside, on a table whose corners differ, against worked arithmetic | `dcalc_cli.rs`, `dcalc.rs` | 0.1 %; 1e-12 |
 | SDF: OpenSTA reads the calculator's SDF of every case with no Warning or Error; its arrivals after `read_sdf` equal the calculator's and its own before. The CLI's SDF of a run that extrapolates also reads clean | `signoff_dcalc.rs`, `dcalc_cli.rs` | 1e-6 (f32) |
 | Delay calculator against ngspice of the whole transistor-level netlist, every committed case, both input edges, the default mode (`sta` measured beside it; `reports/dcalc.md`) | `signoff_dcalc.rs` | 10 % per path |
-| The cases of `../shared/cases` that time a path, read from the case folders: `c-mis-path` (reconvergent, in -> nand3_1 A and B through four inv_2) in the default mode, with and without `--from`, against the project's ngspice of the whole netlist and the case's figures (worst +0.52 %), `sta` measured with its note 835 and warning 833; `c-damaged-driver`: the case's `meltcalc characterize` writes no Liberty for nor2_4 P3 and N1 ("not timable in a path"), the in-path check reproduces the case's calculator (0.1 %) and transistor-level figures and its misses, the pin current it reports equals Table I's at the measured V(gate, drain), a driver with three inputs is error 217; fresh inv_2 and nor2_4 pass the in-path check (worst 8.8 %) | `signoff_cases.rs` | 10 % per path; 0.1 %; 1e-5 relative |
+| The cases of `../shared/cases` that time a path, read from the case folders: `c-mis-path` (reconvergent, in -> nand3_1 A and B through four inv_2) in the default mode, with and without `--from`, against the project's ngspice of the whole netlist and the case's figures (worst +0.52 %), `sta` measured with its note 835 and warning 833; `c-damaged-driver`: the case's `meltcalc characterize` writes no Liberty for nor2_4 P3 and N1 ("not timable in a path", naming pin A), the in-path check, run by the test, reproduces the case's calculator (0.1 %) and transistor-level figures and its misses, the pin current it reports equals Table I's at the measured V(gate, drain), a driver with three inputs is error 217; fresh inv_2 and nor2_4 pass the in-path check (worst 8.8 %); `c-written-variant-driver`: the case's `meltcalc characterize --cell sky130_fd_sc_hd__nand3_1 --level N1 --device X2` writes no Liberty, its status is not timable in a path with the reason naming pin C (the gate the case names), decided from the netlist, the report whole and no other file left | `signoff_cases.rs` | 10 % per path; 0.1 %; 1e-5 relative; no Liberty |
+| Which variants may be written for path use, from the netlist: over every MOS device of the eight cells at both terminals, a source with its gate on an input pin is refused naming that pin, and the rest is the README's list of internal-source devices; unit test on invented netlists: gate on a pin (gate-drain and gate-source), internal gate with terminals on the output, an internal node or a rail, a channel terminal on an input pin, both terminals on pins | `kit.rs`, `kit::topology` (unit) | exact |
+| Internal-source variants the job writes (xor2_1 P1 on X2, mux2i_1 P2 on X4 and N2 on X5, fa_1 P1 on X14) in other paths: drivers nand3_1 and o2bb2ai_1, three such pins on one driver, loads nand3_1 and a fanout of four, both senses, calc against ngspice of the whole path, read from the committed `reports/internal_source_paths.md` (made outside CI: 304 points, worst 0.61 of the bound); each variant it names touches no input pin by the job's rule; a row dropped, doubled or garbled fails | `signoff_damaged_paths.rs` | 10 % per path |
 | The in-path check's verdict: each point just inside the path bound passes and just past it fails, on each side; NaN and no point fail; one arc past among many fails the variant; its worst point and pin current are the largest in either order | `in_path.rs` (unit) | 10 % per path |
 | Synthesized cases (`tests/cases/synth`): the worst sensitisable path per input edge against ngspice of the compact transistor-level deck, default (`accurate`) mode, a miss fails (`sta` measured beside it, not offered for path sign-off); every path net toggles exactly once per edge; the `accurate` mode's slew at every net of its path against ngspice's; each stage's error split (table, input slew, load, multiple input switching) adds up within 1 % of the path delay (a diagnostic: one stage a listed miss in `UNMET.md`); each remedy raises no case's error; the committed `reports/compact_vs_whole.md` (made outside CI) holds every chosen path, both edges, within its bound | `signoff_synth.rs` | 10 % per path; 20 %; 1 % of the path; 0.5 % |
 | The synthesized netlists are what `examples/synth_cases.rs` makes from their RTL, and each is equivalent to it (SAT) | `synth_cases.rs` | identical |

@@ -5,7 +5,7 @@ Breakdown variants are named stress scenarios applied to sky130 devices, not a c
 - meltcalc 0.1.0 with ngspice-45 : Circuit level simulation program, corner tt_025C_1v80
 - job: --cell all --level all
 
-VOL is the highest and VOH the lowest DC output level over the cell's arc states (input at a rail, side inputs at their state). The change columns give, per table class, the largest |change| against the fresh cell over every timing group and grid point, in ps, and in % of the fresh value at that point. A variant is not timable when a state's output does not cross one of the library's output thresholds (50 % delay, 20/80 % slew), and not timable in a path when, as the middle stage of a three-stage path (a fresh inv_2 before and after it), the delay calculator misses ngspice by more than the path bound at one of the checked points; no Liberty is written for either.
+VOL is the highest and VOH the lowest DC output level over the cell's arc states (input at a rail, side inputs at their state). The change columns give, per table class, the largest |change| against the fresh cell over every timing group and grid point, in ps, and in % of the fresh value at that point. A variant is not timable when a state's output does not cross one of the library's output thresholds (50 % delay, 20/80 % slew), and not timable in a path when, as the middle stage of a three-stage path (a fresh inv_2 before and after it), the delay calculator misses ngspice by more than the path bound at one of the checked points, or when its breakdown source has a terminal on an input pin, whose driver then supplies the source's DC current (its delay depends on the driver, which Liberty does not carry; decided from the netlist, with no in-path run); no Liberty is written for either.
 
 | cell | level | device | status | VOL (V) | VOH (V) | cell_rise ps (%) | cell_fall ps (%) | rise_transition ps (%) | fall_transition ps (%) |
 |---|---|---|---|---|---|---|---|---|---|
@@ -68,7 +68,7 @@ VOL is the highest and VOH the lowest DC output level over the cell's arc states
 
 ## Not timable: why
 
-- sky130_fd_sc_hd__inv_2__obd_p1_x0 (P1 on X0): in a path (sky130_fd_sc_hd__inv_2 -> cell -> sky130_fd_sc_hd__inv_2): worst +29.5 % at A -> Y (0.2 ns input rise, 0.0005 pF; calc 0.09854 ns, ngspice 0.07612 ns), bound 10 %; largest DC pin current 91.6 uA
+- sky130_fd_sc_hd__inv_2__obd_p1_x0 (P1 on X0): the breakdown source on X0 (gate on pin A) draws DC current from pin A's driver; its delay depends on the driver's strength and fanout, which Liberty does not carry, so it is not written for path use (decided from the netlist: no in-path run)
 - sky130_fd_sc_hd__inv_2__obd_p2_x0 (P2 on X0): A -> Y: VOL 0.6213 V at or above slew_lower_threshold_pct_rise (0.3600 V), VOL 0.6213 V at or above slew_lower_threshold_pct_fall (0.3600 V)
 - sky130_fd_sc_hd__inv_2__obd_p3_x0 (P3 on X0): A -> Y: VOL 0.5774 V at or above slew_lower_threshold_pct_rise (0.3600 V), VOL 0.5774 V at or above slew_lower_threshold_pct_fall (0.3600 V)
 - sky130_fd_sc_hd__inv_2__obd_n1_x1 (N1 on X1): A -> Y: VOH 1.3814 V at or below slew_upper_threshold_pct_rise (1.4400 V), VOH 1.3814 V at or below slew_upper_threshold_pct_fall (1.4400 V)
@@ -80,13 +80,13 @@ VOL is the highest and VOH the lowest DC output level over the cell's arc states
 - sky130_fd_sc_hd__nand3_1__obd_n1_x0 (N1 on X0): A -> Y when B&C: VOH 1.2445 V at or below slew_upper_threshold_pct_rise (1.4400 V), VOH 1.2445 V at or below slew_upper_threshold_pct_fall (1.4400 V)
 - sky130_fd_sc_hd__nand3_1__obd_n2_x0 (N2 on X0): A -> Y when B&C: VOH 0.9756 V at or below slew_upper_threshold_pct_rise (1.4400 V), VOH 0.9756 V at or below slew_upper_threshold_pct_fall (1.4400 V)
 - sky130_fd_sc_hd__nand3_1__obd_n3_x0 (N3 on X0): A -> Y when B&C: VOH 0.7842 V at or below output_threshold_pct_rise (0.9000 V), VOH 0.7842 V at or below output_threshold_pct_fall (0.9000 V), VOH 0.7842 V at or below slew_upper_threshold_pct_rise (1.4400 V), VOH 0.7842 V at or below slew_upper_threshold_pct_fall (1.4400 V)
-- sky130_fd_sc_hd__nor2_4__obd_p1_x1 (P1 on X1): in a path (sky130_fd_sc_hd__inv_2 -> cell -> sky130_fd_sc_hd__inv_2): worst +24.7 % at A -> Y when !B (0.2 ns input rise, 0.0005 pF; calc 0.14830 ns, ngspice 0.11897 ns), bound 10 %; largest DC pin current 97.8 uA
+- sky130_fd_sc_hd__nor2_4__obd_p1_x1 (P1 on X1): the breakdown source on X1 (gate on pin A) draws DC current from pin A's driver; its delay depends on the driver's strength and fanout, which Liberty does not carry, so it is not written for path use (decided from the netlist: no in-path run)
 - sky130_fd_sc_hd__nor2_4__obd_p2_x1 (P2 on X1): A -> Y when !B: VOL 0.3977 V at or above slew_lower_threshold_pct_rise (0.3600 V), VOL 0.3977 V at or above slew_lower_threshold_pct_fall (0.3600 V)
-- sky130_fd_sc_hd__nor2_4__obd_p3_x1 (P3 on X1): in a path (sky130_fd_sc_hd__inv_2 -> cell -> sky130_fd_sc_hd__inv_2): worst +98.8 % at A -> Y when !B (0.2 ns input rise, 0.0005 pF; calc 0.13886 ns, ngspice 0.06985 ns), bound 10 %; largest DC pin current 199.8 uA
-- sky130_fd_sc_hd__nor2_4__obd_n1_x2 (N1 on X2): in a path (sky130_fd_sc_hd__inv_2 -> cell -> sky130_fd_sc_hd__inv_2): worst +34.6 % at A -> Y when !B (0.2 ns input fall, 0.0005 pF; calc 0.17368 ns, ngspice 0.12899 ns), bound 10 %; largest DC pin current -174.9 uA
+- sky130_fd_sc_hd__nor2_4__obd_p3_x1 (P3 on X1): the breakdown source on X1 (gate on pin A) draws DC current from pin A's driver; its delay depends on the driver's strength and fanout, which Liberty does not carry, so it is not written for path use (decided from the netlist: no in-path run)
+- sky130_fd_sc_hd__nor2_4__obd_n1_x2 (N1 on X2): the breakdown source on X2 (gate on pin A) draws DC current from pin A's driver; its delay depends on the driver's strength and fanout, which Liberty does not carry, so it is not written for path use (decided from the netlist: no in-path run)
 - sky130_fd_sc_hd__nor2_4__obd_n2_x2 (N2 on X2): A -> Y when !B: VOH 1.2445 V at or below slew_upper_threshold_pct_rise (1.4400 V), VOH 1.2445 V at or below slew_upper_threshold_pct_fall (1.4400 V); B -> Y when !A: VOH 1.2445 V at or below slew_upper_threshold_pct_rise (1.4400 V), VOH 1.2445 V at or below slew_upper_threshold_pct_fall (1.4400 V)
 - sky130_fd_sc_hd__nor2_4__obd_n3_x2 (N3 on X2): A -> Y when !B: VOH 1.0773 V at or below slew_upper_threshold_pct_rise (1.4400 V), VOH 1.0773 V at or below slew_upper_threshold_pct_fall (1.4400 V); B -> Y when !A: VOH 1.0773 V at or below slew_upper_threshold_pct_rise (1.4400 V), VOH 1.0773 V at or below slew_upper_threshold_pct_fall (1.4400 V)
-- sky130_fd_sc_hd__a21oi_2__obd_p1_x10 (P1 on X10): in a path (sky130_fd_sc_hd__inv_2 -> cell -> sky130_fd_sc_hd__inv_2): worst -20.2 % at A2 -> Y when A1&!B1 (0.01 ns input fall, 0.05 pF; calc 0.28014 ns, ngspice 0.35104 ns), bound 10 %; largest DC pin current 82.6 uA
+- sky130_fd_sc_hd__a21oi_2__obd_p1_x10 (P1 on X10): the breakdown source on X10 (gate on pin A1) draws DC current from pin A1's driver; its delay depends on the driver's strength and fanout, which Liberty does not carry, so it is not written for path use (decided from the netlist: no in-path run)
 - sky130_fd_sc_hd__a21oi_2__obd_p2_x10 (P2 on X10): A1 -> Y when A2&!B1: VOL 0.7877 V at or above slew_lower_threshold_pct_rise (0.3600 V), VOL 0.7877 V at or above slew_lower_threshold_pct_fall (0.3600 V); A2 -> Y when A1&!B1: VOL 0.7877 V at or above slew_lower_threshold_pct_rise (0.3600 V), VOL 0.7877 V at or above slew_lower_threshold_pct_fall (0.3600 V); B1 -> Y when A1&!A2: VOL 0.6213 V at or above slew_lower_threshold_pct_rise (0.3600 V), VOL 0.6213 V at or above slew_lower_threshold_pct_fall (0.3600 V)
 - sky130_fd_sc_hd__a21oi_2__obd_p3_x10 (P3 on X10): A1 -> Y when A2&!B1: VOL 0.8230 V at or above slew_lower_threshold_pct_rise (0.3600 V), VOL 0.8230 V at or above slew_lower_threshold_pct_fall (0.3600 V), VOH 1.2623 V at or below slew_upper_threshold_pct_rise (1.4400 V), VOH 1.2623 V at or below slew_upper_threshold_pct_fall (1.4400 V); A2 -> Y when A1&!B1: VOL 0.8230 V at or above slew_lower_threshold_pct_rise (0.3600 V), VOL 0.8230 V at or above slew_lower_threshold_pct_fall (0.3600 V); B1 -> Y when !A1&!A2: VOH 1.3747 V at or below slew_upper_threshold_pct_rise (1.4400 V), VOH 1.3747 V at or below slew_upper_threshold_pct_fall (1.4400 V); B1 -> Y when !A1&A2: VOH 1.2623 V at or below slew_upper_threshold_pct_rise (1.4400 V), VOH 1.2623 V at or below slew_upper_threshold_pct_fall (1.4400 V); B1 -> Y when A1&!A2: VOL 0.5774 V at or above slew_lower_threshold_pct_rise (0.3600 V), VOL 0.5774 V at or above slew_lower_threshold_pct_fall (0.3600 V)
 - sky130_fd_sc_hd__a21oi_2__obd_n1_x1 (N1 on X1): A1 -> Y when A2&!B1: VOH 1.3814 V at or below slew_upper_threshold_pct_rise (1.4400 V), VOH 1.3814 V at or below slew_upper_threshold_pct_fall (1.4400 V); B1 -> Y when !A1&A2: VOH 1.3814 V at or below slew_upper_threshold_pct_rise (1.4400 V), VOH 1.3814 V at or below slew_upper_threshold_pct_fall (1.4400 V)
@@ -98,13 +98,13 @@ VOL is the highest and VOH the lowest DC output level over the cell's arc states
 - sky130_fd_sc_hd__o2bb2ai_1__obd_n1_x1 (N1 on X1): A1_N -> Y when A2_N&B1&!B2: VOH 1.2445 V at or below slew_upper_threshold_pct_rise (1.4400 V), VOH 1.2445 V at or below slew_upper_threshold_pct_fall (1.4400 V); A2_N -> Y when A1_N&B1&!B2: VOH 1.2445 V at or below slew_upper_threshold_pct_rise (1.4400 V), VOH 1.2445 V at or below slew_upper_threshold_pct_fall (1.4400 V); B1 -> Y when !A1_N&!A2_N&!B2: VOH 1.1123 V at or below slew_upper_threshold_pct_rise (1.4400 V), VOH 1.1123 V at or below slew_upper_threshold_pct_fall (1.4400 V); B1 -> Y when !A1_N&A2_N&!B2: VOH 1.1123 V at or below slew_upper_threshold_pct_rise (1.4400 V), VOH 1.1123 V at or below slew_upper_threshold_pct_fall (1.4400 V); B1 -> Y when A1_N&!A2_N&!B2: VOH 1.1123 V at or below slew_upper_threshold_pct_rise (1.4400 V), VOH 1.1123 V at or below slew_upper_threshold_pct_fall (1.4400 V); B2 -> Y when !A1_N&!A2_N&!B1: VOH 1.1123 V at or below slew_upper_threshold_pct_rise (1.4400 V), VOH 1.1123 V at or below slew_upper_threshold_pct_fall (1.4400 V); B2 -> Y when !A1_N&A2_N&!B1: VOH 1.1123 V at or below slew_upper_threshold_pct_rise (1.4400 V), VOH 1.1123 V at or below slew_upper_threshold_pct_fall (1.4400 V); B2 -> Y when A1_N&!A2_N&!B1: VOH 1.1123 V at or below slew_upper_threshold_pct_rise (1.4400 V), VOH 1.1123 V at or below slew_upper_threshold_pct_fall (1.4400 V)
 - sky130_fd_sc_hd__o2bb2ai_1__obd_n2_x1 (N2 on X1): A1_N -> Y when A2_N&B1&!B2: VOH 0.9756 V at or below slew_upper_threshold_pct_rise (1.4400 V), VOH 0.9756 V at or below slew_upper_threshold_pct_fall (1.4400 V); A2_N -> Y when A1_N&B1&!B2: VOH 0.9756 V at or below slew_upper_threshold_pct_rise (1.4400 V), VOH 0.9756 V at or below slew_upper_threshold_pct_fall (1.4400 V); B1 -> Y when !A1_N&!A2_N&!B2: VOH 0.8580 V at or below output_threshold_pct_rise (0.9000 V), VOH 0.8580 V at or below output_threshold_pct_fall (0.9000 V), VOH 0.8580 V at or below slew_upper_threshold_pct_rise (1.4400 V), VOH 0.8580 V at or below slew_upper_threshold_pct_fall (1.4400 V); B1 -> Y when !A1_N&A2_N&!B2: VOH 0.8580 V at or below output_threshold_pct_rise (0.9000 V), VOH 0.8580 V at or below output_threshold_pct_fall (0.9000 V), VOH 0.8580 V at or below slew_upper_threshold_pct_rise (1.4400 V), VOH 0.8580 V at or below slew_upper_threshold_pct_fall (1.4400 V); B1 -> Y when A1_N&!A2_N&!B2: VOH 0.8580 V at or below output_threshold_pct_rise (0.9000 V), VOH 0.8580 V at or below output_threshold_pct_fall (0.9000 V), VOH 0.8580 V at or below slew_upper_threshold_pct_rise (1.4400 V), VOH 0.8580 V at or below slew_upper_threshold_pct_fall (1.4400 V); B2 -> Y when !A1_N&!A2_N&!B1: VOH 0.8580 V at or below output_threshold_pct_rise (0.9000 V), VOH 0.8580 V at or below output_threshold_pct_fall (0.9000 V), VOH 0.8580 V at or below slew_upper_threshold_pct_rise (1.4400 V), VOH 0.8580 V at or below slew_upper_threshold_pct_fall (1.4400 V); B2 -> Y when !A1_N&A2_N&!B1: VOH 0.8580 V at or below output_threshold_pct_rise (0.9000 V), VOH 0.8580 V at or below output_threshold_pct_fall (0.9000 V), VOH 0.8580 V at or below slew_upper_threshold_pct_rise (1.4400 V), VOH 0.8580 V at or below slew_upper_threshold_pct_fall (1.4400 V); B2 -> Y when A1_N&!A2_N&!B1: VOH 0.8580 V at or below output_threshold_pct_rise (0.9000 V), VOH 0.8580 V at or below output_threshold_pct_fall (0.9000 V), VOH 0.8580 V at or below slew_upper_threshold_pct_rise (1.4400 V), VOH 0.8580 V at or below slew_upper_threshold_pct_fall (1.4400 V)
 - sky130_fd_sc_hd__o2bb2ai_1__obd_n3_x1 (N3 on X1): A1_N -> Y when A2_N&B1&!B2: VOH 0.7842 V at or below output_threshold_pct_rise (0.9000 V), VOH 0.7842 V at or below output_threshold_pct_fall (0.9000 V), VOH 0.7842 V at or below slew_upper_threshold_pct_rise (1.4400 V), VOH 0.7842 V at or below slew_upper_threshold_pct_fall (1.4400 V); A2_N -> Y when A1_N&B1&!B2: VOH 0.7842 V at or below output_threshold_pct_rise (0.9000 V), VOH 0.7842 V at or below output_threshold_pct_fall (0.9000 V), VOH 0.7842 V at or below slew_upper_threshold_pct_rise (1.4400 V), VOH 0.7842 V at or below slew_upper_threshold_pct_fall (1.4400 V); B1 -> Y when !A1_N&!A2_N&!B2: VOH 0.6630 V at or below output_threshold_pct_rise (0.9000 V), VOH 0.6630 V at or below output_threshold_pct_fall (0.9000 V), VOH 0.6630 V at or below slew_upper_threshold_pct_rise (1.4400 V), VOH 0.6630 V at or below slew_upper_threshold_pct_fall (1.4400 V); B1 -> Y when !A1_N&A2_N&!B2: VOH 0.6630 V at or below output_threshold_pct_rise (0.9000 V), VOH 0.6630 V at or below output_threshold_pct_fall (0.9000 V), VOH 0.6630 V at or below slew_upper_threshold_pct_rise (1.4400 V), VOH 0.6630 V at or below slew_upper_threshold_pct_fall (1.4400 V); B1 -> Y when A1_N&!A2_N&!B2: VOH 0.6630 V at or below output_threshold_pct_rise (0.9000 V), VOH 0.6630 V at or below output_threshold_pct_fall (0.9000 V), VOH 0.6630 V at or below slew_upper_threshold_pct_rise (1.4400 V), VOH 0.6630 V at or below slew_upper_threshold_pct_fall (1.4400 V); B2 -> Y when !A1_N&!A2_N&!B1: VOH 0.6630 V at or below output_threshold_pct_rise (0.9000 V), VOH 0.6630 V at or below output_threshold_pct_fall (0.9000 V), VOH 0.6630 V at or below slew_upper_threshold_pct_rise (1.4400 V), VOH 0.6630 V at or below slew_upper_threshold_pct_fall (1.4400 V); B2 -> Y when !A1_N&A2_N&!B1: VOH 0.6630 V at or below output_threshold_pct_rise (0.9000 V), VOH 0.6630 V at or below output_threshold_pct_fall (0.9000 V), VOH 0.6630 V at or below slew_upper_threshold_pct_rise (1.4400 V), VOH 0.6630 V at or below slew_upper_threshold_pct_fall (1.4400 V); B2 -> Y when A1_N&!A2_N&!B1: VOH 0.6630 V at or below output_threshold_pct_rise (0.9000 V), VOH 0.6630 V at or below output_threshold_pct_fall (0.9000 V), VOH 0.6630 V at or below slew_upper_threshold_pct_rise (1.4400 V), VOH 0.6630 V at or below slew_upper_threshold_pct_fall (1.4400 V)
-- sky130_fd_sc_hd__mux2i_1__obd_p1_x9 (P1 on X9): in a path (sky130_fd_sc_hd__inv_2 -> cell -> sky130_fd_sc_hd__inv_2): worst -31.2 % at A1 -> Y when A0&S (0.01 ns input fall, 0.05 pF; calc 0.28550 ns, ngspice 0.41467 ns), bound 10 %; largest DC pin current 67.7 uA
+- sky130_fd_sc_hd__mux2i_1__obd_p1_x9 (P1 on X9): the breakdown source on X9 (gate on pin A0) draws DC current from pin A0's driver; its delay depends on the driver's strength and fanout, which Liberty does not carry, so it is not written for path use (decided from the netlist: no in-path run)
 - sky130_fd_sc_hd__mux2i_1__obd_p2_x9 (P2 on X9): A0 -> Y when !A1&!S: VOL 0.9866 V at or above output_threshold_pct_rise (0.9000 V), VOL 0.9866 V at or above output_threshold_pct_fall (0.9000 V), VOL 0.9866 V at or above slew_lower_threshold_pct_rise (0.3600 V), VOL 0.9866 V at or above slew_lower_threshold_pct_fall (0.3600 V); A0 -> Y when A1&!S: VOL 0.9866 V at or above output_threshold_pct_rise (0.9000 V), VOL 0.9866 V at or above output_threshold_pct_fall (0.9000 V), VOL 0.9866 V at or above slew_lower_threshold_pct_rise (0.3600 V), VOL 0.9866 V at or above slew_lower_threshold_pct_fall (0.3600 V); A1 -> Y when A0&S: VOL 0.9866 V at or above output_threshold_pct_rise (0.9000 V), VOL 0.9866 V at or above output_threshold_pct_fall (0.9000 V), VOL 0.9866 V at or above slew_lower_threshold_pct_rise (0.3600 V), VOL 0.9866 V at or above slew_lower_threshold_pct_fall (0.3600 V); S -> Y when A0&!A1: VOL 0.9866 V at or above output_threshold_pct_rise (0.9000 V), VOL 0.9866 V at or above output_threshold_pct_fall (0.9000 V), VOL 0.9866 V at or above slew_lower_threshold_pct_rise (0.3600 V), VOL 0.9866 V at or above slew_lower_threshold_pct_fall (0.3600 V)
 - sky130_fd_sc_hd__mux2i_1__obd_p3_x9 (P3 on X9): A0 -> Y when !A1&!S: VOL 0.9158 V at or above output_threshold_pct_rise (0.9000 V), VOL 0.9158 V at or above output_threshold_pct_fall (0.9000 V), VOL 0.9158 V at or above slew_lower_threshold_pct_rise (0.3600 V), VOL 0.9158 V at or above slew_lower_threshold_pct_fall (0.3600 V), VOH 1.1057 V at or below slew_upper_threshold_pct_rise (1.4400 V), VOH 1.1057 V at or below slew_upper_threshold_pct_fall (1.4400 V); A0 -> Y when A1&!S: VOL 0.9158 V at or above output_threshold_pct_rise (0.9000 V), VOL 0.9158 V at or above output_threshold_pct_fall (0.9000 V), VOL 0.9158 V at or above slew_lower_threshold_pct_rise (0.3600 V), VOL 0.9158 V at or above slew_lower_threshold_pct_fall (0.3600 V), VOH 1.1057 V at or below slew_upper_threshold_pct_rise (1.4400 V), VOH 1.1057 V at or below slew_upper_threshold_pct_fall (1.4400 V); A1 -> Y when !A0&S: VOH 0.9158 V at or below slew_upper_threshold_pct_rise (1.4400 V), VOH 0.9158 V at or below slew_upper_threshold_pct_fall (1.4400 V); A1 -> Y when A0&S: VOL 1.1057 V at or above output_threshold_pct_rise (0.9000 V), VOL 1.1057 V at or above output_threshold_pct_fall (0.9000 V), VOL 1.1057 V at or above slew_lower_threshold_pct_rise (0.3600 V), VOL 1.1057 V at or above slew_lower_threshold_pct_fall (0.3600 V); S -> Y when !A0&A1: VOH 0.9158 V at or below slew_upper_threshold_pct_rise (1.4400 V), VOH 0.9158 V at or below slew_upper_threshold_pct_fall (1.4400 V); S -> Y when A0&!A1: VOL 1.1057 V at or above output_threshold_pct_rise (0.9000 V), VOL 1.1057 V at or above output_threshold_pct_fall (0.9000 V), VOL 1.1057 V at or above slew_lower_threshold_pct_rise (0.3600 V), VOL 1.1057 V at or above slew_lower_threshold_pct_fall (0.3600 V)
 - sky130_fd_sc_hd__mux2i_1__obd_n1_x2 (N1 on X2): A0 -> Y when !A1&!S: VOH 1.1123 V at or below slew_upper_threshold_pct_rise (1.4400 V), VOH 1.1123 V at or below slew_upper_threshold_pct_fall (1.4400 V); A0 -> Y when A1&!S: VOH 1.1123 V at or below slew_upper_threshold_pct_rise (1.4400 V), VOH 1.1123 V at or below slew_upper_threshold_pct_fall (1.4400 V); A1 -> Y when !A0&S: VOH 1.1123 V at or below slew_upper_threshold_pct_rise (1.4400 V), VOH 1.1123 V at or below slew_upper_threshold_pct_fall (1.4400 V); S -> Y when !A0&A1: VOH 1.1123 V at or below slew_upper_threshold_pct_rise (1.4400 V), VOH 1.1123 V at or below slew_upper_threshold_pct_fall (1.4400 V)
 - sky130_fd_sc_hd__mux2i_1__obd_n2_x2 (N2 on X2): A0 -> Y when !A1&!S: VOH 0.8580 V at or below output_threshold_pct_rise (0.9000 V), VOH 0.8580 V at or below output_threshold_pct_fall (0.9000 V), VOH 0.8580 V at or below slew_upper_threshold_pct_rise (1.4400 V), VOH 0.8580 V at or below slew_upper_threshold_pct_fall (1.4400 V); A0 -> Y when A1&!S: VOH 0.8580 V at or below output_threshold_pct_rise (0.9000 V), VOH 0.8580 V at or below output_threshold_pct_fall (0.9000 V), VOH 0.8580 V at or below slew_upper_threshold_pct_rise (1.4400 V), VOH 0.8580 V at or below slew_upper_threshold_pct_fall (1.4400 V); A1 -> Y when !A0&S: VOH 0.8580 V at or below output_threshold_pct_rise (0.9000 V), VOH 0.8580 V at or below output_threshold_pct_fall (0.9000 V), VOH 0.8580 V at or below slew_upper_threshold_pct_rise (1.4400 V), VOH 0.8580 V at or below slew_upper_threshold_pct_fall (1.4400 V); S -> Y when !A0&A1: VOH 0.8580 V at or below output_threshold_pct_rise (0.9000 V), VOH 0.8580 V at or below output_threshold_pct_fall (0.9000 V), VOH 0.8580 V at or below slew_upper_threshold_pct_rise (1.4400 V), VOH 0.8580 V at or below slew_upper_threshold_pct_fall (1.4400 V)
 - sky130_fd_sc_hd__mux2i_1__obd_n3_x2 (N3 on X2): A0 -> Y when !A1&!S: VOH 0.6630 V at or below output_threshold_pct_rise (0.9000 V), VOH 0.6630 V at or below output_threshold_pct_fall (0.9000 V), VOH 0.6630 V at or below slew_upper_threshold_pct_rise (1.4400 V), VOH 0.6630 V at or below slew_upper_threshold_pct_fall (1.4400 V); A0 -> Y when A1&!S: VOH 0.6630 V at or below output_threshold_pct_rise (0.9000 V), VOH 0.6630 V at or below output_threshold_pct_fall (0.9000 V), VOH 0.6630 V at or below slew_upper_threshold_pct_rise (1.4400 V), VOH 0.6630 V at or below slew_upper_threshold_pct_fall (1.4400 V); A1 -> Y when !A0&S: VOH 0.6630 V at or below output_threshold_pct_rise (0.9000 V), VOH 0.6630 V at or below output_threshold_pct_fall (0.9000 V), VOH 0.6630 V at or below slew_upper_threshold_pct_rise (1.4400 V), VOH 0.6630 V at or below slew_upper_threshold_pct_fall (1.4400 V); S -> Y when !A0&A1: VOH 0.6630 V at or below output_threshold_pct_rise (0.9000 V), VOH 0.6630 V at or below output_threshold_pct_fall (0.9000 V), VOH 0.6630 V at or below slew_upper_threshold_pct_rise (1.4400 V), VOH 0.6630 V at or below slew_upper_threshold_pct_fall (1.4400 V)
-- sky130_fd_sc_hd__xor2_1__obd_p1_x9 (P1 on X9): in a path (sky130_fd_sc_hd__inv_2 -> cell -> sky130_fd_sc_hd__inv_2): worst -18.6 % at B -> X when A (0.01 ns input fall, 0.05 pF; calc 0.31087 ns, ngspice 0.38197 ns), bound 10 %; largest DC pin current 81.0 uA
+- sky130_fd_sc_hd__xor2_1__obd_p1_x9 (P1 on X9): the breakdown source on X9 (gate on pin A) draws DC current from pin A's driver; its delay depends on the driver's strength and fanout, which Liberty does not carry, so it is not written for path use (decided from the netlist: no in-path run)
 - sky130_fd_sc_hd__xor2_1__obd_p2_x9 (P2 on X9): A -> X when B: VOL 0.8462 V at or above slew_lower_threshold_pct_rise (0.3600 V), VOL 0.8462 V at or above slew_lower_threshold_pct_fall (0.3600 V); B -> X when A: VOL 0.8462 V at or above slew_lower_threshold_pct_rise (0.3600 V), VOL 0.8462 V at or above slew_lower_threshold_pct_fall (0.3600 V)
 - sky130_fd_sc_hd__xor2_1__obd_p3_x9 (P3 on X9): A -> X when B: VOL 0.9085 V at or above output_threshold_pct_rise (0.9000 V), VOL 0.9085 V at or above output_threshold_pct_fall (0.9000 V), VOL 0.9085 V at or above slew_lower_threshold_pct_rise (0.3600 V), VOL 0.9085 V at or above slew_lower_threshold_pct_fall (0.3600 V), VOH 1.4078 V at or below slew_upper_threshold_pct_rise (1.4400 V), VOH 1.4078 V at or below slew_upper_threshold_pct_fall (1.4400 V); B -> X when !A: VOH 1.4078 V at or below slew_upper_threshold_pct_rise (1.4400 V), VOH 1.4078 V at or below slew_upper_threshold_pct_fall (1.4400 V); B -> X when A: VOL 0.9085 V at or above output_threshold_pct_rise (0.9000 V), VOL 0.9085 V at or above output_threshold_pct_fall (0.9000 V), VOL 0.9085 V at or above slew_lower_threshold_pct_rise (0.3600 V), VOL 0.9085 V at or above slew_lower_threshold_pct_fall (0.3600 V)
 - sky130_fd_sc_hd__xor2_1__obd_n1_x4 (N1 on X4): A -> X when B: VOH 1.2445 V at or below slew_upper_threshold_pct_rise (1.4400 V), VOH 1.2445 V at or below slew_upper_threshold_pct_fall (1.4400 V); B -> X when !A: VOH 1.2445 V at or below slew_upper_threshold_pct_rise (1.4400 V), VOH 1.2445 V at or below slew_upper_threshold_pct_fall (1.4400 V)
