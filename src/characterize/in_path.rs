@@ -10,13 +10,24 @@
 //! netlists, the variant's breakdown source as characterised), both input edges, within the
 //! path bound (`PATH_VS_SPICE`, P2). A variant with any point past it is not written: it is
 //! reported with its measured path errors and the DC current its pins draw from their drivers.
+//!
+//! A variant whose breakdown source has a terminal on an input pin (`pin_drawn`, decided from
+//! the netlist before any run of this check) is never written for path use: the DC current it
+//! passes through that pin comes from the pin's driver, so its delay depends on the driver's
+//! strength and fanout, which Liberty does not carry; one driver's check cannot vouch for
+//! another (`../shared/cases/c-written-variant-driver`: nand3_1 N1 on X2, gate on C, within the
+//! bound with inv_2 as driver and past it with a fresh nand3_1 or o2bb2ai_1, or three such pins
+//! on one driver). Only a variant whose source sits on internal nodes, output pins or rails,
+//! whose driver sees the pin's capacitance alone as for a fresh cell, is timed here.
 
-use crate::characterize::{Characterized, Setup};
+use crate::characterize::{Characterized, Setup, Variant};
 use crate::dcalc::{Constraints, Dcalc, MinMax, Mode, Rf};
+use crate::deck::Terminal;
 use crate::deck::bench::Bench;
 use crate::deck::stimulus::{Stimulus, TMAX_NS};
 use crate::err;
 use crate::error::Result;
+use crate::kit::topology::{PinTerminal, pin_terminals, source_nodes};
 use crate::liberty::model::{Direction, Library, TimingSense};
 use crate::run::Runner;
 use crate::verify::bound::PATH_VS_SPICE;
@@ -122,6 +133,47 @@ impl InPath {
 fn rank(p: &Point) -> f64 {
     let e = p.error_pct().abs();
     if e.is_nan() { f64::INFINITY } else { e }
+}
+
+/// A damaged variant not written for path use because its breakdown source has a terminal on
+/// an input pin (`kit::topology::pin_terminals`).
+#[derive(Debug, Clone, PartialEq)]
+pub struct PinDrawn {
+    /// The variant's cell name, as its Liberty would have had it.
+    pub cell: String,
+    pub device: String,
+    pub pins: Vec<PinTerminal>,
+}
+
+impl PinDrawn {
+    /// "the breakdown source on X2 (gate on pin C) draws DC current from pin C's driver; ..."
+    pub fn reason(&self) -> String {
+        let on: Vec<String> = self.pins.iter().map(|p| format!("{} on pin {}", p.terminal, p.pin)).collect();
+        let from: Vec<String> = self.pins.iter().map(|p| format!("pin {}'s driver", p.pin)).collect();
+        format!(
+            "the breakdown source on {} ({}) draws DC current from {}; its delay depends on the driver's strength and \
+             fanout, which Liberty does not carry, so it is not written for path use (decided from the netlist: no \
+             in-path run)",
+            self.device,
+            on.join(", "),
+            from.join(" and ")
+        )
+    }
+}
+
+/// Whether a variant is refused for path use by its topology: Some when its breakdown source
+/// (`v.terminal`'s channel terminal and the gate) has a terminal on one of the cell's input
+/// pins; None for a fresh cell or a source on internal nodes, output pins or rails, which the
+/// in-path check (`check`) then times. Errors: those of a device that is not a MOS device.
+pub fn pin_drawn(setup: &Setup, v: &Variant) -> Result<Option<PinDrawn>> {
+    let Some(sc) = &v.scenario else { return Ok(None) };
+    let (g, d) = source_nodes(&setup.base, &setup.outputs(), &v.device, v.terminal == Terminal::Drain)?;
+    let pins = pin_terminals(&setup.inputs(), (&g, &d));
+    if pins.is_empty() {
+        return Ok(None);
+    }
+    let cell = crate::deck::damaged_name(&setup.base.name, sc, &v.device, v.terminal);
+    Ok(Some(PinDrawn { cell, device: v.device.clone(), pins }))
 }
 
 /// The driver cell, fresh: its setup and characterised library (cached runs).
