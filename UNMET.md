@@ -36,14 +36,9 @@ is skipped. No release is cut while a row remains.
 
 | what | left out of | bound | measured | until |
 |---|---|---|---|---|
-<<<<<<< HEAD
 | `meltcalc dcalc --mode sta` (OpenSTA 3.1.0's rules) | path sign-off against transistor level: the default mode is `accurate`; `sta` says so on stderr (`meltcalc-835`) | 10 % per path (P2) | magcmp8 b[7] rise -> gt +72.39 % (0.8025 against 0.4655 ns; +0.2792 of the +0.3370 ns is multiple input switching at o2bb2ai_1 `_104_`, which switches on B2 before A2_N), alu8 b[1] rise -> zero +95.45 % (1.5554 against 0.7958 ns; nor2_4 `_287_` falls on A before B arrives) (`reports/synth_paths.md`); `../shared/cases/c-mis-path` out fall +104.48 % (0.22278 against 0.10895 ns; `tests/signoff_cases.rs`), `../shared/cases/c-mis-aoi` out rise +37.20 % (0.14524 against 0.10586 ns) and out fall +14.73 % (0.19795 against 0.17254 ns; `tests/signoff_cases.rs`) | OpenSTA's latest-input rule is what `sta` copies (P1 holds it equal to OpenSTA); it stays out of path sign-off |
-| inv_2 P1 on X0, nor2_4 P1 on X1, nor2_4 P3 on X1, nor2_4 N1 on X2, a21oi_2 P1 on X10, o2bb2ai_1 P1 on X9, mux2i_1 P1 on X9, xor2_1 P1 on X9, fa_1 P1 on X24 (every variant of the full job timable as a cell) | the written library: `meltcalc characterize` writes no Liberty for them ("not timable in a path") | 10 % per path (P2), in-path check | worst in-path error per variant (input transition, load on the path's end) and the largest DC current an input pin draws from its driver (`reports/variants.md`, the full job at 646c607): inv_2 P1 +29.5 % (0.2 ns, 0.0005 pF; 91.6 uA), nor2_4 P1 +24.7 % (0.2 ns, 0.0005 pF; 97.8 uA), nor2_4 P3 +98.8 % (0.2 ns, 0.0005 pF; 199.8 uA), nor2_4 N1 +34.6 % (0.2 ns, 0.0005 pF; -174.9 uA), a21oi_2 P1 -20.2 % (0.01 ns, 0.05 pF; 82.6 uA), o2bb2ai_1 P1 -23.2 % (0.01 ns, 0.05 pF; no pin current: its gate is internal), mux2i_1 P1 -31.2 % (0.01 ns, 0.05 pF; 67.7 uA), xor2_1 P1 -18.6 % (0.01 ns, 0.05 pF; 81.0 uA), fa_1 P1 +22.0 % (0.01 ns, 0.0005 pF; no pin current); `../shared/cases/c-damaged-driver`'s own points reproduced (`tests/signoff_cases.rs`) | the calculator carries the current a damaged input pin draws from its driver and a partial-swing input's effect on the next stage; no NLDM table holds either |
-=======
-| `meltcalc dcalc --mode sta` (OpenSTA 3.1.0's rules) | path sign-off against transistor level: the default mode is `accurate`; `sta` says so on stderr (`meltcalc-835`) | 10 % per path (P2) | magcmp8 b[7] rise -> gt +72.39 % (0.8025 against 0.4655 ns; +0.2792 of the +0.3370 ns is multiple input switching at o2bb2ai_1 `_104_`, which switches on B2 before A2_N), alu8 b[1] rise -> zero +95.45 % (1.5554 against 0.7958 ns; nor2_4 `_287_` falls on A before B arrives) (`reports/synth_paths.md`); `../shared/cases/c-mis-path` out fall +104.48 % (0.22278 against 0.10895 ns; `tests/signoff_cases.rs`) | OpenSTA's latest-input rule is what `sta` copies (P1 holds it equal to OpenSTA); it stays out of path sign-off |
 | inv_2 P1 on X0, nor2_4 P1 on X1, nor2_4 P3 on X1, nor2_4 N1 on X2, a21oi_2 P1 on X10, mux2i_1 P1 on X9, xor2_1 P1 on X9 (every variant of the full job timable as a cell whose source's gate is an input pin) | the written library: `meltcalc characterize` writes no Liberty for them ("not timable in a path", the reason naming the pin) | 10 % per path (P2) | not a figure: the pin's driver supplies the breakdown source's DC current, so the delay depends on the driver's strength and fanout (the figures of `../shared/cases/c-written-variant-driver`: nand3_1 N1 on X2, gate on pin C, +8.6 % with an inv_2 driver, +14.3 % with a nand3_1, +22.9 % with a nand3_1 driving three such pins); decided from the netlist (`reports/variants.md`, the full job with the binary of ce7a05a) | the calculator carries the current a damaged input pin draws from its driver; no NLDM table holds it |
 | o2bb2ai_1 P1 on X9, fa_1 P1 on X24 (the full job's variants timable as cells whose source's gate is internal) | the written library ("not timable in a path") | 10 % per path (P2), in-path check | worst in-path error (input transition, load on the path's end; `reports/variants.md`, the full job with the binary of ce7a05a): o2bb2ai_1 P1 -23.2 % (B2 -> Y when !A1_N&!A2_N&!B1, 0.01 ns input fall, 0.05 pF), fa_1 P1 +22.0 % (CIN -> SUM when !A&B, 0.01 ns input fall, 0.0005 pF) | the calculator carries a partial-swing input's effect on the next stage; no NLDM table holds it |
->>>>>>> i45
 
 ## Finds in files the project cannot change (../shared)
 
