@@ -21,11 +21,7 @@ A figure taken from a committed report names the report; the test that regenerat
 | B4 | DC transfer curve per sensitised arc: VOH, VOL, VIL and VIH at the unity-gain points, and the noise margins; convergence checked before any value is kept | `tests/signoff_dc.rs::playback_of_every_curve_between_the_sweeps_points_and_at_the_rails`, `tests/signoff_dc.rs::positive_stress_raises_vol_negative_stress_lowers_voh_fresh_margins_positive`, `tests/signoff_dc.rs::p1_vol_of_the_transfer_matches_the_prediction`, `tests/signoff_dc.rs::every_curve_without_hysteresis_and_fine_enough`, `tests/signoff_dc.rs::hysteresis_is_an_error_naming_the_deck`, `tests/signoff_dc.rs::convergence_warnings_fail_a_dc_deck`, `tests/signoff_dc.rs::liberty_voltage_groups_against_the_reference`, `tests/signoff_dc.rs::dc_report_is_current`, `tests/signoff_dc.rs::full_job_report_agrees_with_the_sample`, `tests/signoff_dc.rs::written_dc_files_against_the_reference_and_the_function`, `tests/signoff_dc.rs::cli_dc_job_files_against_the_reference_and_the_function`, `tests/signoff_dc.rs::dc_file_faults_are_caught_by_value_and_garbled_files_fail`, `tests/signoff_dc.rs::dc_file_reader_edges`, `tests/cli.rs::dc_job_writes_every_variant_and_reruns_nothing`, `tests/liberty_voltage.rs::tools_read_samples_with_voltage_groups`, `tests/fault_checks.rs::dc_transfers_against_the_reference`, `tests/faults.rs::code_faults_patched_into_a_copy_are_caught_by_value` | dc_playback 15 mV (CI sample, 21 curves, `reports/dc.md`): curves within 0.02 mV, levels and margins within 0.001 mV, VIL/VIH within 0.35 mV (0.5 mV stencil) and 14.1 mV (the project's own 5 mV stencil, xor2_1 N1); dc_hysteresis 1 mV (the project's own): at most 5 uV (`tests/signoff_dc.rs`); dc_refine 5 mV; P1..P3 raise VOL, N1..N3 lower VOH, fresh margins positive (dc_side 1 uV); the four DC code faults, patches applied to a copy of the sources, caught (1103x, 120x, 120x, 3.2x; `tests/faults.rs`); the written `dc.csv` and `dc_curves/` (the sample's 21 states, and `meltcalc dc` of inv_2 at every level) read back by the tests' own reader, every column by name, against the reference playback's own values within dc_playback 15 mV (worst 0.35 mV, xor2_1 N1; the CLI's P3 NML -13.9178 mV against -13.9180 mV, NMH 0.620568 against 0.620567 V), the identity columns and sense against the kit function evaluated by the test, the counts, steps and gain against the curve file and every number against what was measured within dc_digits 0.2 uV; planted on the written text, NML/NMH swapped 52x, a sign flipped 106x, mV for V 119880x, two states' curves exchanged 120x (every pair of states, least 4.4x), 54 column edits each caught, 71 garbled or removed files or columns each failing (`tests/signoff_dc.rs` at 04f9658) |
 | B8 | Delay calculator: arrival and slew through a netlist by table interpolation and pin-capacitance loading | `tests/dcalc.rs::chain_arrivals_match_worked_arithmetic`, `tests/dcalc.rs::pin_cap_prefers_edge_values`, `tests/dcalc.rs::lookup_off_grid_in_the_last_interval_and_outside_worked_out`, `tests/dcalc.rs::stage_table_prints_max_and_min_under_their_headings`, `tests/signoff_dcalc.rs::calc_vs_opensta_every_output_with_and_without_constants`, `tests/dcalc_cli.rs::stage_table_against_opensta_per_pin` | against the arithmetic worked out in the test within arith (1e-12), the lookup on a table whose four corners differ (off the grid in both axes, in the last interval, outside) and the printed stage table of a cell with unequal min and max in both orders; against OpenSTA: see P1 |
 | P1 | Calculator path arrivals agree with OpenSTA reading the written Liberty | `tests/signoff_dcalc.rs::calc_vs_opensta_every_output_with_and_without_constants`, `tests/dcalc_cli.rs::stage_table_against_opensta_per_pin`, `tests/signoff_path.rs::inv_chain11_calc_sta_spice`, `tests/signoff_damaged_paths.rs::damaged_stage_calc_sta_spice_and_ground_return` | dcalc_vs_sta 0.1 % (the project's own; the specification states no figure): worst 0.000155 of the bound (1.55e-7 relative, alu8's y[3] fall max), over every committed case (the damaged ones included) and the synthesized cases, with their constants and without (`tests/signoff_dcalc.rs`); the printed stage table of `../shared/cases/c-stage-slews`, every stage row against the case's OpenSTA values and the project's own OpenSTA run read per pin: worst 0.24 and 0.35 of the bound (the table's five decimals), and with the max and min slews planted under each other's heading 1160x (`tests/dcalc_cli.rs`, run at d8d625f) |
-<<<<<<< HEAD
-| P2 | Calculator path arrivals agree with ngspice runs of the full chains within 10 % per path | `tests/signoff_dcalc.rs::calc_vs_spice_every_case_both_edges`, `tests/signoff_synth.rs::worst_paths_against_spice_both_modes`, `tests/signoff_synth.rs::accurate_slews_of_every_path_net_against_spice`, `tests/signoff_cases.rs::mis_path_default_mode_within_the_path_bound`, `tests/signoff_cases.rs::mis_aoi_default_mode_within_the_path_bound`, `tests/dcalc_cli.rs::accurate_mode_picks_the_when_group_of_the_side_levels_at_the_event`, `tests/dcalc_cli.rs::a_side_level_is_known_only_outside_the_ordering_window`, `tests/signoff_cases.rs::damaged_driver_variants_are_not_written_for_path_use`, `tests/signoff_cases.rs::fresh_cells_pass_the_in_path_check`, `tests/cli.rs::default_job_then_cached_rerun_then_dcalc`, `tests/signoff_damaged_paths.rs::damaged_stage_calc_sta_spice_and_ground_return`, `tests/gates.rs::only_a_diagnostic_named_in_the_own_section_is_a_listed_miss`, `tests/signoff_unseen.rs::a_row_of_unmet_naming_an_accuracy_figure_excuses_nothing`, `src/characterize/in_path.rs::the_verdict_fails_just_past_the_bound_on_each_side_and_passes_just_inside` | path_vs_spice 10 % (P2), the default mode (`accurate`, the one offered for path sign-off; a miss fails CI): committed cases worst +6.14 % (mixed8_p1_nor fall, `reports/dcalc.md`), synthesized paths worst +8.09 % (magcmp8 fall, `reports/synth_paths.md`), `../shared/cases/c-mis-path` +0.52 % and `../shared/cases/c-mis-aoi` +1.35 % (`tests/signoff_cases.rs`); path_slew 20 % (the project's own) on every net of the synthesized paths; a damaged variant is written for path use only when it passes the in-path check (none of the nine of the full job does: UNMET.md; fresh inv_2 and nor2_4 pass it, worst 8.8 %, `tests/signoff_cases.rs`). `sta` is not offered for path sign-off (UNMET.md names it with its errors) |
-=======
-| P2 | Calculator path arrivals agree with ngspice runs of the full chains within 10 % per path | `tests/signoff_dcalc.rs::calc_vs_spice_every_case_both_edges`, `tests/signoff_synth.rs::worst_paths_against_spice_both_modes`, `tests/signoff_synth.rs::accurate_slews_of_every_path_net_against_spice`, `tests/signoff_cases.rs::mis_path_default_mode_within_the_path_bound`, `tests/signoff_cases.rs::damaged_driver_variants_are_not_written_for_path_use`, `tests/signoff_cases.rs::fresh_cells_pass_the_in_path_check`, `tests/cli.rs::default_job_then_cached_rerun_then_dcalc`, `tests/signoff_damaged_paths.rs::damaged_stage_calc_sta_spice_and_ground_return`, `tests/gates.rs::only_a_diagnostic_named_in_the_own_section_is_a_listed_miss`, `tests/signoff_unseen.rs::a_row_of_unmet_naming_an_accuracy_figure_excuses_nothing`, `src/characterize/in_path.rs::the_verdict_fails_just_past_the_bound_on_each_side_and_passes_just_inside` | path_vs_spice 10 % (P2), the default mode (`accurate`, the one offered for path sign-off; a miss fails CI): committed cases worst +6.14 % (mixed8_p1_nor fall, `reports/dcalc.md`), synthesized paths worst +8.09 % (magcmp8 fall, `reports/synth_paths.md`), `../shared/cases/c-mis-path` +0.52 % (`tests/signoff_cases.rs`); path_slew 20 % (the project's own) on every net of the synthesized paths; a damaged variant is written for path use only when its breakdown source has no terminal on an input pin (decided from the netlist: `tests/kit.rs`, `tests/signoff_cases.rs` on `../shared/cases/c-written-variant-driver`) and it passes the in-path check (none of the nine of the full job is written: UNMET.md; fresh inv_2 and nor2_4 pass the check, worst 8.8 %, `tests/signoff_cases.rs`; written internal-source variants in 152 other paths, worst 0.61 of the bound, `reports/internal_source_paths.md`, checked by `tests/signoff_damaged_paths.rs`). `sta` is not offered for path sign-off (UNMET.md names it with its errors) |
->>>>>>> i45
+| P2 | Calculator path arrivals agree with ngspice runs of the full chains within 10 % per path | `tests/signoff_dcalc.rs::calc_vs_spice_every_case_both_edges`, `tests/signoff_synth.rs::worst_paths_against_spice_both_modes`, `tests/signoff_synth.rs::accurate_slews_of_every_path_net_against_spice`, `tests/signoff_cases.rs::mis_path_default_mode_within_the_path_bound`, `tests/signoff_cases.rs::mis_aoi_default_mode_within_the_path_bound`, `tests/dcalc_cli.rs::accurate_mode_picks_the_when_group_of_the_side_levels_at_the_event`, `tests/dcalc_cli.rs::a_side_level_is_known_only_outside_the_ordering_window`, `tests/signoff_cases.rs::damaged_driver_variants_are_not_written_for_path_use`, `tests/signoff_cases.rs::fresh_cells_pass_the_in_path_check`, `tests/cli.rs::default_job_then_cached_rerun_then_dcalc`, `tests/signoff_damaged_paths.rs::damaged_stage_calc_sta_spice_and_ground_return`, `tests/gates.rs::only_a_diagnostic_named_in_the_own_section_is_a_listed_miss`, `tests/signoff_unseen.rs::a_row_of_unmet_naming_an_accuracy_figure_excuses_nothing`, `src/characterize/in_path.rs::the_verdict_fails_just_past_the_bound_on_each_side_and_passes_just_inside` | path_vs_spice 10 % (P2), the default mode (`accurate`, the one offered for path sign-off; a miss fails CI): committed cases worst +6.14 % (mixed8_p1_nor fall, `reports/dcalc.md`), synthesized paths worst +8.09 % (magcmp8 fall, `reports/synth_paths.md`), `../shared/cases/c-mis-path` +0.52 % and `../shared/cases/c-mis-aoi` +1.35 % (`tests/signoff_cases.rs`); path_slew 20 % (the project's own) on every net of the synthesized paths; a damaged variant is written for path use only when its breakdown source has no terminal on an input pin (decided from the netlist: `tests/kit.rs`, `tests/signoff_cases.rs` on `../shared/cases/c-written-variant-driver`) and it passes the in-path check (none of the nine of the full job is written: UNMET.md; fresh inv_2 and nor2_4 pass the check, worst 8.8 %, `tests/signoff_cases.rs`; written internal-source variants in 152 other paths, worst 0.61 of the bound, `reports/internal_source_paths.md`, checked by `tests/signoff_damaged_paths.rs`). `sta` is not offered for path sign-off (UNMET.md names it with its errors) |
 | P3 | Fresh tables against the shipped tt tables, histograms per class; median error at most 25 % with plain netlists | `tests/signoff_kit.rs::eight_cells_against_shipped_tables` | kit_median 25 %: worst median 23.7 % (fa_1 cell_fall; `reports/vs_kit.md`, regenerated and compared by `tests/signoff_kit.rs`) |
 | P5 | Against direct transistor-level runs, worst error at most max(5 %, 2 ps) at points the fit never saw | `tests/signoff_unseen.rs::unseen_points_every_state_of_the_eight_cells`, `tests/signoff_unseen.rs::unseen_points_p1`, `tests/signoff_damaged.rs::unseen_points_every_timable_variant_of_the_sample`, `tests/signoff_reference.rs::reference_every_cell_and_class`, `tests/fault_checks.rs::inv_2_tables_against_the_reference_deck`, `tests/faults.rs::code_faults_patched_into_a_copy_are_caught_by_value`, `tests/signoff_reference.rs::reference_variant_changes_of_the_main_job`, `src/write/summary.rs::largest_change_of_each_class_with_sign_and_fresh_base_in_both_orders` | unseen max(5 %, 2 ps): worst 0.49 of the bound (o2bb2ai_1 cell_fall; worst groups 0.49, o2bb2ai_1) and inv_2 P1 0.37 (`tests/signoff_unseen.rs`); damaged sample 0.28 (inv_2 P1 cell_fall; `tests/signoff_damaged.rs`). Against the independent reference deck (own template and measures, the kit's full model library, 70 runs, every cell and class): worst 0.67 (nor2_4 cell_fall; `tests/signoff_reference.rs`), which also catches the ramp patch that the unseen check, sharing the deck builder, passes in the same patched copy (7.39x the bound on inv_2 cell_fall, where the unseen points stay at 0.35; `tests/faults.rs`). The main job's variant report, inv_2 P1's largest change per class, against the reference run fresh and with its own breakdown source and against `../shared/cases/c-variant-changes`: worst 0.031 of the bound, a report keeping the smallest change 11x to 20x (`tests/signoff_reference.rs`, run at d8d625f) |
 | P7 | Planted fault: the breakdown source moved from gate-drain to gate-source, VOL shift vanishes; caught on a value | `tests/fault_checks.rs::p1_dc_levels_and_bsource_line_against_the_documents_table`, `tests/faults.rs::code_faults_patched_into_a_copy_are_caught_by_value` | dc_level 2 mV: the patch `bsource_gate_source` applied to a copy of the sources: inv_2 off by 0.122 V (61x); nand3_1 on X3 0.302 vs 0.369 V (33x) (`tests/faults.rs`) |

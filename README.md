@@ -590,13 +590,9 @@ rows added since), or the report it names.
 | Stage table of `meltcalc dcalc --mode sta` on `../shared/cases/c-stage-slews`: every stage row (arrival and slew, rise and fall, max and min), read by its headings, against the case's `expected.tsv` and OpenSTA read per pin (`get_property`); planted: max and min slews under each other's heading. The table of a cell with unequal min and max in both orders; table lookup off the grid in both axes, in the last interval and outside, on a table whose corners differ, against worked arithmetic | `dcalc_cli.rs`, `dcalc.rs` | 0.1 %; 1e-12 |
 | SDF: OpenSTA reads the calculator's SDF of every case with no Warning or Error, in both modes. `--mode sta`: its arrivals after `read_sdf` equal the calculator's and its own before, and warning 836 names nothing. Default mode (`accurate`, what `--sdf` writes unless told otherwise): the file holds the delay every arrival came through, and OpenSTA's arrival after `read_sdf` at every instance output pin, edge and analysis equals the calculator's wherever warning 836 does not name it and the value the warning states where it does (a reader's latest or earliest input over the file's delays), the named set being exactly where the two differ: every committed path case with its constants and with none, the reader's netlists, the synthesized cases with each chosen path's constants, the Yosys netlist (`signoff_dcalc.rs`: worst 0.23 of the bound over 3380 pin arrivals of 32 timings; 836 names 34 pin edges, all in the synthesized cases with a chosen path's constants, none in `tests/cases/paths.tsv`'s; `cargo test --release --test signoff_dcalc` at 6adbabb), and the CLI on `c-mis-path` read per pin against its printed table (out fall max: OpenSTA 0.21892 ns, the warning's value, the run 0.10952 ns; `--mode sta` 0.22277 against 0.22278 ns). Planted: the warnings left out, every named edge misses. The reader's rule on a nand2 with the late input on either pin (both orders; min and max exchanged fails). The CLI's SDF of a run that extrapolates also reads clean | `signoff_dcalc.rs`, `dcalc_cli.rs`, `dcalc.rs` | 1e-6 (f32); 0.1 % (printed table); 1e-12 |
 | Delay calculator against ngspice of the whole transistor-level netlist, every committed case, both input edges, the default mode (`sta` measured beside it; `reports/dcalc.md`) | `signoff_dcalc.rs` | 10 % per path |
-<<<<<<< HEAD
-| The cases of `../shared/cases` that time a path, read from the case folders: `c-mis-path` (reconvergent, in -> nand3_1 A and B through four inv_2) in the default mode, with and without `--from`, against the project's ngspice of the whole netlist and the case's figures (worst +0.52 %), `sta` measured with its note 835 and warning 833; `c-mis-aoi` (reconvergent, in -> a21oi_2 A1 and B1 through two inv_2, A2 tied to 1) and its control `ctl_aoi.v` in the default mode, both edges, against the project's ngspice of each whole netlist and the case's figures (worst +1.35 %), u3 on in fall timed with its `[!A1&A2]` group, `sta` measured; `c-damaged-driver`: the case's `meltcalc characterize` writes no Liberty for nor2_4 P3 and N1 ("not timable in a path"), the in-path check reproduces the case's calculator (0.1 %) and transistor-level figures and its misses, the pin current it reports equals Table I's at the measured V(gate, drain), a driver with three inputs is error 217; fresh inv_2 and nor2_4 pass the in-path check (worst 8.8 %) | `signoff_cases.rs` | 10 % per path; 0.1 %; 1e-5 relative |
-=======
-| The cases of `../shared/cases` that time a path, read from the case folders: `c-mis-path` (reconvergent, in -> nand3_1 A and B through four inv_2) in the default mode, with and without `--from`, against the project's ngspice of the whole netlist and the case's figures (worst +0.52 %), `sta` measured with its note 835 and warning 833; `c-damaged-driver`: the case's `meltcalc characterize` writes no Liberty for nor2_4 P3 and N1 ("not timable in a path", naming pin A), the in-path check, run by the test, reproduces the case's calculator (0.1 %) and transistor-level figures and its misses, the pin current it reports equals Table I's at the measured V(gate, drain), a driver with three inputs is error 217; fresh inv_2 and nor2_4 pass the in-path check (worst 8.8 %); `c-written-variant-driver`: the case's `meltcalc characterize --cell sky130_fd_sc_hd__nand3_1 --level N1 --device X2` writes no Liberty, its status is not timable in a path with the reason naming pin C (the gate the case names), decided from the netlist, the report whole and no other file left | `signoff_cases.rs` | 10 % per path; 0.1 %; 1e-5 relative; no Liberty |
+| The cases of `../shared/cases` that time a path, read from the case folders: `c-mis-path` (reconvergent, in -> nand3_1 A and B through four inv_2) in the default mode, with and without `--from`, against the project's ngspice of the whole netlist and the case's figures (worst +0.52 %), `sta` measured with its note 835 and warning 833; `c-mis-aoi` (reconvergent, in -> a21oi_2 A1 and B1 through two inv_2, A2 tied to 1) and its control `ctl_aoi.v` in the default mode, both edges, against the project's ngspice of each whole netlist and the case's figures (worst +1.35 %), u3 on in fall timed with its `[!A1&A2]` group, `sta` measured; `c-damaged-driver`: the case's `meltcalc characterize` writes no Liberty for nor2_4 P3 and N1 ("not timable in a path", naming pin A), the in-path check, run by the test, reproduces the case's calculator (0.1 %) and transistor-level figures and its misses, the pin current it reports equals Table I's at the measured V(gate, drain), a driver with three inputs is error 217; fresh inv_2 and nor2_4 pass the in-path check (worst 8.8 %); `c-written-variant-driver`: the case's `meltcalc characterize --cell sky130_fd_sc_hd__nand3_1 --level N1 --device X2` writes no Liberty, its status is not timable in a path with the reason naming pin C (the gate the case names), decided from the netlist, the report whole and no other file left | `signoff_cases.rs` | 10 % per path; 0.1 %; 1e-5 relative; no Liberty |
 | Which variants may be written for path use, from the netlist: over every MOS device of the eight cells at both terminals, a source with its gate on an input pin is refused naming that pin, and the rest is the README's list of internal-source devices; unit test on invented netlists: gate on a pin (gate-drain and gate-source), internal gate with terminals on the output, an internal node or a rail, a channel terminal on an input pin, both terminals on pins | `kit.rs`, `kit::topology` (unit) | exact |
 | Internal-source variants the job writes (xor2_1 P1 on X2, mux2i_1 P2 on X4 and N2 on X5, fa_1 P1 on X14) in other paths: drivers nand3_1 and o2bb2ai_1, three such pins on one driver, loads nand3_1 and a fanout of four, both senses, calc against ngspice of the whole path, read from the committed `reports/internal_source_paths.md` (made outside CI: 304 points, worst 0.61 of the bound); each variant it names touches no input pin by the job's rule; a row dropped, doubled or garbled fails | `signoff_damaged_paths.rs` | 10 % per path |
->>>>>>> i45
 | The in-path check's verdict: each point just inside the path bound passes and just past it fails, on each side; NaN and no point fail; one arc past among many fails the variant; its worst point and pin current are the largest in either order | `in_path.rs` (unit) | 10 % per path |
 | Synthesized cases (`tests/cases/synth`): the worst sensitisable path per input edge against ngspice of the compact transistor-level deck, default (`accurate`) mode, a miss fails (`sta` measured beside it, not offered for path sign-off); every path net toggles exactly once per edge; the `accurate` mode's slew at every net of its path against ngspice's; each stage's error split (table, input slew, load, multiple input switching) adds up within 1 % of the path delay (a diagnostic: one stage a listed miss in `UNMET.md`); each remedy raises no case's error; the committed `reports/compact_vs_whole.md` (made outside CI) holds every chosen path, both edges, within its bound | `signoff_synth.rs` | 10 % per path; 20 %; 1 % of the path; 0.5 % |
 | The synthesized netlists are what `examples/synth_cases.rs` makes from their RTL, and each is equivalent to it (SAT) | `synth_cases.rs` | identical |
