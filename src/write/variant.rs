@@ -124,11 +124,25 @@ pub fn not_timable_report(n: &NotTimable, notes: &[String]) -> String {
 
 /// Write `<out>/<library>.md` for a variant that is not timable; returns its path.
 pub fn write_not_timable(out: &Path, n: &NotTimable, v: &Variant, ngspice: &str) -> Result<PathBuf> {
+    write_status_report(out, &n.cell, v, ngspice, "not timable", |notes| not_timable_report(n, notes))
+}
+
+/// Write `<out>/<library of cell>.md` and no Liberty: the variant's notes with `status` in
+/// their first line, the report `body` makes of them; returns its path. Every report of a
+/// variant the job does not write goes this way.
+fn write_status_report(
+    out: &Path,
+    cell: &str,
+    v: &Variant,
+    ngspice: &str,
+    status: &str,
+    body: impl FnOnce(&[String]) -> String,
+) -> Result<PathBuf> {
     std::fs::create_dir_all(out).map_err(|e| err!(602, "{}: {e}", out.display()))?;
-    let md = out.join(format!("{}.md", library_name(&n.cell)));
-    let mut notes = notes(&n.cell, v, ngspice);
-    notes[0] = format!("{} simulated by meltcalc {} with {ngspice}: not timable", n.cell, env!("CARGO_PKG_VERSION"));
-    std::fs::write(&md, not_timable_report(n, &notes)).map_err(|e| err!(602, "{}: {e}", md.display()))?;
+    let md = out.join(format!("{}.md", library_name(cell)));
+    let mut notes = notes(cell, v, ngspice);
+    notes[0] = format!("{cell} simulated by meltcalc {} with {ngspice}: {status}", env!("CARGO_PKG_VERSION"));
+    std::fs::write(&md, body(&notes)).map_err(|e| err!(602, "{}: {e}", md.display()))?;
     Ok(md)
 }
 
@@ -202,16 +216,7 @@ pub fn write_pin_drawn(
     v: &Variant,
     ngspice: &str,
 ) -> Result<PathBuf> {
-    std::fs::create_dir_all(out).map_err(|e| err!(602, "{}: {e}", out.display()))?;
-    let md = out.join(format!("{}.md", c.library.name));
-    let mut n = notes(&c.cell().name, v, ngspice);
-    n[0] = format!(
-        "{} simulated by meltcalc {} with {ngspice}: not timable in a path",
-        c.cell().name,
-        env!("CARGO_PKG_VERSION")
-    );
-    std::fs::write(&md, pin_drawn_report(c, pd, &n)).map_err(|e| err!(602, "{}: {e}", md.display()))?;
-    Ok(md)
+    write_status_report(out, &c.cell().name, v, ngspice, "not timable in a path", |n| pin_drawn_report(c, pd, n))
 }
 
 /// Write `<out>/<library>.md` for a variant not timable in a path; returns its path.
@@ -222,11 +227,5 @@ pub fn write_not_in_path(
     v: &Variant,
     ngspice: &str,
 ) -> Result<PathBuf> {
-    std::fs::create_dir_all(out).map_err(|e| err!(602, "{}: {e}", out.display()))?;
-    let md = out.join(format!("{}.md", library_name(cell)));
-    let mut notes = notes(cell, v, ngspice);
-    notes[0] =
-        format!("{cell} simulated by meltcalc {} with {ngspice}: not timable in a path", env!("CARGO_PKG_VERSION"));
-    std::fs::write(&md, not_in_path_report(cell, ip, &notes)).map_err(|e| err!(602, "{}: {e}", md.display()))?;
-    Ok(md)
+    write_status_report(out, cell, v, ngspice, "not timable in a path", |n| not_in_path_report(cell, ip, n))
 }
