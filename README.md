@@ -18,8 +18,9 @@ writes.
 regenerates and compares (the test fails when the report differs), a value a named test prints on every CI run
 (read off the CI log of commit 8999ed1 for the checks that existed then, whose figures the later commits' CI prints
 unchanged; for the checks added since, the in-path check, the cases of `../shared/cases`, the stage table, the variant
-report and the planted code faults, off the CI log of commit 6d0db45; `reports/ci.md`), or a command run outside CI
-with the commit it ran on.
+report and the planted code faults, off the CI log of commit 6d0db45; for the checks added or changed since (the SDF of
+the default mode, side levels, the DC files read back, refusals from the netlist), each figure names its run beside
+it; `reports/ci.md`), or a command run outside CI with the commit it ran on.
 
 ## Two commands on a fresh machine
 
@@ -588,7 +589,7 @@ rows added since), or the report it names.
 | 11-stage inv_2 chain: calc against OpenSTA, and both against transistor-level ngspice, rise and fall | `signoff_path.rs` | 0.1 % and 10 % |
 | Delay calculator against OpenSTA reading the same eight libraries, every committed case with its constants and with none, the reader's netlists (hierarchy, buses, escaped names, netlist ties) and a netlist Yosys/ABC generate from `tests/cases/gen_cmp.v`: every output port's arrival and slew, rise and fall, max and min | `signoff_dcalc.rs` | 0.1 % |
 | Stage table of `meltcalc dcalc --mode sta` on `../shared/cases/c-stage-slews`: every stage row (arrival and slew, rise and fall, max and min), read by its headings, against the case's `expected.tsv` and OpenSTA read per pin (`get_property`); planted: max and min slews under each other's heading. The table of a cell with unequal min and max in both orders; table lookup off the grid in both axes, in the last interval and outside, on a table whose corners differ, against worked arithmetic | `dcalc_cli.rs`, `dcalc.rs` | 0.1 %; 1e-12 |
-| SDF: OpenSTA reads the calculator's SDF of every case with no Warning or Error, in both modes. `--mode sta`: its arrivals after `read_sdf` equal the calculator's and its own before, and warning 836 names nothing. Default mode (`accurate`, what `--sdf` writes unless told otherwise): the file holds the delay every arrival came through, and OpenSTA's arrival after `read_sdf` at every instance output pin, edge and analysis equals the calculator's wherever warning 836 does not name it and the value the warning states where it does (a reader's latest or earliest input over the file's delays), the named set being exactly where the two differ: every committed path case with its constants and with none, the reader's netlists, the synthesized cases with each chosen path's constants, the Yosys netlist (`signoff_dcalc.rs`: worst 0.23 of the bound over 3380 pin arrivals of 32 timings; 836 names 34 pin edges, all in the synthesized cases with a chosen path's constants, none in `tests/cases/paths.tsv`'s; `cargo test --release --test signoff_dcalc` at 6adbabb), and the CLI on `c-mis-path` read per pin against its printed table (out fall max: OpenSTA 0.21892 ns, the warning's value, the run 0.10952 ns; `--mode sta` 0.22277 against 0.22278 ns). Planted: the warnings left out, every named edge misses. The reader's rule on a nand2 with the late input on either pin (both orders; min and max exchanged fails). The CLI's SDF of a run that extrapolates also reads clean | `signoff_dcalc.rs`, `dcalc_cli.rs`, `dcalc.rs` | 1e-6 (f32); 0.1 % (printed table); 1e-12 |
+| SDF: OpenSTA reads the calculator's SDF of every case with no Warning or Error, in both modes. `--mode sta`: its arrivals after `read_sdf` equal the calculator's and its own before, and warning 836 names nothing. Default mode (`accurate`, what `--sdf` writes unless told otherwise): the file holds the delay every arrival came through, and OpenSTA's arrival after `read_sdf` at every instance output pin, edge and analysis equals the calculator's wherever warning 836 does not name it and the value the warning states where it does (a reader's latest or earliest input over the file's delays), the named set being exactly where the two differ: every committed path case with its constants and with none, the reader's netlists, the synthesized cases with each chosen path's constants, the Yosys netlist (`signoff_dcalc.rs`: worst 0.23 of the bound over 3380 pin arrivals of 32 timings; 836 names 112 pin edges, all in the synthesized cases with a chosen path's constants (magcmp8 b[7] rise, alu8 b[1] rise, sub_cmp_sel16 b[2] rise and a[2] fall), none in `tests/cases/paths.tsv`'s; read off the CI log of 742983f, where the default mode picks the group of the side inputs' levels: 34 edges before that, at 6adbabb), and the CLI on `c-mis-path` read per pin against its printed table (out fall max: OpenSTA 0.21892 ns, the warning's value, the run 0.10952 ns; `--mode sta` 0.22277 against 0.22278 ns). Planted: the warnings left out, every named edge misses. The reader's rule on a nand2 with the late input on either pin (both orders; min and max exchanged fails). The CLI's SDF of a run that extrapolates also reads clean | `signoff_dcalc.rs`, `dcalc_cli.rs`, `dcalc.rs` | 1e-6 (f32); 0.1 % (printed table); 1e-12 |
 | Delay calculator against ngspice of the whole transistor-level netlist, every committed case, both input edges, the default mode (`sta` measured beside it; `reports/dcalc.md`) | `signoff_dcalc.rs` | 10 % per path |
 | The cases of `../shared/cases` that time a path, read from the case folders: `c-mis-path` (reconvergent, in -> nand3_1 A and B through four inv_2) in the default mode, with and without `--from`, against the project's ngspice of the whole netlist and the case's figures (worst +0.52 %), `sta` measured with its note 835 and warning 833; `c-mis-aoi` (reconvergent, in -> a21oi_2 A1 and B1 through two inv_2, A2 tied to 1) and its control `ctl_aoi.v` in the default mode, both edges, against the project's ngspice of each whole netlist and the case's figures (worst +1.35 %), u3 on in fall timed with its `[!A1&A2]` group, `sta` measured; `c-damaged-driver`: the case's `meltcalc characterize` writes no Liberty for nor2_4 P3 and N1 ("not timable in a path", naming pin A), the in-path check, run by the test, reproduces the case's calculator (0.1 %) and transistor-level figures and its misses, the pin current it reports equals Table I's at the measured V(gate, drain), a driver with three inputs is error 217; fresh inv_2 and nor2_4 pass the in-path check (worst 8.8 %); `c-written-variant-driver`: the case's `meltcalc characterize --cell sky130_fd_sc_hd__nand3_1 --level N1 --device X2` writes no Liberty, its status is not timable in a path with the reason naming pin C (the gate the case names), decided from the netlist, the report whole and no other file left | `signoff_cases.rs` | 10 % per path; 0.1 %; 1e-5 relative; no Liberty |
 | Which variants may be written for path use, from the netlist: over every MOS device of the eight cells at both terminals, a source with its gate on an input pin is refused naming that pin, and the rest is the README's list of internal-source devices; unit test on invented netlists: gate on a pin (gate-drain and gate-source), internal gate with terminals on the output, an internal node or a rail, a channel terminal on an input pin, both terminals on pins | `kit.rs`, `kit::topology` (unit) | exact |
