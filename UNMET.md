@@ -44,4 +44,5 @@ is skipped. No release is cut while a row remains.
 
 | file | find | what the project does instead |
 |---|---|---|
+| `../shared/cases/c-mis-path/README.md` | calls `--mode sta` the default and gives the accurate mode 0.11147 ns for out fall: the project as it was when the case was filed; the default is `accurate` since issue 38, and it gives 0.10952 ns (the default mode's SDF, issue 47, is read against 0.10952 ns) | `tests/signoff_cases.rs` and `tests/dcalc_cli.rs` read the case's netlist, flags and transistor-level figures from it, not those two values, and time the default mode against the project's own ngspice and the case's transistor-level 0.10895 ns |
 | `../shared/notes/liberty-facts.md` (ngspice 45) | its note on `pow(x,y)` credits a person's manual work with putting the sign back, which the deck expression does | `src/scenario.rs` writes the sign into the B-source expression (`Scenario::expr`), and says so |
