@@ -255,6 +255,17 @@ pub fn side_groups(
                 None => pairs.push((e.from_rf, e.to_rf, vec![k])),
             }
         }
+        // Every conditioned group of the pin, the constants' dead ones too, and the pins their
+        // `when`s read: the same for each of the input's edge pairs.
+        let conditioned: Vec<&Expr> = st
+            .arcs
+            .iter()
+            .filter(|&&a| g.arcs[a].from_pin == ev.pin)
+            .filter_map(|&a| g.arcs[a].when.map(|w| &g.exprs[w]))
+            .collect();
+        let mut read: Vec<String> = conditioned.iter().flat_map(|e| e.vars()).collect();
+        read.sort();
+        read.dedup();
         for (_, _, ks) in &pairs {
             let whens: Vec<Option<&Expr>> =
                 ks.iter().map(|&k| g.arcs[d.delays[k].arc].when.map(|w| &g.exprs[w])).collect();
@@ -263,19 +274,9 @@ pub fn side_groups(
                 keep[k - base] = kp;
             }
             let held = whens.iter().any(|w| w.is_some_and(|e| eval_exact(e, &known) == Some(true)));
-            // Every conditioned group of the pin, the constants' dead ones too.
-            let conditioned: Vec<&Expr> = st
-                .arcs
-                .iter()
-                .filter(|&&a| g.arcs[a].from_pin == ev.pin)
-                .filter_map(|&a| g.arcs[a].when.map(|w| &g.exprs[w]))
-                .collect();
             if held || conditioned.is_empty() || warn.is_some_and(|w| w != ev.pin) {
                 continue;
             }
-            let mut read: Vec<String> = conditioned.iter().flat_map(|e| e.vars()).collect();
-            read.sort();
-            read.dedup();
             let undecided: Vec<String> = read
                 .iter()
                 .filter(|p| p.as_str() != ev.pin && known(p).is_none())
@@ -299,9 +300,9 @@ pub fn side_groups(
             }
             let Some(f) = st.function.map(|f| &g.exprs[f]) else { continue };
             let with = |v: bool| eval_exact(f, &|p: &str| if p == ev.pin { Some(v) } else { known(p) });
-            if let (Some(a), Some(b)) = (with(false), with(true))
-                && a != b
-            {
+            // The output depends on the input in this state (no let-chain: the crate builds with
+            // rustc 1.85, the fallback toolchain).
+            if matches!((with(false), with(true)), (Some(a), Some(b)) if a != b) {
                 let state: Vec<String> = read
                     .iter()
                     .filter(|p| p.as_str() != ev.pin)
