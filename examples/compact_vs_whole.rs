@@ -10,14 +10,16 @@
 //! same text; the cost goes to stdout. The paths and constants are chosen as the
 //! sign-off chooses them, on the eight fresh libraries of samples/.
 
-use meltcalc::characterize::{CELLS, Setup};
 use meltcalc::dcalc::{Constraints, Dcalc};
 use meltcalc::kit::Kit;
 use meltcalc::run::Runner;
 use meltcalc::verify::bound::COMPACT_VS_WHOLE;
 use meltcalc::verify::path::sensitize::worst_paths;
-use meltcalc::verify::path::{Extent, PathBench, path_deck, pruned_models};
+use meltcalc::verify::path::{Extent, PathBench, path_deck};
 use std::path::{Path, PathBuf};
+
+#[path = "common/fresh.rs"]
+mod fresh;
 
 /// As tests/common: input transition, output load and the sensitisation's seed.
 const SLEW: f64 = 0.1;
@@ -30,18 +32,8 @@ fn main() {
     let work = std::env::args().nth(1).map_or_else(|| root.join("target/compact_vs_whole"), PathBuf::from);
     let kit = Kit::locate().unwrap_or_else(|e| fail(&e.to_string()));
     let runner = Runner::new(&work).unwrap_or_else(|e| fail(&e.to_string()));
-    let libs: Vec<_> = CELLS
-        .iter()
-        .map(|c| {
-            let p = root.join(format!("samples/meltcalc_{c}__tt_025C_1v80.lib"));
-            meltcalc::liberty::read_library_file(&p).unwrap_or_else(|e| fail(&e.to_string()))
-        })
-        .collect();
-    let setups: Vec<Setup> =
-        CELLS.iter().map(|c| Setup::new(&kit, &runner, c).unwrap_or_else(|e| fail(&e.to_string()))).collect();
-    let subckts: Vec<_> = setups.iter().map(|s| s.base.clone()).collect();
-    let models = pruned_models(&kit, &subckts.iter().collect::<Vec<_>>(), &runner.models_dir())
-        .unwrap_or_else(|e| fail(&e.to_string()));
+    let fresh::Fresh { libs, setups, subckts, models } =
+        fresh::fresh(root, &kit, &runner).unwrap_or_else(|e| fail(&e.to_string()));
     let mut md = format!(
         "# Compact path decks against the whole netlist\n\n{}\n\n\
          Written outside CI by `cargo run --release --example compact_vs_whole` (`examples/compact_vs_whole.rs`) \

@@ -10,15 +10,18 @@
 //! the committed report (tests/signoff_damaged_paths.rs checks every row against the bound).
 //! The report holds no run cost, so a rerun on the same inputs writes the same text.
 
-use meltcalc::characterize::{CELLS, Outcome, Setup, characterize_variant};
+use meltcalc::characterize::{Outcome, characterize_variant};
 use meltcalc::dcalc::{Constraints, Dcalc, MinMax, Mode, Rf};
 use meltcalc::kit::Kit;
 use meltcalc::run::Runner;
 use meltcalc::verify::bound::PATH_VS_SPICE;
 use meltcalc::verify::path::{
-    Extent, PathBench, SourceReturn, damaged_cells, damaged_subckt, path_deck, pruned_models, read_manifest,
+    Extent, PathBench, SourceReturn, damaged_cells, damaged_subckt, path_deck, read_manifest,
 };
 use std::path::{Path, PathBuf};
+
+#[path = "common/fresh.rs"]
+mod fresh;
 
 fn main() {
     let root = Path::new(env!("CARGO_MANIFEST_DIR"));
@@ -26,17 +29,8 @@ fn main() {
     let dir = root.join("tests/cases/internal_source");
     let kit = Kit::locate().unwrap_or_else(|e| fail(&e.to_string()));
     let runner = Runner::new(&work).unwrap_or_else(|e| fail(&e.to_string()));
-    let fresh: Vec<_> = CELLS
-        .iter()
-        .map(|c| {
-            let p = root.join(format!("samples/meltcalc_{c}__tt_025C_1v80.lib"));
-            meltcalc::liberty::read_library_file(&p).unwrap_or_else(|e| fail(&e.to_string()))
-        })
-        .collect();
-    let setups: Vec<Setup> =
-        CELLS.iter().map(|c| Setup::new(&kit, &runner, c).unwrap_or_else(|e| fail(&e.to_string()))).collect();
-    let subckts: Vec<_> = setups.iter().map(|s| s.base.clone()).collect();
-    let models = pruned_models(&kit, &subckts.iter().collect::<Vec<_>>(), &runner.models_dir()).unwrap();
+    let fresh::Fresh { libs: fresh, setups, subckts, models } =
+        fresh::fresh(root, &kit, &runner).unwrap_or_else(|e| fail(&e.to_string()));
     let text = std::fs::read_to_string(dir.join("paths.tsv")).unwrap_or_else(|e| fail(&e.to_string()));
     let cases = read_manifest(&text).unwrap_or_else(|e| fail(&e.to_string()));
     let (c0, t0) = (runner.cost(), std::time::Instant::now());
