@@ -148,32 +148,13 @@ struct Written {
     pct: f64,
 }
 
-/// The fields of one CSV line (quoted fields may hold commas).
-fn csv_fields(line: &str) -> Vec<String> {
-    let (mut out, mut cur, mut quoted) = (Vec::new(), String::new(), false);
-    let mut chars = line.chars().peekable();
-    while let Some(c) = chars.next() {
-        match (c, quoted) {
-            ('"', true) if chars.peek() == Some(&'"') => {
-                cur.push('"');
-                chars.next();
-            }
-            ('"', _) => quoted = !quoted,
-            (',', false) => out.push(std::mem::take(&mut cur)),
-            _ => cur.push(c),
-        }
-    }
-    out.push(cur);
-    out
-}
-
 /// `variants.csv`'s row of `variant_cell`: per class (`CLASSES` order) its change, read by the
 /// column headings `<class>_change_ns` and `<class>_change_pct`.
 fn csv_changes(csv: &str, variant_cell: &str) -> Vec<Written> {
-    let mut lines = csv.lines();
-    let head = csv_fields(lines.next().expect("variants.csv is empty"));
-    let rows: Vec<Vec<String>> =
-        lines.map(csv_fields).filter(|f| f.get(4).is_some_and(|c| c == variant_cell)).collect();
+    // The tests' CSV reader (`common::dc_files::records`): a malformed line fails here too.
+    let recs = common::dc_files::records(csv).unwrap_or_else(|e| panic!("variants.csv: {e}"));
+    let (head, rest) = recs.split_first().expect("variants.csv is empty");
+    let rows: Vec<&Vec<String>> = rest.iter().filter(|f| f.get(4).is_some_and(|c| c == variant_cell)).collect();
     assert_eq!(rows.len(), 1, "variants.csv: one row of {variant_cell}:\n{csv}");
     let col = |h: String| {
         let k = head.iter().position(|x| *x == h).unwrap_or_else(|| panic!("variants.csv has no column {h}"));
