@@ -34,5 +34,5 @@ A figure taken from a committed report names the report; the test that regenerat
 | P11d | CI planted fault: one transistor's length doubled; caught by a value outside its tolerance on that arc | `tests/faults.rs::doubled_length_caught_by_unseen_points`, `tests/signoff_reference.rs::reference_catches_a_doubled_length`, `tests/faults.rs::every_fault_changes_its_target` | unseen max(5 %, 2 ps): inv_2 cell_fall 3.25x (`tests/faults.rs`); the reference deck 4.47x (`tests/signoff_reference.rs`) |
 | P12 | CI runs ngspice on a fixed sample of cells or nets and writes the models afresh; OpenSTA reads every Liberty, SPEF and SDF written with no error or warning; Yosys maps a small design with any library written | `tests/signoff_tools.rs::opensta_reads_every_written_library_and_pin_caps_read_back`, `tests/signoff_damaged.rs::opensta_reads_back_every_written_damaged_library`, `tests/signoff_damaged_paths.rs::damaged_stage_calc_sta_spice_and_ground_return`, `tests/signoff_dcalc.rs::sdf_read_back_by_opensta_equals_the_calculator`, `tests/signoff_dcalc.rs::default_mode_sdf_read_back_by_opensta_per_pin`, `tests/dcalc_cli.rs::sdf_of_the_reconvergent_case_read_back_by_opensta_in_both_modes`, `tests/dcalc_cli.rs::outside_the_table_is_a_warning_naming_the_extrapolation`, `tests/signoff_tools.rs::yosys_maps_a_design_onto_the_eight_libraries`, `tests/signoff_tools.rs::p1_library_reads_back_and_maps`, `tests/signoff_damaged.rs::yosys_maps_a_design_onto_every_written_damaged_library`, `tests/signoff_damaged_paths.rs::yosys_maps_a_design_onto_every_damaged_library_of_the_paths`, `tests/cli.rs::level_all_reports_not_timable_variants_and_exits_0`, `tests/verify_tools.rs::yosys_maps_both_outputs_of_a_full_adder_onto_one_instance_and_proves_it` | every Liberty written (the eight fresh; inv_2 P1, nand3_1 P1 on X2, fa_1 P1 on X24, nor2_4 P1 on X1, inv_2 P2 on gs) and every SDF written (each path case with its constants and with none, in `--mode sta` and in the default mode; the CLI's of `c-mis-path` in both modes; the extrapolating CLI run) read by OpenSTA with no Warning or Error; no SPEF is written yet (extraction is not built: P4), so none is read. Yosys maps onto the eight fresh libraries (ABC) and onto each damaged one alone (`extract`; fa_1's COUT and SUM on one instance): `check -assert` clean, the mapped netlist proven equivalent (SAT) |
 | P13 | CI: a model that neither OpenSTA nor Yosys reads is played back in ngspice against the transistor netlist | `tests/signoff_dc.rs::playback_of_every_curve_between_the_sweeps_points_and_at_the_rails`, `tests/signoff_dc.rs::liberty_voltage_groups_against_the_reference`, `tests/signoff_dc.rs::written_dc_files_against_the_reference_and_the_function` | the DC transfer curves (CSV, also as written: `dc.csv` and `dc_curves/` read back, worst 0.35 mV) and the Liberty input_voltage/output_voltage groups, which OpenSTA reads unused and Yosys passes over, played back by the reference `.op` deck: dc_playback 15 mV, worst 0.94 of the bound (the 5 mV stencil on xor2_1 N1), every other figure within 0.35 mV |
-| P14 | CI ends within 60 minutes on a 2-core machine | `reports/ci.md` | 60 min on 2 cores: 48 min 03 s at cf407cc, the latest 2-core run (53 min 27 s at 742983f, 59 min 00 s at 0e9a8e6) (`reports/ci.md`: `.ci/run` on a clean clone with an empty HOME, `taskset -c 0,1`, each row with its commit); past the project's 30-minute aim |
+| P14 | CI ends within 60 minutes on a 2-core machine | `reports/ci.md` | 60 min on 2 cores: 45 min 37 s at 39bc378, the latest 2-core run (48 min 03 s at cf407cc, 53 min 27 s at 742983f, 59 min 00 s at 0e9a8e6) (`reports/ci.md`: `.ci/run` on a clean clone with an empty HOME, `taskset -c 0,1`, each row with its commit); past the project's 30-minute aim |
 | P15 | An unknown kit in a test is `nokit`; inputs the project writes in tests/cases/, files from elsewhere in tests/fixtures/ | `tests/kit.rs::unknown_kit_is_nokit`, `tests/cli.rs::unknown_kit_says_nokit`, `tests/checklist.rs::test_inputs_live_in_cases_or_fixtures` | meltcalc-101 names `nokit`; every test input file lies under tests/cases/ or tests/fixtures/ |

@@ -29,7 +29,7 @@ is skipped. No release is cut while a row remains.
 | DC reference independent of characterisation (`verify::reference::dc`) | — | its own deck, sharing only the kit's netlist with characterisation | fresh cells: met. Damaged cells: the `.op` deck plays back characterisation's own damaged subckt (the kit subckt with characterisation's `Bobd_<device>` line), so a fault in how characterisation places the breakdown source would be played back as written | the `.op` reference builds no breakdown source of its own yet; the transient reference's (`verify::reference::breakdown`) is not used there (issue 34) |
 | DC playback at points the sweep never visited (P6) | — | every played-back voltage at a point the sweep did not visit | the curve is played back at 10 points between the sweep's points; VOL and VOH at the rails, which are sweep points (`tests/signoff_dc.rs`) | the levels are defined at the rails; an unvisited point near a rail is not yet played back (issue 34) |
 | Compact path deck against the whole netlist (`compact_vs_whole`, 0.5 %) | — | CI simulates both | CI reads the committed `reports/compact_vs_whole.md` (worst 0.58 of the bound there, made by `cargo run --release --example compact_vs_whole` outside CI: 1505 core-s) and checks its rows; no whole netlist is simulated in CI | the whole netlists cost 1505 core-s, over the CI budget (issue 34) |
-| CI time on 2 cores near 30 minutes (the project's own aim, so that later work has room; the specification's limit is 60 minutes, P14, met) | — | 30 min | 48 min 03 s at cf407cc, 53 min 27 s at 742983f, 59 min 00 s at 0e9a8e6 (`reports/ci.md`) | the planted faults (faults.rs, 942 s on 2 cores at cf407cc: the thirteen code-fault patches are each built into a copy of the sources, beside the damaged CI sample's characterisation) and the eight cells' whole characterisation (cli.rs, 767 s) are most of it; no cheaper design that proves the same has been found yet |
+| CI time on 2 cores near 30 minutes (the project's own aim, so that later work has room; the specification's limit is 60 minutes, P14, met) | — | 30 min | 45 min 37 s at 39bc378, 48 min 03 s at cf407cc, 53 min 27 s at 742983f, 59 min 00 s at 0e9a8e6 (`reports/ci.md`) | the planted faults (faults.rs, 942 s on 2 cores at cf407cc: the thirteen code-fault patches are each built into a copy of the sources, beside the damaged CI sample's characterisation) and the eight cells' whole characterisation (cli.rs, 767 s) are most of it; no cheaper design that proves the same has been found yet |
 | Attribution of each stage's error on the synthesized paths (`tests/signoff_synth.rs::attribution_adds_up_within_one_percent_of_the_path`, a diagnostic of the `sta` mode's misses, `bound::LISTABLE`) | `synth.magcmp8.b[7]_rise.sta.attribution._092_` | 1 % of the path delay (`attribution_rest`, the project's own) | nand3_1 `_092_` on magcmp8 rise leaves a rest of 1.30 % of the 0.4655 ns path (-0.0061 ns; its fanout two nor2_4 and an inv_2); every other stage of the six paths within 1 % | five refinements tried (the charge from the edge's start, three-point input shapes, lumped charge, tail points, held inputs driven by real cells): none left it under 1 % |
 
 ## Left out of what is offered, by name, with the measured error

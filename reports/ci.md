@@ -11,8 +11,10 @@ and rustc 1.85.1. The figures were read off each run's output and copied into th
 
 | when (head) | cores | CI time | note |
 |---|---|---|---|
-| issues 45-50 (cf407cc, the final code) | 2 (`taskset -c 0,1`) | 2883 s (48 min 03 s); tests 2883 s as .ci/run counts them | 46 test binaries green; rustup's cargo 1.95; build 2 min 21 s as cargo reports it; the largest binaries: faults.rs 942 s, cli.rs 767 s, signoff_reference 253 s, step 218 s, signoff_damaged 130 s, signoff_tools 97 s, signoff_cases 75 s |
-| issues 45-50 (cf407cc, the final code) | 8 | 1168 s (19 min 28 s); tests 1168 s as .ci/run counts them | 46 test binaries green; rustup's cargo 1.95; the largest binaries: faults.rs 331 s, cli.rs 282 s, signoff_tools 84 s, signoff_reference 81 s, step 75 s, signoff_damaged 62 s |
+| issues 45-50 (39bc378, the final code: cf407cc and the review commits) | 2 (`taskset -c 0,1`) | 2737 s (45 min 37 s); tests 2737 s as .ci/run counts them | 46 test binaries green; rustup's cargo 1.95; the largest binaries: faults.rs 907 s, cli.rs 759 s, signoff_reference.rs 214 s, step.rs 193 s, signoff_damaged.rs 123 s, signoff_tools.rs 89 s, signoff_cases.rs 74 s |
+| issues 45-50 (39bc378, the final code) | 8 | 1052 s (17 min 32 s); tests 1052 s as .ci/run counts them | 46 test binaries green; rustup's cargo 1.95; the largest binaries: faults.rs 284 s, cli.rs 250 s, signoff_tools 78 s, step 73 s, signoff_reference 73 s, signoff_damaged 55 s |
+| issues 45-50 (cf407cc, before the review commits) | 2 (`taskset -c 0,1`) | 2883 s (48 min 03 s); tests 2883 s as .ci/run counts them | 46 test binaries green; rustup's cargo 1.95; build 2 min 21 s as cargo reports it; the largest binaries: faults.rs 942 s, cli.rs 767 s, signoff_reference 253 s, step 218 s, signoff_damaged 130 s, signoff_tools 97 s, signoff_cases 75 s |
+| issues 45-50 (cf407cc, before the review commits) | 8 | 1168 s (19 min 28 s); tests 1168 s as .ci/run counts them | 46 test binaries green; rustup's cargo 1.95; the largest binaries: faults.rs 331 s, cli.rs 282 s, signoff_tools 84 s, signoff_reference 81 s, step 75 s, signoff_damaged 62 s |
 | issues 45-50 (742983f: the six mends, before the documents' merge was mended) | 2 (`taskset -c 0,1`) | 3207 s (53 min 27 s); tests 3207 s as .ci/run counts them | 45 of 46 test binaries green: tests/checklist.rs failed on merge markers left in UNMET.md, README.md and PROOF.md (mended in 8a1ee26 and bb5c383, documents only); rustup's cargo 1.95; the largest binaries: faults.rs 1046 s, cli.rs 846 s (the eight cells and the damaged sample now characterised on threads of their own over one pool, `tests/common::par_map`), signoff_reference 291 s, signoff_damaged 149 s, signoff_tools 104 s, signoff_cases 90 s (the cases of issues 45 and 46 added) |
 | issues 45-50 (742983f) | 6 (`taskset -c 2-7`, beside the 2-core run above for its first 21 minutes) | 1269 s (21 min 09 s) | the same one failure (checklist) |
 | before issues 45-50 (733e935), per binary | 2 (`taskset -c 0,1`; `cargo test --release --no-fail-fast -- --nocapture` with an empty HOME, each line of its output timed, not `.ci/run`; helpers' runs on the other cores) | 3484 s (58 min 04 s) | build 495 s; cli.rs 1080 s, faults.rs 911 s (its code-fault copies 400 s of it, beside the damaged sample, whose characterisation its last test waits for), signoff_reference 239 s, step 219 s, signoff_damaged 132 s, signoff_tools 99 s, path_cases 65 s, signoff_cases 57 s |
@@ -36,6 +38,6 @@ and rustc 1.85.1. The figures were read off each run's output and copied into th
 | issue 5 (334aaae) | 2 (`taskset -c 0,1`) | 23 min 52 s | 1080 s of the tests' 1432 s were the eight cells' characterisation |
 | issue 5 landed | 8 | 6 min 57 s | 22 test binaries |
 
-Latest on 2 cores: 48 min 03 s (issues 45-50, cf407cc); before it 53 min 27 s at 742983f, 59 min 00 s (issues 38-42, 0e9a8e6); worst measured: 59 min 00 s (0e9a8e6) and 58 min 13 s (05e7b54) against the specification's 60 min; 50 min 34 s at issue 26 (c119da7), past the 30 minutes
+Latest on 2 cores: 45 min 37 s (issues 45-50, 39bc378); before it 48 min 03 s at cf407cc, 53 min 27 s at 742983f, 59 min 00 s (issues 38-42, 0e9a8e6); worst measured: 59 min 00 s (0e9a8e6) and 58 min 13 s (05e7b54) against the specification's 60 min; 50 min 34 s at issue 26 (c119da7), past the 30 minutes
 the project aims at so that later work has room (the eight cells' whole characterisation in cli.rs and the faults are
 most of it); 50 min 02 s at issue 20, 33 min 54 s at issue 8, 30.2 min at issue 7, 29 min 57 s at issue 21.
